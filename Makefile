@@ -1,0 +1,59 @@
+# Characterisation flow of uxtc
+CELLS ?= a21oi_1 nand3_4
+POINTS ?= tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
+JOBS ?= 2
+EXTRACTED := a21oi_1 mux2_2 fa_1 nand3_4 o2bb2ai_1 clkbuf_8 inv_1 nand2_1
+
+UXTC := target/release/uxtc
+PREFIX := sky130_fd_sc_hd__
+SOURCES := $(wildcard src/*.rs src/*/*.rs) Cargo.toml Cargo.lock
+DECKS := $(wildcard decks/*.sp)
+CONFIG := $(wildcard config/*.toml)
+
+LIBRARIES := $(foreach p,$(POINTS),build/lib/$(p).lib)
+
+.PHONY: all libraries test extract clean
+.DELETE_ON_ERROR:
+
+all: libraries
+
+libraries: $(LIBRARIES)
+
+$(UXTC): $(SOURCES)
+	cargo build --release --locked
+	touch $@
+
+# Per-cell characterisation
+define cell_rule
+build/lib/$(1)/$(PREFIX)$(2).lib: $(UXTC) $(DECKS) $(CONFIG) tests/cases/$(PREFIX)$(2).spice
+	$(UXTC) characterize --point $(1) --cell $(2) -j $(JOBS)
+endef
+$(foreach p,$(POINTS),$(foreach c,$(CELLS),$(eval $(call cell_rule,$(p),$(c)))))
+
+# Merged library per point
+define merge_rule
+build/lib/$(1).lib: $(foreach c,$(CELLS),build/lib/$(1)/$(PREFIX)$(c).lib)
+	$(UXTC) merge --point $(1) --output $$@ $$^
+endef
+$(foreach p,$(POINTS),$(eval $(call merge_rule,$(p))))
+
+# Extraction from the kit's layouts
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+extract:
+	@for cell in $(EXTRACTED); do \
+	  CELL=$(PREFIX)$$cell OUT=tests/cases magic -dnull -noconsole \
+	    -rcfile $(MAGICRC) scripts/extract.tcl </dev/null || exit 1; \
+	done
+
+# The second simulation compares against this cell's library.
+SECOND := build/lib/tt_025C_1v80/$(PREFIX)a21oi_1.lib
+
+test: $(UXTC) $(SECOND)
+	cargo test --release --locked
+	scripts/check_extract.sh a21oi_1
+	$(UXTC) step-check --point tt_025C_1v80 --cell a21oi_1 -j $(JOBS)
+	$(UXTC) step-check --point tt_025C_1v80 --cell nand3_4 -j $(JOBS)
+
+clean:
+	rm -rf build

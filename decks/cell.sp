@@ -1,0 +1,23 @@
+* uxtc {purpose} deck for {cell} at {point}
+.lib "{models}" {process}
+.include "{netlist}"
+.temp {temp}
+
+* supplies
+vpwr VPWR 0 dc {vdd}
+vpb VPB 0 dc {vdd}
+vgnd VGND 0 dc 0
+vnb VNB 0 dc 0
+
+* inputs
+{sources}
+
+xdut {ports} {cell}
+
+* loads
+{loads}
+
+.control
+{runs}
+.endc
+.end

@@ -1,0 +1,7 @@
+* {tag}
+{levels}
+option gmin={gmin}
+op
+let power = -({power_terms})
+echo "UXTC {tag} $&power"
+destroy all

@@ -1,0 +1,6 @@
+pub mod reader;
+pub mod table;
+pub mod writer;
+
+pub use reader::{Group, Value, parse, read_file};
+pub use writer::{cells_from_library, library, merge, number, write_group};

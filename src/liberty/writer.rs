@@ -1,0 +1,1030 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+
+use super::reader::{Group, Value};
+use crate::model::{
+    Arc, CellModel, Header, InputPin, LeakageState, OutputPin, Point, Sense, Table,
+};
+
+const INDENT: &str = "  ";
+
+pub fn write_group(g: &Group) -> String {
+    let mut out = String::new();
+    write_into(&mut out, g, 0);
+    out
+}
+
+fn write_into(out: &mut String, g: &Group, depth: usize) {
+    let pad = INDENT.repeat(depth);
+    let args: Vec<String> = g.args.iter().map(|a| quote(a)).collect();
+    let _ = writeln!(out, "{pad}{} ({}) {{", g.kind, args.join(", "));
+    for (name, value) in &g.attributes {
+        match value {
+            Value::Simple(text) => {
+                let _ = writeln!(out, "{pad}{INDENT}{name} : {};", bare_or_quoted(text));
+            }
+            Value::Complex(items) => {
+                let items: Vec<String> = items.iter().map(|a| bare_or_quoted(a)).collect();
+                let one_line = items.join(", ");
+                if items.len() > 1 && (name == "values" || one_line.len() > 100) {
+                    let gap = format!(", \\\n{pad}{INDENT}{INDENT}{INDENT}");
+                    let _ = writeln!(out, "{pad}{INDENT}{name} ({});", items.join(&gap));
+                } else {
+                    let _ = writeln!(out, "{pad}{INDENT}{name} ({one_line});");
+                }
+            }
+        }
+    }
+    for child in &g.groups {
+        write_into(out, child, depth + 1);
+    }
+    let _ = writeln!(out, "{pad}}}");
+}
+
+fn quote(text: &str) -> String {
+    format!("\"{}\"", text.replace('\\', "\\\\").replace('"', "\\\""))
+}
+
+fn bare_or_quoted(text: &str) -> String {
+    if looks_numeric(text) {
+        text.to_string()
+    } else {
+        quote(text)
+    }
+}
+
+fn looks_numeric(text: &str) -> bool {
+    let starts_well = text
+        .chars()
+        .next()
+        .is_some_and(|c| c.is_ascii_digit() || matches!(c, '-' | '+' | '.'));
+    starts_well
+        && text
+            .chars()
+            .all(|c| c.is_ascii_digit() || matches!(c, '-' | '+' | '.' | 'e' | 'E'))
+        && text.parse::<f64>().is_ok()
+}
+
+/// Eight significant digits in plain decimal notation, so that a written
+/// value stays within a relative 1e-7 of the measured one.
+pub fn number(value: f64) -> String {
+    if !value.is_finite() {
+        return format!("{value}");
+    }
+    if value == 0.0 {
+        return "0.0000000".to_string();
+    }
+    let exponent = value.abs().log10().floor() as i32;
+    let decimals = (7 - exponent).clamp(1, 40) as usize;
+    format!("{value:.decimals$}")
+}
+
+fn list(values: &[f64]) -> String {
+    values
+        .iter()
+        .map(|&v| number(v))
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+fn placeholder_index(count: usize) -> String {
+    (1..=count)
+        .map(|k| k.to_string())
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+fn delay_template(rows: usize, columns: usize) -> String {
+    format!("del_1_{rows}_{columns}")
+}
+
+fn power_template(rows: usize, columns: usize) -> String {
+    format!("power_outputs_{rows}_{columns}")
+}
+
+fn table_group(kind: &str, template: &str, table: &Table) -> Group {
+    let mut g = Group::new(kind, &[template]);
+    g.push_complex("index_1", [list(&table.index_1)]);
+    g.push_complex("index_2", [list(&table.index_2)]);
+    g.push_complex("values", table.values.iter().map(|row| list(row)));
+    g
+}
+
+fn arc_tables(arc: &Arc) -> [&Table; 6] {
+    [
+        &arc.cell_rise,
+        &arc.rise_transition,
+        &arc.cell_fall,
+        &arc.fall_transition,
+        &arc.rise_power,
+        &arc.fall_power,
+    ]
+}
+
+pub fn library(
+    header: &Header,
+    point: &Point,
+    library_name: &str,
+    cells: &[CellModel],
+    comment: &str,
+) -> Group {
+    let mut lib = Group::new("library", &[library_name]);
+
+    // Units and thresholds
+    lib.push_complex("technology", ["cmos"]);
+    lib.push_simple("delay_model", "table_lookup");
+    lib.push_simple("time_unit", &header.time_unit);
+    lib.push_simple("voltage_unit", &header.voltage_unit);
+    lib.push_simple("current_unit", &header.current_unit);
+    lib.push_simple("leakage_power_unit", &header.leakage_power_unit);
+    lib.push_simple("pulling_resistance_unit", &header.pulling_resistance_unit);
+    lib.push_complex(
+        "capacitive_load_unit",
+        [
+            number(header.capacitive_load_unit.0),
+            header.capacitive_load_unit.1.clone(),
+        ],
+    );
+    let thresholds = [
+        ("input_threshold_pct_rise", header.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", header.input_threshold_pct_fall),
+        (
+            "output_threshold_pct_rise",
+            header.output_threshold_pct_rise,
+        ),
+        (
+            "output_threshold_pct_fall",
+            header.output_threshold_pct_fall,
+        ),
+        (
+            "slew_lower_threshold_pct_rise",
+            header.slew_lower_threshold_pct_rise,
+        ),
+        (
+            "slew_lower_threshold_pct_fall",
+            header.slew_lower_threshold_pct_fall,
+        ),
+        (
+            "slew_upper_threshold_pct_rise",
+            header.slew_upper_threshold_pct_rise,
+        ),
+        (
+            "slew_upper_threshold_pct_fall",
+            header.slew_upper_threshold_pct_fall,
+        ),
+        ("slew_derate_from_library", header.slew_derate_from_library),
+    ];
+    for (name, value) in thresholds {
+        lib.push_simple(name, number(value));
+    }
+
+    // Operating point
+    lib.push_simple("nom_process", number(1.0));
+    lib.push_simple("nom_voltage", number(point.vdd));
+    lib.push_simple("nom_temperature", number(point.temp));
+    let mut conditions = Group::new("operating_conditions", &[&point.name]);
+    conditions.push_simple("voltage", number(point.vdd));
+    conditions.push_simple("process", number(1.0));
+    conditions.push_simple("temperature", number(point.temp));
+    lib.groups.push(conditions);
+    lib.push_simple("default_operating_conditions", &point.name);
+    for (supply, volts) in [
+        ("VPWR", point.vdd),
+        ("VPB", point.vdd),
+        ("VGND", 0.0),
+        ("VNB", 0.0),
+    ] {
+        lib.push_complex("voltage_map", [supply.to_string(), number(volts)]);
+    }
+    lib.push_simple("comment", comment);
+
+    // Templates, one per grid size in use
+    let mut sizes = BTreeSet::new();
+    for cell in cells {
+        for pin in &cell.outputs {
+            for arc in &pin.arcs {
+                for table in arc_tables(arc) {
+                    sizes.insert((table.rows(), table.columns()));
+                }
+            }
+        }
+    }
+    for &(rows, columns) in &sizes {
+        let mut delay = Group::new("lu_table_template", &[&delay_template(rows, columns)]);
+        delay.push_simple("variable_1", "input_net_transition");
+        delay.push_simple("variable_2", "total_output_net_capacitance");
+        delay.push_complex("index_1", [placeholder_index(rows)]);
+        delay.push_complex("index_2", [placeholder_index(columns)]);
+        lib.groups.push(delay);
+    }
+    for &(rows, columns) in &sizes {
+        let mut power = Group::new("power_lut_template", &[&power_template(rows, columns)]);
+        power.push_simple("variable_1", "input_transition_time");
+        power.push_simple("variable_2", "total_output_net_capacitance");
+        power.push_complex("index_1", [placeholder_index(rows)]);
+        power.push_complex("index_2", [placeholder_index(columns)]);
+        lib.groups.push(power);
+    }
+
+    for cell in cells {
+        lib.groups.push(cell_group(cell));
+    }
+    lib
+}
+
+fn cell_group(cell: &CellModel) -> Group {
+    let mut g = Group::new("cell", &[&cell.name]);
+    g.push_simple("area", number(cell.area));
+    g.push_simple("cell_leakage_power", number(cell.cell_leakage_power()));
+    for state in &cell.leakage {
+        let mut leakage = Group::new("leakage_power", &[]);
+        leakage.push_simple("when", &state.when);
+        leakage.push_simple("value", number(state.value));
+        g.groups.push(leakage);
+    }
+
+    // Supply pins
+    let supplies = [
+        ("VPWR", "primary_power", Some("VPB")),
+        ("VGND", "primary_ground", Some("VNB")),
+        ("VPB", "nwell", None),
+        ("VNB", "pwell", None),
+    ];
+    for (name, kind, bias) in supplies {
+        let mut pg = Group::new("pg_pin", &[name]);
+        pg.push_simple("pg_type", kind);
+        match bias {
+            Some(bias) => pg.push_simple("related_bias_pin", bias),
+            None => pg.push_simple("physical_connection", "device_layer"),
+        }
+        pg.push_simple("voltage_name", name);
+        g.groups.push(pg);
+    }
+
+    for input in &cell.inputs {
+        let mut pin = Group::new("pin", &[&input.name]);
+        pin.push_simple("direction", "input");
+        pin.push_simple("capacitance", number(input.capacitance()));
+        pin.push_simple("rise_capacitance", number(input.rise_capacitance));
+        pin.push_simple("fall_capacitance", number(input.fall_capacitance));
+        pin.push_simple("related_power_pin", "VPWR");
+        pin.push_simple("related_ground_pin", "VGND");
+        g.groups.push(pin);
+    }
+
+    for output in &cell.outputs {
+        let mut pin = Group::new("pin", &[&output.name]);
+        pin.push_simple("direction", "output");
+        pin.push_simple("function", &output.function);
+        pin.push_simple("max_capacitance", number(output.max_capacitance));
+        pin.push_simple("related_power_pin", "VPWR");
+        pin.push_simple("related_ground_pin", "VGND");
+        for arc in &output.arcs {
+            let mut timing = Group::new("timing", &[]);
+            timing.push_simple("related_pin", &arc.related_pin);
+            timing.push_simple("timing_sense", arc.sense.liberty_name());
+            timing.push_simple("timing_type", "combinational");
+            for (kind, table) in [
+                ("cell_rise", &arc.cell_rise),
+                ("rise_transition", &arc.rise_transition),
+                ("cell_fall", &arc.cell_fall),
+                ("fall_transition", &arc.fall_transition),
+            ] {
+                let template = delay_template(table.rows(), table.columns());
+                timing.groups.push(table_group(kind, &template, table));
+            }
+            pin.groups.push(timing);
+        }
+        for arc in &output.arcs {
+            let mut power = Group::new("internal_power", &[]);
+            power.push_simple("related_pin", &arc.related_pin);
+            for (kind, table) in [
+                ("rise_power", &arc.rise_power),
+                ("fall_power", &arc.fall_power),
+            ] {
+                let template = power_template(table.rows(), table.columns());
+                power.groups.push(table_group(kind, &template, table));
+            }
+            pin.groups.push(power);
+        }
+        g.groups.push(pin);
+    }
+    g
+}
+
+/// One library holding every cell of the inputs, under the header of the
+/// first. Headers, operating conditions and same-named templates must agree.
+pub fn merge(libraries: &[Group], library_name: &str) -> Result<Group, String> {
+    let first = libraries
+        .first()
+        .ok_or_else(|| "no library to merge".to_string())?;
+    let first_label = first.label();
+
+    for other in &libraries[1..] {
+        let label = other.label();
+        let ours = attribute_map(first);
+        let theirs = attribute_map(other);
+        let names: BTreeSet<&str> = ours.keys().chain(theirs.keys()).copied().collect();
+        for name in names {
+            let left = ours.get(name);
+            let right = theirs.get(name);
+            if left != right {
+                return Err(format!(
+                    "attribute `{name}` differs: {} in {first_label}, {} in {label}",
+                    shown(left),
+                    shown(right)
+                ));
+            }
+        }
+        let conditions =
+            |g: &Group| -> Vec<Group> { g.groups_of("operating_conditions").cloned().collect() };
+        if conditions(first) != conditions(other) {
+            return Err(format!(
+                "operating_conditions differ between {first_label} and {label}"
+            ));
+        }
+    }
+
+    let mut merged = Group::new("library", &[library_name]);
+    merged.attributes = first.attributes.clone();
+
+    // Header groups, each kept once
+    let mut seen: BTreeMap<(String, Vec<String>), (Group, String)> = BTreeMap::new();
+    for lib in libraries {
+        for g in lib.groups.iter().filter(|g| g.kind != "cell") {
+            let key = (g.kind.clone(), g.args.clone());
+            match seen.get(&key) {
+                Some((kept, source)) if kept != g => {
+                    return Err(format!(
+                        "{} differs between {source} and {}",
+                        g.label(),
+                        lib.label()
+                    ));
+                }
+                Some(_) => {}
+                None => {
+                    seen.insert(key, (g.clone(), lib.label()));
+                    merged.groups.push(g.clone());
+                }
+            }
+        }
+    }
+
+    // Cells
+    let mut cells: BTreeMap<String, String> = BTreeMap::new();
+    for lib in libraries {
+        for cell in lib.groups_of("cell") {
+            let name = cell.name().unwrap_or_default().to_string();
+            if let Some(source) = cells.insert(name.clone(), lib.label()) {
+                return Err(format!(
+                    "cell {name} appears in both {source} and {}",
+                    lib.label()
+                ));
+            }
+            merged.groups.push(cell.clone());
+        }
+    }
+    Ok(merged)
+}
+
+fn attribute_map(g: &Group) -> BTreeMap<&str, Vec<&Value>> {
+    let mut map: BTreeMap<&str, Vec<&Value>> = BTreeMap::new();
+    for (name, value) in &g.attributes {
+        map.entry(name.as_str()).or_default().push(value);
+    }
+    map
+}
+
+fn shown(values: Option<&Vec<&Value>>) -> String {
+    let Some(values) = values else {
+        return "absent".to_string();
+    };
+    values
+        .iter()
+        .map(|v| match v {
+            Value::Simple(text) => format!("{text:?}"),
+            Value::Complex(args) => format!("({})", args.join(", ")),
+        })
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// Reads the cells of a library that `library` wrote.
+pub fn cells_from_library(lib: &Group) -> Result<Vec<CellModel>, String> {
+    lib.groups_of("cell").map(cell_from_group).collect()
+}
+
+fn cell_from_group(g: &Group) -> Result<CellModel, String> {
+    let name = g
+        .name()
+        .ok_or_else(|| "cell group without a name".to_string())?
+        .to_string();
+    let area = g.number("area")?;
+
+    let mut leakage = Vec::new();
+    for state in g.groups_of("leakage_power") {
+        let when = state
+            .simple("when")
+            .ok_or_else(|| format!("cell {name}: leakage_power without `when`"))?;
+        let value = state
+            .number("value")
+            .map_err(|e| format!("cell {name}: {e}"))?;
+        leakage.push(LeakageState {
+            when: when.to_string(),
+            value,
+        });
+    }
+
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    for pin in g.groups_of("pin") {
+        let pin_name = pin
+            .name()
+            .ok_or_else(|| format!("cell {name}: pin without a name"))?;
+        let context = |e: String| format!("cell {name}: {e}");
+        match pin.simple("direction") {
+            Some("input") => inputs.push(InputPin {
+                name: pin_name.to_string(),
+                rise_capacitance: pin.number("rise_capacitance").map_err(context)?,
+                fall_capacitance: pin.number("fall_capacitance").map_err(context)?,
+            }),
+            Some("output") => outputs.push(output_from_group(pin).map_err(context)?),
+            other => {
+                return Err(format!(
+                    "cell {name}: pin {pin_name} has direction {other:?}"
+                ));
+            }
+        }
+    }
+
+    Ok(CellModel {
+        name,
+        area,
+        leakage,
+        inputs,
+        outputs,
+    })
+}
+
+fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
+    let label = pin.label();
+    let function = pin
+        .simple("function")
+        .ok_or_else(|| format!("{label} has no function"))?;
+    let max_capacitance = pin.number("max_capacitance")?;
+
+    // The k-th internal_power of a related pin belongs to its k-th timing group.
+    let mut powers: BTreeMap<&str, Vec<&Group>> = BTreeMap::new();
+    for power in pin.groups_of("internal_power") {
+        let related = power
+            .simple("related_pin")
+            .ok_or_else(|| format!("{label}: internal_power without related_pin"))?;
+        powers.entry(related).or_default().push(power);
+    }
+    let mut used: BTreeMap<&str, usize> = BTreeMap::new();
+
+    let mut arcs = Vec::new();
+    for timing in pin.groups_of("timing") {
+        let related = timing
+            .simple("related_pin")
+            .ok_or_else(|| format!("{label}: timing without related_pin"))?;
+        let context = format!("{label}, related pin {related}");
+        let sense = match timing.simple("timing_sense") {
+            Some("positive_unate") => Sense::PositiveUnate,
+            Some("negative_unate") => Sense::NegativeUnate,
+            other => return Err(format!("{context}: timing_sense {other:?}")),
+        };
+        let count = used.entry(related).or_insert(0);
+        let power = powers
+            .get(related)
+            .and_then(|list| list.get(*count))
+            .ok_or_else(|| {
+                format!(
+                    "{context}: no internal_power for timing group {}",
+                    *count + 1
+                )
+            })?;
+        *count += 1;
+
+        let table = |g: &Group, kind: &str| -> Result<Table, String> {
+            let mut found = g.groups_of(kind);
+            let group = found
+                .next()
+                .ok_or_else(|| format!("{context}: no {kind}"))?;
+            if found.next().is_some() {
+                return Err(format!("{context}: more than one {kind}"));
+            }
+            Table::from_group(group).map_err(|e| format!("{context}: {e}"))
+        };
+        arcs.push(Arc {
+            related_pin: related.to_string(),
+            sense,
+            cell_rise: table(timing, "cell_rise")?,
+            rise_transition: table(timing, "rise_transition")?,
+            cell_fall: table(timing, "cell_fall")?,
+            fall_transition: table(timing, "fall_transition")?,
+            rise_power: table(power, "rise_power")?,
+            fall_power: table(power, "fall_power")?,
+        });
+    }
+    for (related, list) in &powers {
+        let timed = used.get(related).copied().unwrap_or(0);
+        if list.len() != timed {
+            return Err(format!(
+                "{label}: {} internal_power groups for related pin {related} but {timed} timing groups",
+                list.len()
+            ));
+        }
+    }
+
+    Ok(OutputPin {
+        name: pin.name().unwrap_or_default().to_string(),
+        function: function.to_string(),
+        max_capacitance,
+        arcs,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::reader::parse;
+
+    fn header() -> Header {
+        Header {
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            leakage_power_unit: "1nW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+        }
+    }
+
+    fn point(name: &str, vdd: f64, temp: f64) -> Point {
+        Point {
+            name: name.into(),
+            process: "tt".into(),
+            vdd,
+            temp,
+        }
+    }
+
+    // Values built from short decimals, so that they survive eight digits exactly.
+    fn table(rows: usize, columns: usize, base: f64) -> Table {
+        let index_1: Vec<f64> = [0.01, 0.023, 0.053, 0.122, 0.282, 0.65, 1.5, 3.0]
+            .into_iter()
+            .take(rows)
+            .collect();
+        let index_2: Vec<f64> = [
+            0.0005, 0.00115, 0.00265, 0.00609, 0.014, 0.0322, 0.0742, 0.15,
+        ]
+        .into_iter()
+        .take(columns)
+        .collect();
+        let values = (0..rows)
+            .map(|i| {
+                (0..columns)
+                    .map(|j| {
+                        format!("{:.7}", base + 0.0137 * i as f64 + 0.0041 * (j * j) as f64)
+                            .parse()
+                            .unwrap()
+                    })
+                    .collect()
+            })
+            .collect();
+        Table {
+            index_1,
+            index_2,
+            values,
+        }
+    }
+
+    fn arc(pin: &str, sense: Sense, rows: usize, columns: usize) -> Arc {
+        Arc {
+            related_pin: pin.into(),
+            sense,
+            cell_rise: table(rows, columns, 0.07),
+            rise_transition: table(rows, columns, 0.046),
+            cell_fall: table(rows, columns, 0.029),
+            fall_transition: table(rows, 7, 0.0248),
+            rise_power: table(rows, columns, 0.0070315),
+            fall_power: table(7, columns, -0.0036723),
+        }
+    }
+
+    fn mux() -> CellModel {
+        CellModel {
+            name: "sky130_fd_sc_hd__mux2_2".into(),
+            area: 11.2608,
+            leakage: vec![
+                LeakageState {
+                    when: "!A0&!A1&!S".into(),
+                    value: 0.0003427,
+                },
+                LeakageState {
+                    when: "A0&A1&S".into(),
+                    value: 0.0000131,
+                },
+            ],
+            inputs: vec![
+                InputPin {
+                    name: "A0".into(),
+                    rise_capacitance: 0.002426,
+                    fall_capacitance: 0.002279,
+                },
+                InputPin {
+                    name: "A1".into(),
+                    rise_capacitance: 0.002424,
+                    fall_capacitance: 0.002217,
+                },
+                InputPin {
+                    name: "S".into(),
+                    rise_capacitance: 0.004477,
+                    fall_capacitance: 0.004169,
+                },
+            ],
+            outputs: vec![OutputPin {
+                name: "X".into(),
+                function: "(A0&!S) | (A1&S)".into(),
+                max_capacitance: 0.0742,
+                arcs: vec![
+                    arc("A0", Sense::PositiveUnate, 7, 7),
+                    arc("A1", Sense::PositiveUnate, 8, 7),
+                    arc("S", Sense::PositiveUnate, 7, 8),
+                    arc("S", Sense::NegativeUnate, 7, 7),
+                ],
+            }],
+        }
+    }
+
+    fn inverter() -> CellModel {
+        CellModel {
+            name: "sky130_fd_sc_hd__inv_1".into(),
+            area: 3.7536,
+            leakage: vec![
+                LeakageState {
+                    when: "A".into(),
+                    value: 0.0017,
+                },
+                LeakageState {
+                    when: "!A".into(),
+                    value: 0.0011,
+                },
+            ],
+            inputs: vec![InputPin {
+                name: "A".into(),
+                rise_capacitance: 0.0024,
+                fall_capacitance: 0.0022,
+            }],
+            outputs: vec![OutputPin {
+                name: "Y".into(),
+                function: "!A".into(),
+                max_capacitance: 0.0742,
+                arcs: vec![arc("A", Sense::NegativeUnate, 7, 7)],
+            }],
+        }
+    }
+
+    fn written(cells: &[CellModel], at: &Point) -> Group {
+        let lib = library(
+            &header(),
+            at,
+            &format!("uxtc_{}", at.name),
+            cells,
+            "test library",
+        );
+        parse(&write_group(&lib)).unwrap()
+    }
+
+    #[test]
+    fn numbers_keep_eight_digits() {
+        assert_eq!(number(0.0), "0.0000000");
+        assert_eq!(number(-0.0), "0.0000000");
+        assert_eq!(number(1.0), "1.0000000");
+        assert_eq!(number(-40.0), "-40.000000");
+        assert_eq!(number(0.0036723), "0.0036723000");
+        assert_eq!(number(5.0048), "5.0048000");
+        for &value in &[
+            1.234_567_89e-9,
+            -3.141_592_653_5e-5,
+            0.029_236_612_345,
+            9.999_999_99e-3,
+            0.999_999_999,
+            123_456.789_01,
+            2.718_281_828e8,
+        ] {
+            let back: f64 = number(value).parse().unwrap();
+            assert!(
+                ((back - value) / value).abs() < 1e-7,
+                "{value} written as {}",
+                number(value)
+            );
+        }
+    }
+
+    #[test]
+    fn generic_tree_round_trip() {
+        let text = "library (x) {\n  a : 1.50;\n  b : \"two words\";\n  values (\"1, 2\", \"3, 4\");\n  c (\"1, 2\", \"3, 4\");\n  d (cmos);\n  cell (\"y\") {\n    leakage_power () {\n      value : 0.1;\n    }\n  }\n}\n";
+        let tree = parse(text).unwrap();
+        let written = write_group(&tree);
+        assert_eq!(parse(&written).unwrap(), tree);
+        assert!(written.contains("  a : 1.50;\n"));
+        assert!(written.contains("  b : \"two words\";\n"));
+        assert!(written.contains("  values (\"1, 2\", \\\n      \"3, 4\");\n"));
+        assert!(written.contains("  c (\"1, 2\", \"3, 4\");\n"));
+        assert!(written.contains("    leakage_power () {\n"));
+    }
+
+    #[test]
+    fn header_and_point_are_written() {
+        let at = point("tt_n40C_1v20", 1.2, -40.0);
+        let lib = written(&[inverter()], &at);
+        assert_eq!(lib.complex("technology").unwrap(), &["cmos"]);
+        assert_eq!(lib.simple("delay_model"), Some("table_lookup"));
+        assert_eq!(lib.simple("time_unit"), Some("1ns"));
+        assert_eq!(lib.simple("leakage_power_unit"), Some("1nW"));
+        assert_eq!(
+            lib.complex("capacitive_load_unit").unwrap(),
+            &["1.0000000", "pf"]
+        );
+        assert_eq!(lib.number("slew_upper_threshold_pct_fall").unwrap(), 80.0);
+        assert_eq!(lib.number("slew_derate_from_library").unwrap(), 1.0);
+        assert_eq!(lib.number("nom_voltage").unwrap(), 1.2);
+        assert_eq!(lib.number("nom_temperature").unwrap(), -40.0);
+        assert_eq!(
+            lib.simple("default_operating_conditions"),
+            Some("tt_n40C_1v20")
+        );
+        assert_eq!(lib.simple("comment"), Some("test library"));
+        let conditions = lib.find("operating_conditions", "tt_n40C_1v20").unwrap();
+        assert_eq!(conditions.number("voltage").unwrap(), 1.2);
+        assert_eq!(conditions.number("process").unwrap(), 1.0);
+        assert_eq!(conditions.number("temperature").unwrap(), -40.0);
+        let maps: Vec<&Value> = lib
+            .attributes
+            .iter()
+            .filter(|(n, _)| n == "voltage_map")
+            .map(|(_, v)| v)
+            .collect();
+        let expected: Vec<Value> = [
+            ("VPWR", "1.2000000"),
+            ("VPB", "1.2000000"),
+            ("VGND", "0.0000000"),
+            ("VNB", "0.0000000"),
+        ]
+        .iter()
+        .map(|(a, b)| Value::Complex(vec![a.to_string(), b.to_string()]))
+        .collect();
+        assert_eq!(maps, expected.iter().collect::<Vec<_>>());
+
+        let cell = lib.find("cell", "sky130_fd_sc_hd__inv_1").unwrap();
+        assert_eq!(cell.number("cell_leakage_power").unwrap(), 0.0014);
+        let vpwr = cell.find("pg_pin", "VPWR").unwrap();
+        assert_eq!(vpwr.simple("pg_type"), Some("primary_power"));
+        assert_eq!(vpwr.simple("related_bias_pin"), Some("VPB"));
+        assert_eq!(
+            cell.find("pg_pin", "VNB").unwrap().simple("pg_type"),
+            Some("pwell")
+        );
+        let a = cell.find("pin", "A").unwrap();
+        assert_eq!(a.number("capacitance").unwrap(), 0.0023);
+        assert_eq!(a.simple("related_ground_pin"), Some("VGND"));
+        let timing = cell
+            .find("pin", "Y")
+            .unwrap()
+            .groups_of("timing")
+            .next()
+            .unwrap();
+        assert_eq!(timing.simple("timing_type"), Some("combinational"));
+        assert_eq!(timing.simple("timing_sense"), Some("negative_unate"));
+        assert!(timing.find("cell_rise", "del_1_7_7").is_some());
+    }
+
+    #[test]
+    fn one_template_per_grid_size() {
+        let lib = written(&[mux(), inverter()], &point("tt_025C_1v80", 1.8, 25.0));
+        let delay: Vec<&str> = lib
+            .groups_of("lu_table_template")
+            .filter_map(Group::name)
+            .collect();
+        assert_eq!(delay, vec!["del_1_7_7", "del_1_7_8", "del_1_8_7"]);
+        let power: Vec<&str> = lib
+            .groups_of("power_lut_template")
+            .filter_map(Group::name)
+            .collect();
+        assert_eq!(
+            power,
+            vec![
+                "power_outputs_7_7",
+                "power_outputs_7_8",
+                "power_outputs_8_7"
+            ]
+        );
+        let template = lib.find("lu_table_template", "del_1_8_7").unwrap();
+        assert_eq!(template.simple("variable_1"), Some("input_net_transition"));
+        assert_eq!(
+            template.simple("variable_2"),
+            Some("total_output_net_capacitance")
+        );
+        assert_eq!(
+            template.complex("index_1").unwrap(),
+            &["1, 2, 3, 4, 5, 6, 7, 8"]
+        );
+
+        let x = lib
+            .find("cell", "sky130_fd_sc_hd__mux2_2")
+            .unwrap()
+            .find("pin", "X")
+            .unwrap();
+        let timing: Vec<&Group> = x.groups_of("timing").collect();
+        assert_eq!(timing.len(), 4);
+        assert!(timing[1].find("cell_rise", "del_1_8_7").is_some());
+        assert!(timing[2].find("cell_rise", "del_1_7_8").is_some());
+        assert!(timing[2].find("fall_transition", "del_1_7_7").is_some());
+        assert_eq!(x.groups_of("internal_power").count(), 4);
+    }
+
+    #[test]
+    fn written_cells_read_back_equal() {
+        let cells = vec![mux(), inverter()];
+        let lib = written(&cells, &point("tt_125C_1v80", 1.8, 125.0));
+        assert_eq!(cells_from_library(&lib).unwrap(), cells);
+    }
+
+    #[test]
+    fn measured_values_read_back_within_eight_digits() {
+        let mut cell = inverter();
+        let jitter = |t: &mut Table| {
+            for (i, row) in t.values.iter_mut().enumerate() {
+                for (j, v) in row.iter_mut().enumerate() {
+                    *v *= 1.0 + 1.234_567e-3 * ((i * 7 + j) as f64).sin();
+                }
+            }
+        };
+        for arc in &mut cell.outputs[0].arcs {
+            jitter(&mut arc.cell_rise);
+            jitter(&mut arc.fall_power);
+        }
+        cell.leakage[0].value = 1.0 / 3.0e4;
+        cell.inputs[0].rise_capacitance = 2.0 / 7.0e3;
+
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let lib = written(std::slice::from_ref(&cell), &at);
+        let back = cells_from_library(&lib).unwrap().remove(0);
+        let near = |a: f64, b: f64| ((a - b) / a).abs() < 1e-7;
+        assert!(near(back.leakage[0].value, cell.leakage[0].value));
+        assert!(near(
+            back.inputs[0].rise_capacitance,
+            cell.inputs[0].rise_capacitance
+        ));
+        let (ours, theirs) = (&back.outputs[0].arcs[0], &cell.outputs[0].arcs[0]);
+        for (a, b) in ours
+            .cell_rise
+            .values
+            .iter()
+            .flatten()
+            .zip(theirs.cell_rise.values.iter().flatten())
+        {
+            assert!(near(*a, *b));
+        }
+        for (a, b) in ours
+            .fall_power
+            .values
+            .iter()
+            .flatten()
+            .zip(theirs.fall_power.values.iter().flatten())
+        {
+            assert!(near(*a, *b));
+        }
+        // Writing what was read gives the same text.
+        let again = library(&header(), &at, "uxtc_tt_025C_1v80", &[back], "test library");
+        assert_eq!(write_group(&again), write_group(&lib));
+    }
+
+    #[test]
+    fn reading_back_rejects_incomplete_cells() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let base = written(&[inverter()], &at);
+
+        let mut lib = base.clone();
+        let pin = lib.groups.last_mut().unwrap().groups.last_mut().unwrap();
+        pin.groups.retain(|g| g.kind != "internal_power");
+        assert!(
+            cells_from_library(&lib)
+                .unwrap_err()
+                .contains("internal_power")
+        );
+
+        let mut lib = base.clone();
+        let cell = lib.groups.last_mut().unwrap();
+        cell.attributes.retain(|(n, _)| n != "area");
+        assert!(cells_from_library(&lib).unwrap_err().contains("area"));
+
+        let mut lib = base.clone();
+        let pin = lib.groups.last_mut().unwrap().groups.last_mut().unwrap();
+        let timing = pin.groups.iter_mut().find(|g| g.kind == "timing").unwrap();
+        timing.attributes.retain(|(n, _)| n != "timing_sense");
+        timing.push_simple("timing_sense", "non_unate");
+        assert!(
+            cells_from_library(&lib)
+                .unwrap_err()
+                .contains("timing_sense")
+        );
+
+        let mut lib = base;
+        let pin = lib.groups.last_mut().unwrap().groups.last_mut().unwrap();
+        let timing = pin.groups.iter_mut().find(|g| g.kind == "timing").unwrap();
+        let table = timing
+            .groups
+            .iter_mut()
+            .find(|g| g.kind == "cell_fall")
+            .unwrap();
+        table.attributes.retain(|(n, _)| n != "values");
+        table.push_complex("values", ["1, 2, 3"]);
+        assert!(cells_from_library(&lib).unwrap_err().contains("cell_fall"));
+    }
+
+    #[test]
+    fn merge_joins_cells_under_one_header() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let a = written(&[mux()], &at);
+        let b = written(&[inverter()], &at);
+        let merged = merge(&[a.clone(), b], "sky130_uxtc__tt_025C_1v80").unwrap();
+        assert_eq!(merged.name(), Some("sky130_uxtc__tt_025C_1v80"));
+        assert_eq!(merged.attributes, a.attributes);
+        let cells: Vec<&str> = merged.groups_of("cell").filter_map(Group::name).collect();
+        assert_eq!(
+            cells,
+            vec!["sky130_fd_sc_hd__mux2_2", "sky130_fd_sc_hd__inv_1"]
+        );
+        assert_eq!(merged.groups_of("operating_conditions").count(), 1);
+        assert_eq!(merged.groups_of("lu_table_template").count(), 3);
+        assert_eq!(
+            cells_from_library(&merged).unwrap(),
+            vec![mux(), inverter()]
+        );
+    }
+
+    #[test]
+    fn merge_refuses_mixed_points() {
+        let cold = written(&[mux()], &point("tt_n40C_1v80", 1.8, -40.0));
+        let hot = written(&[inverter()], &point("tt_n40C_1v80", 1.8, 125.0));
+        let message = merge(&[cold.clone(), hot.clone()], "x").unwrap_err();
+        assert!(message.contains("nom_temperature"), "{message}");
+        let message = merge(&[hot, cold], "x").unwrap_err();
+        assert!(message.contains("nom_temperature"), "{message}");
+    }
+
+    #[test]
+    fn merge_refuses_other_operating_conditions() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let a = written(&[mux()], &at);
+        let mut b = written(&[inverter()], &at);
+        let conditions = b
+            .groups
+            .iter_mut()
+            .find(|g| g.kind == "operating_conditions")
+            .unwrap();
+        conditions.attributes.retain(|(n, _)| n != "temperature");
+        conditions.push_simple("temperature", "125.00000");
+        let message = merge(&[a, b], "x").unwrap_err();
+        assert!(message.contains("operating_conditions"), "{message}");
+    }
+
+    #[test]
+    fn merge_refuses_a_missing_or_changed_attribute() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let a = written(&[mux()], &at);
+        let mut b = written(&[inverter()], &at);
+        b.attributes
+            .retain(|(n, _)| n != "slew_derate_from_library");
+        let message = merge(&[a.clone(), b], "x").unwrap_err();
+        assert!(message.contains("slew_derate_from_library"), "{message}");
+
+        let mut b = written(&[inverter()], &at);
+        b.attributes.retain(|(n, _)| n != "comment");
+        b.push_simple("comment", "other run");
+        let message = merge(&[a, b], "x").unwrap_err();
+        assert!(message.contains("comment"), "{message}");
+    }
+
+    #[test]
+    fn merge_refuses_a_cell_twice() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let a = written(&[mux(), inverter()], &at);
+        let b = written(&[inverter()], &at);
+        let message = merge(&[a, b], "x").unwrap_err();
+        assert!(message.contains("sky130_fd_sc_hd__inv_1"), "{message}");
+        assert!(merge(&[], "x").is_err());
+    }
+}

@@ -1,0 +1,141 @@
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+/// Values are in the kit's Liberty units: ns, pF, pJ and nW.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    /// values[i][j] belongs to index_1[i] (input slew) and index_2[j] (load)
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Sense {
+    PositiveUnate,
+    NegativeUnate,
+}
+
+impl Sense {
+    pub fn liberty_name(self) -> &'static str {
+        match self {
+            Sense::PositiveUnate => "positive_unate",
+            Sense::NegativeUnate => "negative_unate",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+    pub fn opposite(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
+}
+
+/// Assignment of the side inputs, by pin name.
+pub type State = BTreeMap<String, bool>;
+
+/// One timing group: a related pin, one sense, both output edges.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Arc {
+    pub related_pin: String,
+    pub sense: Sense,
+    pub cell_rise: Table,
+    pub rise_transition: Table,
+    pub cell_fall: Table,
+    pub fall_transition: Table,
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct InputPin {
+    pub name: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+impl InputPin {
+    pub fn capacitance(&self) -> f64 {
+        0.5 * (self.rise_capacitance + self.fall_capacitance)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct OutputPin {
+    pub name: String,
+    pub function: String,
+    pub max_capacitance: f64,
+    pub arcs: Vec<Arc>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct LeakageState {
+    /// Liberty `when` expression, such as "A1&!A2&B1"
+    pub when: String,
+    pub value: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CellModel {
+    pub name: String,
+    pub area: f64,
+    pub leakage: Vec<LeakageState>,
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<OutputPin>,
+}
+
+impl CellModel {
+    pub fn cell_leakage_power(&self) -> f64 {
+        if self.leakage.is_empty() {
+            return 0.0;
+        }
+        self.leakage.iter().map(|s| s.value).sum::<f64>() / self.leakage.len() as f64
+    }
+}
+
+/// Liberty header values taken from the kit's shipped library.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Header {
+    pub time_unit: String,
+    pub voltage_unit: String,
+    pub current_unit: String,
+    pub leakage_power_unit: String,
+    pub pulling_resistance_unit: String,
+    /// capacitive_load_unit(1.0, "pf")
+    pub capacitive_load_unit: (f64, String),
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+}
+
+/// Operating point of the specification.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Point {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}

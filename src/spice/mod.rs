@@ -1,0 +1,7 @@
+pub mod cache;
+pub mod deck;
+pub mod measure;
+pub mod pool;
+
+pub use deck::{Deck, Template};
+pub use pool::Simulator;

@@ -1,0 +1,31 @@
+* Second simulation of sky130_fd_sc_hd__a21oi_1, A1 to Y with A2 high and B1 low, at tt_025C_1v80
+* The slew is 0.1224740 ns from 20 to 80%, so the rail-to-rail ramp is 0.2041233 ns. The load is 6.08965 fF.
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "../sky130_fd_sc_hd__a21oi_1.spice"
+.temp 25
+
+vdd_core vpwr_node 0 1.8
+vdd_well vpb_node 0 1.8
+vss_core vgnd_node 0 0
+vss_well vnb_node 0 0
+va1 a1 0 pwl(0 0 100p 0 304.1233p 1.8)
+va2 a2 0 1.8
+vb1 b1 0 0
+x1 a1 a2 b1 vgnd_node vnb_node vpb_node vpwr_node y sky130_fd_sc_hd__a21oi_1
+c1 y 0 6.08965f
+
+.control
+* Each edge starts from its own operating point, as in the characterisation.
+tran 1p 3n 0 1p
+let supply = -(v(vpwr_node)*i(vdd_core) + v(vpb_node)*i(vdd_well))
+meas tran fall_delay trig v(a1) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+meas tran fall_energy integ supply from=0 to=3n
+set falling = "$&fall_delay $&fall_energy"
+alter @va1[pwl] = [ 0 1.8 100p 1.8 304.1233p 0 ]
+tran 1p 3n 0 1p
+let supply = -(v(vpwr_node)*i(vdd_core) + v(vpb_node)*i(vdd_well))
+meas tran rise_delay trig v(a1) val=0.9 fall=1 targ v(y) val=0.9 rise=1
+meas tran rise_energy integ supply from=0 to=3n
+echo "SECOND $falling $&rise_delay $&rise_energy"
+.endc
+.end
