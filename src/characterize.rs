@@ -2,9 +2,7 @@ use crate::config::{CellSpec, Config};
 use crate::error::{Error, Result, read_text};
 use crate::function;
 use crate::kit::Kit;
-use crate::model::{
-    Arc, CellModel, Edge, Header, InputPin, LeakageState, OutputPin, Point, Sense, State, Table,
-};
+use crate::model::{Arc, CellModel, Edge, Header, InputPin, LeakageState, OutputPin, Point, Sense, State, Table};
 use crate::spice::deck::number;
 use crate::spice::measure::Output;
 use crate::spice::{Deck, Simulator, Template};
@@ -26,6 +24,7 @@ pub const GROWTH_ROUNDS: usize = 3;
 // Transient set-up
 pub const START_S: f64 = 10e-12;
 pub const STEP_FRACTION: f64 = 0.05;
+pub const STEP_MARGIN: f64 = 2.0;
 pub const EDGE_S: f64 = 60e-12;
 pub const EDGE_S_PER_F: f64 = 20e-9 / 1e-12;
 pub const SETTLE_EDGES: f64 = 8.0;
@@ -124,6 +123,8 @@ pub struct TableRecord {
 #[derive(Debug, Serialize)]
 pub struct Sidecar {
     pub generator: String,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub note: Option<String>,
     pub cell: String,
     pub point: Point,
     pub tables: Vec<TableRecord>,
@@ -132,6 +133,8 @@ pub struct Sidecar {
 pub struct Characterized {
     pub model: CellModel,
     pub sidecar: Sidecar,
+    /// points run again at a finer step
+    pub refined: usize,
 }
 
 /// Port order of the cell's subcircuit, checked against the configuration.
@@ -203,7 +206,9 @@ pub fn curvature_error(index: &[f64], values: &[f64], i: usize) -> f64 {
 /// Chooses which axes of a missed grid cell gain their midpoint.
 pub fn grow_axes(slews: &[f64], loads: &[f64], values: &[Vec<f64>], i: usize, j: usize) -> (bool, bool) {
     let column: Vec<f64> = values.iter().map(|row| 0.5 * (row[j] + row[j + 1])).collect();
-    let row: Vec<f64> = (0..loads.len()).map(|c| 0.5 * (values[i][c] + values[i + 1][c])).collect();
+    let row: Vec<f64> = (0..loads.len())
+        .map(|c| 0.5 * (values[i][c] + values[i + 1][c]))
+        .collect();
     let along_slew = curvature_error(slews, &column, i);
     let along_load = curvature_error(loads, &row, j);
     let limit = (CENTRE_TOLERANCE * values[i][j].abs()).max(CENTRE_TOLERANCE_NS);
@@ -221,7 +226,10 @@ fn bits(v: f64) -> u64 {
 }
 
 fn insert_sorted(index: &mut Vec<f64>, value: f64) {
-    if !index.iter().any(|v| (v - value).abs() <= 1e-12 * value.abs().max(1e-30)) {
+    if !index
+        .iter()
+        .any(|v| (v - value).abs() <= 1e-12 * value.abs().max(1e-30))
+    {
         index.push(value);
         index.sort_by(|a, b| a.partial_cmp(b).expect("finite index"));
     }
@@ -246,22 +254,38 @@ struct Geometry {
     stop: f64,
 }
 
+/// Output edge of a weak cell at 25 C and 1.80 V.
+fn nominal_edge(load_pf: f64) -> f64 {
+    EDGE_S + EDGE_S_PER_F * load_pf * 1e-12
+}
+
 /// Expected output edge, generous on purpose: it sets the stop time, and a run whose
 /// output has not settled by then fails rather than being measured short.
 fn expected_edge(point: &Point, load_pf: f64) -> f64 {
     let slowdown = (1.8 / point.vdd).powi(3) * (1.0 + (point.temp - 25.0).abs() / 65.0);
-    (EDGE_S + EDGE_S_PER_F * load_pf * 1e-12) * slowdown
+    nominal_edge(load_pf) * slowdown
 }
 
 fn geometry(header: &Header, point: &Point, slew_ns: f64, load_pf: f64, step_fraction: f64) -> Geometry {
     let span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
     let ramp = slew_ns * 1e-9 * header.slew_derate_from_library / span;
-    let edge = expected_edge(point, load_pf);
     Geometry {
         ramp,
-        step: step_fraction * ramp.min(edge),
-        stop: START_S + ramp + SETTLE_EDGES * edge,
+        step: step_fraction * ramp.min(nominal_edge(load_pf)),
+        stop: START_S + ramp + SETTLE_EDGES * expected_edge(point, load_pf),
     }
+}
+
+/// Full rail-to-rail time of an output edge whose threshold-to-threshold time was measured.
+fn measured_edge(header: &Header, transition_ns: f64) -> f64 {
+    let span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
+    transition_ns * 1e-9 * header.slew_derate_from_library / span
+}
+
+/// A run whose step is more than twice the wanted fraction of the output edge that it
+/// measured has too few time points on that edge and must run again.
+pub fn step_too_coarse(step: f64, edge: f64, step_fraction: f64) -> bool {
+    step > STEP_MARGIN * step_fraction * edge
 }
 
 fn level(value: bool, vdd: f64) -> String {
@@ -287,6 +311,8 @@ pub struct Characterizer<'a> {
     ports: Vec<String>,
     pins: Vec<PinPlan>,
     samples: HashMap<Key, Sample>,
+    finer_steps: HashMap<Key, f64>,
+    refined: usize,
     leakage_w: BTreeMap<Vec<bool>, f64>,
 }
 
@@ -309,7 +335,10 @@ impl<'a> Characterizer<'a> {
                     states.push((state, output.name.clone(), sense));
                 }
             }
-            pins.push(PinPlan { pin: pin.clone(), states });
+            pins.push(PinPlan {
+                pin: pin.clone(),
+                states,
+            });
         }
         Ok(Characterizer {
             job,
@@ -318,6 +347,8 @@ impl<'a> Characterizer<'a> {
             ports,
             pins,
             samples: HashMap::new(),
+            finer_steps: HashMap::new(),
+            refined: 0,
             leakage_w: BTreeMap::new(),
         })
     }
@@ -448,7 +479,9 @@ impl<'a> Characterizer<'a> {
 
     // Timing and energy
 
-    fn timing_run(&self, pin: usize, state: usize, input_edge: Edge, slew: f64, load: f64) -> Result<(String, String)> {
+    fn timing_run(&self, key: &Key) -> Result<(String, String)> {
+        let (pin, state, input_edge) = (key.pin, key.state, key.input_edge);
+        let (slew, load) = (f64::from_bits(key.slew), f64::from_bits(key.load));
         let job = self.job;
         let header = &job.kit.header;
         let vdd = job.point.vdd;
@@ -459,6 +492,7 @@ impl<'a> Characterizer<'a> {
             Sense::NegativeUnate => input_edge.opposite(),
         };
         let g = geometry(header, job.point, slew, load, job.step_fraction);
+        let step = self.step_of(key);
         let (from, to) = match input_edge {
             Edge::Rise => (0.0, vdd),
             Edge::Fall => (vdd, 0.0),
@@ -495,7 +529,7 @@ impl<'a> Characterizer<'a> {
         fields.insert("period", number(4.0 * g.stop));
         fields.insert("output", output.clone());
         fields.insert("load", number(load * 1e-12));
-        fields.insert("step", number(g.step));
+        fields.insert("step", number(step));
         fields.insert("stop", number(g.stop));
         fields.insert("input_mid", number(vdd * input_mid / 100.0));
         fields.insert("input_edge", input_edge.name().to_string());
@@ -540,7 +574,8 @@ impl<'a> Characterizer<'a> {
             });
         }
         let input_before = key.input_edge == Edge::Fall;
-        let leakage = 0.5 * (self.leakage_of(side, &plan.pin, input_before) + self.leakage_of(side, &plan.pin, !input_before));
+        let leakage =
+            0.5 * (self.leakage_of(side, &plan.pin, input_before) + self.leakage_of(side, &plan.pin, !input_before));
         let supply = -vdd * (charge_vpwr + charge_vpb);
         let load_energy = match output_edge {
             Edge::Rise => load * 1e-12 * vdd * vdd,
@@ -554,39 +589,73 @@ impl<'a> Characterizer<'a> {
         })
     }
 
-    /// Simulates every listed point not yet sampled, one deck per related pin.
+    fn step_of(&self, key: &Key) -> f64 {
+        self.finer_steps.get(key).copied().unwrap_or_else(|| {
+            let (slew, load) = (f64::from_bits(key.slew), f64::from_bits(key.load));
+            geometry(&self.job.kit.header, self.job.point, slew, load, self.job.step_fraction).step
+        })
+    }
+
+    fn too_coarse(&self, key: &Key) -> bool {
+        let edge = measured_edge(&self.job.kit.header, self.samples[key].transition);
+        step_too_coarse(self.step_of(key), edge, self.job.step_fraction)
+    }
+
+    /// Simulates every listed point not yet sampled, one deck per related pin. A point
+    /// whose output edge turned out too fast for its step runs again in a deck of its own.
     fn simulate(&mut self, wanted: BTreeSet<Key>, round: &str) -> Result<()> {
+        let fresh: Vec<Key> = wanted.into_iter().filter(|k| !self.samples.contains_key(k)).collect();
+        self.run_keys(&fresh, round)?;
+
+        let coarse: Vec<Key> = fresh.iter().filter(|k| self.too_coarse(k)).copied().collect();
+        for key in &coarse {
+            let edge = measured_edge(&self.job.kit.header, self.samples[key].transition);
+            self.finer_steps.insert(*key, self.job.step_fraction * edge);
+        }
+        self.run_keys(&coarse, &format!("{round}_fine"))?;
+        if let Some(key) = coarse.iter().find(|k| self.too_coarse(k)) {
+            let plan = &self.pins[key.pin];
+            return Err(Error::Simulation {
+                cell: self.job.cell.name.clone(),
+                point: self.job.point.name.clone(),
+                deck: self.job.work.join(format!("timing_{}_{round}_fine.sp", plan.pin)),
+                message: format!(
+                    "{} {} at slew {} ns and load {} pF: the output edge is still too fast for the finer step",
+                    plan.pin,
+                    key.input_edge.name(),
+                    f64::from_bits(key.slew),
+                    f64::from_bits(key.load)
+                ),
+            });
+        }
+        self.refined += coarse.len();
+        Ok(())
+    }
+
+    fn run_keys(&mut self, keys: &[Key], round: &str) -> Result<()> {
         let mut by_pin: BTreeMap<usize, Vec<Key>> = BTreeMap::new();
-        for key in wanted {
-            if !self.samples.contains_key(&key) {
-                by_pin.entry(key.pin).or_default().push(key);
-            }
+        for key in keys {
+            by_pin.entry(key.pin).or_default().push(*key);
         }
         if by_pin.is_empty() {
             return Ok(());
         }
         let mut decks = Vec::new();
-        let mut keys = Vec::new();
+        let mut groups = Vec::new();
         for (pin, list) in &by_pin {
             let mut runs = Vec::new();
             let mut tags = Vec::new();
             for key in list {
-                let (tag, text) = self.timing_run(
-                    key.pin,
-                    key.state,
-                    key.input_edge,
-                    f64::from_bits(key.slew),
-                    f64::from_bits(key.load),
-                )?;
+                let (tag, text) = self.timing_run(key)?;
                 runs.push(text);
                 tags.push((tag, 6));
             }
             let name = format!("timing_{}_{round}", self.pins[*pin].pin);
             decks.push(self.deck(&name, "timing and energy", runs, tags.clone())?);
-            keys.push((list.clone(), tags));
+            groups.push((list.clone(), tags));
         }
         let outputs = self.run(&decks, &format!("{} {round}", self.job.cell.name))?;
-        for ((list, tags), (output, deck)) in keys.into_iter().zip(outputs.iter().zip(&decks)) {
+        for ((list, tags), (output, deck)) in groups.into_iter().zip(outputs.iter().zip(&decks)) {
             for (key, (tag, _)) in list.into_iter().zip(tags) {
                 let sample = self.sample_from(&key, &output[&tag], &deck.path)?;
                 self.samples.insert(key, sample);
@@ -682,7 +751,13 @@ impl<'a> Characterizer<'a> {
         table
             .slews
             .iter()
-            .map(|&s| table.loads.iter().map(|&l| pick(&self.slowest_at(table, s, l).1)).collect())
+            .map(|&s| {
+                table
+                    .loads
+                    .iter()
+                    .map(|&l| pick(&self.slowest_at(table, s, l).1))
+                    .collect()
+            })
             .collect()
     }
 
@@ -744,7 +819,10 @@ impl<'a> Characterizer<'a> {
         let mut plan = Vec::new();
         for (p, pin) in self.pins.iter().enumerate() {
             if pin.states.is_empty() {
-                return Err(Error::Config(format!("{} has no side state that makes it switch an output", pin.pin)));
+                return Err(Error::Config(format!(
+                    "{} has no side state that makes it switch an output",
+                    pin.pin
+                )));
             }
             for (s, (side, output, _)) in pin.states.iter().enumerate() {
                 let (slews, loads) = self.grid(output)?;
@@ -875,11 +953,16 @@ impl<'a> Characterizer<'a> {
         };
         let sidecar = Sidecar {
             generator: format!("uxtc characterize {}", env!("CARGO_PKG_VERSION")),
+            note: crate::extrapolation_note(job.point).map(str::to_string),
             cell: job.cell.name.clone(),
             point: job.point.clone(),
             tables: records,
         };
-        Ok(Characterized { model, sidecar })
+        Ok(Characterized {
+            model,
+            sidecar,
+            refined: self.refined,
+        })
     }
 
     fn assemble(&self, tables: &[TablePlan]) -> Result<(Vec<OutputPin>, Vec<TableRecord>)> {
@@ -1048,6 +1131,63 @@ impl Characterizer<'_> {
 mod tests {
     use super::*;
 
+    fn a21oi() -> (crate::config::Config, std::path::PathBuf) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = crate::config::Config::load(&root.join("config")).unwrap();
+        let scratch = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/netlists");
+        std::fs::create_dir_all(&scratch).unwrap();
+        (config, scratch)
+    }
+
+    #[test]
+    fn extracted_netlist_gives_the_port_order() {
+        let (config, _) = a21oi();
+        let cell = config.cell("a21oi_1").unwrap();
+        let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sky130_fd_sc_hd__a21oi_1.spice");
+        let ports = subckt_ports(&netlist, cell).unwrap();
+        assert_eq!(ports.len(), 8);
+    }
+
+    #[test]
+    fn missing_netlist_fails_naming_it() {
+        let (config, scratch) = a21oi();
+        let cell = config.cell("a21oi_1").unwrap();
+        let error = subckt_ports(&scratch.join("absent.spice"), cell)
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("absent.spice"), "{error}");
+    }
+
+    #[test]
+    fn garbled_netlists_fail() {
+        let (config, scratch) = a21oi();
+        let cell = config.cell("a21oi_1").unwrap();
+        let cases = [
+            (
+                "other_cell.spice",
+                ".subckt sky130_fd_sc_hd__a21o_1 A1 A2 B1 VGND VNB VPB VPWR X\n.ends\n",
+            ),
+            (
+                "missing_port.spice",
+                ".subckt sky130_fd_sc_hd__a21oi_1 A1 A2 B1 VGND VNB VPB VPWR\n.ends\n",
+            ),
+            (
+                "extra_port.spice",
+                ".subckt sky130_fd_sc_hd__a21oi_1 A1 A2 B1 C1 VGND VNB VPB VPWR Y\n.ends\n",
+            ),
+            (
+                "repeated_port.spice",
+                ".subckt sky130_fd_sc_hd__a21oi_1 A1 A2 B1 VGND VNB VPB VPWR Y Y\n.ends\n",
+            ),
+            ("empty.spice", ""),
+        ];
+        for (name, text) in cases {
+            let path = scratch.join(name);
+            std::fs::write(&path, text).unwrap();
+            assert!(subckt_ports(&path, cell).is_err(), "{name} was accepted");
+        }
+    }
+
     #[test]
     fn slowest_picks_the_largest_in_either_order() {
         assert_eq!(slowest(&[0.10, 0.12]), Some(1));
@@ -1121,9 +1261,8 @@ mod tests {
         assert!(largest_change(&[], &[]).is_err());
     }
 
-    #[test]
-    fn stop_time_covers_the_ramp_and_the_edge() {
-        let header = Header {
+    fn header() -> Header {
+        Header {
             time_unit: "1ns".into(),
             voltage_unit: "1V".into(),
             current_unit: "1mA".into(),
@@ -1139,7 +1278,12 @@ mod tests {
             slew_upper_threshold_pct_rise: 80.0,
             slew_upper_threshold_pct_fall: 80.0,
             slew_derate_from_library: 1.0,
-        };
+        }
+    }
+
+    #[test]
+    fn stop_time_covers_the_ramp_and_the_edge() {
+        let header = header();
         let point = Point {
             name: "tt_025C_1v80".into(),
             process: "tt".into(),
@@ -1151,5 +1295,26 @@ mod tests {
         assert!((g.ramp - 100e-12).abs() < 1e-18);
         assert!((g.step - STEP_FRACTION * 80e-12).abs() < 1e-18);
         assert!(g.stop > START_S + g.ramp + 5.0 * 80e-12);
+
+        // the step follows the nominal edge, and the stop time the slow one at -40 C
+        let cold = Point { temp: -40.0, ..point };
+        let slow = geometry(&header, &cold, 1.5, 0.1, STEP_FRACTION);
+        assert!((slow.step - STEP_FRACTION * nominal_edge(0.1)).abs() < 1e-18);
+        assert!(slow.stop > START_S + slow.ramp + SETTLE_EDGES * 2.0 * nominal_edge(0.1) * 0.999);
+    }
+
+    #[test]
+    fn step_rule_is_twice_the_fraction_of_the_measured_edge() {
+        let edge = 400e-12;
+        let limit = STEP_MARGIN * STEP_FRACTION * edge;
+        assert!(!step_too_coarse(limit * 0.999, edge, STEP_FRACTION));
+        assert!(step_too_coarse(limit * 1.001, edge, STEP_FRACTION));
+        assert!(step_too_coarse(limit, edge * 0.999, STEP_FRACTION));
+    }
+
+    #[test]
+    fn measured_edge_spans_rail_to_rail() {
+        let header = header();
+        assert!((measured_edge(&header, 0.06) - 100e-12).abs() < 1e-18);
     }
 }

@@ -101,17 +101,10 @@ impl Config {
     }
 
     pub fn point(&self, name: &str, cold_study: bool) -> Result<&Point> {
-        let point = self
-            .points
-            .iter()
-            .find(|point| point.name == name)
-            .ok_or_else(|| {
-                let known: Vec<&str> = self.points.iter().map(|p| p.name.as_str()).collect();
-                Error::Config(format!(
-                    "unknown point {name} (known points: {})",
-                    known.join(", ")
-                ))
-            })?;
+        let point = self.points.iter().find(|point| point.name == name).ok_or_else(|| {
+            let known: Vec<&str> = self.points.iter().map(|p| p.name.as_str()).collect();
+            Error::Config(format!("unknown point {name} (known points: {})", known.join(", ")))
+        })?;
         if point.temp < COLDEST_TEMPERATURE && !cold_study {
             return Err(Error::Config(format!(
                 "point {name} at {} C lies below -40 C, where the models are extrapolated, and runs only with --cold-study",
@@ -129,10 +122,7 @@ impl Config {
             .find(|cell| cell.name == name || cell.name == full)
             .ok_or_else(|| {
                 let known: Vec<&str> = self.cells.iter().map(|c| c.name.as_str()).collect();
-                Error::Config(format!(
-                    "unknown cell {name} (known cells: {})",
-                    known.join(", ")
-                ))
+                Error::Config(format!("unknown cell {name} (known cells: {})", known.join(", ")))
             })
     }
 }
@@ -172,8 +162,7 @@ fn expand(path: &Path, key: &str, text: &str, pdk_root: Option<&str>) -> Result<
         let length = if tail.starts_with("${PDK_ROOT}") {
             "${PDK_ROOT}".len()
         } else if tail.starts_with("$PDK_ROOT")
-            && !tail["$PDK_ROOT".len()..]
-                .starts_with(|c: char| c.is_ascii_alphanumeric() || c == '_')
+            && !tail["$PDK_ROOT".len()..].starts_with(|c: char| c.is_ascii_alphanumeric() || c == '_')
         {
             "$PDK_ROOT".len()
         } else {
@@ -182,12 +171,9 @@ fn expand(path: &Path, key: &str, text: &str, pdk_root: Option<&str>) -> Result<
                 format!("{key}: only $PDK_ROOT may be used in \"{text}\""),
             ));
         };
-        let root = pdk_root.filter(|root| !root.is_empty()).ok_or_else(|| {
-            parse_error(
-                path,
-                format!("{key}: PDK_ROOT is not set, needed for \"{text}\""),
-            )
-        })?;
+        let root = pdk_root
+            .filter(|root| !root.is_empty())
+            .ok_or_else(|| parse_error(path, format!("{key}: PDK_ROOT is not set, needed for \"{text}\"")))?;
         expanded.push_str(root);
         rest = &tail[length..];
     }
@@ -201,18 +187,12 @@ fn load_kit(path: &Path, file: KitFile, pdk_root: Option<&str>) -> Result<KitCon
         .ok_or_else(|| parse_error(path, "PDK_ROOT is not set".to_string()))?;
     for (key, value) in [("name", &file.name), ("pdk", &file.pdk)] {
         if value.is_empty() || value.contains(['/', '\\']) || value.starts_with('.') {
-            return Err(parse_error(
-                path,
-                format!("{key} \"{value}\" is not a plain name"),
-            ));
+            return Err(parse_error(path, format!("{key} \"{value}\" is not a plain name")));
         }
     }
 
     // Kit presence
-    let library = Path::new(root)
-        .join(&file.pdk)
-        .join("libs.ref")
-        .join(&file.name);
+    let library = Path::new(root).join(&file.pdk).join("libs.ref").join(&file.name);
     if !library.is_dir() {
         return Err(Error::Kit(format!(
             "{}: kit {} of {} not found at {}",
@@ -237,11 +217,7 @@ fn load_kit(path: &Path, file: KitFile, pdk_root: Option<&str>) -> Result<KitCon
         ("models", &kit.models, false),
         ("mag", &kit.mag, true),
     ] {
-        let present = if folder {
-            target.is_dir()
-        } else {
-            target.is_file()
-        };
+        let present = if folder { target.is_dir() } else { target.is_file() };
         if !present {
             return Err(Error::Kit(format!(
                 "{}: {key} {} not found",
@@ -261,34 +237,22 @@ fn check_points(path: &Path, entries: Vec<PointEntry>) -> Result<Vec<Point>> {
     let mut points = Vec::new();
     for entry in entries {
         if entry.name.is_empty() || entry.process.is_empty() {
-            return Err(parse_error(
-                path,
-                "a point has an empty name or process".to_string(),
-            ));
+            return Err(parse_error(path, "a point has an empty name or process".to_string()));
         }
         if !names.insert(entry.name.clone()) {
-            return Err(parse_error(
-                path,
-                format!("point {} is listed twice", entry.name),
-            ));
+            return Err(parse_error(path, format!("point {} is listed twice", entry.name)));
         }
         if !(entry.vdd.is_finite() && entry.vdd > 0.0) {
             return Err(parse_error(
                 path,
-                format!(
-                    "point {}: vdd {} is not a positive voltage",
-                    entry.name, entry.vdd
-                ),
+                format!("point {}: vdd {} is not a positive voltage", entry.name, entry.vdd),
             ));
         }
         // Below absolute zero or far above any model card
         if !(entry.temp.is_finite() && entry.temp > -273.15 && entry.temp <= 200.0) {
             return Err(parse_error(
                 path,
-                format!(
-                    "point {}: temp {} C is out of range",
-                    entry.name, entry.temp
-                ),
+                format!("point {}: temp {} C is out of range", entry.name, entry.temp),
             ));
         }
         points.push(Point {
@@ -324,11 +288,7 @@ fn check_cells(path: &Path, kit: &str, cells: &[CellSpec]) -> Result<()> {
 
         // Pins
         let mut pins = BTreeSet::new();
-        for pin in cell
-            .inputs
-            .iter()
-            .chain(cell.outputs.iter().map(|output| &output.name))
-        {
+        for pin in cell.inputs.iter().chain(cell.outputs.iter().map(|output| &output.name)) {
             if pin.is_empty() {
                 return Err(fail("empty pin name".to_string()));
             }
@@ -417,16 +377,9 @@ mod tests {
             config.kit.liberty,
             base.join("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
         );
-        assert_eq!(
-            config.kit.models,
-            base.join("libs.tech/combined/sky130.lib.spice")
-        );
+        assert_eq!(config.kit.models, base.join("libs.tech/combined/sky130.lib.spice"));
 
-        let points: Vec<(&str, f64, f64)> = config
-            .points
-            .iter()
-            .map(|p| (p.name.as_str(), p.vdd, p.temp))
-            .collect();
+        let points: Vec<(&str, f64, f64)> = config.points.iter().map(|p| (p.name.as_str(), p.vdd, p.temp)).collect();
         assert_eq!(
             points,
             [
@@ -447,9 +400,7 @@ mod tests {
     fn pins_match_extracted_netlists() {
         let config = Config::load(&root().join("config")).unwrap();
         for cell in &config.cells {
-            let path = root()
-                .join("tests/cases")
-                .join(format!("{}.spice", cell.name));
+            let path = root().join("tests/cases").join(format!("{}.spice", cell.name));
             let text = std::fs::read_to_string(&path).unwrap();
             let line = text
                 .lines()
@@ -570,8 +521,7 @@ mod tests {
 
     #[test]
     fn unknown_key_is_rejected() {
-        let points =
-            real_text("points.toml").replacen("temp = 25", "temp = 25\ncorner = \"tt\"", 1);
+        let points = real_text("points.toml").replacen("temp = 25", "temp = 25\ncorner = \"tt\"", 1);
         assert_ne!(points, real_text("points.toml"));
         let dir = scratch(&[("points.toml", &points)]);
         let message = Config::load(&dir).unwrap_err().to_string();

@@ -155,16 +155,11 @@ impl Parser {
     }
 
     fn spaced(&self) -> bool {
-        self.tokens
-            .get(self.position)
-            .is_some_and(|(_, spaced)| *spaced)
+        self.tokens.get(self.position).is_some_and(|(_, spaced)| *spaced)
     }
 
     fn advance(&mut self) -> Option<Token> {
-        let token = self
-            .tokens
-            .get(self.position)
-            .map(|(token, _)| token.clone());
+        let token = self.tokens.get(self.position).map(|(token, _)| token.clone());
         self.position += 1;
         token
     }
@@ -185,8 +180,7 @@ impl Parser {
                 Some(Token::And) => {
                     self.advance();
                 }
-                Some(Token::Name(_) | Token::Constant(_) | Token::Not | Token::Open)
-                    if self.spaced() => {}
+                Some(Token::Name(_) | Token::Constant(_) | Token::Not | Token::Open) if self.spaced() => {}
                 _ => break,
             }
             expr = Expr::And(Box::new(expr), Box::new(self.xor()?));
@@ -236,17 +230,12 @@ impl Parser {
 
 pub fn parse(text: &str) -> Result<Expr, String> {
     let tokens = tokenize(text).map_err(|message| format!("function \"{text}\": {message}"))?;
-    let mut parser = Parser {
-        tokens,
-        position: 0,
-    };
+    let mut parser = Parser { tokens, position: 0 };
     let expr = parser
         .or()
         .map_err(|message| format!("function \"{text}\": {message}"))?;
     if let Some(token) = parser.peek() {
-        return Err(format!(
-            "function \"{text}\": unexpected {token} after the expression"
-        ));
+        return Err(format!("function \"{text}\": unexpected {token} after the expression"));
     }
     Ok(expr)
 }
@@ -293,11 +282,7 @@ pub fn side_states(expr: &Expr, inputs: &[String], related: &str) -> Vec<(State,
 pub fn when(state: &State, order: &[String]) -> String {
     let mut terms = Vec::new();
     let term = |name: &str, value: bool| {
-        if value {
-            name.to_string()
-        } else {
-            format!("!{name}")
-        }
+        if value { name.to_string() } else { format!("!{name}") }
     };
     for name in order {
         if let Some(&value) = state.get(name) {
@@ -323,10 +308,7 @@ mod tests {
     }
 
     fn values(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
-        pairs
-            .iter()
-            .map(|(name, value)| (name.to_string(), *value))
-            .collect()
+        pairs.iter().map(|(name, value)| (name.to_string(), *value)).collect()
     }
 
     fn truth_table(text: &str, inputs: &[&str]) -> Vec<bool> {
@@ -369,10 +351,7 @@ mod tests {
             truth_table("A&B^C", &["A", "B", "C"]),
             truth_table("A&(B^C)", &["A", "B", "C"])
         );
-        assert_eq!(
-            truth_table("!A^B", &["A", "B"]),
-            truth_table("(!A)^B", &["A", "B"])
-        );
+        assert_eq!(truth_table("!A^B", &["A", "B"]), truth_table("(!A)^B", &["A", "B"]));
         assert_eq!(
             truth_table("A B' + C", &["A", "B", "C"]),
             truth_table("(A&!B)|C", &["A", "B", "C"])
@@ -498,16 +477,9 @@ mod tests {
         );
 
         let carry = side_states(&parse("(A&B) | (A&CIN) | (B&CIN)").unwrap(), &inputs, "CIN");
-        let states: Vec<String> = carry
-            .iter()
-            .map(|(state, _)| when(state, &inputs))
-            .collect();
+        let states: Vec<String> = carry.iter().map(|(state, _)| when(state, &inputs)).collect();
         assert_eq!(states, ["!A&B", "A&!B"]);
-        assert!(
-            carry
-                .iter()
-                .all(|(_, sense)| *sense == Sense::PositiveUnate)
-        );
+        assert!(carry.iter().all(|(_, sense)| *sense == Sense::PositiveUnate));
     }
 
     #[test]

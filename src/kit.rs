@@ -84,16 +84,11 @@ pub fn header(library: &Group) -> std::result::Result<Header, String> {
                 .parse()
                 .ok()
                 .filter(|v: &f64| v.is_finite() && *v > 0.0)
-                .ok_or_else(|| {
-                    format!("capacitive_load_unit scale {scale:?} is not a positive number")
-                })?;
+                .ok_or_else(|| format!("capacitive_load_unit scale {scale:?} is not a positive number"))?;
             (scale, unit.clone())
         }
         other => {
-            return Err(format!(
-                "capacitive_load_unit has {} arguments, not 2",
-                other.len()
-            ));
+            return Err(format!("capacitive_load_unit has {} arguments, not 2", other.len()));
         }
     };
 
@@ -130,13 +125,8 @@ impl Kit {
 
 /// The index of the cell_rise and cell_fall tables of each output pin of a
 /// cell. All delay tables of one pin must agree.
-pub fn output_grids(
-    library: &Group,
-    cell: &str,
-) -> std::result::Result<BTreeMap<String, Grid>, String> {
-    let group = library
-        .find("cell", cell)
-        .ok_or_else(|| format!("no cell {cell}"))?;
+pub fn output_grids(library: &Group, cell: &str) -> std::result::Result<BTreeMap<String, Grid>, String> {
+    let group = library.find("cell", cell).ok_or_else(|| format!("no cell {cell}"))?;
     let mut grids = BTreeMap::new();
     for pin in group.groups_of("pin") {
         let pin_name = pin.name().unwrap_or("?");
@@ -204,11 +194,7 @@ pub fn header_matches(ours: &Group, kit: &Header) -> std::result::Result<(), Str
         ("time_unit", &found.time_unit, &kit.time_unit),
         ("voltage_unit", &found.voltage_unit, &kit.voltage_unit),
         ("current_unit", &found.current_unit, &kit.current_unit),
-        (
-            "leakage_power_unit",
-            &found.leakage_power_unit,
-            &kit.leakage_power_unit,
-        ),
+        ("leakage_power_unit", &found.leakage_power_unit, &kit.leakage_power_unit),
         (
             "pulling_resistance_unit",
             &found.pulling_resistance_unit,
@@ -392,10 +378,7 @@ mod tests {
         changed.slew_upper_threshold_pct_rise = 90.0;
         let lib = writer::library(&changed, &at, "uxtc_tt_n40C_1v20", &[], "header test");
         let message = header_matches(&lib, &kit.header).unwrap_err();
-        assert!(
-            message.contains("slew_upper_threshold_pct_rise"),
-            "{message}"
-        );
+        assert!(message.contains("slew_upper_threshold_pct_rise"), "{message}");
     }
 
     #[test]
@@ -417,11 +400,7 @@ mod tests {
         let mut changed = kit.clone();
         changed.time_unit = "1ps".into();
         let lib = writer::library(&changed, &at, "x", &[], "");
-        assert!(
-            header_matches(&lib, &kit)
-                .unwrap_err()
-                .contains("time_unit")
-        );
+        assert!(header_matches(&lib, &kit).unwrap_err().contains("time_unit"));
 
         let mut changed = kit.clone();
         changed.slew_derate_from_library = 0.5;
@@ -434,11 +413,7 @@ mod tests {
 
         let mut lib = writer::library(&kit, &at, "x", &[], "");
         lib.attributes.retain(|(n, _)| n != "current_unit");
-        assert!(
-            header_matches(&lib, &kit)
-                .unwrap_err()
-                .contains("current_unit")
-        );
+        assert!(header_matches(&lib, &kit).unwrap_err().contains("current_unit"));
     }
 
     #[test]
@@ -459,23 +434,15 @@ mod tests {
     #[test]
     fn missing_kit_fails_naming_the_file() {
         let liberty = case("nokit/libs.ref/lib/nokit__tt_025C_1v80.lib");
-        let message = read(
-            &liberty,
-            &case("kit_small.lef"),
-            &cells(&["sky130_fd_sc_hd__inv_1"]),
-        )
-        .unwrap_err()
-        .to_string();
+        let message = read(&liberty, &case("kit_small.lef"), &cells(&["sky130_fd_sc_hd__inv_1"]))
+            .unwrap_err()
+            .to_string();
         assert!(message.contains("nokit__tt_025C_1v80.lib"), "{message}");
 
         let lef = case("nokit/libs.ref/lef/nokit.lef");
-        let message = read(
-            &case("kit_small.lib"),
-            &lef,
-            &cells(&["sky130_fd_sc_hd__inv_1"]),
-        )
-        .unwrap_err()
-        .to_string();
+        let message = read(&case("kit_small.lib"), &lef, &cells(&["sky130_fd_sc_hd__inv_1"]))
+            .unwrap_err()
+            .to_string();
         assert!(message.contains("nokit.lef"), "{message}");
     }
 
@@ -518,14 +485,9 @@ mod tests {
     fn missing_header_field_fails() {
         let text = read_text(&case("kit_small.lib")).unwrap();
         let mut library = parse(&text).unwrap();
-        library
-            .attributes
-            .retain(|(n, _)| n != "slew_lower_threshold_pct_fall");
+        library.attributes.retain(|(n, _)| n != "slew_lower_threshold_pct_fall");
         let message = header(&library).unwrap_err();
-        assert!(
-            message.contains("slew_lower_threshold_pct_fall"),
-            "{message}"
-        );
+        assert!(message.contains("slew_lower_threshold_pct_fall"), "{message}");
     }
 
     #[test]

@@ -68,20 +68,12 @@ impl Group {
             .parse()
             .map_err(|_| format!("{}: `{}` is not a number: {:?}", self.label(), name, text))?;
         if !value.is_finite() {
-            return Err(format!(
-                "{}: `{}` is not finite: {:?}",
-                self.label(),
-                name,
-                text
-            ));
+            return Err(format!("{}: `{}` is not finite: {:?}", self.label(), name, text));
         }
         Ok(value)
     }
 
-    pub fn groups_of<'a, 'k>(
-        &'a self,
-        kind: &'k str,
-    ) -> impl Iterator<Item = &'a Group> + use<'a, 'k> {
+    pub fn groups_of<'a, 'k>(&'a self, kind: &'k str) -> impl Iterator<Item = &'a Group> + use<'a, 'k> {
         self.groups.iter().filter(move |g| g.kind == kind)
     }
 
@@ -95,14 +87,12 @@ impl Group {
     }
 
     pub fn push_simple(&mut self, name: &str, value: impl Into<String>) {
-        self.attributes
-            .push((name.to_string(), Value::Simple(value.into())));
+        self.attributes.push((name.to_string(), Value::Simple(value.into())));
     }
 
     pub fn push_complex<S: Into<String>>(&mut self, name: &str, args: impl IntoIterator<Item = S>) {
         let args = args.into_iter().map(Into::into).collect();
-        self.attributes
-            .push((name.to_string(), Value::Complex(args)));
+        self.attributes.push((name.to_string(), Value::Complex(args)));
     }
 }
 
@@ -127,11 +117,7 @@ pub fn parse(text: &str) -> std::result::Result<Group, String> {
 
 fn line_of(text: &str, at: &str) -> usize {
     let offset = text.len().saturating_sub(at.len());
-    text.as_bytes()[..offset]
-        .iter()
-        .filter(|&&b| b == b'\n')
-        .count()
-        + 1
+    text.as_bytes()[..offset].iter().filter(|&&b| b == b'\n').count() + 1
 }
 
 #[derive(Debug)]
@@ -224,11 +210,7 @@ fn quoted(input: &str) -> Parsed<'_, String> {
         return fail(input, "string is not closed");
     }
     let raw = &body[..end];
-    let text = if escaped {
-        unescape(raw)
-    } else {
-        raw.to_string()
-    };
+    let text = if escaped { unescape(raw) } else { raw.to_string() };
     Ok((&body[end + 1..], text))
 }
 
@@ -283,8 +265,7 @@ fn bare_value(input: &str) -> Parsed<'_, String> {
 
 fn bare_argument(input: &str) -> Parsed<'_, String> {
     let (rest, raw) =
-        take_while1(|c: char| !matches!(c, ',' | ')' | '(' | '"' | '\n' | '\\' | '{' | '}' | ';'))
-            .parse(input)?;
+        take_while1(|c: char| !matches!(c, ',' | ')' | '(' | '"' | '\n' | '\\' | '{' | '}' | ';')).parse(input)?;
     let value = raw.trim();
     if value.is_empty() {
         return fail(input, "empty argument");
@@ -335,10 +316,7 @@ fn statement(input: &str) -> Parsed<'_, Item> {
         };
         let (after, _) = blank(after)?;
         let (after, _) = opt(char(';')).parse(after)?;
-        return Ok((
-            after,
-            Item::Attribute(name.to_string(), Value::Simple(value)),
-        ));
+        return Ok((after, Item::Attribute(name.to_string(), Value::Simple(value))));
     }
 
     // Complex attribute or group
@@ -356,10 +334,7 @@ fn statement(input: &str) -> Parsed<'_, Item> {
             return Ok((after, Item::Group(group)));
         }
         let (after, _) = opt(char(';')).parse(after)?;
-        return Ok((
-            after,
-            Item::Attribute(name.to_string(), Value::Complex(args)),
-        ));
+        return Ok((after, Item::Attribute(name.to_string(), Value::Complex(args))));
     }
 
     fail(rest, format!("expected ':' or '(' after `{name}`"))
@@ -442,10 +417,7 @@ library (demo) {
         assert_eq!(library.complex("technology").unwrap(), &["cmos"]);
         assert_eq!(library.simple("delay_model"), Some("table_lookup"));
         assert_eq!(library.simple("time_unit"), Some("1ns"));
-        assert_eq!(
-            library.complex("capacitive_load_unit").unwrap(),
-            &["1.0", "pf"]
-        );
+        assert_eq!(library.complex("capacitive_load_unit").unwrap(), &["1.0", "pf"]);
         assert_eq!(library.number("nom_voltage").unwrap(), 1.8);
 
         let cell = library.find("cell", "inv").unwrap();
@@ -532,17 +504,13 @@ library (demo) {
     #[test]
     fn reads_the_shipped_library() {
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set");
-        let path = PathBuf::from(root)
-            .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+        let path = PathBuf::from(root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
         let library = read_file(&path).unwrap();
         assert_eq!(library.name(), Some("sky130_fd_sc_hd__tt_025C_1v80"));
         assert!(library.groups_of("cell").count() > 400);
         let cell = library.find("cell", "sky130_fd_sc_hd__a21oi_1").unwrap();
         assert_eq!(cell.number("area").unwrap(), 5.0048);
         assert_eq!(cell.groups_of("leakage_power").count(), 8);
-        assert_eq!(
-            library.simple("slew_upper_threshold_pct_rise"),
-            Some("80.00000000")
-        );
+        assert_eq!(library.simple("slew_upper_threshold_pct_rise"), Some("80.00000000"));
     }
 }

@@ -14,9 +14,7 @@ impl Table {
             Some(args) => numbers(args).map_err(|e| format!("{label}: index_2: {e}"))?,
             None => Vec::new(),
         };
-        let rows = g
-            .complex("values")
-            .ok_or_else(|| format!("{label} has no values"))?;
+        let rows = g.complex("values").ok_or_else(|| format!("{label} has no values"))?;
 
         let values = if index_2.is_empty() {
             numbers(rows)
@@ -46,10 +44,7 @@ impl Table {
         let (i0, i1, u) = bracket(&self.index_1, slew);
         let (j0, j1, v) = bracket(&self.index_2, load);
         let y = |i: usize, j: usize| self.values[i][j];
-        (1.0 - u) * (1.0 - v) * y(i0, j0)
-            + u * (1.0 - v) * y(i1, j0)
-            + (1.0 - u) * v * y(i0, j1)
-            + u * v * y(i1, j1)
+        (1.0 - u) * (1.0 - v) * y(i0, j0) + u * (1.0 - v) * y(i1, j0) + (1.0 - u) * v * y(i0, j1) + u * v * y(i1, j1)
     }
 
     pub fn check(&self) -> Result<(), String> {
@@ -76,12 +71,7 @@ impl Table {
                 ));
             }
             if let Some(j) = row.iter().position(|v| !v.is_finite()) {
-                return Err(format!(
-                    "values row {} entry {} is {}",
-                    i + 1,
-                    j + 1,
-                    row[j]
-                ));
+                return Err(format!("values row {} entry {} is {}", i + 1, j + 1, row[j]));
             }
         }
         Ok(())
@@ -135,13 +125,8 @@ fn bracket(axis: &[f64], x: f64) -> (usize, usize, f64) {
 pub fn numbers(args: &[String]) -> Result<Vec<f64>, String> {
     let mut out = Vec::new();
     for arg in args {
-        for word in arg
-            .split([',', ' ', '\t', '\n', '\r'])
-            .filter(|w| !w.is_empty())
-        {
-            let value: f64 = word
-                .parse()
-                .map_err(|_| format!("{word:?} is not a number"))?;
+        for word in arg.split([',', ' ', '\t', '\n', '\r']).filter(|w| !w.is_empty()) {
+            let value: f64 = word.parse().map_err(|_| format!("{word:?} is not a number"))?;
             if !value.is_finite() {
                 return Err(format!("{word:?} is not finite"));
             }

@@ -2,9 +2,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 use super::reader::{Group, Value};
-use crate::model::{
-    Arc, CellModel, Header, InputPin, LeakageState, OutputPin, Point, Sense, Table,
-};
+use crate::model::{Arc, CellModel, Header, InputPin, LeakageState, OutputPin, Point, Sense, Table};
 
 const INDENT: &str = "  ";
 
@@ -80,18 +78,11 @@ pub fn number(value: f64) -> String {
 }
 
 fn list(values: &[f64]) -> String {
-    values
-        .iter()
-        .map(|&v| number(v))
-        .collect::<Vec<_>>()
-        .join(", ")
+    values.iter().map(|&v| number(v)).collect::<Vec<_>>().join(", ")
 }
 
 fn placeholder_index(count: usize) -> String {
-    (1..=count)
-        .map(|k| k.to_string())
-        .collect::<Vec<_>>()
-        .join(", ")
+    (1..=count).map(|k| k.to_string()).collect::<Vec<_>>().join(", ")
 }
 
 fn delay_template(rows: usize, columns: usize) -> String {
@@ -121,13 +112,7 @@ fn arc_tables(arc: &Arc) -> [&Table; 6] {
     ]
 }
 
-pub fn library(
-    header: &Header,
-    point: &Point,
-    library_name: &str,
-    cells: &[CellModel],
-    comment: &str,
-) -> Group {
+pub fn library(header: &Header, point: &Point, library_name: &str, cells: &[CellModel], comment: &str) -> Group {
     let mut lib = Group::new("library", &[library_name]);
 
     // Units and thresholds
@@ -148,30 +133,12 @@ pub fn library(
     let thresholds = [
         ("input_threshold_pct_rise", header.input_threshold_pct_rise),
         ("input_threshold_pct_fall", header.input_threshold_pct_fall),
-        (
-            "output_threshold_pct_rise",
-            header.output_threshold_pct_rise,
-        ),
-        (
-            "output_threshold_pct_fall",
-            header.output_threshold_pct_fall,
-        ),
-        (
-            "slew_lower_threshold_pct_rise",
-            header.slew_lower_threshold_pct_rise,
-        ),
-        (
-            "slew_lower_threshold_pct_fall",
-            header.slew_lower_threshold_pct_fall,
-        ),
-        (
-            "slew_upper_threshold_pct_rise",
-            header.slew_upper_threshold_pct_rise,
-        ),
-        (
-            "slew_upper_threshold_pct_fall",
-            header.slew_upper_threshold_pct_fall,
-        ),
+        ("output_threshold_pct_rise", header.output_threshold_pct_rise),
+        ("output_threshold_pct_fall", header.output_threshold_pct_fall),
+        ("slew_lower_threshold_pct_rise", header.slew_lower_threshold_pct_rise),
+        ("slew_lower_threshold_pct_fall", header.slew_lower_threshold_pct_fall),
+        ("slew_upper_threshold_pct_rise", header.slew_upper_threshold_pct_rise),
+        ("slew_upper_threshold_pct_fall", header.slew_upper_threshold_pct_fall),
         ("slew_derate_from_library", header.slew_derate_from_library),
     ];
     for (name, value) in thresholds {
@@ -188,12 +155,7 @@ pub fn library(
     conditions.push_simple("temperature", number(point.temp));
     lib.groups.push(conditions);
     lib.push_simple("default_operating_conditions", &point.name);
-    for (supply, volts) in [
-        ("VPWR", point.vdd),
-        ("VPB", point.vdd),
-        ("VGND", 0.0),
-        ("VNB", 0.0),
-    ] {
+    for (supply, volts) in [("VPWR", point.vdd), ("VPB", point.vdd), ("VGND", 0.0), ("VNB", 0.0)] {
         lib.push_complex("voltage_map", [supply.to_string(), number(volts)]);
     }
     lib.push_simple("comment", comment);
@@ -298,10 +260,7 @@ fn cell_group(cell: &CellModel) -> Group {
         for arc in &output.arcs {
             let mut power = Group::new("internal_power", &[]);
             power.push_simple("related_pin", &arc.related_pin);
-            for (kind, table) in [
-                ("rise_power", &arc.rise_power),
-                ("fall_power", &arc.fall_power),
-            ] {
+            for (kind, table) in [("rise_power", &arc.rise_power), ("fall_power", &arc.fall_power)] {
                 let template = power_template(table.rows(), table.columns());
                 power.groups.push(table_group(kind, &template, table));
             }
@@ -315,9 +274,7 @@ fn cell_group(cell: &CellModel) -> Group {
 /// One library holding every cell of the inputs, under the header of the
 /// first. Headers, operating conditions and same-named templates must agree.
 pub fn merge(libraries: &[Group], library_name: &str) -> Result<Group, String> {
-    let first = libraries
-        .first()
-        .ok_or_else(|| "no library to merge".to_string())?;
+    let first = libraries.first().ok_or_else(|| "no library to merge".to_string())?;
     let first_label = first.label();
 
     for other in &libraries[1..] {
@@ -336,12 +293,9 @@ pub fn merge(libraries: &[Group], library_name: &str) -> Result<Group, String> {
                 ));
             }
         }
-        let conditions =
-            |g: &Group| -> Vec<Group> { g.groups_of("operating_conditions").cloned().collect() };
+        let conditions = |g: &Group| -> Vec<Group> { g.groups_of("operating_conditions").cloned().collect() };
         if conditions(first) != conditions(other) {
-            return Err(format!(
-                "operating_conditions differ between {first_label} and {label}"
-            ));
+            return Err(format!("operating_conditions differ between {first_label} and {label}"));
         }
     }
 
@@ -355,11 +309,7 @@ pub fn merge(libraries: &[Group], library_name: &str) -> Result<Group, String> {
             let key = (g.kind.clone(), g.args.clone());
             match seen.get(&key) {
                 Some((kept, source)) if kept != g => {
-                    return Err(format!(
-                        "{} differs between {source} and {}",
-                        g.label(),
-                        lib.label()
-                    ));
+                    return Err(format!("{} differs between {source} and {}", g.label(), lib.label()));
                 }
                 Some(_) => {}
                 None => {
@@ -376,10 +326,7 @@ pub fn merge(libraries: &[Group], library_name: &str) -> Result<Group, String> {
         for cell in lib.groups_of("cell") {
             let name = cell.name().unwrap_or_default().to_string();
             if let Some(source) = cells.insert(name.clone(), lib.label()) {
-                return Err(format!(
-                    "cell {name} appears in both {source} and {}",
-                    lib.label()
-                ));
+                return Err(format!("cell {name} appears in both {source} and {}", lib.label()));
             }
             merged.groups.push(cell.clone());
         }
@@ -426,9 +373,7 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
         let when = state
             .simple("when")
             .ok_or_else(|| format!("cell {name}: leakage_power without `when`"))?;
-        let value = state
-            .number("value")
-            .map_err(|e| format!("cell {name}: {e}"))?;
+        let value = state.number("value").map_err(|e| format!("cell {name}: {e}"))?;
         leakage.push(LeakageState {
             when: when.to_string(),
             value,
@@ -438,9 +383,7 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
     let mut inputs = Vec::new();
     let mut outputs = Vec::new();
     for pin in g.groups_of("pin") {
-        let pin_name = pin
-            .name()
-            .ok_or_else(|| format!("cell {name}: pin without a name"))?;
+        let pin_name = pin.name().ok_or_else(|| format!("cell {name}: pin without a name"))?;
         let context = |e: String| format!("cell {name}: {e}");
         match pin.simple("direction") {
             Some("input") => inputs.push(InputPin {
@@ -450,9 +393,7 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
             }),
             Some("output") => outputs.push(output_from_group(pin).map_err(context)?),
             other => {
-                return Err(format!(
-                    "cell {name}: pin {pin_name} has direction {other:?}"
-                ));
+                return Err(format!("cell {name}: pin {pin_name} has direction {other:?}"));
             }
         }
     }
@@ -498,19 +439,12 @@ fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
         let power = powers
             .get(related)
             .and_then(|list| list.get(*count))
-            .ok_or_else(|| {
-                format!(
-                    "{context}: no internal_power for timing group {}",
-                    *count + 1
-                )
-            })?;
+            .ok_or_else(|| format!("{context}: no internal_power for timing group {}", *count + 1))?;
         *count += 1;
 
         let table = |g: &Group, kind: &str| -> Result<Table, String> {
             let mut found = g.groups_of(kind);
-            let group = found
-                .next()
-                .ok_or_else(|| format!("{context}: no {kind}"))?;
+            let group = found.next().ok_or_else(|| format!("{context}: no {kind}"))?;
             if found.next().is_some() {
                 return Err(format!("{context}: more than one {kind}"));
             }
@@ -585,12 +519,10 @@ mod tests {
             .into_iter()
             .take(rows)
             .collect();
-        let index_2: Vec<f64> = [
-            0.0005, 0.00115, 0.00265, 0.00609, 0.014, 0.0322, 0.0742, 0.15,
-        ]
-        .into_iter()
-        .take(columns)
-        .collect();
+        let index_2: Vec<f64> = [0.0005, 0.00115, 0.00265, 0.00609, 0.014, 0.0322, 0.0742, 0.15]
+            .into_iter()
+            .take(columns)
+            .collect();
         let values = (0..rows)
             .map(|i| {
                 (0..columns)
@@ -696,13 +628,7 @@ mod tests {
     }
 
     fn written(cells: &[CellModel], at: &Point) -> Group {
-        let lib = library(
-            &header(),
-            at,
-            &format!("uxtc_{}", at.name),
-            cells,
-            "test library",
-        );
+        let lib = library(&header(), at, &format!("uxtc_{}", at.name), cells, "test library");
         parse(&write_group(&lib)).unwrap()
     }
 
@@ -753,18 +679,12 @@ mod tests {
         assert_eq!(lib.simple("delay_model"), Some("table_lookup"));
         assert_eq!(lib.simple("time_unit"), Some("1ns"));
         assert_eq!(lib.simple("leakage_power_unit"), Some("1nW"));
-        assert_eq!(
-            lib.complex("capacitive_load_unit").unwrap(),
-            &["1.0000000", "pf"]
-        );
+        assert_eq!(lib.complex("capacitive_load_unit").unwrap(), &["1.0000000", "pf"]);
         assert_eq!(lib.number("slew_upper_threshold_pct_fall").unwrap(), 80.0);
         assert_eq!(lib.number("slew_derate_from_library").unwrap(), 1.0);
         assert_eq!(lib.number("nom_voltage").unwrap(), 1.2);
         assert_eq!(lib.number("nom_temperature").unwrap(), -40.0);
-        assert_eq!(
-            lib.simple("default_operating_conditions"),
-            Some("tt_n40C_1v20")
-        );
+        assert_eq!(lib.simple("default_operating_conditions"), Some("tt_n40C_1v20"));
         assert_eq!(lib.simple("comment"), Some("test library"));
         let conditions = lib.find("operating_conditions", "tt_n40C_1v20").unwrap();
         assert_eq!(conditions.number("voltage").unwrap(), 1.2);
@@ -792,19 +712,11 @@ mod tests {
         let vpwr = cell.find("pg_pin", "VPWR").unwrap();
         assert_eq!(vpwr.simple("pg_type"), Some("primary_power"));
         assert_eq!(vpwr.simple("related_bias_pin"), Some("VPB"));
-        assert_eq!(
-            cell.find("pg_pin", "VNB").unwrap().simple("pg_type"),
-            Some("pwell")
-        );
+        assert_eq!(cell.find("pg_pin", "VNB").unwrap().simple("pg_type"), Some("pwell"));
         let a = cell.find("pin", "A").unwrap();
         assert_eq!(a.number("capacitance").unwrap(), 0.0023);
         assert_eq!(a.simple("related_ground_pin"), Some("VGND"));
-        let timing = cell
-            .find("pin", "Y")
-            .unwrap()
-            .groups_of("timing")
-            .next()
-            .unwrap();
+        let timing = cell.find("pin", "Y").unwrap().groups_of("timing").next().unwrap();
         assert_eq!(timing.simple("timing_type"), Some("combinational"));
         assert_eq!(timing.simple("timing_sense"), Some("negative_unate"));
         assert!(timing.find("cell_rise", "del_1_7_7").is_some());
@@ -813,33 +725,17 @@ mod tests {
     #[test]
     fn one_template_per_grid_size() {
         let lib = written(&[mux(), inverter()], &point("tt_025C_1v80", 1.8, 25.0));
-        let delay: Vec<&str> = lib
-            .groups_of("lu_table_template")
-            .filter_map(Group::name)
-            .collect();
+        let delay: Vec<&str> = lib.groups_of("lu_table_template").filter_map(Group::name).collect();
         assert_eq!(delay, vec!["del_1_7_7", "del_1_7_8", "del_1_8_7"]);
-        let power: Vec<&str> = lib
-            .groups_of("power_lut_template")
-            .filter_map(Group::name)
-            .collect();
+        let power: Vec<&str> = lib.groups_of("power_lut_template").filter_map(Group::name).collect();
         assert_eq!(
             power,
-            vec![
-                "power_outputs_7_7",
-                "power_outputs_7_8",
-                "power_outputs_8_7"
-            ]
+            vec!["power_outputs_7_7", "power_outputs_7_8", "power_outputs_8_7"]
         );
         let template = lib.find("lu_table_template", "del_1_8_7").unwrap();
         assert_eq!(template.simple("variable_1"), Some("input_net_transition"));
-        assert_eq!(
-            template.simple("variable_2"),
-            Some("total_output_net_capacitance")
-        );
-        assert_eq!(
-            template.complex("index_1").unwrap(),
-            &["1, 2, 3, 4, 5, 6, 7, 8"]
-        );
+        assert_eq!(template.simple("variable_2"), Some("total_output_net_capacitance"));
+        assert_eq!(template.complex("index_1").unwrap(), &["1, 2, 3, 4, 5, 6, 7, 8"]);
 
         let x = lib
             .find("cell", "sky130_fd_sc_hd__mux2_2")
@@ -883,10 +779,7 @@ mod tests {
         let back = cells_from_library(&lib).unwrap().remove(0);
         let near = |a: f64, b: f64| ((a - b) / a).abs() < 1e-7;
         assert!(near(back.leakage[0].value, cell.leakage[0].value));
-        assert!(near(
-            back.inputs[0].rise_capacitance,
-            cell.inputs[0].rise_capacitance
-        ));
+        assert!(near(back.inputs[0].rise_capacitance, cell.inputs[0].rise_capacitance));
         let (ours, theirs) = (&back.outputs[0].arcs[0], &cell.outputs[0].arcs[0]);
         for (a, b) in ours
             .cell_rise
@@ -919,11 +812,7 @@ mod tests {
         let mut lib = base.clone();
         let pin = lib.groups.last_mut().unwrap().groups.last_mut().unwrap();
         pin.groups.retain(|g| g.kind != "internal_power");
-        assert!(
-            cells_from_library(&lib)
-                .unwrap_err()
-                .contains("internal_power")
-        );
+        assert!(cells_from_library(&lib).unwrap_err().contains("internal_power"));
 
         let mut lib = base.clone();
         let cell = lib.groups.last_mut().unwrap();
@@ -935,20 +824,12 @@ mod tests {
         let timing = pin.groups.iter_mut().find(|g| g.kind == "timing").unwrap();
         timing.attributes.retain(|(n, _)| n != "timing_sense");
         timing.push_simple("timing_sense", "non_unate");
-        assert!(
-            cells_from_library(&lib)
-                .unwrap_err()
-                .contains("timing_sense")
-        );
+        assert!(cells_from_library(&lib).unwrap_err().contains("timing_sense"));
 
         let mut lib = base;
         let pin = lib.groups.last_mut().unwrap().groups.last_mut().unwrap();
         let timing = pin.groups.iter_mut().find(|g| g.kind == "timing").unwrap();
-        let table = timing
-            .groups
-            .iter_mut()
-            .find(|g| g.kind == "cell_fall")
-            .unwrap();
+        let table = timing.groups.iter_mut().find(|g| g.kind == "cell_fall").unwrap();
         table.attributes.retain(|(n, _)| n != "values");
         table.push_complex("values", ["1, 2, 3"]);
         assert!(cells_from_library(&lib).unwrap_err().contains("cell_fall"));
@@ -963,16 +844,10 @@ mod tests {
         assert_eq!(merged.name(), Some("sky130_uxtc__tt_025C_1v80"));
         assert_eq!(merged.attributes, a.attributes);
         let cells: Vec<&str> = merged.groups_of("cell").filter_map(Group::name).collect();
-        assert_eq!(
-            cells,
-            vec!["sky130_fd_sc_hd__mux2_2", "sky130_fd_sc_hd__inv_1"]
-        );
+        assert_eq!(cells, vec!["sky130_fd_sc_hd__mux2_2", "sky130_fd_sc_hd__inv_1"]);
         assert_eq!(merged.groups_of("operating_conditions").count(), 1);
         assert_eq!(merged.groups_of("lu_table_template").count(), 3);
-        assert_eq!(
-            cells_from_library(&merged).unwrap(),
-            vec![mux(), inverter()]
-        );
+        assert_eq!(cells_from_library(&merged).unwrap(), vec![mux(), inverter()]);
     }
 
     #[test]
@@ -990,11 +865,7 @@ mod tests {
         let at = point("tt_025C_1v80", 1.8, 25.0);
         let a = written(&[mux()], &at);
         let mut b = written(&[inverter()], &at);
-        let conditions = b
-            .groups
-            .iter_mut()
-            .find(|g| g.kind == "operating_conditions")
-            .unwrap();
+        let conditions = b.groups.iter_mut().find(|g| g.kind == "operating_conditions").unwrap();
         conditions.attributes.retain(|(n, _)| n != "temperature");
         conditions.push_simple("temperature", "125.00000");
         let message = merge(&[a, b], "x").unwrap_err();
@@ -1006,8 +877,7 @@ mod tests {
         let at = point("tt_025C_1v80", 1.8, 25.0);
         let a = written(&[mux()], &at);
         let mut b = written(&[inverter()], &at);
-        b.attributes
-            .retain(|(n, _)| n != "slew_derate_from_library");
+        b.attributes.retain(|(n, _)| n != "slew_derate_from_library");
         let message = merge(&[a.clone(), b], "x").unwrap_err();
         assert!(message.contains("slew_derate_from_library"), "{message}");
 

@@ -129,7 +129,10 @@ mod tests {
         std::fs::write(&netlist, ".subckt a\nc1 a 0 1f\n.ends\n").unwrap();
         assert_ne!(k1, cache.key("deck", &[netlist.clone()]).unwrap());
         let other = Cache::new(&dir, "models 2".into());
-        assert_ne!(cache.key("deck", &[netlist.clone()]).unwrap(), other.key("deck", &[netlist]).unwrap());
+        assert_ne!(
+            cache.key("deck", &[netlist.clone()]).unwrap(),
+            other.key("deck", &[netlist]).unwrap()
+        );
     }
 
     #[test]

@@ -40,11 +40,7 @@ pub fn parse(text: &str, tags: &[(String, usize)]) -> Result<Output, String> {
             return Err(format!("line {}: {tag} printed twice", number + 1));
         }
     }
-    let missing: Vec<&str> = expected
-        .keys()
-        .filter(|t| !output.contains_key(**t))
-        .copied()
-        .collect();
+    let missing: Vec<&str> = expected.keys().filter(|t| !output.contains_key(**t)).copied().collect();
     if !missing.is_empty() {
         return Err(format!(
             "no values for {} of {} runs, first {}",

@@ -140,8 +140,8 @@ impl Simulator {
                 measure::error_lines(&log)
             )));
         }
-        let values = measure::parse(&log, &deck.tags)
-            .map_err(|e| fail(format!("{e}; {}", measure::error_lines(&log))))?;
+        let values =
+            measure::parse(&log, &deck.tags).map_err(|e| fail(format!("{e}; {}", measure::error_lines(&log))))?;
         self.cache.put(&key, &measure::tagged_lines(&log))?;
         Ok(values)
     }
