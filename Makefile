@@ -12,7 +12,7 @@ CONFIG := $(wildcard config/*.toml)
 
 LIBRARIES := $(foreach p,$(POINTS),build/lib/$(p).lib)
 
-.PHONY: all libraries test extract clean
+.PHONY: all libraries liberty test extract clean
 .DELETE_ON_ERROR:
 
 all: libraries
@@ -36,6 +36,13 @@ build/lib/$(1).lib: $(foreach c,$(CELLS),build/lib/$(1)/$(PREFIX)$(c).lib)
 	$(UXTC) merge --point $(1) --output $$@ $$^
 endef
 $(foreach p,$(POINTS),$(eval $(call merge_rule,$(p))))
+
+# Per-cell files that we commit, which sign-off's rebuilt check holds to a fresh run
+liberty: libraries
+	@for point in $(POINTS); do \
+	  mkdir -p liberty/$$point && \
+	  cp build/lib/$$point/*.lib build/lib/$$point/*.json liberty/$$point/ || exit 1; \
+	done
 
 # Extraction from the kit's layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
