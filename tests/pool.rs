@@ -93,11 +93,20 @@ fn garbled_cache_entry_is_run_again() {
     assert_eq!(simulator.summary.cache_hits.load(Ordering::Relaxed), 0);
 }
 
+/// Runs a deck that must fail, and checks that the error names it and nothing was cached.
+fn fails_naming_the_deck(name: &str, text: &str) {
+    let folder = scratch(name);
+    let simulator = simulator(&folder);
+    let error = simulator.run(&deck(&folder, text)).unwrap_err().to_string();
+    assert!(error.contains("divider.sp"), "{error}");
+    assert!(cache_entries(&folder).is_empty());
+}
+
 #[test]
 fn failed_measure_fails_naming_the_deck() {
-    let folder = scratch("measure");
-    let simulator = simulator(&folder);
-    let text = "* failed measure
+    fails_naming_the_deck(
+        "measure",
+        "* failed measure
 v1 in 0 pwl 0 0 1n 1.8
 r1 in out 1k
 c1 out 0 1p
@@ -107,34 +116,26 @@ meas tran late when v(out)=5 rise=1
 echo \"UXTC divider $&late\"
 .endc
 .end
-";
-    let error = simulator.run(&deck(&folder, text)).unwrap_err().to_string();
-    assert!(error.contains("divider.sp"), "{error}");
-    assert!(cache_entries(&folder).is_empty());
+",
+    );
 }
 
 #[test]
 fn ngspice_error_fails_naming_the_deck() {
-    let folder = scratch("exit");
-    let simulator = simulator(&folder);
-    let text = "* unknown subcircuit
+    fails_naming_the_deck(
+        "exit",
+        "* unknown subcircuit
 x1 a b nosuchcell
 .control
 op
 echo \"UXTC divider 1\"
 .endc
 .end
-";
-    let error = simulator.run(&deck(&folder, text)).unwrap_err().to_string();
-    assert!(error.contains("divider.sp"), "{error}");
-    assert!(cache_entries(&folder).is_empty());
+",
+    );
 }
 
 #[test]
 fn missing_tag_fails() {
-    let folder = scratch("tag");
-    let simulator = simulator(&folder);
-    let text = DIVIDER.replace("UXTC divider", "UXTC other");
-    let error = simulator.run(&deck(&folder, &text)).unwrap_err().to_string();
-    assert!(error.contains("divider.sp"), "{error}");
+    fails_naming_the_deck("tag", &DIVIDER.replace("UXTC divider", "UXTC other"));
 }

@@ -50,7 +50,7 @@ fn library_cell() -> uxtempcorrelate::model::CellModel {
 /// The library's A1 figures at one grid point against a deck that shares nothing
 /// with the characteriser but the netlist and the models.
 #[test]
-fn a21oi_1_delay_and_energy_match_a_second_simulation() {
+fn a21oi_1_delay_energy_and_capacitance_match_a_second_simulation() {
     let cell = library_cell();
     let arc = cell.outputs[0]
         .arcs
@@ -58,7 +58,15 @@ fn a21oi_1_delay_and_energy_match_a_second_simulation() {
         .find(|a| a.related_pin == "A1")
         .expect("an A1 arc");
 
-    let [fall_delay, fall_energy, rise_delay, rise_energy] = second_simulation("a21oi_1_a1.sp", "SECOND", 4)[..] else {
+    let [
+        fall_delay,
+        fall_energy,
+        rise_charge,
+        rise_delay,
+        rise_energy,
+        fall_charge,
+    ] = second_simulation("a21oi_1_a1.sp", "SECOND", 6)[..]
+    else {
         unreachable!()
     };
     let fall_delay_ns = fall_delay * 1e9;
@@ -89,6 +97,22 @@ fn a21oi_1_delay_and_energy_match_a_second_simulation() {
     assert!(
         relative(fall_power, fall_internal_pj) < 0.05,
         "fall_power {fall_power} against {fall_internal_pj}"
+    );
+
+    // A1 has one side state, so its pin capacitance is that state's charge over the swing.
+    // Rise and fall differ by under 1%, so the bound is 0.3% for a swapped pair to fail.
+    let pin = cell.inputs.iter().find(|p| p.name == "A1").expect("pin A1");
+    let rise_pf = rise_charge.abs() / VDD * 1e12;
+    let fall_pf = fall_charge.abs() / VDD * 1e12;
+    assert!(
+        relative(pin.rise_capacitance, rise_pf) < 0.003,
+        "rise_capacitance {} against {rise_pf}",
+        pin.rise_capacitance
+    );
+    assert!(
+        relative(pin.fall_capacitance, fall_pf) < 0.003,
+        "fall_capacitance {} against {fall_pf}",
+        pin.fall_capacitance
     );
 }
 

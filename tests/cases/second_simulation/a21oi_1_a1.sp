@@ -20,12 +20,14 @@ tran 1p 3n 0 1p
 let supply = -(v(vpwr_node)*i(vdd_core) + v(vpb_node)*i(vdd_well))
 meas tran fall_delay trig v(a1) val=0.9 rise=1 targ v(y) val=0.9 fall=1
 meas tran fall_energy integ supply from=0 to=3n
-set falling = "$&fall_delay $&fall_energy"
+meas tran rise_charge integ i(va1) from=0 to=3n
+set falling = "$&fall_delay $&fall_energy $&rise_charge"
 alter @va1[pwl] = [ 0 1.8 100p 1.8 304.1233p 0 ]
 tran 1p 3n 0 1p
 let supply = -(v(vpwr_node)*i(vdd_core) + v(vpb_node)*i(vdd_well))
 meas tran rise_delay trig v(a1) val=0.9 fall=1 targ v(y) val=0.9 rise=1
 meas tran rise_energy integ supply from=0 to=3n
-echo "SECOND $falling $&rise_delay $&rise_energy"
+meas tran fall_charge integ i(va1) from=0 to=3n
+echo "SECOND $falling $&rise_delay $&rise_energy $&fall_charge"
 .endc
 .end
