@@ -137,3 +137,134 @@ fn a21oi_1_leakage_matches_a_static_transient() {
         state.value
     );
 }
+
+/// The spread of every B1 side state over the whole grown grid of the Y rise table,
+/// from a deck written here, against the spread that the sidecar reports.
+#[test]
+fn a21oi_1_b1_spread_matches_a_second_simulation() {
+    let cell = library_cell();
+    let arc = cell.outputs[0]
+        .arcs
+        .iter()
+        .find(|a| a.related_pin == "B1")
+        .expect("a B1 arc");
+    let (slews, loads) = (&arc.cell_rise.index_1, &arc.cell_rise.index_2);
+    let states = [(false, false), (false, true), (true, false)];
+
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
+    let mut deck = format!(
+        "* Second simulation of sky130_fd_sc_hd__a21oi_1, B1 falling to Y rising, every side state, at tt_025C_1v80
+.lib \"{pdk}/sky130A/libs.tech/combined/sky130.lib.spice\" tt
+.include \"{}\"
+.temp 25
+vdd_core vpwr_node 0 1.8
+vdd_well vpb_node 0 1.8
+vss_core vgnd_node 0 0
+vss_well vnb_node 0 0
+va1 a1 0 0
+va2 a2 0 0
+vb1 b1 0 pwl(0 1.8 1n 0)
+x1 a1 a2 b1 vgnd_node vnb_node vpb_node vpwr_node y sky130_fd_sc_hd__a21oi_1
+c1 y 0 1f
+.control
+",
+        root.join("tests/cases/sky130_fd_sc_hd__a21oi_1.spice").display()
+    );
+    for (s, (a1, a2)) in states.iter().enumerate() {
+        for (i, slew) in slews.iter().enumerate() {
+            for (j, load) in loads.iter().enumerate() {
+                let ramp = slew / 0.6;
+                let stop = 0.2 + ramp + 12.0 * (0.1 + 20.0 * load);
+                deck.push_str(&format!(
+                    "alter va1 dc {}
+alter va2 dc {}
+alter @vb1[pwl] = [ 0 1.8 0.1n 1.8 {}n 0 ]
+alter c1 {load}p
+tran 1p {stop}n 0 1p
+meas tran delay trig v(b1) val=0.9 fall=1 targ v(y) val=0.9 rise=1
+echo \"STATE {s} {i} {j} $&delay\"
+destroy all
+",
+                    if *a1 { 1.8 } else { 0.0 },
+                    if *a2 { 1.8 } else { 0.0 },
+                    0.1 + ramp
+                ));
+            }
+        }
+    }
+    deck.push_str(".endc\n.end\n");
+
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("spread");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n").unwrap();
+    std::fs::write(folder.join("b1_states.sp"), &deck).unwrap();
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg("b1_states.sp")
+        .current_dir(&folder)
+        .output()
+        .expect("ngspice runs");
+    assert!(output.status.success(), "ngspice failed");
+    let text = String::from_utf8_lossy(&output.stdout);
+    let mut delay = vec![vec![vec![f64::NAN; loads.len()]; slews.len()]; states.len()];
+    for line in text.lines().filter(|l| l.starts_with("STATE ")) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let [_, s, i, j, value] = words[..] else {
+            panic!("garbled line {line}")
+        };
+        let parse = |w: &str| w.parse::<usize>().unwrap_or_else(|_| panic!("garbled line {line}"));
+        let value: f64 = value.parse().unwrap_or_else(|_| panic!("garbled line {line}"));
+        delay[parse(s)][parse(i)][parse(j)] = value;
+    }
+
+    // Spread of each state against the slowest, in percent, over the grid
+    let mut spread = vec![(f64::INFINITY, f64::NEG_INFINITY); states.len()];
+    for i in 0..slews.len() {
+        for j in 0..loads.len() {
+            let slowest = (0..states.len())
+                .map(|s| delay[s][i][j])
+                .fold(f64::NEG_INFINITY, f64::max);
+            assert!(slowest.is_finite(), "no delay at slew {} load {}", slews[i], loads[j]);
+            for s in 0..states.len() {
+                let pct = 100.0 * (delay[s][i][j] - slowest) / slowest;
+                spread[s].0 = spread[s].0.min(pct);
+                spread[s].1 = spread[s].1.max(pct);
+            }
+        }
+    }
+
+    let sidecar_path = std::env::var("UXTC_SECOND_SIDECAR").unwrap_or_else(|_| {
+        format!(
+            "{}/build/lib/tt_025C_1v80/sky130_fd_sc_hd__a21oi_1.json",
+            env!("CARGO_MANIFEST_DIR")
+        )
+    });
+    let sidecar: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(&sidecar_path).expect("the sidecar reads"))
+            .expect("sidecar JSON");
+    let table = sidecar["tables"]
+        .as_array()
+        .expect("tables")
+        .iter()
+        .find(|t| t["related_pin"] == "B1" && t["edge"] == "rise")
+        .expect("the B1 to Y rise table");
+    for (s, (a1, a2)) in states.iter().enumerate() {
+        let record = table["states"]
+            .as_array()
+            .expect("states")
+            .iter()
+            .find(|r| r["state"]["A1"] == *a1 && r["state"]["A2"] == *a2)
+            .unwrap_or_else(|| panic!("no state A1={a1} A2={a2}"));
+        let reported = (
+            record["spread_pct"][0].as_f64().unwrap(),
+            record["spread_pct"][1].as_f64().unwrap(),
+        );
+        // the sidecar rounds to 0.1 points, and the two step rules differ a little
+        assert!(
+            (reported.0 - spread[s].0).abs() < 0.5 && (reported.1 - spread[s].1).abs() < 0.5,
+            "A1={a1} A2={a2}: sidecar {reported:?}, second simulation {:?}",
+            spread[s]
+        );
+    }
+}

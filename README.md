@@ -117,8 +117,10 @@ netlist, and runs the step check on both cells. Our second simulation
 (`tests/second_simulation.rs`) uses decks of its own that share only the netlist and the
 models with the characteriser. It holds the a21oi_1 A1 delays of our library to 1%, the
 rising energy to 2%, the falling energy to 5%, the A1 pin capacitance to 0.3%, and the
-leakage of the state that VPB dominates to 2%. Each bound is tight enough to catch a
-factor of 2 or a swapped edge.
+leakage of the state that VPB dominates to 2%. It also simulates B1 in all three side
+states over the whole grown grid of the Y rise table, and holds the sidecar's spread of
+each state to 0.5 points. Each bound is tight enough to catch a factor of 2 or a swapped
+edge.
 
 ## Layout
 
