@@ -1,5 +1,5 @@
 # Characterisation flow of uxtc
-CELLS ?= a21oi_1 nand3_4
+CELLS ?= nand3_4 a21oi_1
 POINTS ?= tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
 JOBS ?= 2
 EXTRACTED := a21oi_1 mux2_2 fa_1 nand3_4 o2bb2ai_1 clkbuf_8 inv_1 nand2_1
