@@ -26,11 +26,15 @@ pub fn library_comment(point: &Point) -> String {
         "uxtc characterisation of extracted sky130_fd_sc_hd cells at {} ({} V, {} C) from ngspice runs",
         point.name, point.vdd, point.temp
     );
-    if let Some(note) = extrapolation_note(point) {
-        comment.push_str(", ");
-        comment.push_str(note);
-    }
+    comment.push_str(&extrapolation_suffix(point));
     comment
+}
+
+/// ", model extrapolation below -40 C" for a point below the models' range, else nothing.
+pub fn extrapolation_suffix(point: &Point) -> String {
+    extrapolation_note(point)
+        .map(|note| format!(", {note}"))
+        .unwrap_or_default()
 }
 
 #[cfg(test)]

@@ -6,16 +6,26 @@ const SLEW: f64 = 0.122474;
 const LOAD: f64 = 0.00608965;
 const VDD: f64 = 1.8;
 
-fn second_simulation(deck: &str, prefix: &str, count: usize) -> Vec<f64> {
-    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/second_simulation");
+/// Runs one deck from its folder, whose .spiceinit keeps ngspice on one thread.
+fn ngspice(folder: &Path, deck: &str) -> String {
+    assert!(
+        folder.join(".spiceinit").is_file(),
+        "{} has no .spiceinit",
+        folder.display()
+    );
     let output = Command::new("ngspice")
         .arg("-b")
         .arg(deck)
-        .current_dir(&folder)
+        .current_dir(folder)
         .output()
         .expect("ngspice runs");
-    assert!(output.status.success(), "ngspice failed");
-    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "ngspice failed on {deck}");
+    String::from_utf8_lossy(&output.stdout).into_owned()
+}
+
+fn second_simulation(deck: &str, prefix: &str, count: usize) -> Vec<f64> {
+    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/second_simulation");
+    let text = ngspice(&folder, deck);
     let line = text
         .lines()
         .find(|l| l.split_whitespace().next() == Some(prefix))
@@ -199,14 +209,7 @@ destroy all
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n").unwrap();
     std::fs::write(folder.join("b1_states.sp"), &deck).unwrap();
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg("b1_states.sp")
-        .current_dir(&folder)
-        .output()
-        .expect("ngspice runs");
-    assert!(output.status.success(), "ngspice failed");
-    let text = String::from_utf8_lossy(&output.stdout);
+    let text = ngspice(&folder, "b1_states.sp");
     let mut delay = vec![vec![vec![f64::NAN; loads.len()]; slews.len()]; states.len()];
     for line in text.lines().filter(|l| l.starts_with("STATE ")) {
         let words: Vec<&str> = line.split_whitespace().collect();
@@ -217,6 +220,10 @@ destroy all
         let value: f64 = value.parse().unwrap_or_else(|_| panic!("garbled line {line}"));
         delay[parse(s)][parse(i)][parse(j)] = value;
     }
+    assert!(
+        delay.iter().flatten().flatten().all(|d| d.is_finite()),
+        "a state printed no delay"
+    );
 
     // Spread of each state against the slowest, in percent, over the grid
     let mut spread = vec![(f64::INFINITY, f64::NEG_INFINITY); states.len()];
