@@ -56,11 +56,19 @@ extract:
 # The second simulation compares against this cell's library.
 SECOND := build/lib/tt_025C_1v80/$(PREFIX)a21oi_1.lib
 
+# The step check covers the 1.80 V points and the coldest low-supply point, where
+# delays are longest.
+STEP_POINTS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_n40C_1v20
+STEP_CELLS := a21oi_1 nand3_4
+
 test: $(UXTC) $(SECOND)
 	cargo test --release --locked
 	scripts/check_extract.sh a21oi_1
-	$(UXTC) step-check --point tt_025C_1v80 --cell a21oi_1 -j $(JOBS)
-	$(UXTC) step-check --point tt_025C_1v80 --cell nand3_4 -j $(JOBS)
+	@for point in $(STEP_POINTS); do \
+	  for cell in $(STEP_CELLS); do \
+	    $(UXTC) step-check --point $$point --cell $$cell -j $(JOBS) || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
-* uxtc {purpose} deck for {cell} at {point}
+* uxtc circuit of {cell} at {point}
 .lib "{models}" {process}
 .include "{netlist}"
 .temp {temp}
+.option noinit
 
 * supplies
 vpwr VPWR 0 dc {vdd}
@@ -16,8 +17,4 @@ xdut {ports} {cell}
 
 * loads
 {loads}
-
-.control
-{runs}
-.endc
 .end

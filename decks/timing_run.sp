@@ -1,13 +1,35 @@
 * {tag}
 {levels}
-alter @vin_{pin}[pulse] = [ {from} {to} {start} {ramp} {ramp} {width} {period} ]
-alter cload_{output} {load}
+alter @vin_{pin}[pwl] = [ {ramp_points} ]
+{loads}
+option gmin={gmin} method={method}
 tran {step} {stop} 0 {step}
+let points = length(time)
+let end_time = time[points - 1]
+let settled = v({output})[points - 1]
+if settled {beyond} {last_level}
 meas tran delay trig v({pin}) val={input_mid} {input_edge}=1 targ v({output}) val={output_mid} {output_edge}=1
 meas tran slew_first when v({output})={first_level} {output_edge}=1
 meas tran slew_last when v({output})={last_level} {output_edge}=1
-meas tran charge_vpwr integ i(vpwr) from=0 to={stop}
-meas tran charge_vpb integ i(vpb) from=0 to={stop}
-let settled = v({output})[length(v({output})) - 1]
-echo "UXTC {tag} $&delay $&slew_first $&slew_last $&charge_vpwr $&charge_vpb $&settled"
+let transition = slew_last - slew_first
+let window = slew_last + {window_edges} * transition / {slew_span}
+if window lt {ramp_end}
+let window = {ramp_end}
+end
+if window lt {minimum_window}
+let window = {minimum_window}
+end
+let window_end = window
+if window_end gt end_time
+let window_end = end_time
+end
+meas tran charge_vpwr integ i(vpwr) from=0 to=$&window_end
+meas tran charge_vpb integ i(vpb) from=0 to=$&window_end
+meas tran charge_input integ i(vin_{pin}) from=0 to=$&window_end
+meas tran total_vpwr integ i(vpwr) from=0 to=$&end_time
+meas tran total_vpb integ i(vpb) from=0 to=$&end_time
+echo "UXTC {tag} $&delay $&transition $&slew_last $&window $&charge_vpwr $&charge_vpb $&charge_input $&total_vpwr $&total_vpb $&settled $&end_time $&points"
+else
+echo "UXTC {tag}.still $&settled $&end_time $&points"
+end
 destroy all

@@ -1,7 +1,8 @@
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-use uxtempcorrelate::characterize::{Characterizer, Job, STEP_CHANGE_NS, STEP_FRACTION, largest_change};
+use uxtempcorrelate::characterize::step_check::{Quantity, worst};
+use uxtempcorrelate::characterize::{Characterizer, Counts, Job};
 use uxtempcorrelate::config::Config;
 use uxtempcorrelate::error::{Error, Result, write_text};
 use uxtempcorrelate::liberty::{reader, writer};
@@ -43,7 +44,8 @@ enum Command {
         #[arg(long, default_value = "decks")]
         decks: PathBuf,
     },
-    /// Show that halving the time step moves no delay at the smallest slew by more than 0.5 ps
+    /// Show that halving the time step at the grid's corners moves no delay or slew by more
+    /// than 0.5 ps or 0.1%, and no energy by more than 1% or 0.2 fJ
     StepCheck {
         #[arg(long)]
         point: String,
@@ -129,9 +131,9 @@ fn characterize(
         netlist: netlists.join(format!("{}.spice", cell.name)),
         decks: decks.to_path_buf(),
         work: build.join("decks").join(&point.name).join(&cell.name),
-        step_fraction: uxtempcorrelate::characterize::STEP_FRACTION,
     };
     let result = Characterizer::new(&job, &simulator)?.run_all()?;
+    simulator.finish()?;
 
     let comment = uxtempcorrelate::library_comment(point);
     let library = writer::library(
@@ -160,18 +162,40 @@ fn characterize(
         .map(|t| t.grown_slews.len() + t.grown_loads.len())
         .sum();
     let summary = format!(
-        "{} at {}: {}, {} grown axis points over {} tables, {} points run again at a finer step, {:.1} s",
+        "{} at {}: {}, {grown} grown axis points over {} tables, {}",
         cell.name,
         point.name,
-        simulator.summary.line(),
-        grown,
+        counts_line(&result.counts),
         result.sidecar.tables.len(),
-        result.refined,
-        started.elapsed().as_secs_f64()
+        time_line(&simulator, started.elapsed().as_secs_f64()),
     );
     write_text(&folder.join(format!("{}.summary", cell.name)), &format!("{summary}\n"))?;
     println!("{summary}");
     Ok(())
+}
+
+fn counts_line(counts: &Counts) -> String {
+    format!(
+        "{} transients ({} pilots) and {} operating points, {} time points, {} reruns for a coarse step and {} for a short window",
+        counts.transients,
+        counts.pilots,
+        counts.operating_points,
+        counts.time_points,
+        counts.coarse_step_reruns,
+        counts.short_window_reruns,
+    )
+}
+
+/// Run counts, wall and CPU time, and the workers' busy share: the CPU time of the ngspice
+/// processes over the wall time times the workers.
+fn time_line(simulator: &Simulator, wall: f64) -> String {
+    let cpu = simulator.cpu_seconds();
+    format!(
+        "{}, {wall:.1} s wall, {cpu:.1} s ngspice CPU, {:.0}% busy on {} workers",
+        simulator.summary.line(),
+        100.0 * cpu / (wall * simulator.workers() as f64),
+        simulator.workers()
+    )
 }
 
 fn step_check(
@@ -183,40 +207,57 @@ fn step_check(
     netlists: &Path,
     decks: &Path,
 ) -> Result<()> {
+    let started = Instant::now();
     let config = Config::load(config_dir)?;
     let point = config.point(point, false)?;
     let cell = config.cell(cell)?;
     let kit = kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name))?;
     let simulator = Simulator::new(&build.join("run"), &build.join("cache"), &config.kit.models, jobs)?;
-    let mut delays = Vec::new();
-    for (name, fraction) in [("step", STEP_FRACTION), ("half", STEP_FRACTION / 2.0)] {
-        let job = Job {
-            config: &config,
-            kit: &kit,
-            point,
-            cell,
-            netlist: netlists.join(format!("{}.spice", cell.name)),
-            decks: decks.to_path_buf(),
-            work: build.join("decks").join(&point.name).join(&cell.name).join(name),
-            step_fraction: fraction,
+    let job = Job {
+        config: &config,
+        kit: &kit,
+        point,
+        cell,
+        netlist: netlists.join(format!("{}.spice", cell.name)),
+        decks: decks.to_path_buf(),
+        work: build.join("decks").join(&point.name).join(&cell.name).join("step"),
+    };
+    let pairs = Characterizer::new(&job, &simulator)?.step_pairs()?;
+    simulator.finish()?;
+
+    let mut failed = Vec::new();
+    for quantity in [Quantity::Delay, Quantity::Transition, Quantity::Energy] {
+        let w = worst(&pairs, quantity)
+            .ok_or_else(|| Error::Other(format!("{} at {}: the step check ran no point", cell.name, point.name)))?;
+        let (unit, scale) = match quantity {
+            Quantity::Energy => ("fJ", 1e3),
+            _ => ("ps", 1e3),
         };
-        delays.push(Characterizer::new(&job, &simulator)?.smallest_slew_delays()?);
+        let line = format!(
+            "{} at {}: halving the step moves {} by at most {:.3} {unit} ({:.3} to {:.3}, {:.0}% of its limit), {}",
+            cell.name,
+            point.name,
+            quantity.name(),
+            (w.coarse - w.half).abs() * scale,
+            w.coarse * scale,
+            w.half * scale,
+            100.0 * w.share_of_limit,
+            w.name
+        );
+        println!("{line}");
+        if !w.passes() {
+            failed.push(line);
+        }
     }
-    let (worst, change) = largest_change(&delays[0], &delays[1])?;
-    let line = format!(
-        "{} at {}: halving the time step ({} of the ramp or edge) moves {} delays at the smallest slew by at most {:.3} ps ({worst})",
+    println!(
+        "{} at {}: {} corner points, {}",
         cell.name,
         point.name,
-        STEP_FRACTION,
-        delays[0].len(),
-        change * 1e3
+        pairs.len(),
+        time_line(&simulator, started.elapsed().as_secs_f64())
     );
-    println!("{line}");
-    if change > STEP_CHANGE_NS {
-        return Err(Error::Other(format!(
-            "{line}, over the {:.1} ps limit",
-            STEP_CHANGE_NS * 1e3
-        )));
+    if !failed.is_empty() {
+        return Err(Error::Other(format!("over the limit: {}", failed.join("; "))));
     }
     Ok(())
 }

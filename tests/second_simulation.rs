@@ -96,8 +96,8 @@ fn a21oi_1_delay_energy_and_capacitance_match_a_second_simulation() {
         "cell_rise {cell_rise} against {rise_delay_ns}"
     );
 
-    // The falling edge's energy keeps growing by a few percent after our window closes,
-    // because inner nodes of the stack settle slowly; 5% still catches a factor of 2.
+    // Both decks end the energy at the same window rule, so 2% holds both edges and still
+    // catches a factor of 2 or a swapped edge.
     let rise_power = arc.rise_power.interpolate(SLEW, LOAD);
     let fall_power = arc.fall_power.interpolate(SLEW, LOAD);
     assert!(
@@ -105,7 +105,7 @@ fn a21oi_1_delay_energy_and_capacitance_match_a_second_simulation() {
         "rise_power {rise_power} against {rise_internal_pj}"
     );
     assert!(
-        relative(fall_power, fall_internal_pj) < 0.05,
+        relative(fall_power, fall_internal_pj) < 0.02,
         "fall_power {fall_power} against {fall_internal_pj}"
     );
 

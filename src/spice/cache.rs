@@ -1,7 +1,7 @@
 use crate::error::{Error, Result, read_text};
 use std::path::{Path, PathBuf};
 
-/// Content-addressed store of the tagged output lines of ngspice runs.
+/// Content-addressed store of the tagged output lines of ngspice runs, one entry a run.
 #[derive(Debug, Clone)]
 pub struct Cache {
     pub dir: PathBuf,
@@ -17,10 +17,14 @@ impl Cache {
         }
     }
 
-    pub fn key(&self, deck_text: &str, includes: &[PathBuf]) -> Result<String> {
+    /// A run's output follows from its circuit and its own commands alone, since every run
+    /// sets each option, source and load that it depends on.
+    pub fn key(&self, circuit: &str, run: &str, includes: &[PathBuf]) -> Result<String> {
         let mut hasher = blake3::Hasher::new();
-        hasher.update(b"deck\0");
-        hasher.update(deck_text.as_bytes());
+        hasher.update(b"circuit\0");
+        hasher.update(circuit.as_bytes());
+        hasher.update(b"\0run\0");
+        hasher.update(run.as_bytes());
         for path in includes {
             let text = read_text(path)?;
             hasher.update(b"\0include\0");
@@ -66,44 +70,54 @@ impl Cache {
     }
 }
 
-/// Digest of every file under the model folder, by relative path and content.
-pub fn tree_digest(root: &Path) -> Result<String> {
-    let mut files = Vec::new();
-    collect(root, &mut files)?;
-    files.sort();
-    let mut hasher = blake3::Hasher::new();
-    for path in files {
+/// Digest of the model file and of every file that it reaches through `.include` or
+/// `.lib FILE SECTION`, in every section, by path and content. The combined sky130 models
+/// reach files outside their own folder, such as the special devices in libs.ref.
+pub fn model_digest(models: &Path) -> Result<String> {
+    let mut seen = std::collections::BTreeMap::new();
+    let mut stack = vec![canonical(models)?];
+    while let Some(path) = stack.pop() {
+        if seen.contains_key(&path) {
+            continue;
+        }
         let bytes = std::fs::read(&path).map_err(|source| Error::Io {
             path: path.clone(),
             source,
         })?;
-        hasher.update(path.strip_prefix(root).unwrap_or(&path).to_string_lossy().as_bytes());
+        let folder = path.parent().map(Path::to_path_buf).unwrap_or_default();
+        for line in String::from_utf8_lossy(&bytes).lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let reaches = match words.as_slice() {
+                [keyword, file, ..] if keyword.eq_ignore_ascii_case(".include") => Some(*file),
+                [keyword, file, _, ..] if keyword.eq_ignore_ascii_case(".lib") => Some(*file),
+                _ => None,
+            };
+            if let Some(file) = reaches {
+                let file = file.trim_matches(|c| c == '"' || c == '\'');
+                stack.push(
+                    canonical(&folder.join(file)).map_err(|e| {
+                        Error::Kit(format!("{} reaches a file that cannot be read: {e}", path.display()))
+                    })?,
+                );
+            }
+        }
+        seen.insert(path, bytes);
+    }
+    let mut hasher = blake3::Hasher::new();
+    for (path, bytes) in &seen {
+        hasher.update(path.to_string_lossy().as_bytes());
         hasher.update(b"\0");
-        hasher.update(&bytes);
+        hasher.update(bytes);
         hasher.update(b"\0");
     }
     Ok(hasher.finalize().to_hex().to_string())
 }
 
-fn collect(dir: &Path, files: &mut Vec<PathBuf>) -> Result<()> {
-    let entries = std::fs::read_dir(dir).map_err(|source| Error::Io {
-        path: dir.to_path_buf(),
+fn canonical(path: &Path) -> Result<PathBuf> {
+    std::fs::canonicalize(path).map_err(|source| Error::Io {
+        path: path.to_path_buf(),
         source,
-    })?;
-    for entry in entries {
-        let path = entry
-            .map_err(|source| Error::Io {
-                path: dir.to_path_buf(),
-                source,
-            })?
-            .path();
-        if path.is_dir() {
-            collect(&path, files)?;
-        } else {
-            files.push(path);
-        }
-    }
-    Ok(())
+    })
 }
 
 #[cfg(test)]
@@ -123,15 +137,24 @@ mod tests {
         let netlist = dir.join("cell.spice");
         std::fs::write(&netlist, ".subckt a\n.ends\n").unwrap();
         let cache = Cache::new(&dir, "models 1".into());
-        let k1 = cache.key("deck", &[netlist.clone()]).unwrap();
-        assert_eq!(k1, cache.key("deck", &[netlist.clone()]).unwrap());
-        assert_ne!(k1, cache.key("deck ", &[netlist.clone()]).unwrap());
+        let k1 = cache.key("circuit", "run", std::slice::from_ref(&netlist)).unwrap();
+        assert_eq!(k1, cache.key("circuit", "run", std::slice::from_ref(&netlist)).unwrap());
+        assert_ne!(
+            k1,
+            cache.key("circuit ", "run", std::slice::from_ref(&netlist)).unwrap()
+        );
+        assert_ne!(
+            k1,
+            cache.key("circuit", "run ", std::slice::from_ref(&netlist)).unwrap()
+        );
+        // the boundary between circuit and run is part of the key
+        assert_ne!(k1, cache.key("circuitr", "un", std::slice::from_ref(&netlist)).unwrap());
         std::fs::write(&netlist, ".subckt a\nc1 a 0 1f\n.ends\n").unwrap();
-        assert_ne!(k1, cache.key("deck", &[netlist.clone()]).unwrap());
+        assert_ne!(k1, cache.key("circuit", "run", std::slice::from_ref(&netlist)).unwrap());
         let other = Cache::new(&dir, "models 2".into());
         assert_ne!(
-            cache.key("deck", &[netlist.clone()]).unwrap(),
-            other.key("deck", &[netlist]).unwrap()
+            cache.key("circuit", "run", std::slice::from_ref(&netlist)).unwrap(),
+            other.key("circuit", "run", &[netlist]).unwrap()
         );
     }
 
@@ -139,14 +162,48 @@ mod tests {
     fn missing_include_fails() {
         let dir = scratch("missing");
         let cache = Cache::new(&dir, String::new());
-        assert!(cache.key("deck", &[dir.join("none.spice")]).is_err());
+        assert!(cache.key("circuit", "run", &[dir.join("none.spice")]).is_err());
+    }
+
+    #[test]
+    fn model_digest_follows_includes_and_libraries_out_of_the_folder() {
+        let dir = scratch("models");
+        std::fs::create_dir_all(dir.join("combined/corners")).unwrap();
+        std::fs::create_dir_all(dir.join("ref")).unwrap();
+        let models = dir.join("combined/models.lib.spice");
+        std::fs::write(
+            &models,
+            ".lib tt\n.include corners/tt.spice\n.endl tt\n.lib ss\n.lib \"other.lib\" ss\n.endl ss\n",
+        )
+        .unwrap();
+        std::fs::write(
+            dir.join("combined/corners/tt.spice"),
+            ".include \"../../ref/special.spice\"\n",
+        )
+        .unwrap();
+        std::fs::write(dir.join("combined/other.lib"), "* other\n").unwrap();
+        std::fs::write(dir.join("ref/special.spice"), ".model a nmos\n").unwrap();
+        let first = model_digest(&models).unwrap();
+        assert_eq!(first, model_digest(&models).unwrap());
+
+        // a file outside the model folder, reached two levels down
+        std::fs::write(dir.join("ref/special.spice"), ".model b nmos\n").unwrap();
+        let second = model_digest(&models).unwrap();
+        assert_ne!(first, second);
+        // a file of another section
+        std::fs::write(dir.join("combined/other.lib"), "* changed\n").unwrap();
+        assert_ne!(second, model_digest(&models).unwrap());
+
+        // a file that the models name but that is missing
+        std::fs::remove_file(dir.join("combined/other.lib")).unwrap();
+        assert!(model_digest(&models).is_err());
     }
 
     #[test]
     fn put_then_get_then_remove() {
         let dir = scratch("entry");
         let cache = Cache::new(&dir, String::new());
-        let key = cache.key("deck", &[]).unwrap();
+        let key = cache.key("circuit", "run", &[]).unwrap();
         assert!(cache.get(&key).is_none());
         cache.put(&key, "UXTC r1 1\n").unwrap();
         assert_eq!(cache.get(&key).unwrap(), "UXTC r1 1\n");

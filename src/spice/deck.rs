@@ -58,16 +58,34 @@ impl Template {
     }
 }
 
-/// A deck ready to run: its text, the project files it includes and the tags it must print.
+/// The circuit of one cell point: models, netlist, temperature, supplies, sources and loads.
+/// A session sources it once and then takes its runs one at a time.
 #[derive(Debug, Clone)]
-pub struct Deck {
+pub struct Circuit {
     pub path: PathBuf,
     pub text: String,
+    /// project files that the text includes, whose content goes into every cache key
     pub includes: Vec<PathBuf>,
-    /// tag and the number of values printed after it
-    pub tags: Vec<(String, usize)>,
-    /// transients or operating points in the deck
-    pub analyses: usize,
+}
+
+/// One analysis and its measures, as control commands for a session that holds the circuit.
+#[derive(Debug, Clone)]
+pub struct Run {
+    pub tag: String,
+    pub text: String,
+    /// the tagged lines that the run may print, each with its count of numbers; it prints one
+    pub outcomes: Vec<(String, usize)>,
+    /// estimated time points, which orders the runs of a phase longest first
+    pub cost: f64,
+}
+
+impl Circuit {
+    /// The circuit with one run in its `.control` block, which ngspice -b runs on its own.
+    pub fn standalone(&self, run: &Run) -> String {
+        let body = self.text.trim_end();
+        let body = body.strip_suffix(".end").unwrap_or(body);
+        format!("{body}\n.control\n{}\n.endc\n.end\n", run.text.trim_end())
+    }
 }
 
 /// SPICE number in engineering form, exact enough for a cache key to be stable.
@@ -101,6 +119,25 @@ mod tests {
     fn unused_field_fails() {
         let t = Template::from_text("t.sp", ".temp 25\n");
         assert!(t.fill(&fields(&[("temp", "25")])).is_err());
+    }
+
+    #[test]
+    fn standalone_deck_puts_the_run_before_the_end() {
+        let circuit = Circuit {
+            path: PathBuf::from("circuit.sp"),
+            text: "* cell\nv1 a 0 1\n.end\n".into(),
+            includes: Vec::new(),
+        };
+        let run = Run {
+            tag: "r1".into(),
+            text: "op\necho \"UXTC r1 1\"\n".into(),
+            outcomes: vec![("r1".into(), 1)],
+            cost: 1.0,
+        };
+        assert_eq!(
+            circuit.standalone(&run),
+            "* cell\nv1 a 0 1\n\n.control\nop\necho \"UXTC r1 1\"\n.endc\n.end\n"
+        );
     }
 
     #[test]

@@ -1,15 +1,9 @@
-use std::collections::BTreeMap;
-
 pub const TAG: &str = "UXTC";
 
-/// Values printed by a deck, by tag.
-pub type Output = BTreeMap<String, Vec<f64>>;
-
-/// Reads the tagged `echo` lines of a run. Every expected tag must appear once with
-/// its count of finite numbers, and no other tagged line may appear.
-pub fn parse(text: &str, tags: &[(String, usize)]) -> Result<Output, String> {
-    let expected: BTreeMap<&str, usize> = tags.iter().map(|(t, n)| (t.as_str(), *n)).collect();
-    let mut output = Output::new();
+/// Reads the tagged `echo` lines of one run, which prints exactly one of its outcomes:
+/// a tag with its count of finite numbers. Returns the outcome's position and values.
+pub fn parse(text: &str, outcomes: &[(String, usize)]) -> Result<(usize, Vec<f64>), String> {
+    let mut found: Option<(usize, Vec<f64>)> = None;
     for (number, line) in text.lines().enumerate() {
         let mut words = line.split_whitespace();
         if words.next() != Some(TAG) {
@@ -18,8 +12,11 @@ pub fn parse(text: &str, tags: &[(String, usize)]) -> Result<Output, String> {
         let tag = words
             .next()
             .ok_or_else(|| format!("line {}: tagged line without a name", number + 1))?;
-        let count = *expected
-            .get(tag)
+        let (position, count) = outcomes
+            .iter()
+            .enumerate()
+            .find(|(_, (t, _))| t == tag)
+            .map(|(k, (_, n))| (k, *n))
             .ok_or_else(|| format!("line {}: unexpected tag {tag}", number + 1))?;
         let values: Vec<f64> = words
             .map(|w| {
@@ -36,20 +33,15 @@ pub fn parse(text: &str, tags: &[(String, usize)]) -> Result<Output, String> {
                 values.len()
             ));
         }
-        if output.insert(tag.to_string(), values).is_some() {
-            return Err(format!("line {}: {tag} printed twice", number + 1));
+        if found.is_some() {
+            return Err(format!("line {}: a second outcome {tag}", number + 1));
         }
+        found = Some((position, values));
     }
-    let missing: Vec<&str> = expected.keys().filter(|t| !output.contains_key(**t)).copied().collect();
-    if !missing.is_empty() {
-        return Err(format!(
-            "no values for {} of {} runs, first {}",
-            missing.len(),
-            expected.len(),
-            missing[0]
-        ));
-    }
-    Ok(output)
+    found.ok_or_else(|| {
+        let names: Vec<&str> = outcomes.iter().map(|(t, _)| t.as_str()).collect();
+        format!("no values printed for {}", names.join(" or "))
+    })
 }
 
 /// The tagged lines alone, which is what the cache keeps.
@@ -64,11 +56,21 @@ pub fn tagged_lines(text: &str) -> String {
     out
 }
 
+/// The warning that ngspice prints when neither gmin nor source stepping found an operating
+/// point. It then falls back on a transient to find one, whose result we never take: at
+/// 1.20 V and -40 C it gave -9.5 nW of leakage for a cell that leaks 7.5 fW.
+pub fn unconverged(text: &str) -> Option<&str> {
+    text.lines()
+        .map(str::trim)
+        .find(|l| l.contains("source stepping failed") || l.contains("Transient op started"))
+}
+
 /// The first error lines of an ngspice log, for a failure message.
 pub fn error_lines(text: &str) -> String {
     text.lines()
         .filter(|l| l.contains("Error") || l.contains("error:") || l.contains("failed"))
         .take(4)
+        .map(str::trim)
         .collect::<Vec<_>>()
         .join(" | ")
 }
@@ -77,47 +79,73 @@ pub fn error_lines(text: &str) -> String {
 mod tests {
     use super::*;
 
-    fn tags(list: &[(&str, usize)]) -> Vec<(String, usize)> {
+    fn outcomes(list: &[(&str, usize)]) -> Vec<(String, usize)> {
         list.iter().map(|(t, n)| (t.to_string(), *n)).collect()
     }
 
     #[test]
     fn reads_tagged_values() {
-        let text = "Circuit: x\nUXTC r1 5.81594E-11 1.8\nnoise\nUXTC r2 -1e-15 0\n";
-        let out = parse(text, &tags(&[("r1", 2), ("r2", 2)])).unwrap();
-        assert_eq!(out["r1"], vec![5.81594e-11, 1.8]);
-        assert_eq!(out["r2"], vec![-1e-15, 0.0]);
+        let text = "Circuit: x\nUXTC r1 5.81594E-11 1.8\nnoise\n";
+        let out = parse(text, &outcomes(&[("r1", 2)])).unwrap();
+        assert_eq!(out, (0, vec![5.81594e-11, 1.8]));
+    }
+
+    #[test]
+    fn reads_the_outcome_that_was_printed() {
+        let list = outcomes(&[("r1", 2), ("r1.still", 1)]);
+        assert_eq!(parse("UXTC r1.still 0.3\n", &list).unwrap(), (1, vec![0.3]));
+        assert_eq!(parse("UXTC r1 1 2\n", &list).unwrap(), (0, vec![1.0, 2.0]));
+        assert!(parse("UXTC r1 1 2\nUXTC r1.still 0.3\n", &list).is_err());
     }
 
     #[test]
     fn failed_measure_fails() {
         // ngspice prints nothing for $&delay when the measure failed
         let text = "Error: measure  delay  trig(TARG) : out of interval\nUXTC r1  1.8\n";
-        let err = parse(text, &tags(&[("r1", 2)])).unwrap_err();
+        let err = parse(text, &outcomes(&[("r1", 2)])).unwrap_err();
         assert!(err.contains("1 values where 2"), "{err}");
     }
 
     #[test]
     fn missing_tag_fails() {
-        let err = parse("UXTC r1 1 2\n", &tags(&[("r1", 2), ("r2", 2)])).unwrap_err();
-        assert!(err.contains("r2"), "{err}");
+        let err = parse("UXTC_END r1\n", &outcomes(&[("r1", 2)])).unwrap_err();
+        assert!(err.contains("r1"), "{err}");
+        assert!(parse("", &outcomes(&[("r1", 2)])).is_err());
     }
 
     #[test]
     fn garbled_value_fails() {
-        assert!(parse("UXTC r1 1 $&delay\n", &tags(&[("r1", 2)])).is_err());
-        assert!(parse("UXTC r1 1 nan\n", &tags(&[("r1", 2)])).is_err());
+        assert!(parse("UXTC r1 1 $&delay\n", &outcomes(&[("r1", 2)])).is_err());
+        assert!(parse("UXTC r1 1 nan\n", &outcomes(&[("r1", 2)])).is_err());
     }
 
     #[test]
     fn unexpected_or_repeated_tag_fails() {
-        assert!(parse("UXTC r9 1\n", &tags(&[("r1", 1)])).is_err());
-        assert!(parse("UXTC r1 1\nUXTC r1 1\n", &tags(&[("r1", 1)])).is_err());
-        assert!(parse("UXTC\n", &tags(&[("r1", 1)])).is_err());
+        assert!(parse("UXTC r9 1\n", &outcomes(&[("r1", 1)])).is_err());
+        assert!(parse("UXTC r1 1\nUXTC r1 1\n", &outcomes(&[("r1", 1)])).is_err());
+        assert!(parse("UXTC\n", &outcomes(&[("r1", 1)])).is_err());
+    }
+
+    #[test]
+    fn error_lines_keep_the_first_four() {
+        let text = "ok\nError: a\nwarning\n Error: b\nmeas failed\nError: c\nError: d\n";
+        assert_eq!(error_lines(text), "Error: a | Error: b | meas failed | Error: c");
+        assert_eq!(error_lines("all well\n"), "");
+    }
+
+    #[test]
+    fn failed_source_stepping_is_unconverged() {
+        let text = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op finished successfully\n";
+        assert_eq!(unconverged(text), Some("Warning: source stepping failed"));
+        assert_eq!(
+            unconverged("Note: Transient op started\n"),
+            Some("Note: Transient op started")
+        );
+        assert_eq!(unconverged("Note: Starting dynamic gmin stepping\nUXTC r1 1\n"), None);
     }
 
     #[test]
     fn keeps_only_tagged_lines() {
-        assert_eq!(tagged_lines("a\n  UXTC r1 1 \nb\n"), "UXTC r1 1\n");
+        assert_eq!(tagged_lines("a\n  UXTC r1 1 \nb\nUXTC_END r1\n"), "UXTC r1 1\n");
     }
 }

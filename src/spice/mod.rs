@@ -2,6 +2,7 @@ pub mod cache;
 pub mod deck;
 pub mod measure;
 pub mod pool;
+pub mod session;
 
-pub use deck::{Deck, Template};
+pub use deck::{Circuit, Run, Template};
 pub use pool::Simulator;

@@ -1,40 +1,45 @@
-use super::cache::{Cache, tree_digest};
-use super::deck::Deck;
-use super::measure::{self, Output};
+use super::cache::{Cache, model_digest};
+use super::deck::{Circuit, Run};
+use super::measure;
+use super::session::Session;
 use crate::error::{Error, Result, write_text};
 use indicatif::{ProgressBar, ProgressStyle};
-use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicBool, AtomicU64, AtomicUsize, Ordering};
+
+/// The position of the outcome that a run printed, with its values.
+pub type Outcome = (usize, Vec<f64>);
 
 #[derive(Debug, Default)]
 pub struct Summary {
-    pub decks: AtomicUsize,
-    pub analyses: AtomicUsize,
+    pub runs: AtomicUsize,
+    pub cached_runs: AtomicUsize,
     pub model_loads: AtomicUsize,
-    pub cache_hits: AtomicUsize,
-    pub cached_analyses: AtomicUsize,
+    /// CPU time of the closed ngspice processes, in clock ticks
+    pub cpu_ticks: AtomicU64,
 }
 
 impl Summary {
     pub fn line(&self) -> String {
         format!(
-            "{} decks, {} model loads, {} analyses simulated, {} cache hits ({} analyses)",
-            self.decks.load(Ordering::Relaxed),
+            "{} runs simulated, {} taken from the cache, {} model loads",
+            self.runs.load(Ordering::Relaxed),
+            self.cached_runs.load(Ordering::Relaxed),
             self.model_loads.load(Ordering::Relaxed),
-            self.analyses.load(Ordering::Relaxed),
-            self.cache_hits.load(Ordering::Relaxed),
-            self.cached_analyses.load(Ordering::Relaxed),
         )
     }
 }
 
-/// Runs decks on a fixed number of workers, each in its own run folder.
+/// A fixed number of workers, each with its own run folder and one ngspice session.
 pub struct Simulator {
     pool: rayon::ThreadPool,
+    workers: usize,
     run_root: PathBuf,
     cache: Cache,
+    sessions: Vec<Mutex<Option<Session>>>,
+    ticks_per_second: f64,
     pub summary: Summary,
     pub program: String,
 }
@@ -51,98 +56,202 @@ pub fn ngspice_version(program: &str) -> Result<String> {
         .ok_or_else(|| Error::Other(format!("{program} --version printed no version line")))
 }
 
+fn clock_ticks_per_second() -> Result<f64> {
+    let output = Command::new("getconf")
+        .arg("CLK_TCK")
+        .output()
+        .map_err(|e| Error::Other(format!("cannot start getconf: {e}")))?;
+    String::from_utf8_lossy(&output.stdout)
+        .trim()
+        .parse::<f64>()
+        .ok()
+        .filter(|v| *v > 0.0)
+        .ok_or_else(|| Error::Other("getconf CLK_TCK printed no tick rate".into()))
+}
+
 impl Simulator {
     pub fn new(run_root: &Path, cache_dir: &Path, models: &Path, workers: usize) -> Result<Simulator> {
         let program = std::env::var("UXTC_NGSPICE").unwrap_or_else(|_| "ngspice".to_string());
         let version = ngspice_version(&program)?;
-        let model_tree = models
-            .parent()
-            .ok_or_else(|| Error::Kit(format!("{} has no folder", models.display())))?;
-        let environment = format!("{}\n{}", tree_digest(model_tree)?, version);
+        let environment = format!("{}\n{}", model_digest(models)?, version);
+        let workers = workers.max(1);
         let pool = rayon::ThreadPoolBuilder::new()
-            .num_threads(workers.max(1))
+            .num_threads(workers)
             .build()
             .map_err(|e| Error::Other(format!("thread pool: {e}")))?;
-        for worker in 0..workers.max(1) {
+        for worker in 0..workers {
             let folder = run_root.join(format!("w{worker}"));
             // ngspice starts two threads per process unless told otherwise
             write_text(&folder.join(".spiceinit"), "set num_threads=1\n")?;
         }
         Ok(Simulator {
             pool,
+            workers,
             run_root: run_root.to_path_buf(),
             cache: Cache::new(cache_dir, environment),
+            sessions: (0..workers).map(|_| Mutex::new(None)).collect(),
+            ticks_per_second: clock_ticks_per_second()?,
             summary: Summary::default(),
             program,
         })
     }
 
-    /// Runs every deck; the results keep the order of the input.
-    pub fn run_all(&self, decks: &[Deck], label: &str) -> Vec<Result<Output>> {
-        let bar = ProgressBar::new(decks.len() as u64);
+    pub fn workers(&self) -> usize {
+        self.workers
+    }
+
+    /// CPU time of the ngspice processes closed so far.
+    pub fn cpu_seconds(&self) -> f64 {
+        self.summary.cpu_ticks.load(Ordering::Relaxed) as f64 / self.ticks_per_second
+    }
+
+    /// Runs every run on the circuit and returns the values of each in input order. The
+    /// runs go out longest first from one shared counter, so that no worker idles while
+    /// another still has a queue. The first failure stops the hand-out and is returned.
+    pub fn run_all(&self, circuit: &Circuit, runs: &[Run], label: &str) -> Result<Vec<Outcome>> {
+        if runs.is_empty() {
+            return Ok(Vec::new());
+        }
+        write_text(&circuit.path, &circuit.text)?;
+        let circuit_key = blake3::hash(circuit.text.as_bytes()).to_hex().to_string();
+        let mut order: Vec<usize> = (0..runs.len()).collect();
+        order.sort_by(|a, b| runs[*b].cost.total_cmp(&runs[*a].cost));
+
+        let bar = ProgressBar::new(runs.len() as u64);
         bar.set_style(
-            ProgressStyle::with_template("{prefix} [{bar:30}] {pos}/{len} decks {elapsed}")
+            ProgressStyle::with_template("{prefix} [{bar:30}] {pos}/{len} runs {elapsed}")
                 .expect("valid progress template")
                 .progress_chars("=> "),
         );
         bar.set_prefix(label.to_string());
-        let results = self.pool.install(|| {
-            decks
-                .par_iter()
-                .map(|deck| {
-                    let result = self.run(deck);
-                    bar.inc(1);
-                    result
-                })
-                .collect()
+        let next = AtomicUsize::new(0);
+        let failed = AtomicBool::new(false);
+        let results: Mutex<Vec<Option<Result<Outcome>>>> = Mutex::new((0..runs.len()).map(|_| None).collect());
+        self.pool.broadcast(|context| {
+            let worker = context.index();
+            while !failed.load(Ordering::Relaxed) {
+                let position = next.fetch_add(1, Ordering::Relaxed);
+                let Some(&index) = order.get(position) else {
+                    break;
+                };
+                let result = self.run_one(worker, circuit, &circuit_key, &runs[index]);
+                if result.is_err() {
+                    failed.store(true, Ordering::Relaxed);
+                }
+                results.lock().expect("results lock")[index] = Some(result);
+                bar.inc(1);
+            }
         });
         bar.finish_and_clear();
+
+        let results = results.into_inner().expect("results lock");
+        if let Some(error) = results.iter().flatten().find_map(|r| r.as_ref().err()) {
+            return Err(Error::Other(error.to_string()));
+        }
         results
+            .into_iter()
+            .map(|r| r.ok_or_else(|| Error::Other("a run was never handed out".into()))?)
+            .collect()
     }
 
-    pub fn run(&self, deck: &Deck) -> Result<Output> {
-        self.summary.decks.fetch_add(1, Ordering::Relaxed);
-        let fail = |message: String| Error::Other(format!("deck {}: {message}", deck.path.display()));
-        let key = self.cache.key(&deck.text, &deck.includes)?;
+    fn run_one(&self, worker: usize, circuit: &Circuit, circuit_key: &str, run: &Run) -> Result<Outcome> {
+        let key = self.cache.key(&circuit.text, &run.text, &circuit.includes)?;
         if let Some(lines) = self.cache.get(&key) {
-            match measure::parse(&lines, &deck.tags) {
-                Ok(output) => {
-                    self.summary.cache_hits.fetch_add(1, Ordering::Relaxed);
-                    self.summary.cached_analyses.fetch_add(deck.analyses, Ordering::Relaxed);
-                    return Ok(output);
+            match measure::parse(&lines, &run.outcomes) {
+                Ok(outcome) => {
+                    self.summary.cached_runs.fetch_add(1, Ordering::Relaxed);
+                    return Ok(outcome);
                 }
                 Err(_) => self.cache.remove(&key),
             }
         }
 
-        write_text(&deck.path, &deck.text)?;
-        let worker = rayon::current_thread_index().unwrap_or(0);
-        let folder = self.run_root.join(format!("w{worker}"));
-        let deck_path = std::fs::canonicalize(&deck.path).map_err(|source| Error::Io {
-            path: deck.path.clone(),
-            source,
-        })?;
-        self.summary.model_loads.fetch_add(1, Ordering::Relaxed);
-        self.summary.analyses.fetch_add(deck.analyses, Ordering::Relaxed);
-        let output = Command::new(&self.program)
-            .arg("-b")
-            .arg(&deck_path)
-            .current_dir(&folder)
-            .output()
-            .map_err(|e| fail(format!("cannot start {}: {e}", self.program)))?;
-        let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
-        log.push_str(&String::from_utf8_lossy(&output.stderr));
-        write_text(&deck.path.with_extension("log"), &log)?;
-        if !output.status.success() {
-            return Err(fail(format!(
-                "ngspice exited with {}: {}",
-                output.status,
-                measure::error_lines(&log)
-            )));
+        let mut slot = self.sessions[worker].lock().expect("session lock");
+        if slot.as_ref().map(|s| s.circuit.as_str()) != Some(circuit_key) {
+            if let Some(mut old) = slot.take() {
+                self.close(&mut old)?;
+            }
+            let folder = self.run_root.join(format!("w{worker}"));
+            let path = std::fs::canonicalize(&circuit.path).map_err(|source| Error::Io {
+                path: circuit.path.clone(),
+                source,
+            })?;
+            self.summary.model_loads.fetch_add(1, Ordering::Relaxed);
+            *slot = Some(Session::start(&self.program, &folder, &path, circuit_key)?);
         }
-        let values =
-            measure::parse(&log, &deck.tags).map_err(|e| fail(format!("{e}; {}", measure::error_lines(&log))))?;
-        self.cache.put(&key, &measure::tagged_lines(&log))?;
-        Ok(values)
+        let session = slot.as_mut().expect("a session");
+        self.summary.runs.fetch_add(1, Ordering::Relaxed);
+        let text = match session.run(&run.tag, &run.text) {
+            Ok(text) => text,
+            Err(error) => {
+                // A session that stopped answering is not reused.
+                *slot = None;
+                return Err(self.failed(circuit, run, &error.to_string(), ""));
+            }
+        };
+        if let Some(line) = measure::unconverged(&text) {
+            return Err(self.failed(
+                circuit,
+                run,
+                &format!("the operating point did not converge ({line})"),
+                &text,
+            ));
+        }
+        match measure::parse(&text, &run.outcomes) {
+            Ok(outcome) => {
+                self.cache.put(&key, &measure::tagged_lines(&text))?;
+                Ok(outcome)
+            }
+            Err(message) => Err(self.failed(
+                circuit,
+                run,
+                &format!("{message}; {}", measure::error_lines(&text)),
+                &text,
+            )),
+        }
+    }
+
+    /// Writes the failed run as a deck that `ngspice -b` runs on its own, with what the
+    /// session printed for it, and names that deck in the error.
+    fn failed(&self, circuit: &Circuit, run: &Run, message: &str, printed: &str) -> Error {
+        let folder = circuit
+            .path
+            .parent()
+            .map(|p| p.join("failed"))
+            .unwrap_or_else(|| PathBuf::from("failed"));
+        let deck = folder.join(format!("{}.sp", run.tag));
+        let written =
+            write_text(&deck, &circuit.standalone(run)).and_then(|_| write_text(&deck.with_extension("out"), printed));
+        match written {
+            Ok(()) => Error::Other(format!("run {}: {message} (deck {})", run.tag, deck.display())),
+            Err(e) => Error::Other(format!("run {}: {message} (deck not written: {e})", run.tag)),
+        }
+    }
+
+    fn close(&self, session: &mut Session) -> Result<()> {
+        let ticks = session.cpu_ticks();
+        session.close();
+        self.summary.cpu_ticks.fetch_add(ticks?, Ordering::Relaxed);
+        Ok(())
+    }
+
+    /// Closes every session and adds its CPU time to the summary.
+    pub fn finish(&self) -> Result<()> {
+        let mut result = Ok(());
+        for slot in &self.sessions {
+            if let Some(mut session) = slot.lock().expect("session lock").take() {
+                let closed = self.close(&mut session);
+                if result.is_ok() {
+                    result = closed;
+                }
+            }
+        }
+        result
+    }
+}
+
+impl Drop for Simulator {
+    fn drop(&mut self) {
+        let _ = self.finish();
     }
 }

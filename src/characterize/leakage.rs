@@ -1,0 +1,142 @@
+use super::{Characterizer, constant};
+use crate::error::Result;
+use crate::function;
+use crate::model::{LeakageState, State};
+use crate::spice::Run;
+use std::collections::BTreeMap;
+
+pub const GMIN: f64 = 1e-15;
+pub const GMIN_CHECK: f64 = 1e-18;
+pub const GMIN_TOLERANCE: f64 = 0.05;
+pub const GMIN_TOLERANCE_W: f64 = 1e-12;
+
+/// True where the two leakage figures differ by more than 5% or 1 pW, whichever is larger.
+pub fn gmin_sensitive(at_gmin: f64, at_check: f64) -> bool {
+    let limit = (GMIN_TOLERANCE * at_gmin.abs()).max(GMIN_TOLERANCE_W);
+    (at_gmin - at_check).abs() > limit
+}
+
+/// Input values of a state number, the first input as the most significant bit.
+fn input_values(code: usize, count: usize) -> Vec<bool> {
+    (0..count).map(|k| code >> (count - 1 - k) & 1 == 1).collect()
+}
+
+impl Characterizer<'_> {
+    /// DC power of every source at each input state, at gmin 1e-15 and again at 1e-18.
+    pub(crate) fn leakage(&mut self) -> Result<Vec<LeakageState>> {
+        self.leakage_runs(true)
+    }
+
+    /// The same at gmin 1e-15 alone, for a check that only needs leakage to form internal
+    /// energy the same way in two runs, and reports no leakage figure.
+    pub(crate) fn leakage_unchecked(&mut self) -> Result<()> {
+        self.leakage_runs(false).map(|_| ())
+    }
+
+    fn leakage_runs(&mut self, check: bool) -> Result<Vec<LeakageState>> {
+        let job = self.job;
+        let vdd = job.point.vdd;
+        let n = job.cell.inputs.len();
+        let mut terms = vec![
+            "v(VPWR)*i(vpwr)".to_string(),
+            "v(VPB)*i(vpb)".to_string(),
+            "v(VGND)*i(vgnd)".to_string(),
+            "v(VNB)*i(vnb)".to_string(),
+        ];
+        terms.extend(job.cell.inputs.iter().map(|p| format!("v({p})*i(vin_{p})")));
+        let mut runs = Vec::new();
+        for code in 0..(1usize << n) {
+            let levels: Vec<String> = job
+                .cell
+                .inputs
+                .iter()
+                .zip(input_values(code, n))
+                .map(|(p, v)| constant(p, v, vdd))
+                .collect();
+            let gmins: &[(&str, f64)] = if check {
+                &[("a", GMIN), ("b", GMIN_CHECK)]
+            } else {
+                &[("a", GMIN)]
+            };
+            for &(suffix, gmin) in gmins {
+                let tag = format!("leak{code}{suffix}");
+                let mut fields = BTreeMap::new();
+                fields.insert("tag", tag.clone());
+                fields.insert("levels", levels.join("\n"));
+                fields.insert("gmin", format!("{gmin:e}"));
+                fields.insert("power_terms", terms.join(" + "));
+                runs.push(Run {
+                    text: self.templates.leakage.fill(&fields)?,
+                    outcomes: vec![(tag.clone(), 1)],
+                    tag,
+                    cost: 1.0,
+                });
+            }
+        }
+        let outcomes = self.run(&runs, "leakage")?;
+        self.counts.operating_points += runs.len();
+
+        let per_state = if check { 2 } else { 1 };
+        let mut states = Vec::new();
+        for code in 0..(1usize << n) {
+            let values = input_values(code, n);
+            let at_gmin = outcomes[per_state * code].1[0];
+            let at_check = if check { outcomes[2 * code + 1].1[0] } else { at_gmin };
+            let state: State = job.cell.inputs.iter().cloned().zip(values.iter().copied()).collect();
+            let when = function::when(&state, &job.cell.inputs);
+            if gmin_sensitive(at_gmin, at_check) {
+                let deck = self
+                    .circuit
+                    .path
+                    .with_file_name(format!("failed/{}.sp", runs[2 * code + 1].tag));
+                crate::error::write_text(&deck, &self.circuit.standalone(&runs[2 * code + 1]))?;
+                return Err(self.failure(format!(
+                    "leakage of {when} moves from {at_gmin:e} W at gmin {GMIN:e} to {at_check:e} W at {GMIN_CHECK:e} (deck {})",
+                    deck.display()
+                )));
+            }
+            self.leakage_w.insert(values, at_gmin);
+            states.push(LeakageState {
+                when,
+                value: at_gmin * 1e9,
+            });
+        }
+        Ok(states)
+    }
+
+    /// Leakage power of the state with the related pin at one level.
+    pub(crate) fn leakage_of(&self, state: &State, pin: &str, value: bool) -> f64 {
+        let values: Vec<bool> = self
+            .job
+            .cell
+            .inputs
+            .iter()
+            .map(|p| if p == pin { value } else { state[p] })
+            .collect();
+        self.leakage_w[&values]
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn gmin_rule_is_5_percent_or_1_pw() {
+        // 5% of 100 pW is 5 pW
+        assert!(!gmin_sensitive(100e-12, 104.9e-12));
+        assert!(gmin_sensitive(100e-12, 105.1e-12));
+        assert!(!gmin_sensitive(100e-12, 95.1e-12));
+        assert!(gmin_sensitive(100e-12, 94.9e-12));
+        // below 20 pW the 1 pW floor rules
+        assert!(!gmin_sensitive(2.0e-12, 2.9e-12));
+        assert!(gmin_sensitive(2.0e-12, 3.1e-12));
+        assert!(gmin_sensitive(3.1e-12, 2.0e-12));
+    }
+
+    #[test]
+    fn state_numbers_put_the_first_input_first() {
+        assert_eq!(input_values(4, 3), vec![true, false, false]);
+        assert_eq!(input_values(1, 3), vec![false, false, true]);
+    }
+}

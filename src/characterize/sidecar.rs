@@ -1,0 +1,193 @@
+use super::Characterizer;
+use super::states::{TablePlan, slowest};
+use super::transient::{PRINTED_PRECISION, Printed, STEP_FRACTION, Sample, Setting, TAIL_FACTOR, output_edge};
+use crate::error::Result;
+use crate::model::{Arc, Edge, OutputPin, Point, Sense, State, Table};
+use serde::Serialize;
+
+#[derive(Debug, Serialize)]
+pub struct StateRecord {
+    pub state: State,
+    pub points_set: usize,
+    /// lowest and highest delay of this state against the table, percent
+    pub spread_pct: (f64, f64),
+}
+
+/// Supply energy beyond the window at the reference point, in the state that set it.
+#[derive(Debug, Clone, Serialize)]
+pub struct Tail {
+    pub window_ns: f64,
+    pub extended_to_ns: f64,
+    pub energy_fj: f64,
+    /// share of the table entry's internal energy, percent
+    pub share_pct: f64,
+}
+
+#[derive(Debug, Serialize)]
+pub struct TableRecord {
+    pub output: String,
+    pub related_pin: String,
+    pub sense: Sense,
+    pub edge: Edge,
+    /// the state that set most entries of the table
+    pub state: State,
+    pub states: Vec<StateRecord>,
+    pub grown_slews: Vec<f64>,
+    pub grown_loads: Vec<f64>,
+    pub centre_error_pct: f64,
+    pub centre_error_ns: f64,
+    pub tail: Tail,
+}
+
+#[derive(Debug, Serialize)]
+pub struct Sidecar {
+    pub generator: String,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub note: Option<String>,
+    pub cell: String,
+    pub point: Point,
+    pub tables: Vec<TableRecord>,
+}
+
+/// Sidecar figures are rounded so that the last digits of a rerun on another host
+/// cannot make a committed sidecar differ from the rebuilt one.
+fn round(value: f64, decimals: i32) -> f64 {
+    let scale = 10f64.powi(decimals);
+    (value * scale).round() / scale
+}
+
+impl Characterizer<'_> {
+    /// One run per table at the reference point, in the state that set that entry, to ten
+    /// times its window. The energy between the window's end and the stop is the tail.
+    pub(crate) fn tails(&mut self, tables: &[TablePlan]) -> Result<Vec<Tail>> {
+        let vdd = self.job.point.vdd;
+        let mut jobs = Vec::new();
+        for table in tables {
+            let (slew, load) = self.reference(&table.output)?;
+            let (state, _) = self.slowest_at(table, slew, load);
+            let key = table.key(state, slew, load);
+            let sampled = self.samples[&key];
+            let setting = Setting {
+                step: STEP_FRACTION * output_edge(&sampled.measured, self.span()),
+                stop: TAIL_FACTOR * sampled.measured.window,
+            };
+            jobs.push((key, setting, sampled.sample));
+        }
+        let runs = jobs
+            .iter()
+            .map(|(k, s, _)| self.timing_run(k, s, &self.tag("tail", k)))
+            .collect::<Result<Vec<_>>>()?;
+        let outcomes = self.run(&runs, "tails")?;
+        let mut tails = Vec::new();
+        for ((key, setting, sample), outcome) in jobs.iter().zip(&outcomes) {
+            let Printed::Switched(m) = self.printed(outcome) else {
+                return Err(self.failure(format!("{}: the tail run did not switch", self.describe(key))));
+            };
+            if m.end_time < setting.stop * (1.0 - PRINTED_PRECISION) || m.window > m.end_time {
+                return Err(self.failure(format!(
+                    "{}: the tail run stopped at {:e} s, before its window end or stop",
+                    self.describe(key),
+                    m.end_time
+                )));
+            }
+            let (side, _, _) = self.state_of(key);
+            let pin = &self.pins[key.pin].pin;
+            let after = key.input_edge == Edge::Rise;
+            let leakage = self.leakage_of(side, pin, after);
+            let beyond = -vdd * ((m.total_vpwr + m.total_vpb) - (m.charge_vpwr + m.charge_vpb));
+            let energy = beyond - leakage * (m.end_time - m.window);
+            tails.push(Tail {
+                window_ns: round(m.window * 1e9, 4),
+                extended_to_ns: round(m.end_time * 1e9, 4),
+                energy_fj: round(energy * 1e15, 3),
+                share_pct: round(100.0 * energy * 1e12 / sample.energy.abs().max(1e-9), 1),
+            });
+        }
+        Ok(tails)
+    }
+
+    pub(crate) fn assemble(&self, tables: &[TablePlan], tails: &[Tail]) -> Result<(Vec<OutputPin>, Vec<TableRecord>)> {
+        let job = self.job;
+        let mut outputs = Vec::new();
+        let mut records = Vec::new();
+        for output in &job.cell.outputs {
+            let (_, loads) = self.kit_grid(&output.name)?;
+            let mut arcs = Vec::new();
+            for (pair, tail) in tables.chunks(2).zip(tails.chunks(2)) {
+                let (rise, fall) = (&pair[0], &pair[1]);
+                if rise.output != output.name {
+                    continue;
+                }
+                let table = |t: &TablePlan, pick: fn(&Sample) -> f64| Table {
+                    index_1: t.slews.clone(),
+                    index_2: t.loads.clone(),
+                    values: self.matrix(t, pick),
+                };
+                arcs.push(Arc {
+                    related_pin: rise.related_pin.clone(),
+                    sense: rise.sense,
+                    cell_rise: table(rise, |s| s.delay),
+                    rise_transition: table(rise, |s| s.transition),
+                    cell_fall: table(fall, |s| s.delay),
+                    fall_transition: table(fall, |s| s.transition),
+                    rise_power: table(rise, |s| s.energy),
+                    fall_power: table(fall, |s| s.energy),
+                });
+                for (t, tail) in pair.iter().zip(tail) {
+                    records.push(self.record(t, tail.clone()));
+                }
+            }
+            outputs.push(OutputPin {
+                name: output.name.clone(),
+                function: output.function.clone(),
+                max_capacitance: *loads.last().expect("grid has loads"),
+                arcs,
+            });
+        }
+        Ok((outputs, records))
+    }
+
+    fn record(&self, table: &TablePlan, tail: Tail) -> TableRecord {
+        let mut set = vec![0usize; table.states.len()];
+        let mut spread = vec![(f64::INFINITY, f64::NEG_INFINITY); table.states.len()];
+        for &s in &table.slews {
+            for &l in &table.loads {
+                let (winner, best) = self.slowest_at(table, s, l);
+                for (k, &state) in table.states.iter().enumerate() {
+                    if state == winner {
+                        set[k] += 1;
+                    }
+                    let d = self.samples[&table.key(state, s, l)].sample.delay;
+                    let pct = 100.0 * (d - best.delay) / best.delay.abs().max(1e-9);
+                    spread[k].0 = spread[k].0.min(pct);
+                    spread[k].1 = spread[k].1.max(pct);
+                }
+            }
+        }
+        let counts: Vec<f64> = set.iter().map(|&c| c as f64).collect();
+        let main = slowest(&counts).expect("a table has a state");
+        let plan = &self.pins[table.pin];
+        TableRecord {
+            output: table.output.clone(),
+            related_pin: table.related_pin.clone(),
+            sense: table.sense,
+            edge: table.edge,
+            state: plan.states[table.states[main]].0.clone(),
+            states: table
+                .states
+                .iter()
+                .enumerate()
+                .map(|(k, &state)| StateRecord {
+                    state: plan.states[state].0.clone(),
+                    points_set: set[k],
+                    spread_pct: (round(spread[k].0, 1), round(spread[k].1, 1)),
+                })
+                .collect(),
+            grown_slews: table.grown_slews.clone(),
+            grown_loads: table.grown_loads.clone(),
+            centre_error_pct: round(table.centre_error_pct, 2),
+            centre_error_ns: round(table.centre_error_ns, 5),
+            tail,
+        }
+    }
+}

@@ -1,0 +1,333 @@
+use super::Characterizer;
+use super::transient::Sample;
+use crate::config::CellSpec;
+use crate::error::{Error, Result, read_text};
+use crate::function;
+use crate::model::{Edge, Sense, State};
+use serde::Serialize;
+use std::collections::BTreeSet;
+use std::path::Path;
+
+/// One sweep point: a related pin, one of its side states, the input edge, slew and load.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub(crate) struct Key {
+    pub pin: usize,
+    pub state: usize,
+    pub input_edge: Edge,
+    pub slew: u64,
+    pub load: u64,
+}
+
+impl Key {
+    pub fn slew(&self) -> f64 {
+        f64::from_bits(self.slew)
+    }
+
+    pub fn load(&self) -> f64 {
+        f64::from_bits(self.load)
+    }
+
+    pub fn at(&self, slew: f64, load: f64) -> Key {
+        Key {
+            slew: slew.to_bits(),
+            load: load.to_bits(),
+            ..*self
+        }
+    }
+}
+
+/// The side states of one related pin, over every output.
+#[derive(Debug, Clone)]
+pub(crate) struct PinPlan {
+    pub pin: String,
+    pub states: Vec<(State, String, Sense)>,
+}
+
+/// One timing table pair (delay and transition) with its own index.
+#[derive(Debug, Clone, Serialize)]
+pub(crate) struct TablePlan {
+    pub output: String,
+    pub related_pin: String,
+    pub sense: Sense,
+    pub edge: Edge,
+    #[serde(skip)]
+    pub pin: usize,
+    #[serde(skip)]
+    pub states: Vec<usize>,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub grown_slews: Vec<f64>,
+    pub grown_loads: Vec<f64>,
+    /// worst centre error of the last round, percent of ngspice
+    pub centre_error_pct: f64,
+    pub centre_error_ns: f64,
+}
+
+impl TablePlan {
+    pub fn input_edge(&self) -> Edge {
+        match self.sense {
+            Sense::PositiveUnate => self.edge,
+            Sense::NegativeUnate => self.edge.opposite(),
+        }
+    }
+
+    pub fn key(&self, state: usize, slew: f64, load: f64) -> Key {
+        Key {
+            pin: self.pin,
+            state,
+            input_edge: self.input_edge(),
+            slew: slew.to_bits(),
+            load: load.to_bits(),
+        }
+    }
+}
+
+/// Port order of the cell's subcircuit, checked against the configuration.
+pub fn subckt_ports(netlist: &Path, cell: &CellSpec) -> Result<Vec<String>> {
+    let text = read_text(netlist)?;
+    let line = text
+        .lines()
+        .find(|l| {
+            let mut w = l.split_whitespace();
+            w.next().map(|s| s.eq_ignore_ascii_case(".subckt")).unwrap_or(false) && w.next() == Some(cell.name.as_str())
+        })
+        .ok_or_else(|| Error::Parse {
+            path: netlist.to_path_buf(),
+            message: format!("no .subckt {}", cell.name),
+        })?;
+    let ports: Vec<String> = line.split_whitespace().skip(2).map(str::to_string).collect();
+    let mut expected: BTreeSet<String> = ["VPWR", "VGND", "VPB", "VNB"].iter().map(|s| s.to_string()).collect();
+    expected.extend(cell.inputs.iter().cloned());
+    expected.extend(cell.outputs.iter().map(|o| o.name.clone()));
+    let found: BTreeSet<String> = ports.iter().cloned().collect();
+    if found != expected || found.len() != ports.len() {
+        return Err(Error::Parse {
+            path: netlist.to_path_buf(),
+            message: format!("ports {ports:?} do not match the configuration's {expected:?}"),
+        });
+    }
+    Ok(ports)
+}
+
+/// Index of the slowest value; the first wins a tie.
+pub fn slowest(values: &[f64]) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (i, v) in values.iter().enumerate() {
+        match best {
+            Some(b) if values[b] >= *v => {}
+            _ => best = Some(i),
+        }
+    }
+    best
+}
+
+/// Side states of every related pin, by the Boolean difference of each output.
+pub(crate) fn pin_plans(cell: &CellSpec) -> Result<Vec<PinPlan>> {
+    let mut pins = Vec::new();
+    for pin in &cell.inputs {
+        let mut states = Vec::new();
+        for output in &cell.outputs {
+            let expr = function::parse(&output.function)
+                .map_err(|e| Error::Config(format!("{} {}: {e}", cell.name, output.name)))?;
+            for (state, sense) in function::side_states(&expr, &cell.inputs, pin) {
+                states.push((state, output.name.clone(), sense));
+            }
+        }
+        if states.is_empty() {
+            return Err(Error::Config(format!(
+                "{} of {} has no side state that makes it switch an output",
+                pin, cell.name
+            )));
+        }
+        pins.push(PinPlan {
+            pin: pin.clone(),
+            states,
+        });
+    }
+    Ok(pins)
+}
+
+impl Characterizer<'_> {
+    pub(crate) fn kit_grid(&self, output: &str) -> Result<&(Vec<f64>, Vec<f64>)> {
+        self.job.kit.grid(&self.job.cell.name, output).map_err(Error::Kit)
+    }
+
+    pub(crate) fn tables(&self) -> Result<Vec<TablePlan>> {
+        let mut plans = Vec::new();
+        for output in &self.job.cell.outputs {
+            let (slews, loads) = self.kit_grid(&output.name)?;
+            for (pin, plan) in self.pins.iter().enumerate() {
+                for sense in [Sense::PositiveUnate, Sense::NegativeUnate] {
+                    let states: Vec<usize> = plan
+                        .states
+                        .iter()
+                        .enumerate()
+                        .filter(|(_, (_, o, s))| *o == output.name && *s == sense)
+                        .map(|(k, _)| k)
+                        .collect();
+                    if states.is_empty() {
+                        continue;
+                    }
+                    for edge in [Edge::Rise, Edge::Fall] {
+                        plans.push(TablePlan {
+                            output: output.name.clone(),
+                            related_pin: plan.pin.clone(),
+                            sense,
+                            edge,
+                            pin,
+                            states: states.clone(),
+                            slews: slews.clone(),
+                            loads: loads.clone(),
+                            grown_slews: Vec::new(),
+                            grown_loads: Vec::new(),
+                            centre_error_pct: 0.0,
+                            centre_error_ns: 0.0,
+                        });
+                    }
+                }
+            }
+        }
+        Ok(plans)
+    }
+
+    /// The slowest state's sample at one point, with that state.
+    pub(crate) fn slowest_at(&self, table: &TablePlan, slew: f64, load: f64) -> (usize, Sample) {
+        let samples: Vec<Sample> = table
+            .states
+            .iter()
+            .map(|&s| self.samples[&table.key(s, slew, load)].sample)
+            .collect();
+        let delays: Vec<f64> = samples.iter().map(|s| s.delay).collect();
+        let k = slowest(&delays).expect("a table has a state");
+        (table.states[k], samples[k])
+    }
+
+    pub(crate) fn matrix(&self, table: &TablePlan, pick: impl Fn(&Sample) -> f64) -> Vec<Vec<f64>> {
+        table
+            .slews
+            .iter()
+            .map(|&s| {
+                table
+                    .loads
+                    .iter()
+                    .map(|&l| pick(&self.slowest_at(table, s, l).1))
+                    .collect()
+            })
+            .collect()
+    }
+
+    pub(crate) fn state_of(&self, key: &Key) -> &(State, String, Sense) {
+        &self.pins[key.pin].states[key.state]
+    }
+
+    /// Readable name of a sweep point for messages and reports.
+    pub(crate) fn describe(&self, key: &Key) -> String {
+        let (side, output, _) = self.state_of(key);
+        format!(
+            "{} {} to {} with {} at slew {} ns and load {} pF",
+            self.pins[key.pin].pin,
+            key.input_edge.name(),
+            output,
+            function::when(side, &self.job.cell.inputs),
+            key.slew(),
+            key.load()
+        )
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn a21oi() -> (crate::config::Config, std::path::PathBuf) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = crate::config::Config::load(&root.join("config")).unwrap();
+        let scratch = root.join("target/tmp/netlists");
+        std::fs::create_dir_all(&scratch).unwrap();
+        (config, scratch)
+    }
+
+    #[test]
+    fn extracted_netlist_gives_the_port_order() {
+        let (config, _) = a21oi();
+        let cell = config.cell("a21oi_1").unwrap();
+        let netlist = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sky130_fd_sc_hd__a21oi_1.spice");
+        let ports = subckt_ports(&netlist, cell).unwrap();
+        assert_eq!(ports.len(), 8);
+    }
+
+    #[test]
+    fn missing_netlist_fails_naming_it() {
+        let (config, scratch) = a21oi();
+        let cell = config.cell("a21oi_1").unwrap();
+        let error = subckt_ports(&scratch.join("absent.spice"), cell)
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("absent.spice"), "{error}");
+    }
+
+    #[test]
+    fn garbled_netlists_fail() {
+        let (config, scratch) = a21oi();
+        let cell = config.cell("a21oi_1").unwrap();
+        let cases = [
+            (
+                "other_cell.spice",
+                ".subckt sky130_fd_sc_hd__a21o_1 A1 A2 B1 VGND VNB VPB VPWR X\n.ends\n",
+            ),
+            (
+                "missing_port.spice",
+                ".subckt sky130_fd_sc_hd__a21oi_1 A1 A2 B1 VGND VNB VPB VPWR\n.ends\n",
+            ),
+            (
+                "extra_port.spice",
+                ".subckt sky130_fd_sc_hd__a21oi_1 A1 A2 B1 C1 VGND VNB VPB VPWR Y\n.ends\n",
+            ),
+            (
+                "repeated_port.spice",
+                ".subckt sky130_fd_sc_hd__a21oi_1 A1 A2 B1 VGND VNB VPB VPWR Y Y\n.ends\n",
+            ),
+            ("empty.spice", ""),
+        ];
+        for (name, text) in cases {
+            let path = scratch.join(name);
+            std::fs::write(&path, text).unwrap();
+            assert!(subckt_ports(&path, cell).is_err(), "{name} was accepted");
+        }
+    }
+
+    #[test]
+    fn slowest_picks_the_largest_in_either_order() {
+        assert_eq!(slowest(&[0.10, 0.12]), Some(1));
+        assert_eq!(slowest(&[0.12, 0.10]), Some(0));
+        assert_eq!(slowest(&[0.11, 0.11]), Some(0));
+        assert_eq!(slowest(&[]), None);
+    }
+
+    #[test]
+    fn every_pin_of_the_configured_cells_has_a_side_state() {
+        let (config, _) = a21oi();
+        for cell in &config.cells {
+            let plans = pin_plans(cell).unwrap();
+            assert_eq!(plans.len(), cell.inputs.len(), "{}", cell.name);
+        }
+        let a21oi = pin_plans(config.cell("a21oi_1").unwrap()).unwrap();
+        let counts: Vec<usize> = a21oi.iter().map(|p| p.states.len()).collect();
+        assert_eq!(counts, vec![1, 1, 3]);
+    }
+
+    #[test]
+    fn a_pin_that_switches_nothing_fails() {
+        let cell = CellSpec {
+            name: "sky130_fd_sc_hd__nokit_1".into(),
+            class: "buffer".into(),
+            inputs: vec!["A".into(), "B".into()],
+            outputs: vec![crate::config::OutputSpec {
+                name: "X".into(),
+                function: "A".into(),
+            }],
+        };
+        let error = pin_plans(&cell).unwrap_err().to_string();
+        assert!(error.contains("B of"), "{error}");
+    }
+}

@@ -1,0 +1,241 @@
+use super::Characterizer;
+use super::states::Key;
+use super::transient::{
+    PRINTED_PRECISION, Printed, STEP_FRACTION, STEP_MARGIN, STOP_MARGIN, Sample, Setting, output_edge,
+};
+use crate::error::Result;
+use std::collections::BTreeSet;
+
+// Limits on the change when the step is halved
+pub const DELAY_LIMIT_NS: f64 = 0.0005;
+pub const DELAY_LIMIT_SHARE: f64 = 0.001;
+pub const ENERGY_LIMIT_PJ: f64 = 0.0002;
+pub const ENERGY_LIMIT_SHARE: f64 = 0.01;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Quantity {
+    Delay,
+    Transition,
+    Energy,
+}
+
+impl Quantity {
+    pub fn name(self) -> &'static str {
+        match self {
+            Quantity::Delay => "delay",
+            Quantity::Transition => "transition",
+            Quantity::Energy => "internal energy",
+        }
+    }
+
+    /// Largest change allowed at the half-step value: 0.5 ps or 0.1% for times, and
+    /// 1% or 0.2 fJ for energy, whichever is larger.
+    pub fn limit(self, value: f64) -> f64 {
+        match self {
+            Quantity::Delay | Quantity::Transition => (DELAY_LIMIT_SHARE * value.abs()).max(DELAY_LIMIT_NS),
+            Quantity::Energy => (ENERGY_LIMIT_SHARE * value.abs()).max(ENERGY_LIMIT_PJ),
+        }
+    }
+
+    fn of(self, sample: &Sample) -> f64 {
+        match self {
+            Quantity::Delay => sample.delay,
+            Quantity::Transition => sample.transition,
+            Quantity::Energy => sample.energy,
+        }
+    }
+}
+
+/// One point at the coarsest accepted step and at half of it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pair {
+    pub name: String,
+    pub coarse: Sample,
+    pub half: Sample,
+}
+
+/// The change of one quantity that comes closest to its limit, with its share of the limit.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Worst {
+    pub quantity: Quantity,
+    pub name: String,
+    pub coarse: f64,
+    pub half: f64,
+    pub share_of_limit: f64,
+}
+
+impl Worst {
+    pub fn passes(&self) -> bool {
+        self.share_of_limit <= 1.0
+    }
+}
+
+/// The pair whose change uses the largest share of its limit; the first wins a tie.
+pub fn worst(pairs: &[Pair], quantity: Quantity) -> Option<Worst> {
+    let mut best: Option<Worst> = None;
+    for pair in pairs {
+        let (coarse, half) = (quantity.of(&pair.coarse), quantity.of(&pair.half));
+        let share = (coarse - half).abs() / quantity.limit(half);
+        if best.as_ref().is_none_or(|b| share > b.share_of_limit) {
+            best = Some(Worst {
+                quantity,
+                name: pair.name.clone(),
+                coarse,
+                half,
+                share_of_limit: share,
+            });
+        }
+    }
+    best
+}
+
+impl Characterizer<'_> {
+    /// Every side state of every arc at the four corners of the kit's grid, each run at
+    /// the coarsest step that a table run accepts and at half of it, with one stop.
+    pub fn step_pairs(&mut self) -> Result<Vec<Pair>> {
+        self.leakage_unchecked()?;
+        let tables = self.tables()?;
+        let mut corners = BTreeSet::new();
+        for t in &tables {
+            let slews = [t.slews[0], *t.slews.last().expect("slews")];
+            let loads = [t.loads[0], *t.loads.last().expect("loads")];
+            for &state in &t.states {
+                for s in slews {
+                    for l in loads {
+                        corners.insert(t.key(state, s, l));
+                    }
+                }
+            }
+        }
+        let keys: Vec<Key> = corners.into_iter().collect();
+        let pilots = self.pilots(&keys)?;
+        let jobs = keys.iter().map(|k| (*k, pilots[k].setting())).collect();
+        self.measure(jobs, "corners")?;
+
+        let mut settings = Vec::new();
+        let mut runs = Vec::new();
+        for key in &keys {
+            let measured = self.samples[key].measured;
+            let coarse = Setting {
+                step: STEP_MARGIN * STEP_FRACTION * output_edge(&measured, self.span()),
+                stop: STOP_MARGIN * measured.window,
+            };
+            let half = Setting {
+                step: 0.5 * coarse.step,
+                ..coarse
+            };
+            for (prefix, setting) in [("coarse", coarse), ("half", half)] {
+                runs.push(self.timing_run(key, &setting, &self.tag(prefix, key))?);
+                settings.push((*key, setting));
+            }
+        }
+        let outcomes = self.run(&runs, "step check")?;
+        let mut samples = Vec::new();
+        for ((key, setting), outcome) in settings.iter().zip(&outcomes) {
+            match self.printed(outcome) {
+                Printed::Switched(m)
+                    if m.window <= setting.stop && m.end_time >= setting.stop * (1.0 - PRINTED_PRECISION) =>
+                {
+                    samples.push(self.sample_from(key, &m));
+                }
+                _ => {
+                    return Err(self.failure(format!(
+                        "{}: a step check run did not switch within its stop of {:e} s",
+                        self.describe(key),
+                        setting.stop
+                    )));
+                }
+            }
+        }
+        Ok(keys
+            .iter()
+            .zip(samples.chunks(2))
+            .map(|(key, pair)| Pair {
+                name: self.describe(key),
+                coarse: pair[0],
+                half: pair[1],
+            })
+            .collect())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sample(delay: f64, transition: f64, energy: f64) -> Sample {
+        Sample {
+            delay,
+            transition,
+            energy,
+        }
+    }
+
+    fn pair(name: &str, coarse: Sample, half: Sample) -> Pair {
+        Pair {
+            name: name.into(),
+            coarse,
+            half,
+        }
+    }
+
+    #[test]
+    fn time_limit_is_half_a_picosecond_or_a_thousandth() {
+        // below 0.5 ns the 0.5 ps floor rules
+        assert_eq!(Quantity::Delay.limit(0.2), DELAY_LIMIT_NS);
+        // 0.1% of 10.444 ns is 10.4 ps
+        assert!((Quantity::Transition.limit(10.444) - 0.010444).abs() < 1e-12);
+        let at = |coarse: f64, half: f64| {
+            worst(
+                &[pair("p", sample(coarse, 1.0, 1.0), sample(half, 1.0, 1.0))],
+                Quantity::Delay,
+            )
+            .unwrap()
+            .passes()
+        };
+        assert!(at(0.2004, 0.2));
+        assert!(!at(0.2006, 0.2));
+        assert!(at(10.0099, 10.0));
+        assert!(!at(10.0101, 10.0));
+    }
+
+    #[test]
+    fn energy_limit_is_one_percent_or_a_fifth_of_a_femtojoule() {
+        let at = |coarse: f64, half: f64| {
+            worst(
+                &[pair("p", sample(1.0, 1.0, coarse), sample(1.0, 1.0, half))],
+                Quantity::Energy,
+            )
+            .unwrap()
+            .passes()
+        };
+        // 1% of 0.05 pJ is 0.5 fJ
+        assert!(at(0.05049, 0.05));
+        assert!(!at(0.05051, 0.05));
+        // below 20 fJ the 0.2 fJ floor rules, in either direction
+        assert!(at(0.00519, 0.005));
+        assert!(!at(0.00521, 0.005));
+        assert!(!at(0.00479, 0.005));
+    }
+
+    #[test]
+    fn worst_picks_the_largest_share_in_either_order() {
+        let small = pair("small", sample(0.2001, 1.0, 1.0), sample(0.2, 1.0, 1.0));
+        let large = pair("large", sample(0.2003, 1.0, 1.0), sample(0.2, 1.0, 1.0));
+        let first = worst(&[small.clone(), large.clone()], Quantity::Delay).unwrap();
+        let second = worst(&[large, small], Quantity::Delay).unwrap();
+        assert_eq!(first.name, "large");
+        assert_eq!(second.name, "large");
+        assert!((first.share_of_limit - 0.6).abs() < 1e-6);
+        assert_eq!(worst(&[], Quantity::Energy), None);
+    }
+
+    #[test]
+    fn a_change_is_judged_against_the_half_step_value() {
+        // 1% of the half-step value, not of the coarse one
+        let p = pair("p", sample(1.0, 1.0, 0.04039), sample(1.0, 1.0, 0.04));
+        assert!(worst(&[p], Quantity::Energy).unwrap().passes());
+        let q = pair("q", sample(1.0, 1.0, 0.04), sample(1.0, 1.0, 0.0396));
+        assert!(!worst(&[q], Quantity::Energy).unwrap().passes());
+    }
+}

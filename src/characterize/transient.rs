@@ -1,0 +1,947 @@
+use super::states::{Key, TablePlan};
+use super::{Characterizer, constant};
+use crate::error::Result;
+use crate::model::{Edge, Header, Sense};
+use crate::spice::Run;
+use crate::spice::deck::number;
+use crate::spice::pool::Outcome;
+use serde::Serialize;
+use std::collections::{BTreeMap, BTreeSet, HashMap};
+
+// Input ramp, cut into segments whose corners are breakpoints for ngspice
+pub const START_S: f64 = 10e-12;
+pub const RAMP_SEGMENTS: usize = 16;
+
+// Step and window, from the output edge
+pub const STEP_FRACTION: f64 = 0.015;
+pub const STEP_MARGIN: f64 = 1.1;
+pub const WINDOW_EDGES: f64 = 3.0;
+pub const MINIMUM_WINDOW_S: f64 = 0.25e-9;
+pub const STOP_MARGIN: f64 = 1.2;
+pub const SETTLED_FRACTION: f64 = 0.02;
+pub const TRANSIENT_GMIN: f64 = 1e-12;
+pub const INTEGRATION: &str = "gear";
+pub const MAX_TIME_POINTS: f64 = 400_000.0;
+
+// Pilot runs at the smallest slew
+pub const PILOT_SPAN_S: f64 = 20e-9;
+pub const PILOT_POINTS: f64 = 200.0;
+pub const PILOT_FRACTION: f64 = 0.25;
+pub const PILOT_ROUNDS: usize = 4;
+pub const STILL_STRETCH: f64 = 4.0;
+
+// Estimates between measured points
+pub const ESTIMATE_SHARE: f64 = 0.95;
+
+// Energy tail beyond the window
+pub const TAIL_FACTOR: f64 = 10.0;
+
+// ngspice's echo keeps six digits, so a printed time may sit this share below the stop
+pub const PRINTED_PRECISION: f64 = 1e-5;
+
+// Values that a switching run prints, in order
+const SWITCHED_VALUES: usize = 12;
+const STILL_VALUES: usize = 3;
+
+/// One table entry in Liberty units: ns and pJ.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize)]
+pub struct Sample {
+    pub delay: f64,
+    pub transition: f64,
+    pub energy: f64,
+}
+
+/// What a switching run printed, in seconds, volts and coulombs.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub(crate) struct Measured {
+    pub delay: f64,
+    /// time between the two slew thresholds, printed whole so that it keeps its digits
+    pub transition: f64,
+    pub last: f64,
+    pub window: f64,
+    pub charge_vpwr: f64,
+    pub charge_vpb: f64,
+    pub charge_input: f64,
+    pub total_vpwr: f64,
+    pub total_vpb: f64,
+    pub settled: f64,
+    pub end_time: f64,
+    pub points: f64,
+}
+
+impl Measured {
+    fn from_values(v: &[f64]) -> Measured {
+        Measured {
+            delay: v[0],
+            transition: v[1],
+            last: v[2],
+            window: v[3],
+            charge_vpwr: v[4],
+            charge_vpb: v[5],
+            charge_input: v[6],
+            total_vpwr: v[7],
+            total_vpb: v[8],
+            settled: v[9],
+            end_time: v[10],
+            points: v[11],
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub(crate) enum Printed {
+    Switched(Measured),
+    /// the output had not passed its last slew threshold by the stop time
+    Still {
+        settled: f64,
+        end_time: f64,
+        points: f64,
+    },
+}
+
+/// Maximum time step and stop time of one transient, in seconds.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub(crate) struct Setting {
+    pub step: f64,
+    pub stop: f64,
+}
+
+impl Setting {
+    pub fn points(&self) -> f64 {
+        self.stop / self.step
+    }
+}
+
+/// Expected output edge (rail to rail) and window end of a run, in seconds.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub(crate) struct Estimate {
+    pub edge: f64,
+    pub window: f64,
+}
+
+impl Estimate {
+    pub fn setting(&self) -> Setting {
+        Setting {
+            step: STEP_FRACTION * self.edge,
+            stop: STOP_MARGIN * self.window,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy)]
+pub(crate) struct Sampled {
+    pub sample: Sample,
+    pub measured: Measured,
+}
+
+impl Sampled {
+    pub fn estimate(&self, span: f64) -> Estimate {
+        Estimate {
+            edge: output_edge(&self.measured, span),
+            window: self.measured.window,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub(crate) enum Miss {
+    CoarseStep,
+    ShortWindow,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) enum Verdict {
+    Accept(Measured),
+    Rerun(Setting, Miss),
+    Fail(String),
+}
+
+/// Rail-to-rail time of a straight ramp whose threshold-to-threshold time is the slew.
+pub fn ramp(header: &Header, slew_ns: f64) -> f64 {
+    slew_ns * 1e-9 * header.slew_derate_from_library / slew_span(header)
+}
+
+/// PWL corners of a straight ramp from one rail to the other that starts at 10 ps. The
+/// corners inside the ramp are breakpoints, so that a slow ramp gets time points along
+/// its length while the maximum step follows the output edge.
+pub fn ramp_points(from: f64, to: f64, ramp: f64) -> String {
+    let mut points = vec![(0.0, from)];
+    for k in 0..=RAMP_SEGMENTS {
+        let share = k as f64 / RAMP_SEGMENTS as f64;
+        points.push((START_S + share * ramp, from + share * (to - from)));
+    }
+    points
+        .iter()
+        .map(|(t, v)| format!("{} {}", number(*t), number(*v)))
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// Share of the swing between the lower and upper slew thresholds.
+pub fn slew_span(header: &Header) -> f64 {
+    (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
+}
+
+/// Rail-to-rail output edge: the measured threshold-to-threshold time over the span.
+pub(crate) fn output_edge(measured: &Measured, span: f64) -> f64 {
+    measured.transition.abs() / span
+}
+
+/// End of the energy window: the latest of the ramp's end, the last slew threshold
+/// crossing plus a fixed number of output edges, and a fixed minimum time.
+pub fn window_end(ramp_end: f64, last_crossing: f64, edge: f64) -> f64 {
+    ramp_end.max(last_crossing + WINDOW_EDGES * edge).max(MINIMUM_WINDOW_S)
+}
+
+/// A run whose maximum step exceeds the margin times the wanted fraction of the edge
+/// that it measured has too few points on that edge.
+pub fn step_too_coarse(step: f64, edge: f64) -> bool {
+    step > STEP_MARGIN * STEP_FRACTION * edge
+}
+
+pub fn window_too_short(window: f64, stop: f64) -> bool {
+    window > stop
+}
+
+/// Judges what a table run printed. A miss of the step or window rule asks for a
+/// rerun at the measured edge; anything else that is wrong fails the cell.
+pub(crate) fn judge(printed: &Printed, setting: &Setting, ramp_end: f64, span: f64, vdd: f64, rises: bool) -> Verdict {
+    let measured = match printed {
+        Printed::Still { end_time, .. } => {
+            if *end_time < setting.stop * (1.0 - PRINTED_PRECISION) {
+                return Verdict::Fail(format!(
+                    "the transient stopped at {end_time:e} s, before its stop time {:e} s",
+                    setting.stop
+                ));
+            }
+            return Verdict::Rerun(
+                Setting {
+                    step: setting.step,
+                    stop: STILL_STRETCH * setting.stop,
+                },
+                Miss::ShortWindow,
+            );
+        }
+        Printed::Switched(m) => m,
+    };
+    if measured.end_time < setting.stop * (1.0 - PRINTED_PRECISION) {
+        return Verdict::Fail(format!(
+            "the transient stopped at {:e} s, before its stop time {:e} s",
+            measured.end_time, setting.stop
+        ));
+    }
+    let edge = output_edge(measured, span);
+    let expected = window_end(ramp_end, measured.last, edge);
+    if (expected - measured.window).abs() > 10.0 * PRINTED_PRECISION * expected {
+        return Verdict::Fail(format!(
+            "ngspice put the window end at {:e} s where the rule gives {expected:e} s",
+            measured.window
+        ));
+    }
+    if window_too_short(measured.window, setting.stop) {
+        return Verdict::Rerun(
+            Setting {
+                step: setting.step.min(STEP_FRACTION * edge),
+                stop: STOP_MARGIN * measured.window,
+            },
+            Miss::ShortWindow,
+        );
+    }
+    if step_too_coarse(setting.step, edge) {
+        return Verdict::Rerun(
+            Setting {
+                step: STEP_FRACTION * edge,
+                stop: setting.stop,
+            },
+            Miss::CoarseStep,
+        );
+    }
+    let rail = if rises { vdd } else { 0.0 };
+    if (measured.settled - rail).abs() > SETTLED_FRACTION * vdd {
+        return Verdict::Fail(format!(
+            "the output is at {} V at the stop time {:e} s, not settled",
+            measured.settled, setting.stop
+        ));
+    }
+    Verdict::Accept(*measured)
+}
+
+/// Judges a pilot: it is done once its window fits and its step resolves the edge coarsely.
+pub(crate) fn judge_pilot(printed: &Printed, setting: &Setting, span: f64) -> Option<Setting> {
+    match printed {
+        Printed::Still { .. } => Some(Setting {
+            step: STILL_STRETCH * setting.step,
+            stop: STILL_STRETCH * setting.stop,
+        }),
+        Printed::Switched(m) => {
+            let edge = output_edge(m, span);
+            if !window_too_short(m.window, setting.stop) && setting.step <= PILOT_FRACTION * edge {
+                return None;
+            }
+            let stop = STOP_MARGIN * m.window;
+            Some(Setting {
+                step: (stop / PILOT_POINTS).min(0.5 * PILOT_FRACTION * edge),
+                stop,
+            })
+        }
+    }
+}
+
+/// Bilinear estimate at a point from the four corners of the grid cell that holds it,
+/// given as [low slew and low load, low slew and high load, high slew and low load, high
+/// both]. The edge is taken a share below the interpolated one, so that the step errs fine.
+pub(crate) fn between(slews: (f64, f64), loads: (f64, f64), corners: [Estimate; 4], slew: f64, load: f64) -> Estimate {
+    let weight = |(a, b): (f64, f64), x: f64| if b > a { (x - a) / (b - a) } else { 0.0 };
+    let (u, v) = (weight(slews, slew), weight(loads, load));
+    let blend = |pick: fn(&Estimate) -> f64| {
+        let [c00, c01, c10, c11] = corners.map(|c| pick(&c));
+        (1.0 - u) * ((1.0 - v) * c00 + v * c01) + u * ((1.0 - v) * c10 + v * c11)
+    };
+    Estimate {
+        edge: ESTIMATE_SHARE * blend(|e| e.edge),
+        window: blend(|e| e.window),
+    }
+}
+
+/// The index values on either side of a value; the same one twice where it lies on it.
+pub(crate) fn bracket(index: &[f64], value: f64) -> Option<(f64, f64)> {
+    let lower = index.iter().copied().filter(|v| *v <= value).max_by(f64::total_cmp)?;
+    let upper = index.iter().copied().filter(|v| *v >= value).min_by(f64::total_cmp)?;
+    Some((lower, upper))
+}
+
+impl Characterizer<'_> {
+    fn output_edge_of(&self, key: &Key) -> Edge {
+        match self.state_of(key).2 {
+            Sense::PositiveUnate => key.input_edge,
+            Sense::NegativeUnate => key.input_edge.opposite(),
+        }
+    }
+
+    pub(crate) fn ramp_end(&self, key: &Key) -> f64 {
+        START_S + ramp(&self.job.kit.header, key.slew())
+    }
+
+    pub(crate) fn span(&self) -> f64 {
+        slew_span(&self.job.kit.header)
+    }
+
+    pub(crate) fn tag(&self, prefix: &str, key: &Key) -> String {
+        format!(
+            "{prefix}p{}s{}{}_{:x}_{:x}",
+            key.pin,
+            key.state,
+            key.input_edge.name(),
+            key.slew,
+            key.load
+        )
+    }
+
+    pub(crate) fn timing_run(&self, key: &Key, setting: &Setting, tag: &str) -> Result<Run> {
+        let job = self.job;
+        let header = &job.kit.header;
+        let vdd = job.point.vdd;
+        if setting.points() > MAX_TIME_POINTS {
+            return Err(self.failure(format!(
+                "{}: a stop of {:e} s at a step of {:e} s needs more than {MAX_TIME_POINTS} time points",
+                self.describe(key),
+                setting.stop,
+                setting.step
+            )));
+        }
+        let plan = &self.pins[key.pin];
+        let (side, output, _) = self.state_of(key);
+        let output_edge = self.output_edge_of(key);
+        let (from, to) = match key.input_edge {
+            Edge::Rise => (0.0, vdd),
+            Edge::Fall => (vdd, 0.0),
+        };
+        let (input_mid, output_mid, lower, upper) = match output_edge {
+            Edge::Rise => (
+                header.input_threshold_pct_rise,
+                header.output_threshold_pct_rise,
+                header.slew_lower_threshold_pct_rise,
+                header.slew_upper_threshold_pct_rise,
+            ),
+            Edge::Fall => (
+                header.input_threshold_pct_fall,
+                header.output_threshold_pct_fall,
+                header.slew_lower_threshold_pct_fall,
+                header.slew_upper_threshold_pct_fall,
+            ),
+        };
+        let (first, last, beyond) = match output_edge {
+            Edge::Rise => (lower, upper, "gt"),
+            Edge::Fall => (upper, lower, "lt"),
+        };
+        let levels: Vec<String> = side.iter().map(|(p, v)| constant(p, *v, vdd)).collect();
+        let loads: Vec<String> = job
+            .cell
+            .outputs
+            .iter()
+            .map(|o| {
+                let farads = if &o.name == output { key.load() * 1e-12 } else { 1e-15 };
+                format!("alter cload_{} {}", o.name, number(farads))
+            })
+            .collect();
+        let ramp = ramp(header, key.slew());
+        let mut fields = BTreeMap::new();
+        fields.insert("tag", tag.to_string());
+        fields.insert("levels", levels.join("\n"));
+        fields.insert("pin", plan.pin.clone());
+        fields.insert("ramp_points", ramp_points(from, to, ramp));
+        fields.insert("loads", loads.join("\n"));
+        fields.insert("gmin", format!("{TRANSIENT_GMIN:e}"));
+        fields.insert("method", INTEGRATION.to_string());
+        fields.insert("step", number(setting.step));
+        fields.insert("stop", number(setting.stop));
+        fields.insert("output", output.clone());
+        fields.insert("beyond", beyond.to_string());
+        fields.insert("input_mid", number(vdd * input_mid / 100.0));
+        fields.insert("input_edge", key.input_edge.name().to_string());
+        fields.insert("output_mid", number(vdd * output_mid / 100.0));
+        fields.insert("output_edge", output_edge.name().to_string());
+        fields.insert("first_level", number(vdd * first / 100.0));
+        fields.insert("last_level", number(vdd * last / 100.0));
+        fields.insert("window_edges", number(WINDOW_EDGES));
+        fields.insert("slew_span", number(slew_span(header)));
+        fields.insert("ramp_end", number(START_S + ramp));
+        fields.insert("minimum_window", number(MINIMUM_WINDOW_S));
+        Ok(Run {
+            tag: tag.to_string(),
+            text: self.templates.timing.fill(&fields)?,
+            outcomes: vec![
+                (tag.to_string(), SWITCHED_VALUES),
+                (format!("{tag}.still"), STILL_VALUES),
+            ],
+            cost: setting.points(),
+        })
+    }
+
+    pub(crate) fn printed(&mut self, outcome: &Outcome) -> Printed {
+        let (which, values) = outcome;
+        self.counts.transients += 1;
+        if *which == 0 {
+            let measured = Measured::from_values(values);
+            self.counts.time_points += measured.points as usize;
+            Printed::Switched(measured)
+        } else {
+            self.counts.time_points += values[2] as usize;
+            Printed::Still {
+                settled: values[0],
+                end_time: values[1],
+                points: values[2],
+            }
+        }
+    }
+
+    pub(crate) fn sample_from(&self, key: &Key, measured: &Measured) -> Sample {
+        let vdd = self.job.point.vdd;
+        let (side, _, _) = self.state_of(key);
+        let pin = &self.pins[key.pin].pin;
+        let input_before = key.input_edge == Edge::Fall;
+        let leakage = 0.5 * (self.leakage_of(side, pin, input_before) + self.leakage_of(side, pin, !input_before));
+        let supply = -vdd * (measured.charge_vpwr + measured.charge_vpb);
+        let load_energy = match self.output_edge_of(key) {
+            Edge::Rise => key.load() * 1e-12 * vdd * vdd,
+            Edge::Fall => 0.0,
+        };
+        let energy = supply - leakage * measured.window - load_energy;
+        Sample {
+            delay: measured.delay * 1e9,
+            transition: measured.transition.abs() * 1e9 / self.job.kit.header.slew_derate_from_library,
+            energy: energy * 1e12,
+        }
+    }
+
+    fn judge(&self, key: &Key, printed: &Printed, setting: &Setting) -> Verdict {
+        judge(
+            printed,
+            setting,
+            self.ramp_end(key),
+            self.span(),
+            self.job.point.vdd,
+            self.output_edge_of(key) == Edge::Rise,
+        )
+    }
+
+    /// Runs the table points with their settings, runs again each one that missed the step
+    /// or window rule, and fails the cell when a rerun misses too.
+    pub(crate) fn measure(&mut self, jobs: Vec<(Key, Setting)>, label: &str) -> Result<()> {
+        let jobs: Vec<(Key, Setting)> = jobs
+            .into_iter()
+            .filter(|(k, _)| !self.samples.contains_key(k))
+            .collect();
+        let runs = jobs
+            .iter()
+            .map(|(k, s)| self.timing_run(k, s, &self.tag("t", k)))
+            .collect::<Result<Vec<_>>>()?;
+        let outcomes = self.run(&runs, label)?;
+        let mut again = Vec::new();
+        for ((key, setting), outcome) in jobs.iter().zip(&outcomes) {
+            let printed = self.printed(outcome);
+            match self.judge(key, &printed, setting) {
+                Verdict::Accept(measured) => self.accept(key, measured),
+                Verdict::Rerun(next, miss) => {
+                    match miss {
+                        Miss::CoarseStep => self.counts.coarse_step_reruns += 1,
+                        Miss::ShortWindow => self.counts.short_window_reruns += 1,
+                    }
+                    again.push((*key, next));
+                }
+                Verdict::Fail(message) => return Err(self.failure(format!("{}: {message}", self.describe(key)))),
+            }
+        }
+        if again.is_empty() {
+            return Ok(());
+        }
+
+        let runs = again
+            .iter()
+            .map(|(k, s)| self.timing_run(k, s, &self.tag("r", k)))
+            .collect::<Result<Vec<_>>>()?;
+        let outcomes = self.run(&runs, &format!("{label} again"))?;
+        for (((key, setting), outcome), run) in again.iter().zip(&outcomes).zip(&runs) {
+            let printed = self.printed(outcome);
+            match self.judge(key, &printed, setting) {
+                Verdict::Accept(measured) => self.accept(key, measured),
+                Verdict::Rerun(_, miss) => {
+                    let rule = match miss {
+                        Miss::CoarseStep => "its step is still too coarse for the measured edge",
+                        Miss::ShortWindow => "its window still ends after the stop time",
+                    };
+                    let deck = self.circuit.path.with_file_name(format!("failed/{}.sp", run.tag));
+                    crate::error::write_text(&deck, &self.circuit.standalone(run))?;
+                    return Err(self.failure(format!(
+                        "{}: after a rerun {rule} (deck {})",
+                        self.describe(key),
+                        deck.display()
+                    )));
+                }
+                Verdict::Fail(message) => return Err(self.failure(format!("{}: {message}", self.describe(key)))),
+            }
+        }
+        Ok(())
+    }
+
+    fn accept(&mut self, key: &Key, measured: Measured) {
+        let sample = self.sample_from(key, &measured);
+        self.samples.insert(*key, Sampled { sample, measured });
+    }
+
+    /// Coarse runs that find the edge and window of each point, repeated with a longer stop
+    /// or a finer step until they resolve the edge. Their values go into no table.
+    pub(crate) fn pilots(&mut self, keys: &[Key]) -> Result<HashMap<Key, Estimate>> {
+        let mut estimates = HashMap::new();
+        let mut pending: Vec<(Key, Setting)> = keys
+            .iter()
+            .map(|k| {
+                let stop = self.ramp_end(k) + PILOT_SPAN_S;
+                (
+                    *k,
+                    Setting {
+                        step: stop / PILOT_POINTS,
+                        stop,
+                    },
+                )
+            })
+            .collect();
+        for round in 0..PILOT_ROUNDS {
+            if pending.is_empty() {
+                break;
+            }
+            let runs = pending
+                .iter()
+                .map(|(k, s)| self.timing_run(k, s, &self.tag(&format!("pilot{round}"), k)))
+                .collect::<Result<Vec<_>>>()?;
+            let outcomes = self.run(&runs, &format!("pilots {}", round + 1))?;
+            let mut next = Vec::new();
+            for ((key, setting), outcome) in pending.iter().zip(&outcomes) {
+                let printed = self.printed(outcome);
+                self.counts.pilots += 1;
+                match judge_pilot(&printed, setting, self.span()) {
+                    None => {
+                        let Printed::Switched(m) = printed else {
+                            unreachable!("a pilot is done only once its output switched")
+                        };
+                        estimates.insert(
+                            *key,
+                            Estimate {
+                                edge: output_edge(&m, self.span()),
+                                window: m.window,
+                            },
+                        );
+                    }
+                    Some(setting) => next.push((*key, setting)),
+                }
+            }
+            pending = next;
+        }
+        if let Some((key, setting)) = pending.first() {
+            return Err(self.failure(format!(
+                "{}: after {PILOT_ROUNDS} pilot runs, the last to {:e} s, the output edge is still not resolved",
+                self.describe(key),
+                setting.stop
+            )));
+        }
+        Ok(estimates)
+    }
+
+    /// The kit's grid of every table, each point estimated between pilots at the smallest
+    /// and the largest slew of its load.
+    pub(crate) fn grid(&mut self, tables: &[TablePlan]) -> Result<()> {
+        let mut ends = Vec::new();
+        for t in tables {
+            let slews = [t.slews[0], *t.slews.last().expect("slews")];
+            for &s in &t.states {
+                for slew in slews {
+                    for &l in &t.loads {
+                        ends.push(t.key(s, slew, l));
+                    }
+                }
+            }
+        }
+        let pilots = self.pilots(&ends)?;
+        let mut jobs = Vec::new();
+        for t in tables {
+            let slews = [t.slews[0], *t.slews.last().expect("slews")];
+            for &s in &t.states {
+                for &slew in &t.slews {
+                    for &l in &t.loads {
+                        let key = t.key(s, slew, l);
+                        let estimate = self
+                            .estimate_inside(&slews, &t.loads, &key, |k| pilots.get(k).copied())
+                            .expect("pilots at both ends of every load");
+                        jobs.push((key, estimate.setting()));
+                    }
+                }
+            }
+        }
+        self.measure(jobs, "grid")
+    }
+
+    /// Points inside the measured index of their table, each estimated between the corners
+    /// of the grid cell that holds it.
+    pub(crate) fn measure_inside(&mut self, tables: &[TablePlan], keys: BTreeSet<Key>, label: &str) -> Result<()> {
+        let mut jobs = Vec::new();
+        for key in keys {
+            if self.samples.contains_key(&key) {
+                continue;
+            }
+            let table = tables
+                .iter()
+                .find(|t| t.pin == key.pin && t.states.contains(&key.state) && t.input_edge() == key.input_edge)
+                .expect("every point belongs to a table");
+            let measured = |s: f64, l: f64| self.samples.contains_key(&key.at(s, l));
+            let slews: Vec<f64> = table
+                .slews
+                .iter()
+                .copied()
+                .filter(|&s| table.loads.iter().all(|&l| measured(s, l)))
+                .collect();
+            let loads: Vec<f64> = table
+                .loads
+                .iter()
+                .copied()
+                .filter(|&l| slews.iter().all(|&s| measured(s, l)))
+                .collect();
+            let span = self.span();
+            let estimate = self
+                .estimate_inside(&slews, &loads, &key, |k| self.samples.get(k).map(|x| x.estimate(span)))
+                .ok_or_else(|| {
+                    self.failure(format!(
+                        "{}: no measured grid cell around it to estimate its edge",
+                        self.describe(&key)
+                    ))
+                })?;
+            jobs.push((key, estimate.setting()));
+        }
+        self.measure(jobs, label)
+    }
+
+    fn estimate_inside(
+        &self,
+        slews: &[f64],
+        loads: &[f64],
+        key: &Key,
+        lookup: impl Fn(&Key) -> Option<Estimate>,
+    ) -> Option<Estimate> {
+        let (s0, s1) = bracket(slews, key.slew())?;
+        let (l0, l1) = bracket(loads, key.load())?;
+        let corners = [
+            lookup(&key.at(s0, l0))?,
+            lookup(&key.at(s0, l1))?,
+            lookup(&key.at(s1, l0))?,
+            lookup(&key.at(s1, l1))?,
+        ];
+        Some(between((s0, s1), (l0, l1), corners, key.slew(), key.load()))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn header() -> Header {
+        Header {
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            leakage_power_unit: "1nW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+        }
+    }
+
+    // the window of a 100 ps edge whose last crossing is at 0.26 ns
+    const WINDOW: f64 = 0.26e-9 + WINDOW_EDGES * 100e-12;
+
+    fn measured(first: f64, last: f64, window: f64, settled: f64, end_time: f64) -> Measured {
+        Measured {
+            delay: 100e-12,
+            transition: last - first,
+            last,
+            window,
+            charge_vpwr: -1e-15,
+            charge_vpb: 0.0,
+            charge_input: 1e-15,
+            total_vpwr: -1e-15,
+            total_vpb: 0.0,
+            settled,
+            end_time,
+            points: 500.0,
+        }
+    }
+
+    #[test]
+    fn ramp_spans_rail_to_rail() {
+        // a 60 ps slew from 20 to 80% is a 100 ps ramp
+        assert!((ramp(&header(), 0.06) - 100e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn ramp_points_run_straight_from_rail_to_rail() {
+        let text = ramp_points(1.8, 0.0, 160e-12);
+        let values: Vec<f64> = text.split_whitespace().map(|w| w.parse().unwrap()).collect();
+        assert_eq!(values.len(), 2 * (RAMP_SEGMENTS + 2));
+        assert_eq!(&values[..4], &[0.0, 1.8, START_S, 1.8]);
+        // the middle corner is at half the swing, half way through the ramp
+        let middle = 2 * (1 + RAMP_SEGMENTS / 2);
+        assert!((values[middle] - (START_S + 80e-12)).abs() < 1e-18);
+        assert!((values[middle + 1] - 0.9).abs() < 1e-12);
+        let end = values.len() - 2;
+        assert!((values[end] - (START_S + 160e-12)).abs() < 1e-18);
+        assert_eq!(values[end + 1], 0.0);
+    }
+
+    #[test]
+    fn window_ends_at_the_latest_of_its_three_bounds() {
+        // a fixed number of edges after the last crossing
+        assert!((window_end(0.1e-9, 0.3e-9, 0.1e-9) - (0.3e-9 + WINDOW_EDGES * 0.1e-9)).abs() < 1e-18);
+        // the ramp ends later than that
+        assert!((window_end(2.6e-9, 0.3e-9, 0.1e-9) - 2.6e-9).abs() < 1e-18);
+        // a fast edge still gets the minimum time
+        assert!((window_end(0.02e-9, 0.05e-9, 0.01e-9) - MINIMUM_WINDOW_S).abs() < 1e-18);
+        // just past the minimum by the edge term alone
+        let edge = 0.01e-9;
+        let last = MINIMUM_WINDOW_S - WINDOW_EDGES * edge + 1e-15;
+        assert!(window_end(0.0, last, edge) > MINIMUM_WINDOW_S);
+    }
+
+    #[test]
+    fn step_rule_is_the_margin_times_the_fraction_of_the_edge() {
+        let edge = 400e-12;
+        let limit = STEP_MARGIN * STEP_FRACTION * edge;
+        assert!(!step_too_coarse(limit * 0.999, edge));
+        assert!(step_too_coarse(limit * 1.001, edge));
+        assert!(step_too_coarse(limit, edge * 0.999));
+    }
+
+    #[test]
+    fn window_rule_is_the_stop_time() {
+        assert!(!window_too_short(1e-9, 1e-9));
+        assert!(window_too_short(1.001e-9, 1e-9));
+    }
+
+    fn judged(m: Measured, setting: Setting) -> Verdict {
+        judge(&Printed::Switched(m), &setting, 0.11e-9, 0.6, 1.8, true)
+    }
+
+    #[test]
+    fn a_run_within_both_rules_is_accepted() {
+        // 60 ps from 20 to 80% is a 100 ps edge
+        let m = measured(0.2e-9, 0.26e-9, WINDOW, 1.8, 1.6e-9);
+        let setting = Setting {
+            step: STEP_FRACTION * 100e-12,
+            stop: 1.6e-9,
+        };
+        assert_eq!(judged(m, setting), Verdict::Accept(m));
+    }
+
+    #[test]
+    fn a_coarse_step_runs_again_at_the_measured_edge() {
+        let m = measured(0.2e-9, 0.26e-9, WINDOW, 1.8, 1.6e-9);
+        let setting = Setting {
+            step: STEP_MARGIN * STEP_FRACTION * 100e-12 * 1.01,
+            stop: 1.6e-9,
+        };
+        let Verdict::Rerun(next, Miss::CoarseStep) = judged(m, setting) else {
+            panic!("not a coarse step")
+        };
+        assert!((next.step - STEP_FRACTION * 100e-12).abs() < 1e-21);
+        assert_eq!(next.stop, 1.6e-9);
+    }
+
+    #[test]
+    fn a_short_window_runs_again_with_a_longer_stop() {
+        let m = measured(0.2e-9, 0.26e-9, WINDOW, 1.7, 0.5e-9);
+        let setting = Setting {
+            step: 1e-12,
+            stop: 0.5e-9,
+        };
+        let Verdict::Rerun(next, Miss::ShortWindow) = judged(m, setting) else {
+            panic!("not a short window")
+        };
+        assert!((next.stop - STOP_MARGIN * WINDOW).abs() < 1e-21);
+        assert_eq!(next.step, 1e-12);
+    }
+
+    #[test]
+    fn an_output_that_never_crossed_runs_again_longer() {
+        let setting = Setting {
+            step: 1e-12,
+            stop: 1e-9,
+        };
+        let printed = Printed::Still {
+            settled: 0.9,
+            end_time: 1e-9,
+            points: 900.0,
+        };
+        let verdict = judge(&printed, &setting, 0.11e-9, 0.6, 1.8, true);
+        assert_eq!(
+            verdict,
+            Verdict::Rerun(
+                Setting {
+                    step: 1e-12,
+                    stop: STILL_STRETCH * 1e-9
+                },
+                Miss::ShortWindow
+            )
+        );
+    }
+
+    #[test]
+    fn a_cut_transient_a_wrong_window_or_an_unsettled_output_fails() {
+        let setting = Setting {
+            step: STEP_FRACTION * 100e-12,
+            stop: 1.6e-9,
+        };
+        let cut = measured(0.2e-9, 0.26e-9, WINDOW, 1.8, 1.2e-9);
+        assert!(matches!(judged(cut, setting), Verdict::Fail(_)));
+        let wrong = measured(0.2e-9, 0.26e-9, WINDOW * 1.0002, 1.8, 1.6e-9);
+        assert!(matches!(judged(wrong, setting), Verdict::Fail(_)));
+        // 2% of 1.8 V is 36 mV
+        let unsettled = measured(0.2e-9, 0.26e-9, WINDOW, 1.8 - 0.037, 1.6e-9);
+        assert!(matches!(judged(unsettled, setting), Verdict::Fail(_)));
+        let settled = measured(0.2e-9, 0.26e-9, WINDOW, 1.8 - 0.035, 1.6e-9);
+        assert!(matches!(judged(settled, setting), Verdict::Accept(_)));
+    }
+
+    #[test]
+    fn a_pilot_is_done_once_it_resolves_the_edge() {
+        let m = measured(0.2e-9, 0.26e-9, WINDOW, 1.8, 1.6e-9);
+        let fine = Setting {
+            step: PILOT_FRACTION * 100e-12 * 0.999,
+            stop: 1.6e-9,
+        };
+        assert_eq!(judge_pilot(&Printed::Switched(m), &fine, 0.6), None);
+        let coarse = Setting {
+            step: PILOT_FRACTION * 100e-12 * 1.01,
+            stop: 1.6e-9,
+        };
+        let next = judge_pilot(&Printed::Switched(m), &coarse, 0.6).expect("another pilot");
+        assert!((next.stop - STOP_MARGIN * WINDOW).abs() < 1e-21);
+        assert!(next.step <= 0.5 * PILOT_FRACTION * 100e-12);
+        let still = Printed::Still {
+            settled: 0.0,
+            end_time: 1.6e-9,
+            points: 200.0,
+        };
+        assert_eq!(
+            judge_pilot(&still, &fine, 0.6).map(|s| s.stop),
+            Some(STILL_STRETCH * 1.6e-9)
+        );
+    }
+
+    fn estimate(edge_ps: f64, window_ns: f64) -> Estimate {
+        Estimate {
+            edge: edge_ps * 1e-12,
+            window: window_ns * 1e-9,
+        }
+    }
+
+    #[test]
+    fn between_is_bilinear_off_the_grid_and_in_the_last_interval() {
+        // corners that all differ: edge 100, 140, 300 and 420 ps, window 1, 2, 3 and 5 ns
+        let corners = [
+            estimate(100.0, 1.0),
+            estimate(140.0, 2.0),
+            estimate(300.0, 3.0),
+            estimate(420.0, 5.0),
+        ];
+        let slews = (0.65, 1.5);
+        let loads = (0.02, 0.07);
+        // a quarter along the slew and three fifths along the load
+        let e = between(slews, loads, corners, 0.8625, 0.05);
+        let edge = 0.75 * (0.4 * 100.0 + 0.6 * 140.0) + 0.25 * (0.4 * 300.0 + 0.6 * 420.0);
+        let window = 0.75 * (0.4 * 1.0 + 0.6 * 2.0) + 0.25 * (0.4 * 3.0 + 0.6 * 5.0);
+        assert!((e.edge - ESTIMATE_SHARE * edge * 1e-12).abs() < 1e-21, "{e:?}");
+        assert!((e.window - window * 1e-9).abs() < 1e-18, "{e:?}");
+        // the corners themselves
+        let top = between(slews, loads, corners, 1.5, 0.07);
+        assert!((top.edge - ESTIMATE_SHARE * 420e-12).abs() < 1e-21);
+        assert!((top.window - 5e-9).abs() < 1e-18);
+        // a point on a grid line has the same slew twice
+        let on = between((1.5, 1.5), loads, corners, 1.5, 0.045);
+        assert!((on.window - 1.5e-9).abs() < 1e-18);
+    }
+
+    #[test]
+    fn a_pilot_on_a_fast_edge_refines_past_its_stop_share() {
+        // a 12.5 ps edge under the minimum window: stop / 200 alone would stay above a
+        // quarter of the edge, so the next step follows the edge instead
+        let last = 0.05e-9;
+        let edge = 12.5e-12;
+        let m = Measured {
+            transition: 0.6 * edge,
+            last,
+            window: window_end(0.027e-9, last, edge),
+            ..measured(0.0, 0.6 * edge, 0.0, 1.8, 0.75e-9)
+        };
+        let coarse = Setting {
+            step: 3.75e-12,
+            stop: 0.75e-9,
+        };
+        let next = judge_pilot(&Printed::Switched(m), &coarse, 0.6).expect("another pilot");
+        assert!(next.step <= PILOT_FRACTION * edge, "{next:?}");
+        assert_eq!(judge_pilot(&Printed::Switched(m), &next, 0.6), None);
+    }
+
+    #[test]
+    fn bracket_finds_the_neighbours_or_the_value_itself() {
+        let index = [0.01, 0.05, 0.2];
+        assert_eq!(bracket(&index, 0.03), Some((0.01, 0.05)));
+        assert_eq!(bracket(&index, 0.05), Some((0.05, 0.05)));
+        assert_eq!(bracket(&index, 0.3), None);
+        assert_eq!(bracket(&[], 0.3), None);
+    }
+}
