@@ -8,7 +8,8 @@ its part stands on the pending list in ``signoff/pending``. Cases R14 to R16 com
 from a second reading of the plan and the specification. We ran their probe
 decks in ``tests/cases/review/`` with ``ngspice -b`` from that folder, and R16
 reads the grown indices from the sidecars of the characterisation run quoted
-in the README.
+in the README. Cases R17 to R20 come from the review of the step, window and
+grouping change that followed the first release.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +95,8 @@ in the README.
      - medium
      - A grown row or column runs as a deck of its own, so the decks of the
        original grid keep their keys.
-     - the run summary (decks, model loads, cache hits),
+     - one cache entry per run, so a grown row never touches the entries of
+       the original grid: ``key_follows_deck_includes_and_environment``,
        ``garbled_cache_entry_is_run_again``, ``second_run_is_a_cache_hit``
    * - R12
      - Faults re-simulated every cell and point on one core.
@@ -131,11 +133,123 @@ in the README.
        check them in the own power check.
      - not built yet (o2bb2ai_1, mux2_2)
    * - R16
-     - Once a table grows, its fourth index is another slew or load. At
-       tt_n40C_1v80 the A1 fall table of a21oi_1 gained 0.088 ns as its
-       fourth slew, while at tt_025C_1v80 the same table keeps the kit's
-       0.122 ns there.
+     - Once a table grows, its fourth index is another slew or load. In the
+       run quoted in the README, the A1 fall table of a21oi_1 gained
+       0.088 ns as its fourth slew at all three 1.80 V points, in place of
+       the kit's 0.122 ns, and it gained 0.010 pF as a load at tt_025C_1v80
+       but not at tt_125C_1v80.
      - medium
      - The reference point and the 49 compared entries are the kit's own
        index values, looked up by value in each grown table.
      - not built yet (temperature study and histograms)
+   * - R17
+     - The step check's 0.5 ps limit fails cells whose error is tiny: a 10 ns
+       delay of a21oi_1 at tt_n40C_1v20 scatters by 3 ps whatever the step,
+       and a small energy moves by more than 1%.
+     - high
+     - The check fails at 0.5 ps or 0.1% for delay and slew, and 1% or
+       0.2 fJ for energy, whichever is larger.
+     - ``time_limit_is_half_a_picosecond_or_a_thousandth``,
+       ``energy_limit_is_one_percent_or_a_fifth_of_a_femtojoule``,
+       ``uxtc step-check`` on a21oi_1 and nand3_4 at the three 1.80 V points
+       and tt_n40C_1v20 in ``make test``
+   * - R18
+     - No settled state ends the window, because a stack node keeps drawing
+       charge, and a window of a few edges can end before a slow ramp does.
+     - high
+     - The window ends at the latest of the ramp's end, a fixed number of
+       output edges after the last slew threshold, and a fixed minimum. The
+       tail beyond it is reported, not gated.
+     - ``window_ends_at_the_latest_of_its_three_bounds``, the check of every
+       run's window against the rule, the tail in each sidecar table
+   * - R19
+     - Options carry over between runs in one process. After a leakage run
+       at gmin 1e-18, a21oi_1's A1 fall delay at tt_n40C_1v20 was 528.8 ps
+       against 502.6 ps.
+     - high
+     - Every run sets every option, source and load that it depends on, and
+       transients set gmin 1e-12.
+     - ``a_run_gives_the_same_output_alone_and_after_a_leakage_run``,
+       ``a_run_that_sets_its_source_does_not_see_the_run_before``
+   * - R20
+     - The 40 minute budget for the whole library did not hold by the plan's
+       own counts.
+     - high
+     - Budgets restated at 60 minutes, with a full run of all eight cells
+       measured before the target is fixed again.
+     - the README's comparison of the six 1.80 V cell points. The full
+       eight-cell run belongs to the issues that add the cells.
+
+Review of the sessions, estimates and step rule
+-----------------------------------------------
+
+One fresh reviewer read the issue on transient cost, the plan and our design of
+the ngspice sessions, the estimates of edge and window and the step check,
+before the step rule was settled. The reviewer worked each case with ngspice
+probes on the extracted netlists. D1 and D5 showed in our own step check and
+leakage runs too, with figures close to the reviewer's (35.1 against 36.6 ps
+for D1, the same -9.53 nW for D5). D2, D3, D4 and D6 rest on the reviewer's
+probes and arithmetic, which we read but did not run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A maximum step of 0.025 E fails the step check. At tt_n40C_1v20,
+       a21oi_1's A1 fall delay at 1.5 ns and 74 fF moved by 36.6 ps when the
+       step was halved, and nand3_4's energy at 470 fF by 0.37 fJ.
+     - high
+     - The ramp is a PWL of 16 segments whose corners are breakpoints,
+       transients integrate with gear, and the step is 0.015 E with a rerun
+       above 1.1 times that. The CPU ratio was measured again with this rule.
+     - ``uxtc step-check`` at the four points in ``make test``, and the
+       README's comparison run
+   * - D2
+     - A pilot whose step is its stop over 200 never resolves an edge below
+       15 ps, since the minimum window holds the stop up.
+     - high
+     - The next pilot's step is also held to an eighth of the edge it
+       measured. A pilot out of tries fails the cell.
+     - ``a_pilot_on_a_fast_edge_refines_past_its_stop_share``,
+       ``a_pilot_is_done_once_it_resolves_the_edge``
+   * - D3
+     - Taking the shortest edge and latest window of a centre's corners cost
+       the centre runs 1.8 to 2.1 times the time points that they need.
+     - medium
+     - Centres and grown points take the bilinear interpolation of their
+       corners, with the edge at 0.95 of it.
+     - ``between_is_bilinear_off_the_grid_and_in_the_last_interval``, the
+       reruns counted in each run summary
+   * - D4
+     - fa_1 switches COUT and SUM in one transient, and a window taken from
+       COUT alone ends before SUM has settled. 4.6% of the charge comes after
+       it at the smallest slew and load.
+     - medium
+     - Take the shortest edge and the latest window over the outputs that
+       switch, and judge each output by both rerun rules.
+     - not built yet (fa_1), with its row in ``signoff/pending``
+   * - D5
+     - At tt_n40C_1v20, a21oi_1's leakage at gmin 1e-18 with every input high
+       fails Newton, gmin and source stepping, and ngspice's transient
+       fallback gives -9.5 nW in a fresh process and -8.3 nW after another
+       run. The tagged line still parses.
+     - high
+     - A run whose operating point needed the transient fallback fails the
+       cell with its deck. Mending the leakage method at that point belongs
+       to the 1.20 V libraries.
+     - ``failed_source_stepping_is_unconverged``. The 1.20 V libraries stand
+       on the pending list.
+   * - D6
+     - ``.lib ... tt`` reads files outside the combined model folder, such as
+       the special devices in libs.ref, which a digest of that folder misses.
+       No result was shown to change.
+     - low
+     - The cache key hashes the model file and every file that it reaches
+       through ``.include`` or ``.lib``.
+     - ``model_digest_follows_includes_and_libraries_out_of_the_folder``

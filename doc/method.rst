@@ -8,56 +8,100 @@ ngspice runs. The kit's tt_025C_1v80 library gives us only its header
 (thresholds, slew derate, units) and each cell's index values, and the kit LEF
 gives the area.
 
-Decks
------
+Circuit and runs
+----------------
 
-A deck is built from the templates in ``decks/``. ``cell.sp`` holds the models,
-the netlist, ``.temp``, the four supplies (VPWR, VPB, VGND and VNB as separate
-sources), one pulse source per input and one load capacitor per output. Its
-``.control`` block holds a list of runs, each filled from ``timing_run.sp``,
-``leakage_run.sp`` or ``capacitance_run.sp``. A run sets the side inputs and the
-load with ``alter``, simulates, prints one tagged line of values and ends with
-``destroy all`` so that the vectors of earlier runs do not pile up. One ngspice
-process serves one related pin of one cell at one point, so the models load
-once for all its side states, edges and grid points.
+The templates in ``decks/`` hold plain SPICE text with named fields.
+``cell.sp`` is the circuit of one cell point: the models, the netlist,
+``.temp``, the four supplies (VPWR, VPB, VGND and VNB as separate sources), one
+PWL source per input and one load capacitor per output. ``timing_run.sp`` and
+``leakage_run.sp`` are runs, short lists of control commands. A run sets every
+input level, the ramp, every load and ``option gmin`` (with ``method=gear`` for
+transients), runs one analysis, prints one tagged line and ends with
+``destroy all``. Since a run sets everything that its result depends on, it
+gives the same output whatever ran before it in the same ngspice process.
 
 A template field that is missing or left unused is an error, so a renamed field
 can never leave a stale value in a deck.
+
+Sessions and the pool
+---------------------
+
+Runs go to a rayon pool of two workers by default (``-j N``). Each worker owns
+the run folder ``build/run/wK``, whose ``.spiceinit`` sets ``num_threads=1``,
+and keeps one ngspice process in pipe mode (``ngspice -p``) for the whole cell
+point. The process sources the circuit once, so the combined models load once
+per worker and cell point, and then takes one run at a time on its standard
+input. The worker reads the output up to an end marker that names the run.
+
+The runs of a phase are handed out longest first, by their planned time points,
+from one shared counter. Both workers therefore stay busy until the last run of
+each phase, and the run summary prints their busy share: the CPU time of the
+ngspice processes over the wall time times the workers.
+
+The cache holds one entry per run, keyed by a BLAKE3 hash of the circuit text,
+the run text, the included netlist, the ngspice version line and the model
+file with every file that it reaches through ``.include`` or ``.lib``. A cell
+point whose runs are all cached starts no ngspice process. An entry holds the
+tagged lines, is written to a temporary file and renamed, and is removed and
+run again when it does not parse.
+
+A failed measure, a missing or garbled tagged line, a transient that stops
+before its stop time, and an operating point that ngspice found only by its
+transient fallback after gmin and source stepping failed, each fail the cell.
+The failed run is written out as a deck that ``ngspice -b`` runs on its own
+(the circuit with the run in its ``.control`` block), and the error names it.
 
 Timing and energy
 -----------------
 
 The input is a straight ramp from rail to rail whose 20 to 80% time is the
-table slew, so the ramp lasts slew / 0.6. Each transient starts from its own
-operating point.
+table slew, so the ramp lasts slew / 0.6. It starts at 10 ps and is written as
+a PWL of 16 segments. ngspice puts a breakpoint at every corner, which gives a
+slow ramp time points along its whole length while the maximum step follows
+the output edge. In our probes of a21oi_1 at tt_n40C_1v20, the A1 fall delay at
+1.5 ns and 74 fF moved by 35 ps when the step was halved with the ramp as one
+segment, and by under 1 ps with sixteen.
+
+The output edge E of a run is its 20 to 80% output time divided by 0.6, the
+rail-to-rail time of a straight edge with the same slope.
 
 .. list-table::
    :header-rows: 1
 
    * - Setting
      - Value
-   * - Ramp start
-     - 10 ps
-   * - Nominal output edge
-     - 60 ps plus 20 ns per pF of load
    * - Maximum time step
-     - 0.05 of the ramp or of the nominal edge, whichever is shorter
+     - 0.015 of the estimated E, with ngspice's own step control below it
+   * - Integration
+     - gear
+   * - Window end W
+     - the latest of the ramp's end, the last slew threshold crossing plus
+       3 E, and 0.25 ns
    * - Stop time
-     - ramp plus eight slow edges, where the slow edge is the nominal one
-       times (1.8 / VDD)^3 and times 1 + \|T - 25 C\| / 65 C
-   * - Settled output
-     - within 2% of VDD of the final rail at the stop time, else the cell fails
+     - 1.2 times the estimated W
+   * - gmin
+     - 1e-12, set in every transient
 
-The nominal edge fits a weak cell. A strong cell such as nand3_4 drives a
-much faster edge than that, and a step of 88 ps on a 385 ps output edge put its
-20 to 80% slew 5% high at 125 C. We therefore check every run against the edge
-that it measured. A run whose step is more than 0.1 of its measured output edge
-runs again in a deck of its own with a step of 0.05 of that edge, and a rerun
-that still misses the rule fails the cell. The run summary counts these points.
+Gear integration keeps the supply charge steady. Under the trapezoidal rule the
+supply energy of a21oi_1's A1 fall at tt_n40C_1v20 (0.01 ns, 74 fF) moved by up
+to 0.8 fJ as the step was halved three times, a sixth of its 4.6 fJ internal
+energy, while under gear it moved by less than 0.1 fJ.
 
-``uxtc step-check`` runs every arc of a cell at the smallest slew and every load
-twice, at our step and at half of it. It fails when a delay moves by more than
-0.5 ps. ``make test`` runs it on a21oi_1 and nand3_4 at tt_025C_1v80.
+The run computes W in ngspice from its own crossings and integrates the VPWR,
+VPB and input source charges from 0 to W. We compute W again from the printed
+crossings and fail the cell when the two disagree. The supply current after a
+falling edge of a stacked cell never settles within a useful window, since a
+stack node keeps drawing charge, so it is not a stop condition. The energy is
+defined by the window rule.
+
+Each run is judged against the edge and window that it measured. The step is
+too coarse when it exceeds 1.1 times 0.015 of the measured E. The window is too
+short when W lies past the stop time, or when the output has not passed its last
+slew threshold by then. Such a run runs again with the step at 0.015 of the
+measured E and the stop at 1.2 times the measured W (four times the old stop
+when the output never crossed). A rerun that still misses fails the cell. The
+run summary counts both kinds of rerun and every time point.
 
 Delay is the 50% input to 50% output time. The transition is the 20 to 80%
 output time divided by the derate. Both come from the slowest side state of
@@ -65,12 +109,47 @@ the arc at each grid point, so the slowest state can differ from point to
 point. The sidecar JSON names the state that is slowest at most points, with
 the spread of every other state.
 
-Internal energy is VDD times the charge drawn from VPWR and VPB over the whole
-window, less the leakage power times the window, less C VDD^2 when the output
-rises. The leakage used is the mean of the states before and after the edge.
-The falling edge's supply charge still grows slowly after the window closes,
-because inner nodes of the stack settle slowly. Our second simulation of
-a21oi_1 with a 3 ns window found the fall energy 3.5% higher than our table.
+Internal energy is VDD times the charge drawn from VPWR and VPB up to W, less
+the leakage power times W, less C VDD^2 when the output rises. The leakage used
+is the mean of the states before and after the edge. The tail beyond the window
+is measured once per table at the kit's fourth slew and fourth load, in the
+state that set that entry, by one run to ten times W. The sidecar reports the
+energy between W and 10 W and its share of the entry, without a gate.
+
+Estimates of the edge and window
+--------------------------------
+
+The step and stop of a run come from an estimate of its edge and window.
+
+1. Pilots. At the smallest and the largest slew of each load, for every side
+   state and input edge, a pilot runs with a coarse step (stop / 200, or an
+   eighth of its measured edge when that is finer) from a stop of the ramp plus
+   20 ns. It repeats, four times at most, until its window fits and its step is
+   at most a quarter of its edge. Pilot values go into no table. A pilot that
+   runs out of tries fails the cell.
+2. Grid. Each point of the kit's 7 by 7 grid takes the interpolation in slew
+   between the two pilots of its load.
+3. Centres and grown points. Each takes the bilinear interpolation between the
+   corners of the measured grid cell that holds it.
+
+An estimated edge is taken at 0.95 of the interpolated one, so that the step
+errs fine. The design review found that the shortest edge and latest window of
+the corners cost the centre runs about twice the time points that they need,
+while the mean of the corners came within 4% of each centre's edge.
+
+Step check
+----------
+
+``uxtc step-check`` runs every side state of every arc at the four corners of
+the kit's grid (smallest and largest slew and load), at the coarsest step that a
+table run accepts (1.1 times 0.015 of the measured E) and at half of it, with
+one stop. It fails when a delay or slew moves by more than 0.5 ps or 0.1%, or
+an internal energy by more than 1% or 0.2 fJ, whichever is larger in each case.
+The relative parts are needed because ngspice's step control scatters a 10 ns
+delay by a few picoseconds whatever the step. The check takes leakage at gmin
+1e-15 alone, since it only subtracts the same leakage in both runs.
+``make test`` runs it on a21oi_1 and nand3_4 at the three 1.80 V points and at
+tt_n40C_1v20.
 
 Leakage and capacitance
 -----------------------
@@ -80,8 +159,8 @@ and inputs, from an operating point at gmin 1e-15. Every state is repeated at
 gmin 1e-18, and a state that moves by more than 5% or 1 pW fails the cell.
 
 Pin capacitance is the input charge over a full swing divided by VDD, rise and
-fall apart. We measure it at the kit's fourth slew and fourth load for every
-side state of the pin and write the mean over those states.
+fall apart. We take it from the timing runs at the kit's fourth slew and fourth
+load, for every side state of the pin, and write the mean over those states.
 
 Grid growth
 -----------
@@ -96,22 +175,11 @@ along that axis alone would give. Both axes grow when both bends pass the rule.
 
 Centres are simulated for every side state, not only for the state that set the
 table, because the slowest state at a centre can be another one than at the
-grid points around it. The new rows and columns run in decks of their own, so
-the decks of the original grid keep their cache keys. After three rounds a table
+grid points around it. Every run has its own cache entry, so a grown row or
+column leaves the entries of the original grid as they were. After three rounds a table
 that still misses a centre fails the cell. The sidecar keeps, per table, the
 grown index values and the largest remaining centre error, in percent and in
 nanoseconds. These two may come from different centres.
-
-Job pool and cache
-------------------
-
-Decks run on a rayon pool of two workers by default. Each worker owns the run
-folder ``build/run/wK``, whose ``.spiceinit`` sets ``num_threads=1``. The cache
-key is a BLAKE3 hash of the deck text, the text of every file that it includes,
-a digest of the combined model tree and the ngspice version line. An entry
-holds only the tagged lines and is written to a temporary file and renamed. An
-entry that does not parse is removed and its deck runs again. A failed measure,
-a non-zero exit or an unparsed line fails the cell with the deck's path.
 
 Parts still to come
 -------------------
@@ -122,7 +190,8 @@ not built yet.
 * fa_1 switches two outputs in one transient. The load energy of every rising
   output is subtracted from the supply energy, and the rest is divided among
   the outputs that switch, so that OpenSTA's sum of internal power over the
-  outputs counts the event once.
+  outputs counts the event once. The step and window of such a run take the
+  shortest edge and the latest window over the outputs that switch.
 * An input edge that switches no output still draws supply charge, as A1_N of
   o2bb2ai_1 does with B1 and B2 low. Each input's edges are also simulated in
   the states where no output switches and are written as ``internal_power`` on
