@@ -123,15 +123,8 @@ fn characterize(
     let cell = config.cell(cell)?;
     let kit = kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name))?;
     let simulator = Simulator::new(&build.join("run"), &build.join("cache"), &config.kit.models, jobs)?;
-    let job = Job {
-        config: &config,
-        kit: &kit,
-        point,
-        cell,
-        netlist: netlists.join(format!("{}.spice", cell.name)),
-        decks: decks.to_path_buf(),
-        work: build.join("decks").join(&point.name).join(&cell.name),
-    };
+    let work = build.join("decks").join(&point.name).join(&cell.name);
+    let job = Job::new(&config, &kit, point, cell, netlists, decks, work);
     let result = Characterizer::new(&job, &simulator)?.run_all()?;
     simulator.finish()?;
 
@@ -213,15 +206,8 @@ fn step_check(
     let cell = config.cell(cell)?;
     let kit = kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name))?;
     let simulator = Simulator::new(&build.join("run"), &build.join("cache"), &config.kit.models, jobs)?;
-    let job = Job {
-        config: &config,
-        kit: &kit,
-        point,
-        cell,
-        netlist: netlists.join(format!("{}.spice", cell.name)),
-        decks: decks.to_path_buf(),
-        work: build.join("decks").join(&point.name).join(&cell.name).join("step"),
-    };
+    let work = build.join("decks").join(&point.name).join(&cell.name).join("step");
+    let job = Job::new(&config, &kit, point, cell, netlists, decks, work);
     let pairs = Characterizer::new(&job, &simulator)?.step_pairs()?;
     simulator.finish()?;
 

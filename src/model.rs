@@ -131,6 +131,30 @@ pub struct Header {
     pub slew_derate_from_library: f64,
 }
 
+#[cfg(test)]
+impl Header {
+    /// The header values of the kit's sky130_fd_sc_hd libraries, for tests.
+    pub fn sky130_hd() -> Header {
+        Header {
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            leakage_power_unit: "1nW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+        }
+    }
+}
+
 /// Operating point of the specification.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Point {

@@ -37,6 +37,29 @@ pub struct Job<'a> {
     pub work: PathBuf,
 }
 
+impl<'a> Job<'a> {
+    /// A cell point whose netlist is CELL.spice in `netlists`.
+    pub fn new(
+        config: &'a Config,
+        kit: &'a Kit,
+        point: &'a Point,
+        cell: &'a CellSpec,
+        netlists: &Path,
+        decks: &Path,
+        work: PathBuf,
+    ) -> Job<'a> {
+        Job {
+            config,
+            kit,
+            point,
+            cell,
+            netlist: netlists.join(format!("{}.spice", cell.name)),
+            decks: decks.to_path_buf(),
+            work,
+        }
+    }
+}
+
 /// Counts of one cell point for the run summary.
 #[derive(Debug, Default, Clone)]
 pub struct Counts {

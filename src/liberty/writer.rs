@@ -485,23 +485,7 @@ mod tests {
     use crate::liberty::reader::parse;
 
     fn header() -> Header {
-        Header {
-            time_unit: "1ns".into(),
-            voltage_unit: "1V".into(),
-            current_unit: "1mA".into(),
-            leakage_power_unit: "1nW".into(),
-            pulling_resistance_unit: "1kohm".into(),
-            capacitive_load_unit: (1.0, "pf".into()),
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
-        }
+        Header::sky130_hd()
     }
 
     fn point(name: &str, vdd: f64, temp: f64) -> Point {
