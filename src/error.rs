@@ -10,11 +10,11 @@ pub enum Error {
     Config(String),
     #[error("kit: {0}")]
     Kit(String),
-    #[error("{cell} at {point}: {message} (deck {deck})")]
+    #[error("{cell} at {point}: {message} (circuit {circuit})")]
     Simulation {
         cell: String,
         point: String,
-        deck: PathBuf,
+        circuit: PathBuf,
         message: String,
     },
     #[error("{0}")]

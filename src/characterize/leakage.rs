@@ -85,15 +85,10 @@ impl Characterizer<'_> {
             let state: State = job.cell.inputs.iter().cloned().zip(values.iter().copied()).collect();
             let when = function::when(&state, &job.cell.inputs);
             if gmin_sensitive(at_gmin, at_check) {
-                let deck = self
-                    .circuit
-                    .path
-                    .with_file_name(format!("failed/{}.sp", runs[2 * code + 1].tag));
-                crate::error::write_text(&deck, &self.circuit.standalone(&runs[2 * code + 1]))?;
-                return Err(self.failure(format!(
-                    "leakage of {when} moves from {at_gmin:e} W at gmin {GMIN:e} to {at_check:e} W at {GMIN_CHECK:e} (deck {})",
-                    deck.display()
-                )));
+                return Err(self.failed_run(
+                    &runs[2 * code + 1],
+                    format!("leakage of {when} moves from {at_gmin:e} W at gmin {GMIN:e} to {at_check:e} W at {GMIN_CHECK:e}"),
+                ));
             }
             self.leakage_w.insert(values, at_gmin);
             states.push(LeakageState {

@@ -127,8 +127,17 @@ impl<'a> Characterizer<'a> {
         Error::Simulation {
             cell: self.job.cell.name.clone(),
             point: self.job.point.name.clone(),
-            deck: self.circuit.path.clone(),
+            circuit: self.circuit.path.clone(),
             message,
+        }
+    }
+
+    /// A failure of one run whose output parsed but broke a rule, with the run written
+    /// out as a deck of its own.
+    fn failed_run(&self, run: &Run, message: String) -> Error {
+        match self.circuit.write_failed(run, "") {
+            Ok(deck) => self.failure(format!("{message} (deck {})", deck.display())),
+            Err(e) => self.failure(format!("{message} (deck not written: {e})")),
         }
     }
 

@@ -79,16 +79,19 @@ impl Characterizer<'_> {
             .collect::<Result<Vec<_>>>()?;
         let outcomes = self.run(&runs, "tails")?;
         let mut tails = Vec::new();
-        for ((key, setting, sample), outcome) in jobs.iter().zip(&outcomes) {
+        for (((key, setting, sample), outcome), run) in jobs.iter().zip(&outcomes).zip(&runs) {
             let Printed::Switched(m) = self.printed(outcome) else {
-                return Err(self.failure(format!("{}: the tail run did not switch", self.describe(key))));
+                return Err(self.failed_run(run, format!("{}: the tail run did not switch", self.describe(key))));
             };
             if m.end_time < setting.stop * (1.0 - PRINTED_PRECISION) || m.window > m.end_time {
-                return Err(self.failure(format!(
-                    "{}: the tail run stopped at {:e} s, before its window end or stop",
-                    self.describe(key),
-                    m.end_time
-                )));
+                return Err(self.failed_run(
+                    run,
+                    format!(
+                        "{}: the tail run stopped at {:e} s, before its window end or stop",
+                        self.describe(key),
+                        m.end_time
+                    ),
+                ));
             }
             let (side, _, _) = self.state_of(key);
             let pin = &self.pins[key.pin].pin;

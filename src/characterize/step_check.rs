@@ -131,7 +131,7 @@ impl Characterizer<'_> {
         }
         let outcomes = self.run(&runs, "step check")?;
         let mut samples = Vec::new();
-        for ((key, setting), outcome) in settings.iter().zip(&outcomes) {
+        for (((key, setting), outcome), run) in settings.iter().zip(&outcomes).zip(&runs) {
             match self.printed(outcome) {
                 Printed::Switched(m)
                     if m.window <= setting.stop && m.end_time >= setting.stop * (1.0 - PRINTED_PRECISION) =>
@@ -139,11 +139,14 @@ impl Characterizer<'_> {
                     samples.push(self.sample_from(key, &m));
                 }
                 _ => {
-                    return Err(self.failure(format!(
-                        "{}: a step check run did not switch within its stop of {:e} s",
-                        self.describe(key),
-                        setting.stop
-                    )));
+                    return Err(self.failed_run(
+                        run,
+                        format!(
+                            "{}: a step check run did not switch within its stop of {:e} s",
+                            self.describe(key),
+                            setting.stop
+                        ),
+                    ));
                 }
             }
         }

@@ -478,7 +478,7 @@ impl Characterizer<'_> {
             .collect::<Result<Vec<_>>>()?;
         let outcomes = self.run(&runs, label)?;
         let mut again = Vec::new();
-        for ((key, setting), outcome) in jobs.iter().zip(&outcomes) {
+        for (((key, setting), outcome), run) in jobs.iter().zip(&outcomes).zip(&runs) {
             let printed = self.printed(outcome);
             match self.judge(key, &printed, setting) {
                 Verdict::Accept(measured) => self.accept(key, measured),
@@ -489,7 +489,9 @@ impl Characterizer<'_> {
                     }
                     again.push((*key, next));
                 }
-                Verdict::Fail(message) => return Err(self.failure(format!("{}: {message}", self.describe(key)))),
+                Verdict::Fail(message) => {
+                    return Err(self.failed_run(run, format!("{}: {message}", self.describe(key))));
+                }
             }
         }
         if again.is_empty() {
@@ -510,15 +512,11 @@ impl Characterizer<'_> {
                         Miss::CoarseStep => "its step is still too coarse for the measured edge",
                         Miss::ShortWindow => "its window still ends after the stop time",
                     };
-                    let deck = self.circuit.path.with_file_name(format!("failed/{}.sp", run.tag));
-                    crate::error::write_text(&deck, &self.circuit.standalone(run))?;
-                    return Err(self.failure(format!(
-                        "{}: after a rerun {rule} (deck {})",
-                        self.describe(key),
-                        deck.display()
-                    )));
+                    return Err(self.failed_run(run, format!("{}: after a rerun {rule}", self.describe(key))));
                 }
-                Verdict::Fail(message) => return Err(self.failure(format!("{}: {message}", self.describe(key)))),
+                Verdict::Fail(message) => {
+                    return Err(self.failed_run(run, format!("{}: {message}", self.describe(key))));
+                }
             }
         }
         Ok(())

@@ -1,4 +1,4 @@
-use crate::error::{Error, Result, read_text};
+use crate::error::{Error, Result, read_text, write_text};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -80,6 +80,20 @@ pub struct Run {
 }
 
 impl Circuit {
+    /// Writes a failed run as a deck of its own in `failed/` beside the circuit, with what
+    /// ngspice printed for it, and returns the deck's path.
+    pub fn write_failed(&self, run: &Run, printed: &str) -> Result<PathBuf> {
+        let folder = self
+            .path
+            .parent()
+            .map(|p| p.join("failed"))
+            .unwrap_or_else(|| PathBuf::from("failed"));
+        let deck = folder.join(format!("{}.sp", run.tag));
+        write_text(&deck, &self.standalone(run))?;
+        write_text(&deck.with_extension("out"), printed)?;
+        Ok(deck)
+    }
+
     /// The circuit with one run in its `.control` block, which ngspice -b runs on its own.
     pub fn standalone(&self, run: &Run) -> String {
         let body = self.text.trim_end();

@@ -211,19 +211,9 @@ impl Simulator {
         }
     }
 
-    /// Writes the failed run as a deck that `ngspice -b` runs on its own, with what the
-    /// session printed for it, and names that deck in the error.
     fn failed(&self, circuit: &Circuit, run: &Run, message: &str, printed: &str) -> Error {
-        let folder = circuit
-            .path
-            .parent()
-            .map(|p| p.join("failed"))
-            .unwrap_or_else(|| PathBuf::from("failed"));
-        let deck = folder.join(format!("{}.sp", run.tag));
-        let written =
-            write_text(&deck, &circuit.standalone(run)).and_then(|_| write_text(&deck.with_extension("out"), printed));
-        match written {
-            Ok(()) => Error::Other(format!("run {}: {message} (deck {})", run.tag, deck.display())),
+        match circuit.write_failed(run, printed) {
+            Ok(deck) => Error::Other(format!("run {}: {message} (deck {})", run.tag, deck.display())),
             Err(e) => Error::Other(format!("run {}: {message} (deck not written: {e})", run.tag)),
         }
     }
