@@ -1,8 +1,13 @@
 # Characterisation flow of uxtc
-CELLS ?= nand3_4 a21oi_1
-POINTS ?= tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
+CELLS := a21oi_1 mux2_2 nand3_4 o2bb2ai_1 clkbuf_8 inv_1 nand2_1
+POINTS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
 JOBS ?= 2
 EXTRACTED := a21oi_1 mux2_2 fa_1 nand3_4 o2bb2ai_1 clkbuf_8 inv_1 nand2_1
+
+# The fixed sample that CI characterises afresh. Every other cell and point comes from
+# the committed per-cell files in liberty/.
+SAMPLE_CELLS := a21oi_1 mux2_2
+SAMPLE_POINTS := tt_025C_1v80 tt_n40C_1v80
 
 UXTC := target/release/uxtc
 PREFIX := sky130_fd_sc_hd__
@@ -11,6 +16,9 @@ DECKS := $(wildcard decks/*.sp)
 CONFIG := $(wildcard config/*.toml)
 
 LIBRARIES := $(foreach p,$(POINTS),build/lib/$(p).lib)
+
+sampled = $(and $(filter $(1),$(SAMPLE_POINTS)),$(filter $(2),$(SAMPLE_CELLS)))
+per_cell = $(if $(call sampled,$(1),$(2)),build/lib,liberty)/$(1)/$(PREFIX)$(2).lib
 
 .PHONY: all libraries liberty test extract clean
 .DELETE_ON_ERROR:
@@ -30,18 +38,21 @@ build/lib/$(1)/$(PREFIX)$(2).lib: $(UXTC) $(DECKS) $(CONFIG) tests/cases/$(PREFI
 endef
 $(foreach p,$(POINTS),$(foreach c,$(CELLS),$(eval $(call cell_rule,$(p),$(c)))))
 
-# Merged library per point
+# Merged library per point, from the sample's fresh files and the committed ones
 define merge_rule
-build/lib/$(1).lib: $(foreach c,$(CELLS),build/lib/$(1)/$(PREFIX)$(c).lib)
-	$(UXTC) merge --point $(1) --output $$@ $$^
+build/lib/$(1).lib: $(UXTC) $(foreach c,$(CELLS),$(call per_cell,$(1),$(c)))
+	$(UXTC) merge --point $(1) --output $$@ $(foreach c,$(CELLS),$(call per_cell,$(1),$(c)))
 endef
 $(foreach p,$(POINTS),$(eval $(call merge_rule,$(p))))
 
-# Per-cell files that we commit, which sign-off's rebuilt check holds to a fresh run
-liberty: libraries
+# Every per-cell file characterised afresh and committed. Sign-off's rebuilt check holds
+# the sample's committed files to CI's fresh ones.
+liberty: $(foreach p,$(POINTS),$(foreach c,$(CELLS),build/lib/$(p)/$(PREFIX)$(c).lib))
 	@for point in $(POINTS); do \
 	  mkdir -p liberty/$$point && \
-	  cp build/lib/$$point/*.lib build/lib/$$point/*.json liberty/$$point/ || exit 1; \
+	  for cell in $(CELLS); do \
+	    cp build/lib/$$point/$(PREFIX)$$cell.lib build/lib/$$point/$(PREFIX)$$cell.json liberty/$$point/ || exit 1; \
+	  done; \
 	done
 
 # Extraction from the kit's layouts
@@ -53,8 +64,8 @@ extract:
 	    -rcfile $(MAGICRC) scripts/extract.tcl </dev/null || exit 1; \
 	done
 
-# The second simulation compares against this cell's library.
-SECOND := build/lib/tt_025C_1v80/$(PREFIX)a21oi_1.lib
+# The second simulation compares against these cells' libraries.
+SECOND := build/lib/tt_025C_1v80/$(PREFIX)a21oi_1.lib build/lib/tt_025C_1v80/$(PREFIX)mux2_2.lib
 
 # The step check covers the 1.80 V points and the coldest low-supply point, where
 # delays are longest.

@@ -1,6 +1,6 @@
 * {tag}
 {levels}
-option gmin={gmin}
+option gmin={gmin} reltol={reltol} itl1={itl1}
 op
 let power = -({power_terms})
 echo "UXTC {tag} $&power"

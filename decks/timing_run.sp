@@ -2,7 +2,7 @@
 {levels}
 alter @vin_{pin}[pwl] = [ {ramp_points} ]
 {loads}
-option gmin={gmin} method={method}
+option gmin={gmin} method={method} reltol={reltol} trtol={trtol} itl1={itl1}
 tran {step} {stop} 0 {step}
 let points = length(time)
 let end_time = time[points - 1]

@@ -14,10 +14,11 @@ Circuit and runs
 The templates in ``decks/`` hold plain SPICE text with named fields.
 ``cell.sp`` is the circuit of one cell point: the models, the netlist,
 ``.temp``, the four supplies (VPWR, VPB, VGND and VNB as separate sources), one
-PWL source per input and one load capacitor per output. ``timing_run.sp`` and
-``leakage_run.sp`` are runs, short lists of control commands. A run sets every
-input level, the ramp, every load and ``option gmin`` (with ``method=gear`` for
-transients), runs one analysis, prints one tagged line and ends with
+PWL source per input and one load capacitor per output. ``timing_run.sp``,
+``still_run.sp`` and ``leakage_run.sp`` are runs, short lists of control
+commands. A run sets every input level, the ramp, every load and ``option gmin``
+and ``reltol`` (with ``method=gear`` and ``trtol`` for transients), runs one
+analysis, prints one tagged line and ends with
 ``destroy all``. Since a run sets everything that its result depends on, it
 gives the same output whatever ran before it in the same ngspice process.
 
@@ -82,11 +83,23 @@ rail-to-rail time of a straight edge with the same slope.
      - 1.2 times the estimated W
    * - gmin
      - 1e-12, set in every transient
+   * - Truncation error control
+     - ``reltol=1e-4`` and ``trtol=1``, set in every transient
 
 Gear integration keeps the supply charge steady. Under the trapezoidal rule the
 supply energy of a21oi_1's A1 fall at tt_n40C_1v20 (0.01 ns, 74 fF) moved by up
 to 0.8 fJ as the step was halved three times, a sixth of its 4.6 fJ internal
 energy, while under gear it moved by less than 0.1 fJ.
+
+ngspice's own truncation error control is tightened below its defaults
+(``reltol=1e-3``, ``trtol=7``). In a two-stage cell such as mux2_2 or clkbuf_8,
+the inner node switches within about 0.2 ns while a large load keeps the output
+edge near 2 ns, so the maximum step that follows the output is far too long for
+the inner edge. At the defaults, mux2_2's A1 rise at tt_n40C_1v80 (0.01 ns,
+0.30 pF) gave internal energies of 15.56, 14.66 and 14.78 fJ at steps of 37, 18.5
+and 9 ps. With ``reltol=1e-4`` and ``trtol=1`` the same runs gave 14.92, 14.93
+and 14.92 fJ, for 8% more time points. The leakage runs set ``reltol=1e-3``
+themselves, so that a transient before them leaves no tighter value behind.
 
 The run computes W in ngspice from its own crossings and integrates the VPWR,
 VPB and input source charges from 0 to W. We compute W again from the printed
@@ -103,11 +116,23 @@ measured E and the stop at 1.2 times the measured W (four times the old stop
 when the output never crossed). A rerun that still misses fails the cell. The
 run summary counts both kinds of rerun and every time point.
 
-Delay is the 50% input to 50% output time. The transition is the 20 to 80%
-output time divided by the derate. Both come from the slowest side state of
-the arc at each grid point, so the slowest state can differ from point to
-point. The sidecar JSON names the state that is slowest at most points, with
-the spread of every other state.
+Delay is the 50% input to 50% output time, and the transition is the 20 to 80%
+output time divided by the derate. At each grid point the delay is that of the
+slowest side state of the arc, and the transition is the largest over the side
+states, so that each table is the worst over the states. The slowest state can
+differ from point to point. Where it changes, the transition of that one state
+would step: mux2_2's A0 fall transition at tt_025C_1v80 jumped by 14 ps (6%)
+between two loads 1 fF apart, and no index growth could follow it. The
+internal energy is that of the slowest state. The sidecar JSON names the state
+that is slowest at most points, with the spread of every other state, and
+counts for each state the entries whose delay and whose transition it set.
+
+An arc whose output moves either way, such as S to X of mux2_2, is written as
+two timing groups, one ``positive_unate`` and one ``negative_unate``, as the kit
+does. Each takes the slowest of the side states that give its own sense, and
+has its own internal_power group with the same related pin. OpenSTA weighs the
+groups of one related pin by the pin's activity, so that the two are averaged
+and not added.
 
 Internal energy is VDD times the charge drawn from VPWR and VPB up to W, less
 the leakage power times W, less C VDD^2 when the output rises. The leakage used
@@ -115,6 +140,43 @@ is the mean of the states before and after the edge. The tail beyond the window
 is measured once per table at the kit's fourth slew and fourth load, in the
 state that set that entry, by one run to ten times W. The sidecar reports the
 energy between W and 10 W and its share of the entry, without a gate.
+
+Edges that switch no output
+---------------------------
+
+An input edge can leave every output still and yet draw supply charge, as S of
+mux2_2 does with A0 and A1 low, where the inverted select node switches. For
+each input we list the states of the other inputs under which no output's
+Boolean difference with respect to that input is true, and simulate both edges
+of the input in each such state over the kit's slew index of the cell, with
+1 fF on every output. The energy is written as ``internal_power`` on the input
+pin, one group per state with that state as its ``when`` and a table over the
+input slew alone, as the kit writes input-pin power. OpenSTA weighs each group
+by the probability of its ``when``.
+
+There is no output edge to set the step and window, so the supply current sets
+them. The window ends at the latest of the ramp's end, the last time the
+magnitude of the VPWR and VPB current falls through 1% of its peak, and 0.25 ns.
+The maximum step is 0.015 of the time from the start of the ramp to the later
+of the ramp's end and that quiet time. The internal energy is VDD times the
+charge drawn from VPWR and VPB up to the window's end, less the mean leakage of
+the states before and after the edge times the window. Pilots from a stop of the
+ramp plus 20 ns find the quiet time first. A run whose current is still above
+1% of its peak at the stop runs again with four times the stop, and the step
+and window rules rerun a point as for the timing tables. An output that moves
+by more than half the supply during such a run, or ends more than 2% of the
+supply away from its level, fails the cell, since the edge then switches it.
+
+The quiet time is a definition, and the energy still creeps on after it, since
+a stack node keeps drawing charge. In a probe of o2bb2ai_1's A1_N fall with
+A2_N high and B1 and B2 low at tt_n40C_1v20 (0.01 ns), the energy to the quiet
+time at 1% of the peak was 5.10 fJ, and 5.33 fJ at 0.1%. We report no tail for
+these tables.
+
+A rising input often gives a negative energy: charge that the input pushes
+through the gate capacitance flows back into VPWR, and the falling edge draws
+it again. The kit's tables show the same signs, for example -2.2 and 3.1 fJ for
+A0 of mux2_2 at tt_025C_1v80 against our -2.2 and 2.9 fJ with A1 low.
 
 Estimates of the edge and window
 --------------------------------
@@ -148,8 +210,9 @@ an internal energy by more than 1% or 0.2 fJ, whichever is larger in each case.
 The relative parts are needed because ngspice's step control scatters a 10 ns
 delay by a few picoseconds whatever the step. The check takes leakage at gmin
 1e-15 alone, since it only subtracts the same leakage in both runs.
-``make test`` runs it on a21oi_1 and nand3_4 at the three 1.80 V points and at
-tt_n40C_1v20.
+Edges that switch no output are checked the same way at the smallest and
+largest slew, for their energy alone. ``make test`` runs the check on a21oi_1
+and nand3_4 at the three 1.80 V points and at tt_n40C_1v20.
 
 Leakage and capacitance
 -----------------------
@@ -166,8 +229,9 @@ Grid growth
 -----------
 
 The index values are the kit's at tt_025C_1v80, at every point. After the 7 by 7
-run we simulate the centre of every grid cell. Where the slowest state's value
-at a centre differs from the bilinear value of the table by more than 2.5% or
+run we simulate the centre of every grid cell. Where the table entry at a
+centre, formed over the side states as at the grid points, differs from the
+bilinear value of the table by more than 2.5% or
 1 ps, whichever is larger, the table gains a midpoint on one axis or on both.
 We pick the axis by the curvature of the two neighbouring grid lines: the
 second divided difference times h^2 / 8 is the bilinear error that the bend
@@ -192,10 +256,7 @@ not built yet.
   the outputs that switch, so that OpenSTA's sum of internal power over the
   outputs counts the event once. The step and window of such a run take the
   shortest edge and the latest window over the outputs that switch.
-* An input edge that switches no output still draws supply charge, as A1_N of
-  o2bb2ai_1 does with B1 and B2 low. Each input's edges are also simulated in
-  the states where no output switches and are written as ``internal_power`` on
-  the input pin with a ``when``. The own power check covers them too.
+* The own power check covers the energy of edges that switch no output too.
 * The temperature study and the histograms name their reference point and the
   49 compared entries by the kit's own slew and load values, and look them up
   by value in each table, since a grown table's fourth index is another value.

@@ -260,13 +260,36 @@ fn merge(config_dir: &Path, point: &str, cold_study: bool, output: &Path, files:
     let mut libraries = Vec::new();
     let mut sidecars = Vec::new();
     for file in files {
-        libraries.push(reader::read_file(file)?);
+        let library = reader::read_file(file)?;
+        let garbled = |message: String| Error::Parse {
+            path: file.clone(),
+            message,
+        };
+        let cells = writer::cells_from_library(&library).map_err(garbled)?;
+        let [cell] = &cells[..] else {
+            return Err(garbled(format!("holds {} cells, not one", cells.len())));
+        };
+        let conditions = library.simple("default_operating_conditions");
+        if conditions != Some(point.name.as_str()) {
+            return Err(garbled(format!(
+                "its operating conditions are {conditions:?}, not {}",
+                point.name
+            )));
+        }
+
         let sidecar = file.with_extension("json");
         let text = uxtempcorrelate::error::read_text(&sidecar)?;
         let value: serde_json::Value = serde_json::from_str(&text).map_err(|e| Error::Parse {
             path: sidecar.clone(),
             message: e.to_string(),
         })?;
+        if value["cell"] != cell.name.as_str() || value["point"]["name"] != point.name.as_str() {
+            return Err(Error::Parse {
+                path: sidecar.clone(),
+                message: format!("is not the sidecar of {} at {}", cell.name, point.name),
+            });
+        }
+        libraries.push(library);
         sidecars.push(value);
     }
     let merged = writer::merge(&libraries, &library_name(point)).map_err(Error::Other)?;

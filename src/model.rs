@@ -64,11 +64,22 @@ pub struct Arc {
     pub fall_power: Table,
 }
 
+/// Internal energy of the input edges that switch no output in one state of the other
+/// inputs. The tables have one axis, the input slew.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct InputPower {
+    /// Liberty `when` expression of the other inputs, such as "!A0&!A1"
+    pub when: String,
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct InputPin {
     pub name: String,
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
+    pub internal_power: Vec<InputPower>,
 }
 
 impl InputPin {

@@ -43,18 +43,22 @@ fn relative(ours: f64, second: f64) -> f64 {
     (ours - second).abs() / second.abs()
 }
 
-fn library_cell() -> uxtempcorrelate::model::CellModel {
-    let library = std::env::var("UXTC_SECOND_LIBRARY").unwrap_or_else(|_| {
+fn built_cell(variable: &str, cell: &str) -> uxtempcorrelate::model::CellModel {
+    let library = std::env::var(variable).unwrap_or_else(|_| {
         format!(
-            "{}/build/lib/tt_025C_1v80/sky130_fd_sc_hd__a21oi_1.lib",
+            "{}/build/lib/tt_025C_1v80/sky130_fd_sc_hd__{cell}.lib",
             env!("CARGO_MANIFEST_DIR")
         )
     });
     let group = reader::read_file(Path::new(&library))
-        .unwrap_or_else(|e| panic!("{e}: run `make build/lib/tt_025C_1v80/sky130_fd_sc_hd__a21oi_1.lib` first"));
+        .unwrap_or_else(|e| panic!("{e}: run `make build/lib/tt_025C_1v80/sky130_fd_sc_hd__{cell}.lib` first"));
     writer::cells_from_library(&group)
         .expect("our library reads back")
         .remove(0)
+}
+
+fn library_cell() -> uxtempcorrelate::model::CellModel {
+    built_cell("UXTC_SECOND_LIBRARY", "a21oi_1")
 }
 
 /// The library's A1 figures at one grid point against a deck that shares nothing
@@ -123,6 +127,40 @@ fn a21oi_1_delay_energy_and_capacitance_match_a_second_simulation() {
         relative(pin.fall_capacitance, fall_pf) < 0.003,
         "fall_capacitance {} against {fall_pf}",
         pin.fall_capacitance
+    );
+}
+
+/// The energy of S edges of mux2_2 that leave X low, against a deck that integrates the
+/// supply power itself. The falling edge draws about 10 fJ and the rising one about 0.5 fJ,
+/// so 2% on the fall and 0.2 fJ on the rise catch a factor of 2 and a swapped edge.
+#[test]
+fn mux2_2_still_select_energy_matches_a_second_simulation() {
+    let cell = built_cell("UXTC_SECOND_MUX", "mux2_2");
+    let pin = cell.inputs.iter().find(|p| p.name == "S").expect("pin S");
+    let power = pin
+        .internal_power
+        .iter()
+        .find(|p| p.when == "!A0&!A1")
+        .expect("an S internal_power when !A0&!A1");
+    let [fall_energy, fall_highest, rise_energy, rise_highest] = second_simulation("mux2_2_s_still.sp", "STILL", 4)[..]
+    else {
+        unreachable!()
+    };
+    assert!(
+        fall_highest < 0.1 && rise_highest < 0.1,
+        "X leaves its low level: {fall_highest} V and {rise_highest} V"
+    );
+    let fall_pj = fall_energy * 1e12;
+    let rise_pj = rise_energy * 1e12;
+    let fall_power = power.fall_power.interpolate(SLEW, 0.0);
+    let rise_power = power.rise_power.interpolate(SLEW, 0.0);
+    assert!(
+        relative(fall_power, fall_pj) < 0.02,
+        "fall_power {fall_power} against {fall_pj}"
+    );
+    assert!(
+        (rise_power - rise_pj).abs() < 0.0002,
+        "rise_power {rise_power} against {rise_pj}"
     );
 }
 

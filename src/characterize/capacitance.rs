@@ -47,6 +47,7 @@ impl Characterizer<'_> {
                 name: plan.pin.clone(),
                 rise_capacitance: mean(&rise),
                 fall_capacitance: mean(&fall),
+                internal_power: Vec::new(),
             });
         }
         Ok(pins)

@@ -108,7 +108,7 @@ impl Characterizer<'_> {
             for j in 0..table.loads.len() - 1 {
                 let s = 0.5 * (table.slews[i] + table.slews[i + 1]);
                 let l = 0.5 * (table.loads[j] + table.loads[j + 1]);
-                let (_, centre) = self.slowest_at(table, s, l);
+                let (_, centre) = self.worst_at(table, s, l);
                 for (values, simulated) in [(&delay, centre.delay), (&transition, centre.transition)] {
                     let interpolated = bilinear(&table.slews, &table.loads, values, s, l);
                     let error = (interpolated - simulated).abs();

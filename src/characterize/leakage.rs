@@ -10,6 +10,9 @@ pub const GMIN_CHECK: f64 = 1e-18;
 pub const GMIN_TOLERANCE: f64 = 0.05;
 pub const GMIN_TOLERANCE_W: f64 = 1e-12;
 
+// ngspice's default, set in every run because a transient before it tightens it
+pub const LEAKAGE_RELTOL: f64 = 1e-3;
+
 /// True where the two leakage figures differ by more than 5% or 1 pW, whichever is larger.
 pub fn gmin_sensitive(at_gmin: f64, at_check: f64) -> bool {
     let limit = (GMIN_TOLERANCE * at_gmin.abs()).max(GMIN_TOLERANCE_W);
@@ -64,6 +67,8 @@ impl Characterizer<'_> {
                 fields.insert("tag", tag.clone());
                 fields.insert("levels", levels.join("\n"));
                 fields.insert("gmin", format!("{gmin:e}"));
+                fields.insert("reltol", format!("{LEAKAGE_RELTOL:e}"));
+                fields.insert("itl1", super::DC_ITERATIONS.to_string());
                 fields.insert("power_terms", terms.join(" + "));
                 runs.push(Run {
                     text: self.templates.leakage.fill(&fields)?,

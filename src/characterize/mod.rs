@@ -4,12 +4,14 @@ mod leakage;
 mod sidecar;
 mod states;
 pub mod step_check;
+mod still;
 mod transient;
 
 pub use growth::{centre_misses, curvature_error, grow_axes};
 pub use leakage::gmin_sensitive;
 pub use sidecar::{Sidecar, StateRecord, TableRecord, Tail};
-pub use states::{slowest, subckt_ports};
+pub use states::{slowest, subckt_ports, worst};
+pub use still::{QUIET_FRACTION, still_states, still_window};
 pub use transient::{
     MINIMUM_WINDOW_S, PILOT_ROUNDS, STEP_FRACTION, STEP_MARGIN, STOP_MARGIN, WINDOW_EDGES, step_too_coarse, window_end,
     window_too_short,
@@ -26,6 +28,12 @@ use states::{Key, PinPlan};
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::{Path, PathBuf};
 use transient::Sampled;
+
+// Newton iterations allowed for an operating point, against ngspice's default of 100.
+// Every run sets it. At gmin 1e-18, mux2_2's leakage with A0 and A1 high and S low at
+// tt_n40C_1v80 fell to gmin and source stepping after 100 iterations, which both failed,
+// and converged directly within 1000 (5.142 pW, against 5.159 pW at gmin 1e-15).
+pub const DC_ITERATIONS: usize = 1000;
 
 pub struct Job<'a> {
     pub config: &'a Config,
@@ -81,6 +89,7 @@ struct Templates {
     cell: Template,
     timing: Template,
     leakage: Template,
+    still: Template,
 }
 
 pub struct Characterizer<'a> {
@@ -89,6 +98,7 @@ pub struct Characterizer<'a> {
     templates: Templates,
     circuit: Circuit,
     pins: Vec<PinPlan>,
+    still: still::StillPlan,
     samples: HashMap<Key, Sampled>,
     leakage_w: BTreeMap<Vec<bool>, f64>,
     counts: Counts,
@@ -100,16 +110,24 @@ impl<'a> Characterizer<'a> {
             cell: Template::load(&job.decks, "cell.sp")?,
             timing: Template::load(&job.decks, "timing_run.sp")?,
             leakage: Template::load(&job.decks, "leakage_run.sp")?,
+            still: Template::load(&job.decks, "still_run.sp")?,
         };
         let ports = subckt_ports(&job.netlist, job.cell)?;
         let pins = states::pin_plans(job.cell)?;
         let circuit = circuit(job, &templates.cell, &ports)?;
+        let still = job
+            .cell
+            .inputs
+            .iter()
+            .map(|pin| still_states(job.cell, pin))
+            .collect::<Result<Vec<_>>>()?;
         Ok(Characterizer {
             job,
             simulator,
             templates,
             circuit,
             pins,
+            still,
             samples: HashMap::new(),
             leakage_w: BTreeMap::new(),
             counts: Counts::default(),
@@ -152,7 +170,10 @@ impl<'a> Characterizer<'a> {
         self.grow(&mut tables)?;
 
         let tails = self.tails(&tables)?;
-        let inputs = self.capacitance()?;
+        let mut inputs = self.capacitance()?;
+        for (input, powers) in inputs.iter_mut().zip(self.still_power()?) {
+            input.internal_power = powers;
+        }
         let (outputs, records) = self.assemble(&tables, &tails)?;
         let model = CellModel {
             name: job.cell.name.clone(),
@@ -285,6 +306,8 @@ mod tests {
                 fields.insert("tag", "leak".to_string());
                 fields.insert("levels", constant("A1", false, point.vdd));
                 fields.insert("gmin", "1e-18".to_string());
+                fields.insert("reltol", "1e-3".to_string());
+                fields.insert("itl1", DC_ITERATIONS.to_string());
                 fields.insert("power_terms", "v(VPWR)*i(vpwr)".to_string());
                 runs.push(Run {
                     tag: "leak".into(),
@@ -305,5 +328,35 @@ mod tests {
         assert_eq!(outputs[0], outputs[1]);
         let delay_ps = outputs[0].1[0] * 1e12;
         assert!((delay_ps - 502.6).abs() < 2.0, "A1 fall delay {delay_ps} ps");
+    }
+
+    /// At 100 Newton iterations, mux2_2's operating point with A0 and A1 high and S low at
+    /// gmin 1e-18 failed at tt_n40C_1v80: gmin and source stepping both failed, and the
+    /// leakage came out as 879 nW. Every state must now converge and pass the gmin rule.
+    #[test]
+    fn mux2_2_leakage_converges_at_the_cold_point() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = Config::load(&root.join("config")).unwrap();
+        let point = config.point("tt_n40C_1v80", false).unwrap();
+        let cell = config.cell("mux2_2").unwrap();
+        let kit = crate::kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name)).unwrap();
+        let folder = root.join("target/tmp/cold_leakage");
+        let _ = std::fs::remove_dir_all(&folder);
+        let simulator = Simulator::new(&folder.join("run"), &folder.join("cache"), &config.kit.models, 1).unwrap();
+        let job = Job::new(
+            &config,
+            &kit,
+            point,
+            cell,
+            &root.join("tests/cases"),
+            &root.join("decks"),
+            folder.join("decks"),
+        );
+        let mut characterizer = Characterizer::new(&job, &simulator).unwrap();
+        let states = characterizer.leakage().unwrap();
+        simulator.finish().unwrap();
+        let state = states.iter().find(|s| s.when == "A0&A1&!S").unwrap();
+        // nW: about 5.14 pW
+        assert!(state.value > 0.004 && state.value < 0.007, "{}", state.value);
     }
 }

@@ -9,6 +9,8 @@ use serde::Serialize;
 pub struct StateRecord {
     pub state: State,
     pub points_set: usize,
+    /// entries whose transition this state set
+    pub transitions_set: usize,
     /// lowest and highest delay of this state against the table, percent
     pub spread_pct: (f64, f64),
 }
@@ -64,7 +66,7 @@ impl Characterizer<'_> {
         let mut jobs = Vec::new();
         for table in tables {
             let (slew, load) = self.reference(&table.output)?;
-            let (state, _) = self.slowest_at(table, slew, load);
+            let (state, _) = self.worst_at(table, slew, load);
             let key = table.key(state, slew, load);
             let sampled = self.samples[&key];
             let setting = Setting {
@@ -152,10 +154,17 @@ impl Characterizer<'_> {
 
     fn record(&self, table: &TablePlan, tail: Tail) -> TableRecord {
         let mut set = vec![0usize; table.states.len()];
+        let mut transitions_set = vec![0usize; table.states.len()];
         let mut spread = vec![(f64::INFINITY, f64::NEG_INFINITY); table.states.len()];
         for &s in &table.slews {
             for &l in &table.loads {
-                let (winner, best) = self.slowest_at(table, s, l);
+                let (winner, best) = self.worst_at(table, s, l);
+                let transitions: Vec<f64> = table
+                    .states
+                    .iter()
+                    .map(|&state| self.samples[&table.key(state, s, l)].sample.transition)
+                    .collect();
+                transitions_set[slowest(&transitions).expect("a table has a state")] += 1;
                 for (k, &state) in table.states.iter().enumerate() {
                     if state == winner {
                         set[k] += 1;
@@ -183,6 +192,7 @@ impl Characterizer<'_> {
                 .map(|(k, &state)| StateRecord {
                     state: plan.states[state].0.clone(),
                     points_set: set[k],
+                    transitions_set: transitions_set[k],
                     spread_pct: (round(spread[k].0, 1), round(spread[k].1, 1)),
                 })
                 .collect(),

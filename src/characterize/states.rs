@@ -121,6 +121,34 @@ pub fn slowest(values: &[f64]) -> Option<usize> {
     best
 }
 
+/// The table entry over the side states at one point: the delay and energy of the slowest
+/// state, with its index, and the largest transition of any state. Where the slowest state
+/// changes, the transition of the one state would step, and no index growth can follow a
+/// step. The first state wins a tie.
+pub fn worst(samples: &[Sample]) -> Option<(usize, Sample)> {
+    let delays: Vec<f64> = samples.iter().map(|s| s.delay).collect();
+    let transitions: Vec<f64> = samples.iter().map(|s| s.transition).collect();
+    let k = slowest(&delays)?;
+    let t = slowest(&transitions)?;
+    Some((
+        k,
+        Sample {
+            transition: samples[t].transition,
+            ..samples[k]
+        },
+    ))
+}
+
+/// The states of one pin that switch one output in one sense.
+pub(crate) fn sense_states(plan: &PinPlan, output: &str, sense: Sense) -> Vec<usize> {
+    plan.states
+        .iter()
+        .enumerate()
+        .filter(|(_, (_, o, s))| o == output && *s == sense)
+        .map(|(k, _)| k)
+        .collect()
+}
+
 /// Side states of every related pin, by the Boolean difference of each output.
 pub(crate) fn pin_plans(cell: &CellSpec) -> Result<Vec<PinPlan>> {
     let mut pins = Vec::new();
@@ -158,13 +186,7 @@ impl Characterizer<'_> {
             let (slews, loads) = self.kit_grid(&output.name)?;
             for (pin, plan) in self.pins.iter().enumerate() {
                 for sense in [Sense::PositiveUnate, Sense::NegativeUnate] {
-                    let states: Vec<usize> = plan
-                        .states
-                        .iter()
-                        .enumerate()
-                        .filter(|(_, (_, o, s))| *o == output.name && *s == sense)
-                        .map(|(k, _)| k)
-                        .collect();
+                    let states = sense_states(plan, &output.name, sense);
                     if states.is_empty() {
                         continue;
                     }
@@ -190,16 +212,15 @@ impl Characterizer<'_> {
         Ok(plans)
     }
 
-    /// The slowest state's sample at one point, with that state.
-    pub(crate) fn slowest_at(&self, table: &TablePlan, slew: f64, load: f64) -> (usize, Sample) {
+    /// The table entry at one point, with the state of its delay.
+    pub(crate) fn worst_at(&self, table: &TablePlan, slew: f64, load: f64) -> (usize, Sample) {
         let samples: Vec<Sample> = table
             .states
             .iter()
             .map(|&s| self.samples[&table.key(s, slew, load)].sample)
             .collect();
-        let delays: Vec<f64> = samples.iter().map(|s| s.delay).collect();
-        let k = slowest(&delays).expect("a table has a state");
-        (table.states[k], samples[k])
+        let (k, sample) = worst(&samples).expect("a table has a state");
+        (table.states[k], sample)
     }
 
     pub(crate) fn matrix(&self, table: &TablePlan, pick: impl Fn(&Sample) -> f64) -> Vec<Vec<f64>> {
@@ -210,7 +231,7 @@ impl Characterizer<'_> {
                 table
                     .loads
                     .iter()
-                    .map(|&l| pick(&self.slowest_at(table, s, l).1))
+                    .map(|&l| pick(&self.worst_at(table, s, l).1))
                     .collect()
             })
             .collect()
@@ -223,12 +244,17 @@ impl Characterizer<'_> {
     /// Readable name of a sweep point for messages and reports.
     pub(crate) fn describe(&self, key: &Key) -> String {
         let (side, output, _) = self.state_of(key);
+        let when = function::when(side, &self.job.cell.inputs);
         format!(
-            "{} {} to {} with {} at slew {} ns and load {} pF",
+            "{} {} to {}{} at slew {} ns and load {} pF",
             self.pins[key.pin].pin,
             key.input_edge.name(),
             output,
-            function::when(side, &self.job.cell.inputs),
+            if when.is_empty() {
+                String::new()
+            } else {
+                format!(" with {when}")
+            },
             key.slew(),
             key.load()
         )
@@ -302,6 +328,83 @@ mod tests {
         assert_eq!(slowest(&[0.12, 0.10]), Some(0));
         assert_eq!(slowest(&[0.11, 0.11]), Some(0));
         assert_eq!(slowest(&[]), None);
+    }
+
+    fn sample(delay: f64, transition: f64, energy: f64) -> Sample {
+        Sample {
+            delay,
+            transition,
+            energy,
+        }
+    }
+
+    #[test]
+    fn worst_takes_the_slowest_delay_and_the_largest_transition_in_either_order() {
+        let slow = sample(0.25, 0.20, 0.004);
+        let steep = sample(0.24, 0.23, 0.003);
+        let (k, entry) = worst(&[slow, steep]).unwrap();
+        assert_eq!(k, 0);
+        assert_eq!(entry, sample(0.25, 0.23, 0.004));
+        let (k, entry) = worst(&[steep, slow]).unwrap();
+        assert_eq!(k, 1);
+        assert_eq!(entry, sample(0.25, 0.23, 0.004));
+        assert_eq!(worst(&[]), None);
+    }
+
+    fn plan_of(cell: &CellSpec, pin: &str) -> PinPlan {
+        pin_plans(cell).unwrap().into_iter().find(|p| p.pin == pin).unwrap()
+    }
+
+    #[test]
+    fn mux_select_has_one_state_for_each_sense() {
+        let (config, _) = a21oi();
+        let plan = plan_of(config.cell("mux2_2").unwrap(), "S");
+        let positive = sense_states(&plan, "X", Sense::PositiveUnate);
+        let negative = sense_states(&plan, "X", Sense::NegativeUnate);
+        assert_eq!(positive.len(), 1);
+        assert_eq!(negative.len(), 1);
+        let a0_a1 = |k: usize| (plan.states[k].0["A0"], plan.states[k].0["A1"]);
+        assert_eq!(a0_a1(positive[0]), (false, true));
+        assert_eq!(a0_a1(negative[0]), (true, false));
+    }
+
+    #[test]
+    fn each_sense_of_a_non_unate_arc_takes_its_own_slowest_state() {
+        let cell = CellSpec {
+            name: "sky130_fd_sc_hd__nokit_1".into(),
+            class: "arithmetic".into(),
+            inputs: vec!["A".into(), "B".into(), "C".into()],
+            outputs: vec![crate::config::OutputSpec {
+                name: "X".into(),
+                function: "A^B^C".into(),
+            }],
+        };
+        let plan = plan_of(&cell, "A");
+        let positive = sense_states(&plan, "X", Sense::PositiveUnate);
+        let negative = sense_states(&plan, "X", Sense::NegativeUnate);
+        assert_eq!((positive.len(), negative.len()), (2, 2));
+
+        // The slowest state over all four is negative unate, in either order of the values,
+        // and the positive table must still take the slower of its own two.
+        for delays in [[0.10, 0.12, 0.30, 0.20], [0.12, 0.10, 0.20, 0.30]] {
+            let of = |states: &[usize]| {
+                let samples: Vec<Sample> = states
+                    .iter()
+                    .map(|&k| {
+                        let rank = positive.iter().chain(&negative).position(|&s| s == k).unwrap();
+                        sample(delays[rank], 0.05, 0.001)
+                    })
+                    .collect();
+                let (k, entry) = worst(&samples).unwrap();
+                (states[k], entry.delay)
+            };
+            let (state, delay) = of(&positive);
+            assert_eq!(delay, 0.12);
+            assert!(positive.contains(&state));
+            let (state, delay) = of(&negative);
+            assert_eq!(delay, 0.30);
+            assert!(negative.contains(&state));
+        }
     }
 
     #[test]

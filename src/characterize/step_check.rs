@@ -1,5 +1,6 @@
 use super::Characterizer;
 use super::states::Key;
+use super::still::{StillPrinted, still_event};
 use super::transient::{
     PRINTED_PRECISION, Printed, STEP_FRACTION, STEP_MARGIN, STOP_MARGIN, Sample, Setting, output_edge,
 };
@@ -150,13 +151,86 @@ impl Characterizer<'_> {
                 }
             }
         }
-        Ok(keys
+        let mut pairs: Vec<Pair> = keys
             .iter()
             .zip(samples.chunks(2))
             .map(|(key, pair)| Pair {
                 name: self.describe(key),
                 coarse: pair[0],
                 half: pair[1],
+            })
+            .collect();
+        pairs.extend(self.still_pairs()?);
+        Ok(pairs)
+    }
+
+    /// Edges that switch no output, at the smallest and largest slew, for energy alone.
+    fn still_pairs(&mut self) -> Result<Vec<Pair>> {
+        let first = &self.job.cell.outputs[0].name;
+        let slews = self.kit_grid(first)?.0.clone();
+        let ends = [slews[0], *slews.last().expect("slews")];
+        let keys = self.still_keys(&ends);
+        if keys.is_empty() {
+            return Ok(Vec::new());
+        }
+        let jobs = self.still_settings(&keys)?;
+        let measured = self.measure_still(jobs, "still corners")?;
+
+        let mut settings = Vec::new();
+        for key in &keys {
+            let m = &measured[key].1;
+            let coarse = Setting {
+                step: STEP_MARGIN * STEP_FRACTION * still_event(self.still_ramp_end(key), m.quiet),
+                stop: STOP_MARGIN * m.window,
+            };
+            let half = Setting {
+                step: 0.5 * coarse.step,
+                ..coarse
+            };
+            settings.push((*key, coarse));
+            settings.push((*key, half));
+        }
+        let runs = settings
+            .iter()
+            .enumerate()
+            .map(|(k, (key, setting))| {
+                let prefix = if k % 2 == 0 { "stillcoarse" } else { "stillhalf" };
+                self.still_run(key, setting, &self.still_tag(prefix, key))
+            })
+            .collect::<Result<Vec<_>>>()?;
+        let outcomes = self.run(&runs, "still step check")?;
+        let mut energies = Vec::new();
+        for (((key, setting), outcome), run) in settings.iter().zip(&outcomes).zip(&runs) {
+            match self.still_printed(outcome) {
+                StillPrinted::Quiet(m)
+                    if m.window <= setting.stop && m.end_time >= setting.stop * (1.0 - PRINTED_PRECISION) =>
+                {
+                    energies.push(self.still_energy(key, &m));
+                }
+                _ => {
+                    return Err(self.failed_run(
+                        run,
+                        format!(
+                            "{}: a step check run was not quiet within its stop of {:e} s",
+                            self.describe_still(key),
+                            setting.stop
+                        ),
+                    ));
+                }
+            }
+        }
+        let energy = |e: f64| Sample {
+            delay: 0.0,
+            transition: 0.0,
+            energy: e,
+        };
+        Ok(keys
+            .iter()
+            .zip(energies.chunks(2))
+            .map(|(key, pair)| Pair {
+                name: self.describe_still(key),
+                coarse: energy(pair[0]),
+                half: energy(pair[1]),
             })
             .collect())
     }

@@ -21,6 +21,12 @@ pub const STOP_MARGIN: f64 = 1.2;
 pub const SETTLED_FRACTION: f64 = 0.02;
 pub const TRANSIENT_GMIN: f64 = 1e-12;
 pub const INTEGRATION: &str = "gear";
+
+// ngspice's truncation error control, tighter than its defaults (reltol 1e-3, trtol 7).
+// At the defaults, a two-stage cell's fast inner edge under a slow output edge left a
+// 1.4 ns delay scattered by 2 ps and a 15 fJ energy by 1 fJ between a step and its half.
+pub const TRANSIENT_RELTOL: f64 = 1e-4;
+pub const TRANSIENT_TRTOL: f64 = 1.0;
 pub const MAX_TIME_POINTS: f64 = 400_000.0;
 
 // Pilot runs at the smallest slew
@@ -393,6 +399,9 @@ impl Characterizer<'_> {
         fields.insert("loads", loads.join("\n"));
         fields.insert("gmin", format!("{TRANSIENT_GMIN:e}"));
         fields.insert("method", INTEGRATION.to_string());
+        fields.insert("reltol", format!("{TRANSIENT_RELTOL:e}"));
+        fields.insert("trtol", number(TRANSIENT_TRTOL));
+        fields.insert("itl1", super::DC_ITERATIONS.to_string());
         fields.insert("step", number(setting.step));
         fields.insert("stop", number(setting.stop));
         fields.insert("output", output.clone());

@@ -2,7 +2,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 use super::reader::{Group, Value};
-use crate::model::{Arc, CellModel, Header, InputPin, LeakageState, OutputPin, Point, Sense, Table};
+use crate::model::{Arc, CellModel, Header, InputPin, InputPower, LeakageState, OutputPin, Point, Sense, Table};
 
 const INDENT: &str = "  ";
 
@@ -93,11 +93,24 @@ fn power_template(rows: usize, columns: usize) -> String {
     format!("power_outputs_{rows}_{columns}")
 }
 
+fn input_power_template(rows: usize) -> String {
+    format!("power_inputs_{rows}")
+}
+
 fn table_group(kind: &str, template: &str, table: &Table) -> Group {
     let mut g = Group::new(kind, &[template]);
     g.push_complex("index_1", [list(&table.index_1)]);
     g.push_complex("index_2", [list(&table.index_2)]);
     g.push_complex("values", table.values.iter().map(|row| list(row)));
+    g
+}
+
+/// A table over the input slew alone, whose values are one quoted list.
+fn slew_table_group(kind: &str, template: &str, table: &Table) -> Group {
+    let mut g = Group::new(kind, &[template]);
+    g.push_complex("index_1", [list(&table.index_1)]);
+    let values: Vec<f64> = table.values.iter().map(|row| row[0]).collect();
+    g.push_complex("values", [list(&values)]);
     g
 }
 
@@ -179,6 +192,21 @@ pub fn library(header: &Header, point: &Point, library_name: &str, cells: &[Cell
         delay.push_complex("index_2", [placeholder_index(columns)]);
         lib.groups.push(delay);
     }
+    let mut slew_sizes = BTreeSet::new();
+    for cell in cells {
+        for pin in &cell.inputs {
+            for power in &pin.internal_power {
+                slew_sizes.insert(power.rise_power.rows());
+                slew_sizes.insert(power.fall_power.rows());
+            }
+        }
+    }
+    for &rows in &slew_sizes {
+        let mut power = Group::new("power_lut_template", &[&input_power_template(rows)]);
+        power.push_simple("variable_1", "input_transition_time");
+        power.push_complex("index_1", [placeholder_index(rows)]);
+        lib.groups.push(power);
+    }
     for &(rows, columns) in &sizes {
         let mut power = Group::new("power_lut_template", &[&power_template(rows, columns)]);
         power.push_simple("variable_1", "input_transition_time");
@@ -231,6 +259,16 @@ fn cell_group(cell: &CellModel) -> Group {
         pin.push_simple("fall_capacitance", number(input.fall_capacitance));
         pin.push_simple("related_power_pin", "VPWR");
         pin.push_simple("related_ground_pin", "VGND");
+        for still in &input.internal_power {
+            let mut power = Group::new("internal_power", &[]);
+            power.push_simple("when", &still.when);
+            for (kind, table) in [("rise_power", &still.rise_power), ("fall_power", &still.fall_power)] {
+                power
+                    .groups
+                    .push(slew_table_group(kind, &input_power_template(table.rows()), table));
+            }
+            pin.groups.push(power);
+        }
         g.groups.push(pin);
     }
 
@@ -390,6 +428,7 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
                 name: pin_name.to_string(),
                 rise_capacitance: pin.number("rise_capacitance").map_err(context)?,
                 fall_capacitance: pin.number("fall_capacitance").map_err(context)?,
+                internal_power: input_power_from_group(pin).map_err(context)?,
             }),
             Some("output") => outputs.push(output_from_group(pin).map_err(context)?),
             other => {
@@ -405,6 +444,34 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
         inputs,
         outputs,
     })
+}
+
+fn input_power_from_group(pin: &Group) -> Result<Vec<InputPower>, String> {
+    let label = pin.label();
+    let mut powers = Vec::new();
+    for power in pin.groups_of("internal_power") {
+        let when = power
+            .simple("when")
+            .ok_or_else(|| format!("{label}: internal_power without `when`"))?;
+        let table = |kind: &str| -> Result<Table, String> {
+            let mut found = power.groups_of(kind);
+            let group = found.next().ok_or_else(|| format!("{label} when {when}: no {kind}"))?;
+            if found.next().is_some() {
+                return Err(format!("{label} when {when}: more than one {kind}"));
+            }
+            let table = Table::from_group(group).map_err(|e| format!("{label} when {when}: {e}"))?;
+            if !table.index_2.is_empty() {
+                return Err(format!("{label} when {when}: {kind} has a second index"));
+            }
+            Ok(table)
+        };
+        powers.push(InputPower {
+            when: when.to_string(),
+            rise_power: table("rise_power")?,
+            fall_power: table("fall_power")?,
+        });
+    }
+    Ok(powers)
 }
 
 fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
@@ -538,6 +605,27 @@ mod tests {
         }
     }
 
+    // A table over the input slew whose entries all differ
+    fn slew_table(base: f64) -> Table {
+        let index_1 = vec![0.01, 0.023, 0.053, 0.122, 0.282, 0.65, 1.5];
+        let values = (0..index_1.len())
+            .map(|i| vec![format!("{:.7}", base + 0.00013 * (i * i) as f64).parse().unwrap()])
+            .collect();
+        Table {
+            index_1,
+            index_2: Vec::new(),
+            values,
+        }
+    }
+
+    fn still(when: &str, base: f64) -> InputPower {
+        InputPower {
+            when: when.into(),
+            rise_power: slew_table(base),
+            fall_power: slew_table(2.0 * base),
+        }
+    }
+
     fn mux() -> CellModel {
         CellModel {
             name: "sky130_fd_sc_hd__mux2_2".into(),
@@ -557,16 +645,19 @@ mod tests {
                     name: "A0".into(),
                     rise_capacitance: 0.002426,
                     fall_capacitance: 0.002279,
+                    internal_power: vec![still("!A1&S", 0.0004), still("A1&S", 0.0009)],
                 },
                 InputPin {
                     name: "A1".into(),
                     rise_capacitance: 0.002424,
                     fall_capacitance: 0.002217,
+                    internal_power: vec![still("!A0&!S", 0.0003), still("A0&!S", 0.0008)],
                 },
                 InputPin {
                     name: "S".into(),
                     rise_capacitance: 0.004477,
                     fall_capacitance: 0.004169,
+                    internal_power: vec![still("!A0&!A1", 0.0006), still("A0&A1", 0.0101)],
                 },
             ],
             outputs: vec![OutputPin {
@@ -601,6 +692,7 @@ mod tests {
                 name: "A".into(),
                 rise_capacitance: 0.0024,
                 fall_capacitance: 0.0022,
+                internal_power: Vec::new(),
             }],
             outputs: vec![OutputPin {
                 name: "Y".into(),
@@ -714,8 +806,16 @@ mod tests {
         let power: Vec<&str> = lib.groups_of("power_lut_template").filter_map(Group::name).collect();
         assert_eq!(
             power,
-            vec!["power_outputs_7_7", "power_outputs_7_8", "power_outputs_8_7"]
+            vec![
+                "power_inputs_7",
+                "power_outputs_7_7",
+                "power_outputs_7_8",
+                "power_outputs_8_7"
+            ]
         );
+        let slew_only = lib.find("power_lut_template", "power_inputs_7").unwrap();
+        assert_eq!(slew_only.simple("variable_1"), Some("input_transition_time"));
+        assert_eq!(slew_only.simple("variable_2"), None);
         let template = lib.find("lu_table_template", "del_1_8_7").unwrap();
         assert_eq!(template.simple("variable_1"), Some("input_net_transition"));
         assert_eq!(template.simple("variable_2"), Some("total_output_net_capacitance"));
@@ -732,6 +832,44 @@ mod tests {
         assert!(timing[2].find("cell_rise", "del_1_7_8").is_some());
         assert!(timing[2].find("fall_transition", "del_1_7_7").is_some());
         assert_eq!(x.groups_of("internal_power").count(), 4);
+    }
+
+    #[test]
+    fn still_edges_are_written_on_the_input_pin_with_when() {
+        let lib = written(&[mux()], &point("tt_025C_1v80", 1.8, 25.0));
+        let s = lib
+            .find("cell", "sky130_fd_sc_hd__mux2_2")
+            .unwrap()
+            .find("pin", "S")
+            .unwrap();
+        let powers: Vec<&Group> = s.groups_of("internal_power").collect();
+        assert_eq!(powers.len(), 2);
+        assert_eq!(powers[0].simple("when"), Some("!A0&!A1"));
+        assert_eq!(powers[1].simple("when"), Some("A0&A1"));
+        assert_eq!(powers[0].simple("related_pin"), None);
+        let rise = powers[1].find("rise_power", "power_inputs_7").unwrap();
+        assert!(rise.complex("index_2").is_none());
+        assert_eq!(rise.complex("values").unwrap().len(), 1);
+        let fall = Table::from_group(powers[1].find("fall_power", "power_inputs_7").unwrap()).unwrap();
+        assert_eq!(fall.values[0][0], 0.0202);
+    }
+
+    #[test]
+    fn reading_back_rejects_a_still_table_without_when_or_with_two_axes() {
+        let mut lib = written(&[mux()], &point("tt_025C_1v80", 1.8, 25.0));
+        let cell = lib.groups.iter_mut().find(|g| g.kind == "cell").unwrap();
+        let pin = cell.groups.iter_mut().find(|g| g.name() == Some("S")).unwrap();
+        let power = pin.groups.iter_mut().find(|g| g.kind == "internal_power").unwrap();
+        power.attributes.retain(|(name, _)| name != "when");
+        assert!(cells_from_library(&lib).unwrap_err().contains("without `when`"));
+
+        let mut lib = written(&[mux()], &point("tt_025C_1v80", 1.8, 25.0));
+        let cell = lib.groups.iter_mut().find(|g| g.kind == "cell").unwrap();
+        let pin = cell.groups.iter_mut().find(|g| g.name() == Some("A0")).unwrap();
+        let power = pin.groups.iter_mut().find(|g| g.kind == "internal_power").unwrap();
+        let rise = power.groups.iter_mut().find(|g| g.kind == "rise_power").unwrap();
+        *rise = table_group("rise_power", "power_outputs_7_7", &table(7, 7, 0.001));
+        assert!(cells_from_library(&lib).unwrap_err().contains("second index"));
     }
 
     #[test]

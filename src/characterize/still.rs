@@ -1,0 +1,722 @@
+use super::transient::{
+    INTEGRATION, MAX_TIME_POINTS, MINIMUM_WINDOW_S, Miss, PILOT_POINTS, PILOT_ROUNDS, PILOT_SPAN_S, PRINTED_PRECISION,
+    SETTLED_FRACTION, START_S, STEP_FRACTION, STILL_STRETCH, STOP_MARGIN, Setting, TRANSIENT_GMIN, TRANSIENT_RELTOL,
+    TRANSIENT_TRTOL, ramp, ramp_points, step_too_coarse, window_too_short,
+};
+use super::{Characterizer, constant};
+use crate::config::CellSpec;
+use crate::error::{Error, Result};
+use crate::function;
+use crate::model::{Edge, InputPower, State, Table};
+use crate::spice::Run;
+use crate::spice::deck::number;
+use crate::spice::pool::Outcome;
+use std::collections::BTreeMap;
+
+// Window of an edge that switches no output
+pub const QUIET_FRACTION: f64 = 0.01;
+pub const GLITCH_FRACTION: f64 = 0.5;
+
+// Every output of a still run carries this load, in farads
+pub const STILL_LOAD_F: f64 = 1e-15;
+
+// Values that a still run prints, before and for each output
+const QUIET_VALUES: usize = 6;
+const OUTPUT_VALUES: usize = 3;
+const BUSY_VALUES: usize = 2;
+
+/// The states of the other inputs under which an edge of `pin` switches no output, in binary
+/// count order with the first of the other inputs as the most significant bit.
+pub fn still_states(cell: &CellSpec, pin: &str) -> Result<Vec<State>> {
+    let expressions = cell
+        .outputs
+        .iter()
+        .map(|o| function::parse(&o.function).map_err(|e| Error::Config(format!("{} {}: {e}", cell.name, o.name))))
+        .collect::<Result<Vec<_>>>()?;
+    let others: Vec<&String> = cell.inputs.iter().filter(|p| *p != pin).collect();
+    let mut states = Vec::new();
+    for count in 0..(1u64 << others.len()) {
+        let state: State = others
+            .iter()
+            .enumerate()
+            .map(|(bit, name)| ((*name).clone(), (count >> (others.len() - 1 - bit)) & 1 == 1))
+            .collect();
+        let mut still = true;
+        for expression in &expressions {
+            let mut values = state.clone();
+            values.insert(pin.to_string(), false);
+            let low = expression.eval(&values).map_err(Error::Config)?;
+            values.insert(pin.to_string(), true);
+            let high = expression.eval(&values).map_err(Error::Config)?;
+            still &= low == high;
+        }
+        if still {
+            states.push(state);
+        }
+    }
+    Ok(states)
+}
+
+/// End of the energy window of an edge that switches no output: the latest of the ramp's
+/// end, the last time the supply current falls through a share of its peak, and a fixed
+/// minimum time.
+pub fn still_window(ramp_end: f64, quiet: f64) -> f64 {
+    quiet.max(ramp_end).max(MINIMUM_WINDOW_S)
+}
+
+/// Time from the start of the ramp until the supply current is quiet, which sets the step.
+pub fn still_event(ramp_end: f64, quiet: f64) -> f64 {
+    quiet.max(ramp_end) - START_S
+}
+
+/// One point of a still table: a pin, one of its still states, the input edge and slew.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub(crate) struct StillKey {
+    pub pin: usize,
+    pub state: usize,
+    pub input_edge: Edge,
+    pub slew: u64,
+}
+
+impl StillKey {
+    pub fn slew(&self) -> f64 {
+        f64::from_bits(self.slew)
+    }
+}
+
+/// What a still run printed, in seconds, volts and coulombs.
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) struct StillMeasured {
+    pub quiet: f64,
+    pub window: f64,
+    pub charge_vpwr: f64,
+    pub charge_vpb: f64,
+    pub end_time: f64,
+    pub points: f64,
+    /// lowest, highest and last voltage of each output
+    pub outputs: Vec<(f64, f64, f64)>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) enum StillPrinted {
+    Quiet(StillMeasured),
+    /// the supply current was still above the quiet level at the stop time
+    Busy {
+        end_time: f64,
+        points: f64,
+    },
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) enum StillVerdict {
+    Accept(StillMeasured),
+    Rerun(Setting, Miss),
+    Fail(String),
+}
+
+fn stopped_early(end_time: f64, setting: &Setting) -> Option<String> {
+    (end_time < setting.stop * (1.0 - PRINTED_PRECISION)).then(|| {
+        format!(
+            "the transient stopped at {end_time:e} s, before its stop time {:e} s",
+            setting.stop
+        )
+    })
+}
+
+/// Judges a still run. `levels` holds the static voltage of each output. A miss of the step
+/// or window rule asks for a rerun; an output that moves or a broken window fails the cell.
+pub(crate) fn judge_still(
+    printed: &StillPrinted,
+    setting: &Setting,
+    ramp_end: f64,
+    levels: &[f64],
+    vdd: f64,
+) -> StillVerdict {
+    let measured = match printed {
+        StillPrinted::Busy { end_time, .. } => {
+            if let Some(message) = stopped_early(*end_time, setting) {
+                return StillVerdict::Fail(message);
+            }
+            return StillVerdict::Rerun(
+                Setting {
+                    step: setting.step,
+                    stop: STILL_STRETCH * setting.stop,
+                },
+                Miss::ShortWindow,
+            );
+        }
+        StillPrinted::Quiet(m) => m,
+    };
+    if let Some(message) = stopped_early(measured.end_time, setting) {
+        return StillVerdict::Fail(message);
+    }
+    let expected = still_window(ramp_end, measured.quiet);
+    if (expected - measured.window).abs() > 10.0 * PRINTED_PRECISION * expected {
+        return StillVerdict::Fail(format!(
+            "ngspice put the window end at {:e} s where the rule gives {expected:e} s",
+            measured.window
+        ));
+    }
+    if measured.outputs.len() != levels.len() {
+        return StillVerdict::Fail(format!(
+            "the run printed {} outputs where the cell has {}",
+            measured.outputs.len(),
+            levels.len()
+        ));
+    }
+    for (k, (&(low, high, last), &level)) in measured.outputs.iter().zip(levels).enumerate() {
+        let moved = (low - level).abs().max((high - level).abs());
+        if moved > GLITCH_FRACTION * vdd {
+            return StillVerdict::Fail(format!(
+                "output {} leaves its level of {level} V by {moved} V, so the edge switches it",
+                k + 1
+            ));
+        }
+        if (last - level).abs() > SETTLED_FRACTION * vdd {
+            return StillVerdict::Fail(format!(
+                "output {} is at {last} V at the stop time, not back at {level} V",
+                k + 1
+            ));
+        }
+    }
+    let event = still_event(ramp_end, measured.quiet);
+    if window_too_short(measured.window, setting.stop) {
+        return StillVerdict::Rerun(
+            Setting {
+                step: setting.step.min(STEP_FRACTION * event),
+                stop: STOP_MARGIN * measured.window,
+            },
+            Miss::ShortWindow,
+        );
+    }
+    if step_too_coarse(setting.step, event) {
+        return StillVerdict::Rerun(
+            Setting {
+                step: STEP_FRACTION * event,
+                stop: setting.stop,
+            },
+            Miss::CoarseStep,
+        );
+    }
+    StillVerdict::Accept(measured.clone())
+}
+
+/// The setting that a measured still run asks for.
+pub(crate) fn still_setting(ramp_end: f64, quiet: f64) -> Setting {
+    Setting {
+        step: STEP_FRACTION * still_event(ramp_end, quiet),
+        stop: STOP_MARGIN * still_window(ramp_end, quiet),
+    }
+}
+
+/// Still states of each input pin, in the cell's input order.
+pub(crate) type StillPlan = Vec<Vec<State>>;
+
+impl Characterizer<'_> {
+    pub(crate) fn describe_still(&self, key: &StillKey) -> String {
+        let pin = &self.job.cell.inputs[key.pin];
+        format!(
+            "{pin} {} with {}, switching no output, at slew {} ns",
+            key.input_edge.name(),
+            function::when(&self.still[key.pin][key.state], &self.job.cell.inputs),
+            key.slew()
+        )
+    }
+
+    pub(crate) fn still_ramp_end(&self, key: &StillKey) -> f64 {
+        START_S + ramp(&self.job.kit.header, key.slew())
+    }
+
+    /// Static level of each output in the key's state, in volts.
+    fn still_levels(&self, key: &StillKey) -> Result<Vec<f64>> {
+        let mut values = self.still[key.pin][key.state].clone();
+        values.insert(self.job.cell.inputs[key.pin].clone(), false);
+        self.job
+            .cell
+            .outputs
+            .iter()
+            .map(|o| {
+                let expression = function::parse(&o.function).map_err(Error::Config)?;
+                let high = expression.eval(&values).map_err(Error::Config)?;
+                Ok(if high { self.job.point.vdd } else { 0.0 })
+            })
+            .collect()
+    }
+
+    pub(crate) fn still_run(&self, key: &StillKey, setting: &Setting, tag: &str) -> Result<Run> {
+        let job = self.job;
+        let vdd = job.point.vdd;
+        if setting.points() > MAX_TIME_POINTS {
+            return Err(self.failure(format!(
+                "{}: a stop of {:e} s at a step of {:e} s needs more than {MAX_TIME_POINTS} time points",
+                self.describe_still(key),
+                setting.stop,
+                setting.step
+            )));
+        }
+        let pin = &job.cell.inputs[key.pin];
+        let levels: Vec<String> = self.still[key.pin][key.state]
+            .iter()
+            .map(|(p, v)| constant(p, *v, vdd))
+            .collect();
+        let loads: Vec<String> = job
+            .cell
+            .outputs
+            .iter()
+            .map(|o| format!("alter cload_{} {}", o.name, number(STILL_LOAD_F)))
+            .collect();
+        let (from, to) = match key.input_edge {
+            Edge::Rise => (0.0, vdd),
+            Edge::Fall => (vdd, 0.0),
+        };
+        let mut measures = Vec::new();
+        let mut values = Vec::new();
+        for o in &job.cell.outputs {
+            let name = o.name.to_lowercase();
+            measures.push(format!("meas tran low_{name} min v({}) from=0 to=$&end_time", o.name));
+            measures.push(format!("meas tran high_{name} max v({}) from=0 to=$&end_time", o.name));
+            measures.push(format!("let last_{name} = v({})[points - 1]", o.name));
+            values.push(format!("$&low_{name} $&high_{name} $&last_{name}"));
+        }
+        let mut fields = BTreeMap::new();
+        fields.insert("tag", tag.to_string());
+        fields.insert("levels", levels.join("\n"));
+        fields.insert("pin", pin.clone());
+        fields.insert("ramp_points", ramp_points(from, to, ramp(&job.kit.header, key.slew())));
+        fields.insert("loads", loads.join("\n"));
+        fields.insert("gmin", format!("{TRANSIENT_GMIN:e}"));
+        fields.insert("method", INTEGRATION.to_string());
+        fields.insert("reltol", format!("{TRANSIENT_RELTOL:e}"));
+        fields.insert("trtol", number(TRANSIENT_TRTOL));
+        fields.insert("itl1", super::DC_ITERATIONS.to_string());
+        fields.insert("step", number(setting.step));
+        fields.insert("stop", number(setting.stop));
+        fields.insert("quiet_fraction", number(QUIET_FRACTION));
+        fields.insert("ramp_end", number(self.still_ramp_end(key)));
+        fields.insert("minimum_window", number(MINIMUM_WINDOW_S));
+        fields.insert("output_measures", measures.join("\n"));
+        fields.insert("output_values", values.join(" "));
+        Ok(Run {
+            tag: tag.to_string(),
+            text: self.templates.still.fill(&fields)?,
+            outcomes: vec![
+                (tag.to_string(), QUIET_VALUES + OUTPUT_VALUES * job.cell.outputs.len()),
+                (format!("{tag}.busy"), BUSY_VALUES),
+            ],
+            cost: setting.points(),
+        })
+    }
+
+    pub(crate) fn still_tag(&self, prefix: &str, key: &StillKey) -> String {
+        format!(
+            "{prefix}p{}s{}{}_{:x}",
+            key.pin,
+            key.state,
+            key.input_edge.name(),
+            key.slew
+        )
+    }
+
+    pub(crate) fn still_printed(&mut self, outcome: &Outcome) -> StillPrinted {
+        let (which, v) = outcome;
+        self.counts.transients += 1;
+        if *which == 0 {
+            self.counts.time_points += v[5] as usize;
+            StillPrinted::Quiet(StillMeasured {
+                quiet: v[0],
+                window: v[1],
+                charge_vpwr: v[2],
+                charge_vpb: v[3],
+                end_time: v[4],
+                points: v[5],
+                outputs: v[QUIET_VALUES..]
+                    .chunks(OUTPUT_VALUES)
+                    .map(|c| (c[0], c[1], c[2]))
+                    .collect(),
+            })
+        } else {
+            self.counts.time_points += v[1] as usize;
+            StillPrinted::Busy {
+                end_time: v[0],
+                points: v[1],
+            }
+        }
+    }
+
+    /// Internal energy of a still run in pJ: the supply energy over the window, less the
+    /// mean leakage of the states before and after the edge times the window.
+    pub(crate) fn still_energy(&self, key: &StillKey, measured: &StillMeasured) -> f64 {
+        let vdd = self.job.point.vdd;
+        let state = &self.still[key.pin][key.state];
+        let pin = &self.job.cell.inputs[key.pin];
+        let leakage = 0.5 * (self.leakage_of(state, pin, false) + self.leakage_of(state, pin, true));
+        let supply = -vdd * (measured.charge_vpwr + measured.charge_vpb);
+        (supply - leakage * measured.window) * 1e12
+    }
+
+    /// Coarse runs that find the quiet time of each still point.
+    fn still_pilots(&mut self, keys: &[StillKey]) -> Result<BTreeMap<StillKey, Setting>> {
+        let mut settings = BTreeMap::new();
+        let mut pending: Vec<(StillKey, Setting)> = keys
+            .iter()
+            .map(|k| {
+                let stop = self.still_ramp_end(k) + PILOT_SPAN_S;
+                (
+                    *k,
+                    Setting {
+                        step: stop / PILOT_POINTS,
+                        stop,
+                    },
+                )
+            })
+            .collect();
+        for round in 0..PILOT_ROUNDS {
+            if pending.is_empty() {
+                break;
+            }
+            let runs = pending
+                .iter()
+                .map(|(k, s)| self.still_run(k, s, &self.still_tag(&format!("stillpilot{round}"), k)))
+                .collect::<Result<Vec<_>>>()?;
+            let outcomes = self.run(&runs, &format!("still pilots {}", round + 1))?;
+            let mut next = Vec::new();
+            for ((key, setting), outcome) in pending.iter().zip(&outcomes) {
+                self.counts.pilots += 1;
+                match self.still_printed(outcome) {
+                    StillPrinted::Quiet(m) => {
+                        settings.insert(*key, still_setting(self.still_ramp_end(key), m.quiet));
+                    }
+                    StillPrinted::Busy { .. } => next.push((
+                        *key,
+                        Setting {
+                            step: STILL_STRETCH * setting.step,
+                            stop: STILL_STRETCH * setting.stop,
+                        },
+                    )),
+                }
+            }
+            pending = next;
+        }
+        if let Some((key, setting)) = pending.first() {
+            return Err(self.failure(format!(
+                "{}: after {PILOT_ROUNDS} pilot runs, the last to {:e} s, the supply current is still not quiet",
+                self.describe_still(key),
+                setting.stop
+            )));
+        }
+        Ok(settings)
+    }
+
+    /// Runs still points with their settings, runs again each one that missed the step or
+    /// window rule, and fails the cell when a rerun misses too.
+    pub(crate) fn measure_still(
+        &mut self,
+        jobs: Vec<(StillKey, Setting)>,
+        label: &str,
+    ) -> Result<BTreeMap<StillKey, (Setting, StillMeasured)>> {
+        let mut accepted = BTreeMap::new();
+        let mut pending = jobs;
+        for attempt in 0..2 {
+            if pending.is_empty() {
+                break;
+            }
+            let prefix = if attempt == 0 { "still" } else { "stillagain" };
+            let runs = pending
+                .iter()
+                .map(|(k, s)| self.still_run(k, s, &self.still_tag(prefix, k)))
+                .collect::<Result<Vec<_>>>()?;
+            let name = if attempt == 0 {
+                label.to_string()
+            } else {
+                format!("{label} again")
+            };
+            let outcomes = self.run(&runs, &name)?;
+            let mut again = Vec::new();
+            for (((key, setting), outcome), run) in pending.iter().zip(&outcomes).zip(&runs) {
+                let printed = self.still_printed(outcome);
+                let levels = self.still_levels(key)?;
+                let verdict = judge_still(&printed, setting, self.still_ramp_end(key), &levels, self.job.point.vdd);
+                match verdict {
+                    StillVerdict::Accept(m) => {
+                        accepted.insert(*key, (*setting, m));
+                    }
+                    StillVerdict::Rerun(next, miss) if attempt == 0 => {
+                        match miss {
+                            Miss::CoarseStep => self.counts.coarse_step_reruns += 1,
+                            Miss::ShortWindow => self.counts.short_window_reruns += 1,
+                        }
+                        again.push((*key, next));
+                    }
+                    StillVerdict::Rerun(_, miss) => {
+                        let rule = match miss {
+                            Miss::CoarseStep => "its step is still too coarse for the measured event",
+                            Miss::ShortWindow => "its window still ends after the stop time",
+                        };
+                        return Err(self.failed_run(run, format!("{}: after a rerun {rule}", self.describe_still(key))));
+                    }
+                    StillVerdict::Fail(message) => {
+                        return Err(self.failed_run(run, format!("{}: {message}", self.describe_still(key))));
+                    }
+                }
+            }
+            pending = again;
+        }
+        Ok(accepted)
+    }
+
+    /// Every still point of the cell over the kit's slew index.
+    pub(crate) fn still_keys(&self, slews: &[f64]) -> Vec<StillKey> {
+        let mut keys = Vec::new();
+        for (pin, states) in self.still.iter().enumerate() {
+            for state in 0..states.len() {
+                for input_edge in [Edge::Rise, Edge::Fall] {
+                    for &slew in slews {
+                        keys.push(StillKey {
+                            pin,
+                            state,
+                            input_edge,
+                            slew: slew.to_bits(),
+                        });
+                    }
+                }
+            }
+        }
+        keys
+    }
+
+    /// Settings of still points from their pilots.
+    pub(crate) fn still_settings(&mut self, keys: &[StillKey]) -> Result<Vec<(StillKey, Setting)>> {
+        let pilots = self.still_pilots(keys)?;
+        Ok(keys.iter().map(|k| (*k, pilots[k])).collect())
+    }
+
+    /// Input-pin internal energy of every still state, per input pin in the cell's order.
+    pub(crate) fn still_power(&mut self) -> Result<Vec<Vec<InputPower>>> {
+        let first = &self.job.cell.outputs[0].name;
+        let slews = self.kit_grid(first)?.0.clone();
+        let keys = self.still_keys(&slews);
+        let jobs = self.still_settings(&keys)?;
+        let measured = self.measure_still(jobs, "still edges")?;
+
+        let mut pins = Vec::new();
+        for (pin, states) in self.still.iter().enumerate() {
+            let mut powers = Vec::new();
+            for (state, side) in states.iter().enumerate() {
+                let table = |edge: Edge| Table {
+                    index_1: slews.clone(),
+                    index_2: Vec::new(),
+                    values: slews
+                        .iter()
+                        .map(|&slew| {
+                            let key = StillKey {
+                                pin,
+                                state,
+                                input_edge: edge,
+                                slew: slew.to_bits(),
+                            };
+                            vec![self.still_energy(&key, &measured[&key].1)]
+                        })
+                        .collect(),
+                };
+                powers.push(InputPower {
+                    when: function::when(side, &self.job.cell.inputs),
+                    rise_power: table(Edge::Rise),
+                    fall_power: table(Edge::Fall),
+                });
+            }
+            pins.push(powers);
+        }
+        Ok(pins)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::config::{CellSpec, OutputSpec};
+
+    fn cell(inputs: &[&str], outputs: &[(&str, &str)]) -> CellSpec {
+        CellSpec {
+            name: "sky130_fd_sc_hd__nokit_1".into(),
+            class: "complex inverting".into(),
+            inputs: inputs.iter().map(|s| s.to_string()).collect(),
+            outputs: outputs
+                .iter()
+                .map(|(n, f)| OutputSpec {
+                    name: n.to_string(),
+                    function: f.to_string(),
+                })
+                .collect(),
+        }
+    }
+
+    fn state(pairs: &[(&str, bool)]) -> State {
+        pairs.iter().map(|(p, v)| (p.to_string(), *v)).collect()
+    }
+
+    #[test]
+    fn o2bb2ai_a1_n_is_still_in_five_states() {
+        let o2bb2ai = cell(&["A1_N", "A2_N", "B1", "B2"], &[("Y", "!(!(A1_N&A2_N) & (B1|B2))")]);
+        let states = still_states(&o2bb2ai, "A1_N").unwrap();
+        assert_eq!(states.len(), 5);
+        assert!(states.contains(&state(&[("A2_N", true), ("B1", false), ("B2", false)])));
+        assert!(states.iter().filter(|s| !s["A2_N"]).count() == 4);
+    }
+
+    #[test]
+    fn mux_select_is_still_where_both_data_inputs_agree() {
+        let mux = cell(&["A0", "A1", "S"], &[("X", "(A0&!S) | (A1&S)")]);
+        let states = still_states(&mux, "S").unwrap();
+        assert_eq!(
+            states,
+            vec![
+                state(&[("A0", false), ("A1", false)]),
+                state(&[("A0", true), ("A1", true)])
+            ]
+        );
+    }
+
+    #[test]
+    fn a_pin_that_always_switches_some_output_has_no_still_state() {
+        let adder = cell(
+            &["A", "B", "CIN"],
+            &[("COUT", "(A&B) | (A&CIN) | (B&CIN)"), ("SUM", "A^B^CIN")],
+        );
+        for pin in ["A", "B", "CIN"] {
+            assert!(still_states(&adder, pin).unwrap().is_empty(), "{pin}");
+        }
+        let inverter = cell(&["A"], &[("Y", "!A")]);
+        assert!(still_states(&inverter, "A").unwrap().is_empty());
+    }
+
+    #[test]
+    fn a_garbled_function_fails() {
+        let broken = cell(&["A", "B"], &[("Y", "!(A&")]);
+        assert!(still_states(&broken, "A").is_err());
+    }
+
+    fn quiet(quiet: f64, window: f64, outputs: Vec<(f64, f64, f64)>) -> StillPrinted {
+        StillPrinted::Quiet(StillMeasured {
+            quiet,
+            window,
+            charge_vpwr: -1e-15,
+            charge_vpb: 0.0,
+            end_time: 2e-9,
+            points: 500.0,
+            outputs,
+        })
+    }
+
+    const RAMP_END: f64 = 0.1e-9;
+
+    fn fitting() -> Setting {
+        // 0.3 ns from the ramp's start to quiet gives a step of 4.5 ps
+        Setting {
+            step: 4.5e-12,
+            stop: 2e-9,
+        }
+    }
+
+    #[test]
+    fn window_is_the_latest_of_quiet_ramp_end_and_minimum() {
+        assert_eq!(still_window(1e-9, 0.3e-9), 1e-9);
+        assert_eq!(still_window(0.1e-9, 0.3e-9), 0.3e-9);
+        assert_eq!(still_window(0.1e-9, 0.2e-9), MINIMUM_WINDOW_S);
+        assert!((still_event(0.1e-9, 0.31e-9) - 0.3e-9).abs() < 1e-21);
+    }
+
+    #[test]
+    fn a_still_output_is_accepted() {
+        let printed = quiet(0.31e-9, 0.31e-9, vec![(1.75, 1.81, 1.8)]);
+        let verdict = judge_still(&printed, &fitting(), RAMP_END, &[1.8], 1.8);
+        assert!(matches!(verdict, StillVerdict::Accept(_)), "{verdict:?}");
+    }
+
+    #[test]
+    fn an_output_that_moves_past_half_the_swing_fails() {
+        let just_in = quiet(0.31e-9, 0.31e-9, vec![(0.91, 1.8, 1.8)]);
+        assert!(matches!(
+            judge_still(&just_in, &fitting(), RAMP_END, &[1.8], 1.8),
+            StillVerdict::Accept(_)
+        ));
+        let past = quiet(0.31e-9, 0.31e-9, vec![(0.89, 1.8, 1.8)]);
+        assert!(matches!(
+            judge_still(&past, &fitting(), RAMP_END, &[1.8], 1.8),
+            StillVerdict::Fail(_)
+        ));
+        let low_past = quiet(0.31e-9, 0.31e-9, vec![(0.0, 0.91, 0.0)]);
+        assert!(matches!(
+            judge_still(&low_past, &fitting(), RAMP_END, &[0.0], 1.8),
+            StillVerdict::Fail(_)
+        ));
+    }
+
+    #[test]
+    fn an_output_not_back_at_its_level_fails() {
+        // 2% of 1.8 V is 36 mV
+        let back = quiet(0.31e-9, 0.31e-9, vec![(1.7, 1.8, 1.765)]);
+        assert!(matches!(
+            judge_still(&back, &fitting(), RAMP_END, &[1.8], 1.8),
+            StillVerdict::Accept(_)
+        ));
+        let away = quiet(0.31e-9, 0.31e-9, vec![(1.7, 1.8, 1.763)]);
+        assert!(matches!(
+            judge_still(&away, &fitting(), RAMP_END, &[1.8], 1.8),
+            StillVerdict::Fail(_)
+        ));
+    }
+
+    #[test]
+    fn a_busy_supply_or_a_late_window_runs_again() {
+        let busy = StillPrinted::Busy {
+            end_time: 2e-9,
+            points: 100.0,
+        };
+        assert!(matches!(
+            judge_still(&busy, &fitting(), RAMP_END, &[1.8], 1.8),
+            StillVerdict::Rerun(_, Miss::ShortWindow)
+        ));
+        let late = StillPrinted::Quiet(StillMeasured {
+            end_time: 2e-9,
+            ..match quiet(2.1e-9, 2.1e-9, vec![(1.8, 1.8, 1.8)]) {
+                StillPrinted::Quiet(m) => m,
+                _ => unreachable!(),
+            }
+        });
+        assert!(matches!(
+            judge_still(&late, &fitting(), RAMP_END, &[1.8], 1.8),
+            StillVerdict::Rerun(_, Miss::ShortWindow)
+        ));
+    }
+
+    #[test]
+    fn a_step_just_past_the_margin_runs_again() {
+        // 1.1 times 1.5% of 0.3 ns is 4.95 ps
+        let printed = quiet(0.31e-9, 0.31e-9, vec![(1.8, 1.8, 1.8)]);
+        let at = |step: f64| judge_still(&printed, &Setting { step, stop: 2e-9 }, RAMP_END, &[1.8], 1.8);
+        assert!(matches!(at(4.94e-12), StillVerdict::Accept(_)));
+        assert!(matches!(at(4.96e-12), StillVerdict::Rerun(_, Miss::CoarseStep)));
+    }
+
+    #[test]
+    fn a_short_run_or_a_wrong_window_fails() {
+        let short = StillPrinted::Busy {
+            end_time: 1e-9,
+            points: 100.0,
+        };
+        assert!(matches!(
+            judge_still(&short, &fitting(), RAMP_END, &[1.8], 1.8),
+            StillVerdict::Fail(_)
+        ));
+        let wrong = quiet(0.31e-9, 0.5e-9, vec![(1.8, 1.8, 1.8)]);
+        assert!(matches!(
+            judge_still(&wrong, &fitting(), RAMP_END, &[1.8], 1.8),
+            StillVerdict::Fail(_)
+        ));
+        let missing = quiet(0.31e-9, 0.31e-9, vec![]);
+        assert!(matches!(
+            judge_still(&missing, &fitting(), RAMP_END, &[1.8], 1.8),
+            StillVerdict::Fail(_)
+        ));
+    }
+}
