@@ -70,7 +70,7 @@ SECOND := build/lib/tt_025C_1v80/$(PREFIX)a21oi_1.lib build/lib/tt_025C_1v80/$(P
 # The step check covers the 1.80 V points and the coldest low-supply point, where
 # delays are longest.
 STEP_POINTS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_n40C_1v20
-STEP_CELLS := a21oi_1 nand3_4
+STEP_CELLS := a21oi_1 nand3_4 mux2_2
 
 test: $(UXTC) $(SECOND)
 	cargo test --release --locked
