@@ -11,7 +11,7 @@ SAMPLE_POINTS := tt_025C_1v80 tt_n40C_1v80
 
 UXTC := target/release/uxtc
 PREFIX := sky130_fd_sc_hd__
-SOURCES := $(wildcard src/*.rs src/*/*.rs) Cargo.toml Cargo.lock
+SOURCES := $(wildcard src/*.rs src/*/*.rs) build.rs Cargo.toml Cargo.lock
 DECKS := $(wildcard decks/*.sp)
 CONFIG := $(wildcard config/*.toml)
 
@@ -38,9 +38,12 @@ build/lib/$(1)/$(PREFIX)$(2).lib: $(UXTC) $(DECKS) $(CONFIG) tests/cases/$(PREFI
 endef
 $(foreach p,$(POINTS),$(foreach c,$(CELLS),$(eval $(call cell_rule,$(p),$(c)))))
 
-# Merged library per point, from the sample's fresh files and the committed ones
+# Merged library per point, from the sample's fresh files and the committed ones. A
+# committed file must come from this tree's sources, decks, configuration and netlist.
+committed = $(filter liberty/%,$(foreach c,$(CELLS),$(call per_cell,$(1),$(c))))
 define merge_rule
 build/lib/$(1).lib: $(UXTC) $(foreach c,$(CELLS),$(call per_cell,$(1),$(c)))
+	$(UXTC) check-inputs $(call committed,$(1))
 	$(UXTC) merge --point $(1) --output $$@ $(foreach c,$(CELLS),$(call per_cell,$(1),$(c)))
 endef
 $(foreach p,$(POINTS),$(eval $(call merge_rule,$(p))))

@@ -131,7 +131,9 @@ grouping change that followed the first release.
      - Simulate each input's edges in the states where no output switches,
        write them as ``internal_power`` on the input pin with ``when``, and
        check them in the own power check.
-     - not built yet (o2bb2ai_1, mux2_2)
+     - ``mux2_2_still_select_energy_matches_a_second_simulation``, the
+       still-state tests in ``still.rs``, sign-off's energy items of each
+       input pin. The own power check is not built yet.
    * - R16
      - Once a table grows, its fourth index is another slew or load. In the
        run quoted in the README, the A1 fall table of a21oi_1 gained
@@ -253,3 +255,76 @@ probes and arithmetic, which we read but did not run again.
      - The cache key hashes the model file and every file that it reaches
        through ``.include`` or ``.lib``.
      - ``model_digest_follows_includes_and_libraries_out_of_the_folder``
+
+Review of the five new cells and still edges
+--------------------------------------------
+
+One fresh reviewer read the issue on the five new cells, the plan and our
+method notes for the largest transition over the side states, the tighter
+truncation error control, the energy of edges that switch no output, the two
+timing groups of mux2_2's S arc and the CI sample. The reviewer worked each
+case with ngspice probes on the extracted netlists, and E1 also with OpenSTA.
+We read the reviewer's probes and OpenSTA's power code, and did not run those
+probes again. E6 showed in our own step check before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Two internal_power groups with related pin S on X of mux2_2 each get
+       S's whole weight in OpenSTA, so S counts twice. A one-instance run
+       with every input at an activity of 0.1 gave 310.4 nW against 295.8 nW
+       with one group, 5% high.
+     - medium
+     - One internal_power group per related pin, the two senses of S in one.
+     - ``one_template_per_grid_size`` (one group per related pin) and
+       ``reading_back_rejects_incomplete_cells`` (a second group fails)
+   * - E2
+     - The energy of the slowest state is biased and follows ties. On
+       mux2_2's A0 rise at tt_025C_1v80 it stood 6.8% above the mean of the
+       two states, and on the A0 fall at 0.10 pF a delay difference of under
+       1 ps moved the entry by 0.7 fJ (3%).
+     - medium
+     - Each energy entry is the mean over the side states of the related pin
+       that switch the output in that edge, on the kit's grid.
+     - ``a21oi_1_delay_energy_and_capacitance_match_a_second_simulation``
+       (one state), sign-off's energy items
+   * - E3
+     - The delay and the transition of an entry can come from different
+       states, so a sidecar that names one state misleads the path harness.
+       On mux2_2's A0 rise the delay came from A1 low at 49 of 49 points and
+       the transition from A1 high at 48.
+     - medium
+     - The sidecar names the state of most delays and of most transitions,
+       and counts both per state. The path harness is not built yet.
+     - the sidecars in ``liberty/``
+   * - E4
+     - fa_1 stands in sign-off's cell list but in no library.
+     - medium
+     - No change. Its ``present`` rows in ``signoff/pending`` stand for it
+       until fa_1 is characterised.
+     - sign-off's liberty check, which reports those rows as open
+   * - E5
+     - Outside the sample, a committed file made before a method change
+       passes CI. clkbuf_8's A rise energy at tt_n40C_1v80 (0.01 ns, 0.91 pF)
+       was 46.99 fJ under the old truncation control against 44.87 fJ now.
+     - high
+     - Each sidecar carries a digest of the sources, decks, configuration and
+       netlist, and ``uxtc check-inputs`` fails every committed file whose
+       digest differs from the tree's before the merge.
+     - ``committed_files_match_this_trees_inputs``,
+       ``a_sidecar_of_other_inputs_fails_with_its_path``,
+       ``a_changed_deck_configuration_or_netlist_changes_the_digest``
+   * - E6
+     - ``make test`` step-checked only single-stage cells, while the
+       truncation control was set for two-stage ones.
+     - low
+     - mux2_2 joins the step check in ``make test``. All seven cells were
+       step-checked at four points once, as the README reports.
+     - ``make test``

@@ -122,21 +122,32 @@ slowest side state of the arc, and the transition is the largest over the side
 states, so that each table is the worst over the states. The slowest state can
 differ from point to point. Where it changes, the transition of that one state
 would step: mux2_2's A0 fall transition at tt_025C_1v80 jumped by 14 ps (6%)
-between two loads 1 fF apart, and no index growth could follow it. The
-internal energy is that of the slowest state. The sidecar JSON names the state
-that is slowest at most points, with the spread of every other state, and
-counts for each state the entries whose delay and whose transition it set.
+between two loads 1 fF apart, and no index growth could follow it. The sidecar
+JSON names the state that set the delay of most entries and the one that set
+most transitions, which can differ, with the spread of every state and the
+count of entries whose delay and whose transition each state set.
 
 An arc whose output moves either way, such as S to X of mux2_2, is written as
 two timing groups, one ``positive_unate`` and one ``negative_unate``, as the kit
-does. Each takes the slowest of the side states that give its own sense, and
-has its own internal_power group with the same related pin. OpenSTA weighs the
-groups of one related pin by the pin's activity, so that the two are averaged
-and not added.
+does. Each takes the slowest of the side states that give its own sense.
+
+The internal energy of an output is written as one ``internal_power`` group per
+related pin, on the kit's grid of that output. Each entry is the mean over every
+side state of the pin that switches the output in that edge, of either sense.
+OpenSTA knows no side state. It weighs the groups of an output by each related
+pin's activity and Boolean difference, and gives every group of one related
+pin the full weight of that pin. Two groups for S of mux2_2 therefore counted
+S twice: in the design review, a one-instance OpenSTA run with every input at
+an activity of 0.1 gave 310.4 nW with two S groups against 295.8 nW with one.
+The mean over the states is also what that weighting assumes, where the energy
+of the slowest state differed from the other state's by up to 15% (mux2_2's A0
+rise, 14.19 against 12.39 fJ) and followed whichever state was slower by a
+fraction of a picosecond.
 
 Internal energy is VDD times the charge drawn from VPWR and VPB up to W, less
 the leakage power times W, less C VDD^2 when the output rises. The leakage used
-is the mean of the states before and after the edge. The tail beyond the window
+is the mean of the states before and after the edge. A table entry is the mean
+of this energy over the side states, as set out below. The tail beyond the window
 is measured once per table at the kit's fourth slew and fourth load, in the
 state that set that entry, by one run to ten times W. The sidecar reports the
 energy between W and 10 W and its share of the entry, without a gate.
@@ -244,6 +255,21 @@ column leaves the entries of the original grid as they were. After three rounds 
 that still misses a centre fails the cell. The sidecar keeps, per table, the
 grown index values and the largest remaining centre error, in percent and in
 nanoseconds. These two may come from different centres.
+
+Committed libraries
+-------------------
+
+Every per-cell file is characterised afresh by ``make liberty`` and committed
+in ``liberty/POINT/``. The sidecar carries a BLAKE3 digest of what made it: the
+crate's sources (hashed when the crate is built), every deck template, the
+configuration files and the cell's netlist. CI characterises a fixed sample
+afresh, a21oi_1 and mux2_2 at tt_025C_1v80 and tt_n40C_1v80, and sign-off's
+rebuilt check holds the sample's committed files to the fresh ones. Every other
+committed file goes into the merged libraries through ``uxtc check-inputs``,
+which recomputes the digest from the tree and fails naming each file that
+another tree made. A change to the method, a deck or a netlist thus fails CI
+until ``make liberty`` has written every file again. With a warm cache that
+takes seconds, since no run text changes with the sources alone.
 
 Parts still to come
 -------------------

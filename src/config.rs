@@ -39,6 +39,8 @@ pub struct OutputSpec {
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Config {
+    /// the folder that the three files came from
+    pub folder: PathBuf,
     pub kit: KitConfig,
     pub points: Vec<Point>,
     pub cells: Vec<CellSpec>,
@@ -97,7 +99,12 @@ impl Config {
         let cells = read_toml::<CellsFile>(&cells_path)?.cell;
         check_cells(&cells_path, &kit.name, &cells)?;
 
-        Ok(Config { kit, points, cells })
+        Ok(Config {
+            folder: dir.to_path_buf(),
+            kit,
+            points,
+            cells,
+        })
     }
 
     pub fn point(&self, name: &str, cold_study: bool) -> Result<&Point> {

@@ -2,6 +2,7 @@ pub mod characterize;
 pub mod config;
 pub mod error;
 pub mod function;
+pub mod inputs;
 pub mod kit;
 pub mod liberty;
 pub mod model;

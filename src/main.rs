@@ -71,6 +71,16 @@ enum Command {
         /// per-cell Liberty files, each with its sidecar JSON beside it
         files: Vec<PathBuf>,
     },
+    /// Show that committed per-cell libraries were made by this tree's sources, decks,
+    /// configuration and netlists
+    CheckInputs {
+        #[arg(long, default_value = "tests/cases")]
+        netlists: PathBuf,
+        #[arg(long, default_value = "decks")]
+        decks: PathBuf,
+        /// per-cell Liberty files, each with its sidecar JSON beside it
+        files: Vec<PathBuf>,
+    },
 }
 
 fn main() {
@@ -99,6 +109,7 @@ fn main() {
             cold_study,
             files,
         } => merge(&cli.config, point, *cold_study, output, files),
+        Command::CheckInputs { netlists, decks, files } => check_inputs(&cli.config, netlists, decks, files),
     };
     if let Err(e) = result {
         eprintln!("uxtc: error: {e}");
@@ -314,6 +325,39 @@ fn merge(config_dir: &Path, point: &str, cold_study: bool, output: &Path, files:
     };
     write_text(&output.with_extension("json"), &generated_json(&merged)?)?;
     println!("{}: {} cells", output.display(), files.len());
+    Ok(())
+}
+
+fn check_inputs(config_dir: &Path, netlists: &Path, decks: &Path, files: &[PathBuf]) -> Result<()> {
+    if files.is_empty() {
+        return Err(Error::Other("no per-cell library to check".to_string()));
+    }
+    let mut stale = Vec::new();
+    for file in files {
+        let sidecar = file.with_extension("json");
+        let text = uxtempcorrelate::error::read_text(&sidecar)?;
+        let value: serde_json::Value = serde_json::from_str(&text).map_err(|e| Error::Parse {
+            path: sidecar.clone(),
+            message: e.to_string(),
+        })?;
+        let (Some(cell), Some(recorded)) = (value["cell"].as_str(), value["inputs"].as_str()) else {
+            return Err(Error::Parse {
+                path: sidecar.clone(),
+                message: "names no cell or inputs digest".to_string(),
+            });
+        };
+        let netlist = netlists.join(format!("{cell}.spice"));
+        if uxtempcorrelate::inputs::digest(config_dir, decks, &netlist)? != recorded {
+            stale.push(sidecar.display().to_string());
+        }
+    }
+    if !stale.is_empty() {
+        return Err(Error::Other(format!(
+            "made from other sources, decks, configuration or netlists than this tree's, so `make liberty` must write them again: {}",
+            stale.join(", ")
+        )));
+    }
+    println!("{} per-cell libraries match this tree's inputs", files.len());
     Ok(())
 }
 

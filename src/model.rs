@@ -60,6 +60,13 @@ pub struct Arc {
     pub rise_transition: Table,
     pub cell_fall: Table,
     pub fall_transition: Table,
+}
+
+/// Internal energy of the output edges that one related pin causes, one group for both
+/// senses of a non-unate pin, as OpenSTA weighs one group per related pin.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct OutputPower {
+    pub related_pin: String,
     pub rise_power: Table,
     pub fall_power: Table,
 }
@@ -94,6 +101,7 @@ pub struct OutputPin {
     pub function: String,
     pub max_capacitance: f64,
     pub arcs: Vec<Arc>,
+    pub internal_power: Vec<OutputPower>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]

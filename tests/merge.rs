@@ -112,3 +112,63 @@ fn a_missing_or_garbled_sidecar_fails_with_its_path() {
     assert!(!ok);
     assert!(text.contains(&sidecar.display().to_string()), "{text}");
 }
+
+fn check_inputs(folder: &Path, files: &[&str]) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_uxtc"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .arg("check-inputs")
+        .args(files.iter().map(|f| folder.join(f)))
+        .output()
+        .expect("uxtc runs");
+    let text = format!(
+        "{}{}",
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
+    (output.status.success(), text)
+}
+
+/// Every committed per-cell file must come from this tree, or `make liberty` is due.
+#[test]
+fn committed_files_match_this_trees_inputs() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let mut files = Vec::new();
+    for point in std::fs::read_dir(root.join("liberty")).unwrap() {
+        for file in std::fs::read_dir(point.unwrap().path()).unwrap() {
+            let path = file.unwrap().path();
+            if path.extension().is_some_and(|e| e == "lib") {
+                files.push(path);
+            }
+        }
+    }
+    assert!(files.len() >= 21, "{} committed files", files.len());
+    let names: Vec<String> = files.iter().map(|f| f.display().to_string()).collect();
+    let (ok, text) = check_inputs(Path::new("/"), &names.iter().map(String::as_str).collect::<Vec<_>>());
+    assert!(ok, "{text}");
+}
+
+#[test]
+fn a_sidecar_of_other_inputs_fails_with_its_path() {
+    let folder = scratch("stale");
+    let sidecar = folder.join("sky130_fd_sc_hd__nand3_4.json");
+    let text = std::fs::read_to_string(&sidecar).unwrap();
+    let value: serde_json::Value = serde_json::from_str(&text).unwrap();
+    let digest = value["inputs"].as_str().unwrap();
+    let other = format!("0{}", &digest[1..]);
+    std::fs::write(&sidecar, text.replace(digest, &other)).unwrap();
+    let (ok, text) = check_inputs(&folder, &[A21OI, NAND3]);
+    assert!(!ok);
+    assert!(text.contains(&sidecar.display().to_string()), "{text}");
+    assert!(!text.contains("a21oi_1.json"), "{text}");
+}
+
+#[test]
+fn a_sidecar_without_a_digest_fails_with_its_path() {
+    let folder = scratch("undigested");
+    let sidecar = folder.join("sky130_fd_sc_hd__a21oi_1.json");
+    let text = std::fs::read_to_string(&sidecar).unwrap();
+    std::fs::write(&sidecar, text.replace("\"inputs\"", "\"input\"")).unwrap();
+    let (ok, text) = check_inputs(&folder, &[A21OI, NAND3]);
+    assert!(!ok);
+    assert!(text.contains(&sidecar.display().to_string()), "{text}");
+}

@@ -102,8 +102,13 @@ fn a21oi_1_delay_energy_and_capacitance_match_a_second_simulation() {
 
     // Both decks end the energy at the same window rule, so 2% holds both edges and still
     // catches a factor of 2 or a swapped edge.
-    let rise_power = arc.rise_power.interpolate(SLEW, LOAD);
-    let fall_power = arc.fall_power.interpolate(SLEW, LOAD);
+    let power = cell.outputs[0]
+        .internal_power
+        .iter()
+        .find(|p| p.related_pin == "A1")
+        .expect("an A1 internal_power");
+    let rise_power = power.rise_power.interpolate(SLEW, LOAD);
+    let fall_power = power.fall_power.interpolate(SLEW, LOAD);
     assert!(
         relative(rise_power, rise_internal_pj) < 0.02,
         "rise_power {rise_power} against {rise_internal_pj}"

@@ -191,6 +191,7 @@ impl<'a> Characterizer<'a> {
             note: crate::extrapolation_note(job.point).map(str::to_string),
             cell: job.cell.name.clone(),
             point: job.point.clone(),
+            inputs: crate::inputs::digest(&job.config.folder, &job.decks, &job.netlist)?,
             tables: records,
         };
         Ok(Characterized {

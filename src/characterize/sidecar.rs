@@ -1,8 +1,9 @@
 use super::Characterizer;
-use super::states::{TablePlan, slowest};
+use super::mean;
+use super::states::{Key, TablePlan, input_edge, slowest};
 use super::transient::{PRINTED_PRECISION, Printed, STEP_FRACTION, Sample, Setting, TAIL_FACTOR, output_edge};
 use crate::error::Result;
-use crate::model::{Arc, Edge, OutputPin, Point, Sense, State, Table};
+use crate::model::{Arc, Edge, OutputPin, OutputPower, Point, Sense, State, Table};
 use serde::Serialize;
 
 #[derive(Debug, Serialize)]
@@ -31,8 +32,10 @@ pub struct TableRecord {
     pub related_pin: String,
     pub sense: Sense,
     pub edge: Edge,
-    /// the state that set most entries of the table
+    /// the state that set the delay of most entries of the table
     pub state: State,
+    /// the state that set the transition of most entries, which can be another one
+    pub transition_state: State,
     pub states: Vec<StateRecord>,
     pub grown_slews: Vec<f64>,
     pub grown_loads: Vec<f64>,
@@ -48,6 +51,8 @@ pub struct Sidecar {
     pub note: Option<String>,
     pub cell: String,
     pub point: Point,
+    /// digest of the sources, decks, configuration and netlist that made the library
+    pub inputs: String,
     pub tables: Vec<TableRecord>,
 }
 
@@ -135,8 +140,6 @@ impl Characterizer<'_> {
                     rise_transition: table(rise, |s| s.transition),
                     cell_fall: table(fall, |s| s.delay),
                     fall_transition: table(fall, |s| s.transition),
-                    rise_power: table(rise, |s| s.energy),
-                    fall_power: table(fall, |s| s.energy),
                 });
                 for (t, tail) in pair.iter().zip(tail) {
                     records.push(self.record(t, tail.clone()));
@@ -147,9 +150,64 @@ impl Characterizer<'_> {
                 function: output.function.clone(),
                 max_capacitance: *loads.last().expect("grid has loads"),
                 arcs,
+                internal_power: self.output_power(&output.name)?,
             });
         }
         Ok((outputs, records))
+    }
+
+    /// Internal energy of each related pin on the kit's grid of the output: at each point,
+    /// the mean over every side state of the pin that switches the output in that edge,
+    /// of either sense. OpenSTA weighs one group per related pin and knows no state.
+    fn output_power(&self, output: &str) -> Result<Vec<OutputPower>> {
+        let (slews, loads) = self.kit_grid(output)?.clone();
+        let mut powers = Vec::new();
+        for (pin, plan) in self.pins.iter().enumerate() {
+            let states: Vec<(usize, Sense)> = plan
+                .states
+                .iter()
+                .enumerate()
+                .filter(|(_, (_, o, _))| o == output)
+                .map(|(k, (_, _, sense))| (k, *sense))
+                .collect();
+            if states.is_empty() {
+                continue;
+            }
+            let table = |output_edge: Edge| Table {
+                index_1: slews.clone(),
+                index_2: loads.clone(),
+                values: slews
+                    .iter()
+                    .map(|&slew| {
+                        loads
+                            .iter()
+                            .map(|&load| {
+                                let energies: Vec<f64> = states
+                                    .iter()
+                                    .map(|&(state, sense)| {
+                                        let key = Key {
+                                            pin,
+                                            state,
+                                            input_edge: input_edge(sense, output_edge),
+                                            slew: slew.to_bits(),
+                                            load: load.to_bits(),
+                                        };
+                                        self.samples[&key].sample.energy
+                                    })
+                                    .collect();
+                                mean(&energies)
+                            })
+                            .collect()
+                    })
+                    .collect(),
+            };
+            powers.push(OutputPower {
+                related_pin: plan.pin.clone(),
+                rise_power: table(Edge::Rise),
+                fall_power: table(Edge::Fall),
+            });
+        }
+        Ok(powers)
     }
 
     fn record(&self, table: &TablePlan, tail: Tail) -> TableRecord {
@@ -178,6 +236,8 @@ impl Characterizer<'_> {
         }
         let counts: Vec<f64> = set.iter().map(|&c| c as f64).collect();
         let main = slowest(&counts).expect("a table has a state");
+        let transition_counts: Vec<f64> = transitions_set.iter().map(|&c| c as f64).collect();
+        let transition_main = slowest(&transition_counts).expect("a table has a state");
         let plan = &self.pins[table.pin];
         TableRecord {
             output: table.output.clone(),
@@ -185,6 +245,7 @@ impl Characterizer<'_> {
             sense: table.sense,
             edge: table.edge,
             state: plan.states[table.states[main]].0.clone(),
+            transition_state: plan.states[table.states[transition_main]].0.clone(),
             states: table
                 .states
                 .iter()

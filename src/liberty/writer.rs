@@ -2,7 +2,9 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 use super::reader::{Group, Value};
-use crate::model::{Arc, CellModel, Header, InputPin, InputPower, LeakageState, OutputPin, Point, Sense, Table};
+use crate::model::{
+    Arc, CellModel, Header, InputPin, InputPower, LeakageState, OutputPin, OutputPower, Point, Sense, Table,
+};
 
 const INDENT: &str = "  ";
 
@@ -114,14 +116,12 @@ fn slew_table_group(kind: &str, template: &str, table: &Table) -> Group {
     g
 }
 
-fn arc_tables(arc: &Arc) -> [&Table; 6] {
+fn arc_tables(arc: &Arc) -> [&Table; 4] {
     [
         &arc.cell_rise,
         &arc.rise_transition,
         &arc.cell_fall,
         &arc.fall_transition,
-        &arc.rise_power,
-        &arc.fall_power,
     ]
 }
 
@@ -175,11 +175,17 @@ pub fn library(header: &Header, point: &Point, library_name: &str, cells: &[Cell
 
     // Templates, one per grid size in use
     let mut sizes = BTreeSet::new();
+    let mut power_sizes = BTreeSet::new();
     for cell in cells {
         for pin in &cell.outputs {
             for arc in &pin.arcs {
                 for table in arc_tables(arc) {
                     sizes.insert((table.rows(), table.columns()));
+                }
+            }
+            for power in &pin.internal_power {
+                for table in [&power.rise_power, &power.fall_power] {
+                    power_sizes.insert((table.rows(), table.columns()));
                 }
             }
         }
@@ -207,7 +213,7 @@ pub fn library(header: &Header, point: &Point, library_name: &str, cells: &[Cell
         power.push_complex("index_1", [placeholder_index(rows)]);
         lib.groups.push(power);
     }
-    for &(rows, columns) in &sizes {
+    for &(rows, columns) in &power_sizes {
         let mut power = Group::new("power_lut_template", &[&power_template(rows, columns)]);
         power.push_simple("variable_1", "input_transition_time");
         power.push_simple("variable_2", "total_output_net_capacitance");
@@ -295,10 +301,10 @@ fn cell_group(cell: &CellModel) -> Group {
             }
             pin.groups.push(timing);
         }
-        for arc in &output.arcs {
+        for energy in &output.internal_power {
             let mut power = Group::new("internal_power", &[]);
-            power.push_simple("related_pin", &arc.related_pin);
-            for (kind, table) in [("rise_power", &arc.rise_power), ("fall_power", &arc.fall_power)] {
+            power.push_simple("related_pin", &energy.related_pin);
+            for (kind, table) in [("rise_power", &energy.rise_power), ("fall_power", &energy.fall_power)] {
                 let template = power_template(table.rows(), table.columns());
                 power.groups.push(table_group(kind, &template, table));
             }
@@ -481,15 +487,14 @@ fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
         .ok_or_else(|| format!("{label} has no function"))?;
     let max_capacitance = pin.number("max_capacitance")?;
 
-    // The k-th internal_power of a related pin belongs to its k-th timing group.
-    let mut powers: BTreeMap<&str, Vec<&Group>> = BTreeMap::new();
-    for power in pin.groups_of("internal_power") {
-        let related = power
-            .simple("related_pin")
-            .ok_or_else(|| format!("{label}: internal_power without related_pin"))?;
-        powers.entry(related).or_default().push(power);
-    }
-    let mut used: BTreeMap<&str, usize> = BTreeMap::new();
+    let one_table = |g: &Group, kind: &str, context: &str| -> Result<Table, String> {
+        let mut found = g.groups_of(kind);
+        let group = found.next().ok_or_else(|| format!("{context}: no {kind}"))?;
+        if found.next().is_some() {
+            return Err(format!("{context}: more than one {kind}"));
+        }
+        Table::from_group(group).map_err(|e| format!("{context}: {e}"))
+    };
 
     let mut arcs = Vec::new();
     for timing in pin.groups_of("timing") {
@@ -502,39 +507,38 @@ fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
             Some("negative_unate") => Sense::NegativeUnate,
             other => return Err(format!("{context}: timing_sense {other:?}")),
         };
-        let count = used.entry(related).or_insert(0);
-        let power = powers
-            .get(related)
-            .and_then(|list| list.get(*count))
-            .ok_or_else(|| format!("{context}: no internal_power for timing group {}", *count + 1))?;
-        *count += 1;
-
-        let table = |g: &Group, kind: &str| -> Result<Table, String> {
-            let mut found = g.groups_of(kind);
-            let group = found.next().ok_or_else(|| format!("{context}: no {kind}"))?;
-            if found.next().is_some() {
-                return Err(format!("{context}: more than one {kind}"));
-            }
-            Table::from_group(group).map_err(|e| format!("{context}: {e}"))
-        };
         arcs.push(Arc {
             related_pin: related.to_string(),
             sense,
-            cell_rise: table(timing, "cell_rise")?,
-            rise_transition: table(timing, "rise_transition")?,
-            cell_fall: table(timing, "cell_fall")?,
-            fall_transition: table(timing, "fall_transition")?,
-            rise_power: table(power, "rise_power")?,
-            fall_power: table(power, "fall_power")?,
+            cell_rise: one_table(timing, "cell_rise", &context)?,
+            rise_transition: one_table(timing, "rise_transition", &context)?,
+            cell_fall: one_table(timing, "cell_fall", &context)?,
+            fall_transition: one_table(timing, "fall_transition", &context)?,
         });
     }
-    for (related, list) in &powers {
-        let timed = used.get(related).copied().unwrap_or(0);
-        if list.len() != timed {
-            return Err(format!(
-                "{label}: {} internal_power groups for related pin {related} but {timed} timing groups",
-                list.len()
-            ));
+
+    // One internal_power group for each related pin of the timing groups
+    let mut internal_power = Vec::new();
+    for power in pin.groups_of("internal_power") {
+        let related = power
+            .simple("related_pin")
+            .ok_or_else(|| format!("{label}: internal_power without related_pin"))?;
+        let context = format!("{label}, internal_power of {related}");
+        if internal_power.iter().any(|p: &OutputPower| p.related_pin == related) {
+            return Err(format!("{context}: more than one group"));
+        }
+        if !arcs.iter().any(|a| a.related_pin == related) {
+            return Err(format!("{context}: no timing group"));
+        }
+        internal_power.push(OutputPower {
+            related_pin: related.to_string(),
+            rise_power: one_table(power, "rise_power", &context)?,
+            fall_power: one_table(power, "fall_power", &context)?,
+        });
+    }
+    for arc in &arcs {
+        if !internal_power.iter().any(|p| p.related_pin == arc.related_pin) {
+            return Err(format!("{label}, related pin {}: no internal_power", arc.related_pin));
         }
     }
 
@@ -543,6 +547,7 @@ fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
         function: function.to_string(),
         max_capacitance,
         arcs,
+        internal_power,
     })
 }
 
@@ -600,6 +605,12 @@ mod tests {
             rise_transition: table(rows, columns, 0.046),
             cell_fall: table(rows, columns, 0.029),
             fall_transition: table(rows, 7, 0.0248),
+        }
+    }
+
+    fn energy(pin: &str, rows: usize, columns: usize) -> OutputPower {
+        OutputPower {
+            related_pin: pin.into(),
             rise_power: table(rows, columns, 0.0070315),
             fall_power: table(7, columns, -0.0036723),
         }
@@ -670,6 +681,7 @@ mod tests {
                     arc("S", Sense::PositiveUnate, 7, 8),
                     arc("S", Sense::NegativeUnate, 7, 7),
                 ],
+                internal_power: vec![energy("A0", 7, 7), energy("A1", 8, 7), energy("S", 7, 7)],
             }],
         }
     }
@@ -699,6 +711,7 @@ mod tests {
                 function: "!A".into(),
                 max_capacitance: 0.0742,
                 arcs: vec![arc("A", Sense::NegativeUnate, 7, 7)],
+                internal_power: vec![energy("A", 7, 7)],
             }],
         }
     }
@@ -804,15 +817,7 @@ mod tests {
         let delay: Vec<&str> = lib.groups_of("lu_table_template").filter_map(Group::name).collect();
         assert_eq!(delay, vec!["del_1_7_7", "del_1_7_8", "del_1_8_7"]);
         let power: Vec<&str> = lib.groups_of("power_lut_template").filter_map(Group::name).collect();
-        assert_eq!(
-            power,
-            vec![
-                "power_inputs_7",
-                "power_outputs_7_7",
-                "power_outputs_7_8",
-                "power_outputs_8_7"
-            ]
-        );
+        assert_eq!(power, vec!["power_inputs_7", "power_outputs_7_7", "power_outputs_8_7"]);
         let slew_only = lib.find("power_lut_template", "power_inputs_7").unwrap();
         assert_eq!(slew_only.simple("variable_1"), Some("input_transition_time"));
         assert_eq!(slew_only.simple("variable_2"), None);
@@ -831,7 +836,12 @@ mod tests {
         assert!(timing[1].find("cell_rise", "del_1_8_7").is_some());
         assert!(timing[2].find("cell_rise", "del_1_7_8").is_some());
         assert!(timing[2].find("fall_transition", "del_1_7_7").is_some());
-        assert_eq!(x.groups_of("internal_power").count(), 4);
+        // one internal_power group for each related pin, both senses of S in one
+        let related: Vec<&str> = x
+            .groups_of("internal_power")
+            .filter_map(|g| g.simple("related_pin"))
+            .collect();
+        assert_eq!(related, vec!["A0", "A1", "S"]);
     }
 
     #[test]
@@ -891,7 +901,9 @@ mod tests {
         };
         for arc in &mut cell.outputs[0].arcs {
             jitter(&mut arc.cell_rise);
-            jitter(&mut arc.fall_power);
+        }
+        for power in &mut cell.outputs[0].internal_power {
+            jitter(&mut power.fall_power);
         }
         cell.leakage[0].value = 1.0 / 3.0e4;
         cell.inputs[0].rise_capacitance = 2.0 / 7.0e3;
@@ -912,6 +924,7 @@ mod tests {
         {
             assert!(near(*a, *b));
         }
+        let (ours, theirs) = (&back.outputs[0].internal_power[0], &cell.outputs[0].internal_power[0]);
         for (a, b) in ours
             .fall_power
             .values
@@ -935,6 +948,21 @@ mod tests {
         let pin = lib.groups.last_mut().unwrap().groups.last_mut().unwrap();
         pin.groups.retain(|g| g.kind != "internal_power");
         assert!(cells_from_library(&lib).unwrap_err().contains("internal_power"));
+
+        // a second group for the same related pin
+        let mut lib = base.clone();
+        let pin = lib.groups.last_mut().unwrap().groups.last_mut().unwrap();
+        let power = pin.groups.iter().find(|g| g.kind == "internal_power").unwrap().clone();
+        pin.groups.push(power);
+        assert!(cells_from_library(&lib).unwrap_err().contains("more than one group"));
+
+        // a group for a pin with no timing group
+        let mut lib = base.clone();
+        let pin = lib.groups.last_mut().unwrap().groups.last_mut().unwrap();
+        let power = pin.groups.iter_mut().find(|g| g.kind == "internal_power").unwrap();
+        power.attributes.retain(|(n, _)| n != "related_pin");
+        power.push_simple("related_pin", "B");
+        assert!(cells_from_library(&lib).unwrap_err().contains("no timing group"));
 
         let mut lib = base.clone();
         let cell = lib.groups.last_mut().unwrap();
