@@ -95,10 +95,11 @@ ngspice's own truncation error control is tightened below its defaults
 (``reltol=1e-3``, ``trtol=7``). In a two-stage cell such as mux2_2 or clkbuf_8,
 the inner node switches within about 0.2 ns while a large load keeps the output
 edge near 2 ns, so the maximum step that follows the output is far too long for
-the inner edge. At the defaults, mux2_2's A1 rise at tt_n40C_1v80 (0.01 ns,
-0.30 pF) gave internal energies of 15.56, 14.66 and 14.78 fJ at steps of 37, 18.5
-and 9 ps. With ``reltol=1e-4`` and ``trtol=1`` the same runs gave 14.92, 14.93
-and 14.92 fJ, for 8% more time points. The leakage runs set ``reltol=1e-3``
+the inner edge. The probe deck ``tests/cases/review/mux2_2_truncation.sp``, run
+with ``ngspice -b`` from its folder, simulates mux2_2's A1 rise at tt_n40C_1v80
+(0.01 ns, 0.30 pF). At the defaults it gave internal energies of 15.56, 14.66
+and 14.78 fJ at maximum steps of 37, 18.5 and 9 ps. With ``reltol=1e-4`` and
+``trtol=1`` it gave 14.92, 14.93 and 14.92 fJ, for 8% more time points. The leakage runs set ``reltol=1e-3``
 themselves, so that a transient before them leaves no tighter value behind.
 
 The run computes W in ngspice from its own crossings and integrates the VPWR,
@@ -121,8 +122,12 @@ output time divided by the derate. At each grid point the delay is that of the
 slowest side state of the arc, and the transition is the largest over the side
 states, so that each table is the worst over the states. The slowest state can
 differ from point to point. Where it changes, the transition of that one state
-would step: mux2_2's A0 fall transition at tt_025C_1v80 jumped by 14 ps (6%)
-between two loads 1 fF apart, and no index growth could follow it. The sidecar
+would step. When each table still took the transition of the slowest state,
+mux2_2's A0 fall at tt_025C_1v80 failed the growth rule after three rounds, and
+again after six in a copy of b6ebd16 that allowed six and printed each missed
+centre. At a load of 94.2 fF the transition of the slowest state was 251.7 ps
+at a slew of 16.5 ps and 237.7 ps at 38.1 ps, since the slowest state changed
+between them, and no midpoint can follow such a step. The sidecar
 JSON names the state that set the delay of most entries and the one that set
 most transitions, which can differ, with the spread of every state and the
 count of entries whose delay and whose transition each state set.
@@ -139,10 +144,11 @@ pin's activity and Boolean difference, and gives every group of one related
 pin the full weight of that pin. Two groups for S of mux2_2 therefore counted
 S twice: in the design review, a one-instance OpenSTA run with every input at
 an activity of 0.1 gave 310.4 nW with two S groups against 295.8 nW with one.
-The mean over the states is also what that weighting assumes, where the energy
-of the slowest state differed from the other state's by up to 15% (mux2_2's A0
-rise, 14.19 against 12.39 fJ) and followed whichever state was slower by a
-fraction of a picosecond.
+The mean over the states is also what that weighting assumes. The energy of
+the slowest state was biased instead, and followed whichever state was slower
+by a fraction of a picosecond. In the design review's probe of mux2_2's A0 rise
+at tt_025C_1v80 (0.12 ns, 1.45 fF), the slowest state drew 14.19 fJ and the
+other 12.39 fJ.
 
 Internal energy is VDD times the charge drawn from VPWR and VPB up to W, less
 the leakage power times W, less C VDD^2 when the output rises. The leakage used
@@ -179,9 +185,10 @@ by more than half the supply during such a run, or ends more than 2% of the
 supply away from its level, fails the cell, since the edge then switches it.
 
 The quiet time is a definition, and the energy still creeps on after it, since
-a stack node keeps drawing charge. In a probe of o2bb2ai_1's A1_N fall with
-A2_N high and B1 and B2 low at tt_n40C_1v20 (0.01 ns), the energy to the quiet
-time at 1% of the peak was 5.10 fJ, and 5.33 fJ at 0.1%. We report no tail for
+a stack node keeps drawing charge. The probe deck
+``tests/cases/review/o2bb2ai_1_quiet.sp`` simulates o2bb2ai_1's A1_N fall with
+A2_N high and B1 and B2 low at tt_n40C_1v20 (0.01 ns). Its supply energy up to
+the quiet time at 1% of the peak current was 5.10 fJ, and 5.33 fJ at 0.1%. We report no tail for
 these tables.
 
 A rising input often gives a negative energy: charge that the input pushes

@@ -7,14 +7,14 @@ simulates the cells again to judge every table. The method is described in
 `doc/method.rst`, and the design review with its covering tests in
 `doc/design_review.rst`.
 
-This release characterises sky130_fd_sc_hd__a21oi_1 and sky130_fd_sc_hd__nand3_4 at
-the three 1.80 V points. The other six cells of the specification and the 1.20 V points
-stand on the pending list in `signoff/pending`, with the designs, timed paths and
-reports that come later.
+This release characterises seven of the eight cells of the specification at the three
+1.80 V points: sky130_fd_sc_hd__a21oi_1, __mux2_2, __nand3_4, __o2bb2ai_1, __clkbuf_8,
+__inv_1 and __nand2_1. fa_1 and the 1.20 V points stand on the pending list in
+`signoff/pending`, with the designs, timed paths and reports that come later.
 
 ## Set-up and use
 
-Build the crate and characterise the default configuration with
+Build the crate and the merged libraries with
 
     make
 
@@ -22,9 +22,14 @@ and run the tests and quick checks with
 
     make test
 
-`make` runs `uxtc characterize` once for each cell and point, with two ngspice workers
-each (`JOBS=2`), and `uxtc merge` once for each point. `make -j N` runs N cell points at
-once. The results are `build/lib/POINT.lib`, each with its sidecar `POINT.json`.
+`make` characterises a fixed sample afresh, a21oi_1 and mux2_2 at tt_025C_1v80 and
+tt_n40C_1v80 (`SAMPLE_CELLS` and `SAMPLE_POINTS` in the Makefile), with two ngspice
+workers each (`JOBS=2`). It merges the sample with the committed per-cell files of every
+other cell and point from `liberty/`, after `uxtc check-inputs` has shown that this tree
+made them. The results are `build/lib/POINT.lib`, each with its sidecar `POINT.json`.
+`make liberty` characterises every cell at every point afresh and copies the per-cell
+files into `liberty/`, which is due after any change to the sources, decks,
+configuration or netlists. `make -j N` runs N cell points at once.
 
 ## Tools
 
@@ -49,10 +54,11 @@ figure in this release.
 | command | does |
 |---|---|
 | `uxtc characterize --point P --cell C [-j N]` | writes `build/lib/P/C.lib`, its sidecar `C.json` and a run summary |
-| `uxtc merge --point P --output build/lib/P.lib FILES` | joins per-cell libraries of one point under one header |
-| `uxtc step-check --point P --cell C [-j N]` | runs every arc at the grid's corners at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
+| `uxtc merge --point P --output build/lib/P.lib FILES` | joins per-cell libraries of one point under one header, and fails naming a missing, garbled or foreign per-cell file or sidecar |
+| `uxtc step-check --point P --cell C [-j N]` | runs every arc at the grid's corners, and every edge that switches no output at the smallest and largest slew, at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
 | `make extract` | extracts all eight cells from the kit's layouts into `tests/cases/` |
-| `make liberty` | copies the per-cell files into `liberty/`, which sign-off's rebuilt check compares with a fresh run |
+| `uxtc check-inputs FILES` | fails naming each per-cell file whose sidecar digest of sources, decks, configuration and netlist differs from this tree's |
+| `make liberty` | characterises every cell and point and copies the per-cell files into `liberty/` |
 | `scripts/speed.sh CORES FILE` | times the six 1.80 V cell points one after another, for a comparison of two commits |
 
 A point below -40 C is refused unless `--cold-study` is given, and every file that such
@@ -65,14 +71,152 @@ rules.
 
 ## Results
 
+### Libraries
+
+Each cell point is one per-cell Liberty file with its sidecar in `liberty/POINT/`. The
+table counts the groups of each cell, which are the same at every point.
+
+| cell | side states | timing groups | output internal_power groups | input-pin internal_power groups |
+|---|---|---|---|---|
+| a21oi_1 | 5 | 3 | 3 | 7 |
+| mux2_2 | 6 | 4 (S in both senses) | 3 | 6 |
+| nand3_4 | 3 | 3 | 3 | 9 |
+| o2bb2ai_1 | 12 | 4 | 4 | 20 |
+| clkbuf_8 | 1 | 1 | 1 | 0 |
+| inv_1 | 1 | 1 | 1 | 0 |
+| nand2_1 | 2 | 2 | 2 | 2 |
+
+The input-pin groups hold the energy of input edges that switch no output, one group
+for each state of the other inputs, with that state as `when`. clkbuf_8 and inv_1 have
+none, since every edge of their input switches the output. At tt_025C_1v80, in six of
+the 36 tables the transition of most entries came from another side state than the delay (four of
+mux2_2's eight, two of o2bb2ai_1's), and the sidecar names both states.
+
+### Run summary
+
+All 21 cell points were characterised with an empty cache by
+`uxtc characterize --point P --cell C -j 3`, two cell points at a time on the eight-core
+machine, with the sources of efa149e. The later commits change no run text, so their
+runs came from that cache. In all, 35,568 runs (transients and operating points) took
+1,827 s of ngspice CPU time and 18.5 million time points. o2bb2ai_1 is the dearest cell,
+with 3,700 to 4,141 runs and 160 to 194 s of ngspice CPU time a point, and clkbuf_8 the
+cheapest, with 248 to 302 runs and 36 to 41 s. Edges that switch no output cost each
+point a pilot and a measured run for every state, edge and slew: 560 runs for
+o2bb2ai_1, 252 for nand3_4, 196 for a21oi_1, 168 for mux2_2 and 28 for nand2_1.
+
+### CI on two cores
+
+`.ci/run` ran on a clean clone of 1964501 with an empty HOME and an empty cache,
+restricted to two cores by `taskset -c 0,1`. Its last line was SIGNOFF OPEN, with only
+the rows of `signoff/pending` failing, and it took 694 s.
+
+| stage | time |
+|---|---|
+| install | 0 s |
+| cargo build | 58 s |
+| make test (unit tests, second simulation, extraction check, twelve step checks) | 386 s |
+| characterise the sample, four cell points one at a time | 137 s |
+| signoff run, with its one fault | 113 s |
+
+The sample's four cell points took 53.0 to 83.5 s each on two workers, 96 to 98% busy.
+`uxtc check-inputs` found the 17 committed per-cell files that the merge took from
+`liberty/` made by this tree.
+
+### Accuracy against sign-off's ngspice runs
+
+In that run all 622 arcs items passed, energy, leakage and capacitance among them. The
+kit median error at tt_025C_1v80 was 5.58% over 6,002 entries of all seven cells, against
+a limit of 10%. nand2_1 was furthest from the kit, at 7.71%. The table gives the largest
+error of our tables against sign-off's own ngspice runs over the delay and slew items of
+each cell point, against the slowest side state for a delay and against the range over
+the states for a slew. Sign-off allows 5% or 2 ps.
+
+| cell | point | grid items | largest error | between-index items | largest error |
+|---|---|---|---|---|---|
+| a21oi_1 | tt_n40C_1v80 | 12 | -0.40% | 12 | -1.48% |
+| a21oi_1 | tt_025C_1v80 | 12 | -0.47% | 12 | -2.08% |
+| a21oi_1 | tt_125C_1v80 | 12 | -0.35% | 12 | -1.34% |
+| mux2_2 | tt_n40C_1v80 | 16 | -0.44% | 16 | -2.10% |
+| mux2_2 | tt_025C_1v80 | 16 | -0.49% | 16 | -1.13% |
+| mux2_2 | tt_125C_1v80 | 16 | -0.48% | 16 | -1.27% |
+| nand3_4 | tt_n40C_1v80 | 12 | -0.64% | 12 | -1.54% |
+| nand3_4 | tt_025C_1v80 | 12 | -0.57% | 12 | -1.98% |
+| nand3_4 | tt_125C_1v80 | 12 | -0.31% | 12 | +2.76% |
+| o2bb2ai_1 | tt_n40C_1v80 | 16 | +0.12% | 16 | -1.60% |
+| o2bb2ai_1 | tt_025C_1v80 | 16 | -0.12% | 16 | -1.48% |
+| o2bb2ai_1 | tt_125C_1v80 | 16 | -0.06% | 16 | -2.32% |
+| clkbuf_8 | tt_n40C_1v80 | 4 | -0.41% | 4 | -0.90% |
+| clkbuf_8 | tt_025C_1v80 | 4 | -0.62% | 4 | +0.96% |
+| clkbuf_8 | tt_125C_1v80 | 4 | -0.39% | 4 | +2.84% |
+| inv_1 | tt_n40C_1v80 | 4 | -0.43% | 4 | -1.26% |
+| inv_1 | tt_025C_1v80 | 4 | -0.43% | 4 | -0.94% |
+| inv_1 | tt_125C_1v80 | 4 | -0.46% | 4 | -1.36% |
+| nand2_1 | tt_n40C_1v80 | 8 | -0.51% | 8 | -1.22% |
+| nand2_1 | tt_025C_1v80 | 8 | -0.59% | 8 | -1.63% |
+| nand2_1 | tt_125C_1v80 | 8 | -0.41% | 8 | -1.69% |
+
+No cell or point is left out. The fault `deck_drops_temp` re-characterised a21oi_1 at
+tt_n40C_1v80 at 27 C, and sign-off caught it on the A1 fall delay, 11.0% above ngspice.
+The rebuilt check found the sample's fresh per-cell files and sidecars equal to the
+committed ones. For S of mux2_2 with A0 and A1 low, sign-off's energy item read 11.64 fJ
+of rise plus fall energy at 10 ps from our input-pin table, against 11.54 fJ in its own
+run.
+
+### Step check
+
+`uxtc step-check` passed on all seven cells at the three 1.80 V points and at
+tt_n40C_1v20, run one cell point at a time by `uxtc step-check --point P --cell C -j 3`
+with the sources of efa149e. `make test` repeats it for a21oi_1, nand3_4 and mux2_2. The
+table gives the largest change of each figure as a share of its limit, over all side
+states of all arcs at the four corners of the grid and, for energy, the edges that
+switch no output at the smallest and largest slew.
+
+| cell | point | delay | slew | internal energy |
+|---|---|---|---|---|
+| a21oi_1 | tt_n40C_1v80 | 13% | 57% | 17% |
+| nand3_4 | tt_n40C_1v80 | 13% | 44% | 62% |
+| mux2_2 | tt_n40C_1v80 | 41% | 40% | 22% |
+| o2bb2ai_1 | tt_n40C_1v80 | 42% | 53% | 26% |
+| clkbuf_8 | tt_n40C_1v80 | 26% | 25% | 33% |
+| inv_1 | tt_n40C_1v80 | 12% | 47% | 36% |
+| nand2_1 | tt_n40C_1v80 | 12% | 43% | 37% |
+| a21oi_1 | tt_025C_1v80 | 36% | 47% | 16% |
+| nand3_4 | tt_025C_1v80 | 9% | 41% | 62% |
+| mux2_2 | tt_025C_1v80 | 27% | 38% | 23% |
+| o2bb2ai_1 | tt_025C_1v80 | 32% | 56% | 27% |
+| clkbuf_8 | tt_025C_1v80 | 38% | 22% | 58% |
+| inv_1 | tt_025C_1v80 | 11% | 41% | 38% |
+| nand2_1 | tt_025C_1v80 | 14% | 44% | 36% |
+| a21oi_1 | tt_125C_1v80 | 26% | 53% | 13% |
+| nand3_4 | tt_125C_1v80 | 10% | 41% | 53% |
+| mux2_2 | tt_125C_1v80 | 26% | 37% | 27% |
+| o2bb2ai_1 | tt_125C_1v80 | 34% | 47% | 28% |
+| clkbuf_8 | tt_125C_1v80 | 22% | 27% | 24% |
+| inv_1 | tt_125C_1v80 | 10% | 39% | 36% |
+| nand2_1 | tt_125C_1v80 | 12% | 30% | 34% |
+| a21oi_1 | tt_n40C_1v20 | 23% | 75% | 3% |
+| nand3_4 | tt_n40C_1v20 | 18% | 25% | 23% |
+| mux2_2 | tt_n40C_1v20 | 34% | 36% | 13% |
+| o2bb2ai_1 | tt_n40C_1v20 | 63% | 30% | 8% |
+| clkbuf_8 | tt_n40C_1v20 | 20% | 10% | 43% |
+| inv_1 | tt_n40C_1v20 | 19% | 17% | 8% |
+| nand2_1 | tt_n40C_1v20 | 19% | 23% | 7% |
+
+The closest are a21oi_1's slew at tt_n40C_1v20 (75%) and o2bb2ai_1's delay there
+(63%). Before the truncation error control was tightened, mux2_2 failed this check at
+tt_n40C_1v80 with 480% of the delay limit and 518% of the energy limit, as did
+o2bb2ai_1 and clkbuf_8, because a slow output edge left their fast inner edge with too
+few time points.
+
 ### Speed against the first release
 
-We timed the six cell points on one eight-core machine, in a checkout of a9c12c5 (the
-first release) and of 94b0093, whose method is the one in this release. Each run
-characterised the six cell points one after another, with two workers pinned to the same
-two cores (`taskset -c 6,7`) and an empty cache. The commands were those that
-`scripts/speed.sh 6,7 FILE` now holds. The script itself was written after these runs. CPU time is user plus system time of `uxtc` and its ngspice
-processes.
+We timed the six 1.80 V cell points of a21oi_1 and nand3_4 on the same machine, in a
+checkout of a9c12c5 (the first release) and of 94b0093, whose sessions, estimates and
+edge-driven step this release keeps. Each run characterised the six cell points one
+after another, with two workers pinned to the same two cores (`taskset -c 6,7`) and an
+empty cache. The commands were those that `scripts/speed.sh 6,7 FILE` now holds. The
+script itself was written after these runs. CPU time is user plus system time of `uxtc`
+and its ngspice processes.
 
 | cell point | a9c12c5 wall | a9c12c5 CPU | 94b0093 wall | 94b0093 CPU |
 |---|---|---|---|---|
@@ -84,97 +228,28 @@ processes.
 | nand3_4 at tt_125C_1v80 | 673.9 s | 1018.7 s | 57.8 s | 114.8 s |
 | all six | 1866.2 s | 2798.5 s | 297.5 s | 588.5 s |
 
-The new method takes 4.8 times less CPU time and 6.3 times less wall time. Over the six
-cell points the ngspice processes were busy 97% of the time on the two workers (577.2 s
-of ngspice CPU time over 297.5 s of wall time). Each cell point loads the models twice,
-once a worker, where the first release loaded them 12 to 20 times.
-
-### Run summary
-
-The figures below come from one run of `.ci/run` on a clean clone of commit 3db95a7,
-with an empty HOME and an empty cache, on the same eight-core machine. CI ran four cell
-points at once with two workers each, so the workers' busy share is lower than in the
-comparison above, where each cell point had two cores to itself.
-
-```
-sky130_fd_sc_hd__a21oi_1 at tt_025C_1v80: 2286 transients (219 pilots) and 16 operating points, 1169444 time points, 6 reruns for a coarse step and 0 for a short window, 25 grown axis points over 6 tables, 2302 runs simulated, 0 taken from the cache, 2 model loads, 36.2 s wall, 71.1 s ngspice CPU, 98% busy on 2 workers
-sky130_fd_sc_hd__a21oi_1 at tt_n40C_1v80: 2210 transients (222 pilots) and 16 operating points, 1165119 time points, 14 reruns for a coarse step and 0 for a short window, 24 grown axis points over 6 tables, 2158 runs simulated, 68 taken from the cache, 2 model loads, 41.8 s wall, 74.9 s ngspice CPU, 90% busy on 2 workers
-sky130_fd_sc_hd__a21oi_1 at tt_125C_1v80: 1960 transients (220 pilots) and 16 operating points, 963845 time points, 2 reruns for a coarse step and 0 for a short window, 20 grown axis points over 6 tables, 1908 runs simulated, 68 taken from the cache, 2 model loads, 31.9 s wall, 62.1 s ngspice CPU, 97% busy on 2 workers
-sky130_fd_sc_hd__nand3_4 at tt_n40C_1v80: 1447 transients (135 pilots) and 16 operating points, 739363 time points, 11 reruns for a coarse step and 0 for a short window, 38 grown axis points over 6 tables, 1419 runs simulated, 44 taken from the cache, 2 model loads, 58.3 s wall, 107.7 s ngspice CPU, 92% busy on 2 workers
-sky130_fd_sc_hd__nand3_4 at tt_025C_1v80: 1475 transients (135 pilots) and 16 operating points, 733508 time points, 5 reruns for a coarse step and 0 for a short window, 40 grown axis points over 6 tables, 1447 runs simulated, 44 taken from the cache, 2 model loads, 59.5 s wall, 109.1 s ngspice CPU, 92% busy on 2 workers
-sky130_fd_sc_hd__nand3_4 at tt_125C_1v80: 1388 transients (134 pilots) and 16 operating points, 669005 time points, 0 reruns for a coarse step and 0 for a short window, 36 grown axis points over 6 tables, 1360 runs simulated, 44 taken from the cache, 2 model loads, 55.3 s wall, 102.2 s ngspice CPU, 92% busy on 2 workers
-```
-
-The runs taken from the cache at the -40 C and 125 C points were the pilots and corner
-runs that the step checks of `make test` had already made. A run is one transient or
-operating point. Growth of the grid costs about half of the runs of each cell point.
-
-| CI stage | time |
-|---|---|
-| cargo build | 15 s |
-| make test (with a21oi_1 at tt_025C_1v80 and eight step checks) | 150 s |
-| characterise the other five cell points | 73 s |
-| signoff run, with its one fault | 53 s |
-
-### Accuracy against sign-off's ngspice runs
-
-The last line of that sign-off run was SIGNOFF OPEN, with only the rows of
-`signoff/pending` failing. All 190 arcs items passed, energy and leakage among them. The
-kit median error at tt_025C_1v80 was 5.56%, against a limit of 10% and 5.50% in the
-first release. The table gives the largest error of our tables against sign-off's own
-ngspice runs of the slowest side state, over the delay and slew items of each cell
-point. Sign-off allows 5% or 2 ps.
-
-| cell | point | grid items | largest error | between-index items | largest error |
-|---|---|---|---|---|---|
-| a21oi_1 | tt_n40C_1v80 | 12 | -0.40% | 12 | -1.48% |
-| a21oi_1 | tt_025C_1v80 | 12 | -0.47% | 12 | -2.08% |
-| a21oi_1 | tt_125C_1v80 | 12 | -0.35% | 12 | -1.34% |
-| nand3_4 | tt_n40C_1v80 | 12 | -0.64% | 12 | -1.54% |
-| nand3_4 | tt_025C_1v80 | 12 | -0.57% | 12 | -1.98% |
-| nand3_4 | tt_125C_1v80 | 12 | -0.31% | 12 | +2.76% |
-
-No cell or point is left out. The fault `deck_drops_temp` re-characterised a21oi_1 at
-tt_n40C_1v80 at 27 C, and sign-off caught it on the A1 fall delay, 11.0% above ngspice.
-The rebuilt check found the fresh per-cell files equal to the committed ones in
-`liberty/`, and the libraries of the CI run were equal byte for byte to those of the
-speed comparison, whose runs went to the workers in another order.
-
-### Step check
-
-In the same run, `uxtc step-check` passed on both cells at the three 1.80 V points and
-at tt_n40C_1v20. The table gives the largest change of each figure as a share of its
-limit, over all side states of all arcs at the four corners of the grid.
-
-| cell | point | delay | slew | internal energy |
-|---|---|---|---|---|
-| a21oi_1 | tt_n40C_1v80 | 13% | 57% | 17% |
-| a21oi_1 | tt_025C_1v80 | 36% | 47% | 18% |
-| a21oi_1 | tt_125C_1v80 | 26% | 53% | 21% |
-| a21oi_1 | tt_n40C_1v20 | 23% | 75% | 12% |
-| nand3_4 | tt_n40C_1v80 | 13% | 45% | 85% |
-| nand3_4 | tt_025C_1v80 | 10% | 40% | 72% |
-| nand3_4 | tt_125C_1v80 | 11% | 40% | 53% |
-| nand3_4 | tt_n40C_1v20 | 18% | 25% | 36% |
-
-The closest is nand3_4's A fall energy at 1.5 ns and 470 fF at tt_n40C_1v80, which moved
-by 0.24 fJ on 27.7 fJ. The step check takes leakage at gmin 1e-15 alone. At
-tt_n40C_1v20, a21oi_1's leakage with every input high finds no operating point at gmin
-1e-18 (ngspice falls back on its transient operating point), which fails the cell there
-until the 1.20 V libraries mend the leakage method.
+94b0093 took 4.8 times less CPU time and 6.3 times less wall time. This release has not
+been timed against it. Its runs carry the tighter truncation error control, which cost
+8% more time points in a probe of mux2_2, and the edges that switch no output, which
+add 196 runs to a21oi_1 and 252 to nand3_4 at each point.
 
 ## Tests
 
 `make test` runs the unit tests, re-extracts a21oi_1 and compares it with the committed
-netlist, and runs the step check on both cells at four points. Our second simulation
-(`tests/second_simulation.rs`) uses decks of its own that share only the netlist and the
-models with the characteriser, and end the energy at the same window rule. It holds the
-a21oi_1 A1 delays of our library to 1%, the rising and falling energy to 2%, the A1 pin
-capacitance to 0.3%, and the leakage of the state that VPB dominates to 2%. It also
-simulates B1 in all three side states over the whole grown grid of the Y rise table, and
-holds the sidecar's spread of each state to 0.5 points. Each bound is tight enough to
+netlist, and runs the step check on a21oi_1, nand3_4 and mux2_2 at four points. Our
+second simulation (`tests/second_simulation.rs`) uses decks of its own that share only
+the netlist and the models with the characteriser, and end the energy at the same window
+rules. It holds the a21oi_1 A1 delays of our library to 1%, the rising and falling energy
+to 2%, the A1 pin capacitance to 0.3%, and the leakage of the state that VPB dominates to
+2%. It simulates B1 in all three side states over the whole grown grid of the Y rise
+table, and holds the sidecar's spread of each state to 0.5 points. It holds the energy of
+mux2_2's S edges with A0 and A1 low, which leave X low, to 2% for the falling edge (about
+10 fJ) and to 0.2 fJ for the rising one (about 0.5 fJ). Each bound is tight enough to
 catch a factor of 2 or a swapped edge. A test holds that a run gives the same output in
-a fresh ngspice process and after a leakage run at gmin 1e-18 in the same process.
+a fresh ngspice process and after a leakage run at gmin 1e-18 in the same process, and
+another that mux2_2's leakage converges at gmin 1e-18 at tt_n40C_1v80. `tests/merge.rs`
+holds that a missing, cut, foreign or stale per-cell file or sidecar makes the merge or
+`uxtc check-inputs` fail with its path, and that every committed file matches the tree.
 
 ## Layout
 
