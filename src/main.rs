@@ -288,12 +288,7 @@ fn merge(config_dir: &Path, point: &str, cold_study: bool, output: &Path, files:
             )));
         }
 
-        let sidecar = file.with_extension("json");
-        let text = uxtempcorrelate::error::read_text(&sidecar)?;
-        let value: serde_json::Value = serde_json::from_str(&text).map_err(|e| Error::Parse {
-            path: sidecar.clone(),
-            message: e.to_string(),
-        })?;
+        let (sidecar, value) = read_sidecar(file)?;
         if value["cell"] != cell.name.as_str() || value["point"]["name"] != point.name.as_str() {
             return Err(Error::Parse {
                 path: sidecar.clone(),
@@ -328,18 +323,24 @@ fn merge(config_dir: &Path, point: &str, cold_study: bool, output: &Path, files:
     Ok(())
 }
 
+/// The sidecar JSON beside a per-cell library, with its path.
+fn read_sidecar(library: &Path) -> Result<(PathBuf, serde_json::Value)> {
+    let sidecar = library.with_extension("json");
+    let text = uxtempcorrelate::error::read_text(&sidecar)?;
+    let value = serde_json::from_str(&text).map_err(|e| Error::Parse {
+        path: sidecar.clone(),
+        message: e.to_string(),
+    })?;
+    Ok((sidecar, value))
+}
+
 fn check_inputs(config_dir: &Path, netlists: &Path, decks: &Path, files: &[PathBuf]) -> Result<()> {
     if files.is_empty() {
         return Err(Error::Other("no per-cell library to check".to_string()));
     }
     let mut stale = Vec::new();
     for file in files {
-        let sidecar = file.with_extension("json");
-        let text = uxtempcorrelate::error::read_text(&sidecar)?;
-        let value: serde_json::Value = serde_json::from_str(&text).map_err(|e| Error::Parse {
-            path: sidecar.clone(),
-            message: e.to_string(),
-        })?;
+        let (sidecar, value) = read_sidecar(file)?;
         let (Some(cell), Some(recorded)) = (value["cell"].as_str(), value["inputs"].as_str()) else {
             return Err(Error::Parse {
                 path: sidecar.clone(),

@@ -21,11 +21,11 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
-fn merge(folder: &Path, files: &[&str]) -> (bool, String) {
+/// Runs uxtc from the project's root; gives its success and everything that it printed.
+fn uxtc(args: &[String], folder: &Path, files: &[&str]) -> (bool, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_uxtc"))
         .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .args(["merge", "--point", POINT, "--output"])
-        .arg(folder.join("merged.lib"))
+        .args(args)
         .args(files.iter().map(|f| folder.join(f)))
         .output()
         .expect("uxtc runs");
@@ -35,6 +35,12 @@ fn merge(folder: &Path, files: &[&str]) -> (bool, String) {
         String::from_utf8_lossy(&output.stderr)
     );
     (output.status.success(), text)
+}
+
+fn merge(folder: &Path, files: &[&str]) -> (bool, String) {
+    let output = folder.join("merged.lib").display().to_string();
+    let args = ["merge", "--point", POINT, "--output", &output].map(String::from);
+    uxtc(&args, folder, files)
 }
 
 const A21OI: &str = "sky130_fd_sc_hd__a21oi_1.lib";
@@ -114,18 +120,7 @@ fn a_missing_or_garbled_sidecar_fails_with_its_path() {
 }
 
 fn check_inputs(folder: &Path, files: &[&str]) -> (bool, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_uxtc"))
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .arg("check-inputs")
-        .args(files.iter().map(|f| folder.join(f)))
-        .output()
-        .expect("uxtc runs");
-    let text = format!(
-        "{}{}",
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
-    (output.status.success(), text)
+    uxtc(&["check-inputs".to_string()], folder, files)
 }
 
 /// Every committed per-cell file must come from this tree, or `make liberty` is due.
@@ -163,7 +158,7 @@ fn a_sidecar_of_other_inputs_fails_with_its_path() {
 }
 
 #[test]
-fn a_sidecar_without_a_digest_fails_with_its_path() {
+fn a_sidecar_without_a_digest_or_missing_fails_with_its_path() {
     let folder = scratch("undigested");
     let sidecar = folder.join("sky130_fd_sc_hd__a21oi_1.json");
     let text = std::fs::read_to_string(&sidecar).unwrap();
@@ -171,4 +166,12 @@ fn a_sidecar_without_a_digest_fails_with_its_path() {
     let (ok, text) = check_inputs(&folder, &[A21OI, NAND3]);
     assert!(!ok);
     assert!(text.contains(&sidecar.display().to_string()), "{text}");
+
+    std::fs::remove_file(&sidecar).unwrap();
+    let (ok, text) = check_inputs(&folder, &[A21OI, NAND3]);
+    assert!(!ok);
+    assert!(text.contains(&sidecar.display().to_string()), "{text}");
+
+    let (ok, _) = check_inputs(&folder, &[]);
+    assert!(!ok, "no file to check passed");
 }

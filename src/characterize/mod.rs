@@ -1,6 +1,7 @@
 mod capacitance;
 mod growth;
 mod leakage;
+mod rounds;
 mod sidecar;
 mod states;
 pub mod step_check;

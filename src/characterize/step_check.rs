@@ -1,9 +1,8 @@
 use super::Characterizer;
+use super::rounds::Judged;
 use super::states::Key;
-use super::still::{StillPrinted, still_event};
-use super::transient::{
-    PRINTED_PRECISION, Printed, STEP_FRACTION, STEP_MARGIN, STOP_MARGIN, Sample, Setting, output_edge,
-};
+use super::still::{StillKey, StillMeasured};
+use super::transient::{Measured, Sample, Setting};
 use crate::error::Result;
 use std::collections::BTreeSet;
 
@@ -113,53 +112,8 @@ impl Characterizer<'_> {
         let jobs = keys.iter().map(|k| (*k, pilots[k].setting())).collect();
         self.measure(jobs, "corners")?;
 
-        let mut settings = Vec::new();
-        let mut runs = Vec::new();
-        for key in &keys {
-            let measured = self.samples[key].measured;
-            let coarse = Setting {
-                step: STEP_MARGIN * STEP_FRACTION * output_edge(&measured, self.span()),
-                stop: STOP_MARGIN * measured.window,
-            };
-            let half = Setting {
-                step: 0.5 * coarse.step,
-                ..coarse
-            };
-            for (prefix, setting) in [("coarse", coarse), ("half", half)] {
-                runs.push(self.timing_run(key, &setting, &self.tag(prefix, key))?);
-                settings.push((*key, setting));
-            }
-        }
-        let outcomes = self.run(&runs, "step check")?;
-        let mut samples = Vec::new();
-        for (((key, setting), outcome), run) in settings.iter().zip(&outcomes).zip(&runs) {
-            match self.printed(outcome) {
-                Printed::Switched(m)
-                    if m.window <= setting.stop && m.end_time >= setting.stop * (1.0 - PRINTED_PRECISION) =>
-                {
-                    samples.push(self.sample_from(key, &m));
-                }
-                _ => {
-                    return Err(self.failed_run(
-                        run,
-                        format!(
-                            "{}: a step check run did not switch within its stop of {:e} s",
-                            self.describe(key),
-                            setting.stop
-                        ),
-                    ));
-                }
-            }
-        }
-        let mut pairs: Vec<Pair> = keys
-            .iter()
-            .zip(samples.chunks(2))
-            .map(|(key, pair)| Pair {
-                name: self.describe(key),
-                coarse: pair[0],
-                half: pair[1],
-            })
-            .collect();
+        let measured: Vec<(Key, Measured)> = keys.iter().map(|k| (*k, self.samples[k].measured)).collect();
+        let mut pairs = self.halved(&measured, "step check")?;
         pairs.extend(self.still_pairs()?);
         Ok(pairs)
     }
@@ -170,67 +124,54 @@ impl Characterizer<'_> {
         let slews = self.kit_grid(first)?.0.clone();
         let ends = [slews[0], *slews.last().expect("slews")];
         let keys = self.still_keys(&ends);
-        if keys.is_empty() {
-            return Ok(Vec::new());
-        }
-        let jobs = self.still_settings(&keys)?;
-        let measured = self.measure_still(jobs, "still corners")?;
+        let jobs = self.pilot_rounds(&keys)?;
+        let measured: Vec<(StillKey, StillMeasured)> = self
+            .judged_runs(jobs, "still corners")?
+            .into_iter()
+            .map(|(key, _, m)| (key, m))
+            .collect();
+        self.halved(&measured, "still step check")
+    }
 
+    /// Each point again at the coarsest setting that its measurement accepts and at half
+    /// that step, with one stop.
+    fn halved<K: Judged>(&mut self, measured: &[(K, K::Measured)], label: &str) -> Result<Vec<Pair>> {
         let mut settings = Vec::new();
-        for key in &keys {
-            let m = &measured[key].1;
-            let coarse = Setting {
-                step: STEP_MARGIN * STEP_FRACTION * still_event(self.still_ramp_end(key), m.quiet),
-                stop: STOP_MARGIN * m.window,
-            };
+        for (key, m) in measured {
+            let coarse = key.coarsest(self, m);
             let half = Setting {
                 step: 0.5 * coarse.step,
                 ..coarse
             };
-            settings.push((*key, coarse));
-            settings.push((*key, half));
+            settings.push((*key, coarse, K::STEP_PREFIXES[0]));
+            settings.push((*key, half, K::STEP_PREFIXES[1]));
         }
         let runs = settings
             .iter()
-            .enumerate()
-            .map(|(k, (key, setting))| {
-                let prefix = if k % 2 == 0 { "stillcoarse" } else { "stillhalf" };
-                self.still_run(key, setting, &self.still_tag(prefix, key))
-            })
+            .map(|(key, setting, prefix)| key.run(self, setting, prefix))
             .collect::<Result<Vec<_>>>()?;
-        let outcomes = self.run(&runs, "still step check")?;
-        let mut energies = Vec::new();
-        for (((key, setting), outcome), run) in settings.iter().zip(&outcomes).zip(&runs) {
-            match self.still_printed(outcome) {
-                StillPrinted::Quiet(m)
-                    if m.window <= setting.stop && m.end_time >= setting.stop * (1.0 - PRINTED_PRECISION) =>
-                {
-                    energies.push(self.still_energy(key, &m));
-                }
-                _ => {
-                    return Err(self.failed_run(
-                        run,
-                        format!(
-                            "{}: a step check run was not quiet within its stop of {:e} s",
-                            self.describe_still(key),
-                            setting.stop
-                        ),
-                    ));
-                }
-            }
+        let outcomes = self.run(&runs, label)?;
+        let mut samples = Vec::new();
+        for (((key, setting, _), outcome), run) in settings.iter().zip(&outcomes).zip(&runs) {
+            let Some(sample) = key.figures(self, outcome, setting) else {
+                return Err(self.failed_run(
+                    run,
+                    format!(
+                        "{}: a step check run did not finish within its stop of {:e} s",
+                        key.describe(self),
+                        setting.stop
+                    ),
+                ));
+            };
+            samples.push(sample);
         }
-        let energy = |e: f64| Sample {
-            delay: 0.0,
-            transition: 0.0,
-            energy: e,
-        };
-        Ok(keys
+        Ok(measured
             .iter()
-            .zip(energies.chunks(2))
-            .map(|(key, pair)| Pair {
-                name: self.describe_still(key),
-                coarse: energy(pair[0]),
-                half: energy(pair[1]),
+            .zip(samples.chunks(2))
+            .map(|((key, _), pair)| Pair {
+                name: key.describe(self),
+                coarse: pair[0],
+                half: pair[1],
             })
             .collect())
     }

@@ -1,7 +1,8 @@
+use super::rounds::{Judged, Pilot, Verdict, finished};
 use super::transient::{
-    INTEGRATION, MAX_TIME_POINTS, MINIMUM_WINDOW_S, Miss, PILOT_POINTS, PILOT_ROUNDS, PILOT_SPAN_S, PRINTED_PRECISION,
-    SETTLED_FRACTION, START_S, STEP_FRACTION, STILL_STRETCH, STOP_MARGIN, Setting, TRANSIENT_GMIN, TRANSIENT_RELTOL,
-    TRANSIENT_TRTOL, ramp, ramp_points, step_too_coarse, window_too_short,
+    MAX_TIME_POINTS, MINIMUM_WINDOW_S, Miss, PRINTED_PRECISION, SETTLED_FRACTION, START_S, STEP_FRACTION, STEP_MARGIN,
+    STILL_STRETCH, STOP_MARGIN, Sample, Setting, ramp, ramp_points, step_too_coarse, transient_fields,
+    window_too_short,
 };
 use super::{Characterizer, constant};
 use crate::config::CellSpec;
@@ -107,13 +108,6 @@ pub(crate) enum StillPrinted {
     },
 }
 
-#[derive(Debug, Clone, PartialEq)]
-pub(crate) enum StillVerdict {
-    Accept(StillMeasured),
-    Rerun(Setting, Miss),
-    Fail(String),
-}
-
 fn stopped_early(end_time: f64, setting: &Setting) -> Option<String> {
     (end_time < setting.stop * (1.0 - PRINTED_PRECISION)).then(|| {
         format!(
@@ -131,13 +125,13 @@ pub(crate) fn judge_still(
     ramp_end: f64,
     levels: &[f64],
     vdd: f64,
-) -> StillVerdict {
+) -> Verdict<StillMeasured> {
     let measured = match printed {
         StillPrinted::Busy { end_time, .. } => {
             if let Some(message) = stopped_early(*end_time, setting) {
-                return StillVerdict::Fail(message);
+                return Verdict::Fail(message);
             }
-            return StillVerdict::Rerun(
+            return Verdict::Rerun(
                 Setting {
                     step: setting.step,
                     stop: STILL_STRETCH * setting.stop,
@@ -148,17 +142,17 @@ pub(crate) fn judge_still(
         StillPrinted::Quiet(m) => m,
     };
     if let Some(message) = stopped_early(measured.end_time, setting) {
-        return StillVerdict::Fail(message);
+        return Verdict::Fail(message);
     }
     let expected = still_window(ramp_end, measured.quiet);
     if (expected - measured.window).abs() > 10.0 * PRINTED_PRECISION * expected {
-        return StillVerdict::Fail(format!(
+        return Verdict::Fail(format!(
             "ngspice put the window end at {:e} s where the rule gives {expected:e} s",
             measured.window
         ));
     }
     if measured.outputs.len() != levels.len() {
-        return StillVerdict::Fail(format!(
+        return Verdict::Fail(format!(
             "the run printed {} outputs where the cell has {}",
             measured.outputs.len(),
             levels.len()
@@ -167,13 +161,13 @@ pub(crate) fn judge_still(
     for (k, (&(low, high, last), &level)) in measured.outputs.iter().zip(levels).enumerate() {
         let moved = (low - level).abs().max((high - level).abs());
         if moved > GLITCH_FRACTION * vdd {
-            return StillVerdict::Fail(format!(
+            return Verdict::Fail(format!(
                 "output {} leaves its level of {level} V by {moved} V, so the edge switches it",
                 k + 1
             ));
         }
         if (last - level).abs() > SETTLED_FRACTION * vdd {
-            return StillVerdict::Fail(format!(
+            return Verdict::Fail(format!(
                 "output {} is at {last} V at the stop time, not back at {level} V",
                 k + 1
             ));
@@ -181,7 +175,7 @@ pub(crate) fn judge_still(
     }
     let event = still_event(ramp_end, measured.quiet);
     if window_too_short(measured.window, setting.stop) {
-        return StillVerdict::Rerun(
+        return Verdict::Rerun(
             Setting {
                 step: setting.step.min(STEP_FRACTION * event),
                 stop: STOP_MARGIN * measured.window,
@@ -190,7 +184,7 @@ pub(crate) fn judge_still(
         );
     }
     if step_too_coarse(setting.step, event) {
-        return StillVerdict::Rerun(
+        return Verdict::Rerun(
             Setting {
                 step: STEP_FRACTION * event,
                 stop: setting.stop,
@@ -198,7 +192,7 @@ pub(crate) fn judge_still(
             Miss::CoarseStep,
         );
     }
-    StillVerdict::Accept(measured.clone())
+    Verdict::Accept(measured.clone())
 }
 
 /// The setting that a measured still run asks for.
@@ -213,7 +207,7 @@ pub(crate) fn still_setting(ramp_end: f64, quiet: f64) -> Setting {
 pub(crate) type StillPlan = Vec<Vec<State>>;
 
 impl Characterizer<'_> {
-    pub(crate) fn describe_still(&self, key: &StillKey) -> String {
+    fn describe_still(&self, key: &StillKey) -> String {
         let pin = &self.job.cell.inputs[key.pin];
         format!(
             "{pin} {} with {}, switching no output, at slew {} ns",
@@ -223,7 +217,7 @@ impl Characterizer<'_> {
         )
     }
 
-    pub(crate) fn still_ramp_end(&self, key: &StillKey) -> f64 {
+    fn still_ramp_end(&self, key: &StillKey) -> f64 {
         START_S + ramp(&self.job.kit.header, key.slew())
     }
 
@@ -243,7 +237,7 @@ impl Characterizer<'_> {
             .collect()
     }
 
-    pub(crate) fn still_run(&self, key: &StillKey, setting: &Setting, tag: &str) -> Result<Run> {
+    fn still_run(&self, key: &StillKey, setting: &Setting, tag: &str) -> Result<Run> {
         let job = self.job;
         let vdd = job.point.vdd;
         if setting.points() > MAX_TIME_POINTS {
@@ -284,13 +278,7 @@ impl Characterizer<'_> {
         fields.insert("pin", pin.clone());
         fields.insert("ramp_points", ramp_points(from, to, ramp(&job.kit.header, key.slew())));
         fields.insert("loads", loads.join("\n"));
-        fields.insert("gmin", format!("{TRANSIENT_GMIN:e}"));
-        fields.insert("method", INTEGRATION.to_string());
-        fields.insert("reltol", format!("{TRANSIENT_RELTOL:e}"));
-        fields.insert("trtol", number(TRANSIENT_TRTOL));
-        fields.insert("itl1", super::DC_ITERATIONS.to_string());
-        fields.insert("step", number(setting.step));
-        fields.insert("stop", number(setting.stop));
+        transient_fields(&mut fields, setting);
         fields.insert("quiet_fraction", number(QUIET_FRACTION));
         fields.insert("ramp_end", number(self.still_ramp_end(key)));
         fields.insert("minimum_window", number(MINIMUM_WINDOW_S));
@@ -307,7 +295,7 @@ impl Characterizer<'_> {
         })
     }
 
-    pub(crate) fn still_tag(&self, prefix: &str, key: &StillKey) -> String {
+    fn still_tag(&self, prefix: &str, key: &StillKey) -> String {
         format!(
             "{prefix}p{}s{}{}_{:x}",
             key.pin,
@@ -317,7 +305,7 @@ impl Characterizer<'_> {
         )
     }
 
-    pub(crate) fn still_printed(&mut self, outcome: &Outcome) -> StillPrinted {
+    fn still_printed(&mut self, outcome: &Outcome) -> StillPrinted {
         let (which, v) = outcome;
         self.counts.transients += 1;
         if *which == 0 {
@@ -345,123 +333,13 @@ impl Characterizer<'_> {
 
     /// Internal energy of a still run in pJ: the supply energy over the window, less the
     /// mean leakage of the states before and after the edge times the window.
-    pub(crate) fn still_energy(&self, key: &StillKey, measured: &StillMeasured) -> f64 {
+    fn still_energy(&self, key: &StillKey, measured: &StillMeasured) -> f64 {
         let vdd = self.job.point.vdd;
         let state = &self.still[key.pin][key.state];
         let pin = &self.job.cell.inputs[key.pin];
         let leakage = 0.5 * (self.leakage_of(state, pin, false) + self.leakage_of(state, pin, true));
         let supply = -vdd * (measured.charge_vpwr + measured.charge_vpb);
         (supply - leakage * measured.window) * 1e12
-    }
-
-    /// Coarse runs that find the quiet time of each still point.
-    fn still_pilots(&mut self, keys: &[StillKey]) -> Result<BTreeMap<StillKey, Setting>> {
-        let mut settings = BTreeMap::new();
-        let mut pending: Vec<(StillKey, Setting)> = keys
-            .iter()
-            .map(|k| {
-                let stop = self.still_ramp_end(k) + PILOT_SPAN_S;
-                (
-                    *k,
-                    Setting {
-                        step: stop / PILOT_POINTS,
-                        stop,
-                    },
-                )
-            })
-            .collect();
-        for round in 0..PILOT_ROUNDS {
-            if pending.is_empty() {
-                break;
-            }
-            let runs = pending
-                .iter()
-                .map(|(k, s)| self.still_run(k, s, &self.still_tag(&format!("stillpilot{round}"), k)))
-                .collect::<Result<Vec<_>>>()?;
-            let outcomes = self.run(&runs, &format!("still pilots {}", round + 1))?;
-            let mut next = Vec::new();
-            for ((key, setting), outcome) in pending.iter().zip(&outcomes) {
-                self.counts.pilots += 1;
-                match self.still_printed(outcome) {
-                    StillPrinted::Quiet(m) => {
-                        settings.insert(*key, still_setting(self.still_ramp_end(key), m.quiet));
-                    }
-                    StillPrinted::Busy { .. } => next.push((
-                        *key,
-                        Setting {
-                            step: STILL_STRETCH * setting.step,
-                            stop: STILL_STRETCH * setting.stop,
-                        },
-                    )),
-                }
-            }
-            pending = next;
-        }
-        if let Some((key, setting)) = pending.first() {
-            return Err(self.failure(format!(
-                "{}: after {PILOT_ROUNDS} pilot runs, the last to {:e} s, the supply current is still not quiet",
-                self.describe_still(key),
-                setting.stop
-            )));
-        }
-        Ok(settings)
-    }
-
-    /// Runs still points with their settings, runs again each one that missed the step or
-    /// window rule, and fails the cell when a rerun misses too.
-    pub(crate) fn measure_still(
-        &mut self,
-        jobs: Vec<(StillKey, Setting)>,
-        label: &str,
-    ) -> Result<BTreeMap<StillKey, (Setting, StillMeasured)>> {
-        let mut accepted = BTreeMap::new();
-        let mut pending = jobs;
-        for attempt in 0..2 {
-            if pending.is_empty() {
-                break;
-            }
-            let prefix = if attempt == 0 { "still" } else { "stillagain" };
-            let runs = pending
-                .iter()
-                .map(|(k, s)| self.still_run(k, s, &self.still_tag(prefix, k)))
-                .collect::<Result<Vec<_>>>()?;
-            let name = if attempt == 0 {
-                label.to_string()
-            } else {
-                format!("{label} again")
-            };
-            let outcomes = self.run(&runs, &name)?;
-            let mut again = Vec::new();
-            for (((key, setting), outcome), run) in pending.iter().zip(&outcomes).zip(&runs) {
-                let printed = self.still_printed(outcome);
-                let levels = self.still_levels(key)?;
-                let verdict = judge_still(&printed, setting, self.still_ramp_end(key), &levels, self.job.point.vdd);
-                match verdict {
-                    StillVerdict::Accept(m) => {
-                        accepted.insert(*key, (*setting, m));
-                    }
-                    StillVerdict::Rerun(next, miss) if attempt == 0 => {
-                        match miss {
-                            Miss::CoarseStep => self.counts.coarse_step_reruns += 1,
-                            Miss::ShortWindow => self.counts.short_window_reruns += 1,
-                        }
-                        again.push((*key, next));
-                    }
-                    StillVerdict::Rerun(_, miss) => {
-                        let rule = match miss {
-                            Miss::CoarseStep => "its step is still too coarse for the measured event",
-                            Miss::ShortWindow => "its window still ends after the stop time",
-                        };
-                        return Err(self.failed_run(run, format!("{}: after a rerun {rule}", self.describe_still(key))));
-                    }
-                    StillVerdict::Fail(message) => {
-                        return Err(self.failed_run(run, format!("{}: {message}", self.describe_still(key))));
-                    }
-                }
-            }
-            pending = again;
-        }
-        Ok(accepted)
     }
 
     /// Every still point of the cell over the kit's slew index.
@@ -484,19 +362,17 @@ impl Characterizer<'_> {
         keys
     }
 
-    /// Settings of still points from their pilots.
-    pub(crate) fn still_settings(&mut self, keys: &[StillKey]) -> Result<Vec<(StillKey, Setting)>> {
-        let pilots = self.still_pilots(keys)?;
-        Ok(keys.iter().map(|k| (*k, pilots[k])).collect())
-    }
-
     /// Input-pin internal energy of every still state, per input pin in the cell's order.
     pub(crate) fn still_power(&mut self) -> Result<Vec<Vec<InputPower>>> {
         let first = &self.job.cell.outputs[0].name;
         let slews = self.kit_grid(first)?.0.clone();
         let keys = self.still_keys(&slews);
-        let jobs = self.still_settings(&keys)?;
-        let measured = self.measure_still(jobs, "still edges")?;
+        let jobs = self.pilot_rounds(&keys)?;
+        let energies: BTreeMap<StillKey, f64> = self
+            .judged_runs(jobs, "still edges")?
+            .into_iter()
+            .map(|(key, _, measured)| (key, self.still_energy(&key, &measured)))
+            .collect();
 
         let mut pins = Vec::new();
         for (pin, states) in self.still.iter().enumerate() {
@@ -514,7 +390,7 @@ impl Characterizer<'_> {
                                 input_edge: edge,
                                 slew: slew.to_bits(),
                             };
-                            vec![self.still_energy(&key, &measured[&key].1)]
+                            vec![energies[&key]]
                         })
                         .collect(),
                 };
@@ -527,6 +403,74 @@ impl Characterizer<'_> {
             pins.push(powers);
         }
         Ok(pins)
+    }
+}
+
+impl Judged for StillKey {
+    type Measured = StillMeasured;
+    type Estimate = Setting;
+
+    const PREFIXES: [&'static str; 2] = ["still", "stillagain"];
+    const PILOT_PREFIX: &'static str = "stillpilot";
+    const PILOT_LABEL: &'static str = "still pilots";
+    const EVENT: &'static str = "event";
+    const UNRESOLVED: &'static str = "the supply current is still not quiet";
+
+    fn ramp_end(&self, c: &Characterizer<'_>) -> f64 {
+        c.still_ramp_end(self)
+    }
+
+    fn run(&self, c: &Characterizer<'_>, setting: &Setting, prefix: &str) -> Result<Run> {
+        c.still_run(self, setting, &c.still_tag(prefix, self))
+    }
+
+    fn judge(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Result<Verdict<StillMeasured>> {
+        let printed = c.still_printed(outcome);
+        let levels = c.still_levels(self)?;
+        Ok(judge_still(
+            &printed,
+            setting,
+            c.still_ramp_end(self),
+            &levels,
+            c.job.point.vdd,
+        ))
+    }
+
+    /// A pilot is done once the supply current is quiet before its stop; until then its
+    /// step and stop stretch together.
+    fn judge_pilot(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Pilot<Setting> {
+        match c.still_printed(outcome) {
+            StillPrinted::Quiet(m) => Pilot::Done(still_setting(c.still_ramp_end(self), m.quiet)),
+            StillPrinted::Busy { .. } => Pilot::Again(Setting {
+                step: STILL_STRETCH * setting.step,
+                stop: STILL_STRETCH * setting.stop,
+            }),
+        }
+    }
+
+    fn describe(&self, c: &Characterizer<'_>) -> String {
+        c.describe_still(self)
+    }
+
+    const STEP_PREFIXES: [&'static str; 2] = ["stillcoarse", "stillhalf"];
+
+    fn coarsest(&self, c: &Characterizer<'_>, measured: &StillMeasured) -> Setting {
+        Setting {
+            step: STEP_MARGIN * STEP_FRACTION * still_event(c.still_ramp_end(self), measured.quiet),
+            stop: STOP_MARGIN * measured.window,
+        }
+    }
+
+    /// Energy alone, since a still run has no delay or transition.
+    fn figures(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Option<Sample> {
+        match c.still_printed(outcome) {
+            StillPrinted::Quiet(m) if finished(m.window, m.end_time, setting) => Some(Sample {
+                delay: 0.0,
+                transition: 0.0,
+                energy: c.still_energy(self, &m),
+            }),
+            _ => None,
+        }
     }
 }
 
@@ -629,7 +573,7 @@ mod tests {
     fn a_still_output_is_accepted() {
         let printed = quiet(0.31e-9, 0.31e-9, vec![(1.75, 1.81, 1.8)]);
         let verdict = judge_still(&printed, &fitting(), RAMP_END, &[1.8], 1.8);
-        assert!(matches!(verdict, StillVerdict::Accept(_)), "{verdict:?}");
+        assert!(matches!(verdict, Verdict::Accept(_)), "{verdict:?}");
     }
 
     #[test]
@@ -637,17 +581,17 @@ mod tests {
         let just_in = quiet(0.31e-9, 0.31e-9, vec![(0.91, 1.8, 1.8)]);
         assert!(matches!(
             judge_still(&just_in, &fitting(), RAMP_END, &[1.8], 1.8),
-            StillVerdict::Accept(_)
+            Verdict::Accept(_)
         ));
         let past = quiet(0.31e-9, 0.31e-9, vec![(0.89, 1.8, 1.8)]);
         assert!(matches!(
             judge_still(&past, &fitting(), RAMP_END, &[1.8], 1.8),
-            StillVerdict::Fail(_)
+            Verdict::Fail(_)
         ));
         let low_past = quiet(0.31e-9, 0.31e-9, vec![(0.0, 0.91, 0.0)]);
         assert!(matches!(
             judge_still(&low_past, &fitting(), RAMP_END, &[0.0], 1.8),
-            StillVerdict::Fail(_)
+            Verdict::Fail(_)
         ));
     }
 
@@ -657,12 +601,12 @@ mod tests {
         let back = quiet(0.31e-9, 0.31e-9, vec![(1.7, 1.8, 1.765)]);
         assert!(matches!(
             judge_still(&back, &fitting(), RAMP_END, &[1.8], 1.8),
-            StillVerdict::Accept(_)
+            Verdict::Accept(_)
         ));
         let away = quiet(0.31e-9, 0.31e-9, vec![(1.7, 1.8, 1.763)]);
         assert!(matches!(
             judge_still(&away, &fitting(), RAMP_END, &[1.8], 1.8),
-            StillVerdict::Fail(_)
+            Verdict::Fail(_)
         ));
     }
 
@@ -674,7 +618,7 @@ mod tests {
         };
         assert!(matches!(
             judge_still(&busy, &fitting(), RAMP_END, &[1.8], 1.8),
-            StillVerdict::Rerun(_, Miss::ShortWindow)
+            Verdict::Rerun(_, Miss::ShortWindow)
         ));
         let late = StillPrinted::Quiet(StillMeasured {
             end_time: 2e-9,
@@ -685,7 +629,7 @@ mod tests {
         });
         assert!(matches!(
             judge_still(&late, &fitting(), RAMP_END, &[1.8], 1.8),
-            StillVerdict::Rerun(_, Miss::ShortWindow)
+            Verdict::Rerun(_, Miss::ShortWindow)
         ));
     }
 
@@ -694,8 +638,8 @@ mod tests {
         // 1.1 times 1.5% of 0.3 ns is 4.95 ps
         let printed = quiet(0.31e-9, 0.31e-9, vec![(1.8, 1.8, 1.8)]);
         let at = |step: f64| judge_still(&printed, &Setting { step, stop: 2e-9 }, RAMP_END, &[1.8], 1.8);
-        assert!(matches!(at(4.94e-12), StillVerdict::Accept(_)));
-        assert!(matches!(at(4.96e-12), StillVerdict::Rerun(_, Miss::CoarseStep)));
+        assert!(matches!(at(4.94e-12), Verdict::Accept(_)));
+        assert!(matches!(at(4.96e-12), Verdict::Rerun(_, Miss::CoarseStep)));
     }
 
     #[test]
@@ -706,17 +650,17 @@ mod tests {
         };
         assert!(matches!(
             judge_still(&short, &fitting(), RAMP_END, &[1.8], 1.8),
-            StillVerdict::Fail(_)
+            Verdict::Fail(_)
         ));
         let wrong = quiet(0.31e-9, 0.5e-9, vec![(1.8, 1.8, 1.8)]);
         assert!(matches!(
             judge_still(&wrong, &fitting(), RAMP_END, &[1.8], 1.8),
-            StillVerdict::Fail(_)
+            Verdict::Fail(_)
         ));
         let missing = quiet(0.31e-9, 0.31e-9, vec![]);
         assert!(matches!(
             judge_still(&missing, &fitting(), RAMP_END, &[1.8], 1.8),
-            StillVerdict::Fail(_)
+            Verdict::Fail(_)
         ));
     }
 }

@@ -1,3 +1,4 @@
+use super::rounds::{Judged, Pilot, Verdict, finished};
 use super::states::{Key, TablePlan};
 use super::{Characterizer, constant};
 use crate::error::Result;
@@ -155,11 +156,16 @@ pub(crate) enum Miss {
     ShortWindow,
 }
 
-#[derive(Debug, Clone, PartialEq)]
-pub(crate) enum Verdict {
-    Accept(Measured),
-    Rerun(Setting, Miss),
-    Fail(String),
+/// The options, step and stop that every transient run sets, so that none depends on
+/// what ran before it in the same ngspice process.
+pub(crate) fn transient_fields(fields: &mut BTreeMap<&str, String>, setting: &Setting) {
+    fields.insert("gmin", format!("{TRANSIENT_GMIN:e}"));
+    fields.insert("method", INTEGRATION.to_string());
+    fields.insert("reltol", format!("{TRANSIENT_RELTOL:e}"));
+    fields.insert("trtol", number(TRANSIENT_TRTOL));
+    fields.insert("itl1", super::DC_ITERATIONS.to_string());
+    fields.insert("step", number(setting.step));
+    fields.insert("stop", number(setting.stop));
 }
 
 /// Rail-to-rail time of a straight ramp whose threshold-to-threshold time is the slew.
@@ -211,7 +217,14 @@ pub fn window_too_short(window: f64, stop: f64) -> bool {
 
 /// Judges what a table run printed. A miss of the step or window rule asks for a
 /// rerun at the measured edge; anything else that is wrong fails the cell.
-pub(crate) fn judge(printed: &Printed, setting: &Setting, ramp_end: f64, span: f64, vdd: f64, rises: bool) -> Verdict {
+pub(crate) fn judge(
+    printed: &Printed,
+    setting: &Setting,
+    ramp_end: f64,
+    span: f64,
+    vdd: f64,
+    rises: bool,
+) -> Verdict<Measured> {
     let measured = match printed {
         Printed::Still { end_time, .. } => {
             if *end_time < setting.stop * (1.0 - PRINTED_PRECISION) {
@@ -397,13 +410,7 @@ impl Characterizer<'_> {
         fields.insert("pin", plan.pin.clone());
         fields.insert("ramp_points", ramp_points(from, to, ramp));
         fields.insert("loads", loads.join("\n"));
-        fields.insert("gmin", format!("{TRANSIENT_GMIN:e}"));
-        fields.insert("method", INTEGRATION.to_string());
-        fields.insert("reltol", format!("{TRANSIENT_RELTOL:e}"));
-        fields.insert("trtol", number(TRANSIENT_TRTOL));
-        fields.insert("itl1", super::DC_ITERATIONS.to_string());
-        fields.insert("step", number(setting.step));
-        fields.insert("stop", number(setting.stop));
+        transient_fields(&mut fields, setting);
         fields.insert("output", output.clone());
         fields.insert("beyond", beyond.to_string());
         fields.insert("input_mid", number(vdd * input_mid / 100.0));
@@ -463,7 +470,7 @@ impl Characterizer<'_> {
         }
     }
 
-    fn judge(&self, key: &Key, printed: &Printed, setting: &Setting) -> Verdict {
+    fn judge(&self, key: &Key, printed: &Printed, setting: &Setting) -> Verdict<Measured> {
         judge(
             printed,
             setting,
@@ -474,124 +481,22 @@ impl Characterizer<'_> {
         )
     }
 
-    /// Runs the table points with their settings, runs again each one that missed the step
-    /// or window rule, and fails the cell when a rerun misses too.
+    /// Runs the table points that have no sample yet, under the step and window rules.
     pub(crate) fn measure(&mut self, jobs: Vec<(Key, Setting)>, label: &str) -> Result<()> {
         let jobs: Vec<(Key, Setting)> = jobs
             .into_iter()
             .filter(|(k, _)| !self.samples.contains_key(k))
             .collect();
-        let runs = jobs
-            .iter()
-            .map(|(k, s)| self.timing_run(k, s, &self.tag("t", k)))
-            .collect::<Result<Vec<_>>>()?;
-        let outcomes = self.run(&runs, label)?;
-        let mut again = Vec::new();
-        for (((key, setting), outcome), run) in jobs.iter().zip(&outcomes).zip(&runs) {
-            let printed = self.printed(outcome);
-            match self.judge(key, &printed, setting) {
-                Verdict::Accept(measured) => self.accept(key, measured),
-                Verdict::Rerun(next, miss) => {
-                    match miss {
-                        Miss::CoarseStep => self.counts.coarse_step_reruns += 1,
-                        Miss::ShortWindow => self.counts.short_window_reruns += 1,
-                    }
-                    again.push((*key, next));
-                }
-                Verdict::Fail(message) => {
-                    return Err(self.failed_run(run, format!("{}: {message}", self.describe(key))));
-                }
-            }
-        }
-        if again.is_empty() {
-            return Ok(());
-        }
-
-        let runs = again
-            .iter()
-            .map(|(k, s)| self.timing_run(k, s, &self.tag("r", k)))
-            .collect::<Result<Vec<_>>>()?;
-        let outcomes = self.run(&runs, &format!("{label} again"))?;
-        for (((key, setting), outcome), run) in again.iter().zip(&outcomes).zip(&runs) {
-            let printed = self.printed(outcome);
-            match self.judge(key, &printed, setting) {
-                Verdict::Accept(measured) => self.accept(key, measured),
-                Verdict::Rerun(_, miss) => {
-                    let rule = match miss {
-                        Miss::CoarseStep => "its step is still too coarse for the measured edge",
-                        Miss::ShortWindow => "its window still ends after the stop time",
-                    };
-                    return Err(self.failed_run(run, format!("{}: after a rerun {rule}", self.describe(key))));
-                }
-                Verdict::Fail(message) => {
-                    return Err(self.failed_run(run, format!("{}: {message}", self.describe(key))));
-                }
-            }
+        for (key, _, measured) in self.judged_runs(jobs, label)? {
+            let sample = self.sample_from(&key, &measured);
+            self.samples.insert(key, Sampled { sample, measured });
         }
         Ok(())
     }
 
-    fn accept(&mut self, key: &Key, measured: Measured) {
-        let sample = self.sample_from(key, &measured);
-        self.samples.insert(*key, Sampled { sample, measured });
-    }
-
-    /// Coarse runs that find the edge and window of each point, repeated with a longer stop
-    /// or a finer step until they resolve the edge. Their values go into no table.
+    /// Pilots that find the edge and window of each point.
     pub(crate) fn pilots(&mut self, keys: &[Key]) -> Result<HashMap<Key, Estimate>> {
-        let mut estimates = HashMap::new();
-        let mut pending: Vec<(Key, Setting)> = keys
-            .iter()
-            .map(|k| {
-                let stop = self.ramp_end(k) + PILOT_SPAN_S;
-                (
-                    *k,
-                    Setting {
-                        step: stop / PILOT_POINTS,
-                        stop,
-                    },
-                )
-            })
-            .collect();
-        for round in 0..PILOT_ROUNDS {
-            if pending.is_empty() {
-                break;
-            }
-            let runs = pending
-                .iter()
-                .map(|(k, s)| self.timing_run(k, s, &self.tag(&format!("pilot{round}"), k)))
-                .collect::<Result<Vec<_>>>()?;
-            let outcomes = self.run(&runs, &format!("pilots {}", round + 1))?;
-            let mut next = Vec::new();
-            for ((key, setting), outcome) in pending.iter().zip(&outcomes) {
-                let printed = self.printed(outcome);
-                self.counts.pilots += 1;
-                match judge_pilot(&printed, setting, self.span()) {
-                    None => {
-                        let Printed::Switched(m) = printed else {
-                            unreachable!("a pilot is done only once its output switched")
-                        };
-                        estimates.insert(
-                            *key,
-                            Estimate {
-                                edge: output_edge(&m, self.span()),
-                                window: m.window,
-                            },
-                        );
-                    }
-                    Some(setting) => next.push((*key, setting)),
-                }
-            }
-            pending = next;
-        }
-        if let Some((key, setting)) = pending.first() {
-            return Err(self.failure(format!(
-                "{}: after {PILOT_ROUNDS} pilot runs, the last to {:e} s, the output edge is still not resolved",
-                self.describe(key),
-                setting.stop
-            )));
-        }
-        Ok(estimates)
+        Ok(self.pilot_rounds(keys)?.into_iter().collect())
     }
 
     /// The kit's grid of every table, each point estimated between pilots at the smallest
@@ -685,6 +590,66 @@ impl Characterizer<'_> {
     }
 }
 
+impl Judged for Key {
+    type Measured = Measured;
+    type Estimate = Estimate;
+
+    const PREFIXES: [&'static str; 2] = ["t", "r"];
+    const PILOT_PREFIX: &'static str = "pilot";
+    const PILOT_LABEL: &'static str = "pilots";
+    const EVENT: &'static str = "edge";
+    const UNRESOLVED: &'static str = "the output edge is still not resolved";
+
+    fn ramp_end(&self, c: &Characterizer<'_>) -> f64 {
+        c.ramp_end(self)
+    }
+
+    fn run(&self, c: &Characterizer<'_>, setting: &Setting, prefix: &str) -> Result<Run> {
+        c.timing_run(self, setting, &c.tag(prefix, self))
+    }
+
+    fn judge(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Result<Verdict<Measured>> {
+        let printed = c.printed(outcome);
+        Ok(c.judge(self, &printed, setting))
+    }
+
+    fn judge_pilot(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Pilot<Estimate> {
+        let printed = c.printed(outcome);
+        match judge_pilot(&printed, setting, c.span()) {
+            None => {
+                let Printed::Switched(m) = printed else {
+                    unreachable!("a pilot is done only once its output switched")
+                };
+                Pilot::Done(Estimate {
+                    edge: output_edge(&m, c.span()),
+                    window: m.window,
+                })
+            }
+            Some(next) => Pilot::Again(next),
+        }
+    }
+
+    fn describe(&self, c: &Characterizer<'_>) -> String {
+        c.describe(self)
+    }
+
+    const STEP_PREFIXES: [&'static str; 2] = ["coarse", "half"];
+
+    fn coarsest(&self, c: &Characterizer<'_>, measured: &Measured) -> Setting {
+        Setting {
+            step: STEP_MARGIN * STEP_FRACTION * output_edge(measured, c.span()),
+            stop: STOP_MARGIN * measured.window,
+        }
+    }
+
+    fn figures(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Option<Sample> {
+        match c.printed(outcome) {
+            Printed::Switched(m) if finished(m.window, m.end_time, setting) => Some(c.sample_from(self, &m)),
+            _ => None,
+        }
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -763,7 +728,7 @@ mod tests {
         assert!(window_too_short(1.001e-9, 1e-9));
     }
 
-    fn judged(m: Measured, setting: Setting) -> Verdict {
+    fn judged(m: Measured, setting: Setting) -> Verdict<Measured> {
         judge(&Printed::Switched(m), &setting, 0.11e-9, 0.6, 1.8, true)
     }
 

@@ -1,0 +1,177 @@
+use super::Characterizer;
+use super::transient::{Miss, PILOT_POINTS, PILOT_ROUNDS, PILOT_SPAN_S, PRINTED_PRECISION, Sample, Setting};
+use crate::error::Result;
+use crate::spice::Run;
+use crate::spice::pool::Outcome;
+
+/// What the judge of a run decides.
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) enum Verdict<M> {
+    Accept(M),
+    Rerun(Setting, Miss),
+    Fail(String),
+}
+
+/// What the judge of a pilot decides.
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) enum Pilot<E> {
+    Done(E),
+    Again(Setting),
+}
+
+/// A point that runs under the step and window rules: a table point, or an input edge
+/// that switches no output.
+pub(crate) trait Judged: Copy {
+    type Measured;
+    type Estimate;
+
+    /// tag prefixes of a first run and of its rerun
+    const PREFIXES: [&'static str; 2];
+    const PILOT_PREFIX: &'static str;
+    const PILOT_LABEL: &'static str;
+    /// what sets the step, in messages
+    const EVENT: &'static str;
+    /// why a pilot out of tries failed, in messages
+    const UNRESOLVED: &'static str;
+    /// tag prefixes of the step check's coarse and half runs
+    const STEP_PREFIXES: [&'static str; 2];
+
+    fn ramp_end(&self, c: &Characterizer<'_>) -> f64;
+    fn run(&self, c: &Characterizer<'_>, setting: &Setting, prefix: &str) -> Result<Run>;
+    fn judge(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting)
+    -> Result<Verdict<Self::Measured>>;
+    fn judge_pilot(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Pilot<Self::Estimate>;
+    fn describe(&self, c: &Characterizer<'_>) -> String;
+
+    /// The coarsest setting that a run with this measurement accepts.
+    fn coarsest(&self, c: &Characterizer<'_>, measured: &Self::Measured) -> Setting;
+
+    /// The figures of a step-check run, or none where it did not finish within its stop.
+    fn figures(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Option<Sample>;
+}
+
+/// A run that printed its window inside the stop and ran up to the stop.
+pub(crate) fn finished(window: f64, end_time: f64, setting: &Setting) -> bool {
+    window <= setting.stop && end_time >= setting.stop * (1.0 - PRINTED_PRECISION)
+}
+
+impl Characterizer<'_> {
+    /// Coarse runs that find the estimate of each point, each repeated with the setting that
+    /// its judge asks for. Their values go into no table, and a point out of tries fails the
+    /// cell.
+    pub(crate) fn pilot_rounds<K: Judged>(&mut self, keys: &[K]) -> Result<Vec<(K, K::Estimate)>> {
+        let mut estimates = Vec::new();
+        let mut pending: Vec<(K, Setting)> = keys
+            .iter()
+            .map(|k| {
+                let stop = k.ramp_end(self) + PILOT_SPAN_S;
+                (
+                    *k,
+                    Setting {
+                        step: stop / PILOT_POINTS,
+                        stop,
+                    },
+                )
+            })
+            .collect();
+        for round in 0..PILOT_ROUNDS {
+            if pending.is_empty() {
+                break;
+            }
+            let prefix = format!("{}{round}", K::PILOT_PREFIX);
+            let runs = pending
+                .iter()
+                .map(|(k, s)| k.run(self, s, &prefix))
+                .collect::<Result<Vec<_>>>()?;
+            let outcomes = self.run(&runs, &format!("{} {}", K::PILOT_LABEL, round + 1))?;
+            let mut next = Vec::new();
+            for ((key, setting), outcome) in pending.iter().zip(&outcomes) {
+                self.counts.pilots += 1;
+                match key.judge_pilot(self, outcome, setting) {
+                    Pilot::Done(estimate) => estimates.push((*key, estimate)),
+                    Pilot::Again(setting) => next.push((*key, setting)),
+                }
+            }
+            pending = next;
+        }
+        if let Some((key, setting)) = pending.first() {
+            return Err(self.failure(format!(
+                "{}: after {PILOT_ROUNDS} pilot runs, the last to {:e} s, {}",
+                key.describe(self),
+                setting.stop,
+                K::UNRESOLVED
+            )));
+        }
+        Ok(estimates)
+    }
+
+    /// Runs points with their settings, runs again each one that missed the step or window
+    /// rule, and fails the cell when a rerun misses too or a run breaks another rule. The
+    /// failed run is written out as a deck of its own.
+    pub(crate) fn judged_runs<K: Judged>(
+        &mut self,
+        jobs: Vec<(K, Setting)>,
+        label: &str,
+    ) -> Result<Vec<(K, Setting, K::Measured)>> {
+        let mut accepted = Vec::new();
+        let mut pending = jobs;
+        for (attempt, prefix) in K::PREFIXES.iter().enumerate() {
+            if pending.is_empty() {
+                break;
+            }
+            let runs = pending
+                .iter()
+                .map(|(k, s)| k.run(self, s, prefix))
+                .collect::<Result<Vec<_>>>()?;
+            let name = if attempt == 0 {
+                label.to_string()
+            } else {
+                format!("{label} again")
+            };
+            let outcomes = self.run(&runs, &name)?;
+            let mut again = Vec::new();
+            for (((key, setting), outcome), run) in pending.iter().zip(&outcomes).zip(&runs) {
+                match key.judge(self, outcome, setting)? {
+                    Verdict::Accept(measured) => accepted.push((*key, *setting, measured)),
+                    Verdict::Rerun(next, miss) if attempt == 0 => {
+                        match miss {
+                            Miss::CoarseStep => self.counts.coarse_step_reruns += 1,
+                            Miss::ShortWindow => self.counts.short_window_reruns += 1,
+                        }
+                        again.push((*key, next));
+                    }
+                    Verdict::Rerun(_, miss) => {
+                        let rule = match miss {
+                            Miss::CoarseStep => format!("its step is still too coarse for the measured {}", K::EVENT),
+                            Miss::ShortWindow => "its window still ends after the stop time".to_string(),
+                        };
+                        return Err(self.failed_run(run, format!("{}: after a rerun {rule}", key.describe(self))));
+                    }
+                    Verdict::Fail(message) => {
+                        return Err(self.failed_run(run, format!("{}: {message}", key.describe(self))));
+                    }
+                }
+            }
+            pending = again;
+        }
+        Ok(accepted)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_run_finishes_with_its_window_inside_and_its_end_at_the_stop() {
+        let setting = Setting {
+            step: 1e-12,
+            stop: 2e-9,
+        };
+        assert!(finished(2e-9, 2e-9, &setting));
+        assert!(!finished(2.001e-9, 2e-9, &setting));
+        // ngspice prints six digits, so the end may sit just below the stop
+        assert!(finished(1e-9, 1.99999e-9, &setting));
+        assert!(!finished(1e-9, 1.9999e-9, &setting));
+    }
+}
