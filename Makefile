@@ -1,6 +1,10 @@
 # Characterisation flow of uxtc
-CELLS := a21oi_1 mux2_2 nand3_4 o2bb2ai_1 clkbuf_8 inv_1 nand2_1
+CELLS := a21oi_1 mux2_2 fa_1 nand3_4 o2bb2ai_1 clkbuf_8 inv_1 nand2_1
 POINTS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
+
+# Cell points that are left out of the written libraries, each listed with its reason in
+# signoff/pending
+LEFT_OUT := tt_n40C_1v80/fa_1
 JOBS ?= 2
 EXTRACTED := a21oi_1 mux2_2 fa_1 nand3_4 o2bb2ai_1 clkbuf_8 inv_1 nand2_1
 
@@ -17,6 +21,7 @@ CONFIG := $(wildcard config/*.toml)
 
 LIBRARIES := $(foreach p,$(POINTS),build/lib/$(p).lib)
 
+cells_at = $(filter-out $(patsubst $(1)/%,%,$(filter $(1)/%,$(LEFT_OUT))),$(CELLS))
 sampled = $(and $(filter $(1),$(SAMPLE_POINTS)),$(filter $(2),$(SAMPLE_CELLS)))
 per_cell = $(if $(call sampled,$(1),$(2)),build/lib,liberty)/$(1)/$(PREFIX)$(2).lib
 
@@ -40,23 +45,19 @@ $(foreach p,$(POINTS),$(foreach c,$(CELLS),$(eval $(call cell_rule,$(p),$(c)))))
 
 # Merged library per point, from the sample's fresh files and the committed ones. A
 # committed file must come from this tree's sources, decks, configuration and netlist.
-committed = $(filter liberty/%,$(foreach c,$(CELLS),$(call per_cell,$(1),$(c))))
+committed = $(filter liberty/%,$(foreach c,$(call cells_at,$(1)),$(call per_cell,$(1),$(c))))
 define merge_rule
-build/lib/$(1).lib: $(UXTC) $(foreach c,$(CELLS),$(call per_cell,$(1),$(c)))
+build/lib/$(1).lib: $(UXTC) $(foreach c,$(call cells_at,$(1)),$(call per_cell,$(1),$(c)))
 	$(UXTC) check-inputs $(call committed,$(1))
-	$(UXTC) merge --point $(1) --output $$@ $(foreach c,$(CELLS),$(call per_cell,$(1),$(c)))
+	$(UXTC) merge --point $(1) --output $$@ $(foreach c,$(call cells_at,$(1)),$(call per_cell,$(1),$(c)))
 endef
 $(foreach p,$(POINTS),$(eval $(call merge_rule,$(p))))
 
 # Every per-cell file characterised afresh and committed. Sign-off's rebuilt check holds
 # the sample's committed files to CI's fresh ones.
-liberty: $(foreach p,$(POINTS),$(foreach c,$(CELLS),build/lib/$(p)/$(PREFIX)$(c).lib))
-	@for point in $(POINTS); do \
-	  mkdir -p liberty/$$point && \
-	  for cell in $(CELLS); do \
-	    cp build/lib/$$point/$(PREFIX)$$cell.lib build/lib/$$point/$(PREFIX)$$cell.json liberty/$$point/ || exit 1; \
-	  done; \
-	done
+liberty: $(foreach p,$(POINTS),$(foreach c,$(call cells_at,$(p)),build/lib/$(p)/$(PREFIX)$(c).lib))
+	@$(foreach p,$(POINTS),mkdir -p liberty/$(p) && \
+	  $(foreach c,$(call cells_at,$(p)),cp build/lib/$(p)/$(PREFIX)$(c).lib build/lib/$(p)/$(PREFIX)$(c).json liberty/$(p)/ &&) true &&) true
 
 # Extraction from the kit's layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

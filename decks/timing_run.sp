@@ -6,16 +6,12 @@ option gmin={gmin} method={method} reltol={reltol} trtol={trtol} itl1={itl1}
 tran {step} {stop} 0 {step}
 let points = length(time)
 let end_time = time[points - 1]
-let settled = v({output})[points - 1]
-if settled {beyond} {last_level}
+let crossed = 1
+{crossings}
+if crossed eq 1
 meas tran delay trig v({pin}) val={input_mid} {input_edge}=1 targ v({output}) val={output_mid} {output_edge}=1
-meas tran slew_first when v({output})={first_level} {output_edge}=1
-meas tran slew_last when v({output})={last_level} {output_edge}=1
-let transition = slew_last - slew_first
-let window = slew_last + {window_edges} * transition / {slew_span}
-if window lt {ramp_end}
 let window = {ramp_end}
-end
+{edges}
 if window lt {minimum_window}
 let window = {minimum_window}
 end
@@ -28,8 +24,8 @@ meas tran charge_vpb integ i(vpb) from=0 to=$&window_end
 meas tran charge_input integ i(vin_{pin}) from=0 to=$&window_end
 meas tran total_vpwr integ i(vpwr) from=0 to=$&end_time
 meas tran total_vpb integ i(vpb) from=0 to=$&end_time
-echo "UXTC {tag} $&delay $&transition $&slew_last $&window $&charge_vpwr $&charge_vpb $&charge_input $&total_vpwr $&total_vpb $&settled $&end_time $&points"
+echo "UXTC {tag} $&delay $&window $&charge_vpwr $&charge_vpb $&charge_input $&total_vpwr $&total_vpb $&end_time $&points {edge_values}"
 else
-echo "UXTC {tag}.still $&settled $&end_time $&points"
+echo "UXTC {tag}.still $&end_time $&points {settled_values}"
 end
 destroy all

@@ -121,7 +121,9 @@ grouping change that followed the first release.
      - high
      - Subtract the load energy of every rising output and divide what is
        left among the outputs that switch.
-     - not built yet (fa_1)
+     - ``a_two_output_event_is_split_once_in_either_order_of_its_edges``,
+       ``a_one_output_event_keeps_the_whole_energy_for_either_edge``,
+       ``fa_1_internal_energy_in_opensta_matches_ngspice``
    * - R15
      - Input edges that leave every output still draw supply charge and are
        never characterised. The probe decks in ``tests/cases/review/`` draw
@@ -235,7 +237,8 @@ probes and arithmetic, which we read but did not run again.
      - medium
      - Take the shortest edge and the latest window over the outputs that
        switch, and judge each output by both rerun rules.
-     - not built yet (fa_1), with its row in ``signoff/pending``
+     - ``a_two_output_run_takes_the_shorter_edge_and_the_later_window_in_either_order``,
+       ``an_other_output_left_off_its_rail_fails_naming_it``
    * - D5
      - At tt_n40C_1v20, a21oi_1's leakage at gmin 1e-18 with every input high
        fails Newton, gmin and source stepping, and ngspice's transient
@@ -307,9 +310,11 @@ probes again. E6 showed in our own step check before the fix.
    * - E4
      - fa_1 stands in sign-off's cell list but in no library.
      - medium
-     - No change. Its ``present`` rows in ``signoff/pending`` stand for it
-       until fa_1 is characterised.
-     - sign-off's liberty check, which reports those rows as open
+     - No change. Its ``present`` rows in ``signoff/pending`` stood for it
+       until fa_1 was characterised. fa_1 is now in the libraries at
+       tt_025C_1v80 and tt_125C_1v80, and its row at tt_n40C_1v80 names why
+       it is left out there.
+     - sign-off's liberty check, which reports that row as open
    * - E5
      - Outside the sample, a committed file made before a method change
        passes CI. clkbuf_8's A rise energy at tt_n40C_1v80 (0.01 ns, 0.91 pF)
@@ -328,3 +333,62 @@ probes again. E6 showed in our own step check before the fix.
      - mux2_2 joins the step check in ``make test``. All seven cells were
        step-checked at four points once, as the README reports.
      - ``make test``
+
+Review of fa_1's two outputs
+----------------------------
+
+One fresh reviewer read the issue on fa_1, the plan and the first draft of the
+method section on cells with two outputs, which then held the other output at
+the fourth load of its index. The reviewer simulated all 24 input events of fa_1
+at tt_025C_1v80 over five load pairs and three slews, and ran OpenSTA on a copy
+of our library. We read the reviewer's report and did not run its decks again.
+Our own OpenSTA test runs the cases of F1 and F3. The first holds, and the
+second misses with other figures than the reviewer's (13.31 against 12.26 fJ a
+toggle, where the reviewer had 5.0% over a cycle). F4 showed in our second
+simulation and in sign-off's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Read from the draft, each energy table would take its slowest entry.
+       SUM's tables would then hold the A-falling events, and OpenSTA would
+       give 43.9 fJ a cycle against 27.7 fJ in ngspice with B and CIN low.
+     - high
+     - No change to the method, which already writes the mean over the
+       pin's side states of either sense. The section now says so.
+     - ``fa_1_internal_energy_in_opensta_matches_ngspice`` with A toggling
+       and B and CIN low (13.80 against 13.77 fJ a toggle)
+   * - F2
+     - Inputs held by ``set_case_analysis`` or ``set_logic_one`` keep
+       OpenSTA's default activity of 0.1. The probe event then came out 19%
+       low and A with B and CIN low 65% high.
+     - medium
+     - The script holds each input by ``set_power_activity`` with an
+       activity of 0 and a duty of 1 or 0, and the test checks OpenSTA's
+       switching power against the outputs that toggle.
+     - ``fa_1_internal_energy_in_opensta_matches_ngspice``
+   * - F3
+     - One table per output, edge and related pin cannot follow the side
+       state. With CIN toggling and A and B high, only SUM switches, and the
+       mean over SUM's CIN states is above ngspice.
+     - medium
+     - No fix within one group per related pin, since OpenSTA gives every
+       group of a related pin its full weight. The case is in the test as a
+       listed miss.
+     - the listed miss in ``fa_1_internal_energy_in_opensta_matches_ngspice``
+   * - F4
+     - The other output's load moves SUM's delay by up to -1.6% at 156.6 fF
+       and +1.7% at 0.5 fF against the draft's 8.85 fF. A light COUT is the
+       usual case, since in a ripple adder COUT drives one CIN of 4.8 fF.
+     - low
+     - The other output takes the smallest load of its index, which gives
+       SUM the slower case. fa_1's largest delay or slew error against
+       sign-off fell from 2.7% to 2.2%, for 58% more ngspice time.
+     - ``fa_1_delay_moves_little_with_the_other_outputs_load``

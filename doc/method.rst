@@ -158,6 +158,64 @@ is measured once per table at the kit's fourth slew and fourth load, in the
 state that set that entry, by one run to ten times W. The sidecar reports the
 energy between W and 10 W and its share of the entry, without a gate.
 
+Cells with two outputs
+----------------------
+
+fa_1 has two outputs, and an edge of one input can switch both. With B high
+and CIN low, a rising A makes COUT rise and SUM fall. Each side state of an
+input is listed once for every output that it switches, so A, B and CIN each
+have six entries over their four side states. Each timing table (output,
+related pin, sense and edge) takes the slowest of its own entries, so COUT's
+table and SUM's table can rest on different states at the same point.
+
+A run of one output's table sweeps that output's load and holds every other
+output at a fixed load, the smallest of that output's own index in the kit
+(0.5 fF on COUT and on SUM). The run measures every output that the edge
+switches. Its maximum step follows the shortest of their edges, its window
+ends at the latest of their window ends, and each of them must cross both slew
+thresholds and settle at its rail. A run in which an output that should switch
+stays still fails the cell with its deck, as does any other broken rule.
+
+A heavier COUT makes SUM switch sooner, so the smallest load gives SUM's tables
+the slower case. The second simulation
+``fa_1_delay_moves_little_with_the_other_outputs_load`` moves the other output
+to the last load of its index at tt_025C_1v80, with A rising at 0.122 ns, B low
+and CIN high. COUT's rise delay of 246.5 ps moved by -0.002% with SUM at
+155.6 fF, and SUM's fall delay of 464.3 ps moved by -1.15% with COUT at
+156.6 fF. Sign-off loads both outputs alike. With the other output at the
+fourth load of its index (8.85 fF) instead, our SUM tables came out up to 2.7%
+faster than sign-off's runs at the smallest loads, and with 0.5 fF the largest
+error over fa_1's delay and slew items fell to 2.2%. The lighter load costs
+time, since the light output's fast edge sets the step of every run: fa_1 took
+1,350 s of ngspice CPU time at tt_025C_1v80 against 856 s with 8.85 fF.
+
+The supply energy of such an event belongs to both outputs. OpenSTA adds the
+internal power of every output pin, so each table takes a share. We subtract
+the leakage and the load energy of every output that rises, and divide the rest
+evenly among the outputs that switch. An edge that switches one output keeps
+the whole internal energy. In the probe deck ``tests/cases/review/fa_1_rise.sp``
+(25 C, 10 fF on each output), the event draws 49.8 fJ and leaves 17.4 fJ of
+internal energy, 8.7 fJ for each output, where two tables that took the whole
+supply energy would have added up to 67.2 fJ. As for every cell, each
+``internal_power`` entry is the mean over the pin's side states that switch the
+output in that edge, of either sense, whatever the timing tables picked. For
+SUM from A that mixes two states in which SUM alone switches with two in which
+COUT switches too. The tails in the sidecar are those of the whole event.
+
+The test ``fa_1_internal_energy_in_opensta_matches_ngspice`` holds the split to
+OpenSTA. ``scripts/fa_1_energy.tcl`` powers a one-cell netlist with the
+committed tt_025C_1v80 library, one input toggling once per 10 ns period with a
+0.1 ns slew, the other inputs held by an activity of 0 and a duty of 1 or 0,
+and 10 fF on each output. OpenSTA takes the mean of a rising and a falling
+toggle, so each ngspice deck runs one of each and integrates the supply power
+itself. The test also holds OpenSTA's switching power to the outputs that
+toggle, which shows that it took the held inputs as set. The event of the
+specification, A toggling with B high and CIN low, must agree within 5% or
+1 fJ, and so must A toggling with B and CIN low. CIN toggling with A and B high
+is a listed miss: SUM's CIN tables are the mean over four side states, two of
+which also switch COUT and keep half the event, and one table per output, edge
+and related pin cannot follow the state.
+
 Edges that switch no output
 ---------------------------
 
@@ -237,7 +295,14 @@ Leakage and capacitance
 
 Leakage is the DC power that all sources deliver to the cell, supplies, wells
 and inputs, from an operating point at gmin 1e-15. Every state is repeated at
-gmin 1e-18, and a state that moves by more than 5% or 1 pW fails the cell.
+gmin 1e-18, and a state that moves by more than 5% or 1 pW fails the cell. fa_1
+fails this at tt_n40C_1v80 and is left out there. With A, B and CIN high, every
+PMOS device is off, and the four nodes between them in the series stacks keep
+Newton from converging at gmin 1e-18. Gmin and source stepping fail, and
+ngspice's transient fallback prints about 1 uW against 12.24 pW at 1e-15. No
+convergence option that keeps the voltage tolerance mended it in our probes,
+and the test ``fa_1_cold_leakage_fails_with_the_deck`` holds that the cell
+fails rather than takes that value.
 
 Pin capacitance is the input charge over a full swing divided by VDD, rise and
 fall apart. We take it from the timing runs at the kit's fourth slew and fourth
@@ -284,11 +349,6 @@ Parts still to come
 The rules below come from the second design review and bind the parts that are
 not built yet.
 
-* fa_1 switches two outputs in one transient. The load energy of every rising
-  output is subtracted from the supply energy, and the rest is divided among
-  the outputs that switch, so that OpenSTA's sum of internal power over the
-  outputs counts the event once. The step and window of such a run take the
-  shortest edge and the latest window over the outputs that switch.
 * The own power check covers the energy of edges that switch no output too.
 * The temperature study and the histograms name their reference point and the
   49 compared entries by the kit's own slew and load values, and look them up

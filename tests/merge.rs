@@ -149,7 +149,9 @@ fn a_sidecar_of_other_inputs_fails_with_its_path() {
     let text = std::fs::read_to_string(&sidecar).unwrap();
     let value: serde_json::Value = serde_json::from_str(&text).unwrap();
     let digest = value["inputs"].as_str().unwrap();
-    let other = format!("0{}", &digest[1..]);
+    // another first digit, whatever the digest starts with
+    let first = if digest.starts_with('0') { '1' } else { '0' };
+    let other = format!("{first}{}", &digest[1..]);
     std::fs::write(&sidecar, text.replace(digest, &other)).unwrap();
     let (ok, text) = check_inputs(&folder, &[A21OI, NAND3]);
     assert!(!ok);

@@ -43,18 +43,32 @@ fn relative(ours: f64, second: f64) -> f64 {
     (ours - second).abs() / second.abs()
 }
 
-fn built_cell(variable: &str, cell: &str) -> uxtempcorrelate::model::CellModel {
-    let library = std::env::var(variable).unwrap_or_else(|_| {
-        format!(
-            "{}/build/lib/tt_025C_1v80/sky130_fd_sc_hd__{cell}.lib",
-            env!("CARGO_MANIFEST_DIR")
-        )
-    });
-    let group = reader::read_file(Path::new(&library))
-        .unwrap_or_else(|e| panic!("{e}: run `make build/lib/tt_025C_1v80/sky130_fd_sc_hd__{cell}.lib` first"));
+fn cell_from(variable: &str, default: String, hint: &str) -> uxtempcorrelate::model::CellModel {
+    let library = std::env::var(variable).unwrap_or(default);
+    let group = reader::read_file(Path::new(&library)).unwrap_or_else(|e| panic!("{e}: {hint}"));
     writer::cells_from_library(&group)
         .expect("our library reads back")
         .remove(0)
+}
+
+fn built_cell(variable: &str, cell: &str) -> uxtempcorrelate::model::CellModel {
+    let path = format!("build/lib/tt_025C_1v80/sky130_fd_sc_hd__{cell}.lib");
+    cell_from(
+        variable,
+        format!("{}/{path}", env!("CARGO_MANIFEST_DIR")),
+        &format!("run `make {path}` first"),
+    )
+}
+
+fn committed_cell(variable: &str, cell: &str) -> uxtempcorrelate::model::CellModel {
+    cell_from(
+        variable,
+        format!(
+            "{}/liberty/tt_025C_1v80/sky130_fd_sc_hd__{cell}.lib",
+            env!("CARGO_MANIFEST_DIR")
+        ),
+        "the committed file is missing",
+    )
 }
 
 fn library_cell() -> uxtempcorrelate::model::CellModel {
@@ -317,4 +331,52 @@ destroy all
             spread[s]
         );
     }
+}
+
+/// fa_1's tables run with the other output at the smallest load of its index. The second
+/// simulation moves that output to the last load of its index, in the state that sets both
+/// tables at the reference point, and reports how far each table's delay moves.
+#[test]
+fn fa_1_delay_moves_little_with_the_other_outputs_load() {
+    let cell = committed_cell("UXTC_FA_1_LIBRARY", "fa_1");
+    let (slew, cout_load, sum_load) = (0.122474, 0.00884774, 0.00882184);
+    let arc = |output: &str, sense: &str| {
+        cell.outputs
+            .iter()
+            .find(|o| o.name == output)
+            .expect("an output")
+            .arcs
+            .iter()
+            .find(|a| a.related_pin == "A" && a.sense.liberty_name() == sense)
+            .expect("an A arc")
+            .clone()
+    };
+    let [cout_fixed, cout_heavy, sum_fixed, sum_heavy] = second_simulation("fa_1_other_load.sp", "OTHER", 4)[..] else {
+        unreachable!()
+    };
+
+    // the runs at the fixed load are the tables' entries
+    let cout_table = arc("COUT", "positive_unate").cell_rise.interpolate(slew, cout_load);
+    let sum_table = arc("SUM", "negative_unate").cell_fall.interpolate(slew, sum_load);
+    assert!(
+        relative(cout_table, cout_fixed * 1e9) < 0.001,
+        "COUT cell_rise {cout_table} against {}",
+        cout_fixed * 1e9
+    );
+    assert!(
+        relative(sum_table, sum_fixed * 1e9) < 0.001,
+        "SUM cell_fall {sum_table} against {}",
+        sum_fixed * 1e9
+    );
+
+    // Half of sign-off's 5% leaves the rest to the interpolation between index values.
+    let cout_move = 100.0 * (cout_heavy - cout_fixed) / cout_fixed;
+    let sum_move = 100.0 * (sum_heavy - sum_fixed) / sum_fixed;
+    eprintln!(
+        "COUT delay moves by {cout_move:.3}% with SUM at its last load, SUM delay by {sum_move:.3}% with COUT at its last load"
+    );
+    assert!(
+        cout_move.abs() < 2.5 && sum_move.abs() < 2.5,
+        "{cout_move}% and {sum_move}%"
+    );
 }

@@ -89,6 +89,8 @@ pub struct Characterized {
 struct Templates {
     cell: Template,
     timing: Template,
+    timing_edge: Template,
+    timing_crossing: Template,
     leakage: Template,
     still: Template,
 }
@@ -99,6 +101,9 @@ pub struct Characterizer<'a> {
     templates: Templates,
     circuit: Circuit,
     pins: Vec<PinPlan>,
+    /// load of each output while another output's table runs, in farads: the smallest of
+    /// its own index, where the other output's table is slowest
+    fixed_loads: BTreeMap<String, f64>,
     still: still::StillPlan,
     samples: HashMap<Key, Sampled>,
     leakage_w: BTreeMap<Vec<bool>, f64>,
@@ -110,12 +115,26 @@ impl<'a> Characterizer<'a> {
         let templates = Templates {
             cell: Template::load(&job.decks, "cell.sp")?,
             timing: Template::load(&job.decks, "timing_run.sp")?,
+            timing_edge: Template::load(&job.decks, "timing_edge.sp")?,
+            timing_crossing: Template::load(&job.decks, "timing_crossing.sp")?,
             leakage: Template::load(&job.decks, "leakage_run.sp")?,
             still: Template::load(&job.decks, "still_run.sp")?,
         };
         let ports = subckt_ports(&job.netlist, job.cell)?;
         let pins = states::pin_plans(job.cell)?;
         let circuit = circuit(job, &templates.cell, &ports)?;
+        let fixed_loads = job
+            .cell
+            .outputs
+            .iter()
+            .map(|o| {
+                let (_, loads) = job.kit.grid(&job.cell.name, &o.name).map_err(Error::Kit)?;
+                let smallest = loads
+                    .first()
+                    .ok_or_else(|| Error::Kit(format!("{} has no loads", o.name)))?;
+                Ok((o.name.clone(), smallest * 1e-12))
+            })
+            .collect::<Result<BTreeMap<_, _>>>()?;
         let still = job
             .cell
             .inputs
@@ -128,6 +147,7 @@ impl<'a> Characterizer<'a> {
             templates,
             circuit,
             pins,
+            fixed_loads,
             still,
             samples: HashMap::new(),
             leakage_w: BTreeMap::new(),
@@ -330,6 +350,91 @@ mod tests {
         assert_eq!(outputs[0], outputs[1]);
         let delay_ps = outputs[0].1[0] * 1e12;
         assert!((delay_ps - 502.6).abs() < 2.0, "A1 fall delay {delay_ps} ps");
+    }
+
+    /// fa_1 is left out at tt_n40C_1v80: with A, B and CIN high, the four nodes between
+    /// its off PMOS stacks keep Newton from converging at gmin 1e-18, and ngspice's
+    /// transient fallback prints about 1 uW against 12.24 pW at 1e-15. The cell must fail
+    /// with the deck rather than take that value.
+    #[test]
+    fn fa_1_cold_leakage_fails_with_the_deck() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = Config::load(&root.join("config")).unwrap();
+        let point = config.point("tt_n40C_1v80", false).unwrap();
+        let cell = config.cell("fa_1").unwrap();
+        let kit = crate::kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name)).unwrap();
+        let folder = root.join("target/tmp/cold_fa_1");
+        let _ = std::fs::remove_dir_all(&folder);
+        let simulator = Simulator::new(&folder.join("run"), &folder.join("cache"), &config.kit.models, 2).unwrap();
+        let job = Job::new(
+            &config,
+            &kit,
+            point,
+            cell,
+            &root.join("tests/cases"),
+            &root.join("decks"),
+            folder.join("decks"),
+        );
+        let mut characterizer = Characterizer::new(&job, &simulator).unwrap();
+        let error = characterizer.leakage().unwrap_err().to_string();
+        simulator.finish().unwrap();
+        assert!(error.contains("did not converge"), "{error}");
+        assert!(error.contains("failed/leak7b.sp"), "{error}");
+    }
+
+    /// fa_1 with SUM held low: an edge of A with B high and CIN low must switch SUM as
+    /// well as COUT, and a run in which SUM stays still fails the cell with its deck.
+    #[test]
+    fn an_output_that_should_switch_and_stays_still_fails_with_the_deck() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = Config::load(&root.join("config")).unwrap();
+        let point = config.point("tt_025C_1v80", false).unwrap();
+        let cell = config.cell("fa_1").unwrap();
+        let kit = crate::kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name)).unwrap();
+        let folder = root.join("target/tmp/stuck_sum");
+        let _ = std::fs::remove_dir_all(&folder);
+        let simulator = Simulator::new(&folder.join("run"), &folder.join("cache"), &config.kit.models, 2).unwrap();
+        let job = Job::new(
+            &config,
+            &kit,
+            point,
+            cell,
+            &root.join("tests/cases/stuck_sum"),
+            &root.join("decks"),
+            folder.join("decks"),
+        );
+        let mut characterizer = Characterizer::new(&job, &simulator).unwrap();
+        let plan = &characterizer.pins[0];
+        let state = plan
+            .states
+            .iter()
+            .position(|(side, output, _)| output == "COUT" && side["B"] && !side["CIN"])
+            .unwrap();
+        for input_edge in [Edge::Rise, Edge::Fall] {
+            let key = Key {
+                pin: 0,
+                state,
+                input_edge,
+                slew: 0.1f64.to_bits(),
+                load: 0.01f64.to_bits(),
+            };
+            let error = characterizer.pilots(&[key]).unwrap_err().to_string();
+            let deck = error
+                .split("(deck ")
+                .nth(1)
+                .and_then(|rest| rest.split(')').next())
+                .unwrap_or_else(|| panic!("no deck in: {error}"));
+            assert!(Path::new(deck).exists(), "{error}");
+            assert!(error.contains("sky130_fd_sc_hd__fa_1"), "{error}");
+            // SUM should fall to where it is held, so its measures find no crossing; a
+            // SUM that should rise never crosses, and the pilots run out of tries
+            let reason = match input_edge {
+                Edge::Rise => "failed measure",
+                Edge::Fall => "still not crossed",
+            };
+            assert!(error.contains(reason), "{error}");
+        }
+        simulator.finish().unwrap();
     }
 
     /// At 100 Newton iterations, mux2_2's operating point with A0 and A1 high and S low at

@@ -74,6 +74,7 @@ impl Characterizer<'_> {
                 )
             })
             .collect();
+        let mut last_runs = Vec::new();
         for round in 0..PILOT_ROUNDS {
             if pending.is_empty() {
                 break;
@@ -85,22 +86,28 @@ impl Characterizer<'_> {
                 .collect::<Result<Vec<_>>>()?;
             let outcomes = self.run(&runs, &format!("{} {}", K::PILOT_LABEL, round + 1))?;
             let mut next = Vec::new();
-            for ((key, setting), outcome) in pending.iter().zip(&outcomes) {
+            last_runs.clear();
+            for (((key, setting), outcome), run) in pending.iter().zip(&outcomes).zip(runs) {
                 self.counts.pilots += 1;
                 match key.judge_pilot(self, outcome, setting) {
                     Pilot::Done(estimate) => estimates.push((*key, estimate)),
-                    Pilot::Again(setting) => next.push((*key, setting)),
+                    Pilot::Again(setting) => {
+                        next.push((*key, setting));
+                        last_runs.push(run);
+                    }
                 }
             }
             pending = next;
         }
-        if let Some((key, setting)) = pending.first() {
-            return Err(self.failure(format!(
-                "{}: after {PILOT_ROUNDS} pilot runs, the last to {:e} s, {}",
-                key.describe(self),
-                setting.stop,
-                K::UNRESOLVED
-            )));
+        if let (Some((key, _)), Some(run)) = (pending.first(), last_runs.first()) {
+            return Err(self.failed_run(
+                run,
+                format!(
+                    "{}: after {PILOT_ROUNDS} pilot runs, {}",
+                    key.describe(self),
+                    K::UNRESOLVED
+                ),
+            ));
         }
         Ok(estimates)
     }

@@ -1,7 +1,7 @@
 use super::Characterizer;
 use super::mean;
 use super::states::{Key, TablePlan, input_edge, slowest};
-use super::transient::{PRINTED_PRECISION, Printed, STEP_FRACTION, Sample, Setting, TAIL_FACTOR, output_edge};
+use super::transient::{PRINTED_PRECISION, Printed, STEP_FRACTION, Sample, Setting, TAIL_FACTOR, shortest_edge};
 use crate::error::Result;
 use crate::model::{Arc, Edge, OutputPin, OutputPower, Point, Sense, State, Table};
 use serde::Serialize;
@@ -16,13 +16,14 @@ pub struct StateRecord {
     pub spread_pct: (f64, f64),
 }
 
-/// Supply energy beyond the window at the reference point, in the state that set it.
+/// Supply energy beyond the window at the reference point, in the state that set it, for
+/// the whole event where the edge switches more than one output.
 #[derive(Debug, Clone, Serialize)]
 pub struct Tail {
     pub window_ns: f64,
     pub extended_to_ns: f64,
     pub energy_fj: f64,
-    /// share of the table entry's internal energy, percent
+    /// share of the event's internal energy, the entry times the outputs that switch, percent
     pub share_pct: f64,
 }
 
@@ -73,9 +74,9 @@ impl Characterizer<'_> {
             let (slew, load) = self.reference(&table.output)?;
             let (state, _) = self.worst_at(table, slew, load);
             let key = table.key(state, slew, load);
-            let sampled = self.samples[&key];
+            let sampled = &self.samples[&key];
             let setting = Setting {
-                step: STEP_FRACTION * output_edge(&sampled.measured, self.span()),
+                step: STEP_FRACTION * shortest_edge(&sampled.measured, self.span()),
                 stop: TAIL_FACTOR * sampled.measured.window,
             };
             jobs.push((key, setting, sampled.sample));
@@ -106,11 +107,12 @@ impl Characterizer<'_> {
             let leakage = self.leakage_of(side, pin, after);
             let beyond = -vdd * ((m.total_vpwr + m.total_vpb) - (m.charge_vpwr + m.charge_vpb));
             let energy = beyond - leakage * (m.end_time - m.window);
+            let event = sample.energy * self.switching(key).len() as f64;
             tails.push(Tail {
                 window_ns: round(m.window * 1e9, 4),
                 extended_to_ns: round(m.end_time * 1e9, 4),
                 energy_fj: round(energy * 1e15, 3),
-                share_pct: round(100.0 * energy * 1e12 / sample.energy.abs().max(1e-9), 1),
+                share_pct: round(100.0 * energy * 1e12 / event.abs().max(1e-9), 1),
             });
         }
         Ok(tails)

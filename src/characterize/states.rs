@@ -36,11 +36,13 @@ impl Key {
     }
 }
 
-/// The side states of one related pin, over every output.
+/// The side states of one related pin, over every output. Each state lists, beside the
+/// output of its tables, every other output that the same edge switches, with its sense.
 #[derive(Debug, Clone)]
 pub(crate) struct PinPlan {
     pub pin: String,
     pub states: Vec<(State, String, Sense)>,
+    pub others: Vec<Vec<(String, Sense)>>,
 }
 
 /// One timing table pair (delay and transition) with its own index.
@@ -172,9 +174,20 @@ pub(crate) fn pin_plans(cell: &CellSpec) -> Result<Vec<PinPlan>> {
                 pin, cell.name
             )));
         }
+        let others = states
+            .iter()
+            .map(|(state, output, _)| {
+                states
+                    .iter()
+                    .filter(|(s, o, _)| s == state && o != output)
+                    .map(|(_, o, sense)| (o.clone(), *sense))
+                    .collect()
+            })
+            .collect();
         pins.push(PinPlan {
             pin: pin.clone(),
             states,
+            others,
         });
     }
     Ok(pins)
@@ -409,6 +422,82 @@ mod tests {
             let (state, delay) = of(&negative);
             assert_eq!(delay, 0.30);
             assert!(negative.contains(&state));
+        }
+    }
+
+    #[test]
+    fn fa_1_lists_every_output_that_the_same_edge_switches() {
+        let (config, _) = a21oi();
+        let plan = plan_of(config.cell("fa_1").unwrap(), "A");
+        assert_eq!(plan.states.len(), 6);
+        for ((state, output, sense), others) in plan.states.iter().zip(&plan.others) {
+            let carry = state["B"] != state["CIN"];
+            match (output.as_str(), carry) {
+                ("COUT", true) => {
+                    assert_eq!(*sense, Sense::PositiveUnate);
+                    assert_eq!(others, &vec![("SUM".to_string(), Sense::NegativeUnate)]);
+                }
+                ("SUM", true) => {
+                    assert_eq!(*sense, Sense::NegativeUnate);
+                    assert_eq!(others, &vec![("COUT".to_string(), Sense::PositiveUnate)]);
+                }
+                ("SUM", false) => {
+                    assert_eq!(*sense, Sense::PositiveUnate);
+                    assert!(others.is_empty());
+                }
+                _ => panic!("{output} switches with {state:?}"),
+            }
+        }
+        let single = plan_of(config.cell("a21oi_1").unwrap(), "B1");
+        assert!(single.others.iter().all(|o| o.is_empty()));
+    }
+
+    #[test]
+    fn each_output_takes_its_own_slowest_state_where_the_two_differ() {
+        let (config, _) = a21oi();
+        let plan = plan_of(config.cell("fa_1").unwrap(), "A");
+        let carry = sense_states(&plan, "COUT", Sense::PositiveUnate);
+        let sum = sense_states(&plan, "SUM", Sense::NegativeUnate);
+        assert_eq!((carry.len(), sum.len()), (2, 2));
+        let side = |k: usize| (plan.states[k].0["B"], plan.states[k].0["CIN"]);
+
+        // One rising A switches both outputs in both states. COUT is slowest with CIN high,
+        // SUM with B high, in either order of the values.
+        for swap in [false, true] {
+            let delay = |k: usize| {
+                let (b, cin) = side(k);
+                let (carry_slow, sum_slow) = if swap { (b, cin) } else { (cin, b) };
+                match plan.states[k].1.as_str() {
+                    "COUT" => {
+                        if carry_slow {
+                            0.30
+                        } else {
+                            0.20
+                        }
+                    }
+                    _ => {
+                        if sum_slow {
+                            0.25
+                        } else {
+                            0.15
+                        }
+                    }
+                }
+            };
+            let pick = |states: &[usize]| {
+                let samples: Vec<Sample> = states.iter().map(|&k| sample(delay(k), 0.05, 0.001)).collect();
+                let (k, entry) = worst(&samples).unwrap();
+                (side(states[k]), entry.delay)
+            };
+            let (carry_side, carry_delay) = pick(&carry);
+            let (sum_side, sum_delay) = pick(&sum);
+            assert_eq!(carry_delay, 0.30);
+            assert_eq!(sum_delay, 0.25);
+            if swap {
+                assert_eq!((carry_side, sum_side), ((true, false), (false, true)));
+            } else {
+                assert_eq!((carry_side, sum_side), ((false, true), (true, false)));
+            }
         }
     }
 

@@ -112,7 +112,7 @@ impl Characterizer<'_> {
         let jobs = keys.iter().map(|k| (*k, pilots[k].setting())).collect();
         self.measure(jobs, "corners")?;
 
-        let measured: Vec<(Key, Measured)> = keys.iter().map(|k| (*k, self.samples[k].measured)).collect();
+        let measured: Vec<(Key, Measured)> = keys.iter().map(|k| (*k, self.samples[k].measured.clone())).collect();
         let mut pairs = self.halved(&measured, "step check")?;
         pairs.extend(self.still_pairs()?);
         Ok(pairs)

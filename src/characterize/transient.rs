@@ -46,9 +46,10 @@ pub const TAIL_FACTOR: f64 = 10.0;
 // ngspice's echo keeps six digits, so a printed time may sit this share below the stop
 pub const PRINTED_PRECISION: f64 = 1e-5;
 
-// Values that a switching run prints, in order
-const SWITCHED_VALUES: usize = 12;
-const STILL_VALUES: usize = 3;
+// Values that a switching run prints before its outputs, and for each output
+const SWITCHED_VALUES: usize = 9;
+const EDGE_VALUES: usize = 3;
+const STILL_VALUES: usize = 2;
 
 /// One table entry in Liberty units: ns and pJ.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize)]
@@ -58,51 +59,71 @@ pub struct Sample {
     pub energy: f64,
 }
 
-/// What a switching run printed, in seconds, volts and coulombs.
+/// The edge of one output in a switching run, in seconds and volts.
 #[derive(Debug, Clone, Copy, PartialEq)]
-pub(crate) struct Measured {
-    pub delay: f64,
+pub(crate) struct OutputEdge {
     /// time between the two slew thresholds, printed whole so that it keeps its digits
     pub transition: f64,
+    /// time of the last slew threshold crossing
     pub last: f64,
+    /// voltage at the stop time
+    pub settled: f64,
+}
+
+/// What a switching run printed, in seconds, volts and coulombs. The first output is the
+/// table's, and the others are every other output that the edge switches.
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) struct Measured {
+    pub delay: f64,
     pub window: f64,
     pub charge_vpwr: f64,
     pub charge_vpb: f64,
     pub charge_input: f64,
     pub total_vpwr: f64,
     pub total_vpb: f64,
-    pub settled: f64,
     pub end_time: f64,
     pub points: f64,
+    pub outputs: Vec<OutputEdge>,
 }
 
 impl Measured {
     fn from_values(v: &[f64]) -> Measured {
         Measured {
             delay: v[0],
-            transition: v[1],
-            last: v[2],
-            window: v[3],
-            charge_vpwr: v[4],
-            charge_vpb: v[5],
-            charge_input: v[6],
-            total_vpwr: v[7],
-            total_vpb: v[8],
-            settled: v[9],
-            end_time: v[10],
-            points: v[11],
+            window: v[1],
+            charge_vpwr: v[2],
+            charge_vpb: v[3],
+            charge_input: v[4],
+            total_vpwr: v[5],
+            total_vpb: v[6],
+            end_time: v[7],
+            points: v[8],
+            outputs: v[SWITCHED_VALUES..]
+                .chunks(EDGE_VALUES)
+                .map(|e| OutputEdge {
+                    transition: e[0],
+                    last: e[1],
+                    settled: e[2],
+                })
+                .collect(),
         }
+    }
+
+    /// The table output's edge.
+    pub fn table_edge(&self) -> &OutputEdge {
+        &self.outputs[0]
     }
 }
 
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, PartialEq)]
 pub(crate) enum Printed {
     Switched(Measured),
-    /// the output had not passed its last slew threshold by the stop time
+    /// an output had not passed its last slew threshold by the stop time
     Still {
-        settled: f64,
         end_time: f64,
         points: f64,
+        /// voltage of each output that should switch, at the stop time
+        settled: Vec<f64>,
     },
 }
 
@@ -135,7 +156,7 @@ impl Estimate {
     }
 }
 
-#[derive(Debug, Clone, Copy)]
+#[derive(Debug, Clone)]
 pub(crate) struct Sampled {
     pub sample: Sample,
     pub measured: Measured,
@@ -144,7 +165,7 @@ pub(crate) struct Sampled {
 impl Sampled {
     pub fn estimate(&self, span: f64) -> Estimate {
         Estimate {
-            edge: output_edge(&self.measured, span),
+            edge: shortest_edge(&self.measured, span),
             window: self.measured.window,
         }
     }
@@ -194,9 +215,27 @@ pub fn slew_span(header: &Header) -> f64 {
     (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
 }
 
-/// Rail-to-rail output edge: the measured threshold-to-threshold time over the span.
-pub(crate) fn output_edge(measured: &Measured, span: f64) -> f64 {
-    measured.transition.abs() / span
+/// Rail-to-rail time of one output edge: its threshold-to-threshold time over the span.
+pub(crate) fn rail_to_rail(edge: &OutputEdge, span: f64) -> f64 {
+    edge.transition.abs() / span
+}
+
+/// The shortest rail-to-rail edge over the outputs that switch, which sets the step.
+pub(crate) fn shortest_edge(measured: &Measured, span: f64) -> f64 {
+    measured
+        .outputs
+        .iter()
+        .map(|e| rail_to_rail(e, span))
+        .fold(f64::INFINITY, f64::min)
+}
+
+/// The latest window end over the outputs that switch.
+pub(crate) fn latest_window(measured: &Measured, ramp_end: f64, span: f64) -> f64 {
+    measured
+        .outputs
+        .iter()
+        .map(|e| window_end(ramp_end, e.last, rail_to_rail(e, span)))
+        .fold(window_end(ramp_end, 0.0, 0.0), f64::max)
 }
 
 /// End of the energy window: the latest of the ramp's end, the last slew threshold
@@ -215,15 +254,16 @@ pub fn window_too_short(window: f64, stop: f64) -> bool {
     window > stop
 }
 
-/// Judges what a table run printed. A miss of the step or window rule asks for a
-/// rerun at the measured edge; anything else that is wrong fails the cell.
+/// Judges what a table run printed. `switching` holds each output that the edge switches,
+/// the table's first. A miss of the step or window rule asks for a rerun at the measured
+/// edges; anything else that is wrong fails the cell.
 pub(crate) fn judge(
     printed: &Printed,
     setting: &Setting,
     ramp_end: f64,
     span: f64,
     vdd: f64,
-    rises: bool,
+    switching: &[(String, Edge)],
 ) -> Verdict<Measured> {
     let measured = match printed {
         Printed::Still { end_time, .. } => {
@@ -249,8 +289,15 @@ pub(crate) fn judge(
             measured.end_time, setting.stop
         ));
     }
-    let edge = output_edge(measured, span);
-    let expected = window_end(ramp_end, measured.last, edge);
+    if measured.outputs.len() != switching.len() {
+        return Verdict::Fail(format!(
+            "the run printed the edges of {} outputs where {} switch",
+            measured.outputs.len(),
+            switching.len()
+        ));
+    }
+    let edge = shortest_edge(measured, span);
+    let expected = latest_window(measured, ramp_end, span);
     if (expected - measured.window).abs() > 10.0 * PRINTED_PRECISION * expected {
         return Verdict::Fail(format!(
             "ngspice put the window end at {:e} s where the rule gives {expected:e} s",
@@ -275,14 +322,19 @@ pub(crate) fn judge(
             Miss::CoarseStep,
         );
     }
-    let rail = if rises { vdd } else { 0.0 };
-    if (measured.settled - rail).abs() > SETTLED_FRACTION * vdd {
-        return Verdict::Fail(format!(
-            "the output is at {} V at the stop time {:e} s, not settled",
-            measured.settled, setting.stop
-        ));
+    for (output, (name, edge)) in measured.outputs.iter().zip(switching) {
+        let rail = match edge {
+            Edge::Rise => vdd,
+            Edge::Fall => 0.0,
+        };
+        if (output.settled - rail).abs() > SETTLED_FRACTION * vdd {
+            return Verdict::Fail(format!(
+                "{name} is at {} V at the stop time {:e} s, not settled",
+                output.settled, setting.stop
+            ));
+        }
     }
-    Verdict::Accept(*measured)
+    Verdict::Accept(measured.clone())
 }
 
 /// Judges a pilot: it is done once its window fits and its step resolves the edge coarsely.
@@ -293,7 +345,7 @@ pub(crate) fn judge_pilot(printed: &Printed, setting: &Setting, span: f64) -> Op
             stop: STILL_STRETCH * setting.stop,
         }),
         Printed::Switched(m) => {
-            let edge = output_edge(m, span);
+            let edge = shortest_edge(m, span);
             if !window_too_short(m.window, setting.stop) && setting.step <= PILOT_FRACTION * edge {
                 return None;
             }
@@ -304,6 +356,28 @@ pub(crate) fn judge_pilot(printed: &Printed, setting: &Setting, span: f64) -> Op
             })
         }
     }
+}
+
+/// The output edge that an input edge gives in one sense.
+pub fn output_edge(sense: Sense, input_edge: Edge) -> Edge {
+    match sense {
+        Sense::PositiveUnate => input_edge,
+        Sense::NegativeUnate => input_edge.opposite(),
+    }
+}
+
+/// The internal energy that one output's table takes from an event, in joules: the supply
+/// energy less the leakage energy and the load energy of every rising output, divided among
+/// the outputs that switch. OpenSTA adds the internal power of every output pin, so that
+/// the sum over the outputs counts the event once. `outputs` holds the edge and load in
+/// farads of each output that switches.
+pub fn internal_share(supply: f64, leakage: f64, outputs: &[(Edge, f64)], vdd: f64) -> f64 {
+    let loads: f64 = outputs
+        .iter()
+        .filter(|(edge, _)| *edge == Edge::Rise)
+        .map(|(_, farads)| farads * vdd * vdd)
+        .sum();
+    (supply - leakage - loads) / outputs.len() as f64
 }
 
 /// Bilinear estimate at a point from the four corners of the grid cell that holds it,
@@ -330,10 +404,24 @@ pub(crate) fn bracket(index: &[f64], value: f64) -> Option<(f64, f64)> {
 }
 
 impl Characterizer<'_> {
-    fn output_edge_of(&self, key: &Key) -> Edge {
-        match self.state_of(key).2 {
-            Sense::PositiveUnate => key.input_edge,
-            Sense::NegativeUnate => key.input_edge.opposite(),
+    /// Every output that the edge of a point switches, with its edge, the table's output
+    /// first.
+    pub(crate) fn switching(&self, key: &Key) -> Vec<(String, Edge)> {
+        let (_, output, sense) = self.state_of(key);
+        let mut outputs = vec![(output.clone(), output_edge(*sense, key.input_edge))];
+        for (other, sense) in &self.pins[key.pin].others[key.state] {
+            outputs.push((other.clone(), output_edge(*sense, key.input_edge)));
+        }
+        outputs
+    }
+
+    /// Load of an output in a point's run, in farads: the table's load on the table's
+    /// output, and the fixed load on every other output.
+    pub(crate) fn load_of(&self, key: &Key, output: &str) -> f64 {
+        if output == self.state_of(key).1 {
+            key.load() * 1e-12
+        } else {
+            self.fixed_loads[output]
         }
     }
 
@@ -370,12 +458,12 @@ impl Characterizer<'_> {
         }
         let plan = &self.pins[key.pin];
         let (side, output, _) = self.state_of(key);
-        let output_edge = self.output_edge_of(key);
+        let switching = self.switching(key);
         let (from, to) = match key.input_edge {
             Edge::Rise => (0.0, vdd),
             Edge::Fall => (vdd, 0.0),
         };
-        let (input_mid, output_mid, lower, upper) = match output_edge {
+        let thresholds = |edge: Edge| match edge {
             Edge::Rise => (
                 header.input_threshold_pct_rise,
                 header.output_threshold_pct_rise,
@@ -385,24 +473,50 @@ impl Characterizer<'_> {
             Edge::Fall => (
                 header.input_threshold_pct_fall,
                 header.output_threshold_pct_fall,
-                header.slew_lower_threshold_pct_fall,
                 header.slew_upper_threshold_pct_fall,
+                header.slew_lower_threshold_pct_fall,
             ),
-        };
-        let (first, last, beyond) = match output_edge {
-            Edge::Rise => (lower, upper, "gt"),
-            Edge::Fall => (upper, lower, "lt"),
         };
         let levels: Vec<String> = side.iter().map(|(p, v)| constant(p, *v, vdd)).collect();
         let loads: Vec<String> = job
             .cell
             .outputs
             .iter()
-            .map(|o| {
-                let farads = if &o.name == output { key.load() * 1e-12 } else { 1e-15 };
-                format!("alter cload_{} {}", o.name, number(farads))
-            })
+            .map(|o| format!("alter cload_{} {}", o.name, number(self.load_of(key, &o.name))))
             .collect();
+
+        // each output that switches
+        let mut crossings = Vec::new();
+        let mut edges = Vec::new();
+        let mut edge_values = Vec::new();
+        let mut settled_values = Vec::new();
+        for (name, edge) in &switching {
+            let (_, _, first, last) = thresholds(*edge);
+            let vector = name.to_lowercase();
+            let mut fields = BTreeMap::new();
+            fields.insert("name", vector.clone());
+            fields.insert("output", name.clone());
+            fields.insert("last_level", number(vdd * last / 100.0));
+            fields.insert(
+                "short_of",
+                match edge {
+                    Edge::Rise => "le",
+                    Edge::Fall => "ge",
+                }
+                .to_string(),
+            );
+            crossings.push(self.templates.timing_crossing.fill(&fields)?);
+            fields.remove("short_of");
+            fields.insert("first_level", number(vdd * first / 100.0));
+            fields.insert("output_edge", edge.name().to_string());
+            fields.insert("window_edges", number(WINDOW_EDGES));
+            fields.insert("slew_span", number(slew_span(header)));
+            edges.push(self.templates.timing_edge.fill(&fields)?);
+            edge_values.push(format!("$&transition_{vector} $&last_{vector} $&settled_{vector}"));
+            settled_values.push(format!("$&settled_{vector}"));
+        }
+
+        let (input_mid, output_mid, _, _) = thresholds(switching[0].1);
         let ramp = ramp(header, key.slew());
         let mut fields = BTreeMap::new();
         fields.insert("tag", tag.to_string());
@@ -411,24 +525,23 @@ impl Characterizer<'_> {
         fields.insert("ramp_points", ramp_points(from, to, ramp));
         fields.insert("loads", loads.join("\n"));
         transient_fields(&mut fields, setting);
+        fields.insert("crossings", crossings.join(""));
         fields.insert("output", output.clone());
-        fields.insert("beyond", beyond.to_string());
         fields.insert("input_mid", number(vdd * input_mid / 100.0));
         fields.insert("input_edge", key.input_edge.name().to_string());
         fields.insert("output_mid", number(vdd * output_mid / 100.0));
-        fields.insert("output_edge", output_edge.name().to_string());
-        fields.insert("first_level", number(vdd * first / 100.0));
-        fields.insert("last_level", number(vdd * last / 100.0));
-        fields.insert("window_edges", number(WINDOW_EDGES));
-        fields.insert("slew_span", number(slew_span(header)));
+        fields.insert("output_edge", switching[0].1.name().to_string());
         fields.insert("ramp_end", number(START_S + ramp));
+        fields.insert("edges", edges.join(""));
         fields.insert("minimum_window", number(MINIMUM_WINDOW_S));
+        fields.insert("edge_values", edge_values.join(" "));
+        fields.insert("settled_values", settled_values.join(" "));
         Ok(Run {
             tag: tag.to_string(),
             text: self.templates.timing.fill(&fields)?,
             outcomes: vec![
-                (tag.to_string(), SWITCHED_VALUES),
-                (format!("{tag}.still"), STILL_VALUES),
+                (tag.to_string(), SWITCHED_VALUES + EDGE_VALUES * switching.len()),
+                (format!("{tag}.still"), STILL_VALUES + switching.len()),
             ],
             cost: setting.points(),
         })
@@ -442,11 +555,11 @@ impl Characterizer<'_> {
             self.counts.time_points += measured.points as usize;
             Printed::Switched(measured)
         } else {
-            self.counts.time_points += values[2] as usize;
+            self.counts.time_points += values[1] as usize;
             Printed::Still {
-                settled: values[0],
-                end_time: values[1],
-                points: values[2],
+                end_time: values[0],
+                points: values[1],
+                settled: values[STILL_VALUES..].to_vec(),
             }
         }
     }
@@ -458,14 +571,16 @@ impl Characterizer<'_> {
         let input_before = key.input_edge == Edge::Fall;
         let leakage = 0.5 * (self.leakage_of(side, pin, input_before) + self.leakage_of(side, pin, !input_before));
         let supply = -vdd * (measured.charge_vpwr + measured.charge_vpb);
-        let load_energy = match self.output_edge_of(key) {
-            Edge::Rise => key.load() * 1e-12 * vdd * vdd,
-            Edge::Fall => 0.0,
-        };
-        let energy = supply - leakage * measured.window - load_energy;
+        let outputs: Vec<(Edge, f64)> = self
+            .switching(key)
+            .iter()
+            .map(|(name, edge)| (*edge, self.load_of(key, name)))
+            .collect();
+        let energy = internal_share(supply, leakage * measured.window, &outputs, vdd);
+        let edge = measured.table_edge();
         Sample {
             delay: measured.delay * 1e9,
-            transition: measured.transition.abs() * 1e9 / self.job.kit.header.slew_derate_from_library,
+            transition: edge.transition.abs() * 1e9 / self.job.kit.header.slew_derate_from_library,
             energy: energy * 1e12,
         }
     }
@@ -477,7 +592,7 @@ impl Characterizer<'_> {
             self.ramp_end(key),
             self.span(),
             self.job.point.vdd,
-            self.output_edge_of(key) == Edge::Rise,
+            &self.switching(key),
         )
     }
 
@@ -598,7 +713,7 @@ impl Judged for Key {
     const PILOT_PREFIX: &'static str = "pilot";
     const PILOT_LABEL: &'static str = "pilots";
     const EVENT: &'static str = "edge";
-    const UNRESOLVED: &'static str = "the output edge is still not resolved";
+    const UNRESOLVED: &'static str = "an output that the edge switches has still not crossed its last slew threshold by the stop, or its edge is still not resolved";
 
     fn ramp_end(&self, c: &Characterizer<'_>) -> f64 {
         c.ramp_end(self)
@@ -621,7 +736,7 @@ impl Judged for Key {
                     unreachable!("a pilot is done only once its output switched")
                 };
                 Pilot::Done(Estimate {
-                    edge: output_edge(&m, c.span()),
+                    edge: shortest_edge(&m, c.span()),
                     window: m.window,
                 })
             }
@@ -637,7 +752,7 @@ impl Judged for Key {
 
     fn coarsest(&self, c: &Characterizer<'_>, measured: &Measured) -> Setting {
         Setting {
-            step: STEP_MARGIN * STEP_FRACTION * output_edge(measured, c.span()),
+            step: STEP_MARGIN * STEP_FRACTION * shortest_edge(measured, c.span()),
             stop: STOP_MARGIN * measured.window,
         }
     }
@@ -661,21 +776,31 @@ mod tests {
     // the window of a 100 ps edge whose last crossing is at 0.26 ns
     const WINDOW: f64 = 0.26e-9 + WINDOW_EDGES * 100e-12;
 
+    fn edge(first: f64, last: f64, settled: f64) -> OutputEdge {
+        OutputEdge {
+            transition: last - first,
+            last,
+            settled,
+        }
+    }
+
     fn measured(first: f64, last: f64, window: f64, settled: f64, end_time: f64) -> Measured {
         Measured {
             delay: 100e-12,
-            transition: last - first,
-            last,
             window,
             charge_vpwr: -1e-15,
             charge_vpb: 0.0,
             charge_input: 1e-15,
             total_vpwr: -1e-15,
             total_vpb: 0.0,
-            settled,
             end_time,
             points: 500.0,
+            outputs: vec![edge(first, last, settled)],
         }
+    }
+
+    fn rising() -> Vec<(String, Edge)> {
+        vec![("Y".to_string(), Edge::Rise)]
     }
 
     #[test]
@@ -729,7 +854,7 @@ mod tests {
     }
 
     fn judged(m: Measured, setting: Setting) -> Verdict<Measured> {
-        judge(&Printed::Switched(m), &setting, 0.11e-9, 0.6, 1.8, true)
+        judge(&Printed::Switched(m), &setting, 0.11e-9, 0.6, 1.8, &rising())
     }
 
     #[test]
@@ -740,7 +865,7 @@ mod tests {
             step: STEP_FRACTION * 100e-12,
             stop: 1.6e-9,
         };
-        assert_eq!(judged(m, setting), Verdict::Accept(m));
+        assert_eq!(judged(m.clone(), setting), Verdict::Accept(m));
     }
 
     #[test]
@@ -778,11 +903,11 @@ mod tests {
             stop: 1e-9,
         };
         let printed = Printed::Still {
-            settled: 0.9,
             end_time: 1e-9,
             points: 900.0,
+            settled: vec![0.9],
         };
-        let verdict = judge(&printed, &setting, 0.11e-9, 0.6, 1.8, true);
+        let verdict = judge(&printed, &setting, 0.11e-9, 0.6, 1.8, &rising());
         assert_eq!(
             verdict,
             Verdict::Rerun(
@@ -819,7 +944,7 @@ mod tests {
             step: PILOT_FRACTION * 100e-12 * 0.999,
             stop: 1.6e-9,
         };
-        assert_eq!(judge_pilot(&Printed::Switched(m), &fine, 0.6), None);
+        assert_eq!(judge_pilot(&Printed::Switched(m.clone()), &fine, 0.6), None);
         let coarse = Setting {
             step: PILOT_FRACTION * 100e-12 * 1.01,
             stop: 1.6e-9,
@@ -828,9 +953,9 @@ mod tests {
         assert!((next.stop - STOP_MARGIN * WINDOW).abs() < 1e-21);
         assert!(next.step <= 0.5 * PILOT_FRACTION * 100e-12);
         let still = Printed::Still {
-            settled: 0.0,
             end_time: 1.6e-9,
             points: 200.0,
+            settled: vec![0.0],
         };
         assert_eq!(
             judge_pilot(&still, &fine, 0.6).map(|s| s.stop),
@@ -876,20 +1001,184 @@ mod tests {
         // a 12.5 ps edge under the minimum window: stop / 200 alone would stay above a
         // quarter of the edge, so the next step follows the edge instead
         let last = 0.05e-9;
-        let edge = 12.5e-12;
-        let m = Measured {
-            transition: 0.6 * edge,
-            last,
-            window: window_end(0.027e-9, last, edge),
-            ..measured(0.0, 0.6 * edge, 0.0, 1.8, 0.75e-9)
-        };
+        let fast = 12.5e-12;
+        let m = measured(last - 0.6 * fast, last, window_end(0.027e-9, last, fast), 1.8, 0.75e-9);
         let coarse = Setting {
             step: 3.75e-12,
             stop: 0.75e-9,
         };
-        let next = judge_pilot(&Printed::Switched(m), &coarse, 0.6).expect("another pilot");
-        assert!(next.step <= PILOT_FRACTION * edge, "{next:?}");
+        let next = judge_pilot(&Printed::Switched(m.clone()), &coarse, 0.6).expect("another pilot");
+        assert!(next.step <= PILOT_FRACTION * fast, "{next:?}");
         assert_eq!(judge_pilot(&Printed::Switched(m), &next, 0.6), None);
+    }
+
+    const FEMTO: f64 = 1e-15;
+
+    #[test]
+    fn a_two_output_event_is_split_once_in_either_order_of_its_edges() {
+        // 49.8 fJ from the supplies and 0.1 fJ of leakage; the rising output's load takes
+        // C VDD^2 and the two outputs share what is left
+        let rise_then_fall = internal_share(
+            49.8 * FEMTO,
+            0.1 * FEMTO,
+            &[(Edge::Rise, 10.0 * FEMTO), (Edge::Fall, 8.0 * FEMTO)],
+            1.8,
+        );
+        assert!(
+            (rise_then_fall - (49.7 - 32.4) / 2.0 * FEMTO).abs() < 1e-21,
+            "{rise_then_fall:e}"
+        );
+        let fall_then_rise = internal_share(
+            49.8 * FEMTO,
+            0.1 * FEMTO,
+            &[(Edge::Fall, 10.0 * FEMTO), (Edge::Rise, 8.0 * FEMTO)],
+            1.8,
+        );
+        assert!(
+            (fall_then_rise - (49.7 - 25.92) / 2.0 * FEMTO).abs() < 1e-21,
+            "{fall_then_rise:e}"
+        );
+        // both outputs rising take both loads
+        let both = internal_share(
+            80.0 * FEMTO,
+            0.0,
+            &[(Edge::Rise, 10.0 * FEMTO), (Edge::Rise, 8.0 * FEMTO)],
+            1.8,
+        );
+        assert!((both - (80.0 - 58.32) / 2.0 * FEMTO).abs() < 1e-21, "{both:e}");
+    }
+
+    #[test]
+    fn a_one_output_event_keeps_the_whole_energy_for_either_edge() {
+        let rise = internal_share(49.8 * FEMTO, 0.1 * FEMTO, &[(Edge::Rise, 10.0 * FEMTO)], 1.8);
+        assert!((rise - 17.3 * FEMTO).abs() < 1e-21, "{rise:e}");
+        let fall = internal_share(49.8 * FEMTO, 0.1 * FEMTO, &[(Edge::Fall, 10.0 * FEMTO)], 1.8);
+        assert!((fall - 49.7 * FEMTO).abs() < 1e-21, "{fall:e}");
+    }
+
+    // A 100 ps table edge that crosses its last threshold at 0.26 ns, and a 40 ps edge of
+    // the other output at 0.5 ns, whose window ends later.
+    fn two_edges(table_first: bool) -> (Measured, Vec<(String, Edge)>) {
+        let table = edge(0.2e-9, 0.26e-9, 1.8);
+        let other = edge(0.476e-9, 0.5e-9, 0.0);
+        let window = 0.5e-9 + WINDOW_EDGES * 40e-12;
+        let mut m = measured(0.2e-9, 0.26e-9, window, 1.8, 1.6e-9);
+        let mut switching = vec![("COUT".to_string(), Edge::Rise), ("SUM".to_string(), Edge::Fall)];
+        m.outputs = vec![table, other];
+        if !table_first {
+            m.outputs.reverse();
+            switching.reverse();
+        }
+        (m, switching)
+    }
+
+    #[test]
+    fn a_two_output_run_takes_the_shorter_edge_and_the_later_window_in_either_order() {
+        for table_first in [true, false] {
+            let (m, switching) = two_edges(table_first);
+            assert!((shortest_edge(&m, 0.6) - 40e-12).abs() < 1e-21);
+            assert!((latest_window(&m, 0.11e-9, 0.6) - m.window).abs() < 1e-21);
+            let fine = Setting {
+                step: STEP_FRACTION * 40e-12,
+                stop: 1.6e-9,
+            };
+            assert_eq!(
+                judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 0.6, 1.8, &switching),
+                Verdict::Accept(m.clone())
+            );
+            // fine for the table's 100 ps edge, coarse for the 40 ps one
+            let coarse = Setting {
+                step: STEP_FRACTION * 100e-12,
+                stop: 1.6e-9,
+            };
+            let Verdict::Rerun(next, Miss::CoarseStep) =
+                judge(&Printed::Switched(m.clone()), &coarse, 0.11e-9, 0.6, 1.8, &switching)
+            else {
+                panic!("not a coarse step")
+            };
+            assert!((next.step - STEP_FRACTION * 40e-12).abs() < 1e-24);
+            // a stop that holds the first output's window but not the second's
+            let short = Setting {
+                step: STEP_FRACTION * 40e-12,
+                stop: 0.6e-9,
+            };
+            let cut = Measured {
+                end_time: 0.6e-9,
+                ..m.clone()
+            };
+            assert!(matches!(
+                judge(&Printed::Switched(cut), &short, 0.11e-9, 0.6, 1.8, &switching),
+                Verdict::Rerun(_, Miss::ShortWindow)
+            ));
+            // a window taken from the table's output alone breaks the rule
+            let early = Measured {
+                window: 0.26e-9 + WINDOW_EDGES * 100e-12,
+                ..m
+            };
+            assert!(matches!(
+                judge(&Printed::Switched(early), &fine, 0.11e-9, 0.6, 1.8, &switching),
+                Verdict::Fail(_)
+            ));
+        }
+    }
+
+    #[test]
+    fn an_other_output_left_off_its_rail_fails_naming_it() {
+        let (mut m, switching) = two_edges(true);
+        let fine = Setting {
+            step: STEP_FRACTION * 40e-12,
+            stop: 1.6e-9,
+        };
+        // 2% of 1.8 V is 36 mV
+        m.outputs[1].settled = 0.035;
+        assert!(matches!(
+            judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 0.6, 1.8, &switching),
+            Verdict::Accept(_)
+        ));
+        m.outputs[1].settled = 0.037;
+        let Verdict::Fail(message) = judge(&Printed::Switched(m), &fine, 0.11e-9, 0.6, 1.8, &switching) else {
+            panic!("an unsettled output was accepted")
+        };
+        assert!(message.contains("SUM"), "{message}");
+    }
+
+    #[test]
+    fn a_run_that_printed_another_count_of_edges_fails() {
+        let (m, switching) = two_edges(true);
+        let fine = Setting {
+            step: STEP_FRACTION * 40e-12,
+            stop: 1.6e-9,
+        };
+        assert!(matches!(
+            judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 0.6, 1.8, &switching[..1]),
+            Verdict::Fail(_)
+        ));
+        let one = Measured {
+            outputs: m.outputs[..1].to_vec(),
+            ..m
+        };
+        assert!(matches!(
+            judge(&Printed::Switched(one), &fine, 0.11e-9, 0.6, 1.8, &switching),
+            Verdict::Fail(_)
+        ));
+    }
+
+    #[test]
+    fn printed_values_give_the_edge_of_every_output() {
+        let mut values = vec![1e-10, 6e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 1.6e-9, 500.0];
+        values.extend([6e-11, 2.6e-10, 1.8, 2.4e-11, 5e-10, 0.0]);
+        let m = Measured::from_values(&values);
+        assert_eq!(m.outputs.len(), 2);
+        assert_eq!(
+            m.table_edge(),
+            &OutputEdge {
+                transition: 6e-11,
+                last: 2.6e-10,
+                settled: 1.8
+            }
+        );
+        assert_eq!(m.outputs[1].settled, 0.0);
+        assert_eq!(m.end_time, 1.6e-9);
     }
 
     #[test]

@@ -7,10 +7,12 @@ simulates the cells again to judge every table. The method is described in
 `doc/method.rst`, and the design review with its covering tests in
 `doc/design_review.rst`.
 
-This release characterises seven of the eight cells of the specification at the three
-1.80 V points: sky130_fd_sc_hd__a21oi_1, __mux2_2, __nand3_4, __o2bb2ai_1, __clkbuf_8,
-__inv_1 and __nand2_1. fa_1 and the 1.20 V points stand on the pending list in
-`signoff/pending`, with the designs, timed paths and reports that come later.
+This release characterises all eight cells of the specification at the 1.80 V points:
+sky130_fd_sc_hd__a21oi_1, __mux2_2, __fa_1, __nand3_4, __o2bb2ai_1, __clkbuf_8, __inv_1
+and __nand2_1. fa_1 is left out at tt_n40C_1v80, where its leakage operating point with
+every input high does not converge at gmin 1e-18. That cell point and the 1.20 V points
+stand on the pending list in `signoff/pending`, with the designs, timed paths and reports
+that come later.
 
 ## Set-up and use
 
@@ -39,6 +41,7 @@ configuration or netlists. `make -j N` runs N cell points at once.
 | ngspice | 45 | every simulation |
 | Magic | 8.3.629 | `make extract` and the extraction check in `make test` |
 | sky130A kit | in `$PDK_ROOT` | combined device models, layouts, LEF, and the tt_025C_1v80 header and index values |
+| OpenSTA (`sta`) | 3.1.0 | the energy check of fa_1's two outputs in `make test` |
 | signoff | 1.6c | sign-off of the written libraries |
 
 The project needs `signoff`, the machine's sign-off command, and we run it as
@@ -60,6 +63,7 @@ figure in this release.
 | `uxtc check-inputs FILES` | fails naming each per-cell file whose sidecar digest of sources, decks, configuration and netlist differs from this tree's |
 | `make liberty` | characterises every cell and point and copies the per-cell files into `liberty/` |
 | `scripts/speed.sh CORES FILE` | times the six 1.80 V cell points one after another, for a comparison of two commits |
+| `scripts/fa_1_energy.tcl` | OpenSTA's internal power of one fa_1 with one input toggling, which `tests/opensta_energy.rs` runs |
 
 A point below -40 C is refused unless `--cold-study` is given, and every file that such
 a run writes carries the words "model extrapolation below -40 C".
@@ -80,6 +84,7 @@ table counts the groups of each cell, which are the same at every point.
 |---|---|---|---|---|
 | a21oi_1 | 5 | 3 | 3 | 7 |
 | mux2_2 | 6 | 4 (S in both senses) | 3 | 6 |
+| fa_1 | 12, listed once for each output that they switch (18 entries) | 9 (COUT 3, SUM 6 in both senses) | 6 | 0 |
 | nand3_4 | 3 | 3 | 3 | 9 |
 | o2bb2ai_1 | 12 | 4 | 4 | 20 |
 | clkbuf_8 | 1 | 1 | 1 | 0 |
@@ -87,22 +92,38 @@ table counts the groups of each cell, which are the same at every point.
 | nand2_1 | 2 | 2 | 2 | 2 |
 
 The input-pin groups hold the energy of input edges that switch no output, one group
-for each state of the other inputs, with that state as `when`. clkbuf_8 and inv_1 have
-none, since every edge of their input switches the output. At tt_025C_1v80, in six of
-the 36 tables the transition of most entries came from another side state than the delay (four of
-mux2_2's eight, two of o2bb2ai_1's), and the sidecar names both states.
+for each state of the other inputs, with that state as `when`. clkbuf_8, inv_1 and fa_1
+have none, since every edge of their inputs switches an output. fa_1's tables come from
+runs that measure both outputs wherever an edge switches both, and each output takes an
+even share of such an event's internal energy (`doc/method.rst`, Cells with two outputs). At tt_025C_1v80, in 13 of
+the 54 tables the transition of most entries came from another side state than the delay (seven of
+fa_1's 18, four of mux2_2's eight, two of o2bb2ai_1's), and the sidecar names both states.
 
 ### Run summary
 
-All 21 cell points were characterised with an empty cache by
-`uxtc characterize --point P --cell C -j 3`, two cell points at a time on the eight-core
-machine, with the sources of efa149e. The later commits change no run text, so their
-runs came from that cache. In all, 35,568 runs (transients and operating points) took
-1,827 s of ngspice CPU time and 18.5 million time points. o2bb2ai_1 is the dearest cell,
-with 3,700 to 4,141 runs and 160 to 194 s of ngspice CPU time a point, and clkbuf_8 the
-cheapest, with 248 to 302 runs and 36 to 41 s. Edges that switch no output cost each
-point a pilot and a measured run for every state, edge and slew: 560 runs for
-o2bb2ai_1, 252 for nand3_4, 196 for a21oi_1, 168 for mux2_2 and 28 for nand2_1.
+This release changes the text of every timing run, since a run now measures each output
+that its edge switches. The 21 cell points of the seven single-output cells were
+therefore characterised again by `make -j 2 JOBS=2 liberty` on the eight-core machine,
+with every timing run simulated afresh and the leakage and still-edge runs, whose text
+did not change, taken from the cache. Their Liberty files came out byte for byte as
+before. The 30,694 runs simulated took 1,671 s of ngspice CPU time, and 4,874 came from
+the cache. inv_1 at tt_025C_1v80 took all its runs from a run of the same deck texts
+a few minutes earlier (683 runs, 29.4 s of ngspice CPU time on four workers).
+
+fa_1 was characterised by `uxtc characterize --point P --cell fa_1 -j 4`, both points at
+once, with an empty cache for its runs. It is the dearest cell, since the light output's
+fast edge sets the step of runs whose table output carries a large load.
+
+| point | transients (pilots) | time points | ngspice CPU | wall | busy |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 4,271 (954) | 7.70 million | 1,350 s | 341 s | 99% |
+| tt_125C_1v80 | 4,337 (955) | 7.41 million | 1,320 s | 333 s | 99% |
+
+Among the single-output cells, o2bb2ai_1 is the dearest, with 3,075 to 3,521 simulated
+runs and 151 to 185 s of ngspice CPU time a point, and clkbuf_8 the cheapest, with 244 to
+298 runs and 30 to 33 s. Edges that switch no output cost each point a pilot and a
+measured run for every state, edge and slew: 560 runs for o2bb2ai_1, 252 for nand3_4,
+196 for a21oi_1, 168 for mux2_2 and 28 for nand2_1.
 
 ### CI on two cores
 
@@ -124,9 +145,11 @@ The sample's four cell points took 53.0 to 83.5 s each on two workers, 96 to 98%
 
 ### Accuracy against sign-off's ngspice runs
 
-In that run all 622 arcs items passed, energy, leakage and capacitance among them. The
-kit median error at tt_025C_1v80 was 5.58% over 6,002 entries of all seven cells, against
-a limit of 10%. nand2_1 was furthest from the kit, at 7.71%. The table gives the largest
+`signoff run signoff/uxtc.toml` on the libraries of this release (merged by `make
+libraries`) ended SIGNOFF OPEN, with only the four `present` rows of `signoff/pending`
+failing. All 783 arcs items passed, energy, leakage and capacitance among them. The kit
+median error at tt_025C_1v80 was 6.22% over 7,850 entries of all eight cells, against a
+limit of 10%. fa_1 was furthest from the kit, at 9.04%. The table gives the largest
 error of our tables against sign-off's own ngspice runs over the delay and slew items of
 each cell point, against the slowest side state for a delay and against the range over
 the states for a slew. Sign-off allows 5% or 2 ps.
@@ -148,6 +171,8 @@ the states for a slew. Sign-off allows 5% or 2 ps.
 | clkbuf_8 | tt_n40C_1v80 | 4 | -0.41% | 4 | -0.90% |
 | clkbuf_8 | tt_025C_1v80 | 4 | -0.62% | 4 | +0.96% |
 | clkbuf_8 | tt_125C_1v80 | 4 | -0.39% | 4 | +2.84% |
+| fa_1 | tt_025C_1v80 | 36 | +1.12% | 36 | +1.53% |
+| fa_1 | tt_125C_1v80 | 36 | +2.16% | 36 | -1.54% |
 | inv_1 | tt_n40C_1v80 | 4 | -0.43% | 4 | -1.26% |
 | inv_1 | tt_025C_1v80 | 4 | -0.43% | 4 | -0.94% |
 | inv_1 | tt_125C_1v80 | 4 | -0.46% | 4 | -1.36% |
@@ -155,18 +180,25 @@ the states for a slew. Sign-off allows 5% or 2 ps.
 | nand2_1 | tt_025C_1v80 | 8 | -0.59% | 8 | -1.63% |
 | nand2_1 | tt_125C_1v80 | 8 | -0.41% | 8 | -1.69% |
 
-No cell or point is left out. The fault `deck_drops_temp` re-characterised a21oi_1 at
-tt_n40C_1v80 at 27 C, and sign-off caught it on the A1 fall delay, 11.0% above ngspice.
-The rebuilt check found the sample's fresh per-cell files and sidecars equal to the
-committed ones. For S of mux2_2 with A0 and A1 low, sign-off's energy item read 11.64 fJ
-of rise plus fall energy at 10 ps from our input-pin table, against 11.54 fJ in its own
-run.
+fa_1 is left out at tt_n40C_1v80, as set out above. The fault `deck_drops_temp`
+re-characterised a21oi_1 at tt_n40C_1v80 at 27 C, and sign-off caught it. The rebuilt
+check found the sample's fresh per-cell files and sidecars equal to the committed ones.
+
+Sign-off's energy item of fa_1's COUT compares the rise plus fall energy from A at
+10 ps and 0.5 fF, our 27.33 fJ at tt_025C_1v80, with the supply energy of the whole
+event in its run, 56.48 fJ, since SUM switches too. It passed the item, so no row of
+`signoff/pending` stands for it. What holds the split of that energy between COUT and
+SUM is our own OpenSTA check in `tests/opensta_energy.rs`.
 
 ### Step check
 
-`uxtc step-check` passed on all seven cells at the three 1.80 V points and at
-tt_n40C_1v20, run one cell point at a time by `uxtc step-check --point P --cell C -j 3`
-with the sources of efa149e. `make test` repeats it for a21oi_1, nand3_4 and mux2_2. The
+`uxtc step-check` passed on the seven single-output cells at the three 1.80 V points and
+at tt_n40C_1v20, run one cell point at a time by `uxtc step-check --point P --cell C -j 3`
+with the sources of efa149e. This release's timing runs give those cells byte-identical
+libraries. fa_1 passed it at tt_025C_1v80 and tt_125C_1v80 with this release's sources,
+by `uxtc step-check --point P --cell fa_1 -j 2`, in runs whose step follows the shorter
+of its two output edges. It was not run for fa_1 at tt_n40C_1v80, where the cell is left
+out, nor at tt_n40C_1v20. `make test` repeats the check for a21oi_1, nand3_4 and mux2_2. The
 table gives the largest change of each figure as a share of its limit, over all side
 states of all arcs at the four corners of the grid and, for energy, the edges that
 switch no output at the smallest and largest slew.
@@ -184,6 +216,7 @@ switch no output at the smallest and largest slew.
 | nand3_4 | tt_025C_1v80 | 9% | 41% | 62% |
 | mux2_2 | tt_025C_1v80 | 27% | 38% | 23% |
 | o2bb2ai_1 | tt_025C_1v80 | 32% | 56% | 27% |
+| fa_1 | tt_025C_1v80 | 45% | 39% | 19% |
 | clkbuf_8 | tt_025C_1v80 | 38% | 22% | 58% |
 | inv_1 | tt_025C_1v80 | 11% | 41% | 38% |
 | nand2_1 | tt_025C_1v80 | 14% | 44% | 36% |
@@ -191,6 +224,7 @@ switch no output at the smallest and largest slew.
 | nand3_4 | tt_125C_1v80 | 10% | 41% | 53% |
 | mux2_2 | tt_125C_1v80 | 26% | 37% | 27% |
 | o2bb2ai_1 | tt_125C_1v80 | 34% | 47% | 28% |
+| fa_1 | tt_125C_1v80 | 39% | 36% | 26% |
 | clkbuf_8 | tt_125C_1v80 | 22% | 27% | 24% |
 | inv_1 | tt_125C_1v80 | 10% | 39% | 36% |
 | nand2_1 | tt_125C_1v80 | 12% | 30% | 34% |
@@ -245,9 +279,17 @@ to 2%, the A1 pin capacitance to 0.3%, and the leakage of the state that VPB dom
 table, and holds the sidecar's spread of each state to 0.5 points. It holds the energy of
 mux2_2's S edges with A0 and A1 low, which leave X low, to 2% for the falling edge (about
 10 fJ) and to 0.2 fJ for the rising one (about 0.5 fJ). Each bound is tight enough to
-catch a factor of 2 or a swapped edge. A test holds that a run gives the same output in
+catch a factor of 2 or a swapped edge. For fa_1 it holds the tables' delays at the reference point to
+0.1% and shows how far they move when the other output takes the last load of its
+index. `tests/opensta_energy.rs` runs `scripts/fa_1_energy.tcl` in OpenSTA on the
+committed tt_025C_1v80 library of fa_1 and holds its internal energy for A toggling with
+B high and CIN low to an ngspice deck within 5% or 1 fJ, and likewise for A toggling with
+B and CIN low. CIN toggling with A and B high is a listed miss (`doc/method.rst`, Cells
+with two outputs). A test holds that a run gives the same output in
 a fresh ngspice process and after a leakage run at gmin 1e-18 in the same process, and
-another that mux2_2's leakage converges at gmin 1e-18 at tt_n40C_1v80. `tests/merge.rs`
+another that mux2_2's leakage converges at gmin 1e-18 at tt_n40C_1v80. Two more hold that
+fa_1 fails with its deck where an output that should switch stays still, and where its
+leakage does not converge at tt_n40C_1v80. `tests/merge.rs`
 holds that a missing, cut, foreign or stale per-cell file or sidecar makes the merge or
 `uxtc check-inputs` fail with its path, and that every committed file matches the tree.
 
@@ -257,7 +299,7 @@ holds that a missing, cut, foreign or stale per-cell file or sidecar makes the m
 |---|---|
 | `src/` | the `uxtc` crate |
 | `decks/` | SPICE deck templates |
-| `scripts/` | Magic extraction and its check, the speed comparison |
+| `scripts/` | Magic extraction and its check, the speed comparison, OpenSTA's fa_1 energy check |
 | `config/` | kit, points and cells |
 | `tests/cases/` | extracted netlists and inputs that we write |
 | `tests/faults/` | fault patches that sign-off plants in a copy |
