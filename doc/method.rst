@@ -180,14 +180,18 @@ A heavier COUT makes SUM switch sooner, so the smallest load gives SUM's tables
 the slower case. The second simulation
 ``fa_1_delay_moves_little_with_the_other_outputs_load`` moves the other output
 to the last load of its index at tt_025C_1v80, with A rising at 0.122 ns, B low
-and CIN high. COUT's rise delay of 246.5 ps moved by -0.002% with SUM at
-155.6 fF, and SUM's fall delay of 464.3 ps moved by -1.15% with COUT at
-156.6 fF. Sign-off loads both outputs alike. With the other output at the
-fourth load of its index (8.85 fF) instead, our SUM tables came out up to 2.7%
-faster than sign-off's runs at the smallest loads, and with 0.5 fF the largest
-error over fa_1's delay and slew items fell to 2.2%. The lighter load costs
-time, since the light output's fast edge sets the step of every run: fa_1 took
-1,350 s of ngspice CPU time at tt_025C_1v80 against 856 s with 8.85 fF.
+and CIN high. At 33d2ea5 it printed a move of COUT's rise delay of 246.5 ps by
+-0.002% with SUM at 155.6 fF, and of SUM's fall delay of 464.3 ps by -1.15%
+with COUT at 156.6 fF. Sign-off loads both outputs alike. With the other
+output at the fourth load of its index (8.85 fF) instead, our SUM tables came
+out up to 2.7% faster than sign-off's runs at the smallest loads, and with
+0.5 fF the largest error over fa_1's delay and slew items fell to 2.2%. These
+figures come from ``signoff run signoff/uxtc.toml`` on the libraries of
+33d2ea5 and of a draft of it that held the other output at 8.85 fF. The
+lighter load costs time, since the light output's fast edge sets the step of
+every run. ``uxtc characterize --point tt_025C_1v80 --cell fa_1`` took 1,350 s
+of ngspice CPU time on four workers with the sources of 33d2ea5, against 856 s
+on six workers with 8.85 fF.
 
 The supply energy of such an event belongs to both outputs. OpenSTA adds the
 internal power of every output pin, so each table takes a share. We subtract
@@ -214,7 +218,10 @@ specification, A toggling with B high and CIN low, must agree within 5% or
 1 fJ, and so must A toggling with B and CIN low. CIN toggling with A and B high
 is a listed miss: SUM's CIN tables are the mean over four side states, two of
 which also switch COUT and keep half the event, and one table per output, edge
-and related pin cannot follow the state.
+and related pin cannot follow the state. At 33d2ea5, ``cargo test --release
+--test opensta_energy -- --nocapture`` printed 27.69 against 28.15 fJ a toggle
+for the event of the specification, 13.80 against 13.77 fJ for A with B and
+CIN low, and 13.31 against 12.26 fJ for the listed miss.
 
 Edges that switch no output
 ---------------------------

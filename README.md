@@ -104,6 +104,7 @@ fa_1's 18, four of mux2_2's eight, two of o2bb2ai_1's), and the sidecar names bo
 This release changes the text of every timing run, since a run now measures each output
 that its edge switches. The 21 cell points of the seven single-output cells were
 therefore characterised again by `make -j 2 JOBS=2 liberty` on the eight-core machine,
+with the deck templates of 33d2ea5,
 with every timing run simulated afresh and the leakage and still-edge runs, whose text
 did not change, taken from the cache. Their Liberty files came out byte for byte as
 before. The 30,694 runs simulated took 1,671 s of ngspice CPU time, and 4,874 came from
@@ -111,7 +112,7 @@ the cache. inv_1 at tt_025C_1v80 took all its runs from a run of the same deck t
 a few minutes earlier (683 runs, 29.4 s of ngspice CPU time on four workers).
 
 fa_1 was characterised by `uxtc characterize --point P --cell fa_1 -j 4`, both points at
-once, with an empty cache for its runs. It is the dearest cell, since the light output's
+once, with the sources of 33d2ea5 and an empty cache for its runs. It is the dearest cell, since the light output's
 fast edge sets the step of runs whose table output carries a large load.
 
 | point | transients (pilots) | time points | ngspice CPU | wall | busy |
@@ -145,7 +146,7 @@ The sample's four cell points took 53.0 to 83.5 s each on two workers, 96 to 98%
 
 ### Accuracy against sign-off's ngspice runs
 
-`signoff run signoff/uxtc.toml` on the libraries of this release (merged by `make
+`signoff run signoff/uxtc.toml` on the libraries of 33d2ea5 (merged by `make
 libraries`) ended SIGNOFF OPEN, with only the four `present` rows of `signoff/pending`
 failing. All 783 arcs items passed, energy, leakage and capacitance among them. The kit
 median error at tt_025C_1v80 was 6.22% over 7,850 entries of all eight cells, against a
@@ -195,7 +196,7 @@ SUM is our own OpenSTA check in `tests/opensta_energy.rs`.
 `uxtc step-check` passed on the seven single-output cells at the three 1.80 V points and
 at tt_n40C_1v20, run one cell point at a time by `uxtc step-check --point P --cell C -j 3`
 with the sources of efa149e. This release's timing runs give those cells byte-identical
-libraries. fa_1 passed it at tt_025C_1v80 and tt_125C_1v80 with this release's sources,
+libraries. fa_1 passed it at tt_025C_1v80 and tt_125C_1v80 with the sources of 33d2ea5,
 by `uxtc step-check --point P --cell fa_1 -j 2`, in runs whose step follows the shorter
 of its two output edges. It was not run for fa_1 at tt_n40C_1v80, where the cell is left
 out, nor at tt_n40C_1v20. `make test` repeats the check for a21oi_1, nand3_4 and mux2_2. The
