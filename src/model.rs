@@ -24,6 +24,14 @@ impl Sense {
             Sense::NegativeUnate => "negative_unate",
         }
     }
+
+    /// The edge at the other end of an arc of this sense, from either end.
+    pub fn across(self, edge: Edge) -> Edge {
+        match self {
+            Sense::PositiveUnate => edge,
+            Sense::NegativeUnate => edge.opposite(),
+        }
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
@@ -181,4 +189,20 @@ pub struct Point {
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn an_arc_carries_an_edge_across_by_its_sense_both_ways() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            assert_eq!(Sense::PositiveUnate.across(edge), edge);
+            assert_eq!(Sense::NegativeUnate.across(edge), edge.opposite());
+            for sense in [Sense::PositiveUnate, Sense::NegativeUnate] {
+                assert_eq!(sense.across(sense.across(edge)), edge);
+            }
+        }
+    }
 }

@@ -1,3 +1,6 @@
+mod common;
+
+use common::second_simulation;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -106,32 +109,6 @@ fn library() -> PathBuf {
         .unwrap_or_else(|_| root().join("liberty/tt_025C_1v80/sky130_fd_sc_hd__fa_1.lib"))
 }
 
-/// Supply energy of the rising and the falling input edge, and the levels of COUT and
-/// SUM before, between and after them.
-fn toggle_in_ngspice(deck: &str) -> Vec<f64> {
-    let folder = root().join("tests/cases/second_simulation");
-    assert!(folder.join(".spiceinit").is_file());
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(deck)
-        .current_dir(&folder)
-        .output()
-        .expect("ngspice runs");
-    assert!(output.status.success(), "ngspice failed on {deck}");
-    let text = String::from_utf8_lossy(&output.stdout);
-    let line = text
-        .lines()
-        .find(|l| l.starts_with("TOGGLE "))
-        .unwrap_or_else(|| panic!("no TOGGLE line in:\n{text}"));
-    let values: Vec<f64> = line
-        .split_whitespace()
-        .skip(1)
-        .map(|w| w.parse().unwrap_or_else(|_| panic!("garbled value {w} in {line}")))
-        .collect();
-    assert_eq!(values.len(), 8, "{line}");
-    values
-}
-
 /// Edges of one output over the two events: +1 where it rose, -1 where it fell.
 fn edges(before: f64, between: f64, after: f64) -> Result<[i32; 2], String> {
     let level = |v: f64| {
@@ -167,7 +144,7 @@ fn fa_1_internal_energy_in_opensta_matches_ngspice() {
             sum_before,
             sum_between,
             sum_after,
-        ] = toggle_in_ngspice(case.deck)[..]
+        ] = second_simulation(case.deck, "TOGGLE", 8)[..]
         else {
             unreachable!()
         };

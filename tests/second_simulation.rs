@@ -1,43 +1,12 @@
+mod common;
+
+use common::{ngspice, second_simulation};
 use std::path::Path;
-use std::process::Command;
 use uxtempcorrelate::liberty::{reader, writer};
 
 const SLEW: f64 = 0.122474;
 const LOAD: f64 = 0.00608965;
 const VDD: f64 = 1.8;
-
-/// Runs one deck from its folder, whose .spiceinit keeps ngspice on one thread.
-fn ngspice(folder: &Path, deck: &str) -> String {
-    assert!(
-        folder.join(".spiceinit").is_file(),
-        "{} has no .spiceinit",
-        folder.display()
-    );
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(deck)
-        .current_dir(folder)
-        .output()
-        .expect("ngspice runs");
-    assert!(output.status.success(), "ngspice failed on {deck}");
-    String::from_utf8_lossy(&output.stdout).into_owned()
-}
-
-fn second_simulation(deck: &str, prefix: &str, count: usize) -> Vec<f64> {
-    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/second_simulation");
-    let text = ngspice(&folder, deck);
-    let line = text
-        .lines()
-        .find(|l| l.split_whitespace().next() == Some(prefix))
-        .unwrap_or_else(|| panic!("no {prefix} line in:\n{text}"));
-    let values: Vec<f64> = line
-        .split_whitespace()
-        .skip(1)
-        .map(|w| w.parse().unwrap_or_else(|_| panic!("garbled value {w} in {line}")))
-        .collect();
-    assert_eq!(values.len(), count, "{line}");
-    values
-}
 
 fn relative(ours: f64, second: f64) -> f64 {
     (ours - second).abs() / second.abs()

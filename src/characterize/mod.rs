@@ -129,9 +129,7 @@ impl<'a> Characterizer<'a> {
             .iter()
             .map(|o| {
                 let (_, loads) = job.kit.grid(&job.cell.name, &o.name).map_err(Error::Kit)?;
-                let smallest = loads
-                    .first()
-                    .ok_or_else(|| Error::Kit(format!("{} has no loads", o.name)))?;
+                let smallest = smallest_load(loads).ok_or_else(|| Error::Kit(format!("{} has no loads", o.name)))?;
                 Ok((o.name.clone(), smallest * 1e-12))
             })
             .collect::<Result<BTreeMap<_, _>>>()?;
@@ -273,6 +271,11 @@ fn constant(pin: &str, value: bool, vdd: f64) -> String {
     format!("alter @vin_{pin}[pwl] = [ 0 {v} 1 {v} ]")
 }
 
+/// The smallest load of an index, whatever its order.
+fn smallest_load(loads: &[f64]) -> Option<f64> {
+    loads.iter().copied().min_by(f64::total_cmp)
+}
+
 fn mean(values: &[f64]) -> f64 {
     values.iter().sum::<f64>() / values.len() as f64
 }
@@ -352,46 +355,27 @@ mod tests {
         assert!((delay_ps - 502.6).abs() < 2.0, "A1 fall delay {delay_ps} ps");
     }
 
-    /// fa_1 is left out at tt_n40C_1v80: with A, B and CIN high, the four nodes between
-    /// its off PMOS stacks keep Newton from converging at gmin 1e-18, and ngspice's
-    /// transient fallback prints about 1 uW against 12.24 pW at 1e-15. The cell must fail
-    /// with the deck rather than take that value.
     #[test]
-    fn fa_1_cold_leakage_fails_with_the_deck() {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let config = Config::load(&root.join("config")).unwrap();
-        let point = config.point("tt_n40C_1v80", false).unwrap();
-        let cell = config.cell("fa_1").unwrap();
-        let kit = crate::kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name)).unwrap();
-        let folder = root.join("target/tmp/cold_fa_1");
-        let _ = std::fs::remove_dir_all(&folder);
-        let simulator = Simulator::new(&folder.join("run"), &folder.join("cache"), &config.kit.models, 2).unwrap();
-        let job = Job::new(
-            &config,
-            &kit,
-            point,
-            cell,
-            &root.join("tests/cases"),
-            &root.join("decks"),
-            folder.join("decks"),
-        );
-        let mut characterizer = Characterizer::new(&job, &simulator).unwrap();
-        let error = characterizer.leakage().unwrap_err().to_string();
-        simulator.finish().unwrap();
-        assert!(error.contains("did not converge"), "{error}");
-        assert!(error.contains("failed/leak7b.sp"), "{error}");
+    fn the_fixed_load_is_the_smallest_of_the_index_in_either_order() {
+        assert_eq!(smallest_load(&[0.0005, 0.0013, 0.15]), Some(0.0005));
+        assert_eq!(smallest_load(&[0.15, 0.0013, 0.0005]), Some(0.0005));
+        assert_eq!(smallest_load(&[]), None);
     }
 
-    /// fa_1 with SUM held low: an edge of A with B high and CIN low must switch SUM as
-    /// well as COUT, and a run in which SUM stays still fails the cell with its deck.
-    #[test]
-    fn an_output_that_should_switch_and_stays_still_fails_with_the_deck() {
+    /// Runs `check` on a characteriser of one cell point, in a scratch folder of its own.
+    fn with_characterizer(
+        point: &str,
+        cell: &str,
+        netlists: &str,
+        scratch: &str,
+        check: impl FnOnce(&mut Characterizer),
+    ) {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let config = Config::load(&root.join("config")).unwrap();
-        let point = config.point("tt_025C_1v80", false).unwrap();
-        let cell = config.cell("fa_1").unwrap();
+        let point = config.point(point, false).unwrap();
+        let cell = config.cell(cell).unwrap();
         let kit = crate::kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name)).unwrap();
-        let folder = root.join("target/tmp/stuck_sum");
+        let folder = root.join("target/tmp").join(scratch);
         let _ = std::fs::remove_dir_all(&folder);
         let simulator = Simulator::new(&folder.join("run"), &folder.join("cache"), &config.kit.models, 2).unwrap();
         let job = Job::new(
@@ -399,41 +383,12 @@ mod tests {
             &kit,
             point,
             cell,
-            &root.join("tests/cases/stuck_sum"),
+            &root.join(netlists),
             &root.join("decks"),
             folder.join("decks"),
         );
         let mut characterizer = Characterizer::new(&job, &simulator).unwrap();
-        let plan = &characterizer.pins[0];
-        let state = plan
-            .states
-            .iter()
-            .position(|(side, output, _)| output == "COUT" && side["B"] && !side["CIN"])
-            .unwrap();
-        for input_edge in [Edge::Rise, Edge::Fall] {
-            let key = Key {
-                pin: 0,
-                state,
-                input_edge,
-                slew: 0.1f64.to_bits(),
-                load: 0.01f64.to_bits(),
-            };
-            let error = characterizer.pilots(&[key]).unwrap_err().to_string();
-            let deck = error
-                .split("(deck ")
-                .nth(1)
-                .and_then(|rest| rest.split(')').next())
-                .unwrap_or_else(|| panic!("no deck in: {error}"));
-            assert!(Path::new(deck).exists(), "{error}");
-            assert!(error.contains("sky130_fd_sc_hd__fa_1"), "{error}");
-            // SUM should fall to where it is held, so its measures find no crossing; a
-            // SUM that should rise never crosses, and the pilots run out of tries
-            let reason = match input_edge {
-                Edge::Rise => "failed measure",
-                Edge::Fall => "still not crossed",
-            };
-            assert!(error.contains(reason), "{error}");
-        }
+        check(&mut characterizer);
         simulator.finish().unwrap();
     }
 
@@ -442,28 +397,73 @@ mod tests {
     /// leakage came out as 879 nW. Every state must now converge and pass the gmin rule.
     #[test]
     fn mux2_2_leakage_converges_at_the_cold_point() {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let config = Config::load(&root.join("config")).unwrap();
-        let point = config.point("tt_n40C_1v80", false).unwrap();
-        let cell = config.cell("mux2_2").unwrap();
-        let kit = crate::kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name)).unwrap();
-        let folder = root.join("target/tmp/cold_leakage");
-        let _ = std::fs::remove_dir_all(&folder);
-        let simulator = Simulator::new(&folder.join("run"), &folder.join("cache"), &config.kit.models, 1).unwrap();
-        let job = Job::new(
-            &config,
-            &kit,
-            point,
-            cell,
-            &root.join("tests/cases"),
-            &root.join("decks"),
-            folder.join("decks"),
+        with_characterizer(
+            "tt_n40C_1v80",
+            "mux2_2",
+            "tests/cases",
+            "cold_leakage",
+            |characterizer| {
+                let states = characterizer.leakage().unwrap();
+                let state = states.iter().find(|s| s.when == "A0&A1&!S").unwrap();
+                // nW: about 5.14 pW
+                assert!(state.value > 0.004 && state.value < 0.007, "{}", state.value);
+            },
         );
-        let mut characterizer = Characterizer::new(&job, &simulator).unwrap();
-        let states = characterizer.leakage().unwrap();
-        simulator.finish().unwrap();
-        let state = states.iter().find(|s| s.when == "A0&A1&!S").unwrap();
-        // nW: about 5.14 pW
-        assert!(state.value > 0.004 && state.value < 0.007, "{}", state.value);
+    }
+
+    /// fa_1 is left out at tt_n40C_1v80: with A, B and CIN high, the four nodes between
+    /// its off PMOS stacks keep Newton from converging at gmin 1e-18, and ngspice's
+    /// transient fallback prints about 1 uW against 12.24 pW at 1e-15. The cell must fail
+    /// with the deck rather than take that value.
+    #[test]
+    fn fa_1_cold_leakage_fails_with_the_deck() {
+        with_characterizer("tt_n40C_1v80", "fa_1", "tests/cases", "cold_fa_1", |characterizer| {
+            let error = characterizer.leakage().unwrap_err().to_string();
+            assert!(error.contains("did not converge"), "{error}");
+            assert!(error.contains("failed/leak7b.sp"), "{error}");
+        });
+    }
+
+    /// fa_1 with SUM held low: an edge of A with B high and CIN low must switch SUM as
+    /// well as COUT, and a run in which SUM stays still fails the cell with its deck.
+    #[test]
+    fn an_output_that_should_switch_and_stays_still_fails_with_the_deck() {
+        with_characterizer(
+            "tt_025C_1v80",
+            "fa_1",
+            "tests/cases/stuck_sum",
+            "stuck_sum",
+            |characterizer| {
+                let state = characterizer.pins[0]
+                    .states
+                    .iter()
+                    .position(|(side, output, _)| output == "COUT" && side["B"] && !side["CIN"])
+                    .unwrap();
+                for input_edge in [Edge::Rise, Edge::Fall] {
+                    let key = Key {
+                        pin: 0,
+                        state,
+                        input_edge,
+                        slew: 0.1f64.to_bits(),
+                        load: 0.01f64.to_bits(),
+                    };
+                    let error = characterizer.pilots(&[key]).unwrap_err().to_string();
+                    let deck = error
+                        .split("(deck ")
+                        .nth(1)
+                        .and_then(|rest| rest.split(')').next())
+                        .unwrap_or_else(|| panic!("no deck in: {error}"));
+                    assert!(Path::new(deck).exists(), "{error}");
+                    assert!(error.contains("sky130_fd_sc_hd__fa_1"), "{error}");
+                    // SUM should fall to where it is held, so its measures find no crossing; a
+                    // SUM that should rise never crosses, and the pilots run out of tries
+                    let reason = match input_edge {
+                        Edge::Rise => "failed measure",
+                        Edge::Fall => "still not crossed",
+                    };
+                    assert!(error.contains(reason), "{error}");
+                }
+            },
+        );
     }
 }

@@ -1,6 +1,6 @@
 use super::Characterizer;
 use super::mean;
-use super::states::{Key, TablePlan, input_edge, slowest};
+use super::states::{Key, TablePlan, slowest};
 use super::transient::{PRINTED_PRECISION, Printed, STEP_FRACTION, Sample, Setting, TAIL_FACTOR, shortest_edge};
 use crate::error::Result;
 use crate::model::{Arc, Edge, OutputPin, OutputPower, Point, Sense, State, Table};
@@ -190,7 +190,7 @@ impl Characterizer<'_> {
                                         let key = Key {
                                             pin,
                                             state,
-                                            input_edge: input_edge(sense, output_edge),
+                                            input_edge: sense.across(output_edge),
                                             slew: slew.to_bits(),
                                             load: load.to_bits(),
                                         };

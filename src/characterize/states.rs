@@ -65,17 +65,9 @@ pub(crate) struct TablePlan {
     pub centre_error_ns: f64,
 }
 
-/// The input edge that gives an output edge in one sense.
-pub fn input_edge(sense: Sense, output_edge: Edge) -> Edge {
-    match sense {
-        Sense::PositiveUnate => output_edge,
-        Sense::NegativeUnate => output_edge.opposite(),
-    }
-}
-
 impl TablePlan {
     pub fn input_edge(&self) -> Edge {
-        input_edge(self.sense, self.edge)
+        self.sense.across(self.edge)
     }
 
     pub fn key(&self, state: usize, slew: f64, load: f64) -> Key {

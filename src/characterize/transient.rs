@@ -2,7 +2,7 @@ use super::rounds::{Judged, Pilot, Verdict, finished};
 use super::states::{Key, TablePlan};
 use super::{Characterizer, constant};
 use crate::error::Result;
-use crate::model::{Edge, Header, Sense};
+use crate::model::{Edge, Header};
 use crate::spice::Run;
 use crate::spice::deck::number;
 use crate::spice::pool::Outcome;
@@ -118,12 +118,11 @@ impl Measured {
 #[derive(Debug, Clone, PartialEq)]
 pub(crate) enum Printed {
     Switched(Measured),
-    /// an output had not passed its last slew threshold by the stop time
+    /// an output had not passed its last slew threshold by the stop time; the run also
+    /// prints each output's voltage, which only the deck's reader needs
     Still {
         end_time: f64,
         points: f64,
-        /// voltage of each output that should switch, at the stop time
-        settled: Vec<f64>,
     },
 }
 
@@ -358,14 +357,6 @@ pub(crate) fn judge_pilot(printed: &Printed, setting: &Setting, span: f64) -> Op
     }
 }
 
-/// The output edge that an input edge gives in one sense.
-pub fn output_edge(sense: Sense, input_edge: Edge) -> Edge {
-    match sense {
-        Sense::PositiveUnate => input_edge,
-        Sense::NegativeUnate => input_edge.opposite(),
-    }
-}
-
 /// The internal energy that one output's table takes from an event, in joules: the supply
 /// energy less the leakage energy and the load energy of every rising output, divided among
 /// the outputs that switch. OpenSTA adds the internal power of every output pin, so that
@@ -408,9 +399,9 @@ impl Characterizer<'_> {
     /// first.
     pub(crate) fn switching(&self, key: &Key) -> Vec<(String, Edge)> {
         let (_, output, sense) = self.state_of(key);
-        let mut outputs = vec![(output.clone(), output_edge(*sense, key.input_edge))];
+        let mut outputs = vec![(output.clone(), sense.across(key.input_edge))];
         for (other, sense) in &self.pins[key.pin].others[key.state] {
-            outputs.push((other.clone(), output_edge(*sense, key.input_edge)));
+            outputs.push((other.clone(), sense.across(key.input_edge)));
         }
         outputs
     }
@@ -559,7 +550,6 @@ impl Characterizer<'_> {
             Printed::Still {
                 end_time: values[0],
                 points: values[1],
-                settled: values[STILL_VALUES..].to_vec(),
             }
         }
     }
@@ -905,7 +895,6 @@ mod tests {
         let printed = Printed::Still {
             end_time: 1e-9,
             points: 900.0,
-            settled: vec![0.9],
         };
         let verdict = judge(&printed, &setting, 0.11e-9, 0.6, 1.8, &rising());
         assert_eq!(
@@ -955,7 +944,6 @@ mod tests {
         let still = Printed::Still {
             end_time: 1.6e-9,
             points: 200.0,
-            settled: vec![0.0],
         };
         assert_eq!(
             judge_pilot(&still, &fine, 0.6).map(|s| s.stop),
