@@ -15,7 +15,7 @@ SAMPLE_POINTS := tt_025C_1v80 tt_n40C_1v80
 
 UXTC := target/release/uxtc
 PREFIX := sky130_fd_sc_hd__
-SOURCES := $(wildcard src/*.rs src/*/*.rs) build.rs Cargo.toml Cargo.lock
+SOURCES := $(shell find src -name '*.rs') build.rs Cargo.toml Cargo.lock
 DECKS := $(wildcard decks/*.sp)
 CONFIG := $(wildcard config/*.toml)
 
@@ -25,10 +25,10 @@ cells_at = $(filter-out $(patsubst $(1)/%,%,$(filter $(1)/%,$(LEFT_OUT))),$(CELL
 sampled = $(and $(filter $(1),$(SAMPLE_POINTS)),$(filter $(2),$(SAMPLE_CELLS)))
 per_cell = $(if $(call sampled,$(1),$(2)),build/lib,liberty)/$(1)/$(PREFIX)$(2).lib
 
-.PHONY: all libraries liberty test extract clean
+.PHONY: all check-inputs libraries liberty test extract clean
 .DELETE_ON_ERROR:
 
-all: libraries
+all: check-inputs libraries
 
 libraries: $(LIBRARIES)
 
@@ -43,15 +43,19 @@ build/lib/$(1)/$(PREFIX)$(2).lib: $(UXTC) $(DECKS) $(CONFIG) tests/cases/$(PREFI
 endef
 $(foreach p,$(POINTS),$(foreach c,$(CELLS),$(eval $(call cell_rule,$(p),$(c)))))
 
-# Merged library per point, from the sample's fresh files and the committed ones. A
-# committed file must come from this tree's sources, decks, configuration and netlist.
+# Merged library per point, from the sample's fresh files and the committed ones
 committed = $(filter liberty/%,$(foreach c,$(call cells_at,$(1)),$(call per_cell,$(1),$(c))))
 define merge_rule
 build/lib/$(1).lib: $(UXTC) $(foreach c,$(call cells_at,$(1)),$(call per_cell,$(1),$(c)))
-	$(UXTC) check-inputs $(call committed,$(1))
 	$(UXTC) merge --point $(1) --output $$@ $(foreach c,$(call cells_at,$(1)),$(call per_cell,$(1),$(c)))
 endef
 $(foreach p,$(POINTS),$(eval $(call merge_rule,$(p))))
+
+# Every committed file that a merge takes must come from this tree's library sources,
+# decks, configuration and netlist, with the text that its sidecar names. Fault builds
+# merge with uxtc merge directly, since their patch changes the tree's digest.
+check-inputs: $(UXTC)
+	$(UXTC) check-inputs $(foreach p,$(POINTS),$(call committed,$(p)))
 
 # Every per-cell file characterised afresh and committed. Sign-off's rebuilt check holds
 # the sample's committed files to CI's fresh ones.

@@ -339,16 +339,38 @@ Committed libraries
 -------------------
 
 Every per-cell file is characterised afresh by ``make liberty`` and committed
-in ``liberty/POINT/``. The sidecar carries a BLAKE3 digest of what made it: the
-crate's sources (hashed when the crate is built), every deck template, the
-configuration files and the cell's netlist. CI characterises a fixed sample
-afresh, a21oi_1 and mux2_2 at tt_025C_1v80 and tt_n40C_1v80, and sign-off's
-rebuilt check holds the sample's committed files to the fresh ones. Every other
-committed file goes into the merged libraries through ``uxtc check-inputs``,
-which recomputes the digest from the tree and fails naming each file that
-another tree made. A change to the method, a deck or a netlist thus fails CI
-until ``make liberty`` has written every file again. With a warm cache that
-takes seconds, since no run text changes with the sources alone.
+in ``liberty/POINT/``. Before a per-cell library is kept, our reader reads the
+written text back, and the cell that it reads must equal the model within the
+eight written digits, with a header that matches the kit's. A value that is not
+finite fails the cell point with the cell and the table that hold it, so no NaN
+or infinity reaches a file. Each file is written to a temporary file and
+renamed, so a killed run never leaves a file that looks whole.
+
+The sidecar carries two BLAKE3 digests. The first covers what shaped the
+library: the sources of the characteriser and of the modules that it runs
+through (``characterize``, ``spice``, ``liberty``, ``model``, ``function``,
+``kit``, ``config`` and ``digest``, hashed when the crate is built), the deck
+templates that the characteriser fills, the configuration files and the cell's
+netlist. The stages that only read libraries keep their code and their deck
+templates outside it, so a change there leaves every committed library valid,
+while a change to a shared module makes them stale by design. The second digest
+covers the per-cell Liberty text itself, so an edited file is found too.
+
+CI characterises a fixed sample afresh, a21oi_1 and mux2_2 at tt_025C_1v80 and
+tt_n40C_1v80, and sign-off's rebuilt check holds the sample's committed files to
+the fresh ones. ``uxtc check-inputs`` runs as its own step of CI on every other
+committed file that the merges take. It recomputes the first digest from the
+tree and the second from the file, and fails naming each file that another tree
+made or that was edited. ``uxtc merge`` checks the second digest of every file
+that it takes, reads every number that Liberty defines as one, and fails naming
+the file and line of a value that is not a number. The merged text is read back
+and held to the cells and to the kit's header in the same way. A fault build
+plants a patch that changes the tree's first digest, so it merges with ``uxtc
+merge`` directly and never through ``check-inputs``.
+
+A change to the method, a deck or a netlist thus fails CI until ``make liberty``
+has written every file again. With a warm cache that takes seconds, since no
+run text changes with the sources alone.
 
 Parts still to come
 -------------------

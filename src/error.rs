@@ -30,15 +30,85 @@ pub fn read_text(path: &std::path::Path) -> Result<String> {
     })
 }
 
+/// Writes to a temporary file beside the target and renames it, so that a killed run
+/// never leaves a file that looks whole.
 pub fn write_text(path: &std::path::Path, text: &str) -> Result<()> {
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).map_err(|source| Error::Io {
-            path: parent.to_path_buf(),
-            source,
-        })?;
+    let io = |path: &std::path::Path| {
+        let path = path.to_path_buf();
+        move |source| Error::Io { path, source }
+    };
+    let parent = path.parent().filter(|p| !p.as_os_str().is_empty());
+    if let Some(parent) = parent {
+        std::fs::create_dir_all(parent).map_err(io(parent))?;
     }
-    std::fs::write(path, text).map_err(|source| Error::Io {
-        path: path.to_path_buf(),
-        source,
+    let name = path
+        .file_name()
+        .ok_or_else(|| Error::Other(format!("{} names no file", path.display())))?;
+    let temporary = path.with_file_name(format!(
+        ".{}.{}.{:?}.tmp",
+        name.to_string_lossy(),
+        std::process::id(),
+        std::thread::current().id()
+    ));
+    if let Err(source) = std::fs::write(&temporary, text) {
+        let _ = std::fs::remove_file(&temporary);
+        return Err(Error::Io {
+            path: temporary,
+            source,
+        });
+    }
+    std::fs::rename(&temporary, path).map_err(|source| {
+        let _ = std::fs::remove_file(&temporary);
+        Error::Io {
+            path: path.to_path_buf(),
+            source,
+        }
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::{Path, PathBuf};
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("target/tmp/write_text")
+            .join(name);
+        let _ = std::fs::remove_dir_all(&folder);
+        folder
+    }
+
+    fn names(folder: &Path) -> Vec<String> {
+        let mut names: Vec<String> = std::fs::read_dir(folder)
+            .unwrap()
+            .map(|e| e.unwrap().file_name().to_string_lossy().into_owned())
+            .collect();
+        names.sort();
+        names
+    }
+
+    #[test]
+    fn a_written_file_replaces_the_old_one_and_leaves_no_temporary() {
+        let folder = scratch("replace");
+        let path = folder.join("cell.lib");
+        write_text(&path, "first\n").unwrap();
+        write_text(&path, "second\n").unwrap();
+        assert_eq!(read_text(&path).unwrap(), "second\n");
+        assert_eq!(names(&folder), vec!["cell.lib"]);
+    }
+
+    #[test]
+    fn a_failed_write_leaves_the_old_file_whole_and_no_temporary() {
+        let folder = scratch("failed");
+        let path = folder.join("cell.lib");
+        write_text(&path, "whole\n").unwrap();
+        // a folder in the way of the rename
+        let blocked = folder.join("blocked.lib");
+        std::fs::create_dir_all(blocked.join("inside")).unwrap();
+        let error = write_text(&blocked, "text\n").unwrap_err().to_string();
+        assert!(error.contains("blocked.lib"), "{error}");
+        assert_eq!(read_text(&path).unwrap(), "whole\n");
+        assert_eq!(names(&folder), vec!["blocked.lib", "cell.lib"]);
+    }
 }

@@ -370,13 +370,13 @@ mod tests {
             vdd: 1.2,
             temp: -40.0,
         };
-        let lib = writer::library(&kit.header, &at, "uxtc_tt_n40C_1v20", &[], "header test");
+        let lib = writer::library(&kit.header, &at, "uxtc_tt_n40C_1v20", &[], "header test").unwrap();
         let lib = parse(&write_group(&lib)).unwrap();
         header_matches(&lib, &kit.header).unwrap();
 
         let mut changed = kit.header.clone();
         changed.slew_upper_threshold_pct_rise = 90.0;
-        let lib = writer::library(&changed, &at, "uxtc_tt_n40C_1v20", &[], "header test");
+        let lib = writer::library(&changed, &at, "uxtc_tt_n40C_1v20", &[], "header test").unwrap();
         let message = header_matches(&lib, &kit.header).unwrap_err();
         assert!(message.contains("slew_upper_threshold_pct_rise"), "{message}");
     }
@@ -393,25 +393,25 @@ mod tests {
         for delta in [-0.5, 0.5] {
             let mut changed = kit.clone();
             changed.input_threshold_pct_fall += delta;
-            let lib = writer::library(&changed, &at, "x", &[], "");
+            let lib = writer::library(&changed, &at, "x", &[], "").unwrap();
             let message = header_matches(&lib, &kit).unwrap_err();
             assert!(message.contains("input_threshold_pct_fall"), "{message}");
         }
         let mut changed = kit.clone();
         changed.time_unit = "1ps".into();
-        let lib = writer::library(&changed, &at, "x", &[], "");
+        let lib = writer::library(&changed, &at, "x", &[], "").unwrap();
         assert!(header_matches(&lib, &kit).unwrap_err().contains("time_unit"));
 
         let mut changed = kit.clone();
         changed.slew_derate_from_library = 0.5;
-        let lib = writer::library(&changed, &at, "x", &[], "");
+        let lib = writer::library(&changed, &at, "x", &[], "").unwrap();
         assert!(
             header_matches(&lib, &kit)
                 .unwrap_err()
                 .contains("slew_derate_from_library")
         );
 
-        let mut lib = writer::library(&kit, &at, "x", &[], "");
+        let mut lib = writer::library(&kit, &at, "x", &[], "").unwrap();
         lib.attributes.retain(|(n, _)| n != "current_unit");
         assert!(header_matches(&lib, &kit).unwrap_err().contains("current_unit"));
     }

@@ -1,3 +1,4 @@
+use crate::config::{COLD_STUDY_NOTE, COLDEST_TEMPERATURE};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
@@ -129,11 +130,12 @@ pub struct CellModel {
 }
 
 impl CellModel {
-    pub fn cell_leakage_power(&self) -> f64 {
+    /// The mean over the leakage states, which a cell without states cannot give.
+    pub fn cell_leakage_power(&self) -> Result<f64, String> {
         if self.leakage.is_empty() {
-            return 0.0;
+            return Err(format!("cell {} has no leakage state", self.name));
         }
-        self.leakage.iter().map(|s| s.value).sum::<f64>() / self.leakage.len() as f64
+        Ok(self.leakage.iter().map(|s| s.value).sum::<f64>() / self.leakage.len() as f64)
     }
 }
 
@@ -191,9 +193,86 @@ pub struct Point {
     pub temp: f64,
 }
 
+impl Point {
+    pub fn library_name(&self) -> String {
+        format!("uxtc_sky130_fd_sc_hd__{}", self.name)
+    }
+
+    /// The mark that every file of a point below the models' range carries.
+    pub fn extrapolation_note(&self) -> Option<&'static str> {
+        (self.temp < COLDEST_TEMPERATURE).then_some(COLD_STUDY_NOTE)
+    }
+
+    /// ", model extrapolation below -40 C" for a point below the models' range, else nothing.
+    pub fn extrapolation_suffix(&self) -> String {
+        self.extrapolation_note()
+            .map(|note| format!(", {note}"))
+            .unwrap_or_default()
+    }
+
+    pub fn library_comment(&self) -> String {
+        format!(
+            "uxtc characterisation of extracted sky130_fd_sc_hd cells at {} ({} V, {} C) from ngspice runs{}",
+            self.name,
+            self.vdd,
+            self.temp,
+            self.extrapolation_suffix()
+        )
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn point(temp: f64) -> Point {
+        Point {
+            name: "tt_cold".to_string(),
+            process: "tt".to_string(),
+            vdd: 1.8,
+            temp,
+        }
+    }
+
+    #[test]
+    fn only_points_below_minus_40_carry_the_mark() {
+        assert!(
+            point(-40.5)
+                .library_comment()
+                .ends_with(", model extrapolation below -40 C")
+        );
+        assert_eq!(
+            point(-40.5).extrapolation_note(),
+            Some("model extrapolation below -40 C")
+        );
+        assert!(!point(-40.0).library_comment().contains("extrapolation"));
+        assert_eq!(point(-40.0).extrapolation_note(), None);
+        assert_eq!(point(-40.0).extrapolation_suffix(), "");
+    }
+
+    #[test]
+    fn cell_leakage_power_is_the_mean_of_the_states_and_needs_one() {
+        let mut cell = CellModel {
+            name: "sky130_fd_sc_hd__nokit_1".into(),
+            area: 1.0,
+            leakage: vec![
+                LeakageState {
+                    when: "A".into(),
+                    value: 0.003,
+                },
+                LeakageState {
+                    when: "!A".into(),
+                    value: 0.001,
+                },
+            ],
+            inputs: Vec::new(),
+            outputs: Vec::new(),
+        };
+        assert!((cell.cell_leakage_power().unwrap() - 0.002).abs() < 1e-15);
+        cell.leakage.clear();
+        let message = cell.cell_leakage_power().unwrap_err();
+        assert!(message.contains("sky130_fd_sc_hd__nokit_1"), "{message}");
+    }
 
     #[test]
     fn an_arc_carries_an_edge_across_by_its_sense_both_ways() {

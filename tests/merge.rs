@@ -1,5 +1,6 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use uxtempcorrelate::digest;
 
 const POINT: &str = "tt_025C_1v80";
 
@@ -117,6 +118,93 @@ fn a_missing_or_garbled_sidecar_fails_with_its_path() {
     let (ok, text) = merge(&folder, &[A21OI, NAND3]);
     assert!(!ok);
     assert!(text.contains(&sidecar.display().to_string()), "{text}");
+}
+
+/// Gives a per-cell file new text and its sidecar the digest of that text, as a run that
+/// wrote them would, so that the merge judges the text itself.
+fn rewrite(folder: &Path, file: &str, text: &str) {
+    let path = folder.join(file);
+    let sidecar = path.with_extension("json");
+    let old = std::fs::read_to_string(&path).unwrap();
+    let json = std::fs::read_to_string(&sidecar).unwrap();
+    let json = json.replace(&digest::text(&old), &digest::text(text));
+    std::fs::write(&path, text).unwrap();
+    std::fs::write(&sidecar, json).unwrap();
+}
+
+#[test]
+fn an_edited_per_cell_file_fails_the_merge_and_check_inputs_with_its_path() {
+    let folder = scratch("edited");
+    let path = folder.join(NAND3);
+    let text = std::fs::read_to_string(&path).unwrap();
+    let capacitance = text
+        .lines()
+        .find(|l| l.trim_start().starts_with("capacitance :"))
+        .unwrap();
+    let value: f64 = capacitance
+        .trim()
+        .trim_start_matches("capacitance :")
+        .trim_end_matches(';')
+        .trim()
+        .parse()
+        .unwrap();
+    let doubled = format!("capacitance : {:.10};", 2.0 * value);
+    std::fs::write(&path, text.replacen(capacitance.trim(), &doubled, 1)).unwrap();
+    let (ok, text) = merge(&folder, &[A21OI, NAND3]);
+    assert!(!ok, "{text}");
+    assert!(text.contains(&path.display().to_string()), "{text}");
+    assert!(text.contains("edited"), "{text}");
+    let (ok, text) = check_inputs(&folder, &[A21OI, NAND3]);
+    assert!(!ok, "{text}");
+    assert!(text.contains(&path.display().to_string()), "{text}");
+    assert!(!text.contains(A21OI), "{text}");
+}
+
+#[test]
+fn a_capacitance_that_is_not_a_number_fails_the_merge_with_its_line() {
+    let folder = scratch("not_a_number");
+    let path = folder.join(NAND3);
+    let text = std::fs::read_to_string(&path).unwrap();
+    let (number, line) = text
+        .lines()
+        .enumerate()
+        .find(|(_, l)| l.trim_start().starts_with("capacitance :"))
+        .unwrap();
+    let garbled = line.replace("capacitance : ", "capacitance : abc");
+    rewrite(&folder, NAND3, &text.replacen(line, &garbled, 1));
+    let (ok, text) = merge(&folder, &[A21OI, NAND3]);
+    assert!(!ok, "{text}");
+    assert!(text.contains(&path.display().to_string()), "{text}");
+    assert!(text.contains(&format!("line {}:", number + 1)), "{text}");
+    assert!(!folder.join("merged.lib").exists());
+}
+
+#[test]
+fn a_per_cell_file_with_two_cells_fails_the_merge_with_its_path() {
+    let folder = scratch("two_cells");
+    let path = folder.join(NAND3);
+    let text = std::fs::read_to_string(&path).unwrap();
+    let start = text.find("  cell (").unwrap();
+    let end = text.rfind('}').unwrap();
+    let cell = &text[start..end];
+    let twice = format!("{}{}{}", &text[..end], cell.replace("nand3_4", "nand3_2"), &text[end..]);
+    rewrite(&folder, NAND3, &twice);
+    let (ok, text) = merge(&folder, &[A21OI, NAND3]);
+    assert!(!ok, "{text}");
+    assert!(text.contains(&path.display().to_string()), "{text}");
+    assert!(text.contains("holds 2 cells"), "{text}");
+}
+
+#[test]
+fn a_sidecar_of_another_point_fails_the_merge_with_its_path() {
+    let folder = scratch("sidecar_point");
+    let sidecar = folder.join("sky130_fd_sc_hd__nand3_4.json");
+    let text = std::fs::read_to_string(&sidecar).unwrap();
+    std::fs::write(&sidecar, text.replace("\"tt_025C_1v80\"", "\"tt_125C_1v80\"")).unwrap();
+    let (ok, text) = merge(&folder, &[A21OI, NAND3]);
+    assert!(!ok, "{text}");
+    assert!(text.contains(&sidecar.display().to_string()), "{text}");
+    assert!(text.contains("is not the sidecar"), "{text}");
 }
 
 fn check_inputs(folder: &Path, files: &[&str]) -> (bool, String) {

@@ -6,7 +6,7 @@ use crate::error::Result;
 use crate::model::{Arc, Edge, OutputPin, OutputPower, Point, Sense, State, Table};
 use serde::Serialize;
 
-#[derive(Debug, Serialize)]
+#[derive(Debug, Clone, Serialize)]
 pub struct StateRecord {
     pub state: State,
     pub points_set: usize,
@@ -27,7 +27,7 @@ pub struct Tail {
     pub share_pct: f64,
 }
 
-#[derive(Debug, Serialize)]
+#[derive(Debug, Clone, Serialize)]
 pub struct TableRecord {
     pub output: String,
     pub related_pin: String,
@@ -54,6 +54,8 @@ pub struct Sidecar {
     pub point: Point,
     /// digest of the sources, decks, configuration and netlist that made the library
     pub inputs: String,
+    /// digest of the per-cell Liberty text as written
+    pub liberty: String,
     pub tables: Vec<TableRecord>,
 }
 

@@ -153,6 +153,51 @@ enum Item {
     Group(Group),
 }
 
+// Simple attributes that Liberty defines as numbers, among those that our libraries carry
+const NUMERIC: [&str; 22] = [
+    "area",
+    "capacitance",
+    "rise_capacitance",
+    "fall_capacitance",
+    "max_capacitance",
+    "cell_leakage_power",
+    "value",
+    "nom_process",
+    "nom_voltage",
+    "nom_temperature",
+    "voltage",
+    "process",
+    "temperature",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+];
+
+// Complex attributes whose every argument is a list of numbers
+const NUMERIC_LISTS: [&str; 3] = ["index_1", "index_2", "values"];
+
+fn is_number(word: &str) -> bool {
+    word.parse::<f64>().is_ok_and(f64::is_finite)
+}
+
+/// The first word of a numeric attribute that is not a finite number, if any.
+fn not_numeric<'a>(name: &str, value: &'a Value) -> Option<&'a str> {
+    match value {
+        Value::Simple(text) if NUMERIC.contains(&name) => (!is_number(text)).then_some(text.as_str()),
+        Value::Complex(args) if NUMERIC_LISTS.contains(&name) => args
+            .iter()
+            .flat_map(|arg| arg.split([',', ' ', '\t', '\n', '\r']))
+            .find(|word| !word.is_empty() && !is_number(word)),
+        _ => None,
+    }
+}
+
 fn document(input: &str) -> Parsed<'_, Group> {
     let (rest, _) = blank(input)?;
     if rest.is_empty() {
@@ -314,9 +359,13 @@ fn statement(input: &str) -> Parsed<'_, Item> {
             }
             Err(other) => return Err(other),
         };
+        let value = Value::Simple(value);
+        if let Some(word) = not_numeric(name, &value) {
+            return fail(rest, format!("attribute `{name}` is not a number: {word:?}"));
+        }
         let (after, _) = blank(after)?;
         let (after, _) = opt(char(';')).parse(after)?;
-        return Ok((after, Item::Attribute(name.to_string(), Value::Simple(value))));
+        return Ok((after, Item::Attribute(name.to_string(), value)));
     }
 
     // Complex attribute or group
@@ -333,8 +382,15 @@ fn statement(input: &str) -> Parsed<'_, Item> {
             };
             return Ok((after, Item::Group(group)));
         }
+        let value = Value::Complex(args);
+        if let Some(word) = not_numeric(name, &value) {
+            return fail(
+                rest,
+                format!("attribute `{name}` holds {word:?}, which is not a number"),
+            );
+        }
         let (after, _) = opt(char(';')).parse(after)?;
-        return Ok((after, Item::Attribute(name.to_string(), Value::Complex(args))));
+        return Ok((after, Item::Attribute(name.to_string(), value)));
     }
 
     fail(rest, format!("expected ':' or '(' after `{name}`"))
@@ -480,6 +536,34 @@ library (demo) {
                 "{text:?} gave {message:?}"
             );
         }
+    }
+
+    #[test]
+    fn a_value_that_is_not_a_number_where_liberty_expects_one_fails_with_its_line() {
+        let cases = [
+            (
+                "library (x) {\n  cell (y) {\n    capacitance : abc0.0025;\n  }\n}\n",
+                3,
+                "abc0.0025",
+            ),
+            ("library (x) {\n  nom_voltage : \"1.8V\";\n}\n", 2, "1.8V"),
+            (
+                "library (x) {\n  t () {\n    index_1 (\"0.01, 0.02\");\n    values (\"1, 2\", \\\n      \"3, inf\");\n  }\n}\n",
+                4,
+                "inf",
+            ),
+            ("library (x) {\n  area : NaN;\n}\n", 2, "NaN"),
+        ];
+        for (text, line, word) in cases {
+            let message = parse(text).unwrap_err();
+            assert!(
+                message.starts_with(&format!("line {line}:")),
+                "{text:?} gave {message:?}"
+            );
+            assert!(message.contains(word), "{text:?} gave {message:?}");
+        }
+        let library = parse("library (x) { capacitance : 0.0025; index_1 (\"1, 2e-3\"); function : \"!A\"; }").unwrap();
+        assert_eq!(library.simple("capacitance"), Some("0.0025"));
     }
 
     #[test]

@@ -271,9 +271,11 @@ mod tests {
             // one-dimensional with a missing value
             "t () { index_1 (\"1, 2, 3\"); values (\"1, 2\"); }",
         ];
+        // The reader refuses a word that is not a number already; the table refuses the rest.
         for text in cases {
-            let g = parse(text).unwrap();
-            assert!(Table::from_group(&g).is_err(), "{text}");
+            if let Ok(g) = parse(text) {
+                assert!(Table::from_group(&g).is_err(), "{text}");
+            }
         }
     }
 

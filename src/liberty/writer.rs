@@ -67,7 +67,7 @@ fn looks_numeric(text: &str) -> bool {
 
 /// Eight significant digits in plain decimal notation, so that a written
 /// value stays within a relative 1e-7 of the measured one.
-pub fn number(value: f64) -> String {
+fn number(value: f64) -> String {
     if !value.is_finite() {
         return format!("{value}");
     }
@@ -125,7 +125,98 @@ fn arc_tables(arc: &Arc) -> [&Table; 4] {
     ]
 }
 
-pub fn library(header: &Header, point: &Point, library_name: &str, cells: &[CellModel], comment: &str) -> Group {
+/// Every number that a library would carry must be finite, so that no NaN or infinity
+/// reaches a written file as text.
+fn check_numbers(header: &Header, point: &Point, cells: &[CellModel]) -> Result<(), String> {
+    let finite = |place: String, value: f64| {
+        if value.is_finite() {
+            Ok(())
+        } else {
+            Err(format!("{place} is {value}"))
+        }
+    };
+    let thresholds = [
+        header.capacitive_load_unit.0,
+        header.input_threshold_pct_rise,
+        header.input_threshold_pct_fall,
+        header.output_threshold_pct_rise,
+        header.output_threshold_pct_fall,
+        header.slew_lower_threshold_pct_rise,
+        header.slew_lower_threshold_pct_fall,
+        header.slew_upper_threshold_pct_rise,
+        header.slew_upper_threshold_pct_fall,
+        header.slew_derate_from_library,
+    ];
+    for value in thresholds {
+        finite("a header value".to_string(), value)?;
+    }
+    finite(format!("the supply of {}", point.name), point.vdd)?;
+    finite(format!("the temperature of {}", point.name), point.temp)?;
+    for cell in cells {
+        let name = &cell.name;
+        finite(format!("cell {name}: area"), cell.area)?;
+        finite(format!("cell {name}: cell_leakage_power"), cell.cell_leakage_power()?)?;
+        for state in &cell.leakage {
+            finite(format!("cell {name}: leakage_power when {}", state.when), state.value)?;
+        }
+        for pin in &cell.inputs {
+            finite(
+                format!("cell {name} pin {}: rise_capacitance", pin.name),
+                pin.rise_capacitance,
+            )?;
+            finite(
+                format!("cell {name} pin {}: fall_capacitance", pin.name),
+                pin.fall_capacitance,
+            )?;
+            for power in &pin.internal_power {
+                for (kind, table) in [("rise_power", &power.rise_power), ("fall_power", &power.fall_power)] {
+                    table
+                        .check()
+                        .map_err(|e| format!("cell {name} pin {} when {} {kind}: {e}", pin.name, power.when))?;
+                }
+            }
+        }
+        for pin in &cell.outputs {
+            finite(
+                format!("cell {name} pin {}: max_capacitance", pin.name),
+                pin.max_capacitance,
+            )?;
+            for arc in &pin.arcs {
+                let kinds = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
+                for (kind, table) in kinds.into_iter().zip(arc_tables(arc)) {
+                    table.check().map_err(|e| {
+                        format!(
+                            "cell {name} pin {} related pin {} ({}) {kind}: {e}",
+                            pin.name,
+                            arc.related_pin,
+                            arc.sense.liberty_name()
+                        )
+                    })?;
+                }
+            }
+            for power in &pin.internal_power {
+                for (kind, table) in [("rise_power", &power.rise_power), ("fall_power", &power.fall_power)] {
+                    table.check().map_err(|e| {
+                        format!(
+                            "cell {name} pin {} internal_power of {} {kind}: {e}",
+                            pin.name, power.related_pin
+                        )
+                    })?;
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+pub fn library(
+    header: &Header,
+    point: &Point,
+    library_name: &str,
+    cells: &[CellModel],
+    comment: &str,
+) -> Result<Group, String> {
+    check_numbers(header, point, cells)?;
     let mut lib = Group::new("library", &[library_name]);
 
     // Units and thresholds
@@ -223,15 +314,15 @@ pub fn library(header: &Header, point: &Point, library_name: &str, cells: &[Cell
     }
 
     for cell in cells {
-        lib.groups.push(cell_group(cell));
+        lib.groups.push(cell_group(cell)?);
     }
-    lib
+    Ok(lib)
 }
 
-fn cell_group(cell: &CellModel) -> Group {
+fn cell_group(cell: &CellModel) -> Result<Group, String> {
     let mut g = Group::new("cell", &[&cell.name]);
     g.push_simple("area", number(cell.area));
-    g.push_simple("cell_leakage_power", number(cell.cell_leakage_power()));
+    g.push_simple("cell_leakage_power", number(cell.cell_leakage_power()?));
     for state in &cell.leakage {
         let mut leakage = Group::new("leakage_power", &[]);
         leakage.push_simple("when", &state.when);
@@ -312,7 +403,7 @@ fn cell_group(cell: &CellModel) -> Group {
         }
         g.groups.push(pin);
     }
-    g
+    Ok(g)
 }
 
 /// One library holding every cell of the inputs, under the header of the
@@ -405,12 +496,52 @@ pub fn cells_from_library(lib: &Group) -> Result<Vec<CellModel>, String> {
     lib.groups_of("cell").map(cell_from_group).collect()
 }
 
+// A value written with eight significant digits and read back, or a mean of such values
+const WRITTEN_PRECISION: f64 = 2e-7;
+
+fn within_written_precision(a: f64, b: f64) -> bool {
+    (a - b).abs() <= WRITTEN_PRECISION * a.abs().max(b.abs())
+}
+
+/// Holds a cell read back from a written file to the model that was written: the same
+/// groups, names and index sizes, and every number within the written precision.
+pub fn compare_cells(written: &CellModel, read: &CellModel) -> Result<(), String> {
+    let to_value = |cell: &CellModel| serde_json::to_value(cell).map_err(|e| e.to_string());
+    compare_values(&to_value(written)?, &to_value(read)?, &written.name)
+}
+
+fn compare_values(written: &serde_json::Value, read: &serde_json::Value, place: &str) -> Result<(), String> {
+    use serde_json::Value as Json;
+    match (written, read) {
+        (Json::Number(a), Json::Number(b)) => {
+            let (a, b) = (a.as_f64().unwrap_or(f64::NAN), b.as_f64().unwrap_or(f64::NAN));
+            if within_written_precision(a, b) {
+                Ok(())
+            } else {
+                Err(format!("{place} was written as {a} and reads back as {b}"))
+            }
+        }
+        (Json::Array(a), Json::Array(b)) if a.len() == b.len() => a
+            .iter()
+            .zip(b)
+            .enumerate()
+            .try_for_each(|(k, (x, y))| compare_values(x, y, &format!("{place}[{k}]"))),
+        (Json::Object(a), Json::Object(b)) if a.len() == b.len() => a.iter().try_for_each(|(key, x)| {
+            let y = b.get(key).ok_or_else(|| format!("{place}.{key} does not read back"))?;
+            compare_values(x, y, &format!("{place}.{key}"))
+        }),
+        _ if written == read => Ok(()),
+        _ => Err(format!("{place} was written as {written} and reads back as {read}")),
+    }
+}
+
 fn cell_from_group(g: &Group) -> Result<CellModel, String> {
     let name = g
         .name()
         .ok_or_else(|| "cell group without a name".to_string())?
         .to_string();
     let area = g.number("area")?;
+    let total_leakage = g.number("cell_leakage_power")?;
 
     let mut leakage = Vec::new();
     for state in g.groups_of("leakage_power") {
@@ -430,12 +561,22 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
         let pin_name = pin.name().ok_or_else(|| format!("cell {name}: pin without a name"))?;
         let context = |e: String| format!("cell {name}: {e}");
         match pin.simple("direction") {
-            Some("input") => inputs.push(InputPin {
-                name: pin_name.to_string(),
-                rise_capacitance: pin.number("rise_capacitance").map_err(context)?,
-                fall_capacitance: pin.number("fall_capacitance").map_err(context)?,
-                internal_power: input_power_from_group(pin).map_err(context)?,
-            }),
+            Some("input") => {
+                let input = InputPin {
+                    name: pin_name.to_string(),
+                    rise_capacitance: pin.number("rise_capacitance").map_err(context)?,
+                    fall_capacitance: pin.number("fall_capacitance").map_err(context)?,
+                    internal_power: input_power_from_group(pin).map_err(context)?,
+                };
+                let capacitance = pin.number("capacitance").map_err(context)?;
+                if !within_written_precision(capacitance, input.capacitance()) {
+                    return Err(format!(
+                        "cell {name}: pin {pin_name} has capacitance {capacitance}, not the mean of {} and {}",
+                        input.rise_capacitance, input.fall_capacitance
+                    ));
+                }
+                inputs.push(input);
+            }
             Some("output") => outputs.push(output_from_group(pin).map_err(context)?),
             other => {
                 return Err(format!("cell {name}: pin {pin_name} has direction {other:?}"));
@@ -443,13 +584,21 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
         }
     }
 
-    Ok(CellModel {
+    let cell = CellModel {
         name,
         area,
         leakage,
         inputs,
         outputs,
-    })
+    };
+    let mean = cell.cell_leakage_power()?;
+    if !within_written_precision(total_leakage, mean) {
+        return Err(format!(
+            "cell {}: cell_leakage_power {total_leakage} is not the mean {mean} of its states",
+            cell.name
+        ));
+    }
+    Ok(cell)
 }
 
 fn input_power_from_group(pin: &Group) -> Result<Vec<InputPower>, String> {
@@ -717,7 +866,7 @@ mod tests {
     }
 
     fn written(cells: &[CellModel], at: &Point) -> Group {
-        let lib = library(&header(), at, &format!("uxtc_{}", at.name), cells, "test library");
+        let lib = library(&header(), at, &format!("uxtc_{}", at.name), cells, "test library").unwrap();
         parse(&write_group(&lib)).unwrap()
     }
 
@@ -935,7 +1084,7 @@ mod tests {
             assert!(near(*a, *b));
         }
         // Writing what was read gives the same text.
-        let again = library(&header(), &at, "uxtc_tt_025C_1v80", &[back], "test library");
+        let again = library(&header(), &at, "uxtc_tt_025C_1v80", &[back], "test library").unwrap();
         assert_eq!(write_group(&again), write_group(&lib));
     }
 
@@ -1046,5 +1195,92 @@ mod tests {
         let message = merge(&[a, b], "x").unwrap_err();
         assert!(message.contains("sky130_fd_sc_hd__inv_1"), "{message}");
         assert!(merge(&[], "x").is_err());
+    }
+
+    #[test]
+    fn reading_back_refuses_a_capacitance_or_total_leakage_that_is_not_the_mean() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let base = written(&[inverter()], &at);
+
+        let mut lib = base.clone();
+        let pin = lib
+            .groups
+            .last_mut()
+            .unwrap()
+            .groups
+            .iter_mut()
+            .find(|g| g.name() == Some("A"))
+            .unwrap();
+        pin.attributes.retain(|(n, _)| n != "capacitance");
+        pin.push_simple("capacitance", "0.0046000");
+        let message = cells_from_library(&lib).unwrap_err();
+        assert!(message.contains("pin A has capacitance"), "{message}");
+
+        let mut lib = base;
+        let cell = lib.groups.last_mut().unwrap();
+        cell.attributes.retain(|(n, _)| n != "cell_leakage_power");
+        cell.push_simple("cell_leakage_power", "0.0028000");
+        let message = cells_from_library(&lib).unwrap_err();
+        assert!(message.contains("cell_leakage_power"), "{message}");
+    }
+
+    #[test]
+    fn a_cell_read_back_is_held_to_the_written_one() {
+        let cell = inverter();
+        compare_cells(&cell, &cell).unwrap();
+
+        // within eight digits either way
+        let mut near = cell.clone();
+        near.inputs[0].rise_capacitance *= 1.0 + 1e-7;
+        compare_cells(&cell, &near).unwrap();
+        compare_cells(&near, &cell).unwrap();
+
+        let mut far = cell.clone();
+        far.outputs[0].arcs[0].cell_fall.values[2][3] *= 1.0 + 5e-7;
+        let message = compare_cells(&cell, &far).unwrap_err();
+        assert!(message.contains("cell_fall"), "{message}");
+        assert!(compare_cells(&far, &cell).is_err());
+
+        let mut renamed = cell.clone();
+        renamed.outputs[0].arcs[0].related_pin = "B".into();
+        assert!(compare_cells(&cell, &renamed).unwrap_err().contains("related_pin"));
+
+        let mut shorter = cell.clone();
+        shorter.leakage.pop();
+        assert!(compare_cells(&cell, &shorter).is_err());
+        assert!(compare_cells(&shorter, &cell).is_err());
+    }
+
+    #[test]
+    fn a_value_that_is_not_finite_is_never_written() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let mut cell = inverter();
+        cell.outputs[0].arcs[0].rise_transition.values[0][1] = f64::NAN;
+        let message = library(&header(), &at, "x", &[cell], "").unwrap_err();
+        assert!(message.contains("sky130_fd_sc_hd__inv_1"), "{message}");
+        assert!(
+            message.contains("related pin A (negative_unate) rise_transition"),
+            "{message}"
+        );
+
+        let mut cell = mux();
+        cell.inputs[2].internal_power[1].fall_power.values[3][0] = f64::NEG_INFINITY;
+        let message = library(&header(), &at, "x", &[cell], "").unwrap_err();
+        assert!(message.contains("pin S when A0&A1 fall_power"), "{message}");
+
+        let mut cell = inverter();
+        cell.area = f64::INFINITY;
+        assert!(library(&header(), &at, "x", &[cell], "").unwrap_err().contains("area"));
+
+        let cold = point("tt_nan", 1.8, f64::NAN);
+        assert!(library(&header(), &cold, "x", &[inverter()], "").is_err());
+
+        let mut cell = inverter();
+        cell.leakage.clear();
+        assert!(
+            library(&header(), &at, "x", &[cell], "")
+                .unwrap_err()
+                .contains("leakage")
+        );
     }
 }

@@ -90,8 +90,14 @@ impl Circuit {
             .unwrap_or_else(|| PathBuf::from("failed"));
         let deck = folder.join(format!("{}.sp", run.tag));
         write_text(&deck, &self.standalone(run))?;
-        write_text(&deck.with_extension("out"), printed)?;
+        write_text(&deck.with_extension("out"), &format!("{}\n{printed}", self.title()))?;
         Ok(deck)
+    }
+
+    /// The first line of the circuit, a comment that names the cell and the point, which
+    /// heads every file that a run of the circuit writes.
+    pub fn title(&self) -> &str {
+        self.text.lines().next().unwrap_or_default()
     }
 
     /// The circuit with one run in its `.control` block, which ngspice -b runs on its own.

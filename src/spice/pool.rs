@@ -199,7 +199,8 @@ impl Simulator {
         }
         match measure::parse(&text, &run.outcomes) {
             Ok(outcome) => {
-                self.cache.put(&key, &measure::tagged_lines(&text))?;
+                self.cache
+                    .put(&key, &format!("{}\n{}", circuit.title(), measure::tagged_lines(&text)))?;
                 Ok(outcome)
             }
             Err(message) => Err(self.failed(

@@ -27,8 +27,8 @@ and run the tests and quick checks with
 `make` characterises a fixed sample afresh, a21oi_1 and mux2_2 at tt_025C_1v80 and
 tt_n40C_1v80 (`SAMPLE_CELLS` and `SAMPLE_POINTS` in the Makefile), with two ngspice
 workers each (`JOBS=2`). It merges the sample with the committed per-cell files of every
-other cell and point from `liberty/`, after `uxtc check-inputs` has shown that this tree
-made them. The results are `build/lib/POINT.lib`, each with its sidecar `POINT.json`.
+other cell and point from `liberty/`, and `make check-inputs`, which `make` runs too,
+shows that this tree made them and that none was edited. The results are `build/lib/POINT.lib`, each with its sidecar `POINT.json`.
 `make liberty` characterises every cell at every point afresh and copies the per-cell
 files into `liberty/`, which is due after any change to the sources, decks,
 configuration or netlists. `make -j N` runs N cell points at once.
@@ -57,10 +57,11 @@ figure in this release.
 | command | does |
 |---|---|
 | `uxtc characterize --point P --cell C [-j N]` | writes `build/lib/P/C.lib`, its sidecar `C.json` and a run summary |
-| `uxtc merge --point P --output build/lib/P.lib FILES` | joins per-cell libraries of one point under one header, and fails naming a missing, garbled or foreign per-cell file or sidecar |
+| `uxtc merge --point P --output build/lib/P.lib FILES` | joins per-cell libraries of one point under one header, and fails naming a missing, garbled, edited or foreign per-cell file or sidecar, or the line of a value that is not a number |
 | `uxtc step-check --point P --cell C [-j N]` | runs every arc at the grid's corners, and every edge that switches no output at the smallest and largest slew, at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
 | `make extract` | extracts all eight cells from the kit's layouts into `tests/cases/` |
-| `uxtc check-inputs FILES` | fails naming each per-cell file whose sidecar digest of sources, decks, configuration and netlist differs from this tree's |
+| `uxtc check-inputs FILES` | fails naming each per-cell file whose sidecar digest of library sources, deck templates, configuration and netlist differs from this tree's, or whose text is not the one that its sidecar names |
+| `make check-inputs` | runs `uxtc check-inputs` on every committed file that the merges take |
 | `make liberty` | characterises every cell and point and copies the per-cell files into `liberty/` |
 | `scripts/speed.sh CORES FILE` | times the six 1.80 V cell points one after another, for a comparison of two commits |
 | `scripts/fa_1_energy.tcl` | OpenSTA's internal power of one fa_1 with one input toggling, which `tests/opensta_energy.rs` runs |
@@ -291,8 +292,12 @@ a fresh ngspice process and after a leakage run at gmin 1e-18 in the same proces
 another that mux2_2's leakage converges at gmin 1e-18 at tt_n40C_1v80. Two more hold that
 fa_1 fails with its deck where an output that should switch stays still, and where its
 leakage does not converge at tt_n40C_1v80. `tests/merge.rs`
-holds that a missing, cut, foreign or stale per-cell file or sidecar makes the merge or
-`uxtc check-inputs` fail with its path, and that every committed file matches the tree.
+holds that a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar
+makes the merge or `uxtc check-inputs` fail with its path, that a capacitance that is not
+a number fails the merge with its line, and that every committed file matches the tree.
+`tests/digest.rs` builds two copies of the project, one with a changed later-stage source,
+which `uxtc check-inputs` must pass, and one with a changed characteriser source, which it
+must refuse.
 
 ## Layout
 
