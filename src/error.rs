@@ -98,6 +98,22 @@ mod tests {
         assert_eq!(names(&folder), vec!["cell.lib"]);
     }
 
+    /// A reader that opened the old file keeps reading the whole old text, since the new
+    /// text arrives by rename and never overwrites the old file in place.
+    #[test]
+    fn a_reader_of_the_old_file_never_sees_the_new_text_in_it() {
+        use std::io::Read;
+        let folder = scratch("reader");
+        let path = folder.join("cell.lib");
+        write_text(&path, "old text\n").unwrap();
+        let mut old = std::fs::File::open(&path).unwrap();
+        write_text(&path, "new\n").unwrap();
+        let mut text = String::new();
+        old.read_to_string(&mut text).unwrap();
+        assert_eq!(text, "old text\n");
+        assert_eq!(read_text(&path).unwrap(), "new\n");
+    }
+
     #[test]
     fn a_failed_write_leaves_the_old_file_whole_and_no_temporary() {
         let folder = scratch("failed");
