@@ -117,7 +117,76 @@ fn results_keep_the_input_order_on_two_workers() {
     }
     assert_eq!(simulator.summary.model_loads.load(Ordering::Relaxed), 2);
     simulator.finish().unwrap();
-    assert!(simulator.cpu_seconds() >= 0.0);
+}
+
+/// The ngspice process that a worker keeps, found by its working folder.
+fn ngspice_in(folder: &Path) -> u32 {
+    let folder = fs::canonicalize(folder).unwrap();
+    let found: Vec<u32> = fs::read_dir("/proc")
+        .unwrap()
+        .filter_map(|e| e.ok()?.file_name().to_str()?.parse::<u32>().ok())
+        .filter(|pid| fs::read_link(format!("/proc/{pid}/cwd")).ok().as_deref() == Some(folder.as_path()))
+        .filter(|pid| fs::read_to_string(format!("/proc/{pid}/comm")).is_ok_and(|c| c.trim() == "ngspice"))
+        .collect();
+    assert_eq!(found.len(), 1, "ngspice processes in {}: {found:?}", folder.display());
+    found[0]
+}
+
+/// User plus system time of a process in clock ticks, fields 14 and 15 of its stat file.
+fn own_ticks(pid: u32) -> u64 {
+    let stat = fs::read_to_string(format!("/proc/{pid}/stat")).unwrap();
+    let fields: Vec<&str> = stat[stat.rfind(')').unwrap() + 2..].split(' ').collect();
+    fields[11].parse::<u64>().unwrap() + fields[12].parse::<u64>().unwrap()
+}
+
+fn ticks_per_second() -> f64 {
+    let output = std::process::Command::new("getconf").arg("CLK_TCK").output().unwrap();
+    String::from_utf8_lossy(&output.stdout).trim().parse().unwrap()
+}
+
+// Time points of the long run
+const LONG_RUN_POINTS: usize = 300_000;
+
+// The run must take at least this many ticks, so that a count of zero, a wrong field or a
+// wrong tick rate cannot come within the two ticks of slack below.
+const LEAST_TICKS: u64 = 20;
+
+/// The CPU time that the simulator reports is that of its ngspice process, read once the
+/// session closes, and nothing before it closes.
+#[test]
+fn cpu_time_is_that_of_the_closed_ngspice_process() {
+    let folder = scratch("cpu");
+    let simulator = simulator(&folder, 1);
+    let circuit = circuit(&folder, DIVIDER);
+    let step_ps = 10;
+    let run = Run {
+        tag: "long".into(),
+        text: format!(
+            "tran {step_ps}p {}p 0 {step_ps}p\nmeas tran mean avg v(out)\necho \"UXTC long $&mean\"\ndestroy all\n",
+            step_ps * LONG_RUN_POINTS
+        ),
+        outcomes: vec![("long".into(), 1)],
+        cost: 1.0,
+    };
+    let result = simulator.run_all(&circuit, &[run], "test").unwrap();
+    assert!((result[0].1[0] - 1.35).abs() < 1e-6, "{result:?}");
+    assert_eq!(
+        simulator.cpu_seconds(),
+        0.0,
+        "CPU time counted before the session closed"
+    );
+
+    let ticks = own_ticks(ngspice_in(&folder.join("run/w0")));
+    assert!(ticks >= LEAST_TICKS, "the long run took only {ticks} ticks");
+    simulator.finish().unwrap();
+    let reported = simulator.cpu_seconds() * ticks_per_second();
+    eprintln!("ngspice took {ticks} ticks, and the simulator reports {reported}");
+    // The process waits idle between the two readings, but the kernel samples CPU time
+    // by the tick, so two ticks of slack are allowed.
+    assert!(
+        reported >= ticks as f64 - 1e-9 && reported <= ticks as f64 + 2.0,
+        "the simulator reports {reported} ticks where ngspice took {ticks}"
+    );
 }
 
 #[test]
