@@ -37,6 +37,10 @@ fn tagged(text: &str) -> Result<BTreeMap<String, f64>, String> {
             let value: f64 = pair[1]
                 .parse()
                 .map_err(|_| format!("garbled value {} in: {line}", pair[1]))?;
+            // Rust parses nan and inf as numbers, so they are refused here.
+            if !value.is_finite() {
+                return Err(format!("{} is {} in: {line}", pair[0], pair[1]));
+            }
             Ok((pair[0].to_string(), value))
         })
         .collect()
@@ -213,8 +217,34 @@ fn a_missing_or_garbled_script_output_fails() {
     assert!(tagged("UXTC period_ns 10 internal_w nan_watts").is_err());
     let values = tagged("Warning: x\nUXTC period_ns 10 internal_w 2.5e-6").unwrap();
     assert_eq!(value(&values, "internal_w"), 2.5e-6);
-    assert!(opensta(&root().join("tests/cases/opensta/nokit.lib"), &CASES[0]).is_err());
     assert!(edges(0.0, 0.9, 1.8).is_err());
     assert_eq!(edges(0.0, 1.8, 0.0), Ok([1, -1]));
     assert_eq!(edges(1.8, 1.8, 1.8), Ok([0, 0]));
+}
+
+#[test]
+fn a_value_that_is_not_finite_fails_naming_it() {
+    for word in ["nan", "NaN", "inf", "-inf", "infinity", "1e309"] {
+        let line = format!("UXTC period_ns 10 internal_w {word} switching_w 1e-6");
+        let error = tagged(&line).unwrap_err();
+        assert!(error.contains(&format!("internal_w is {word}")), "{word}: {error}");
+    }
+    // the largest finite values stay
+    let values = tagged("UXTC internal_w 1.7e308 switching_w -1.7e308").unwrap();
+    assert_eq!(value(&values, "internal_w"), 1.7e308);
+    assert_eq!(value(&values, "switching_w"), -1.7e308);
+}
+
+/// OpenSTA must run and refuse the cut library itself, naming it, so that a missing `sta`
+/// fails here too.
+#[test]
+fn a_garbled_library_fails_naming_it() {
+    let library = root().join("tests/cases/opensta/nokit.lib");
+    assert!(library.is_file(), "{} is missing", library.display());
+    let error = opensta(&library, &CASES[0]).unwrap_err();
+    let named = format!("{} line 12, syntax error", library.display());
+    assert!(
+        error.lines().any(|l| l.starts_with("Error:") && l.contains(&named)),
+        "OpenSTA printed no syntax error naming the library: {error}"
+    );
 }
