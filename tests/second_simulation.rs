@@ -1,6 +1,6 @@
 mod common;
 
-use common::{ngspice, second_simulation};
+use common::{ngspice, second_simulation, tagged_values};
 use serde_json::Value;
 use std::path::Path;
 use std::sync::OnceLock;
@@ -905,4 +905,19 @@ fn fa_1_delay_moves_little_with_the_other_outputs_load() {
         cout_move.abs() < 2.5 && sum_move.abs() < 2.5,
         "{cout_move}% and {sum_move}%"
     );
+}
+
+#[test]
+fn a_missing_garbled_or_non_finite_deck_value_fails() {
+    let text = "Note: x\nTAILS 1 2\nTAIL 6.1e-10 3.2e-16\n";
+    assert_eq!(tagged_values(text, "TAIL", 2), Ok(vec![6.1e-10, 3.2e-16]));
+    assert!(tagged_values(text, "TAIL", 1).is_err());
+    assert!(tagged_values(text, "TAIL", 3).is_err());
+    assert!(tagged_values(text, "STILL", 2).is_err());
+    for word in ["nan", "inf", "-inf", "1e309", "$&tail", "3.2e-16x"] {
+        let error = tagged_values(&format!("TAIL 6.1e-10 {word}"), "TAIL", 2).unwrap_err();
+        assert!(error.contains(&format!("garbled value {word}")), "{word}: {error}");
+    }
+    // the largest finite value stays
+    assert_eq!(tagged_values("TAIL 1.7e308", "TAIL", 1), Ok(vec![1.7e308]));
 }

@@ -22,15 +22,26 @@ pub fn ngspice(folder: &Path, deck: &str) -> String {
 pub fn second_simulation(deck: &str, prefix: &str, count: usize) -> Vec<f64> {
     let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/second_simulation");
     let text = ngspice(&folder, deck);
+    tagged_values(&text, prefix, count).unwrap_or_else(|e| panic!("{deck}: {e}"))
+}
+
+/// The `count` values of the first line whose first word is `prefix`. Rust parses nan and
+/// inf as numbers, so a value that is not finite is refused by name.
+pub fn tagged_values(text: &str, prefix: &str, count: usize) -> Result<Vec<f64>, String> {
     let line = text
         .lines()
         .find(|l| l.split_whitespace().next() == Some(prefix))
-        .unwrap_or_else(|| panic!("no {prefix} line in:\n{text}"));
-    let values: Vec<f64> = line
+        .ok_or_else(|| format!("no {prefix} line in:\n{text}"))?;
+    let values = line
         .split_whitespace()
         .skip(1)
-        .map(|w| w.parse().unwrap_or_else(|_| panic!("garbled value {w} in {line}")))
-        .collect();
-    assert_eq!(values.len(), count, "{line}");
-    values
+        .map(|w| match w.parse::<f64>() {
+            Ok(value) if value.is_finite() => Ok(value),
+            _ => Err(format!("garbled value {w} in: {line}")),
+        })
+        .collect::<Result<Vec<f64>, String>>()?;
+    if values.len() != count {
+        return Err(format!("{} values where {count} are due in: {line}", values.len()));
+    }
+    Ok(values)
 }
