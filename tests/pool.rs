@@ -82,6 +82,30 @@ fn second_run_is_a_cache_hit() {
     assert_eq!(simulator.summary.cached_runs.load(Ordering::Relaxed), 1);
 }
 
+/// A cache entry begins with the circuit's title, which names the cell and the point and
+/// carries the mark of a point below -40 C.
+#[test]
+fn a_cache_entry_begins_with_the_circuit_title() {
+    let folder = scratch("title");
+    let simulator = simulator(&folder, 1);
+    let text = DIVIDER.replacen(
+        "* divider",
+        "* divider at tt_n55C_1v80, model extrapolation below -40 C",
+        1,
+    );
+    let circuit = circuit(&folder, &text);
+    simulator
+        .run_all(&circuit, &[divider_run("divider", 1.8)], "test")
+        .unwrap();
+    let entries = cache_entries(&folder);
+    assert_eq!(entries.len(), 1);
+    let entry = fs::read_to_string(&entries[0]).unwrap();
+    assert!(
+        entry.starts_with("* divider at tt_n55C_1v80, model extrapolation below -40 C\n"),
+        "{entry}"
+    );
+}
+
 #[test]
 fn garbled_cache_entry_is_run_again() {
     let folder = scratch("garbled");
