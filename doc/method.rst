@@ -156,7 +156,9 @@ is the mean of the states before and after the edge. A table entry is the mean
 of this energy over the side states, as set out below. The tail beyond the window
 is measured once per table at the kit's fourth slew and fourth load, in the
 state that set that entry, by one run to ten times W. The sidecar reports the
-energy between W and 10 W and its share of the entry, without a gate.
+energy between W and 10 W and its share of the internal energy of the whole
+event in that state, without a gate. Where the pin has one side state, as A1 of
+a21oi_1 has, that is the share of the table entry itself.
 
 Cells with two outputs
 ----------------------

@@ -280,8 +280,16 @@ to 2%, the A1 pin capacitance to 0.3%, and the leakage of the state that VPB dom
 2%. It simulates B1 in all three side states over the whole grown grid of the Y rise
 table, and holds the sidecar's spread of each state to 0.5 points. It holds the energy of
 mux2_2's S edges with A0 and A1 low, which leave X low, to 2% for the falling edge (about
-10 fJ) and to 0.2 fJ for the rising one (about 0.5 fJ). Each bound is tight enough to
-catch a factor of 2 or a swapped edge. For fa_1 it holds the tables' delays at the reference point to
+10 fJ) and to 0.2 fJ for the rising one (about 0.5 fJ). It holds the sidecar's tail of
+a21oi_1's A1 fall table (window, end of the extended run, energy and share), the state
+that set most delays and most transitions of B1's Y rise and mux2_2's A0 X rise tables
+with each state's counts, the mean capacitance of B1 over its three states and of A0 of
+mux2_2 over its two, and A0's internal energy as the mean over its two states. Two states
+within 0.2% of each other at an entry count as a near tie, and either may have set it.
+A deck value that is not finite fails the test that reads it. Each bound is tight enough
+to catch a factor of 2 or a swapped edge, except where the states themselves agree too
+closely to show one: B1's three states and both edges lie within 0.02% of each other, and
+one state sets every entry of B1's Y rise table, which is why A0 of mux2_2 is held too. For fa_1 it holds the tables' delays at the reference point to
 0.1% and shows how far they move when the other output takes the last load of its
 index. `tests/opensta_energy.rs` runs `scripts/fa_1_energy.tcl` in OpenSTA on the
 committed tt_025C_1v80 library of fa_1 and holds its internal energy for A toggling with
