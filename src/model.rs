@@ -158,6 +158,41 @@ pub struct Header {
     pub slew_derate_from_library: f64,
 }
 
+impl Header {
+    /// Delay threshold of an input edge, percent of the swing.
+    pub fn input_threshold(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.input_threshold_pct_rise,
+            Edge::Fall => self.input_threshold_pct_fall,
+        }
+    }
+
+    /// Delay threshold of an output edge, percent of the swing.
+    pub fn output_threshold(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.output_threshold_pct_rise,
+            Edge::Fall => self.output_threshold_pct_fall,
+        }
+    }
+
+    /// Slew thresholds of an edge in the order that the edge crosses them, percent of the
+    /// swing.
+    pub fn slew_levels(&self, edge: Edge) -> (f64, f64) {
+        match edge {
+            Edge::Rise => (self.slew_lower_threshold_pct_rise, self.slew_upper_threshold_pct_rise),
+            Edge::Fall => (self.slew_upper_threshold_pct_fall, self.slew_lower_threshold_pct_fall),
+        }
+    }
+
+    /// Share of the swing between the slew thresholds of an edge.
+    pub fn slew_span(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => (self.slew_upper_threshold_pct_rise - self.slew_lower_threshold_pct_rise) / 100.0,
+            Edge::Fall => (self.slew_upper_threshold_pct_fall - self.slew_lower_threshold_pct_fall) / 100.0,
+        }
+    }
+}
+
 #[cfg(test)]
 impl Header {
     /// The header values of the kit's sky130_fd_sc_hd libraries, for tests.
@@ -180,6 +215,23 @@ impl Header {
             slew_derate_from_library: 1.0,
         }
     }
+
+    /// A header whose thresholds differ by edge: delay thresholds at 40% for a rising edge
+    /// and 60% for a falling one, slew thresholds at 10 and 90% for a rising edge and 30
+    /// and 70% for a falling one.
+    pub fn unequal_thresholds() -> Header {
+        Header {
+            input_threshold_pct_rise: 40.0,
+            input_threshold_pct_fall: 60.0,
+            output_threshold_pct_rise: 40.0,
+            output_threshold_pct_fall: 60.0,
+            slew_lower_threshold_pct_rise: 10.0,
+            slew_lower_threshold_pct_fall: 30.0,
+            slew_upper_threshold_pct_rise: 90.0,
+            slew_upper_threshold_pct_fall: 70.0,
+            ..Header::sky130_hd()
+        }
+    }
 }
 
 /// Operating point of the specification.
@@ -194,6 +246,20 @@ pub struct Point {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn each_edge_takes_its_own_thresholds() {
+        let header = Header::unequal_thresholds();
+        assert_eq!(header.input_threshold(Edge::Rise), 40.0);
+        assert_eq!(header.input_threshold(Edge::Fall), 60.0);
+        assert_eq!(header.output_threshold(Edge::Rise), 40.0);
+        assert_eq!(header.output_threshold(Edge::Fall), 60.0);
+        // a falling edge crosses its upper threshold first
+        assert_eq!(header.slew_levels(Edge::Rise), (10.0, 90.0));
+        assert_eq!(header.slew_levels(Edge::Fall), (70.0, 30.0));
+        assert!((header.slew_span(Edge::Rise) - 0.8).abs() < 1e-15);
+        assert!((header.slew_span(Edge::Fall) - 0.4).abs() < 1e-15);
+    }
 
     #[test]
     fn an_arc_carries_an_edge_across_by_its_sense_both_ways() {

@@ -5,14 +5,27 @@ use crate::model::{Edge, InputPin};
 // Reference grid point, the fourth slew and fourth load of the kit's index
 pub const REFERENCE_INDEX: usize = 3;
 
+/// The reference slew and load of a kit grid. An index too short to hold the reference
+/// position fails rather than fall back on another point.
+pub(crate) fn reference_point(slews: &[f64], loads: &[f64]) -> std::result::Result<(f64, f64), String> {
+    let at = |index: &[f64], name: &str| {
+        index.get(REFERENCE_INDEX).copied().ok_or_else(|| {
+            format!(
+                "the kit's {name} index has {} values, too few for the reference at position {}",
+                index.len(),
+                REFERENCE_INDEX + 1
+            )
+        })
+    };
+    Ok((at(slews, "slew")?, at(loads, "load")?))
+}
+
 impl Characterizer<'_> {
-    /// The kit's reference slew and load of an output, which growth never removes.
-    pub(crate) fn reference(&self, output: &str) -> Result<(f64, f64)> {
+    /// The kit's reference slew and load of an output, which growth never removes. `user`
+    /// names the pin or table that needs it, in messages.
+    pub(crate) fn reference(&self, output: &str, user: &str) -> Result<(f64, f64)> {
         let (slews, loads) = self.kit_grid(output)?;
-        Ok((
-            slews[REFERENCE_INDEX.min(slews.len() - 1)],
-            loads[REFERENCE_INDEX.min(loads.len() - 1)],
-        ))
+        reference_point(slews, loads).map_err(|message| self.failure(format!("{user}: output {output}: {message}")))
     }
 
     /// Input charge over a full swing divided by VDD, from the timing runs at the reference
@@ -24,7 +37,7 @@ impl Characterizer<'_> {
             let mut rise = Vec::new();
             let mut fall = Vec::new();
             for (s, (_, output, _)) in plan.states.iter().enumerate() {
-                let (slew, load) = self.reference(output)?;
+                let (slew, load) = self.reference(output, &format!("capacitance of pin {}", plan.pin))?;
                 for edge in [Edge::Rise, Edge::Fall] {
                     let key = super::states::Key {
                         pin: p,
@@ -43,13 +56,40 @@ impl Characterizer<'_> {
                     }
                 }
             }
+            let average = |values: &[f64], edge: Edge| {
+                mean(values).ok_or_else(|| {
+                    self.failure(format!(
+                        "{} capacitance of pin {}: the mean over {} side states is not a number",
+                        edge.name(),
+                        plan.pin,
+                        values.len()
+                    ))
+                })
+            };
             pins.push(InputPin {
                 name: plan.pin.clone(),
-                rise_capacitance: mean(&rise),
-                fall_capacitance: mean(&fall),
+                rise_capacitance: average(&rise, Edge::Rise)?,
+                fall_capacitance: average(&fall, Edge::Fall)?,
                 internal_power: Vec::new(),
             });
         }
         Ok(pins)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_reference_is_the_fourth_value_and_a_shorter_index_fails() {
+        let four = [0.01, 0.02, 0.05, 0.1];
+        let three = [0.01, 0.02, 0.05];
+        assert_eq!(reference_point(&four, &four), Ok((0.1, 0.1)));
+        let slew = reference_point(&three, &four).unwrap_err();
+        assert!(slew.contains("slew index has 3 values"), "{slew}");
+        let load = reference_point(&four, &three).unwrap_err();
+        assert!(load.contains("load index has 3 values"), "{load}");
+        assert!(reference_point(&[], &[]).is_err());
     }
 }

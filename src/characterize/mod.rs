@@ -276,8 +276,13 @@ fn smallest_load(loads: &[f64]) -> Option<f64> {
     loads.iter().copied().min_by(f64::total_cmp)
 }
 
-fn mean(values: &[f64]) -> f64 {
-    values.iter().sum::<f64>() / values.len() as f64
+/// The mean of a list, or none where the list is empty or the mean is not a finite number.
+fn mean(values: &[f64]) -> Option<f64> {
+    if values.is_empty() {
+        return None;
+    }
+    let mean = values.iter().sum::<f64>() / values.len() as f64;
+    mean.is_finite().then_some(mean)
 }
 
 #[cfg(test)]
@@ -356,6 +361,15 @@ mod tests {
     }
 
     #[test]
+    fn a_mean_of_nothing_or_of_a_value_that_is_not_a_number_is_none() {
+        assert_eq!(mean(&[1.0, 2.0]), Some(1.5));
+        assert_eq!(mean(&[-2.0]), Some(-2.0));
+        assert_eq!(mean(&[]), None);
+        assert_eq!(mean(&[1.0, f64::NAN]), None);
+        assert_eq!(mean(&[f64::INFINITY, 1.0]), None);
+    }
+
+    #[test]
     fn the_fixed_load_is_the_smallest_of_the_index_in_either_order() {
         assert_eq!(smallest_load(&[0.0005, 0.0013, 0.15]), Some(0.0005));
         assert_eq!(smallest_load(&[0.15, 0.0013, 0.0005]), Some(0.0005));
@@ -389,6 +403,37 @@ mod tests {
         );
         let mut characterizer = Characterizer::new(&job, &simulator).unwrap();
         check(&mut characterizer);
+        simulator.finish().unwrap();
+    }
+
+    /// Runs `check` on a characteriser of one cell at tt_025C_1v80 whose kit carries another
+    /// header, in a scratch folder of its own.
+    pub(super) fn with_header(
+        header: crate::model::Header,
+        cell: &str,
+        scratch: &str,
+        check: impl FnOnce(&mut Characterizer, &Kit),
+    ) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = Config::load(&root.join("config")).unwrap();
+        let point = config.point("tt_025C_1v80", false).unwrap();
+        let cell = config.cell(cell).unwrap();
+        let mut kit = crate::kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name)).unwrap();
+        kit.header = header;
+        let folder = root.join("target/tmp").join(scratch);
+        let _ = std::fs::remove_dir_all(&folder);
+        let simulator = Simulator::new(&folder.join("run"), &folder.join("cache"), &config.kit.models, 1).unwrap();
+        let job = Job::new(
+            &config,
+            &kit,
+            point,
+            cell,
+            &root.join("tests/cases"),
+            &root.join("decks"),
+            folder.join("decks"),
+        );
+        let mut characterizer = Characterizer::new(&job, &simulator).unwrap();
+        check(&mut characterizer, &kit);
         simulator.finish().unwrap();
     }
 

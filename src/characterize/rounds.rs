@@ -40,19 +40,46 @@ pub(crate) trait Judged: Copy {
     fn run(&self, c: &Characterizer<'_>, setting: &Setting, prefix: &str) -> Result<Run>;
     fn judge(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting)
     -> Result<Verdict<Self::Measured>>;
-    fn judge_pilot(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Pilot<Self::Estimate>;
+    fn judge_pilot(
+        &self,
+        c: &mut Characterizer<'_>,
+        outcome: &Outcome,
+        setting: &Setting,
+    ) -> Result<Pilot<Self::Estimate>>;
     fn describe(&self, c: &Characterizer<'_>) -> String;
 
     /// The coarsest setting that a run with this measurement accepts.
     fn coarsest(&self, c: &Characterizer<'_>, measured: &Self::Measured) -> Setting;
 
     /// The figures of a step-check run, or none where it did not finish within its stop.
-    fn figures(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Option<Sample>;
+    fn figures(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Result<Option<Sample>>;
 }
 
 /// A run that printed its window inside the stop and ran up to the stop.
 pub(crate) fn finished(window: f64, end_time: f64, setting: &Setting) -> bool {
     window <= setting.stop && end_time >= setting.stop * (1.0 - PRINTED_PRECISION)
+}
+
+/// What `judged_runs` does with one verdict.
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) enum Next<M> {
+    Accept(M),
+    Again(Setting, Miss),
+    Fail(String),
+}
+
+/// The first run of a point may miss the step or window rule once and run again; a rerun
+/// that misses fails naming the rule. `event` names what sets the step.
+pub(crate) fn after_verdict<M>(verdict: Verdict<M>, attempt: usize, event: &str) -> Next<M> {
+    match verdict {
+        Verdict::Accept(measured) => Next::Accept(measured),
+        Verdict::Rerun(setting, miss) if attempt == 0 => Next::Again(setting, miss),
+        Verdict::Rerun(_, miss) => Next::Fail(match miss {
+            Miss::CoarseStep => format!("after a rerun its step is still too coarse for the measured {event}"),
+            Miss::ShortWindow => "after a rerun its window still ends after the stop time".to_string(),
+        }),
+        Verdict::Fail(message) => Next::Fail(message),
+    }
 }
 
 impl Characterizer<'_> {
@@ -89,7 +116,7 @@ impl Characterizer<'_> {
             last_runs.clear();
             for (((key, setting), outcome), run) in pending.iter().zip(&outcomes).zip(runs) {
                 self.counts.pilots += 1;
-                match key.judge_pilot(self, outcome, setting) {
+                match key.judge_pilot(self, outcome, setting)? {
                     Pilot::Done(estimate) => estimates.push((*key, estimate)),
                     Pilot::Again(setting) => {
                         next.push((*key, setting));
@@ -138,23 +165,17 @@ impl Characterizer<'_> {
             let outcomes = self.run(&runs, &name)?;
             let mut again = Vec::new();
             for (((key, setting), outcome), run) in pending.iter().zip(&outcomes).zip(&runs) {
-                match key.judge(self, outcome, setting)? {
-                    Verdict::Accept(measured) => accepted.push((*key, *setting, measured)),
-                    Verdict::Rerun(next, miss) if attempt == 0 => {
+                let verdict = key.judge(self, outcome, setting)?;
+                match after_verdict(verdict, attempt, K::EVENT) {
+                    Next::Accept(measured) => accepted.push((*key, *setting, measured)),
+                    Next::Again(next, miss) => {
                         match miss {
                             Miss::CoarseStep => self.counts.coarse_step_reruns += 1,
                             Miss::ShortWindow => self.counts.short_window_reruns += 1,
                         }
                         again.push((*key, next));
                     }
-                    Verdict::Rerun(_, miss) => {
-                        let rule = match miss {
-                            Miss::CoarseStep => format!("its step is still too coarse for the measured {}", K::EVENT),
-                            Miss::ShortWindow => "its window still ends after the stop time".to_string(),
-                        };
-                        return Err(self.failed_run(run, format!("{}: after a rerun {rule}", key.describe(self))));
-                    }
-                    Verdict::Fail(message) => {
+                    Next::Fail(message) => {
                         return Err(self.failed_run(run, format!("{}: {message}", key.describe(self))));
                     }
                 }
@@ -180,5 +201,41 @@ mod tests {
         // ngspice prints six digits, so the end may sit just below the stop
         assert!(finished(1e-9, 1.99999e-9, &setting));
         assert!(!finished(1e-9, 1.9999e-9, &setting));
+    }
+
+    #[test]
+    fn a_first_miss_runs_again_and_a_second_fails_naming_the_rule() {
+        let next = Setting {
+            step: 1e-12,
+            stop: 2e-9,
+        };
+        for miss in [Miss::CoarseStep, Miss::ShortWindow] {
+            assert_eq!(
+                after_verdict(Verdict::<()>::Rerun(next, miss), 0, "edge"),
+                Next::Again(next, miss)
+            );
+        }
+        let Next::Fail(coarse) = after_verdict(Verdict::<()>::Rerun(next, Miss::CoarseStep), 1, "edge") else {
+            panic!("a second coarse step was not failed")
+        };
+        assert_eq!(
+            coarse,
+            "after a rerun its step is still too coarse for the measured edge"
+        );
+        let Next::Fail(short) = after_verdict(Verdict::<()>::Rerun(next, Miss::ShortWindow), 1, "event") else {
+            panic!("a second short window was not failed")
+        };
+        assert_eq!(short, "after a rerun its window still ends after the stop time");
+    }
+
+    #[test]
+    fn an_accepted_or_failed_run_is_decided_at_either_attempt() {
+        for attempt in [0, 1] {
+            assert_eq!(after_verdict(Verdict::Accept(7), attempt, "edge"), Next::Accept(7));
+            assert_eq!(
+                after_verdict(Verdict::<u8>::Fail("broken".into()), attempt, "edge"),
+                Next::Fail("broken".into())
+            );
+        }
     }
 }

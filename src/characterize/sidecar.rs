@@ -1,7 +1,9 @@
 use super::Characterizer;
 use super::mean;
 use super::states::{Key, TablePlan, slowest};
-use super::transient::{PRINTED_PRECISION, Printed, STEP_FRACTION, Sample, Setting, TAIL_FACTOR, shortest_edge};
+use super::transient::{
+    Measured, PRINTED_PRECISION, Printed, STEP_FRACTION, Sample, Setting, TAIL_FACTOR, shortest_edge,
+};
 use crate::error::Result;
 use crate::model::{Arc, Edge, OutputPin, OutputPower, Point, Sense, State, Table};
 use serde::Serialize;
@@ -64,6 +66,27 @@ fn round(value: f64, decimals: i32) -> f64 {
     (value * scale).round() / scale
 }
 
+/// The values of a tail run, which must switch, run up to its stop and end its window
+/// before its last time point.
+pub(crate) fn tail_measured<'a>(printed: &'a Printed, setting: &Setting) -> std::result::Result<&'a Measured, String> {
+    let Printed::Switched(m) = printed else {
+        return Err("the tail run did not switch".to_string());
+    };
+    if m.end_time < setting.stop * (1.0 - PRINTED_PRECISION) {
+        return Err(format!(
+            "the tail run stopped at {:e} s, before its stop time {:e} s",
+            m.end_time, setting.stop
+        ));
+    }
+    if m.window > m.end_time {
+        return Err(format!(
+            "the tail run's window ends at {:e} s, past its end at {:e} s",
+            m.window, m.end_time
+        ));
+    }
+    Ok(m)
+}
+
 impl Characterizer<'_> {
     /// One run per table at the reference point, in the state that set that entry, to ten
     /// times its window. The energy between the window's end and the stop is the tail.
@@ -71,36 +94,30 @@ impl Characterizer<'_> {
         let vdd = self.job.point.vdd;
         let mut jobs = Vec::new();
         for table in tables {
-            let (slew, load) = self.reference(&table.output)?;
+            let (slew, load) = self.reference(&table.output, &format!("tail of {}", table.name()))?;
             let (state, _) = self.worst_at(table, slew, load);
             let key = table.key(state, slew, load);
             let sampled = &self.samples[&key];
             let setting = Setting {
-                step: STEP_FRACTION * shortest_edge(&sampled.measured, self.span()),
+                step: STEP_FRACTION * shortest_edge(&sampled.measured),
                 stop: TAIL_FACTOR * sampled.measured.window,
             };
-            jobs.push((key, setting, sampled.sample));
+            jobs.push((table, key, setting, sampled.sample));
         }
         let runs = jobs
             .iter()
-            .map(|(k, s, _)| self.timing_run(k, s, &self.tag("tail", k)))
+            .map(|(_, k, s, _)| self.timing_run(k, s, &self.tag("tail", k)))
             .collect::<Result<Vec<_>>>()?;
         let outcomes = self.run(&runs, "tails")?;
         let mut tails = Vec::new();
-        for (((key, setting, sample), outcome), run) in jobs.iter().zip(&outcomes).zip(&runs) {
-            let Printed::Switched(m) = self.printed(outcome) else {
-                return Err(self.failed_run(run, format!("{}: the tail run did not switch", self.describe(key))));
-            };
-            if m.end_time < setting.stop * (1.0 - PRINTED_PRECISION) || m.window > m.end_time {
-                return Err(self.failed_run(
+        for (((table, key, setting, sample), outcome), run) in jobs.iter().zip(&outcomes).zip(&runs) {
+            let printed = self.printed(key, outcome)?;
+            let m = tail_measured(&printed, setting).map_err(|message| {
+                self.failed_run(
                     run,
-                    format!(
-                        "{}: the tail run stopped at {:e} s, before its window end or stop",
-                        self.describe(key),
-                        m.end_time
-                    ),
-                ));
-            }
+                    format!("tail of {}, {}: {message}", table.name(), self.describe(key)),
+                )
+            })?;
             let (side, _, _) = self.state_of(key);
             let pin = &self.pins[key.pin].pin;
             let after = key.input_edge == Edge::Rise;
@@ -175,38 +192,45 @@ impl Characterizer<'_> {
             if states.is_empty() {
                 continue;
             }
-            let table = |output_edge: Edge| Table {
-                index_1: slews.clone(),
-                index_2: loads.clone(),
-                values: slews
-                    .iter()
-                    .map(|&slew| {
-                        loads
+            let table = |output_edge: Edge| -> Result<Table> {
+                let mut values = Vec::new();
+                for &slew in &slews {
+                    let mut row = Vec::new();
+                    for &load in &loads {
+                        let energies: Vec<f64> = states
                             .iter()
-                            .map(|&load| {
-                                let energies: Vec<f64> = states
-                                    .iter()
-                                    .map(|&(state, sense)| {
-                                        let key = Key {
-                                            pin,
-                                            state,
-                                            input_edge: sense.across(output_edge),
-                                            slew: slew.to_bits(),
-                                            load: load.to_bits(),
-                                        };
-                                        self.samples[&key].sample.energy
-                                    })
-                                    .collect();
-                                mean(&energies)
+                            .map(|&(state, sense)| {
+                                let key = Key {
+                                    pin,
+                                    state,
+                                    input_edge: sense.across(output_edge),
+                                    slew: slew.to_bits(),
+                                    load: load.to_bits(),
+                                };
+                                self.samples[&key].sample.energy
                             })
-                            .collect()
-                    })
-                    .collect(),
+                            .collect();
+                        row.push(mean(&energies).ok_or_else(|| {
+                            self.failure(format!(
+                                "{} internal_power of {output} from {} at slew {slew} ns and load {load} pF: the mean over {} side states is not a number",
+                                output_edge.name(),
+                                plan.pin,
+                                energies.len()
+                            ))
+                        })?);
+                    }
+                    values.push(row);
+                }
+                Ok(Table {
+                    index_1: slews.clone(),
+                    index_2: loads.clone(),
+                    values,
+                })
             };
             powers.push(OutputPower {
                 related_pin: plan.pin.clone(),
-                rise_power: table(Edge::Rise),
-                fall_power: table(Edge::Fall),
+                rise_power: table(Edge::Rise)?,
+                fall_power: table(Edge::Fall)?,
             });
         }
         Ok(powers)
@@ -265,5 +289,76 @@ impl Characterizer<'_> {
             centre_error_ns: round(table.centre_error_ns, 5),
             tail,
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterize::transient::OutputEdge;
+
+    // a tail run to 5.6 ns of a window that ends at 0.56 ns
+    const STOP: f64 = 5.6e-9;
+    const WINDOW: f64 = 0.56e-9;
+
+    fn switched(window: f64, end_time: f64) -> Printed {
+        Printed::Switched(Measured {
+            delay: 100e-12,
+            window,
+            charge_vpwr: -1e-15,
+            charge_vpb: 0.0,
+            charge_input: 1e-15,
+            total_vpwr: -1.1e-15,
+            total_vpb: 0.0,
+            end_time,
+            points: 5000.0,
+            outputs: vec![OutputEdge {
+                transition: 60e-12,
+                last: 0.26e-9,
+                settled: 1.8,
+                span: 0.6,
+            }],
+        })
+    }
+
+    fn setting() -> Setting {
+        Setting {
+            step: 1.5e-12,
+            stop: STOP,
+        }
+    }
+
+    #[test]
+    fn a_tail_run_that_ran_to_its_stop_is_taken() {
+        let printed = switched(WINDOW, STOP);
+        assert_eq!(tail_measured(&printed, &setting()).unwrap().window, WINDOW);
+    }
+
+    #[test]
+    fn a_tail_run_that_did_not_switch_fails() {
+        let still = Printed::Still {
+            end_time: STOP,
+            points: 5000.0,
+        };
+        let message = tail_measured(&still, &setting()).unwrap_err();
+        assert!(message.contains("did not switch"), "{message}");
+    }
+
+    #[test]
+    fn a_tail_run_that_stopped_early_fails_past_the_printed_precision() {
+        let just_in = switched(WINDOW, STOP * (1.0 - 0.99 * PRINTED_PRECISION));
+        assert!(tail_measured(&just_in, &setting()).is_ok());
+        let just_past = switched(WINDOW, STOP * (1.0 - 1.01 * PRINTED_PRECISION));
+        let message = tail_measured(&just_past, &setting()).unwrap_err();
+        assert!(message.contains("before its stop time"), "{message}");
+    }
+
+    #[test]
+    fn a_tail_window_past_the_run_end_fails() {
+        let at_end = switched(STOP, STOP);
+        assert!(tail_measured(&at_end, &setting()).is_ok());
+        let past = switched(STOP * (1.0 + 1e-9), STOP);
+        let message = tail_measured(&past, &setting()).unwrap_err();
+        assert!(message.contains("past its end"), "{message}");
     }
 }

@@ -66,6 +66,17 @@ pub(crate) struct TablePlan {
 }
 
 impl TablePlan {
+    /// The table in messages: related pin, output, output edge and sense.
+    pub fn name(&self) -> String {
+        format!(
+            "{} to {} {} ({})",
+            self.related_pin,
+            self.output,
+            self.edge.name(),
+            self.sense.liberty_name()
+        )
+    }
+
     pub fn input_edge(&self) -> Edge {
         self.sense.across(self.edge)
     }

@@ -65,18 +65,27 @@ pub struct Worst {
 }
 
 impl Worst {
+    /// A share that is not a finite number never passes.
     pub fn passes(&self) -> bool {
         self.share_of_limit <= 1.0
     }
 }
 
-/// The pair whose change uses the largest share of its limit; the first wins a tie.
+/// The pair whose change uses the largest share of its limit; the first wins a tie. The
+/// first pair whose share is not a finite number is the worst whatever follows, since no
+/// comparison can rank it, and it fails.
 pub fn worst(pairs: &[Pair], quantity: Quantity) -> Option<Worst> {
     let mut best: Option<Worst> = None;
     for pair in pairs {
         let (coarse, half) = (quantity.of(&pair.coarse), quantity.of(&pair.half));
         let share = (coarse - half).abs() / quantity.limit(half);
-        if best.as_ref().is_none_or(|b| share > b.share_of_limit) {
+        let share = if share.is_finite() { share } else { f64::NAN };
+        let replaces = match &best {
+            None => true,
+            Some(b) if b.share_of_limit.is_nan() => false,
+            Some(b) => share.is_nan() || share > b.share_of_limit,
+        };
+        if replaces {
             best = Some(Worst {
                 quantity,
                 name: pair.name.clone(),
@@ -153,7 +162,7 @@ impl Characterizer<'_> {
         let outcomes = self.run(&runs, label)?;
         let mut samples = Vec::new();
         for (((key, setting, _), outcome), run) in settings.iter().zip(&outcomes).zip(&runs) {
-            let Some(sample) = key.figures(self, outcome, setting) else {
+            let Some(sample) = key.figures(self, outcome, setting)? else {
                 return Err(self.failed_run(
                     run,
                     format!(
@@ -246,6 +255,30 @@ mod tests {
         assert_eq!(second.name, "large");
         assert!((first.share_of_limit - 0.6).abs() < 1e-6);
         assert_eq!(worst(&[], Quantity::Energy), None);
+    }
+
+    #[test]
+    fn a_figure_that_is_not_a_number_fails_naming_its_pair_in_either_order() {
+        let finite = pair("finite", sample(0.2002, 1.0, 1.0), sample(0.2, 1.0, 1.0));
+        for broken in [
+            pair("nan", sample(f64::NAN, 1.0, 1.0), sample(0.2, 1.0, 1.0)),
+            pair("nan", sample(0.2, 1.0, 1.0), sample(f64::NAN, 1.0, 1.0)),
+            pair("infinite", sample(f64::INFINITY, 1.0, 1.0), sample(0.2, 1.0, 1.0)),
+            pair("infinite", sample(0.2, 1.0, 1.0), sample(f64::INFINITY, 1.0, 1.0)),
+        ] {
+            for pairs in [
+                vec![finite.clone(), broken.clone()],
+                vec![broken.clone(), finite.clone()],
+            ] {
+                let w = worst(&pairs, Quantity::Delay).unwrap();
+                assert_eq!(w.name, broken.name);
+                assert!(!w.passes(), "{w:?}");
+            }
+        }
+        // the first of two that cannot be ranked
+        let first = pair("first", sample(f64::NAN, 1.0, 1.0), sample(0.2, 1.0, 1.0));
+        let second = pair("second", sample(f64::NAN, 1.0, 1.0), sample(0.2, 1.0, 1.0));
+        assert_eq!(worst(&[first, second, finite], Quantity::Delay).unwrap().name, "first");
     }
 
     #[test]

@@ -1,7 +1,7 @@
 use super::rounds::{Judged, Pilot, Verdict, finished};
 use super::transient::{
     MAX_TIME_POINTS, MINIMUM_WINDOW_S, Miss, PRINTED_PRECISION, SETTLED_FRACTION, START_S, STEP_FRACTION, STEP_MARGIN,
-    STILL_STRETCH, STOP_MARGIN, Sample, Setting, ramp, ramp_points, step_too_coarse, transient_fields,
+    STILL_STRETCH, STOP_MARGIN, Sample, Setting, ramp, ramp_points, step_too_coarse, thresholds_hold, transient_fields,
     window_too_short,
 };
 use super::{Characterizer, constant};
@@ -218,7 +218,7 @@ impl Characterizer<'_> {
     }
 
     fn still_ramp_end(&self, key: &StillKey) -> f64 {
-        START_S + ramp(&self.job.kit.header, key.slew())
+        START_S + ramp(&self.job.kit.header, key.input_edge, key.slew())
     }
 
     /// Static level of each output in the key's state, in volts.
@@ -240,6 +240,8 @@ impl Characterizer<'_> {
     fn still_run(&self, key: &StillKey, setting: &Setting, tag: &str) -> Result<Run> {
         let job = self.job;
         let vdd = job.point.vdd;
+        thresholds_hold(&job.kit.header)
+            .map_err(|message| self.failure(format!("{}: {message}", self.describe_still(key))))?;
         if setting.points() > MAX_TIME_POINTS {
             return Err(self.failure(format!(
                 "{}: a stop of {:e} s at a step of {:e} s needs more than {MAX_TIME_POINTS} time points",
@@ -276,7 +278,10 @@ impl Characterizer<'_> {
         fields.insert("tag", tag.to_string());
         fields.insert("levels", levels.join("\n"));
         fields.insert("pin", pin.clone());
-        fields.insert("ramp_points", ramp_points(from, to, ramp(&job.kit.header, key.slew())));
+        fields.insert(
+            "ramp_points",
+            ramp_points(from, to, ramp(&job.kit.header, key.input_edge, key.slew())),
+        );
         fields.insert("loads", loads.join("\n"));
         transient_fields(&mut fields, setting);
         fields.insert("quiet_fraction", number(QUIET_FRACTION));
@@ -438,14 +443,14 @@ impl Judged for StillKey {
 
     /// A pilot is done once the supply current is quiet before its stop; until then its
     /// step and stop stretch together.
-    fn judge_pilot(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Pilot<Setting> {
-        match c.still_printed(outcome) {
+    fn judge_pilot(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Result<Pilot<Setting>> {
+        Ok(match c.still_printed(outcome) {
             StillPrinted::Quiet(m) => Pilot::Done(still_setting(c.still_ramp_end(self), m.quiet)),
             StillPrinted::Busy { .. } => Pilot::Again(Setting {
                 step: STILL_STRETCH * setting.step,
                 stop: STILL_STRETCH * setting.stop,
             }),
-        }
+        })
     }
 
     fn describe(&self, c: &Characterizer<'_>) -> String {
@@ -462,15 +467,15 @@ impl Judged for StillKey {
     }
 
     /// Energy alone, since a still run has no delay or transition.
-    fn figures(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Option<Sample> {
-        match c.still_printed(outcome) {
+    fn figures(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Result<Option<Sample>> {
+        Ok(match c.still_printed(outcome) {
             StillPrinted::Quiet(m) if finished(m.window, m.end_time, setting) => Some(Sample {
                 delay: 0.0,
                 transition: 0.0,
                 energy: c.still_energy(self, &m),
             }),
             _ => None,
-        }
+        })
     }
 }
 
@@ -640,6 +645,88 @@ mod tests {
         let at = |step: f64| judge_still(&printed, &Setting { step, stop: 2e-9 }, RAMP_END, &[1.8], 1.8);
         assert!(matches!(at(4.94e-12), Verdict::Accept(_)));
         assert!(matches!(at(4.96e-12), Verdict::Rerun(_, Miss::CoarseStep)));
+    }
+
+    #[test]
+    fn a_quiet_or_busy_run_that_stops_early_fails_past_the_printed_precision() {
+        let stop = fitting().stop;
+        let just_in = stop * (1.0 - 0.99 * PRINTED_PRECISION);
+        let just_past = stop * (1.0 - 1.01 * PRINTED_PRECISION);
+        let ended = |end_time: f64| match quiet(0.31e-9, 0.31e-9, vec![(1.8, 1.8, 1.8)]) {
+            StillPrinted::Quiet(m) => StillPrinted::Quiet(StillMeasured { end_time, ..m }),
+            busy => busy,
+        };
+        assert!(matches!(
+            judge_still(&ended(just_in), &fitting(), RAMP_END, &[1.8], 1.8),
+            Verdict::Accept(_)
+        ));
+        let Verdict::Fail(message) = judge_still(&ended(just_past), &fitting(), RAMP_END, &[1.8], 1.8) else {
+            panic!("a quiet run that stopped early was not failed")
+        };
+        assert!(message.contains("before its stop time"), "{message}");
+
+        let busy = |end_time: f64| StillPrinted::Busy {
+            end_time,
+            points: 100.0,
+        };
+        assert!(matches!(
+            judge_still(&busy(just_in), &fitting(), RAMP_END, &[1.8], 1.8),
+            Verdict::Rerun(_, Miss::ShortWindow)
+        ));
+        assert!(matches!(
+            judge_still(&busy(just_past), &fitting(), RAMP_END, &[1.8], 1.8),
+            Verdict::Fail(_)
+        ));
+    }
+
+    #[test]
+    fn a_still_window_off_the_rule_fails_past_ten_printed_digits_on_either_side() {
+        // the rule gives the quiet time, 0.31 ns
+        let bound = 10.0 * PRINTED_PRECISION;
+        for (share, taken) in [
+            (1.0 + 0.99 * bound, true),
+            (1.0 + 1.01 * bound, false),
+            (1.0 - 0.99 * bound, true),
+            (1.0 - 1.01 * bound, false),
+        ] {
+            let printed = quiet(0.31e-9, 0.31e-9 * share, vec![(1.8, 1.8, 1.8)]);
+            match judge_still(&printed, &fitting(), RAMP_END, &[1.8], 1.8) {
+                Verdict::Accept(_) => assert!(taken, "window at {share} of the rule was accepted"),
+                Verdict::Fail(message) => {
+                    assert!(!taken, "window at {share} of the rule failed: {message}");
+                    assert!(message.contains("window end"), "{message}");
+                }
+                other => panic!("window at {share} of the rule: {other:?}"),
+            }
+        }
+    }
+
+    /// a21oi_1 at tt_025C_1v80 under a header whose slew thresholds differ by edge. No run
+    /// is simulated.
+    #[test]
+    fn a_still_ramp_spans_the_slew_thresholds_of_its_input_edge() {
+        let header = crate::model::Header::unequal_thresholds();
+        super::super::tests::with_header(header, "a21oi_1", "unequal_still", |characterizer, _| {
+            // 100 ps between 10 and 90% is a 125 ps ramp, and between 70 and 30% a 250 ps one
+            for (input_edge, ramp_end) in [(Edge::Rise, "1.350000e-10"), (Edge::Fall, "2.600000e-10")] {
+                let key = StillKey {
+                    pin: 0,
+                    state: 0,
+                    input_edge,
+                    slew: 0.1f64.to_bits(),
+                };
+                let setting = Setting {
+                    step: 1e-12,
+                    stop: 2e-9,
+                };
+                let text = characterizer.still_run(&key, &setting, "s").unwrap().text;
+                let window = format!("if window lt {ramp_end}\n");
+                assert!(text.contains(&window), "no `{window}` in\n{text}");
+                let alter = text.lines().find(|l| l.starts_with("alter @vin_A1[pwl]")).unwrap();
+                let corners: Vec<&str> = alter.trim_end_matches(" ]").split_whitespace().collect();
+                assert_eq!(corners[corners.len() - 2], ramp_end, "{alter}");
+            }
+        });
     }
 
     #[test]

@@ -68,6 +68,8 @@ pub(crate) struct OutputEdge {
     pub last: f64,
     /// voltage at the stop time
     pub settled: f64,
+    /// share of the swing between the slew thresholds of this edge
+    pub span: f64,
 }
 
 /// What a switching run printed, in seconds, volts and coulombs. The first output is the
@@ -87,8 +89,18 @@ pub(crate) struct Measured {
 }
 
 impl Measured {
-    fn from_values(v: &[f64]) -> Measured {
-        Measured {
+    /// The values of a switching run, with the slew span of each output edge that it
+    /// printed, in the order of the printed edges.
+    pub fn from_values(v: &[f64], spans: &[f64]) -> std::result::Result<Measured, String> {
+        if v.len() != SWITCHED_VALUES + EDGE_VALUES * spans.len() {
+            return Err(format!(
+                "the run printed {} values where {} output edges give {}",
+                v.len(),
+                spans.len(),
+                SWITCHED_VALUES + EDGE_VALUES * spans.len()
+            ));
+        }
+        Ok(Measured {
             delay: v[0],
             window: v[1],
             charge_vpwr: v[2],
@@ -100,13 +112,15 @@ impl Measured {
             points: v[8],
             outputs: v[SWITCHED_VALUES..]
                 .chunks(EDGE_VALUES)
-                .map(|e| OutputEdge {
+                .zip(spans)
+                .map(|(e, &span)| OutputEdge {
                     transition: e[0],
                     last: e[1],
                     settled: e[2],
+                    span,
                 })
                 .collect(),
-        }
+        })
     }
 
     /// The table output's edge.
@@ -162,9 +176,9 @@ pub(crate) struct Sampled {
 }
 
 impl Sampled {
-    pub fn estimate(&self, span: f64) -> Estimate {
+    pub fn estimate(&self) -> Estimate {
         Estimate {
-            edge: shortest_edge(&self.measured, span),
+            edge: shortest_edge(&self.measured),
             window: self.measured.window,
         }
     }
@@ -188,9 +202,48 @@ pub(crate) fn transient_fields(fields: &mut BTreeMap<&str, String>, setting: &Se
     fields.insert("stop", number(setting.stop));
 }
 
-/// Rail-to-rail time of a straight ramp whose threshold-to-threshold time is the slew.
-pub fn ramp(header: &Header, slew_ns: f64) -> f64 {
-    slew_ns * 1e-9 * header.slew_derate_from_library / slew_span(header)
+/// Rail-to-rail time of a straight ramp of one edge whose threshold-to-threshold time is
+/// the slew.
+pub fn ramp(header: &Header, edge: Edge, slew_ns: f64) -> f64 {
+    slew_ns * 1e-9 * header.slew_derate_from_library / header.slew_span(edge)
+}
+
+/// Every delay threshold must lie inside the swing, and every upper slew threshold above
+/// its lower one.
+pub fn thresholds_hold(header: &Header) -> std::result::Result<(), String> {
+    for edge in [Edge::Rise, Edge::Fall] {
+        let (lower, upper) = match edge {
+            Edge::Rise => (
+                header.slew_lower_threshold_pct_rise,
+                header.slew_upper_threshold_pct_rise,
+            ),
+            Edge::Fall => (
+                header.slew_lower_threshold_pct_fall,
+                header.slew_upper_threshold_pct_fall,
+            ),
+        };
+        let levels = [
+            ("input threshold", header.input_threshold(edge)),
+            ("output threshold", header.output_threshold(edge)),
+            ("lower slew threshold", lower),
+            ("upper slew threshold", upper),
+        ];
+        for (name, value) in levels {
+            if !(value > 0.0 && value < 100.0) {
+                return Err(format!(
+                    "the kit's {} {name} is {value}%, not inside the swing",
+                    edge.name()
+                ));
+            }
+        }
+        if upper <= lower {
+            return Err(format!(
+                "the kit's {} slew thresholds run from {lower}% to {upper}%, with no span between them",
+                edge.name()
+            ));
+        }
+    }
+    Ok(())
 }
 
 /// PWL corners of a straight ramp from one rail to the other that starts at 10 ps. The
@@ -209,31 +262,22 @@ pub fn ramp_points(from: f64, to: f64, ramp: f64) -> String {
         .join(" ")
 }
 
-/// Share of the swing between the lower and upper slew thresholds.
-pub fn slew_span(header: &Header) -> f64 {
-    (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
-}
-
-/// Rail-to-rail time of one output edge: its threshold-to-threshold time over the span.
-pub(crate) fn rail_to_rail(edge: &OutputEdge, span: f64) -> f64 {
-    edge.transition.abs() / span
+/// Rail-to-rail time of one output edge: its threshold-to-threshold time over its span.
+pub(crate) fn rail_to_rail(edge: &OutputEdge) -> f64 {
+    edge.transition.abs() / edge.span
 }
 
 /// The shortest rail-to-rail edge over the outputs that switch, which sets the step.
-pub(crate) fn shortest_edge(measured: &Measured, span: f64) -> f64 {
-    measured
-        .outputs
-        .iter()
-        .map(|e| rail_to_rail(e, span))
-        .fold(f64::INFINITY, f64::min)
+pub(crate) fn shortest_edge(measured: &Measured) -> f64 {
+    measured.outputs.iter().map(rail_to_rail).fold(f64::INFINITY, f64::min)
 }
 
 /// The latest window end over the outputs that switch.
-pub(crate) fn latest_window(measured: &Measured, ramp_end: f64, span: f64) -> f64 {
+pub(crate) fn latest_window(measured: &Measured, ramp_end: f64) -> f64 {
     measured
         .outputs
         .iter()
-        .map(|e| window_end(ramp_end, e.last, rail_to_rail(e, span)))
+        .map(|e| window_end(ramp_end, e.last, rail_to_rail(e)))
         .fold(window_end(ramp_end, 0.0, 0.0), f64::max)
 }
 
@@ -260,7 +304,6 @@ pub(crate) fn judge(
     printed: &Printed,
     setting: &Setting,
     ramp_end: f64,
-    span: f64,
     vdd: f64,
     switching: &[(String, Edge)],
 ) -> Verdict<Measured> {
@@ -295,8 +338,8 @@ pub(crate) fn judge(
             switching.len()
         ));
     }
-    let edge = shortest_edge(measured, span);
-    let expected = latest_window(measured, ramp_end, span);
+    let edge = shortest_edge(measured);
+    let expected = latest_window(measured, ramp_end);
     if (expected - measured.window).abs() > 10.0 * PRINTED_PRECISION * expected {
         return Verdict::Fail(format!(
             "ngspice put the window end at {:e} s where the rule gives {expected:e} s",
@@ -337,14 +380,14 @@ pub(crate) fn judge(
 }
 
 /// Judges a pilot: it is done once its window fits and its step resolves the edge coarsely.
-pub(crate) fn judge_pilot(printed: &Printed, setting: &Setting, span: f64) -> Option<Setting> {
+pub(crate) fn judge_pilot(printed: &Printed, setting: &Setting) -> Option<Setting> {
     match printed {
         Printed::Still { .. } => Some(Setting {
             step: STILL_STRETCH * setting.step,
             stop: STILL_STRETCH * setting.stop,
         }),
         Printed::Switched(m) => {
-            let edge = shortest_edge(m, span);
+            let edge = shortest_edge(m);
             if !window_too_short(m.window, setting.stop) && setting.step <= PILOT_FRACTION * edge {
                 return None;
             }
@@ -417,11 +460,7 @@ impl Characterizer<'_> {
     }
 
     pub(crate) fn ramp_end(&self, key: &Key) -> f64 {
-        START_S + ramp(&self.job.kit.header, key.slew())
-    }
-
-    pub(crate) fn span(&self) -> f64 {
-        slew_span(&self.job.kit.header)
+        START_S + ramp(&self.job.kit.header, key.input_edge, key.slew())
     }
 
     pub(crate) fn tag(&self, prefix: &str, key: &Key) -> String {
@@ -447,26 +486,13 @@ impl Characterizer<'_> {
                 setting.step
             )));
         }
+        thresholds_hold(header).map_err(|message| self.failure(format!("{}: {message}", self.describe(key))))?;
         let plan = &self.pins[key.pin];
         let (side, output, _) = self.state_of(key);
         let switching = self.switching(key);
         let (from, to) = match key.input_edge {
             Edge::Rise => (0.0, vdd),
             Edge::Fall => (vdd, 0.0),
-        };
-        let thresholds = |edge: Edge| match edge {
-            Edge::Rise => (
-                header.input_threshold_pct_rise,
-                header.output_threshold_pct_rise,
-                header.slew_lower_threshold_pct_rise,
-                header.slew_upper_threshold_pct_rise,
-            ),
-            Edge::Fall => (
-                header.input_threshold_pct_fall,
-                header.output_threshold_pct_fall,
-                header.slew_upper_threshold_pct_fall,
-                header.slew_lower_threshold_pct_fall,
-            ),
         };
         let levels: Vec<String> = side.iter().map(|(p, v)| constant(p, *v, vdd)).collect();
         let loads: Vec<String> = job
@@ -482,7 +508,7 @@ impl Characterizer<'_> {
         let mut edge_values = Vec::new();
         let mut settled_values = Vec::new();
         for (name, edge) in &switching {
-            let (_, _, first, last) = thresholds(*edge);
+            let (first, last) = header.slew_levels(*edge);
             let vector = name.to_lowercase();
             let mut fields = BTreeMap::new();
             fields.insert("name", vector.clone());
@@ -501,14 +527,14 @@ impl Characterizer<'_> {
             fields.insert("first_level", number(vdd * first / 100.0));
             fields.insert("output_edge", edge.name().to_string());
             fields.insert("window_edges", number(WINDOW_EDGES));
-            fields.insert("slew_span", number(slew_span(header)));
+            fields.insert("slew_span", number(header.slew_span(*edge)));
             edges.push(self.templates.timing_edge.fill(&fields)?);
             edge_values.push(format!("$&transition_{vector} $&last_{vector} $&settled_{vector}"));
             settled_values.push(format!("$&settled_{vector}"));
         }
 
-        let (input_mid, output_mid, _, _) = thresholds(switching[0].1);
-        let ramp = ramp(header, key.slew());
+        let output_edge = switching[0].1;
+        let ramp = ramp(header, key.input_edge, key.slew());
         let mut fields = BTreeMap::new();
         fields.insert("tag", tag.to_string());
         fields.insert("levels", levels.join("\n"));
@@ -518,10 +544,13 @@ impl Characterizer<'_> {
         transient_fields(&mut fields, setting);
         fields.insert("crossings", crossings.join(""));
         fields.insert("output", output.clone());
-        fields.insert("input_mid", number(vdd * input_mid / 100.0));
+        fields.insert(
+            "input_mid",
+            number(vdd * header.input_threshold(key.input_edge) / 100.0),
+        );
         fields.insert("input_edge", key.input_edge.name().to_string());
-        fields.insert("output_mid", number(vdd * output_mid / 100.0));
-        fields.insert("output_edge", switching[0].1.name().to_string());
+        fields.insert("output_mid", number(vdd * header.output_threshold(output_edge) / 100.0));
+        fields.insert("output_edge", output_edge.name().to_string());
         fields.insert("ramp_end", number(START_S + ramp));
         fields.insert("edges", edges.join(""));
         fields.insert("minimum_window", number(MINIMUM_WINDOW_S));
@@ -538,19 +567,27 @@ impl Characterizer<'_> {
         })
     }
 
-    pub(crate) fn printed(&mut self, outcome: &Outcome) -> Printed {
+    /// What a point's run printed. Each output edge takes the slew span of its own edge.
+    pub(crate) fn printed(&mut self, key: &Key, outcome: &Outcome) -> Result<Printed> {
         let (which, values) = outcome;
         self.counts.transients += 1;
         if *which == 0 {
-            let measured = Measured::from_values(values);
+            let header = &self.job.kit.header;
+            let spans: Vec<f64> = self
+                .switching(key)
+                .iter()
+                .map(|(_, edge)| header.slew_span(*edge))
+                .collect();
+            let measured = Measured::from_values(values, &spans)
+                .map_err(|message| self.failure(format!("{}: {message}", self.describe(key))))?;
             self.counts.time_points += measured.points as usize;
-            Printed::Switched(measured)
+            Ok(Printed::Switched(measured))
         } else {
             self.counts.time_points += values[1] as usize;
-            Printed::Still {
+            Ok(Printed::Still {
                 end_time: values[0],
                 points: values[1],
-            }
+            })
         }
     }
 
@@ -580,7 +617,6 @@ impl Characterizer<'_> {
             printed,
             setting,
             self.ramp_end(key),
-            self.span(),
             self.job.point.vdd,
             &self.switching(key),
         )
@@ -662,9 +698,8 @@ impl Characterizer<'_> {
                 .copied()
                 .filter(|&l| slews.iter().all(|&s| measured(s, l)))
                 .collect();
-            let span = self.span();
             let estimate = self
-                .estimate_inside(&slews, &loads, &key, |k| self.samples.get(k).map(|x| x.estimate(span)))
+                .estimate_inside(&slews, &loads, &key, |k| self.samples.get(k).map(Sampled::estimate))
                 .ok_or_else(|| {
                     self.failure(format!(
                         "{}: no measured grid cell around it to estimate its edge",
@@ -714,24 +749,24 @@ impl Judged for Key {
     }
 
     fn judge(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Result<Verdict<Measured>> {
-        let printed = c.printed(outcome);
+        let printed = c.printed(self, outcome)?;
         Ok(c.judge(self, &printed, setting))
     }
 
-    fn judge_pilot(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Pilot<Estimate> {
-        let printed = c.printed(outcome);
-        match judge_pilot(&printed, setting, c.span()) {
+    fn judge_pilot(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Result<Pilot<Estimate>> {
+        let printed = c.printed(self, outcome)?;
+        Ok(match judge_pilot(&printed, setting) {
             None => {
                 let Printed::Switched(m) = printed else {
                     unreachable!("a pilot is done only once its output switched")
                 };
                 Pilot::Done(Estimate {
-                    edge: shortest_edge(&m, c.span()),
+                    edge: shortest_edge(&m),
                     window: m.window,
                 })
             }
             Some(next) => Pilot::Again(next),
-        }
+        })
     }
 
     fn describe(&self, c: &Characterizer<'_>) -> String {
@@ -740,18 +775,18 @@ impl Judged for Key {
 
     const STEP_PREFIXES: [&'static str; 2] = ["coarse", "half"];
 
-    fn coarsest(&self, c: &Characterizer<'_>, measured: &Measured) -> Setting {
+    fn coarsest(&self, _: &Characterizer<'_>, measured: &Measured) -> Setting {
         Setting {
-            step: STEP_MARGIN * STEP_FRACTION * shortest_edge(measured, c.span()),
+            step: STEP_MARGIN * STEP_FRACTION * shortest_edge(measured),
             stop: STOP_MARGIN * measured.window,
         }
     }
 
-    fn figures(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Option<Sample> {
-        match c.printed(outcome) {
+    fn figures(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Result<Option<Sample>> {
+        Ok(match c.printed(self, outcome)? {
             Printed::Switched(m) if finished(m.window, m.end_time, setting) => Some(c.sample_from(self, &m)),
             _ => None,
-        }
+        })
     }
 }
 
@@ -771,6 +806,7 @@ mod tests {
             transition: last - first,
             last,
             settled,
+            span: 0.6,
         }
     }
 
@@ -796,7 +832,7 @@ mod tests {
     #[test]
     fn ramp_spans_rail_to_rail() {
         // a 60 ps slew from 20 to 80% is a 100 ps ramp
-        assert!((ramp(&header(), 0.06) - 100e-12).abs() < 1e-18);
+        assert!((ramp(&header(), Edge::Rise, 0.06) - 100e-12).abs() < 1e-18);
     }
 
     #[test]
@@ -844,7 +880,7 @@ mod tests {
     }
 
     fn judged(m: Measured, setting: Setting) -> Verdict<Measured> {
-        judge(&Printed::Switched(m), &setting, 0.11e-9, 0.6, 1.8, &rising())
+        judge(&Printed::Switched(m), &setting, 0.11e-9, 1.8, &rising())
     }
 
     #[test]
@@ -896,7 +932,7 @@ mod tests {
             end_time: 1e-9,
             points: 900.0,
         };
-        let verdict = judge(&printed, &setting, 0.11e-9, 0.6, 1.8, &rising());
+        let verdict = judge(&printed, &setting, 0.11e-9, 1.8, &rising());
         assert_eq!(
             verdict,
             Verdict::Rerun(
@@ -933,22 +969,19 @@ mod tests {
             step: PILOT_FRACTION * 100e-12 * 0.999,
             stop: 1.6e-9,
         };
-        assert_eq!(judge_pilot(&Printed::Switched(m.clone()), &fine, 0.6), None);
+        assert_eq!(judge_pilot(&Printed::Switched(m.clone()), &fine), None);
         let coarse = Setting {
             step: PILOT_FRACTION * 100e-12 * 1.01,
             stop: 1.6e-9,
         };
-        let next = judge_pilot(&Printed::Switched(m), &coarse, 0.6).expect("another pilot");
+        let next = judge_pilot(&Printed::Switched(m), &coarse).expect("another pilot");
         assert!((next.stop - STOP_MARGIN * WINDOW).abs() < 1e-21);
         assert!(next.step <= 0.5 * PILOT_FRACTION * 100e-12);
         let still = Printed::Still {
             end_time: 1.6e-9,
             points: 200.0,
         };
-        assert_eq!(
-            judge_pilot(&still, &fine, 0.6).map(|s| s.stop),
-            Some(STILL_STRETCH * 1.6e-9)
-        );
+        assert_eq!(judge_pilot(&still, &fine).map(|s| s.stop), Some(STILL_STRETCH * 1.6e-9));
     }
 
     fn estimate(edge_ps: f64, window_ns: f64) -> Estimate {
@@ -995,9 +1028,9 @@ mod tests {
             step: 3.75e-12,
             stop: 0.75e-9,
         };
-        let next = judge_pilot(&Printed::Switched(m.clone()), &coarse, 0.6).expect("another pilot");
+        let next = judge_pilot(&Printed::Switched(m.clone()), &coarse).expect("another pilot");
         assert!(next.step <= PILOT_FRACTION * fast, "{next:?}");
-        assert_eq!(judge_pilot(&Printed::Switched(m), &next, 0.6), None);
+        assert_eq!(judge_pilot(&Printed::Switched(m), &next), None);
     }
 
     const FEMTO: f64 = 1e-15;
@@ -1064,14 +1097,14 @@ mod tests {
     fn a_two_output_run_takes_the_shorter_edge_and_the_later_window_in_either_order() {
         for table_first in [true, false] {
             let (m, switching) = two_edges(table_first);
-            assert!((shortest_edge(&m, 0.6) - 40e-12).abs() < 1e-21);
-            assert!((latest_window(&m, 0.11e-9, 0.6) - m.window).abs() < 1e-21);
+            assert!((shortest_edge(&m) - 40e-12).abs() < 1e-21);
+            assert!((latest_window(&m, 0.11e-9) - m.window).abs() < 1e-21);
             let fine = Setting {
                 step: STEP_FRACTION * 40e-12,
                 stop: 1.6e-9,
             };
             assert_eq!(
-                judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 0.6, 1.8, &switching),
+                judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 1.8, &switching),
                 Verdict::Accept(m.clone())
             );
             // fine for the table's 100 ps edge, coarse for the 40 ps one
@@ -1080,7 +1113,7 @@ mod tests {
                 stop: 1.6e-9,
             };
             let Verdict::Rerun(next, Miss::CoarseStep) =
-                judge(&Printed::Switched(m.clone()), &coarse, 0.11e-9, 0.6, 1.8, &switching)
+                judge(&Printed::Switched(m.clone()), &coarse, 0.11e-9, 1.8, &switching)
             else {
                 panic!("not a coarse step")
             };
@@ -1095,7 +1128,7 @@ mod tests {
                 ..m.clone()
             };
             assert!(matches!(
-                judge(&Printed::Switched(cut), &short, 0.11e-9, 0.6, 1.8, &switching),
+                judge(&Printed::Switched(cut), &short, 0.11e-9, 1.8, &switching),
                 Verdict::Rerun(_, Miss::ShortWindow)
             ));
             // a window taken from the table's output alone breaks the rule
@@ -1104,7 +1137,7 @@ mod tests {
                 ..m
             };
             assert!(matches!(
-                judge(&Printed::Switched(early), &fine, 0.11e-9, 0.6, 1.8, &switching),
+                judge(&Printed::Switched(early), &fine, 0.11e-9, 1.8, &switching),
                 Verdict::Fail(_)
             ));
         }
@@ -1120,11 +1153,11 @@ mod tests {
         // 2% of 1.8 V is 36 mV
         m.outputs[1].settled = 0.035;
         assert!(matches!(
-            judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 0.6, 1.8, &switching),
+            judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 1.8, &switching),
             Verdict::Accept(_)
         ));
         m.outputs[1].settled = 0.037;
-        let Verdict::Fail(message) = judge(&Printed::Switched(m), &fine, 0.11e-9, 0.6, 1.8, &switching) else {
+        let Verdict::Fail(message) = judge(&Printed::Switched(m), &fine, 0.11e-9, 1.8, &switching) else {
             panic!("an unsettled output was accepted")
         };
         assert!(message.contains("SUM"), "{message}");
@@ -1138,7 +1171,7 @@ mod tests {
             stop: 1.6e-9,
         };
         assert!(matches!(
-            judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 0.6, 1.8, &switching[..1]),
+            judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 1.8, &switching[..1]),
             Verdict::Fail(_)
         ));
         let one = Measured {
@@ -1146,7 +1179,7 @@ mod tests {
             ..m
         };
         assert!(matches!(
-            judge(&Printed::Switched(one), &fine, 0.11e-9, 0.6, 1.8, &switching),
+            judge(&Printed::Switched(one), &fine, 0.11e-9, 1.8, &switching),
             Verdict::Fail(_)
         ));
     }
@@ -1155,16 +1188,18 @@ mod tests {
     fn printed_values_give_the_edge_of_every_output() {
         let mut values = vec![1e-10, 6e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 1.6e-9, 500.0];
         values.extend([6e-11, 2.6e-10, 1.8, 2.4e-11, 5e-10, 0.0]);
-        let m = Measured::from_values(&values);
+        let m = Measured::from_values(&values, &[0.6, 0.4]).unwrap();
         assert_eq!(m.outputs.len(), 2);
         assert_eq!(
             m.table_edge(),
             &OutputEdge {
                 transition: 6e-11,
                 last: 2.6e-10,
-                settled: 1.8
+                settled: 1.8,
+                span: 0.6,
             }
         );
+        assert_eq!(m.outputs[1].span, 0.4);
         assert_eq!(m.outputs[1].settled, 0.0);
         assert_eq!(m.end_time, 1.6e-9);
     }
@@ -1176,5 +1211,197 @@ mod tests {
         assert_eq!(bracket(&index, 0.05), Some((0.05, 0.05)));
         assert_eq!(bracket(&index, 0.3), None);
         assert_eq!(bracket(&[], 0.3), None);
+    }
+
+    #[test]
+    fn bracket_holds_the_last_interval_and_the_last_value() {
+        let index = [0.01, 0.05, 0.2];
+        assert_eq!(bracket(&index, 0.1), Some((0.05, 0.2)));
+        assert_eq!(bracket(&index, 0.2 * (1.0 - 1e-12)), Some((0.05, 0.2)));
+        assert_eq!(bracket(&index, 0.2), Some((0.2, 0.2)));
+        assert_eq!(bracket(&index, 0.2 * (1.0 + 1e-12)), None);
+        // and the first value, from either side
+        assert_eq!(bracket(&index, 0.01), Some((0.01, 0.01)));
+        assert_eq!(bracket(&index, 0.01 * (1.0 - 1e-12)), None);
+        // in any order of the index
+        assert_eq!(bracket(&[0.2, 0.01, 0.05], 0.1), Some((0.05, 0.2)));
+    }
+
+    #[test]
+    fn a_window_off_the_rule_fails_past_ten_printed_digits_on_either_side() {
+        let setting = Setting {
+            step: STEP_FRACTION * 100e-12,
+            stop: 1.6e-9,
+        };
+        let bound = 10.0 * PRINTED_PRECISION;
+        for (share, taken) in [
+            (1.0 + 0.99 * bound, true),
+            (1.0 + 1.01 * bound, false),
+            (1.0 - 0.99 * bound, true),
+            (1.0 - 1.01 * bound, false),
+        ] {
+            let m = measured(0.2e-9, 0.26e-9, WINDOW * share, 1.8, 1.6e-9);
+            match judged(m, setting) {
+                Verdict::Accept(_) => assert!(taken, "window at {share} of the rule was accepted"),
+                Verdict::Fail(message) => {
+                    assert!(!taken, "window at {share} of the rule failed: {message}");
+                    assert!(message.contains("window end"), "{message}");
+                }
+                other => panic!("window at {share} of the rule: {other:?}"),
+            }
+        }
+    }
+
+    #[test]
+    fn a_run_that_stops_early_fails_past_the_printed_precision() {
+        let setting = Setting {
+            step: STEP_FRACTION * 100e-12,
+            stop: 1.6e-9,
+        };
+        let just_in = 1.6e-9 * (1.0 - 0.99 * PRINTED_PRECISION);
+        let just_past = 1.6e-9 * (1.0 - 1.01 * PRINTED_PRECISION);
+
+        // an output that never crossed runs again longer, unless the run stopped early
+        let still = |end_time: f64| Printed::Still {
+            end_time,
+            points: 900.0,
+        };
+        assert!(matches!(
+            judge(&still(just_in), &setting, 0.11e-9, 1.8, &rising()),
+            Verdict::Rerun(_, Miss::ShortWindow)
+        ));
+        let Verdict::Fail(message) = judge(&still(just_past), &setting, 0.11e-9, 1.8, &rising()) else {
+            panic!("a still run that stopped early was not failed")
+        };
+        assert!(message.contains("before its stop time"), "{message}");
+
+        // and the same bound for a run that switched
+        let switched = |end_time: f64| measured(0.2e-9, 0.26e-9, WINDOW, 1.8, end_time);
+        assert!(matches!(judged(switched(just_in), setting), Verdict::Accept(_)));
+        assert!(matches!(judged(switched(just_past), setting), Verdict::Fail(_)));
+    }
+
+    #[test]
+    fn printed_values_that_do_not_match_the_edges_fail() {
+        let values = vec![
+            1e-10, 6e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 1.6e-9, 500.0, 6e-11, 2.6e-10, 1.8,
+        ];
+        assert!(Measured::from_values(&values, &[0.6]).is_ok());
+        assert!(Measured::from_values(&values, &[0.6, 0.4]).is_err());
+        assert!(Measured::from_values(&values, &[]).is_err());
+        assert!(Measured::from_values(&values[..11], &[0.6]).is_err());
+    }
+
+    #[test]
+    fn thresholds_must_lie_inside_the_swing_with_a_span_between_the_slew_levels() {
+        assert_eq!(thresholds_hold(&Header::sky130_hd()), Ok(()));
+        assert_eq!(thresholds_hold(&Header::unequal_thresholds()), Ok(()));
+        let with = |change: fn(&mut Header)| {
+            let mut header = Header::sky130_hd();
+            change(&mut header);
+            thresholds_hold(&header)
+        };
+        assert!(with(|h| h.slew_upper_threshold_pct_fall = 20.0).is_err());
+        assert!(with(|h| h.slew_upper_threshold_pct_fall = 20.001).is_ok());
+        assert!(with(|h| h.slew_lower_threshold_pct_rise = 80.0).is_err());
+        assert!(with(|h| h.slew_lower_threshold_pct_rise = 79.999).is_ok());
+        assert!(with(|h| h.input_threshold_pct_rise = 0.0).is_err());
+        assert!(with(|h| h.input_threshold_pct_rise = 0.001).is_ok());
+        assert!(with(|h| h.output_threshold_pct_fall = 100.0).is_err());
+        assert!(with(|h| h.output_threshold_pct_fall = 99.999).is_ok());
+        assert!(with(|h| h.slew_lower_threshold_pct_fall = f64::NAN).is_err());
+    }
+
+    #[test]
+    fn a_ramp_spans_the_slew_thresholds_of_its_own_edge() {
+        // 100 ps between 10 and 90% is a 125 ps ramp, and between 70 and 30% a 250 ps one
+        let header = Header::unequal_thresholds();
+        assert!((ramp(&header, Edge::Rise, 0.1) - 125e-12).abs() < 1e-21);
+        assert!((ramp(&header, Edge::Fall, 0.1) - 250e-12).abs() < 1e-21);
+    }
+
+    /// inv_1 at tt_025C_1v80 under a header whose thresholds differ by edge. Its arc is
+    /// negative unate, so each run's input and output edges differ. No run is simulated.
+    #[test]
+    fn each_edge_of_a_timing_run_takes_its_own_thresholds() {
+        super::super::tests::with_header(
+            Header::unequal_thresholds(),
+            "inv_1",
+            "unequal_thresholds",
+            |characterizer, kit| {
+                // input edge, its delay level and ramp end; output edge, its delay level, first and
+                // last slew levels and span, at 1.8 V and a slew of 100 ps
+                let cases = [
+                    (
+                        Edge::Rise,
+                        "7.200000e-1",
+                        "1.350000e-10",
+                        "fall",
+                        "1.080000e0",
+                        "1.260000e0",
+                        "5.400000e-1",
+                        0.4,
+                    ),
+                    (
+                        Edge::Fall,
+                        "1.080000e0",
+                        "2.600000e-10",
+                        "rise",
+                        "7.200000e-1",
+                        "1.800000e-1",
+                        "1.620000e0",
+                        0.8,
+                    ),
+                ];
+                for (input_edge, input_mid, ramp_end, output_edge, output_mid, first, last, span) in cases {
+                    let key = Key {
+                        pin: 0,
+                        state: 0,
+                        input_edge,
+                        slew: 0.1f64.to_bits(),
+                        load: 0.005f64.to_bits(),
+                    };
+                    assert_eq!(
+                        characterizer.ramp_end(&key),
+                        START_S + ramp(&kit.header, input_edge, 0.1)
+                    );
+                    let setting = Setting {
+                        step: 1e-12,
+                        stop: 2e-9,
+                    };
+                    let text = characterizer.timing_run(&key, &setting, "t").unwrap().text;
+                    let input = input_edge.name();
+                    let lines = [
+                        format!(
+                            "meas tran delay trig v(A) val={input_mid} {input}=1 targ v(Y) val={output_mid} {output_edge}=1"
+                        ),
+                        format!("let window = {ramp_end}\n"),
+                        format!("meas tran first_y when v(Y)={first} {output_edge}=1"),
+                        format!("meas tran last_y when v(Y)={last} {output_edge}=1"),
+                        format!("let reach_y = last_y + 3.000000e0 * transition_y / {}", number(span)),
+                    ];
+                    for line in lines {
+                        assert!(text.contains(&line), "{input} input: no `{line}` in\n{text}");
+                    }
+                    let short_of = if output_edge == "fall" { "ge" } else { "le" };
+                    let crossing = format!("if settled_y {short_of} {last}");
+                    assert!(text.contains(&crossing), "{input} input: no `{crossing}` in\n{text}");
+
+                    // the ramp's last corner
+                    let alter = text.lines().find(|l| l.starts_with("alter @vin_A[pwl]")).unwrap();
+                    let corners: Vec<&str> = alter.trim_end_matches(" ]").split_whitespace().collect();
+                    assert_eq!(corners[corners.len() - 2], ramp_end, "{alter}");
+
+                    // the printed output edge takes the span of its own edge
+                    let mut values = vec![1e-10, 6e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 2e-9, 500.0];
+                    values.extend([8e-11, 3e-10, 0.0]);
+                    let Printed::Switched(m) = characterizer.printed(&key, &(0, values)).unwrap() else {
+                        panic!("not a switching run")
+                    };
+                    assert_eq!(m.table_edge().span, span);
+                    assert!((rail_to_rail(m.table_edge()) - 8e-11 / span).abs() < 1e-21);
+                }
+            },
+        );
     }
 }
