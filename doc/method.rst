@@ -118,7 +118,13 @@ when the output never crossed). A rerun that still misses fails the cell. The
 run summary counts both kinds of rerun and every time point.
 
 Delay is the 50% input to 50% output time, and the transition is the 20 to 80%
-output time divided by the derate. At each grid point the delay is that of the
+output time divided by the derate. Each threshold comes from the kit's header
+for its own edge. The input edge gives the input's delay threshold and the slew
+thresholds that set the ramp's length, and each output edge gives that output's
+delay threshold, slew thresholds and the span that turns its transition into
+its edge E. sky130's thresholds are the same for both edges, so this matters
+only for a kit whose rise and fall thresholds differ, and a unit test holds it
+on a header with 40% rise and 60% fall delay thresholds. At each grid point the delay is that of the
 slowest side state of the arc, and the transition is the largest over the side
 states, so that each table is the worst over the states. The slowest state can
 differ from point to point. Where it changes, the transition of that one state
