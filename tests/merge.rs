@@ -132,32 +132,51 @@ fn rewrite(folder: &Path, file: &str, text: &str) {
     std::fs::write(&sidecar, json).unwrap();
 }
 
-#[test]
-fn an_edited_per_cell_file_fails_the_merge_and_check_inputs_with_its_path() {
-    let folder = scratch("edited");
-    let path = folder.join(NAND3);
-    let text = std::fs::read_to_string(&path).unwrap();
-    let capacitance = text
+/// The first capacitance line of a per-cell file with its value doubled.
+fn doubled_capacitance(text: &str) -> String {
+    let line = text
         .lines()
         .find(|l| l.trim_start().starts_with("capacitance :"))
         .unwrap();
-    let value: f64 = capacitance
+    let value: f64 = line
         .trim()
         .trim_start_matches("capacitance :")
         .trim_end_matches(';')
         .trim()
         .parse()
         .unwrap();
-    let doubled = format!("capacitance : {:.10};", 2.0 * value);
-    std::fs::write(&path, text.replacen(capacitance.trim(), &doubled, 1)).unwrap();
-    let (ok, text) = merge(&folder, &[A21OI, NAND3]);
-    assert!(!ok, "{text}");
-    assert!(text.contains(&path.display().to_string()), "{text}");
-    assert!(text.contains("edited"), "{text}");
-    let (ok, text) = check_inputs(&folder, &[A21OI, NAND3]);
-    assert!(!ok, "{text}");
-    assert!(text.contains(&path.display().to_string()), "{text}");
-    assert!(!text.contains(A21OI), "{text}");
+    text.replacen(line.trim(), &format!("capacitance : {:.10};", 2.0 * value), 1)
+}
+
+/// The first entry of the first values list with its first digit changed, an edit that
+/// leaves the file well formed and every derived figure consistent.
+fn changed_entry(text: &str) -> String {
+    let at = text.find("values (\"").unwrap() + "values (\"".len();
+    let digit = text[at..].find(|c: char| c.is_ascii_digit() && c != '0').unwrap() + at;
+    let other = if &text[digit..digit + 1] == "9" { "8" } else { "9" };
+    format!("{}{other}{}", &text[..digit], &text[digit + 1..])
+}
+
+#[test]
+fn an_edited_per_cell_file_fails_the_merge_and_check_inputs_with_its_path() {
+    for (name, edit) in [
+        ("edited_capacitance", doubled_capacitance as fn(&str) -> String),
+        ("edited_entry", changed_entry),
+    ] {
+        let folder = scratch(name);
+        let path = folder.join(NAND3);
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::write(&path, edit(&text)).unwrap();
+        let (ok, text) = merge(&folder, &[A21OI, NAND3]);
+        assert!(!ok, "{name}: {text}");
+        assert!(text.contains(&path.display().to_string()), "{name}: {text}");
+        assert!(text.contains("edited after it was written"), "{name}: {text}");
+        let (ok, text) = check_inputs(&folder, &[A21OI, NAND3]);
+        assert!(!ok, "{name}: {text}");
+        assert!(text.contains(&path.display().to_string()), "{name}: {text}");
+        assert!(text.contains("edited after they were written"), "{name}: {text}");
+        assert!(!text.contains(A21OI), "{name}: {text}");
+    }
 }
 
 #[test]
