@@ -102,6 +102,13 @@ fa_1's 18, four of mux2_2's eight, two of o2bb2ai_1's), and the sidecar names bo
 
 ### Run summary
 
+The library digest of 7069c9e covers fewer sources than before and the Liberty text too,
+so every committed sidecar was written again. `make -j 3 JOBS=2 liberty` on 1e9182b with
+an empty cache first wrote all 23 cell points byte for byte as committed, Liberty files
+and sidecars alike. `make -j 4 JOBS=2 liberty` on 7069c9e in the same checkout then took
+every run from that cache, since no run text changed, and wrote all 23 Liberty files
+byte for byte as before. Only the two digests of each sidecar changed.
+
 This release changes the text of every timing run, since a run now measures each output
 that its edge switches. The 21 cell points of the seven single-output cells were
 therefore characterised again by `make -j 2 JOBS=2 liberty` on the eight-core machine,
