@@ -3,7 +3,7 @@ use crate::config::Config;
 use crate::digest;
 use crate::error::{Error, Result, read_text, write_text};
 use crate::kit;
-use crate::liberty::{cells_from_library, compare_cells, reader, write_group, writer};
+use crate::liberty::{cells_from_library, read_back, reader, write_group, writer};
 use crate::model::{CellModel, Point};
 use std::path::{Path, PathBuf};
 
@@ -116,25 +116,11 @@ pub fn merge(config: &Config, point: &Point, output: &Path, files: &[PathBuf]) -
         write_group(&merged)
     );
 
-    // Read-back
-    let in_output = |message: String| Error::Parse {
+    let cells: Vec<CellModel> = parts.iter().map(|p| p.cell.clone()).collect();
+    read_back(&text, &header, &cells).map_err(|message| Error::Parse {
         path: output.to_path_buf(),
         message,
-    };
-    let read = reader::parse(&text).map_err(|e| in_output(format!("the merged library does not read back: {e}")))?;
-    kit::header_matches(&read, &header)
-        .map_err(|e| in_output(format!("the merged header differs from the kit's: {e}")))?;
-    let cells = cells_from_library(&read).map_err(&in_output)?;
-    if cells.len() != parts.len() {
-        return Err(in_output(format!(
-            "the merged library reads back {} cells of {}",
-            cells.len(),
-            parts.len()
-        )));
-    }
-    for (back, part) in cells.iter().zip(&parts) {
-        compare_cells(&part.cell, back).map_err(&in_output)?;
-    }
+    })?;
 
     write_text(output, &text)?;
     let sidecars = MergedSidecars {

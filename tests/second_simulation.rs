@@ -19,6 +19,22 @@ fn relative(ours: f64, second: f64) -> f64 {
     (ours - second).abs() / second.abs()
 }
 
+/// Holds a pin's rise and fall capacitance to a second simulation's, in pF, within a share.
+fn holds_capacitance(pin: &uxtempcorrelate::model::InputPin, rise_pf: f64, fall_pf: f64, share: f64) {
+    assert!(
+        relative(pin.rise_capacitance, rise_pf) < share,
+        "pin {} rise_capacitance {} against {rise_pf}",
+        pin.name,
+        pin.rise_capacitance
+    );
+    assert!(
+        relative(pin.fall_capacitance, fall_pf) < share,
+        "pin {} fall_capacitance {} against {fall_pf}",
+        pin.name,
+        pin.fall_capacitance
+    );
+}
+
 fn cell_from(variable: &str, default: String, hint: &str) -> uxtempcorrelate::model::CellModel {
     let library = std::env::var(variable).unwrap_or(default);
     let group = reader::read_file(Path::new(&library)).unwrap_or_else(|e| panic!("{e}: {hint}"));
@@ -140,16 +156,7 @@ fn a21oi_1_delay_energy_and_capacitance_match_a_second_simulation() {
     let pin = cell.inputs.iter().find(|p| p.name == "A1").expect("pin A1");
     let rise_pf = rise_charge.abs() / VDD * 1e12;
     let fall_pf = fall_charge.abs() / VDD * 1e12;
-    assert!(
-        relative(pin.rise_capacitance, rise_pf) < 0.003,
-        "rise_capacitance {} against {rise_pf}",
-        pin.rise_capacitance
-    );
-    assert!(
-        relative(pin.fall_capacitance, fall_pf) < 0.003,
-        "fall_capacitance {} against {fall_pf}",
-        pin.fall_capacitance
-    );
+    holds_capacitance(pin, rise_pf, fall_pf, 0.003);
 }
 
 /// The energy of S edges of mux2_2 that leave X low, against a deck that integrates the
@@ -290,16 +297,7 @@ fn a21oi_1_b1_capacitance_is_the_mean_over_its_states() {
     // The three states and both edges of B1 come within 0.02% of each other in this deck,
     // so no bound that the two simulations can hold sees a mean taken wrongly or a swapped
     // edge here. 0.05% holds the scale of the figure, a factor of 2 among others.
-    assert!(
-        relative(pin.rise_capacitance, rise_mean) < 0.0005,
-        "rise_capacitance {} against {rise_mean}",
-        pin.rise_capacitance
-    );
-    assert!(
-        relative(pin.fall_capacitance, fall_mean) < 0.0005,
-        "fall_capacitance {} against {fall_mean}",
-        pin.fall_capacitance
-    );
+    holds_capacitance(pin, rise_mean, fall_mean, 0.0005);
 }
 
 /// A0 of mux2_2 switches X with S low, with A1 low or high. Its internal_power group holds
@@ -371,16 +369,7 @@ fn mux2_2_a0_energy_is_the_mean_over_its_states() {
     );
     // Rise and fall differ by 0.3%, and the two falling states by 0.2%, so 0.05% fails a
     // swapped edge and a fall taken from one state alone.
-    assert!(
-        relative(pin.rise_capacitance, rise_pf) < 0.0005,
-        "rise_capacitance {} against {rise_pf}",
-        pin.rise_capacitance
-    );
-    assert!(
-        relative(pin.fall_capacitance, fall_pf) < 0.0005,
-        "fall_capacitance {} against {fall_pf}",
-        pin.fall_capacitance
-    );
+    holds_capacitance(pin, rise_pf, fall_pf, 0.0005);
 }
 
 /// One input edge of a cell in each of its side states over the whole grown grid of one

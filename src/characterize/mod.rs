@@ -136,6 +136,8 @@ impl<'a> Characterizer<'a> {
             leakage: Template::load(&job.decks, leakage)?,
             still: Template::load(&job.decks, still)?,
         };
+        transient::thresholds_hold(&job.kit.header)
+            .map_err(|message| Error::Kit(format!("{} at {}: {message}", job.cell.name, job.point.name)))?;
         let ports = subckt_ports(&job.netlist, job.cell)?;
         let pins = states::pin_plans(job.cell)?;
         let circuit = circuit(job, &templates.cell, &ports)?;
@@ -444,11 +446,38 @@ mod tests {
         scratch: &str,
         check: impl FnOnce(&mut Characterizer),
     ) {
+        with_kit(point, cell, netlists, scratch, None, |characterizer, _| {
+            check(characterizer)
+        });
+    }
+
+    /// Runs `check` on a characteriser of one cell at tt_025C_1v80 whose kit carries another
+    /// header, in a scratch folder of its own.
+    pub(super) fn with_header(
+        header: crate::model::Header,
+        cell: &str,
+        scratch: &str,
+        check: impl FnOnce(&mut Characterizer, &Kit),
+    ) {
+        with_kit("tt_025C_1v80", cell, "tests/cases", scratch, Some(header), check);
+    }
+
+    fn with_kit(
+        point: &str,
+        cell: &str,
+        netlists: &str,
+        scratch: &str,
+        header: Option<crate::model::Header>,
+        check: impl FnOnce(&mut Characterizer, &Kit),
+    ) {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let config = Config::load(&root.join("config")).unwrap();
         let point = config.point(point, false).unwrap();
         let cell = config.cell(cell).unwrap();
-        let kit = crate::kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name)).unwrap();
+        let mut kit = crate::kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name)).unwrap();
+        if let Some(header) = header {
+            kit.header = header;
+        }
         let folder = root.join("target/tmp").join(scratch);
         let _ = std::fs::remove_dir_all(&folder);
         let simulator = Simulator::new(&folder.join("run"), &folder.join("cache"), &config.kit.models, 2).unwrap();
@@ -462,26 +491,19 @@ mod tests {
             folder.join("decks"),
         );
         let mut characterizer = Characterizer::new(&job, &simulator).unwrap();
-        check(&mut characterizer);
+        check(&mut characterizer, &kit);
         simulator.finish().unwrap();
     }
 
-    /// Runs `check` on a characteriser of one cell at tt_025C_1v80 whose kit carries another
-    /// header, in a scratch folder of its own.
-    pub(super) fn with_header(
-        header: crate::model::Header,
-        cell: &str,
-        scratch: &str,
-        check: impl FnOnce(&mut Characterizer, &Kit),
-    ) {
+    #[test]
+    fn a_header_without_a_fall_slew_span_fails_the_cell_point() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let config = Config::load(&root.join("config")).unwrap();
         let point = config.point("tt_025C_1v80", false).unwrap();
-        let cell = config.cell(cell).unwrap();
+        let cell = config.cell("inv_1").unwrap();
         let mut kit = crate::kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name)).unwrap();
-        kit.header = header;
-        let folder = root.join("target/tmp").join(scratch);
-        let _ = std::fs::remove_dir_all(&folder);
+        kit.header.slew_upper_threshold_pct_fall = kit.header.slew_lower_threshold_pct_fall;
+        let folder = root.join("target/tmp/no_span");
         let simulator = Simulator::new(&folder.join("run"), &folder.join("cache"), &config.kit.models, 1).unwrap();
         let job = Job::new(
             &config,
@@ -492,9 +514,12 @@ mod tests {
             &root.join("decks"),
             folder.join("decks"),
         );
-        let mut characterizer = Characterizer::new(&job, &simulator).unwrap();
-        check(&mut characterizer, &kit);
-        simulator.finish().unwrap();
+        let Err(error) = Characterizer::new(&job, &simulator) else {
+            panic!("a header without a fall slew span was taken")
+        };
+        let error = error.to_string();
+        assert!(error.contains("sky130_fd_sc_hd__inv_1 at tt_025C_1v80"), "{error}");
+        assert!(error.contains("fall slew thresholds"), "{error}");
     }
 
     /// At 100 Newton iterations, mux2_2's operating point with A0 and A1 high and S low at

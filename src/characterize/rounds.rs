@@ -1,5 +1,5 @@
 use super::Characterizer;
-use super::transient::{Miss, PILOT_POINTS, PILOT_ROUNDS, PILOT_SPAN_S, PRINTED_PRECISION, Sample, Setting};
+use super::transient::{Miss, PILOT_POINTS, PILOT_ROUNDS, PILOT_SPAN_S, Sample, Setting, stopped_early};
 use crate::error::Result;
 use crate::spice::Run;
 use crate::spice::pool::Outcome;
@@ -57,7 +57,7 @@ pub(crate) trait Judged: Copy {
 
 /// A run that printed its window inside the stop and ran up to the stop.
 pub(crate) fn finished(window: f64, end_time: f64, setting: &Setting) -> bool {
-    window <= setting.stop && end_time >= setting.stop * (1.0 - PRINTED_PRECISION)
+    window <= setting.stop && stopped_early(end_time, setting).is_none()
 }
 
 /// What `judged_runs` does with one verdict.

@@ -1,9 +1,7 @@
 use super::Characterizer;
 use super::mean;
 use super::states::{Key, TablePlan, slowest};
-use super::transient::{
-    Measured, PRINTED_PRECISION, Printed, STEP_FRACTION, Sample, Setting, TAIL_FACTOR, shortest_edge,
-};
+use super::transient::{Measured, Printed, STEP_FRACTION, Sample, Setting, TAIL_FACTOR, shortest_edge, stopped_early};
 use crate::error::Result;
 use crate::model::{Arc, Edge, OutputPin, OutputPower, Point, Sense, State, Table};
 use serde::Serialize;
@@ -74,11 +72,8 @@ pub(crate) fn tail_measured<'a>(printed: &'a Printed, setting: &Setting) -> std:
     let Printed::Switched(m) = printed else {
         return Err("the tail run did not switch".to_string());
     };
-    if m.end_time < setting.stop * (1.0 - PRINTED_PRECISION) {
-        return Err(format!(
-            "the tail run stopped at {:e} s, before its stop time {:e} s",
-            m.end_time, setting.stop
-        ));
+    if let Some(message) = stopped_early(m.end_time, setting) {
+        return Err(format!("tail run: {message}"));
     }
     if m.window > m.end_time {
         return Err(format!(
@@ -298,6 +293,7 @@ impl Characterizer<'_> {
 mod tests {
     use super::*;
     use crate::characterize::transient::OutputEdge;
+    use crate::characterize::transient::PRINTED_PRECISION;
 
     // a tail run to 5.6 ns of a window that ends at 0.56 ns
     const STOP: f64 = 5.6e-9;

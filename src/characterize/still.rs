@@ -1,7 +1,7 @@
 use super::rounds::{Judged, Pilot, Verdict, finished};
 use super::transient::{
-    MAX_TIME_POINTS, MINIMUM_WINDOW_S, Miss, PRINTED_PRECISION, SETTLED_FRACTION, START_S, STEP_FRACTION, STEP_MARGIN,
-    STILL_STRETCH, STOP_MARGIN, Sample, Setting, ramp, ramp_points, step_too_coarse, thresholds_hold, transient_fields,
+    MAX_TIME_POINTS, MINIMUM_WINDOW_S, Miss, SETTLED_FRACTION, START_S, STEP_FRACTION, STEP_MARGIN, STILL_STRETCH,
+    STOP_MARGIN, Sample, Setting, ramp, ramp_points, step_too_coarse, stopped_early, transient_fields, window_off_rule,
     window_too_short,
 };
 use super::{Characterizer, constant};
@@ -108,15 +108,6 @@ pub(crate) enum StillPrinted {
     },
 }
 
-fn stopped_early(end_time: f64, setting: &Setting) -> Option<String> {
-    (end_time < setting.stop * (1.0 - PRINTED_PRECISION)).then(|| {
-        format!(
-            "the transient stopped at {end_time:e} s, before its stop time {:e} s",
-            setting.stop
-        )
-    })
-}
-
 /// Judges a still run. `levels` holds the static voltage of each output. A miss of the step
 /// or window rule asks for a rerun; an output that moves or a broken window fails the cell.
 pub(crate) fn judge_still(
@@ -144,12 +135,8 @@ pub(crate) fn judge_still(
     if let Some(message) = stopped_early(measured.end_time, setting) {
         return Verdict::Fail(message);
     }
-    let expected = still_window(ramp_end, measured.quiet);
-    if (expected - measured.window).abs() > 10.0 * PRINTED_PRECISION * expected {
-        return Verdict::Fail(format!(
-            "ngspice put the window end at {:e} s where the rule gives {expected:e} s",
-            measured.window
-        ));
+    if let Some(message) = window_off_rule(measured.window, still_window(ramp_end, measured.quiet)) {
+        return Verdict::Fail(message);
     }
     if measured.outputs.len() != levels.len() {
         return Verdict::Fail(format!(
@@ -240,8 +227,6 @@ impl Characterizer<'_> {
     fn still_run(&self, key: &StillKey, setting: &Setting, tag: &str) -> Result<Run> {
         let job = self.job;
         let vdd = job.point.vdd;
-        thresholds_hold(&job.kit.header)
-            .map_err(|message| self.failure(format!("{}: {message}", self.describe_still(key))))?;
         if setting.points() > MAX_TIME_POINTS {
             return Err(self.failure(format!(
                 "{}: a stop of {:e} s at a step of {:e} s needs more than {MAX_TIME_POINTS} time points",
@@ -482,6 +467,7 @@ impl Judged for StillKey {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::characterize::transient::PRINTED_PRECISION;
     use crate::config::{CellSpec, OutputSpec};
 
     fn cell(inputs: &[&str], outputs: &[(&str, &str)]) -> CellSpec {

@@ -297,6 +297,24 @@ pub fn window_too_short(window: f64, stop: f64) -> bool {
     window > stop
 }
 
+/// Why a transient that ended at `end_time` stopped before its stop time, if it did. The
+/// printed time may sit within the printed precision below the stop.
+pub(crate) fn stopped_early(end_time: f64, setting: &Setting) -> Option<String> {
+    (end_time < setting.stop * (1.0 - PRINTED_PRECISION)).then(|| {
+        format!(
+            "the transient stopped at {end_time:e} s, before its stop time {:e} s",
+            setting.stop
+        )
+    })
+}
+
+/// Why the window end that ngspice printed is not the one that the rule gives, if it is not,
+/// beyond ten times the printed precision.
+pub(crate) fn window_off_rule(window: f64, expected: f64) -> Option<String> {
+    ((expected - window).abs() > 10.0 * PRINTED_PRECISION * expected)
+        .then(|| format!("ngspice put the window end at {window:e} s where the rule gives {expected:e} s"))
+}
+
 /// Judges what a table run printed. `switching` holds each output that the edge switches,
 /// the table's first. A miss of the step or window rule asks for a rerun at the measured
 /// edges; anything else that is wrong fails the cell.
@@ -309,11 +327,8 @@ pub(crate) fn judge(
 ) -> Verdict<Measured> {
     let measured = match printed {
         Printed::Still { end_time, .. } => {
-            if *end_time < setting.stop * (1.0 - PRINTED_PRECISION) {
-                return Verdict::Fail(format!(
-                    "the transient stopped at {end_time:e} s, before its stop time {:e} s",
-                    setting.stop
-                ));
+            if let Some(message) = stopped_early(*end_time, setting) {
+                return Verdict::Fail(message);
             }
             return Verdict::Rerun(
                 Setting {
@@ -325,11 +340,8 @@ pub(crate) fn judge(
         }
         Printed::Switched(m) => m,
     };
-    if measured.end_time < setting.stop * (1.0 - PRINTED_PRECISION) {
-        return Verdict::Fail(format!(
-            "the transient stopped at {:e} s, before its stop time {:e} s",
-            measured.end_time, setting.stop
-        ));
+    if let Some(message) = stopped_early(measured.end_time, setting) {
+        return Verdict::Fail(message);
     }
     if measured.outputs.len() != switching.len() {
         return Verdict::Fail(format!(
@@ -339,12 +351,8 @@ pub(crate) fn judge(
         ));
     }
     let edge = shortest_edge(measured);
-    let expected = latest_window(measured, ramp_end);
-    if (expected - measured.window).abs() > 10.0 * PRINTED_PRECISION * expected {
-        return Verdict::Fail(format!(
-            "ngspice put the window end at {:e} s where the rule gives {expected:e} s",
-            measured.window
-        ));
+    if let Some(message) = window_off_rule(measured.window, latest_window(measured, ramp_end)) {
+        return Verdict::Fail(message);
     }
     if window_too_short(measured.window, setting.stop) {
         return Verdict::Rerun(
@@ -486,7 +494,6 @@ impl Characterizer<'_> {
                 setting.step
             )));
         }
-        thresholds_hold(header).map_err(|message| self.failure(format!("{}: {message}", self.describe(key))))?;
         let plan = &self.pins[key.pin];
         let (side, output, _) = self.state_of(key);
         let switching = self.switching(key);

@@ -503,6 +503,25 @@ fn within_written_precision(a: f64, b: f64) -> bool {
     (a - b).abs() <= WRITTEN_PRECISION * a.abs().max(b.abs())
 }
 
+/// Reads a library text back as our reader sees it and holds it to the cells that were
+/// written, in order, and to the kit's header.
+pub fn read_back(text: &str, header: &Header, cells: &[CellModel]) -> Result<(), String> {
+    let read = super::reader::parse(text).map_err(|e| format!("the written library does not read back: {e}"))?;
+    crate::kit::header_matches(&read, header).map_err(|e| format!("the written header differs from the kit's: {e}"))?;
+    let back = cells_from_library(&read).map_err(|e| format!("the written library reads back wrong: {e}"))?;
+    if back.len() != cells.len() {
+        return Err(format!(
+            "the written library reads back {} cells of {}",
+            back.len(),
+            cells.len()
+        ));
+    }
+    cells
+        .iter()
+        .zip(&back)
+        .try_for_each(|(written, read)| compare_cells(written, read))
+}
+
 /// Holds a cell read back from a written file to the model that was written: the same
 /// groups, names and index sizes, and every number within the written precision.
 pub fn compare_cells(written: &CellModel, read: &CellModel) -> Result<(), String> {
@@ -513,8 +532,12 @@ pub fn compare_cells(written: &CellModel, read: &CellModel) -> Result<(), String
 fn compare_values(written: &serde_json::Value, read: &serde_json::Value, place: &str) -> Result<(), String> {
     use serde_json::Value as Json;
     match (written, read) {
-        (Json::Number(a), Json::Number(b)) => {
-            let (a, b) = (a.as_f64().unwrap_or(f64::NAN), b.as_f64().unwrap_or(f64::NAN));
+        (Json::Number(x), Json::Number(y)) => {
+            let (Some(a), Some(b)) = (x.as_f64(), y.as_f64()) else {
+                return Err(format!(
+                    "{place} was written as {x} and reads back as {y}, not both numbers"
+                ));
+            };
             if within_written_precision(a, b) {
                 Ok(())
             } else {
@@ -1282,5 +1305,23 @@ mod tests {
                 .unwrap_err()
                 .contains("leakage")
         );
+    }
+
+    #[test]
+    fn read_back_holds_the_text_to_its_cells_and_the_header() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let text = write_group(&library(&header(), &at, "x", &[inverter()], "").unwrap());
+        read_back(&text, &header(), &[inverter()]).unwrap();
+
+        let message = read_back(&text, &header(), &[inverter(), mux()]).unwrap_err();
+        assert!(message.contains("reads back 1 cells of 2"), "{message}");
+        let message = read_back(&text, &header(), &[mux()]).unwrap_err();
+        assert!(message.contains("was written as"), "{message}");
+        let mut other = header();
+        other.output_threshold_pct_fall = 60.0;
+        let message = read_back(&text, &other, &[inverter()]).unwrap_err();
+        assert!(message.contains("output_threshold_pct_fall"), "{message}");
+        let message = read_back(&text[..text.len() / 2], &header(), &[inverter()]).unwrap_err();
+        assert!(message.contains("does not read back"), "{message}");
     }
 }

@@ -1,4 +1,4 @@
-use crate::error::{Error, Result, read_text};
+use crate::error::{Error, Result, read_text, write_text};
 use std::path::{Path, PathBuf};
 
 /// Content-addressed store of the tagged output lines of ngspice runs, one entry a run.
@@ -48,25 +48,10 @@ impl Cache {
         let _ = std::fs::remove_file(self.entry(key));
     }
 
-    /// Writes to a temporary file and renames it, so that a reader on another
-    /// worker or host never sees half an entry.
+    /// Written by rename, so that a reader on another worker or host never sees half an
+    /// entry.
     pub fn put(&self, key: &str, lines: &str) -> Result<()> {
-        let path = self.entry(key);
-        let parent = path.parent().expect("entry has a folder");
-        std::fs::create_dir_all(parent).map_err(|source| Error::Io {
-            path: parent.to_path_buf(),
-            source,
-        })?;
-        let temporary = parent.join(format!(
-            ".{key}.{}.{:?}.tmp",
-            std::process::id(),
-            std::thread::current().id()
-        ));
-        std::fs::write(&temporary, lines).map_err(|source| Error::Io {
-            path: temporary.clone(),
-            source,
-        })?;
-        std::fs::rename(&temporary, &path).map_err(|source| Error::Io { path, source })
+        write_text(&self.entry(key), lines)
     }
 }
 
