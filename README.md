@@ -107,7 +107,10 @@ so every committed sidecar was written again. `make -j 3 JOBS=2 liberty` on 1e91
 an empty cache first wrote all 23 cell points byte for byte as committed, Liberty files
 and sidecars alike. `make -j 4 JOBS=2 liberty` on 7069c9e in the same checkout then took
 every run from that cache, since no run text changed, and wrote all 23 Liberty files
-byte for byte as before. Only the two digests of each sidecar changed.
+byte for byte as before. Only the two digests of each sidecar changed. The same command
+on ac833fe, which joins the stop and window checks of the judges and changes no run text,
+again took every run from the cache and left all 23 Liberty files as they were, so only
+the `inputs` digest of each sidecar changed.
 
 This release changes the text of every timing run, since a run now measures each output
 that its edge switches. The 21 cell points of the seven single-output cells were
