@@ -1,6 +1,6 @@
 use super::Characterizer;
+use super::grid::Sample;
 use super::states::{Key, TablePlan};
-use super::transient::Sample;
 use crate::error::{Error, Result};
 use crate::model::Table;
 use std::collections::BTreeSet;

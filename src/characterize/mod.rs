@@ -1,24 +1,31 @@
 mod capacitance;
+mod energy;
+mod estimate;
+mod grid;
 mod growth;
+mod judge;
 mod leakage;
 mod output;
+mod printed;
+mod ramp;
 mod rounds;
 mod sidecar;
 mod states;
 pub mod step_check;
 mod still;
+mod timing_deck;
 mod transient;
 
 pub use growth::{centre_misses, curvature_error, grow_axes};
+pub use judge::{
+    MINIMUM_WINDOW_S, PILOT_ROUNDS, STEP_FRACTION, STEP_MARGIN, STOP_MARGIN, WINDOW_EDGES, step_too_coarse, window_end,
+    window_too_short,
+};
 pub use leakage::gmin_sensitive;
 pub use output::{Written, generated_json, write_cell_point};
 pub use sidecar::{Sidecar, StateRecord, TableRecord, Tail};
 pub use states::{slowest, subckt_ports, worst};
 pub use still::{QUIET_FRACTION, still_states, still_window};
-pub use transient::{
-    MINIMUM_WINDOW_S, PILOT_ROUNDS, STEP_FRACTION, STEP_MARGIN, STOP_MARGIN, WINDOW_EDGES, step_too_coarse, window_end,
-    window_too_short,
-};
 
 use crate::config::{CellSpec, Config};
 use crate::error::{Error, Result};
@@ -27,10 +34,10 @@ use crate::model::{CellModel, Point};
 use crate::spice::deck::number;
 use crate::spice::pool::Outcome;
 use crate::spice::{Circuit, Run, Simulator, Template};
+use grid::Sampled;
 use states::{Key, PinPlan};
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::{Path, PathBuf};
-use transient::Sampled;
 
 // Newton iterations allowed for an operating point, against ngspice's default of 100.
 // Every run sets it. At gmin 1e-18, mux2_2's leakage with A0 and A1 high and S low at
@@ -136,7 +143,7 @@ impl<'a> Characterizer<'a> {
             leakage: Template::load(&job.decks, leakage)?,
             still: Template::load(&job.decks, still)?,
         };
-        transient::thresholds_hold(&job.kit.header)
+        ramp::thresholds_hold(&job.kit.header)
             .map_err(|message| Error::Kit(format!("{} at {}: {message}", job.cell.name, job.point.name)))?;
         let ports = subckt_ports(&job.netlist, job.cell)?;
         let pins = states::pin_plans(job.cell)?;

@@ -1,5 +1,7 @@
 use super::Characterizer;
-use super::transient::{Miss, PILOT_POINTS, PILOT_ROUNDS, PILOT_SPAN_S, Sample, Setting, stopped_early};
+use super::grid::Sample;
+use super::judge::{Miss, PILOT_POINTS, PILOT_ROUNDS, PILOT_SPAN_S};
+use super::transient::{Setting, stopped_early};
 use crate::error::Result;
 use crate::spice::Run;
 use crate::spice::pool::Outcome;

@@ -1,7 +1,11 @@
 use super::Characterizer;
+use super::energy::TAIL_FACTOR;
+use super::grid::Sample;
+use super::judge::STEP_FRACTION;
 use super::mean;
+use super::printed::{Measured, Printed, shortest_edge};
 use super::states::{Key, TablePlan, slowest};
-use super::transient::{Measured, Printed, STEP_FRACTION, Sample, Setting, TAIL_FACTOR, shortest_edge, stopped_early};
+use super::transient::{Setting, stopped_early};
 use crate::error::Result;
 use crate::model::{Arc, Edge, OutputPin, OutputPower, Point, Sense, State, Table};
 use serde::Serialize;
@@ -292,7 +296,7 @@ impl Characterizer<'_> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterize::transient::OutputEdge;
+    use crate::characterize::printed::OutputEdge;
     use crate::characterize::transient::PRINTED_PRECISION;
 
     // a tail run to 5.6 ns of a window that ends at 0.56 ns

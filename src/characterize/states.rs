@@ -1,5 +1,5 @@
 use super::Characterizer;
-use super::transient::Sample;
+use super::grid::Sample;
 use crate::config::CellSpec;
 use crate::error::{Error, Result, read_text};
 use crate::function;

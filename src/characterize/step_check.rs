@@ -1,8 +1,10 @@
 use super::Characterizer;
+use super::grid::Sample;
+use super::printed::Measured;
 use super::rounds::Judged;
 use super::states::Key;
 use super::still::{StillKey, StillMeasured};
-use super::transient::{Measured, Sample, Setting};
+use super::transient::Setting;
 use crate::error::Result;
 use std::collections::BTreeSet;
 

@@ -1,9 +1,11 @@
-use super::rounds::{Judged, Pilot, Verdict, finished};
-use super::transient::{
-    MAX_TIME_POINTS, MINIMUM_WINDOW_S, Miss, SETTLED_FRACTION, START_S, STEP_FRACTION, STEP_MARGIN, STILL_STRETCH,
-    STOP_MARGIN, Sample, Setting, ramp, ramp_points, step_too_coarse, stopped_early, transient_fields, window_off_rule,
-    window_too_short,
+use super::grid::Sample;
+use super::judge::{
+    MINIMUM_WINDOW_S, Miss, SETTLED_FRACTION, STEP_FRACTION, STEP_MARGIN, STILL_STRETCH, STOP_MARGIN, step_too_coarse,
+    window_off_rule, window_too_short,
 };
+use super::ramp::{START_S, ramp, ramp_points};
+use super::rounds::{Judged, Pilot, Verdict, finished};
+use super::transient::{MAX_TIME_POINTS, Setting, stopped_early, transient_fields};
 use super::{Characterizer, constant};
 use crate::config::CellSpec;
 use crate::error::{Error, Result};

@@ -44,7 +44,7 @@ impl Table {
         let (i0, i1, u) = bracket(&self.index_1, slew);
         let (j0, j1, v) = bracket(&self.index_2, load);
         let y = |i: usize, j: usize| self.values[i][j];
-        (1.0 - u) * (1.0 - v) * y(i0, j0) + u * (1.0 - v) * y(i1, j0) + (1.0 - u) * v * y(i0, j1) + u * v * y(i1, j1)
+        (1.0 - u) * ((1.0 - v) * y(i0, j0) + v * y(i0, j1)) + u * ((1.0 - v) * y(i1, j0) + v * y(i1, j1))
     }
 
     pub fn check(&self) -> Result<(), String> {
@@ -119,6 +119,14 @@ fn bracket(axis: &[f64], x: f64) -> (usize, usize, f64) {
     };
     let fraction = (x - axis[lower]) / (axis[lower + 1] - axis[lower]);
     (lower, lower + 1, fraction)
+}
+
+/// The index values on either side of a value; the same one twice where it lies on it.
+/// Outside the index there are none, since an estimate there would be an extrapolation.
+pub fn neighbours(index: &[f64], value: f64) -> Option<(f64, f64)> {
+    let lower = index.iter().copied().filter(|v| *v <= value).max_by(f64::total_cmp)?;
+    let upper = index.iter().copied().filter(|v| *v >= value).min_by(f64::total_cmp)?;
+    Some((lower, upper))
 }
 
 /// Numbers of a Liberty list such as `"0.01, 0.02"`, over all arguments.
@@ -310,5 +318,28 @@ mod tests {
         assert!(t.check().is_err());
 
         assert!(table().check().is_ok());
+    }
+
+    #[test]
+    fn neighbours_finds_the_neighbours_or_the_value_itself() {
+        let index = [0.01, 0.05, 0.2];
+        assert_eq!(neighbours(&index, 0.03), Some((0.01, 0.05)));
+        assert_eq!(neighbours(&index, 0.05), Some((0.05, 0.05)));
+        assert_eq!(neighbours(&index, 0.3), None);
+        assert_eq!(neighbours(&[], 0.3), None);
+    }
+
+    #[test]
+    fn neighbours_holds_the_last_interval_and_the_last_value() {
+        let index = [0.01, 0.05, 0.2];
+        assert_eq!(neighbours(&index, 0.1), Some((0.05, 0.2)));
+        assert_eq!(neighbours(&index, 0.2 * (1.0 - 1e-12)), Some((0.05, 0.2)));
+        assert_eq!(neighbours(&index, 0.2), Some((0.2, 0.2)));
+        assert_eq!(neighbours(&index, 0.2 * (1.0 + 1e-12)), None);
+        // and the first value, from either side
+        assert_eq!(neighbours(&index, 0.01), Some((0.01, 0.01)));
+        assert_eq!(neighbours(&index, 0.01 * (1.0 - 1e-12)), None);
+        // in any order of the index
+        assert_eq!(neighbours(&[0.2, 0.01, 0.05], 0.1), Some((0.05, 0.2)));
     }
 }

@@ -1,0 +1,94 @@
+use super::Characterizer;
+use super::grid::Sample;
+use super::printed::Measured;
+use super::states::Key;
+use crate::model::Edge;
+
+// Energy tail beyond the window
+pub const TAIL_FACTOR: f64 = 10.0;
+
+/// The internal energy that one output's table takes from an event, in joules: the supply
+/// energy less the leakage energy and the load energy of every rising output, divided among
+/// the outputs that switch. OpenSTA adds the internal power of every output pin, so that
+/// the sum over the outputs counts the event once. `outputs` holds the edge and load in
+/// farads of each output that switches.
+pub fn internal_share(supply: f64, leakage: f64, outputs: &[(Edge, f64)], vdd: f64) -> f64 {
+    let loads: f64 = outputs
+        .iter()
+        .filter(|(edge, _)| *edge == Edge::Rise)
+        .map(|(_, farads)| farads * vdd * vdd)
+        .sum();
+    (supply - leakage - loads) / outputs.len() as f64
+}
+
+impl Characterizer<'_> {
+    pub(crate) fn sample_from(&self, key: &Key, measured: &Measured) -> Sample {
+        let vdd = self.job.point.vdd;
+        let (side, _, _) = self.state_of(key);
+        let pin = &self.pins[key.pin].pin;
+        let input_before = key.input_edge == Edge::Fall;
+        let leakage = 0.5 * (self.leakage_of(side, pin, input_before) + self.leakage_of(side, pin, !input_before));
+        let supply = -vdd * (measured.charge_vpwr + measured.charge_vpb);
+        let outputs: Vec<(Edge, f64)> = self
+            .switching(key)
+            .iter()
+            .map(|(name, edge)| (*edge, self.load_of(key, name)))
+            .collect();
+        let energy = internal_share(supply, leakage * measured.window, &outputs, vdd);
+        let edge = measured.table_edge();
+        Sample {
+            delay: measured.delay * 1e9,
+            transition: edge.transition.abs() * 1e9 / self.job.kit.header.slew_derate_from_library,
+            energy: energy * 1e12,
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FEMTO: f64 = 1e-15;
+
+    #[test]
+    fn a_two_output_event_is_split_once_in_either_order_of_its_edges() {
+        // 49.8 fJ from the supplies and 0.1 fJ of leakage; the rising output's load takes
+        // C VDD^2 and the two outputs share what is left
+        let rise_then_fall = internal_share(
+            49.8 * FEMTO,
+            0.1 * FEMTO,
+            &[(Edge::Rise, 10.0 * FEMTO), (Edge::Fall, 8.0 * FEMTO)],
+            1.8,
+        );
+        assert!(
+            (rise_then_fall - (49.7 - 32.4) / 2.0 * FEMTO).abs() < 1e-21,
+            "{rise_then_fall:e}"
+        );
+        let fall_then_rise = internal_share(
+            49.8 * FEMTO,
+            0.1 * FEMTO,
+            &[(Edge::Fall, 10.0 * FEMTO), (Edge::Rise, 8.0 * FEMTO)],
+            1.8,
+        );
+        assert!(
+            (fall_then_rise - (49.7 - 25.92) / 2.0 * FEMTO).abs() < 1e-21,
+            "{fall_then_rise:e}"
+        );
+        // both outputs rising take both loads
+        let both = internal_share(
+            80.0 * FEMTO,
+            0.0,
+            &[(Edge::Rise, 10.0 * FEMTO), (Edge::Rise, 8.0 * FEMTO)],
+            1.8,
+        );
+        assert!((both - (80.0 - 58.32) / 2.0 * FEMTO).abs() < 1e-21, "{both:e}");
+    }
+
+    #[test]
+    fn a_one_output_event_keeps_the_whole_energy_for_either_edge() {
+        let rise = internal_share(49.8 * FEMTO, 0.1 * FEMTO, &[(Edge::Rise, 10.0 * FEMTO)], 1.8);
+        assert!((rise - 17.3 * FEMTO).abs() < 1e-21, "{rise:e}");
+        let fall = internal_share(49.8 * FEMTO, 0.1 * FEMTO, &[(Edge::Fall, 10.0 * FEMTO)], 1.8);
+        assert!((fall - 49.7 * FEMTO).abs() < 1e-21, "{fall:e}");
+    }
+}
