@@ -2,7 +2,7 @@ use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 use uxtempcorrelate::characterize::step_check::{Quantity, worst};
-use uxtempcorrelate::characterize::{Characterizer, Counts, Job, write_cell_point};
+use uxtempcorrelate::characterize::{Characterizer, Counts, Job, Provenance, write_cell_point};
 use uxtempcorrelate::committed;
 use uxtempcorrelate::config::Config;
 use uxtempcorrelate::error::{Error, Result};
@@ -138,6 +138,8 @@ fn characterize(
     let job = Job::new(&config, &kit, point, cell, netlists, decks, work);
     let result = Characterizer::new(&job, &simulator)?.run_all()?;
     simulator.finish()?;
+    let arguments: Vec<String> = std::env::args().collect();
+    let provenance = Provenance::gather(&job, &simulator, &arguments)?;
 
     let grown: usize = result
         .tables
@@ -153,7 +155,7 @@ fn characterize(
         time_line(&simulator, started.elapsed().as_secs_f64()),
     );
     let folder = build.join("lib").join(&point.name);
-    write_cell_point(&folder, &kit.header, point, &result, &summary)?;
+    write_cell_point(&folder, &kit.header, point, &result, &provenance, &summary)?;
     println!("{summary}");
     Ok(())
 }

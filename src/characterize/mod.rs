@@ -7,6 +7,7 @@ mod judge;
 mod leakage;
 mod output;
 mod printed;
+mod provenance;
 mod ramp;
 mod rounds;
 mod sidecar;
@@ -23,6 +24,7 @@ pub use judge::{
 };
 pub use leakage::gmin_sensitive;
 pub use output::{Written, generated_json, write_cell_point};
+pub use provenance::Provenance;
 pub use sidecar::{Sidecar, StateRecord, TableRecord, Tail};
 pub use states::{slowest, subckt_ports, worst};
 pub use still::{QUIET_FRACTION, still_states, still_window};

@@ -4,6 +4,7 @@ use super::grid::Sample;
 use super::judge::STEP_FRACTION;
 use super::mean;
 use super::printed::{Measured, Printed, shortest_edge};
+use super::provenance::Provenance;
 use super::states::{Key, TablePlan, slowest};
 use super::transient::{Setting, stopped_early};
 use crate::error::Result;
@@ -60,6 +61,7 @@ pub struct Sidecar {
     pub inputs: String,
     /// digest of the per-cell Liberty text as written
     pub liberty: String,
+    pub provenance: Provenance,
     pub tables: Vec<TableRecord>,
 }
 

@@ -42,6 +42,10 @@ pub struct Simulator {
     ticks_per_second: f64,
     pub summary: Summary,
     pub program: String,
+    /// the version line that ngspice printed
+    pub version: String,
+    /// digest of the model file and every file that it reaches
+    pub model_digest: String,
 }
 
 pub fn ngspice_version(program: &str) -> Result<String> {
@@ -73,7 +77,8 @@ impl Simulator {
     pub fn new(run_root: &Path, cache_dir: &Path, models: &Path, workers: usize) -> Result<Simulator> {
         let program = std::env::var("UXTC_NGSPICE").unwrap_or_else(|_| "ngspice".to_string());
         let version = ngspice_version(&program)?;
-        let environment = format!("{}\n{}", model_digest(models)?, version);
+        let model_digest = model_digest(models)?;
+        let environment = format!("{model_digest}\n{version}");
         let workers = workers.max(1);
         let pool = rayon::ThreadPoolBuilder::new()
             .num_threads(workers)
@@ -93,6 +98,8 @@ impl Simulator {
             ticks_per_second: clock_ticks_per_second()?,
             summary: Summary::default(),
             program,
+            version,
+            model_digest,
         })
     }
 

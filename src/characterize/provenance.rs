@@ -1,0 +1,188 @@
+use super::{Job, TEMPLATES};
+use crate::digest;
+use crate::spice::Simulator;
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// What made a per-cell library, beyond the digests that the sidecar checks.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Provenance {
+    pub ngspice: String,
+    pub models: String,
+    pub models_blake3: String,
+    pub netlist: String,
+    pub netlist_blake3: String,
+    /// the last commit that changed the library's inputs
+    pub commit: String,
+    pub command: String,
+}
+
+impl Provenance {
+    pub fn gather(job: &Job, simulator: &Simulator, command: &[String]) -> crate::error::Result<Provenance> {
+        let netlist = std::fs::read_to_string(&job.netlist).map_err(|source| crate::error::Error::Io {
+            path: job.netlist.clone(),
+            source,
+        })?;
+        let mut inputs: Vec<PathBuf> = digest::sources().iter().map(PathBuf::from).collect();
+        inputs.extend(TEMPLATES.iter().map(|name| job.decks.join(name)));
+        inputs.push(job.config.folder.clone());
+        inputs.push(job.netlist.clone());
+        Ok(Provenance {
+            ngspice: simulator.version.trim_start_matches(['*', ' ']).to_string(),
+            models: under_pdk_root(&job.config.kit.models, std::env::var("PDK_ROOT").ok().as_deref()),
+            models_blake3: simulator.model_digest.clone(),
+            netlist: job.netlist.display().to_string(),
+            netlist_blake3: digest::text(&netlist),
+            commit: inputs_commit(Path::new("."), &inputs),
+            command: command_line(command),
+        })
+    }
+
+    /// Lines for the Liberty header comment, one fact a line.
+    pub fn comment_lines(&self) -> Vec<String> {
+        vec![
+            format!("ngspice: {}", self.ngspice),
+            format!("models: {} (blake3 {})", self.models, self.models_blake3),
+            format!("netlist: {} (blake3 {})", self.netlist, self.netlist_blake3),
+            format!("commit: {}", self.commit),
+            format!("command: {}", self.command),
+        ]
+    }
+}
+
+/// A path under the kit's root written with `$PDK_ROOT`, so that the record reads the same
+/// wherever the kit is installed.
+fn under_pdk_root(path: &Path, pdk_root: Option<&str>) -> String {
+    match pdk_root.and_then(|root| path.strip_prefix(root).ok()) {
+        Some(rest) => format!("$PDK_ROOT/{}", rest.display()),
+        None => path.display().to_string(),
+    }
+}
+
+// Arguments with blanks or quotes are quoted for a POSIX shell.
+fn command_line(arguments: &[String]) -> String {
+    arguments
+        .iter()
+        .map(|word| {
+            if !word.is_empty()
+                && word
+                    .chars()
+                    .all(|c| c.is_ascii_alphanumeric() || "-_./=:,+@%$".contains(c))
+            {
+                word.clone()
+            } else {
+                format!("'{}'", word.replace('\'', r"'\''"))
+            }
+        })
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+/// The last commit that changed any of the inputs, marked where the work tree has changes
+/// to them since. We take the inputs' commit rather than the head, so that a later commit
+/// that leaves the inputs alone makes the same sidecar.
+fn inputs_commit(work_tree: &Path, inputs: &[PathBuf]) -> String {
+    let git = |arguments: &[&str]| -> Option<String> {
+        let output = Command::new("git")
+            .args(arguments)
+            .arg("--")
+            .args(inputs)
+            .current_dir(work_tree)
+            .output()
+            .ok()?;
+        output
+            .status
+            .success()
+            .then(|| String::from_utf8_lossy(&output.stdout).trim().to_string())
+    };
+    let Some(commit) = git(&["log", "-1", "--format=%H"]).filter(|c| !c.is_empty()) else {
+        return "none, not in a git work tree with history".to_string();
+    };
+    match git(&["status", "--porcelain"]) {
+        Some(changes) if changes.is_empty() => commit,
+        Some(_) => format!("{commit} with uncommitted changes to the inputs"),
+        None => format!("{commit}, with the work tree's state unknown"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn model_path_is_written_under_the_kit_root() {
+        let path = Path::new("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice");
+        assert_eq!(
+            under_pdk_root(path, Some("/opt/pdk")),
+            "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+        );
+        assert_eq!(under_pdk_root(path, Some("/opt/pd")), path.display().to_string());
+        assert_eq!(under_pdk_root(path, None), path.display().to_string());
+    }
+
+    #[test]
+    fn command_line_quotes_what_a_shell_would_split() {
+        let words = [
+            "uxtc",
+            "characterize",
+            "--point",
+            "tt_025C_1v80",
+            "--build",
+            "a b",
+            "it's",
+            "",
+        ];
+        let words: Vec<String> = words.iter().map(|w| w.to_string()).collect();
+        assert_eq!(
+            command_line(&words),
+            r"uxtc characterize --point tt_025C_1v80 --build 'a b' 'it'\''s' ''"
+        );
+    }
+
+    fn git(folder: &Path, arguments: &[&str]) -> String {
+        let output = Command::new("git")
+            .args(["-c", "user.name=uxtc", "-c", "user.email=uxtc@localhost"])
+            .args(arguments)
+            .current_dir(folder)
+            .output()
+            .expect("git runs");
+        assert!(
+            output.status.success(),
+            "git {arguments:?}: {}",
+            String::from_utf8_lossy(&output.stderr)
+        );
+        String::from_utf8_lossy(&output.stdout).trim().to_string()
+    }
+
+    #[test]
+    fn the_commit_is_the_last_one_that_changed_the_inputs() {
+        let folder = std::env::temp_dir().join(format!("uxtc_provenance_{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let inputs = [PathBuf::from("cell.spice")];
+
+        // no repository
+        assert!(inputs_commit(&folder, &inputs).starts_with("none"));
+
+        // a commit of the input, then one of another file
+        git(&folder, &["init", "-q"]);
+        std::fs::write(folder.join("cell.spice"), "* first\n").unwrap();
+        git(&folder, &["add", "cell.spice"]);
+        git(&folder, &["commit", "-q", "-m", "input"]);
+        let input_commit = git(&folder, &["rev-parse", "HEAD"]);
+        std::fs::write(folder.join("notes.txt"), "other\n").unwrap();
+        git(&folder, &["add", "notes.txt"]);
+        git(&folder, &["commit", "-q", "-m", "other"]);
+        assert_eq!(inputs_commit(&folder, &inputs), input_commit);
+
+        // an uncommitted change to the input
+        std::fs::write(folder.join("cell.spice"), "* second\n").unwrap();
+        assert_eq!(
+            inputs_commit(&folder, &inputs),
+            format!("{input_commit} with uncommitted changes to the inputs")
+        );
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}
