@@ -3,13 +3,13 @@ use crate::config::Config;
 use crate::digest;
 use crate::error::{Error, Result, read_text, write_text};
 use crate::kit;
-use crate::liberty::{cells_from_library, read_back, reader, write_group, writer};
+use crate::liberty::{cells_from_library, parser, read_back, write_group, writer};
 use crate::model::{CellModel, Point};
 use std::path::{Path, PathBuf};
 
 /// A per-cell library with its sidecar, read and checked.
 struct PerCell {
-    library: reader::Group,
+    library: parser::Group,
     cell: CellModel,
     sidecar: serde_json::Value,
 }
@@ -48,7 +48,7 @@ fn read_per_cell(file: &Path, point: &Point) -> Result<PerCell> {
             sidecar_path.display()
         )));
     }
-    let library = reader::parse(&text).map_err(&garbled)?;
+    let library = parser::parse(&text).map_err(&garbled)?;
     let cells = cells_from_library(&library).map_err(&garbled)?;
     let [cell] = &cells[..] else {
         return Err(garbled(format!("holds {} cells, not one", cells.len())));
@@ -90,7 +90,7 @@ pub fn merge(config: &Config, point: &Point, output: &Path, files: &[PathBuf]) -
             point.name
         )));
     }
-    let kit_library = reader::read_file(&config.kit.liberty)?;
+    let kit_library = parser::read_file(&config.kit.liberty)?;
     let header = kit::header(&kit_library).map_err(|message| Error::Parse {
         path: config.kit.liberty.clone(),
         message,
@@ -99,7 +99,7 @@ pub fn merge(config: &Config, point: &Point, output: &Path, files: &[PathBuf]) -
         .iter()
         .map(|file| read_per_cell(file, point))
         .collect::<Result<Vec<_>>>()?;
-    let libraries: Vec<reader::Group> = parts.iter().map(|p| p.library.clone()).collect();
+    let libraries: Vec<parser::Group> = parts.iter().map(|p| p.library.clone()).collect();
     let merged = writer::merge(&libraries, &point.library_name()).map_err(Error::Other)?;
     let names = files
         .iter()

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::error::{Error, Result, read_text};
-use crate::liberty::reader::{self, Group};
+use crate::liberty::parser::{self, Group};
 use crate::model::{Header, Table};
 
 /// Slew index and load index
@@ -20,7 +20,7 @@ pub struct Kit {
 }
 
 pub fn read(liberty: &Path, lef: &Path, cells: &[String]) -> Result<Kit> {
-    let library = reader::read_file(liberty)?;
+    let library = parser::read_file(liberty)?;
     from_library(&library, liberty, lef, cells)
 }
 

@@ -4,7 +4,7 @@ use common::{ngspice, second_simulation, tagged_values};
 use serde_json::Value;
 use std::path::Path;
 use std::sync::OnceLock;
-use uxtempcorrelate::liberty::{reader, writer};
+use uxtempcorrelate::liberty::{parser, reader};
 use uxtempcorrelate::model::Table;
 
 // The reference point of a21oi_1, the fourth slew and load of the kit's index of Y
@@ -37,8 +37,8 @@ fn holds_capacitance(pin: &uxtempcorrelate::model::InputPin, rise_pf: f64, fall_
 
 fn cell_from(variable: &str, default: String, hint: &str) -> uxtempcorrelate::model::CellModel {
     let library = std::env::var(variable).unwrap_or(default);
-    let group = reader::read_file(Path::new(&library)).unwrap_or_else(|e| panic!("{e}: {hint}"));
-    writer::cells_from_library(&group)
+    let group = parser::read_file(Path::new(&library)).unwrap_or_else(|e| panic!("{e}: {hint}"));
+    reader::cells_from_library(&group)
         .expect("our library reads back")
         .remove(0)
 }

@@ -1,6 +1,11 @@
+pub mod parser;
 pub mod reader;
 pub mod table;
 pub mod writer;
 
-pub use reader::{Group, Value, parse, read_file};
-pub use writer::{cells_from_library, compare_cells, library, merge, read_back, write_group};
+#[cfg(test)]
+pub(crate) mod fixtures;
+
+pub use parser::{Group, Value, parse, read_file};
+pub use reader::{cells_from_library, compare_cells, read_back};
+pub use writer::{library, merge, write_group};
