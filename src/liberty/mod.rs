@@ -8,4 +8,4 @@ pub(crate) mod fixtures;
 
 pub use parser::{Group, Value, parse, read_file};
 pub use reader::{cells_from_library, compare_cells, read_back};
-pub use writer::{library, merge, write_group};
+pub use writer::{library, write_group};

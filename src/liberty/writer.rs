@@ -1,4 +1,4 @@
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeSet;
 use std::fmt::Write;
 
 use super::parser::{Group, Value};
@@ -404,95 +404,9 @@ fn cell_group(cell: &CellModel) -> Result<Group, String> {
     Ok(g)
 }
 
-/// One library holding every cell of the inputs, under the header of the
-/// first. Headers, operating conditions and same-named templates must agree.
-pub fn merge(libraries: &[Group], library_name: &str) -> Result<Group, String> {
-    let first = libraries.first().ok_or_else(|| "no library to merge".to_string())?;
-    let first_label = first.label();
-
-    for other in &libraries[1..] {
-        let label = other.label();
-        let ours = attribute_map(first);
-        let theirs = attribute_map(other);
-        let names: BTreeSet<&str> = ours.keys().chain(theirs.keys()).copied().collect();
-        for name in names {
-            let left = ours.get(name);
-            let right = theirs.get(name);
-            if left != right {
-                return Err(format!(
-                    "attribute `{name}` differs: {} in {first_label}, {} in {label}",
-                    shown(left),
-                    shown(right)
-                ));
-            }
-        }
-        let conditions = |g: &Group| -> Vec<Group> { g.groups_of("operating_conditions").cloned().collect() };
-        if conditions(first) != conditions(other) {
-            return Err(format!("operating_conditions differ between {first_label} and {label}"));
-        }
-    }
-
-    let mut merged = Group::new("library", &[library_name]);
-    merged.attributes = first.attributes.clone();
-
-    // Header groups, each kept once
-    let mut seen: BTreeMap<(String, Vec<String>), (Group, String)> = BTreeMap::new();
-    for lib in libraries {
-        for g in lib.groups.iter().filter(|g| g.kind != "cell") {
-            let key = (g.kind.clone(), g.args.clone());
-            match seen.get(&key) {
-                Some((kept, source)) if kept != g => {
-                    return Err(format!("{} differs between {source} and {}", g.label(), lib.label()));
-                }
-                Some(_) => {}
-                None => {
-                    seen.insert(key, (g.clone(), lib.label()));
-                    merged.groups.push(g.clone());
-                }
-            }
-        }
-    }
-
-    // Cells
-    let mut cells: BTreeMap<String, String> = BTreeMap::new();
-    for lib in libraries {
-        for cell in lib.groups_of("cell") {
-            let name = cell.name().unwrap_or_default().to_string();
-            if let Some(source) = cells.insert(name.clone(), lib.label()) {
-                return Err(format!("cell {name} appears in both {source} and {}", lib.label()));
-            }
-            merged.groups.push(cell.clone());
-        }
-    }
-    Ok(merged)
-}
-
-fn attribute_map(g: &Group) -> BTreeMap<&str, Vec<&Value>> {
-    let mut map: BTreeMap<&str, Vec<&Value>> = BTreeMap::new();
-    for (name, value) in &g.attributes {
-        map.entry(name.as_str()).or_default().push(value);
-    }
-    map
-}
-
-fn shown(values: Option<&Vec<&Value>>) -> String {
-    let Some(values) = values else {
-        return "absent".to_string();
-    };
-    values
-        .iter()
-        .map(|v| match v {
-            Value::Simple(text) => format!("{text:?}"),
-            Value::Complex(args) => format!("({})", args.join(", ")),
-        })
-        .collect::<Vec<_>>()
-        .join(" ")
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::cells_from_library;
     use crate::liberty::fixtures::{header, inverter, mux, point, written};
     use crate::liberty::parser::parse;
 
@@ -670,68 +584,5 @@ mod tests {
                 .unwrap_err()
                 .contains("leakage")
         );
-    }
-
-    #[test]
-    fn merge_joins_cells_under_one_header() {
-        let at = point("tt_025C_1v80", 1.8, 25.0);
-        let a = written(&[mux()], &at);
-        let b = written(&[inverter()], &at);
-        let merged = merge(&[a.clone(), b], "sky130_uxtc__tt_025C_1v80").unwrap();
-        assert_eq!(merged.name(), Some("sky130_uxtc__tt_025C_1v80"));
-        assert_eq!(merged.attributes, a.attributes);
-        let cells: Vec<&str> = merged.groups_of("cell").filter_map(Group::name).collect();
-        assert_eq!(cells, vec!["sky130_fd_sc_hd__mux2_2", "sky130_fd_sc_hd__inv_1"]);
-        assert_eq!(merged.groups_of("operating_conditions").count(), 1);
-        assert_eq!(merged.groups_of("lu_table_template").count(), 3);
-        assert_eq!(cells_from_library(&merged).unwrap(), vec![mux(), inverter()]);
-    }
-
-    #[test]
-    fn merge_refuses_mixed_points() {
-        let cold = written(&[mux()], &point("tt_n40C_1v80", 1.8, -40.0));
-        let hot = written(&[inverter()], &point("tt_n40C_1v80", 1.8, 125.0));
-        let message = merge(&[cold.clone(), hot.clone()], "x").unwrap_err();
-        assert!(message.contains("nom_temperature"), "{message}");
-        let message = merge(&[hot, cold], "x").unwrap_err();
-        assert!(message.contains("nom_temperature"), "{message}");
-    }
-
-    #[test]
-    fn merge_refuses_other_operating_conditions() {
-        let at = point("tt_025C_1v80", 1.8, 25.0);
-        let a = written(&[mux()], &at);
-        let mut b = written(&[inverter()], &at);
-        let conditions = b.groups.iter_mut().find(|g| g.kind == "operating_conditions").unwrap();
-        conditions.attributes.retain(|(n, _)| n != "temperature");
-        conditions.push_simple("temperature", "125.00000");
-        let message = merge(&[a, b], "x").unwrap_err();
-        assert!(message.contains("operating_conditions"), "{message}");
-    }
-
-    #[test]
-    fn merge_refuses_a_missing_or_changed_attribute() {
-        let at = point("tt_025C_1v80", 1.8, 25.0);
-        let a = written(&[mux()], &at);
-        let mut b = written(&[inverter()], &at);
-        b.attributes.retain(|(n, _)| n != "slew_derate_from_library");
-        let message = merge(&[a.clone(), b], "x").unwrap_err();
-        assert!(message.contains("slew_derate_from_library"), "{message}");
-
-        let mut b = written(&[inverter()], &at);
-        b.attributes.retain(|(n, _)| n != "comment");
-        b.push_simple("comment", "other run");
-        let message = merge(&[a, b], "x").unwrap_err();
-        assert!(message.contains("comment"), "{message}");
-    }
-
-    #[test]
-    fn merge_refuses_a_cell_twice() {
-        let at = point("tt_025C_1v80", 1.8, 25.0);
-        let a = written(&[mux(), inverter()], &at);
-        let b = written(&[inverter()], &at);
-        let message = merge(&[a, b], "x").unwrap_err();
-        assert!(message.contains("sky130_fd_sc_hd__inv_1"), "{message}");
-        assert!(merge(&[], "x").is_err());
     }
 }
