@@ -62,11 +62,21 @@ fn read_per_cell(file: &Path, point: &Point) -> Result<PerCell> {
             point.name
         )));
     }
-    if sidecar["cell"] != cell.name.as_str() || sidecar["point"]["name"] != point.name.as_str() {
-        return Err(Error::Parse {
-            path: sidecar_path,
-            message: format!("is not the sidecar of {} at {}", cell.name, point.name),
-        });
+    let in_sidecar = |message: String| Error::Parse {
+        path: sidecar_path.clone(),
+        message,
+    };
+    if sidecar["cell"] != cell.name.as_str() {
+        return Err(in_sidecar(format!(
+            "is not the sidecar of {} at {}",
+            cell.name, point.name
+        )));
+    }
+    let named = sidecar["point"]["name"]
+        .as_str()
+        .ok_or_else(|| in_sidecar("names no point".to_string()))?;
+    if named != point.name {
+        return Err(in_sidecar(format!("sidecar names point {named}, not {}", point.name)));
     }
     Ok(PerCell {
         cell: cell.clone(),

@@ -223,7 +223,27 @@ fn a_sidecar_of_another_point_fails_the_merge_with_its_path() {
     let (ok, text) = merge(&folder, &[A21OI, NAND3]);
     assert!(!ok, "{text}");
     assert!(text.contains(&sidecar.display().to_string()), "{text}");
-    assert!(text.contains("is not the sidecar"), "{text}");
+    assert!(
+        text.contains("sidecar names point tt_125C_1v80, not tt_025C_1v80"),
+        "{text}"
+    );
+    assert!(!text.contains("Some("), "{text}");
+}
+
+#[test]
+fn a_sidecar_that_names_no_point_fails_the_merge_with_its_path() {
+    let folder = scratch("sidecar_no_point");
+    let sidecar = folder.join("sky130_fd_sc_hd__nand3_4.json");
+    let text = std::fs::read_to_string(&sidecar).unwrap();
+    let mut value: serde_json::Value = serde_json::from_str(&text).unwrap();
+    for name in [serde_json::Value::Null, serde_json::json!(25.0)] {
+        value["point"]["name"] = name.clone();
+        std::fs::write(&sidecar, serde_json::to_string_pretty(&value).unwrap()).unwrap();
+        let (ok, text) = merge(&folder, &[A21OI, NAND3]);
+        assert!(!ok, "{name}: {text}");
+        assert!(text.contains(&sidecar.display().to_string()), "{name}: {text}");
+        assert!(text.contains("names no point"), "{name}: {text}");
+    }
 }
 
 fn check_inputs(folder: &Path, files: &[&str]) -> (bool, String) {
