@@ -64,7 +64,7 @@ fn energy(pin: &str, rows: usize, columns: usize) -> OutputPower {
     }
 }
 
-// A table over the input slew whose entries all differ
+// Slew-only table, distinct entries
 fn slew_table(base: f64) -> Table {
     let index_1 = vec![0.01, 0.023, 0.053, 0.122, 0.282, 0.65, 1.5];
     let values = (0..index_1.len())

@@ -33,7 +33,6 @@ impl Group {
         }
     }
 
-    /// First argument, which names cells, pins and templates.
     pub fn name(&self) -> Option<&str> {
         self.args.first().map(String::as_str)
     }
@@ -59,7 +58,6 @@ impl Group {
         }
     }
 
-    /// Simple attribute read as a number, with an error naming the group.
     pub fn number(&self, name: &str) -> std::result::Result<f64, String> {
         let text = self
             .simple(name)
@@ -81,7 +79,6 @@ impl Group {
         self.groups_of(kind).find(|g| g.name() == Some(arg))
     }
 
-    /// `kind (args)` as written, for messages.
     pub fn label(&self) -> String {
         format!("{} ({})", self.kind, self.args.join(", "))
     }
@@ -179,14 +176,13 @@ const NUMERIC: [&str; 22] = [
     "slew_derate_from_library",
 ];
 
-// Complex attributes whose every argument is a list of numbers
+// Numeric list attributes
 const NUMERIC_LISTS: [&str; 3] = ["index_1", "index_2", "values"];
 
 fn is_number(word: &str) -> bool {
     word.parse::<f64>().is_ok_and(f64::is_finite)
 }
 
-/// The first word of a numeric attribute that is not a finite number, if any.
 fn not_numeric<'a>(name: &str, value: &'a Value) -> Option<&'a str> {
     match value {
         Value::Simple(text) if NUMERIC.contains(&name) => (!is_number(text)).then_some(text.as_str()),

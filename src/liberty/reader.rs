@@ -3,7 +3,6 @@ use crate::model::{Arc, CellModel, Header, InputPin, InputPower, LeakageState, O
 // The table module still names Group and parse through this path, so they stay visible here.
 pub(super) use super::parser::{Group, parse};
 
-/// Reads the cells of a library that `library` wrote.
 pub fn cells_from_library(lib: &Group) -> Result<Vec<CellModel>, String> {
     lib.groups_of("cell").map(cell_from_group).collect()
 }
@@ -15,11 +14,12 @@ fn within_written_precision(a: f64, b: f64) -> bool {
     (a - b).abs() <= WRITTEN_PRECISION * a.abs().max(b.abs())
 }
 
-/// Reads a library text back as our reader sees it and holds it to the cells that were
-/// written, in order, and to the kit's header.
 pub fn read_back(text: &str, header: &Header, cells: &[CellModel]) -> Result<(), String> {
+    // Syntax and header
     let read = parse(text).map_err(|e| format!("the written library does not read back: {e}"))?;
     crate::kit::header_matches(&read, header).map_err(|e| format!("the written header differs from the kit's: {e}"))?;
+
+    // Cells in written order
     let back = cells_from_library(&read).map_err(|e| format!("the written library reads back wrong: {e}"))?;
     if back.len() != cells.len() {
         return Err(format!(
@@ -78,6 +78,7 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
     let area = g.number("area")?;
     let total_leakage = g.number("cell_leakage_power")?;
 
+    // Leakage states
     let mut leakage = Vec::new();
     for state in g.groups_of("leakage_power") {
         let when = state
@@ -90,6 +91,7 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
         });
     }
 
+    // Signal pins
     let mut inputs = Vec::new();
     let mut outputs = Vec::new();
     for pin in g.groups_of("pin") {
@@ -126,6 +128,8 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
         inputs,
         outputs,
     };
+
+    // Total leakage against its states
     let mean = cell.cell_leakage_power()?;
     if !within_written_precision(total_leakage, mean) {
         return Err(format!(
@@ -180,6 +184,7 @@ fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
         Table::from_group(group).map_err(|e| format!("{context}: {e}"))
     };
 
+    // Timing arcs
     let mut arcs = Vec::new();
     for timing in pin.groups_of("timing") {
         let related = timing
@@ -201,7 +206,7 @@ fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
         });
     }
 
-    // One internal_power group for each related pin of the timing groups
+    // Internal power per related pin
     let mut internal_power = Vec::new();
     for power in pin.groups_of("internal_power") {
         let related = power
@@ -220,6 +225,8 @@ fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
             fall_power: one_table(power, "fall_power", &context)?,
         });
     }
+
+    // Energy for every arc
     for arc in &arcs {
         if !internal_power.iter().any(|p| p.related_pin == arc.related_pin) {
             return Err(format!("{label}, related pin {}: no internal_power", arc.related_pin));
@@ -318,7 +325,7 @@ mod tests {
         {
             assert!(near(*a, *b));
         }
-        // Writing what was read gives the same text.
+        // same text written again
         let again = library(&header(), &at, "uxtc_tt_025C_1v80", &[back], "test library").unwrap();
         assert_eq!(write_group(&again), write_group(&lib));
     }
@@ -333,14 +340,14 @@ mod tests {
         pin.groups.retain(|g| g.kind != "internal_power");
         assert!(cells_from_library(&lib).unwrap_err().contains("internal_power"));
 
-        // a second group for the same related pin
+        // second group, same related pin
         let mut lib = base.clone();
         let pin = lib.groups.last_mut().unwrap().groups.last_mut().unwrap();
         let power = pin.groups.iter().find(|g| g.kind == "internal_power").unwrap().clone();
         pin.groups.push(power);
         assert!(cells_from_library(&lib).unwrap_err().contains("more than one group"));
 
-        // a group for a pin with no timing group
+        // group without a timing group
         let mut lib = base.clone();
         let pin = lib.groups.last_mut().unwrap().groups.last_mut().unwrap();
         let power = pin.groups.iter_mut().find(|g| g.kind == "internal_power").unwrap();

@@ -262,7 +262,7 @@ pub fn library(
     }
     lib.push_simple("comment", comment);
 
-    // Templates, one per grid size in use
+    // Templates per grid size
     let mut sizes = BTreeSet::new();
     let mut power_sizes = BTreeSet::new();
     for cell in cells {
@@ -311,6 +311,7 @@ pub fn library(
         lib.groups.push(power);
     }
 
+    // Cell groups
     for cell in cells {
         lib.groups.push(cell_group(cell)?);
     }
@@ -318,6 +319,7 @@ pub fn library(
 }
 
 fn cell_group(cell: &CellModel) -> Result<Group, String> {
+    // Area and leakage
     let mut g = Group::new("cell", &[&cell.name]);
     g.push_simple("area", number(cell.area));
     g.push_simple("cell_leakage_power", number(cell.cell_leakage_power()?));
@@ -346,6 +348,7 @@ fn cell_group(cell: &CellModel) -> Result<Group, String> {
         g.groups.push(pg);
     }
 
+    // Input pins with still edges
     for input in &cell.inputs {
         let mut pin = Group::new("pin", &[&input.name]);
         pin.push_simple("direction", "input");
@@ -367,6 +370,7 @@ fn cell_group(cell: &CellModel) -> Result<Group, String> {
         g.groups.push(pin);
     }
 
+    // Output pins and arcs
     for output in &cell.outputs {
         let mut pin = Group::new("pin", &[&output.name]);
         pin.push_simple("direction", "output");
