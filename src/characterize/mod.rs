@@ -23,8 +23,8 @@ pub use judge::{
     window_too_short,
 };
 pub use leakage::gmin_sensitive;
-pub use output::{Written, generated_json, write_cell_point};
-pub use provenance::Provenance;
+pub use output::{Written, generated_json, header_comment, write_cell_point};
+pub use provenance::{Provenance, version_line};
 pub use sidecar::{Sidecar, StateRecord, TableRecord, Tail};
 pub use states::{slowest, subckt_ports, worst};
 pub use still::{QUIET_FRACTION, still_states, still_window};

@@ -30,7 +30,7 @@ impl Provenance {
         inputs.push(job.config.folder.clone());
         inputs.push(job.netlist.clone());
         Ok(Provenance {
-            ngspice: simulator.version.trim_start_matches(['*', ' ']).to_string(),
+            ngspice: version_line(&simulator.version),
             models: under_pdk_root(&job.config.kit.models, std::env::var("PDK_ROOT").ok().as_deref()),
             models_blake3: simulator.model_digest.clone(),
             netlist: job.netlist.display().to_string(),
@@ -50,6 +50,11 @@ impl Provenance {
             format!("command: {}", self.command),
         ]
     }
+}
+
+/// ngspice's version line without the stars that it prints before it.
+pub fn version_line(printed: &str) -> String {
+    printed.trim_start_matches(['*', ' ']).to_string()
 }
 
 /// A path under the kit's root written with `$PDK_ROOT`, so that the record reads the same

@@ -1,7 +1,6 @@
 use crate::model::{Arc, CellModel, Header, InputPin, InputPower, LeakageState, OutputPin, OutputPower, Sense, Table};
 
-// The table module still names Group and parse through this path, so they stay visible here.
-pub(super) use super::parser::{Group, parse};
+use super::parser::{Group, parse};
 
 pub fn cells_from_library(lib: &Group) -> Result<Vec<CellModel>, String> {
     lib.groups_of("cell").map(cell_from_group).collect()

@@ -1,4 +1,4 @@
-use super::reader::Group;
+use super::parser::Group;
 use crate::model::Table;
 
 impl Table {
@@ -147,7 +147,7 @@ pub fn numbers(args: &[String]) -> Result<Vec<f64>, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::reader::parse;
+    use crate::liberty::parser::parse;
 
     fn close(a: f64, b: f64) -> bool {
         (a - b).abs() <= 1e-12 * (1.0 + a.abs().max(b.abs()))
