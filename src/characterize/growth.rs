@@ -5,12 +5,12 @@ use crate::error::{Error, Result};
 use crate::model::Table;
 use std::collections::BTreeSet;
 
+// Centre tolerance and growth rounds
 pub const CENTRE_TOLERANCE: f64 = 0.025;
 pub const CENTRE_TOLERANCE_NS: f64 = 0.001;
 pub const GROWTH_ROUNDS: usize = 3;
 
-/// True where bilinear interpolation misses the simulated centre by more than
-/// 2.5% or 1 ps, whichever is larger. A value that is not a finite number fails.
+/// Times in ns. A value that is not a finite number fails.
 pub fn centre_misses(interpolated: f64, simulated: f64) -> std::result::Result<bool, String> {
     if !interpolated.is_finite() || !simulated.is_finite() {
         return Err(format!(
@@ -21,10 +21,11 @@ pub fn centre_misses(interpolated: f64, simulated: f64) -> std::result::Result<b
     Ok((interpolated - simulated).abs() > limit)
 }
 
-/// Second divided difference times h^2/8: the bilinear error that the curvature
-/// along one axis gives at the middle of the interval [i, i+1]. An index of fewer than
-/// three values has no curvature and fails.
+/// The bilinear error that the curvature along one axis gives at the middle of the interval
+/// [i, i+1], the second divided difference times h^2/8. An index of fewer than three values
+/// has no curvature and fails.
 pub fn curvature_error(index: &[f64], values: &[f64], i: usize) -> std::result::Result<f64, String> {
+    // index and values agree
     if index.len() < 3 {
         return Err(format!("an index of {} values has no curvature", index.len()));
     }
@@ -35,10 +36,14 @@ pub fn curvature_error(index: &[f64], values: &[f64], i: usize) -> std::result::
             values.len()
         ));
     }
+
+    // second divided difference
     let k = if i + 2 < index.len() { i } else { index.len() - 3 };
     let (x0, x1, x2) = (index[k], index[k + 1], index[k + 2]);
     let (f0, f1, f2) = (values[k], values[k + 1], values[k + 2]);
     let second = 2.0 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0);
+
+    // error at the interval's middle
     let h = index[i + 1] - index[i];
     let error = (second * h * h / 8.0).abs();
     if !error.is_finite() {
@@ -47,7 +52,8 @@ pub fn curvature_error(index: &[f64], values: &[f64], i: usize) -> std::result::
     Ok(error)
 }
 
-/// Chooses which axes of a missed grid cell gain their midpoint.
+/// Both axes of a missed grid cell gain their midpoint where both bends pass the limit,
+/// and otherwise the more bent one, slew on a tie.
 pub fn grow_axes(
     slews: &[f64],
     loads: &[f64],
@@ -55,12 +61,17 @@ pub fn grow_axes(
     i: usize,
     j: usize,
 ) -> std::result::Result<(bool, bool), String> {
+    // lines through the cell's middle
     let column: Vec<f64> = values.iter().map(|row| 0.5 * (row[j] + row[j + 1])).collect();
     let row: Vec<f64> = (0..loads.len())
         .map(|c| 0.5 * (values[i][c] + values[i + 1][c]))
         .collect();
+
+    // bend along each axis
     let along_slew = curvature_error(slews, &column, i).map_err(|e| format!("along the slew: {e}"))?;
     let along_load = curvature_error(loads, &row, j).map_err(|e| format!("along the load: {e}"))?;
+
+    // both, or the more bent
     let limit = (CENTRE_TOLERANCE * values[i][j].abs()).max(CENTRE_TOLERANCE_NS);
     Ok(if along_slew > limit && along_load > limit {
         (true, true)
@@ -94,23 +105,19 @@ fn bilinear(slews: &[f64], loads: &[f64], values: &[Vec<f64>], slew: f64, load: 
     table.interpolate(slew, load)
 }
 
-/// What the growth rounds ask of the characteriser, kept apart so that the rounds run
-/// without ngspice in tests.
+/// What the growth rounds ask of the characteriser. It is a trait of its own so that tests
+/// run the rounds without ngspice.
 pub(crate) trait Centres {
-    /// The table entry at one point, formed over the side states.
     fn entry(&self, table: &TablePlan, slew: f64, load: f64) -> Sample;
 
-    /// Runs the grid points and centres of the grown tables, each estimated from the index
-    /// measured before the round.
     fn measure_grown(&mut self, before: &[TablePlan], grown: &[&TablePlan], round: usize) -> Result<()>;
 
-    /// A failure of the cell point.
     fn fail(&self, message: String) -> Error;
 }
 
-/// Checks every centre of a table and grows it where one misses. True when all centres
-/// hold.
+/// Grows the table where a centre misses, and gives true when every centre holds.
 pub(crate) fn check_centres(centres: &impl Centres, table: &mut TablePlan) -> Result<bool> {
+    // grid values
     let matrix = |pick: fn(&Sample) -> f64| -> Vec<Vec<f64>> {
         table
             .slews
@@ -120,6 +127,8 @@ pub(crate) fn check_centres(centres: &impl Centres, table: &mut TablePlan) -> Re
     };
     let delay = matrix(|s| s.delay);
     let transition = matrix(|s| s.transition);
+
+    // each centre against the interpolation
     let mut grow_slew = Vec::new();
     let mut grow_load = Vec::new();
     let mut worst_pct: f64 = 0.0;
@@ -141,9 +150,13 @@ pub(crate) fn check_centres(centres: &impl Centres, table: &mut TablePlan) -> Re
                 };
                 let interpolated = bilinear(&table.slews, &table.loads, values, s, l);
                 let misses = centre_misses(interpolated, simulated).map_err(failed)?;
+
+                // worst error so far
                 let error = (interpolated - simulated).abs();
                 worst_ns = worst_ns.max(error);
                 worst_pct = worst_pct.max(100.0 * error / simulated.abs().max(1e-9));
+
+                // axes to grow
                 if misses {
                     let (on_slew, on_load) = grow_axes(&table.slews, &table.loads, values, i, j).map_err(failed)?;
                     if on_slew {
@@ -156,11 +169,15 @@ pub(crate) fn check_centres(centres: &impl Centres, table: &mut TablePlan) -> Re
             }
         }
     }
+
+    // worst error of this round
     table.centre_error_pct = worst_pct;
     table.centre_error_ns = worst_ns;
     if grow_slew.is_empty() && grow_load.is_empty() {
         return Ok(true);
     }
+
+    // midpoints into the index
     for s in grow_slew {
         insert_sorted(&mut table.slews, s);
         insert_sorted(&mut table.grown_slews, s);
@@ -172,13 +189,16 @@ pub(crate) fn check_centres(centres: &impl Centres, table: &mut TablePlan) -> Re
     Ok(false)
 }
 
-/// Grows every table whose centres miss, for at most three rounds. The new grid points
-/// and centres of a round are all estimated from the index measured before it. A table
-/// that still misses a centre after the last round fails the cell, named with its centre
-/// error.
+/// The new grid points and centres of a round are all estimated from the index measured
+/// before it. A table that still misses a centre after the last round fails the cell, named
+/// with its centre error.
 pub(crate) fn grow_rounds(centres: &mut impl Centres, tables: &mut [TablePlan]) -> Result<()> {
     let mut open: Vec<usize> = (0..tables.len()).collect();
+
+    // The last pass only checks what the last round grew, so the loop runs once more than
+    // there are rounds.
     for round in 1..=GROWTH_ROUNDS + 1 {
+        // check every open table
         let before: Vec<TablePlan> = tables.to_vec();
         let mut missing = Vec::new();
         for k in open {
@@ -190,9 +210,13 @@ pub(crate) fn grow_rounds(centres: &mut impl Centres, tables: &mut [TablePlan]) 
         if open.is_empty() || round > GROWTH_ROUNDS {
             break;
         }
+
+        // measure the grown ones
         let grown: Vec<&TablePlan> = open.iter().map(|&k| &tables[k]).collect();
         centres.measure_grown(&before, &grown, round)?;
     }
+
+    // tables that still miss
     if open.is_empty() {
         return Ok(());
     }
@@ -215,7 +239,6 @@ pub(crate) fn grow_rounds(centres: &mut impl Centres, tables: &mut [TablePlan]) 
 }
 
 impl Characterizer<'_> {
-    /// The centre of every grid cell, for every side state of the table.
     pub(crate) fn centre_keys(&self, table: &TablePlan) -> BTreeSet<Key> {
         let mut keys = BTreeSet::new();
         for &state in &table.states {
@@ -272,11 +295,11 @@ mod tests {
     #[test]
     fn centre_rule_is_2_5_percent_or_1_ps() {
         let misses = |interpolated: f64, simulated: f64| centre_misses(interpolated, simulated).unwrap();
-        // 2.5% of 0.2 ns is 5 ps
+        // 5 ps limit at 0.2 ns
         assert!(!misses(0.2049, 0.2));
         assert!(misses(0.2051, 0.2));
         assert!(misses(0.1949, 0.2));
-        // below 40 ps the 1 ps floor rules
+        // 1 ps floor below 40 ps
         assert!(!misses(0.0209, 0.02));
         assert!(misses(0.0211, 0.02));
         assert!(misses(0.0189, 0.02));
@@ -300,11 +323,14 @@ mod tests {
             .map(|s| loads.iter().map(|l| 0.1 * s * s + 0.01 * l).collect())
             .collect();
         assert_eq!(grow_axes(&slews, &loads, &bent_slew, 0, 0), Ok((true, false)));
+
+        // quadratic along load
         let bent_load: Vec<Vec<f64>> = slews
             .iter()
             .map(|s| loads.iter().map(|l| 0.01 * s + 0.1 * l * l).collect())
             .collect();
         assert_eq!(grow_axes(&slews, &loads, &bent_load, 1, 1), Ok((false, true)));
+
         // h^2/8 times the second derivative 0.2 is 0.025
         assert!((curvature_error(&slews, &[0.0, 0.1, 0.4], 1).unwrap() - 0.025).abs() < 1e-12);
     }
@@ -314,15 +340,16 @@ mod tests {
         assert!(curvature_error(&[0.0, 1.0, 2.0], &[0.0, 0.1, 0.4], 0).is_ok());
         assert!(curvature_error(&[0.0, 1.0], &[0.0, 0.1], 0).is_err());
         assert!(curvature_error(&[], &[], 0).is_err());
-        // values that do not match the index, or an interval past its end
+
+        // wrong value count or interval
         assert!(curvature_error(&[0.0, 1.0, 2.0], &[0.0, 0.1], 0).is_err());
         assert!(curvature_error(&[0.0, 1.0, 2.0], &[0.0, 0.1, 0.4], 2).is_err());
         let short = vec![vec![1.0, 1.1], vec![1.2, 1.3]];
         assert!(grow_axes(&[0.0, 1.0], &[0.0, 1.0], &short, 0, 0).is_err());
     }
 
-    /// 1 + a s^2 + b l^2 on a unit grid: the bend along slew gives a / 4 at the first
-    /// interval, along load b / 4, against a limit of 2.5% of 1.
+    /// 1 + a s^2 + b l^2 on a unit grid. At the first interval the bend along slew gives a / 4
+    /// and along load b / 4, against a limit of 2.5% of 1.
     fn bent(a: f64, b: f64) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
         let index = vec![0.0, 1.0, 2.0];
         let values = index
@@ -340,10 +367,13 @@ mod tests {
             let (slews, loads, values) = bent(a, b);
             grow_axes(&slews, &loads, &values, 0, 0).unwrap()
         };
+
+        // past on either or both axes
         assert_eq!(axes(past, past), (true, true));
         assert_eq!(axes(past, inside), (true, false));
         assert_eq!(axes(inside, past), (false, true));
-        // both inside: the larger bend alone, in either order
+
+        // both inside, the larger alone
         assert_eq!(axes(inside, 0.099), (true, false));
         assert_eq!(axes(0.099, inside), (false, true));
     }
@@ -354,11 +384,11 @@ mod tests {
         insert_sorted(&mut index, 0.03);
         insert_sorted(&mut index, 0.03);
         assert_eq!(index, vec![0.01, 0.03, 0.05, 0.2]);
+
+        // centres of an uneven index
         assert_eq!(centres(&[0.0, 1.0, 3.0]), vec![0.5, 2.0]);
     }
 
-    /// A stand-in for the characteriser whose entries follow a function of the table and
-    /// the point, and which records the rounds that it measured.
     struct Fake {
         value: fn(&TablePlan, f64, f64) -> f64,
         rounds: Vec<usize>,
@@ -419,8 +449,8 @@ mod tests {
 
     #[test]
     fn growth_still_missing_after_three_rounds_fails_naming_each_table() {
-        // A is bilinear and holds; every centre of B lies 10% above the grid's plane and
-        // every centre of C 5% above it, whatever the index grows to
+        // A is bilinear and holds. Every centre of B lies 10% above the grid's plane and
+        // every centre of C 5% above it, whatever the index grows to.
         let mut fake = Fake {
             value: |table, slew, load| {
                 let step = match (table.related_pin.as_str(), on_index(table, slew, load)) {
@@ -450,7 +480,7 @@ mod tests {
 
     #[test]
     fn growth_that_holds_after_one_round_measures_once() {
-        // the centres miss only on the kit's first index of four by four
+        // misses only on the kit's index
         let mut fake = Fake {
             value: |table, slew, load| {
                 let first = table.slews.len() + table.loads.len() == 8;

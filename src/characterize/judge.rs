@@ -31,7 +31,6 @@ pub(crate) enum Miss {
     ShortWindow,
 }
 
-/// The latest window end over the outputs that switch.
 pub(crate) fn latest_window(measured: &Measured, ramp_end: f64) -> f64 {
     measured
         .outputs
@@ -40,14 +39,10 @@ pub(crate) fn latest_window(measured: &Measured, ramp_end: f64) -> f64 {
         .fold(window_end(ramp_end, 0.0, 0.0), f64::max)
 }
 
-/// End of the energy window: the latest of the ramp's end, the last slew threshold
-/// crossing plus a fixed number of output edges, and a fixed minimum time.
 pub fn window_end(ramp_end: f64, last_crossing: f64, edge: f64) -> f64 {
     ramp_end.max(last_crossing + WINDOW_EDGES * edge).max(MINIMUM_WINDOW_S)
 }
 
-/// A run whose maximum step exceeds the margin times the wanted fraction of the edge
-/// that it measured has too few points on that edge.
 pub fn step_too_coarse(step: f64, edge: f64) -> bool {
     step > STEP_MARGIN * STEP_FRACTION * edge
 }
@@ -56,16 +51,14 @@ pub fn window_too_short(window: f64, stop: f64) -> bool {
     window > stop
 }
 
-/// Why the window end that ngspice printed is not the one that the rule gives, if it is not,
-/// beyond ten times the printed precision.
 pub(crate) fn window_off_rule(window: f64, expected: f64) -> Option<String> {
     ((expected - window).abs() > 10.0 * PRINTED_PRECISION * expected)
         .then(|| format!("ngspice put the window end at {window:e} s where the rule gives {expected:e} s"))
 }
 
-/// Judges what a table run printed. `switching` holds each output that the edge switches,
-/// the table's first. A miss of the step or window rule asks for a rerun at the measured
-/// edges; anything else that is wrong fails the cell.
+/// `switching` holds each output that the edge switches, the table's output first. A miss
+/// of the step or window rule asks for a rerun at the measured edges, and any other fault
+/// fails the cell.
 pub(crate) fn judge(
     printed: &Printed,
     setting: &Setting,
@@ -73,6 +66,7 @@ pub(crate) fn judge(
     vdd: f64,
     switching: &[(String, Edge)],
 ) -> Verdict<Measured> {
+    // no crossing, run longer
     let measured = match printed {
         Printed::Still { end_time, .. } => {
             if let Some(message) = stopped_early(*end_time, setting) {
@@ -88,9 +82,13 @@ pub(crate) fn judge(
         }
         Printed::Switched(m) => m,
     };
+
+    // ran up to the stop
     if let Some(message) = stopped_early(measured.end_time, setting) {
         return Verdict::Fail(message);
     }
+
+    // one edge per switching output
     if measured.outputs.len() != switching.len() {
         return Verdict::Fail(format!(
             "the run printed the edges of {} outputs where {} switch",
@@ -98,10 +96,14 @@ pub(crate) fn judge(
             switching.len()
         ));
     }
+
+    // window end by the rule
     let edge = shortest_edge(measured);
     if let Some(message) = window_off_rule(measured.window, latest_window(measured, ramp_end)) {
         return Verdict::Fail(message);
     }
+
+    // window inside the stop
     if window_too_short(measured.window, setting.stop) {
         return Verdict::Rerun(
             Setting {
@@ -111,6 +113,8 @@ pub(crate) fn judge(
             Miss::ShortWindow,
         );
     }
+
+    // step against the shortest edge
     if step_too_coarse(setting.step, edge) {
         return Verdict::Rerun(
             Setting {
@@ -120,6 +124,8 @@ pub(crate) fn judge(
             Miss::CoarseStep,
         );
     }
+
+    // each output settled on its rail
     for (output, (name, edge)) in measured.outputs.iter().zip(switching) {
         let rail = match edge {
             Edge::Rise => vdd,
@@ -135,9 +141,11 @@ pub(crate) fn judge(
     Verdict::Accept(measured.clone())
 }
 
-/// Judges a pilot: it is done once its window fits and its step resolves the edge coarsely.
+/// None once the pilot's window fits and its step resolves the edge coarsely, or else the
+/// setting of the next pilot.
 pub(crate) fn judge_pilot(printed: &Printed, setting: &Setting) -> Option<Setting> {
     match printed {
+        // no crossing, stretch both
         Printed::Still { .. } => Some(Setting {
             step: STILL_STRETCH * setting.step,
             stop: STILL_STRETCH * setting.stop,
@@ -147,6 +155,8 @@ pub(crate) fn judge_pilot(printed: &Printed, setting: &Setting) -> Option<Settin
             if !window_too_short(m.window, setting.stop) && setting.step <= PILOT_FRACTION * edge {
                 return None;
             }
+
+            // next pilot from this run
             let stop = STOP_MARGIN * m.window;
             Some(Setting {
                 step: (stop / PILOT_POINTS).min(0.5 * PILOT_FRACTION * edge),
@@ -172,6 +182,7 @@ impl Judged for Key {
     type Measured = Measured;
     type Estimate = Estimate;
 
+    // tags and message wording
     const PREFIXES: [&'static str; 2] = ["t", "r"];
     const PILOT_PREFIX: &'static str = "pilot";
     const PILOT_LABEL: &'static str = "pilots";
@@ -211,6 +222,7 @@ impl Judged for Key {
         c.describe(self)
     }
 
+    // step check runs
     const STEP_PREFIXES: [&'static str; 2] = ["coarse", "half"];
 
     fn coarsest(&self, _: &Characterizer<'_>, measured: &Measured) -> Setting {
@@ -233,7 +245,7 @@ mod tests {
     use super::*;
     use crate::characterize::printed::OutputEdge;
 
-    // the window of a 100 ps edge whose last crossing is at 0.26 ns
+    // window of a 100 ps edge
     const WINDOW: f64 = 0.26e-9 + WINDOW_EDGES * 100e-12;
 
     fn edge(first: f64, last: f64, settled: f64) -> OutputEdge {
@@ -266,13 +278,13 @@ mod tests {
 
     #[test]
     fn window_ends_at_the_latest_of_its_three_bounds() {
-        // a fixed number of edges after the last crossing
+        // edges after the last crossing
         assert!((window_end(0.1e-9, 0.3e-9, 0.1e-9) - (0.3e-9 + WINDOW_EDGES * 0.1e-9)).abs() < 1e-18);
         // the ramp ends later than that
         assert!((window_end(2.6e-9, 0.3e-9, 0.1e-9) - 2.6e-9).abs() < 1e-18);
-        // a fast edge still gets the minimum time
+        // fast edge gets the minimum
         assert!((window_end(0.02e-9, 0.05e-9, 0.01e-9) - MINIMUM_WINDOW_S).abs() < 1e-18);
-        // just past the minimum by the edge term alone
+        // just past the minimum
         let edge = 0.01e-9;
         let last = MINIMUM_WINDOW_S - WINDOW_EDGES * edge + 1e-15;
         assert!(window_end(0.0, last, edge) > MINIMUM_WINDOW_S);
@@ -365,11 +377,16 @@ mod tests {
             step: STEP_FRACTION * 100e-12,
             stop: 1.6e-9,
         };
+
+        // cut before the stop
         let cut = measured(0.2e-9, 0.26e-9, WINDOW, 1.8, 1.2e-9);
         assert!(matches!(judged(cut, setting), Verdict::Fail(_)));
+
+        // window off the rule
         let wrong = measured(0.2e-9, 0.26e-9, WINDOW * 1.0002, 1.8, 1.6e-9);
         assert!(matches!(judged(wrong, setting), Verdict::Fail(_)));
-        // 2% of 1.8 V is 36 mV
+
+        // 36 mV limit at 1.8 V
         let unsettled = measured(0.2e-9, 0.26e-9, WINDOW, 1.8 - 0.037, 1.6e-9);
         assert!(matches!(judged(unsettled, setting), Verdict::Fail(_)));
         let settled = measured(0.2e-9, 0.26e-9, WINDOW, 1.8 - 0.035, 1.6e-9);
@@ -378,12 +395,15 @@ mod tests {
 
     #[test]
     fn a_pilot_is_done_once_it_resolves_the_edge() {
+        // fine step, done
         let m = measured(0.2e-9, 0.26e-9, WINDOW, 1.8, 1.6e-9);
         let fine = Setting {
             step: PILOT_FRACTION * 100e-12 * 0.999,
             stop: 1.6e-9,
         };
         assert_eq!(judge_pilot(&Printed::Switched(m.clone()), &fine), None);
+
+        // coarse step, refined
         let coarse = Setting {
             step: PILOT_FRACTION * 100e-12 * 1.01,
             stop: 1.6e-9,
@@ -391,6 +411,8 @@ mod tests {
         let next = judge_pilot(&Printed::Switched(m), &coarse).expect("another pilot");
         assert!((next.stop - STOP_MARGIN * WINDOW).abs() < 1e-21);
         assert!(next.step <= 0.5 * PILOT_FRACTION * 100e-12);
+
+        // no crossing, stretched
         let still = Printed::Still {
             end_time: 1.6e-9,
             points: 200.0,
@@ -400,8 +422,8 @@ mod tests {
 
     #[test]
     fn a_pilot_on_a_fast_edge_refines_past_its_stop_share() {
-        // a 12.5 ps edge under the minimum window: stop / 200 alone would stay above a
-        // quarter of the edge, so the next step follows the edge instead
+        // A 12.5 ps edge under the minimum window. Stop / 200 alone would stay above a
+        // quarter of the edge, so the next step follows the edge instead.
         let last = 0.05e-9;
         let fast = 12.5e-12;
         let m = measured(last - 0.6 * fast, last, window_end(0.027e-9, last, fast), 1.8, 0.75e-9);
@@ -436,6 +458,8 @@ mod tests {
             let (m, switching) = two_edges(table_first);
             assert!((shortest_edge(&m) - 40e-12).abs() < 1e-21);
             assert!((latest_window(&m, 0.11e-9) - m.window).abs() < 1e-21);
+
+            // fine for both edges
             let fine = Setting {
                 step: STEP_FRACTION * 40e-12,
                 stop: 1.6e-9,
@@ -444,7 +468,8 @@ mod tests {
                 judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 1.8, &switching),
                 Verdict::Accept(m.clone())
             );
-            // fine for the table's 100 ps edge, coarse for the 40 ps one
+
+            // coarse for the 40 ps edge
             let coarse = Setting {
                 step: STEP_FRACTION * 100e-12,
                 stop: 1.6e-9,
@@ -455,7 +480,8 @@ mod tests {
                 panic!("not a coarse step")
             };
             assert!((next.step - STEP_FRACTION * 40e-12).abs() < 1e-24);
-            // a stop that holds the first output's window but not the second's
+
+            // stop that cuts the second window
             let short = Setting {
                 step: STEP_FRACTION * 40e-12,
                 stop: 0.6e-9,
@@ -468,7 +494,8 @@ mod tests {
                 judge(&Printed::Switched(cut), &short, 0.11e-9, 1.8, &switching),
                 Verdict::Rerun(_, Miss::ShortWindow)
             ));
-            // a window taken from the table's output alone breaks the rule
+
+            // window of the table output alone
             let early = Measured {
                 window: 0.26e-9 + WINDOW_EDGES * 100e-12,
                 ..m
@@ -487,12 +514,14 @@ mod tests {
             step: STEP_FRACTION * 40e-12,
             stop: 1.6e-9,
         };
-        // 2% of 1.8 V is 36 mV
+        // 36 mV limit at 1.8 V
         m.outputs[1].settled = 0.035;
         assert!(matches!(
             judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 1.8, &switching),
             Verdict::Accept(_)
         ));
+
+        // just past the limit
         m.outputs[1].settled = 0.037;
         let Verdict::Fail(message) = judge(&Printed::Switched(m), &fine, 0.11e-9, 1.8, &switching) else {
             panic!("an unsettled output was accepted")
@@ -507,10 +536,14 @@ mod tests {
             step: STEP_FRACTION * 40e-12,
             stop: 1.6e-9,
         };
+
+        // one output short
         assert!(matches!(
             judge(&Printed::Switched(m.clone()), &fine, 0.11e-9, 1.8, &switching[..1]),
             Verdict::Fail(_)
         ));
+
+        // one edge short
         let one = Measured {
             outputs: m.outputs[..1].to_vec(),
             ..m
@@ -555,7 +588,7 @@ mod tests {
         let just_in = 1.6e-9 * (1.0 - 0.99 * PRINTED_PRECISION);
         let just_past = 1.6e-9 * (1.0 - 1.01 * PRINTED_PRECISION);
 
-        // an output that never crossed runs again longer, unless the run stopped early
+        // output that never crossed
         let still = |end_time: f64| Printed::Still {
             end_time,
             points: 900.0,
@@ -569,7 +602,7 @@ mod tests {
         };
         assert!(message.contains("before its stop time"), "{message}");
 
-        // and the same bound for a run that switched
+        // run that switched
         let switched = |end_time: f64| measured(0.2e-9, 0.26e-9, WINDOW, 1.8, end_time);
         assert!(matches!(judged(switched(just_in), setting), Verdict::Accept(_)));
         assert!(matches!(judged(switched(just_past), setting), Verdict::Fail(_)));

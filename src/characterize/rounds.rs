@@ -6,7 +6,6 @@ use crate::error::Result;
 use crate::spice::Run;
 use crate::spice::pool::Outcome;
 
-/// What the judge of a run decides.
 #[derive(Debug, Clone, PartialEq)]
 pub(crate) enum Verdict<M> {
     Accept(M),
@@ -14,28 +13,27 @@ pub(crate) enum Verdict<M> {
     Fail(String),
 }
 
-/// What the judge of a pilot decides.
 #[derive(Debug, Clone, PartialEq)]
 pub(crate) enum Pilot<E> {
     Done(E),
     Again(Setting),
 }
 
-/// A point that runs under the step and window rules: a table point, or an input edge
+/// A point that runs under the step and window rules, either a table point or an input edge
 /// that switches no output.
 pub(crate) trait Judged: Copy {
     type Measured;
     type Estimate;
 
-    /// tag prefixes of a first run and of its rerun
+    /// first run and rerun tags
     const PREFIXES: [&'static str; 2];
     const PILOT_PREFIX: &'static str;
     const PILOT_LABEL: &'static str;
     /// what sets the step, in messages
     const EVENT: &'static str;
-    /// why a pilot out of tries failed, in messages
+    /// message when pilots run out
     const UNRESOLVED: &'static str;
-    /// tag prefixes of the step check's coarse and half runs
+    /// coarse and half run tags
     const STEP_PREFIXES: [&'static str; 2];
 
     fn ramp_end(&self, c: &Characterizer<'_>) -> f64;
@@ -50,19 +48,16 @@ pub(crate) trait Judged: Copy {
     ) -> Result<Pilot<Self::Estimate>>;
     fn describe(&self, c: &Characterizer<'_>) -> String;
 
-    /// The coarsest setting that a run with this measurement accepts.
     fn coarsest(&self, c: &Characterizer<'_>, measured: &Self::Measured) -> Setting;
 
     /// The figures of a step-check run, or none where it did not finish within its stop.
     fn figures(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Result<Option<Sample>>;
 }
 
-/// A run that printed its window inside the stop and ran up to the stop.
 pub(crate) fn finished(window: f64, end_time: f64, setting: &Setting) -> bool {
     window <= setting.stop && stopped_early(end_time, setting).is_none()
 }
 
-/// What `judged_runs` does with one verdict.
 #[derive(Debug, Clone, PartialEq)]
 pub(crate) enum Next<M> {
     Accept(M),
@@ -70,8 +65,8 @@ pub(crate) enum Next<M> {
     Fail(String),
 }
 
-/// The first run of a point may miss the step or window rule once and run again; a rerun
-/// that misses fails naming the rule. `event` names what sets the step.
+/// A first run that misses the step or window rule runs again once, and a rerun that misses
+/// fails naming the rule. `event` names what sets the step.
 pub(crate) fn after_verdict<M>(verdict: Verdict<M>, attempt: usize, event: &str) -> Next<M> {
     match verdict {
         Verdict::Accept(measured) => Next::Accept(measured),
@@ -85,11 +80,12 @@ pub(crate) fn after_verdict<M>(verdict: Verdict<M>, attempt: usize, event: &str)
 }
 
 impl Characterizer<'_> {
-    /// Coarse runs that find the estimate of each point, each repeated with the setting that
-    /// its judge asks for. Their values go into no table, and a point out of tries fails the
-    /// cell.
+    /// Coarse runs that find the estimate of each point, repeated at the setting that the
+    /// judge asks for. Their values go into no table, and a point out of tries fails the cell.
     pub(crate) fn pilot_rounds<K: Judged>(&mut self, keys: &[K]) -> Result<Vec<(K, K::Estimate)>> {
         let mut estimates = Vec::new();
+
+        // first pilot of each point
         let mut pending: Vec<(K, Setting)> = keys
             .iter()
             .map(|k| {
@@ -103,6 +99,8 @@ impl Characterizer<'_> {
                 )
             })
             .collect();
+
+        // rounds until every pilot is done
         let mut last_runs = Vec::new();
         for round in 0..PILOT_ROUNDS {
             if pending.is_empty() {
@@ -114,6 +112,8 @@ impl Characterizer<'_> {
                 .map(|(k, s)| k.run(self, s, &prefix))
                 .collect::<Result<Vec<_>>>()?;
             let outcomes = self.run(&runs, &format!("{} {}", K::PILOT_LABEL, round + 1))?;
+
+            // judge each pilot
             let mut next = Vec::new();
             last_runs.clear();
             for (((key, setting), outcome), run) in pending.iter().zip(&outcomes).zip(runs) {
@@ -128,6 +128,8 @@ impl Characterizer<'_> {
             }
             pending = next;
         }
+
+        // a point out of tries
         if let (Some((key, _)), Some(run)) = (pending.first(), last_runs.first()) {
             return Err(self.failed_run(
                 run,
@@ -141,9 +143,9 @@ impl Characterizer<'_> {
         Ok(estimates)
     }
 
-    /// Runs points with their settings, runs again each one that missed the step or window
-    /// rule, and fails the cell when a rerun misses too or a run breaks another rule. The
-    /// failed run is written out as a deck of its own.
+    /// Runs each point once more where it missed the step or window rule, and fails the cell
+    /// when a rerun misses too or a run breaks another rule. The failed run is written out as
+    /// a deck of its own.
     pub(crate) fn judged_runs<K: Judged>(
         &mut self,
         jobs: Vec<(K, Setting)>,
@@ -151,6 +153,8 @@ impl Characterizer<'_> {
     ) -> Result<Vec<(K, Setting, K::Measured)>> {
         let mut accepted = Vec::new();
         let mut pending = jobs;
+
+        // first runs, then reruns
         for (attempt, prefix) in K::PREFIXES.iter().enumerate() {
             if pending.is_empty() {
                 break;
@@ -165,6 +169,8 @@ impl Characterizer<'_> {
                 format!("{label} again")
             };
             let outcomes = self.run(&runs, &name)?;
+
+            // judge each run
             let mut again = Vec::new();
             for (((key, setting), outcome), run) in pending.iter().zip(&outcomes).zip(&runs) {
                 let verdict = key.judge(self, outcome, setting)?;
@@ -198,8 +204,11 @@ mod tests {
             step: 1e-12,
             stop: 2e-9,
         };
+
+        // window against the stop
         assert!(finished(2e-9, 2e-9, &setting));
         assert!(!finished(2.001e-9, 2e-9, &setting));
+
         // ngspice prints six digits, so the end may sit just below the stop
         assert!(finished(1e-9, 1.99999e-9, &setting));
         assert!(!finished(1e-9, 1.9999e-9, &setting));
@@ -211,12 +220,16 @@ mod tests {
             step: 1e-12,
             stop: 2e-9,
         };
+
+        // first miss runs again
         for miss in [Miss::CoarseStep, Miss::ShortWindow] {
             assert_eq!(
                 after_verdict(Verdict::<()>::Rerun(next, miss), 0, "edge"),
                 Next::Again(next, miss)
             );
         }
+
+        // second miss fails
         let Next::Fail(coarse) = after_verdict(Verdict::<()>::Rerun(next, Miss::CoarseStep), 1, "edge") else {
             panic!("a second coarse step was not failed")
         };

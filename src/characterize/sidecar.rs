@@ -17,7 +17,7 @@ pub struct StateRecord {
     pub points_set: usize,
     /// entries whose transition this state set
     pub transitions_set: usize,
-    /// lowest and highest delay of this state against the table, percent
+    /// lowest and highest delay against the table, percent
     pub spread_pct: (f64, f64),
 }
 
@@ -38,9 +38,9 @@ pub struct TableRecord {
     pub related_pin: String,
     pub sense: Sense,
     pub edge: Edge,
-    /// the state that set the delay of most entries of the table
+    /// state that set most delays
     pub state: State,
-    /// the state that set the transition of most entries, which can be another one
+    /// state that set most transitions
     pub transition_state: State,
     pub states: Vec<StateRecord>,
     pub grown_slews: Vec<f64>,
@@ -59,28 +59,31 @@ pub struct Sidecar {
     pub point: Point,
     /// digest of the sources, decks, configuration and netlist that made the library
     pub inputs: String,
-    /// digest of the per-cell Liberty text as written
+    /// digest of the written Liberty text
     pub liberty: String,
     pub provenance: Provenance,
     pub tables: Vec<TableRecord>,
 }
 
-/// Sidecar figures are rounded so that the last digits of a rerun on another host
-/// cannot make a committed sidecar differ from the rebuilt one.
+/// We round sidecar figures so that the last digits of a rerun on another host cannot make
+/// a committed sidecar differ from the rebuilt one.
 fn round(value: f64, decimals: i32) -> f64 {
     let scale = 10f64.powi(decimals);
     (value * scale).round() / scale
 }
 
-/// The values of a tail run, which must switch, run up to its stop and end its window
-/// before its last time point.
 pub(crate) fn tail_measured<'a>(printed: &'a Printed, setting: &Setting) -> std::result::Result<&'a Measured, String> {
+    // output switched
     let Printed::Switched(m) = printed else {
         return Err("the tail run did not switch".to_string());
     };
+
+    // ran up to the stop
     if let Some(message) = stopped_early(m.end_time, setting) {
         return Err(format!("tail run: {message}"));
     }
+
+    // window before the last point
     if m.window > m.end_time {
         return Err(format!(
             "the tail run's window ends at {:e} s, past its end at {:e} s",
@@ -95,6 +98,8 @@ impl Characterizer<'_> {
     /// times its window. The energy between the window's end and the stop is the tail.
     pub(crate) fn tails(&mut self, tables: &[TablePlan]) -> Result<Vec<Tail>> {
         let vdd = self.job.point.vdd;
+
+        // reference point of each table
         let mut jobs = Vec::new();
         for table in tables {
             let (slew, load) = self.reference(&table.output, &format!("tail of {}", table.name()))?;
@@ -107,11 +112,15 @@ impl Characterizer<'_> {
             };
             jobs.push((table, key, setting, sampled.sample));
         }
+
+        // tail runs
         let runs = jobs
             .iter()
             .map(|(_, k, s, _)| self.timing_run(k, s, &self.tag("tail", k)))
             .collect::<Result<Vec<_>>>()?;
         let outcomes = self.run(&runs, "tails")?;
+
+        // energy past the window
         let mut tails = Vec::new();
         for (((table, key, setting, sample), outcome), run) in jobs.iter().zip(&outcomes).zip(&runs) {
             let printed = self.printed(key, outcome)?;
@@ -121,10 +130,14 @@ impl Characterizer<'_> {
                     format!("tail of {}, {}: {message}", table.name(), self.describe(key)),
                 )
             })?;
+
+            // leakage after the edge
             let (side, _, _) = self.state_of(key);
             let pin = &self.pins[key.pin].pin;
             let after = key.input_edge == Edge::Rise;
             let leakage = self.leakage_of(side, pin, after);
+
+            // tail energy and share
             let beyond = -vdd * ((m.total_vpwr + m.total_vpb) - (m.charge_vpwr + m.charge_vpb));
             let energy = beyond - leakage * (m.end_time - m.window);
             let event = sample.energy * self.switching(key).len() as f64;
@@ -143,6 +156,7 @@ impl Characterizer<'_> {
         let mut outputs = Vec::new();
         let mut records = Vec::new();
         for output in &job.cell.outputs {
+            // rise and fall table pairs
             let (_, loads) = self.kit_grid(&output.name)?;
             let mut arcs = Vec::new();
             for (pair, tail) in tables.chunks(2).zip(tails.chunks(2)) {
@@ -167,6 +181,8 @@ impl Characterizer<'_> {
                     records.push(self.record(t, tail.clone()));
                 }
             }
+
+            // the output pin
             outputs.push(OutputPin {
                 name: output.name.clone(),
                 function: output.function.clone(),
@@ -178,13 +194,14 @@ impl Characterizer<'_> {
         Ok((outputs, records))
     }
 
-    /// Internal energy of each related pin on the kit's grid of the output: at each point,
-    /// the mean over every side state of the pin that switches the output in that edge,
-    /// of either sense. OpenSTA weighs one group per related pin and knows no state.
+    /// Internal energy of each related pin on the kit's grid of the output. Each entry is the
+    /// mean over every side state of the pin that switches the output in that edge, of either
+    /// sense, since OpenSTA weighs one group per related pin and knows no state.
     fn output_power(&self, output: &str) -> Result<Vec<OutputPower>> {
         let (slews, loads) = self.kit_grid(output)?.clone();
         let mut powers = Vec::new();
         for (pin, plan) in self.pins.iter().enumerate() {
+            // states switching this output
             let states: Vec<(usize, Sense)> = plan
                 .states
                 .iter()
@@ -195,6 +212,8 @@ impl Characterizer<'_> {
             if states.is_empty() {
                 continue;
             }
+
+            // mean energy over those states
             let table = |output_edge: Edge| -> Result<Table> {
                 let mut values = Vec::new();
                 for &slew in &slews {
@@ -230,6 +249,8 @@ impl Characterizer<'_> {
                     values,
                 })
             };
+
+            // rise and fall groups
             powers.push(OutputPower {
                 related_pin: plan.pin.clone(),
                 rise_power: table(Edge::Rise)?,
@@ -240,6 +261,7 @@ impl Characterizer<'_> {
     }
 
     fn record(&self, table: &TablePlan, tail: Tail) -> TableRecord {
+        // states that set each entry
         let mut set = vec![0usize; table.states.len()];
         let mut transitions_set = vec![0usize; table.states.len()];
         let mut spread = vec![(f64::INFINITY, f64::NEG_INFINITY); table.states.len()];
@@ -263,10 +285,14 @@ impl Characterizer<'_> {
                 }
             }
         }
+
+        // state of most entries
         let counts: Vec<f64> = set.iter().map(|&c| c as f64).collect();
         let main = slowest(&counts).expect("a table has a state");
         let transition_counts: Vec<f64> = transitions_set.iter().map(|&c| c as f64).collect();
         let transition_main = slowest(&transition_counts).expect("a table has a state");
+
+        // record of the table
         let plan = &self.pins[table.pin];
         TableRecord {
             output: table.output.clone(),
@@ -301,7 +327,7 @@ mod tests {
     use crate::characterize::printed::OutputEdge;
     use crate::characterize::transient::PRINTED_PRECISION;
 
-    // a tail run to 5.6 ns of a window that ends at 0.56 ns
+    // ten windows of 0.56 ns
     const STOP: f64 = 5.6e-9;
     const WINDOW: f64 = 0.56e-9;
 
@@ -350,8 +376,11 @@ mod tests {
 
     #[test]
     fn a_tail_run_that_stopped_early_fails_past_the_printed_precision() {
+        // just inside
         let just_in = switched(WINDOW, STOP * (1.0 - 0.99 * PRINTED_PRECISION));
         assert!(tail_measured(&just_in, &setting()).is_ok());
+
+        // just past
         let just_past = switched(WINDOW, STOP * (1.0 - 1.01 * PRINTED_PRECISION));
         let message = tail_measured(&just_past, &setting()).unwrap_err();
         assert!(message.contains("before its stop time"), "{message}");
@@ -359,8 +388,11 @@ mod tests {
 
     #[test]
     fn a_tail_window_past_the_run_end_fails() {
+        // window at the end
         let at_end = switched(STOP, STOP);
         assert!(tail_measured(&at_end, &setting()).is_ok());
+
+        // window just past it
         let past = switched(STOP * (1.0 + 1e-9), STOP);
         let message = tail_measured(&past, &setting()).unwrap_err();
         assert!(message.contains("past its end"), "{message}");

@@ -8,7 +8,8 @@ use serde::Serialize;
 use std::collections::BTreeSet;
 use std::path::Path;
 
-/// One sweep point: a related pin, one of its side states, the input edge, slew and load.
+/// `slew` and `load` hold the bits of the slew in ns and the load in pF, so that the key can
+/// be ordered and hashed.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub(crate) struct Key {
     pub pin: usize,
@@ -36,8 +37,8 @@ impl Key {
     }
 }
 
-/// The side states of one related pin, over every output. Each state lists, beside the
-/// output of its tables, every other output that the same edge switches, with its sense.
+/// Side states of one related pin over every output. For each state, `others` lists every
+/// other output that the same edge switches, with its sense.
 #[derive(Debug, Clone)]
 pub(crate) struct PinPlan {
     pub pin: String,
@@ -45,7 +46,6 @@ pub(crate) struct PinPlan {
     pub others: Vec<Vec<(String, Sense)>>,
 }
 
-/// One timing table pair (delay and transition) with its own index.
 #[derive(Debug, Clone, Serialize)]
 pub(crate) struct TablePlan {
     pub output: String,
@@ -60,13 +60,12 @@ pub(crate) struct TablePlan {
     pub loads: Vec<f64>,
     pub grown_slews: Vec<f64>,
     pub grown_loads: Vec<f64>,
-    /// worst centre error of the last round, percent of ngspice
+    /// worst centre error, percent of ngspice
     pub centre_error_pct: f64,
     pub centre_error_ns: f64,
 }
 
 impl TablePlan {
-    /// The table in messages: related pin, output, output edge and sense.
     pub fn name(&self) -> String {
         format!(
             "{} to {} {} ({})",
@@ -92,8 +91,8 @@ impl TablePlan {
     }
 }
 
-/// Port order of the cell's subcircuit, checked against the configuration.
 pub fn subckt_ports(netlist: &Path, cell: &CellSpec) -> Result<Vec<String>> {
+    // the cell's subcircuit line
     let text = read_text(netlist)?;
     let line = text
         .lines()
@@ -105,6 +104,8 @@ pub fn subckt_ports(netlist: &Path, cell: &CellSpec) -> Result<Vec<String>> {
             path: netlist.to_path_buf(),
             message: format!("no .subckt {}", cell.name),
         })?;
+
+    // each configured port once
     let ports: Vec<String> = line.split_whitespace().skip(2).map(str::to_string).collect();
     let mut expected: BTreeSet<String> = ["VPWR", "VGND", "VPB", "VNB"].iter().map(|s| s.to_string()).collect();
     expected.extend(cell.inputs.iter().cloned());
@@ -119,7 +120,7 @@ pub fn subckt_ports(netlist: &Path, cell: &CellSpec) -> Result<Vec<String>> {
     Ok(ports)
 }
 
-/// Index of the slowest value; the first wins a tie.
+/// The first wins a tie.
 pub fn slowest(values: &[f64]) -> Option<usize> {
     let mut best: Option<usize> = None;
     for (i, v) in values.iter().enumerate() {
@@ -131,10 +132,10 @@ pub fn slowest(values: &[f64]) -> Option<usize> {
     best
 }
 
-/// The table entry over the side states at one point: the delay and energy of the slowest
-/// state, with its index, and the largest transition of any state. Where the slowest state
-/// changes, the transition of the one state would step, and no index growth can follow a
-/// step. The first state wins a tie.
+/// The table entry at one point takes the delay and energy of the slowest side state, with
+/// its index, and the largest transition of any state. We keep the transition apart because
+/// the slowest state's own transition would step where the slowest state changes, and no
+/// index growth can follow a step. The first state wins a tie.
 pub fn worst(samples: &[Sample]) -> Option<(usize, Sample)> {
     let delays: Vec<f64> = samples.iter().map(|s| s.delay).collect();
     let transitions: Vec<f64> = samples.iter().map(|s| s.transition).collect();
@@ -149,7 +150,6 @@ pub fn worst(samples: &[Sample]) -> Option<(usize, Sample)> {
     ))
 }
 
-/// The states of one pin that switch one output in one sense.
 pub(crate) fn sense_states(plan: &PinPlan, output: &str, sense: Sense) -> Vec<usize> {
     plan.states
         .iter()
@@ -163,6 +163,7 @@ pub(crate) fn sense_states(plan: &PinPlan, output: &str, sense: Sense) -> Vec<us
 pub(crate) fn pin_plans(cell: &CellSpec) -> Result<Vec<PinPlan>> {
     let mut pins = Vec::new();
     for pin in &cell.inputs {
+        // states that switch each output
         let mut states = Vec::new();
         for output in &cell.outputs {
             let expr = function::parse(&output.function)
@@ -171,12 +172,16 @@ pub(crate) fn pin_plans(cell: &CellSpec) -> Result<Vec<PinPlan>> {
                 states.push((state, output.name.clone(), sense));
             }
         }
+
+        // a pin that switches nothing
         if states.is_empty() {
             return Err(Error::Config(format!(
                 "{} of {} has no side state that makes it switch an output",
                 pin, cell.name
             )));
         }
+
+        // other outputs of the same state
         let others = states
             .iter()
             .map(|(state, output, _)| {
@@ -202,6 +207,7 @@ impl Characterizer<'_> {
     }
 
     pub(crate) fn tables(&self) -> Result<Vec<TablePlan>> {
+        // each output, pin, sense and edge
         let mut plans = Vec::new();
         for output in &self.job.cell.outputs {
             let (slews, loads) = self.kit_grid(&output.name)?;
@@ -233,7 +239,7 @@ impl Characterizer<'_> {
         Ok(plans)
     }
 
-    /// The table entry at one point, with the state of its delay.
+    /// The table entry at one point, with the state that set its delay.
     pub(crate) fn worst_at(&self, table: &TablePlan, slew: f64, load: f64) -> (usize, Sample) {
         let samples: Vec<Sample> = table
             .states
@@ -262,7 +268,6 @@ impl Characterizer<'_> {
         &self.pins[key.pin].states[key.state]
     }
 
-    /// Readable name of a sweep point for messages and reports.
     pub(crate) fn describe(&self, key: &Key) -> String {
         let (side, output, _) = self.state_of(key);
         let when = function::when(side, &self.job.cell.inputs);
@@ -363,9 +368,13 @@ mod tests {
     fn worst_takes_the_slowest_delay_and_the_largest_transition_in_either_order() {
         let slow = sample(0.25, 0.20, 0.004);
         let steep = sample(0.24, 0.23, 0.003);
+
+        // slow state first
         let (k, entry) = worst(&[slow, steep]).unwrap();
         assert_eq!(k, 0);
         assert_eq!(entry, sample(0.25, 0.23, 0.004));
+
+        // steep state first
         let (k, entry) = worst(&[steep, slow]).unwrap();
         assert_eq!(k, 1);
         assert_eq!(entry, sample(0.25, 0.23, 0.004));
@@ -451,6 +460,8 @@ mod tests {
                 _ => panic!("{output} switches with {state:?}"),
             }
         }
+
+        // a single-output cell
         let single = plan_of(config.cell("a21oi_1").unwrap(), "B1");
         assert!(single.others.iter().all(|o| o.is_empty()));
     }

@@ -8,7 +8,7 @@ use super::transient::Setting;
 use crate::error::Result;
 use std::collections::BTreeSet;
 
-// Limits on the change when the step is halved
+// Change limits at half step
 pub const DELAY_LIMIT_NS: f64 = 0.0005;
 pub const DELAY_LIMIT_SHARE: f64 = 0.001;
 pub const ENERGY_LIMIT_PJ: f64 = 0.0002;
@@ -30,8 +30,7 @@ impl Quantity {
         }
     }
 
-    /// Largest change allowed at the half-step value: 0.5 ps or 0.1% for times, and
-    /// 1% or 0.2 fJ for energy, whichever is larger.
+    /// Largest change allowed at the half-step value, in ns or pJ.
     pub fn limit(self, value: f64) -> f64 {
         match self {
             Quantity::Delay | Quantity::Transition => (DELAY_LIMIT_SHARE * value.abs()).max(DELAY_LIMIT_NS),
@@ -48,7 +47,6 @@ impl Quantity {
     }
 }
 
-/// One point at the coarsest accepted step and at half of it.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pair {
     pub name: String,
@@ -56,7 +54,6 @@ pub struct Pair {
     pub half: Sample,
 }
 
-/// The change of one quantity that comes closest to its limit, with its share of the limit.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Worst {
     pub quantity: Quantity,
@@ -73,15 +70,18 @@ impl Worst {
     }
 }
 
-/// The pair whose change uses the largest share of its limit; the first wins a tie. The
-/// first pair whose share is not a finite number is the worst whatever follows, since no
+/// The pair whose change uses the largest share of its limit, the first on a tie. The first
+/// pair whose share is not a finite number stays the worst whatever follows, since no
 /// comparison can rank it, and it fails.
 pub fn worst(pairs: &[Pair], quantity: Quantity) -> Option<Worst> {
     let mut best: Option<Worst> = None;
     for pair in pairs {
+        // share of the limit
         let (coarse, half) = (quantity.of(&pair.coarse), quantity.of(&pair.half));
         let share = (coarse - half).abs() / quantity.limit(half);
         let share = if share.is_finite() { share } else { f64::NAN };
+
+        // larger share or first NaN
         let replaces = match &best {
             None => true,
             Some(b) if b.share_of_limit.is_nan() => false,
@@ -104,7 +104,10 @@ impl Characterizer<'_> {
     /// Every side state of every arc at the four corners of the kit's grid, each run at
     /// the coarsest step that a table run accepts and at half of it, with one stop.
     pub fn step_pairs(&mut self) -> Result<Vec<Pair>> {
+        // leakage for the energy split
         self.leakage_unchecked()?;
+
+        // corners of every table
         let tables = self.tables()?;
         let mut corners = BTreeSet::new();
         for t in &tables {
@@ -118,18 +121,21 @@ impl Characterizer<'_> {
                 }
             }
         }
+
+        // measure the corners
         let keys: Vec<Key> = corners.into_iter().collect();
         let pilots = self.pilots(&keys)?;
         let jobs = keys.iter().map(|k| (*k, pilots[k].setting())).collect();
         self.measure(jobs, "corners")?;
 
+        // coarse and half runs
         let measured: Vec<(Key, Measured)> = keys.iter().map(|k| (*k, self.samples[k].measured.clone())).collect();
         let mut pairs = self.halved(&measured, "step check")?;
         pairs.extend(self.still_pairs()?);
         Ok(pairs)
     }
 
-    /// Edges that switch no output, at the smallest and largest slew, for energy alone.
+    /// Edges that switch no output, at both ends of the slew index, for energy alone.
     fn still_pairs(&mut self) -> Result<Vec<Pair>> {
         let first = &self.job.cell.outputs[0].name;
         let slews = self.kit_grid(first)?.0.clone();
@@ -144,9 +150,8 @@ impl Characterizer<'_> {
         self.halved(&measured, "still step check")
     }
 
-    /// Each point again at the coarsest setting that its measurement accepts and at half
-    /// that step, with one stop.
     fn halved<K: Judged>(&mut self, measured: &[(K, K::Measured)], label: &str) -> Result<Vec<Pair>> {
+        // coarse and half settings
         let mut settings = Vec::new();
         for (key, m) in measured {
             let coarse = key.coarsest(self, m);
@@ -157,11 +162,15 @@ impl Characterizer<'_> {
             settings.push((*key, coarse, K::STEP_PREFIXES[0]));
             settings.push((*key, half, K::STEP_PREFIXES[1]));
         }
+
+        // run every setting
         let runs = settings
             .iter()
             .map(|(key, setting, prefix)| key.run(self, setting, prefix))
             .collect::<Result<Vec<_>>>()?;
         let outcomes = self.run(&runs, label)?;
+
+        // figures of every run
         let mut samples = Vec::new();
         for (((key, setting, _), outcome), run) in settings.iter().zip(&outcomes).zip(&runs) {
             let Some(sample) = key.figures(self, outcome, setting)? else {
@@ -176,6 +185,8 @@ impl Characterizer<'_> {
             };
             samples.push(sample);
         }
+
+        // one pair per point
         Ok(measured
             .iter()
             .zip(samples.chunks(2))
@@ -210,10 +221,12 @@ mod tests {
 
     #[test]
     fn time_limit_is_half_a_picosecond_or_a_thousandth() {
-        // below 0.5 ns the 0.5 ps floor rules
+        // 0.5 ps floor below 0.5 ns
         assert_eq!(Quantity::Delay.limit(0.2), DELAY_LIMIT_NS);
-        // 0.1% of 10.444 ns is 10.4 ps
+        // 10.4 ps limit at 10.444 ns
         assert!((Quantity::Transition.limit(10.444) - 0.010444).abs() < 1e-12);
+
+        // just inside and past each limit
         let at = |coarse: f64, half: f64| {
             worst(
                 &[pair("p", sample(coarse, 1.0, 1.0), sample(half, 1.0, 1.0))],
@@ -238,10 +251,10 @@ mod tests {
             .unwrap()
             .passes()
         };
-        // 1% of 0.05 pJ is 0.5 fJ
+        // 0.5 fJ limit at 0.05 pJ
         assert!(at(0.05049, 0.05));
         assert!(!at(0.05051, 0.05));
-        // below 20 fJ the 0.2 fJ floor rules, in either direction
+        // 0.2 fJ floor below 20 fJ
         assert!(at(0.00519, 0.005));
         assert!(!at(0.00521, 0.005));
         assert!(!at(0.00479, 0.005));
@@ -277,7 +290,8 @@ mod tests {
                 assert!(!w.passes(), "{w:?}");
             }
         }
-        // the first of two that cannot be ranked
+
+        // first of two NaN shares
         let first = pair("first", sample(f64::NAN, 1.0, 1.0), sample(0.2, 1.0, 1.0));
         let second = pair("second", sample(f64::NAN, 1.0, 1.0), sample(0.2, 1.0, 1.0));
         assert_eq!(worst(&[first, second, finite], Quantity::Delay).unwrap().name, "first");
@@ -285,7 +299,7 @@ mod tests {
 
     #[test]
     fn a_change_is_judged_against_the_half_step_value() {
-        // 1% of the half-step value, not of the coarse one
+        // 1% of the half-step value
         let p = pair("p", sample(1.0, 1.0, 0.04039), sample(1.0, 1.0, 0.04));
         assert!(worst(&[p], Quantity::Energy).unwrap().passes());
         let q = pair("q", sample(1.0, 1.0, 0.04), sample(1.0, 1.0, 0.0396));

@@ -16,26 +16,29 @@ use crate::spice::deck::number;
 use crate::spice::pool::Outcome;
 use std::collections::BTreeMap;
 
-// Window of an edge that switches no output
+// Quiet current and output glitch
 pub const QUIET_FRACTION: f64 = 0.01;
 pub const GLITCH_FRACTION: f64 = 0.5;
 
-// Every output of a still run carries this load, in farads
+// Load on every output
 pub const STILL_LOAD_F: f64 = 1e-15;
 
-// Values that a still run prints, before and for each output
+// Values that a still run prints
 const QUIET_VALUES: usize = 6;
 const OUTPUT_VALUES: usize = 3;
 const BUSY_VALUES: usize = 2;
 
-/// The states of the other inputs under which an edge of `pin` switches no output, in binary
-/// count order with the first of the other inputs as the most significant bit.
+/// States of the other inputs under which an edge of `pin` switches no output. They come in
+/// binary count order, with the first of the other inputs as the most significant bit.
 pub fn still_states(cell: &CellSpec, pin: &str) -> Result<Vec<State>> {
+    // output functions
     let expressions = cell
         .outputs
         .iter()
         .map(|o| function::parse(&o.function).map_err(|e| Error::Config(format!("{} {}: {e}", cell.name, o.name))))
         .collect::<Result<Vec<_>>>()?;
+
+    // each state of the other inputs
     let others: Vec<&String> = cell.inputs.iter().filter(|p| *p != pin).collect();
     let mut states = Vec::new();
     for count in 0..(1u64 << others.len()) {
@@ -44,6 +47,8 @@ pub fn still_states(cell: &CellSpec, pin: &str) -> Result<Vec<State>> {
             .enumerate()
             .map(|(bit, name)| ((*name).clone(), (count >> (others.len() - 1 - bit)) & 1 == 1))
             .collect();
+
+        // no output follows the pin
         let mut still = true;
         for expression in &expressions {
             let mut values = state.clone();
@@ -60,19 +65,15 @@ pub fn still_states(cell: &CellSpec, pin: &str) -> Result<Vec<State>> {
     Ok(states)
 }
 
-/// End of the energy window of an edge that switches no output: the latest of the ramp's
-/// end, the last time the supply current falls through a share of its peak, and a fixed
-/// minimum time.
+/// `quiet` is the last time that the supply current falls through its quiet share of the peak.
 pub fn still_window(ramp_end: f64, quiet: f64) -> f64 {
     quiet.max(ramp_end).max(MINIMUM_WINDOW_S)
 }
 
-/// Time from the start of the ramp until the supply current is quiet, which sets the step.
 pub fn still_event(ramp_end: f64, quiet: f64) -> f64 {
     quiet.max(ramp_end) - START_S
 }
 
-/// One point of a still table: a pin, one of its still states, the input edge and slew.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub(crate) struct StillKey {
     pub pin: usize,
@@ -96,22 +97,22 @@ pub(crate) struct StillMeasured {
     pub charge_vpb: f64,
     pub end_time: f64,
     pub points: f64,
-    /// lowest, highest and last voltage of each output
+    /// lowest, highest and last voltages
     pub outputs: Vec<(f64, f64, f64)>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
 pub(crate) enum StillPrinted {
     Quiet(StillMeasured),
-    /// the supply current was still above the quiet level at the stop time
+    /// current above quiet at the stop
     Busy {
         end_time: f64,
         points: f64,
     },
 }
 
-/// Judges a still run. `levels` holds the static voltage of each output. A miss of the step
-/// or window rule asks for a rerun; an output that moves or a broken window fails the cell.
+/// `levels` holds the static voltage of each output. A miss of the step or window rule asks
+/// for a rerun, and an output that moves or a window off the rule fails the cell.
 pub(crate) fn judge_still(
     printed: &StillPrinted,
     setting: &Setting,
@@ -119,6 +120,7 @@ pub(crate) fn judge_still(
     levels: &[f64],
     vdd: f64,
 ) -> Verdict<StillMeasured> {
+    // supply still busy, run longer
     let measured = match printed {
         StillPrinted::Busy { end_time, .. } => {
             if let Some(message) = stopped_early(*end_time, setting) {
@@ -134,12 +136,18 @@ pub(crate) fn judge_still(
         }
         StillPrinted::Quiet(m) => m,
     };
+
+    // ran up to the stop
     if let Some(message) = stopped_early(measured.end_time, setting) {
         return Verdict::Fail(message);
     }
+
+    // window end by the rule
     if let Some(message) = window_off_rule(measured.window, still_window(ramp_end, measured.quiet)) {
         return Verdict::Fail(message);
     }
+
+    // one entry per output
     if measured.outputs.len() != levels.len() {
         return Verdict::Fail(format!(
             "the run printed {} outputs where the cell has {}",
@@ -147,6 +155,8 @@ pub(crate) fn judge_still(
             levels.len()
         ));
     }
+
+    // each output stays at its level
     for (k, (&(low, high, last), &level)) in measured.outputs.iter().zip(levels).enumerate() {
         let moved = (low - level).abs().max((high - level).abs());
         if moved > GLITCH_FRACTION * vdd {
@@ -162,6 +172,8 @@ pub(crate) fn judge_still(
             ));
         }
     }
+
+    // window inside the stop
     let event = still_event(ramp_end, measured.quiet);
     if window_too_short(measured.window, setting.stop) {
         return Verdict::Rerun(
@@ -172,6 +184,8 @@ pub(crate) fn judge_still(
             Miss::ShortWindow,
         );
     }
+
+    // step against the event
     if step_too_coarse(setting.step, event) {
         return Verdict::Rerun(
             Setting {
@@ -184,7 +198,6 @@ pub(crate) fn judge_still(
     Verdict::Accept(measured.clone())
 }
 
-/// The setting that a measured still run asks for.
 pub(crate) fn still_setting(ramp_end: f64, quiet: f64) -> Setting {
     Setting {
         step: STEP_FRACTION * still_event(ramp_end, quiet),
@@ -210,7 +223,7 @@ impl Characterizer<'_> {
         START_S + ramp(&self.job.kit.header, key.input_edge, key.slew())
     }
 
-    /// Static level of each output in the key's state, in volts.
+    /// In volts, with the pin low.
     fn still_levels(&self, key: &StillKey) -> Result<Vec<f64>> {
         let mut values = self.still[key.pin][key.state].clone();
         values.insert(self.job.cell.inputs[key.pin].clone(), false);
@@ -229,6 +242,8 @@ impl Characterizer<'_> {
     fn still_run(&self, key: &StillKey, setting: &Setting, tag: &str) -> Result<Run> {
         let job = self.job;
         let vdd = job.point.vdd;
+
+        // time point limit
         if setting.points() > MAX_TIME_POINTS {
             return Err(self.failure(format!(
                 "{}: a stop of {:e} s at a step of {:e} s needs more than {MAX_TIME_POINTS} time points",
@@ -237,6 +252,8 @@ impl Characterizer<'_> {
                 setting.step
             )));
         }
+
+        // side inputs, loads and ramp
         let pin = &job.cell.inputs[key.pin];
         let levels: Vec<String> = self.still[key.pin][key.state]
             .iter()
@@ -252,6 +269,8 @@ impl Characterizer<'_> {
             Edge::Rise => (0.0, vdd),
             Edge::Fall => (vdd, 0.0),
         };
+
+        // range and end of each output
         let mut measures = Vec::new();
         let mut values = Vec::new();
         for o in &job.cell.outputs {
@@ -261,6 +280,8 @@ impl Characterizer<'_> {
             measures.push(format!("let last_{name} = v({})[points - 1]", o.name));
             values.push(format!("$&low_{name} $&high_{name} $&last_{name}"));
         }
+
+        // deck fields
         let mut fields = BTreeMap::new();
         fields.insert("tag", tag.to_string());
         fields.insert("levels", levels.join("\n"));
@@ -276,6 +297,8 @@ impl Characterizer<'_> {
         fields.insert("minimum_window", number(MINIMUM_WINDOW_S));
         fields.insert("output_measures", measures.join("\n"));
         fields.insert("output_values", values.join(" "));
+
+        // quiet or busy outcome
         Ok(Run {
             tag: tag.to_string(),
             text: self.templates.still.fill(&fields)?,
@@ -301,6 +324,7 @@ impl Characterizer<'_> {
         let (which, v) = outcome;
         self.counts.transients += 1;
         if *which == 0 {
+            // quiet outcome
             self.counts.time_points += v[5] as usize;
             StillPrinted::Quiet(StillMeasured {
                 quiet: v[0],
@@ -315,6 +339,7 @@ impl Characterizer<'_> {
                     .collect(),
             })
         } else {
+            // busy outcome
             self.counts.time_points += v[1] as usize;
             StillPrinted::Busy {
                 end_time: v[0],
@@ -323,8 +348,8 @@ impl Characterizer<'_> {
         }
     }
 
-    /// Internal energy of a still run in pJ: the supply energy over the window, less the
-    /// mean leakage of the states before and after the edge times the window.
+    /// Internal energy in pJ. We take the supply energy over the window, less the window
+    /// times the mean leakage of the states before and after the edge.
     fn still_energy(&self, key: &StillKey, measured: &StillMeasured) -> f64 {
         let vdd = self.job.point.vdd;
         let state = &self.still[key.pin][key.state];
@@ -334,7 +359,6 @@ impl Characterizer<'_> {
         (supply - leakage * measured.window) * 1e12
     }
 
-    /// Every still point of the cell over the kit's slew index.
     pub(crate) fn still_keys(&self, slews: &[f64]) -> Vec<StillKey> {
         let mut keys = Vec::new();
         for (pin, states) in self.still.iter().enumerate() {
@@ -354,8 +378,9 @@ impl Characterizer<'_> {
         keys
     }
 
-    /// Input-pin internal energy of every still state, per input pin in the cell's order.
+    /// One list per input pin in the cell's order, with one entry per still state.
     pub(crate) fn still_power(&mut self) -> Result<Vec<Vec<InputPower>>> {
+        // still runs over the kit's slews
         let first = &self.job.cell.outputs[0].name;
         let slews = self.kit_grid(first)?.0.clone();
         let keys = self.still_keys(&slews);
@@ -366,6 +391,7 @@ impl Characterizer<'_> {
             .map(|(key, _, measured)| (key, self.still_energy(&key, &measured)))
             .collect();
 
+        // power group of each still state
         let mut pins = Vec::new();
         for (pin, states) in self.still.iter().enumerate() {
             let mut powers = Vec::new();
@@ -402,6 +428,7 @@ impl Judged for StillKey {
     type Measured = StillMeasured;
     type Estimate = Setting;
 
+    // tags and message wording
     const PREFIXES: [&'static str; 2] = ["still", "stillagain"];
     const PILOT_PREFIX: &'static str = "stillpilot";
     const PILOT_LABEL: &'static str = "still pilots";
@@ -428,8 +455,6 @@ impl Judged for StillKey {
         ))
     }
 
-    /// A pilot is done once the supply current is quiet before its stop; until then its
-    /// step and stop stretch together.
     fn judge_pilot(&self, c: &mut Characterizer<'_>, outcome: &Outcome, setting: &Setting) -> Result<Pilot<Setting>> {
         Ok(match c.still_printed(outcome) {
             StillPrinted::Quiet(m) => Pilot::Done(still_setting(c.still_ramp_end(self), m.quiet)),
@@ -444,6 +469,7 @@ impl Judged for StillKey {
         c.describe_still(self)
     }
 
+    // step check runs
     const STEP_PREFIXES: [&'static str; 2] = ["stillcoarse", "stillhalf"];
 
     fn coarsest(&self, c: &Characterizer<'_>, measured: &StillMeasured) -> Setting {
@@ -515,6 +541,7 @@ mod tests {
 
     #[test]
     fn a_pin_that_always_switches_some_output_has_no_still_state() {
+        // full adder
         let adder = cell(
             &["A", "B", "CIN"],
             &[("COUT", "(A&B) | (A&CIN) | (B&CIN)"), ("SUM", "A^B^CIN")],
@@ -522,6 +549,8 @@ mod tests {
         for pin in ["A", "B", "CIN"] {
             assert!(still_states(&adder, pin).unwrap().is_empty(), "{pin}");
         }
+
+        // an inverter
         let inverter = cell(&["A"], &[("Y", "!A")]);
         assert!(still_states(&inverter, "A").unwrap().is_empty());
     }
@@ -571,16 +600,21 @@ mod tests {
 
     #[test]
     fn an_output_that_moves_past_half_the_swing_fails() {
+        // high output, just inside
         let just_in = quiet(0.31e-9, 0.31e-9, vec![(0.91, 1.8, 1.8)]);
         assert!(matches!(
             judge_still(&just_in, &fitting(), RAMP_END, &[1.8], 1.8),
             Verdict::Accept(_)
         ));
+
+        // high output, just past
         let past = quiet(0.31e-9, 0.31e-9, vec![(0.89, 1.8, 1.8)]);
         assert!(matches!(
             judge_still(&past, &fitting(), RAMP_END, &[1.8], 1.8),
             Verdict::Fail(_)
         ));
+
+        // low output, just past
         let low_past = quiet(0.31e-9, 0.31e-9, vec![(0.0, 0.91, 0.0)]);
         assert!(matches!(
             judge_still(&low_past, &fitting(), RAMP_END, &[0.0], 1.8),
@@ -590,7 +624,7 @@ mod tests {
 
     #[test]
     fn an_output_not_back_at_its_level_fails() {
-        // 2% of 1.8 V is 36 mV
+        // 36 mV limit at 1.8 V
         let back = quiet(0.31e-9, 0.31e-9, vec![(1.7, 1.8, 1.765)]);
         assert!(matches!(
             judge_still(&back, &fitting(), RAMP_END, &[1.8], 1.8),
@@ -605,6 +639,7 @@ mod tests {
 
     #[test]
     fn a_busy_supply_or_a_late_window_runs_again() {
+        // busy at the stop
         let busy = StillPrinted::Busy {
             end_time: 2e-9,
             points: 100.0,
@@ -613,6 +648,8 @@ mod tests {
             judge_still(&busy, &fitting(), RAMP_END, &[1.8], 1.8),
             Verdict::Rerun(_, Miss::ShortWindow)
         ));
+
+        // quiet after the stop
         let late = StillPrinted::Quiet(StillMeasured {
             end_time: 2e-9,
             ..match quiet(2.1e-9, 2.1e-9, vec![(1.8, 1.8, 1.8)]) {
@@ -640,6 +677,8 @@ mod tests {
         let stop = fitting().stop;
         let just_in = stop * (1.0 - 0.99 * PRINTED_PRECISION);
         let just_past = stop * (1.0 - 1.01 * PRINTED_PRECISION);
+
+        // quiet run
         let ended = |end_time: f64| match quiet(0.31e-9, 0.31e-9, vec![(1.8, 1.8, 1.8)]) {
             StillPrinted::Quiet(m) => StillPrinted::Quiet(StillMeasured { end_time, ..m }),
             busy => busy,
@@ -653,6 +692,7 @@ mod tests {
         };
         assert!(message.contains("before its stop time"), "{message}");
 
+        // busy run
         let busy = |end_time: f64| StillPrinted::Busy {
             end_time,
             points: 100.0,
@@ -669,7 +709,7 @@ mod tests {
 
     #[test]
     fn a_still_window_off_the_rule_fails_past_ten_printed_digits_on_either_side() {
-        // the rule gives the quiet time, 0.31 ns
+        // the rule gives 0.31 ns
         let bound = 10.0 * PRINTED_PRECISION;
         for (share, taken) in [
             (1.0 + 0.99 * bound, true),
@@ -689,8 +729,7 @@ mod tests {
         }
     }
 
-    /// a21oi_1 at tt_025C_1v80 under a header whose slew thresholds differ by edge. No run
-    /// is simulated.
+    /// a21oi_1 at tt_025C_1v80. We read the deck text and simulate no run.
     #[test]
     fn a_still_ramp_spans_the_slew_thresholds_of_its_input_edge() {
         let header = crate::model::Header::unequal_thresholds();
@@ -719,6 +758,7 @@ mod tests {
 
     #[test]
     fn a_short_run_or_a_wrong_window_fails() {
+        // busy run cut short
         let short = StillPrinted::Busy {
             end_time: 1e-9,
             points: 100.0,
@@ -727,11 +767,15 @@ mod tests {
             judge_still(&short, &fitting(), RAMP_END, &[1.8], 1.8),
             Verdict::Fail(_)
         ));
+
+        // window off the rule
         let wrong = quiet(0.31e-9, 0.5e-9, vec![(1.8, 1.8, 1.8)]);
         assert!(matches!(
             judge_still(&wrong, &fitting(), RAMP_END, &[1.8], 1.8),
             Verdict::Fail(_)
         ));
+
+        // no output values
         let missing = quiet(0.31e-9, 0.31e-9, vec![]);
         assert!(matches!(
             judge_still(&missing, &fitting(), RAMP_END, &[1.8], 1.8),
