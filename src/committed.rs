@@ -326,6 +326,15 @@ mod tests {
     use crate::liberty::fixtures::{inverter, mux, point, written};
 
     #[test]
+    fn only_a_file_under_liberty_point_is_committed() {
+        assert!(committed_file(Path::new("liberty/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib")));
+        assert!(committed_file(Path::new("/work/uxtc/liberty/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib")));
+        assert!(!committed_file(Path::new("build/lib/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib")));
+        assert!(!committed_file(Path::new("liberty/sky130_fd_sc_hd__inv_1.lib")));
+        assert!(!committed_file(Path::new("sky130_fd_sc_hd__inv_1.lib")));
+    }
+
+    #[test]
     fn merge_joins_cells_under_one_header() {
         let at = point("tt_025C_1v80", 1.8, 25.0);
         let a = written(&[mux()], &at);

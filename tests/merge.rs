@@ -304,3 +304,70 @@ fn a_sidecar_without_a_digest_or_missing_fails_with_its_path() {
     let (ok, _) = check_inputs(&folder, &[]);
     assert!(!ok, "no file to check passed");
 }
+
+/// A sidecar whose provenance names another simulator or another model digest.
+fn made_elsewhere(name: &str, key: &str, other: fn(&str) -> String) -> (PathBuf, bool, String) {
+    let folder = scratch(name);
+    let sidecar = folder.join("sky130_fd_sc_hd__nand3_4.json");
+    let mut value: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&sidecar).unwrap()).unwrap();
+    let recorded = value["provenance"][key].as_str().unwrap().to_string();
+    value["provenance"][key] = other(&recorded).into();
+    std::fs::write(&sidecar, serde_json::to_string_pretty(&value).unwrap()).unwrap();
+    let (ok, text) = check_inputs(&folder, &[A21OI, NAND3]);
+    (sidecar, ok, text)
+}
+
+#[test]
+fn a_sidecar_made_with_another_ngspice_or_other_models_fails_check_inputs() {
+    // another release of ngspice
+    let (sidecar, ok, text) = made_elsewhere("ngspice", "ngspice", |line| line.replace("ngspice-", "ngspice-4"));
+    assert!(!ok);
+    assert!(text.contains("another ngspice"), "{text}");
+    assert!(text.contains(&sidecar.display().to_string()), "{text}");
+    assert!(!text.contains("a21oi_1.json"), "{text}");
+
+    // one digit of the model digest
+    let (sidecar, ok, text) = made_elsewhere("models", "models_blake3", |digest| {
+        let first = if digest.starts_with('0') { '1' } else { '0' };
+        format!("{first}{}", &digest[1..])
+    });
+    assert!(!ok);
+    assert!(text.contains(&sidecar.display().to_string()), "{text}");
+}
+
+#[test]
+fn a_sidecar_without_its_provenance_fails_check_inputs_and_the_merge() {
+    let folder = scratch("no_provenance");
+    let sidecar = folder.join("sky130_fd_sc_hd__a21oi_1.json");
+    let mut value: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&sidecar).unwrap()).unwrap();
+    value.as_object_mut().unwrap().remove("provenance");
+    std::fs::write(&sidecar, serde_json::to_string_pretty(&value).unwrap()).unwrap();
+    let (ok, text) = check_inputs(&folder, &[A21OI, NAND3]);
+    assert!(!ok);
+    assert!(text.contains("names no ngspice"), "{text}");
+    let (ok, text) = merge(&folder, &[A21OI, NAND3]);
+    assert!(!ok);
+    assert!(text.contains("names no commit"), "{text}");
+    assert!(text.contains(&sidecar.display().to_string()), "{text}");
+}
+
+#[test]
+fn the_merged_library_names_the_origin_of_each_cell() {
+    let folder = scratch("origin");
+    let committed_a21oi = committed("a21oi_1", "lib").display().to_string();
+    let output = folder.join("merged.lib").display().to_string();
+    let args = ["merge", "--point", POINT, "--output", &output, &committed_a21oi].map(String::from);
+    let (ok, text) = uxtc(&args, &folder, &[NAND3]);
+    assert!(ok, "{text}");
+    let merged = std::fs::read_to_string(folder.join("merged.lib")).unwrap();
+    let comment = &merged[..merged.find("*/").unwrap()];
+    assert!(
+        comment.contains(&format!("sky130_fd_sc_hd__a21oi_1: committed {committed_a21oi}")),
+        "{comment}"
+    );
+    let fresh = folder.join(NAND3).display().to_string();
+    assert!(
+        comment.contains(&format!("sky130_fd_sc_hd__nand3_4: fresh {fresh}")),
+        "{comment}"
+    );
+}
