@@ -1,0 +1,339 @@
+Results
+=======
+
+This document collects the figures of our runs. Each section opens with the run
+that made its figures, by the commit whose sources it used and the command. A
+figure whose run we cannot name is not kept here.
+
+Libraries
+---------
+
+Each cell point is one per-cell Liberty file with its sidecar in
+``liberty/POINT/``. We counted the groups in the committed files of 4d42649,
+the timing and ``internal_power`` groups with
+
+.. code-block:: sh
+
+   awk '/direction : "input"/ {input = 1} /direction : "output"/ {input = 0}
+        /timing \(\)/ {timing++} /internal_power \(\)/ {if (input) pin++; else out++}
+        END {print timing + 0, out + 0, pin + 0}' liberty/POINT/sky130_fd_sc_hd__CELL.lib
+
+and the side states from the sidecar with
+
+.. code-block:: sh
+
+   jq '[.tables[] | .related_pin as $p | .states[] | [$p, .state]] | unique | length'
+
+The counts are the same at all three 1.80 V points. The last three columns count
+groups, ``timing`` groups and the ``internal_power`` groups of the output pins
+and of the input pins.
+
+=========  ===========  ======================  ============  ===============
+cell       side states  timing                  output power  input-pin power
+=========  ===========  ======================  ============  ===============
+a21oi_1    5            3                       3             7
+mux2_2     6            4 (S in both senses)    3             6
+fa_1       12 (18)      9 (COUT 3, SUM 6 in     6             0
+                        both senses)
+nand3_4    3            3                       3             9
+o2bb2ai_1  12           4                       4             20
+clkbuf_8   1            1                       1             0
+inv_1      1            1                       1             0
+nand2_1    2            2                       2             2
+=========  ===========  ======================  ============  ===============
+
+fa_1 lists each of its 12 side states once for every output that the state
+switches, 18 entries in all.
+
+The input-pin groups hold the energy of input edges that switch no output, one
+group for each state of the other inputs, with that state as ``when``.
+clkbuf_8, inv_1 and fa_1 have none, since every edge of their inputs switches
+an output.
+
+The delay and the transition of a table can rest on different side states, and
+the sidecar names both. In the committed tt_025C_1v80 sidecars of 4d42649, 13
+of the 54 tables name another state for the transition than for the delay,
+seven of fa_1's 18, four of mux2_2's eight and two of o2bb2ai_1's eight. We
+counted them with
+
+.. code-block:: sh
+
+   jq '[.tables[] | select(.state != .transition_state)] | length' \
+      liberty/tt_025C_1v80/sky130_fd_sc_hd__CELL.json
+
+Characterisation runs
+---------------------
+
+33d2ea5 made every timing run measure each output that its edge switches, so
+the 21 cell points of the seven single-output cells were characterised again by
+``make -j 2 JOBS=2 liberty`` on the eight-core machine, with the deck templates
+of 33d2ea5. Every timing run was simulated afresh, and the leakage and
+still-edge runs, whose text did not change, came from the cache. The 21
+Liberty files came out byte for byte as before. The run simulated 30,694 runs
+in 1,671 s of ngspice CPU time and took 4,874 from the cache. inv_1 at
+tt_025C_1v80 took all its runs from the cache, which an earlier run of the same
+deck texts had filled. Among these cells, o2bb2ai_1 was the dearest, with 3,075
+to 3,521 simulated runs and 151 to 185 s of ngspice CPU time a point, and
+clkbuf_8 the cheapest, with 244 to 298 runs and 30 to 33 s.
+
+fa_1 was characterised by ``uxtc characterize --point P --cell fa_1 -j 4`` at
+both points at once, with the sources of 33d2ea5 and an empty cache for its
+runs. It is the dearest cell, since the fast edge of the lightly loaded output
+sets the step of runs whose table output carries a large load.
+
+============  ===================  ============  ===========  =====  ====
+point         transients (pilots)  time points   ngspice CPU  wall   busy
+============  ===================  ============  ===========  =====  ====
+tt_025C_1v80  4,271 (954)          7.70 million  1,350 s      341 s  99%
+tt_125C_1v80  4,337 (955)          7.41 million  1,320 s      333 s  99%
+============  ===================  ============  ===========  =====  ====
+
+Later changes wrote the sidecars again and left every Liberty file as it was.
+``make -j 3 JOBS=2 liberty`` on 1e9182b, with an empty cache, wrote all 23
+cell points byte for byte as committed, Liberty files and sidecars alike. No
+time of that run is quoted here. The library digest at 7069c9e covers fewer
+sources than before and the Liberty text too, and ``make -j 4 JOBS=2 liberty``
+on 7069c9e in the same checkout took every run from that cache and wrote all
+23 Liberty files byte for byte as before, with new digests in each sidecar. The
+same command on ac833fe, which changes no run text, again took every run from
+the cache and left all 23 Liberty files as they were. Only the ``inputs``
+digest of each sidecar changed, and these are the committed sidecars.
+
+CI on two cores
+---------------
+
+``.ci/run`` ran on a clean clone of 1964501 with an empty HOME and an empty
+cache, restricted to two cores by ``taskset -c 0,1``. Its last line was
+SIGNOFF OPEN, with only the rows of the pending list failing, and it took
+694 s. The stages are those of that commit's ``.ci/run``.
+
+===========================================================================  =====
+stage                                                                        time
+===========================================================================  =====
+install                                                                      0 s
+cargo build                                                                  58 s
+make test (unit tests, second simulation, extraction check, 12 step checks)  386 s
+characterise the sample, four cell points one at a time                      137 s
+signoff run, with its one fault                                              113 s
+===========================================================================  =====
+
+The sample's four cell points took 53.0 to 83.5 s each on two workers, 96 to
+98% busy. ``uxtc check-inputs`` found the 17 committed per-cell files that the
+merge took from ``liberty/`` made by this tree.
+
+Accuracy against sign-off
+-------------------------
+
+``signoff run signoff/uxtc.toml`` ran on the libraries of 33d2ea5, merged by
+``make libraries``. It ended SIGNOFF OPEN, with only the four ``present`` rows
+of the pending list failing. All 783 arcs items passed, energy, leakage and
+capacitance among them. The kit median error at tt_025C_1v80 was 6.22% over
+7,850 entries of all eight cells, against a limit of 10%, and fa_1 was furthest
+from the kit, at 9.04%.
+
+The table gives the largest error of our tables against sign-off's own ngspice
+runs over the delay and slew items of each cell point. A delay is compared with
+the slowest side state and a slew with the range over the states. Sign-off
+allows 5% or 2 ps.
+
+=========  ============  ==========  =============  =====================  =============
+cell       point         grid items  largest error  between-index items    largest error
+=========  ============  ==========  =============  =====================  =============
+a21oi_1    tt_n40C_1v80  12          -0.40%         12                     -1.48%
+a21oi_1    tt_025C_1v80  12          -0.47%         12                     -2.08%
+a21oi_1    tt_125C_1v80  12          -0.35%         12                     -1.34%
+mux2_2     tt_n40C_1v80  16          -0.44%         16                     -2.10%
+mux2_2     tt_025C_1v80  16          -0.49%         16                     -1.13%
+mux2_2     tt_125C_1v80  16          -0.48%         16                     -1.27%
+nand3_4    tt_n40C_1v80  12          -0.64%         12                     -1.54%
+nand3_4    tt_025C_1v80  12          -0.57%         12                     -1.98%
+nand3_4    tt_125C_1v80  12          -0.31%         12                     +2.76%
+o2bb2ai_1  tt_n40C_1v80  16          +0.12%         16                     -1.60%
+o2bb2ai_1  tt_025C_1v80  16          -0.12%         16                     -1.48%
+o2bb2ai_1  tt_125C_1v80  16          -0.06%         16                     -2.32%
+clkbuf_8   tt_n40C_1v80  4           -0.41%         4                      -0.90%
+clkbuf_8   tt_025C_1v80  4           -0.62%         4                      +0.96%
+clkbuf_8   tt_125C_1v80  4           -0.39%         4                      +2.84%
+fa_1       tt_025C_1v80  36          +1.12%         36                     +1.53%
+fa_1       tt_125C_1v80  36          +2.16%         36                     -1.54%
+inv_1      tt_n40C_1v80  4           -0.43%         4                      -1.26%
+inv_1      tt_025C_1v80  4           -0.43%         4                      -0.94%
+inv_1      tt_125C_1v80  4           -0.46%         4                      -1.36%
+nand2_1    tt_n40C_1v80  8           -0.51%         8                      -1.22%
+nand2_1    tt_025C_1v80  8           -0.59%         8                      -1.63%
+nand2_1    tt_125C_1v80  8           -0.41%         8                      -1.69%
+=========  ============  ==========  =============  =====================  =============
+
+fa_1 has no library at tt_n40C_1v80, since its leakage does not converge there
+at gmin 1e-18. In the same run, the fault ``deck_drops_temp`` re-characterised
+a21oi_1 at tt_n40C_1v80 at 27 C and sign-off caught it, and the rebuilt check
+found the sample's fresh per-cell files and sidecars equal to the committed
+ones.
+
+Sign-off's energy item of fa_1's COUT compares the rise plus fall energy from A
+at 10 ps and 0.5 fF, our 27.33 fJ at tt_025C_1v80, with the supply energy of the
+whole event in its own run, 56.48 fJ, since SUM switches too. The item passed,
+so no row of the pending list stands for it. The split of that energy between
+COUT and SUM is held by our own OpenSTA check, below.
+
+Step check
+----------
+
+``uxtc step-check --point P --cell C -j 3`` passed on the seven single-output
+cells at the three 1.80 V points and at tt_n40C_1v20, one cell point at a time,
+with the sources of efa149e. The timing runs of 33d2ea5 gave these cells
+byte-identical libraries (section Characterisation runs). ``uxtc step-check
+--point P --cell fa_1 -j 2`` passed on fa_1 at tt_025C_1v80 and tt_125C_1v80
+with the sources of 33d2ea5, in runs whose step follows the shorter of its two
+output edges. It was not run for fa_1 at tt_n40C_1v80, where the cell has no
+library, nor at tt_n40C_1v20.
+
+The table gives the largest change of each figure as a share of its limit, over
+all side states of all arcs at the four corners of the grid and, for energy,
+over the edges that switch no output at the smallest and largest slew. The
+closest to the limit are a21oi_1's slew at tt_n40C_1v20 (75%) and o2bb2ai_1's
+delay there (63%).
+
+=========  ============  =====  ====  ===============
+cell       point         delay  slew  internal energy
+=========  ============  =====  ====  ===============
+a21oi_1    tt_n40C_1v80  13%    57%   17%
+nand3_4    tt_n40C_1v80  13%    44%   62%
+mux2_2     tt_n40C_1v80  41%    40%   22%
+o2bb2ai_1  tt_n40C_1v80  42%    53%   26%
+clkbuf_8   tt_n40C_1v80  26%    25%   33%
+inv_1      tt_n40C_1v80  12%    47%   36%
+nand2_1    tt_n40C_1v80  12%    43%   37%
+a21oi_1    tt_025C_1v80  36%    47%   16%
+nand3_4    tt_025C_1v80  9%     41%   62%
+mux2_2     tt_025C_1v80  27%    38%   23%
+o2bb2ai_1  tt_025C_1v80  32%    56%   27%
+fa_1       tt_025C_1v80  45%    39%   19%
+clkbuf_8   tt_025C_1v80  38%    22%   58%
+inv_1      tt_025C_1v80  11%    41%   38%
+nand2_1    tt_025C_1v80  14%    44%   36%
+a21oi_1    tt_125C_1v80  26%    53%   13%
+nand3_4    tt_125C_1v80  10%    41%   53%
+mux2_2     tt_125C_1v80  26%    37%   27%
+o2bb2ai_1  tt_125C_1v80  34%    47%   28%
+fa_1       tt_125C_1v80  39%    36%   26%
+clkbuf_8   tt_125C_1v80  22%    27%   24%
+inv_1      tt_125C_1v80  10%    39%   36%
+nand2_1    tt_125C_1v80  12%    30%   34%
+a21oi_1    tt_n40C_1v20  23%    75%   3%
+nand3_4    tt_n40C_1v20  18%    25%   23%
+mux2_2     tt_n40C_1v20  34%    36%   13%
+o2bb2ai_1  tt_n40C_1v20  63%    30%   8%
+clkbuf_8   tt_n40C_1v20  20%    10%   43%
+inv_1      tt_n40C_1v20  19%    17%   8%
+nand2_1    tt_n40C_1v20  19%    23%   7%
+=========  ============  =====  ====  ===============
+
+Speed against the first release
+-------------------------------
+
+We timed the six 1.80 V cell points of a21oi_1 and nand3_4 on the same machine
+in a checkout of a9c12c5, the first release, and in one of 94b0093, whose
+sessions, estimates and edge-driven step the later commits keep. Each run
+characterised the six cell points one after another by ``uxtc characterize
+--point P --cell C -j 2`` under ``taskset -c 6,7``, so that the two workers
+shared the same two cores, starting from an empty build folder and cache.
+``scripts/speed.sh 6,7 FILE`` repeats these runs, although it was written after
+them. CPU time is the user plus system time of ``uxtc`` and its ngspice
+processes.
+
+=======================  ===========  ==========  ===========  ==========
+cell point               a9c12c5      a9c12c5     94b0093      94b0093
+                         wall         CPU         wall         CPU
+=======================  ===========  ==========  ===========  ==========
+a21oi_1 at tt_n40C_1v80  126.1 s      154.7 s     42.1 s       83.5 s
+nand3_4 at tt_n40C_1v80  536.0 s      863.1 s     64.0 s       127.0 s
+a21oi_1 at tt_025C_1v80  100.2 s      122.5 s     44.5 s       86.1 s
+nand3_4 at tt_025C_1v80  306.3 s      489.5 s     55.0 s       109.5 s
+a21oi_1 at tt_125C_1v80  123.8 s      150.1 s     34.1 s       67.7 s
+nand3_4 at tt_125C_1v80  673.9 s      1018.7 s    57.8 s       114.8 s
+all six                  1866.2 s     2798.5 s    297.5 s      588.5 s
+=======================  ===========  ==========  ===========  ==========
+
+94b0093 took 4.8 times less CPU time and 6.3 times less wall time. No later
+commit has been timed against it. Since then, every transient has run with
+tighter truncation error control, and each point has gained the runs of the
+edges that switch no output.
+
+Probe decks
+-----------
+
+The probe decks in ``tests/cases/review/`` are plain ngspice decks that the
+Characterisation method and the Design review cite. We ran each at 4d42649 by
+``ngspice -b DECK.sp`` in that folder, whose ``.spiceinit`` sets one thread.
+The first five simulate one input edge at 25 C with 10 fF on each output and
+print the supply energy from the start of the ramp to 4.17 ns.
+
+=====================  ================================================  =============
+deck                   edge                                              supply energy
+=====================  ================================================  =============
+``fa_1_rise.sp``       A rises with B high and CIN low, COUT rises and   49.8 fJ
+                       SUM falls
+``mux2_2_rise.sp``     S rises with A0 and A1 low, X stays low           0.60 fJ
+``mux2_2_fall.sp``     S falls with A0 and A1 low, X stays low           10.1 fJ
+``o2bb2ai_1_rise.sp``  A1_N rises with A2_N high and B1 and B2 low, Y    4.2 fJ
+                       stays high
+``o2bb2ai_1_fall.sp``  A1_N falls with A2_N high and B1 and B2 low, Y    13.8 fJ
+                       stays high
+=====================  ================================================  =============
+
+``mux2_2_truncation.sp`` simulates mux2_2's A1 rise with A0 low and S high at
+tt_n40C_1v80 (0.01 ns, 0.2976 pF) at three maximum steps, first with ngspice's
+default truncation error control and then with ``reltol=1e-4`` and
+``trtol=1``, and prints the internal energy to the characteriser's window.
+
+============  =====================  ===========  ===============================  ===========
+maximum step  energy at defaults     time points  energy at reltol 1e-4, trtol 1   time points
+============  =====================  ===========  ===============================  ===========
+37 ps         15.56 fJ               343          14.92 fJ                         371
+18.5 ps       14.66 fJ               665          14.93 fJ                         688
+9 ps          14.78 fJ               1,347        14.92 fJ                         1,360
+============  =====================  ===========  ===============================  ===========
+
+``o2bb2ai_1_quiet.sp`` simulates o2bb2ai_1's A1_N fall with A2_N high and B1
+and B2 low at tt_n40C_1v20 (0.01 ns, 1 fF), where Y stays high. The supply
+energy up to the last time the supply current falls through 1% of its peak was
+5.10 fJ, at 0.66 ns, and through 0.1% of its peak 5.33 fJ, at 1.44 ns.
+
+Model load
+----------
+
+We timed the model load alone at 4d42649 with a deck that holds only
+``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt`` and
+``.end``, run by ``ngspice -b`` five times in a fresh folder whose
+``.spiceinit`` holds ``set num_threads=1``, timed by bash's ``time``. Each run
+took 5.3 to 6.5 s of user plus system time on the shared eight-core machine.
+
+fa_1 checks
+-----------
+
+``cargo test --release --test opensta_energy -- --nocapture`` at 33d2ea5
+printed OpenSTA's internal energy of fa_1 at tt_025C_1v80 against ngspice's,
+for one toggle of the named input. The limit is 5% or 1 fJ.
+
+=================================  ========  ========  ===========
+toggling input, held inputs        OpenSTA   ngspice   result
+=================================  ========  ========  ===========
+A, with B high and CIN low         27.69 fJ  28.15 fJ  passes
+A, with B and CIN low              13.80 fJ  13.77 fJ  passes
+CIN, with A and B high             13.31 fJ  12.26 fJ  listed miss
+=================================  ========  ========  ===========
+
+``cargo test --release --locked --test second_simulation
+fa_1_delay_moves_little_with_the_other_outputs_load -- --nocapture`` at 4d42649
+moved the other output of fa_1 to the last load of its index, with A rising at
+0.122 ns, B low and CIN high at tt_025C_1v80. It printed that COUT's rise delay
+moved by -0.002% with SUM at its last load, and SUM's fall delay by -1.148%
+with COUT at its last load.
+
+``cargo test --release --locked --lib fa_1_cold_leakage_fails_with_the_deck``
+at 4d42649 wrote the deck of fa_1's leakage at tt_n40C_1v80 with A, B and CIN
+high at gmin 1e-18, ``target/tmp/cold_fa_1/decks/failed/leak7b.sp``, and its
+session printed a leakage of 1.003 uW after gmin and source stepping failed.
+The same deck with ``gmin=1e-15``, run by ``ngspice -b`` in a folder with one
+thread, printed 12.24 pW.
