@@ -16,11 +16,19 @@ The templates in ``decks/`` hold plain SPICE text with named fields.
 ``.temp``, the four supplies (VPWR, VPB, VGND and VNB as separate sources), one
 PWL source per input and one load capacitor per output. ``timing_run.sp``,
 ``still_run.sp`` and ``leakage_run.sp`` are runs, short lists of control
-commands. A run sets every input level, the ramp, every load and ``option gmin``
-and ``reltol`` (with ``method=gear`` and ``trtol`` for transients), runs one
-analysis, prints one tagged line and ends with
-``destroy all``. Since a run sets everything that its result depends on, it
-gives the same output whatever ran before it in the same ngspice process.
+commands. A run sets every input level, the ramp, every load and ``option
+gmin``, ``reltol`` and ``itl1`` (with ``method=gear`` and ``trtol`` for
+transients), runs one analysis, prints one tagged line and ends with ``destroy
+all``. Since a run sets everything that its result depends on, it gives the
+same output whatever ran before it in the same ngspice process.
+
+Every run sets ``itl1=1000`` (``DC_ITERATIONS``), ten times ngspice's default
+number of Newton iterations for an operating point. This holds for the leakage
+runs and for the operating point that starts each transient. The leakage runs
+at gmin 1e-18 need it most, since ngspice turns to gmin and source stepping
+only once Newton has used up its iterations. The test
+``mux2_2_leakage_converges_at_the_cold_point`` holds that mux2_2's state with
+A0 and A1 high and S low converges at tt_n40C_1v80.
 
 A template field that is missing or left unused is an error, so a renamed field
 can never leave a stale value in a deck.
@@ -33,7 +41,10 @@ the run folder ``build/run/wK``, whose ``.spiceinit`` sets ``num_threads=1``,
 and keeps one ngspice process in pipe mode (``ngspice -p``) for the whole cell
 point. The process sources the circuit once, so the combined models load once
 per worker and cell point, and then takes one run at a time on its standard
-input. The worker reads the output up to an end marker that names the run.
+input. The worker reads the output up to an end marker that names the run. We
+do not use batch mode, which the specification names, because every batch run
+would load the combined models again. A load alone took 5.3 to 6.5 s of CPU
+time in our timing at 4d42649 (Results, section Model load).
 
 The runs of a phase are handed out longest first, by their planned time points,
 from one shared counter. Both workers therefore stay busy until the last run of
@@ -60,9 +71,7 @@ The input is a straight ramp from rail to rail whose 20 to 80% time is the
 table slew, so the ramp lasts slew / 0.6. It starts at 10 ps and is written as
 a PWL of 16 segments. ngspice puts a breakpoint at every corner, which gives a
 slow ramp time points along its whole length while the maximum step follows
-the output edge. In our probes of a21oi_1 at tt_n40C_1v20, the A1 fall delay at
-1.5 ns and 74 fF moved by 35 ps when the step was halved with the ramp as one
-segment, and by under 1 ps with sixteen.
+the output edge.
 
 The output edge E of a run is its 20 to 80% output time divided by 0.6, the
 rail-to-rail time of a straight edge with the same slope.
@@ -85,22 +94,25 @@ rail-to-rail time of a straight edge with the same slope.
      - 1e-12, set in every transient
    * - Truncation error control
      - ``reltol=1e-4`` and ``trtol=1``, set in every transient
+   * - Newton iterations
+     - ``itl1=1000``, set in every run
 
-Gear integration keeps the supply charge steady. Under the trapezoidal rule the
-supply energy of a21oi_1's A1 fall at tt_n40C_1v20 (0.01 ns, 74 fF) moved by up
-to 0.8 fJ as the step was halved three times, a sixth of its 4.6 fJ internal
-energy, while under gear it moved by less than 0.1 fJ.
+We integrate with gear, which damps the ringing that the trapezoidal rule can
+leave in the supply current after a fast edge, so that the supply charge stays
+steady as the step changes.
 
 ngspice's own truncation error control is tightened below its defaults
 (``reltol=1e-3``, ``trtol=7``). In a two-stage cell such as mux2_2 or clkbuf_8,
-the inner node switches within about 0.2 ns while a large load keeps the output
-edge near 2 ns, so the maximum step that follows the output is far too long for
-the inner edge. The probe deck ``tests/cases/review/mux2_2_truncation.sp``, run
-with ``ngspice -b`` from its folder, simulates mux2_2's A1 rise at tt_n40C_1v80
-(0.01 ns, 0.30 pF). At the defaults it gave internal energies of 15.56, 14.66
-and 14.78 fJ at maximum steps of 37, 18.5 and 9 ps. With ``reltol=1e-4`` and
-``trtol=1`` it gave 14.92, 14.93 and 14.92 fJ, for 8% more time points. The leakage runs set ``reltol=1e-3``
-themselves, so that a transient before them leaves no tighter value behind.
+the inner node switches fast while a large load keeps the output edge slow, so
+the maximum step that follows the output is far too long for the inner edge.
+The probe deck ``tests/cases/review/mux2_2_truncation.sp`` simulates mux2_2's
+A1 rise at tt_n40C_1v80 (0.01 ns, 0.30 pF). Run by ``ngspice -b`` in its folder
+at 4d42649, it gave internal energies of 15.56, 14.66 and 14.78 fJ at maximum
+steps of 37, 18.5 and 9 ps with the defaults, and 14.92, 14.93 and 14.92 fJ
+with ``reltol=1e-4`` and ``trtol=1``. The tighter control took 8% more time
+points at 37 ps and 1% more at 9 ps (Results, section Probe decks). The leakage
+runs set ``reltol=1e-3`` themselves, so that a transient before them leaves no
+tighter value behind.
 
 The run computes W in ngspice from its own crossings and integrates the VPWR,
 VPB and input source charges from 0 to W. We compute W again from the printed
@@ -109,13 +121,23 @@ falling edge of a stacked cell never settles within a useful window, since a
 stack node keeps drawing charge, so it is not a stop condition. The energy is
 defined by the window rule.
 
-Each run is judged against the edge and window that it measured. The step is
-too coarse when it exceeds 1.1 times 0.015 of the measured E. The window is too
-short when W lies past the stop time, or when the output has not passed its last
-slew threshold by then. Such a run runs again with the step at 0.015 of the
-measured E and the stop at 1.2 times the measured W (four times the old stop
-when the output never crossed). A rerun that still misses fails the cell. The
-run summary counts both kinds of rerun and every time point.
+Each run is judged against the edge and window that it measured, the window
+first. The window is too short when W lies past the stop time, or when the
+output has not passed its last slew threshold by then. The step is too coarse
+when it exceeds 1.1 times 0.015 of the measured E. A run that misses either
+rule runs once more.
+
+* After a short window, the rerun keeps the finer of the old step and 0.015 of
+  the measured E, and its stop is 1.2 times the measured W.
+* After an output that never crossed, the rerun keeps the old step and takes
+  four times the old stop, since there is no W to scale.
+* After a coarse step with a window that fits, the rerun takes 0.015 of the
+  measured E as its step and keeps the old stop.
+
+A rerun that misses either rule again fails the cell with its deck, naming the
+rule. In a run that measures two outputs, E is the shorter of their edges and
+W the later of their window ends. The run summary counts both kinds of rerun
+and every time point.
 
 Delay is the 50% input to 50% output time, and the transition is the 20 to 80%
 output time divided by the derate. Each threshold comes from the kit's header
@@ -124,19 +146,16 @@ thresholds that set the ramp's length, and each output edge gives that output's
 delay threshold, slew thresholds and the span that turns its transition into
 its edge E. sky130's thresholds are the same for both edges, so this matters
 only for a kit whose rise and fall thresholds differ, and a unit test holds it
-on a header with 40% rise and 60% fall delay thresholds. At each grid point the delay is that of the
-slowest side state of the arc, and the transition is the largest over the side
-states, so that each table is the worst over the states. The slowest state can
-differ from point to point. Where it changes, the transition of that one state
-would step. When each table still took the transition of the slowest state,
-mux2_2's A0 fall at tt_025C_1v80 failed the growth rule after three rounds, and
-again after six in a copy of b6ebd16 that allowed six and printed each missed
-centre. At a load of 94.2 fF the transition of the slowest state was 251.7 ps
-at a slew of 16.5 ps and 237.7 ps at 38.1 ps, since the slowest state changed
-between them, and no midpoint can follow such a step. The sidecar
-JSON names the state that set the delay of most entries and the one that set
-most transitions, which can differ, with the spread of every state and the
-count of entries whose delay and whose transition each state set.
+on a header with 40% rise and 60% fall delay thresholds. At each grid point the
+delay is that of the slowest side state of the arc, and the transition is the
+largest over the side states, so that each table is the worst over the states.
+The slowest state can differ from point to point. Where it changes, the
+transition of that one state would step, and no midpoint of the grid growth can
+follow a step, so a table that took the transition of the slowest state could
+miss the growth rule in every round. The sidecar JSON names the state that set
+the delay of most entries and the one that set most transitions, which can
+differ, with the spread of every state and the count of entries whose delay and
+whose transition each state set.
 
 An arc whose output moves either way, such as S to X of mux2_2, is written as
 two timing groups, one ``positive_unate`` and one ``negative_unate``, as the kit
@@ -147,14 +166,10 @@ related pin, on the kit's grid of that output. Each entry is the mean over every
 side state of the pin that switches the output in that edge, of either sense.
 OpenSTA knows no side state. It weighs the groups of an output by each related
 pin's activity and Boolean difference, and gives every group of one related
-pin the full weight of that pin. Two groups for S of mux2_2 therefore counted
-S twice: in the design review, a one-instance OpenSTA run with every input at
-an activity of 0.1 gave 310.4 nW with two S groups against 295.8 nW with one.
-The mean over the states is also what that weighting assumes. The energy of
-the slowest state was biased instead, and followed whichever state was slower
-by a fraction of a picosecond. In the design review's probe of mux2_2's A0 rise
-at tt_025C_1v80 (0.12 ns, 1.45 fF), the slowest state drew 14.19 fJ and the
-other 12.39 fJ.
+pin the full weight of that pin, so two groups for S of mux2_2 would count S
+twice. The mean over the states is also what that weighting assumes. The
+energy of the slowest state would be biased instead, and would follow
+whichever state was slower by a fraction of a picosecond.
 
 Internal energy is VDD times the charge drawn from VPWR and VPB up to W, less
 the leakage power times W, less C VDD^2 when the output rises. The leakage used
@@ -188,29 +203,27 @@ A heavier COUT makes SUM switch sooner, so the smallest load gives SUM's tables
 the slower case. The second simulation
 ``fa_1_delay_moves_little_with_the_other_outputs_load`` moves the other output
 to the last load of its index at tt_025C_1v80, with A rising at 0.122 ns, B low
-and CIN high. At 33d2ea5 it printed a move of COUT's rise delay of 246.5 ps by
--0.002% with SUM at 155.6 fF, and of SUM's fall delay of 464.3 ps by -1.15%
-with COUT at 156.6 fF. Sign-off loads both outputs alike. With the other
-output at the fourth load of its index (8.85 fF) instead, our SUM tables came
-out up to 2.7% faster than sign-off's runs at the smallest loads, and with
-0.5 fF the largest error over fa_1's delay and slew items fell to 2.2%. These
-figures come from ``signoff run signoff/uxtc.toml`` on the libraries of
-33d2ea5 and of a draft of it that held the other output at 8.85 fF. The
-lighter load costs time, since the light output's fast edge sets the step of
-every run. ``uxtc characterize --point tt_025C_1v80 --cell fa_1`` took 1,350 s
-of ngspice CPU time on four workers with the sources of 33d2ea5, against 856 s
-on six workers with 8.85 fF.
+and CIN high. Run at 4d42649, it printed that COUT's rise delay moved by
+-0.002% with SUM at 155.6 fF, and SUM's fall delay by -1.148% with COUT at
+156.6 fF (Results, section fa_1 checks). Sign-off loads both outputs alike,
+and its largest error over fa_1's delay and slew items was 2.16% on the
+libraries of 33d2ea5 (Results, section Accuracy against sign-off). The light
+load costs time, since the light output's fast edge sets the step of every
+run. ``uxtc characterize --point tt_025C_1v80 --cell fa_1 -j 4`` took 1,350 s
+of ngspice CPU time with the sources of 33d2ea5.
 
 The supply energy of such an event belongs to both outputs. OpenSTA adds the
 internal power of every output pin, so each table takes a share. We subtract
 the leakage and the load energy of every output that rises, and divide the rest
 evenly among the outputs that switch. An edge that switches one output keeps
-the whole internal energy. In the probe deck ``tests/cases/review/fa_1_rise.sp``
-(25 C, 10 fF on each output), the event draws 49.8 fJ and leaves 17.4 fJ of
-internal energy, 8.7 fJ for each output, where two tables that took the whole
-supply energy would have added up to 67.2 fJ. As for every cell, each
-``internal_power`` entry is the mean over the pin's side states that switch the
-output in that edge, of either sense, whatever the timing tables picked. For
+the whole internal energy. The probe deck ``tests/cases/review/fa_1_rise.sp``
+(25 C, 10 fF on each output), run by ``ngspice -b`` at 4d42649, draws 49.8 fJ
+for A rising with B high and CIN low. Less C VDD^2 of COUT's rising load,
+32.4 fJ, that leaves 17.4 fJ of internal energy, 8.7 fJ for each output, where
+two tables that took the whole supply energy would have added up to 67.2 fJ.
+As for every cell, each ``internal_power`` entry is the mean over the pin's
+side states that switch the output in that edge, of either sense, whatever the
+timing tables picked. For
 SUM from A that mixes two states in which SUM alone switches with two in which
 COUT switches too. The tails in the sidecar are those of the whole event.
 
@@ -260,14 +273,15 @@ supply away from its level, fails the cell, since the edge then switches it.
 The quiet time is a definition, and the energy still creeps on after it, since
 a stack node keeps drawing charge. The probe deck
 ``tests/cases/review/o2bb2ai_1_quiet.sp`` simulates o2bb2ai_1's A1_N fall with
-A2_N high and B1 and B2 low at tt_n40C_1v20 (0.01 ns). Its supply energy up to
-the quiet time at 1% of the peak current was 5.10 fJ, and 5.33 fJ at 0.1%. We report no tail for
-these tables.
+A2_N high and B1 and B2 low at tt_n40C_1v20 (0.01 ns). Run by ``ngspice -b`` at
+4d42649, its supply energy up to the quiet time at 1% of the peak current was
+5.10 fJ, and 5.33 fJ at 0.1%. We report no tail for these tables.
 
 A rising input often gives a negative energy: charge that the input pushes
 through the gate capacitance flows back into VPWR, and the falling edge draws
-it again. The kit's tables show the same signs, for example -2.2 and 3.1 fJ for
-A0 of mux2_2 at tt_025C_1v80 against our -2.2 and 2.9 fJ with A1 low.
+it again. The kit's input-pin tables show the same signs, negative for the
+rising edge and positive for the falling one, as A0 of mux2_2 does in the
+kit's tt_025C_1v80 library.
 
 Estimates of the edge and window
 --------------------------------
@@ -286,9 +300,9 @@ The step and stop of a run come from an estimate of its edge and window.
    corners of the measured grid cell that holds it.
 
 An estimated edge is taken at 0.95 of the interpolated one, so that the step
-errs fine. The design review found that the shortest edge and latest window of
-the corners cost the centre runs about twice the time points that they need,
-while the mean of the corners came within 4% of each centre's edge.
+errs fine. We interpolate rather than take the shortest edge and latest window
+of the corners, which would cost the centre runs more time points than they
+need.
 
 Step check
 ----------
@@ -298,12 +312,15 @@ the kit's grid (smallest and largest slew and load), at the coarsest step that a
 table run accepts (1.1 times 0.015 of the measured E) and at half of it, with
 one stop. It fails when a delay or slew moves by more than 0.5 ps or 0.1%, or
 an internal energy by more than 1% or 0.2 fJ, whichever is larger in each case.
-The relative parts are needed because ngspice's step control scatters a 10 ns
-delay by a few picoseconds whatever the step. The check takes leakage at gmin
-1e-15 alone, since it only subtracts the same leakage in both runs.
-Edges that switch no output are checked the same way at the smallest and
-largest slew, for their energy alone. ``make test`` runs the check on a21oi_1
-and nand3_4 at the three 1.80 V points and at tt_n40C_1v20.
+The relative parts are needed because ngspice's own step control scatters a
+delay of several nanoseconds by more than the absolute part, whatever the
+maximum step. The check takes leakage at gmin 1e-15 alone, since it only
+subtracts the same leakage in both runs. Edges that switch no output are checked the same way at
+the smallest and largest slew, for their energy alone. ``make test`` runs the
+check on a21oi_1, nand3_4 and mux2_2 at the three 1.80 V points and at
+tt_n40C_1v20 (``STEP_CELLS`` and ``STEP_POINTS`` in the Makefile). mux2_2 is
+there as a two-stage cell, whose fast inner edge set the tighter truncation
+error control.
 
 Leakage and capacitance
 -----------------------
@@ -313,11 +330,11 @@ and inputs, from an operating point at gmin 1e-15. Every state is repeated at
 gmin 1e-18, and a state that moves by more than 5% or 1 pW fails the cell. fa_1
 fails this at tt_n40C_1v80 and is left out there. With A, B and CIN high, every
 PMOS device is off, and the four nodes between them in the series stacks keep
-Newton from converging at gmin 1e-18. Gmin and source stepping fail, and
-ngspice's transient fallback prints about 1 uW against 12.24 pW at 1e-15. No
-convergence option that keeps the voltage tolerance mended it in our probes,
-and the test ``fa_1_cold_leakage_fails_with_the_deck`` holds that the cell
-fails rather than takes that value.
+Newton from converging at gmin 1e-18. Gmin and source stepping fail, and the
+deck that the test ``fa_1_cold_leakage_fails_with_the_deck`` wrote at 4d42649
+printed 1.003 uW after ngspice's fallback, against 12.24 pW for the same deck
+at gmin 1e-15 (Results, section fa_1 checks). The test holds that the cell
+fails with its deck rather than take that value.
 
 Pin capacitance is the input charge over a full swing divided by VDD, rise and
 fall apart. We take it from the timing runs at the kit's fourth slew and fourth
@@ -377,14 +394,14 @@ plants a patch that changes the tree's first digest, so it merges with ``uxtc
 merge`` directly and never through ``check-inputs``.
 
 A change to the method, a deck or a netlist thus fails CI until ``make liberty``
-has written every file again. With a warm cache that takes seconds, since no
-run text changes with the sources alone.
+has written every file again. Where the change leaves every run text as it was,
+every run comes from the cache.
 
 Parts still to come
 -------------------
 
-The rules below come from the second design review and bind the parts that are
-not built yet.
+The rules below come from the second reading of the plan in the Design review
+and bind the parts that are not built yet.
 
 * The own power check covers the energy of edges that switch no output too.
 * The temperature study and the histograms name their reference point and the
