@@ -1,15 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the
-requirements and the plan. We keep its findings here in our own words, with the
-test or run that covers each fix. A row whose part is not built yet says so, and
-its part stands on the pending list in ``signoff/pending``. Cases R14 to R16 come
-from a second reading of the plan and the specification. We ran their probe
-decks in ``tests/cases/review/`` with ``ngspice -b`` from that folder, and R16
-reads the grown indices from the sidecars of the characterisation run quoted
-in the README. Cases R17 to R20 come from the review of the step, window and
-grouping change that followed the first release.
+This document records the failing cases that reviews of the plan and of later
+changes found, each with its fix and the test or run that covers the fix. A row
+whose part is not built yet says so, and its part stands on the pending list in
+``signoff/pending``. Cases R1 to R13 come from a review of the plan against the
+requirements alone, before any design work. Cases R14 to R16 come from a second
+reading of the plan and the specification, and R17 to R20 from the review of
+the step, window and grouping change that followed the first release.
+
+The probe decks of R14 and R15 are kept in ``tests/cases/review/``, and their
+figures here are those that ``ngspice -b`` printed for them at 4d42649
+(Results, section Probe decks). A figure of a review probe that is not kept,
+or of a run that no commit and command name, is left out of the rows.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +34,8 @@ grouping change that followed the first release.
        ``a21oi_1_leakage_matches_a_static_transient``, sign-off leakage items
        at the three 1.80 V points
    * - R2
-     - The power period was chosen per supply, so 1.80 V rows came out about
-       three times too high.
+     - The power period was chosen per supply, so 1.80 V rows came out too
+       high.
      - high
      - One period per design, the largest critical path delay of its six
        variants.
@@ -60,7 +63,7 @@ grouping change that followed the first release.
        the 49 entries that fall with temperature.
      - not built yet (temperature study)
    * - R6
-     - A flat rule tied to the time step hid a real 19% change in inv_1.
+     - A flat rule tied to the time step hid a real change in inv_1.
      - medium
      - The resolution is measured at half the step, and the sign of the whole
        change is stated too.
@@ -75,21 +78,32 @@ grouping change that followed the first release.
      - Only the CI sample had sidecars, so the path harness had no states for
        the other cells.
      - medium
-     - Sidecars are written beside every per-cell library and merged with it.
-     - ``merge`` writes ``POINT.json`` beside ``POINT.lib``. Committed
-       sidecars and the path harness are not built yet.
+     - Every per-cell library is written and committed with its sidecar, and
+       the merge joins the sidecars of a point into ``POINT.json`` beside
+       ``POINT.lib``.
+     - Every per-cell file in ``liberty/`` has its sidecar. ``make
+       check-inputs`` holds each committed sidecar to this tree's inputs, and
+       ``uxtc merge`` holds it to its cell, point and Liberty text:
+       ``committed_files_match_this_trees_inputs``,
+       ``a_missing_or_garbled_sidecar_fails_with_its_path``,
+       ``a_sidecar_without_a_digest_or_missing_fails_with_its_path``,
+       ``a_sidecar_of_another_point_fails_the_merge_with_its_path``. No test
+       reads the merged ``POINT.json`` yet, and the path harness that reads
+       the states is not built yet.
    * - R9
      - CI ran past its budget with the sample at six points, whole-library
        faults and plotters' default features.
      - high
      - A small sample, faults narrowed to one cell, and the time of each stage
        printed.
-     - ``.ci/run`` prints its stage times. Plotters is not used yet.
+     - ``.ci/run`` prints its stage times, which Results gives for one run in
+       section CI on two cores. Plotters is not used yet.
    * - R10
      - With an empty HOME the rustup proxy finds no toolchain.
      - high
      - ``.ci/run`` sets ``RUSTUP_HOME`` when it is unset.
-     - ``.ci/run`` on a clean clone with an empty HOME
+     - ``.ci/run`` on a clean clone of 1964501 with an empty HOME (Results,
+       section CI on two cores)
    * - R11
      - Grid growth reran whole decks because the cache key is the deck text.
      - medium
@@ -116,8 +130,8 @@ grouping change that followed the first release.
        supply energy, so OpenSTA counts the internal energy twice and the
        COUT load once more as internal energy. The probe deck
        ``tests/cases/review/fa_1_rise.sp`` (25 C, 10 fF on each output)
-       draws 49.8 fJ, which leaves 17.4 fJ of internal energy, while the two
-       tables would add up to 67.2 fJ.
+       draws 49.8 fJ, which leaves 17.4 fJ of internal energy once COUT's load
+       is charged, while the two tables would add up to 67.2 fJ.
      - high
      - Subtract the load energy of every rising output and divide what is
        left among the outputs that switch.
@@ -138,25 +152,28 @@ grouping change that followed the first release.
        input pin. The own power check is not built yet.
    * - R16
      - Once a table grows, its fourth index is another slew or load. In the
-       run quoted in the README, the A1 fall table of a21oi_1 gained
-       0.088 ns as its fourth slew at all three 1.80 V points, in place of
-       the kit's 0.122 ns, and it gained 0.010 pF as a load at tt_025C_1v80
-       but not at tt_125C_1v80.
+       committed sidecars of 4d42649, which ``make -j 4 JOBS=2 liberty`` wrote
+       on ac833fe, the A1 fall table of a21oi_1 gained 0.088 ns as its
+       fourth slew at all three 1.80 V points, in place of the kit's
+       0.122 ns, and it gained 0.010 pF as a load at tt_025C_1v80 but not at
+       tt_125C_1v80. The grown values were read with ``jq '.tables[] |
+       select(.related_pin == "A1" and .edge == "fall") | .grown_slews,
+       .grown_loads'``.
      - medium
      - The reference point and the 49 compared entries are the kit's own
        index values, looked up by value in each grown table.
      - not built yet (temperature study and histograms)
    * - R17
-     - The step check's 0.5 ps limit fails cells whose error is tiny: a 10 ns
-       delay of a21oi_1 at tt_n40C_1v20 scatters by 3 ps whatever the step,
-       and a small energy moves by more than 1%.
+     - The step check's 0.5 ps limit fails cells whose error is tiny, since
+       a delay of several nanoseconds at tt_n40C_1v20 scatters by more than
+       that whatever the step, and a small energy moves by more than 1%.
      - high
      - The check fails at 0.5 ps or 0.1% for delay and slew, and 1% or
        0.2 fJ for energy, whichever is larger.
      - ``time_limit_is_half_a_picosecond_or_a_thousandth``,
        ``energy_limit_is_one_percent_or_a_fifth_of_a_femtojoule``,
-       ``uxtc step-check`` on a21oi_1 and nand3_4 at the three 1.80 V points
-       and tt_n40C_1v20 in ``make test``
+       ``uxtc step-check`` on a21oi_1, nand3_4 and mux2_2 at the three
+       1.80 V points and tt_n40C_1v20 in ``make test``
    * - R18
      - No settled state ends the window, because a stack node keeps drawing
        charge, and a window of a few edges can end before a slow ramp does.
@@ -168,8 +185,8 @@ grouping change that followed the first release.
        run's window against the rule, the tail in each sidecar table
    * - R19
      - Options carry over between runs in one process. After a leakage run
-       at gmin 1e-18, a21oi_1's A1 fall delay at tt_n40C_1v20 was 528.8 ps
-       against 502.6 ps.
+       at gmin 1e-18, a21oi_1's A1 fall delay at tt_n40C_1v20 came out longer
+       than in a fresh process.
      - high
      - Every run sets every option, source and load that it depends on, and
        transients set gmin 1e-12.
@@ -181,19 +198,23 @@ grouping change that followed the first release.
      - high
      - Budgets restated at 60 minutes, with a full run of all eight cells
        measured before the target is fixed again.
-     - the README's comparison of the six 1.80 V cell points. The full
-       eight-cell run belongs to the issues that add the cells.
+     - CI characterises a sample of four cell points and took 694 s on two
+       cores at 1964501 (Results, section CI on two cores). All 23 cell
+       points of the eight cells were last simulated in full by ``make -j 3
+       JOBS=2 liberty`` on 1e9182b from an empty cache, but no time of that
+       run is quoted, so the target is not fixed again yet. The quoted CPU
+       times are those of the single-output cells at 33d2ea5, with their
+       leakage and still-edge runs from the cache, and of fa_1's two points
+       (Results, section Characterisation runs).
 
 Review of the sessions, estimates and step rule
 -----------------------------------------------
 
-One fresh reviewer read the issue on transient cost, the plan and our design of
-the ngspice sessions, the estimates of edge and window and the step check,
-before the step rule was settled. The reviewer worked each case with ngspice
-probes on the extracted netlists. D1 and D5 showed in our own step check and
-leakage runs too, with figures close to the reviewer's (35.1 against 36.6 ps
-for D1, the same -9.53 nW for D5). D2, D3, D4 and D6 rest on the reviewer's
-probes and arithmetic, which we read but did not run again.
+These cases come from a review of the issue on transient cost, the plan and
+the design of the ngspice sessions, the estimates of edge and window and the
+step check, before the step rule was settled. Each case was worked with ngspice
+probes on the extracted netlists. Those probes are not kept, so the rows give
+no figures from them.
 
 .. list-table::
    :header-rows: 1
@@ -206,17 +227,18 @@ probes and arithmetic, which we read but did not run again.
      - Covered by
    * - D1
      - A maximum step of 0.025 E fails the step check. At tt_n40C_1v20,
-       a21oi_1's A1 fall delay at 1.5 ns and 74 fF moved by 36.6 ps when the
-       step was halved, and nand3_4's energy at 470 fF by 0.37 fJ.
+       a21oi_1's A1 fall delay at 1.5 ns and 74 fF moved by more than the
+       limit when the step was halved, and so did nand3_4's energy at
+       470 fF.
      - high
      - The ramp is a PWL of 16 segments whose corners are breakpoints,
        transients integrate with gear, and the step is 0.015 E with a rerun
        above 1.1 times that. The CPU ratio was measured again with this rule.
-     - ``uxtc step-check`` at the four points in ``make test``, and the
-       README's comparison run
+     - ``uxtc step-check`` at the four points in ``make test``, and the speed
+       comparison in Results
    * - D2
-     - A pilot whose step is its stop over 200 never resolves an edge below
-       15 ps, since the minimum window holds the stop up.
+     - A pilot whose step is its stop over 200 never resolves a fast edge,
+       since the minimum window holds the stop up.
      - high
      - The next pilot's step is also held to an eighth of the edge it
        measured. A pilot out of tries fails the cell.
@@ -224,7 +246,7 @@ probes and arithmetic, which we read but did not run again.
        ``a_pilot_is_done_once_it_resolves_the_edge``
    * - D3
      - Taking the shortest edge and latest window of a centre's corners cost
-       the centre runs 1.8 to 2.1 times the time points that they need.
+       the centre runs more time points than they need.
      - medium
      - Centres and grown points take the bilinear interpolation of their
        corners, with the edge at 0.95 of it.
@@ -232,8 +254,8 @@ probes and arithmetic, which we read but did not run again.
        reruns counted in each run summary
    * - D4
      - fa_1 switches COUT and SUM in one transient, and a window taken from
-       COUT alone ends before SUM has settled. 4.6% of the charge comes after
-       it at the smallest slew and load.
+       COUT alone ends before SUM has settled, so part of the charge comes
+       after it.
      - medium
      - Take the shortest edge and the latest window over the outputs that
        switch, and judge each output by both rerun rules.
@@ -242,8 +264,8 @@ probes and arithmetic, which we read but did not run again.
    * - D5
      - At tt_n40C_1v20, a21oi_1's leakage at gmin 1e-18 with every input high
        fails Newton, gmin and source stepping, and ngspice's transient
-       fallback gives -9.5 nW in a fresh process and -8.3 nW after another
-       run. The tagged line still parses.
+       fallback gives a leakage that differs between a fresh process and one
+       after another run. The tagged line still parses.
      - high
      - A run whose operating point needed the transient fallback fails the
        cell with its deck. Mending the leakage method at that point belongs
@@ -262,13 +284,14 @@ probes and arithmetic, which we read but did not run again.
 Review of the five new cells and still edges
 --------------------------------------------
 
-One fresh reviewer read the issue on the five new cells, the plan and our
-method notes for the largest transition over the side states, the tighter
-truncation error control, the energy of edges that switch no output, the two
-timing groups of mux2_2's S arc and the CI sample. The reviewer worked each
-case with ngspice probes on the extracted netlists, and E1 also with OpenSTA.
-We read the reviewer's probes and OpenSTA's power code, and did not run those
-probes again. E6 showed in our own step check before the fix.
+These cases come from a review of the issue on the five new cells, the plan
+and the method notes on the largest transition over the side states, the
+tighter truncation error control, the energy of edges that switch no output,
+the two timing groups of mux2_2's S arc and the CI sample. Each case was worked
+with ngspice probes on the extracted netlists, and E1 also with OpenSTA. Those
+probes are not kept, so the rows give no figures from them. E1 rests on
+OpenSTA's power code as well, whose weighting of ``internal_power`` groups is
+set out in the Characterisation method, section Timing and energy.
 
 .. list-table::
    :header-rows: 1
@@ -281,18 +304,17 @@ probes again. E6 showed in our own step check before the fix.
      - Covered by
    * - E1
      - Two internal_power groups with related pin S on X of mux2_2 each get
-       S's whole weight in OpenSTA, so S counts twice. A one-instance run
-       with every input at an activity of 0.1 gave 310.4 nW against 295.8 nW
-       with one group, 5% high.
+       S's whole weight in OpenSTA, so S counts twice and the cell's power
+       comes out high.
      - medium
      - One internal_power group per related pin, the two senses of S in one.
      - ``one_template_per_grid_size`` (one group per related pin) and
        ``reading_back_rejects_incomplete_cells`` (a second group fails)
    * - E2
      - The energy of the slowest state is biased and follows ties. On
-       mux2_2's A0 rise at tt_025C_1v80 it stood 6.8% above the mean of the
-       two states, and on the A0 fall at 0.10 pF a delay difference of under
-       1 ps moved the entry by 0.7 fJ (3%).
+       mux2_2's A0 rise at tt_025C_1v80 it stood above the mean of the two
+       states, and on the A0 fall a tiny delay difference decided which
+       state's energy an entry took.
      - medium
      - Each energy entry is the mean over the side states of the related pin
        that switch the output in that edge, on the kit's grid.
@@ -301,8 +323,10 @@ probes again. E6 showed in our own step check before the fix.
    * - E3
      - The delay and the transition of an entry can come from different
        states, so a sidecar that names one state misleads the path harness.
-       On mux2_2's A0 rise the delay came from A1 low at 49 of 49 points and
-       the transition from A1 high at 48.
+       In the committed tt_025C_1v80 sidecar of mux2_2 at 4d42649, the delay
+       of the A0 rise table came from A1 low at all 56 entries of the grown
+       table and the transition from A1 high at 42, as ``jq '.tables[] |
+       select(.related_pin == "A0" and .edge == "rise") | .states'`` shows.
      - medium
      - The sidecar names the state of most delays and of most transitions,
        and counts both per state. The path harness is not built yet.
@@ -317,35 +341,36 @@ probes again. E6 showed in our own step check before the fix.
      - sign-off's liberty check, which reports that row as open
    * - E5
      - Outside the sample, a committed file made before a method change
-       passes CI. clkbuf_8's A rise energy at tt_n40C_1v80 (0.01 ns, 0.91 pF)
-       was 46.99 fJ under the old truncation control against 44.87 fJ now.
+       passes CI, as clkbuf_8's files made under the old truncation control
+       would have.
      - high
      - Each sidecar carries a digest of the sources, decks, configuration and
        netlist, and ``uxtc check-inputs`` fails every committed file whose
        digest differs from the tree's before the merge.
      - ``committed_files_match_this_trees_inputs``,
        ``a_sidecar_of_other_inputs_fails_with_its_path``,
-       ``a_changed_deck_configuration_or_netlist_changes_the_digest``
+       ``a_changed_template_configuration_or_netlist_changes_the_digest``
    * - E6
      - ``make test`` step-checked only single-stage cells, while the
        truncation control was set for two-stage ones.
      - low
-     - mux2_2 joins the step check in ``make test``. All seven cells were
-       step-checked at four points once, as the README reports.
+     - mux2_2 joins the step check in ``make test``. The seven single-output
+       cells were step-checked at four points with the sources of efa149e,
+       as Results gives in section Step check.
      - ``make test``
 
 Review of fa_1's two outputs
 ----------------------------
 
-One fresh reviewer read the issue on fa_1, the plan and the first draft of the
-method section on cells with two outputs, which then held the other output at
-the fourth load of its index. The reviewer simulated all 24 input events of fa_1
-at tt_025C_1v80 over five load pairs and three slews, and ran OpenSTA on a copy
-of our library. We read the reviewer's report and did not run its decks again.
-Our own OpenSTA test runs the cases of F1 and F3. The first holds, and the
-second misses with other figures than the reviewer's (13.31 against 12.26 fJ a
-toggle, where the reviewer had 5.0% over a cycle). F4 showed in our second
-simulation and in sign-off's runs.
+These cases come from a review of the issue on fa_1, the plan and the first
+draft of the method section on cells with two outputs, which then held the
+other output at the fourth load of its index. The review simulated all 24 input
+events of fa_1 at tt_025C_1v80 over five load pairs and three slews, and ran
+OpenSTA on a copy of the library. Those decks are not kept, so the rows give no
+figures from them. The project's OpenSTA test runs the cases of F1 and F3, and
+at 33d2ea5 the first held and the second missed, with 13.31 against 12.26 fJ a
+toggle (Results, section fa_1 checks). F4 shows in the second simulation that
+moves the other output's load.
 
 .. list-table::
    :header-rows: 1
@@ -357,18 +382,19 @@ simulation and in sign-off's runs.
      - Fix
      - Covered by
    * - F1
-     - Read from the draft, each energy table would take its slowest entry.
-       SUM's tables would then hold the A-falling events, and OpenSTA would
-       give 43.9 fJ a cycle against 27.7 fJ in ngspice with B and CIN low.
+     - The draft read as if each energy table took its slowest entry. SUM's
+       tables would then hold the A-falling events, and OpenSTA's energy for A
+       toggling with B and CIN low would no longer match ngspice's.
      - high
      - No change to the method, which already writes the mean over the
        pin's side states of either sense. The section now says so.
      - ``fa_1_internal_energy_in_opensta_matches_ngspice`` with A toggling
-       and B and CIN low (13.80 against 13.77 fJ a toggle)
+       and B and CIN low, 13.80 against 13.77 fJ a toggle at 33d2ea5 (Results,
+       section fa_1 checks)
    * - F2
      - Inputs held by ``set_case_analysis`` or ``set_logic_one`` keep
-       OpenSTA's default activity of 0.1. The probe event then came out 19%
-       low and A with B and CIN low 65% high.
+       OpenSTA's default activity of 0.1, so the held inputs toggle too and
+       OpenSTA's energy of each event is wrong.
      - medium
      - The script holds each input by ``set_power_activity`` with an
        activity of 0 and a duty of 1 or 0, and the test checks OpenSTA's
@@ -384,11 +410,14 @@ simulation and in sign-off's runs.
        listed miss.
      - the listed miss in ``fa_1_internal_energy_in_opensta_matches_ngspice``
    * - F4
-     - The other output's load moves SUM's delay by up to -1.6% at 156.6 fF
-       and +1.7% at 0.5 fF against the draft's 8.85 fF. A light COUT is the
-       usual case, since in a ripple adder COUT drives one CIN of 4.8 fF.
+     - The other output's load moves SUM's delay, both ways from the draft's
+       8.85 fF. A light COUT is the usual case, since in a ripple adder COUT
+       drives one CIN.
      - low
      - The other output takes the smallest load of its index, which gives
-       SUM the slower case. fa_1's largest delay or slew error against
-       sign-off fell from 2.7% to 2.2%, for 58% more ngspice time.
-     - ``fa_1_delay_moves_little_with_the_other_outputs_load``
+       SUM the slower case, at the cost of more ngspice time.
+     - ``fa_1_delay_moves_little_with_the_other_outputs_load``, which at
+       4d42649 moved SUM's fall delay by -1.148% with COUT at the last load
+       of its index (Results, section fa_1 checks), and fa_1's largest delay
+       or slew error of 2.16% against sign-off at 33d2ea5 (Results, section
+       Accuracy against sign-off)
