@@ -2,16 +2,20 @@ use crate::characterize::TEMPLATES;
 use crate::error::{Error, Result};
 use std::path::{Path, PathBuf};
 
-/// Digest of everything that shapes a per-cell library: the characteriser's sources and
-/// the modules that it runs through (hashed when the crate is built), the deck templates
-/// that it fills, the configuration and the cell's netlist. Files are taken by name, so
-/// that two clones in other folders give the same digest.
+/// Covers the characteriser's sources as hashed at build time, the deck templates, the
+/// configuration and the netlist. Files go in by name, so that two clones in other folders
+/// give the same digest.
 pub fn inputs(config: &Path, decks: &Path, netlist: &Path) -> Result<String> {
+    // sources, hashed at build time
     let mut hasher = blake3::Hasher::new();
     hasher.update(env!("UXTC_SOURCE_DIGEST").as_bytes());
+
+    // templates, configuration and netlist
     let mut files: Vec<PathBuf> = TEMPLATES.iter().map(|name| decks.join(name)).collect();
     files.extend(listed(config, "toml")?);
     files.push(netlist.to_path_buf());
+
+    // name, length and text of each
     for file in &files {
         let text = std::fs::read(file).map_err(|source| Error::Io {
             path: file.clone(),
@@ -33,17 +37,18 @@ pub fn text(text: &str) -> String {
     blake3::hash(text.as_bytes()).to_hex().to_string()
 }
 
-/// The source files behind the build's digest.
+/// Sources behind the build digest
 pub fn sources() -> Vec<&'static str> {
     env!("UXTC_DIGEST_SOURCES").split(' ').collect()
 }
 
-/// Files of a folder with one extension, sorted by name.
 fn listed(folder: &Path, extension: &str) -> Result<Vec<PathBuf>> {
     let entries = std::fs::read_dir(folder).map_err(|source| Error::Io {
         path: folder.to_path_buf(),
         source,
     })?;
+
+    // files with the extension
     let mut files = Vec::new();
     for entry in entries {
         let path = entry
@@ -56,6 +61,8 @@ fn listed(folder: &Path, extension: &str) -> Result<Vec<PathBuf>> {
             files.push(path);
         }
     }
+
+    // at least one, sorted
     if files.is_empty() {
         return Err(Error::Other(format!("{} holds no .{extension} file", folder.display())));
     }

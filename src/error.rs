@@ -37,10 +37,14 @@ pub fn write_text(path: &std::path::Path, text: &str) -> Result<()> {
         let path = path.to_path_buf();
         move |source| Error::Io { path, source }
     };
+
+    // parent folder
     let parent = path.parent().filter(|p| !p.as_os_str().is_empty());
     if let Some(parent) = parent {
         std::fs::create_dir_all(parent).map_err(io(parent))?;
     }
+
+    // temporary name per process and thread
     let name = path
         .file_name()
         .ok_or_else(|| Error::Other(format!("{} names no file", path.display())))?;
@@ -50,6 +54,8 @@ pub fn write_text(path: &std::path::Path, text: &str) -> Result<()> {
         std::process::id(),
         std::thread::current().id()
     ));
+
+    // write, then rename over the target
     if let Err(source) = std::fs::write(&temporary, text) {
         let _ = std::fs::remove_file(&temporary);
         return Err(Error::Io {
@@ -119,7 +125,7 @@ mod tests {
         let folder = scratch("failed");
         let path = folder.join("cell.lib");
         write_text(&path, "whole\n").unwrap();
-        // a folder in the way of the rename
+        // a folder blocks the rename
         let blocked = folder.join("blocked.lib");
         std::fs::create_dir_all(blocked.join("inside")).unwrap();
         let error = write_text(&blocked, "text\n").unwrap_err().to_string();

@@ -92,17 +92,20 @@ impl fmt::Display for Token {
     }
 }
 
-/// Tokens with a flag telling whether white space came before each one.
+/// Flagged for preceding white space
 fn tokenize(text: &str) -> Result<Vec<(Token, bool)>, String> {
     let mut tokens = Vec::new();
     let mut chars = text.char_indices().peekable();
     let mut spaced = false;
     while let Some(&(position, c)) = chars.peek() {
+        // white space before a token
         if c.is_whitespace() {
             spaced = true;
             chars.next();
             continue;
         }
+
+        // operators, constants and names
         let token = match c {
             '!' => Token::Not,
             '\'' => Token::Postfix,
@@ -129,6 +132,8 @@ fn tokenize(text: &str) -> Result<Vec<(Token, bool)>, String> {
             }
             _ => return Err(format!("unexpected character '{c}' at offset {position}")),
         };
+
+        // a constant glued to a name
         chars.next();
         let glued = chars
             .peek()
@@ -142,7 +147,7 @@ fn tokenize(text: &str) -> Result<Vec<(Token, bool)>, String> {
     Ok(tokens)
 }
 
-/// Precedence from loosest to tightest: OR, AND, XOR, inversion. White space
+/// Precedence runs from OR, the loosest, through AND and XOR to inversion. White space
 /// between two operands is an AND.
 struct Parser {
     tokens: Vec<(Token, bool)>,
@@ -240,21 +245,21 @@ pub fn parse(text: &str) -> Result<Expr, String> {
     Ok(expr)
 }
 
-/// Side states of the arc from `related`, in binary count order with the
-/// first of the other inputs as the most significant bit.
-///
-/// Panics when the expression names a variable outside `inputs`, which
-/// `Config::load` rules out for every configured cell.
+/// In binary count order, the first of the other inputs as the most significant bit.
+/// Panics on a variable outside `inputs`, which `Config::load` rules out for every
+/// configured cell.
 pub fn side_states(expr: &Expr, inputs: &[String], related: &str) -> Vec<(State, Sense)> {
     let others: Vec<&String> = inputs.iter().filter(|name| *name != related).collect();
     let mut states = Vec::new();
     for count in 0..(1u64 << others.len()) {
+        // state of the other inputs
         let mut state = State::new();
         for (bit, name) in others.iter().enumerate() {
             let shift = others.len() - 1 - bit;
             state.insert((*name).clone(), (count >> shift) & 1 == 1);
         }
 
+        // output at both pin levels
         let mut values = state.clone();
         values.insert(related.to_string(), false);
         let low = expr
@@ -265,6 +270,7 @@ pub fn side_states(expr: &Expr, inputs: &[String], related: &str) -> Vec<(State,
             .eval(&values)
             .unwrap_or_else(|message| panic!("side states of {related}: {message}"));
 
+        // only states that switch the output
         if low != high {
             let sense = if high {
                 Sense::PositiveUnate
@@ -277,23 +283,26 @@ pub fn side_states(expr: &Expr, inputs: &[String], related: &str) -> Vec<(State,
     states
 }
 
-/// Liberty `when` text of a state, such as "A1&!A2&B1", with the pins in
-/// `order`. Pins of the state that `order` does not name follow by name.
 pub fn when(state: &State, order: &[String]) -> String {
     let mut terms = Vec::new();
     let term = |name: &str, value: bool| {
         if value { name.to_string() } else { format!("!{name}") }
     };
+
+    // pins in order
     for name in order {
         if let Some(&value) = state.get(name) {
             terms.push(term(name, value));
         }
     }
+
+    // the rest by name
     for (name, &value) in state {
         if !order.contains(name) {
             terms.push(term(name, value));
         }
     }
+
     terms.join("&")
 }
 
@@ -325,7 +334,7 @@ mod tests {
             .collect()
     }
 
-    // Operators
+    // Operators and precedence
 
     #[test]
     fn operator_spellings_agree() {
@@ -386,7 +395,7 @@ mod tests {
         );
     }
 
-    // Failures
+    // Functions that fail
 
     #[test]
     fn unknown_variable_is_an_error() {

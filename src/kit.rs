@@ -11,11 +11,11 @@ pub type Grid = (Vec<f64>, Vec<f64>);
 #[derive(Debug, Clone, PartialEq)]
 pub struct Kit {
     pub header: Header,
-    /// Slew and load index of each cell whose outputs share one grid
+    /// cells whose outputs share one grid
     pub grids: BTreeMap<String, Grid>,
-    /// Slew and load index of each output pin, by cell and pin
+    /// by cell, then output pin
     pub pin_grids: BTreeMap<String, BTreeMap<String, Grid>>,
-    /// Cell area in square micrometres, from the LEF macro size
+    /// square micrometres, from the LEF SIZE
     pub areas: BTreeMap<String, f64>,
 }
 
@@ -24,12 +24,14 @@ pub fn read(liberty: &Path, lef: &Path, cells: &[String]) -> Result<Kit> {
     from_library(&library, liberty, lef, cells)
 }
 
-/// As `read`, on a library that is already parsed; `liberty` names it in errors.
+/// `liberty` only names it in errors
 pub fn from_library(library: &Group, liberty: &Path, lef: &Path, cells: &[String]) -> Result<Kit> {
     let in_liberty = |message: String| Error::Parse {
         path: liberty.to_path_buf(),
         message,
     };
+
+    // header and output grids
     let header = header(library).map_err(in_liberty)?;
     let mut grids = BTreeMap::new();
     let mut pin_grids = BTreeMap::new();
@@ -44,6 +46,7 @@ pub fn from_library(library: &Group, liberty: &Path, lef: &Path, cells: &[String
         pin_grids.insert(cell.clone(), pins);
     }
 
+    // areas from the LEF sizes
     let sizes = macro_sizes(&read_text(lef)?).map_err(|message| Error::Parse {
         path: lef.to_path_buf(),
         message,
@@ -65,8 +68,9 @@ pub fn from_library(library: &Group, liberty: &Path, lef: &Path, cells: &[String
     })
 }
 
-/// The header fields of a library; each one must be present.
+/// Every header field must be present
 pub fn header(library: &Group) -> std::result::Result<Header, String> {
+    // text and number fields
     let text = |name: &str| -> std::result::Result<String, String> {
         library
             .simple(name)
@@ -75,6 +79,7 @@ pub fn header(library: &Group) -> std::result::Result<Header, String> {
     };
     let number = |name: &str| library.number(name);
 
+    // capacitive load unit
     let load_unit = library
         .complex("capacitive_load_unit")
         .ok_or_else(|| "library header has no `capacitive_load_unit`".to_string())?;
@@ -112,8 +117,8 @@ pub fn header(library: &Group) -> std::result::Result<Header, String> {
 }
 
 impl Kit {
-    /// Grid of one output pin. Outputs of one cell may differ in their load
-    /// index, as COUT and SUM of fa_1 do in the shipped library.
+    /// Outputs of one cell may differ in their load index, as COUT and SUM of fa_1 do in the
+    /// shipped library.
     pub fn grid(&self, cell: &str, pin: &str) -> std::result::Result<&Grid, String> {
         self.pin_grids
             .get(cell)
@@ -123,14 +128,15 @@ impl Kit {
     }
 }
 
-/// The index of the cell_rise and cell_fall tables of each output pin of a
-/// cell. All delay tables of one pin must agree.
+/// Pin delay tables share one grid
 pub fn output_grids(library: &Group, cell: &str) -> std::result::Result<BTreeMap<String, Grid>, String> {
     let group = library.find("cell", cell).ok_or_else(|| format!("no cell {cell}"))?;
     let mut grids = BTreeMap::new();
     for pin in group.groups_of("pin") {
         let pin_name = pin.name().unwrap_or("?");
         let mut found: Option<(Grid, String)> = None;
+
+        // each delay table against the first
         for timing in pin.groups_of("timing") {
             let related = timing.simple("related_pin").unwrap_or("?");
             for kind in ["cell_rise", "cell_fall"] {
@@ -148,6 +154,8 @@ pub fn output_grids(library: &Group, cell: &str) -> std::result::Result<BTreeMap
                 }
             }
         }
+
+        // two-dimensional grids only
         if let Some((grid, place)) = found {
             if grid.1.is_empty() {
                 return Err(format!("{place} is one-dimensional"));
@@ -161,7 +169,7 @@ pub fn output_grids(library: &Group, cell: &str) -> std::result::Result<BTreeMap
     Ok(grids)
 }
 
-/// Width and height of every LEF macro that gives a SIZE.
+/// Width and height of sized macros
 fn macro_sizes(text: &str) -> std::result::Result<BTreeMap<String, (f64, f64)>, String> {
     let mut sizes = BTreeMap::new();
     let mut current: Option<&str> = None;
@@ -185,11 +193,12 @@ fn macro_sizes(text: &str) -> std::result::Result<BTreeMap<String, (f64, f64)>, 
     Ok(sizes)
 }
 
-/// Compares thresholds, slew derate and units of a written library with the kit's.
+/// Written library header against the kit's
 pub fn header_matches(ours: &Group, kit: &Header) -> std::result::Result<(), String> {
     let found = header(ours)?;
     let mut differences = Vec::new();
 
+    // unit names
     let texts = [
         ("time_unit", &found.time_unit, &kit.time_unit),
         ("voltage_unit", &found.voltage_unit, &kit.voltage_unit),
@@ -212,6 +221,7 @@ pub fn header_matches(ours: &Group, kit: &Header) -> std::result::Result<(), Str
         }
     }
 
+    // numbers to a relative 1e-9
     let numbers = [
         (
             "capacitive_load_unit",
@@ -347,7 +357,7 @@ mod tests {
             &(slews.clone(), loads.clone())
         );
 
-        // The two outputs of fa_1 have their own load index.
+        // fa_1 outputs differ in load index
         assert!(!kit.grids.contains_key("sky130_fd_sc_hd__fa_1"));
         let (_, cout) = kit.grid("sky130_fd_sc_hd__fa_1", "COUT").unwrap();
         let (_, sum) = kit.grid("sky130_fd_sc_hd__fa_1", "SUM").unwrap();

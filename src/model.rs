@@ -2,7 +2,7 @@ use crate::config::{COLD_STUDY_NOTE, COLDEST_TEMPERATURE};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
-/// Values are in the kit's Liberty units: ns, pF, pJ and nW.
+/// In ns, pF, pJ or nW
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Table {
     pub index_1: Vec<f64>,
@@ -26,7 +26,7 @@ impl Sense {
         }
     }
 
-    /// The edge at the other end of an arc of this sense, from either end.
+    /// From either end of the arc
     pub fn across(self, edge: Edge) -> Edge {
         match self {
             Sense::PositiveUnate => edge,
@@ -49,6 +49,7 @@ impl Edge {
             Edge::Fall => "fall",
         }
     }
+
     pub fn opposite(self) -> Edge {
         match self {
             Edge::Rise => Edge::Fall,
@@ -57,10 +58,10 @@ impl Edge {
     }
 }
 
-/// Assignment of the side inputs, by pin name.
+/// Side input levels by pin name
 pub type State = BTreeMap<String, bool>;
 
-/// One timing group: a related pin, one sense, both output edges.
+/// One timing group, both output edges
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Arc {
     pub related_pin: String,
@@ -84,7 +85,7 @@ pub struct OutputPower {
 /// inputs. The tables have one axis, the input slew.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct InputPower {
-    /// Liberty `when` expression of the other inputs, such as "!A0&!A1"
+    /// other inputs, such as "!A0&!A1"
     pub when: String,
     pub rise_power: Table,
     pub fall_power: Table,
@@ -130,7 +131,7 @@ pub struct CellModel {
 }
 
 impl CellModel {
-    /// The mean over the leakage states, which a cell without states cannot give.
+    /// Needs at least one state
     pub fn cell_leakage_power(&self) -> Result<f64, String> {
         if self.leakage.is_empty() {
             return Err(format!("cell {} has no leakage state", self.name));
@@ -139,7 +140,7 @@ impl CellModel {
     }
 }
 
-/// Liberty header values taken from the kit's shipped library.
+/// Taken from the kit's shipped library
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Header {
     pub time_unit: String,
@@ -161,7 +162,7 @@ pub struct Header {
 }
 
 impl Header {
-    /// Delay threshold of an input edge, percent of the swing.
+    /// Percent of the swing
     pub fn input_threshold(&self, edge: Edge) -> f64 {
         match edge {
             Edge::Rise => self.input_threshold_pct_rise,
@@ -169,7 +170,7 @@ impl Header {
         }
     }
 
-    /// Delay threshold of an output edge, percent of the swing.
+    /// Percent of the swing
     pub fn output_threshold(&self, edge: Edge) -> f64 {
         match edge {
             Edge::Rise => self.output_threshold_pct_rise,
@@ -177,8 +178,7 @@ impl Header {
         }
     }
 
-    /// Slew thresholds of an edge in the order that the edge crosses them, percent of the
-    /// swing.
+    /// In crossing order, percent of swing
     pub fn slew_levels(&self, edge: Edge) -> (f64, f64) {
         match edge {
             Edge::Rise => (self.slew_lower_threshold_pct_rise, self.slew_upper_threshold_pct_rise),
@@ -186,7 +186,7 @@ impl Header {
         }
     }
 
-    /// Share of the swing between the slew thresholds of an edge.
+    /// As a share of the swing
     pub fn slew_span(&self, edge: Edge) -> f64 {
         match edge {
             Edge::Rise => (self.slew_upper_threshold_pct_rise - self.slew_lower_threshold_pct_rise) / 100.0,
@@ -197,7 +197,7 @@ impl Header {
 
 #[cfg(test)]
 impl Header {
-    /// The header values of the kit's sky130_fd_sc_hd libraries, for tests.
+    /// The kit's sky130_fd_sc_hd header values
     pub fn sky130_hd() -> Header {
         Header {
             time_unit: "1ns".into(),
@@ -218,9 +218,7 @@ impl Header {
         }
     }
 
-    /// A header whose thresholds differ by edge: delay thresholds at 40% for a rising edge
-    /// and 60% for a falling one, slew thresholds at 10 and 90% for a rising edge and 30
-    /// and 70% for a falling one.
+    /// Thresholds that differ by edge
     pub fn unequal_thresholds() -> Header {
         Header {
             input_threshold_pct_rise: 40.0,
@@ -236,7 +234,7 @@ impl Header {
     }
 }
 
-/// Operating point of the specification.
+/// Operating point of the specification
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Point {
     pub name: String,
@@ -250,12 +248,12 @@ impl Point {
         format!("uxtc_sky130_fd_sc_hd__{}", self.name)
     }
 
-    /// The mark that every file of a point below the models' range carries.
+    /// Cold mark below the models' range
     pub fn extrapolation_note(&self) -> Option<&'static str> {
         (self.temp < COLDEST_TEMPERATURE).then_some(COLD_STUDY_NOTE)
     }
 
-    /// ", model extrapolation below -40 C" for a point below the models' range, else nothing.
+    /// Empty inside the models' range
     pub fn extrapolation_suffix(&self) -> String {
         self.extrapolation_note()
             .map(|note| format!(", {note}"))
@@ -333,7 +331,7 @@ mod tests {
         assert_eq!(header.input_threshold(Edge::Fall), 60.0);
         assert_eq!(header.output_threshold(Edge::Rise), 40.0);
         assert_eq!(header.output_threshold(Edge::Fall), 60.0);
-        // a falling edge crosses its upper threshold first
+        // falling edges cross upper first
         assert_eq!(header.slew_levels(Edge::Rise), (10.0, 90.0));
         assert_eq!(header.slew_levels(Edge::Fall), (70.0, 30.0));
         assert!((header.slew_span(Edge::Rise) - 0.8).abs() < 1e-15);

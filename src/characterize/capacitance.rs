@@ -2,11 +2,10 @@ use super::{Characterizer, mean};
 use crate::error::Result;
 use crate::model::{Edge, InputPin};
 
-// Reference grid point, the fourth slew and fourth load of the kit's index
+// Reference point, fourth slew and load
 pub const REFERENCE_INDEX: usize = 3;
 
-/// The reference slew and load of a kit grid. An index too short to hold the reference
-/// position fails rather than fall back on another point.
+/// No fallback for a short index
 pub(crate) fn reference_point(slews: &[f64], loads: &[f64]) -> std::result::Result<(f64, f64), String> {
     let at = |index: &[f64], name: &str| {
         index.get(REFERENCE_INDEX).copied().ok_or_else(|| {
@@ -21,19 +20,19 @@ pub(crate) fn reference_point(slews: &[f64], loads: &[f64]) -> std::result::Resu
 }
 
 impl Characterizer<'_> {
-    /// The kit's reference slew and load of an output, which growth never removes. `user`
-    /// names the pin or table that needs it, in messages.
+    /// Growth never removes the reference point. `user` names the pin or table in messages.
     pub(crate) fn reference(&self, output: &str, user: &str) -> Result<(f64, f64)> {
         let (slews, loads) = self.kit_grid(output)?;
         reference_point(slews, loads).map_err(|message| self.failure(format!("{user}: output {output}: {message}")))
     }
 
-    /// Input charge over a full swing divided by VDD, from the timing runs at the reference
-    /// point, rise and fall apart, as the mean over the pin's side states.
+    /// Input charge over a full swing divided by VDD at the reference point, rise and fall
+    /// apart, averaged over the pin's side states.
     pub(crate) fn capacitance(&self) -> Result<Vec<InputPin>> {
         let vdd = self.job.point.vdd;
         let mut pins = Vec::new();
         for (p, plan) in self.pins.iter().enumerate() {
+            // charge at each side state
             let mut rise = Vec::new();
             let mut fall = Vec::new();
             for (s, (_, output, _)) in plan.states.iter().enumerate() {
@@ -56,6 +55,8 @@ impl Characterizer<'_> {
                     }
                 }
             }
+
+            // mean over the side states
             let average = |values: &[f64], edge: Edge| {
                 mean(values).ok_or_else(|| {
                     self.failure(format!(

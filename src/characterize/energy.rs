@@ -7,10 +7,10 @@ use crate::model::Edge;
 // Energy tail beyond the window
 pub const TAIL_FACTOR: f64 = 10.0;
 
-/// The internal energy that one output's table takes from an event, in joules: the supply
-/// energy less the leakage energy and the load energy of every rising output, divided among
-/// the outputs that switch. OpenSTA adds the internal power of every output pin, so that
-/// the sum over the outputs counts the event once. `outputs` holds the edge and load in
+/// Internal energy in joules that one output's table takes from an event. We take the
+/// supply energy less the leakage energy and the load energy of every rising output, and
+/// divide it among the outputs that switch, because OpenSTA adds the internal power of
+/// every output pin and the event must count once. `outputs` holds the edge and load in
 /// farads of each output that switches.
 pub fn internal_share(supply: f64, leakage: f64, outputs: &[(Edge, f64)], vdd: f64) -> f64 {
     let loads: f64 = outputs
@@ -26,8 +26,12 @@ impl Characterizer<'_> {
         let vdd = self.job.point.vdd;
         let (side, _, _) = self.state_of(key);
         let pin = &self.pins[key.pin].pin;
+
+        // leakage at both input levels
         let input_before = key.input_edge == Edge::Fall;
         let leakage = 0.5 * (self.leakage_of(side, pin, input_before) + self.leakage_of(side, pin, !input_before));
+
+        // internal share of the event
         let supply = -vdd * (measured.charge_vpwr + measured.charge_vpb);
         let outputs: Vec<(Edge, f64)> = self
             .switching(key)
@@ -35,6 +39,8 @@ impl Characterizer<'_> {
             .map(|(name, edge)| (*edge, self.load_of(key, name)))
             .collect();
         let energy = internal_share(supply, leakage * measured.window, &outputs, vdd);
+
+        // entry in ns and pJ
         let edge = measured.table_edge();
         Sample {
             delay: measured.delay * 1e9,
@@ -52,8 +58,8 @@ mod tests {
 
     #[test]
     fn a_two_output_event_is_split_once_in_either_order_of_its_edges() {
-        // 49.8 fJ from the supplies and 0.1 fJ of leakage; the rising output's load takes
-        // C VDD^2 and the two outputs share what is left
+        // 49.8 fJ from the supplies and 0.1 fJ of leakage. The rising output's load takes
+        // C VDD^2, and the two outputs share what is left.
         let rise_then_fall = internal_share(
             49.8 * FEMTO,
             0.1 * FEMTO,
@@ -64,6 +70,7 @@ mod tests {
             (rise_then_fall - (49.7 - 32.4) / 2.0 * FEMTO).abs() < 1e-21,
             "{rise_then_fall:e}"
         );
+        // edges in the other order
         let fall_then_rise = internal_share(
             49.8 * FEMTO,
             0.1 * FEMTO,

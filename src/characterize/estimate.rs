@@ -10,7 +10,7 @@ use crate::model::Table;
 // Estimates between measured points
 pub const ESTIMATE_SHARE: f64 = 0.95;
 
-/// Expected output edge (rail to rail) and window end of a run, in seconds.
+/// Rail-to-rail edge and window, in seconds
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub(crate) struct Estimate {
     pub edge: f64,
@@ -35,13 +35,16 @@ impl Sampled {
     }
 }
 
-/// Bilinear estimate at a point from the four corners of the grid cell that holds it,
-/// given as [low slew and low load, low slew and high load, high slew and low load, high
-/// both]. A point on a grid line has the same index value twice. The edge is taken a share
-/// below the interpolated one, so that the step errs fine.
+/// Bilinear estimate from the four corners of the grid cell that holds the point, in the
+/// order low slew and low load, low slew and high load, high slew and low load, high both.
+/// A point on a grid line has the same index value twice. We take the edge a share below
+/// the interpolated one so that the step errs fine.
 pub(crate) fn between(slews: (f64, f64), loads: (f64, f64), corners: [Estimate; 4], slew: f64, load: f64) -> Estimate {
+    // axes of the grid cell
     let axis = |(low, high): (f64, f64)| if high > low { vec![low, high] } else { vec![low] };
     let (index_1, index_2) = (axis(slews), axis(loads));
+
+    // each quantity over the corners
     let blend = |pick: fn(&Estimate) -> f64| {
         let values = (0..index_1.len())
             .map(|i| (0..index_2.len()).map(|j| pick(&corners[2 * i + j])).collect())
@@ -53,6 +56,7 @@ pub(crate) fn between(slews: (f64, f64), loads: (f64, f64), corners: [Estimate; 
         };
         table.interpolate(slew, load)
     };
+
     Estimate {
         edge: ESTIMATE_SHARE * blend(|e| e.edge),
         window: blend(|e| e.window),
@@ -67,6 +71,7 @@ impl Characterizer<'_> {
         key: &Key,
         lookup: impl Fn(&Key) -> Option<Estimate>,
     ) -> Option<Estimate> {
+        // corners around the point
         let (s0, s1) = neighbours(slews, key.slew())?;
         let (l0, l1) = neighbours(loads, key.load())?;
         let corners = [
@@ -92,7 +97,7 @@ mod tests {
 
     #[test]
     fn between_is_bilinear_off_the_grid_and_in_the_last_interval() {
-        // corners that all differ: edge 100, 140, 300 and 420 ps, window 1, 2, 3 and 5 ns
+        // corners that all differ
         let corners = [
             estimate(100.0, 1.0),
             estimate(140.0, 2.0),
@@ -111,7 +116,7 @@ mod tests {
         let top = between(slews, loads, corners, 1.5, 0.07);
         assert!((top.edge - ESTIMATE_SHARE * 420e-12).abs() < 1e-21);
         assert!((top.window - 5e-9).abs() < 1e-18);
-        // a point on a grid line has the same slew twice
+        // a point on a grid line
         let on = between((1.5, 1.5), loads, corners, 1.5, 0.045);
         assert!((on.window - 1.5e-9).abs() < 1e-18);
     }

@@ -7,7 +7,7 @@ use crate::error::Result;
 use serde::Serialize;
 use std::collections::{BTreeSet, HashMap};
 
-/// One table entry in Liberty units: ns and pJ.
+/// Table entry in ns and pJ
 #[derive(Debug, Clone, Copy, PartialEq, Serialize)]
 pub struct Sample {
     pub delay: f64,
@@ -22,7 +22,7 @@ pub(crate) struct Sampled {
 }
 
 impl Characterizer<'_> {
-    /// Runs the table points that have no sample yet, under the step and window rules.
+    /// Runs only points without a sample
     pub(crate) fn measure(&mut self, jobs: Vec<(Key, Setting)>, label: &str) -> Result<()> {
         let jobs: Vec<(Key, Setting)> = jobs
             .into_iter()
@@ -35,14 +35,13 @@ impl Characterizer<'_> {
         Ok(())
     }
 
-    /// Pilots that find the edge and window of each point.
+    /// Edge and window of each point
     pub(crate) fn pilots(&mut self, keys: &[Key]) -> Result<HashMap<Key, Estimate>> {
         Ok(self.pilot_rounds(keys)?.into_iter().collect())
     }
 
-    /// The kit's grid of every table, each point estimated between pilots at the smallest
-    /// and the largest slew of its load.
     pub(crate) fn grid(&mut self, tables: &[TablePlan]) -> Result<()> {
+        // pilots at both slew ends
         let mut ends = Vec::new();
         for t in tables {
             let slews = [t.slews[0], *t.slews.last().expect("slews")];
@@ -54,6 +53,8 @@ impl Characterizer<'_> {
                 }
             }
         }
+
+        // every grid point between them
         let pilots = self.pilots(&ends)?;
         let mut jobs = Vec::new();
         for t in tables {
@@ -73,18 +74,20 @@ impl Characterizer<'_> {
         self.measure(jobs, "grid")
     }
 
-    /// Points inside the measured index of their table, each estimated between the corners
-    /// of the grid cell that holds it.
     pub(crate) fn measure_inside(&mut self, tables: &[TablePlan], keys: BTreeSet<Key>, label: &str) -> Result<()> {
         let mut jobs = Vec::new();
         for key in keys {
             if self.samples.contains_key(&key) {
                 continue;
             }
+
+            // table of the point
             let table = tables
                 .iter()
                 .find(|t| t.pin == key.pin && t.states.contains(&key.state) && t.input_edge() == key.input_edge)
                 .expect("every point belongs to a table");
+
+            // slews and loads measured throughout
             let measured = |s: f64, l: f64| self.samples.contains_key(&key.at(s, l));
             let slews: Vec<f64> = table
                 .slews
@@ -98,6 +101,8 @@ impl Characterizer<'_> {
                 .copied()
                 .filter(|&l| slews.iter().all(|&s| measured(s, l)))
                 .collect();
+
+            // estimate from the measured cell
             let estimate = self
                 .estimate_inside(&slews, &loads, &key, |k| self.samples.get(k).map(Sampled::estimate))
                 .ok_or_else(|| {

@@ -5,6 +5,7 @@ use crate::model::{LeakageState, State};
 use crate::spice::Run;
 use std::collections::BTreeMap;
 
+// Gmin and the gmin rule
 pub const GMIN: f64 = 1e-15;
 pub const GMIN_CHECK: f64 = 1e-18;
 pub const GMIN_TOLERANCE: f64 = 0.05;
@@ -19,19 +20,19 @@ pub fn gmin_sensitive(at_gmin: f64, at_check: f64) -> bool {
     (at_gmin - at_check).abs() > limit
 }
 
-/// Input values of a state number, the first input as the most significant bit.
+/// First input is the top bit
 fn input_values(code: usize, count: usize) -> Vec<bool> {
     (0..count).map(|k| code >> (count - 1 - k) & 1 == 1).collect()
 }
 
 impl Characterizer<'_> {
-    /// DC power of every source at each input state, at gmin 1e-15 and again at 1e-18.
+    /// At gmin 1e-15, checked at 1e-18
     pub(crate) fn leakage(&mut self) -> Result<Vec<LeakageState>> {
         self.leakage_runs(true)
     }
 
-    /// The same at gmin 1e-15 alone, for a check that only needs leakage to form internal
-    /// energy the same way in two runs, and reports no leakage figure.
+    /// At gmin 1e-15 alone, for a check that only needs leakage to form internal energy the
+    /// same way in two runs and reports no leakage figure.
     pub(crate) fn leakage_unchecked(&mut self) -> Result<()> {
         self.leakage_runs(false).map(|_| ())
     }
@@ -40,6 +41,8 @@ impl Characterizer<'_> {
         let job = self.job;
         let vdd = job.point.vdd;
         let n = job.cell.inputs.len();
+
+        // power of every source
         let mut terms = vec![
             "v(VPWR)*i(vpwr)".to_string(),
             "v(VPB)*i(vpb)".to_string(),
@@ -47,6 +50,8 @@ impl Characterizer<'_> {
             "v(VNB)*i(vnb)".to_string(),
         ];
         terms.extend(job.cell.inputs.iter().map(|p| format!("v({p})*i(vin_{p})")));
+
+        // runs at each input state
         let mut runs = Vec::new();
         for code in 0..(1usize << n) {
             let levels: Vec<String> = job
@@ -56,6 +61,8 @@ impl Characterizer<'_> {
                 .zip(input_values(code, n))
                 .map(|(p, v)| constant(p, v, vdd))
                 .collect();
+
+            // one run per gmin
             let gmins: &[(&str, f64)] = if check {
                 &[("a", GMIN), ("b", GMIN_CHECK)]
             } else {
@@ -78,9 +85,12 @@ impl Characterizer<'_> {
                 });
             }
         }
+
+        // operating points
         let outcomes = self.run(&runs, "leakage")?;
         self.counts.operating_points += runs.len();
 
+        // each state against the gmin rule
         let per_state = if check { 2 } else { 1 };
         let mut states = Vec::new();
         for code in 0..(1usize << n) {
@@ -104,7 +114,7 @@ impl Characterizer<'_> {
         Ok(states)
     }
 
-    /// Leakage power of the state with the related pin at one level.
+    /// Watts, the related pin at `value`
     pub(crate) fn leakage_of(&self, state: &State, pin: &str, value: bool) -> f64 {
         let values: Vec<bool> = self
             .job
@@ -123,12 +133,12 @@ mod tests {
 
     #[test]
     fn gmin_rule_is_5_percent_or_1_pw() {
-        // 5% of 100 pW is 5 pW
+        // 5 pW around 100 pW
         assert!(!gmin_sensitive(100e-12, 104.9e-12));
         assert!(gmin_sensitive(100e-12, 105.1e-12));
         assert!(!gmin_sensitive(100e-12, 95.1e-12));
         assert!(gmin_sensitive(100e-12, 94.9e-12));
-        // below 20 pW the 1 pW floor rules
+        // 1 pW floor below 20 pW
         assert!(!gmin_sensitive(2.0e-12, 2.9e-12));
         assert!(gmin_sensitive(2.0e-12, 3.1e-12));
         assert!(gmin_sensitive(3.1e-12, 2.0e-12));

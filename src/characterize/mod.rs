@@ -41,10 +41,10 @@ use states::{Key, PinPlan};
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::{Path, PathBuf};
 
-// Newton iterations allowed for an operating point, against ngspice's default of 100.
-// Every run sets it. At gmin 1e-18, mux2_2's leakage with A0 and A1 high and S low at
-// tt_n40C_1v80 fell to gmin and source stepping after 100 iterations, which both failed,
-// and converged directly within 1000 (5.142 pW, against 5.159 pW at gmin 1e-15).
+// We allow 1000 Newton iterations for an operating point in every run, against ngspice's
+// default of 100. At 100, mux2_2 with A0 and A1 high and S low at tt_n40C_1v80 and gmin
+// 1e-18 failed both gmin and source stepping, and at 1000 it converged directly to
+// 5.142 pW (5.159 pW at gmin 1e-15).
 pub const DC_ITERATIONS: usize = 1000;
 
 pub struct Job<'a> {
@@ -58,7 +58,7 @@ pub struct Job<'a> {
 }
 
 impl<'a> Job<'a> {
-    /// A cell point whose netlist is CELL.spice in `netlists`.
+    /// Netlist is CELL.spice in `netlists`
     pub fn new(
         config: &'a Config,
         kit: &'a Kit,
@@ -80,7 +80,7 @@ impl<'a> Job<'a> {
     }
 }
 
-/// Counts of one cell point for the run summary.
+/// Run summary of one cell point
 #[derive(Debug, Default, Clone)]
 pub struct Counts {
     pub transients: usize,
@@ -91,16 +91,16 @@ pub struct Counts {
     pub short_window_reruns: usize,
 }
 
-/// What a cell point gives before it is written: the model, the sidecar's table records
-/// and the digest of the inputs that made them.
+/// A cell point ready to write
 pub struct Characterized {
     pub model: CellModel,
     pub tables: Vec<TableRecord>,
+    /// digest of the model's inputs
     pub inputs: String,
     pub counts: Counts,
 }
 
-/// The deck templates that the characteriser fills, which the library digest covers.
+/// Deck templates under the library digest
 pub const TEMPLATES: [&str; 6] = [
     "cell.sp",
     "timing_run.sp",
@@ -125,8 +125,8 @@ pub struct Characterizer<'a> {
     templates: Templates,
     circuit: Circuit,
     pins: Vec<PinPlan>,
-    /// load of each output while another output's table runs, in farads: the smallest of
-    /// its own index, where the other output's table is slowest
+    /// Load in farads on an output while another output's table runs. We take the smallest
+    /// of its own index, where the other output's table is slowest.
     fixed_loads: BTreeMap<String, f64>,
     still: still::StillPlan,
     samples: HashMap<Key, Sampled>,
@@ -136,6 +136,7 @@ pub struct Characterizer<'a> {
 
 impl<'a> Characterizer<'a> {
     pub fn new(job: &'a Job<'a>, simulator: &'a Simulator) -> Result<Characterizer<'a>> {
+        // templates and threshold check
         let [cell, timing, timing_edge, timing_crossing, leakage, still] = TEMPLATES;
         let templates = Templates {
             cell: Template::load(&job.decks, cell)?,
@@ -147,6 +148,8 @@ impl<'a> Characterizer<'a> {
         };
         ramp::thresholds_hold(&job.kit.header)
             .map_err(|message| Error::Kit(format!("{} at {}: {message}", job.cell.name, job.point.name)))?;
+
+        // ports, circuit and fixed loads
         let ports = subckt_ports(&job.netlist, job.cell)?;
         let pins = states::pin_plans(job.cell)?;
         let circuit = circuit(job, &templates.cell, &ports)?;
@@ -160,12 +163,15 @@ impl<'a> Characterizer<'a> {
                 Ok((o.name.clone(), smallest * 1e-12))
             })
             .collect::<Result<BTreeMap<_, _>>>()?;
+
+        // still states of each input
         let still = job
             .cell
             .inputs
             .iter()
             .map(|pin| still_states(job.cell, pin))
             .collect::<Result<Vec<_>>>()?;
+
         Ok(Characterizer {
             job,
             simulator,
@@ -180,7 +186,7 @@ impl<'a> Characterizer<'a> {
         })
     }
 
-    /// Runs on the cell point's circuit; a failure names the cell, the point and the deck.
+    /// Failures name cell, point and deck
     fn run(&self, runs: &[Run], label: &str) -> Result<Vec<Outcome>> {
         self.simulator
             .run_all(&self.circuit, runs, &format!("{} {label}", self.job.cell.short_name()))
@@ -196,8 +202,7 @@ impl<'a> Characterizer<'a> {
         }
     }
 
-    /// A failure of one run whose output parsed but broke a rule, with the run written
-    /// out as a deck of its own.
+    /// Failure with the run's own deck
     fn failed_run(&self, run: &Run, message: String) -> Error {
         match self.circuit.write_failed(run, "") {
             Ok(deck) => self.failure(format!("{message} (deck {})", deck.display())),
@@ -207,19 +212,27 @@ impl<'a> Characterizer<'a> {
 
     pub fn run_all(mut self) -> Result<Characterized> {
         let job = self.job;
+
+        // leakage states
         let leakage = self.leakage()?;
 
+        // timing tables
         let mut tables = self.tables()?;
         self.grid(&tables)?;
         let centres: BTreeSet<Key> = tables.iter().flat_map(|t| self.centre_keys(t)).collect();
         self.measure_inside(&tables, centres, "centres")?;
         self.grow(&mut tables)?;
 
+        // energy tails
         let tails = self.tails(&tables)?;
+
+        // input capacitance and still power
         let mut inputs = self.capacitance()?;
         for (input, powers) in inputs.iter_mut().zip(self.still_power()?) {
             input.internal_power = powers;
         }
+
+        // cell model
         let (outputs, records) = self.assemble(&tables, &tails)?;
         let model = CellModel {
             name: job.cell.name.clone(),
@@ -241,9 +254,8 @@ impl<'a> Characterizer<'a> {
     }
 }
 
-/// The cell point's circuit. Every source and load starts at a placeholder that each run
-/// sets again.
 fn circuit(job: &Job, template: &Template, ports: &[String]) -> Result<Circuit> {
+    // placeholders that each run sets again
     let sources: Vec<String> = job
         .cell
         .inputs
@@ -256,9 +268,11 @@ fn circuit(job: &Job, template: &Template, ports: &[String]) -> Result<Circuit> 
         .iter()
         .map(|o| format!("cload_{0} {0} 0 1e-15", o.name))
         .collect();
+
+    // template fields
     let mut fields = BTreeMap::new();
     fields.insert("cell", job.cell.name.clone());
-    // A point below the models' range names its mark in the title of every deck.
+    // title carries the cold mark
     fields.insert(
         "point",
         format!("{}{}", job.point.name, job.point.extrapolation_suffix()),
@@ -289,18 +303,17 @@ fn level(value: bool, vdd: f64) -> String {
     if value { number(vdd) } else { number(0.0) }
 }
 
-/// A source held at one level, written as a PWL so that a later run can alter it again.
+/// Written as a PWL so that a later run can alter the source again.
 fn constant(pin: &str, value: bool, vdd: f64) -> String {
     let v = level(value, vdd);
     format!("alter @vin_{pin}[pwl] = [ 0 {v} 1 {v} ]")
 }
 
-/// The smallest load of an index, whatever its order.
 fn smallest_load(loads: &[f64]) -> Option<f64> {
     loads.iter().copied().min_by(f64::total_cmp)
 }
 
-/// The mean of a list, or none where the list is empty or the mean is not a finite number.
+/// None when empty or not finite
 fn mean(values: &[f64]) -> Option<f64> {
     if values.is_empty() {
         return None;
@@ -315,9 +328,9 @@ mod tests {
     use super::*;
     use crate::model::Edge;
 
-    /// Design review R19: a21oi_1 A1 falling at tt_n40C_1v20 into 0.5 fF gives 502.6 ps at
-    /// ngspice's default gmin, and 528.8 ps after a leakage run has left gmin at 1e-18. The
-    /// run must give the same output alone and after such a run in the same process.
+    /// Case R19 of the Design review. a21oi_1 A1 falling at tt_n40C_1v20 into 0.5 fF gives
+    /// 502.6 ps at ngspice's default gmin, and 528.8 ps after a leakage run has left gmin at
+    /// 1e-18. The run must give the same output alone and after such a run in the same process.
     #[test]
     fn a_run_gives_the_same_output_alone_and_after_a_leakage_run() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
@@ -328,6 +341,7 @@ mod tests {
         let scratch = root.join("target/tmp/independence");
         let _ = std::fs::remove_dir_all(&scratch);
 
+        // alone, then after a leakage run
         let mut outputs = Vec::new();
         for group in ["alone", "grouped"] {
             let folder = scratch.join(group);
@@ -354,6 +368,8 @@ mod tests {
                 stop: 3e-9,
             };
             let timing = characterizer.timing_run(&key, &setting, "a1_fall").unwrap();
+
+            // leakage run first
             let mut runs = Vec::new();
             if group == "grouped" {
                 let mut fields = BTreeMap::new();
@@ -371,6 +387,8 @@ mod tests {
                     cost: 2e9,
                 });
             }
+
+            // run, loading the models once
             runs.push(timing);
             let results = characterizer.run(&runs, group).unwrap();
             assert_eq!(
@@ -379,6 +397,8 @@ mod tests {
             );
             outputs.push(results.last().unwrap().clone());
         }
+
+        // same output, near 502.6 ps
         assert_eq!(outputs[0], outputs[1]);
         let delay_ps = outputs[0].1[0] * 1e12;
         assert!((delay_ps - 502.6).abs() < 2.0, "A1 fall delay {delay_ps} ps");
@@ -447,7 +467,7 @@ mod tests {
         assert_eq!(smallest_load(&[]), None);
     }
 
-    /// Runs `check` on a characteriser of one cell point, in a scratch folder of its own.
+    /// Characteriser in its own scratch folder
     fn with_characterizer(
         point: &str,
         cell: &str,
@@ -460,8 +480,7 @@ mod tests {
         });
     }
 
-    /// Runs `check` on a characteriser of one cell at tt_025C_1v80 whose kit carries another
-    /// header, in a scratch folder of its own.
+    /// At tt_025C_1v80 under another kit header
     pub(super) fn with_header(
         header: crate::model::Header,
         cell: &str,
@@ -532,7 +551,7 @@ mod tests {
     }
 
     /// At 100 Newton iterations, mux2_2's operating point with A0 and A1 high and S low at
-    /// gmin 1e-18 failed at tt_n40C_1v80: gmin and source stepping both failed, and the
+    /// gmin 1e-18 failed at tt_n40C_1v80. Gmin and source stepping both failed, and the
     /// leakage came out as 879 nW. Every state must now converge and pass the gmin rule.
     #[test]
     fn mux2_2_leakage_converges_at_the_cold_point() {
@@ -550,7 +569,7 @@ mod tests {
         );
     }
 
-    /// fa_1 is left out at tt_n40C_1v80: with A, B and CIN high, the four nodes between
+    /// fa_1 is left out at tt_n40C_1v80. With A, B and CIN high, the four nodes between
     /// its off PMOS stacks keep Newton from converging at gmin 1e-18, and ngspice's
     /// transient fallback prints about 1 uW against 12.24 pW at 1e-15. The cell must fail
     /// with the deck rather than take that value.
@@ -563,8 +582,8 @@ mod tests {
         });
     }
 
-    /// fa_1 with SUM held low: an edge of A with B high and CIN low must switch SUM as
-    /// well as COUT, and a run in which SUM stays still fails the cell with its deck.
+    /// In this fa_1 netlist SUM is held low. An edge of A with B high and CIN low must switch
+    /// SUM as well as COUT, so the run fails the cell with its deck.
     #[test]
     fn an_output_that_should_switch_and_stays_still_fails_with_the_deck() {
         with_characterizer(
@@ -594,8 +613,8 @@ mod tests {
                         .unwrap_or_else(|| panic!("no deck in: {error}"));
                     assert!(Path::new(deck).exists(), "{error}");
                     assert!(error.contains("sky130_fd_sc_hd__fa_1"), "{error}");
-                    // SUM should fall to where it is held, so its measures find no crossing; a
-                    // SUM that should rise never crosses, and the pilots run out of tries
+                    // SUM should fall to where it is held, so its measures find no crossing. A
+                    // SUM that should rise never crosses, and the pilots run out of tries.
                     let reason = match input_edge {
                         Edge::Rise => "failed measure",
                         Edge::Fall => "still not crossed",

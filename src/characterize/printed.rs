@@ -3,26 +3,26 @@ use super::states::Key;
 use crate::error::Result;
 use crate::spice::pool::Outcome;
 
-// Values that a switching run prints before its outputs, and for each output
+// Counts of printed values
 pub(crate) const SWITCHED_VALUES: usize = 9;
 pub(crate) const EDGE_VALUES: usize = 3;
 pub(crate) const STILL_VALUES: usize = 2;
 
-/// The edge of one output in a switching run, in seconds and volts.
+/// Output edge in seconds and volts
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub(crate) struct OutputEdge {
     /// time between the two slew thresholds, printed whole so that it keeps its digits
     pub transition: f64,
-    /// time of the last slew threshold crossing
+    /// last slew threshold crossing
     pub last: f64,
     /// voltage at the stop time
     pub settled: f64,
-    /// share of the swing between the slew thresholds of this edge
+    /// swing share between its slew thresholds
     pub span: f64,
 }
 
-/// What a switching run printed, in seconds, volts and coulombs. The first output is the
-/// table's, and the others are every other output that the edge switches.
+/// Values of a switching run in seconds, volts and coulombs. The first output is the
+/// table's, and the others are the other outputs that the edge switches.
 #[derive(Debug, Clone, PartialEq)]
 pub(crate) struct Measured {
     pub delay: f64,
@@ -38,9 +38,9 @@ pub(crate) struct Measured {
 }
 
 impl Measured {
-    /// The values of a switching run, with the slew span of each output edge that it
-    /// printed, in the order of the printed edges.
+    /// One span per printed output edge
     pub fn from_values(v: &[f64], spans: &[f64]) -> std::result::Result<Measured, String> {
+        // one edge for each span
         if v.len() != SWITCHED_VALUES + EDGE_VALUES * spans.len() {
             return Err(format!(
                 "the run printed {} values where {} output edges give {}",
@@ -49,6 +49,8 @@ impl Measured {
                 SWITCHED_VALUES + EDGE_VALUES * spans.len()
             ));
         }
+
+        // values in printed order
         Ok(Measured {
             delay: v[0],
             window: v[1],
@@ -72,7 +74,6 @@ impl Measured {
         })
     }
 
-    /// The table output's edge.
     pub fn table_edge(&self) -> &OutputEdge {
         &self.outputs[0]
     }
@@ -81,30 +82,30 @@ impl Measured {
 #[derive(Debug, Clone, PartialEq)]
 pub(crate) enum Printed {
     Switched(Measured),
-    /// an output had not passed its last slew threshold by the stop time; the run also
-    /// prints each output's voltage, which only the deck's reader needs
+    /// An output had not passed its last slew threshold by the stop time. The run also
+    /// prints each output's voltage, which only a reader of the deck needs.
     Still {
         end_time: f64,
         points: f64,
     },
 }
 
-/// Rail-to-rail time of one output edge: its threshold-to-threshold time over its span.
 pub(crate) fn rail_to_rail(edge: &OutputEdge) -> f64 {
     edge.transition.abs() / edge.span
 }
 
-/// The shortest rail-to-rail edge over the outputs that switch, which sets the step.
+/// The shortest edge sets the step
 pub(crate) fn shortest_edge(measured: &Measured) -> f64 {
     measured.outputs.iter().map(rail_to_rail).fold(f64::INFINITY, f64::min)
 }
 
 impl Characterizer<'_> {
-    /// What a point's run printed. Each output edge takes the slew span of its own edge.
+    /// Each edge with its own span
     pub(crate) fn printed(&mut self, key: &Key, outcome: &Outcome) -> Result<Printed> {
         let (which, values) = outcome;
         self.counts.transients += 1;
         if *which == 0 {
+            // a switching run
             let header = &self.job.kit.header;
             let spans: Vec<f64> = self
                 .switching(key)
@@ -116,6 +117,7 @@ impl Characterizer<'_> {
             self.counts.time_points += measured.points as usize;
             Ok(Printed::Switched(measured))
         } else {
+            // still short of its threshold
             self.counts.time_points += values[1] as usize;
             Ok(Printed::Still {
                 end_time: values[0],

@@ -5,7 +5,7 @@ use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// What made a per-cell library, beyond the digests that the sidecar checks.
+/// Record beyond the sidecar's digests
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Provenance {
@@ -14,21 +14,25 @@ pub struct Provenance {
     pub models_blake3: String,
     pub netlist: String,
     pub netlist_blake3: String,
-    /// the last commit that changed the library's inputs
+    /// last commit changing the inputs
     pub commit: String,
     pub command: String,
 }
 
 impl Provenance {
     pub fn gather(job: &Job, simulator: &Simulator, command: &[String]) -> crate::error::Result<Provenance> {
+        // netlist text for its digest
         let netlist = std::fs::read_to_string(&job.netlist).map_err(|source| crate::error::Error::Io {
             path: job.netlist.clone(),
             source,
         })?;
+
+        // files whose last commit we record
         let mut inputs: Vec<PathBuf> = digest::sources().iter().map(PathBuf::from).collect();
         inputs.extend(TEMPLATES.iter().map(|name| job.decks.join(name)));
         inputs.push(job.config.folder.clone());
         inputs.push(job.netlist.clone());
+
         Ok(Provenance {
             ngspice: simulator.version.trim_start_matches(['*', ' ']).to_string(),
             models: under_pdk_root(&job.config.kit.models, std::env::var("PDK_ROOT").ok().as_deref()),
@@ -40,7 +44,7 @@ impl Provenance {
         })
     }
 
-    /// Lines for the Liberty header comment, one fact a line.
+    /// One fact a header line
     pub fn comment_lines(&self) -> Vec<String> {
         vec![
             format!("ngspice: {}", self.ngspice),
@@ -52,7 +56,7 @@ impl Provenance {
     }
 }
 
-/// A path under the kit's root written with `$PDK_ROOT`, so that the record reads the same
+/// Writes a path under the kit's root with `$PDK_ROOT`, so that the record reads the same
 /// wherever the kit is installed.
 fn under_pdk_root(path: &Path, pdk_root: Option<&str>) -> String {
     match pdk_root.and_then(|root| path.strip_prefix(root).ok()) {
@@ -61,7 +65,7 @@ fn under_pdk_root(path: &Path, pdk_root: Option<&str>) -> String {
     }
 }
 
-// Arguments with blanks or quotes are quoted for a POSIX shell.
+/// Words quoted for a POSIX shell
 fn command_line(arguments: &[String]) -> String {
     arguments
         .iter()
@@ -80,10 +84,11 @@ fn command_line(arguments: &[String]) -> String {
         .join(" ")
 }
 
-/// The last commit that changed any of the inputs, marked where the work tree has changes
-/// to them since. We take the inputs' commit rather than the head, so that a later commit
-/// that leaves the inputs alone makes the same sidecar.
+/// The last commit that changed any of the inputs, marked where the work tree has changed
+/// them since. We take the inputs' commit rather than the head so that a later commit that
+/// leaves the inputs alone makes the same sidecar.
 fn inputs_commit(work_tree: &Path, inputs: &[PathBuf]) -> String {
+    // git on the inputs alone
     let git = |arguments: &[&str]| -> Option<String> {
         let output = Command::new("git")
             .args(arguments)
@@ -97,6 +102,8 @@ fn inputs_commit(work_tree: &Path, inputs: &[PathBuf]) -> String {
             .success()
             .then(|| String::from_utf8_lossy(&output.stdout).trim().to_string())
     };
+
+    // last commit, then local changes
     let Some(commit) = git(&["log", "-1", "--format=%H"]).filter(|c| !c.is_empty()) else {
         return "none, not in a git work tree with history".to_string();
     };
@@ -166,7 +173,7 @@ mod tests {
         // no repository
         assert!(inputs_commit(&folder, &inputs).starts_with("none"));
 
-        // a commit of the input, then one of another file
+        // input commit, then another file
         git(&folder, &["init", "-q"]);
         std::fs::write(folder.join("cell.spice"), "* first\n").unwrap();
         git(&folder, &["add", "cell.spice"]);

@@ -1,20 +1,18 @@
 use crate::model::{Edge, Header};
 use crate::spice::deck::number;
 
-// Input ramp, cut into segments whose corners are breakpoints for ngspice
+// Input ramp start and segments
 pub const START_S: f64 = 10e-12;
 pub const RAMP_SEGMENTS: usize = 16;
 
-/// Rail-to-rail time of a straight ramp of one edge whose threshold-to-threshold time is
-/// the slew.
+/// Rail-to-rail seconds of a slew
 pub fn ramp(header: &Header, edge: Edge, slew_ns: f64) -> f64 {
     slew_ns * 1e-9 * header.slew_derate_from_library / header.slew_span(edge)
 }
 
-/// Every delay threshold must lie inside the swing, and every upper slew threshold above
-/// its lower one.
 pub fn thresholds_hold(header: &Header) -> std::result::Result<(), String> {
     for edge in [Edge::Rise, Edge::Fall] {
+        // slew thresholds of the edge
         let (lower, upper) = match edge {
             Edge::Rise => (
                 header.slew_lower_threshold_pct_rise,
@@ -25,6 +23,8 @@ pub fn thresholds_hold(header: &Header) -> std::result::Result<(), String> {
                 header.slew_upper_threshold_pct_fall,
             ),
         };
+
+        // every level inside the swing
         let levels = [
             ("input threshold", header.input_threshold(edge)),
             ("output threshold", header.output_threshold(edge)),
@@ -39,6 +39,8 @@ pub fn thresholds_hold(header: &Header) -> std::result::Result<(), String> {
                 ));
             }
         }
+
+        // a span between the slew levels
         if upper <= lower {
             return Err(format!(
                 "the kit's {} slew thresholds run from {lower}% to {upper}%, with no span between them",
@@ -49,8 +51,7 @@ pub fn thresholds_hold(header: &Header) -> std::result::Result<(), String> {
     Ok(())
 }
 
-/// PWL corners of a straight ramp from one rail to the other that starts at 10 ps. The
-/// corners inside the ramp are breakpoints, so that a slow ramp gets time points along
+/// Each corner inside the ramp is a breakpoint, so that a slow ramp gets time points along
 /// its length while the maximum step follows the output edge.
 pub fn ramp_points(from: f64, to: f64, ramp: f64) -> String {
     let mut points = vec![(0.0, from)];
@@ -85,7 +86,7 @@ mod tests {
         let values: Vec<f64> = text.split_whitespace().map(|w| w.parse().unwrap()).collect();
         assert_eq!(values.len(), 2 * (RAMP_SEGMENTS + 2));
         assert_eq!(&values[..4], &[0.0, 1.8, START_S, 1.8]);
-        // the middle corner is at half the swing, half way through the ramp
+        // the middle corner at half way
         let middle = 2 * (1 + RAMP_SEGMENTS / 2);
         assert!((values[middle] - (START_S + 80e-12)).abs() < 1e-18);
         assert!((values[middle + 1] - 0.9).abs() < 1e-12);

@@ -11,8 +11,7 @@ use crate::spice::deck::number;
 use std::collections::BTreeMap;
 
 impl Characterizer<'_> {
-    /// Every output that the edge of a point switches, with its edge, the table's output
-    /// first.
+    /// The table's output first
     pub(crate) fn switching(&self, key: &Key) -> Vec<(String, Edge)> {
         let (_, output, sense) = self.state_of(key);
         let mut outputs = vec![(output.clone(), sense.across(key.input_edge))];
@@ -22,8 +21,8 @@ impl Characterizer<'_> {
         outputs
     }
 
-    /// Load of an output in a point's run, in farads: the table's load on the table's
-    /// output, and the fixed load on every other output.
+    /// In farads, the table's load on the table's output and the fixed load on every other
+    /// output.
     pub(crate) fn load_of(&self, key: &Key, output: &str) -> f64 {
         if output == self.state_of(key).1 {
             key.load() * 1e-12
@@ -51,6 +50,8 @@ impl Characterizer<'_> {
         let job = self.job;
         let header = &job.kit.header;
         let vdd = job.point.vdd;
+
+        // time point limit
         if setting.points() > MAX_TIME_POINTS {
             return Err(self.failure(format!(
                 "{}: a stop of {:e} s at a step of {:e} s needs more than {MAX_TIME_POINTS} time points",
@@ -59,6 +60,8 @@ impl Characterizer<'_> {
                 setting.step
             )));
         }
+
+        // side levels, ramp and loads
         let plan = &self.pins[key.pin];
         let (side, output, _) = self.state_of(key);
         let switching = self.switching(key);
@@ -82,6 +85,8 @@ impl Characterizer<'_> {
         for (name, edge) in &switching {
             let (first, last) = header.slew_levels(*edge);
             let vector = name.to_lowercase();
+
+            // crossing check
             let mut fields = BTreeMap::new();
             fields.insert("name", vector.clone());
             fields.insert("output", name.clone());
@@ -95,6 +100,8 @@ impl Characterizer<'_> {
                 .to_string(),
             );
             crossings.push(self.templates.timing_crossing.fill(&fields)?);
+
+            // edge measures
             fields.remove("short_of");
             fields.insert("first_level", number(vdd * first / 100.0));
             fields.insert("output_edge", edge.name().to_string());
@@ -105,6 +112,7 @@ impl Characterizer<'_> {
             settled_values.push(format!("$&settled_{vector}"));
         }
 
+        // run fields
         let output_edge = switching[0].1;
         let ramp = ramp(header, key.input_edge, key.slew());
         let mut fields = BTreeMap::new();
@@ -155,8 +163,9 @@ mod tests {
             "inv_1",
             "unequal_thresholds",
             |characterizer, kit| {
-                // input edge, its delay level and ramp end; output edge, its delay level, first and
-                // last slew levels and span, at 1.8 V and a slew of 100 ps
+                // Each case gives the input edge with its delay level and ramp end, then the output
+                // edge with its delay level, first and last slew levels and span, at 1.8 V and a
+                // 100 ps slew.
                 let cases = [
                     (
                         Edge::Rise,
@@ -191,6 +200,8 @@ mod tests {
                         characterizer.ramp_end(&key),
                         START_S + ramp(&kit.header, input_edge, 0.1)
                     );
+
+                    // levels in the deck text
                     let setting = Setting {
                         step: 1e-12,
                         stop: 2e-9,
@@ -218,7 +229,7 @@ mod tests {
                     let corners: Vec<&str> = alter.trim_end_matches(" ]").split_whitespace().collect();
                     assert_eq!(corners[corners.len() - 2], ramp_end, "{alter}");
 
-                    // the printed output edge takes the span of its own edge
+                    // printed edge with its own span
                     let mut values = vec![1e-10, 6e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 2e-9, 500.0];
                     values.extend([8e-11, 3e-10, 0.0]);
                     let Printed::Switched(m) = characterizer.printed(&key, &(0, values)).unwrap() else {

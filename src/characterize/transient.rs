@@ -5,17 +5,19 @@ use std::collections::BTreeMap;
 pub const TRANSIENT_GMIN: f64 = 1e-12;
 pub const INTEGRATION: &str = "gear";
 
-// ngspice's truncation error control, tighter than its defaults (reltol 1e-3, trtol 7).
+// We tighten ngspice's truncation error control from its defaults (reltol 1e-3, trtol 7).
 // At the defaults, a two-stage cell's fast inner edge under a slow output edge left a
 // 1.4 ns delay scattered by 2 ps and a 15 fJ energy by 1 fJ between a step and its half.
 pub const TRANSIENT_RELTOL: f64 = 1e-4;
 pub const TRANSIENT_TRTOL: f64 = 1.0;
+
+// Time points of one run
 pub const MAX_TIME_POINTS: f64 = 400_000.0;
 
 // ngspice's echo keeps six digits, so a printed time may sit this share below the stop
 pub const PRINTED_PRECISION: f64 = 1e-5;
 
-/// Maximum time step and stop time of one transient, in seconds.
+/// Maximum step and stop, in seconds
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub(crate) struct Setting {
     pub step: f64,
@@ -28,8 +30,8 @@ impl Setting {
     }
 }
 
-/// The options, step and stop that every transient run sets, so that none depends on
-/// what ran before it in the same ngspice process.
+/// Every transient run sets all of these, so that none depends on what ran before it in
+/// the same ngspice process.
 pub(crate) fn transient_fields(fields: &mut BTreeMap<&str, String>, setting: &Setting) {
     fields.insert("gmin", format!("{TRANSIENT_GMIN:e}"));
     fields.insert("method", INTEGRATION.to_string());
@@ -40,8 +42,7 @@ pub(crate) fn transient_fields(fields: &mut BTreeMap<&str, String>, setting: &Se
     fields.insert("stop", number(setting.stop));
 }
 
-/// Why a transient that ended at `end_time` stopped before its stop time, if it did. The
-/// printed time may sit within the printed precision below the stop.
+/// A printed end time within the printed precision below the stop counts as reaching it.
 pub(crate) fn stopped_early(end_time: f64, setting: &Setting) -> Option<String> {
     (end_time < setting.stop * (1.0 - PRINTED_PRECISION)).then(|| {
         format!(

@@ -1,11 +1,11 @@
 use crate::error::{Error, Result, read_text, write_text};
 use std::path::{Path, PathBuf};
 
-/// Content-addressed store of the tagged output lines of ngspice runs, one entry a run.
+/// Tagged lines, one entry a run
 #[derive(Debug, Clone)]
 pub struct Cache {
     pub dir: PathBuf,
-    /// digest of the model tree and the ngspice version line
+    /// model tree and ngspice version digest
     pub environment: String,
 }
 
@@ -20,16 +20,21 @@ impl Cache {
     /// A run's output follows from its circuit and its own commands alone, since every run
     /// sets each option, source and load that it depends on.
     pub fn key(&self, circuit: &str, run: &str, includes: &[PathBuf]) -> Result<String> {
+        // circuit and run text
         let mut hasher = blake3::Hasher::new();
         hasher.update(b"circuit\0");
         hasher.update(circuit.as_bytes());
         hasher.update(b"\0run\0");
         hasher.update(run.as_bytes());
+
+        // included netlists
         for path in includes {
             let text = read_text(path)?;
             hasher.update(b"\0include\0");
             hasher.update(text.as_bytes());
         }
+
+        // models and ngspice version
         hasher.update(b"\0environment\0");
         hasher.update(self.environment.as_bytes());
         Ok(hasher.finalize().to_hex().to_string())
@@ -59,6 +64,7 @@ impl Cache {
 /// `.lib FILE SECTION`, in every section, by path and content. The combined sky130 models
 /// reach files outside their own folder, such as the special devices in libs.ref.
 pub fn model_digest(models: &Path) -> Result<String> {
+    // every file that the models reach
     let mut seen = std::collections::BTreeMap::new();
     let mut stack = vec![canonical(models)?];
     while let Some(path) = stack.pop() {
@@ -70,6 +76,8 @@ pub fn model_digest(models: &Path) -> Result<String> {
             source,
         })?;
         let folder = path.parent().map(Path::to_path_buf).unwrap_or_default();
+
+        // files named by .include or .lib
         for line in String::from_utf8_lossy(&bytes).lines() {
             let words: Vec<&str> = line.split_whitespace().collect();
             let reaches = match words.as_slice() {
@@ -88,6 +96,8 @@ pub fn model_digest(models: &Path) -> Result<String> {
         }
         seen.insert(path, bytes);
     }
+
+    // path and content of each
     let mut hasher = blake3::Hasher::new();
     for (path, bytes) in &seen {
         hasher.update(path.to_string_lossy().as_bytes());
@@ -132,7 +142,7 @@ mod tests {
             k1,
             cache.key("circuit", "run ", std::slice::from_ref(&netlist)).unwrap()
         );
-        // the boundary between circuit and run is part of the key
+        // the circuit and run boundary counts
         assert_ne!(k1, cache.key("circuitr", "un", std::slice::from_ref(&netlist)).unwrap());
         std::fs::write(&netlist, ".subckt a\nc1 a 0 1f\n.ends\n").unwrap();
         assert_ne!(k1, cache.key("circuit", "run", std::slice::from_ref(&netlist)).unwrap());
@@ -171,7 +181,7 @@ mod tests {
         let first = model_digest(&models).unwrap();
         assert_eq!(first, model_digest(&models).unwrap());
 
-        // a file outside the model folder, reached two levels down
+        // a file outside the model folder
         std::fs::write(dir.join("ref/special.spice"), ".model b nmos\n").unwrap();
         let second = model_digest(&models).unwrap();
         assert_ne!(first, second);
@@ -179,7 +189,7 @@ mod tests {
         std::fs::write(dir.join("combined/other.lib"), "* changed\n").unwrap();
         assert_ne!(second, model_digest(&models).unwrap());
 
-        // a file that the models name but that is missing
+        // a named file that is missing
         std::fs::remove_file(dir.join("combined/other.lib")).unwrap();
         assert!(model_digest(&models).is_err());
     }

@@ -2,7 +2,7 @@ use crate::error::{Error, Result, read_text, write_text};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-/// A deck template from `decks/`, with `{name}` fields.
+/// Template with `{name}` fields
 #[derive(Debug, Clone)]
 pub struct Template {
     pub path: PathBuf,
@@ -29,6 +29,8 @@ impl Template {
         let mut out = String::with_capacity(self.text.len() + 256);
         let mut used = std::collections::BTreeSet::new();
         let mut rest = self.text.as_str();
+
+        // each field in turn
         while let Some(open) = rest.find('{') {
             out.push_str(&rest[..open]);
             let after = &rest[open + 1..];
@@ -46,6 +48,8 @@ impl Template {
             rest = &after[close + 1..];
         }
         out.push_str(rest);
+
+        // every given field used
         for name in fields.keys() {
             if !used.contains(*name) {
                 return Err(Error::Parse {
@@ -58,8 +62,7 @@ impl Template {
     }
 }
 
-/// The circuit of one cell point: models, netlist, temperature, supplies, sources and loads.
-/// A session sources it once and then takes its runs one at a time.
+/// A session sources the circuit once and then takes its runs one at a time.
 #[derive(Debug, Clone)]
 pub struct Circuit {
     pub path: PathBuf,
@@ -68,20 +71,19 @@ pub struct Circuit {
     pub includes: Vec<PathBuf>,
 }
 
-/// One analysis and its measures, as control commands for a session that holds the circuit.
+/// Control commands of one analysis
 #[derive(Debug, Clone)]
 pub struct Run {
     pub tag: String,
     pub text: String,
-    /// the tagged lines that the run may print, each with its count of numbers; it prints one
+    /// tagged lines that the run may print with their counts of numbers, of which it prints one
     pub outcomes: Vec<(String, usize)>,
     /// estimated time points, which orders the runs of a phase longest first
     pub cost: f64,
 }
 
 impl Circuit {
-    /// Writes a failed run as a deck of its own in `failed/` beside the circuit, with what
-    /// ngspice printed for it, and returns the deck's path.
+    /// Into `failed/` beside the circuit
     pub fn write_failed(&self, run: &Run, printed: &str) -> Result<PathBuf> {
         let folder = self
             .path
@@ -94,8 +96,7 @@ impl Circuit {
         Ok(deck)
     }
 
-    /// The first line of the circuit, a comment that names the cell and the point, which
-    /// heads every file that a run of the circuit writes.
+    /// A comment naming the cell and the point, which heads every file that a run writes.
     pub fn title(&self) -> &str {
         self.text.lines().next().unwrap_or_default()
     }

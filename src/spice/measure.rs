@@ -1,7 +1,7 @@
 pub const TAG: &str = "UXTC";
 
-/// Reads the tagged `echo` lines of one run, which prints exactly one of its outcomes:
-/// a tag with its count of finite numbers. Returns the outcome's position and values.
+/// A run prints exactly one of its outcomes, a tag with its count of finite numbers. We
+/// return the outcome's position and values.
 pub fn parse(text: &str, outcomes: &[(String, usize)]) -> Result<(usize, Vec<f64>), String> {
     let mut found: Option<(usize, Vec<f64>)> = None;
     for (number, line) in text.lines().enumerate() {
@@ -9,6 +9,7 @@ pub fn parse(text: &str, outcomes: &[(String, usize)]) -> Result<(usize, Vec<f64
         if words.next() != Some(TAG) {
             continue;
         }
+        // tag among the outcomes
         let tag = words
             .next()
             .ok_or_else(|| format!("line {}: tagged line without a name", number + 1))?;
@@ -18,6 +19,8 @@ pub fn parse(text: &str, outcomes: &[(String, usize)]) -> Result<(usize, Vec<f64
             .find(|(_, (t, _))| t == tag)
             .map(|(k, (_, n))| (k, *n))
             .ok_or_else(|| format!("line {}: unexpected tag {tag}", number + 1))?;
+
+        // as many finite numbers as expected
         let values: Vec<f64> = words
             .map(|w| {
                 w.parse::<f64>()
@@ -33,18 +36,22 @@ pub fn parse(text: &str, outcomes: &[(String, usize)]) -> Result<(usize, Vec<f64
                 values.len()
             ));
         }
+
+        // one outcome only
         if found.is_some() {
             return Err(format!("line {}: a second outcome {tag}", number + 1));
         }
         found = Some((position, values));
     }
+
+    // and at least one
     found.ok_or_else(|| {
         let names: Vec<&str> = outcomes.iter().map(|(t, _)| t.as_str()).collect();
         format!("no values printed for {}", names.join(" or "))
     })
 }
 
-/// The tagged lines alone, which is what the cache keeps.
+/// What the cache keeps
 pub fn tagged_lines(text: &str) -> String {
     let mut out = String::new();
     for line in text.lines() {
@@ -57,15 +64,15 @@ pub fn tagged_lines(text: &str) -> String {
 }
 
 /// The warning that ngspice prints when neither gmin nor source stepping found an operating
-/// point. It then falls back on a transient to find one, whose result we never take: at
-/// 1.20 V and -40 C it gave -9.5 nW of leakage for a cell that leaks 7.5 fW.
+/// point. It then falls back on a transient, whose result we never take. At 1.20 V and
+/// -40 C that gave -9.5 nW of leakage for a cell that leaks 7.5 fW.
 pub fn unconverged(text: &str) -> Option<&str> {
     text.lines()
         .map(str::trim)
         .find(|l| l.contains("source stepping failed") || l.contains("Transient op started"))
 }
 
-/// The first error lines of an ngspice log, for a failure message.
+/// First four, for failure messages
 pub fn error_lines(text: &str) -> String {
     text.lines()
         .filter(|l| l.contains("Error") || l.contains("error:") || l.contains("failed"))
