@@ -43,8 +43,8 @@ use std::path::{Path, PathBuf};
 
 // We allow 1000 Newton iterations for an operating point in every run, against ngspice's
 // default of 100. At 100, mux2_2 with A0 and A1 high and S low at tt_n40C_1v80 and gmin
-// 1e-18 failed both gmin and source stepping, and at 1000 it converged directly to
-// 5.142 pW (5.159 pW at gmin 1e-15).
+// 1e-18 does not converge, as gmin and source stepping both fail, and at 1000 it does
+// (mux2_2_leakage_converges_at_the_cold_point, run once with 100).
 pub const DC_ITERATIONS: usize = 1000;
 
 pub struct Job<'a> {
@@ -551,8 +551,8 @@ mod tests {
     }
 
     /// At 100 Newton iterations, mux2_2's operating point with A0 and A1 high and S low at
-    /// gmin 1e-18 failed at tt_n40C_1v80. Gmin and source stepping both failed, and the
-    /// leakage came out as 879 nW. Every state must now converge and pass the gmin rule.
+    /// gmin 1e-18 does not converge at tt_n40C_1v80, as gmin and source stepping both fail.
+    /// At 1000 every state must converge and pass the gmin rule.
     #[test]
     fn mux2_2_leakage_converges_at_the_cold_point() {
         with_characterizer(
@@ -563,7 +563,7 @@ mod tests {
             |characterizer| {
                 let states = characterizer.leakage().unwrap();
                 let state = states.iter().find(|s| s.when == "A0&A1&!S").unwrap();
-                // nW: about 5.14 pW
+                // nW, between 4 and 7 pW
                 assert!(state.value > 0.004 && state.value < 0.007, "{}", state.value);
             },
         );

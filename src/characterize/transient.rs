@@ -5,9 +5,9 @@ use std::collections::BTreeMap;
 pub const TRANSIENT_GMIN: f64 = 1e-12;
 pub const INTEGRATION: &str = "gear";
 
-// We tighten ngspice's truncation error control from its defaults (reltol 1e-3, trtol 7).
-// At the defaults, a two-stage cell's fast inner edge under a slow output edge left a
-// 1.4 ns delay scattered by 2 ps and a 15 fJ energy by 1 fJ between a step and its half.
+// We tighten ngspice's truncation error control from its defaults (reltol 1e-3, trtol 7),
+// so that a two-stage cell's fast inner edge under a slow output edge is resolved. The
+// step check of make test holds delay and energy between a step and its half.
 pub const TRANSIENT_RELTOL: f64 = 1e-4;
 pub const TRANSIENT_TRTOL: f64 = 1.0;
 
