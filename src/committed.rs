@@ -327,9 +327,15 @@ mod tests {
 
     #[test]
     fn only_a_file_under_liberty_point_is_committed() {
-        assert!(committed_file(Path::new("liberty/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib")));
-        assert!(committed_file(Path::new("/work/uxtc/liberty/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib")));
-        assert!(!committed_file(Path::new("build/lib/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib")));
+        assert!(committed_file(Path::new(
+            "liberty/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib"
+        )));
+        assert!(committed_file(Path::new(
+            "/work/uxtc/liberty/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib"
+        )));
+        assert!(!committed_file(Path::new(
+            "build/lib/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib"
+        )));
         assert!(!committed_file(Path::new("liberty/sky130_fd_sc_hd__inv_1.lib")));
         assert!(!committed_file(Path::new("sky130_fd_sc_hd__inv_1.lib")));
     }

@@ -37,7 +37,7 @@ impl Provenance {
             ngspice: version_line(&simulator.version),
             models: under_pdk_root(&job.config.kit.models, std::env::var("PDK_ROOT").ok().as_deref()),
             models_blake3: simulator.model_digest.clone(),
-            netlist: job.netlist.display().to_string(),
+            netlist: below_work_tree(&job.netlist).display().to_string(),
             netlist_blake3: digest::text(&netlist),
             commit: inputs_commit(Path::new("."), &inputs),
             command: command_line(command),
@@ -70,6 +70,15 @@ fn under_pdk_root(path: &Path, pdk_root: Option<&str>) -> String {
     }
 }
 
+/// A path inside the current folder, given relative to it, so that clones in other
+/// folders record the same netlist.
+fn below_work_tree(path: &Path) -> PathBuf {
+    std::env::current_dir()
+        .ok()
+        .and_then(|here| path.strip_prefix(here).ok().map(Path::to_path_buf))
+        .unwrap_or_else(|| path.to_path_buf())
+}
+
 /// Words quoted for a POSIX shell
 fn command_line(arguments: &[String]) -> String {
     arguments
@@ -93,12 +102,12 @@ fn command_line(arguments: &[String]) -> String {
 /// them since. We take the inputs' commit rather than the head so that a later commit that
 /// leaves the inputs alone makes the same sidecar.
 fn inputs_commit(work_tree: &Path, inputs: &[PathBuf]) -> String {
-    // git on the inputs alone
-    let git = |arguments: &[&str]| -> Option<String> {
+    // git in the work tree, read only, whoever owns its files
+    let git = |arguments: &[&str], paths: &[PathBuf]| -> Option<String> {
         let output = Command::new("git")
+            .args(["-c", "safe.directory=*"])
             .args(arguments)
-            .arg("--")
-            .args(inputs)
+            .args(paths)
             .current_dir(work_tree)
             .output()
             .ok()?;
@@ -108,11 +117,24 @@ fn inputs_commit(work_tree: &Path, inputs: &[PathBuf]) -> String {
             .then(|| String::from_utf8_lossy(&output.stdout).trim().to_string())
     };
 
+    // A copy of the project inside another work tree, such as a fault build's, would
+    // otherwise take that tree's history.
+    let root = git(&["rev-parse", "--show-toplevel"], &[]).map(PathBuf::from);
+    let here = work_tree.canonicalize().ok();
+    if root.is_none() || root.and_then(|r| r.canonicalize().ok()) != here {
+        return "none, not at the root of a git work tree".to_string();
+    }
+    if git(&["rev-parse", "--is-shallow-repository"], &[]).as_deref() != Some("false") {
+        return "none, a shallow clone lacks the history".to_string();
+    }
+
     // last commit, then local changes
-    let Some(commit) = git(&["log", "-1", "--format=%H"]).filter(|c| !c.is_empty()) else {
-        return "none, not in a git work tree with history".to_string();
+    let mut inputs_only = vec![PathBuf::from("--")];
+    inputs_only.extend(inputs.iter().cloned());
+    let Some(commit) = git(&["log", "-1", "--format=%H"], &inputs_only).filter(|c| !c.is_empty()) else {
+        return "none, no commit holds the inputs".to_string();
     };
-    match git(&["status", "--porcelain"]) {
+    match git(&["status", "--porcelain"], &inputs_only) {
         Some(changes) if changes.is_empty() => commit,
         Some(_) => format!("{commit} with uncommitted changes to the inputs"),
         None => format!("{commit}, with the work tree's state unknown"),
@@ -195,6 +217,51 @@ mod tests {
             inputs_commit(&folder, &inputs),
             format!("{input_commit} with uncommitted changes to the inputs")
         );
+
+        // the same inputs from a folder inside the work tree
+        let inner = folder.join("copy");
+        std::fs::create_dir_all(&inner).unwrap();
+        std::fs::write(inner.join("cell.spice"), "* copy\n").unwrap();
+        assert_eq!(
+            inputs_commit(&inner, &inputs),
+            "none, not at the root of a git work tree"
+        );
+
+        // a full clone in another folder, as CI makes
+        let full = std::env::temp_dir().join(format!("uxtc_provenance_full_{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&full);
+        git(
+            &folder,
+            &[
+                "clone",
+                "-q",
+                &format!("file://{}", folder.display()),
+                full.to_str().unwrap(),
+            ],
+        );
+        assert_eq!(inputs_commit(&full, &inputs), input_commit);
+        std::fs::remove_dir_all(&full).unwrap();
+
+        // a shallow clone of the repository
+        let shallow = std::env::temp_dir().join(format!("uxtc_provenance_shallow_{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&shallow);
+        git(
+            &folder,
+            &[
+                "clone",
+                "-q",
+                "--depth",
+                "1",
+                &format!("file://{}", folder.display()),
+                shallow.to_str().unwrap(),
+            ],
+        );
+        assert!(
+            inputs_commit(&shallow, &inputs).contains("shallow"),
+            "{}",
+            inputs_commit(&shallow, &inputs)
+        );
+        std::fs::remove_dir_all(&shallow).unwrap();
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }
