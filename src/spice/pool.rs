@@ -1,7 +1,7 @@
 use super::cache::{Cache, model_digest};
 use super::deck::{Circuit, Run};
 use super::measure;
-use super::session::Session;
+use super::session::{NGSPICE, Session};
 use crate::error::{Error, Result, write_text};
 use indicatif::{ProgressBar, ProgressStyle};
 use std::path::{Path, PathBuf};
@@ -41,19 +41,18 @@ pub struct Simulator {
     sessions: Vec<Mutex<Option<Session>>>,
     ticks_per_second: f64,
     pub summary: Summary,
-    pub program: String,
 }
 
-pub fn ngspice_version(program: &str) -> Result<String> {
-    let output = Command::new(program)
+pub fn ngspice_version() -> Result<String> {
+    let output = Command::new(NGSPICE)
         .arg("--version")
         .output()
-        .map_err(|e| Error::Other(format!("cannot start {program}: {e}")))?;
+        .map_err(|e| Error::Other(format!("cannot start {NGSPICE}: {e}")))?;
     let text = String::from_utf8_lossy(&output.stdout);
     text.lines()
         .find(|l| l.contains("ngspice-"))
         .map(|l| l.trim().to_string())
-        .ok_or_else(|| Error::Other(format!("{program} --version printed no version line")))
+        .ok_or_else(|| Error::Other(format!("{NGSPICE} --version printed no version line")))
 }
 
 fn clock_ticks_per_second() -> Result<f64> {
@@ -71,8 +70,7 @@ fn clock_ticks_per_second() -> Result<f64> {
 
 impl Simulator {
     pub fn new(run_root: &Path, cache_dir: &Path, models: &Path, workers: usize) -> Result<Simulator> {
-        let program = std::env::var("UXTC_NGSPICE").unwrap_or_else(|_| "ngspice".to_string());
-        let version = ngspice_version(&program)?;
+        let version = ngspice_version()?;
         let environment = format!("{}\n{}", model_digest(models)?, version);
         let workers = workers.max(1);
         let pool = rayon::ThreadPoolBuilder::new()
@@ -92,7 +90,6 @@ impl Simulator {
             sessions: (0..workers).map(|_| Mutex::new(None)).collect(),
             ticks_per_second: clock_ticks_per_second()?,
             summary: Summary::default(),
-            program,
         })
     }
 
@@ -177,7 +174,7 @@ impl Simulator {
                 source,
             })?;
             self.summary.model_loads.fetch_add(1, Ordering::Relaxed);
-            *slot = Some(Session::start(&self.program, &folder, &path, circuit_key)?);
+            *slot = Some(Session::start(&folder, &path, circuit_key)?);
         }
         let session = slot.as_mut().expect("a session");
         self.summary.runs.fetch_add(1, Ordering::Relaxed);

@@ -4,6 +4,7 @@ use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 
+pub const NGSPICE: &str = "ngspice";
 const END: &str = "UXTC_END";
 
 /// One ngspice process in pipe mode that holds a circuit and takes runs one at a time.
@@ -19,17 +20,17 @@ pub struct Session {
 impl Session {
     /// Starts ngspice in `folder`, whose `.spiceinit` it reads, and sources the circuit.
     /// Standard error joins standard output so that a run's errors stay with its lines.
-    pub fn start(program: &str, folder: &Path, circuit_path: &Path, circuit: &str) -> Result<Session> {
+    pub fn start(folder: &Path, circuit_path: &Path, circuit: &str) -> Result<Session> {
         let mut child = Command::new("sh")
             .arg("-c")
             .arg("exec \"$0\" -p 2>&1")
-            .arg(program)
+            .arg(NGSPICE)
             .current_dir(folder)
             .stdin(Stdio::piped())
             .stdout(Stdio::piped())
             .stderr(Stdio::null())
             .spawn()
-            .map_err(|e| Error::Other(format!("cannot start {program}: {e}")))?;
+            .map_err(|e| Error::Other(format!("cannot start {NGSPICE}: {e}")))?;
         let input = child.stdin.take();
         let output = BufReader::new(child.stdout.take().expect("piped standard output"));
         let mut session = Session {
