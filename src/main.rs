@@ -27,8 +27,10 @@ struct Cli {
 enum Command {
     /// Characterise one cell at one point
     Characterize {
+        /// point name from points.toml
         #[arg(long)]
         point: String,
+        /// cell name from cells.toml, with or without the kit prefix
         #[arg(long)]
         cell: String,
         /// ngspice workers
@@ -37,35 +39,47 @@ enum Command {
         /// accept a point below -40 C, which is a model extrapolation
         #[arg(long)]
         cold_study: bool,
+        /// folder for run folders, the ngspice result cache, decks and the written library
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// folder with the extracted cell netlists
         #[arg(long, default_value = "tests/cases")]
         netlists: PathBuf,
+        /// folder with the deck templates
         #[arg(long, default_value = "decks")]
         decks: PathBuf,
     },
     /// Show that halving the time step at the grid's corners moves no delay or slew by more
     /// than 0.5 ps or 0.1%, and no energy by more than 1% or 0.2 fJ
     StepCheck {
+        /// point name from points.toml
         #[arg(long)]
         point: String,
+        /// cell name from cells.toml, with or without the kit prefix
         #[arg(long)]
         cell: String,
+        /// ngspice workers
         #[arg(short = 'j', long, default_value_t = 2)]
         jobs: usize,
+        /// folder for run folders, the ngspice result cache and decks
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// folder with the extracted cell netlists
         #[arg(long, default_value = "tests/cases")]
         netlists: PathBuf,
+        /// folder with the deck templates
         #[arg(long, default_value = "decks")]
         decks: PathBuf,
     },
     /// Merge per-cell libraries of one point into one library
     Merge {
+        /// point name from points.toml, which every per-cell file must carry
         #[arg(long)]
         point: String,
+        /// merged Liberty file to write, with its sidecar JSON beside it
         #[arg(long)]
         output: PathBuf,
+        /// accept a point below -40 C, which is a model extrapolation
         #[arg(long)]
         cold_study: bool,
         /// per-cell Liberty files, each with its sidecar JSON beside it
@@ -74,8 +88,10 @@ enum Command {
     /// Show that committed per-cell libraries were made by this tree's sources, decks,
     /// configuration and netlists
     CheckInputs {
+        /// folder with the extracted cell netlists
         #[arg(long, default_value = "tests/cases")]
         netlists: PathBuf,
+        /// folder with the deck templates
         #[arg(long, default_value = "decks")]
         decks: PathBuf,
         /// per-cell Liberty files, each with its sidecar JSON beside it
@@ -243,4 +259,26 @@ fn merge(config_dir: &Path, point: &str, cold_study: bool, output: &Path, files:
     let config = Config::load(config_dir)?;
     let point = config.point(point, cold_study)?;
     committed::merge(&config, point, output, files)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use clap::CommandFactory;
+
+    #[test]
+    fn every_option_has_help() {
+        let command = Cli::command();
+        let mut missing = Vec::new();
+        for subcommand in command.get_subcommands() {
+            for argument in subcommand.get_arguments() {
+                let name = argument.get_long().unwrap_or(argument.get_id().as_str());
+                if !["help", "version"].contains(&name) && argument.get_help().is_none() {
+                    missing.push(format!("{} --{name}", subcommand.get_name()));
+                }
+            }
+        }
+        assert!(missing.is_empty(), "no help for {}", missing.join(", "));
+        assert!(command.get_subcommands().count() >= 4);
+    }
 }
