@@ -1,3 +1,4 @@
+use clap::builder::RangedU64ValueParser;
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -34,7 +35,7 @@ enum Command {
         #[arg(long)]
         cell: String,
         /// ngspice workers
-        #[arg(short = 'j', long, default_value_t = 2)]
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
         jobs: usize,
         /// accept a point below -40 C, which is a model extrapolation
         #[arg(long)]
@@ -59,7 +60,7 @@ enum Command {
         #[arg(long)]
         cell: String,
         /// ngspice workers
-        #[arg(short = 'j', long, default_value_t = 2)]
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
         jobs: usize,
         /// folder for run folders, the ngspice result cache and decks
         #[arg(long, default_value = "build")]
@@ -280,5 +281,41 @@ mod tests {
         }
         assert!(missing.is_empty(), "no help for {}", missing.join(", "));
         assert!(command.get_subcommands().count() >= 4);
+    }
+
+    fn parse(words: &[&str]) -> std::result::Result<Cli, clap::Error> {
+        Cli::try_parse_from(std::iter::once("uxtc").chain(words.iter().copied()))
+    }
+
+    fn jobs_of(words: &[&str]) -> usize {
+        match parse(words).unwrap().command {
+            Command::Characterize { jobs, .. } | Command::StepCheck { jobs, .. } => jobs,
+            _ => panic!("no -j in {words:?}"),
+        }
+    }
+
+    #[test]
+    fn workers_start_at_one() {
+        let with_jobs: Vec<String> = Cli::command()
+            .get_subcommands()
+            .filter(|subcommand| subcommand.get_arguments().any(|a| a.get_short() == Some('j')))
+            .map(|subcommand| subcommand.get_name().to_string())
+            .collect();
+        assert_eq!(with_jobs, ["characterize", "step-check"]);
+
+        for subcommand in &with_jobs {
+            let base = [subcommand.as_str(), "--point", "tt_025C_1v80", "--cell", "inv_1"];
+            let with = |jobs: &'static str| [&base[..], &["-j", jobs]].concat();
+            assert_eq!(jobs_of(&with("1")), 1);
+            assert_eq!(jobs_of(&with("3")), 3);
+            assert_eq!(jobs_of(&base), 2);
+
+            let refused = parse(&with("0")).err().expect("-j 0 is refused");
+            assert_eq!(refused.kind(), clap::error::ErrorKind::ValueValidation);
+            assert!(refused.to_string().contains("--jobs"), "{refused}");
+            for garbled in ["-1", "x", "1.5", ""] {
+                assert!(parse(&with(garbled)).is_err(), "{subcommand} -j {garbled:?}");
+            }
+        }
     }
 }

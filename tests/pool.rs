@@ -273,3 +273,14 @@ fn missing_tag_fails() {
     let error = fails_naming_the_deck("tag", DIVIDER, run);
     assert!(error.contains("failed/divider.sp"), "{error}");
 }
+
+#[test]
+fn no_workers_is_refused() {
+    let folder = scratch("no_workers");
+    let models = folder.join("models/models.lib");
+    let error = Simulator::new(&folder.join("run"), &folder.join("cache"), &models, 0)
+        .err()
+        .expect("zero workers is refused");
+    assert!(error.to_string().contains("at least one worker"), "{error}");
+    assert!(Simulator::new(&folder.join("run"), &folder.join("cache"), &models, 1).is_ok());
+}

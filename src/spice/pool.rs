@@ -70,9 +70,11 @@ fn clock_ticks_per_second() -> Result<f64> {
 
 impl Simulator {
     pub fn new(run_root: &Path, cache_dir: &Path, models: &Path, workers: usize) -> Result<Simulator> {
+        if workers == 0 {
+            return Err(Error::Other("the simulator needs at least one worker".into()));
+        }
         let version = ngspice_version()?;
         let environment = format!("{}\n{}", model_digest(models)?, version);
-        let workers = workers.max(1);
         let pool = rayon::ThreadPoolBuilder::new()
             .num_threads(workers)
             .build()
