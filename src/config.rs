@@ -446,11 +446,14 @@ mod tests {
     }
 
     #[test]
-    fn unknown_point_is_an_error() {
+    fn unknown_point_lists_known_points() {
         let config = Config::load(&root().join("config")).unwrap();
         assert!(config.point("tt_025C_1v80", false).is_ok());
         let message = config.point("tt_025C_1v50", false).unwrap_err().to_string();
         assert!(message.contains("tt_025C_1v50"), "{message}");
+        for point in &config.points {
+            assert!(message.contains(&point.name), "{message}");
+        }
     }
 
     // Kit

@@ -26,6 +26,8 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
+    /// Print the points and cells of the configuration
+    List,
     /// Characterise one cell at one point
     Characterize {
         /// point name from points.toml
@@ -103,6 +105,7 @@ enum Command {
 fn main() {
     let cli = Cli::parse();
     let result = match &cli.command {
+        Command::List => list(&cli.config),
         Command::Characterize {
             point,
             cell,
@@ -132,6 +135,71 @@ fn main() {
         eprintln!("uxtc: error: {e}");
         std::process::exit(1);
     }
+}
+
+fn list(config_dir: &Path) -> Result<()> {
+    let config = Config::load(config_dir)?;
+    print!("{}", listing(&config));
+    Ok(())
+}
+
+fn listing(config: &Config) -> String {
+    let points: Vec<Vec<String>> = config
+        .points
+        .iter()
+        .map(|point| {
+            vec![
+                point.name.clone(),
+                point.process.clone(),
+                point.vdd.to_string(),
+                point.temp.to_string(),
+            ]
+        })
+        .collect();
+    let cells: Vec<Vec<String>> = config
+        .cells
+        .iter()
+        .map(|cell| {
+            let outputs: Vec<&str> = cell.outputs.iter().map(|output| output.name.as_str()).collect();
+            vec![cell.name.clone(), cell.inputs.join(", "), outputs.join(", ")]
+        })
+        .collect();
+    format!(
+        "{}\n{}",
+        table(&["point", "process", "vdd (V)", "temperature (C)"], &[2, 3], &points),
+        table(&["cell", "inputs", "outputs"], &[], &cells)
+    )
+}
+
+/// Columns two spaces apart, with the columns in `numeric` aligned to the right.
+fn table(header: &[&str], numeric: &[usize], rows: &[Vec<String>]) -> String {
+    let header: Vec<String> = header.iter().map(|name| name.to_string()).collect();
+    let mut widths: Vec<usize> = header.iter().map(|name| name.len()).collect();
+    for row in rows {
+        for (width, entry) in widths.iter_mut().zip(row) {
+            *width = (*width).max(entry.len());
+        }
+    }
+    let rule: Vec<String> = widths.iter().map(|width| "-".repeat(*width)).collect();
+
+    let mut text = String::new();
+    for row in [&header, &rule].into_iter().chain(rows) {
+        let entries: Vec<String> = row
+            .iter()
+            .zip(&widths)
+            .enumerate()
+            .map(|(column, (entry, width))| {
+                if numeric.contains(&column) {
+                    format!("{entry:>width$}")
+                } else {
+                    format!("{entry:<width$}")
+                }
+            })
+            .collect();
+        text.push_str(entries.join("  ").trim_end());
+        text.push('\n');
+    }
+    text
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -281,6 +349,61 @@ mod tests {
         }
         assert!(missing.is_empty(), "no help for {}", missing.join(", "));
         assert!(command.get_subcommands().count() >= 4);
+    }
+
+    #[test]
+    fn listing_of_the_real_configuration() {
+        let config = Config::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("config")).unwrap();
+        let text = listing(&config);
+        let (points, cells) = text.split_once("\n\n").unwrap();
+        assert_eq!(
+            points,
+            "\
+point         process  vdd (V)  temperature (C)
+------------  -------  -------  ---------------
+tt_n40C_1v80  tt           1.8              -40
+tt_025C_1v80  tt           1.8               25
+tt_125C_1v80  tt           1.8              125
+tt_n40C_1v20  tt           1.2              -40
+tt_025C_1v20  tt           1.2               25
+tt_125C_1v20  tt           1.2              125"
+        );
+
+        assert_eq!(
+            cells,
+            "\
+cell                        inputs              outputs
+--------------------------  ------------------  ---------
+sky130_fd_sc_hd__a21oi_1    A1, A2, B1          Y
+sky130_fd_sc_hd__mux2_2     A0, A1, S           X
+sky130_fd_sc_hd__fa_1       A, B, CIN           COUT, SUM
+sky130_fd_sc_hd__nand3_4    A, B, C             Y
+sky130_fd_sc_hd__o2bb2ai_1  A1_N, A2_N, B1, B2  Y
+sky130_fd_sc_hd__clkbuf_8   A                   X
+sky130_fd_sc_hd__inv_1      A                   Y
+sky130_fd_sc_hd__nand2_1    A, B                Y
+"
+        );
+    }
+
+    #[test]
+    fn table_width_is_that_of_the_longest_entry_in_either_order() {
+        let rows = |first: &str, second: &str| {
+            vec![
+                vec![first.to_string(), "1".to_string()],
+                vec![second.to_string(), "22".to_string()],
+            ]
+        };
+        let longest_first = table(&["name", "n"], &[1], &rows("abcdefg", "ab"));
+        let longest_last = table(&["name", "n"], &[1], &rows("ab", "abcdefg"));
+        assert_eq!(longest_first, "name      n\n-------  --\nabcdefg   1\nab       22\n");
+        assert_eq!(longest_last, "name      n\n-------  --\nab        1\nabcdefg  22\n");
+
+        let header_longest = table(&["a long header", "n"], &[1], &rows("ab", "abc"));
+        assert!(
+            header_longest.starts_with("a long header   n\n-------------  --\nab              1\n"),
+            "{header_longest}"
+        );
     }
 
     fn parse(words: &[&str]) -> std::result::Result<Cli, clap::Error> {
