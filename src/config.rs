@@ -262,6 +262,38 @@ fn check_points(path: &Path, entries: Vec<PointEntry>) -> Result<Vec<Point>> {
                 format!("point {}: temp {} C is out of range", entry.name, entry.temp),
             ));
         }
+        if let Some(named) = NamedPoint::parse(&entry.name) {
+            let differs = |field: &str, ours: String, theirs: String| {
+                parse_error(
+                    path,
+                    format!(
+                        "point {}: {field} {ours} differs from its name, which gives {theirs}",
+                        entry.name
+                    ),
+                )
+            };
+            if entry.process != named.process {
+                return Err(differs(
+                    "process",
+                    format!("\"{}\"", entry.process),
+                    format!("\"{}\"", named.process),
+                ));
+            }
+            if entry.temp != named.temp {
+                return Err(differs(
+                    "temp",
+                    format!("{} C", entry.temp),
+                    format!("{} C", named.temp),
+                ));
+            }
+            if entry.vdd != named.vdd {
+                return Err(differs(
+                    "vdd",
+                    format!("{} V", entry.vdd),
+                    format!("{:.2} V", named.vdd),
+                ));
+            }
+        }
         points.push(Point {
             name: entry.name,
             process: entry.process,
@@ -270,6 +302,52 @@ fn check_points(path: &Path, entries: Vec<PointEntry>) -> Result<Vec<Point>> {
         });
     }
     Ok(points)
+}
+
+/// A point name in the kit's pattern PROCESS_TEMPC_VvMV, such as tt_n40C_1v80, with the
+/// temperature in three digits or as n and two or three digits.
+#[derive(Debug, PartialEq)]
+struct NamedPoint<'a> {
+    process: &'a str,
+    temp: f64,
+    vdd: f64,
+}
+
+impl<'a> NamedPoint<'a> {
+    /// Gives nothing for a name outside the pattern, which a study point may have.
+    fn parse(name: &'a str) -> Option<NamedPoint<'a>> {
+        let digits = |text: &str| !text.is_empty() && text.bytes().all(|b| b.is_ascii_digit());
+        let mut parts = name.split('_');
+        let (process, temp, supply) = (parts.next()?, parts.next()?, parts.next()?);
+        if parts.next().is_some() || process.is_empty() || !process.bytes().all(|b| b.is_ascii_lowercase()) {
+            return None;
+        }
+
+        // Temperature
+        let temp = temp.strip_suffix('C')?;
+        let (sign, degrees, widths) = match temp.strip_prefix('n') {
+            Some(degrees) => (-1.0, degrees, 2..=3),
+            None => (1.0, temp, 3..=3),
+        };
+        if !widths.contains(&degrees.len()) || !digits(degrees) {
+            return None;
+        }
+
+        // Supply
+        let (volts, hundredths) = supply.split_once('v')?;
+        if !digits(volts) || hundredths.len() != 2 || !digits(hundredths) {
+            return None;
+        }
+        let hundredths: u32 = format!("{volts}{hundredths}").parse().ok()?;
+
+        // Dividing the whole hundredths rounds once, as reading the decimal text of vdd
+        // does, so an exact comparison holds for a vdd written with two decimals.
+        Some(NamedPoint {
+            process,
+            temp: sign * degrees.parse::<f64>().ok()?,
+            vdd: f64::from(hundredths) / 100.0,
+        })
+    }
 }
 
 fn check_cells(path: &Path, kit: &str, cells: &[CellSpec]) -> Result<()> {
@@ -594,6 +672,129 @@ mod tests {
         let dir = scratch(&[("points.toml", &points)]);
         let message = Config::load(&dir).unwrap_err().to_string();
         assert!(message.contains("twice"), "{message}");
+    }
+
+    // Point names
+
+    fn one_point(name: &str, process: &str, vdd: &str, temp: &str) -> String {
+        format!("[[point]]\nname = \"{name}\"\nprocess = \"{process}\"\nvdd = {vdd}\ntemp = {temp}\n")
+    }
+
+    fn load_points(points: &str) -> Result<Config> {
+        let dir = scratch(&[("points.toml", points)]);
+        Config::load(&dir)
+    }
+
+    fn refusal(points: &str) -> String {
+        load_points(points).unwrap_err().to_string()
+    }
+
+    #[test]
+    fn names_in_the_kit_pattern_are_read() {
+        let read = |name| NamedPoint::parse(name).map(|named| (named.process, named.temp, named.vdd));
+        assert_eq!(read("tt_n40C_1v80"), Some(("tt", -40.0, 1.8)));
+        assert_eq!(read("tt_025C_1v80"), Some(("tt", 25.0, 1.8)));
+        assert_eq!(read("tt_125C_1v20"), Some(("tt", 125.0, 1.2)));
+        assert_eq!(read("ss_n40C_1v28"), Some(("ss", -40.0, 1.28)));
+        assert_eq!(read("ff_100C_1v95"), Some(("ff", 100.0, 1.95)));
+        assert_eq!(read("tt_n100C_1v80"), Some(("tt", -100.0, 1.8)));
+        assert_eq!(read("tt_000C_0v90"), Some(("tt", 0.0, 0.9)));
+        for free in [
+            "study",
+            "tt_25C_1v80",
+            "tt_0250C_1v80",
+            "tt_n4C_1v80",
+            "tt_n0400C_1v80",
+            "tt_-40C_1v80",
+            "tt_025c_1v80",
+            "tt_025C_1v8",
+            "tt_025C_1.80",
+            "tt_025C_v80",
+            "TT_025C_1v80",
+            "_025C_1v80",
+            "tt_025C_1v80_hot",
+        ] {
+            assert_eq!(NamedPoint::parse(free), None, "{free}");
+        }
+    }
+
+    #[test]
+    fn points_that_match_their_names_load() {
+        let points = [
+            one_point("tt_n40C_1v80", "tt", "1.8", "-40"),
+            one_point("tt_025C_1v80", "tt", "1.80", "25"),
+            one_point("tt_125C_1v20", "tt", "1.2", "125"),
+            one_point("ss_n40C_1v28", "ss", "1.28", "-40"),
+        ]
+        .join("\n");
+        let config = load_points(&points).unwrap();
+        assert_eq!(config.points.len(), 4);
+        assert_eq!(config.points[3].vdd, 1.28);
+    }
+
+    #[test]
+    fn temperature_one_degree_off_its_name_is_refused() {
+        for temp in ["24", "26"] {
+            let message = refusal(&one_point("tt_025C_1v80", "tt", "1.8", temp));
+            assert!(message.contains("points.toml"), "{message}");
+            assert!(
+                message.contains(&format!(
+                    "point tt_025C_1v80: temp {temp} C differs from its name, which gives 25 C"
+                )),
+                "{message}"
+            );
+        }
+    }
+
+    #[test]
+    fn supply_a_hundredth_off_its_name_is_refused() {
+        for vdd in ["1.79", "1.81"] {
+            let message = refusal(&one_point("tt_025C_1v80", "tt", vdd, "25"));
+            assert!(
+                message.contains(&format!(
+                    "point tt_025C_1v80: vdd {vdd} V differs from its name, which gives 1.80 V"
+                )),
+                "{message}"
+            );
+        }
+        let message = refusal(&one_point("ss_n40C_1v28", "ss", "1.27", "-40"));
+        assert!(message.contains("vdd 1.27 V"), "{message}");
+    }
+
+    #[test]
+    fn process_other_than_its_name_is_refused() {
+        let message = refusal(&one_point("tt_025C_1v80", "ff", "1.8", "25"));
+        assert!(
+            message.contains("point tt_025C_1v80: process \"ff\" differs from its name, which gives \"tt\""),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn negative_temperature_needs_n_in_the_name() {
+        let message = refusal(&one_point("tt_040C_1v80", "tt", "1.8", "-40"));
+        assert!(
+            message.contains("temp -40 C differs from its name, which gives 40 C"),
+            "{message}"
+        );
+
+        let message = refusal(&one_point("tt_n40C_1v80", "tt", "1.8", "40"));
+        assert!(
+            message.contains("temp 40 C differs from its name, which gives -40 C"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn free_names_are_taken_as_they_are() {
+        let points = [
+            one_point("hot_study", "ff", "1.65", "110"),
+            one_point("tt_30C_1v80", "tt", "1.8", "25"),
+        ]
+        .join("\n");
+        let config = load_points(&points).unwrap();
+        assert_eq!(config.point("hot_study", false).unwrap().process, "ff");
+        assert_eq!(config.point("tt_30C_1v80", false).unwrap().temp, 25.0);
     }
 
     #[test]
