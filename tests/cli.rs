@@ -97,3 +97,27 @@ fn an_unknown_point_names_the_known_points() {
         "{errors}"
     );
 }
+
+#[test]
+fn an_unknown_process_fails_with_ngspice_own_message() {
+    let build = scratch("process_xx");
+    let (success, printed, errors) = uxtc(&[
+        "--config",
+        "tests/cases/config_process_xx",
+        "characterize",
+        "--point",
+        "xx_025C_1v80",
+        "--cell",
+        "inv_1",
+        "-j",
+        "1",
+        "--build",
+        build.to_str().unwrap(),
+    ]);
+    assert!(!success, "{printed}");
+    assert!(
+        errors.contains("ngspice ended during source: ERROR, library file"),
+        "{errors}"
+    );
+    assert!(errors.contains("section definition xx not found"), "{errors}");
+}

@@ -65,14 +65,33 @@ pub fn unconverged(text: &str) -> Option<&str> {
         .find(|l| l.contains("source stepping failed") || l.contains("Transient op started"))
 }
 
-/// The first error lines of an ngspice log, for a failure message.
+/// The first error lines of an ngspice log. ngspice writes "Error:", "ERROR," and
+/// "ERROR:" by turns, so the match ignores case.
 pub fn error_lines(text: &str) -> String {
     text.lines()
-        .filter(|l| l.contains("Error") || l.contains("error:") || l.contains("failed"))
+        .filter(|l| {
+            let lower = l.to_ascii_lowercase();
+            lower.contains("error") || lower.contains("failed")
+        })
         .take(4)
         .map(str::trim)
         .collect::<Vec<_>>()
         .join(" | ")
+}
+
+/// The error lines for a failure message, or else the last lines that ngspice printed, so
+/// that a failure never reads with an empty reason.
+pub fn reason(text: &str) -> String {
+    let errors = error_lines(text);
+    if !errors.is_empty() {
+        return errors;
+    }
+    let printed: Vec<&str> = text.lines().map(str::trim).filter(|l| !l.is_empty()).collect();
+    if printed.is_empty() {
+        return "ngspice printed nothing".to_string();
+    }
+    let last = &printed[printed.len().saturating_sub(4)..];
+    format!("no error line, last printed: {}", last.join(" | "))
 }
 
 #[cfg(test)]
@@ -131,6 +150,36 @@ mod tests {
         let text = "ok\nError: a\nwarning\n Error: b\nmeas failed\nError: c\nError: d\n";
         assert_eq!(error_lines(text), "Error: a | Error: b | meas failed | Error: c");
         assert_eq!(error_lines("all well\n"), "");
+    }
+
+    /// What ngspice 45 printed in pipe mode when sourcing a circuit whose `.lib` line named
+    /// the section xx, which the kit's combined models do not hold.
+    const MISSING_SECTION: &str = "\
+source /tmp/cli-scratch/build/decks/xx_025C_1v80/sky130_fd_sc_hd__inv_1/circuit.sp
+ERROR, library file /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice, section definition xx not found
+
+ERROR: fatal error in ngspice, exit(1)
+";
+
+    #[test]
+    fn error_lines_keep_ngspice_capital_errors() {
+        assert_eq!(
+            error_lines(MISSING_SECTION),
+            "ERROR, library file /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice, section definition xx not found | ERROR: fatal error in ngspice, exit(1)"
+        );
+        assert_eq!(reason(MISSING_SECTION), error_lines(MISSING_SECTION));
+    }
+
+    #[test]
+    fn a_reason_is_never_empty() {
+        assert_eq!(
+            reason("Circuit: x\n\n one\ntwo\nthree\nfour\nfive\n\n"),
+            "no error line, last printed: two | three | four | five"
+        );
+        assert_eq!(reason("only\n"), "no error line, last printed: only");
+        assert_eq!(reason(""), "ngspice printed nothing");
+        assert_eq!(reason("\n  \n"), "ngspice printed nothing");
+        assert_eq!(reason("note\nError: a\nlast\n"), "Error: a");
     }
 
     #[test]

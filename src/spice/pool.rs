@@ -202,12 +202,7 @@ impl Simulator {
                     .put(&key, &format!("{}\n{}", circuit.title(), measure::tagged_lines(&text)))?;
                 Ok(outcome)
             }
-            Err(message) => Err(self.failed(
-                circuit,
-                run,
-                &format!("{message}; {}", measure::error_lines(&text)),
-                &text,
-            )),
+            Err(message) => Err(self.failed(circuit, run, &format!("{message}; {}", measure::reason(&text)), &text)),
         }
     }
 

@@ -1,4 +1,4 @@
-use super::measure::error_lines;
+use super::measure::{error_lines, reason};
 use crate::error::{Error, Result};
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
@@ -68,10 +68,7 @@ impl Session {
             line.clear();
             let read = self.output.read_line(&mut line).map_err(ended)?;
             if read == 0 {
-                return Err(Error::Other(format!(
-                    "ngspice ended during {tag}: {}",
-                    error_lines(&text)
-                )));
+                return Err(Error::Other(format!("ngspice ended during {tag}: {}", reason(&text))));
             }
             let mut words = line.split_whitespace();
             if words.next() == Some(END) && words.next() == Some(tag) {
