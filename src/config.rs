@@ -81,8 +81,6 @@ struct CellsFile {
 }
 
 impl Config {
-    /// Reads `kit.toml`, `points.toml` and `cells.toml` from `dir`, with
-    /// `$PDK_ROOT` taken from the environment.
     pub fn load(dir: &Path) -> Result<Config> {
         let pdk_root = std::env::var("PDK_ROOT").ok();
         Config::load_with_root(dir, pdk_root.as_deref())
@@ -135,7 +133,6 @@ impl Config {
 }
 
 impl CellSpec {
-    /// Name without the kit prefix, such as `a21oi_1`.
     pub fn short_name(&self) -> &str {
         self.name
             .split_once("__")

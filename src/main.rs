@@ -171,8 +171,7 @@ fn listing(config: &Config) -> String {
     )
 }
 
-/// Columns two spaces apart, with the columns in `numeric` aligned to the right.
-fn table(header: &[&str], numeric: &[usize], rows: &[Vec<String>]) -> String {
+fn table(header: &[&str], right_aligned: &[usize], rows: &[Vec<String>]) -> String {
     let header: Vec<String> = header.iter().map(|name| name.to_string()).collect();
     let mut widths: Vec<usize> = header.iter().map(|name| name.len()).collect();
     for row in rows {
@@ -189,7 +188,7 @@ fn table(header: &[&str], numeric: &[usize], rows: &[Vec<String>]) -> String {
             .zip(&widths)
             .enumerate()
             .map(|(column, (entry, width))| {
-                if numeric.contains(&column) {
+                if right_aligned.contains(&column) {
                     format!("{entry:>width$}")
                 } else {
                     format!("{entry:<width$}")
@@ -255,8 +254,8 @@ fn counts_line(counts: &Counts) -> String {
     )
 }
 
-/// Run counts, wall and CPU time, and the workers' busy share: the CPU time of the ngspice
-/// processes over the wall time times the workers.
+/// The busy share is the CPU time of the ngspice processes over the wall time times the
+/// workers.
 fn time_line(simulator: &Simulator, wall: f64) -> String {
     let cpu = simulator.cpu_seconds();
     format!(

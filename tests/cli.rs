@@ -12,7 +12,7 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
-/// Runs the built uxtc from the project folder; gives its success, standard output and
+/// Runs the built uxtc in the project folder and gives its success, standard output and
 /// standard error.
 fn uxtc(args: &[&str]) -> (bool, String, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_uxtc"))

@@ -99,7 +99,6 @@ impl Simulator {
         self.workers
     }
 
-    /// CPU time of the ngspice processes closed so far.
     pub fn cpu_seconds(&self) -> f64 {
         self.summary.cpu_ticks.load(Ordering::Relaxed) as f64 / self.ticks_per_second
     }

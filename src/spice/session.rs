@@ -49,7 +49,6 @@ impl Session {
         Ok(session)
     }
 
-    /// Sends the commands of one run and returns everything ngspice printed for it.
     pub fn run(&mut self, tag: &str, commands: &str) -> Result<String> {
         self.exchange(tag, commands)
     }
