@@ -261,7 +261,7 @@ pub fn check_inputs(config: &Path, netlists: &Path, decks: &Path, files: &[PathB
 
     // This machine's simulator and models
     let models = Config::load(config)?.kit.models;
-    let ngspice = version_line(&ngspice_version("ngspice")?);
+    let ngspice = version_line(&ngspice_version()?);
     let models_digest = model_digest(&models)?;
 
     // Digests of each file

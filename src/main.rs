@@ -1,3 +1,4 @@
+use clap::builder::RangedU64ValueParser;
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -25,47 +26,63 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
+    /// Print the points and cells of the configuration
+    List,
     /// Characterise one cell at one point
     Characterize {
+        /// point name from points.toml
         #[arg(long)]
         point: String,
+        /// cell name from cells.toml, with or without the kit prefix
         #[arg(long)]
         cell: String,
         /// ngspice workers
-        #[arg(short = 'j', long, default_value_t = 2)]
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
         jobs: usize,
         /// accept a point below -40 C, which is a model extrapolation
         #[arg(long)]
         cold_study: bool,
+        /// folder for run folders, the ngspice result cache, decks and the written library
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// folder with the extracted cell netlists
         #[arg(long, default_value = "tests/cases")]
         netlists: PathBuf,
+        /// folder with the deck templates
         #[arg(long, default_value = "decks")]
         decks: PathBuf,
     },
     /// Show that halving the time step at the grid's corners moves no delay or slew by more
     /// than 0.5 ps or 0.1%, and no energy by more than 1% or 0.2 fJ
     StepCheck {
+        /// point name from points.toml
         #[arg(long)]
         point: String,
+        /// cell name from cells.toml, with or without the kit prefix
         #[arg(long)]
         cell: String,
-        #[arg(short = 'j', long, default_value_t = 2)]
+        /// ngspice workers
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
         jobs: usize,
+        /// folder for run folders, the ngspice result cache and decks
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// folder with the extracted cell netlists
         #[arg(long, default_value = "tests/cases")]
         netlists: PathBuf,
+        /// folder with the deck templates
         #[arg(long, default_value = "decks")]
         decks: PathBuf,
     },
     /// Merge per-cell libraries of one point into one library
     Merge {
+        /// point name from points.toml, which every per-cell file must carry
         #[arg(long)]
         point: String,
+        /// merged Liberty file to write, with its sidecar JSON beside it
         #[arg(long)]
         output: PathBuf,
+        /// accept a point below -40 C, which is a model extrapolation
         #[arg(long)]
         cold_study: bool,
         /// per-cell Liberty files, each with its sidecar JSON beside it
@@ -74,8 +91,10 @@ enum Command {
     /// Show that committed per-cell libraries were made by this tree's sources, decks,
     /// configuration and netlists
     CheckInputs {
+        /// folder with the extracted cell netlists
         #[arg(long, default_value = "tests/cases")]
         netlists: PathBuf,
+        /// folder with the deck templates
         #[arg(long, default_value = "decks")]
         decks: PathBuf,
         /// per-cell Liberty files, each with its sidecar JSON beside it
@@ -86,6 +105,7 @@ enum Command {
 fn main() {
     let cli = Cli::parse();
     let result = match &cli.command {
+        Command::List => list(&cli.config),
         Command::Characterize {
             point,
             cell,
@@ -117,6 +137,70 @@ fn main() {
     }
 }
 
+fn list(config_dir: &Path) -> Result<()> {
+    let config = Config::load(config_dir)?;
+    print!("{}", listing(&config));
+    Ok(())
+}
+
+fn listing(config: &Config) -> String {
+    let points: Vec<Vec<String>> = config
+        .points
+        .iter()
+        .map(|point| {
+            vec![
+                point.name.clone(),
+                point.process.clone(),
+                point.vdd.to_string(),
+                point.temp.to_string(),
+            ]
+        })
+        .collect();
+    let cells: Vec<Vec<String>> = config
+        .cells
+        .iter()
+        .map(|cell| {
+            let outputs: Vec<&str> = cell.outputs.iter().map(|output| output.name.as_str()).collect();
+            vec![cell.name.clone(), cell.inputs.join(", "), outputs.join(", ")]
+        })
+        .collect();
+    format!(
+        "{}\n{}",
+        table(&["point", "process", "vdd (V)", "temperature (C)"], &[2, 3], &points),
+        table(&["cell", "inputs", "outputs"], &[], &cells)
+    )
+}
+
+fn table(header: &[&str], right_aligned: &[usize], rows: &[Vec<String>]) -> String {
+    let header: Vec<String> = header.iter().map(|name| name.to_string()).collect();
+    let mut widths: Vec<usize> = header.iter().map(|name| name.len()).collect();
+    for row in rows {
+        for (width, entry) in widths.iter_mut().zip(row) {
+            *width = (*width).max(entry.len());
+        }
+    }
+    let rule: Vec<String> = widths.iter().map(|width| "-".repeat(*width)).collect();
+
+    let mut text = String::new();
+    for row in [&header, &rule].into_iter().chain(rows) {
+        let entries: Vec<String> = row
+            .iter()
+            .zip(&widths)
+            .enumerate()
+            .map(|(column, (entry, width))| {
+                if right_aligned.contains(&column) {
+                    format!("{entry:>width$}")
+                } else {
+                    format!("{entry:<width$}")
+                }
+            })
+            .collect();
+        text.push_str(entries.join("  ").trim_end());
+        text.push('\n');
+    }
+    text
+}
+
 #[allow(clippy::too_many_arguments)]
 fn characterize(
     config_dir: &Path,
@@ -138,8 +222,16 @@ fn characterize(
     let job = Job::new(&config, &kit, point, cell, netlists, decks, work);
     let result = Characterizer::new(&job, &simulator)?.run_all()?;
     simulator.finish()?;
-    let arguments: Vec<String> = std::env::args().collect();
-    let provenance = Provenance::gather(&job, &simulator, &arguments)?;
+
+    // The record leaves out the workers and the build folder, which do not change the library.
+    let mut command = vec!["uxtc", "characterize", "--point", &point.name, "--cell", &cell.name];
+    if cold_study {
+        command.push("--cold-study");
+    }
+    let (netlists, decks) = (netlists.display().to_string(), decks.display().to_string());
+    command.extend(["--netlists", &netlists, "--decks", &decks]);
+    let command: Vec<String> = command.into_iter().map(String::from).collect();
+    let provenance = Provenance::gather(&job, &simulator, &command)?;
 
     let grown: usize = result
         .tables
@@ -172,8 +264,8 @@ fn counts_line(counts: &Counts) -> String {
     )
 }
 
-/// Run counts, wall and CPU time, and the workers' busy share: the CPU time of the ngspice
-/// processes over the wall time times the workers.
+/// The busy share is the CPU time of the ngspice processes over the wall time times the
+/// workers.
 fn time_line(simulator: &Simulator, wall: f64) -> String {
     let cpu = simulator.cpu_seconds();
     format!(
@@ -245,4 +337,117 @@ fn merge(config_dir: &Path, point: &str, cold_study: bool, output: &Path, files:
     let config = Config::load(config_dir)?;
     let point = config.point(point, cold_study)?;
     committed::merge(&config, point, output, files)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use clap::CommandFactory;
+
+    #[test]
+    fn every_option_has_help() {
+        let command = Cli::command();
+        let mut missing = Vec::new();
+        for subcommand in command.get_subcommands() {
+            for argument in subcommand.get_arguments() {
+                let name = argument.get_long().unwrap_or(argument.get_id().as_str());
+                if !["help", "version"].contains(&name) && argument.get_help().is_none() {
+                    missing.push(format!("{} --{name}", subcommand.get_name()));
+                }
+            }
+        }
+        assert!(missing.is_empty(), "no help for {}", missing.join(", "));
+        assert!(command.get_subcommands().count() >= 4);
+    }
+
+    #[test]
+    fn listing_of_the_real_configuration() {
+        let config = Config::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("config")).unwrap();
+        let text = listing(&config);
+        let (points, cells) = text.split_once("\n\n").unwrap();
+        assert_eq!(
+            points,
+            "\
+point         process  vdd (V)  temperature (C)
+------------  -------  -------  ---------------
+tt_n40C_1v80  tt           1.8              -40
+tt_025C_1v80  tt           1.8               25
+tt_125C_1v80  tt           1.8              125
+tt_n40C_1v20  tt           1.2              -40
+tt_025C_1v20  tt           1.2               25
+tt_125C_1v20  tt           1.2              125"
+        );
+
+        assert_eq!(
+            cells,
+            "\
+cell                        inputs              outputs
+--------------------------  ------------------  ---------
+sky130_fd_sc_hd__a21oi_1    A1, A2, B1          Y
+sky130_fd_sc_hd__mux2_2     A0, A1, S           X
+sky130_fd_sc_hd__fa_1       A, B, CIN           COUT, SUM
+sky130_fd_sc_hd__nand3_4    A, B, C             Y
+sky130_fd_sc_hd__o2bb2ai_1  A1_N, A2_N, B1, B2  Y
+sky130_fd_sc_hd__clkbuf_8   A                   X
+sky130_fd_sc_hd__inv_1      A                   Y
+sky130_fd_sc_hd__nand2_1    A, B                Y
+"
+        );
+    }
+
+    #[test]
+    fn table_width_is_that_of_the_longest_entry_in_either_order() {
+        let rows = |first: &str, second: &str| {
+            vec![
+                vec![first.to_string(), "1".to_string()],
+                vec![second.to_string(), "22".to_string()],
+            ]
+        };
+        let longest_first = table(&["name", "n"], &[1], &rows("abcdefg", "ab"));
+        let longest_last = table(&["name", "n"], &[1], &rows("ab", "abcdefg"));
+        assert_eq!(longest_first, "name      n\n-------  --\nabcdefg   1\nab       22\n");
+        assert_eq!(longest_last, "name      n\n-------  --\nab        1\nabcdefg  22\n");
+
+        let header_longest = table(&["a long header", "n"], &[1], &rows("ab", "abc"));
+        assert!(
+            header_longest.starts_with("a long header   n\n-------------  --\nab              1\n"),
+            "{header_longest}"
+        );
+    }
+
+    fn parse(words: &[&str]) -> std::result::Result<Cli, clap::Error> {
+        Cli::try_parse_from(std::iter::once("uxtc").chain(words.iter().copied()))
+    }
+
+    fn jobs_of(words: &[&str]) -> usize {
+        match parse(words).unwrap().command {
+            Command::Characterize { jobs, .. } | Command::StepCheck { jobs, .. } => jobs,
+            _ => panic!("no -j in {words:?}"),
+        }
+    }
+
+    #[test]
+    fn workers_start_at_one() {
+        let with_jobs: Vec<String> = Cli::command()
+            .get_subcommands()
+            .filter(|subcommand| subcommand.get_arguments().any(|a| a.get_short() == Some('j')))
+            .map(|subcommand| subcommand.get_name().to_string())
+            .collect();
+        assert_eq!(with_jobs, ["characterize", "step-check"]);
+
+        for subcommand in &with_jobs {
+            let base = [subcommand.as_str(), "--point", "tt_025C_1v80", "--cell", "inv_1"];
+            let with = |jobs: &'static str| [&base[..], &["-j", jobs]].concat();
+            assert_eq!(jobs_of(&with("1")), 1);
+            assert_eq!(jobs_of(&with("3")), 3);
+            assert_eq!(jobs_of(&base), 2);
+
+            let refused = parse(&with("0")).err().expect("-j 0 is refused");
+            assert_eq!(refused.kind(), clap::error::ErrorKind::ValueValidation);
+            assert!(refused.to_string().contains("--jobs"), "{refused}");
+            for garbled in ["-1", "x", "1.5", ""] {
+                assert!(parse(&with(garbled)).is_err(), "{subcommand} -j {garbled:?}");
+            }
+        }
+    }
 }

@@ -1,9 +1,10 @@
-use super::measure::error_lines;
+use super::measure::{error_lines, reason};
 use crate::error::{Error, Result};
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 
+pub const NGSPICE: &str = "ngspice";
 const END: &str = "UXTC_END";
 
 /// One ngspice process in pipe mode that holds a circuit and takes runs one at a time.
@@ -19,17 +20,17 @@ pub struct Session {
 impl Session {
     /// Starts ngspice in `folder`, whose `.spiceinit` it reads, and sources the circuit.
     /// Standard error joins standard output so that a run's errors stay with its lines.
-    pub fn start(program: &str, folder: &Path, circuit_path: &Path, circuit: &str) -> Result<Session> {
+    pub fn start(folder: &Path, circuit_path: &Path, circuit: &str) -> Result<Session> {
         let mut child = Command::new("sh")
             .arg("-c")
             .arg("exec \"$0\" -p 2>&1")
-            .arg(program)
+            .arg(NGSPICE)
             .current_dir(folder)
             .stdin(Stdio::piped())
             .stdout(Stdio::piped())
             .stderr(Stdio::null())
             .spawn()
-            .map_err(|e| Error::Other(format!("cannot start {program}: {e}")))?;
+            .map_err(|e| Error::Other(format!("cannot start {NGSPICE}: {e}")))?;
         let input = child.stdin.take();
         let output = BufReader::new(child.stdout.take().expect("piped standard output"));
         let mut session = Session {
@@ -48,7 +49,6 @@ impl Session {
         Ok(session)
     }
 
-    /// Sends the commands of one run and returns everything ngspice printed for it.
     pub fn run(&mut self, tag: &str, commands: &str) -> Result<String> {
         self.exchange(tag, commands)
     }
@@ -67,10 +67,7 @@ impl Session {
             line.clear();
             let read = self.output.read_line(&mut line).map_err(ended)?;
             if read == 0 {
-                return Err(Error::Other(format!(
-                    "ngspice ended during {tag}: {}",
-                    error_lines(&text)
-                )));
+                return Err(Error::Other(format!("ngspice ended during {tag}: {}", reason(&text))));
             }
             let mut words = line.split_whitespace();
             if words.next() == Some(END) && words.next() == Some(tag) {
