@@ -49,7 +49,10 @@ stands on the pending list.
 ### Points
 
 A point is named after its process, temperature and supply, as the kit names its
-corners. `config/points.toml` defines these six.
+corners. `config/points.toml` defines these six, and `uxtc list` prints them with the
+cells. A name in the kit's pattern, such as tt_n40C_1v80 or ss_n40C_1v28, must give the
+process, temperature and supply of its entry, or the configuration is refused. A name
+outside that pattern is taken as it is, for a study point.
 
 | point | process | temperature | supply | library |
 |---|---|---|---|---|
@@ -83,7 +86,26 @@ at once.
 
 characterises every cell at every point afresh and copies the per-cell files into
 `liberty/`. It is due after any change to the library sources, decks, configuration or
-netlists, since `make check-inputs` fails on every committed file until then.
+netlists, since `make check-inputs` fails on every committed file until then. We commit
+such a change first and run `make liberty` on the clean tree, so that the new files name
+that commit as the last one of their inputs. A rebase or squash of that commit makes
+the sample's committed sidecars differ from CI's fresh ones.
+
+Each per-cell sidecar records what made its library under `provenance`, and the
+library's header comment repeats it.
+
+| field | holds |
+|---|---|
+| `ngspice` | the version line that ngspice printed |
+| `models`, `models_blake3` | the model file, written under `$PDK_ROOT`, and the digest of it and every file that it reaches |
+| `netlist`, `netlist_blake3` | the netlist, relative to the project's root, and the digest of its text |
+| `commit` | the last commit that changed the library's sources, deck templates, configuration or netlist, marked where the work tree has changes to them since, and "none" in a shallow clone or outside the root of a git work tree |
+| `command` | the characterise command, without the worker count and the build folder, which do not change the library |
+
+The header comment of a merged library names each cell's file, says whether it is a
+committed file from `liberty/POINT/` or a fresh one, and gives the commit of its inputs.
+A machine with another ngspice release or other device models gets a refusal from
+`make check-inputs`, and must write the committed files again with `make liberty`.
 
     signoff run signoff/uxtc.toml
 
@@ -92,9 +114,10 @@ and the fault `deck_drops_temp`.
 
 | command | does |
 |---|---|
+| `uxtc list` | prints the points and cells of the configuration |
 | `uxtc characterize --point P --cell C [-j N]` | writes `build/lib/P/C.lib`, its sidecar `C.json` and a run summary |
 | `uxtc merge --point P --output build/lib/P.lib FILES` | joins per-cell libraries of one point under one header, and fails naming a missing, garbled, edited or foreign per-cell file or sidecar, or the line of a value that is not a number |
-| `uxtc check-inputs FILES` | fails naming each per-cell file whose inputs digest differs from this tree's, or whose text is not the one that its sidecar names |
+| `uxtc check-inputs FILES` | fails naming each per-cell file whose inputs digest differs from this tree's, whose text is not the one that its sidecar names, or that was made with another ngspice or other device models than this machine's |
 | `uxtc step-check --point P --cell C [-j N]` | runs the grid's corners at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
 | `make check-inputs` | runs `uxtc check-inputs` on every committed file that the merges take |
 | `make extract` | extracts all eight cells from the kit's layouts into `tests/cases/` |
@@ -118,12 +141,14 @@ thread.
 | unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, and the Liberty reader and writer |
 | `tests/second_simulation.rs` | our delays, energies, capacitances, leakage and sidecar records of a21oi_1, mux2_2 and fa_1 at tt_025C_1v80 against decks of its own that share only the netlist and the models |
 | `tests/opensta_energy.rs` | OpenSTA's internal energy of fa_1 on the committed library against ngspice, with CIN toggling under A and B high as a listed miss |
-| `tests/merge.rs` | that the merge and `uxtc check-inputs` fail with the path on a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar, and that every committed file matches the tree |
+| `tests/merge.rs` | that the merge and `uxtc check-inputs` fail with the path on a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar, or one made with another ngspice or other models, that the merged header names each cell's origin, and that every committed file matches the tree |
 | `tests/digest.rs` | that a changed later-stage source leaves the committed files valid and a changed characteriser source does not |
 | `tests/pool.rs` | the worker pool, the cache and the independence of runs in one ngspice process |
+| `tests/cli.rs` | `uxtc list`, the refusal of an unknown point, and ngspice's own message for a process that the models lack |
+| `tests/ngspice_path.rs` | that the simulator runs the `ngspice` on `PATH` |
 
 `.ci/run` installs make, rsync, patch and python3 where they are missing, and fails when
-cargo, ngspice, magic, sta or signoff is. It then builds and runs `make check-inputs`,
+cargo, git, ngspice, magic, sta or signoff is. It then builds and runs `make check-inputs`,
 `make test`, `make libraries` and `signoff run signoff/uxtc.toml`, and prints the pending
 list and the time of each stage at the end, on failure too.
 
