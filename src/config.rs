@@ -6,9 +6,9 @@ use serde::de::DeserializeOwned;
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 
-/// Coldest temperature of the model cards. Points below it run only as a
-/// cold study, and everything such a run writes carries `COLD_STUDY_NOTE`.
+// Coldest model card
 pub const COLDEST_TEMPERATURE: f64 = -40.0;
+/// Carried by everything that a run below the coldest card writes
 pub const COLD_STUDY_NOTE: &str = "model extrapolation below -40 C";
 
 #[derive(Debug, Clone, PartialEq)]
@@ -39,7 +39,7 @@ pub struct OutputSpec {
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Config {
-    /// the folder that the three files came from
+    /// folder of the three files
     pub folder: PathBuf,
     pub kit: KitConfig,
     pub points: Vec<Point>,
@@ -87,12 +87,15 @@ impl Config {
     }
 
     fn load_with_root(dir: &Path, pdk_root: Option<&str>) -> Result<Config> {
+        // Kit and its files
         let kit_path = dir.join("kit.toml");
         let kit = load_kit(&kit_path, read_toml(&kit_path)?, pdk_root)?;
 
+        // Points against their names
         let points_path = dir.join("points.toml");
         let points = check_points(&points_path, read_toml::<PointsFile>(&points_path)?.point)?;
 
+        // Cells, pins and functions
         let cells_path = dir.join("cells.toml");
         let cells = read_toml::<CellsFile>(&cells_path)?.cell;
         check_cells(&cells_path, &kit.name, &cells)?;
@@ -106,10 +109,13 @@ impl Config {
     }
 
     pub fn point(&self, name: &str, cold_study: bool) -> Result<&Point> {
+        // Point by name
         let point = self.points.iter().find(|point| point.name == name).ok_or_else(|| {
             let known: Vec<&str> = self.points.iter().map(|p| p.name.as_str()).collect();
             Error::Config(format!("unknown point {name} (known points: {})", known.join(", ")))
         })?;
+
+        // Cold points only in a study
         if point.temp < COLDEST_TEMPERATURE && !cold_study {
             return Err(Error::Config(format!(
                 "point {name} at {} C lies below -40 C, where the models are extrapolated, and runs only with --cold-study",
@@ -119,7 +125,7 @@ impl Config {
         Ok(point)
     }
 
-    /// Accepts the full name or the part after the kit prefix.
+    /// With or without the kit prefix
     pub fn cell(&self, name: &str) -> Result<&CellSpec> {
         let full = format!("{}__{name}", self.kit.name);
         self.cells
@@ -155,14 +161,16 @@ fn parse_error(path: &Path, message: String) -> Error {
     }
 }
 
-/// Replaces `$PDK_ROOT` and `${PDK_ROOT}`. Any other `$` is refused, since we
-/// expand no other variable.
+/// Expands `$PDK_ROOT` and `${PDK_ROOT}` and refuses any other `$`, since we expand no
+/// other variable.
 fn expand(path: &Path, key: &str, text: &str, pdk_root: Option<&str>) -> Result<PathBuf> {
     let mut expanded = String::new();
     let mut rest = text;
     while let Some(start) = rest.find('$') {
         expanded.push_str(&rest[..start]);
         let tail = &rest[start..];
+
+        // Either spelling of the variable
         let length = if tail.starts_with("${PDK_ROOT}") {
             "${PDK_ROOT}".len()
         } else if tail.starts_with("$PDK_ROOT")
@@ -175,6 +183,8 @@ fn expand(path: &Path, key: &str, text: &str, pdk_root: Option<&str>) -> Result<
                 format!("{key}: only $PDK_ROOT may be used in \"{text}\""),
             ));
         };
+
+        // Root in place of the variable
         let root = pdk_root
             .filter(|root| !root.is_empty())
             .ok_or_else(|| parse_error(path, format!("{key}: PDK_ROOT is not set, needed for \"{text}\"")))?;
@@ -186,6 +196,7 @@ fn expand(path: &Path, key: &str, text: &str, pdk_root: Option<&str>) -> Result<
 }
 
 fn load_kit(path: &Path, file: KitFile, pdk_root: Option<&str>) -> Result<KitConfig> {
+    // Root and plain names
     let root = pdk_root
         .filter(|root| !root.is_empty())
         .ok_or_else(|| parse_error(path, "PDK_ROOT is not set".to_string()))?;
@@ -207,6 +218,7 @@ fn load_kit(path: &Path, file: KitFile, pdk_root: Option<&str>) -> Result<KitCon
         )));
     }
 
+    // Paths of the kit files
     let kit = KitConfig {
         liberty: expand(path, "liberty", &file.liberty, pdk_root)?,
         lef: expand(path, "lef", &file.lef, pdk_root)?,
@@ -215,6 +227,8 @@ fn load_kit(path: &Path, file: KitFile, pdk_root: Option<&str>) -> Result<KitCon
         name: file.name,
         pdk: file.pdk,
     };
+
+    // Each file present
     for (key, target, folder) in [
         ("liberty", &kit.liberty, false),
         ("lef", &kit.lef, false),
@@ -237,15 +251,19 @@ fn check_points(path: &Path, entries: Vec<PointEntry>) -> Result<Vec<Point>> {
     if entries.is_empty() {
         return Err(parse_error(path, "no points".to_string()));
     }
+
     let mut names = BTreeSet::new();
     let mut points = Vec::new();
     for entry in entries {
+        // Name and process
         if entry.name.is_empty() || entry.process.is_empty() {
             return Err(parse_error(path, "a point has an empty name or process".to_string()));
         }
         if !names.insert(entry.name.clone()) {
             return Err(parse_error(path, format!("point {} is listed twice", entry.name)));
         }
+
+        // Positive supply
         if !(entry.vdd.is_finite() && entry.vdd > 0.0) {
             return Err(parse_error(
                 path,
@@ -259,6 +277,8 @@ fn check_points(path: &Path, entries: Vec<PointEntry>) -> Result<Vec<Point>> {
                 format!("point {}: temp {} C is out of range", entry.name, entry.temp),
             ));
         }
+
+        // Fields against the name
         if let Some(named) = NamedPoint::parse(&entry.name) {
             let differs = |field: &str, ours: String, theirs: String| {
                 parse_error(
@@ -291,6 +311,7 @@ fn check_points(path: &Path, entries: Vec<PointEntry>) -> Result<Vec<Point>> {
                 ));
             }
         }
+
         points.push(Point {
             name: entry.name,
             process: entry.process,
@@ -301,8 +322,8 @@ fn check_points(path: &Path, entries: Vec<PointEntry>) -> Result<Vec<Point>> {
     Ok(points)
 }
 
-/// A point name in the kit's pattern PROCESS_TEMPC_VvMV, such as tt_n40C_1v80, with the
-/// temperature in three digits or as n and two or three digits.
+/// Point name in the kit's pattern, such as tt_n40C_1v80. The temperature has three
+/// digits, or n and two or three.
 #[derive(Debug, PartialEq)]
 struct NamedPoint<'a> {
     process: &'a str,
@@ -311,8 +332,9 @@ struct NamedPoint<'a> {
 }
 
 impl<'a> NamedPoint<'a> {
-    /// Gives nothing for a name outside the pattern, which a study point may have.
+    /// None for a name outside the pattern, which a study point may have
     fn parse(name: &'a str) -> Option<NamedPoint<'a>> {
+        // Process letters
         let digits = |text: &str| !text.is_empty() && text.bytes().all(|b| b.is_ascii_digit());
         let mut parts = name.split('_');
         let (process, temp, supply) = (parts.next()?, parts.next()?, parts.next()?);
@@ -320,7 +342,7 @@ impl<'a> NamedPoint<'a> {
             return None;
         }
 
-        // Temperature
+        // Temperature field
         let temp = temp.strip_suffix('C')?;
         let (sign, degrees, widths) = match temp.strip_prefix('n') {
             Some(degrees) => (-1.0, degrees, 2..=3),
@@ -330,7 +352,7 @@ impl<'a> NamedPoint<'a> {
             return None;
         }
 
-        // Supply
+        // Supply field
         let (volts, hundredths) = supply.split_once('v')?;
         if !digits(volts) || hundredths.len() != 2 || !digits(hundredths) {
             return None;
@@ -351,9 +373,11 @@ fn check_cells(path: &Path, kit: &str, cells: &[CellSpec]) -> Result<()> {
     if cells.is_empty() {
         return Err(parse_error(path, "no cells".to_string()));
     }
+
     let prefix = format!("{kit}__");
     let mut names = BTreeSet::new();
     for cell in cells {
+        // Name, class and pin counts
         let fail = |message: String| parse_error(path, format!("cell {}: {message}", cell.name));
         if !cell.name.starts_with(&prefix) || cell.name.len() == prefix.len() {
             return Err(fail(format!("name does not begin with {prefix}")));
@@ -368,7 +392,7 @@ fn check_cells(path: &Path, kit: &str, cells: &[CellSpec]) -> Result<()> {
             return Err(fail("needs at least one input and one output".to_string()));
         }
 
-        // Pins
+        // Pin names
         let mut pins = BTreeSet::new();
         for pin in cell.inputs.iter().chain(cell.outputs.iter().map(|output| &output.name)) {
             if pin.is_empty() {
@@ -379,7 +403,7 @@ fn check_cells(path: &Path, kit: &str, cells: &[CellSpec]) -> Result<()> {
             }
         }
 
-        // Functions
+        // Output functions
         for output in &cell.outputs {
             let expr = function::parse(&output.function)
                 .map_err(|message| fail(format!("output {}: {message}", output.name)))?;
@@ -424,8 +448,7 @@ mod tests {
         }
     }
 
-    /// A copy of the real configuration in a fresh folder, with the named
-    /// files replaced.
+    // Real configuration with files replaced
     fn scratch(replaced: &[(&str, &str)]) -> Scratch {
         static COUNT: AtomicUsize = AtomicUsize::new(0);
         let dir = std::env::temp_dir().join(format!(
@@ -477,7 +500,6 @@ mod tests {
         assert_eq!(config.cells.len(), 8);
     }
 
-    /// Pins must match the extracted `.subckt` line, less the four supply pins.
     #[test]
     fn pins_match_extracted_netlists() {
         let config = Config::load(&root().join("config")).unwrap();
@@ -531,7 +553,7 @@ mod tests {
         }
     }
 
-    // Kit
+    // Kit and its paths
 
     #[test]
     fn kit_nokit_fails() {
@@ -606,6 +628,7 @@ mod tests {
 
     #[test]
     fn unknown_key_is_rejected() {
+        // Key in points.toml
         let points = real_text("points.toml").replacen("temp = 25", "temp = 25\ncorner = \"tt\"", 1);
         assert_ne!(points, real_text("points.toml"));
         let dir = scratch(&[("points.toml", &points)]);
@@ -613,6 +636,7 @@ mod tests {
         assert!(message.contains("points.toml"), "{message}");
         assert!(message.contains("corner"), "{message}");
 
+        // Key in cells.toml
         let cells = real_text("cells.toml").replacen("class =", "drive = 1\nclass =", 1);
         let dir = scratch(&[("cells.toml", &cells)]);
         let message = Config::load(&dir).unwrap_err().to_string();
@@ -632,10 +656,12 @@ mod tests {
 
     #[test]
     fn garbled_files_fail_naming_them() {
+        // Cut short
         let dir = scratch(&[("points.toml", "[[point]]\nname = \"tt_025C_1v80\"\nvdd = ")]);
         let message = Config::load(&dir).unwrap_err().to_string();
         assert!(message.contains("points.toml"), "{message}");
 
+        // Without vdd
         let dir = scratch(&[(
             "points.toml",
             "[[point]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\ntemp = 25\n",
@@ -647,6 +673,8 @@ mod tests {
     #[test]
     fn bad_functions_are_rejected() {
         let cells = real_text("cells.toml");
+
+        // Unbalanced parenthesis
         let garbled = cells.replacen("!((A1&A2) | B1)", "!((A1&A2) | B1", 1);
         assert_ne!(garbled, cells);
         let dir = scratch(&[("cells.toml", &garbled)]);
@@ -654,6 +682,7 @@ mod tests {
         assert!(message.contains("cells.toml"), "{message}");
         assert!(message.contains("a21oi_1"), "{message}");
 
+        // Input not on the cell
         let foreign = cells.replacen("!((A1&A2) | B1)", "!((A1&A3) | B1)", 1);
         let dir = scratch(&[("cells.toml", &foreign)]);
         let message = Config::load(&dir).unwrap_err().to_string();

@@ -144,6 +144,7 @@ fn list(config_dir: &Path) -> Result<()> {
 }
 
 fn listing(config: &Config) -> String {
+    // one row per point
     let points: Vec<Vec<String>> = config
         .points
         .iter()
@@ -156,6 +157,8 @@ fn listing(config: &Config) -> String {
             ]
         })
         .collect();
+
+    // one row per cell
     let cells: Vec<Vec<String>> = config
         .cells
         .iter()
@@ -164,6 +167,7 @@ fn listing(config: &Config) -> String {
             vec![cell.name.clone(), cell.inputs.join(", "), outputs.join(", ")]
         })
         .collect();
+
     format!(
         "{}\n{}",
         table(&["point", "process", "vdd (V)", "temperature (C)"], &[2, 3], &points),
@@ -172,6 +176,7 @@ fn listing(config: &Config) -> String {
 }
 
 fn table(header: &[&str], right_aligned: &[usize], rows: &[Vec<String>]) -> String {
+    // widest entry of each column
     let header: Vec<String> = header.iter().map(|name| name.to_string()).collect();
     let mut widths: Vec<usize> = header.iter().map(|name| name.len()).collect();
     for row in rows {
@@ -181,6 +186,7 @@ fn table(header: &[&str], right_aligned: &[usize], rows: &[Vec<String>]) -> Stri
     }
     let rule: Vec<String> = widths.iter().map(|width| "-".repeat(*width)).collect();
 
+    // header, rule and rows
     let mut text = String::new();
     for row in [&header, &rule].into_iter().chain(rows) {
         let entries: Vec<String> = row
@@ -213,10 +219,14 @@ fn characterize(
     decks: &Path,
 ) -> Result<()> {
     let started = Instant::now();
+
+    // point, cell and kit
     let config = Config::load(config_dir)?;
     let point = config.point(point, cold_study)?;
     let cell = config.cell(cell)?;
     let kit = kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name))?;
+
+    // every run of the cell
     let simulator = Simulator::new(&build.join("run"), &build.join("cache"), &config.kit.models, jobs)?;
     let work = build.join("decks").join(&point.name).join(&cell.name);
     let job = Job::new(&config, &kit, point, cell, netlists, decks, work);
@@ -233,6 +243,7 @@ fn characterize(
     let command: Vec<String> = command.into_iter().map(String::from).collect();
     let provenance = Provenance::gather(&job, &simulator, &command)?;
 
+    // summary and library
     let grown: usize = result
         .tables
         .iter()
@@ -286,16 +297,21 @@ fn step_check(
     decks: &Path,
 ) -> Result<()> {
     let started = Instant::now();
+
+    // point, cell and kit
     let config = Config::load(config_dir)?;
     let point = config.point(point, false)?;
     let cell = config.cell(cell)?;
     let kit = kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name))?;
+
+    // step pairs at the corners
     let simulator = Simulator::new(&build.join("run"), &build.join("cache"), &config.kit.models, jobs)?;
     let work = build.join("decks").join(&point.name).join(&cell.name).join("step");
     let job = Job::new(&config, &kit, point, cell, netlists, decks, work);
     let pairs = Characterizer::new(&job, &simulator)?.step_pairs()?;
     simulator.finish()?;
 
+    // worst of each quantity
     let mut failed = Vec::new();
     for quantity in [Quantity::Delay, Quantity::Transition, Quantity::Energy] {
         let w = worst(&pairs, quantity)
@@ -320,6 +336,8 @@ fn step_check(
             failed.push(line);
         }
     }
+
+    // corner count and time
     println!(
         "{} at {}: {} corner points, {}",
         cell.name,
@@ -408,6 +426,7 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
         assert_eq!(longest_first, "name      n\n-------  --\nabcdefg   1\nab       22\n");
         assert_eq!(longest_last, "name      n\n-------  --\nab        1\nabcdefg  22\n");
 
+        // header wider than every entry
         let header_longest = table(&["a long header", "n"], &[1], &rows("ab", "abc"));
         assert!(
             header_longest.starts_with("a long header   n\n-------------  --\nab              1\n"),
@@ -428,6 +447,7 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
 
     #[test]
     fn workers_start_at_one() {
+        // subcommands that take -j
         let with_jobs: Vec<String> = Cli::command()
             .get_subcommands()
             .filter(|subcommand| subcommand.get_arguments().any(|a| a.get_short() == Some('j')))
@@ -438,10 +458,13 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
         for subcommand in &with_jobs {
             let base = [subcommand.as_str(), "--point", "tt_025C_1v80", "--cell", "inv_1"];
             let with = |jobs: &'static str| [&base[..], &["-j", jobs]].concat();
+
+            // one and more, and the default
             assert_eq!(jobs_of(&with("1")), 1);
             assert_eq!(jobs_of(&with("3")), 3);
             assert_eq!(jobs_of(&base), 2);
 
+            // zero and garbled counts
             let refused = parse(&with("0")).err().expect("-j 0 is refused");
             assert_eq!(refused.kind(), clap::error::ErrorKind::ValueValidation);
             assert!(refused.to_string().contains("--jobs"), "{refused}");

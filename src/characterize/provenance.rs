@@ -56,7 +56,7 @@ impl Provenance {
     }
 }
 
-/// ngspice's version line without the stars that it prints before it
+/// Without ngspice's leading stars
 pub fn version_line(printed: &str) -> String {
     printed.trim_start_matches(['*', ' ']).to_string()
 }
@@ -218,7 +218,7 @@ mod tests {
             format!("{input_commit} with uncommitted changes to the inputs")
         );
 
-        // the same inputs from a folder inside the work tree
+        // a folder inside the work tree
         let inner = folder.join("copy");
         std::fs::create_dir_all(&inner).unwrap();
         std::fs::write(inner.join("cell.spice"), "* copy\n").unwrap();
@@ -227,7 +227,7 @@ mod tests {
             "none, not at the root of a git work tree"
         );
 
-        // a full clone in another folder, as CI makes
+        // a full clone, as CI makes
         let full = std::env::temp_dir().join(format!("uxtc_provenance_full_{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&full);
         git(

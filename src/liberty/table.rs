@@ -2,10 +2,11 @@ use super::parser::Group;
 use crate::model::Table;
 
 impl Table {
-    /// Reads `index_1`, `index_2` and `values` of a table group. A table
-    /// without `index_2` is one-dimensional and keeps one value per row.
+    /// A table without `index_2` is one-dimensional and keeps one value per row.
     pub fn from_group(g: &Group) -> Result<Table, String> {
         let label = g.label();
+
+        // Index and value lists
         let index_1 = match g.complex("index_1") {
             Some(args) => numbers(args).map_err(|e| format!("{label}: index_1: {e}"))?,
             None => return Err(format!("{label} has no index_1")),
@@ -16,6 +17,7 @@ impl Table {
         };
         let rows = g.complex("values").ok_or_else(|| format!("{label} has no values"))?;
 
+        // Numbers of each row
         let values = if index_2.is_empty() {
             numbers(rows)
                 .map_err(|e| format!("{label}: values: {e}"))?
@@ -29,6 +31,7 @@ impl Table {
                 .map_err(|e| format!("{label}: values: {e}"))?
         };
 
+        // Shape and finite entries
         let table = Table {
             index_1,
             index_2,
@@ -48,11 +51,14 @@ impl Table {
     }
 
     pub fn check(&self) -> Result<(), String> {
+        // Strictly increasing indexes
         if self.index_1.is_empty() {
             return Err("index_1 is empty".to_string());
         }
         increasing(&self.index_1).map_err(|e| format!("index_1 {e}"))?;
         increasing(&self.index_2).map_err(|e| format!("index_2 {e}"))?;
+
+        // One row per index_1 entry
         if self.values.len() != self.index_1.len() {
             return Err(format!(
                 "values has {} rows for {} index_1 entries",
@@ -60,6 +66,8 @@ impl Table {
                 self.index_1.len()
             ));
         }
+
+        // Row lengths and finite entries
         let columns = self.index_2.len().max(1);
         for (i, row) in self.values.iter().enumerate() {
             if row.len() != columns {
@@ -103,13 +111,15 @@ fn increasing(index: &[f64]) -> Result<(), String> {
     Ok(())
 }
 
-// Lower and upper position on an axis and the fraction between them.
-// An axis of one entry or none gives a constant along that axis.
+/// Lower and upper position on an axis and the fraction between them. An axis of one
+/// entry or none gives a constant along that axis.
 fn bracket(axis: &[f64], x: f64) -> (usize, usize, f64) {
     let n = axis.len();
     if n < 2 {
         return (0, 0, 0.0);
     }
+
+    // Interval around x
     let lower = if x <= axis[0] {
         0
     } else if x >= axis[n - 1] {
@@ -129,7 +139,7 @@ pub fn neighbours(index: &[f64], value: f64) -> Option<(f64, f64)> {
     Some((lower, upper))
 }
 
-/// Numbers of a Liberty list such as `"0.01, 0.02"`, over all arguments.
+/// Liberty lists such as `"0.01, 0.02"`
 pub fn numbers(args: &[String]) -> Result<Vec<f64>, String> {
     let mut out = Vec::new();
     for arg in args {
@@ -153,7 +163,7 @@ mod tests {
         (a - b).abs() <= 1e-12 * (1.0 + a.abs().max(b.abs()))
     }
 
-    // Three slews by three loads, every corner of every cell different.
+    // Three by three, all corners different
     fn table() -> Table {
         Table {
             index_1: vec![0.01, 0.05, 0.25],
@@ -270,7 +280,7 @@ mod tests {
             "t () { index_1 (\"1, 2\"); index_2 (\"2, 1\"); values (\"1, 2\", \"3, 4\"); }",
             // not a number
             "t () { index_1 (\"1, 2\"); index_2 (\"1, 2\"); values (\"1, x\", \"3, 4\"); }",
-            // NaN
+            // NaN value
             "t () { index_1 (\"1, 2\"); index_2 (\"1, 2\"); values (\"1, NaN\", \"3, 4\"); }",
             // no index_1
             "t () { values (\"1, 2\"); }",
@@ -279,7 +289,7 @@ mod tests {
             // one-dimensional with a missing value
             "t () { index_1 (\"1, 2, 3\"); values (\"1, 2\"); }",
         ];
-        // The reader refuses a word that is not a number already; the table refuses the rest.
+        // The reader already refuses a word that is not a number, and the table the rest.
         for text in cases {
             if let Ok(g) = parse(text) {
                 assert!(Table::from_group(&g).is_err(), "{text}");
@@ -336,7 +346,7 @@ mod tests {
         assert_eq!(neighbours(&index, 0.2 * (1.0 - 1e-12)), Some((0.05, 0.2)));
         assert_eq!(neighbours(&index, 0.2), Some((0.2, 0.2)));
         assert_eq!(neighbours(&index, 0.2 * (1.0 + 1e-12)), None);
-        // and the first value, from either side
+        // and the first value, both sides
         assert_eq!(neighbours(&index, 0.01), Some((0.01, 0.01)));
         assert_eq!(neighbours(&index, 0.01 * (1.0 - 1e-12)), None);
         // in any order of the index

@@ -78,7 +78,7 @@ pub struct Run {
     pub text: String,
     /// tagged lines that the run may print with their counts of numbers, of which it prints one
     pub outcomes: Vec<(String, usize)>,
-    /// estimated time points, which orders the runs of a phase longest first
+    /// estimated time points, for longest-first order
     pub cost: f64,
 }
 
@@ -90,6 +90,8 @@ impl Circuit {
             .parent()
             .map(|p| p.join("failed"))
             .unwrap_or_else(|| PathBuf::from("failed"));
+
+        // deck and what ngspice printed
         let deck = folder.join(format!("{}.sp", run.tag));
         write_text(&deck, &self.standalone(run))?;
         write_text(&deck.with_extension("out"), &format!("{}\n{printed}", self.title()))?;

@@ -5,10 +5,12 @@ pub const TAG: &str = "UXTC";
 pub fn parse(text: &str, outcomes: &[(String, usize)]) -> Result<(usize, Vec<f64>), String> {
     let mut found: Option<(usize, Vec<f64>)> = None;
     for (number, line) in text.lines().enumerate() {
+        // tagged lines only
         let mut words = line.split_whitespace();
         if words.next() != Some(TAG) {
             continue;
         }
+
         // tag among the outcomes
         let tag = words
             .next()
@@ -86,13 +88,15 @@ pub fn error_lines(text: &str) -> String {
         .join(" | ")
 }
 
-/// The error lines for a failure message, or else the last lines that ngspice printed, so
-/// that a failure never reads with an empty reason.
+/// A failure never reads with an empty reason.
 pub fn reason(text: &str) -> String {
+    // error lines first
     let errors = error_lines(text);
     if !errors.is_empty() {
         return errors;
     }
+
+    // else the last four printed
     let printed: Vec<&str> = text.lines().map(str::trim).filter(|l| !l.is_empty()).collect();
     if printed.is_empty() {
         return "ngspice printed nothing".to_string();

@@ -9,7 +9,7 @@ use std::process::Command;
 use std::sync::Mutex;
 use std::sync::atomic::{AtomicBool, AtomicU64, AtomicUsize, Ordering};
 
-/// The position of the outcome that a run printed, with its values.
+/// Printed outcome's position and values
 pub type Outcome = (usize, Vec<f64>);
 
 #[derive(Debug, Default)]
@@ -17,7 +17,7 @@ pub struct Summary {
     pub runs: AtomicUsize,
     pub cached_runs: AtomicUsize,
     pub model_loads: AtomicUsize,
-    /// CPU time of the closed ngspice processes, in clock ticks
+    /// clock ticks of closed ngspice processes
     pub cpu_ticks: AtomicU64,
 }
 
@@ -32,7 +32,7 @@ impl Summary {
     }
 }
 
-/// A fixed number of workers, each with its own run folder and one ngspice session.
+/// Run folder and session per worker
 pub struct Simulator {
     pool: rayon::ThreadPool,
     workers: usize,
@@ -41,9 +41,9 @@ pub struct Simulator {
     sessions: Vec<Mutex<Option<Session>>>,
     ticks_per_second: f64,
     pub summary: Summary,
-    /// the version line that ngspice printed
+    /// ngspice's version line
     pub version: String,
-    /// digest of the model file and every file that it reaches
+    /// of the models and every file they reach
     pub model_digest: String,
 }
 
@@ -77,9 +77,13 @@ impl Simulator {
         if workers == 0 {
             return Err(Error::Other("the simulator needs at least one worker".into()));
         }
+
+        // Environment of the cache keys
         let version = ngspice_version()?;
         let model_digest = model_digest(models)?;
         let environment = format!("{model_digest}\n{version}");
+
+        // Pool and run folders
         let pool = rayon::ThreadPoolBuilder::new()
             .num_threads(workers)
             .build()
@@ -110,18 +114,21 @@ impl Simulator {
         self.summary.cpu_ticks.load(Ordering::Relaxed) as f64 / self.ticks_per_second
     }
 
-    /// Runs every run on the circuit and returns the values of each in input order. The
-    /// runs go out longest first from one shared counter, so that no worker idles while
-    /// another still has a queue. The first failure stops the hand-out and is returned.
+    /// Gives the values of each run in input order. We hand the runs out longest first from
+    /// one shared counter so that no worker idles while another still has a queue. The
+    /// first failure stops the hand-out and is returned.
     pub fn run_all(&self, circuit: &Circuit, runs: &[Run], label: &str) -> Result<Vec<Outcome>> {
         if runs.is_empty() {
             return Ok(Vec::new());
         }
+
+        // Circuit, key and run order
         write_text(&circuit.path, &circuit.text)?;
         let circuit_key = blake3::hash(circuit.text.as_bytes()).to_hex().to_string();
         let mut order: Vec<usize> = (0..runs.len()).collect();
         order.sort_by(|a, b| runs[*b].cost.total_cmp(&runs[*a].cost));
 
+        // Progress bar
         let bar = ProgressBar::new(runs.len() as u64);
         bar.set_style(
             ProgressStyle::with_template("{prefix} [{bar:30}] {pos}/{len} runs {elapsed}")
@@ -129,6 +136,8 @@ impl Simulator {
                 .progress_chars("=> "),
         );
         bar.set_prefix(label.to_string());
+
+        // Hand-out from one counter
         let next = AtomicUsize::new(0);
         let failed = AtomicBool::new(false);
         let results: Mutex<Vec<Option<Result<Outcome>>>> = Mutex::new((0..runs.len()).map(|_| None).collect());
@@ -149,6 +158,7 @@ impl Simulator {
         });
         bar.finish_and_clear();
 
+        // First failure, else every outcome
         let results = results.into_inner().expect("results lock");
         if let Some(error) = results.iter().flatten().find_map(|r| r.as_ref().err()) {
             return Err(Error::Other(error.to_string()));
@@ -160,6 +170,7 @@ impl Simulator {
     }
 
     fn run_one(&self, worker: usize, circuit: &Circuit, circuit_key: &str, run: &Run) -> Result<Outcome> {
+        // Cached outcome
         let key = self.cache.key(&circuit.text, &run.text, &circuit.includes)?;
         if let Some(lines) = self.cache.get(&key) {
             match measure::parse(&lines, &run.outcomes) {
@@ -171,6 +182,7 @@ impl Simulator {
             }
         }
 
+        // Session that holds this circuit
         let mut slot = self.sessions[worker].lock().expect("session lock");
         if slot.as_ref().map(|s| s.circuit.as_str()) != Some(circuit_key) {
             if let Some(mut old) = slot.take() {
@@ -184,6 +196,8 @@ impl Simulator {
             self.summary.model_loads.fetch_add(1, Ordering::Relaxed);
             *slot = Some(Session::start(&folder, &path, circuit_key)?);
         }
+
+        // Run and its convergence
         let session = slot.as_mut().expect("a session");
         self.summary.runs.fetch_add(1, Ordering::Relaxed);
         let text = match session.run(&run.tag, &run.text) {
@@ -202,6 +216,8 @@ impl Simulator {
                 &text,
             ));
         }
+
+        // Values into the cache
         match measure::parse(&text, &run.outcomes) {
             Ok(outcome) => {
                 self.cache
@@ -226,7 +242,7 @@ impl Simulator {
         Ok(())
     }
 
-    /// Closes every session and adds its CPU time to the summary.
+    /// Also counts each session's CPU time
     pub fn finish(&self) -> Result<()> {
         let mut result = Ok(());
         for slot in &self.sessions {

@@ -4,23 +4,25 @@ use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 
+// Program and end marker
 pub const NGSPICE: &str = "ngspice";
 const END: &str = "UXTC_END";
 
-/// One ngspice process in pipe mode that holds a circuit and takes runs one at a time.
+/// ngspice in pipe mode
 pub struct Session {
     child: Child,
     input: Option<ChildStdin>,
     output: BufReader<ChildStdout>,
-    /// cache key of the circuit text that the session sourced
+    /// cache key of the sourced circuit
     pub circuit: String,
     pub circuit_path: PathBuf,
 }
 
 impl Session {
-    /// Starts ngspice in `folder`, whose `.spiceinit` it reads, and sources the circuit.
-    /// Standard error joins standard output so that a run's errors stay with its lines.
+    /// Starts in `folder` for its `.spiceinit`. Standard error joins standard output so
+    /// that a run's errors stay with its lines.
     pub fn start(folder: &Path, circuit_path: &Path, circuit: &str) -> Result<Session> {
+        // Process in the run folder
         let mut child = Command::new("sh")
             .arg("-c")
             .arg("exec \"$0\" -p 2>&1")
@@ -40,6 +42,8 @@ impl Session {
             circuit: circuit.to_string(),
             circuit_path: circuit_path.to_path_buf(),
         };
+
+        // Circuit sourced without errors
         let text = session.exchange("source", &format!("source {}", circuit_path.display()))?;
         let errors = error_lines(&text);
         if !errors.is_empty() {
@@ -59,8 +63,12 @@ impl Session {
             .input
             .as_mut()
             .ok_or_else(|| Error::Other(format!("ngspice was closed before {tag}")))?;
+
+        // Commands, then the end marker
         write!(input, "{}\necho \"{END} {tag}\"\n", commands.trim_end()).map_err(ended)?;
         input.flush().map_err(ended)?;
+
+        // Lines up to the marker
         let mut text = String::new();
         let mut line = String::new();
         loop {
@@ -77,7 +85,7 @@ impl Session {
         }
     }
 
-    /// CPU time of the process so far, in clock ticks, from /proc.
+    /// clock ticks so far, from /proc
     pub fn cpu_ticks(&self) -> Result<u64> {
         let path = PathBuf::from(format!("/proc/{}/stat", self.child.id()));
         let stat = std::fs::read_to_string(&path).map_err(|source| Error::Io {
@@ -90,7 +98,7 @@ impl Session {
         })
     }
 
-    /// Ends the process at the end of its input and waits for it.
+    /// Quits after pending input and waits
     pub fn close(&mut self) {
         if let Some(mut input) = self.input.take() {
             let _ = writeln!(input, "quit");
@@ -117,7 +125,7 @@ impl Drop for Session {
 pub fn process_ticks(stat: &str) -> Option<u64> {
     let rest = &stat[stat.rfind(')')? + 1..];
     let fields: Vec<&str> = rest.split_whitespace().collect();
-    // state is the first field after the name; utime and stime are the 12th and 13th
+    // State is the first field after the name, and utime and stime are the 12th and 13th.
     let user: u64 = fields.get(11)?.parse().ok()?;
     let system: u64 = fields.get(12)?.parse().ok()?;
     Some(user + system)
@@ -131,7 +139,7 @@ mod tests {
     fn ticks_are_user_plus_system() {
         let stat = "4242 (ngspice) S 1 2 3 4 5 6 7 8 9 10 250 31 0 0 20 0 1 0";
         assert_eq!(process_ticks(stat), Some(281));
-        // a name with spaces and a parenthesis does not shift the fields
+        // name with spaces and a parenthesis
         let odd = "4242 (ng spice) x) S 1 2 3 4 5 6 7 8 9 10 250 31 0 0";
         assert_eq!(process_ticks(odd), Some(281));
     }
