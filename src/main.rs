@@ -233,15 +233,7 @@ fn characterize(
     let result = Characterizer::new(&job, &simulator)?.run_all()?;
     simulator.finish()?;
 
-    // The record leaves out the workers and the build folder, which do not change the library.
-    let mut command = vec!["uxtc", "characterize", "--point", &point.name, "--cell", &cell.name];
-    if cold_study {
-        command.push("--cold-study");
-    }
-    let (netlists, decks) = (netlists.display().to_string(), decks.display().to_string());
-    command.extend(["--netlists", &netlists, "--decks", &decks]);
-    let command: Vec<String> = command.into_iter().map(String::from).collect();
-    let provenance = Provenance::gather(&job, &simulator, &command)?;
+    let provenance = Provenance::gather(&job, &simulator, cold_study)?;
 
     // summary and library
     let grown: usize = result

@@ -20,7 +20,7 @@ pub struct Provenance {
 }
 
 impl Provenance {
-    pub fn gather(job: &Job, simulator: &Simulator, command: &[String]) -> crate::error::Result<Provenance> {
+    pub fn gather(job: &Job, simulator: &Simulator, cold_study: bool) -> crate::error::Result<Provenance> {
         // netlist text for its digest
         let netlist = std::fs::read_to_string(&job.netlist).map_err(|source| crate::error::Error::Io {
             path: job.netlist.clone(),
@@ -40,7 +40,13 @@ impl Provenance {
             netlist: below_work_tree(&job.netlist).display().to_string(),
             netlist_blake3: digest::text(&netlist),
             commit: inputs_commit(Path::new("."), &inputs),
-            command: command_line(command),
+            command: command_line(&characterize_command(
+                &job.point.name,
+                &job.cell.name,
+                cold_study,
+                job.netlist.parent().unwrap_or(Path::new("")),
+                &job.decks,
+            )),
         })
     }
 
@@ -77,6 +83,18 @@ fn below_work_tree(path: &Path) -> PathBuf {
         .ok()
         .and_then(|here| path.strip_prefix(here).ok().map(Path::to_path_buf))
         .unwrap_or_else(|| path.to_path_buf())
+}
+
+/// The characterise command that makes the library again. It leaves out the workers and
+/// the build folder, which do not change the library.
+fn characterize_command(point: &str, cell: &str, cold_study: bool, netlists: &Path, decks: &Path) -> Vec<String> {
+    let mut words = vec!["uxtc", "characterize", "--point", point, "--cell", cell];
+    if cold_study {
+        words.push("--cold-study");
+    }
+    let (netlists, decks) = (netlists.display().to_string(), decks.display().to_string());
+    words.extend(["--netlists", &netlists, "--decks", &decks]);
+    words.into_iter().map(String::from).collect()
 }
 
 /// Words quoted for a POSIX shell
@@ -154,6 +172,24 @@ mod tests {
         );
         assert_eq!(under_pdk_root(path, Some("/opt/pd")), path.display().to_string());
         assert_eq!(under_pdk_root(path, None), path.display().to_string());
+    }
+
+    #[test]
+    fn the_command_names_what_changes_the_library_and_nothing_else() {
+        let command = characterize_command(
+            "tt_n55C_1v80",
+            "sky130_fd_sc_hd__inv_1",
+            true,
+            Path::new("tests/cases"),
+            Path::new("my decks"),
+        );
+        assert_eq!(
+            command_line(&command),
+            "uxtc characterize --point tt_n55C_1v80 --cell sky130_fd_sc_hd__inv_1 --cold-study \
+             --netlists tests/cases --decks 'my decks'"
+        );
+        let plain = characterize_command("tt_025C_1v80", "inv_1", false, Path::new("n"), Path::new("d"));
+        assert!(!plain.iter().any(|w| w == "--cold-study" || w == "-j" || w == "--build"));
     }
 
     #[test]
