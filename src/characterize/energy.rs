@@ -1,8 +1,12 @@
 use super::Characterizer;
 use super::grid::Sample;
-use super::printed::Measured;
+use super::printed::{Measured, StillMeasured};
 use super::states::Key;
-use crate::model::Edge;
+use super::still::StillKey;
+use crate::error::Result;
+use crate::function;
+use crate::model::{Edge, InputPower, Table};
+use std::collections::BTreeMap;
 
 // Energy tail beyond the window
 pub const TAIL_FACTOR: f64 = 10.0;
@@ -47,6 +51,62 @@ impl Characterizer<'_> {
             transition: edge.transition.abs() * 1e9 / self.job.kit.header.slew_derate_from_library,
             energy: energy * 1e12,
         }
+    }
+
+    /// Internal energy in pJ. We take the supply energy over the window, less the window
+    /// times the mean leakage of the states before and after the edge.
+    pub(crate) fn still_energy(&self, key: &StillKey, measured: &StillMeasured) -> f64 {
+        let vdd = self.job.point.vdd;
+        let state = &self.still[key.pin][key.state];
+        let pin = &self.job.cell.inputs[key.pin];
+        let leakage = 0.5 * (self.leakage_of(state, pin, false) + self.leakage_of(state, pin, true));
+        let supply = -vdd * (measured.charge_vpwr + measured.charge_vpb);
+        (supply - leakage * measured.window) * 1e12
+    }
+
+    /// One list per input pin in the cell's order, with one entry per still state.
+    pub(crate) fn still_power(&mut self) -> Result<Vec<Vec<InputPower>>> {
+        // still runs over the kit's slews
+        let first = &self.job.cell.outputs[0].name;
+        let slews = self.kit_grid(first)?.0.clone();
+        let keys = self.still_keys(&slews);
+        let jobs = self.pilot_rounds(&keys)?;
+        let energies: BTreeMap<StillKey, f64> = self
+            .judged_runs(jobs, "still edges")?
+            .into_iter()
+            .map(|(key, _, measured)| (key, self.still_energy(&key, &measured)))
+            .collect();
+
+        // power group of each still state
+        let mut pins = Vec::new();
+        for (pin, states) in self.still.iter().enumerate() {
+            let mut powers = Vec::new();
+            for (state, side) in states.iter().enumerate() {
+                let table = |edge: Edge| Table {
+                    index_1: slews.clone(),
+                    index_2: Vec::new(),
+                    values: slews
+                        .iter()
+                        .map(|&slew| {
+                            let key = StillKey {
+                                pin,
+                                state,
+                                input_edge: edge,
+                                slew: slew.to_bits(),
+                            };
+                            vec![energies[&key]]
+                        })
+                        .collect(),
+                };
+                powers.push(InputPower {
+                    when: function::when(side, &self.job.cell.inputs),
+                    rise_power: table(Edge::Rise),
+                    fall_power: table(Edge::Fall),
+                });
+            }
+            pins.push(powers);
+        }
+        Ok(pins)
     }
 }
 

@@ -14,6 +14,7 @@ mod sidecar;
 mod states;
 pub mod step_check;
 mod still;
+mod still_deck;
 mod timing_deck;
 mod transient;
 

@@ -8,6 +8,11 @@ pub(crate) const SWITCHED_VALUES: usize = 9;
 pub(crate) const EDGE_VALUES: usize = 3;
 pub(crate) const STILL_VALUES: usize = 2;
 
+// Values that a still run prints
+pub(crate) const QUIET_VALUES: usize = 6;
+pub(crate) const OUTPUT_VALUES: usize = 3;
+pub(crate) const BUSY_VALUES: usize = 2;
+
 /// Output edge in seconds and volts
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub(crate) struct OutputEdge {
@@ -99,6 +104,29 @@ pub(crate) fn shortest_edge(measured: &Measured) -> f64 {
     measured.outputs.iter().map(rail_to_rail).fold(f64::INFINITY, f64::min)
 }
 
+/// What a still run printed, in seconds, volts and coulombs.
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) struct StillMeasured {
+    pub quiet: f64,
+    pub window: f64,
+    pub charge_vpwr: f64,
+    pub charge_vpb: f64,
+    pub end_time: f64,
+    pub points: f64,
+    /// lowest, highest and last voltages
+    pub outputs: Vec<(f64, f64, f64)>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) enum StillPrinted {
+    Quiet(StillMeasured),
+    /// current above quiet at the stop
+    Busy {
+        end_time: f64,
+        points: f64,
+    },
+}
+
 impl Characterizer<'_> {
     /// Each edge with its own span
     pub(crate) fn printed(&mut self, key: &Key, outcome: &Outcome) -> Result<Printed> {
@@ -123,6 +151,34 @@ impl Characterizer<'_> {
                 end_time: values[0],
                 points: values[1],
             })
+        }
+    }
+
+    pub(crate) fn still_printed(&mut self, outcome: &Outcome) -> StillPrinted {
+        let (which, v) = outcome;
+        self.counts.transients += 1;
+        if *which == 0 {
+            // quiet outcome
+            self.counts.time_points += v[5] as usize;
+            StillPrinted::Quiet(StillMeasured {
+                quiet: v[0],
+                window: v[1],
+                charge_vpwr: v[2],
+                charge_vpb: v[3],
+                end_time: v[4],
+                points: v[5],
+                outputs: v[QUIET_VALUES..]
+                    .chunks(OUTPUT_VALUES)
+                    .map(|c| (c[0], c[1], c[2]))
+                    .collect(),
+            })
+        } else {
+            // busy outcome
+            self.counts.time_points += v[1] as usize;
+            StillPrinted::Busy {
+                end_time: v[0],
+                points: v[1],
+            }
         }
     }
 }

@@ -1,9 +1,9 @@
 use super::Characterizer;
 use super::grid::Sample;
-use super::printed::Measured;
+use super::printed::{Measured, StillMeasured};
 use super::rounds::Judged;
 use super::states::Key;
-use super::still::{StillKey, StillMeasured};
+use super::still::StillKey;
 use super::transient::Setting;
 use crate::error::Result;
 use std::collections::BTreeSet;
