@@ -147,9 +147,10 @@ or of a run that no commit and command name, is left out of the rows.
      - Simulate each input's edges in the states where no output switches,
        write them as ``internal_power`` on the input pin with ``when``, and
        check them in the own power check.
-     - ``mux2_2_still_select_energy_matches_a_second_simulation``, the
-       still-state tests in ``still.rs``, sign-off's energy items of each
-       input pin. The own power check is not built yet.
+     - ``mux2_2_still_select_energy_matches_a_second_simulation``,
+       ``o2bb2ai_a1_n_is_still_in_five_states``,
+       ``mux_select_is_still_where_both_data_inputs_agree``, sign-off's energy
+       items of each input pin. The own power check is not built yet.
    * - R16
      - Once a table grows, its fourth index is another slew or load. In the
        committed sidecars of 4d42649, which ``make -j 4 JOBS=2 liberty`` wrote
