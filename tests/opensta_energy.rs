@@ -28,7 +28,7 @@ fn tagged(text: &str) -> Result<BTreeMap<String, f64>, String> {
         .find(|l| l.starts_with("UXTC "))
         .ok_or_else(|| format!("no UXTC line in:\n{text}"))?;
     let words: Vec<&str> = line.split_whitespace().skip(1).collect();
-    if words.is_empty() || words.len() % 2 != 0 {
+    if words.is_empty() || !words.len().is_multiple_of(2) {
         return Err(format!("unpaired names and values in: {line}"));
     }
     words

@@ -303,7 +303,8 @@ mod tests {
     #[test]
     fn a_value_that_is_not_finite_fails_naming_the_table_and_writes_nothing() {
         let at = point("tt_025C_1v80", 25.0);
-        let cases: [(&str, fn(&mut CellModel), &str); 4] = [
+        type Spoil = fn(&mut CellModel);
+        let cases: [(&str, Spoil, &str); 4] = [
             (
                 "nan_delay",
                 |cell| cell.outputs[0].arcs[0].cell_fall.values[1][2] = f64::NAN,
