@@ -422,3 +422,86 @@ moves the other output's load.
        of its index (Results, section fa_1 checks), and fa_1's largest delay
        or slew error of 2.16% against sign-off at 33d2ea5 (Results, section
        Accuracy against sign-off)
+
+Review of the module split and the provenance record
+-----------------------------------------------------
+
+These cases come from a review of the issue on modules, documents and what a
+new user meets, the plan, and a draft of the change, which recorded the head
+commit of the tree and the command line as typed, and kept the runs of edges
+that switch no output in one file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A commit that changes the inputs does not exist yet when ``make
+       liberty`` runs, and a rebase or squash on landing gives it a new
+       hash, so the sample's committed sidecars would differ from CI's fresh
+       ones.
+     - high
+     - The sidecar names the last commit that changed the library's inputs.
+       We commit a change of the inputs first and run ``make liberty`` on
+       the clean tree, as the README says, and land without a rebase.
+     - ``the_commit_is_the_last_one_that_changed_the_inputs``, which holds a
+       later commit of another file, an uncommitted change and a full clone
+       in another folder, and sign-off's rebuilt check
+   * - G2
+     - A shallow clone gives its one commit for every path, and git refuses
+       a tree that another user owns.
+     - high
+     - git runs with ``safe.directory`` set for its read-only queries, and a
+       shallow clone records "none" with its reason. A shallow CI clone
+       would still fail the rebuilt check, which names the differing file.
+     - the shallow clone in ``the_commit_is_the_last_one_that_changed_the_inputs``
+   * - G3
+     - A fault build's copy of the project inside another work tree would
+       take that tree's history.
+     - high
+     - The commit is taken only where the work tree's root is the current
+       folder, and "none" otherwise, which the merge accepts.
+     - the copy inside the work tree in
+       ``the_commit_is_the_last_one_that_changed_the_inputs``, the
+       ``deck_drops_temp`` fault of sign-off
+   * - G4
+     - Fault patches aimed at moved code would no longer apply.
+     - high
+     - The one patch, ``deck_drops_temp``, touches the deck template and the
+       circuit fields, which did not move. Its offsets are refreshed.
+     - sign-off's fault check
+   * - G5
+     - The command line as typed changes with the worker count, the
+       binary's path and the build folder, and an absolute netlist path
+       changes with the clone's folder.
+     - high
+     - The record holds the characterise command without the workers and
+       the build folder, and the netlist relative to the work tree.
+     - ``the_command_names_what_changes_the_library_and_nothing_else``
+   * - G6
+     - Another ngspice release or another kit makes every committed file
+       differ.
+     - medium
+     - ``check-inputs`` refuses such files by name, and the README says that
+       ``make liberty`` must then write them again.
+     - ``a_sidecar_made_with_another_ngspice_or_other_models_fails_check_inputs``
+   * - G7
+     - Decks taken from the cache show that the runs are unchanged, not that
+       the Liberty text is.
+     - medium
+     - The Liberty bodies after the header comment and the sidecar tables
+       are compared with those of the release before the change.
+     - the comparison in Results, section Module split
+   * - G8
+     - The runs of edges that switch no output kept their deck text, parsing,
+       judge and energy in one file.
+     - medium
+     - Each part moved to the file of its concept beside the timing runs'
+       parts, and ``still.rs`` keeps the state search.
+     - the unit tests of ``still_deck``, ``judge`` and ``still``, and the
+       cache hits of o2bb2ai_1 and mux2_2 after the move

@@ -229,6 +229,28 @@ inv_1      tt_n40C_1v20  19%    17%   8%
 nand2_1    tt_n40C_1v20  19%    23%   7%
 =========  ============  =====  ====  ===============
 
+Module split
+------------
+
+The split of the characteriser and the Liberty code into one concept a file
+left every library as it was. At ae92d81, whose per-cell files ``make -j 4
+JOBS=2 liberty`` wrote from the sources of 4e0d00c, all 23 cell points took
+every run from the cache (0 runs simulated), so every deck's text was
+unchanged. The Liberty text after each file's header comment equals that of
+4d42649, which we showed from the project's root with
+
+.. code-block:: sh
+
+   body() { awk 'f; /\*\//{f=1}'; }
+   for f in liberty/*/*.lib; do
+     diff <(git show 4d42649:$f | body) <(body < $f) || echo "$f differs"
+   done
+
+which printed nothing. The sidecars differ only in their ``inputs`` and
+``liberty`` digests and the new ``provenance`` record: with those three keys
+removed, each of the 23 sidecars parsed as JSON equals that of 4d42649. The
+header comments differ by the provenance lines.
+
 Speed against the first release
 -------------------------------
 
