@@ -109,59 +109,11 @@ pub fn generated_json(value: &impl serde::Serialize) -> Result<String> {
 mod tests {
     use super::*;
     use crate::characterize::Counts;
-    use crate::model::{Arc, CellModel, InputPin, LeakageState, OutputPin, OutputPower, Sense, Table};
-
-    fn table(base: f64) -> Table {
-        Table {
-            index_1: vec![0.01, 0.1, 1.5],
-            index_2: vec![0.0005, 0.005, 0.05],
-            values: (0..3)
-                .map(|i| (0..3).map(|j| base + 0.011 * i as f64 + 0.0031 * j as f64).collect())
-                .collect(),
-        }
-    }
+    use crate::model::CellModel;
 
     fn inverter() -> Characterized {
-        let model = CellModel {
-            name: "sky130_fd_sc_hd__inv_1".into(),
-            area: 3.7536,
-            leakage: vec![
-                LeakageState {
-                    when: "A".into(),
-                    value: 0.0017,
-                },
-                LeakageState {
-                    when: "!A".into(),
-                    value: 0.0011,
-                },
-            ],
-            inputs: vec![InputPin {
-                name: "A".into(),
-                rise_capacitance: 0.0024,
-                fall_capacitance: 0.0022,
-                internal_power: Vec::new(),
-            }],
-            outputs: vec![OutputPin {
-                name: "Y".into(),
-                function: "!A".into(),
-                max_capacitance: 0.05,
-                arcs: vec![Arc {
-                    related_pin: "A".into(),
-                    sense: Sense::NegativeUnate,
-                    cell_rise: table(0.07),
-                    rise_transition: table(0.046),
-                    cell_fall: table(0.029),
-                    fall_transition: table(0.0248),
-                }],
-                internal_power: vec![OutputPower {
-                    related_pin: "A".into(),
-                    rise_power: table(0.0070315),
-                    fall_power: table(0.0036723),
-                }],
-            }],
-        };
         Characterized {
-            model,
+            model: crate::liberty::fixtures::inverter(),
             tables: Vec::new(),
             inputs: "0".repeat(64),
             counts: Counts::default(),
