@@ -233,8 +233,8 @@ Module split
 ------------
 
 The split of the characteriser and the Liberty code into one concept a file
-left every library as it was. At ae92d81, whose per-cell files ``make -j 4
-JOBS=2 liberty`` wrote from the sources of 4e0d00c, all 23 cell points took
+left every library as it was. At 6b3a164, whose per-cell files ``make -j 4
+JOBS=2 liberty`` wrote from the sources of 853a5a4, all 23 cell points took
 every run from the cache (0 runs simulated), so every deck's text was
 unchanged. The Liberty text after each file's header comment equals that of
 4d42649, which we showed from the project's root with
