@@ -1,17 +1,17 @@
 # Characterisation flow of uxtc
 CELLS := a21oi_1 mux2_2 fa_1 nand3_4 o2bb2ai_1 clkbuf_8 inv_1 nand2_1
-POINTS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
+POINTS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_n40C_1v20 tt_025C_1v20 tt_125C_1v20
 
 # Cell points that are left out of the written libraries, each listed with its reason in
 # signoff/pending
-LEFT_OUT := tt_n40C_1v80/fa_1
+LEFT_OUT := tt_n40C_1v80/fa_1 tt_n40C_1v20/fa_1
 JOBS ?= 2
 EXTRACTED := a21oi_1 mux2_2 fa_1 nand3_4 o2bb2ai_1 clkbuf_8 inv_1 nand2_1
 
 # The fixed sample that CI characterises afresh. Every other cell and point comes from
 # the committed per-cell files in liberty/.
 SAMPLE_CELLS := a21oi_1 mux2_2
-SAMPLE_POINTS := tt_025C_1v80 tt_n40C_1v80
+SAMPLE_POINTS := tt_025C_1v80 tt_n40C_1v20
 
 UXTC := target/release/uxtc
 PREFIX := sky130_fd_sc_hd__

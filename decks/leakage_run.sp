@@ -1,7 +1,10 @@
 * {tag}
 {levels}
-option gmin={gmin} reltol={reltol} itl1={itl1}
+* KLU converges the cold, low-supply states where Sparse 1.3 falls back to a transient op
+option gmin={gmin} reltol={reltol} itl1={itl1} klu
 op
 let power = -({power_terms})
 echo "UXTC {tag} $&power"
+* every other run takes the default solver
+option sparse
 destroy all

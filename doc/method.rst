@@ -30,6 +30,14 @@ only once Newton has used up its iterations. The test
 ``mux2_2_leakage_converges_at_the_cold_point`` holds that mux2_2's state with
 A0 and A1 high and S low converges at tt_n40C_1v80.
 
+The leakage run alone solves with KLU (``option klu``) and turns back to
+ngspice's default solver, Sparse 1.3, before the next run. Under Sparse 1.3 the
+operating point of a21oi_1 with every input high did not converge at gmin 1e-18
+at tt_n40C_1v20, and the transient fallback gave a value far off the 1e-15 one.
+KLU converges it to 6.0 fW against 7.4 fW at gmin 1e-15, which the test
+``a21oi_1_leakage_converges_at_the_cold_low_point`` holds. We keep Sparse 1.3
+for transients so that the timing runs stay as they were.
+
 A template field that is missing or left unused is an error, so a renamed field
 can never leave a stale value in a deck.
 
@@ -125,7 +133,7 @@ Each run is judged against the edge and window that it measured, the window
 first. The window is too short when W lies past the stop time, or when the
 output has not passed its last slew threshold by then. The step is too coarse
 when it exceeds 1.1 times 0.015 of the measured E. A run that misses either
-rule runs once more.
+rule runs again, up to two times.
 
 * After a short window, the rerun keeps the finer of the old step and 0.015 of
   the measured E, and its stop is 1.2 times the measured W.
@@ -134,8 +142,10 @@ rule runs once more.
 * After a coarse step with a window that fits, the rerun takes 0.015 of the
   measured E as its step and keeps the old stop.
 
-A rerun that misses either rule again fails the cell with its deck, naming the
-rule. In a run that measures two outputs, E is the shorter of their edges and
+A second rerun that misses either rule fails the cell with its deck, naming the
+rule. One rerun was not enough for the still edge of B2 rising on o2bb2ai_1 at
+tt_n40C_1v20. Its finer step shortened the measured event from 247 ps to 221 ps,
+so the step of the first rerun was itself too coarse for the new event. In a run that measures two outputs, E is the shorter of their edges and
 W the later of their window ends. The run summary counts both kinds of rerun
 and every time point.
 
@@ -334,7 +344,11 @@ Newton from converging at gmin 1e-18. Gmin and source stepping fail, and the
 deck that the test ``fa_1_cold_leakage_fails_with_the_deck`` wrote at 4d42649
 printed 1.003 uW after ngspice's fallback, against 12.24 pW for the same deck
 at gmin 1e-15 (Results, section fa_1 checks). The test holds that the cell
-fails with its deck rather than take that value.
+fails with its deck rather than take that value. KLU does not mend this state,
+and at tt_n40C_1v20 the two states with A and B high fail the same way. There
+ngspice's fallback prints 0.235 uW with CIN low and 0.351 uW with CIN high,
+against 27.4 fW and 40.0 fW at gmin 1e-15, so fa_1 is left out at that point
+too (``fa_1_cold_low_leakage_fails_with_the_deck``).
 
 Pin capacitance is the input charge over a full swing divided by VDD, rise and
 fall apart. We take it from the timing runs at the kit's fourth slew and fourth

@@ -369,6 +369,32 @@ impl<'a> NamedPoint<'a> {
     }
 }
 
+/// A point named in the kit's pattern, for a study at whole degrees and a supply of whole
+/// hundredths of a volt. Other values have no such name.
+pub fn kit_point(process: &str, vdd: f64, temp: f64) -> Option<Point> {
+    let hundredths = (vdd * 100.0).round();
+    if temp.fract() != 0.0 || !(temp > -1000.0 && temp < 1000.0) || (hundredths / 100.0 - vdd).abs() > 1e-9 {
+        return None;
+    }
+    if !(hundredths > 0.0 && hundredths < 10_000.0) {
+        return None;
+    }
+    let degrees = if temp < 0.0 {
+        format!("n{:02}", -temp)
+    } else {
+        format!("{temp:03}")
+    };
+    let hundredths = hundredths as u32;
+    let name = format!("{process}_{degrees}C_{}v{:02}", hundredths / 100, hundredths % 100);
+    NamedPoint::parse(&name)?;
+    Some(Point {
+        name,
+        process: process.to_string(),
+        vdd,
+        temp,
+    })
+}
+
 fn check_cells(path: &Path, kit: &str, cells: &[CellSpec]) -> Result<()> {
     if cells.is_empty() {
         return Err(parse_error(path, "no cells".to_string()));
@@ -713,6 +739,27 @@ mod tests {
 
     fn refusal(points: &str) -> String {
         load_points(points).unwrap_err().to_string()
+    }
+
+    #[test]
+    fn study_points_take_names_that_read_back_as_their_fields() {
+        for (vdd, temp, name) in [
+            (0.9, -40.0, "tt_n40C_0v90"),
+            (1.2, 25.0, "tt_025C_1v20"),
+            (1.8, 125.0, "tt_125C_1v80"),
+            (1.05, 0.0, "tt_000C_1v05"),
+        ] {
+            let point = kit_point("tt", vdd, temp).unwrap();
+            assert_eq!(point.name, name);
+            let named = NamedPoint::parse(&point.name).unwrap();
+            assert_eq!((named.process, named.vdd, named.temp), ("tt", vdd, temp));
+        }
+
+        // no name for a fraction of a degree or of a hundredth
+        assert_eq!(kit_point("tt", 1.2, 25.5), None);
+        assert_eq!(kit_point("tt", 1.205, 25.0), None);
+        assert_eq!(kit_point("tt", f64::NAN, 25.0), None);
+        assert_eq!(kit_point("TT", 1.2, 25.0), None);
     }
 
     #[test]

@@ -8,3 +8,4 @@ pub mod kit;
 pub mod liberty;
 pub mod model;
 pub mod spice;
+pub mod supply;

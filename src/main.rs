@@ -3,12 +3,15 @@ use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 use uxtempcorrelate::characterize::step_check::{Quantity, worst};
-use uxtempcorrelate::characterize::{Characterizer, Counts, Job, Provenance, write_cell_point};
+use uxtempcorrelate::characterize::{
+    Characterizer, Counts, Job, Provenance, command_line, run_commit, write_cell_point,
+};
 use uxtempcorrelate::committed;
 use uxtempcorrelate::config::Config;
 use uxtempcorrelate::error::{Error, Result};
 use uxtempcorrelate::kit;
 use uxtempcorrelate::spice::Simulator;
+use uxtempcorrelate::supply;
 
 #[derive(Parser)]
 #[command(
@@ -74,6 +77,24 @@ enum Command {
         #[arg(long, default_value = "decks")]
         decks: PathBuf,
     },
+    /// Simulate the supply sweep of nand3_4 and inv_1 and write its report
+    SupplySweep {
+        /// ngspice workers, each running one cell point
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
+        jobs: usize,
+        /// report to write
+        #[arg(long, default_value = "reports/supply.md")]
+        output: PathBuf,
+        /// folder for run folders, the ngspice result cache and decks
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// folder with the extracted cell netlists
+        #[arg(long, default_value = "tests/cases")]
+        netlists: PathBuf,
+        /// folder with the deck templates
+        #[arg(long, default_value = "decks")]
+        decks: PathBuf,
+    },
     /// Merge per-cell libraries of one point into one library
     Merge {
         /// point name from points.toml, which every per-cell file must carry
@@ -123,6 +144,13 @@ fn main() {
             netlists,
             decks,
         } => step_check(&cli.config, point, cell, *jobs, build, netlists, decks),
+        Command::SupplySweep {
+            jobs,
+            output,
+            build,
+            netlists,
+            decks,
+        } => supply_sweep(&cli.config, *jobs, output, build, netlists, decks),
         Command::Merge {
             point,
             output,
@@ -340,6 +368,28 @@ fn step_check(
     if !failed.is_empty() {
         return Err(Error::Other(format!("over the limit: {}", failed.join("; "))));
     }
+    Ok(())
+}
+
+fn supply_sweep(
+    config_dir: &Path,
+    jobs: usize,
+    output: &Path,
+    build: &Path,
+    netlists: &Path,
+    decks: &Path,
+) -> Result<()> {
+    let config = Config::load(config_dir)?;
+
+    // the run that the report names
+    let commit = run_commit(&["src/supply.rs", "src/main.rs"], &config.folder, netlists, decks);
+    let mut words = vec!["uxtc", "supply-sweep", "--netlists"];
+    let (netlists_text, decks_text) = (netlists.display().to_string(), decks.display().to_string());
+    words.extend([netlists_text.as_str(), "--decks", decks_text.as_str()]);
+    let command = command_line(&words.into_iter().map(String::from).collect::<Vec<_>>());
+
+    supply::write_report(&config, build, netlists, decks, jobs, output, &commit, &command)?;
+    println!("wrote {}", output.display());
     Ok(())
 }
 

@@ -2,7 +2,7 @@ use super::Characterizer;
 use super::estimate::Estimate;
 use super::grid::Sample;
 use super::printed::{Measured, Printed, StillMeasured, StillPrinted, rail_to_rail, shortest_edge};
-use super::rounds::{Judged, Pilot, Verdict, finished};
+use super::rounds::{Judged, Pilot, RERUNS, Verdict, finished};
 use super::states::Key;
 use super::still::{GLITCH_FRACTION, StillKey, still_event, still_window};
 use super::transient::{PRINTED_PRECISION, Setting, stopped_early};
@@ -278,7 +278,7 @@ impl Judged for Key {
     type Estimate = Estimate;
 
     // tags and message wording
-    const PREFIXES: [&'static str; 2] = ["t", "r"];
+    const PREFIXES: [&'static str; RERUNS + 1] = ["t", "r", "rr"];
     const PILOT_PREFIX: &'static str = "pilot";
     const PILOT_LABEL: &'static str = "pilots";
     const EVENT: &'static str = "edge";
@@ -340,7 +340,7 @@ impl Judged for StillKey {
     type Estimate = Setting;
 
     // tags and message wording
-    const PREFIXES: [&'static str; 2] = ["still", "stillagain"];
+    const PREFIXES: [&'static str; RERUNS + 1] = ["still", "stillagain", "stillthird"];
     const PILOT_PREFIX: &'static str = "stillpilot";
     const PILOT_LABEL: &'static str = "still pilots";
     const EVENT: &'static str = "event";

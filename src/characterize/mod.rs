@@ -1,3 +1,4 @@
+mod arc_delay;
 mod capacitance;
 mod energy;
 mod estimate;
@@ -18,6 +19,7 @@ mod still_deck;
 mod timing_deck;
 mod transient;
 
+pub use arc_delay::{ArcDelay, Delay};
 pub use growth::{centre_misses, curvature_error, grow_axes};
 pub use judge::{
     MINIMUM_WINDOW_S, PILOT_ROUNDS, STEP_FRACTION, STEP_MARGIN, STOP_MARGIN, WINDOW_EDGES, step_too_coarse, window_end,
@@ -25,7 +27,7 @@ pub use judge::{
 };
 pub use leakage::gmin_sensitive;
 pub use output::{Written, generated_json, header_comment, write_cell_point};
-pub use provenance::{Provenance, version_line};
+pub use provenance::{Provenance, command_line, run_commit, version_line};
 pub use sidecar::{Sidecar, StateRecord, TableRecord, Tail};
 pub use states::{slowest, subckt_ports, worst};
 pub use still::{QUIET_FRACTION, still_states, still_window};
@@ -581,6 +583,43 @@ mod tests {
             assert!(error.contains("did not converge"), "{error}");
             assert!(error.contains("failed/leak7b.sp"), "{error}");
         });
+    }
+
+    /// With Sparse 1.3 the operating point of a21oi_1 with every input high at gmin 1e-18
+    /// does not converge at tt_n40C_1v20, and ngspice's transient fallback gives a value that
+    /// the gmin rule refuses. The leakage deck takes KLU, which converges it.
+    #[test]
+    fn a21oi_1_leakage_converges_at_the_cold_low_point() {
+        with_characterizer(
+            "tt_n40C_1v20",
+            "a21oi_1",
+            "tests/cases",
+            "cold_low_leakage",
+            |characterizer| {
+                let states = characterizer.leakage().unwrap();
+                let state = states.iter().find(|s| s.when == "A1&A2&B1").unwrap();
+                // nW, between 4 and 8 fW
+                assert!(state.value > 4e-6 && state.value < 8e-6, "{}", state.value);
+            },
+        );
+    }
+
+    /// fa_1 is left out at tt_n40C_1v20 as at tt_n40C_1v80. KLU does not converge its
+    /// operating points with A and B high at gmin 1e-18 either, and the first of them to
+    /// fail is the one with CIN low.
+    #[test]
+    fn fa_1_cold_low_leakage_fails_with_the_deck() {
+        with_characterizer(
+            "tt_n40C_1v20",
+            "fa_1",
+            "tests/cases",
+            "cold_low_fa_1",
+            |characterizer| {
+                let error = characterizer.leakage().unwrap_err().to_string();
+                assert!(error.contains("did not converge"), "{error}");
+                assert!(error.contains("failed/leak6b.sp"), "{error}");
+            },
+        );
     }
 
     /// In this fa_1 netlist SUM is held low. An edge of A with B high and CIN low must switch

@@ -62,6 +62,16 @@ impl Provenance {
     }
 }
 
+/// The last commit that changed the library sources, deck templates, configuration or
+/// netlists of a run made outside the characteriser, or the run's own `sources`
+pub fn run_commit(sources: &[&str], config: &Path, netlists: &Path, decks: &Path) -> String {
+    let mut inputs: Vec<PathBuf> = digest::sources().iter().chain(sources).map(PathBuf::from).collect();
+    inputs.extend(TEMPLATES.iter().map(|name| decks.join(name)));
+    inputs.push(config.to_path_buf());
+    inputs.push(netlists.to_path_buf());
+    inputs_commit(Path::new("."), &inputs)
+}
+
 /// Without ngspice's leading stars
 pub fn version_line(printed: &str) -> String {
     printed.trim_start_matches(['*', ' ']).to_string()
@@ -98,7 +108,7 @@ fn characterize_command(point: &str, cell: &str, cold_study: bool, netlists: &Pa
 }
 
 /// Words quoted for a POSIX shell
-fn command_line(arguments: &[String]) -> String {
+pub fn command_line(arguments: &[String]) -> String {
     arguments
         .iter()
         .map(|word| {

@@ -26,7 +26,7 @@ pub(crate) trait Judged: Copy {
     type Estimate;
 
     /// first run and rerun tags
-    const PREFIXES: [&'static str; 2];
+    const PREFIXES: [&'static str; RERUNS + 1];
     const PILOT_PREFIX: &'static str;
     const PILOT_LABEL: &'static str;
     /// what sets the step, in messages
@@ -58,6 +58,11 @@ pub(crate) fn finished(window: f64, end_time: f64, setting: &Setting) -> bool {
     window <= setting.stop && stopped_early(end_time, setting).is_none()
 }
 
+pub(crate) struct Pilots<K: Judged> {
+    pub estimates: Vec<(K, K::Estimate)>,
+    pub unresolved: Vec<(K, Run, Outcome)>,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub(crate) enum Next<M> {
     Accept(M),
@@ -65,15 +70,20 @@ pub(crate) enum Next<M> {
     Fail(String),
 }
 
-/// A first run that misses the step or window rule runs again once, and a rerun that misses
-/// fails naming the rule. `event` names what sets the step.
+// Reruns of a run that misses the step or window rule. A second one is needed where the
+// finer step of the first rerun moves the measured event by more than the step margin, as
+// a still edge of o2bb2ai_1 at tt_n40C_1v20 does.
+pub const RERUNS: usize = 2;
+
+/// A run that misses the step or window rule runs again up to `RERUNS` times, and a last
+/// rerun that misses fails naming the rule. `event` names what sets the step.
 pub(crate) fn after_verdict<M>(verdict: Verdict<M>, attempt: usize, event: &str) -> Next<M> {
     match verdict {
         Verdict::Accept(measured) => Next::Accept(measured),
-        Verdict::Rerun(setting, miss) if attempt == 0 => Next::Again(setting, miss),
+        Verdict::Rerun(setting, miss) if attempt < RERUNS => Next::Again(setting, miss),
         Verdict::Rerun(_, miss) => Next::Fail(match miss {
-            Miss::CoarseStep => format!("after a rerun its step is still too coarse for the measured {event}"),
-            Miss::ShortWindow => "after a rerun its window still ends after the stop time".to_string(),
+            Miss::CoarseStep => format!("after {RERUNS} reruns its step is still too coarse for the measured {event}"),
+            Miss::ShortWindow => format!("after {RERUNS} reruns its window still ends after the stop time"),
         }),
         Verdict::Fail(message) => Next::Fail(message),
     }
@@ -83,6 +93,23 @@ impl Characterizer<'_> {
     /// Coarse runs that find the estimate of each point, repeated at the setting that the
     /// judge asks for. Their values go into no table, and a point out of tries fails the cell.
     pub(crate) fn pilot_rounds<K: Judged>(&mut self, keys: &[K]) -> Result<Vec<(K, K::Estimate)>> {
+        let pilots = self.pilot_attempts(keys)?;
+        if let Some((key, run, _)) = pilots.unresolved.first() {
+            return Err(self.failed_run(
+                run,
+                format!(
+                    "{}: after {PILOT_ROUNDS} pilot runs, {}",
+                    key.describe(self),
+                    K::UNRESOLVED
+                ),
+            ));
+        }
+        Ok(pilots.estimates)
+    }
+
+    /// The pilot rounds, with each point that is still unresolved after the last round and
+    /// that round's run and outcome.
+    pub(crate) fn pilot_attempts<K: Judged>(&mut self, keys: &[K]) -> Result<Pilots<K>> {
         let mut estimates = Vec::new();
 
         // first pilot of each point
@@ -116,31 +143,22 @@ impl Characterizer<'_> {
             // judge each pilot
             let mut next = Vec::new();
             last_runs.clear();
-            for (((key, setting), outcome), run) in pending.iter().zip(&outcomes).zip(runs) {
+            for (((key, setting), outcome), run) in pending.iter().zip(outcomes).zip(runs) {
                 self.counts.pilots += 1;
-                match key.judge_pilot(self, outcome, setting)? {
+                match key.judge_pilot(self, &outcome, setting)? {
                     Pilot::Done(estimate) => estimates.push((*key, estimate)),
                     Pilot::Again(setting) => {
                         next.push((*key, setting));
-                        last_runs.push(run);
+                        last_runs.push((*key, run, outcome));
                     }
                 }
             }
             pending = next;
         }
 
-        // a point out of tries
-        if let (Some((key, _)), Some(run)) = (pending.first(), last_runs.first()) {
-            return Err(self.failed_run(
-                run,
-                format!(
-                    "{}: after {PILOT_ROUNDS} pilot runs, {}",
-                    key.describe(self),
-                    K::UNRESOLVED
-                ),
-            ));
-        }
-        Ok(estimates)
+        // points out of tries
+        let unresolved = if pending.is_empty() { Vec::new() } else { last_runs };
+        Ok(Pilots { estimates, unresolved })
     }
 
     /// Runs each point once more where it missed the step or window rule, and fails the cell
@@ -215,37 +233,39 @@ mod tests {
     }
 
     #[test]
-    fn a_first_miss_runs_again_and_a_second_fails_naming_the_rule() {
+    fn a_miss_runs_again_twice_and_a_third_fails_naming_the_rule() {
         let next = Setting {
             step: 1e-12,
             stop: 2e-9,
         };
 
-        // first miss runs again
-        for miss in [Miss::CoarseStep, Miss::ShortWindow] {
-            assert_eq!(
-                after_verdict(Verdict::<()>::Rerun(next, miss), 0, "edge"),
-                Next::Again(next, miss)
-            );
+        // first and second misses run again
+        for attempt in [0, 1] {
+            for miss in [Miss::CoarseStep, Miss::ShortWindow] {
+                assert_eq!(
+                    after_verdict(Verdict::<()>::Rerun(next, miss), attempt, "edge"),
+                    Next::Again(next, miss)
+                );
+            }
         }
 
-        // second miss fails
-        let Next::Fail(coarse) = after_verdict(Verdict::<()>::Rerun(next, Miss::CoarseStep), 1, "edge") else {
-            panic!("a second coarse step was not failed")
+        // third miss fails
+        let Next::Fail(coarse) = after_verdict(Verdict::<()>::Rerun(next, Miss::CoarseStep), 2, "edge") else {
+            panic!("a third coarse step was not failed")
         };
         assert_eq!(
             coarse,
-            "after a rerun its step is still too coarse for the measured edge"
+            "after 2 reruns its step is still too coarse for the measured edge"
         );
-        let Next::Fail(short) = after_verdict(Verdict::<()>::Rerun(next, Miss::ShortWindow), 1, "event") else {
-            panic!("a second short window was not failed")
+        let Next::Fail(short) = after_verdict(Verdict::<()>::Rerun(next, Miss::ShortWindow), 2, "event") else {
+            panic!("a third short window was not failed")
         };
-        assert_eq!(short, "after a rerun its window still ends after the stop time");
+        assert_eq!(short, "after 2 reruns its window still ends after the stop time");
     }
 
     #[test]
     fn an_accepted_or_failed_run_is_decided_at_either_attempt() {
-        for attempt in [0, 1] {
+        for attempt in [0, 1, 2] {
             assert_eq!(after_verdict(Verdict::Accept(7), attempt, "edge"), Next::Accept(7));
             assert_eq!(
                 after_verdict(Verdict::<u8>::Fail("broken".into()), attempt, "edge"),
