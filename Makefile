@@ -4,7 +4,7 @@ POINTS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80 tt_n40C_1v20 tt_025C_1v20 tt_12
 
 # Cell points that are left out of the written libraries, each listed with its reason in
 # signoff/pending
-LEFT_OUT := tt_n40C_1v80/fa_1 tt_n40C_1v20/fa_1
+LEFT_OUT := tt_n40C_1v20/fa_1
 JOBS ?= 2
 EXTRACTED := a21oi_1 mux2_2 fa_1 nand3_4 o2bb2ai_1 clkbuf_8 inv_1 nand2_1
 

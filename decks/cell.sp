@@ -2,7 +2,10 @@
 .lib "{models}" {process}
 .include "{netlist}"
 .temp {temp}
-.option noinit
+* A 1e-18 S shunt from every node to ground gives the nodes between off stacked devices a
+* DC path, which the leakage operating point at gmin 1e-18 needs. It sits far below the
+* transients' gmin of 1e-12.
+.option noinit rshunt=1e18
 
 * supplies
 vpwr VPWR 0 dc {vdd}

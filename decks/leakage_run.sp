@@ -5,6 +5,4 @@ option gmin={gmin} reltol={reltol} itl1={itl1} klu
 op
 let power = -({power_terms})
 echo "UXTC {tag} $&power"
-* every other run takes the default solver
-option sparse
 destroy all

@@ -2,7 +2,7 @@
 {levels}
 alter @vin_{pin}[pwl] = [ {ramp_points} ]
 {loads}
-option gmin={gmin} method={method} reltol={reltol} trtol={trtol} itl1={itl1}
+option gmin={gmin} method={method} reltol={reltol} trtol={trtol} itl1={itl1} sparse
 tran {step} {stop} 0 {step}
 let points = length(time)
 let end_time = time[points - 1]

@@ -1,3 +1,4 @@
+use crate::characterize::step_check::Quantity;
 use crate::characterize::{ArcDelay, Characterizer, Delay, Job};
 use crate::config::{CellSpec, Config, kit_point};
 use crate::error::{Error, Result, write_text};
@@ -50,8 +51,14 @@ impl Trend {
     }
 }
 
+/// How far a delay may move without counting, in ns. A single pair of steps can agree by
+/// chance, so the bound is never below the step check's limit of 0.5 ps or 0.1%.
+pub fn bound(delay: &Delay) -> f64 {
+    delay.resolution_ns.max(Quantity::Delay.limit(delay.delay_ns))
+}
+
 /// The trend of one edge over rising temperature. A step between neighbouring temperatures
-/// counts only where it exceeds the sum of the two points' resolutions.
+/// counts only where it exceeds the sum of the two points' bounds.
 pub fn trend(delays: &[Option<Delay>]) -> std::result::Result<Trend, String> {
     // every figure a number
     for delay in delays.iter().flatten() {
@@ -75,7 +82,7 @@ pub fn trend(delays: &[Option<Delay>]) -> std::result::Result<Trend, String> {
     let mut down = false;
     for pair in delays.windows(2) {
         let change = pair[1].delay_ns - pair[0].delay_ns;
-        if change.abs() > pair[0].resolution_ns + pair[1].resolution_ns {
+        if change.abs() > bound(&pair[0]) + bound(&pair[1]) {
             up |= change > 0.0;
             down |= change < 0.0;
         }
@@ -194,7 +201,8 @@ pub fn report(rows: &[Row], commit: &str, command: &str) -> std::result::Result<
          Y carries {} fF. Each delay is taken from 50% of the input to 50% of the output. Its \
          resolution is how far it moves between the coarsest step that the rules accept and half \
          of that step. A change between two temperatures counts only where it exceeds the sum of \
-         their resolutions. Where the output does not cross its last slew threshold by the stop \
+         their bounds, and the bound of a delay is the larger of its resolution and the step \
+         check's limit of 0.5 ps or 0.1%. Where the output does not cross its last slew threshold by the stop \
          of the last pilot run, the table says \"not switching\" and gives no delay.\n\n",
         LOAD_PF * 1000.0
     ));
@@ -319,11 +327,21 @@ mod tests {
 
     #[test]
     fn a_step_counts_only_past_the_sum_of_the_resolutions() {
-        // resolutions of 0.2 and 0.3 ps give a bound of 0.5 ps
-        assert_eq!(trend(&[delay(100.0, 0.2), delay(100.51, 0.3)]), Ok(Trend::Slower));
-        assert_eq!(trend(&[delay(100.0, 0.2), delay(100.49, 0.3)]), Ok(Trend::Level));
-        assert_eq!(trend(&[delay(100.0, 0.2), delay(99.49, 0.3)]), Ok(Trend::Faster));
-        assert_eq!(trend(&[delay(100.0, 0.2), delay(99.51, 0.3)]), Ok(Trend::Level));
+        // resolutions of 3 and 4 ps near 2 ns, above the 2 ps limit there
+        assert_eq!(trend(&[delay(2000.0, 3.0), delay(2007.01, 4.0)]), Ok(Trend::Slower));
+        assert_eq!(trend(&[delay(2000.0, 3.0), delay(2006.99, 4.0)]), Ok(Trend::Level));
+        assert_eq!(trend(&[delay(2000.0, 3.0), delay(1992.99, 4.0)]), Ok(Trend::Faster));
+        assert_eq!(trend(&[delay(2000.0, 3.0), delay(1993.01, 4.0)]), Ok(Trend::Level));
+    }
+
+    #[test]
+    fn a_resolution_below_the_step_check_limit_counts_as_the_limit() {
+        // 0.5 ps each near 100 ps, whatever the measured resolution
+        assert_eq!(trend(&[delay(100.0, 0.01), delay(101.01, 0.02)]), Ok(Trend::Slower));
+        assert_eq!(trend(&[delay(100.0, 0.02), delay(100.99, 0.01)]), Ok(Trend::Level));
+        assert_eq!(trend(&[delay(100.0, 0.01), delay(98.99, 0.02)]), Ok(Trend::Faster));
+        assert_eq!(trend(&[delay(100.0, 0.02), delay(99.01, 0.01)]), Ok(Trend::Level));
+        assert!((bound(&delay(100.0, 0.01).unwrap()) - 0.0005).abs() < 1e-12);
     }
 
     #[test]

@@ -572,16 +572,17 @@ mod tests {
         );
     }
 
-    /// fa_1 is left out at tt_n40C_1v80. With A, B and CIN high, the four nodes between
-    /// its off PMOS stacks keep Newton from converging at gmin 1e-18, and ngspice's
-    /// transient fallback prints about 1 uW against 12.24 pW at 1e-15. The cell must fail
-    /// with the deck rather than take that value.
+    /// With A, B and CIN high, every PMOS device of fa_1 is off, and the four nodes between
+    /// them in the series stacks kept Newton from converging at gmin 1e-18 at tt_n40C_1v80,
+    /// where ngspice's transient fallback printed about 1 uW. The circuit's 1e-18 S shunt
+    /// gives them a DC path, and the state must converge near its 12.24 pW at 1e-15.
     #[test]
-    fn fa_1_cold_leakage_fails_with_the_deck() {
+    fn fa_1_leakage_converges_at_the_cold_point_with_the_shunt() {
         with_characterizer("tt_n40C_1v80", "fa_1", "tests/cases", "cold_fa_1", |characterizer| {
-            let error = characterizer.leakage().unwrap_err().to_string();
-            assert!(error.contains("did not converge"), "{error}");
-            assert!(error.contains("failed/leak7b.sp"), "{error}");
+            let states = characterizer.leakage().unwrap();
+            let state = states.iter().find(|s| s.when == "A&B&CIN").unwrap();
+            // nW, between 11 and 13 pW
+            assert!(state.value > 0.011 && state.value < 0.013, "{}", state.value);
         });
     }
 
@@ -604,9 +605,8 @@ mod tests {
         );
     }
 
-    /// fa_1 is left out at tt_n40C_1v20 as at tt_n40C_1v80. KLU does not converge its
-    /// operating points with A and B high at gmin 1e-18 either, and the first of them to
-    /// fail is the one with CIN low.
+    /// fa_1 is left out at tt_n40C_1v20. Neither the shunt nor KLU converges its operating
+    /// point with A, B and CIN high at gmin 1e-18 there.
     #[test]
     fn fa_1_cold_low_leakage_fails_with_the_deck() {
         with_characterizer(
@@ -617,7 +617,7 @@ mod tests {
             |characterizer| {
                 let error = characterizer.leakage().unwrap_err().to_string();
                 assert!(error.contains("did not converge"), "{error}");
-                assert!(error.contains("failed/leak6b.sp"), "{error}");
+                assert!(error.contains("failed/leak7b.sp"), "{error}");
             },
         );
     }
