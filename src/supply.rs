@@ -44,7 +44,7 @@ impl Trend {
         match self {
             Trend::Faster => "faster",
             Trend::Slower => "slower",
-            Trend::Level => "no change beyond the resolution",
+            Trend::Level => "no change beyond the bounds",
             Trend::ChangesSign => "changes sign",
             Trend::NotSwitching => "does not switch at every temperature",
         }
