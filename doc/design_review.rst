@@ -505,3 +505,91 @@ that switch no output in one file.
        parts, and ``still.rs`` keeps the state search.
      - the unit tests of ``still_deck``, ``judge`` and ``still``, and the
        cache hits of o2bb2ai_1 and mux2_2 after the move
+
+Review of the 1.20 V points and the supply sweep
+------------------------------------------------
+
+These cases come from a review of the 1.20 V issue and the plan, given a
+description of four changes: a second rerun, KLU for the leakage runs, the
+supply sweep built on the characteriser's rules, and CI's sample at
+tt_n40C_1v20. The reviewer read the plan and the earlier review and no code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A rerun takes its step from the event that the run before it measured,
+       so an event that shrinks by more than the 1.1 allowance under the finer
+       step misses again. The still edge of B2 rising on o2bb2ai_1 at
+       tt_n40C_1v20 went from 247 ps to 221 ps.
+     - high
+     - A run may rerun twice. We kept the rerun's step at 0.015 of the
+       measured event rather than below it, so that a rerun's step stays the
+       one that the rule names.
+     - ``a_miss_runs_again_twice_and_a_third_fails_naming_the_rule``, and
+       o2bb2ai_1 written at tt_n40C_1v20
+   * - G2
+     - A leakage run that switched to KLU and reset the solver after its
+       print leaves the next transient's solver to the run before it, which
+       neither the transient's text nor its cache key shows.
+     - high
+     - Every run names its solver, KLU for the leakage runs and Sparse 1.3
+       for the transients.
+     - ``a_run_gives_the_same_output_alone_and_after_a_leakage_run``
+   * - G3
+     - A state that falls back to a transient operating point at both gmins
+       with similar values would pass the gmin rule.
+     - high
+     - The pool already fails a run on ngspice's warning that source stepping
+       failed or its note that the transient fallback started, whatever the
+       value.
+     - ``failed_source_stepping_is_unconverged``,
+       ``fa_1_cold_low_leakage_fails_with_the_deck``
+   * - G4
+     - The plan records that a 1e-18 S node shunt mends fa_1's leakage at
+       tt_n40C_1v80, and leaving fa_1 out withholds the adder at both -40 C
+       points.
+     - high
+     - The circuit carries ``rshunt=1e18`` for every run. ngspice cannot turn
+       the shunt off again within a process, so a shunt in the leakage runs
+       alone would reach the transients after them. fa_1 is written at
+       tt_n40C_1v80 and stays left out at tt_n40C_1v20, where its state with
+       every input high still does not converge.
+     - ``fa_1_leakage_converges_at_the_cold_point_with_the_shunt``,
+       ``fa_1_cold_low_leakage_fails_with_the_deck``
+   * - G5
+     - The deck changes make every committed file stale, and the 1.20 V run
+       time is not quoted.
+     - medium
+     - Every cell point is characterised again from an empty cache, the
+       leakage figures of the 1.80 V points are compared before and after,
+       and the 1.20 V run is timed.
+     - Results, sections Characterisation runs and Leakage solver and shunt
+   * - G6
+     - One pair of steps can agree by chance, so a sub-picosecond change
+       could be called faster or slower.
+     - medium
+     - The bound of a delay is never below the step check's limit of 0.5 ps
+       or 0.1%.
+     - ``a_resolution_below_the_step_check_limit_counts_as_the_limit``
+   * - G7
+     - The report must say whether 0.1 ns is the ramp from rail to rail or
+       the 20 to 80% slew, and the plan's finding that nand3_4 stops
+       switching at 0.9 V and -40 C gives way to the sweep.
+     - low
+     - The report names a rail-to-rail ramp, and Results gives the sweep's
+       13.9 ns rise delay of nand3_4 there.
+     - ``each_edge_takes_the_slew_of_a_tenth_of_a_nanosecond_ramp``
+   * - G8
+     - The fault ``deck_drops_temp`` must move to tt_n40C_1v20, and CI's
+       time on two cores with the colder sample is not measured.
+     - medium
+     - The fault re-characterises a21oi_1 at tt_n40C_1v20, and CI was timed
+       on two cores.
+     - sign-off's fault check, Results, section CI on two cores

@@ -16,9 +16,9 @@ The templates in ``decks/`` hold plain SPICE text with named fields.
 ``.temp``, the four supplies (VPWR, VPB, VGND and VNB as separate sources), one
 PWL source per input and one load capacitor per output. ``timing_run.sp``,
 ``still_run.sp`` and ``leakage_run.sp`` are runs, short lists of control
-commands. A run sets every input level, the ramp, every load and ``option
-gmin``, ``reltol`` and ``itl1`` (with ``method=gear`` and ``trtol`` for
-transients), runs one analysis, prints one tagged line and ends with ``destroy
+commands. A run sets every input level, the ramp, every load, the matrix
+solver and ``option gmin``, ``reltol`` and ``itl1`` (with ``method=gear`` and
+``trtol`` for transients), runs one analysis, prints one tagged line and ends with ``destroy
 all``. Since a run sets everything that its result depends on, it gives the
 same output whatever ran before it in the same ngspice process.
 
@@ -30,13 +30,21 @@ only once Newton has used up its iterations. The test
 ``mux2_2_leakage_converges_at_the_cold_point`` holds that mux2_2's state with
 A0 and A1 high and S low converges at tt_n40C_1v80.
 
-The leakage run alone solves with KLU (``option klu``) and turns back to
-ngspice's default solver, Sparse 1.3, before the next run. Under Sparse 1.3 the
-operating point of a21oi_1 with every input high did not converge at gmin 1e-18
-at tt_n40C_1v20, and the transient fallback gave a value far off the 1e-15 one.
-KLU converges it to 6.0 fW against 7.4 fW at gmin 1e-15, which the test
+Every run names its matrix solver. The leakage runs take KLU (``option klu``)
+and the transients Sparse 1.3, ngspice's default. Under Sparse 1.3 the
+operating point of a21oi_1 with every input high did not converge at gmin
+1e-18 at tt_n40C_1v20, and the transient fallback gave a value far off the
+1e-15 one. KLU converges it, which the test
 ``a21oi_1_leakage_converges_at_the_cold_low_point`` holds. We keep Sparse 1.3
-for transients so that the timing runs stay as they were.
+for the transients so that the timing runs solve as before.
+
+The circuit gives every node a 1e-18 S shunt to ground (``.option
+rshunt=1e18``). The nodes between off devices in a series stack have no other
+DC path, and at gmin 1e-18 Newton may not settle them. The shunt is the same
+conductance as the gmin of the leakage check and far below the transients'
+gmin of 1e-12. It stands in the circuit rather than in the leakage runs,
+because ngspice cannot turn it off again within a process, so it would reach
+the transients that follow a leakage run.
 
 A template field that is missing or left unused is an error, so a renamed field
 can never leave a stale value in a deck.
@@ -337,18 +345,16 @@ Leakage and capacitance
 
 Leakage is the DC power that all sources deliver to the cell, supplies, wells
 and inputs, from an operating point at gmin 1e-15. Every state is repeated at
-gmin 1e-18, and a state that moves by more than 5% or 1 pW fails the cell. fa_1
-fails this at tt_n40C_1v80 and is left out there. With A, B and CIN high, every
-PMOS device is off, and the four nodes between them in the series stacks keep
-Newton from converging at gmin 1e-18. Gmin and source stepping fail, and the
-deck that the test ``fa_1_cold_leakage_fails_with_the_deck`` wrote at 4d42649
-printed 1.003 uW after ngspice's fallback, against 12.24 pW for the same deck
-at gmin 1e-15 (Results, section fa_1 checks). The test holds that the cell
-fails with its deck rather than take that value. KLU does not mend this state,
-and at tt_n40C_1v20 the two states with A and B high fail the same way. There
-ngspice's fallback prints 0.235 uW with CIN low and 0.351 uW with CIN high,
-against 27.4 fW and 40.0 fW at gmin 1e-15, so fa_1 is left out at that point
-too (``fa_1_cold_low_leakage_fails_with_the_deck``).
+gmin 1e-18, and a state that moves by more than 5% or 1 pW fails the cell. With
+A, B and CIN high every PMOS device of fa_1 is off, and the four nodes between
+them in the series stacks kept Newton from converging at gmin 1e-18 at
+tt_n40C_1v80. ngspice's fallback then printed about 1 uW against 12.24 pW at
+gmin 1e-15 (Results, section fa_1 checks). The node shunt mends this state,
+which the test ``fa_1_leakage_converges_at_the_cold_point_with_the_shunt``
+holds. At tt_n40C_1v20 the same state still does not converge with the shunt
+and KLU. There ngspice's fallback prints 0.351 uW against 40.06 fW at gmin
+1e-15, so fa_1 is left out at that point
+(``fa_1_cold_low_leakage_fails_with_the_deck``).
 
 Pin capacitance is the input charge over a full swing divided by VDD, rise and
 fall apart. We take it from the timing runs at the kit's fourth slew and fourth
@@ -396,7 +402,7 @@ while a change to a shared module makes them stale by design. The second digest
 covers the per-cell Liberty text itself, so an edited file is found too.
 
 CI characterises a fixed sample afresh, a21oi_1 and mux2_2 at tt_025C_1v80 and
-tt_n40C_1v80, and sign-off's rebuilt check holds the sample's committed files to
+tt_n40C_1v20, and sign-off's rebuilt check holds the sample's committed files to
 the fresh ones. ``uxtc check-inputs`` runs as its own step of CI on every other
 committed file that the merges take. It recomputes the first digest from the
 tree and the second from the file, and fails naming each file that another tree

@@ -9,7 +9,7 @@ Libraries
 ---------
 
 Each cell point is one per-cell Liberty file with its sidecar in
-``liberty/POINT/``. We counted the groups in the committed files of 4d42649,
+``liberty/POINT/``. We counted the groups in the committed files of ed6d1f9,
 the timing and ``internal_power`` groups with
 
 .. code-block:: sh
@@ -24,7 +24,8 @@ and the side states from the sidecar with
 
    jq '[.tables[] | .related_pin as $p | .states[] | [$p, .state]] | unique | length'
 
-The counts are the same at all three 1.80 V points. The last three columns count
+The counts are the same at all six points, and fa_1 has no library at
+tt_n40C_1v20. The last three columns count
 groups, ``timing`` groups and the ``internal_power`` groups of the output pins
 and of the input pins.
 
@@ -60,6 +61,41 @@ counted them with
 
    jq '[.tables[] | select(.state != .transition_state)] | length' \
       liberty/tt_025C_1v80/sky130_fd_sc_hd__CELL.json
+
+Libraries at 1.20 V and the node shunt
+--------------------------------------
+
+1eda0a3 gave every node of the circuit a 1e-18 S shunt to ground and every run
+its own matrix solver, KLU for the leakage runs and Sparse 1.3 for the
+transients. We then characterised all 48 cell points from an empty cache on
+the eight-core machine, first the 24 at 1.20 V by ``make -k -j 4 JOBS=2``
+with their 24 targets, whose times the README quotes, and then the rest by
+``make -j 4 JOBS=2 liberty``. ed6d1f9 commits the files.
+
+=========================  ==========  ==========
+figure                     1.20 V      1.80 V
+=========================  ==========  ==========
+cell points written        23          24
+wall time                  805 s       1,100 s
+ngspice CPU time           4,212 s     6,725 s
+transients (pilots)        35,877      48,184
+                           (7,470)     (8,858)
+model loads                46          48
+=========================  ==========  ==========
+
+fa_1 at tt_n40C_1v20 failed at its leakage runs, as the test
+``fa_1_cold_low_leakage_fails_with_the_deck`` holds, and is left out. fa_1 at
+tt_n40C_1v80, which the shunt mends, took 818 s of wall time on two workers,
+and its state with A, B and CIN high gave 12.2451 pW. The two runs took
+1,905 s of wall time together, and fa_1's five points set the end of each.
+
+We compared the 23 cell points at 1.80 V that were committed before, at
+6b3a164, with the new files, table by table. No delay or transition moved by
+more than 9.1 fs (0.013%, a fall transition of o2bb2ai_1 at tt_025C_1v80), and
+most moved only in their last printed digit. No internal energy moved by more
+than 0.002 fJ. No leakage state moved by more than 2 fW. The largest share was
+2.7%, for nand3_4 with A and B low and C high at tt_n40C_1v80, where the
+state's 13.8 fW lies far below the 1 pW floor of the gmin rule.
 
 Characterisation runs
 ---------------------
@@ -124,17 +160,18 @@ merge took from ``liberty/`` made by this tree.
 Accuracy against sign-off
 -------------------------
 
-``signoff run signoff/uxtc.toml`` ran on the libraries of 33d2ea5, merged by
-``make libraries``. It ended SIGNOFF OPEN, with only the four ``present`` rows
-of the pending list failing. All 783 arcs items passed, energy, leakage and
-capacitance among them. The kit median error at tt_025C_1v80 was 6.22% over
-7,850 entries of all eight cells, against a limit of 10%, and fa_1 was furthest
-from the kit, at 9.04%.
+``signoff run signoff/uxtc.toml`` ran at 9d88f15 on the libraries of ed6d1f9,
+merged by ``make libraries``. It ended SIGNOFF OPEN, with only the row of fa_1
+at tt_n40C_1v20 failing. All 1,647 arcs items passed at the six points, energy,
+leakage and capacitance among them. The kit median error at tt_025C_1v80 was
+6.22% against a limit of 10%. The kit ships no cells at the other five points,
+so sign-off compared none there.
 
 The table gives the largest error of our tables against sign-off's own ngspice
 runs over the delay and slew items of each cell point. A delay is compared with
 the slowest side state and a slew with the range over the states. Sign-off
-allows 5% or 2 ps.
+allows 5% or 2 ps. The largest error at 1.20 V is fa_1's +2.87% at
+tt_025C_1v20.
 
 =========  ============  ==========  =============  =====================  =============
 cell       point         grid items  largest error  between-index items    largest error
@@ -142,33 +179,58 @@ cell       point         grid items  largest error  between-index items    large
 a21oi_1    tt_n40C_1v80  12          -0.40%         12                     -1.48%
 a21oi_1    tt_025C_1v80  12          -0.47%         12                     -2.08%
 a21oi_1    tt_125C_1v80  12          -0.35%         12                     -1.34%
+a21oi_1    tt_n40C_1v20  12          -0.22%         12                     +1.77%
+a21oi_1    tt_025C_1v20  12          -0.55%         12                     -1.29%
+a21oi_1    tt_125C_1v20  12          -0.24%         12                     +1.66%
 mux2_2     tt_n40C_1v80  16          -0.44%         16                     -2.10%
 mux2_2     tt_025C_1v80  16          -0.49%         16                     -1.13%
 mux2_2     tt_125C_1v80  16          -0.48%         16                     -1.27%
+mux2_2     tt_n40C_1v20  16          -0.65%         16                     -1.20%
+mux2_2     tt_025C_1v20  16          -0.54%         16                     -0.93%
+mux2_2     tt_125C_1v20  16          -0.46%         16                     -1.63%
 nand3_4    tt_n40C_1v80  12          -0.64%         12                     -1.54%
 nand3_4    tt_025C_1v80  12          -0.57%         12                     -1.98%
 nand3_4    tt_125C_1v80  12          -0.31%         12                     +2.76%
+nand3_4    tt_n40C_1v20  12          -0.34%         12                     -1.19%
+nand3_4    tt_025C_1v20  12          -0.27%         12                     +0.76%
+nand3_4    tt_125C_1v20  12          -0.54%         12                     -1.53%
 o2bb2ai_1  tt_n40C_1v80  16          +0.12%         16                     -1.60%
 o2bb2ai_1  tt_025C_1v80  16          -0.12%         16                     -1.48%
 o2bb2ai_1  tt_125C_1v80  16          -0.06%         16                     -2.32%
+o2bb2ai_1  tt_n40C_1v20  16          -0.07%         16                     -0.38%
+o2bb2ai_1  tt_025C_1v20  16          -0.23%         16                     -0.16%
+o2bb2ai_1  tt_125C_1v20  16          -0.28%         16                     -2.02%
 clkbuf_8   tt_n40C_1v80  4           -0.41%         4                      -0.90%
 clkbuf_8   tt_025C_1v80  4           -0.62%         4                      +0.96%
 clkbuf_8   tt_125C_1v80  4           -0.39%         4                      +2.84%
+clkbuf_8   tt_n40C_1v20  4           -0.27%         4                      -0.87%
+clkbuf_8   tt_025C_1v20  4           -0.23%         4                      -0.45%
+clkbuf_8   tt_125C_1v20  4           -0.50%         4                      -1.74%
+fa_1       tt_n40C_1v80  36          +2.29%         36                     +2.51%
 fa_1       tt_025C_1v80  36          +1.12%         36                     +1.53%
 fa_1       tt_125C_1v80  36          +2.16%         36                     -1.54%
+fa_1       tt_025C_1v20  36          +2.87%         36                     +0.73%
+fa_1       tt_125C_1v20  36          +1.96%         36                     -0.93%
 inv_1      tt_n40C_1v80  4           -0.43%         4                      -1.26%
 inv_1      tt_025C_1v80  4           -0.43%         4                      -0.94%
 inv_1      tt_125C_1v80  4           -0.46%         4                      -1.36%
+inv_1      tt_n40C_1v20  4           -0.30%         4                      +1.46%
+inv_1      tt_025C_1v20  4           -0.46%         4                      -0.24%
+inv_1      tt_125C_1v20  4           -0.50%         4                      -0.84%
 nand2_1    tt_n40C_1v80  8           -0.51%         8                      -1.22%
 nand2_1    tt_025C_1v80  8           -0.59%         8                      -1.63%
 nand2_1    tt_125C_1v80  8           -0.41%         8                      -1.69%
+nand2_1    tt_n40C_1v20  8           -0.41%         8                      -0.22%
+nand2_1    tt_025C_1v20  8           -0.22%         8                      +1.95%
+nand2_1    tt_125C_1v20  8           -0.42%         8                      -1.65%
 =========  ============  ==========  =============  =====================  =============
 
-fa_1 has no library at tt_n40C_1v80, since its leakage does not converge there
+fa_1 has no library at tt_n40C_1v20, since its leakage does not converge there
 at gmin 1e-18. In the same run, the fault ``deck_drops_temp`` re-characterised
-a21oi_1 at tt_n40C_1v80 at 27 C and sign-off caught it, and the rebuilt check
-found the sample's fresh per-cell files and sidecars equal to the committed
-ones.
+a21oi_1 at tt_n40C_1v20 at 27 C and sign-off caught it. The rebuilt check
+passed too, but there the sample's files in ``build/lib`` were the ones that
+``make liberty`` had copied into ``liberty/``. CI's run on a clean clone
+characterises them afresh (section CI on two cores).
 
 Sign-off's energy item of fa_1's COUT compares the rise plus fall energy from A
 at 10 ps and 0.5 fF, our 27.33 fJ at tt_025C_1v80, with the supply energy of the
@@ -228,6 +290,28 @@ clkbuf_8   tt_n40C_1v20  20%    10%   43%
 inv_1      tt_n40C_1v20  19%    17%   8%
 nand2_1    tt_n40C_1v20  19%    23%   7%
 =========  ============  =====  ====  ===============
+
+Supply sweep
+------------
+
+``uxtc supply-sweep -j 2`` at 399fa57 wrote ``reports/supply.md`` from 42
+cell points of nand3_4 and inv_1, seven supplies at three temperatures, in
+80 s on the eight-core machine. The report's table and verdicts are the
+record. At 1.20 V the rise delay of nand3_4 is 289.1, 178.8 and 118.5 ps at
+-40, 25 and 125 C and its fall delay grows from 134.3 to 147.5 ps, as the
+plan's probe found. nand3_4 still switches at 0.9 V and -40 C, with a rise
+delay of 13.9 ns, where the plan's probe had found it stuck. The sweep's
+pilots stretch the window up to 1.28 us, while the probe's window was fixed.
+Both edges of both cells get faster from -40 to 125 C at 0.9 and 1.0 V. From
+1.2 V up only the rising outputs do. At 1.1 V the fall of nand3_4 gets slower
+and that of inv_1 moves by less than its bounds.
+
+``cargo test --release --test supply_sweep`` holds the sweep's two delays of
+inv_1 at tt_025C_1v20, 353.4 and 116.5 ps, to a deck of its own with a fixed
+0.2 ps step, which printed 353.43 and 116.54 ps. The test
+``an_edge_that_does_not_cross_by_the_last_pilot_gives_no_delay`` runs inv_1
+at 0.6 V and -40 C, where the output rise has not crossed by 1.28 us and the
+fall takes about 130 ns.
 
 Module split
 ------------
@@ -358,4 +442,5 @@ at 4d42649 wrote the deck of fa_1's leakage at tt_n40C_1v80 with A, B and CIN
 high at gmin 1e-18, ``target/tmp/cold_fa_1/decks/failed/leak7b.sp``, and its
 session printed a leakage of 1.003 uW after gmin and source stepping failed.
 The same deck with ``gmin=1e-15``, run by ``ngspice -b`` in a folder with one
-thread, printed 12.24 pW.
+thread, printed 12.24 pW. Since 1eda0a3 the circuit's node shunt converges this
+state, and the test is ``fa_1_leakage_converges_at_the_cold_point_with_the_shunt``.

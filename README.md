@@ -18,10 +18,15 @@ that holds only the models' `.lib` line, at 4d42649 (Results, section Model load
 pipe-mode process sources the circuit once and then takes one run at a time on its
 standard input.
 
-All eight cells of the specification are characterised at the three 1.80 V points,
-except fa_1 at tt_n40C_1v80, where its leakage does not converge at gmin 1e-18. That
-cell point, the 1.20 V points, and the designs, timed paths and reports that come later
-stand on the pending list in `signoff/pending`.
+All eight cells of the specification are characterised at the three 1.80 V points and
+the three 1.20 V points, except fa_1 at tt_n40C_1v20, where its leakage with every input
+high does not converge at gmin 1e-18. That cell point, and the designs, timed paths and
+reports that come later, stand on the pending list in `signoff/pending`.
+
+We chose 1.20 V as the low supply from a sweep of nand3_4 and inv_1 over seven supplies
+and three temperatures, which `uxtc supply-sweep` runs with the characteriser's own decks.
+At 1.20 V the rising output of both cells gets faster from -40 to 125 C and the falling
+output gets slower. The sweep and the run that made it are in `reports/supply.md`.
 
 The method is set out in the Characterisation method, the findings of the plan's
 reviews in the Design review, and the figures of our runs, each with its commit and
@@ -56,12 +61,12 @@ outside that pattern is taken as it is, for a study point.
 
 | point | process | temperature | supply | library |
 |---|---|---|---|---|
-| tt_n40C_1v80 | tt | -40 C | 1.80 V | written, without fa_1 |
+| tt_n40C_1v80 | tt | -40 C | 1.80 V | written |
 | tt_025C_1v80 | tt | 25 C | 1.80 V | written |
 | tt_125C_1v80 | tt | 125 C | 1.80 V | written |
-| tt_n40C_1v20 | tt | -40 C | 1.20 V | pending, used by the step check |
-| tt_025C_1v20 | tt | 25 C | 1.20 V | pending |
-| tt_125C_1v20 | tt | 125 C | 1.20 V | pending |
+| tt_n40C_1v20 | tt | -40 C | 1.20 V | written, without fa_1 |
+| tt_025C_1v20 | tt | 25 C | 1.20 V | written |
+| tt_125C_1v20 | tt | 125 C | 1.20 V | written |
 
 To add a point, we add a `[[point]]` entry with its name, process, supply and temperature
 to `config/points.toml`, add the name to `POINTS` in the Makefile, and add a `[[corner]]`
@@ -71,13 +76,33 @@ library digest, so `make liberty` must then write every per-cell file again.
 A point below -40 C is refused unless `--cold-study` is given, and every file that such
 a run writes carries the words "model extrapolation below -40 C".
 
+### Run time
+
+The 24 cell points at 1.20 V were characterised from an empty cache at 1eda0a3 by
+`make -k -j 4 JOBS=2` with the targets `build/lib/POINT/sky130_fd_sc_hd__CELL.lib` of the
+three 1.20 V points and all eight cells, on the eight-core machine. fa_1 at tt_n40C_1v20
+stopped at its leakage runs, as it must, and the other 23 were written.
+
+| figure | value |
+|---|---|
+| wall time | 805 s |
+| CPU time, user and system, ngspice included | 4,271 s |
+| ngspice CPU time in the 23 written cell points | 4,212 s |
+| workers' busy share over the whole run, eight workers | 65% |
+| workers' busy share within each cell point, two workers | 88 to 100%, 98% over all |
+| model loads in the 23 written cell points | 46, two each |
+| runs simulated | 36,197, of them 35,877 transients with 7,470 pilots |
+
+fa_1 at tt_025C_1v20 and tt_125C_1v20 took 664 s and 625 s of wall time, so the two
+fa_1 points set the end of the run while the other workers stood idle.
+
 ## Use
 
     make
 
 builds `uxtc`, runs `make check-inputs`, characterises a fixed sample afresh and merges
 it with the committed per-cell files of every other cell and point. The sample is
-a21oi_1 and mux2_2 at tt_025C_1v80 and tt_n40C_1v80 (`SAMPLE_CELLS` and `SAMPLE_POINTS`
+a21oi_1 and mux2_2 at tt_025C_1v80 and tt_n40C_1v20 (`SAMPLE_CELLS` and `SAMPLE_POINTS`
 in the Makefile), with two ngspice workers each (`JOBS=2`). The results are
 `build/lib/POINT.lib`, each with its sidecar `POINT.json`. `make -j N` runs N cell points
 at once.
@@ -118,6 +143,7 @@ and the fault `deck_drops_temp`.
 | `uxtc characterize --point P --cell C [-j N]` | writes `build/lib/P/C.lib`, its sidecar `C.json` and a run summary |
 | `uxtc merge --point P --output build/lib/P.lib FILES` | joins per-cell libraries of one point under one header, and fails naming a missing, garbled, edited or foreign per-cell file or sidecar, or the line of a value that is not a number |
 | `uxtc check-inputs FILES` | fails naming each per-cell file whose inputs digest differs from this tree's, whose text is not the one that its sidecar names, or that was made with another ngspice or other device models than this machine's |
+| `uxtc supply-sweep [-j N]` | simulates the arc from A to Y of nand3_4 and inv_1 at seven supplies and three temperatures and writes `reports/supply.md` |
 | `uxtc step-check --point P --cell C [-j N]` | runs the grid's corners at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
 | `make check-inputs` | runs `uxtc check-inputs` on every committed file that the merges take |
 | `make extract` | extracts all eight cells from the kit's layouts into `tests/cases/` |
@@ -138,7 +164,7 @@ thread.
 
 | tests | hold |
 |---|---|
-| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, and the Liberty reader and writer |
+| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer, and the sweep's sign rule and report |
 | `tests/second_simulation.rs` | our delays, energies, capacitances, leakage and sidecar records of a21oi_1, mux2_2 and fa_1 at tt_025C_1v80 against decks of its own that share only the netlist and the models |
 | `tests/opensta_energy.rs` | OpenSTA's internal energy of fa_1 on the committed library against ngspice, with CIN toggling under A and B high as a listed miss |
 | `tests/merge.rs` | that the merge and `uxtc check-inputs` fail with the path on a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar, or one made with another ngspice or other models, that the merged header names each cell's origin, and that every committed file matches the tree |
@@ -146,6 +172,7 @@ thread.
 | `tests/pool.rs` | the worker pool, the cache and the independence of runs in one ngspice process |
 | `tests/cli.rs` | `uxtc list`, the refusal of an unknown point, and ngspice's own message for a process that the models lack |
 | `tests/ngspice_path.rs` | that the simulator runs the `ngspice` on `PATH` |
+| `tests/supply_sweep.rs` | the sweep's delays of inv_1 at tt_025C_1v20 against a deck of its own |
 
 `.ci/run` installs make, rsync, patch and python3 where they are missing, and fails when
 cargo, git, ngspice, magic, sta or signoff is. It then builds and runs `make check-inputs`,
@@ -160,6 +187,7 @@ list and the time of each stage at the end, on failure too.
 | `src/spice/` | ngspice sessions, the worker pool, the run cache and deck templates |
 | `src/liberty/` | Liberty parsing, reading back and writing |
 | `src/committed.rs` | the merge and the checks of committed per-cell files |
+| `src/supply.rs` | the supply sweep and its report |
 | `src/config.rs`, `src/kit.rs` | the project's configuration and the kit's header, index values and areas |
 | `src/model.rs`, `src/function.rs` | the cell model and the Boolean functions of the cells |
 | `src/digest.rs`, `build.rs` | the library digests |
@@ -170,5 +198,6 @@ list and the time of each stage at the end, on failure too.
 | `tests/cases/` | extracted netlists, probe decks and other inputs that we write |
 | `tests/faults/` | fault patches that sign-off plants in a copy |
 | `liberty/` | committed per-cell Liberty files and sidecars, generated |
+| `reports/` | the supply sweep, generated |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | the Characterisation method, the Design review and Results |
