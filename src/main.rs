@@ -482,7 +482,9 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
 
     fn jobs_of(words: &[&str]) -> usize {
         match parse(words).unwrap().command {
-            Command::Characterize { jobs, .. } | Command::StepCheck { jobs, .. } => jobs,
+            Command::Characterize { jobs, .. }
+            | Command::StepCheck { jobs, .. }
+            | Command::SupplySweep { jobs, .. } => jobs,
             _ => panic!("no -j in {words:?}"),
         }
     }
@@ -495,16 +497,19 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
             .filter(|subcommand| subcommand.get_arguments().any(|a| a.get_short() == Some('j')))
             .map(|subcommand| subcommand.get_name().to_string())
             .collect();
-        assert_eq!(with_jobs, ["characterize", "step-check"]);
+        assert_eq!(with_jobs, ["characterize", "step-check", "supply-sweep"]);
 
         for subcommand in &with_jobs {
-            let base = [subcommand.as_str(), "--point", "tt_025C_1v80", "--cell", "inv_1"];
-            let with = |jobs: &'static str| [&base[..], &["-j", jobs]].concat();
+            let base: &[&str] = match subcommand.as_str() {
+                "supply-sweep" => &["supply-sweep"],
+                _ => &[subcommand.as_str(), "--point", "tt_025C_1v80", "--cell", "inv_1"],
+            };
+            let with = |jobs: &'static str| [base, &["-j", jobs]].concat();
 
             // one and more, and the default
             assert_eq!(jobs_of(&with("1")), 1);
             assert_eq!(jobs_of(&with("3")), 3);
-            assert_eq!(jobs_of(&base), 2);
+            assert_eq!(jobs_of(base), 2);
 
             // zero and garbled counts
             let refused = parse(&with("0")).err().expect("-j 0 is refused");
