@@ -1,6 +1,7 @@
 pub mod characterize;
 pub mod committed;
 pub mod config;
+pub mod designs;
 pub mod digest;
 pub mod error;
 pub mod function;

@@ -8,7 +8,8 @@ use uxtempcorrelate::characterize::{
 };
 use uxtempcorrelate::committed;
 use uxtempcorrelate::config::Config;
-use uxtempcorrelate::error::{Error, Result};
+use uxtempcorrelate::designs;
+use uxtempcorrelate::error::{Error, Result, read_text, write_text};
 use uxtempcorrelate::kit;
 use uxtempcorrelate::spice::Simulator;
 use uxtempcorrelate::supply;
@@ -95,6 +96,31 @@ enum Command {
         #[arg(long, default_value = "decks")]
         decks: PathBuf,
     },
+    /// Map every design with every merged library, prove it equal to its RTL, time it and
+    /// read its SDF back
+    Designs {
+        /// designs mapped at once, each running one tool at a time
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
+        jobs: usize,
+        /// report to write
+        #[arg(long, default_value = "reports/designs.md")]
+        output: PathBuf,
+        /// folder with the merged libraries POINT.lib
+        #[arg(long, default_value = "build/lib")]
+        libraries: PathBuf,
+        /// folder with the designs' Verilog
+        #[arg(long, default_value = "tests/cases/designs")]
+        designs: PathBuf,
+        /// folder with the Yosys and OpenSTA scripts
+        #[arg(long, default_value = "scripts")]
+        scripts: PathBuf,
+        /// folder for the mapped netlists, SDF and tool logs
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// pending list, which must name each withheld design
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
     /// Merge per-cell libraries of one point into one library
     Merge {
         /// point name from points.toml, which every per-cell file must carry
@@ -151,6 +177,23 @@ fn main() {
             netlists,
             decks,
         } => supply_sweep(&cli.config, *jobs, output, build, netlists, decks),
+        Command::Designs {
+            jobs,
+            output,
+            libraries,
+            designs,
+            scripts,
+            build,
+            pending,
+        } => {
+            let paths = designs::Paths {
+                libraries: libraries.clone(),
+                designs: designs.clone(),
+                scripts: scripts.clone(),
+                build: build.clone(),
+            };
+            run_designs(&cli.config, *jobs, output, &paths, pending)
+        }
         Command::Merge {
             point,
             output,
@@ -393,6 +436,54 @@ fn supply_sweep(
     Ok(())
 }
 
+fn run_designs(config_dir: &Path, jobs: usize, output: &Path, paths: &designs::Paths, pending: &Path) -> Result<()> {
+    let config = Config::load(config_dir)?;
+    let outcomes = designs::run_all(&config, paths, jobs)?;
+    designs::check_pending(&outcomes, &read_text(pending)?)
+        .map_err(|m| Error::Other(format!("{}: {m}", pending.display())))?;
+
+    // the run that the report names
+    let commit = run_commit(
+        &[
+            "src/designs.rs",
+            "src/main.rs",
+            "scripts",
+            "tests/cases/designs",
+            "liberty",
+        ],
+        &config.folder,
+        Path::new("tests/cases"),
+        Path::new("decks"),
+    );
+    let mut words = vec!["uxtc".to_string(), "designs".to_string()];
+    for (flag, value) in [
+        ("--libraries", &paths.libraries),
+        ("--designs", &paths.designs),
+        ("--scripts", &paths.scripts),
+    ] {
+        words.extend([flag.to_string(), value.display().to_string()]);
+    }
+    write_text(output, &designs::report(&outcomes, &commit, &command_line(&words)))?;
+
+    // one line a variant
+    for (design, point, outcome) in &outcomes {
+        match outcome {
+            designs::Outcome::Mapped(v) => println!(
+                "{design} at {point}: {} cells, critical arrival {} ns over {} stages, {} ns from the SDF",
+                v.cells.values().sum::<usize>(),
+                v.critical.arrival_ns,
+                v.critical.stages,
+                v.read_back_ns
+            ),
+            designs::Outcome::Withheld(missing) => {
+                println!("{design} at {point}: withheld, lacks {}", missing.join(", "))
+            }
+        }
+    }
+    println!("wrote {}", output.display());
+    Ok(())
+}
+
 fn merge(config_dir: &Path, point: &str, cold_study: bool, output: &Path, files: &[PathBuf]) -> Result<()> {
     let config = Config::load(config_dir)?;
     let point = config.point(point, cold_study)?;
@@ -484,7 +575,8 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
         match parse(words).unwrap().command {
             Command::Characterize { jobs, .. }
             | Command::StepCheck { jobs, .. }
-            | Command::SupplySweep { jobs, .. } => jobs,
+            | Command::SupplySweep { jobs, .. }
+            | Command::Designs { jobs, .. } => jobs,
             _ => panic!("no -j in {words:?}"),
         }
     }
@@ -497,11 +589,11 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
             .filter(|subcommand| subcommand.get_arguments().any(|a| a.get_short() == Some('j')))
             .map(|subcommand| subcommand.get_name().to_string())
             .collect();
-        assert_eq!(with_jobs, ["characterize", "step-check", "supply-sweep"]);
+        assert_eq!(with_jobs, ["characterize", "step-check", "supply-sweep", "designs"]);
 
         for subcommand in &with_jobs {
             let base: &[&str] = match subcommand.as_str() {
-                "supply-sweep" => &["supply-sweep"],
+                "supply-sweep" | "designs" => &[subcommand.as_str()],
                 _ => &[subcommand.as_str(), "--point", "tt_025C_1v80", "--cell", "inv_1"],
             };
             let with = |jobs: &'static str| [base, &["-j", jobs]].concat();

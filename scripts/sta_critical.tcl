@@ -1,0 +1,21 @@
+# Critical path of the linked design, as arrival in ns and cell stages
+proc print_critical {} {
+  set path_end [lindex [find_timing_paths -path_delay max] 0]
+  if {$path_end == ""} {
+    error "no timed path"
+  }
+
+  # one stage per cell output on the path
+  set stages 0
+  set arrival 0
+  foreach point [get_property $path_end points] {
+    set pin [get_property $point pin]
+    set arrival [get_property $point arrival]
+    if {[get_property $pin is_port] == 0 && [get_property $pin direction] == "output"} {
+      incr stages
+    }
+  }
+  set start [get_full_name [get_property [lindex [get_property $path_end points] 0] pin]]
+  set end [get_full_name [get_property [lindex [get_property $path_end points] end] pin]]
+  puts "UXTC_CRITICAL $arrival $stages $start $end"
+}
