@@ -25,7 +25,7 @@ cells_at = $(filter-out $(patsubst $(1)/%,%,$(filter $(1)/%,$(LEFT_OUT))),$(CELL
 sampled = $(and $(filter $(1),$(SAMPLE_POINTS)),$(filter $(2),$(SAMPLE_CELLS)))
 per_cell = $(if $(call sampled,$(1),$(2)),build/lib,liberty)/$(1)/$(PREFIX)$(2).lib
 
-.PHONY: all check-inputs libraries liberty test extract clean
+.PHONY: all check-inputs libraries liberty designs test extract clean
 .DELETE_ON_ERROR:
 
 all: check-inputs libraries
@@ -62,6 +62,11 @@ check-inputs: $(UXTC)
 liberty: $(foreach p,$(POINTS),$(foreach c,$(call cells_at,$(p)),build/lib/$(p)/$(PREFIX)$(c).lib))
 	@$(foreach p,$(POINTS),mkdir -p liberty/$(p) && \
 	  $(foreach c,$(call cells_at,$(p)),cp build/lib/$(p)/$(PREFIX)$(c).lib build/lib/$(p)/$(PREFIX)$(c).json liberty/$(p)/ &&) true &&) true
+
+# Every design mapped, proved, timed and read back with every merged library. The
+# committed report comes from `uxtc designs` with its default output.
+designs: $(UXTC) $(LIBRARIES)
+	$(UXTC) designs -j $(JOBS) --output build/designs/designs.md
 
 # Extraction from the kit's layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

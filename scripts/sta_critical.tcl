@@ -19,3 +19,15 @@ proc print_critical {} {
   set end [get_full_name [get_property [lindex [get_property $path_end points] end] pin]]
   puts "UXTC_CRITICAL $arrival $stages $start $end"
 }
+
+# Latest arrival at each output port, in ns
+proc print_endpoints {} {
+  foreach port [get_ports -filter "direction == output" *] {
+    set path_end [lindex [find_timing_paths -path_delay max -to $port] 0]
+    if {$path_end == ""} {
+      continue
+    }
+    set arrival [get_property [lindex [get_property $path_end points] end] arrival]
+    puts "UXTC_ENDPOINT [get_full_name $port] $arrival"
+  }
+}

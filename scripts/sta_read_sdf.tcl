@@ -6,3 +6,4 @@ link_design $::env(UXTC_TOP)
 source [file join [file dirname [info script]] sta_constraints.tcl]
 read_sdf $::env(UXTC_SDF)
 print_critical
+print_endpoints

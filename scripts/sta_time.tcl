@@ -5,4 +5,5 @@ read_verilog $::env(UXTC_NETLIST)
 link_design $::env(UXTC_TOP)
 source [file join [file dirname [info script]] sta_constraints.tcl]
 print_critical
+print_endpoints
 write_sdf -digits 6 $::env(UXTC_SDF)

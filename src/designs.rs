@@ -142,42 +142,84 @@ pub struct Critical {
     pub endpoint: String,
 }
 
-/// Reads the one `UXTC_CRITICAL` line of OpenSTA's output. Any other line, a warning
-/// among them, fails.
-pub fn critical_path(output: &str) -> std::result::Result<Critical, String> {
-    let mut found = None;
+/// What an OpenSTA script printed of one variant
+#[derive(Debug, Clone, PartialEq)]
+pub struct Timing {
+    pub critical: Critical,
+    /// latest arrival at each output port, in ns
+    pub endpoints: BTreeMap<String, f64>,
+}
+
+/// Reads the one `UXTC_CRITICAL` line and the `UXTC_ENDPOINT` lines of OpenSTA's output.
+/// Any other line, a warning among them, fails.
+pub fn timing(output: &str) -> std::result::Result<Timing, String> {
+    let number = |word: &str, line: &str| {
+        word.parse::<f64>()
+            .ok()
+            .filter(|a| a.is_finite() && *a >= 0.0)
+            .ok_or_else(|| format!("garbled arrival in: {line}"))
+    };
+    let mut critical = None;
+    let mut endpoints = BTreeMap::new();
     for line in output.lines().map(str::trim).filter(|l| !l.is_empty()) {
         let words: Vec<&str> = line.split_whitespace().collect();
         match words[..] {
-            ["UXTC_CRITICAL", arrival, stages, start, end] if found.is_none() => {
-                let arrival_ns = arrival
-                    .parse::<f64>()
-                    .ok()
-                    .filter(|a| a.is_finite() && *a > 0.0)
-                    .ok_or_else(|| format!("garbled arrival in: {line}"))?;
+            ["UXTC_CRITICAL", arrival, stages, start, end] if critical.is_none() => {
+                let arrival_ns = number(arrival, line)?;
+                if arrival_ns == 0.0 {
+                    return Err(format!("a critical path without delay: {line}"));
+                }
                 let stages = stages
                     .parse::<usize>()
                     .map_err(|_| format!("garbled stage count in: {line}"))?;
-                found = Some(Critical {
+                critical = Some(Critical {
                     arrival_ns,
                     stages,
                     startpoint: start.to_string(),
                     endpoint: end.to_string(),
                 });
             }
+            ["UXTC_ENDPOINT", port, arrival] if !endpoints.contains_key(port) => {
+                endpoints.insert(port.to_string(), number(arrival, line)?);
+            }
             _ => return Err(format!("unexpected line from OpenSTA: {line}")),
         }
     }
-    found.ok_or_else(|| "OpenSTA printed no critical path".to_string())
+    let critical = critical.ok_or_else(|| "OpenSTA printed no critical path".to_string())?;
+    if endpoints.is_empty() {
+        return Err("OpenSTA printed no endpoint".to_string());
+    }
+    Ok(Timing { critical, endpoints })
+}
+
+/// The largest share by which an endpoint's arrival moved in the read-back. An endpoint
+/// that only one side timed fails.
+pub fn read_back_change(written: &Timing, read: &Timing) -> std::result::Result<f64, String> {
+    let mut largest = 0.0f64;
+    for (port, &arrival) in &written.endpoints {
+        let &again = read
+            .endpoints
+            .get(port)
+            .ok_or_else(|| format!("{port} has no arrival after the read-back"))?;
+        if arrival > 0.0 {
+            largest = largest.max((again - arrival).abs() / arrival);
+        } else if again != 0.0 {
+            return Err(format!("{port} moved from no delay to {again} ns"));
+        }
+    }
+    if let Some(port) = read.endpoints.keys().find(|p| !written.endpoints.contains_key(*p)) {
+        return Err(format!("{port} has an arrival only after the read-back"));
+    }
+    Ok(largest)
 }
 
 pub fn enough_stages(stages: usize) -> bool {
     stages >= MINIMUM_STAGES
 }
 
-/// The read-back arrival within 0.1% of the written one
-pub fn read_back_holds(written_ns: f64, read_ns: f64) -> bool {
-    (read_ns - written_ns).abs() <= READ_BACK_SHARE * written_ns
+/// An endpoint's read-back arrival within 0.1% of the written one
+pub fn read_back_holds(change: f64) -> bool {
+    change <= READ_BACK_SHARE
 }
 
 /// What became of one design at one point
@@ -193,6 +235,8 @@ pub struct Variant {
     pub cells: BTreeMap<String, usize>,
     pub critical: Critical,
     pub read_back_ns: f64,
+    /// largest share by which an endpoint moved in the read-back
+    pub read_back_change: f64,
 }
 
 /// Folders and files of the design step
@@ -213,6 +257,12 @@ fn run_tool(program: &str, arguments: &[&str], environment: &[(&str, &Path)], lo
         .map_err(|e| Error::Other(format!("{program} did not start: {e}")))?;
     let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
     let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
+    if let Some(folder) = log.parent() {
+        std::fs::create_dir_all(folder).map_err(|source| Error::Io {
+            path: folder.to_path_buf(),
+            source,
+        })?;
+    }
     write_text(log, &format!("{stdout}{stderr}"))?;
     if !output.status.success() {
         return Err(Error::Other(format!(
@@ -230,104 +280,142 @@ fn run_tool(program: &str, arguments: &[&str], environment: &[(&str, &Path)], lo
     Ok(stdout)
 }
 
+/// Files of one design at one point, under `build/designs/DESIGN`
+pub struct Files {
+    pub library: PathBuf,
+    pub mapped: PathBuf,
+    pub sdf: PathBuf,
+    pub logs: PathBuf,
+}
+
+impl Files {
+    pub fn new(design: &Design, point: &str, paths: &Paths) -> Files {
+        let folder = paths.build.join("designs").join(&design.name);
+        Files {
+            library: paths.libraries.join(format!("{point}.lib")),
+            mapped: folder.join(format!("{point}.v")),
+            sdf: folder.join(format!("{point}.sdf")),
+            logs: folder.join(point),
+        }
+    }
+
+    fn log(&self, step: &str) -> PathBuf {
+        self.logs.with_extension(format!("{step}.log"))
+    }
+}
+
+/// Yosys and ABC map the design, and the netlist must hold only the library's cells.
+pub fn map(
+    design: &Design,
+    files: &Files,
+    cells: &BTreeSet<String>,
+    scripts: &Path,
+) -> Result<BTreeMap<String, usize>> {
+    let top = PathBuf::from(&design.name);
+    run_tool(
+        "yosys",
+        &["-q", "-c", &scripts.join("map.tcl").to_string_lossy()],
+        &[
+            ("UXTC_LIBERTY", &files.library),
+            ("UXTC_DESIGN", &design.rtl),
+            ("UXTC_TOP", &top),
+            ("UXTC_OUTPUT", &files.mapped),
+        ],
+        &files.log("map"),
+    )?;
+    mapped_cells(&read_text(&files.mapped)?, cells).map_err(|m| Error::Parse {
+        path: files.mapped.clone(),
+        message: m,
+    })
+}
+
+/// Yosys proves the mapped netlist equal to the RTL, and anything but a proof fails.
+pub fn prove(design: &Design, files: &Files, scripts: &Path) -> Result<()> {
+    let top = PathBuf::from(&design.name);
+    let proof = run_tool(
+        "yosys",
+        &["-q", "-c", &scripts.join("equiv.tcl").to_string_lossy()],
+        &[
+            ("UXTC_LIBERTY", &files.library),
+            ("UXTC_DESIGN", &design.rtl),
+            ("UXTC_TOP", &top),
+            ("UXTC_MAPPED", &files.mapped),
+        ],
+        &files.log("equiv"),
+    )?;
+    let proved = format!("UXTC_EQUIVALENT {}", design.name);
+    if !proof.lines().any(|l| l.trim() == proved) {
+        return Err(Error::Other(format!(
+            "{}: the equivalence proof did not end in a proof, see {}",
+            files.mapped.display(),
+            files.log("equiv").display()
+        )));
+    }
+    Ok(())
+}
+
+/// OpenSTA times the mapped netlist with `script`, which either writes the SDF or reads
+/// it back.
+pub fn time(design: &Design, files: &Files, script: &Path, step: &str) -> Result<Timing> {
+    let top = PathBuf::from(&design.name);
+    let printed = run_tool(
+        "sta",
+        &["-no_splash", "-exit", &script.to_string_lossy()],
+        &[
+            ("UXTC_LIBERTY", files.library.as_path()),
+            ("UXTC_NETLIST", files.mapped.as_path()),
+            ("UXTC_TOP", top.as_path()),
+            ("UXTC_SDF", files.sdf.as_path()),
+        ],
+        &files.log(step),
+    )?;
+    timing(&printed).map_err(|m| {
+        Error::Other(format!(
+            "{}: {m}, see {}",
+            files.mapped.display(),
+            files.log(step).display()
+        ))
+    })
+}
+
 /// Maps, proves and times one design with one point's library.
 pub fn variant(design: &Design, point: &str, paths: &Paths) -> Result<Outcome> {
-    let library = paths.libraries.join(format!("{point}.lib"));
-    let cells = library_cells(&library)?;
+    let files = Files::new(design, point, paths);
+    let cells = library_cells(&files.library)?;
 
     // a design that needs a left-out cell
     let missing: Vec<String> = design.needs().into_iter().filter(|c| !cells.contains(c)).collect();
     if !missing.is_empty() {
         return Ok(Outcome::Withheld(missing));
     }
-
-    let folder = paths.build.join("designs").join(&design.name);
-    std::fs::create_dir_all(&folder).map_err(|source| Error::Io {
-        path: folder.clone(),
-        source,
-    })?;
-    let mapped = folder.join(format!("{point}.v"));
-    let sdf = folder.join(format!("{point}.sdf"));
     let fail = |message: String| Error::Other(format!("{} at {point}: {message}", design.name));
-    let top = PathBuf::from(&design.name);
 
-    // mapping
-    let map_script = paths.scripts.join("map.tcl");
-    run_tool(
-        "yosys",
-        &["-q", "-c", &map_script.to_string_lossy()],
-        &[
-            ("UXTC_LIBERTY", &library),
-            ("UXTC_DESIGN", &design.rtl),
-            ("UXTC_TOP", &top),
-            ("UXTC_OUTPUT", &mapped),
-        ],
-        &folder.join(format!("{point}.map.log")),
-    )?;
-    let counts = mapped_cells(&read_text(&mapped)?, &cells).map_err(|m| fail(format!("{}: {m}", mapped.display())))?;
-
-    // equivalence with the RTL
-    let equiv_script = paths.scripts.join("equiv.tcl");
-    let proof = run_tool(
-        "yosys",
-        &["-c", &equiv_script.to_string_lossy()],
-        &[
-            ("UXTC_LIBERTY", &library),
-            ("UXTC_DESIGN", &design.rtl),
-            ("UXTC_TOP", &top),
-            ("UXTC_MAPPED", &mapped),
-        ],
-        &folder.join(format!("{point}.equiv.log")),
-    )?;
-    if !proof.lines().any(|l| l.trim() == "UXTC_EQUIVALENT") {
-        return Err(fail("the equivalence proof did not end in a proof".to_string()));
-    }
+    // mapping and proof
+    let counts = map(design, &files, &cells, &paths.scripts)?;
+    prove(design, &files, &paths.scripts)?;
 
     // timing and SDF, then the read-back
-    let environment = [
-        ("UXTC_LIBERTY", library.as_path()),
-        ("UXTC_NETLIST", mapped.as_path()),
-        ("UXTC_TOP", top.as_path()),
-        ("UXTC_SDF", sdf.as_path()),
-    ];
-    let timed = run_tool(
-        "sta",
-        &[
-            "-no_splash",
-            "-exit",
-            &paths.scripts.join("sta_time.tcl").to_string_lossy(),
-        ],
-        &environment,
-        &folder.join(format!("{point}.sta.log")),
-    )?;
-    let critical = critical_path(&timed).map_err(fail)?;
-    if !enough_stages(critical.stages) {
+    let written = time(design, &files, &paths.scripts.join("sta_time.tcl"), "sta")?;
+    if !enough_stages(written.critical.stages) {
         return Err(fail(format!(
             "the critical path has {} cell stages, fewer than {MINIMUM_STAGES}",
-            critical.stages
+            written.critical.stages
         )));
     }
-    let read = run_tool(
-        "sta",
-        &[
-            "-no_splash",
-            "-exit",
-            &paths.scripts.join("sta_read_sdf.tcl").to_string_lossy(),
-        ],
-        &environment,
-        &folder.join(format!("{point}.sdf.log")),
-    )?;
-    let read_back = critical_path(&read).map_err(fail)?;
-    if !read_back_holds(critical.arrival_ns, read_back.arrival_ns) {
+    let read = time(design, &files, &paths.scripts.join("sta_read_sdf.tcl"), "sdf")?;
+    let change = read_back_change(&written, &read).map_err(fail)?;
+    if !read_back_holds(change) {
         return Err(fail(format!(
-            "the SDF read back gives {} ns against {} ns written",
-            read_back.arrival_ns, critical.arrival_ns
+            "an endpoint's arrival moves by {:.3}% when the SDF is read back, against {:.1}% allowed",
+            100.0 * change,
+            100.0 * READ_BACK_SHARE
         )));
     }
     Ok(Outcome::Mapped(Variant {
         cells: counts,
-        critical,
-        read_back_ns: read_back.arrival_ns,
+        critical: written.critical,
+        read_back_ns: read.critical.arrival_ns,
+        read_back_change: change,
     }))
 }
 
@@ -403,22 +491,24 @@ pub fn report(outcomes: &[(String, String, Outcome)], commit: &str, command: &st
          Yosys maps each design with ABC to each merged library and proves the mapped netlist \
          equal to its RTL. OpenSTA times it with a virtual clock, a 0.1 ns input transition and \
          10 fF on every output, writes its SDF, and a fresh OpenSTA reads the SDF back. Wires are \
-         ideal. A stage is one cell on the critical path.\n\n"
+         ideal. A stage is one cell on the critical path. The read-back must hold the latest \
+         arrival at every output within 0.1%.\n\n"
     ));
     text.push_str("| design | point | cells | cell count | critical arrival (ns) | stages | SDF read back (ns) |\n");
-    text.push_str("|---|---|---|---|---|---|---|\n");
+    text.push_str("|---|---|---|---|---|---|---|---|\n");
     let mut withheld = Vec::new();
     for (design, point, outcome) in outcomes {
         match outcome {
             Outcome::Mapped(v) => {
                 let cells: Vec<String> = v.cells.iter().map(|(c, n)| format!("{} {n}", short(c))).collect();
                 text.push_str(&format!(
-                    "| {design} | {point} | {} | {} | {:.6} | {} | {:.6} |\n",
+                    "| {design} | {point} | {} | {} | {:.6} | {} | {:.6} | {:.4}% |\n",
                     cells.join(", "),
                     v.cells.values().sum::<usize>(),
                     v.critical.arrival_ns,
                     v.critical.stages,
-                    v.read_back_ns
+                    v.read_back_ns,
+                    100.0 * v.read_back_change
                 ));
             }
             Outcome::Withheld(missing) => {
@@ -500,29 +590,60 @@ mod tests {
         assert!(enough_stages(6));
     }
 
+    fn timed(lines: &str) -> Timing {
+        timing(lines).unwrap()
+    }
+
     #[test]
-    fn the_read_back_holds_to_a_thousandth_either_way() {
-        assert!(read_back_holds(3.58165, 3.58165 * 1.000999));
-        assert!(!read_back_holds(3.58165, 3.58165 * 1.001001));
-        assert!(read_back_holds(3.58165, 3.58165 * 0.999001));
-        assert!(!read_back_holds(3.58165, 3.58165 * 0.998999));
+    fn the_read_back_holds_every_endpoint_to_a_thousandth_either_way() {
+        let written =
+            timed("UXTC_CRITICAL 3.58165 15 s overflow\nUXTC_ENDPOINT overflow 3.58165\nUXTC_ENDPOINT sum[7] 3.4\n");
+        let read = |overflow: f64, sum: f64| {
+            timed(&format!(
+                "UXTC_CRITICAL {overflow} 15 s overflow\nUXTC_ENDPOINT overflow {overflow}\nUXTC_ENDPOINT sum[7] {sum}\n"
+            ))
+        };
+        let holds = |overflow, sum| read_back_holds(read_back_change(&written, &read(overflow, sum)).unwrap());
+        assert!(holds(3.58165 * 1.000999, 3.4));
+        assert!(!holds(3.58165 * 1.001001, 3.4));
+        assert!(holds(3.58165, 3.4 * 0.999001));
+        assert!(!holds(3.58165, 3.4 * 0.998999));
         // the overwritten sense of R21
-        assert!(!read_back_holds(3.58165, 3.508));
+        assert!(!holds(3.508, 3.4));
+
+        // an endpoint on one side only
+        let fewer = timed("UXTC_CRITICAL 3.58165 15 s overflow\nUXTC_ENDPOINT overflow 3.58165\n");
+        assert!(read_back_change(&written, &fewer).is_err());
+        assert!(read_back_change(&fewer, &written).is_err());
     }
 
     #[test]
     fn opensta_output_gives_one_critical_path_or_fails() {
-        let critical = critical_path("UXTC_CRITICAL 0.623469 4 a[1] gt\n").unwrap();
-        assert_eq!(critical.stages, 4);
-        assert_eq!(critical.endpoint, "gt");
-        assert!((critical.arrival_ns - 0.623469).abs() < 1e-12);
+        let report = timed("UXTC_CRITICAL 0.623469 4 a[1] gt\nUXTC_ENDPOINT gt 0.623469\n");
+        assert_eq!(report.critical.stages, 4);
+        assert_eq!(report.critical.endpoint, "gt");
+        assert!((report.critical.arrival_ns - 0.623469).abs() < 1e-12);
 
-        // a warning, a garbled figure, a second path and no path
-        assert!(critical_path("Warning: sdf.sdf line 3, unknown cell\nUXTC_CRITICAL 0.6 4 a gt\n").is_err());
-        assert!(critical_path("UXTC_CRITICAL nan 4 a gt\n").is_err());
-        assert!(critical_path("UXTC_CRITICAL 0.6 four a gt\n").is_err());
-        assert!(critical_path("UXTC_CRITICAL 0.6 4 a gt\nUXTC_CRITICAL 0.7 5 a gt\n").is_err());
-        assert!(critical_path("").is_err());
+        // a warning, garbled figures, a second path, no endpoint and no path
+        let endpoint = "UXTC_ENDPOINT gt 0.6\n";
+        assert!(
+            timing(&format!(
+                "Warning: sdf.sdf line 3, unknown cell\nUXTC_CRITICAL 0.6 4 a gt\n{endpoint}"
+            ))
+            .is_err()
+        );
+        assert!(timing(&format!("UXTC_CRITICAL nan 4 a gt\n{endpoint}")).is_err());
+        assert!(timing(&format!("UXTC_CRITICAL 0.6 four a gt\n{endpoint}")).is_err());
+        assert!(timing(&format!("UXTC_CRITICAL 0.6 4 a gt\nUXTC_ENDPOINT gt -1\n")).is_err());
+        assert!(
+            timing(&format!(
+                "UXTC_CRITICAL 0.6 4 a gt\nUXTC_CRITICAL 0.7 5 a gt\n{endpoint}"
+            ))
+            .is_err()
+        );
+        assert!(timing("UXTC_CRITICAL 0.6 4 a gt\n").is_err());
+        assert!(timing(endpoint).is_err());
+        assert!(timing("").is_err());
     }
 
     #[test]

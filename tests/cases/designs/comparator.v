@@ -1,7 +1,5 @@
-// 8-bit unsigned magnitude comparator, written as a ripple from the least significant
-// bit up. At each bit, a greater (a & ~b) decides, and otherwise (a | ~b) passes the
-// verdict of the lower bits on; this and-or step is the shape of a21oi_1 and, in the
-// other polarity, of o2bb2ai_1. Equality comes from the same chain of less-than.
+// A ripple from the least significant bit up. Each step is an and-or, which ABC maps to
+// a21oi_1 and o2bb2ai_1.
 module comparator (a, b, gt, lt, eq);
   input [7:0] a;
   input [7:0] b;

@@ -1,14 +1,10 @@
-// 16-to-1 mux tree of 4-bit words with its select decoding. A priority encoder turns
-// the request vector into the index of the highest request, and four levels of 2-to-1
-// muxes pick that word. With no request the output is zero and valid is low.
 module mux_tree (request, data, out, valid);
   input [15:0] request;
   input [63:0] data;
   output [3:0] out;
   output valid;
 
-  // Select decoding: the index of the highest set request bit, as a chain in which a
-  // higher request overrides the index of the lower ones
+  // index of the highest request
   wire [67:0] chain;
   assign chain[3:0] = 4'd0;
 
@@ -22,7 +18,7 @@ module mux_tree (request, data, out, valid);
   wire [3:0] select = chain[67:64];
   assign valid = |request;
 
-  // Mux tree, one level per select bit
+  // one level per select bit
   wire [31:0] level1;
   wire [15:0] level2;
   wire [7:0] level3;

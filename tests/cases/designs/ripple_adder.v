@@ -1,8 +1,4 @@
-// 8-bit ripple add/subtract unit: sum = a + b, or a - b when subtract is high.
-// Every bit is a sky130_fd_sc_hd__fa_1, since ABC does not map multi-output cells.
-// subtract has the widest fanout (the B-side inversion of all eight bits and the
-// carry-in of bit 0), so it goes through a sky130_fd_sc_hd__clkbuf_8. The critical
-// path runs from subtract through the clkbuf_8, bit 0's inversion and the carry chain.
+// Every bit instantiates fa_1, since ABC does not map multi-output cells.
 module ripple_adder (a, b, subtract, sum, cout, overflow);
   input [7:0] a;
   input [7:0] b;
@@ -15,6 +11,7 @@ module ripple_adder (a, b, subtract, sum, cout, overflow);
   wire [7:0] b_side;
   wire [8:0] carry;
 
+  // subtract has the widest fanout, nine loads
   sky130_fd_sc_hd__clkbuf_8 sub_drive (.A(subtract), .X(sub_buf));
 
   assign b_side = b ^ {8{sub_buf}};

@@ -1,0 +1,169 @@
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use uxtempcorrelate::committed;
+use uxtempcorrelate::config::Config;
+use uxtempcorrelate::designs::{self, Design, Files, Outcome, Paths};
+
+const POINT: &str = "tt_025C_1v80";
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// Merges the committed per-cell files of tt_025C_1v80 without the `left_out` cells into
+/// the scratch folder's libraries.
+fn paths(scratch: &str, left_out: &[&str]) -> Paths {
+    let config = Config::load(&root().join("config")).unwrap();
+    let point = config.point(POINT, false).unwrap();
+    let folder = root().join("target/tmp").join(scratch);
+    let _ = std::fs::remove_dir_all(&folder);
+    let files: Vec<PathBuf> = config
+        .cells
+        .iter()
+        .filter(|c| !left_out.iter().any(|l| c.name.ends_with(l)))
+        .map(|c| root().join("liberty").join(POINT).join(format!("{}.lib", c.name)))
+        .collect();
+    committed::merge(&config, point, &folder.join("lib").join(format!("{POINT}.lib")), &files).unwrap();
+    Paths {
+        libraries: folder.join("lib"),
+        designs: root().join("tests/cases/designs"),
+        scripts: root().join("scripts"),
+        build: folder.join("build"),
+    }
+}
+
+fn design(name: &str) -> Design {
+    designs::designs(&root().join("tests/cases/designs"))
+        .unwrap()
+        .into_iter()
+        .find(|d| d.name == name)
+        .unwrap()
+}
+
+#[test]
+fn every_design_maps_proves_and_reads_its_sdf_back_at_one_point() {
+    let paths = paths("designs_full", &[]);
+    for name in ["comparator", "mux_tree", "ripple_adder"] {
+        let Outcome::Mapped(variant) = designs::variant(&design(name), POINT, &paths).unwrap() else {
+            panic!("{name} was withheld")
+        };
+        assert!(variant.critical.stages >= designs::MINIMUM_STAGES, "{name}");
+        assert!(variant.read_back_change <= designs::READ_BACK_SHARE, "{name}");
+    }
+}
+
+#[test]
+fn a_library_without_fa_1_withholds_the_adder_only() {
+    let paths = paths("designs_no_fa_1", &["fa_1"]);
+    assert_eq!(
+        designs::variant(&design("ripple_adder"), POINT, &paths).unwrap(),
+        Outcome::Withheld(vec!["sky130_fd_sc_hd__fa_1".into()])
+    );
+    assert!(matches!(
+        designs::variant(&design("comparator"), POINT, &paths).unwrap(),
+        Outcome::Mapped(_)
+    ));
+}
+
+#[test]
+fn a_library_without_nand2_1_withholds_every_design() {
+    let paths = paths("designs_no_nand2_1", &["nand2_1"]);
+    for name in ["comparator", "mux_tree", "ripple_adder"] {
+        let outcome = designs::variant(&design(name), POINT, &paths).unwrap();
+        let Outcome::Withheld(missing) = outcome else {
+            panic!("{name} was mapped without nand2_1")
+        };
+        assert!(missing.contains(&"sky130_fd_sc_hd__nand2_1".to_string()), "{name}");
+    }
+}
+
+#[test]
+fn the_proof_fails_on_two_swapped_inputs_and_on_a_missing_library() {
+    let paths = paths("designs_swapped", &[]);
+    let comparator = design("comparator");
+    let files = Files::new(&comparator, POINT, &paths);
+    let cells = designs::library_cells(&files.library).unwrap();
+    designs::map(&comparator, &files, &cells, &paths.scripts).unwrap();
+    designs::prove(&comparator, &files, &paths.scripts).unwrap();
+
+    // the deliberate bug, applied to the mapped netlist
+    let patch = root().join("tests/cases/designs_faults/comparator_swapped_inputs.patch");
+    let status = Command::new("patch")
+        .arg(&files.mapped)
+        .arg(&patch)
+        .output()
+        .expect("patch runs");
+    assert!(status.status.success(), "{}", String::from_utf8_lossy(&status.stdout));
+    assert!(designs::prove(&comparator, &files, &paths.scripts).is_err());
+    let log = files.logs.with_extension("equiv.log");
+    let log = std::fs::read_to_string(log).unwrap();
+    assert!(log.contains("proof did fail"), "{log}");
+
+    // no library to read
+    let missing = Files {
+        library: files.library.with_file_name("absent.lib"),
+        ..Files::new(&comparator, POINT, &paths)
+    };
+    assert!(designs::prove(&comparator, &missing, &paths.scripts).is_err());
+}
+
+#[test]
+fn a_garbled_sdf_fails_the_read_back() {
+    let paths = paths("designs_garbled_sdf", &[]);
+    let comparator = design("comparator");
+    let files = Files::new(&comparator, POINT, &paths);
+    let cells = designs::library_cells(&files.library).unwrap();
+    designs::map(&comparator, &files, &cells, &paths.scripts).unwrap();
+    designs::time(&comparator, &files, &paths.scripts.join("sta_time.tcl"), "sta").unwrap();
+
+    // the file cut in the middle of a cell
+    let text = std::fs::read_to_string(&files.sdf).unwrap();
+    std::fs::write(&files.sdf, &text[..text.len() / 2]).unwrap();
+    let error = designs::time(&comparator, &files, &paths.scripts.join("sta_read_sdf.tcl"), "sdf").unwrap_err();
+    let log = std::fs::read_to_string(files.logs.with_extension("sdf.log")).unwrap();
+    assert!(log.contains("syntax error"), "{error}: {log}");
+}
+
+/// OpenSTA on the committed mux2_2 file, S to X with each sense's side state held by case
+/// analysis, against a deck of our own at a 0.1 ns slew and 10 fF. The two senses differ
+/// by a third or more, so a swapped sense fails.
+#[test]
+fn mux2_2_keeps_both_senses_of_its_s_arc_against_ngspice() {
+    let output = Command::new("sta")
+        .args(["-no_splash", "-exit"])
+        .arg(root().join("scripts/mux2_2_senses.tcl"))
+        .env(
+            "UXTC_LIBRARY",
+            root().join("liberty/tt_025C_1v80/sky130_fd_sc_hd__mux2_2.lib"),
+        )
+        .env("UXTC_NETLIST", root().join("tests/cases/opensta/mux2_2_one.v"))
+        .output()
+        .expect("sta runs");
+    let printed = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success() && output.stderr.is_empty(), "{printed}");
+
+    // OpenSTA's arrivals and the deck's delays, in ns
+    let mut opensta = Vec::new();
+    for line in printed.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let ["UXTC", name, arrival] = words[..] else {
+            panic!("unexpected line from OpenSTA: {line}")
+        };
+        opensta.push((name.to_string(), arrival.parse::<f64>().unwrap()));
+    }
+    let names: Vec<&str> = opensta.iter().map(|(n, _)| n.as_str()).collect();
+    assert_eq!(
+        names,
+        ["positive_rise", "positive_fall", "negative_fall", "negative_rise"]
+    );
+    let second = common::second_simulation("mux2_2_s_senses.sp", "SECOND", 4);
+    for ((name, arrival), seconds) in opensta.iter().zip(second) {
+        let deck = seconds * 1e9;
+        assert!(
+            (arrival - deck).abs() < 0.02 * deck,
+            "{name}: OpenSTA {arrival} ns against {deck} ns"
+        );
+    }
+}
