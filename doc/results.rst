@@ -138,24 +138,28 @@ digest of each sidecar changed, and these are the committed sidecars.
 CI on two cores
 ---------------
 
-``.ci/run`` ran on a clean clone of 1964501 with an empty HOME and an empty
+``.ci/run`` ran on a clean clone of cd41570 with an empty HOME and an empty
 cache, restricted to two cores by ``taskset -c 0,1``. Its last line was
-SIGNOFF OPEN, with only the rows of the pending list failing, and it took
-694 s. The stages are those of that commit's ``.ci/run``.
+SIGNOFF OPEN, with only the row of fa_1 at tt_n40C_1v20 failing, and it took
+885 s. The stages are those of that commit's ``.ci/run``. A second clean clone
+ran at the same time on the other six cores and ended the same way in 622 s.
 
 ===========================================================================  =====
 stage                                                                        time
 ===========================================================================  =====
 install                                                                      0 s
-cargo build                                                                  58 s
-make test (unit tests, second simulation, extraction check, 12 step checks)  386 s
-characterise the sample, four cell points one at a time                      137 s
-signoff run, with its one fault                                              113 s
+cargo build                                                                  54 s
+make test (unit tests, second simulation, extraction check, 12 step checks)  607 s
+characterise the sample at tt_n40C_1v20, two cell points one at a time       87 s
+signoff run, with its one fault                                              137 s
 ===========================================================================  =====
 
-The sample's four cell points took 53.0 to 83.5 s each on two workers, 96 to
-98% busy. ``uxtc check-inputs`` found the 17 committed per-cell files that the
-merge took from ``liberty/`` made by this tree.
+``make test`` characterises the sample's two cell points at tt_025C_1v80 for
+the second simulation, so the characterise stage ran only those at
+tt_n40C_1v20. a21oi_1 took 33.0 s and mux2_2 52.6 s there on two workers, 96
+and 97% busy. The rebuilt check found the four fresh per-cell files and their
+sidecars equal to the committed ones, and the fault ``deck_drops_temp`` was
+caught.
 
 Accuracy against sign-off
 -------------------------
