@@ -417,6 +417,37 @@ A change to the method, a deck or a netlist thus fails CI until ``make liberty``
 has written every file again. Where the change leaves every run text as it was,
 every run comes from the cache.
 
+Designs
+-------
+
+Three combinational designs in ``tests/cases/designs/`` carry the libraries
+into synthesis and timing. The ripple adder is an 8-bit add and subtract unit
+that instantiates fa_1 for every bit, since ABC does not map cells with two
+outputs, and its ``subtract`` input drives nine loads through a clkbuf_8. The
+mux tree decodes 16 requests by priority into a 4-bit select for four levels of
+2:1 muxes, and the comparator is an 8-bit ripple of and-or steps that ABC maps
+to a21oi_1 and o2bb2ai_1.
+
+``uxtc designs`` takes every design to every merged library. A design whose
+library lacks a cell that its RTL instantiates, or inv_1 or nand2_1, without
+which ABC stops, is withheld there and must stand on the pending list by name.
+Every other pair is mapped by Yosys and ABC with ``scripts/map.tcl``, and the
+mapped netlist may hold only cell instances of that library and plain
+connections. ``scripts/equiv.tcl`` then proves it equal to the RTL, with the
+library's cells read as functional models, and only a proof passes.
+``scripts/sta_time.tcl`` times the variant in OpenSTA with a virtual clock, a
+0.1 ns input transition and 10 fF on every output, counts the cells on the
+critical path, which must be six or more, and writes the SDF. A fresh OpenSTA
+reads the SDF back with ``scripts/sta_read_sdf.tcl``, and the latest arrival at
+every output must stay within 0.1%. We hold every output rather than the
+critical one, because the adder's critical path runs through COUT alone while
+a lost sense of fa_1's SUM arc shows only at the sum outputs. Any line that
+OpenSTA prints besides our own, a warning among them, fails the variant.
+
+Yosys keeps its reading of a library for ABC in a cache keyed by the path and
+the file's time, and a library written again at the same path was mapped with
+the old cells. ``scripts/map.tcl`` therefore turns that cache off.
+
 Parts still to come
 -------------------
 

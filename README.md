@@ -43,10 +43,12 @@ when it is unset. `uxtc` takes `ngspice` from `PATH`.
 | ngspice | 45 | `make`, `make liberty`, `make test` |
 | sky130A kit in `$PDK_ROOT` | | every target, for the combined models, the layouts, the LEF, and the tt_025C_1v80 library's header and index values |
 | Magic | 8.3.629 | `make extract` and the extraction check of `make test` |
-| OpenSTA (`sta`) | 3.1.0 | the fa_1 energy check of `make test` |
+| OpenSTA (`sta`) | 3.1.0 | `make designs`, and the fa_1 energy and design checks of `make test` |
+| Yosys (`yosys`) | 0.69 | `make designs`, and the design checks of `make test` |
 | signoff | 1.6c | `signoff run signoff/uxtc.toml` |
 
-`make` needs cargo, ngspice and the kit. `make test` adds Magic and OpenSTA. Sign-off
+`make` needs cargo, ngspice and the kit. `make test` adds Magic, OpenSTA and Yosys, and
+`make designs` needs OpenSTA and Yosys. Sign-off
 judges the merged libraries with `signoff run signoff/uxtc.toml`. Only a run whose last
 line is SIGNOFF PASS signs them off, and SIGNOFF OPEN means that everything that failed
 stands on the pending list.
@@ -144,8 +146,10 @@ and the fault `deck_drops_temp`.
 | `uxtc merge --point P --output build/lib/P.lib FILES` | joins per-cell libraries of one point under one header, and fails naming a missing, garbled, edited or foreign per-cell file or sidecar, or the line of a value that is not a number |
 | `uxtc check-inputs FILES` | fails naming each per-cell file whose inputs digest differs from this tree's, whose text is not the one that its sidecar names, or that was made with another ngspice or other device models than this machine's |
 | `uxtc supply-sweep [-j N]` | simulates the arc from A to Y of nand3_4 and inv_1 at seven supplies and three temperatures and writes `reports/supply.md` |
+| `uxtc designs [-j N]` | maps every design in `tests/cases/designs/` with every merged library, proves it equal to its RTL, times it, writes its SDF and reads it back, and writes `reports/designs.md` |
 | `uxtc step-check --point P --cell C [-j N]` | runs the grid's corners at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
 | `make check-inputs` | runs `uxtc check-inputs` on every committed file that the merges take |
+| `make designs` | runs `uxtc designs` on the merged libraries, with its report in `build/designs/` |
 | `make extract` | extracts all eight cells from the kit's layouts into `tests/cases/` |
 | `scripts/speed.sh CORES FILE` | times the six 1.80 V cell points of a21oi_1 and nand3_4 one after another, for a comparison of two commits |
 
@@ -173,11 +177,13 @@ thread.
 | `tests/cli.rs` | `uxtc list`, the refusal of an unknown point, and ngspice's own message for a process that the models lack |
 | `tests/ngspice_path.rs` | that the simulator runs the `ngspice` on `PATH` |
 | `tests/supply_sweep.rs` | the sweep's delays of inv_1 at tt_025C_1v20 against a deck of its own |
+| `tests/designs.rs` | the designs mapped, proved and read back at tt_025C_1v80, a proof that fails on two swapped inputs and on a missing library, a garbled SDF, libraries without fa_1 and without nand2_1, and OpenSTA's two senses of mux2_2's S arc against a deck of its own |
 
 `.ci/run` installs make, rsync, patch and python3 where they are missing, and fails when
-cargo, git, ngspice, magic, sta or signoff is. It then builds and runs `make check-inputs`,
-`make test`, `make libraries` and `signoff run signoff/uxtc.toml`, and prints the pending
-list and the time of each stage at the end, on failure too.
+cargo, git, ngspice, magic, sta, yosys or signoff is. It then builds and runs `make
+check-inputs`, `make test`, `make libraries`, `make designs` and `signoff run
+signoff/uxtc.toml`, and prints the pending list and the time of each stage at the end, on
+failure too.
 
 ## Layout
 
@@ -188,16 +194,17 @@ list and the time of each stage at the end, on failure too.
 | `src/liberty/` | Liberty parsing, reading back and writing |
 | `src/committed.rs` | the merge and the checks of committed per-cell files |
 | `src/supply.rs` | the supply sweep and its report |
+| `src/designs.rs` | the designs' mapping, proof, timing and SDF read-back, and their report |
 | `src/config.rs`, `src/kit.rs` | the project's configuration and the kit's header, index values and areas |
 | `src/model.rs`, `src/function.rs` | the cell model and the Boolean functions of the cells |
 | `src/digest.rs`, `build.rs` | the library digests |
 | `src/main.rs` | the `uxtc` command |
 | `decks/` | SPICE deck templates |
 | `config/` | kit, points and cells |
-| `scripts/` | Magic extraction and its check, the speed comparison, OpenSTA's fa_1 energy check |
+| `scripts/` | Magic extraction and its check, the speed comparison, the Yosys mapping and proof, OpenSTA's timing, SDF and energy checks |
 | `tests/cases/` | extracted netlists, probe decks and other inputs that we write |
 | `tests/faults/` | fault patches that sign-off plants in a copy |
 | `liberty/` | committed per-cell Liberty files and sidecars, generated |
-| `reports/` | the supply sweep, generated |
+| `reports/` | the supply sweep and the designs, generated |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | the Characterisation method, the Design review and Results |
