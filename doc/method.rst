@@ -179,6 +179,22 @@ An arc whose output moves either way, such as S to X of mux2_2, is written as
 two timing groups, one ``positive_unate`` and one ``negative_unate``, as the kit
 does. Each takes the slowest of the side states that give its own sense.
 
+Each of these two groups names its side states in a ``when`` and an
+``sdf_cond``, as ``!A0&A1`` and ``A0 == 1'b0 && A1 == 1'b1`` for the positive
+group of S. Where a sense rests on several states, as each sense of A, B and
+CIN to SUM of fa_1 does, ``when`` joins the states by OR, as ``!A&!B|A&B`` for
+CIN, and ``sdf_cond`` joins one parenthesised term per state by ``||``. Without
+a condition, OpenSTA's ``write_sdf`` writes two IOPATH lines on the same ports,
+and on read-back the second overwrites the first. With ``sdf_cond`` it writes
+each line inside a COND of that text, and ``read_sdf`` matches the text against
+the library, so both senses keep their own delays. In a probe of one mux2_2 at
+tt_025C_1v80, the arrival of X falling after S rises went from 0.363791 ns to
+0.310403 ns on read-back without conditions, and stayed at 0.363791 ns with
+them. A unate arc carries no condition. The reader refuses a non-unate group
+without both attributes, an ``sdf_cond`` that names other states than its
+``when``, and a condition on a unate arc. The merge also refuses a condition
+whose states differ from those that the sidecar gives for the group's tables.
+
 The internal energy of an output is written as one ``internal_power`` group per
 related pin, on the kit's grid of that output. Each entry is the mean over every
 side state of the pin that switches the output in that edge, of either sense.

@@ -2,9 +2,10 @@ use crate::characterize::{generated_json, header_comment, version_line};
 use crate::config::Config;
 use crate::digest;
 use crate::error::{Error, Result, read_text, write_text};
+use crate::function;
 use crate::kit;
 use crate::liberty::{Group, Value, cells_from_library, parser, read_back, write_group};
-use crate::model::{CellModel, Point};
+use crate::model::{CellModel, Point, State};
 use crate::spice::cache::model_digest;
 use crate::spice::pool::ngspice_version;
 use std::collections::{BTreeMap, BTreeSet};
@@ -82,6 +83,10 @@ fn read_per_cell(file: &Path, point: &Point) -> Result<PerCell> {
         return Err(in_sidecar(format!("sidecar names point {named}, not {}", point.name)));
     }
 
+    // Conditions against the sidecar's states
+    conditions_match_sidecar(cell, &sidecar)
+        .map_err(|message| garbled(format!("{message} in {}", sidecar_path.display())))?;
+
     // Where the cell came from
     let commit = sidecar["provenance"]["commit"]
         .as_str()
@@ -98,6 +103,68 @@ fn read_per_cell(file: &Path, point: &Point) -> Result<PerCell> {
         sidecar,
         origin,
     })
+}
+
+/// The `when` of each timing group must name the side states that the sidecar gives for
+/// the tables of that group, no more and no fewer.
+fn conditions_match_sidecar(cell: &CellModel, sidecar: &serde_json::Value) -> std::result::Result<(), String> {
+    let inputs: Vec<String> = cell.inputs.iter().map(|pin| pin.name.clone()).collect();
+    let shown = |states: &[State]| {
+        let terms: Vec<String> = states.iter().map(|state| function::when(state, &inputs)).collect();
+        format!("{{{}}}", terms.join(", "))
+    };
+    for output in &cell.outputs {
+        for arc in &output.arcs {
+            let Some(condition) = &arc.condition else {
+                continue;
+            };
+            let place = format!(
+                "cell {}: pin ({}), related pin {} ({})",
+                cell.name,
+                output.name,
+                arc.related_pin,
+                arc.sense.liberty_name()
+            );
+            let mut named = function::condition_states(condition, &inputs, &arc.related_pin)
+                .map_err(|e| format!("{place}: {e}"))?;
+            named.sort();
+
+            // every table of the group
+            let group: Vec<&serde_json::Value> = sidecar["tables"]
+                .as_array()
+                .ok_or_else(|| format!("{place}: no tables"))?
+                .iter()
+                .filter(|t| {
+                    t["output"] == output.name.as_str()
+                        && t["related_pin"] == arc.related_pin.as_str()
+                        && t["sense"] == arc.sense.liberty_name()
+                })
+                .collect();
+            if group.is_empty() {
+                return Err(format!("{place}: no table of this group"));
+            }
+            for table in group {
+                let edge = table["edge"].as_str().unwrap_or("unnamed");
+                let mut given = table["states"]
+                    .as_array()
+                    .ok_or_else(|| format!("{place}: the {edge} table lists no states"))?
+                    .iter()
+                    .map(|record| serde_json::from_value::<State>(record["state"].clone()))
+                    .collect::<std::result::Result<Vec<State>, _>>()
+                    .map_err(|e| format!("{place}: a state of the {edge} table: {e}"))?;
+                given.sort();
+                if given != named {
+                    return Err(format!(
+                        "{place}: `when` \"{}\" names the side states {}, but the {edge} table rests on {}",
+                        condition.when,
+                        shown(&named),
+                        shown(&given)
+                    ));
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 /// A per-cell file under `liberty/POINT/` is a committed one; any other was characterised
@@ -323,7 +390,7 @@ pub fn check_inputs(config: &Path, netlists: &Path, decks: &Path, files: &[PathB
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::fixtures::{inverter, mux, point, written};
+    use crate::liberty::fixtures::{header, inverter, mux, point, written};
 
     #[test]
     fn only_a_file_under_liberty_point_is_committed() {
@@ -338,6 +405,80 @@ mod tests {
         )));
         assert!(!committed_file(Path::new("liberty/sky130_fd_sc_hd__inv_1.lib")));
         assert!(!committed_file(Path::new("sky130_fd_sc_hd__inv_1.lib")));
+    }
+
+    /// The fixture mux as a per-cell file, with a sidecar whose S tables rest on the given
+    /// states of A0 and A1 for each sense
+    fn mux_files(name: &str, positive: &[(bool, bool)], negative: &[(bool, bool)]) -> PathBuf {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("target/tmp/conditions")
+            .join(name);
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let text = write_group(&crate::liberty::library(&header(), &at, "x", &[mux()], "").unwrap());
+        let mut tables = Vec::new();
+        for (sense, states) in [("positive_unate", positive), ("negative_unate", negative)] {
+            for edge in ["rise", "fall"] {
+                let states: Vec<serde_json::Value> = states
+                    .iter()
+                    .map(|&(a0, a1)| serde_json::json!({ "state": { "A0": a0, "A1": a1 } }))
+                    .collect();
+                tables.push(serde_json::json!({
+                    "output": "X", "related_pin": "S", "sense": sense, "edge": edge, "states": states
+                }));
+            }
+        }
+        let sidecar = serde_json::json!({
+            "cell": "sky130_fd_sc_hd__mux2_2",
+            "point": { "name": "tt_025C_1v80" },
+            "liberty": digest::text(&text),
+            "provenance": { "commit": "0".repeat(40) },
+            "tables": tables,
+        });
+        let file = folder.join("sky130_fd_sc_hd__mux2_2.lib");
+        std::fs::write(&file, &text).unwrap();
+        std::fs::write(file.with_extension("json"), sidecar.to_string()).unwrap();
+        file
+    }
+
+    #[test]
+    fn a_when_must_name_the_states_that_the_sidecar_gives_for_its_group() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let file = mux_files("good", &[(false, true)], &[(true, false)]);
+        assert_eq!(read_per_cell(&file, &at).unwrap().cell, mux());
+
+        // a state that the sidecar does not give
+        let file = mux_files("other", &[(true, true)], &[(true, false)]);
+        let message = read_per_cell(&file, &at).err().expect("refused").to_string();
+        assert!(message.starts_with(&file.display().to_string()), "{message}");
+        assert!(message.contains("pin (X), related pin S (positive_unate)"), "{message}");
+        assert!(
+            message.contains("names the side states {!A0&A1}, but the rise table rests on {A0&A1}"),
+            "{message}"
+        );
+        assert!(
+            message.contains(&file.with_extension("json").display().to_string()),
+            "{message}"
+        );
+
+        // one state more in the sidecar
+        let file = mux_files("more", &[(false, true)], &[(true, false), (false, false)]);
+        let message = read_per_cell(&file, &at).err().expect("refused").to_string();
+        assert!(message.contains("related pin S (negative_unate)"), "{message}");
+        assert!(message.contains("rests on {!A0&!A1, A0&!A1}"), "{message}");
+
+        // no table of the group
+        let file = mux_files("none", &[(false, true)], &[(true, false)]);
+        let sidecar = file.with_extension("json");
+        let mut value: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&sidecar).unwrap()).unwrap();
+        value["tables"].as_array_mut().unwrap().truncate(2);
+        std::fs::write(&sidecar, value.to_string()).unwrap();
+        let message = read_per_cell(&file, &at).err().expect("refused").to_string();
+        assert!(
+            message.contains("related pin S (negative_unate): no table of this group"),
+            "{message}"
+        );
     }
 
     #[test]

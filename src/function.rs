@@ -1,4 +1,4 @@
-use crate::model::{Sense, State};
+use crate::model::{Condition, Sense, State};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 
@@ -249,16 +249,8 @@ pub fn parse(text: &str) -> Result<Expr, String> {
 /// Panics on a variable outside `inputs`, which `Config::load` rules out for every
 /// configured cell.
 pub fn side_states(expr: &Expr, inputs: &[String], related: &str) -> Vec<(State, Sense)> {
-    let others: Vec<&String> = inputs.iter().filter(|name| *name != related).collect();
     let mut states = Vec::new();
-    for count in 0..(1u64 << others.len()) {
-        // state of the other inputs
-        let mut state = State::new();
-        for (bit, name) in others.iter().enumerate() {
-            let shift = others.len() - 1 - bit;
-            state.insert((*name).clone(), (count >> shift) & 1 == 1);
-        }
-
+    for state in every_state(&others(inputs, related)) {
         // output at both pin levels
         let mut values = state.clone();
         values.insert(related.to_string(), false);
@@ -283,27 +275,157 @@ pub fn side_states(expr: &Expr, inputs: &[String], related: &str) -> Vec<(State,
     states
 }
 
+/// Every input but the related pin, in pin order
+fn others(inputs: &[String], related: &str) -> Vec<String> {
+    inputs.iter().filter(|name| *name != related).cloned().collect()
+}
+
+/// In binary count order, the first name as the most significant bit
+fn every_state(names: &[String]) -> Vec<State> {
+    (0..(1u64 << names.len()))
+        .map(|count| {
+            names
+                .iter()
+                .enumerate()
+                .map(|(bit, name)| (name.clone(), (count >> (names.len() - 1 - bit)) & 1 == 1))
+                .collect()
+        })
+        .collect()
+}
+
+/// Levels in pin order, then the rest by name
+fn ordered<'a>(state: &'a State, order: &'a [String]) -> Vec<(&'a str, bool)> {
+    let mut levels: Vec<(&str, bool)> = order
+        .iter()
+        .filter_map(|name| state.get(name).map(|&value| (name.as_str(), value)))
+        .collect();
+    levels.extend(
+        state
+            .iter()
+            .filter(|(name, _)| !order.contains(name))
+            .map(|(name, &value)| (name.as_str(), value)),
+    );
+    levels
+}
+
 pub fn when(state: &State, order: &[String]) -> String {
-    let mut terms = Vec::new();
-    let term = |name: &str, value: bool| {
-        if value { name.to_string() } else { format!("!{name}") }
-    };
+    ordered(state, order)
+        .into_iter()
+        .map(|(name, value)| if value { name.to_string() } else { format!("!{name}") })
+        .collect::<Vec<_>>()
+        .join("&")
+}
 
-    // pins in order
-    for name in order {
-        if let Some(&value) = state.get(name) {
-            terms.push(term(name, value));
+/// One `when` term per state, joined by OR
+pub fn when_any(states: &[State], order: &[String]) -> String {
+    states
+        .iter()
+        .map(|state| when(state, order))
+        .collect::<Vec<_>>()
+        .join("|")
+}
+
+/// The SDF form of the same states, one parenthesised term per state where there are
+/// several, as OpenSTA writes it into COND.
+pub fn sdf_cond(states: &[State], order: &[String]) -> String {
+    let terms: Vec<String> = states
+        .iter()
+        .map(|state| {
+            ordered(state, order)
+                .into_iter()
+                .map(|(name, value)| format!("{name} == 1'b{}", u8::from(value)))
+                .collect::<Vec<_>>()
+                .join(" && ")
+        })
+        .collect();
+    match &terms[..] {
+        [one] => one.clone(),
+        _ => terms
+            .iter()
+            .map(|term| format!("({term})"))
+            .collect::<Vec<_>>()
+            .join(" || "),
+    }
+}
+
+pub fn condition(states: &[State], order: &[String]) -> Condition {
+    Condition {
+        when: when_any(states, order),
+        sdf_cond: sdf_cond(states, order),
+    }
+}
+
+/// States of `others` in which `expr` holds
+fn states_where(expr: &Expr, others: &[String]) -> Result<Vec<State>, String> {
+    if let Some(name) = expr.variables().into_iter().find(|name| !others.contains(name)) {
+        return Err(format!("names {name}, which is not a side input"));
+    }
+    let mut states = Vec::new();
+    for state in every_state(others) {
+        if expr.eval(&state)? {
+            states.push(state);
         }
     }
+    Ok(states)
+}
 
-    // the rest by name
-    for (name, &value) in state {
-        if !order.contains(name) {
-            terms.push(term(name, value));
+/// States of `others` that an SDF condition in the form of `sdf_cond` names. Any other
+/// form fails.
+fn sdf_states(text: &str, others: &[String]) -> Result<Vec<State>, String> {
+    let terms: Vec<&str> = text.split("||").map(str::trim).collect();
+    let mut named = Vec::new();
+    for term in &terms {
+        let inner = match term.strip_prefix('(').and_then(|rest| rest.strip_suffix(')')) {
+            Some(inner) if terms.len() > 1 => inner,
+            None if terms.len() == 1 => term,
+            _ => return Err(format!("term \"{term}\" is not in the written form")),
+        };
+        let mut levels = State::new();
+        for factor in inner.split("&&").map(str::trim) {
+            let (name, value) = factor
+                .split_once("==")
+                .ok_or_else(|| format!("\"{factor}\" is not PIN == 1'b0 or PIN == 1'b1"))?;
+            let name = name.trim();
+            let value = match value.trim() {
+                "1'b0" => false,
+                "1'b1" => true,
+                other => return Err(format!("\"{other}\" is not 1'b0 or 1'b1")),
+            };
+            if !others.iter().any(|other| other == name) {
+                return Err(format!("names {name}, which is not a side input"));
+            }
+            if levels.insert(name.to_string(), value).is_some() {
+                return Err(format!("names {name} twice in one term"));
+            }
         }
+        named.push(levels);
     }
+    Ok(every_state(others)
+        .into_iter()
+        .filter(|state| {
+            named
+                .iter()
+                .any(|levels| levels.iter().all(|(name, value)| state[name] == *value))
+        })
+        .collect())
+}
 
-    terms.join("&")
+/// The side states of `related` that a condition names. Its `when` and `sdf_cond` must
+/// parse and name the same states.
+pub fn condition_states(condition: &Condition, inputs: &[String], related: &str) -> Result<Vec<State>, String> {
+    let others = others(inputs, related);
+    let when = &condition.when;
+    let sdf_cond = &condition.sdf_cond;
+    let by_when = parse(when)
+        .and_then(|expr| states_where(&expr, &others))
+        .map_err(|e| format!("`when` \"{when}\": {e}"))?;
+    let by_sdf = sdf_states(sdf_cond, &others).map_err(|e| format!("`sdf_cond` \"{sdf_cond}\": {e}"))?;
+    if by_when != by_sdf {
+        return Err(format!(
+            "`sdf_cond` \"{sdf_cond}\" names other side states than `when` \"{when}\""
+        ));
+    }
+    Ok(by_when)
 }
 
 #[cfg(test)]
@@ -512,6 +634,84 @@ mod tests {
         assert_eq!(when(&state, &names(&["A1", "A2", "B1"])), "A1&!A2&B1");
         assert_eq!(when(&state, &names(&["B1", "A2", "A1"])), "B1&!A2&A1");
         assert_eq!(when(&state, &names(&["A2"])), "!A2&A1&B1");
+    }
+
+    // Conditions of non-unate arcs
+
+    #[test]
+    fn one_state_gives_a_plain_condition() {
+        let states = [values(&[("A0", false), ("A1", true)])];
+        let condition = condition(&states, &names(&["A0", "A1", "S"]));
+        assert_eq!(condition.when, "!A0&A1");
+        assert_eq!(condition.sdf_cond, "A0 == 1'b0 && A1 == 1'b1");
+    }
+
+    #[test]
+    fn several_states_are_joined_by_or_in_pin_order() {
+        let states = [
+            values(&[("B", false), ("CIN", false)]),
+            values(&[("B", true), ("CIN", true)]),
+        ];
+        let condition = condition(&states, &names(&["A", "B", "CIN"]));
+        assert_eq!(condition.when, "!B&!CIN|B&CIN");
+        assert_eq!(
+            condition.sdf_cond,
+            "(B == 1'b0 && CIN == 1'b0) || (B == 1'b1 && CIN == 1'b1)"
+        );
+        let inputs = names(&["A", "B", "CIN"]);
+        assert_eq!(condition_states(&condition, &inputs, "A").unwrap(), states);
+    }
+
+    #[test]
+    fn a_condition_must_parse_and_name_the_same_states_twice() {
+        let inputs = names(&["A", "B", "CIN"]);
+        let good = condition(
+            &[
+                values(&[("B", false), ("CIN", true)]),
+                values(&[("B", true), ("CIN", false)]),
+            ],
+            &inputs,
+        );
+        assert_eq!(condition_states(&good, &inputs, "A").unwrap().len(), 2);
+
+        // garbled forms and other states
+        for (sdf_cond, reason) in [
+            ("", "is not PIN =="),
+            ("B == 1'b0 && CIN == 1'b1 || B == 1'b1 && CIN == 1'b0", "written form"),
+            (
+                "(B == 1'b0 && CIN == 1'b1) || (B == 1'b1 && CIN == 0)",
+                "is not 1'b0 or 1'b1",
+            ),
+            ("(B == 1'b0 && CIN == 1'b1) || (B == 1'b1 && B == 1'b0)", "twice"),
+            ("(B == 1'b0 && A == 1'b1) || (B == 1'b1 && CIN == 1'b0)", "names A"),
+            (
+                "(B == 1'b0 && CIN == 1'b1) || (B == 1'b1 && CIN == 1'b1)",
+                "other side states",
+            ),
+            ("(!B&CIN) || (B&!CIN)", "is not PIN =="),
+        ] {
+            let garbled = Condition {
+                sdf_cond: sdf_cond.into(),
+                ..good.clone()
+            };
+            let message = condition_states(&garbled, &inputs, "A").unwrap_err();
+            assert!(message.contains(reason), "{sdf_cond:?}: {message}");
+            assert!(message.contains("sdf_cond"), "{message}");
+        }
+
+        // a `when` that does not parse, names the related pin or other states
+        for (when, reason) in [
+            ("!B&CIN|", "`when` \"!B&CIN|\""),
+            ("!B&CIN|B&!A", "names A"),
+            ("B&!B", "other side states"),
+        ] {
+            let garbled = Condition {
+                when: when.into(),
+                ..good.clone()
+            };
+            let message = condition_states(&garbled, &inputs, "A").unwrap_err();
+            assert!(message.contains(reason), "{when:?}: {message}");
+        }
     }
 
     /// A state counts once per cell even when it sets up several outputs, since

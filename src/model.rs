@@ -26,6 +26,13 @@ impl Sense {
         }
     }
 
+    pub fn opposite(self) -> Sense {
+        match self {
+            Sense::PositiveUnate => Sense::NegativeUnate,
+            Sense::NegativeUnate => Sense::PositiveUnate,
+        }
+    }
+
     /// From either end of the arc
     pub fn across(self, edge: Edge) -> Edge {
         match self {
@@ -61,11 +68,24 @@ impl Edge {
 /// Side input levels by pin name
 pub type State = BTreeMap<String, bool>;
 
+/// Side states behind one sense of a non-unate arc. OpenSTA writes `sdf_cond` into the
+/// SDF as the IOPATH's COND and matches it on read-back, so that neither sense overwrites
+/// the other.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Condition {
+    /// Liberty expression, such as "!B&!CIN|B&CIN"
+    pub when: String,
+    /// SDF expression, such as "(B == 1'b0 && CIN == 1'b0) || (B == 1'b1 && CIN == 1'b1)"
+    pub sdf_cond: String,
+}
+
 /// One timing group, both output edges
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Arc {
     pub related_pin: String,
     pub sense: Sense,
+    /// only on the two groups of a non-unate arc
+    pub condition: Option<Condition>,
     pub cell_rise: Table,
     pub rise_transition: Table,
     pub cell_fall: Table,

@@ -5,7 +5,7 @@ use super::judge::STEP_FRACTION;
 use super::mean;
 use super::printed::{Measured, Printed, shortest_edge};
 use super::provenance::Provenance;
-use super::states::{Key, TablePlan, slowest};
+use super::states::{Key, TablePlan, condition, slowest};
 use super::transient::{Setting, stopped_early};
 use crate::error::Result;
 use crate::model::{Arc, Edge, OutputPin, OutputPower, Point, Sense, State, Table};
@@ -172,6 +172,7 @@ impl Characterizer<'_> {
                 arcs.push(Arc {
                     related_pin: rise.related_pin.clone(),
                     sense: rise.sense,
+                    condition: condition(&self.pins[rise.pin], &output.name, rise.sense, &job.cell.inputs),
                     cell_rise: table(rise, |s| s.delay),
                     rise_transition: table(rise, |s| s.transition),
                     cell_fall: table(fall, |s| s.delay),

@@ -3,7 +3,7 @@ use super::grid::Sample;
 use crate::config::CellSpec;
 use crate::error::{Error, Result, read_text};
 use crate::function;
-use crate::model::{Edge, Sense, State};
+use crate::model::{Condition, Edge, Sense, State};
 use serde::Serialize;
 use std::collections::BTreeSet;
 use std::path::Path;
@@ -157,6 +157,19 @@ pub(crate) fn sense_states(plan: &PinPlan, output: &str, sense: Sense) -> Vec<us
         .filter(|(_, (_, o, s))| o == output && *s == sense)
         .map(|(k, _)| k)
         .collect()
+}
+
+/// The side states behind one sense of an arc whose output moves either way, which OpenSTA
+/// needs to keep both senses apart in SDF. An arc of one sense gets none.
+pub(crate) fn condition(plan: &PinPlan, output: &str, sense: Sense, inputs: &[String]) -> Option<Condition> {
+    if sense_states(plan, output, sense.opposite()).is_empty() {
+        return None;
+    }
+    let states: Vec<State> = sense_states(plan, output, sense)
+        .into_iter()
+        .map(|k| plan.states[k].0.clone())
+        .collect();
+    Some(function::condition(&states, inputs))
 }
 
 /// Side states of every related pin, by the Boolean difference of each output.
@@ -513,6 +526,58 @@ mod tests {
                 assert_eq!((carry_side, sum_side), ((false, true), (true, false)));
             }
         }
+    }
+
+    #[test]
+    fn both_senses_of_the_mux_select_name_their_own_state() {
+        let (config, _) = a21oi();
+        let cell = config.cell("mux2_2").unwrap();
+        let plan = plan_of(cell, "S");
+        let positive = condition(&plan, "X", Sense::PositiveUnate, &cell.inputs).unwrap();
+        assert_eq!(positive.when, "!A0&A1");
+        assert_eq!(positive.sdf_cond, "A0 == 1'b0 && A1 == 1'b1");
+        let negative = condition(&plan, "X", Sense::NegativeUnate, &cell.inputs).unwrap();
+        assert_eq!(negative.when, "A0&!A1");
+        assert_eq!(negative.sdf_cond, "A0 == 1'b1 && A1 == 1'b0");
+    }
+
+    #[test]
+    fn each_sense_of_a_sum_arc_names_its_two_states() {
+        let (config, _) = a21oi();
+        let cell = config.cell("fa_1").unwrap();
+        let plan = plan_of(cell, "CIN");
+        let positive = condition(&plan, "SUM", Sense::PositiveUnate, &cell.inputs).unwrap();
+        assert_eq!(positive.when, "!A&!B|A&B");
+        assert_eq!(
+            positive.sdf_cond,
+            "(A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)"
+        );
+        let negative = condition(&plan, "SUM", Sense::NegativeUnate, &cell.inputs).unwrap();
+        assert_eq!(negative.when, "!A&B|A&!B");
+        assert_eq!(
+            negative.sdf_cond,
+            "(A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)"
+        );
+    }
+
+    #[test]
+    fn a_unate_arc_gets_no_condition() {
+        let (config, _) = a21oi();
+        let fa = config.cell("fa_1").unwrap();
+        assert_eq!(
+            condition(&plan_of(fa, "CIN"), "COUT", Sense::PositiveUnate, &fa.inputs),
+            None
+        );
+        let mux = config.cell("mux2_2").unwrap();
+        assert_eq!(
+            condition(&plan_of(mux, "A0"), "X", Sense::PositiveUnate, &mux.inputs),
+            None
+        );
+        let a21oi = config.cell("a21oi_1").unwrap();
+        assert_eq!(
+            condition(&plan_of(a21oi, "B1"), "Y", Sense::NegativeUnate, &a21oi.inputs),
+            None
+        );
     }
 
     #[test]

@@ -1,7 +1,7 @@
 use super::parser::{Group, parse};
 use super::writer::{library, write_group};
 use crate::model::{
-    Arc, CellModel, Header, InputPin, InputPower, LeakageState, OutputPin, OutputPower, Point, Sense, Table,
+    Arc, CellModel, Condition, Header, InputPin, InputPower, LeakageState, OutputPin, OutputPower, Point, Sense, Table,
 };
 
 pub fn header() -> Header {
@@ -49,10 +49,22 @@ fn arc(pin: &str, sense: Sense, rows: usize, columns: usize) -> Arc {
     Arc {
         related_pin: pin.into(),
         sense,
+        condition: None,
         cell_rise: table(rows, columns, 0.07),
         rise_transition: table(rows, columns, 0.046),
         cell_fall: table(rows, columns, 0.029),
         fall_transition: table(rows, 7, 0.0248),
+    }
+}
+
+/// One sense of a non-unate arc
+fn conditioned(arc: Arc, when: &str, sdf_cond: &str) -> Arc {
+    Arc {
+        condition: Some(Condition {
+            when: when.into(),
+            sdf_cond: sdf_cond.into(),
+        }),
+        ..arc
     }
 }
 
@@ -126,8 +138,16 @@ pub fn mux() -> CellModel {
             arcs: vec![
                 arc("A0", Sense::PositiveUnate, 7, 7),
                 arc("A1", Sense::PositiveUnate, 8, 7),
-                arc("S", Sense::PositiveUnate, 7, 8),
-                arc("S", Sense::NegativeUnate, 7, 7),
+                conditioned(
+                    arc("S", Sense::PositiveUnate, 7, 8),
+                    "!A0&A1",
+                    "A0 == 1'b0 && A1 == 1'b1",
+                ),
+                conditioned(
+                    arc("S", Sense::NegativeUnate, 7, 7),
+                    "A0&!A1",
+                    "A0 == 1'b1 && A1 == 1'b0",
+                ),
             ],
             internal_power: vec![energy("A0", 7, 7), energy("A1", 8, 7), energy("S", 7, 7)],
         }],
@@ -160,6 +180,77 @@ pub fn inverter() -> CellModel {
             max_capacitance: 0.0742,
             arcs: vec![arc("A", Sense::NegativeUnate, 7, 7)],
             internal_power: vec![energy("A", 7, 7)],
+        }],
+    }
+}
+
+/// fa_1 with its SUM output alone, each sense of each arc resting on two side states
+pub fn sum_only() -> CellModel {
+    let inputs = ["A", "B", "CIN"];
+    let groups = [
+        (
+            "A",
+            (
+                "!B&!CIN|B&CIN",
+                "(B == 1'b0 && CIN == 1'b0) || (B == 1'b1 && CIN == 1'b1)",
+            ),
+            (
+                "!B&CIN|B&!CIN",
+                "(B == 1'b0 && CIN == 1'b1) || (B == 1'b1 && CIN == 1'b0)",
+            ),
+        ),
+        (
+            "B",
+            (
+                "!A&!CIN|A&CIN",
+                "(A == 1'b0 && CIN == 1'b0) || (A == 1'b1 && CIN == 1'b1)",
+            ),
+            (
+                "!A&CIN|A&!CIN",
+                "(A == 1'b0 && CIN == 1'b1) || (A == 1'b1 && CIN == 1'b0)",
+            ),
+        ),
+        (
+            "CIN",
+            ("!A&!B|A&B", "(A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)"),
+            ("!A&B|A&!B", "(A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)"),
+        ),
+    ];
+    let mut arcs = Vec::new();
+    for (related, positive, negative) in groups {
+        arcs.push(conditioned(
+            arc(related, Sense::PositiveUnate, 7, 7),
+            positive.0,
+            positive.1,
+        ));
+        arcs.push(conditioned(
+            arc(related, Sense::NegativeUnate, 7, 7),
+            negative.0,
+            negative.1,
+        ));
+    }
+    CellModel {
+        name: "sky130_fd_sc_hd__fa_1".into(),
+        area: 20.0192,
+        leakage: vec![LeakageState {
+            when: "A&B&CIN".into(),
+            value: 0.0012,
+        }],
+        inputs: inputs
+            .iter()
+            .map(|name| InputPin {
+                name: name.to_string(),
+                rise_capacitance: 0.0032,
+                fall_capacitance: 0.0031,
+                internal_power: Vec::new(),
+            })
+            .collect(),
+        outputs: vec![OutputPin {
+            name: "SUM".into(),
+            function: "A^B^CIN".into(),
+            max_capacitance: 0.0742,
+            arcs,
+            internal_power: inputs.iter().map(|name| energy(name, 7, 7)).collect(),
         }],
     }
 }

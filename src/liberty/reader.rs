@@ -1,4 +1,7 @@
-use crate::model::{Arc, CellModel, Header, InputPin, InputPower, LeakageState, OutputPin, OutputPower, Sense, Table};
+use crate::function;
+use crate::model::{
+    Arc, CellModel, Condition, Header, InputPin, InputPower, LeakageState, OutputPin, OutputPower, Sense, Table,
+};
 
 use super::parser::{Group, parse};
 
@@ -128,6 +131,9 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
         outputs,
     };
 
+    // Conditions of the timing groups
+    check_conditions(&cell)?;
+
     // Total leakage against its states
     let mean = cell.cell_leakage_power()?;
     if !within_written_precision(total_leakage, mean) {
@@ -137,6 +143,43 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
         ));
     }
     Ok(cell)
+}
+
+/// Both timing groups of an arc whose output moves either way carry a condition, and a
+/// unate arc carries none, since only a condition keeps the two senses apart in SDF.
+fn check_conditions(cell: &CellModel) -> Result<(), String> {
+    let inputs: Vec<String> = cell.inputs.iter().map(|pin| pin.name.clone()).collect();
+    for output in &cell.outputs {
+        for arc in &output.arcs {
+            let place = format!(
+                "cell {}: pin ({}), related pin {} ({})",
+                cell.name,
+                output.name,
+                arc.related_pin,
+                arc.sense.liberty_name()
+            );
+            let non_unate = output
+                .arcs
+                .iter()
+                .any(|other| other.related_pin == arc.related_pin && other.sense != arc.sense);
+            match (&arc.condition, non_unate) {
+                (None, false) => {}
+                (None, true) => {
+                    return Err(format!(
+                        "{place}: a group of a non-unate arc without `when` and `sdf_cond`"
+                    ));
+                }
+                (Some(condition), false) => {
+                    return Err(format!("{place}: `when` \"{}\" on a unate arc", condition.when));
+                }
+                (Some(condition), true) => {
+                    function::condition_states(condition, &inputs, &arc.related_pin)
+                        .map_err(|e| format!("{place}: {e}"))?;
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 fn input_power_from_group(pin: &Group) -> Result<Vec<InputPower>, String> {
@@ -189,15 +232,25 @@ fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
         let related = timing
             .simple("related_pin")
             .ok_or_else(|| format!("{label}: timing without related_pin"))?;
-        let context = format!("{label}, related pin {related}");
         let sense = match timing.simple("timing_sense") {
             Some("positive_unate") => Sense::PositiveUnate,
             Some("negative_unate") => Sense::NegativeUnate,
-            other => return Err(format!("{context}: timing_sense {other:?}")),
+            other => return Err(format!("{label}, related pin {related}: timing_sense {other:?}")),
+        };
+        let context = format!("{label}, related pin {related} ({})", sense.liberty_name());
+        let condition = match (timing.simple("when"), timing.simple("sdf_cond")) {
+            (Some(when), Some(sdf_cond)) => Some(Condition {
+                when: when.to_string(),
+                sdf_cond: sdf_cond.to_string(),
+            }),
+            (None, None) => None,
+            (Some(_), None) => return Err(format!("{context}: `when` without `sdf_cond`")),
+            (None, Some(_)) => return Err(format!("{context}: `sdf_cond` without `when`")),
         };
         arcs.push(Arc {
             related_pin: related.to_string(),
             sense,
+            condition,
             cell_rise: one_table(timing, "cell_rise", &context)?,
             rise_transition: one_table(timing, "rise_transition", &context)?,
             cell_fall: one_table(timing, "cell_fall", &context)?,
@@ -244,7 +297,7 @@ fn output_from_group(pin: &Group) -> Result<OutputPin, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::fixtures::{header, inverter, mux, point, written};
+    use crate::liberty::fixtures::{header, inverter, mux, point, sum_only, written};
     use crate::liberty::{library, write_group};
 
     #[test]
@@ -427,6 +480,122 @@ mod tests {
         shorter.leakage.pop();
         assert!(compare_cells(&cell, &shorter).is_err());
         assert!(compare_cells(&shorter, &cell).is_err());
+    }
+
+    /// The timing group of S to X of the given sense
+    fn select_group<'a>(lib: &'a mut Group, sense: &str) -> &'a mut Group {
+        let cell = lib.groups.iter_mut().find(|g| g.kind == "cell").unwrap();
+        let x = cell.groups.iter_mut().find(|g| g.name() == Some("X")).unwrap();
+        x.groups
+            .iter_mut()
+            .find(|g| g.simple("related_pin") == Some("S") && g.simple("timing_sense") == Some(sense))
+            .unwrap()
+    }
+
+    fn set(group: &mut Group, name: &str, value: Option<&str>) {
+        group.attributes.retain(|(n, _)| n != name);
+        if let Some(value) = value {
+            group.push_simple(name, value);
+        }
+    }
+
+    #[test]
+    fn a_read_back_with_an_edited_when_fails() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let text = write_group(&library(&header(), &at, "x", &[mux()], "").unwrap());
+        read_back(&text, &header(), &[mux()]).unwrap();
+
+        // `when` alone
+        let edited = text.replacen("when : \"!A0&A1\"", "when : \"A0&A1\"", 1);
+        assert_ne!(edited, text);
+        let message = read_back(&edited, &header(), &[mux()]).unwrap_err();
+        assert!(message.contains("pin (X), related pin S (positive_unate)"), "{message}");
+        assert!(message.contains("other side states"), "{message}");
+
+        // both attributes, so that only the comparison with the model finds it
+        let edited = edited.replacen("A0 == 1'b0 && A1 == 1'b1", "A0 == 1'b1 && A1 == 1'b1", 1);
+        let message = read_back(&edited, &header(), &[mux()]).unwrap_err();
+        assert!(message.contains("arcs[2].condition"), "{message}");
+        assert!(message.contains("reads back as"), "{message}");
+    }
+
+    #[test]
+    fn sum_conditions_of_two_states_read_back_equal() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let text = write_group(&library(&header(), &at, "x", &[sum_only()], "").unwrap());
+        read_back(&text, &header(), &[sum_only()]).unwrap();
+        assert!(text.contains("when : \"!A&!B|A&B\";"), "{text}");
+        assert!(
+            text.contains("sdf_cond : \"(A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)\";"),
+            "{text}"
+        );
+
+        // the senses of CIN swapped
+        let swapped = text
+            .replacen("\"!A&!B|A&B\"", "\"swap\"", 1)
+            .replacen("\"!A&B|A&!B\"", "\"!A&!B|A&B\"", 1)
+            .replacen("\"swap\"", "\"!A&B|A&!B\"", 1);
+        assert_ne!(swapped, text);
+        let message = read_back(&swapped, &header(), &[sum_only()]).unwrap_err();
+        assert!(message.contains("related pin CIN (positive_unate)"), "{message}");
+    }
+
+    #[test]
+    fn reading_back_refuses_a_condition_that_is_missing_garbled_or_on_a_unate_arc() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let base = written(&[mux()], &at);
+        let refused = |edit: &dyn Fn(&mut Group), reason: &str| {
+            let mut lib = base.clone();
+            edit(&mut lib);
+            let message = cells_from_library(&lib).unwrap_err();
+            assert!(message.contains("sky130_fd_sc_hd__mux2_2"), "{message}");
+            assert!(message.contains(reason), "{message}");
+        };
+
+        refused(
+            &|lib| set(select_group(lib, "negative_unate"), "sdf_cond", None),
+            "related pin S (negative_unate): `when` without `sdf_cond`",
+        );
+        refused(
+            &|lib| set(select_group(lib, "negative_unate"), "when", None),
+            "related pin S (negative_unate): `sdf_cond` without `when`",
+        );
+        refused(
+            &|lib| {
+                let group = select_group(lib, "positive_unate");
+                set(group, "when", None);
+                set(group, "sdf_cond", None);
+            },
+            "related pin S (positive_unate): a group of a non-unate arc without",
+        );
+        refused(
+            &|lib| {
+                set(
+                    select_group(lib, "positive_unate"),
+                    "sdf_cond",
+                    Some("A0 == 1'b0 && A1 = 1'b1"),
+                )
+            },
+            "related pin S (positive_unate): `sdf_cond` \"A0 == 1'b0 && A1 = 1'b1\"",
+        );
+        refused(
+            &|lib| set(select_group(lib, "positive_unate"), "sdf_cond", Some("!A0 && A1")),
+            "is not PIN == 1'b0",
+        );
+        refused(
+            &|lib| {
+                let cell = lib.groups.iter_mut().find(|g| g.kind == "cell").unwrap();
+                let x = cell.groups.iter_mut().find(|g| g.name() == Some("X")).unwrap();
+                let a0 = x
+                    .groups
+                    .iter_mut()
+                    .find(|g| g.simple("related_pin") == Some("A0"))
+                    .unwrap();
+                a0.push_simple("when", "!A1&!S");
+                a0.push_simple("sdf_cond", "A1 == 1'b0 && S == 1'b0");
+            },
+            "related pin A0 (positive_unate): `when` \"!A1&!S\" on a unate arc",
+        );
     }
 
     #[test]

@@ -383,6 +383,10 @@ fn cell_group(cell: &CellModel) -> Result<Group, String> {
             timing.push_simple("related_pin", &arc.related_pin);
             timing.push_simple("timing_sense", arc.sense.liberty_name());
             timing.push_simple("timing_type", "combinational");
+            if let Some(condition) = &arc.condition {
+                timing.push_simple("when", &condition.when);
+                timing.push_simple("sdf_cond", &condition.sdf_cond);
+            }
             for (kind, table) in [
                 ("cell_rise", &arc.cell_rise),
                 ("rise_transition", &arc.rise_transition),
@@ -535,6 +539,36 @@ mod tests {
             .filter_map(|g| g.simple("related_pin"))
             .collect();
         assert_eq!(related, vec!["A0", "A1", "S"]);
+    }
+
+    #[test]
+    fn only_the_two_groups_of_the_select_arc_carry_a_condition() {
+        let lib = written(&[mux()], &point("tt_025C_1v80", 1.8, 25.0));
+        let x = lib
+            .find("cell", "sky130_fd_sc_hd__mux2_2")
+            .unwrap()
+            .find("pin", "X")
+            .unwrap();
+        let conditions: Vec<(&str, &str, Option<&str>, Option<&str>)> = x
+            .groups_of("timing")
+            .map(|g| {
+                (
+                    g.simple("related_pin").unwrap(),
+                    g.simple("timing_sense").unwrap(),
+                    g.simple("when"),
+                    g.simple("sdf_cond"),
+                )
+            })
+            .collect();
+        assert_eq!(
+            conditions,
+            vec![
+                ("A0", "positive_unate", None, None),
+                ("A1", "positive_unate", None, None),
+                ("S", "positive_unate", Some("!A0&A1"), Some("A0 == 1'b0 && A1 == 1'b1")),
+                ("S", "negative_unate", Some("A0&!A1"), Some("A0 == 1'b1 && A1 == 1'b0")),
+            ]
+        );
     }
 
     #[test]
