@@ -593,3 +593,122 @@ tt_n40C_1v20. The reviewer read the plan and the earlier review and no code.
      - The fault re-characterises a21oi_1 at tt_n40C_1v20, and CI was timed
        on two cores.
      - sign-off's fault check, Results, section CI on two cores
+
+Review of the design step
+-------------------------
+
+These cases come from a review of the designs issue and the plan, given a
+description of the design step, the three designs and their tests. The reviewer
+read the plan and the earlier review and no code. R21 to R25 come from the
+plan's second review and stand first, each with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - A non-unate arc without a condition is written as two IOPATH lines,
+       and on read-back the second overwrites the first.
+     - high
+     - Each sense's timing group of mux2_2's S and fa_1's SUM arcs carries a
+       ``when`` and an ``sdf_cond`` naming its side states, and every output's
+       rise and fall arrival must survive the read-back within 0.1%.
+     - ``both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions``,
+       ``every_design_maps_proves_and_reads_its_sdf_back_at_one_point``, and
+       ``make designs`` in CI at every mapped point
+   * - R22
+     - Code of a later stage inside the library digest stales every committed
+       file.
+     - medium
+     - ``src/designs.rs``, the scripts and the designs stay outside the digest.
+     - ``check-inputs`` in CI after the change, which found all 43 files
+       valid
+   * - R23
+     - ABC stops without inv_1 or nand2_1.
+     - medium
+     - A library that lacks a cell that a design instantiates, inv_1 or
+       nand2_1 withholds the design before any tool runs, and the run fails
+       unless the withheld pair stands on the pending list.
+     - ``a_library_without_fa_1_withholds_the_adder_only``,
+       ``a_library_without_nand2_1_withholds_every_design``,
+       ``each_withheld_design_stands_on_the_pending_list_and_no_other``
+   * - R24
+     - A fanout on a timed path that no state holds still.
+     - medium
+     - Not built yet. It belongs to the timed paths.
+     - the pending row ``uxtc-plan:paths``
+   * - R25
+     - Zero activity does not quiet a constant net.
+     - medium
+     - Not built yet. It belongs to the power report.
+     - the pending row ``uxtc-plan:designs:power``
+   * - G1
+     - The design step relied on a separate writer change, and a ``when``
+       that names the wrong states would go unnoticed.
+     - high
+     - The writer change and the per-cell files written again land with the
+       design step. The reader refuses an ``sdf_cond`` that names other states
+       than its ``when``, and the merge refuses a condition whose states
+       differ from the sidecar's. We did not add a one-instance run of fa_1.
+       Its SUM senses are held by the adder's read-back at the sum outputs.
+     - the reader and merge tests of the conditions, and the adder's
+       read-back at five points
+   * - G2
+     - One arrival per output hides a lost sense that moves only the
+       earlier edge.
+     - medium
+     - Both scripts print the rise and the fall arrival of every output, and
+       each must hold.
+     - ``the_read_back_holds_every_endpoint_to_a_thousandth_either_way``
+   * - G3
+     - A driver past its ``max_capacitance`` makes OpenSTA extrapolate a table
+       without a warning.
+     - medium
+     - OpenSTA counts the pins past ``max_capacitance`` and
+       ``max_transition``, and any such pin fails the variant. The mux tree
+       drives each select bit through a clkbuf_8.
+     - ``opensta_output_gives_one_critical_path_or_fails``, and ``make
+       designs`` at every point
+   * - G4
+     - A pair that becomes withheld could leave an old netlist and SDF for
+       the later stages. The reviewer also doubted that Yosys caches a
+       library between processes.
+     - medium
+     - A withheld pair removes its old netlist and SDF. We kept ``libcache
+       -scl -disable`` in ``scripts/map.tcl``, since a library copy rewritten
+       at the same path mapped with the old cells without it.
+     - the code of ``variant``, with no test of its own
+   * - G5
+     - ABC may map a design without the cells that it was written to
+       exercise.
+     - medium
+     - The comparator must use a21oi_1 and o2bb2ai_1 where the library has
+       them, and the mux tree instantiates mux2_2. A first run with the
+       buffered select bits mapped the mux tree without mux2_2 at
+       tt_n40C_1v20, which this check refused.
+     - ``a_mapping_must_use_the_cells_that_its_design_exercises``
+   * - G6
+     - The report names only the last commit of its inputs.
+     - medium
+     - The report also names the Yosys and OpenSTA versions, and lists the
+       withheld pairs. It keeps the last commit of its inputs, as the
+       per-cell files do.
+     - ``reports/designs.md``
+   * - G7
+     - Design settings placed in ``config/`` would stale every committed
+       file.
+     - low
+     - The designs and their settings stay in ``tests/cases/designs/``,
+       ``scripts/`` and ``src/designs.rs``.
+     - ``check-inputs`` in CI
+   * - G8
+     - Both sides of the adder's proof read the same fa_1 model, so a wrong
+       carry wire in the RTL or a wrong SUM function would pass.
+     - low
+     - Not built. We list it as a weakness of the proof.
+     - none yet

@@ -187,10 +187,11 @@ CIN, and ``sdf_cond`` joins one parenthesised term per state by ``||``. Without
 a condition, OpenSTA's ``write_sdf`` writes two IOPATH lines on the same ports,
 and on read-back the second overwrites the first. With ``sdf_cond`` it writes
 each line inside a COND of that text, and ``read_sdf`` matches the text against
-the library, so both senses keep their own delays. In a probe of one mux2_2 at
-tt_025C_1v80, the arrival of X falling after S rises went from 0.363791 ns to
-0.310403 ns on read-back without conditions, and stayed at 0.363791 ns with
-them. A unate arc carries no condition. The reader refuses a non-unate group
+the library, so both senses keep their own delays. The test
+``both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions``
+reads back the SDF of one mux2_2 from the committed file, where both arrivals
+at X stay within 0.1%, and from a copy without the conditions, where the fall
+arrival moves by more than 10%. A unate arc carries no condition. The reader refuses a non-unate group
 without both attributes, an ``sdf_cond`` that names other states than its
 ``when``, and a condition on a unate arc. The merge also refuses a condition
 whose states differ from those that the sidecar gives for the group's tables.
@@ -440,9 +441,11 @@ Three combinational designs in ``tests/cases/designs/`` carry the libraries
 into synthesis and timing. The ripple adder is an 8-bit add and subtract unit
 that instantiates fa_1 for every bit, since ABC does not map cells with two
 outputs, and its ``subtract`` input drives nine loads through a clkbuf_8. The
-mux tree decodes 16 requests by priority into a 4-bit select for four levels of
-2:1 muxes, and the comparator is an 8-bit ripple of and-or steps that ABC maps
-to a21oi_1 and o2bb2ai_1.
+mux tree decodes 16 requests by priority into a 4-bit select, which drives four
+levels of mux2_2 through one clkbuf_8 a bit. It instantiates mux2_2, so that
+every variant times the non-unate S arcs. The comparator is an 8-bit ripple of
+and-or steps, and its mapping must use a21oi_1 and o2bb2ai_1 wherever the
+library has them.
 
 ``uxtc designs`` takes every design to every merged library. A design whose
 library lacks a cell that its RTL instantiates, or inv_1 or nand2_1, without
@@ -453,10 +456,14 @@ connections. ``scripts/equiv.tcl`` then proves it equal to the RTL, with the
 library's cells read as functional models, and only a proof passes.
 ``scripts/sta_time.tcl`` times the variant in OpenSTA with a virtual clock, a
 0.1 ns input transition and 10 fF on every output, counts the cells on the
-critical path, which must be six or more, and writes the SDF. A fresh OpenSTA
+critical path, which must be six or more, and writes the SDF. A pin past its
+``max_capacitance`` or ``max_transition`` fails the variant, since OpenSTA
+would extrapolate the table there without a warning. The select bits of the
+mux tree have their clkbuf_8 for that reason, since a cell of the encoder
+would otherwise drive up to 32 mux inputs. A fresh OpenSTA
 reads the SDF back with ``scripts/sta_read_sdf.tcl``, and the latest arrival at
-every output must stay within 0.1%. We hold every output rather than the
-critical one, because the adder's critical path runs through COUT alone while
+every output, rise and fall apart, must stay within 0.1%. We hold every output
+rather than the critical one, because the adder's critical path runs through COUT alone while
 a lost sense of fa_1's SUM arc shows only at the sum outputs. Any line that
 OpenSTA prints besides our own, a warning among them, fails the variant.
 

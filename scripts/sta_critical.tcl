@@ -20,14 +20,22 @@ proc print_critical {} {
   puts "UXTC_CRITICAL $arrival $stages $start $end"
 }
 
-# Latest arrival at each output port, in ns
+# Latest rise and fall arrival at each output port, in ns
 proc print_endpoints {} {
   foreach port [get_ports -filter "direction == output" *] {
-    set path_end [lindex [find_timing_paths -path_delay max -to $port] 0]
-    if {$path_end == ""} {
-      continue
+    foreach edge {rise fall} {
+      set path_end [lindex [find_timing_paths -path_delay max -${edge}_to $port] 0]
+      if {$path_end == ""} {
+        continue
+      }
+      set arrival [get_property [lindex [get_property $path_end points] end] arrival]
+      puts "UXTC_ENDPOINT [get_full_name $port]/$edge $arrival"
     }
-    set arrival [get_property [lindex [get_property $path_end points] end] arrival]
-    puts "UXTC_ENDPOINT [get_full_name $port] $arrival"
   }
+}
+
+# Pins past the library's max_capacitance or max_transition, where OpenSTA extrapolates
+# a table without a warning
+proc print_limits {} {
+  puts "UXTC_LIMITS [sta::max_capacitance_violation_count] [sta::max_slew_violation_count]"
 }

@@ -7,3 +7,4 @@ source [file join [file dirname [info script]] sta_constraints.tcl]
 read_sdf $::env(UXTC_SDF)
 print_critical
 print_endpoints
+print_limits

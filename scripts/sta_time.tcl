@@ -6,4 +6,5 @@ link_design $::env(UXTC_TOP)
 source [file join [file dirname [info script]] sta_constraints.tcl]
 print_critical
 print_endpoints
+print_limits
 write_sdf -digits 6 $::env(UXTC_SDF)

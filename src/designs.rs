@@ -9,6 +9,16 @@ use std::process::Command;
 // Cells that ABC needs in any library, which it stops without
 pub const ABC_CELLS: [&str; 2] = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"];
 
+// Cells that a design is written to exercise, which its mapping must use wherever the
+// library has them
+pub const EXERCISED: [(&str, &[&str]); 2] = [
+    (
+        "comparator",
+        &["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__o2bb2ai_1"],
+    ),
+    ("mux_tree", &["sky130_fd_sc_hd__mux2_2"]),
+];
+
 pub const MINIMUM_STAGES: usize = 6;
 pub const READ_BACK_SHARE: f64 = 0.001;
 pub const CELL_PREFIX: &str = "sky130_fd_sc_hd__";
@@ -146,8 +156,10 @@ pub struct Critical {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Timing {
     pub critical: Critical,
-    /// latest arrival at each output port, in ns
+    /// latest arrival at each output port and edge, in ns
     pub endpoints: BTreeMap<String, f64>,
+    /// pins past max_capacitance and past max_transition
+    pub violations: (usize, usize),
 }
 
 /// Reads the one `UXTC_CRITICAL` line and the `UXTC_ENDPOINT` lines of OpenSTA's output.
@@ -161,6 +173,7 @@ pub fn timing(output: &str) -> std::result::Result<Timing, String> {
     };
     let mut critical = None;
     let mut endpoints = BTreeMap::new();
+    let mut violations = None;
     for line in output.lines().map(str::trim).filter(|l| !l.is_empty()) {
         let words: Vec<&str> = line.split_whitespace().collect();
         match words[..] {
@@ -182,6 +195,13 @@ pub fn timing(output: &str) -> std::result::Result<Timing, String> {
             ["UXTC_ENDPOINT", port, arrival] if !endpoints.contains_key(port) => {
                 endpoints.insert(port.to_string(), number(arrival, line)?);
             }
+            ["UXTC_LIMITS", capacitance, slew] if violations.is_none() => {
+                let count = |word: &str| {
+                    word.parse::<usize>()
+                        .map_err(|_| format!("garbled violation count in: {line}"))
+                };
+                violations = Some((count(capacitance)?, count(slew)?));
+            }
             _ => return Err(format!("unexpected line from OpenSTA: {line}")),
         }
     }
@@ -189,7 +209,12 @@ pub fn timing(output: &str) -> std::result::Result<Timing, String> {
     if endpoints.is_empty() {
         return Err("OpenSTA printed no endpoint".to_string());
     }
-    Ok(Timing { critical, endpoints })
+    let violations = violations.ok_or_else(|| "OpenSTA printed no limit check".to_string())?;
+    Ok(Timing {
+        critical,
+        endpoints,
+        violations,
+    })
 }
 
 /// The largest share by which an endpoint's arrival moved in the read-back. An endpoint
@@ -211,6 +236,18 @@ pub fn read_back_change(written: &Timing, read: &Timing) -> std::result::Result<
         return Err(format!("{port} has an arrival only after the read-back"));
     }
     Ok(largest)
+}
+
+/// The cells that `design` is written to exercise, that its library has and that its
+/// mapping does not use
+pub fn unexercised(design: &str, counts: &BTreeMap<String, usize>, library: &BTreeSet<String>) -> Vec<String> {
+    EXERCISED
+        .iter()
+        .filter(|(name, _)| *name == design)
+        .flat_map(|(_, cells)| cells.iter())
+        .filter(|cell| library.contains(**cell) && !counts.contains_key(**cell))
+        .map(|cell| cell.to_string())
+        .collect()
 }
 
 pub fn enough_stages(stages: usize) -> bool {
@@ -383,15 +420,28 @@ pub fn variant(design: &Design, point: &str, paths: &Paths) -> Result<Outcome> {
     let files = Files::new(design, point, paths);
     let cells = library_cells(&files.library)?;
 
-    // a design that needs a left-out cell
+    // A design that needs a left-out cell leaves no netlist or SDF of an earlier run
+    // behind, so that no later stage takes them for this library's.
     let missing: Vec<String> = design.needs().into_iter().filter(|c| !cells.contains(c)).collect();
     if !missing.is_empty() {
+        for old in [&files.mapped, &files.sdf] {
+            if old.exists() {
+                std::fs::remove_file(old).map_err(|source| Error::Io {
+                    path: old.clone(),
+                    source,
+                })?;
+            }
+        }
         return Ok(Outcome::Withheld(missing));
     }
     let fail = |message: String| Error::Other(format!("{} at {point}: {message}", design.name));
 
     // mapping and proof
     let counts = map(design, &files, &cells, &paths.scripts)?;
+    let unused = unexercised(&design.name, &counts, &cells);
+    if !unused.is_empty() {
+        return Err(fail(format!("the mapping uses no {}", unused.join(" and "))));
+    }
     prove(design, &files, &paths.scripts)?;
 
     // timing and SDF, then the read-back
@@ -400,6 +450,12 @@ pub fn variant(design: &Design, point: &str, paths: &Paths) -> Result<Outcome> {
         return Err(fail(format!(
             "the critical path has {} cell stages, fewer than {MINIMUM_STAGES}",
             written.critical.stages
+        )));
+    }
+    if written.violations != (0, 0) {
+        return Err(fail(format!(
+            "{} pins exceed their max_capacitance and {} their max_transition, where the tables end",
+            written.violations.0, written.violations.1
         )));
     }
     let read = time(design, &files, &paths.scripts.join("sta_read_sdf.tcl"), "sdf")?;
@@ -437,6 +493,26 @@ pub fn run_all(config: &Config, paths: &Paths, workers: usize) -> Result<Vec<(St
             .map(|(design, point)| Ok((design.name.clone(), point.clone(), variant(design, point, paths)?)))
             .collect()
     })
+}
+
+/// The version lines of Yosys and OpenSTA
+pub fn tool_versions() -> Result<String> {
+    let version = |program: &str, flag: &str| -> Result<String> {
+        let output = Command::new(program)
+            .arg(flag)
+            .output()
+            .map_err(|e| Error::Other(format!("{program} did not start: {e}")))?;
+        let text = String::from_utf8_lossy(&output.stdout).trim().to_string();
+        if !output.status.success() || text.is_empty() || text.contains('\n') {
+            return Err(Error::Other(format!("{program} {flag} printed no version line")));
+        }
+        Ok(text)
+    };
+    Ok(format!(
+        "{} and OpenSTA {}",
+        version("yosys", "-V")?,
+        version("sta", "-version")?
+    ))
 }
 
 /// Key of the pending row that a withheld design stands on
@@ -482,12 +558,12 @@ fn short(cell: &str) -> &str {
 }
 
 /// The report, which names the run that made it
-pub fn report(outcomes: &[(String, String, Outcome)], commit: &str, command: &str) -> String {
+pub fn report(outcomes: &[(String, String, Outcome)], commit: &str, command: &str, tools: &str) -> String {
     let mut text = String::new();
     text.push_str("<!-- Generated by uxtc designs from Yosys and OpenSTA runs -->\n");
     text.push_str("# Designs\n\n");
     text.push_str(&format!(
-        "Run at commit {commit} with `{command}`.\n\n\
+        "Run at commit {commit} with `{command}`, under {tools}.\n\n\
          Yosys maps each design with ABC to each merged library and proves the mapped netlist \
          equal to its RTL. OpenSTA times it with a virtual clock, a 0.1 ns input transition and \
          10 fF on every output, writes its SDF, and a fresh OpenSTA reads the SDF back. Wires are \
@@ -590,17 +666,20 @@ mod tests {
         assert!(enough_stages(6));
     }
 
+    const LIMITS: &str = "UXTC_LIMITS 0 0\n";
+
     fn timed(lines: &str) -> Timing {
-        timing(lines).unwrap()
+        timing(&format!("{lines}{LIMITS}")).unwrap()
     }
 
     #[test]
     fn the_read_back_holds_every_endpoint_to_a_thousandth_either_way() {
-        let written =
-            timed("UXTC_CRITICAL 3.58165 15 s overflow\nUXTC_ENDPOINT overflow 3.58165\nUXTC_ENDPOINT sum[7] 3.4\n");
+        let written = timed(
+            "UXTC_CRITICAL 3.58165 15 s overflow\nUXTC_ENDPOINT overflow/rise 3.58165\nUXTC_ENDPOINT sum[7]/fall 3.4\n",
+        );
         let read = |overflow: f64, sum: f64| {
             timed(&format!(
-                "UXTC_CRITICAL {overflow} 15 s overflow\nUXTC_ENDPOINT overflow {overflow}\nUXTC_ENDPOINT sum[7] {sum}\n"
+                "UXTC_CRITICAL {overflow} 15 s overflow\nUXTC_ENDPOINT overflow/rise {overflow}\nUXTC_ENDPOINT sum[7]/fall {sum}\n"
             ))
         };
         let holds = |overflow, sum| read_back_holds(read_back_change(&written, &read(overflow, sum)).unwrap());
@@ -612,38 +691,59 @@ mod tests {
         assert!(!holds(3.508, 3.4));
 
         // an endpoint on one side only
-        let fewer = timed("UXTC_CRITICAL 3.58165 15 s overflow\nUXTC_ENDPOINT overflow 3.58165\n");
+        let fewer = timed("UXTC_CRITICAL 3.58165 15 s overflow\nUXTC_ENDPOINT overflow/rise 3.58165\n");
         assert!(read_back_change(&written, &fewer).is_err());
         assert!(read_back_change(&fewer, &written).is_err());
     }
 
     #[test]
     fn opensta_output_gives_one_critical_path_or_fails() {
-        let report = timed("UXTC_CRITICAL 0.623469 4 a[1] gt\nUXTC_ENDPOINT gt 0.623469\n");
+        let report = timed("UXTC_CRITICAL 0.623469 4 a[1] gt\nUXTC_ENDPOINT gt/rise 0.623469\n");
         assert_eq!(report.critical.stages, 4);
         assert_eq!(report.critical.endpoint, "gt");
         assert!((report.critical.arrival_ns - 0.623469).abs() < 1e-12);
+        assert_eq!(report.violations, (0, 0));
 
-        // a warning, garbled figures, a second path, no endpoint and no path
-        let endpoint = "UXTC_ENDPOINT gt 0.6\n";
+        // a warning, garbled figures, a second path, no endpoint, no limits and no path
+        let endpoint = "UXTC_ENDPOINT gt/rise 0.6\n";
+        let path = "UXTC_CRITICAL 0.6 4 a gt\n";
         assert!(
             timing(&format!(
-                "Warning: sdf.sdf line 3, unknown cell\nUXTC_CRITICAL 0.6 4 a gt\n{endpoint}"
+                "Warning: sdf.sdf line 3, unknown cell\n{path}{endpoint}{LIMITS}"
             ))
             .is_err()
         );
-        assert!(timing(&format!("UXTC_CRITICAL nan 4 a gt\n{endpoint}")).is_err());
-        assert!(timing(&format!("UXTC_CRITICAL 0.6 four a gt\n{endpoint}")).is_err());
-        assert!(timing(&format!("UXTC_CRITICAL 0.6 4 a gt\nUXTC_ENDPOINT gt -1\n")).is_err());
-        assert!(
-            timing(&format!(
-                "UXTC_CRITICAL 0.6 4 a gt\nUXTC_CRITICAL 0.7 5 a gt\n{endpoint}"
-            ))
-            .is_err()
-        );
-        assert!(timing("UXTC_CRITICAL 0.6 4 a gt\n").is_err());
-        assert!(timing(endpoint).is_err());
+        assert!(timing(&format!("UXTC_CRITICAL nan 4 a gt\n{endpoint}{LIMITS}")).is_err());
+        assert!(timing(&format!("UXTC_CRITICAL 0.6 four a gt\n{endpoint}{LIMITS}")).is_err());
+        assert!(timing(&format!("{path}UXTC_ENDPOINT gt/rise -1\n{LIMITS}")).is_err());
+        assert!(timing(&format!("{path}{endpoint}UXTC_LIMITS 0 x\n")).is_err());
+        assert!(timing(&format!("{path}UXTC_CRITICAL 0.7 5 a gt\n{endpoint}{LIMITS}")).is_err());
+        assert!(timing(&format!("{path}{LIMITS}")).is_err());
+        assert!(timing(&format!("{path}{endpoint}")).is_err());
+        assert!(timing(&format!("{endpoint}{LIMITS}")).is_err());
         assert!(timing("").is_err());
+
+        // a count of pins past their limits
+        let over = timing(&format!("{path}{endpoint}UXTC_LIMITS 1 0\n")).unwrap();
+        assert_eq!(over.violations, (1, 0));
+    }
+
+    #[test]
+    fn a_mapping_must_use_the_cells_that_its_design_exercises() {
+        let cells = library(&["a21oi_1", "o2bb2ai_1", "inv_1", "nand2_1"]);
+        let used = |names: &[&str]| -> BTreeMap<String, usize> {
+            names.iter().map(|n| (format!("{CELL_PREFIX}{n}"), 1)).collect()
+        };
+        assert!(unexercised("comparator", &used(&["a21oi_1", "o2bb2ai_1", "inv_1"]), &cells).is_empty());
+        assert_eq!(
+            unexercised("comparator", &used(&["a21oi_1", "inv_1"]), &cells),
+            ["sky130_fd_sc_hd__o2bb2ai_1"]
+        );
+
+        // a cell that the library lacks is not asked for
+        let without = library(&["a21oi_1", "inv_1", "nand2_1"]);
+        assert!(unexercised("comparator", &used(&["a21oi_1"]), &without).is_empty());
+        assert!(unexercised("ripple_adder", &used(&["inv_1"]), &cells).is_empty());
     }
 
     #[test]

@@ -463,7 +463,11 @@ fn run_designs(config_dir: &Path, jobs: usize, output: &Path, paths: &designs::P
     ] {
         words.extend([flag.to_string(), value.display().to_string()]);
     }
-    write_text(output, &designs::report(&outcomes, &commit, &command_line(&words)))?;
+    let tools = designs::tool_versions()?;
+    write_text(
+        output,
+        &designs::report(&outcomes, &commit, &command_line(&words), &tools),
+    )?;
 
     // one line a variant
     for (design, point, outcome) in &outcomes {

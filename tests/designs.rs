@@ -167,3 +167,49 @@ fn mux2_2_keeps_both_senses_of_its_s_arc_against_ngspice() {
         );
     }
 }
+
+/// One mux2_2 driven by ports, its SDF written and read back. With the committed file's
+/// conditions both senses of S keep their delays. Without them the second IOPATH line
+/// overwrites the first, and X's latest arrival falls from 0.3638 to 0.3104 ns.
+#[test]
+fn both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions() {
+    let folder = root().join("target/tmp/mux2_2_sdf");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let committed = root().join("liberty/tt_025C_1v80/sky130_fd_sc_hd__mux2_2.lib");
+    let text = std::fs::read_to_string(&committed).unwrap();
+    // each timing group's when stands on the line above its sdf_cond
+    let lines: Vec<&str> = text.lines().collect();
+    let conditioned = |k: usize| {
+        let is_cond = |k: usize| lines.get(k).is_some_and(|l| l.trim_start().starts_with("sdf_cond"));
+        is_cond(k) || (lines[k].trim_start().starts_with("when") && is_cond(k + 1))
+    };
+    let bare: String = (0..lines.len())
+        .filter(|&k| !conditioned(k))
+        .map(|k| format!("{}\n", lines[k]))
+        .collect();
+    assert_eq!(lines.len() - bare.lines().count(), 4);
+    let stripped = folder.join("bare.lib");
+    std::fs::write(&stripped, bare).unwrap();
+
+    let one = Design {
+        name: "mux2_2_one".into(),
+        rtl: root().join("tests/cases/opensta/mux2_2_one.v"),
+        instantiated: Default::default(),
+    };
+    let scripts = root().join("scripts");
+    let change = |library: &Path, name: &str| {
+        let files = Files {
+            library: library.to_path_buf(),
+            mapped: one.rtl.clone(),
+            sdf: folder.join(format!("{name}.sdf")),
+            logs: folder.join(name),
+        };
+        let written = designs::time(&one, &files, &scripts.join("sta_time.tcl"), "sta").unwrap();
+        let read = designs::time(&one, &files, &scripts.join("sta_read_sdf.tcl"), "sdf").unwrap();
+        designs::read_back_change(&written, &read).unwrap()
+    };
+    assert!(designs::read_back_holds(change(&committed, "conditions")));
+    let lost = change(&stripped, "bare");
+    assert!(lost > 0.1, "X moved by {lost} without conditions");
+}

@@ -1,3 +1,4 @@
+// The tree instantiates mux2_2, so that every variant times its non-unate S arcs.
 module mux_tree (request, data, out, valid);
   input [15:0] request;
   input [63:0] data;
@@ -15,27 +16,34 @@ module mux_tree (request, data, out, valid);
       assign chain[4*i + 4 +: 4] = request[i] ? INDEX : chain[4*i +: 4];
     end
   endgenerate
-  wire [3:0] select = chain[67:64];
   assign valid = |request;
 
-  // one level per select bit
-  wire [31:0] level1;
-  wire [15:0] level2;
-  wire [7:0] level3;
-  wire [3:0] level4;
-
+  // Each select bit drives up to 32 mux inputs, past the encoder cell's max_capacitance.
+  wire [3:0] select;
   generate
-    for (i = 0; i < 8; i = i + 1) begin : l1
-      assign level1[4*i +: 4] = select[0] ? data[8*i + 4 +: 4] : data[8*i +: 4];
-    end
-    for (i = 0; i < 4; i = i + 1) begin : l2
-      assign level2[4*i +: 4] = select[1] ? level1[8*i + 4 +: 4] : level1[8*i +: 4];
-    end
-    for (i = 0; i < 2; i = i + 1) begin : l3
-      assign level3[4*i +: 4] = select[2] ? level2[8*i + 4 +: 4] : level2[8*i +: 4];
+    for (i = 0; i < 4; i = i + 1) begin : drive
+      sky130_fd_sc_hd__clkbuf_8 select_drive (.A(chain[64 + i]), .X(select[i]));
     end
   endgenerate
-  assign level4 = select[3] ? level3[7:4] : level3[3:0];
 
-  assign out = valid ? level4 : 4'd0;
+  // one level per select bit, 32, 16, 8 and 4 muxes wide
+  wire [127:0] level;
+  assign level[63:0] = data;
+  generate
+    for (i = 0; i < 60; i = i + 1) begin : tree
+      localparam integer DEPTH = i < 32 ? 0 : i < 48 ? 1 : i < 56 ? 2 : 3;
+      localparam integer FIRST = DEPTH == 0 ? 0 : DEPTH == 1 ? 32 : DEPTH == 2 ? 48 : 56;
+      localparam integer BASE = DEPTH == 0 ? 0 : DEPTH == 1 ? 64 : DEPTH == 2 ? 96 : 112;
+      localparam integer WORD = (i - FIRST) / 4;
+      localparam integer BIT = (i - FIRST) % 4;
+      sky130_fd_sc_hd__mux2_2 cell (
+        .A0(level[BASE + 8*WORD + BIT]),
+        .A1(level[BASE + 8*WORD + 4 + BIT]),
+        .S(select[DEPTH]),
+        .X(level[64 + i])
+      );
+    end
+  endgenerate
+
+  assign out = valid ? level[123:120] : 4'd0;
 endmodule
