@@ -317,6 +317,30 @@ inv_1 at tt_025C_1v20, 353.4 and 116.5 ps, to a deck of its own with a fixed
 at 0.6 V and -40 C, where the output rise has not crossed by 1.28 us and the
 fall takes about 130 ns.
 
+Designs
+-------
+
+``uxtc designs -j 6`` at 2d6d01c wrote ``reports/designs.md`` from the merged
+libraries of that commit, under Yosys 0.69 and OpenSTA 3.1.0. Seventeen
+variants were mapped, proved equal to their RTL, timed and read back, and the
+adder was withheld at tt_n40C_1v20, where fa_1 is left out. ABC gave each
+design the same cells at every point.
+
+============  =====  ======  =============================  =============================
+design        cells  stages  critical arrival at 1.80 V     critical arrival at 1.20 V
+============  =====  ======  =============================  =============================
+comparator    43     8 or 9  0.930, 0.886 and 0.856 ns      5.618, 3.265 and 2.134 ns
+mux_tree      139    21, 22  2.821, 2.682 and 2.554 ns      16.710, 9.934 and 6.568 ns
+ripple_adder  47     15      4.245, 4.121 and 3.940 ns      withheld, 15.530 and 10.627 ns
+============  =====  ======  =============================  =============================
+
+The arrivals are given at -40, 25 and 125 C. Every design gets faster from -40
+to 125 C at both supplies. No output edge moved by more than 0.0002% when the
+SDF was read back. The test
+``both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions``
+shows what the conditions prevent, on one mux2_2 whose SDF is read back with
+and without them.
+
 Module split
 ------------
 
