@@ -137,7 +137,14 @@ A machine with another ngspice release or other device models gets a refusal fro
     signoff run signoff/uxtc.toml
 
 simulates the cells again and judges the merged libraries, the sample's rebuilt files
-and the fault `deck_drops_temp`.
+and the three faults of the specification, each a patch in `tests/faults/` that sign-off
+plants in a copy.
+
+| fault | planted in | caught by |
+|---|---|---|
+| `deck_drops_temp` | the circuit template and its fields, which lose `.temp` | the delay of a21oi_1 at tt_n40C_1v20 |
+| `hot_data_cold_conditions` | the merge, which writes a per-cell file again under the conditions of the point that it merges | the leakage of a21oi_1 from tt_125C_1v80 merged at tt_n40C_1v80 |
+| `energy_supply_scale` | the energy conversion, which scales the supply by 1000 | the internal energy of a21oi_1 at tt_025C_1v80 |
 
 | command | does |
 |---|---|
