@@ -9,7 +9,9 @@ Beside it goes a sidecar JSON that names the side states behind each table and t
 digests of the inputs that made it. The per-cell files are committed in `liberty/POINT/`.
 `uxtc merge` joins the per-cell files of one point under the kit's header into
 `build/lib/POINT.lib`, and sign-off simulates the cells again and judges every table of
-the merged libraries.
+the merged libraries. `uxtc designs` maps three small designs with Yosys and ABC to every
+merged library, proves each mapping equal to its RTL, and times it in OpenSTA, whose SDF
+must read back with the same arrivals.
 
 We run ngspice in pipe mode (`ngspice -p`), one process for each worker and cell point,
 where the specification names batch mode. Every batch run would load the combined models
@@ -20,8 +22,9 @@ standard input.
 
 All eight cells of the specification are characterised at the three 1.80 V points and
 the three 1.20 V points, except fa_1 at tt_n40C_1v20, where its leakage with every input
-high does not converge at gmin 1e-18. That cell point, and the designs, timed paths and
-reports that come later, stand on the pending list in `signoff/pending`.
+high does not converge at gmin 1e-18. That cell point, the adder that needs fa_1 there,
+and the power, timed paths and reports that come later stand on the pending list in
+`signoff/pending`.
 
 We chose 1.20 V as the low supply from a sweep of nand3_4 and inv_1 over seven supplies
 and three temperatures, which `uxtc supply-sweep` runs with the characteriser's own decks.
