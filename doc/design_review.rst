@@ -710,5 +710,6 @@ plan's second review and stand first, each with what covers it now.
      - Both sides of the adder's proof read the same fa_1 model, so a wrong
        carry wire in the RTL or a wrong SUM function would pass.
      - low
-     - Not built. We list it as a weakness of the proof.
-     - none yet
+     - The adder's mapping is also proved equal to a behavioural reference
+       that instantiates no cell.
+     - ``the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function``

@@ -453,7 +453,11 @@ which ABC stops, is withheld there and must stand on the pending list by name.
 Every other pair is mapped by Yosys and ABC with ``scripts/map.tcl``, and the
 mapped netlist may hold only cell instances of that library and plain
 connections. ``scripts/equiv.tcl`` then proves it equal to the RTL, with the
-library's cells read as functional models, and only a proof passes.
+library's cells read as functional models, and only a proof passes. Both sides
+of the adder's proof read the same fa_1 model, so a miswired carry in the RTL
+or a wrong SUM function would pass it. The adder's mapping is therefore also
+proved equal to a behavioural reference in ``tests/cases/designs/reference/``,
+which instantiates no cell.
 ``scripts/sta_time.tcl`` times the variant in OpenSTA with a virtual clock, a
 0.1 ns input transition and 10 fF on every output, counts the cells on the
 critical path, which must be six or more, and writes the SDF. A pin past its

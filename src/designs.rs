@@ -30,6 +30,8 @@ pub struct Design {
     pub rtl: PathBuf,
     /// library cells that the RTL instantiates by name
     pub instantiated: BTreeSet<String>,
+    /// behavioural model in `reference/`, for a design whose RTL instantiates cells
+    pub reference: Option<PathBuf>,
 }
 
 impl Design {
@@ -62,8 +64,10 @@ pub fn designs(folder: &Path) -> Result<Vec<Design>> {
                 .file_stem()
                 .map(|s| s.to_string_lossy().into_owned())
                 .unwrap_or_default();
+            let reference = folder.join("reference").join(format!("{name}.v"));
             Ok(Design {
                 instantiated: instantiated_cells(&text),
+                reference: reference.is_file().then_some(reference),
                 name,
                 rtl,
             })
@@ -366,26 +370,36 @@ pub fn map(
     })
 }
 
-/// Yosys proves the mapped netlist equal to the RTL, and anything but a proof fails.
+/// Yosys proves the mapped netlist equal to the RTL and to its behavioural reference, and
+/// anything but a proof fails.
 pub fn prove(design: &Design, files: &Files, scripts: &Path) -> Result<()> {
+    prove_against(design, &design.rtl, files, scripts, "equiv")?;
+    match &design.reference {
+        Some(reference) => prove_against(design, reference, files, scripts, "reference"),
+        None => Ok(()),
+    }
+}
+
+fn prove_against(design: &Design, gold: &Path, files: &Files, scripts: &Path, step: &str) -> Result<()> {
     let top = PathBuf::from(&design.name);
     let proof = run_tool(
         "yosys",
         &["-q", "-c", &scripts.join("equiv.tcl").to_string_lossy()],
         &[
             ("UXTC_LIBERTY", &files.library),
-            ("UXTC_DESIGN", &design.rtl),
+            ("UXTC_DESIGN", gold),
             ("UXTC_TOP", &top),
             ("UXTC_MAPPED", &files.mapped),
         ],
-        &files.log("equiv"),
+        &files.log(step),
     )?;
     let proved = format!("UXTC_EQUIVALENT {}", design.name);
     if !proof.lines().any(|l| l.trim() == proved) {
         return Err(Error::Other(format!(
-            "{}: the equivalence proof did not end in a proof, see {}",
+            "{}: the equivalence proof against {} did not end in a proof, see {}",
             files.mapped.display(),
-            files.log("equiv").display()
+            gold.display(),
+            files.log(step).display()
         )));
     }
     Ok(())

@@ -196,6 +196,7 @@ fn both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions() 
         name: "mux2_2_one".into(),
         rtl: root().join("tests/cases/opensta/mux2_2_one.v"),
         instantiated: Default::default(),
+        reference: None,
     };
     let scripts = root().join("scripts");
     let change = |library: &Path, name: &str| {
@@ -212,4 +213,63 @@ fn both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions() 
     assert!(designs::read_back_holds(change(&committed, "conditions")));
     let lost = change(&stripped, "bare");
     assert!(lost > 0.1, "X moved by {lost} without conditions");
+}
+
+/// Both sides of the adder's RTL proof read the same fa_1 model, so a miswired carry or a
+/// wrong SUM function in the library would pass it. The proof against the behavioural
+/// reference must fail on either.
+#[test]
+fn the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function() {
+    let paths = paths("designs_reference", &[]);
+    let adder = design("ripple_adder");
+    assert!(adder.reference.is_some());
+    let cells = designs::library_cells(&paths.libraries.join(format!("{POINT}.lib"))).unwrap();
+    // the RTL proof passes, and only the reference catches the bug
+    let reference_failed = |files: &Files| {
+        let rtl = std::fs::read_to_string(files.logs.with_extension("equiv.log")).unwrap();
+        let log = std::fs::read_to_string(files.logs.with_extension("reference.log")).unwrap();
+        rtl.contains("UXTC_EQUIVALENT ripple_adder") && log.contains("proof did fail")
+    };
+
+    // the deliberate bug, applied to a copy of the RTL
+    let folder = paths.build.join("miswired");
+    std::fs::create_dir_all(&folder).unwrap();
+    let rtl = folder.join("ripple_adder.v");
+    std::fs::copy(&adder.rtl, &rtl).unwrap();
+    let patch = root().join("tests/cases/designs_faults/ripple_adder_carry_from_sum.patch");
+    let status = Command::new("patch")
+        .arg(&rtl)
+        .arg(&patch)
+        .output()
+        .expect("patch runs");
+    assert!(status.status.success(), "{}", String::from_utf8_lossy(&status.stdout));
+    let miswired = Design { rtl, ..adder.clone() };
+    let files = Files {
+        mapped: folder.join("mapped.v"),
+        logs: folder.join("miswired"),
+        ..Files::new(&miswired, POINT, &paths)
+    };
+    designs::map(&miswired, &files, &cells, &paths.scripts).unwrap();
+    assert!(designs::prove(&miswired, &files, &paths.scripts).is_err());
+    assert!(reference_failed(&files));
+
+    // a library whose fa_1 sums with XNOR
+    let library = paths.libraries.join(format!("{POINT}.lib"));
+    let text = std::fs::read_to_string(&library).unwrap();
+    assert_eq!(text.matches("function : \"A^B^CIN\";").count(), 1);
+    let wrong = folder.join("wrong_sum.lib");
+    std::fs::write(
+        &wrong,
+        text.replace("function : \"A^B^CIN\";", "function : \"!(A^B^CIN)\";"),
+    )
+    .unwrap();
+    let files = Files {
+        library: wrong,
+        mapped: folder.join("wrong_sum.v"),
+        logs: folder.join("wrong_sum"),
+        ..Files::new(&adder, POINT, &paths)
+    };
+    designs::map(&adder, &files, &cells, &paths.scripts).unwrap();
+    assert!(designs::prove(&adder, &files, &paths.scripts).is_err());
+    assert!(reference_failed(&files));
 }
