@@ -320,10 +320,12 @@ fall takes about 130 ns.
 Designs
 -------
 
-``uxtc designs -j 6`` at 2d6d01c wrote ``reports/designs.md`` from the merged
+``uxtc designs -j 6`` at 62861a3 wrote ``reports/designs.md`` from the merged
 libraries of that commit, under Yosys 0.69 and OpenSTA 3.1.0. Seventeen
 variants were mapped, proved equal to their RTL, timed and read back, and the
-adder was withheld at tt_n40C_1v20, where fa_1 is left out. ABC gave each
+adder was withheld at tt_n40C_1v20, where fa_1 is left out. The adder's
+mapping was also proved equal to its behavioural reference at the five other
+points. ABC gave each
 design the same cells at every point.
 
 ============  =====  ======  =============================  =============================
@@ -340,6 +342,22 @@ SDF was read back. The test
 ``both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions``
 shows what the conditions prevent, on one mux2_2 whose SDF is read back with
 and without them.
+
+Faults
+------
+
+``.ci/run`` on a clean clone of d070e6b, on six cores, ran sign-off's fault
+check on all three faults of the specification, and it caught each of them in
+77 s. The table gives the item that sign-off named as the catch of each fault.
+
+========================  =======================================  ==========  =================
+fault                     item                                     library     ngspice
+========================  =======================================  ==========  =================
+deck_drops_temp           a21oi_1 at tt_n40C_1v20, A1 fall delay   81.17 ps    71.8 ps
+hot_data_cold_conditions  a21oi_1 at tt_n40C_1v80, leakage with    51.64 pW    2.702 pW
+                          A1, A2 and B1 high
+energy_supply_scale       a21oi_1 at tt_025C_1v80, energy from B1  2.496e5 fJ  7.711 to 10.54 fJ
+========================  =======================================  ==========  =================
 
 Module split
 ------------
