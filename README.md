@@ -178,7 +178,7 @@ thread.
 
 | tests | hold |
 |---|---|
-| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer, and the sweep's sign rule and report |
+| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, and the design step's netlist scan, OpenSTA reader, read-back rule and pending rows |
 | `tests/second_simulation.rs` | our delays, energies, capacitances, leakage and sidecar records of a21oi_1, mux2_2 and fa_1 at tt_025C_1v80 against decks of its own that share only the netlist and the models |
 | `tests/opensta_energy.rs` | OpenSTA's internal energy of fa_1 on the committed library against ngspice, with CIN toggling under A and B high as a listed miss |
 | `tests/merge.rs` | that the merge and `uxtc check-inputs` fail with the path on a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar, or one made with another ngspice or other models, that the merged header names each cell's origin, and that every committed file matches the tree |
