@@ -672,7 +672,8 @@ plan's second review and stand first, each with what covers it now.
      - OpenSTA counts the pins past ``max_capacitance`` and
        ``max_transition``, and any such pin fails the variant. The mux tree
        drives each select bit through a clkbuf_8.
-     - ``opensta_output_gives_one_critical_path_or_fails``, and ``make
+     - ``a_driver_past_its_max_capacitance_is_counted``,
+       ``opensta_output_gives_one_critical_path_or_fails``, and ``make
        designs`` at every point
    * - G4
      - A pair that becomes withheld could leave an old netlist and SDF for

@@ -273,3 +273,33 @@ fn the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function() {
     assert!(designs::prove(&adder, &files, &paths.scripts).is_err());
     assert!(reference_failed(&files));
 }
+
+/// One inv_1 driving nand2_1 inputs, whose committed max_capacitance at tt_025C_1v80 is
+/// 0.1813 pF. 72 inputs stay inside it, and 74 exceed it by 2.5 fF, which OpenSTA counts.
+/// At 73 the excess of 2.3 aF lies inside OpenSTA's own tolerance.
+#[test]
+fn a_driver_past_its_max_capacitance_is_counted() {
+    let paths = paths("designs_fanout", &[]);
+    let folder = paths.build.join("fanout");
+    std::fs::create_dir_all(&folder).unwrap();
+    let count = |fanout: usize| {
+        let name = format!("inv_1_fanout_{fanout}");
+        let netlist = Design {
+            name: name.clone(),
+            rtl: root().join(format!("tests/cases/opensta/{name}.v")),
+            instantiated: Default::default(),
+            reference: None,
+        };
+        let files = Files {
+            library: paths.libraries.join(format!("{POINT}.lib")),
+            mapped: netlist.rtl.clone(),
+            sdf: folder.join(format!("{name}.sdf")),
+            logs: folder.join(&name),
+        };
+        designs::time(&netlist, &files, &paths.scripts.join("sta_time.tcl"), "sta")
+            .unwrap()
+            .violations
+    };
+    assert_eq!(count(72), (0, 0));
+    assert_eq!(count(74), (1, 0));
+}
