@@ -4,6 +4,7 @@ use crate::digest;
 use crate::error::{Error, Result, read_text, write_text};
 use crate::function;
 use crate::kit;
+use crate::liberty::reader::arc_place;
 use crate::liberty::{Group, Value, cells_from_library, parser, read_back, write_group};
 use crate::model::{CellModel, Point, State};
 use crate::spice::cache::model_digest;
@@ -118,13 +119,7 @@ fn conditions_match_sidecar(cell: &CellModel, sidecar: &serde_json::Value) -> st
             let Some(condition) = &arc.condition else {
                 continue;
             };
-            let place = format!(
-                "cell {}: pin ({}), related pin {} ({})",
-                cell.name,
-                output.name,
-                arc.related_pin,
-                arc.sense.liberty_name()
-            );
+            let place = arc_place(cell, output, arc);
             let mut named = function::condition_states(condition, &inputs, &arc.related_pin)
                 .map_err(|e| format!("{place}: {e}"))?;
             named.sort();

@@ -145,19 +145,24 @@ fn cell_from_group(g: &Group) -> Result<CellModel, String> {
     Ok(cell)
 }
 
+/// A timing group named in messages
+pub(crate) fn arc_place(cell: &CellModel, output: &OutputPin, arc: &Arc) -> String {
+    format!(
+        "cell {}: pin ({}), related pin {} ({})",
+        cell.name,
+        output.name,
+        arc.related_pin,
+        arc.sense.liberty_name()
+    )
+}
+
 /// Both timing groups of an arc whose output moves either way carry a condition, and a
 /// unate arc carries none, since only a condition keeps the two senses apart in SDF.
 fn check_conditions(cell: &CellModel) -> Result<(), String> {
     let inputs: Vec<String> = cell.inputs.iter().map(|pin| pin.name.clone()).collect();
     for output in &cell.outputs {
         for arc in &output.arcs {
-            let place = format!(
-                "cell {}: pin ({}), related pin {} ({})",
-                cell.name,
-                output.name,
-                arc.related_pin,
-                arc.sense.liberty_name()
-            );
+            let place = arc_place(cell, output, arc);
             let non_unate = output
                 .arcs
                 .iter()
