@@ -284,3 +284,32 @@ fn no_workers_is_refused() {
     assert!(error.to_string().contains("at least one worker"), "{error}");
     assert!(Simulator::new(&folder.join("run"), &folder.join("cache"), &models, 1).is_ok());
 }
+
+#[test]
+fn each_deck_runs_its_own_circuit_and_keeps_the_input_order() {
+    let folder = scratch("each");
+    let simulator = simulator(&folder, 2);
+
+    // circuits of other ratios, whose costs put them out of order
+    let ratios = [(1.0, 3.0), (3.0, 1.0), (1.0, 1.0), (2.0, 3.0)];
+    let decks: Vec<(Circuit, Run)> = ratios
+        .iter()
+        .enumerate()
+        .map(|(k, (upper, lower))| {
+            let text = DIVIDER
+                .replace("r1 in out 1k", &format!("r1 in out {upper}k"))
+                .replace("r2 out 0 3k", &format!("r2 out 0 {lower}k"));
+            let mut circuit = circuit(&folder, &text);
+            circuit.path = folder.join(format!("decks/circuit{k}.sp"));
+            let mut run = divider_run(&format!("d{k}"), 1.8);
+            run.cost = [0.2, 1.0, 0.6, 0.4][k];
+            (circuit, run)
+        })
+        .collect();
+    let results = simulator.run_each(&decks, "test").unwrap();
+    for (result, (upper, lower)) in results.iter().zip(ratios) {
+        assert!((result.1[0] - 1.8 * lower / (upper + lower)).abs() < 1e-9, "{result:?}");
+    }
+    assert_eq!(simulator.summary.model_loads.load(Ordering::Relaxed), 4);
+    simulator.finish().unwrap();
+}

@@ -19,7 +19,7 @@ pub const PRINTED_PRECISION: f64 = 1e-5;
 
 /// Maximum step and stop, in seconds
 #[derive(Debug, Clone, Copy, PartialEq)]
-pub(crate) struct Setting {
+pub struct Setting {
     pub step: f64,
     pub stop: f64,
 }
@@ -32,7 +32,7 @@ impl Setting {
 
 /// Every transient run sets all of these, so that none depends on what ran before it in
 /// the same ngspice process.
-pub(crate) fn transient_fields(fields: &mut BTreeMap<&str, String>, setting: &Setting) {
+pub fn transient_fields(fields: &mut BTreeMap<&str, String>, setting: &Setting) {
     fields.insert("gmin", format!("{TRANSIENT_GMIN:e}"));
     fields.insert("method", INTEGRATION.to_string());
     fields.insert("reltol", format!("{TRANSIENT_RELTOL:e}"));
@@ -43,7 +43,7 @@ pub(crate) fn transient_fields(fields: &mut BTreeMap<&str, String>, setting: &Se
 }
 
 /// A printed end time within the printed precision below the stop counts as reaching it.
-pub(crate) fn stopped_early(end_time: f64, setting: &Setting) -> Option<String> {
+pub fn stopped_early(end_time: f64, setting: &Setting) -> Option<String> {
     (end_time < setting.stop * (1.0 - PRINTED_PRECISION)).then(|| {
         format!(
             "the transient stopped at {end_time:e} s, before its stop time {:e} s",

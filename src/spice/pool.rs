@@ -121,17 +121,40 @@ impl Simulator {
         if runs.is_empty() {
             return Ok(Vec::new());
         }
-
-        // Circuit, key and run order
         write_text(&circuit.path, &circuit.text)?;
         let circuit_key = blake3::hash(circuit.text.as_bytes()).to_hex().to_string();
-        let mut order: Vec<usize> = (0..runs.len()).collect();
-        order.sort_by(|a, b| runs[*b].cost.total_cmp(&runs[*a].cost));
+        let costs: Vec<f64> = runs.iter().map(|r| r.cost).collect();
+        self.hand_out(&costs, label, "runs", |worker, index| {
+            self.run_one(worker, circuit, &circuit_key, &runs[index])
+        })
+    }
+
+    /// Gives the values of each deck's one run in input order, for decks that share no
+    /// circuit, such as the timed paths. They are handed out as in `run_all`.
+    pub fn run_each(&self, decks: &[(Circuit, Run)], label: &str) -> Result<Vec<Outcome>> {
+        let mut keys = Vec::new();
+        for (circuit, _) in decks {
+            write_text(&circuit.path, &circuit.text)?;
+            keys.push(blake3::hash(circuit.text.as_bytes()).to_hex().to_string());
+        }
+        let costs: Vec<f64> = decks.iter().map(|(_, r)| r.cost).collect();
+        self.hand_out(&costs, label, "decks", |worker, index| {
+            let (circuit, run) = &decks[index];
+            self.run_one(worker, circuit, &keys[index], run)
+        })
+    }
+
+    fn hand_out<F>(&self, costs: &[f64], label: &str, unit: &str, run: F) -> Result<Vec<Outcome>>
+    where
+        F: Fn(usize, usize) -> Result<Outcome> + Sync,
+    {
+        let mut order: Vec<usize> = (0..costs.len()).collect();
+        order.sort_by(|a, b| costs[*b].total_cmp(&costs[*a]));
 
         // Progress bar
-        let bar = ProgressBar::new(runs.len() as u64);
+        let bar = ProgressBar::new(costs.len() as u64);
         bar.set_style(
-            ProgressStyle::with_template("{prefix} [{bar:30}] {pos}/{len} runs {elapsed}")
+            ProgressStyle::with_template(&format!("{{prefix}} [{{bar:30}}] {{pos}}/{{len}} {unit} {{elapsed}}"))
                 .expect("valid progress template")
                 .progress_chars("=> "),
         );
@@ -140,7 +163,7 @@ impl Simulator {
         // Hand-out from one counter
         let next = AtomicUsize::new(0);
         let failed = AtomicBool::new(false);
-        let results: Mutex<Vec<Option<Result<Outcome>>>> = Mutex::new((0..runs.len()).map(|_| None).collect());
+        let results: Mutex<Vec<Option<Result<Outcome>>>> = Mutex::new((0..costs.len()).map(|_| None).collect());
         self.pool.broadcast(|context| {
             let worker = context.index();
             while !failed.load(Ordering::Relaxed) {
@@ -148,7 +171,7 @@ impl Simulator {
                 let Some(&index) = order.get(position) else {
                     break;
                 };
-                let result = self.run_one(worker, circuit, &circuit_key, &runs[index]);
+                let result = run(worker, index);
                 if result.is_err() {
                     failed.store(true, Ordering::Relaxed);
                 }
@@ -165,7 +188,7 @@ impl Simulator {
         }
         results
             .into_iter()
-            .map(|r| r.ok_or_else(|| Error::Other("a run was never handed out".into()))?)
+            .map(|r| r.ok_or_else(|| Error::Other(format!("one of the {unit} was never handed out")))?)
             .collect()
     }
 
