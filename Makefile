@@ -25,7 +25,7 @@ cells_at = $(filter-out $(patsubst $(1)/%,%,$(filter $(1)/%,$(LEFT_OUT))),$(CELL
 sampled = $(and $(filter $(1),$(SAMPLE_POINTS)),$(filter $(2),$(SAMPLE_CELLS)))
 per_cell = $(if $(call sampled,$(1),$(2)),build/lib,liberty)/$(1)/$(PREFIX)$(2).lib
 
-.PHONY: all check-inputs libraries liberty designs test extract clean
+.PHONY: all check-inputs libraries liberty designs paths test extract clean
 .DELETE_ON_ERROR:
 
 all: check-inputs libraries
@@ -67,6 +67,11 @@ liberty: $(foreach p,$(POINTS),$(foreach c,$(call cells_at,$(p)),build/lib/$(p)/
 # committed report comes from `uxtc designs` with its default output.
 designs: $(UXTC) $(LIBRARIES)
 	$(UXTC) designs -j $(JOBS) --output build/designs/designs.md
+
+# The longest paths of every mapped design in OpenSTA and in one ngspice deck each. The
+# mapped netlists come from `make designs`.
+paths: $(UXTC) $(LIBRARIES)
+	$(UXTC) paths -j $(JOBS) --output build/paths/paths.md
 
 # Extraction from the kit's layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

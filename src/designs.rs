@@ -290,7 +290,7 @@ pub struct Paths {
 
 /// A tool's run, with its log written beside the outputs. A tool that cannot start or
 /// exits non-zero fails naming the log.
-fn run_tool(program: &str, arguments: &[&str], environment: &[(&str, &Path)], log: &Path) -> Result<String> {
+pub fn run_tool(program: &str, arguments: &[&str], environment: &[(&str, &Path)], log: &Path) -> Result<String> {
     let output = Command::new(program)
         .args(arguments)
         .envs(environment.iter().map(|(k, v)| (*k, v.as_os_str())))

@@ -151,7 +151,14 @@ mod tests {
         ] {
             assert!(sources.contains(&covered), "{covered} is not in {sources:?}");
         }
-        for outside in ["src/main.rs", "src/lib.rs", "src/committed.rs"] {
+        for outside in [
+            "src/main.rs",
+            "src/lib.rs",
+            "src/committed.rs",
+            "src/designs.rs",
+            "src/paths/mod.rs",
+            "src/paths/deck.rs",
+        ] {
             assert!(!sources.contains(&outside), "{outside} is in {sources:?}");
         }
     }

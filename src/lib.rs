@@ -8,5 +8,6 @@ pub mod function;
 pub mod kit;
 pub mod liberty;
 pub mod model;
+pub mod paths;
 pub mod spice;
 pub mod supply;

@@ -11,6 +11,7 @@ use uxtempcorrelate::config::Config;
 use uxtempcorrelate::designs;
 use uxtempcorrelate::error::{Error, Result, read_text, write_text};
 use uxtempcorrelate::kit;
+use uxtempcorrelate::paths;
 use uxtempcorrelate::spice::Simulator;
 use uxtempcorrelate::supply;
 
@@ -121,6 +122,38 @@ enum Command {
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
+    /// Time the longest paths of every mapped design in OpenSTA, simulate each as one
+    /// ngspice deck of the extracted cells, and hold the two within 10%
+    Paths {
+        /// ngspice and OpenSTA workers, each running one deck or one tool at a time
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
+        jobs: usize,
+        /// report to write
+        #[arg(long, default_value = "reports/paths.md")]
+        output: PathBuf,
+        /// folder with the merged libraries POINT.lib and their sidecars
+        #[arg(long, default_value = "build/lib")]
+        libraries: PathBuf,
+        /// folder with the designs' Verilog
+        #[arg(long, default_value = "tests/cases/designs")]
+        designs: PathBuf,
+        /// folder with the OpenSTA scripts
+        #[arg(long, default_value = "scripts")]
+        scripts: PathBuf,
+        /// folder with the deck templates
+        #[arg(long, default_value = "decks")]
+        decks: PathBuf,
+        /// folder with the extracted cell netlists
+        #[arg(long, default_value = "tests/cases")]
+        netlists: PathBuf,
+        /// folder with the mapped netlists of uxtc designs, for run folders, the ngspice
+        /// result cache, decks and reports
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// pending list, which may hold no row of the timed paths
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
     /// Merge per-cell libraries of one point into one library
     Merge {
         /// point name from points.toml, which every per-cell file must carry
@@ -193,6 +226,27 @@ fn main() {
                 build: build.clone(),
             };
             run_designs(&cli.config, *jobs, output, &paths, pending)
+        }
+        Command::Paths {
+            jobs,
+            output,
+            libraries,
+            designs,
+            scripts,
+            decks,
+            netlists,
+            build,
+            pending,
+        } => {
+            let folders = paths::Folders {
+                libraries: libraries.clone(),
+                designs: designs.clone(),
+                scripts: scripts.clone(),
+                decks: decks.clone(),
+                netlists: netlists.clone(),
+                build: build.clone(),
+            };
+            run_paths(&cli.config, *jobs, output, &folders, pending)
         }
         Command::Merge {
             point,
@@ -488,6 +542,91 @@ fn run_designs(config_dir: &Path, jobs: usize, output: &Path, paths: &designs::P
     Ok(())
 }
 
+fn run_paths(config_dir: &Path, jobs: usize, output: &Path, folders: &paths::Folders, pending: &Path) -> Result<()> {
+    // no pending row for an accuracy gate
+    let rows = paths::pending_rows(&read_text(pending)?);
+    if !rows.is_empty() {
+        return Err(Error::Other(format!(
+            "{}: the timed paths are an accuracy gate and may not stand on the pending list ({})",
+            pending.display(),
+            rows.join(", ")
+        )));
+    }
+
+    let config = Config::load(config_dir)?;
+    let outcomes = paths::run_all(&config, folders, jobs)?;
+
+    // the run that the report names
+    let commit = run_commit(
+        &[
+            "src/paths",
+            "src/designs.rs",
+            "src/main.rs",
+            "scripts",
+            "decks",
+            "tests/cases/designs",
+            "liberty",
+        ],
+        &config.folder,
+        &folders.netlists,
+        &folders.decks,
+    );
+    let mut words = vec!["uxtc".to_string(), "paths".to_string()];
+    for (flag, value) in [
+        ("--libraries", &folders.libraries),
+        ("--designs", &folders.designs),
+        ("--scripts", &folders.scripts),
+        ("--decks", &folders.decks),
+        ("--netlists", &folders.netlists),
+    ] {
+        words.extend([flag.to_string(), value.display().to_string()]);
+    }
+    let tools = format!(
+        "{} and {}",
+        designs::tool_versions()?,
+        uxtempcorrelate::spice::pool::ngspice_version()?
+    );
+    let boundary = paths::boundary(&read_text(&folders.scripts.join("sta_constraints.tcl"))?).map_err(Error::Config)?;
+    write_text(
+        output,
+        &paths::report(&outcomes, &boundary, &commit, &command_line(&words), &tools),
+    )?;
+    write_text(
+        &folders.build.join("paths").join("paths.json"),
+        &paths::results_json(&outcomes),
+    )?;
+
+    // one line a path
+    for (design, point, outcome) in &outcomes {
+        match outcome {
+            paths::Outcome::Timed(timed) => {
+                for t in timed {
+                    println!(
+                        "{design} at {point}, path {}: {} stages, ngspice {:.4} ns, retimed {:.4} ns ({:+.2}%), ordinary {:.4} ns",
+                        t.rank,
+                        t.stages.len(),
+                        t.ngspice_ns,
+                        t.retimed_ns,
+                        100.0 * t.retimed_error(),
+                        t.ordinary_ns
+                    );
+                }
+            }
+            paths::Outcome::Withheld(missing) => {
+                println!("{design} at {point}: withheld, lacks {}", missing.join(", "))
+            }
+        }
+    }
+    println!("wrote {}", output.display());
+
+    // the gate
+    let misses = paths::misses(&outcomes);
+    if !misses.is_empty() {
+        return Err(Error::Other(format!("timed paths off the gate: {}", misses.join("; "))));
+    }
+    Ok(())
+}
+
 fn merge(config_dir: &Path, point: &str, cold_study: bool, output: &Path, files: &[PathBuf]) -> Result<()> {
     let config = Config::load(config_dir)?;
     let point = config.point(point, cold_study)?;
@@ -580,7 +719,8 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
             Command::Characterize { jobs, .. }
             | Command::StepCheck { jobs, .. }
             | Command::SupplySweep { jobs, .. }
-            | Command::Designs { jobs, .. } => jobs,
+            | Command::Designs { jobs, .. }
+            | Command::Paths { jobs, .. } => jobs,
             _ => panic!("no -j in {words:?}"),
         }
     }
@@ -593,11 +733,11 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
             .filter(|subcommand| subcommand.get_arguments().any(|a| a.get_short() == Some('j')))
             .map(|subcommand| subcommand.get_name().to_string())
             .collect();
-        assert_eq!(with_jobs, ["characterize", "step-check", "supply-sweep", "designs"]);
+        assert_eq!(with_jobs, ["characterize", "step-check", "supply-sweep", "designs", "paths"]);
 
         for subcommand in &with_jobs {
             let base: &[&str] = match subcommand.as_str() {
-                "supply-sweep" | "designs" => &[subcommand.as_str()],
+                "supply-sweep" | "designs" | "paths" => &[subcommand.as_str()],
                 _ => &[subcommand.as_str(), "--point", "tt_025C_1v80", "--cell", "inv_1"],
             };
             let with = |jobs: &'static str| [base, &["-j", jobs]].concat();

@@ -1,0 +1,807 @@
+use super::netlist::Linked;
+use super::report::{PathReport, Port, Stage};
+use crate::characterize::{START_S, STEP_FRACTION, Setting, ramp, ramp_points, transient_fields};
+use crate::config::CellSpec;
+use crate::function::{self, Expr};
+use crate::model::{Edge, Header, Sense, State};
+use crate::spice::deck::number;
+use crate::spice::{Circuit, Run, Template};
+use serde::Deserialize;
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::PathBuf;
+
+// Supply pins of every cell netlist
+const SUPPLY_PORTS: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
+
+/// One table's side states in the merged sidecar
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct SideTable {
+    pub output: String,
+    pub related_pin: String,
+    pub sense: Sense,
+    pub edge: Edge,
+    /// state that set most delays
+    pub state: State,
+    pub states: Vec<StateEntry>,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+pub struct StateEntry {
+    pub state: State,
+}
+
+/// What a path deck needs of one library cell
+#[derive(Debug, Clone)]
+pub struct Cell {
+    pub spec: CellSpec,
+    pub functions: Vec<(String, Expr)>,
+    /// `.subckt` port order of the extracted netlist
+    pub ports: Vec<String>,
+    pub netlist: PathBuf,
+    /// rise and fall capacitance of each input pin, pF
+    pub capacitance: BTreeMap<String, (f64, f64)>,
+    pub tables: Vec<SideTable>,
+}
+
+impl Cell {
+    fn capacitance(&self, pin: &str, edge: Option<Edge>) -> Result<f64, String> {
+        let &(rise, fall) = self
+            .capacitance
+            .get(pin)
+            .ok_or_else(|| format!("{} has no capacitance for pin {pin}", self.spec.name))?;
+        Ok(match edge {
+            Some(Edge::Rise) => rise,
+            Some(Edge::Fall) => fall,
+            None => 0.5 * (rise + fall),
+        })
+    }
+
+    fn is_input(&self, pin: &str) -> bool {
+        self.spec.inputs.iter().any(|p| p == pin)
+    }
+}
+
+pub type Cells = BTreeMap<String, Cell>;
+
+/// The boundary that OpenSTA's constraints give every design
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Boundary {
+    pub input_slew_ns: f64,
+    pub output_load_pf: f64,
+}
+
+/// Where the deck runs
+#[derive(Debug, Clone, PartialEq)]
+pub struct Operating {
+    pub point: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub models: PathBuf,
+}
+
+/// Side state of the arc, sense and edge of one stage, as the sidecar names it for its
+/// delay. A sidecar without that table, or whose states for it differ from those that the
+/// cell's function sensitises, fails.
+pub fn side_state(cell: &Cell, stage: &Stage) -> Result<State, String> {
+    let sense = if stage.input_edge == stage.output_edge {
+        Sense::PositiveUnate
+    } else {
+        Sense::NegativeUnate
+    };
+    let label = format!(
+        "{} {} {} to {} {} ({})",
+        stage.cell,
+        stage.input,
+        stage.input_edge.name(),
+        stage.output,
+        stage.output_edge.name(),
+        sense.liberty_name()
+    );
+
+    // states that the function sensitises
+    let (_, expr) = cell
+        .functions
+        .iter()
+        .find(|(output, _)| *output == stage.output)
+        .ok_or_else(|| format!("{label}: {} has no output {}", stage.cell, stage.output))?;
+    if !cell.is_input(&stage.input) {
+        return Err(format!("{label}: {} has no input {}", stage.cell, stage.input));
+    }
+    let expected: Vec<State> = function::side_states(expr, &cell.spec.inputs, &stage.input)
+        .into_iter()
+        .filter(|(_, s)| *s == sense)
+        .map(|(state, _)| state)
+        .collect();
+    if expected.is_empty() {
+        return Err(format!("{label}: the function has no such sense"));
+    }
+
+    // the sidecar's table
+    let tables: Vec<&SideTable> = cell
+        .tables
+        .iter()
+        .filter(|t| {
+            t.output == stage.output && t.related_pin == stage.input && t.sense == sense && t.edge == stage.output_edge
+        })
+        .collect();
+    let table = match tables[..] {
+        [table] => table,
+        [] => return Err(format!("{label}: the sidecar has no table")),
+        _ => return Err(format!("{label}: the sidecar has {} tables", tables.len())),
+    };
+    let named: Vec<State> = table.states.iter().map(|s| s.state.clone()).collect();
+    if named != expected {
+        return Err(format!(
+            "{label}: the sidecar names the states {named:?}, where the function gives {expected:?}"
+        ));
+    }
+    if !expected.contains(&table.state) {
+        return Err(format!(
+            "{label}: the sidecar's delay state {:?} is not among its states",
+            table.state
+        ));
+    }
+    Ok(table.state.clone())
+}
+
+/// Levels of the pins that are not `connected`, in binary count order, that hold the most
+/// outputs still whatever the connected pins do. Returns the levels and the outputs that
+/// still switch.
+pub fn hold(cell: &Cell, connected: &BTreeSet<String>) -> Result<(State, Vec<String>), String> {
+    let held: Vec<String> = cell
+        .spec
+        .inputs
+        .iter()
+        .filter(|p| !connected.contains(*p))
+        .cloned()
+        .collect();
+    let moving: Vec<String> = cell
+        .spec
+        .inputs
+        .iter()
+        .filter(|p| connected.contains(*p))
+        .cloned()
+        .collect();
+    let mut best: Option<(State, Vec<String>)> = None;
+    for levels in every_state(&held) {
+        // outputs that any connected level moves
+        let mut switching = Vec::new();
+        for (output, expr) in &cell.functions {
+            let mut values = BTreeSet::new();
+            for moved in every_state(&moving) {
+                let mut all = levels.clone();
+                all.extend(moved);
+                values.insert(expr.eval(&all)?);
+            }
+            if values.len() > 1 {
+                switching.push(output.clone());
+            }
+        }
+        if best.as_ref().is_none_or(|(_, s)| switching.len() < s.len()) {
+            best = Some((levels, switching));
+        }
+    }
+    best.ok_or_else(|| format!("{} has no input levels to hold", cell.spec.name))
+}
+
+fn every_state(names: &[String]) -> Vec<State> {
+    (0..(1u64 << names.len()))
+        .map(|count| {
+            names
+                .iter()
+                .enumerate()
+                .map(|(bit, name)| (name.clone(), (count >> (names.len() - 1 - bit)) & 1 == 1))
+                .collect()
+        })
+        .collect()
+}
+
+/// A stage of the deck with the side levels that it is tied to
+#[derive(Debug, Clone, PartialEq)]
+pub struct DeckStage {
+    pub stage: Stage,
+    pub side: State,
+}
+
+/// A cell on a path net that is not the path's next stage
+#[derive(Debug, Clone, PartialEq)]
+pub struct Fanout {
+    pub instance: String,
+    pub cell: String,
+    /// its pins on path nets, with the index of the net
+    pub connected: Vec<(String, usize)>,
+    pub held: State,
+    /// outputs that no level of the held pins keeps still
+    pub switching: Vec<String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct PathDeck {
+    pub circuit: Circuit,
+    pub stages: Vec<DeckStage>,
+    pub fanouts: Vec<Fanout>,
+    /// path nets from the input, with the edge of each
+    pub edges: Vec<Edge>,
+    pub setting: Setting,
+    /// pF on each path net that the deck loads it with, against OpenSTA's
+    pub loads: Vec<(f64, f64)>,
+}
+
+pub struct Templates {
+    pub circuit: Template,
+    pub run: Template,
+    pub crossing: Template,
+}
+
+/// Load on a net besides its driver, from the pins' capacitance and the constraints'
+/// output load, for an edge or, where the net is off the path, the mean of both
+fn net_load(linked: &Linked, cells: &Cells, net: &str, edge: Option<Edge>, boundary: &Boundary) -> Result<f64, String> {
+    let members = linked.net(net).ok_or_else(|| format!("net {net} was not listed"))?;
+    let outputs = members
+        .ports
+        .iter()
+        .filter(|p| linked.outputs.get(*p) == Some(&true))
+        .count();
+    let mut load = boundary.output_load_pf * outputs as f64;
+    for (instance, pin) in &members.pins {
+        let cell = cell_of(linked, cells, instance)?;
+        if cell.is_input(pin) {
+            load += cell.capacitance(pin, edge)?;
+        }
+    }
+    Ok(load)
+}
+
+fn cell_of<'a>(linked: &Linked, cells: &'a Cells, instance: &str) -> Result<&'a Cell, String> {
+    let name = linked
+        .cells
+        .get(instance)
+        .ok_or_else(|| format!("instance {instance} was not listed"))?;
+    cells
+        .get(name)
+        .ok_or_else(|| format!("{instance} is a {name}, which the library lacks"))
+}
+
+/// Node names of one instance's ports, in `.subckt` order
+fn instance_line(name: &str, cell: &Cell, nodes: &BTreeMap<String, String>) -> Result<String, String> {
+    let mut words = vec![format!("x{name}")];
+    for port in &cell.ports {
+        let node = if SUPPLY_PORTS.contains(&port.as_str()) {
+            port.clone()
+        } else {
+            nodes
+                .get(port)
+                .cloned()
+                .ok_or_else(|| format!("{} port {port} has no node", cell.spec.name))?
+        };
+        words.push(node);
+    }
+    words.push(cell.spec.name.clone());
+    Ok(words.join(" "))
+}
+
+fn rail(level: bool) -> String {
+    if level { "VPWR" } else { "VGND" }.to_string()
+}
+
+fn capacitor(node: &str, load_pf: f64) -> Option<String> {
+    (load_pf > 0.0).then(|| format!("c{node} {node} 0 {}", number(load_pf * 1e-12)))
+}
+
+/// The deck of one kept path. `retimed` is the same path timed with the other arcs into
+/// its stages disabled.
+#[allow(clippy::too_many_arguments)]
+pub fn build(
+    name: &str,
+    design: &str,
+    path: &PathReport,
+    retimed: &PathReport,
+    linked: &Linked,
+    cells: &Cells,
+    header: &Header,
+    boundary: &Boundary,
+    operating: &Operating,
+    templates: &Templates,
+    folder: &std::path::Path,
+) -> Result<PathDeck, String> {
+    let stages = path.stages()?;
+    let (first, last) = match (path.points.first(), path.points.last()) {
+        (Some(first), Some(last)) if first.port == Some(Port::Input) && last.port == Some(Port::Output) => {
+            (first, last)
+        }
+        _ => return Err("the path does not run from an input port to an output port".to_string()),
+    };
+    let vdd = operating.vdd;
+
+    // one threshold a node
+    for edge in [Edge::Rise, Edge::Fall] {
+        if header.input_threshold(edge) != header.output_threshold(edge) {
+            return Err(format!(
+                "the library's {} input and output thresholds differ, and a path node has one crossing",
+                edge.name()
+            ));
+        }
+    }
+
+    // path nets, from the input port
+    let mut nets = vec![
+        linked
+            .net_of(&first.pin)
+            .ok_or_else(|| format!("port {} is on no net", first.pin))?
+            .to_string(),
+    ];
+    let mut edges = vec![first.edge];
+    for (k, stage) in stages.iter().enumerate() {
+        let input = format!("{}/{}", stage.instance, stage.input);
+        if linked.net_of(&input) != Some(nets[k].as_str()) {
+            return Err(format!("{input} is not on the path net {}", nets[k]));
+        }
+        let output = format!("{}/{}", stage.instance, stage.output);
+        nets.push(
+            linked
+                .net_of(&output)
+                .ok_or_else(|| format!("{output} is on no net"))?
+                .to_string(),
+        );
+        edges.push(stage.output_edge);
+    }
+    if linked.net_of(&last.pin) != nets.last().map(String::as_str) {
+        return Err(format!("the endpoint {} is not on the last path net", last.pin));
+    }
+    let index_of: BTreeMap<&str, usize> = nets.iter().enumerate().map(|(k, n)| (n.as_str(), k)).collect();
+    if index_of.len() != nets.len() {
+        return Err("the path passes one net twice".to_string());
+    }
+
+    // loads of the path nets against OpenSTA's Cap column
+    let mut loads = Vec::new();
+    let caps = std::iter::once(first.cap_pf).chain(stages.iter().map(|s| Some(s.load_pf)));
+    for ((net, edge), cap) in nets.iter().zip(&edges).zip(caps) {
+        let ours = net_load(linked, cells, net, Some(*edge), boundary)?;
+        let theirs = cap.ok_or_else(|| format!("OpenSTA printed no load on net {net}"))?;
+        if (ours - theirs).abs() > LOAD_TOLERANCE_PF {
+            return Err(format!(
+                "net {net} carries {ours:.6} pF of pins and ports, where OpenSTA gives {theirs:.6} pF"
+            ));
+        }
+        loads.push((ours, theirs));
+    }
+
+    // stages tied to their sidecar states
+    let mut stage_lines = Vec::new();
+    let mut deck_stages = Vec::new();
+    let mut other_loads = Vec::new();
+    let mut includes = BTreeSet::new();
+    for (k, stage) in stages.iter().enumerate() {
+        let cell = cells
+            .get(&stage.cell)
+            .ok_or_else(|| format!("{} is a {}, which the library lacks", stage.instance, stage.cell))?;
+        let side = side_state(cell, stage)?;
+        let mut nodes: BTreeMap<String, String> = side.iter().map(|(pin, level)| (pin.clone(), rail(*level))).collect();
+        nodes.insert(stage.input.clone(), format!("p{k}"));
+        nodes.insert(stage.output.clone(), format!("p{}", k + 1));
+        for (output, _) in &cell.functions {
+            if *output != stage.output {
+                let node = format!("s{}_{}", k + 1, output.to_lowercase());
+                let net = linked.net_of(&format!("{}/{output}", stage.instance));
+                let load = match net {
+                    Some(net) => net_load(linked, cells, net, None, boundary)?,
+                    None => 0.0,
+                };
+                other_loads.extend(capacitor(&node, load));
+                nodes.insert(output.clone(), node);
+            }
+        }
+        stage_lines.push(format!(
+            "* {} {} {} {} to {} {}",
+            stage.instance,
+            short(&stage.cell),
+            stage.input,
+            stage.input_edge.name(),
+            stage.output,
+            stage.output_edge.name()
+        ));
+        stage_lines.push(instance_line(&format!("s{}", k + 1), cell, &nodes)?);
+        includes.insert(cell.netlist.clone());
+        deck_stages.push(DeckStage {
+            stage: stage.clone(),
+            side,
+        });
+    }
+
+    // every other cell pin on a path net, one fanout an instance
+    let mut connected: BTreeMap<&str, Vec<(String, usize)>> = BTreeMap::new();
+    for (k, net) in nets.iter().enumerate() {
+        let members = linked.net(net).ok_or_else(|| format!("net {net} was not listed"))?;
+        for (instance, pin) in &members.pins {
+            let cell = cell_of(linked, cells, instance)?;
+            let next = stages
+                .get(k)
+                .is_some_and(|s| s.instance == *instance && s.input == *pin);
+            if cell.is_input(pin) && !next {
+                connected.entry(instance.as_str()).or_default().push((pin.clone(), k));
+            }
+        }
+    }
+    let mut fanout_lines = Vec::new();
+    let mut fanouts = Vec::new();
+    for (index, (instance, pins)) in connected.into_iter().enumerate() {
+        let cell = cell_of(linked, cells, instance)?;
+        let names: BTreeSet<String> = pins.iter().map(|(p, _)| p.clone()).collect();
+        let (held, switching) = hold(cell, &names)?;
+        let mut nodes: BTreeMap<String, String> = held.iter().map(|(pin, level)| (pin.clone(), rail(*level))).collect();
+        for (pin, k) in &pins {
+            nodes.insert(pin.clone(), format!("p{k}"));
+        }
+        for (output, _) in &cell.functions {
+            let node = format!("f{}_{}", index + 1, output.to_lowercase());
+            let net = linked.net_of(&format!("{instance}/{output}"));
+            let load = match net {
+                Some(net) => net_load(linked, cells, net, None, boundary)?,
+                None => 0.0,
+            };
+            other_loads.extend(capacitor(&node, load));
+            nodes.insert(output.clone(), node);
+        }
+        let state = if switching.is_empty() {
+            "held still".to_string()
+        } else {
+            format!("{} switching", switching.join(" and "))
+        };
+        fanout_lines.push(format!("* {instance} {}, {state}", short(&cell.spec.name)));
+        fanout_lines.push(instance_line(&format!("f{}", index + 1), cell, &nodes)?);
+        includes.insert(cell.netlist.clone());
+        fanouts.push(Fanout {
+            instance: instance.to_string(),
+            cell: cell.spec.name.clone(),
+            connected: pins,
+            held,
+            switching,
+        });
+    }
+
+    // endpoint load and the input ramp
+    let mut load_lines = vec![format!(
+        "cendpoint p{} 0 {}",
+        stages.len(),
+        number(boundary.output_load_pf * 1e-12)
+    )];
+    load_lines.extend(other_loads);
+    let ramp = ramp(header, first.edge, boundary.input_slew_ns);
+    let (from, to) = match first.edge {
+        Edge::Rise => (0.0, vdd),
+        Edge::Fall => (vdd, 0.0),
+    };
+
+    // step from the fastest edge, stop well past the longer arrival
+    let mut fastest = ramp;
+    for report in [path, retimed] {
+        for stage in report.stages()? {
+            fastest = fastest
+                .min(stage.slew_ns * 1e-9 * header.slew_derate_from_library / header.slew_span(stage.output_edge));
+        }
+    }
+    let arrival = path.arrival_ns.max(retimed.arrival_ns) * 1e-9;
+    let setting = Setting {
+        step: STEP_FRACTION * fastest,
+        stop: START_S + ramp + STOP_ARRIVALS * arrival + STOP_PAD_S,
+    };
+
+    // circuit
+    let mut fields = BTreeMap::new();
+    fields.insert("path", name.to_string());
+    fields.insert("design", design.to_string());
+    fields.insert("point", operating.point.clone());
+    fields.insert("models", operating.models.display().to_string());
+    fields.insert("process", operating.process.clone());
+    fields.insert(
+        "includes",
+        includes
+            .iter()
+            .map(|p| format!(".include \"{}\"", p.display()))
+            .collect::<Vec<_>>()
+            .join("\n"),
+    );
+    fields.insert("temp", format!("{}", operating.temp));
+    fields.insert("vdd", number(vdd));
+    fields.insert("ramp_points", ramp_points(from, to, ramp));
+    fields.insert("stages", stage_lines.join("\n"));
+    fields.insert("fanouts", fanout_lines.join("\n"));
+    fields.insert("loads", load_lines.join("\n"));
+    let text = templates.circuit.fill(&fields).map_err(|e| e.to_string())?;
+    Ok(PathDeck {
+        circuit: Circuit {
+            path: folder.join(format!("{name}.sp")),
+            text,
+            includes: includes.into_iter().collect(),
+        },
+        stages: deck_stages,
+        fanouts,
+        edges,
+        setting,
+        loads,
+    })
+}
+
+// OpenSTA prints loads to six decimals of a pF
+pub const LOAD_TOLERANCE_PF: f64 = 2e-6;
+
+// Stop past the arrival, where every path net must have settled
+pub const STOP_ARRIVALS: f64 = 1.5;
+pub const STOP_PAD_S: f64 = 1e-9;
+
+/// Numbers that the run prints after its end time, four a path net
+pub const PER_NODE: usize = 4;
+
+/// The transient of one deck, with the crossings of every path net
+pub fn run(
+    deck: &PathDeck,
+    tag: &str,
+    setting: &Setting,
+    header: &Header,
+    vdd: f64,
+    templates: &Templates,
+) -> Result<Run, String> {
+    let mut crossings = Vec::new();
+    let mut values = Vec::new();
+    for (k, edge) in deck.edges.iter().enumerate() {
+        let node = format!("p{k}");
+        let (first, last) = header.slew_levels(*edge);
+        let mut fields = BTreeMap::new();
+        fields.insert("node", node.clone());
+        fields.insert("middle", number(vdd * header.output_threshold(*edge) / 100.0));
+        fields.insert("first_level", number(vdd * first / 100.0));
+        fields.insert("last_level", number(vdd * last / 100.0));
+        fields.insert("edge", edge.name().to_string());
+        crossings.push(templates.crossing.fill(&fields).map_err(|e| e.to_string())?);
+        values.push(format!("$&middle_{node} $&first_{node} $&last_{node} $&settled_{node}"));
+    }
+    let mut fields = BTreeMap::new();
+    fields.insert("tag", tag.to_string());
+    transient_fields(&mut fields, setting);
+    fields.insert("crossings", crossings.join(""));
+    fields.insert("values", values.join(" "));
+    let text = templates.run.fill(&fields).map_err(|e| e.to_string())?;
+    Ok(Run {
+        tag: tag.to_string(),
+        text,
+        outcomes: vec![(tag.to_string(), 1 + PER_NODE * deck.edges.len())],
+        cost: setting.points() * (deck.stages.len() + deck.fanouts.len()) as f64,
+    })
+}
+
+fn short(cell: &str) -> &str {
+    cell.split_once("__").map_or(cell, |(_, s)| s)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::super::report::PathPoint;
+    use super::*;
+    use crate::config::Config;
+    use crate::liberty::{parser, reader};
+    use std::path::Path;
+
+    /// A cell as the committed tt_025C_1v80 files give it
+    fn cell(name: &str) -> Cell {
+        let config = Config::load(Path::new("config")).unwrap();
+        let spec = config.cell(name).unwrap().clone();
+        let stem = format!("liberty/tt_025C_1v80/sky130_fd_sc_hd__{name}");
+        let group = parser::read_file(Path::new(&format!("{stem}.lib"))).unwrap();
+        let model = reader::cells_from_library(&group).unwrap().remove(0);
+        let sidecar: serde_json::Value =
+            serde_json::from_str(&std::fs::read_to_string(format!("{stem}.json")).unwrap()).unwrap();
+        let tables: Vec<SideTable> = serde_json::from_value(sidecar["tables"].clone()).unwrap();
+        super::super::cell(spec, &model, tables, Path::new("tests/cases")).unwrap()
+    }
+
+    fn stage(cell: &str, input: &str, input_edge: Edge, output: &str, output_edge: Edge) -> Stage {
+        Stage {
+            instance: "_1_".into(),
+            cell: format!("sky130_fd_sc_hd__{cell}"),
+            input: input.into(),
+            input_edge,
+            output: output.into(),
+            output_edge,
+            delay_ns: 0.1,
+            slew_ns: 0.05,
+            load_pf: 0.002,
+        }
+    }
+
+    fn state(levels: &[(&str, bool)]) -> State {
+        levels.iter().map(|(p, v)| (p.to_string(), *v)).collect()
+    }
+
+    #[test]
+    fn each_stage_takes_the_delay_state_of_its_arc_sense_and_edge() {
+        use Edge::{Fall, Rise};
+
+        // a unate arc
+        let a21oi = cell("a21oi_1");
+        let side = side_state(&a21oi, &stage("a21oi_1", "A1", Fall, "Y", Rise)).unwrap();
+        assert_eq!(side, state(&[("A2", true), ("B1", false)]));
+
+        // both senses of mux2_2's S
+        let mux = cell("mux2_2");
+        let positive = side_state(&mux, &stage("mux2_2", "S", Rise, "X", Rise)).unwrap();
+        assert_eq!(positive, state(&[("A0", false), ("A1", true)]));
+        let negative = side_state(&mux, &stage("mux2_2", "S", Rise, "X", Fall)).unwrap();
+        assert_eq!(negative, state(&[("A0", true), ("A1", false)]));
+
+        // an fa_1 arc
+        let adder = cell("fa_1");
+        let carry = side_state(&adder, &stage("fa_1", "CIN", Rise, "COUT", Rise)).unwrap();
+        assert_eq!(carry, state(&[("A", false), ("B", true)]));
+        let sum = side_state(&adder, &stage("fa_1", "A", Fall, "SUM", Rise)).unwrap();
+        assert_eq!(sum, state(&[("B", false), ("CIN", true)]));
+
+        // no sense of a unate arc against its function
+        assert!(side_state(&a21oi, &stage("a21oi_1", "A1", Rise, "Y", Rise)).is_err());
+    }
+
+    #[test]
+    fn a_sidecar_without_the_table_or_with_other_states_fails() {
+        use Edge::{Fall, Rise};
+        let arc = stage("mux2_2", "S", Rise, "X", Fall);
+
+        // no table
+        let mut missing = cell("mux2_2");
+        missing.tables.clear();
+        assert!(side_state(&missing, &arc).unwrap_err().contains("no table"));
+
+        // another state list, and a delay state outside it
+        let mut other = cell("mux2_2");
+        for table in other.tables.iter_mut().filter(|t| t.related_pin == "S") {
+            table.states = vec![StateEntry {
+                state: state(&[("A0", false), ("A1", true)]),
+            }];
+        }
+        assert!(side_state(&other, &arc).unwrap_err().contains("names the states"));
+        let mut outside = cell("mux2_2");
+        for table in outside.tables.iter_mut().filter(|t| t.related_pin == "S") {
+            table.state = state(&[("A0", true), ("A1", true)]);
+        }
+        assert!(side_state(&outside, &arc).unwrap_err().contains("not among its states"));
+    }
+
+    #[test]
+    fn a_fanout_is_held_still_where_some_level_can_and_switches_otherwise() {
+        let names = |pins: &[&str]| pins.iter().map(|p| p.to_string()).collect::<BTreeSet<String>>();
+
+        // B low holds a nand2_1 high
+        let (held, switching) = hold(&cell("nand2_1"), &names(&["A"])).unwrap();
+        assert_eq!(held, state(&[("B", false)]));
+        assert!(switching.is_empty());
+
+        // no level holds an inverter, a nand2_1 with both inputs on the path, or SUM
+        assert_eq!(hold(&cell("inv_1"), &names(&["A"])).unwrap().1, ["Y"]);
+        assert_eq!(hold(&cell("nand2_1"), &names(&["A", "B"])).unwrap().1, ["Y"]);
+        let (held, switching) = hold(&cell("fa_1"), &names(&["A"])).unwrap();
+        assert_eq!(switching, ["SUM"]);
+        assert_eq!(held["B"], held["CIN"], "COUT is held by equal B and CIN");
+    }
+
+    fn point(pin: &str, cell: Option<&str>, port: Option<Port>, edge: Edge, cap: Option<f64>, time: f64) -> PathPoint {
+        PathPoint {
+            pin: pin.into(),
+            cell: cell.map(|c| format!("sky130_fd_sc_hd__{c}")),
+            port,
+            edge,
+            cap_pf: cap,
+            slew_ns: 0.05,
+            delay_ns: 0.0,
+            time_ns: time,
+        }
+    }
+
+    #[test]
+    fn a_fanout_that_no_state_holds_switches_in_the_deck_with_its_own_load() {
+        use Edge::{Fall, Rise};
+        let cells: Cells = ["inv_1", "nand2_1"]
+            .iter()
+            .map(|c| (format!("sky130_fd_sc_hd__{c}"), cell(c)))
+            .collect();
+        let inverter_a = cells["sky130_fd_sc_hd__inv_1"].capacitance["A"];
+        let nand_a = cells["sky130_fd_sc_hd__nand2_1"].capacitance["A"];
+        let nand_b = cells["sky130_fd_sc_hd__nand2_1"].capacitance["B"];
+
+        // a -> _1_ inv_1 -> n1 -> _2_ inv_1 -> y, with n1 also on _3_ inv_1 and _4_ nand2_1,
+        // and _3_ driving _5_ nand2_1 B
+        let linked = Linked::parse(
+            "UXTC_INSTANCE _1_ sky130_fd_sc_hd__inv_1\nUXTC_INSTANCE _2_ sky130_fd_sc_hd__inv_1\n\
+             UXTC_INSTANCE _3_ sky130_fd_sc_hd__inv_1\nUXTC_INSTANCE _4_ sky130_fd_sc_hd__nand2_1\n\
+             UXTC_INSTANCE _5_ sky130_fd_sc_hd__nand2_1\n\
+             UXTC_PORT a input\nUXTC_PORT y output\n\
+             UXTC_NET a pin=_1_/A port=a\nUXTC_NET n1 pin=_2_/A pin=_3_/A pin=_4_/A pin=_1_/Y\n\
+             UXTC_NET n3 pin=_5_/B pin=_3_/Y\nUXTC_NET y pin=_2_/Y port=y\n",
+        )
+        .unwrap();
+        let boundary = Boundary {
+            input_slew_ns: 0.1,
+            output_load_pf: 0.01,
+        };
+        let n1 = 2.0 * inverter_a.1 + nand_a.1;
+        let path = PathReport {
+            startpoint: "a".into(),
+            endpoint: "y".into(),
+            group: "vclk".into(),
+            points: vec![
+                point("a", None, Some(Port::Input), Rise, Some(inverter_a.0), 0.0),
+                point("_1_/A", Some("inv_1"), None, Rise, None, 0.0),
+                point("_1_/Y", Some("inv_1"), None, Fall, Some(n1), 0.05),
+                point("_2_/A", Some("inv_1"), None, Fall, None, 0.05),
+                point("_2_/Y", Some("inv_1"), None, Rise, Some(0.01), 0.12),
+                point("y", None, Some(Port::Output), Rise, None, 0.12),
+            ],
+            arrival_ns: 0.12,
+            required_ns: 100.0,
+            slack_ns: 99.88,
+        };
+        let templates = Templates {
+            circuit: Template::load(Path::new("decks"), "path.sp").unwrap(),
+            run: Template::load(Path::new("decks"), "path_run.sp").unwrap(),
+            crossing: Template::load(Path::new("decks"), "path_crossing.sp").unwrap(),
+        };
+        let operating = Operating {
+            point: "tt_025C_1v80".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 25.0,
+            models: PathBuf::from("models.lib"),
+        };
+        let header = Header::sky130_hd();
+        let built = |path: &PathReport| {
+            build(
+                "t",
+                "t",
+                path,
+                path,
+                &linked,
+                &cells,
+                &header,
+                &boundary,
+                &operating,
+                &templates,
+                Path::new("."),
+            )
+        };
+        let deck = built(&path).unwrap();
+
+        // the inverter switches, the nand2_1 is held by B low
+        assert_eq!(deck.fanouts.len(), 2);
+        assert_eq!(deck.fanouts[0].instance, "_3_");
+        assert_eq!(deck.fanouts[0].switching, ["Y"]);
+        assert_eq!(deck.fanouts[1].instance, "_4_");
+        assert!(deck.fanouts[1].switching.is_empty());
+        let text = &deck.circuit.text;
+        assert!(
+            text.contains("* _3_ inv_1, Y switching\nxf1 p1 VGND VNB VPB VPWR f1_y sky130_fd_sc_hd__inv_1"),
+            "{text}"
+        );
+        assert!(
+            text.contains("xf2 p1 VGND VGND VNB VPB VPWR f2_y sky130_fd_sc_hd__nand2_1"),
+            "{text}"
+        );
+
+        // the inverter's output carries its own fanout, a nand2_1 B
+        let load = number(0.5 * (nand_b.0 + nand_b.1) * 1e-12);
+        assert!(text.contains(&format!("cf1_y f1_y 0 {load}")), "{text}");
+        assert!(text.contains("cendpoint p2 0 1.000000e-14"), "{text}");
+
+        // a load that OpenSTA did not see fails
+        let mut other = path.clone();
+        other.points[2].cap_pf = Some(n1 + 1e-5);
+        assert!(built(&other).unwrap_err().contains("OpenSTA gives"));
+
+        // the run measures every path net
+        let run = run(&deck, "t", &deck.setting, &header, 1.8, &templates).unwrap();
+        assert_eq!(run.outcomes, [("t".to_string(), 1 + 3 * PER_NODE)]);
+        assert!(
+            run.text.contains("meas tran middle_p2 when v(p2)=9.000000e-1 rise=1"),
+            "{}",
+            run.text
+        );
+    }
+}

@@ -1,0 +1,179 @@
+mod common;
+
+use common::second_simulation;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use uxtempcorrelate::committed;
+use uxtempcorrelate::config::Config;
+use uxtempcorrelate::paths::{self, Folders, Outcome, report};
+
+const POINT: &str = "tt_025C_1v80";
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// The configuration at tt_025C_1v80 alone, and its library merged from the committed
+/// per-cell files into a scratch folder
+fn merged(scratch: &str) -> (Config, PathBuf) {
+    let mut config = Config::load(&root().join("config")).unwrap();
+    config.points.retain(|p| p.name == POINT);
+    let folder = root().join("target/tmp").join(scratch);
+    let _ = std::fs::remove_dir_all(&folder);
+    let files: Vec<PathBuf> = config
+        .cells
+        .iter()
+        .map(|c| root().join("liberty").join(POINT).join(format!("{}.lib", c.name)))
+        .collect();
+    let point = config.point(POINT, false).unwrap();
+    committed::merge(&config, point, &folder.join("lib").join(format!("{POINT}.lib")), &files).unwrap();
+    (config, folder)
+}
+
+fn sta(script: &Path, environment: &[(&str, &Path)]) -> String {
+    let output = Command::new("sta")
+        .args(["-no_splash", "-exit"])
+        .arg(script)
+        .envs(environment.iter().map(|(k, v)| (*k, v.as_os_str())))
+        .output()
+        .expect("sta runs");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(output.stderr.is_empty(), "{}", String::from_utf8_lossy(&output.stderr));
+    String::from_utf8_lossy(&output.stdout).into_owned()
+}
+
+#[test]
+fn the_retiming_removes_the_slew_that_opensta_merges_from_other_arcs() {
+    let (config, folder) = merged("paths_two_stage");
+    let library = folder.join("lib").join(format!("{POINT}.lib"));
+    let netlist = root().join("tests/cases/paths/o2bb2ai_1_two_stage.v");
+    let (cells, _) = paths::cells(&config, &library, &root().join("tests/cases")).unwrap();
+
+    // A1_N rising through Y rising, as OpenSTA times it
+    let ordinary_tcl = folder.join("ordinary.tcl");
+    let ordinary_report = folder.join("ordinary.rpt");
+    std::fs::write(
+        &ordinary_tcl,
+        format!(
+            "report_checks -rise_from [get_ports a1_n] -rise_through [get_pins first/Y] -fields {{slew cap input_pins}} -digits 6 > {{{}}}\n",
+            ordinary_report.display()
+        ),
+    )
+    .unwrap();
+    let top = PathBuf::from("two_stage");
+    let run = |retime: &Path| {
+        sta(
+            &root().join("scripts/sta_retime.tcl"),
+            &[
+                ("UXTC_LIBERTY", &library),
+                ("UXTC_NETLIST", &netlist),
+                ("UXTC_TOP", &top),
+                ("UXTC_RETIME", retime),
+            ],
+        )
+    };
+    run(&ordinary_tcl);
+    let ordinary = report::parse(&std::fs::read_to_string(&ordinary_report).unwrap()).unwrap();
+
+    // the same path with the B arcs and A2_N disabled
+    let retimed_report = folder.join("retimed.rpt");
+    let retime_tcl = folder.join("retime.tcl");
+    std::fs::write(
+        &retime_tcl,
+        paths::retime_script(&ordinary, &cells, std::slice::from_ref(&retimed_report)).unwrap(),
+    )
+    .unwrap();
+    run(&retime_tcl);
+    let retimed = report::parse(&std::fs::read_to_string(&retimed_report).unwrap()).unwrap();
+    assert!(paths::same_path(&ordinary[0], &retimed[0]));
+
+    // a faster edge at Y and a shorter inverter delay after it
+    let first = |r: &report::PathReport| r.stages().unwrap()[0].clone();
+    let second = |r: &report::PathReport| r.stages().unwrap()[1].clone();
+    let (slow, fast) = (first(&ordinary[0]), first(&retimed[0]));
+    assert_eq!(slow.delay_ns, fast.delay_ns, "the arc's own delay does not move");
+    assert!(
+        fast.slew_ns < 0.8 * slow.slew_ns,
+        "{} against {} ns",
+        fast.slew_ns,
+        slow.slew_ns
+    );
+    assert!(second(&retimed[0]).delay_ns < second(&ordinary[0]).delay_ns);
+}
+
+#[test]
+fn a_comparator_path_matches_a_deck_written_by_hand() {
+    let (config, folder) = merged("paths_comparator");
+
+    // the comparator alone, with its committed mapping at tt_025C_1v80
+    let designs = folder.join("designs");
+    std::fs::create_dir_all(&designs).unwrap();
+    std::fs::copy(
+        root().join("tests/cases/designs/comparator.v"),
+        designs.join("comparator.v"),
+    )
+    .unwrap();
+    let mapped = folder.join("build/designs/comparator");
+    std::fs::create_dir_all(&mapped).unwrap();
+    std::fs::copy(
+        root().join("tests/cases/paths/comparator_tt_025C_1v80.v"),
+        mapped.join(format!("{POINT}.v")),
+    )
+    .unwrap();
+    let folders = Folders {
+        libraries: folder.join("lib"),
+        designs,
+        scripts: root().join("scripts"),
+        decks: root().join("decks"),
+        netlists: root().join("tests/cases"),
+        build: folder.join("build"),
+    };
+    let outcomes = paths::run_all(&config, &folders, 2).unwrap();
+    let Outcome::Timed(timed) = &outcomes[0].2 else {
+        panic!("the comparator was not timed");
+    };
+    assert!(paths::misses(&outcomes).is_empty(), "{:?}", paths::misses(&outcomes));
+    let path = &timed[0];
+    assert_eq!((path.startpoint.as_str(), path.endpoint.as_str()), ("a[3]", "eq"));
+
+    // the hand deck's delay within 1%
+    let hand = second_simulation("comparator_path.sp", "path_delay", 1)[0] * 1e9;
+    let share = (path.ngspice_ns - hand).abs() / hand;
+    assert!(
+        share < 0.01,
+        "the harness gives {} ns and the hand deck {hand} ns",
+        path.ngspice_ns
+    );
+}
+
+#[test]
+fn a_timed_path_row_on_the_pending_list_fails_the_run() {
+    let folder = root().join("target/tmp/paths_pending");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    for row in ["uxtc-plan:paths", "uxtc-paths:comparator/tt_025C_1v80"] {
+        let pending = folder.join("pending");
+        std::fs::write(&pending, format!("{row}    not yet\n")).unwrap();
+        let output = Command::new(env!("CARGO_BIN_EXE_uxtc"))
+            .current_dir(root())
+            .args(["paths", "--pending"])
+            .arg(&pending)
+            .args(["--output"])
+            .arg(folder.join("paths.md"))
+            .output()
+            .unwrap();
+        assert!(!output.status.success());
+        let error = String::from_utf8_lossy(&output.stderr);
+        assert!(error.contains("accuracy gate") && error.contains(row), "{error}");
+        assert!(!folder.join("paths.md").exists());
+    }
+}
+
+#[test]
+fn a_library_without_its_sidecar_fails() {
+    let (config, folder) = merged("paths_sidecar");
+    let library = folder.join("lib").join(format!("{POINT}.lib"));
+    std::fs::remove_file(library.with_extension("json")).unwrap();
+    let error = paths::cells(&config, &library, &root().join("tests/cases")).unwrap_err();
+    assert!(error.to_string().contains(".json"), "{error}");
+}
