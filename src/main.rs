@@ -733,7 +733,10 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
             .filter(|subcommand| subcommand.get_arguments().any(|a| a.get_short() == Some('j')))
             .map(|subcommand| subcommand.get_name().to_string())
             .collect();
-        assert_eq!(with_jobs, ["characterize", "step-check", "supply-sweep", "designs", "paths"]);
+        assert_eq!(
+            with_jobs,
+            ["characterize", "step-check", "supply-sweep", "designs", "paths"]
+        );
 
         for subcommand in &with_jobs {
             let base: &[&str] = match subcommand.as_str() {
