@@ -136,14 +136,31 @@ fn a_comparator_path_matches_a_deck_written_by_hand() {
     let path = &timed[0];
     assert_eq!((path.startpoint.as_str(), path.endpoint.as_str()), ("a[3]", "eq"));
 
-    // the hand deck's delay within 1%
-    let hand = second_simulation("comparator_path.sp", "path_delay", 1)[0] * 1e9;
+    // the hand deck's delay within 0.5%
+    let printed = second_simulation("comparator_path.sp", "path_delay", 9);
+    let hand = printed[0] * 1e9;
     let share = (path.ngspice_ns - hand).abs() / hand;
     assert!(
-        share < 0.01,
+        share < 0.005,
         "the harness gives {} ns and the hand deck {hand} ns",
         path.ngspice_ns
     );
+
+    // and each stage's within 1% or 1 ps, from the crossing times that it prints after it
+    let crossings = &printed[1..];
+    let mut previous = crossings[7] - hand * 1e-9;
+    assert_eq!(path.stages.len(), crossings.len());
+    for (stage, &crossing) in path.stages.iter().zip(crossings) {
+        let delay = (crossing - previous) * 1e9;
+        previous = crossing;
+        let off = (stage.ngspice_ns - delay).abs();
+        assert!(
+            off < 0.01 * delay || off < 1e-3,
+            "{}: the harness gives {} ns and the hand deck {delay} ns",
+            stage.instance,
+            stage.ngspice_ns
+        );
+    }
 }
 
 #[test]

@@ -24,6 +24,9 @@ use std::path::{Path, PathBuf};
 pub const REPORTED: usize = 20;
 pub const KEPT: usize = 2;
 
+// The deck's input transition against OpenSTA's
+pub const INPUT_SLEW_SHARE: f64 = 0.01;
+
 // The gate
 pub const RETIMED_SHARE: f64 = 0.10;
 pub const ORDINARY_SHARE: f64 = 0.10;
@@ -485,6 +488,7 @@ fn prepare(config: &Config, design: &Design, point: &Point, folders: &Folders, b
 }
 
 /// Crossings of every path net that one run printed, s
+#[derive(Debug)]
 struct Crossings {
     middle: Vec<f64>,
     /// rail to rail, from the slew levels
@@ -497,6 +501,7 @@ fn crossings(
     setting: &Setting,
     header: &Header,
     vdd: f64,
+    input_slew_ns: f64,
 ) -> std::result::Result<Crossings, String> {
     let (&end_time, nodes) = values.split_first().ok_or("the run printed nothing")?;
     if let Some(message) = stopped_early(end_time, setting) {
@@ -523,6 +528,14 @@ fn crossings(
     }
     if middle.len() != deck.edges.len() {
         return Err("too few crossings".to_string());
+    }
+
+    // the ramp that OpenSTA's input transition gives
+    let slew = edges[0] * header.slew_span(deck.edges[0]) / header.slew_derate_from_library * 1e9;
+    if (slew - input_slew_ns).abs() > INPUT_SLEW_SHARE * input_slew_ns {
+        return Err(format!(
+            "the input switches with a {slew:.6} ns transition, where OpenSTA is given {input_slew_ns} ns"
+        ));
     }
     Ok(Crossings { middle, edges })
 }
@@ -605,8 +618,15 @@ pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec
         let outcomes = simulator.run_each(&runs, "paths")?;
         for (&k, (_, values)) in open.iter().zip(outcomes) {
             let p = decks[k];
-            let found = crossings(&values, &p.deck, &settings[k], &headers[&p.point], vdd_of(&p.point))
-                .map_err(|m| Error::Other(format!("{} at {}, path {}: {m}", p.design, p.point, p.rank)))?;
+            let found = crossings(
+                &values,
+                &p.deck,
+                &settings[k],
+                &headers[&p.point],
+                vdd_of(&p.point),
+                boundary.input_slew_ns,
+            )
+            .map_err(|m| Error::Other(format!("{} at {}, path {}: {m}", p.design, p.point, p.rank)))?;
             let shortest = found.edges.iter().copied().fold(f64::INFINITY, f64::min);
             if step_too_coarse(settings[k].step, shortest) {
                 if round == 1 {
@@ -910,10 +930,14 @@ mod tests {
         assert!(passes(1.0, 1.0, 1.0999));
         assert!(!passes(1.0, 1.0, 1.1001));
 
-        // the ordinary arrival at most 10% below ngspice, never above it
+        // the ordinary arrival at most 10% below ngspice, and any pessimism
         assert!(passes(1.0, 0.9001, 1.0));
         assert!(!passes(1.0, 0.8999, 1.0));
         assert!(passes(1.0, 1.5, 1.0));
+
+        // a share of the retimed arrival, not of ngspice's delay
+        assert!(!passes(0.905, 0.905, 1.0));
+        assert!(passes(0.9091, 0.9091, 1.0));
     }
 
     #[test]
@@ -957,6 +981,72 @@ mod tests {
             listed[0]
         );
         assert!(listed[1].contains("no kept path"));
+    }
+
+    fn two_nets() -> PathDeck {
+        PathDeck {
+            circuit: crate::spice::Circuit {
+                path: PathBuf::from("t.sp"),
+                text: String::new(),
+                includes: Vec::new(),
+            },
+            stages: Vec::new(),
+            fanouts: Vec::new(),
+            edges: vec![Edge::Rise, Edge::Fall],
+            setting: Setting {
+                step: 1e-12,
+                stop: 2e-9,
+            },
+            loads: Vec::new(),
+        }
+    }
+
+    /// A 0.1 ns input from 20 to 80%, and p1 falling to `settled`
+    fn printed(end: f64, input_slew: f64, settled: f64) -> Vec<f64> {
+        vec![
+            end,
+            93e-12,
+            10e-12,
+            10e-12 + input_slew,
+            1.8,
+            150e-12,
+            140e-12,
+            160e-12,
+            settled,
+        ]
+    }
+
+    #[test]
+    fn a_deck_must_reach_its_stop_settle_and_switch_its_input_as_opensta_does() {
+        let deck = two_nets();
+        let header = Header::sky130_hd();
+        let read = |values: &[f64]| crossings(values, &deck, &deck.setting, &header, 1.8, 0.1);
+        let found = read(&printed(2e-9, 100e-12, 0.0)).unwrap();
+        assert_eq!(found.middle, [93e-12, 150e-12]);
+        assert!((found.edges[1] - 20e-12 / 0.6).abs() < 1e-18);
+
+        // settled within 2% of the supply either side of the rail
+        assert!(read(&printed(2e-9, 100e-12, 0.0359)).is_ok());
+        assert!(
+            read(&printed(2e-9, 100e-12, 0.0361))
+                .unwrap_err()
+                .contains("short of its fall rail")
+        );
+        assert!(read(&printed(2e-9, 100e-12, -0.0361)).is_err());
+
+        // the input transition within 1%
+        assert!(read(&printed(2e-9, 100.9e-12, 0.0)).is_ok());
+        assert!(
+            read(&printed(2e-9, 101.1e-12, 0.0))
+                .unwrap_err()
+                .contains("input switches")
+        );
+        assert!(read(&printed(2e-9, 98.9e-12, 0.0)).is_err());
+
+        // stopped early, or too few values
+        assert!(read(&printed(1.9e-9, 100e-12, 0.0)).unwrap_err().contains("stopped"));
+        assert!(read(&printed(2e-9, 100e-12, 0.0)[..6]).is_err());
+        assert!(read(&[]).is_err());
     }
 
     #[test]

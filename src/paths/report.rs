@@ -178,10 +178,17 @@ fn labelled_point<'a>(label: &'static str) -> impl Parser<&'a str, Output = (Str
         .map(|(name, _, kind, _)| (name.to_string(), kind.to_string()))
 }
 
+/// A figure as `-digits 6` prints it. Fewer digits could flip a verdict near a limit, so a
+/// report printed at OpenSTA's default of two fails.
 fn number(input: &str) -> Parsed<'_, f64> {
     verify(
         map_res(
-            recognize((opt(char('-')), digit1, opt((char('.'), digit1)))),
+            recognize((
+                opt(char('-')),
+                digit1,
+                char('.'),
+                verify(digit1, |digits: &str| digits.len() == 6),
+            )),
             str::parse::<f64>,
         ),
         |value: &f64| value.is_finite(),
@@ -645,6 +652,9 @@ mod tests {
             ("0.435473", "fast", adder),
             ("0.435473", "inf", adder),
             ("0.435473", &format!("1{}", "0".repeat(400)), adder),
+            // two digits, as OpenSTA prints without -digits, and seven
+            ("0.435473", "0.44", adder),
+            ("0.435473", "0.4354730", adder),
             (
                 "pessimism\n",
                 "pessimism\n   library setup time\n",

@@ -77,7 +77,6 @@ meas tran cross_79 when v(n38)=0.9 rise=1
 meas tran cross_81 when v(n39)=0.9 fall=1
 meas tran cross_82 when v(eq)=0.9 rise=1
 
-echo "stages $&cross_44 $&cross_63 $&cross_64 $&cross_70 $&cross_78 $&cross_79 $&cross_81 $&cross_82"
-echo "path_delay $&delay"
+echo "path_delay $&delay $&cross_44 $&cross_63 $&cross_64 $&cross_70 $&cross_78 $&cross_79 $&cross_81 $&cross_82"
 .endc
 .end
