@@ -55,7 +55,8 @@ or of a run that no commit and command name, is left out of the rows.
      - medium
      - Each kept path is timed again with ``set_disable_timing`` on the other
        arcs, and the ordinary arrival may not be more than 10% below ngspice.
-     - not built yet (timed paths)
+     - ``the_retiming_removes_the_slew_that_opensta_merges_from_other_arcs``,
+       and ``make paths`` in CI at every mapped point
    * - R5
      - The inversion table took an arc's sign from one grid point.
      - high
@@ -640,8 +641,11 @@ plan's second review and stand first, each with what covers it now.
    * - R24
      - A fanout on a timed path that no state holds still.
      - medium
-     - Not built yet. It belongs to the timed paths.
-     - the pending row ``uxtc-plan:paths``
+     - Such a fanout switches in the deck, with the pin capacitance of its own
+       fanout on its output, and the path report counts it.
+     - ``a_fanout_that_no_state_holds_switches_in_the_deck_with_its_own_load``,
+       and the adder's paths, which carry a switching inverter and fa_1 at
+       five points
    * - R25
      - Zero activity does not quiet a constant net.
      - medium
@@ -714,3 +718,88 @@ plan's second review and stand first, each with what covers it now.
      - The adder's mapping is also proved equal to a behavioural reference
        that instantiates no cell.
      - ``the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function``
+
+Review of the timed paths
+-------------------------
+
+These cases come from a review of the timed-paths issue and the plan's section
+on timed paths, with R4, R22 and R24. The reviewer read no code and probed
+with OpenSTA and ngspice on the comparator at tt_025C_1v80. Its probes are not
+kept, so their figures are left out here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A fanout held still presents less capacitance than the library's pin
+       capacitance, which is measured with the output switching, so the deck
+       is faster than OpenSTA on paths with held fanouts and part of the 10%
+       is used up.
+     - high
+     - Not adopted. The reviewer proposed a trim capacitor on every held
+       fanout up to the library's pin capacitance. That would make the deck
+       follow the library's load model instead of the extracted cells, which
+       is what the gate holds the library to. The deck's load from the
+       library's pin capacitances must equal OpenSTA's Cap column on every
+       path net, and the results name the comparator's error.
+     - the load check in ``a_fanout_that_no_state_holds_switches_in_the_deck_with_its_own_load``
+   * - G2
+     - ``set_disable_timing`` works on pin pairs and cannot remove the other
+       sense of mux2_2's S or fa_1's SUM arcs, so a retimed report that names
+       no edges may return the other sense.
+     - medium
+     - The retiming names the rise or fall of every pin on the path, and a
+       retimed report with other pins or marks fails. The slew of the other
+       sense stays merged at those stages, which the method states.
+     - ``the_retiming_disables_every_other_arc_into_each_stage``,
+       ``a_retimed_report_must_hold_the_same_pins_and_edges``
+   * - G3
+     - A second deck written with lumped loads could not be held tightly to
+       the harness.
+     - medium
+     - The hand deck has the same fanout cells, held by its own reading, and
+       must agree within 0.5% on the path and 1% or 1 ps on each stage.
+     - ``a_comparator_path_matches_a_deck_written_by_hand``
+   * - G4
+     - With one path an endpoint, a design whose worst path to every endpoint
+       is short keeps none of its longer paths.
+     - medium
+     - Not adopted. We keep the issue's one path an endpoint. A mapped design
+       without a kept path fails the run, so the case cannot pass unseen.
+     - ``the_longest_paths_of_six_stages_or_more_are_kept``,
+       ``a_path_off_the_gate_is_listed_with_its_figures``
+   * - G5
+     - Without ``-digits 6`` OpenSTA prints two decimals, which the parser
+       would take.
+     - medium
+     - Both reports ask for six digits, and the parser reads only numbers
+       with six decimals.
+     - ``refuses_unreadable_lines``
+   * - G6
+     - A ramp of 0.1 ns from rail to rail is not OpenSTA's 0.1 ns transition
+       between 20 and 80%.
+     - low
+     - The ramp comes from the library's slew thresholds and derate, and a
+       deck whose measured input transition is more than 1% off fails.
+     - ``a_deck_must_reach_its_stop_settle_and_switch_its_input_as_opensta_does``
+   * - G7
+     - The table is the largest over the side states, and the deck ties only
+       the state that set most delays, so the retiming cannot make OpenSTA
+       simulate the deck's condition exactly.
+     - low
+     - The method says no more than that. The report gives both tools' delays
+       stage by stage for the worst path of each point.
+     - ``reports/paths.md``
+   * - G8
+     - Whether the error is a share of the arrival or of ngspice's delay
+       changes the verdict near 10%.
+     - low
+     - The retimed error is a share of the retimed arrival, and the ordinary
+       error a share of ngspice's delay, bounded below only.
+     - ``the_gate_holds_ngspice_within_a_tenth_of_the_retimed_arrival_either_way``

@@ -475,6 +475,56 @@ Yosys keeps its reading of a library for ABC in a cache keyed by the path and
 the file's time, and a library written again at the same path was mapped with
 the old cells. ``scripts/map.tcl`` therefore turns that cache off.
 
+Timed paths
+-----------
+
+``uxtc paths`` shows that OpenSTA's path timing on our libraries follows
+transistor-level paths. For every design and point where the design is
+mapped, ``scripts/sta_paths.tcl`` has OpenSTA report the longest path to each
+of up to 20 endpoints, in the text format of ``report_checks`` with the slew,
+cap and input pin fields, since the JSON format has no rise and fall marks.
+The same run lists every instance, port and net that OpenSTA linked. A nom
+parser reads the report, and a line that it cannot read fails the run, as does
+a report cut short or one whose times do not add up. We keep the two longest
+paths of six stages or more, and a mapped design without one fails.
+
+OpenSTA keeps one slew per pin, the worst over all arcs into it, while a deck
+switches only the path's own input. ``scripts/sta_retime.tcl`` therefore times
+each kept path again with ``set_disable_timing`` on every other arc into each
+of its stages, naming the rise or fall of every pin on the path, and the
+retimed report must hold exactly those pins and marks. At a non-unate stage,
+mux2_2's S or fa_1's SUM, the other sense of the same pin pair cannot be
+disabled apart, so its slew stays merged into the retimed one.
+
+Each kept path becomes one deck from ``decks/path.sp``, ``path_run.sp`` and
+``path_crossing.sp``, with the characteriser's circuit options, node shunt,
+``.temp``, supplies and transient options. Every stage is an instance of its
+cell's extracted netlist. Its side inputs are tied to the rails in the state
+that the sidecar names for the delay of that arc, sense and edge, and the
+sidecar's state list for the table must be the one that the cell's function
+sensitises. Every other cell pin on a path net, the input's and the endpoint's
+included, gets an instance of its cell. Its other inputs are tied to the levels
+that hold the most of its outputs still whatever the path does, and where no
+levels can (an inverter, two of its inputs on the path, or fa_1's SUM) the
+output switches. Each such output, and each other output of a stage, carries
+the mean pin capacitance of its own net's loads and 10 fF for an output port.
+The load on every path net must equal the Cap column of OpenSTA's report to
+2e-6 pF. The input is the ramp that ``set_input_transition`` gives OpenSTA, and
+the endpoint carries the ``set_load`` of ``scripts/sta_constraints.tcl``. Wires
+are ideal in both tools.
+
+The step is 1.5% of the fastest rail-to-rail edge in either report, and a deck
+whose measured edges ask for a finer step runs once more at that step. The
+deck stops 1.5 arrivals and 1 ns after the ramp, and every path net must then
+lie within 2% of its rail. The path delay runs from the input's 50% crossing to
+the endpoint's, and each stage's delay between the crossings of its nets. The
+decks run one a worker in the characteriser's pool and share its cache.
+
+The gate holds ngspice's delay within 10% of the retimed arrival, either way,
+and the ordinary arrival may not lie more than 10% below ngspice. A miss fails
+``uxtc paths`` and so CI, and a pending row for the timed paths fails it too.
+Our goal is 5%.
+
 Parts still to come
 -------------------
 

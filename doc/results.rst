@@ -344,6 +344,45 @@ SDF was read back. The test
 shows what the conditions prevent, on one mux2_2 whose SDF is read back with
 and without them.
 
+Timed paths
+-----------
+
+``uxtc paths -j 6`` at 3ab5b90 wrote ``reports/paths.md`` from the merged
+libraries and mapped netlists of ``make designs`` at that commit. It kept the
+two longest paths of each of the 17 mapped variants, 34 decks in all, and
+every path passed the gate. The decks had been simulated by the same command
+at 20da7d6, whose decks and runs are the same text, and this run took all 34
+from the cache. That first run took 240 s of wall time on six workers and
+1,131 s of user CPU time, OpenSTA included. The plan's budget of 4 minutes on
+two cores holds for about 18 decks, and ours come to about 10 minutes there.
+
+============  =====  ======  ==================  ==================  ======================
+design        paths  stages  retimed error       ordinary error      switching fanouts
+============  =====  ======  ==================  ==================  ======================
+comparator    12     8 or 9  +1.54 to +7.15%     +2.55 to +8.64%     2 of 4 on one path
+mux_tree      12     21, 22  +0.27 to +2.11%     +0.90 to +2.50%     1 of 32 at tt_n40C_1v20
+ripple_adder  10     12, 15  +0.98 to +3.49%     +1.05 to +3.71%     2 of 18 or 19
+============  =====  ======  ==================  ==================  ======================
+
+The retimed error is OpenSTA's retimed arrival less ngspice's delay, as a share
+of the arrival, and the ordinary error is the ordinary arrival less ngspice's
+delay, as a share of ngspice's. OpenSTA is pessimistic on every path. The
+comparator misses our 5% goal on six paths, both paths at tt_n40C_1v80 and
+tt_n40C_1v20 and path 1 at tt_025C_1v80 and tt_025C_1v20, with +7.15% the
+largest. Its stage table at tt_n40C_1v80 shows OpenSTA's retimed delay 5 to 14%
+above ngspice's at seven of eight stages. Four of its eight nets carry a
+fanout that the deck holds still. The review of this part (Design review, G1)
+found that a held input presents less capacitance than the library's pin
+capacitance, which is measured with the output switching. We have not measured
+how much of the comparator's error that explains. The fanouts that switch are
+inverters and the SUM outputs of fa_1.
+
+The hand deck of the comparator's longest path at tt_025C_1v80
+(``tests/cases/second_simulation/comparator_path.sp``) gave 0.81888 ns in
+``a_comparator_path_matches_a_deck_written_by_hand``, against 0.81890 ns from
+the harness. The test holds the two within 0.5% and each stage within 1% or
+1 ps.
+
 Faults
 ------
 

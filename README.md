@@ -11,7 +11,9 @@ digests of the inputs that made it. The per-cell files are committed in `liberty
 `build/lib/POINT.lib`, and sign-off simulates the cells again and judges every table of
 the merged libraries. `uxtc designs` maps three small designs with Yosys and ABC to every
 merged library, proves each mapping equal to its RTL, and times it in OpenSTA, whose SDF
-must read back with the same arrivals.
+must read back with the same arrivals. `uxtc paths` takes the longest paths of each
+mapped design from OpenSTA, simulates each as one ngspice deck of the extracted cells,
+and holds the two within 10% per path and point.
 
 We run ngspice in pipe mode (`ngspice -p`), one process for each worker and cell point,
 where the specification names batch mode. Every batch run would load the combined models
@@ -23,8 +25,9 @@ standard input.
 All eight cells of the specification are characterised at the three 1.80 V points and
 the three 1.20 V points, except fa_1 at tt_n40C_1v20, where its leakage with every input
 high does not converge at gmin 1e-18. That cell point, the adder that needs fa_1 there,
-and the power, timed paths and reports that come later stand on the pending list in
-`signoff/pending`.
+and the power, the temperature study and the reports that come later stand on the
+pending list in `signoff/pending`. The timed paths are an accuracy gate, so no row of
+theirs may stand there.
 
 We chose 1.20 V as the low supply from a sweep of nand3_4 and inv_1 over seven supplies
 and three temperatures, which `uxtc supply-sweep` runs with the characteriser's own decks.
@@ -46,12 +49,12 @@ when it is unset. `uxtc` takes `ngspice` from `PATH`.
 | ngspice | 45 | `make`, `make liberty`, `make test` |
 | sky130A kit in `$PDK_ROOT` | | every target, for the combined models, the layouts, the LEF, and the tt_025C_1v80 library's header and index values |
 | Magic | 8.3.629 | `make extract` and the extraction check of `make test` |
-| OpenSTA (`sta`) | 3.1.0 | `make designs`, and the fa_1 energy and design checks of `make test` |
+| OpenSTA (`sta`) | 3.1.0 | `make designs`, `make paths`, and the fa_1 energy, design and path checks of `make test` |
 | Yosys (`yosys`) | 0.69 | `make designs`, and the design checks of `make test` |
 | signoff | 1.6c | `signoff run signoff/uxtc.toml` |
 
-`make` needs cargo, ngspice and the kit. `make test` adds Magic, OpenSTA and Yosys, and
-`make designs` needs OpenSTA and Yosys. Sign-off
+`make` needs cargo, ngspice and the kit. `make test` adds Magic, OpenSTA and Yosys,
+`make designs` needs OpenSTA and Yosys, and `make paths` needs OpenSTA and ngspice. Sign-off
 judges the merged libraries with `signoff run signoff/uxtc.toml`. Only a run whose last
 line is SIGNOFF PASS signs them off, and SIGNOFF OPEN means that everything that failed
 stands on the pending list.
@@ -157,9 +160,11 @@ plants in a copy.
 | `uxtc check-inputs FILES` | fails naming each per-cell file whose inputs digest differs from this tree's, whose text is not the one that its sidecar names, or that was made with another ngspice or other device models than this machine's |
 | `uxtc supply-sweep [-j N]` | simulates the arc from A to Y of nand3_4 and inv_1 at seven supplies and three temperatures and writes `reports/supply.md` |
 | `uxtc designs [-j N]` | maps every design in `tests/cases/designs/` with every merged library, proves it equal to its RTL, times it, writes its SDF and reads it back, and writes `reports/designs.md` |
+| `uxtc paths [-j N]` | times the two longest paths of six stages or more of every mapped design in OpenSTA, as they are and with the other arcs into their stages disabled, simulates each as one ngspice deck, writes `reports/paths.md` and `build/paths/paths.json`, and fails when a path misses the 10% gate or a row of the timed paths stands on the pending list |
 | `uxtc step-check --point P --cell C [-j N]` | runs the grid's corners at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
 | `make check-inputs` | runs `uxtc check-inputs` on every committed file that the merges take |
 | `make designs` | runs `uxtc designs` on the merged libraries, with its report in `build/designs/` |
+| `make paths` | runs `uxtc paths` on the netlists that `make designs` mapped, with its report in `build/paths/` |
 | `make extract` | extracts all eight cells from the kit's layouts into `tests/cases/` |
 | `scripts/speed.sh CORES FILE` | times the six 1.80 V cell points of a21oi_1 and nand3_4 one after another, for a comparison of two commits |
 
@@ -178,7 +183,7 @@ thread.
 
 | tests | hold |
 |---|---|
-| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, and the design step's netlist scan, OpenSTA reader, read-back rule and pending rows |
+| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, the design step's netlist scan, OpenSTA reader, read-back rule and pending rows, and the path step's report parser, side states, held and switching fanouts, retiming script, path choice and gate |
 | `tests/second_simulation.rs` | our delays, energies, capacitances, leakage and sidecar records of a21oi_1, mux2_2 and fa_1 at tt_025C_1v80 against decks of its own that share only the netlist and the models |
 | `tests/opensta_energy.rs` | OpenSTA's internal energy of fa_1 on the committed library against ngspice, with CIN toggling under A and B high as a listed miss |
 | `tests/merge.rs` | that the merge and `uxtc check-inputs` fail with the path on a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar, or one made with another ngspice or other models, that the merged header names each cell's origin, and that every committed file matches the tree |
@@ -188,11 +193,12 @@ thread.
 | `tests/ngspice_path.rs` | that the simulator runs the `ngspice` on `PATH` |
 | `tests/supply_sweep.rs` | the sweep's delays of inv_1 at tt_025C_1v20 against a deck of its own |
 | `tests/designs.rs` | the designs mapped, proved and read back at tt_025C_1v80, a proof that fails on two swapped inputs and on a missing library, the adder's reference proof on a miswired carry and a wrong SUM function, a garbled SDF, a driver past its max_capacitance, libraries without fa_1 and without nand2_1, and OpenSTA's two senses of mux2_2's S arc against a deck of its own |
+| `tests/paths.rs` | the comparator's longest path at tt_025C_1v80 against a deck written by hand from its report, the retiming on an o2bb2ai_1 whose B arcs widen the slew at Y, a library without its sidecar, and the refusal of a timed-path row on the pending list |
 
 `.ci/run` installs make, rsync, patch and python3 where they are missing, and fails when
 cargo, git, ngspice, magic, sta, yosys or signoff is. It then builds and runs `make
-check-inputs`, `make test`, `make libraries`, `make designs` and `signoff run
-signoff/uxtc.toml`, and prints the pending list and the time of each stage at the end, on
+check-inputs`, `make test`, `make libraries`, `make designs`, `make paths` and `signoff
+run signoff/uxtc.toml`, and prints the pending list and the time of each stage at the end, on
 failure too.
 
 ## Layout
@@ -205,16 +211,17 @@ failure too.
 | `src/committed.rs` | the merge and the checks of committed per-cell files |
 | `src/supply.rs` | the supply sweep and its report |
 | `src/designs.rs` | the designs' mapping, proof, timing and SDF read-back, and their report |
+| `src/paths/` | OpenSTA's path reports and netlist, the retiming, the path decks, the gate and the path report |
 | `src/config.rs`, `src/kit.rs` | the project's configuration and the kit's header, index values and areas |
 | `src/model.rs`, `src/function.rs` | the cell model and the Boolean functions of the cells |
 | `src/digest.rs`, `build.rs` | the library digests |
 | `src/main.rs` | the `uxtc` command |
 | `decks/` | SPICE deck templates |
 | `config/` | kit, points and cells |
-| `scripts/` | Magic extraction and its check, the speed comparison, the Yosys mapping and proof, OpenSTA's timing, SDF and energy checks |
+| `scripts/` | Magic extraction and its check, the speed comparison, the Yosys mapping and proof, OpenSTA's timing, SDF, energy and path scripts |
 | `tests/cases/` | extracted netlists, probe decks and other inputs that we write |
 | `tests/faults/` | fault patches that sign-off plants in a copy |
 | `liberty/` | committed per-cell Liberty files and sidecars, generated |
-| `reports/` | the supply sweep and the designs, generated |
+| `reports/` | the supply sweep, the designs and the timed paths, generated |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | the Characterisation method, the Design review and Results |
