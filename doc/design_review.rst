@@ -763,9 +763,9 @@ kept, so their figures are left out here.
      - A second deck written with lumped loads could not be held tightly to
        the harness.
      - medium
-     - The hand deck has the same fanout cells, held by its own reading, and
+     - The second deck has the same fanout cells, held by its own reading, and
        must agree within 0.5% on the path and 1% or 1 ps on each stage.
-     - ``a_comparator_path_matches_a_deck_written_by_hand``
+     - ``a_comparator_path_matches_a_second_deck_of_its_own``
    * - G4
      - With one path an endpoint, a design whose worst path to every endpoint
        is short keeps none of its longer paths.

@@ -377,9 +377,11 @@ capacitance, which is measured with the output switching. We have not measured
 how much of the comparator's error that explains. The fanouts that switch are
 inverters and the SUM outputs of fa_1.
 
-The hand deck of the comparator's longest path at tt_025C_1v80
-(``tests/cases/second_simulation/comparator_path.sp``) gave 0.81888 ns in
-``a_comparator_path_matches_a_deck_written_by_hand``, against 0.81890 ns from
+The second deck of the comparator's longest path at tt_025C_1v80
+(``tests/cases/second_simulation/comparator_path.sp``) was written from the
+path report, OpenSTA's net listing and the sidecar, without the harness's deck
+templates or code. It gave 0.81888 ns in
+``a_comparator_path_matches_a_second_deck_of_its_own``, against 0.81890 ns from
 the harness. The test holds the two within 0.5% and each stage within 1% or
 1 ps.
 

@@ -102,7 +102,7 @@ fn the_retiming_removes_the_slew_that_opensta_merges_from_other_arcs() {
 }
 
 #[test]
-fn a_comparator_path_matches_a_deck_written_by_hand() {
+fn a_comparator_path_matches_a_second_deck_of_its_own() {
     let (config, folder) = merged("paths_comparator");
 
     // the comparator alone, with its committed mapping at tt_025C_1v80
@@ -136,19 +136,19 @@ fn a_comparator_path_matches_a_deck_written_by_hand() {
     let path = &timed[0];
     assert_eq!((path.startpoint.as_str(), path.endpoint.as_str()), ("a[3]", "eq"));
 
-    // the hand deck's delay within 0.5%
+    // the second deck's delay within 0.5%
     let printed = second_simulation("comparator_path.sp", "path_delay", 9);
-    let hand = printed[0] * 1e9;
-    let share = (path.ngspice_ns - hand).abs() / hand;
+    let second = printed[0] * 1e9;
+    let share = (path.ngspice_ns - second).abs() / second;
     assert!(
         share < 0.005,
-        "the harness gives {} ns and the hand deck {hand} ns",
+        "the harness gives {} ns and the second deck {second} ns",
         path.ngspice_ns
     );
 
     // and each stage's within 1% or 1 ps, from the crossing times that it prints after it
     let crossings = &printed[1..];
-    let mut previous = crossings[7] - hand * 1e-9;
+    let mut previous = crossings[7] - second * 1e-9;
     assert_eq!(path.stages.len(), crossings.len());
     for (stage, &crossing) in path.stages.iter().zip(crossings) {
         let delay = (crossing - previous) * 1e9;
@@ -156,7 +156,7 @@ fn a_comparator_path_matches_a_deck_written_by_hand() {
         let off = (stage.ngspice_ns - delay).abs();
         assert!(
             off < 0.01 * delay || off < 1e-3,
-            "{}: the harness gives {} ns and the hand deck {delay} ns",
+            "{}: the harness gives {} ns and the second deck {delay} ns",
             stage.instance,
             stage.ngspice_ns
         );

@@ -587,7 +587,14 @@ pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec
             headers.insert(p.point.clone(), header_of(&p.point)?);
         }
     }
-    let vdd_of = |point: &str| config.points.iter().find(|p| p.name == point).map_or(0.0, |p| p.vdd);
+    let vdd_of = |point: &str| {
+        config
+            .points
+            .iter()
+            .find(|p| p.name == point)
+            .map(|p| p.vdd)
+            .expect("every deck's point comes from the configuration")
+    };
     let mut settings: Vec<Setting> = decks.iter().map(|p| p.deck.setting).collect();
     let mut measured: Vec<Option<Crossings>> = decks.iter().map(|_| None).collect();
     for round in 0..2 {

@@ -193,7 +193,7 @@ thread.
 | `tests/ngspice_path.rs` | that the simulator runs the `ngspice` on `PATH` |
 | `tests/supply_sweep.rs` | the sweep's delays of inv_1 at tt_025C_1v20 against a deck of its own |
 | `tests/designs.rs` | the designs mapped, proved and read back at tt_025C_1v80, a proof that fails on two swapped inputs and on a missing library, the adder's reference proof on a miswired carry and a wrong SUM function, a garbled SDF, a driver past its max_capacitance, libraries without fa_1 and without nand2_1, and OpenSTA's two senses of mux2_2's S arc against a deck of its own |
-| `tests/paths.rs` | the comparator's longest path at tt_025C_1v80 against a deck written by hand from its report, the retiming on an o2bb2ai_1 whose B arcs widen the slew at Y, a library without its sidecar, and the refusal of a timed-path row on the pending list |
+| `tests/paths.rs` | the comparator's longest path at tt_025C_1v80 against a second deck of its own, written from its report, the retiming on an o2bb2ai_1 whose B arcs widen the slew at Y, a library without its sidecar, and the refusal of a timed-path row on the pending list |
 
 `.ci/run` installs make, rsync, patch and python3 where they are missing, and fails when
 cargo, git, ngspice, magic, sta, yosys or signoff is. It then builds and runs `make
