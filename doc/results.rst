@@ -347,7 +347,7 @@ and without them.
 Timed paths
 -----------
 
-``uxtc paths -j 6`` at 3ab5b90 wrote ``reports/paths.md`` from the merged
+``uxtc paths -j 6`` at 3a29b96 wrote ``reports/paths.md`` from the merged
 libraries and mapped netlists of ``make designs`` at that commit. It kept the
 two longest paths of each of the 17 mapped variants, 34 decks in all, and
 every path passed the gate. The decks had been simulated by the same command
