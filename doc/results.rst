@@ -138,29 +138,34 @@ digest of each sidecar changed, and these are the committed sidecars.
 CI on two cores
 ---------------
 
-``.ci/run`` ran on a clean clone of d070e6b with an empty HOME and an empty
+``.ci/run`` ran on a clean clone of 4dcbe47 with an empty HOME and an empty
 cache, restricted to two cores by ``taskset -c 0,1``. Its last line was
-SIGNOFF OPEN, with only the row of fa_1 at tt_n40C_1v20 failing, and it took
-877 s. The stages are those of that commit's ``.ci/run``. A second clean clone
-ran at the same time on the other six cores and ended the same way in 591 s.
+SIGNOFF OPEN, with only the row of fa_1 at tt_n40C_1v20 failing, and its
+stages took 1,393 s in all. The stages are those of that commit's
+``.ci/run``.
 
 ===========================================================================  =====
 stage                                                                        time
 ===========================================================================  =====
 install                                                                      0 s
 cargo build                                                                  54 s
-make test (unit tests, second simulation, extraction check, 12 step checks)  544 s
-characterise the sample at tt_n40C_1v20, two cell points one at a time       80 s
+make test (unit tests, second simulation, extraction check, 12 step checks)  553 s
+characterise the sample at tt_n40C_1v20, two cell points one at a time       71 s
 designs, 17 variants mapped, proved, timed and read back                     3 s
-signoff run, with its three faults                                           197 s
+paths, 34 decks on two workers                                               509 s
+signoff run, with its three faults                                           203 s
 ===========================================================================  =====
+
+Every path figure that the paths stage printed equals that of
+``reports/paths.md``. A clone of d070e6b took 877 s before the paths stage
+existed.
 
 ``make test`` characterises the sample's two cell points at tt_025C_1v80 for
 the second simulation, so the characterise stage ran only those at
-tt_n40C_1v20. a21oi_1 took 31.0 s and mux2_2 47.5 s there on two workers, both
-96% busy. The rebuilt check found the four fresh per-cell files and their
+tt_n40C_1v20. a21oi_1 took 29.6 s and mux2_2 40.0 s there on two workers, 95
+and 97% busy. The rebuilt check found the four fresh per-cell files and their
 sidecars equal to the committed ones, and the fault check caught all three
-faults in 146 s.
+faults in 155 s.
 
 Accuracy against sign-off
 -------------------------
