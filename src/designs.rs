@@ -567,7 +567,7 @@ pub fn check_pending(outcomes: &[(String, String, Outcome)], pending: &str) -> s
     }
 }
 
-fn short(cell: &str) -> &str {
+pub fn short(cell: &str) -> &str {
     cell.strip_prefix(CELL_PREFIX).unwrap_or(cell)
 }
 

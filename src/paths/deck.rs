@@ -2,6 +2,7 @@ use super::netlist::Linked;
 use super::report::{PathReport, Port, Stage};
 use crate::characterize::{START_S, STEP_FRACTION, Setting, ramp, ramp_points, transient_fields};
 use crate::config::CellSpec;
+use crate::designs::short;
 use crate::function::{self, Expr};
 use crate::model::{Edge, Header, Sense, State};
 use crate::spice::deck::number;
@@ -569,10 +570,6 @@ pub fn run(
         outcomes: vec![(tag.to_string(), 1 + PER_NODE * deck.edges.len())],
         cost: setting.points() * (deck.stages.len() + deck.fanouts.len()) as f64,
     })
-}
-
-fn short(cell: &str) -> &str {
-    cell.split_once("__").map_or(cell, |(_, s)| s)
 }
 
 #[cfg(test)]

@@ -4,7 +4,7 @@ pub mod report;
 
 use crate::characterize::{SETTLED_FRACTION, STEP_FRACTION, Setting, step_too_coarse, stopped_early, subckt_ports};
 use crate::config::{CellSpec, Config};
-use crate::designs::{self, Design, MINIMUM_STAGES, library_cells, run_tool};
+use crate::designs::{self, Design, MINIMUM_STAGES, library_cells, run_tool, short};
 use crate::error::{Error, Result, read_text, write_text};
 use crate::function;
 use crate::kit;
@@ -271,13 +271,6 @@ fn tcl_name(name: &str) -> String {
     format!("{{{name}}}")
 }
 
-fn edge_word(edge: Edge) -> &'static str {
-    match edge {
-        Edge::Rise => "rise",
-        Edge::Fall => "fall",
-    }
-}
-
 /// The Tcl that times each kept path again with every other arc into its stages disabled.
 /// Each report goes to its own file.
 pub fn retime_script(paths: &[PathReport], cells: &Cells, reports: &[PathBuf]) -> std::result::Result<String, String> {
@@ -312,7 +305,7 @@ pub fn retime_script(paths: &[PathReport], cells: &Cells, reports: &[PathBuf]) -
             } else {
                 "through"
             };
-            words.push(format!("-{}_{place} {object}", edge_word(point.edge)));
+            words.push(format!("-{}_{place} {object}", point.edge.name()));
         }
         words.push("-fields {slew cap input_pins} -digits 6".to_string());
         words.push(format!("> {}", tcl_name(&report.display().to_string())));
@@ -320,9 +313,9 @@ pub fn retime_script(paths: &[PathReport], cells: &Cells, reports: &[PathBuf]) -
         text.push_str(&format!(
             "# {} {} to {} {}\n",
             path.startpoint,
-            edge_word(path.points[0].edge),
+            path.points[0].edge.name(),
             path.endpoint,
-            edge_word(path.points[path.points.len() - 1].edge)
+            path.points[path.points.len() - 1].edge.name()
         ));
         for arc in &disabled {
             text.push_str(&format!("set_disable_timing {arc}\n"));
@@ -350,6 +343,8 @@ pub fn same_path(kept: &PathReport, retimed: &PathReport) -> bool {
 struct Prepared {
     design: String,
     point: String,
+    header: Header,
+    vdd: f64,
     rank: usize,
     kept: PathReport,
     retimed: PathReport,
@@ -478,6 +473,8 @@ fn prepare(config: &Config, design: &Design, point: &Point, folders: &Folders, b
         prepared.push(Prepared {
             design: design.name.clone(),
             point: point.name.clone(),
+            header: header.clone(),
+            vdd: point.vdd,
             rank: k + 1,
             kept: path,
             retimed,
@@ -563,10 +560,6 @@ pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec
     })?;
 
     // ngspice, one deck a worker, with one rerun at a finer step
-    let header_of = |point: &str| -> Result<Header> {
-        let library = folders.libraries.join(format!("{point}.lib"));
-        kit::header(&parser::read_file(&library)?).map_err(|message| Error::Parse { path: library, message })
-    };
     let simulator = Simulator::new(
         &folders.build.join("paths").join("run"),
         &folders.build.join("cache"),
@@ -581,20 +574,6 @@ pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec
             Prepare::Withheld(_) => Vec::new(),
         })
         .collect();
-    let mut headers = BTreeMap::new();
-    for p in &decks {
-        if !headers.contains_key(&p.point) {
-            headers.insert(p.point.clone(), header_of(&p.point)?);
-        }
-    }
-    let vdd_of = |point: &str| {
-        config
-            .points
-            .iter()
-            .find(|p| p.name == point)
-            .map(|p| p.vdd)
-            .expect("every deck's point comes from the configuration")
-    };
     let mut settings: Vec<Setting> = decks.iter().map(|p| p.deck.setting).collect();
     let mut measured: Vec<Option<Crossings>> = decks.iter().map(|_| None).collect();
     for round in 0..2 {
@@ -611,29 +590,14 @@ pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec
                     .file_stem()
                     .map_or(String::new(), |s| s.to_string_lossy().into_owned())
             );
-            let run = deck::run(
-                &p.deck,
-                &tag,
-                &settings[k],
-                &headers[&p.point],
-                vdd_of(&p.point),
-                &templates,
-            )
-            .map_err(Error::Other)?;
+            let run = deck::run(&p.deck, &tag, &settings[k], &p.header, p.vdd, &templates).map_err(Error::Other)?;
             runs.push((p.deck.circuit.clone(), run));
         }
         let outcomes = simulator.run_each(&runs, "paths")?;
         for (&k, (_, values)) in open.iter().zip(outcomes) {
             let p = decks[k];
-            let found = crossings(
-                &values,
-                &p.deck,
-                &settings[k],
-                &headers[&p.point],
-                vdd_of(&p.point),
-                boundary.input_slew_ns,
-            )
-            .map_err(|m| Error::Other(format!("{} at {}, path {}: {m}", p.design, p.point, p.rank)))?;
+            let found = crossings(&values, &p.deck, &settings[k], &p.header, p.vdd, boundary.input_slew_ns)
+                .map_err(|m| Error::Other(format!("{} at {}, path {}: {m}", p.design, p.point, p.rank)))?;
             let shortest = found.edges.iter().copied().fold(f64::INFINITY, f64::min);
             if step_too_coarse(settings[k].step, shortest) {
                 if round == 1 {
@@ -720,10 +684,6 @@ pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec
     Ok(outcomes)
 }
 
-fn short(cell: &str) -> &str {
-    cell.strip_prefix(designs::CELL_PREFIX).unwrap_or(cell)
-}
-
 /// Paths that miss the gate, each with its figures
 pub fn misses(outcomes: &[(String, String, Outcome)]) -> Vec<String> {
     let mut misses = Vec::new();
@@ -760,13 +720,6 @@ pub fn pending_rows(pending: &str) -> Vec<String> {
         .filter(|key| key.starts_with("uxtc-paths") || *key == "uxtc-plan:paths" || key.starts_with("uxtc-plan:paths:"))
         .map(String::from)
         .collect()
-}
-
-fn edge_mark(edge: Edge) -> &'static str {
-    match edge {
-        Edge::Rise => "rise",
-        Edge::Fall => "fall",
-    }
 }
 
 /// The report, which names the run that made it
@@ -811,9 +764,9 @@ pub fn report(
                         "| {design} | {point} | {} | {} {} | {} {} | {} | {:.4} | {:.4} | {:.4} | {:+.2}% | {:+.2}% | {} of {} |\n",
                         t.rank,
                         t.startpoint,
-                        edge_mark(t.start_edge),
+                        t.start_edge.name(),
                         t.endpoint,
-                        edge_mark(t.end_edge),
+                        t.end_edge.name(),
                         t.stages.len(),
                         t.ordinary_ns,
                         t.retimed_ns,
@@ -858,9 +811,9 @@ pub fn report(
             w.point,
             w.rank,
             w.startpoint,
-            edge_mark(w.start_edge),
+            w.start_edge.name(),
             w.endpoint,
-            edge_mark(w.end_edge),
+            w.end_edge.name(),
             100.0 * w.retimed_error(),
             if w.switching.is_empty() {
                 "none".to_string()
@@ -877,9 +830,9 @@ pub fn report(
                 s.instance,
                 short(&s.cell),
                 s.input,
-                edge_mark(s.input_edge),
+                s.input_edge.name(),
                 s.output,
-                edge_mark(s.output_edge),
+                s.output_edge.name(),
                 s.ordinary_ns,
                 s.retimed_ns,
                 s.ngspice_ns
