@@ -281,7 +281,7 @@ fn others(inputs: &[String], related: &str) -> Vec<String> {
 }
 
 /// In binary count order, the first name as the most significant bit
-fn every_state(names: &[String]) -> Vec<State> {
+pub fn every_state(names: &[String]) -> Vec<State> {
     (0..(1u64 << names.len()))
         .map(|count| {
             names

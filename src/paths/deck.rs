@@ -165,12 +165,12 @@ pub fn hold(cell: &Cell, connected: &BTreeSet<String>) -> Result<(State, Vec<Str
         .cloned()
         .collect();
     let mut best: Option<(State, Vec<String>)> = None;
-    for levels in every_state(&held) {
+    for levels in function::every_state(&held) {
         // outputs that any connected level moves
         let mut switching = Vec::new();
         for (output, expr) in &cell.functions {
             let mut values = BTreeSet::new();
-            for moved in every_state(&moving) {
+            for moved in function::every_state(&moving) {
                 let mut all = levels.clone();
                 all.extend(moved);
                 values.insert(expr.eval(&all)?);
@@ -184,18 +184,6 @@ pub fn hold(cell: &Cell, connected: &BTreeSet<String>) -> Result<(State, Vec<Str
         }
     }
     best.ok_or_else(|| format!("{} has no input levels to hold", cell.spec.name))
-}
-
-fn every_state(names: &[String]) -> Vec<State> {
-    (0..(1u64 << names.len()))
-        .map(|count| {
-            names
-                .iter()
-                .enumerate()
-                .map(|(bit, name)| (name.clone(), (count >> (names.len() - 1 - bit)) & 1 == 1))
-                .collect()
-        })
-        .collect()
 }
 
 /// A stage of the deck with the side levels that it is tied to
