@@ -194,3 +194,25 @@ fn a_library_without_its_sidecar_fails() {
     let error = paths::cells(&config, &library, &root().join("tests/cases")).unwrap_err();
     assert!(error.to_string().contains(".json"), "{error}");
 }
+
+#[test]
+fn a_mapped_design_without_its_netlist_fails() {
+    let (config, folder) = merged("paths_no_netlist");
+    let designs = folder.join("designs");
+    std::fs::create_dir_all(&designs).unwrap();
+    std::fs::copy(
+        root().join("tests/cases/designs/comparator.v"),
+        designs.join("comparator.v"),
+    )
+    .unwrap();
+    let folders = Folders {
+        libraries: folder.join("lib"),
+        designs,
+        scripts: root().join("scripts"),
+        decks: root().join("decks"),
+        netlists: root().join("tests/cases"),
+        build: folder.join("build"),
+    };
+    let error = paths::run_all(&config, &folders, 1).unwrap_err().to_string();
+    assert!(error.contains("no mapped netlist"), "{error}");
+}

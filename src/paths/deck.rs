@@ -775,10 +775,16 @@ mod tests {
         assert!(text.contains(&format!("cf1_y f1_y 0 {load}")), "{text}");
         assert!(text.contains("cendpoint p2 0 1.000000e-14"), "{text}");
 
-        // a load that OpenSTA did not see fails
-        let mut other = path.clone();
-        other.points[2].cap_pf = Some(n1 + 1e-5);
-        assert!(built(&other).unwrap_err().contains("OpenSTA gives"));
+        // a load off OpenSTA's by more than 2e-6 pF fails, either way
+        let with_cap = |cap: f64| {
+            let mut other = path.clone();
+            other.points[2].cap_pf = Some(cap);
+            built(&other)
+        };
+        assert!(with_cap(n1 + 1.9e-6).is_ok());
+        assert!(with_cap(n1 + 2.1e-6).unwrap_err().contains("OpenSTA gives"));
+        assert!(with_cap(n1 - 1.9e-6).is_ok());
+        assert!(with_cap(n1 - 2.1e-6).unwrap_err().contains("OpenSTA gives"));
 
         // the run measures every path net
         let run = run(&deck, "t", &deck.setting, &header, 1.8, &templates).unwrap();
