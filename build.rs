@@ -3,11 +3,12 @@ use std::path::{Path, PathBuf};
 // Sources that shape a per-cell library: the characteriser and the modules that it runs
 // through. The stages that only read libraries stay outside, so that a change there
 // leaves every committed library valid.
-const LIBRARY_SOURCES: [&str; 8] = [
+const LIBRARY_SOURCES: [&str; 9] = [
     "src/characterize",
     "src/spice",
     "src/liberty",
     "src/config.rs",
+    "src/config",
     "src/digest.rs",
     "src/function.rs",
     "src/kit.rs",

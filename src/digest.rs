@@ -122,7 +122,8 @@ mod tests {
     fn a_deck_of_a_later_stage_leaves_the_digest_alone() {
         let base = of(&tree("later_base")).unwrap();
         let folder = tree("later");
-        std::fs::write(folder.join("decks/path_run.sp"), "* path\n").unwrap();
+        std::fs::create_dir_all(folder.join("decks/paths")).unwrap();
+        std::fs::write(folder.join("decks/paths/path_run.sp"), "* path\n").unwrap();
         assert_eq!(of(&folder).unwrap(), base);
     }
 
@@ -148,6 +149,7 @@ mod tests {
             "src/liberty/writer.rs",
             "src/model.rs",
             "src/digest.rs",
+            "src/config/points.rs",
         ] {
             assert!(sources.contains(&covered), "{covered} is not in {sources:?}");
         }
@@ -156,6 +158,8 @@ mod tests {
             "src/lib.rs",
             "src/committed.rs",
             "src/designs.rs",
+            "src/flow.rs",
+            "src/supply.rs",
             "src/paths/mod.rs",
             "src/paths/deck.rs",
         ] {

@@ -16,6 +16,7 @@ mod states;
 pub mod step_check;
 mod still;
 mod still_deck;
+mod still_judge;
 mod timing_deck;
 mod transient;
 
