@@ -1,5 +1,6 @@
 use crate::config::Config;
-use crate::error::{Error, Result, read_text, write_text};
+use crate::error::{Error, Result, read_text};
+use crate::flow::{CELL_PREFIX, MINIMUM_STAGES, run_tool, short, worker_pool};
 use crate::liberty::{parser, reader};
 use rayon::prelude::*;
 use std::collections::{BTreeMap, BTreeSet};
@@ -19,9 +20,7 @@ pub const EXERCISED: [(&str, &[&str]); 2] = [
     ("mux_tree", &["sky130_fd_sc_hd__mux2_2"]),
 ];
 
-pub const MINIMUM_STAGES: usize = 6;
 pub const READ_BACK_SHARE: f64 = 0.001;
-pub const CELL_PREFIX: &str = "sky130_fd_sc_hd__";
 
 /// One RTL file of `tests/cases/designs`, whose top module is named after the file
 #[derive(Debug, Clone, PartialEq)]
@@ -280,45 +279,12 @@ pub struct Variant {
     pub read_back_change: f64,
 }
 
-/// Folders and files of the design step
-pub struct Paths {
+/// Folders of the design step
+pub struct Folders {
     pub libraries: PathBuf,
     pub designs: PathBuf,
     pub scripts: PathBuf,
     pub build: PathBuf,
-}
-
-/// A tool's run, with its log written beside the outputs. A tool that cannot start or
-/// exits non-zero fails naming the log.
-pub fn run_tool(program: &str, arguments: &[&str], environment: &[(&str, &Path)], log: &Path) -> Result<String> {
-    let output = Command::new(program)
-        .args(arguments)
-        .envs(environment.iter().map(|(k, v)| (*k, v.as_os_str())))
-        .output()
-        .map_err(|e| Error::Other(format!("{program} did not start: {e}")))?;
-    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
-    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
-    if let Some(folder) = log.parent() {
-        std::fs::create_dir_all(folder).map_err(|source| Error::Io {
-            path: folder.to_path_buf(),
-            source,
-        })?;
-    }
-    write_text(log, &format!("{stdout}{stderr}"))?;
-    if !output.status.success() {
-        return Err(Error::Other(format!(
-            "{program} failed ({}), see {}",
-            output.status,
-            log.display()
-        )));
-    }
-    if !stderr.trim().is_empty() {
-        return Err(Error::Other(format!(
-            "{program} wrote to stderr, see {}",
-            log.display()
-        )));
-    }
-    Ok(stdout)
 }
 
 /// Files of one design at one point, under `build/designs/DESIGN`
@@ -330,10 +296,10 @@ pub struct Files {
 }
 
 impl Files {
-    pub fn new(design: &Design, point: &str, paths: &Paths) -> Files {
-        let folder = paths.build.join("designs").join(&design.name);
+    pub fn new(design: &Design, point: &str, folders: &Folders) -> Files {
+        let folder = folders.build.join("designs").join(&design.name);
         Files {
-            library: paths.libraries.join(format!("{point}.lib")),
+            library: folders.libraries.join(format!("{point}.lib")),
             mapped: folder.join(format!("{point}.v")),
             sdf: folder.join(format!("{point}.sdf")),
             logs: folder.join(point),
@@ -430,8 +396,8 @@ pub fn time(design: &Design, files: &Files, script: &Path, step: &str) -> Result
 }
 
 /// Maps, proves and times one design with one point's library.
-pub fn variant(design: &Design, point: &str, paths: &Paths) -> Result<Outcome> {
-    let files = Files::new(design, point, paths);
+pub fn variant(design: &Design, point: &str, folders: &Folders) -> Result<Outcome> {
+    let files = Files::new(design, point, folders);
     let cells = library_cells(&files.library)?;
 
     // A design that needs a left-out cell leaves no netlist or SDF of an earlier run
@@ -451,15 +417,15 @@ pub fn variant(design: &Design, point: &str, paths: &Paths) -> Result<Outcome> {
     let fail = |message: String| Error::Other(format!("{} at {point}: {message}", design.name));
 
     // mapping and proof
-    let counts = map(design, &files, &cells, &paths.scripts)?;
+    let counts = map(design, &files, &cells, &folders.scripts)?;
     let unused = unexercised(&design.name, &counts, &cells);
     if !unused.is_empty() {
         return Err(fail(format!("the mapping uses no {}", unused.join(" and "))));
     }
-    prove(design, &files, &paths.scripts)?;
+    prove(design, &files, &folders.scripts)?;
 
     // timing and SDF, then the read-back
-    let written = time(design, &files, &paths.scripts.join("sta_time.tcl"), "sta")?;
+    let written = time(design, &files, &folders.scripts.join("sta_time.tcl"), "sta")?;
     if !enough_stages(written.critical.stages) {
         return Err(fail(format!(
             "the critical path has {} cell stages, fewer than {MINIMUM_STAGES}",
@@ -472,7 +438,7 @@ pub fn variant(design: &Design, point: &str, paths: &Paths) -> Result<Outcome> {
             written.violations.0, written.violations.1
         )));
     }
-    let read = time(design, &files, &paths.scripts.join("sta_read_sdf.tcl"), "sdf")?;
+    let read = time(design, &files, &folders.scripts.join("sta_read_sdf.tcl"), "sdf")?;
     let change = read_back_change(&written, &read).map_err(fail)?;
     if !read_back_holds(change) {
         return Err(fail(format!(
@@ -490,21 +456,18 @@ pub fn variant(design: &Design, point: &str, paths: &Paths) -> Result<Outcome> {
 }
 
 /// Every design at every point of the configuration, one tool run a worker
-pub fn run_all(config: &Config, paths: &Paths, workers: usize) -> Result<Vec<(String, String, Outcome)>> {
-    let designs = designs(&paths.designs)?;
+pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec<(String, String, Outcome)>> {
+    let designs = designs(&folders.designs)?;
     let mut jobs = Vec::new();
     for design in &designs {
         for point in &config.points {
             jobs.push((design, point.name.clone()));
         }
     }
-    let pool = rayon::ThreadPoolBuilder::new()
-        .num_threads(workers)
-        .build()
-        .map_err(|e| Error::Other(format!("thread pool: {e}")))?;
+    let pool = worker_pool(workers)?;
     pool.install(|| {
         jobs.par_iter()
-            .map(|(design, point)| Ok((design.name.clone(), point.clone(), variant(design, point, paths)?)))
+            .map(|(design, point)| Ok((design.name.clone(), point.clone(), variant(design, point, folders)?)))
             .collect()
     })
 }
@@ -565,10 +528,6 @@ pub fn check_pending(outcomes: &[(String, String, Outcome)], pending: &str) -> s
     } else {
         Err(problems.join("; "))
     }
-}
-
-pub fn short(cell: &str) -> &str {
-    cell.strip_prefix(CELL_PREFIX).unwrap_or(cell)
 }
 
 /// The report, which names the run that made it

@@ -4,6 +4,7 @@ pub mod config;
 pub mod designs;
 pub mod digest;
 pub mod error;
+pub mod flow;
 pub mod function;
 pub mod kit;
 pub mod liberty;

@@ -140,8 +140,8 @@ enum Command {
         /// folder with the OpenSTA scripts
         #[arg(long, default_value = "scripts")]
         scripts: PathBuf,
-        /// folder with the deck templates
-        #[arg(long, default_value = "decks")]
+        /// folder with the path deck templates
+        #[arg(long, default_value = "decks/paths")]
         decks: PathBuf,
         /// folder with the extracted cell netlists
         #[arg(long, default_value = "tests/cases")]
@@ -219,13 +219,13 @@ fn main() {
             build,
             pending,
         } => {
-            let paths = designs::Paths {
+            let folders = designs::Folders {
                 libraries: libraries.clone(),
                 designs: designs.clone(),
                 scripts: scripts.clone(),
                 build: build.clone(),
             };
-            run_designs(&cli.config, *jobs, output, &paths, pending)
+            run_designs(&cli.config, *jobs, output, &folders, pending)
         }
         Command::Paths {
             jobs,
@@ -490,9 +490,15 @@ fn supply_sweep(
     Ok(())
 }
 
-fn run_designs(config_dir: &Path, jobs: usize, output: &Path, paths: &designs::Paths, pending: &Path) -> Result<()> {
+fn run_designs(
+    config_dir: &Path,
+    jobs: usize,
+    output: &Path,
+    folders: &designs::Folders,
+    pending: &Path,
+) -> Result<()> {
     let config = Config::load(config_dir)?;
-    let outcomes = designs::run_all(&config, paths, jobs)?;
+    let outcomes = designs::run_all(&config, folders, jobs)?;
     designs::check_pending(&outcomes, &read_text(pending)?)
         .map_err(|m| Error::Other(format!("{}: {m}", pending.display())))?;
 
@@ -511,9 +517,9 @@ fn run_designs(config_dir: &Path, jobs: usize, output: &Path, paths: &designs::P
     );
     let mut words = vec!["uxtc".to_string(), "designs".to_string()];
     for (flag, value) in [
-        ("--libraries", &paths.libraries),
-        ("--designs", &paths.designs),
-        ("--scripts", &paths.scripts),
+        ("--libraries", &folders.libraries),
+        ("--designs", &folders.designs),
+        ("--scripts", &folders.scripts),
     ] {
         words.extend([flag.to_string(), value.display().to_string()]);
     }
@@ -569,7 +575,7 @@ fn run_paths(config_dir: &Path, jobs: usize, output: &Path, folders: &paths::Fol
         ],
         &config.folder,
         &folders.netlists,
-        &folders.decks,
+        Path::new("decks"),
     );
     let mut words = vec!["uxtc".to_string(), "paths".to_string()];
     for (flag, value) in [

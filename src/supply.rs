@@ -2,6 +2,7 @@ use crate::characterize::step_check::Quantity;
 use crate::characterize::{ArcDelay, Characterizer, Delay, Job};
 use crate::config::{CellSpec, Config, kit_point};
 use crate::error::{Error, Result, write_text};
+use crate::flow::{short, worker_pool};
 use crate::kit::{self, Kit};
 use crate::model::{Edge, Header, Point};
 use crate::spice::Simulator;
@@ -144,10 +145,7 @@ pub fn sweep(config: &Config, build: &Path, netlists: &Path, decks: &Path, worke
     }
 
     // one cell point a worker, one ngspice thread each
-    let pool = rayon::ThreadPoolBuilder::new()
-        .num_threads(workers)
-        .build()
-        .map_err(|e| Error::Other(format!("thread pool: {e}")))?;
+    let pool = worker_pool(workers)?;
     let results: Vec<(Point, String, [ArcDelay; 2])> = pool.install(|| {
         jobs.par_iter()
             .map(|(cell, pin, point)| {
@@ -291,10 +289,6 @@ pub fn report(rows: &[Row], commit: &str, command: &str) -> std::result::Result<
         ));
     }
     Ok(text)
-}
-
-fn short(cell: &str) -> &str {
-    cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)
 }
 
 /// Runs the sweep and writes the report.

@@ -4,7 +4,8 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use uxtempcorrelate::committed;
 use uxtempcorrelate::config::Config;
-use uxtempcorrelate::designs::{self, Design, Files, Outcome, Paths};
+use uxtempcorrelate::designs::{self, Design, Files, Folders, Outcome};
+use uxtempcorrelate::flow::MINIMUM_STAGES;
 
 const POINT: &str = "tt_025C_1v80";
 
@@ -14,7 +15,7 @@ fn root() -> &'static Path {
 
 /// Merges the committed per-cell files of tt_025C_1v80 without the `left_out` cells into
 /// the scratch folder's libraries.
-fn paths(scratch: &str, left_out: &[&str]) -> Paths {
+fn folders(scratch: &str, left_out: &[&str]) -> Folders {
     let config = Config::load(&root().join("config")).unwrap();
     let point = config.point(POINT, false).unwrap();
     let folder = root().join("target/tmp").join(scratch);
@@ -26,7 +27,7 @@ fn paths(scratch: &str, left_out: &[&str]) -> Paths {
         .map(|c| root().join("liberty").join(POINT).join(format!("{}.lib", c.name)))
         .collect();
     committed::merge(&config, point, &folder.join("lib").join(format!("{POINT}.lib")), &files).unwrap();
-    Paths {
+    Folders {
         libraries: folder.join("lib"),
         designs: root().join("tests/cases/designs"),
         scripts: root().join("scripts"),
@@ -44,34 +45,34 @@ fn design(name: &str) -> Design {
 
 #[test]
 fn every_design_maps_proves_and_reads_its_sdf_back_at_one_point() {
-    let paths = paths("designs_full", &[]);
+    let folders = folders("designs_full", &[]);
     for name in ["comparator", "mux_tree", "ripple_adder"] {
-        let Outcome::Mapped(variant) = designs::variant(&design(name), POINT, &paths).unwrap() else {
+        let Outcome::Mapped(variant) = designs::variant(&design(name), POINT, &folders).unwrap() else {
             panic!("{name} was withheld")
         };
-        assert!(variant.critical.stages >= designs::MINIMUM_STAGES, "{name}");
+        assert!(variant.critical.stages >= MINIMUM_STAGES, "{name}");
         assert!(variant.read_back_change <= designs::READ_BACK_SHARE, "{name}");
     }
 }
 
 #[test]
 fn a_library_without_fa_1_withholds_the_adder_only() {
-    let paths = paths("designs_no_fa_1", &["fa_1"]);
+    let folders = folders("designs_no_fa_1", &["fa_1"]);
     assert_eq!(
-        designs::variant(&design("ripple_adder"), POINT, &paths).unwrap(),
+        designs::variant(&design("ripple_adder"), POINT, &folders).unwrap(),
         Outcome::Withheld(vec!["sky130_fd_sc_hd__fa_1".into()])
     );
     assert!(matches!(
-        designs::variant(&design("comparator"), POINT, &paths).unwrap(),
+        designs::variant(&design("comparator"), POINT, &folders).unwrap(),
         Outcome::Mapped(_)
     ));
 }
 
 #[test]
 fn a_library_without_nand2_1_withholds_every_design() {
-    let paths = paths("designs_no_nand2_1", &["nand2_1"]);
+    let folders = folders("designs_no_nand2_1", &["nand2_1"]);
     for name in ["comparator", "mux_tree", "ripple_adder"] {
-        let outcome = designs::variant(&design(name), POINT, &paths).unwrap();
+        let outcome = designs::variant(&design(name), POINT, &folders).unwrap();
         let Outcome::Withheld(missing) = outcome else {
             panic!("{name} was mapped without nand2_1")
         };
@@ -81,12 +82,12 @@ fn a_library_without_nand2_1_withholds_every_design() {
 
 #[test]
 fn the_proof_fails_on_two_swapped_inputs_and_on_a_missing_library() {
-    let paths = paths("designs_swapped", &[]);
+    let folders = folders("designs_swapped", &[]);
     let comparator = design("comparator");
-    let files = Files::new(&comparator, POINT, &paths);
+    let files = Files::new(&comparator, POINT, &folders);
     let cells = designs::library_cells(&files.library).unwrap();
-    designs::map(&comparator, &files, &cells, &paths.scripts).unwrap();
-    designs::prove(&comparator, &files, &paths.scripts).unwrap();
+    designs::map(&comparator, &files, &cells, &folders.scripts).unwrap();
+    designs::prove(&comparator, &files, &folders.scripts).unwrap();
 
     // the deliberate bug, applied to the mapped netlist
     let patch = root().join("tests/cases/designs_faults/comparator_swapped_inputs.patch");
@@ -96,7 +97,7 @@ fn the_proof_fails_on_two_swapped_inputs_and_on_a_missing_library() {
         .output()
         .expect("patch runs");
     assert!(status.status.success(), "{}", String::from_utf8_lossy(&status.stdout));
-    assert!(designs::prove(&comparator, &files, &paths.scripts).is_err());
+    assert!(designs::prove(&comparator, &files, &folders.scripts).is_err());
     let log = files.logs.with_extension("equiv.log");
     let log = std::fs::read_to_string(log).unwrap();
     assert!(log.contains("proof did fail"), "{log}");
@@ -104,24 +105,24 @@ fn the_proof_fails_on_two_swapped_inputs_and_on_a_missing_library() {
     // no library to read
     let missing = Files {
         library: files.library.with_file_name("absent.lib"),
-        ..Files::new(&comparator, POINT, &paths)
+        ..Files::new(&comparator, POINT, &folders)
     };
-    assert!(designs::prove(&comparator, &missing, &paths.scripts).is_err());
+    assert!(designs::prove(&comparator, &missing, &folders.scripts).is_err());
 }
 
 #[test]
 fn a_garbled_sdf_fails_the_read_back() {
-    let paths = paths("designs_garbled_sdf", &[]);
+    let folders = folders("designs_garbled_sdf", &[]);
     let comparator = design("comparator");
-    let files = Files::new(&comparator, POINT, &paths);
+    let files = Files::new(&comparator, POINT, &folders);
     let cells = designs::library_cells(&files.library).unwrap();
-    designs::map(&comparator, &files, &cells, &paths.scripts).unwrap();
-    designs::time(&comparator, &files, &paths.scripts.join("sta_time.tcl"), "sta").unwrap();
+    designs::map(&comparator, &files, &cells, &folders.scripts).unwrap();
+    designs::time(&comparator, &files, &folders.scripts.join("sta_time.tcl"), "sta").unwrap();
 
     // the file cut in the middle of a cell
     let text = std::fs::read_to_string(&files.sdf).unwrap();
     std::fs::write(&files.sdf, &text[..text.len() / 2]).unwrap();
-    let error = designs::time(&comparator, &files, &paths.scripts.join("sta_read_sdf.tcl"), "sdf").unwrap_err();
+    let error = designs::time(&comparator, &files, &folders.scripts.join("sta_read_sdf.tcl"), "sdf").unwrap_err();
     let log = std::fs::read_to_string(files.logs.with_extension("sdf.log")).unwrap();
     assert!(log.contains("syntax error"), "{error}: {log}");
 }
@@ -133,9 +134,9 @@ fn a_garbled_sdf_fails_the_read_back() {
 fn mux2_2_keeps_both_senses_of_its_s_arc_against_ngspice() {
     let output = Command::new("sta")
         .args(["-no_splash", "-exit"])
-        .arg(root().join("scripts/mux2_2_senses.tcl"))
+        .arg(root().join("tests/cases/opensta/mux2_2_senses.tcl"))
         .env(
-            "UXTC_LIBRARY",
+            "UXTC_LIBERTY",
             root().join("liberty/tt_025C_1v80/sky130_fd_sc_hd__mux2_2.lib"),
         )
         .env("UXTC_NETLIST", root().join("tests/cases/opensta/mux2_2_one.v"))
@@ -220,10 +221,10 @@ fn both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions() 
 /// reference must fail on either.
 #[test]
 fn the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function() {
-    let paths = paths("designs_reference", &[]);
+    let folders = folders("designs_reference", &[]);
     let adder = design("ripple_adder");
     assert!(adder.reference.is_some());
-    let cells = designs::library_cells(&paths.libraries.join(format!("{POINT}.lib"))).unwrap();
+    let cells = designs::library_cells(&folders.libraries.join(format!("{POINT}.lib"))).unwrap();
     // the RTL proof passes, and only the reference catches the bug
     let reference_failed = |files: &Files| {
         let rtl = std::fs::read_to_string(files.logs.with_extension("equiv.log")).unwrap();
@@ -232,7 +233,7 @@ fn the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function() {
     };
 
     // the deliberate bug, applied to a copy of the RTL
-    let folder = paths.build.join("miswired");
+    let folder = folders.build.join("miswired");
     std::fs::create_dir_all(&folder).unwrap();
     let rtl = folder.join("ripple_adder.v");
     std::fs::copy(&adder.rtl, &rtl).unwrap();
@@ -247,14 +248,14 @@ fn the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function() {
     let files = Files {
         mapped: folder.join("mapped.v"),
         logs: folder.join("miswired"),
-        ..Files::new(&miswired, POINT, &paths)
+        ..Files::new(&miswired, POINT, &folders)
     };
-    designs::map(&miswired, &files, &cells, &paths.scripts).unwrap();
-    assert!(designs::prove(&miswired, &files, &paths.scripts).is_err());
+    designs::map(&miswired, &files, &cells, &folders.scripts).unwrap();
+    assert!(designs::prove(&miswired, &files, &folders.scripts).is_err());
     assert!(reference_failed(&files));
 
     // a library whose fa_1 sums with XNOR
-    let library = paths.libraries.join(format!("{POINT}.lib"));
+    let library = folders.libraries.join(format!("{POINT}.lib"));
     let text = std::fs::read_to_string(&library).unwrap();
     assert_eq!(text.matches("function : \"A^B^CIN\";").count(), 1);
     let wrong = folder.join("wrong_sum.lib");
@@ -267,10 +268,10 @@ fn the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function() {
         library: wrong,
         mapped: folder.join("wrong_sum.v"),
         logs: folder.join("wrong_sum"),
-        ..Files::new(&adder, POINT, &paths)
+        ..Files::new(&adder, POINT, &folders)
     };
-    designs::map(&adder, &files, &cells, &paths.scripts).unwrap();
-    assert!(designs::prove(&adder, &files, &paths.scripts).is_err());
+    designs::map(&adder, &files, &cells, &folders.scripts).unwrap();
+    assert!(designs::prove(&adder, &files, &folders.scripts).is_err());
     assert!(reference_failed(&files));
 }
 
@@ -279,8 +280,8 @@ fn the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function() {
 /// At 73 the excess of 2.3 aF lies inside OpenSTA's own tolerance.
 #[test]
 fn a_driver_past_its_max_capacitance_is_counted() {
-    let paths = paths("designs_fanout", &[]);
-    let folder = paths.build.join("fanout");
+    let folders = folders("designs_fanout", &[]);
+    let folder = folders.build.join("fanout");
     std::fs::create_dir_all(&folder).unwrap();
     let count = |fanout: usize| {
         let name = format!("inv_1_fanout_{fanout}");
@@ -291,12 +292,12 @@ fn a_driver_past_its_max_capacitance_is_counted() {
             reference: None,
         };
         let files = Files {
-            library: paths.libraries.join(format!("{POINT}.lib")),
+            library: folders.libraries.join(format!("{POINT}.lib")),
             mapped: netlist.rtl.clone(),
             sdf: folder.join(format!("{name}.sdf")),
             logs: folder.join(&name),
         };
-        designs::time(&netlist, &files, &paths.scripts.join("sta_time.tcl"), "sta")
+        designs::time(&netlist, &files, &folders.scripts.join("sta_time.tcl"), "sta")
             .unwrap()
             .violations
     };

@@ -88,8 +88,8 @@ const CASES: [Case; 3] = [
 fn opensta(library: &Path, case: &Case) -> Result<BTreeMap<String, f64>, String> {
     let output = Command::new("sta")
         .args(["-no_init", "-no_splash", "-exit"])
-        .arg(root().join("scripts/fa_1_energy.tcl"))
-        .env("UXTC_LIBRARY", library)
+        .arg(root().join("tests/cases/opensta/fa_1_energy.tcl"))
+        .env("UXTC_LIBERTY", library)
         .env("UXTC_NETLIST", root().join("tests/cases/opensta/fa_1_one.v"))
         .env("UXTC_TOGGLE", case.toggle)
         .env("UXTC_HIGH", case.high)

@@ -124,7 +124,7 @@ fn a_comparator_path_matches_a_second_deck_of_its_own() {
         libraries: folder.join("lib"),
         designs,
         scripts: root().join("scripts"),
-        decks: root().join("decks"),
+        decks: root().join("decks/paths"),
         netlists: root().join("tests/cases"),
         build: folder.join("build"),
     };
@@ -209,7 +209,7 @@ fn a_mapped_design_without_its_netlist_fails() {
         libraries: folder.join("lib"),
         designs,
         scripts: root().join("scripts"),
-        decks: root().join("decks"),
+        decks: root().join("decks/paths"),
         netlists: root().join("tests/cases"),
         build: folder.join("build"),
     };

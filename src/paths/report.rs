@@ -570,6 +570,14 @@ fn instance_pin(point: &PathPoint) -> Result<(&str, &str, &str), String> {
     Ok((instance, pin, cell))
 }
 
+/// The three paths of the committed ripple-adder report at tt_025C_1v80
+#[cfg(test)]
+pub(crate) fn ripple_adder_reports() -> Vec<PathReport> {
+    let text = std::fs::read_to_string("tests/cases/paths/ripple_adder_tt_025C_1v80.rpt").unwrap();
+    let (_, body) = text.split_once('\n').unwrap();
+    parse(body).unwrap()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

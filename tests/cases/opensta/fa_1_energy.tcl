@@ -1,4 +1,4 @@
-read_liberty $::env(UXTC_LIBRARY)
+read_liberty $::env(UXTC_LIBERTY)
 read_verilog $::env(UXTC_NETLIST)
 link_design fa_1_one
 

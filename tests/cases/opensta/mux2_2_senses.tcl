@@ -1,4 +1,4 @@
-read_liberty $::env(UXTC_LIBRARY)
+read_liberty $::env(UXTC_LIBERTY)
 read_verilog $::env(UXTC_NETLIST)
 link_design mux2_2_one
 set_input_transition 0.1 [all_inputs]

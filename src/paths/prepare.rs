@@ -1,0 +1,380 @@
+use super::Folders;
+use super::deck::{self, Boundary, Cell, Cells, Operating, PathDeck, Templates};
+use super::netlist::Linked;
+use super::report::{self, PathReport};
+use super::retime::{retime_script, same_path};
+use super::side::SideTable;
+use crate::characterize::subckt_ports;
+use crate::config::{CellSpec, Config};
+use crate::designs::{Design, library_cells};
+use crate::error::{Error, Result, read_text, write_text};
+use crate::flow::{MINIMUM_STAGES, run_tool};
+use crate::function;
+use crate::kit;
+use crate::liberty::{parser, reader};
+use crate::model::{CellModel, Header, Point};
+use crate::spice::Template;
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+// Paths that OpenSTA reports per variant, one an endpoint, and the longest of six stages
+// or more that we keep
+pub const REPORTED: usize = 20;
+pub const KEPT: usize = 2;
+
+/// Paths of six stages or more, the longest first, at most `KEPT`
+pub fn keep(paths: Vec<PathReport>) -> Result<Vec<PathReport>> {
+    let mut long: Vec<(usize, PathReport)> = Vec::new();
+    for path in paths {
+        let stages = path.stages().map_err(Error::Other)?.len();
+        if stages >= MINIMUM_STAGES {
+            long.push((stages, path));
+        }
+    }
+    long.sort_by(|a, b| b.1.arrival_ns.total_cmp(&a.1.arrival_ns));
+    Ok(long.into_iter().take(KEPT).map(|(_, p)| p).collect())
+}
+
+/// The input transition and output load that `sta_constraints.tcl` sets, in ns and pF.
+/// Each must be set exactly once.
+pub fn boundary(constraints: &str) -> std::result::Result<Boundary, String> {
+    let value = |command: &str, target: &str| -> std::result::Result<f64, String> {
+        let values: Vec<&str> = constraints
+            .lines()
+            .map(str::trim)
+            .filter_map(|line| {
+                let words: Vec<&str> = line.split_whitespace().collect();
+                (words.len() == 3 && words[0] == command && words[2] == target).then(|| words[1])
+            })
+            .collect();
+        match values[..] {
+            [one] => one
+                .parse::<f64>()
+                .ok()
+                .filter(|v| v.is_finite() && *v > 0.0)
+                .ok_or_else(|| format!("{command} {one} is not a positive number")),
+            [] => Err(format!("the constraints have no {command} {target}")),
+            _ => Err(format!("the constraints set {command} {target} {} times", values.len())),
+        }
+    };
+    Ok(Boundary {
+        input_slew_ns: value("set_input_transition", "[all_inputs]")?,
+        output_load_pf: value("set_load", "[all_outputs]")?,
+    })
+}
+
+#[derive(Deserialize)]
+struct MergedSidecar {
+    cells: Vec<CellSidecar>,
+}
+
+#[derive(Deserialize)]
+struct CellSidecar {
+    cell: String,
+    tables: Vec<SideTable>,
+}
+
+/// The cells of one merged library with their netlists, pin capacitances and the side
+/// states of the library's sidecar
+pub fn cells(config: &Config, library: &Path, netlists: &Path) -> Result<(Cells, Header)> {
+    let group = parser::read_file(library)?;
+    let parse_error = |message: String| Error::Parse {
+        path: library.to_path_buf(),
+        message,
+    };
+    let header = kit::header(&group).map_err(parse_error)?;
+    if header.time_unit != "1ns" || header.capacitive_load_unit != (1.0, "pf".to_string()) {
+        return Err(parse_error(format!(
+            "the path step reads ns and pF, where the library has {} and {:?}",
+            header.time_unit, header.capacitive_load_unit
+        )));
+    }
+    let models = reader::cells_from_library(&group).map_err(parse_error)?;
+
+    // side states from the sidecar beside the library
+    let sidecar_path = library.with_extension("json");
+    let sidecar: MergedSidecar = serde_json::from_str(&read_text(&sidecar_path)?).map_err(|e| Error::Parse {
+        path: sidecar_path.clone(),
+        message: e.to_string(),
+    })?;
+    let mut cells = Cells::new();
+    for model in models {
+        let spec = config.cell(&model.name)?.clone();
+        let tables = sidecar
+            .cells
+            .iter()
+            .find(|c| c.cell == model.name)
+            .map(|c| c.tables.clone())
+            .ok_or_else(|| Error::Parse {
+                path: sidecar_path.clone(),
+                message: format!("no side states for {}", model.name),
+            })?;
+        cells.insert(model.name.clone(), cell(spec, &model, tables, netlists)?);
+    }
+    Ok((cells, header))
+}
+
+/// One cell with its functions, netlist ports and pin capacitances
+pub fn cell(spec: CellSpec, model: &CellModel, tables: Vec<SideTable>, netlists: &Path) -> Result<Cell> {
+    let functions = spec
+        .outputs
+        .iter()
+        .map(|o| function::parse(&o.function).map(|e| (o.name.clone(), e)))
+        .collect::<std::result::Result<Vec<_>, _>>()
+        .map_err(Error::Config)?;
+    let netlist = netlists.join(format!("{}.spice", spec.name));
+    let ports = subckt_ports(&netlist, &spec)?;
+    let netlist = std::fs::canonicalize(&netlist).map_err(|source| Error::Io {
+        path: netlist.clone(),
+        source,
+    })?;
+    let capacitance = model
+        .inputs
+        .iter()
+        .map(|p| (p.name.clone(), (p.rise_capacitance, p.fall_capacitance)))
+        .collect();
+    Ok(Cell {
+        spec,
+        functions,
+        ports,
+        netlist,
+        capacitance,
+        tables,
+    })
+}
+
+/// Files of one design at one point, under `build/paths/DESIGN`
+struct Files {
+    library: PathBuf,
+    mapped: PathBuf,
+    folder: PathBuf,
+    point: String,
+}
+
+impl Files {
+    fn new(design: &Design, point: &str, folders: &Folders) -> Files {
+        Files {
+            library: folders.libraries.join(format!("{point}.lib")),
+            mapped: folders
+                .build
+                .join("designs")
+                .join(&design.name)
+                .join(format!("{point}.v")),
+            folder: folders.build.join("paths").join(&design.name),
+            point: point.to_string(),
+        }
+    }
+
+    fn file(&self, suffix: &str) -> PathBuf {
+        self.folder.join(format!("{}.{suffix}", self.point))
+    }
+}
+
+/// A kept path ready to simulate
+pub(super) struct Prepared {
+    pub(super) design: String,
+    pub(super) point: String,
+    pub(super) header: Header,
+    pub(super) vdd: f64,
+    pub(super) rank: usize,
+    pub(super) kept: PathReport,
+    pub(super) retimed: PathReport,
+    pub(super) deck: PathDeck,
+}
+
+pub(super) enum Prepare {
+    Decks(Vec<Prepared>),
+    Withheld(Vec<String>),
+}
+
+pub(super) fn templates(decks: &Path) -> Result<Templates> {
+    Ok(Templates {
+        circuit: Template::load(decks, "path.sp")?,
+        run: Template::load(decks, "path_run.sp")?,
+        crossing: Template::load(decks, "path_crossing.sp")?,
+    })
+}
+
+/// OpenSTA's paths and their retiming, and a deck for each kept path
+pub(super) fn prepare(
+    config: &Config,
+    design: &Design,
+    point: &Point,
+    folders: &Folders,
+    boundary: &Boundary,
+) -> Result<Prepare> {
+    let files = Files::new(design, &point.name, folders);
+    let library = library_cells(&files.library)?;
+    let missing: Vec<String> = design.needs().into_iter().filter(|c| !library.contains(c)).collect();
+    if !missing.is_empty() {
+        return Ok(Prepare::Withheld(missing));
+    }
+    let fail = |message: String| Error::Other(format!("{} at {}: {message}", design.name, point.name));
+    if !files.mapped.is_file() {
+        return Err(fail(format!(
+            "no mapped netlist {}, which uxtc designs writes",
+            files.mapped.display()
+        )));
+    }
+    let (cells, header) = cells(config, &files.library, &folders.netlists)?;
+
+    // longest paths and the linked netlist
+    std::fs::create_dir_all(&files.folder).map_err(|source| Error::Io {
+        path: files.folder.clone(),
+        source,
+    })?;
+    let top = PathBuf::from(&design.name);
+    let report_file = files.file("paths.rpt");
+    let count = PathBuf::from(REPORTED.to_string());
+    let environment = [
+        ("UXTC_LIBERTY", files.library.as_path()),
+        ("UXTC_NETLIST", files.mapped.as_path()),
+        ("UXTC_TOP", top.as_path()),
+        ("UXTC_REPORT", report_file.as_path()),
+        ("UXTC_PATH_COUNT", count.as_path()),
+    ];
+    let script = folders.scripts.join("sta_paths.tcl");
+    let printed = run_tool(
+        "sta",
+        &["-no_splash", "-exit", &script.to_string_lossy()],
+        &environment,
+        &files.file("paths.log"),
+    )?;
+    let linked =
+        Linked::parse(&printed).map_err(|m| fail(format!("{m}, see {}", files.file("paths.log").display())))?;
+    let reported =
+        report::parse(&read_text(&report_file)?).map_err(|m| fail(format!("{}: {m}", report_file.display())))?;
+    let kept = keep(reported)?;
+    if kept.is_empty() {
+        return Err(fail(format!(
+            "OpenSTA reports no path of {MINIMUM_STAGES} stages or more"
+        )));
+    }
+
+    // retiming
+    let reports: Vec<PathBuf> = (1..=kept.len()).map(|k| files.file(&format!("path{k}.rpt"))).collect();
+    let retime = files.file("retime.tcl");
+    write_text(&retime, &retime_script(&kept, &cells, &reports).map_err(fail)?)?;
+    let script = folders.scripts.join("sta_retime.tcl");
+    let printed = run_tool(
+        "sta",
+        &["-no_splash", "-exit", &script.to_string_lossy()],
+        &[
+            ("UXTC_LIBERTY", files.library.as_path()),
+            ("UXTC_NETLIST", files.mapped.as_path()),
+            ("UXTC_TOP", top.as_path()),
+            ("UXTC_RETIME", retime.as_path()),
+        ],
+        &files.file("retime.log"),
+    )?;
+    if !printed.trim().is_empty() {
+        return Err(fail(format!(
+            "OpenSTA printed while retiming, see {}",
+            files.file("retime.log").display()
+        )));
+    }
+
+    // one deck a kept path
+    let templates = templates(&folders.decks)?;
+    let operating = Operating {
+        point: format!("{}{}", point.name, point.extrapolation_suffix()),
+        process: point.process.clone(),
+        vdd: point.vdd,
+        temp: point.temp,
+        models: config.kit.models.clone(),
+    };
+    let mut prepared = Vec::new();
+    for (k, (path, file)) in kept.into_iter().zip(&reports).enumerate() {
+        let again = report::parse(&read_text(file)?).map_err(|m| fail(format!("{}: {m}", file.display())))?;
+        let retimed = match <[PathReport; 1]>::try_from(again) {
+            Ok([one]) if same_path(&path, &one) => one,
+            _ => {
+                return Err(fail(format!("{} does not hold the kept path alone", file.display())));
+            }
+        };
+        let name = format!("{}_path{}", point.name, k + 1);
+        let deck = deck::build(
+            &name,
+            &design.name,
+            &path,
+            &retimed,
+            &linked,
+            &cells,
+            &header,
+            boundary,
+            &operating,
+            &templates,
+            &files.folder,
+        )
+        .map_err(|m| fail(format!("path {}: {m}", k + 1)))?;
+        prepared.push(Prepared {
+            design: design.name.clone(),
+            point: point.name.clone(),
+            header: header.clone(),
+            vdd: point.vdd,
+            rank: k + 1,
+            kept: path,
+            retimed,
+            deck,
+        });
+    }
+    Ok(Prepare::Decks(prepared))
+}
+
+/// A cell as the committed tt_025C_1v80 files give it
+#[cfg(test)]
+pub(crate) fn committed_cell(name: &str) -> Cell {
+    let config = Config::load(Path::new("config")).unwrap();
+    let spec = config.cell(name).unwrap().clone();
+    let stem = format!("liberty/tt_025C_1v80/sky130_fd_sc_hd__{name}");
+    let group = parser::read_file(Path::new(&format!("{stem}.lib"))).unwrap();
+    let model = reader::cells_from_library(&group).unwrap().remove(0);
+    let sidecar: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(format!("{stem}.json")).unwrap()).unwrap();
+    let tables: Vec<SideTable> = serde_json::from_value(sidecar["tables"].clone()).unwrap();
+    cell(spec, &model, tables, Path::new("tests/cases")).unwrap()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_constraints_give_one_input_transition_and_one_output_load() {
+        let constraints = std::fs::read_to_string("scripts/sta_constraints.tcl").unwrap();
+        let found = boundary(&constraints).unwrap();
+        assert_eq!(found.input_slew_ns, 0.1);
+        assert_eq!(found.output_load_pf, 0.010);
+
+        // missing, twice, or not a number
+        let without = constraints.replace("set_load 0.010 [all_outputs]", "");
+        assert!(boundary(&without).unwrap_err().contains("no set_load"));
+        let twice = format!("{constraints}set_load 0.020 [all_outputs]\n");
+        assert!(boundary(&twice).unwrap_err().contains("2 times"));
+        let garbled = constraints.replace("set_input_transition 0.1", "set_input_transition fast");
+        assert!(boundary(&garbled).unwrap_err().contains("not a positive number"));
+    }
+
+    #[test]
+    fn the_longest_paths_of_six_stages_or_more_are_kept() {
+        let paths = super::report::ripple_adder_reports();
+        assert_eq!(paths.len(), 3);
+
+        // two of three, the longest first, whatever the report's order
+        let mut reversed = paths.clone();
+        reversed.reverse();
+        let kept = keep(reversed).unwrap();
+        assert_eq!(kept.len(), KEPT);
+        assert_eq!(kept[0].endpoint, "overflow");
+        assert_eq!(kept[1].endpoint, "sum[7]");
+
+        // a path of five stages is dropped, one of six kept
+        let mut short = paths[0].clone();
+        short.points.drain(3..3 + 2 * (short.stages().unwrap().len() - 5));
+        assert_eq!(short.stages().unwrap().len(), 5);
+        assert!(keep(vec![short.clone()]).unwrap().is_empty());
+        let mut six = paths[0].clone();
+        six.points.drain(3..3 + 2 * (six.stages().unwrap().len() - 6));
+        assert_eq!(keep(vec![six]).unwrap().len(), 1);
+    }
+}
