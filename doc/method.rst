@@ -153,9 +153,11 @@ rule runs again, up to two times.
 A second rerun that misses either rule fails the cell with its deck, naming the
 rule. One rerun was not enough for the still edge of B2 rising on o2bb2ai_1 at
 tt_n40C_1v20. Its finer step shortened the measured event from 247 ps to 221 ps,
-so the step of the first rerun was itself too coarse for the new event. In a run that measures two outputs, E is the shorter of their edges and
-W the later of their window ends. The run summary counts both kinds of rerun
-and every time point.
+so the step of the first rerun was itself too coarse for the new event.
+
+In a run that measures two outputs, E is the shorter of their edges and W the
+later of their window ends. The run summary counts both kinds of rerun and every
+time point.
 
 Delay is the 50% input to 50% output time, and the transition is the 20 to 80%
 output time divided by the derate. Each threshold comes from the kit's header
@@ -181,20 +183,22 @@ does. Each takes the slowest of the side states that give its own sense.
 
 Each of these two groups names its side states in a ``when`` and an
 ``sdf_cond``, as ``!A0&A1`` and ``A0 == 1'b0 && A1 == 1'b1`` for the positive
-group of S. Where a sense rests on several states, as each sense of A, B and
-CIN to SUM of fa_1 does, ``when`` joins the states by OR, as ``!A&!B|A&B`` for
-CIN, and ``sdf_cond`` joins one parenthesised term per state by ``||``. Without
-a condition, OpenSTA's ``write_sdf`` writes two IOPATH lines on the same ports,
+group of S. Where a sense rests on several states, as each sense of A, B and CIN
+to SUM of fa_1 does, ``when`` joins the states by OR, as ``!A&!B|A&B`` for CIN,
+and ``sdf_cond`` joins one parenthesised term per state by ``||``. Without a
+condition, OpenSTA's ``write_sdf`` writes two IOPATH lines on the same ports,
 and on read-back the second overwrites the first. With ``sdf_cond`` it writes
 each line inside a COND of that text, and ``read_sdf`` matches the text against
 the library, so both senses keep their own delays. The test
 ``both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions``
-reads back the SDF of one mux2_2 from the committed file, where both arrivals
-at X stay within 0.1%, and from a copy without the conditions, where the fall
-arrival moves by more than 10%. A unate arc carries no condition. The reader refuses a non-unate group
-without both attributes, an ``sdf_cond`` that names other states than its
-``when``, and a condition on a unate arc. The merge also refuses a condition
-whose states differ from those that the sidecar gives for the group's tables.
+reads back the SDF of one mux2_2 from the committed file, where both arrivals at
+X stay within 0.1%, and from a copy without the conditions, where the fall
+arrival moves by more than 10%.
+
+A unate arc carries no condition. The reader refuses a non-unate group without
+both attributes, an ``sdf_cond`` that names other states than its ``when``, and
+a condition on a unate arc. The merge also refuses a condition whose states
+differ from those that the sidecar gives for the group's tables.
 
 The internal energy of an output is written as one ``internal_power`` group per
 related pin, on the kit's grid of that output. Each entry is the mean over every
@@ -345,17 +349,18 @@ Step check
 ``uxtc step-check`` runs every side state of every arc at the four corners of
 the kit's grid (smallest and largest slew and load), at the coarsest step that a
 table run accepts (1.1 times 0.015 of the measured E) and at half of it, with
-one stop. It fails when a delay or slew moves by more than 0.5 ps or 0.1%, or
-an internal energy by more than 1% or 0.2 fJ, whichever is larger in each case.
-The relative parts are needed because ngspice's own step control scatters a
-delay of several nanoseconds by more than the absolute part, whatever the
-maximum step. The check takes leakage at gmin 1e-15 alone, since it only
-subtracts the same leakage in both runs. Edges that switch no output are checked the same way at
-the smallest and largest slew, for their energy alone. ``make test`` runs the
-check on a21oi_1, nand3_4 and mux2_2 at the three 1.80 V points and at
-tt_n40C_1v20 (``STEP_CELLS`` and ``STEP_POINTS`` in the Makefile). mux2_2 is
-there as a two-stage cell, whose fast inner edge set the tighter truncation
-error control.
+one stop. It fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an
+internal energy by more than 1% or 0.2 fJ, whichever is larger in each case. The
+relative parts are needed because ngspice's own step control scatters a delay of
+several nanoseconds by more than the absolute part, whatever the maximum step.
+The check takes leakage at gmin 1e-15 alone, since it only subtracts the same
+leakage in both runs.
+
+Edges that switch no output are checked the same way at the smallest and largest
+slew, for their energy alone. ``make test`` runs the check on a21oi_1, nand3_4
+and mux2_2 at the three 1.80 V points and at tt_n40C_1v20 (``STEP_CELLS`` and
+``STEP_POINTS`` in the Makefile). mux2_2 is there as a two-stage cell, whose
+fast inner edge set the tighter truncation error control.
 
 Leakage and capacitance
 -----------------------
@@ -390,12 +395,14 @@ second divided difference times h^2 / 8 is the bilinear error that the bend
 along that axis alone would give. Both axes grow when both bends pass the rule.
 
 Centres are simulated for every side state, not only for the state that set the
-table, because the slowest state at a centre can be another one than at the
-grid points around it. Every run has its own cache entry, so a grown row or
-column leaves the entries of the original grid as they were. After three rounds a table
-that still misses a centre fails the cell. The sidecar keeps, per table, the
-grown index values and the largest remaining centre error, in percent and in
-nanoseconds. These two may come from different centres.
+table, because the slowest state at a centre can be another one than at the grid
+points around it. Every run has its own cache entry, so a grown row or column
+leaves the entries of the original grid as they were.
+
+After three rounds a table that still misses a centre fails the cell. The
+sidecar keeps, per table, the grown index values and the largest remaining
+centre error, in percent and in nanoseconds. These two may come from different
+centres.
 
 Committed libraries
 -------------------
@@ -454,22 +461,23 @@ Every other pair is mapped by Yosys and ABC with ``scripts/map.tcl``, and the
 mapped netlist may hold only cell instances of that library and plain
 connections. ``scripts/equiv.tcl`` then proves it equal to the RTL, with the
 library's cells read as functional models, and only a proof passes. Both sides
-of the adder's proof read the same fa_1 model, so a miswired carry in the RTL
-or a wrong SUM function would pass it. The adder's mapping is therefore also
-proved equal to a behavioural reference in ``tests/cases/designs/reference/``,
-which instantiates no cell.
+of the adder's proof read the same fa_1 model, so a miswired carry in the RTL or
+a wrong SUM function would pass it. The adder's mapping is therefore also proved
+equal to a behavioural reference in ``tests/cases/designs/reference/``, which
+instantiates no cell.
+
 ``scripts/sta_time.tcl`` times the variant in OpenSTA with a virtual clock, a
 0.1 ns input transition and 10 fF on every output, counts the cells on the
 critical path, which must be six or more, and writes the SDF. A pin past its
-``max_capacitance`` or ``max_transition`` fails the variant, since OpenSTA
-would extrapolate the table there without a warning. The select bits of the
-mux tree have their clkbuf_8 for that reason, since a cell of the encoder
-would otherwise drive up to 32 mux inputs. A fresh OpenSTA
-reads the SDF back with ``scripts/sta_read_sdf.tcl``, and the latest arrival at
-every output, rise and fall apart, must stay within 0.1%. We hold every output
-rather than the critical one, because the adder's critical path runs through COUT alone while
-a lost sense of fa_1's SUM arc shows only at the sum outputs. Any line that
-OpenSTA prints besides our own, a warning among them, fails the variant.
+``max_capacitance`` or ``max_transition`` fails the variant, since OpenSTA would
+extrapolate the table there without a warning. The select bits of the mux tree
+have their clkbuf_8 for that reason, since a cell of the encoder would otherwise
+drive up to 32 mux inputs. A fresh OpenSTA reads the SDF back with
+``scripts/sta_read_sdf.tcl``, and the latest arrival at every output, rise and
+fall apart, must stay within 0.1%. We hold every output rather than the critical
+one, because the adder's critical path runs through COUT alone while a lost
+sense of fa_1's SUM arc shows only at the sum outputs. Any line that OpenSTA
+prints besides our own, a warning among them, fails the variant.
 
 Yosys keeps its reading of a library for ABC in a cache keyed by the path and
 the file's time, and a library written again at the same path was mapped with

@@ -327,12 +327,12 @@ Designs
 -------
 
 ``uxtc designs -j 6`` at 62861a3 wrote ``reports/designs.md`` from the merged
-libraries of that commit, under Yosys 0.69 and OpenSTA 3.1.0. Seventeen
-variants were mapped, proved equal to their RTL, timed and read back, and the
-adder was withheld at tt_n40C_1v20, where fa_1 is left out. The adder's
-mapping was also proved equal to its behavioural reference at the five other
-points. ABC gave each
-design the same cells at every point.
+libraries of that commit, under Yosys 0.69 and OpenSTA 3.1.0. Seventeen variants
+were mapped, proved equal to their RTL, timed and read back, and the adder was
+withheld at tt_n40C_1v20, where fa_1 is left out. The adder's mapping was also
+proved equal to its behavioural reference at the five other points.
+
+ABC gave each design the same cells at every point.
 
 ============  =====  ======  =============================  =============================
 design        cells  stages  critical arrival at 1.80 V     critical arrival at 1.20 V
