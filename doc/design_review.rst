@@ -4,10 +4,29 @@ Design review
 This document records the failing cases that reviews of the plan and of later
 changes found, each with its fix and the test or run that covers the fix. A row
 whose part is not built yet says so, and its part stands on the pending list in
-``signoff/pending``. Cases R1 to R13 come from a review of the plan against the
-requirements alone, before any design work. Cases R14 to R16 come from a second
-reading of the plan and the specification, and R17 to R20 from the review of
-the step, window and grouping change that followed the first release.
+``signoff/pending``.
+
+The cases are numbered in two series. The R series keeps the plan's own
+numbers, which the plan and the issues cite. Cases R1 to R13 come from a review
+of the plan against the requirements alone, before any design work. Cases R14
+to R16 come from a second reading of the plan and the specification, and R17 to
+R20 from the review of the step, window and grouping change that followed the
+first release. R21 to R25 come from the plan's second review and stand first in
+the section on the design step. Every other case belongs to the G series, which
+runs from G1 to G48 in document order across the sections below, so that each
+G number names one case in the whole document.
+
+====================================================  ======================
+section                                               cases
+====================================================  ======================
+Review of the sessions, estimates and step rule       G1 to G6
+Review of the five new cells and still edges          G7 to G12
+Review of fa_1's two outputs                          G13 to G16
+Review of the module split and the provenance record  G17 to G24
+Review of the 1.20 V points and the supply sweep      G25 to G32
+Review of the design step                             R21 to R25, G33 to G40
+Review of the timed paths                             G41 to G48
+====================================================  ======================
 
 The probe decks of R14 and R15 are kept in ``tests/cases/review/``, and their
 figures here are those that ``ngspice -b`` printed for them at 4d42649
@@ -227,7 +246,7 @@ no figures from them.
      - Severity
      - Fix
      - Covered by
-   * - D1
+   * - G1
      - A maximum step of 0.025 E fails the step check. At tt_n40C_1v20,
        a21oi_1's A1 fall delay at 1.5 ns and 74 fF moved by more than the
        limit when the step was halved, and so did nand3_4's energy at
@@ -238,7 +257,7 @@ no figures from them.
        above 1.1 times that. The CPU ratio was measured again with this rule.
      - ``uxtc step-check`` at the four points in ``make test``, and the speed
        comparison in Results
-   * - D2
+   * - G2
      - A pilot whose step is its stop over 200 never resolves a fast edge,
        since the minimum window holds the stop up.
      - high
@@ -246,7 +265,7 @@ no figures from them.
        measured. A pilot out of tries fails the cell.
      - ``a_pilot_on_a_fast_edge_refines_past_its_stop_share``,
        ``a_pilot_is_done_once_it_resolves_the_edge``
-   * - D3
+   * - G3
      - Taking the shortest edge and latest window of a centre's corners cost
        the centre runs more time points than they need.
      - medium
@@ -254,7 +273,7 @@ no figures from them.
        corners, with the edge at 0.95 of it.
      - ``between_is_bilinear_off_the_grid_and_in_the_last_interval``, the
        reruns counted in each run summary
-   * - D4
+   * - G4
      - fa_1 switches COUT and SUM in one transient, and a window taken from
        COUT alone ends before SUM has settled, so part of the charge comes
        after it.
@@ -263,7 +282,7 @@ no figures from them.
        switch, and judge each output by both rerun rules.
      - ``a_two_output_run_takes_the_shorter_edge_and_the_later_window_in_either_order``,
        ``an_other_output_left_off_its_rail_fails_naming_it``
-   * - D5
+   * - G5
      - At tt_n40C_1v20, a21oi_1's leakage at gmin 1e-18 with every input high
        fails Newton, gmin and source stepping, and ngspice's transient
        fallback gives a leakage that differs between a fresh process and one
@@ -274,7 +293,7 @@ no figures from them.
        to the 1.20 V libraries.
      - ``failed_source_stepping_is_unconverged``. The 1.20 V libraries stand
        on the pending list.
-   * - D6
+   * - G6
      - ``.lib ... tt`` reads files outside the combined model folder, such as
        the special devices in libs.ref, which a digest of that folder misses.
        No result was shown to change.
@@ -290,8 +309,8 @@ These cases come from a review of the issue on the five new cells, the plan
 and the method notes on the largest transition over the side states, the
 tighter truncation error control, the energy of edges that switch no output,
 the two timing groups of mux2_2's S arc and the CI sample. Each case was worked
-with ngspice probes on the extracted netlists, and E1 also with OpenSTA. Those
-probes are not kept, so the rows give no figures from them. E1 rests on
+with ngspice probes on the extracted netlists, and G7 also with OpenSTA. Those
+probes are not kept, so the rows give no figures from them. G7 rests on
 OpenSTA's power code as well, whose weighting of ``internal_power`` groups is
 set out in the Characterisation method, section Timing and energy.
 
@@ -304,7 +323,7 @@ set out in the Characterisation method, section Timing and energy.
      - Severity
      - Fix
      - Covered by
-   * - E1
+   * - G7
      - Two internal_power groups with related pin S on X of mux2_2 each get
        S's whole weight in OpenSTA, so S counts twice and the cell's power
        comes out high.
@@ -312,7 +331,7 @@ set out in the Characterisation method, section Timing and energy.
      - One internal_power group per related pin, the two senses of S in one.
      - ``one_template_per_grid_size`` (one group per related pin) and
        ``reading_back_rejects_incomplete_cells`` (a second group fails)
-   * - E2
+   * - G8
      - The energy of the slowest state is biased and follows ties. On
        mux2_2's A0 rise at tt_025C_1v80 it stood above the mean of the two
        states, and on the A0 fall a tiny delay difference decided which
@@ -322,7 +341,7 @@ set out in the Characterisation method, section Timing and energy.
        that switch the output in that edge, on the kit's grid.
      - ``a21oi_1_delay_energy_and_capacitance_match_a_second_simulation``
        (one state), sign-off's energy items
-   * - E3
+   * - G9
      - The delay and the transition of an entry can come from different
        states, so a sidecar that names one state misleads the path harness.
        In the committed tt_025C_1v80 sidecar of mux2_2 at 4d42649, the delay
@@ -333,7 +352,7 @@ set out in the Characterisation method, section Timing and energy.
      - The sidecar names the state of most delays and of most transitions,
        and counts both per state. The path harness is not built yet.
      - the sidecars in ``liberty/``
-   * - E4
+   * - G10
      - fa_1 stands in sign-off's cell list but in no library.
      - medium
      - No change. Its ``present`` rows in ``signoff/pending`` stood for it
@@ -341,7 +360,7 @@ set out in the Characterisation method, section Timing and energy.
        tt_025C_1v80 and tt_125C_1v80, and its row at tt_n40C_1v80 names why
        it is left out there.
      - sign-off's liberty check, which reports that row as open
-   * - E5
+   * - G11
      - Outside the sample, a committed file made before a method change
        passes CI, as clkbuf_8's files made under the old truncation control
        would have.
@@ -352,7 +371,7 @@ set out in the Characterisation method, section Timing and energy.
      - ``committed_files_match_this_trees_inputs``,
        ``a_sidecar_of_other_inputs_fails_with_its_path``,
        ``a_changed_template_configuration_or_netlist_changes_the_digest``
-   * - E6
+   * - G12
      - ``make test`` step-checked only single-stage cells, while the
        truncation control was set for two-stage ones.
      - low
@@ -369,10 +388,10 @@ draft of the method section on cells with two outputs, which then held the
 other output at the fourth load of its index. The review simulated all 24 input
 events of fa_1 at tt_025C_1v80 over five load pairs and three slews, and ran
 OpenSTA on a copy of the library. Those decks are not kept, so the rows give no
-figures from them. The project's OpenSTA test runs the cases of F1 and F3, and
-at 33d2ea5 the first held and the second missed, with 13.31 against 12.26 fJ a
-toggle (Results, section fa_1 checks). F4 shows in the second simulation that
-moves the other output's load.
+figures from them. The project's OpenSTA test runs the cases of G13 and G15,
+and at 33d2ea5 the first held and the second missed, with 13.31 against
+12.26 fJ a toggle (Results, section fa_1 checks). G16 shows in the second
+simulation that moves the other output's load.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +402,7 @@ moves the other output's load.
      - Severity
      - Fix
      - Covered by
-   * - F1
+   * - G13
      - The draft read as if each energy table took its slowest entry. SUM's
        tables would then hold the A-falling events, and OpenSTA's energy for A
        toggling with B and CIN low would no longer match ngspice's.
@@ -393,7 +412,7 @@ moves the other output's load.
      - ``fa_1_internal_energy_in_opensta_matches_ngspice`` with A toggling
        and B and CIN low, 13.80 against 13.77 fJ a toggle at 33d2ea5 (Results,
        section fa_1 checks)
-   * - F2
+   * - G14
      - Inputs held by ``set_case_analysis`` or ``set_logic_one`` keep
        OpenSTA's default activity of 0.1, so the held inputs toggle too and
        OpenSTA's energy of each event is wrong.
@@ -402,7 +421,7 @@ moves the other output's load.
        activity of 0 and a duty of 1 or 0, and the test checks OpenSTA's
        switching power against the outputs that toggle.
      - ``fa_1_internal_energy_in_opensta_matches_ngspice``
-   * - F3
+   * - G15
      - One table per output, edge and related pin cannot follow the side
        state. With CIN toggling and A and B high, only SUM switches, and the
        mean over SUM's CIN states is above ngspice.
@@ -411,7 +430,7 @@ moves the other output's load.
        group of a related pin its full weight. The case is in the test as a
        listed miss.
      - the listed miss in ``fa_1_internal_energy_in_opensta_matches_ngspice``
-   * - F4
+   * - G16
      - The other output's load moves SUM's delay, both ways from the draft's
        8.85 fF. A light COUT is the usual case, since in a ripple adder COUT
        drives one CIN.
@@ -441,7 +460,7 @@ that switch no output in one file.
      - Severity
      - Fix
      - Covered by
-   * - G1
+   * - G17
      - A commit that changes the inputs does not exist yet when ``make
        liberty`` runs, and a rebase or squash on landing gives it a new
        hash, so the sample's committed sidecars would differ from CI's fresh
@@ -453,7 +472,7 @@ that switch no output in one file.
      - ``the_commit_is_the_last_one_that_changed_the_inputs``, which holds a
        later commit of another file, an uncommitted change and a full clone
        in another folder, and sign-off's rebuilt check
-   * - G2
+   * - G18
      - A shallow clone gives its one commit for every path, and git refuses
        a tree that another user owns.
      - high
@@ -461,7 +480,7 @@ that switch no output in one file.
        shallow clone records "none" with its reason. A shallow CI clone
        would still fail the rebuilt check, which names the differing file.
      - the shallow clone in ``the_commit_is_the_last_one_that_changed_the_inputs``
-   * - G3
+   * - G19
      - A fault build's copy of the project inside another work tree would
        take that tree's history.
      - high
@@ -470,13 +489,13 @@ that switch no output in one file.
      - the copy inside the work tree in
        ``the_commit_is_the_last_one_that_changed_the_inputs``, the
        ``deck_drops_temp`` fault of sign-off
-   * - G4
+   * - G20
      - Fault patches aimed at moved code would no longer apply.
      - high
      - The one patch, ``deck_drops_temp``, touches the deck template and the
        circuit fields, which did not move. Its offsets are refreshed.
      - sign-off's fault check
-   * - G5
+   * - G21
      - The command line as typed changes with the worker count, the
        binary's path and the build folder, and an absolute netlist path
        changes with the clone's folder.
@@ -484,21 +503,21 @@ that switch no output in one file.
      - The record holds the characterise command without the workers and
        the build folder, and the netlist relative to the work tree.
      - ``the_command_names_what_changes_the_library_and_nothing_else``
-   * - G6
+   * - G22
      - Another ngspice release or another kit makes every committed file
        differ.
      - medium
      - ``check-inputs`` refuses such files by name, and the README says that
        ``make liberty`` must then write them again.
      - ``a_sidecar_made_with_another_ngspice_or_other_models_fails_check_inputs``
-   * - G7
+   * - G23
      - Decks taken from the cache show that the runs are unchanged, not that
        the Liberty text is.
      - medium
      - The Liberty bodies after the header comment and the sidecar tables
        are compared with those of the release before the change.
      - the comparison in Results, section Module split
-   * - G8
+   * - G24
      - The runs of edges that switch no output kept their deck text, parsing,
        judge and energy in one file.
      - medium
@@ -524,7 +543,7 @@ tt_n40C_1v20. The reviewer read the plan and the earlier review and no code.
      - Severity
      - Fix
      - Covered by
-   * - G1
+   * - G25
      - A rerun takes its step from the event that the run before it measured,
        so an event that shrinks by more than the 1.1 allowance under the finer
        step misses again. The still edge of B2 rising on o2bb2ai_1 at
@@ -535,7 +554,7 @@ tt_n40C_1v20. The reviewer read the plan and the earlier review and no code.
        one that the rule names.
      - ``a_miss_runs_again_twice_and_a_third_fails_naming_the_rule``, and
        o2bb2ai_1 written at tt_n40C_1v20
-   * - G2
+   * - G26
      - A leakage run that switched to KLU and reset the solver after its
        print leaves the next transient's solver to the run before it, which
        neither the transient's text nor its cache key shows.
@@ -543,7 +562,7 @@ tt_n40C_1v20. The reviewer read the plan and the earlier review and no code.
      - Every run names its solver, KLU for the leakage runs and Sparse 1.3
        for the transients.
      - ``a_run_gives_the_same_output_alone_and_after_a_leakage_run``
-   * - G3
+   * - G27
      - A state that falls back to a transient operating point at both gmins
        with similar values would pass the gmin rule.
      - high
@@ -552,7 +571,7 @@ tt_n40C_1v20. The reviewer read the plan and the earlier review and no code.
        value.
      - ``failed_source_stepping_is_unconverged``,
        ``fa_1_cold_low_leakage_fails_with_the_deck``
-   * - G4
+   * - G28
      - The plan records that a 1e-18 S node shunt mends fa_1's leakage at
        tt_n40C_1v80, and leaving fa_1 out withholds the adder at both -40 C
        points.
@@ -564,7 +583,7 @@ tt_n40C_1v20. The reviewer read the plan and the earlier review and no code.
        every input high still does not converge.
      - ``fa_1_leakage_converges_at_the_cold_point_with_the_shunt``,
        ``fa_1_cold_low_leakage_fails_with_the_deck``
-   * - G5
+   * - G29
      - The deck changes make every committed file stale, and the 1.20 V run
        time is not quoted.
      - medium
@@ -572,14 +591,14 @@ tt_n40C_1v20. The reviewer read the plan and the earlier review and no code.
        leakage figures of the 1.80 V points are compared before and after,
        and the 1.20 V run is timed.
      - Results, sections Characterisation runs and Leakage solver and shunt
-   * - G6
+   * - G30
      - One pair of steps can agree by chance, so a sub-picosecond change
        could be called faster or slower.
      - medium
      - The bound of a delay is never below the step check's limit of 0.5 ps
        or 0.1%.
      - ``a_resolution_below_the_step_check_limit_counts_as_the_limit``
-   * - G7
+   * - G31
      - The report must say whether 0.1 ns is the ramp from rail to rail or
        the 20 to 80% slew, and the plan's finding that nand3_4 stops
        switching at 0.9 V and -40 C gives way to the sweep.
@@ -587,7 +606,7 @@ tt_n40C_1v20. The reviewer read the plan and the earlier review and no code.
      - The report names a rail-to-rail ramp, and Results gives the sweep's
        13.9 ns rise delay of nand3_4 there.
      - ``each_edge_takes_the_slew_of_a_tenth_of_a_nanosecond_ramp``
-   * - G8
+   * - G32
      - The fault ``deck_drops_temp`` must move to tt_n40C_1v20, and CI's
        time on two cores with the colder sample is not measured.
      - medium
@@ -651,7 +670,7 @@ plan's second review and stand first, each with what covers it now.
      - medium
      - Not built yet. It belongs to the power report.
      - the pending row ``uxtc-plan:designs:power``
-   * - G1
+   * - G33
      - The design step relied on a separate writer change, and a ``when``
        that names the wrong states would go unnoticed.
      - high
@@ -662,14 +681,14 @@ plan's second review and stand first, each with what covers it now.
        Its SUM senses are held by the adder's read-back at the sum outputs.
      - the reader and merge tests of the conditions, and the adder's
        read-back at five points
-   * - G2
+   * - G34
      - One arrival per output hides a lost sense that moves only the
        earlier edge.
      - medium
      - Both scripts print the rise and the fall arrival of every output, and
        each must hold.
      - ``the_read_back_holds_every_endpoint_to_a_thousandth_either_way``
-   * - G3
+   * - G35
      - A driver past its ``max_capacitance`` makes OpenSTA extrapolate a table
        without a warning.
      - medium
@@ -679,7 +698,7 @@ plan's second review and stand first, each with what covers it now.
      - ``a_driver_past_its_max_capacitance_is_counted``,
        ``opensta_output_gives_one_critical_path_or_fails``, and ``make
        designs`` at every point
-   * - G4
+   * - G36
      - A pair that becomes withheld could leave an old netlist and SDF for
        the later stages. The reviewer also doubted that Yosys caches a
        library between processes.
@@ -688,7 +707,7 @@ plan's second review and stand first, each with what covers it now.
        -scl -disable`` in ``scripts/map.tcl``, since a library copy rewritten
        at the same path mapped with the old cells without it.
      - the code of ``variant``, with no test of its own
-   * - G5
+   * - G37
      - ABC may map a design without the cells that it was written to
        exercise.
      - medium
@@ -697,21 +716,21 @@ plan's second review and stand first, each with what covers it now.
        buffered select bits mapped the mux tree without mux2_2 at
        tt_n40C_1v20, which this check refused.
      - ``a_mapping_must_use_the_cells_that_its_design_exercises``
-   * - G6
+   * - G38
      - The report names only the last commit of its inputs.
      - medium
      - The report also names the Yosys and OpenSTA versions, and lists the
        withheld pairs. It keeps the last commit of its inputs, as the
        per-cell files do.
      - ``reports/designs.md``
-   * - G7
+   * - G39
      - Design settings placed in ``config/`` would stale every committed
        file.
      - low
      - The designs and their settings stay in ``tests/cases/designs/``,
        ``scripts/`` and ``src/designs.rs``.
      - ``check-inputs`` in CI
-   * - G8
+   * - G40
      - Both sides of the adder's proof read the same fa_1 model, so a wrong
        carry wire in the RTL or a wrong SUM function would pass.
      - low
@@ -736,7 +755,7 @@ kept, so their figures are left out here.
      - Severity
      - Fix
      - Covered by
-   * - G1
+   * - G41
      - A fanout held still presents less capacitance than the library's pin
        capacitance, which is measured with the output switching, so the deck
        is faster than OpenSTA on paths with held fanouts and part of the 10%
@@ -749,7 +768,7 @@ kept, so their figures are left out here.
        library's pin capacitances must equal OpenSTA's Cap column on every
        path net, and the results name the comparator's error.
      - the load check in ``a_fanout_that_no_state_holds_switches_in_the_deck_with_its_own_load``
-   * - G2
+   * - G42
      - ``set_disable_timing`` works on pin pairs and cannot remove the other
        sense of mux2_2's S or fa_1's SUM arcs, so a retimed report that names
        no edges may return the other sense.
@@ -759,14 +778,14 @@ kept, so their figures are left out here.
        sense stays merged at those stages, which the method states.
      - ``the_retiming_disables_every_other_arc_into_each_stage``,
        ``a_retimed_report_must_hold_the_same_pins_and_edges``
-   * - G3
+   * - G43
      - A second deck written with lumped loads could not be held tightly to
        the harness.
      - medium
      - The second deck has the same fanout cells, held by its own reading, and
        must agree within 0.5% on the path and 1% or 1 ps on each stage.
      - ``a_comparator_path_matches_a_second_deck_of_its_own``
-   * - G4
+   * - G44
      - With one path an endpoint, a design whose worst path to every endpoint
        is short keeps none of its longer paths.
      - medium
@@ -774,21 +793,21 @@ kept, so their figures are left out here.
        without a kept path fails the run, so the case cannot pass unseen.
      - ``the_longest_paths_of_six_stages_or_more_are_kept``,
        ``a_path_off_the_gate_is_listed_with_its_figures``
-   * - G5
+   * - G45
      - Without ``-digits 6`` OpenSTA prints two decimals, which the parser
        would take.
      - medium
      - Both reports ask for six digits, and the parser reads only numbers
        with six decimals.
      - ``refuses_unreadable_lines``
-   * - G6
+   * - G46
      - A ramp of 0.1 ns from rail to rail is not OpenSTA's 0.1 ns transition
        between 20 and 80%.
      - low
      - The ramp comes from the library's slew thresholds and derate, and a
        deck whose measured input transition is more than 1% off fails.
      - ``a_deck_must_reach_its_stop_settle_and_switch_its_input_as_opensta_does``
-   * - G7
+   * - G47
      - The table is the largest over the side states, and the deck ties only
        the state that set most delays, so the retiming cannot make OpenSTA
        simulate the deck's condition exactly.
@@ -796,7 +815,7 @@ kept, so their figures are left out here.
      - The method says no more than that. The report gives both tools' delays
        stage by stage for the worst path of each point.
      - ``reports/paths.md``
-   * - G8
+   * - G48
      - Whether the error is a share of the arrival or of ngspice's delay
        changes the verdict near 10%.
      - low

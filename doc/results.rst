@@ -376,7 +376,7 @@ comparator misses our 5% goal on six paths, both paths at tt_n40C_1v80 and
 tt_n40C_1v20 and path 1 at tt_025C_1v80 and tt_025C_1v20, with +7.15% the
 largest. Its stage table at tt_n40C_1v80 shows OpenSTA's retimed delay 5 to 14%
 above ngspice's at seven of eight stages. Four of its eight nets carry a
-fanout that the deck holds still. The review of this part (Design review, G1)
+fanout that the deck holds still. The review of this part (Design review, G41)
 found that a held input presents less capacitance than the library's pin
 capacitance, which is measured with the output switching. We have not measured
 how much of the comparator's error that explains. The fanouts that switch are
