@@ -59,3 +59,37 @@ pub fn worker_pool(workers: usize) -> Result<rayon::ThreadPool> {
         .build()
         .map_err(|e| workers_refused(workers, &e))
 }
+
+/// The release that ngspice's banner names, such as "ngspice 45" for
+/// "** ngspice-45 : Circuit level simulation program"
+pub fn ngspice_release(banner: &str) -> std::result::Result<String, String> {
+    banner
+        .split_whitespace()
+        .find_map(|word| word.strip_prefix("ngspice-"))
+        .filter(|release| !release.is_empty() && release.chars().all(|c| c.is_ascii_alphanumeric() || c == '.'))
+        .map(|release| format!("ngspice {release}"))
+        .ok_or_else(|| format!("no ngspice release in: {banner}"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_release_is_read_from_the_banner() {
+        assert_eq!(
+            ngspice_release("** ngspice-45 : Circuit level simulation program").unwrap(),
+            "ngspice 45"
+        );
+        assert_eq!(ngspice_release("ngspice-44.2 : x").unwrap(), "ngspice 44.2");
+        assert!(ngspice_release("** ngspice : Circuit level simulation program").is_err());
+        assert!(ngspice_release("** ngspice- : x").is_err());
+        assert!(ngspice_release("").is_err());
+    }
+
+    #[test]
+    fn a_cell_name_loses_the_library_prefix_only() {
+        assert_eq!(short("sky130_fd_sc_hd__fa_1"), "fa_1");
+        assert_eq!(short("fa_1"), "fa_1");
+    }
+}

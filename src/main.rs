@@ -506,6 +506,7 @@ fn run_designs(
     let commit = run_commit(
         &[
             "src/designs.rs",
+            "src/flow.rs",
             "src/main.rs",
             "scripts",
             "tests/cases/designs",
@@ -561,12 +562,15 @@ fn run_paths(config_dir: &Path, jobs: usize, output: &Path, folders: &paths::Fol
 
     let config = Config::load(config_dir)?;
     let outcomes = paths::run_all(&config, folders, jobs)?;
+    paths::withheld_rows(&outcomes, &read_text(pending)?)
+        .map_err(|m| Error::Other(format!("{}: {m}", pending.display())))?;
 
     // the run that the report names
     let commit = run_commit(
         &[
             "src/paths",
             "src/designs.rs",
+            "src/flow.rs",
             "src/main.rs",
             "scripts",
             "decks",
@@ -590,7 +594,7 @@ fn run_paths(config_dir: &Path, jobs: usize, output: &Path, folders: &paths::Fol
     let tools = format!(
         "{} and {}",
         designs::tool_versions()?,
-        uxtempcorrelate::spice::pool::ngspice_version()?
+        flow::ngspice_release(&uxtempcorrelate::spice::pool::ngspice_version()?).map_err(Error::Other)?
     );
     let boundary = paths::boundary(&read_text(&folders.scripts.join("sta_constraints.tcl"))?).map_err(Error::Config)?;
     write_text(

@@ -91,8 +91,10 @@ pub struct PathDeck {
     /// path nets from the input, with the edge of each
     pub edges: Vec<Edge>,
     pub setting: Setting,
-    /// pF on each path net that the deck loads it with, against OpenSTA's
+    /// pF on each path net that the deck's own elements hold, against OpenSTA's
     pub loads: Vec<(f64, f64)>,
+    /// transition that OpenSTA reports at the input port, ns
+    pub input_slew_ns: f64,
 }
 
 pub struct Templates {
@@ -101,9 +103,9 @@ pub struct Templates {
     pub crossing: Template,
 }
 
-/// Load on a net besides its driver, from the pins' capacitance and the constraints'
-/// output load, for an edge or, where the net is off the path, the mean of both
-fn net_load(linked: &Linked, cells: &Cells, net: &str, edge: Option<Edge>, boundary: &Boundary) -> Result<f64, String> {
+/// Load on a net off the path besides its driver, from the mean of the pins' rise and fall
+/// capacitance and the constraints' output load
+fn net_load(linked: &Linked, cells: &Cells, net: &str, boundary: &Boundary) -> Result<f64, String> {
     let members = linked.net(net).ok_or_else(|| format!("net {net} was not listed"))?;
     let outputs = members
         .ports
@@ -114,7 +116,7 @@ fn net_load(linked: &Linked, cells: &Cells, net: &str, edge: Option<Edge>, bound
     for (instance, pin) in &members.pins {
         let cell = cell_of(linked, cells, instance)?;
         if cell.is_input(pin) {
-            load += cell.capacitance(pin, edge)?;
+            load += cell.capacitance(pin, None)?;
         }
     }
     Ok(load)
@@ -221,20 +223,6 @@ pub fn build(
         return Err("the path passes one net twice".to_string());
     }
 
-    // loads of the path nets against OpenSTA's Cap column
-    let mut loads = Vec::new();
-    let caps = std::iter::once(first.cap_pf).chain(stages.iter().map(|s| Some(s.load_pf)));
-    for ((net, edge), cap) in nets.iter().zip(&edges).zip(caps) {
-        let ours = net_load(linked, cells, net, Some(*edge), boundary)?;
-        let theirs = cap.ok_or_else(|| format!("OpenSTA printed no load on net {net}"))?;
-        if (ours - theirs).abs() > LOAD_TOLERANCE_PF {
-            return Err(format!(
-                "net {net} carries {ours:.6} pF of pins and ports, where OpenSTA gives {theirs:.6} pF"
-            ));
-        }
-        loads.push((ours, theirs));
-    }
-
     // stages tied to their sidecar states
     let mut stage_lines = Vec::new();
     let mut deck_stages = Vec::new();
@@ -253,7 +241,7 @@ pub fn build(
                 let node = format!("s{}_{}", k + 1, output.to_lowercase());
                 let net = linked.net_of(&format!("{}/{output}", stage.instance));
                 let load = match net {
-                    Some(net) => net_load(linked, cells, net, None, boundary)?,
+                    Some(net) => net_load(linked, cells, net, boundary)?,
                     None => 0.0,
                 };
                 other_loads.extend(capacitor(&node, load));
@@ -305,7 +293,7 @@ pub fn build(
             let node = format!("f{}_{}", index + 1, output.to_lowercase());
             let net = linked.net_of(&format!("{instance}/{output}"));
             let load = match net {
-                Some(net) => net_load(linked, cells, net, None, boundary)?,
+                Some(net) => net_load(linked, cells, net, boundary)?,
                 None => 0.0,
             };
             other_loads.extend(capacitor(&node, load));
@@ -328,14 +316,31 @@ pub fn build(
         });
     }
 
-    // endpoint load and the input ramp
-    let mut load_lines = vec![format!(
-        "cendpoint p{} 0 {}",
-        stages.len(),
-        number(boundary.output_load_pf * 1e-12)
-    )];
+    // every output port on a path net, the endpoint among them
+    let mut load_lines = Vec::new();
+    for (k, net) in nets.iter().enumerate() {
+        let members = linked.net(net).ok_or_else(|| format!("net {net} was not listed"))?;
+        let outputs = members.ports.iter().filter(|p| linked.outputs.get(*p) == Some(&true));
+        for (j, port) in outputs.enumerate() {
+            load_lines.push(format!("* output port {port}"));
+            load_lines.push(format!(
+                "cport{k}_{} p{k} 0 {}",
+                j + 1,
+                number(boundary.output_load_pf * 1e-12)
+            ));
+        }
+    }
     load_lines.extend(other_loads);
-    let ramp = ramp(header, first.edge, boundary.input_slew_ns);
+
+    // the input ramp at the transition that OpenSTA reports at the input port
+    let input_slew_ns = first.slew_ns;
+    if (input_slew_ns - boundary.input_slew_ns).abs() > INPUT_SLEW_SHARE * boundary.input_slew_ns {
+        return Err(format!(
+            "OpenSTA reports a {input_slew_ns:.6} ns transition at {}, where the constraints set {} ns",
+            first.pin, boundary.input_slew_ns
+        ));
+    }
+    let ramp = ramp(header, first.edge, input_slew_ns);
     let (from, to) = match first.edge {
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
@@ -377,6 +382,12 @@ pub fn build(
     fields.insert("fanouts", fanout_lines.join("\n"));
     fields.insert("loads", load_lines.join("\n"));
     let text = templates.circuit.fill(&fields).map_err(|e| e.to_string())?;
+
+    // what the deck holds on each path net against OpenSTA's Cap column
+    let caps: Vec<Option<f64>> = std::iter::once(first.cap_pf)
+        .chain(stages.iter().map(|s| Some(s.load_pf)))
+        .collect();
+    let loads = check_loads(&text, cells, &nets, &edges, &caps)?;
     Ok(PathDeck {
         circuit: Circuit {
             path: folder.join(format!("{name}.sp")),
@@ -388,11 +399,97 @@ pub fn build(
         edges,
         setting,
         loads,
+        input_slew_ns,
     })
+}
+
+/// What the finished deck holds on each path net `p0`, `p1` and so on, read from its own
+/// text: the Liberty capacitance of every cell input on the node, for the net's edge, and
+/// every capacitor from the node to ground. Returns pins and capacitors in pF.
+pub fn held_loads(text: &str, cells: &Cells, edges: &[Edge]) -> Result<Vec<(f64, f64)>, String> {
+    let path_net = |node: &str| -> Option<usize> {
+        node.strip_prefix('p')
+            .filter(|k| !k.is_empty() && k.bytes().all(|b| b.is_ascii_digit()))
+            .and_then(|k| k.parse::<usize>().ok())
+            .filter(|k| *k < edges.len())
+    };
+    let mut held = vec![(0.0, 0.0); edges.len()];
+    for line in text.lines().map(str::trim) {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match line.chars().next().map(|c| c.to_ascii_lowercase()) {
+            // cell pins
+            Some('x') => {
+                let (Some(name), Some(nodes)) = (words.last(), words.get(1..words.len() - 1)) else {
+                    return Err(format!("an instance without nodes: {line}"));
+                };
+                let cell = cells
+                    .get(*name)
+                    .ok_or_else(|| format!("the deck instantiates {name}, which the library lacks: {line}"))?;
+                if nodes.len() != cell.ports.len() {
+                    return Err(format!("{} takes {} nodes: {line}", cell.spec.name, cell.ports.len()));
+                }
+                for (port, node) in cell.ports.iter().zip(nodes) {
+                    if let Some(k) = path_net(node).filter(|_| cell.is_input(port)) {
+                        held[k].0 += cell.capacitance(port, Some(edges[k]))?;
+                    }
+                }
+            }
+
+            // capacitors to ground
+            Some('c') => {
+                let [_, first, second, value] = words[..] else {
+                    return Err(format!("a capacitor that the load check cannot read: {line}"));
+                };
+                let on = match (path_net(first), path_net(second)) {
+                    (Some(k), None) if second == "0" => Some(k),
+                    (None, Some(k)) if first == "0" => Some(k),
+                    (None, None) => None,
+                    _ => return Err(format!("a capacitor on a path net that does not go to ground: {line}")),
+                };
+                if let Some(k) = on {
+                    let farads = value
+                        .parse::<f64>()
+                        .ok()
+                        .filter(|v| v.is_finite() && *v >= 0.0)
+                        .ok_or_else(|| format!("a capacitor without a value in farads: {line}"))?;
+                    held[k].1 += farads * 1e12;
+                }
+            }
+            _ => {}
+        }
+    }
+    Ok(held)
+}
+
+/// The deck's own load on every path net against OpenSTA's Cap column, within what
+/// OpenSTA prints. Returns ours and theirs in pF.
+fn check_loads(
+    text: &str,
+    cells: &Cells,
+    nets: &[String],
+    edges: &[Edge],
+    caps: &[Option<f64>],
+) -> Result<Vec<(f64, f64)>, String> {
+    let held = held_loads(text, cells, edges)?;
+    let mut loads = Vec::new();
+    for ((net, (pins, capacitors)), cap) in nets.iter().zip(held).zip(caps) {
+        let ours = pins + capacitors;
+        let theirs = cap.ok_or_else(|| format!("OpenSTA printed no load on net {net}"))?;
+        if (ours - theirs).abs() > LOAD_TOLERANCE_PF {
+            return Err(format!(
+                "the deck holds {ours:.6} pF on net {net} ({pins:.6} pF of cell pins and {capacitors:.6} pF of capacitors), where OpenSTA gives {theirs:.6} pF"
+            ));
+        }
+        loads.push((ours, theirs));
+    }
+    Ok(loads)
 }
 
 // OpenSTA prints loads to six decimals of a pF
 pub const LOAD_TOLERANCE_PF: f64 = 2e-6;
+
+// The input transition against the constraints', and the deck's against OpenSTA's
+pub const INPUT_SLEW_SHARE: f64 = 0.01;
 
 // Stop past the arrival, where every path net must have settled
 pub const STOP_ARRIVALS: f64 = 1.5;
@@ -458,78 +555,116 @@ mod tests {
         }
     }
 
-    #[test]
-    fn a_fanout_that_no_state_holds_switches_in_the_deck_with_its_own_load() {
-        use Edge::{Fall, Rise};
-        let cells: Cells = ["inv_1", "nand2_1"]
-            .iter()
-            .map(|c| (format!("sky130_fd_sc_hd__{c}"), cell(c)))
-            .collect();
-        let inverter_a = cells["sky130_fd_sc_hd__inv_1"].capacitance["A"];
-        let nand_a = cells["sky130_fd_sc_hd__nand2_1"].capacitance["A"];
-        let nand_b = cells["sky130_fd_sc_hd__nand2_1"].capacitance["B"];
+    /// a -> _1_ inv_1 -> n1 -> _2_ inv_1 -> y, with n1 also on _3_ inv_1 and _4_ nand2_1,
+    /// _3_ driving _5_ nand2_1 B, and `middle` naming output ports on n1
+    struct Chain {
+        cells: Cells,
+        linked: Linked,
+        path: PathReport,
+        boundary: Boundary,
+        header: Header,
+        templates: Templates,
+        operating: Operating,
+        /// OpenSTA's load on n1 without ports
+        n1_pins: f64,
+    }
 
-        // a -> _1_ inv_1 -> n1 -> _2_ inv_1 -> y, with n1 also on _3_ inv_1 and _4_ nand2_1,
-        // and _3_ driving _5_ nand2_1 B
-        let linked = Linked::parse(
-            "UXTC_INSTANCE _1_ sky130_fd_sc_hd__inv_1\nUXTC_INSTANCE _2_ sky130_fd_sc_hd__inv_1\n\
-             UXTC_INSTANCE _3_ sky130_fd_sc_hd__inv_1\nUXTC_INSTANCE _4_ sky130_fd_sc_hd__nand2_1\n\
-             UXTC_INSTANCE _5_ sky130_fd_sc_hd__nand2_1\n\
-             UXTC_PORT a input\nUXTC_PORT y output\n\
-             UXTC_NET a pin=_1_/A port=a\nUXTC_NET n1 pin=_2_/A pin=_3_/A pin=_4_/A pin=_1_/Y\n\
-             UXTC_NET n3 pin=_5_/B pin=_3_/Y\nUXTC_NET y pin=_2_/Y port=y\n",
-        )
-        .unwrap();
-        let boundary = Boundary {
-            input_slew_ns: 0.1,
-            output_load_pf: 0.01,
-        };
-        let n1 = 2.0 * inverter_a.1 + nand_a.1;
-        let path = PathReport {
-            startpoint: "a".into(),
-            endpoint: "y".into(),
-            group: "vclk".into(),
-            points: vec![
-                point("a", None, Some(Port::Input), Rise, Some(inverter_a.0), 0.0),
-                point("_1_/A", Some("inv_1"), None, Rise, None, 0.0),
-                point("_1_/Y", Some("inv_1"), None, Fall, Some(n1), 0.05),
-                point("_2_/A", Some("inv_1"), None, Fall, None, 0.05),
-                point("_2_/Y", Some("inv_1"), None, Rise, Some(0.01), 0.12),
-                point("y", None, Some(Port::Output), Rise, None, 0.12),
-            ],
-            arrival_ns: 0.12,
-            required_ns: 100.0,
-            slack_ns: 99.88,
-        };
-        let templates = Templates {
-            circuit: Template::load(Path::new("decks/paths"), "path.sp").unwrap(),
-            run: Template::load(Path::new("decks/paths"), "path_run.sp").unwrap(),
-            crossing: Template::load(Path::new("decks/paths"), "path_crossing.sp").unwrap(),
-        };
-        let operating = Operating {
-            point: "tt_025C_1v80".into(),
-            process: "tt".into(),
-            vdd: 1.8,
-            temp: 25.0,
-            models: PathBuf::from("models.lib"),
-        };
-        let header = Header::sky130_hd();
-        let built = |path: &PathReport| {
+    impl Chain {
+        fn new(middle: &[&str]) -> Chain {
+            use Edge::{Fall, Rise};
+            let cells: Cells = ["inv_1", "nand2_1"]
+                .iter()
+                .map(|c| (format!("sky130_fd_sc_hd__{c}"), cell(c)))
+                .collect();
+            let inverter_a = cells["sky130_fd_sc_hd__inv_1"].capacitance["A"];
+            let nand_a = cells["sky130_fd_sc_hd__nand2_1"].capacitance["A"];
+            let ports: String = middle.iter().map(|p| format!("UXTC_PORT {p} output\n")).collect();
+            let on_n1: String = middle.iter().map(|p| format!(" port={p}")).collect();
+            let linked = Linked::parse(&format!(
+                "UXTC_INSTANCE _1_ sky130_fd_sc_hd__inv_1\nUXTC_INSTANCE _2_ sky130_fd_sc_hd__inv_1\n\
+                 UXTC_INSTANCE _3_ sky130_fd_sc_hd__inv_1\nUXTC_INSTANCE _4_ sky130_fd_sc_hd__nand2_1\n\
+                 UXTC_INSTANCE _5_ sky130_fd_sc_hd__nand2_1\n\
+                 UXTC_PORT a input\nUXTC_PORT y output\n{ports}\
+                 UXTC_NET a pin=_1_/A port=a\nUXTC_NET n1 pin=_2_/A pin=_3_/A pin=_4_/A pin=_1_/Y{on_n1}\n\
+                 UXTC_NET n3 pin=_5_/B pin=_3_/Y\nUXTC_NET y pin=_2_/Y port=y\n"
+            ))
+            .unwrap();
+            let boundary = Boundary {
+                input_slew_ns: 0.1,
+                output_load_pf: 0.01,
+            };
+            let n1_pins = 2.0 * inverter_a.1 + nand_a.1;
+            let n1 = n1_pins + boundary.output_load_pf * middle.len() as f64;
+            let mut input = point("a", None, Some(Port::Input), Rise, Some(inverter_a.0), 0.0);
+            input.slew_ns = 0.1;
+            let path = PathReport {
+                startpoint: "a".into(),
+                endpoint: "y".into(),
+                group: "vclk".into(),
+                points: vec![
+                    input,
+                    point("_1_/A", Some("inv_1"), None, Rise, None, 0.0),
+                    point("_1_/Y", Some("inv_1"), None, Fall, Some(n1), 0.05),
+                    point("_2_/A", Some("inv_1"), None, Fall, None, 0.05),
+                    point("_2_/Y", Some("inv_1"), None, Rise, Some(0.01), 0.12),
+                    point("y", None, Some(Port::Output), Rise, None, 0.12),
+                ],
+                arrival_ns: 0.12,
+                required_ns: 100.0,
+                slack_ns: 99.88,
+            };
+            Chain {
+                cells,
+                linked,
+                path,
+                boundary,
+                header: Header::sky130_hd(),
+                templates: Templates {
+                    circuit: Template::load(Path::new("decks/paths"), "path.sp").unwrap(),
+                    run: Template::load(Path::new("decks/paths"), "path_run.sp").unwrap(),
+                    crossing: Template::load(Path::new("decks/paths"), "path_crossing.sp").unwrap(),
+                },
+                operating: Operating {
+                    point: "tt_025C_1v80".into(),
+                    process: "tt".into(),
+                    vdd: 1.8,
+                    temp: 25.0,
+                    models: PathBuf::from("models.lib"),
+                },
+                n1_pins,
+            }
+        }
+
+        fn build(&self, path: &PathReport) -> Result<PathDeck, String> {
             build(
                 "t",
                 "t",
                 path,
                 path,
-                &linked,
-                &cells,
-                &header,
-                &boundary,
-                &operating,
-                &templates,
+                &self.linked,
+                &self.cells,
+                &self.header,
+                &self.boundary,
+                &self.operating,
+                &self.templates,
                 Path::new("."),
             )
-        };
-        let deck = built(&path).unwrap();
+        }
+
+        /// The deck's load check on a text of our own
+        fn check(&self, text: &str) -> Result<Vec<(f64, f64)>, String> {
+            let nets = ["a", "n1", "y"].map(String::from);
+            let edges = [Edge::Rise, Edge::Fall, Edge::Rise];
+            let caps: Vec<Option<f64>> = [0, 2, 4].iter().map(|k| self.path.points[*k].cap_pf).collect();
+            check_loads(text, &self.cells, &nets, &edges, &caps)
+        }
+    }
+
+    #[test]
+    fn a_fanout_that_no_state_holds_switches_in_the_deck_with_its_own_load() {
+        let chain = Chain::new(&[]);
+        let nand_b = chain.cells["sky130_fd_sc_hd__nand2_1"].capacitance["B"];
+        let deck = chain.build(&chain.path).unwrap();
 
         // the inverter switches, the nand2_1 is held by B low
         assert_eq!(deck.fanouts.len(), 2);
@@ -547,29 +682,125 @@ mod tests {
             "{text}"
         );
 
-        // the inverter's output carries its own fanout, a nand2_1 B
+        // the inverter's output carries its own fanout, a nand2_1 B, and the endpoint its port
         let load = number(0.5 * (nand_b.0 + nand_b.1) * 1e-12);
         assert!(text.contains(&format!("cf1_y f1_y 0 {load}")), "{text}");
-        assert!(text.contains("cendpoint p2 0 1.000000e-14"), "{text}");
+        assert!(text.contains("* output port y\ncport2_1 p2 0 1.000000e-14"), "{text}");
 
         // a load off OpenSTA's by more than 2e-6 pF fails, either way
         let with_cap = |cap: f64| {
-            let mut other = path.clone();
+            let mut other = chain.path.clone();
             other.points[2].cap_pf = Some(cap);
-            built(&other)
+            chain.build(&other)
         };
+        let n1 = chain.n1_pins;
         assert!(with_cap(n1 + 1.9e-6).is_ok());
         assert!(with_cap(n1 + 2.1e-6).unwrap_err().contains("OpenSTA gives"));
         assert!(with_cap(n1 - 1.9e-6).is_ok());
         assert!(with_cap(n1 - 2.1e-6).unwrap_err().contains("OpenSTA gives"));
 
         // the run measures every path net
-        let run = run(&deck, "t", &deck.setting, &header, 1.8, &templates).unwrap();
+        let run = run(&deck, "t", &deck.setting, &chain.header, 1.8, &chain.templates).unwrap();
         assert_eq!(run.outcomes, [("t".to_string(), 1 + 3 * PER_NODE)]);
         assert!(
             run.text.contains("meas tran middle_p2 when v(p2)=9.000000e-1 rise=1"),
             "{}",
             run.text
         );
+    }
+
+    #[test]
+    fn a_port_on_a_middle_net_gets_its_load_and_the_check_reads_the_deck_itself() {
+        // two output ports on n1 besides its three pins
+        let chain = Chain::new(&["m", "q"]);
+        let deck = chain.build(&chain.path).unwrap();
+        let text = &deck.circuit.text;
+        assert!(text.contains("* output port m\ncport1_1 p1 0 1.000000e-14\n"), "{text}");
+        assert!(text.contains("* output port q\ncport1_2 p1 0 1.000000e-14\n"), "{text}");
+        let held = held_loads(text, &chain.cells, &deck.edges).unwrap();
+        assert!((held[1].0 - chain.n1_pins).abs() < 1e-9, "{held:?}");
+        assert!((held[1].1 - 0.02).abs() < 1e-9, "{held:?}");
+        assert!((deck.loads[1].0 - deck.loads[1].1).abs() <= LOAD_TOLERANCE_PF);
+
+        // the same deck with one port's capacitor, a held fanout or a stage's input dropped
+        assert!(chain.check(text).is_ok());
+        let without = |line: &str| {
+            assert!(text.contains(line), "{line}");
+            chain.check(&text.replace(line, ""))
+        };
+        assert!(
+            without("cport1_2 p1 0 1.000000e-14\n")
+                .unwrap_err()
+                .contains("0.010000 pF of capacitors")
+        );
+        assert!(
+            without("xf2 p1 VGND VGND VNB VPB VPWR f2_y sky130_fd_sc_hd__nand2_1\n")
+                .unwrap_err()
+                .contains("on net n1")
+        );
+        assert!(
+            without("xs2 p1 VGND VNB VPB VPWR p2 sky130_fd_sc_hd__inv_1\n")
+                .unwrap_err()
+                .contains("on net n1")
+        );
+
+        // a capacitor between path nets, one that the check cannot read, or an unknown cell
+        assert!(
+            chain
+                .check(&format!("{text}cbridge p1 p2 1e-15\n"))
+                .unwrap_err()
+                .contains("ground")
+        );
+        assert!(
+            chain
+                .check(&format!("{text}cextra p1 0\n"))
+                .unwrap_err()
+                .contains("cannot read")
+        );
+        assert!(
+            chain
+                .check(&format!("{text}cextra p1 0 1f\n"))
+                .unwrap_err()
+                .contains("farads")
+        );
+        assert!(
+            chain
+                .check(&format!(
+                    "{text}xextra p1 VGND VNB VPB VPWR n9 sky130_fd_sc_hd__buf_1\n"
+                ))
+                .unwrap_err()
+                .contains("lacks")
+        );
+
+        // OpenSTA's load without the ports fails against the deck that holds them
+        let mut unported = chain.path.clone();
+        unported.points[2].cap_pf = Some(chain.n1_pins);
+        assert!(
+            chain
+                .build(&unported)
+                .unwrap_err()
+                .contains("0.020000 pF of capacitors")
+        );
+    }
+
+    #[test]
+    fn the_input_ramp_takes_the_transition_that_opensta_reports() {
+        let chain = Chain::new(&[]);
+        let with_slew = |slew: f64| {
+            let mut other = chain.path.clone();
+            other.points[0].slew_ns = slew;
+            chain.build(&other)
+        };
+
+        // within 1% of the constraints' 0.1 ns either way, and the deck keeps OpenSTA's figure
+        assert_eq!(with_slew(0.1009).unwrap().input_slew_ns, 0.1009);
+        assert!(with_slew(0.0991).is_ok());
+        assert!(with_slew(0.1011).unwrap_err().contains("0.101100 ns transition"));
+        assert!(with_slew(0.0989).is_err());
+
+        // a report that reads 0.300000 where the constraints say 0.1
+        let message = with_slew(0.3).unwrap_err();
+        assert!(message.contains("0.300000 ns transition at a"), "{message}");
+        assert!(message.contains("constraints set 0.1 ns"), "{message}");
     }
 }

@@ -1,4 +1,7 @@
 use super::{Outcome, Timed};
+use crate::designs::pending_key;
+use crate::flow::short;
+use std::collections::BTreeSet;
 
 // The gate
 pub const RETIMED_SHARE: f64 = 0.10;
@@ -62,6 +65,31 @@ pub fn pending_rows(pending: &str) -> Vec<String> {
         .filter(|key| key.starts_with("uxtc-paths") || *key == "uxtc-plan:paths" || key.starts_with("uxtc-plan:paths:"))
         .map(String::from)
         .collect()
+}
+
+/// Every design that the path step withholds must stand on the pending list under the
+/// design step's key, which names the cells that its library lacks.
+pub fn withheld_rows(outcomes: &[(String, String, Outcome)], pending: &str) -> Result<(), String> {
+    let rows: BTreeSet<&str> = pending.lines().filter_map(|l| l.split_whitespace().next()).collect();
+    let missing: Vec<String> = outcomes
+        .iter()
+        .filter_map(|(design, point, outcome)| match outcome {
+            Outcome::Withheld(cells) if !rows.contains(pending_key(design, point).as_str()) => {
+                let names: Vec<&str> = cells.iter().map(|c| short(c)).collect();
+                Some(format!(
+                    "{} is withheld, since the library lacks {}, and has no pending row",
+                    pending_key(design, point),
+                    names.join(" and ")
+                ))
+            }
+            _ => None,
+        })
+        .collect();
+    if missing.is_empty() {
+        Ok(())
+    } else {
+        Err(missing.join("; "))
+    }
 }
 
 #[cfg(test)]
@@ -160,5 +188,46 @@ mod tests {
             ["uxtc-plan:paths", "uxtc-paths:comparator/tt_025C_1v80"]
         );
         assert!(pending_rows("uxtc-plan:inversion   not run\n").is_empty());
+    }
+
+    #[test]
+    fn a_withheld_design_needs_the_design_step_row() {
+        let withheld = |design: &str, cells: &[&str]| {
+            (
+                design.to_string(),
+                "tt_025C_1v80".to_string(),
+                Outcome::Withheld(cells.iter().map(|c| format!("sky130_fd_sc_hd__{c}")).collect()),
+            )
+        };
+        let outcomes = [
+            withheld("mux_tree", &["mux2_2"]),
+            (
+                "comparator".to_string(),
+                "tt_025C_1v80".to_string(),
+                Outcome::Timed(Vec::new()),
+            ),
+        ];
+        let row = "uxtc-designs:mux_tree/tt_025C_1v80   withheld: the library lacks mux2_2\n";
+        assert!(withheld_rows(&outcomes, row).is_ok());
+
+        // no row, a row of another point, or only the row's words elsewhere
+        let message = withheld_rows(&outcomes, "").unwrap_err();
+        assert!(message.contains("uxtc-designs:mux_tree/tt_025C_1v80"), "{message}");
+        assert!(message.contains("lacks mux2_2"), "{message}");
+        assert!(withheld_rows(&outcomes, "uxtc-designs:mux_tree/tt_125C_1v80   withheld\n").is_err());
+        assert!(withheld_rows(&outcomes, "# uxtc-designs:mux_tree/tt_025C_1v80\n").is_err());
+
+        // every withheld design is named
+        let two = [
+            withheld("mux_tree", &["mux2_2"]),
+            withheld("ripple_adder", &["fa_1", "inv_1"]),
+        ];
+        let message = withheld_rows(&two, row).unwrap_err();
+        assert!(
+            message
+                .contains("uxtc-designs:ripple_adder/tt_025C_1v80 is withheld, since the library lacks fa_1 and inv_1"),
+            "{message}"
+        );
+        assert!(!message.contains("mux_tree"), "{message}");
     }
 }

@@ -1,6 +1,7 @@
 use super::deck::Boundary;
 use super::gate::worst;
 use super::prepare::KEPT;
+use super::spread::{spread, worst_stage};
 use super::{Outcome, Timed};
 use crate::flow::{MINIMUM_STAGES, short};
 
@@ -23,16 +24,20 @@ pub fn report(
          ngspice deck of the extracted cells. A stage's side inputs are tied to the state that the \
          sidecar names for the delay of its arc, sense and edge. Every other cell on a path net is \
          in the deck, held still where some level of its other inputs can, and otherwise switching \
-         with the pin capacitance of its own fanout on its output. Wires are ideal in both tools. \
-         The input switches with a {} ns transition and the endpoint drives {} pF, as OpenSTA is \
-         told. The retimed error is the retimed arrival less ngspice's delay, as a share of the \
+         with the pin capacitance of its own fanout on its output. Every output port on a path net \
+         carries its {} pF, and the load of each path net in the deck's own text must equal \
+         OpenSTA's. Wires are ideal in both tools. The input switches with the transition that \
+         OpenSTA reports at the input port, which the constraints set to {} ns.\n\n\
+         The retimed error is the retimed arrival less ngspice's delay, as a share of the \
          arrival, and it must stay within 10% either way. The ordinary error is the ordinary \
          arrival less ngspice's delay, as a share of ngspice's, and it must not fall below -10%. \
+         A stage error is the retimed stage delay less ngspice's, as a share of the retimed \
+         delay, so that a path's error is the mean of its stage errors weighted by their delays. \
          A positive error is pessimistic.\n\n",
-        boundary.input_slew_ns, boundary.output_load_pf
+        boundary.output_load_pf, boundary.input_slew_ns
     ));
-    text.push_str("| design | point | path | from | to | stages | ordinary (ns) | retimed (ns) | ngspice (ns) | retimed error | ordinary error | switching fanouts |\n");
-    text.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("| design | point | path | from | to | stages | ordinary (ns) | retimed (ns) | ngspice (ns) | retimed error | ordinary error | worst stage error | switching fanouts |\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
     let mut withheld = Vec::new();
     let mut points: Vec<&str> = Vec::new();
     for (design, point, outcome) in outcomes {
@@ -42,8 +47,12 @@ pub fn report(
         match outcome {
             Outcome::Timed(paths) => {
                 for t in paths {
+                    let worst = match worst_stage(t) {
+                        Some(s) => format!("{:+.2}% at {} {}", 100.0 * s.error(), s.instance, short(&s.cell)),
+                        None => "none".to_string(),
+                    };
                     text.push_str(&format!(
-                        "| {design} | {point} | {} | {} {} | {} {} | {} | {:.4} | {:.4} | {:.4} | {:+.2}% | {:+.2}% | {} of {} |\n",
+                        "| {design} | {point} | {} | {} {} | {} {} | {} | {:.4} | {:.4} | {:.4} | {:+.2}% | {:+.2}% | {worst} | {} of {} |\n",
                         t.rank,
                         t.startpoint,
                         t.start_edge.name(),
@@ -73,17 +82,42 @@ pub fn report(
         text.push_str(&format!("\nWithheld: {}.\n", withheld.join("; ")));
     }
 
-    // stage by stage
-    text.push_str("\n## Worst path of each point\n\n");
-    for point in points {
-        let at: Vec<Timed> = outcomes
+    // stage errors per point
+    let timed_at = |point: &str| -> Vec<&Timed> {
+        outcomes
             .iter()
             .filter(|(_, p, _)| p == point)
             .flat_map(|(_, _, o)| match o {
-                Outcome::Timed(paths) => paths.clone(),
+                Outcome::Timed(paths) => paths.iter().collect(),
                 Outcome::Withheld(_) => Vec::new(),
             })
-            .collect();
+            .collect()
+    };
+    text.push_str(
+        "\n## Stage errors of each point\n\n\
+         Every stage of every kept path counts once a path, so a stage that two kept paths share \
+         counts twice.\n\n",
+    );
+    text.push_str("| point | paths | stages | median absolute stage error | worst stage error | worst stage |\n");
+    text.push_str("|---|---|---|---|---|---|\n");
+    for point in &points {
+        let at = timed_at(point);
+        if let Some(s) = spread(&at) {
+            text.push_str(&format!(
+                "| {point} | {} | {} | {:.2}% | {:+.2}% | {} |\n",
+                at.len(),
+                s.stages,
+                100.0 * s.median_absolute,
+                100.0 * s.worst.0,
+                s.worst.1
+            ));
+        }
+    }
+
+    // stage by stage
+    text.push_str("\n## Worst path of each point\n\n");
+    for point in points {
+        let at: Vec<Timed> = timed_at(point).into_iter().cloned().collect();
         let Some(w) = worst(&at) else {
             continue;
         };
@@ -103,11 +137,13 @@ pub fn report(
                 w.switching.join(", ")
             }
         ));
-        text.push_str("| stage | instance | cell | arc | ordinary (ns) | retimed (ns) | ngspice (ns) |\n");
-        text.push_str("|---|---|---|---|---|---|---|\n");
+        text.push_str(
+            "| stage | instance | cell | arc | ordinary (ns) | retimed (ns) | ngspice (ns) | stage error |\n",
+        );
+        text.push_str("|---|---|---|---|---|---|---|---|\n");
         for (k, s) in w.stages.iter().enumerate() {
             text.push_str(&format!(
-                "| {} | {} | {} | {} {} to {} {} | {:.4} | {:.4} | {:.4} |\n",
+                "| {} | {} | {} | {} {} to {} {} | {:.4} | {:.4} | {:.4} | {:+.2}% |\n",
                 k + 1,
                 s.instance,
                 short(&s.cell),
@@ -117,7 +153,8 @@ pub fn report(
                 s.output_edge.name(),
                 s.ordinary_ns,
                 s.retimed_ns,
-                s.ngspice_ns
+                s.ngspice_ns,
+                100.0 * s.error()
             ));
         }
         text.push('\n');

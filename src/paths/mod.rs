@@ -7,12 +7,13 @@ pub mod report;
 pub mod retime;
 pub mod run;
 pub mod side;
+pub mod spread;
 
 use crate::model::Edge;
 use serde::Serialize;
 use std::path::PathBuf;
 
-pub use gate::{misses, passes, pending_rows, worst};
+pub use gate::{misses, passes, pending_rows, withheld_rows, worst};
 pub use markdown::{report, results_json};
 pub use prepare::{boundary, cells, keep};
 pub use retime::{retime_script, same_path};
@@ -62,6 +63,14 @@ pub struct Timed {
     pub switching: Vec<String>,
     /// deck time step, s
     pub step_s: f64,
+}
+
+impl StageTiming {
+    /// The retimed stage delay against ngspice, as a share of the retimed delay, as the gate
+    /// takes a whole path's
+    pub fn error(&self) -> f64 {
+        gate::retimed_error(self.retimed_ns, self.ngspice_ns)
+    }
 }
 
 impl Timed {

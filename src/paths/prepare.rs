@@ -36,30 +36,63 @@ pub fn keep(paths: Vec<PathReport>) -> Result<Vec<PathReport>> {
 }
 
 /// The input transition and output load that `sta_constraints.tcl` sets, in ns and pF.
-/// Each must be set exactly once.
+/// Each must be set exactly once, on every input or every output. Every other line must be
+/// a comment or a constraint that leaves the path delay alone, so that a per-port
+/// transition, a driving cell or an input delay fails rather than being passed over.
 pub fn boundary(constraints: &str) -> std::result::Result<Boundary, String> {
-    let value = |command: &str, target: &str| -> std::result::Result<f64, String> {
-        let values: Vec<&str> = constraints
-            .lines()
-            .map(str::trim)
-            .filter_map(|line| {
-                let words: Vec<&str> = line.split_whitespace().collect();
-                (words.len() == 3 && words[0] == command && words[2] == target).then(|| words[1])
-            })
-            .collect();
-        match values[..] {
-            [one] => one
-                .parse::<f64>()
-                .ok()
-                .filter(|v| v.is_finite() && *v > 0.0)
-                .ok_or_else(|| format!("{command} {one} is not a positive number")),
-            [] => Err(format!("the constraints have no {command} {target}")),
-            _ => Err(format!("the constraints set {command} {target} {} times", values.len())),
-        }
+    let positive = |word: &str, line: &str| {
+        word.parse::<f64>()
+            .ok()
+            .filter(|v| v.is_finite() && *v > 0.0)
+            .ok_or_else(|| format!("{word} is not a positive number in: {line}"))
     };
+    let mut clocks = Vec::new();
+    let mut input_delays = Vec::new();
+    let mut transitions = Vec::new();
+    let mut loads = Vec::new();
+    for line in constraints.lines().map(str::trim) {
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words[..] {
+            ["create_clock", "-name", name, "-period", period] => {
+                positive(period, line)?;
+                clocks.push(name);
+            }
+            ["set_input_delay", delay, "-clock", clock, "[all_inputs]"] => {
+                if delay.parse::<f64>().ok() != Some(0.0) {
+                    return Err(format!(
+                        "the path delay starts at the input's crossing, so the input delay must be 0: {line}"
+                    ));
+                }
+                input_delays.push(clock);
+            }
+            ["set_output_delay", delay, "-clock", _, "[all_outputs]"]
+                if delay.parse::<f64>().is_ok_and(f64::is_finite) => {}
+            ["set_input_transition", value, "[all_inputs]"] => transitions.push(positive(value, line)?),
+            ["set_load", value, "[all_outputs]"] => loads.push(positive(value, line)?),
+            _ => return Err(format!("the path step does not read this constraint: {line}")),
+        }
+    }
+
+    // one clock, one input delay on it, one transition and one load
+    let once = |values: &[f64], what: &str| match values {
+        [one] => Ok(*one),
+        [] => Err(format!("the constraints have no {what}")),
+        _ => Err(format!("the constraints set {what} {} times", values.len())),
+    };
+    match (&clocks[..], &input_delays[..]) {
+        ([clock], [delayed]) if clock == delayed => {}
+        _ => {
+            return Err(format!(
+                "the constraints must create one clock and set the input delay once on it, where they create {clocks:?} and delay the inputs on {input_delays:?}"
+            ));
+        }
+    }
     Ok(Boundary {
-        input_slew_ns: value("set_input_transition", "[all_inputs]")?,
-        output_load_pf: value("set_load", "[all_outputs]")?,
+        input_slew_ns: once(&transitions, "set_input_transition [all_inputs]")?,
+        output_load_pf: once(&loads, "set_load [all_outputs]")?,
     })
 }
 
@@ -353,6 +386,28 @@ mod tests {
         assert!(boundary(&twice).unwrap_err().contains("2 times"));
         let garbled = constraints.replace("set_input_transition 0.1", "set_input_transition fast");
         assert!(boundary(&garbled).unwrap_err().contains("not a positive number"));
+        let empty = constraints.replace("set_input_transition 0.1 [all_inputs]", "");
+        assert!(boundary(&empty).unwrap_err().contains("no set_input_transition"));
+    }
+
+    #[test]
+    fn a_constraint_that_the_reader_does_not_know_fails() {
+        let constraints = std::fs::read_to_string("scripts/sta_constraints.tcl").unwrap();
+        let refused = |extra: &str| boundary(&format!("{constraints}{extra}\n")).unwrap_err();
+
+        // another form of a known command, or another command
+        assert!(refused("set_input_transition 0.3 [get_ports a]").contains("does not read"));
+        assert!(refused("set_load 0.02 [get_ports cout]").contains("does not read"));
+        assert!(refused("set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 [all_inputs]").contains("does not read"));
+        assert!(refused("set_input_transition 0.1 \\").contains("does not read"));
+
+        // an input delay other than 0, or on another clock
+        let delayed = constraints.replace("set_input_delay 0 ", "set_input_delay 0.05 ");
+        assert!(boundary(&delayed).unwrap_err().contains("must be 0"));
+        let other = constraints.replace("-clock vclk [all_inputs]", "-clock other [all_inputs]");
+        assert!(boundary(&other).unwrap_err().contains("one clock"));
+        let unclocked = constraints.replace("create_clock -name vclk -period 100", "");
+        assert!(boundary(&unclocked).unwrap_err().contains("one clock"));
     }
 
     #[test]

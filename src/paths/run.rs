@@ -1,4 +1,4 @@
-use super::deck::{self, PathDeck};
+use super::deck::{self, INPUT_SLEW_SHARE, PathDeck};
 use super::prepare::{Prepare, Prepared, boundary, prepare, templates};
 use super::{Folders, Outcome, StageTiming, Timed};
 use crate::characterize::{SETTLED_FRACTION, STEP_FRACTION, Setting, step_too_coarse, stopped_early};
@@ -10,9 +10,6 @@ use crate::model::{Edge, Header};
 use crate::spice::Simulator;
 use rayon::prelude::*;
 use std::collections::BTreeMap;
-
-// The deck's input transition against OpenSTA's
-pub const INPUT_SLEW_SHARE: f64 = 0.01;
 
 /// Crossings of every path net that one run printed, s
 #[derive(Debug)]
@@ -28,7 +25,6 @@ fn crossings(
     setting: &Setting,
     header: &Header,
     vdd: f64,
-    input_slew_ns: f64,
 ) -> std::result::Result<Crossings, String> {
     let (&end_time, nodes) = values.split_first().ok_or("the run printed nothing")?;
     if let Some(message) = stopped_early(end_time, setting) {
@@ -57,11 +53,12 @@ fn crossings(
         return Err("too few crossings".to_string());
     }
 
-    // the ramp that OpenSTA's input transition gives
+    // the ramp at the transition that OpenSTA reports at the input port
     let slew = edges[0] * header.slew_span(deck.edges[0]) / header.slew_derate_from_library * 1e9;
-    if (slew - input_slew_ns).abs() > INPUT_SLEW_SHARE * input_slew_ns {
+    let reported = deck.input_slew_ns;
+    if (slew - reported).abs() > INPUT_SLEW_SHARE * reported {
         return Err(format!(
-            "the input switches with a {slew:.6} ns transition, where OpenSTA is given {input_slew_ns} ns"
+            "the input switches with a {slew:.6} ns transition, where OpenSTA reports {reported:.6} ns"
         ));
     }
     Ok(Crossings { middle, edges })
@@ -123,7 +120,7 @@ pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec
         let outcomes = simulator.run_each(&runs, "paths")?;
         for (&k, (_, values)) in open.iter().zip(outcomes) {
             let p = decks[k];
-            let found = crossings(&values, &p.deck, &settings[k], &p.header, p.vdd, boundary.input_slew_ns)
+            let found = crossings(&values, &p.deck, &settings[k], &p.header, p.vdd)
                 .map_err(|m| Error::Other(format!("{} at {}, path {}: {m}", p.design, p.point, p.rank)))?;
             let shortest = found.edges.iter().copied().fold(f64::INFINITY, f64::min);
             if step_too_coarse(settings[k].step, shortest) {
@@ -231,6 +228,7 @@ mod tests {
                 stop: 2e-9,
             },
             loads: Vec::new(),
+            input_slew_ns: 0.1,
         }
     }
 
@@ -253,7 +251,7 @@ mod tests {
     fn a_deck_must_reach_its_stop_settle_and_switch_its_input_as_opensta_does() {
         let deck = two_nets();
         let header = Header::sky130_hd();
-        let read = |values: &[f64]| crossings(values, &deck, &deck.setting, &header, 1.8, 0.1);
+        let read = |values: &[f64]| crossings(values, &deck, &deck.setting, &header, 1.8);
         let found = read(&printed(2e-9, 100e-12, 0.0)).unwrap();
         assert_eq!(found.middle, [93e-12, 150e-12]);
         assert!((found.edges[1] - 20e-12 / 0.6).abs() < 1e-18);
