@@ -43,10 +43,13 @@ build/lib/$(1)/$(PREFIX)$(2).lib: $(UXTC) $(DECKS) $(CONFIG) tests/cases/$(PREFI
 endef
 $(foreach p,$(POINTS),$(foreach c,$(CELLS),$(eval $(call cell_rule,$(p),$(c)))))
 
-# Merged library per point, from the sample's fresh files and the committed ones
+# Merged library per point, from the sample's fresh files and the committed ones. Each
+# merge waits for a passing check-inputs, which make -j would otherwise run beside it.
+# The order-only prerequisite runs the check on every call without making the merged
+# libraries out of date.
 committed = $(filter liberty/%,$(foreach c,$(call cells_at,$(1)),$(call per_cell,$(1),$(c))))
 define merge_rule
-build/lib/$(1).lib: $(UXTC) $(foreach c,$(call cells_at,$(1)),$(call per_cell,$(1),$(c)))
+build/lib/$(1).lib: $(UXTC) $(foreach c,$(call cells_at,$(1)),$(call per_cell,$(1),$(c))) | check-inputs
 	$(UXTC) merge --point $(1) --output $$@ $(foreach c,$(call cells_at,$(1)),$(call per_cell,$(1),$(c)))
 endef
 $(foreach p,$(POINTS),$(eval $(call merge_rule,$(p))))

@@ -113,7 +113,8 @@ it with the committed per-cell files of every other cell and point. The sample i
 a21oi_1 and mux2_2 at tt_025C_1v80 and tt_n40C_1v20 (`SAMPLE_CELLS` and `SAMPLE_POINTS`
 in the Makefile), with two ngspice workers each (`JOBS=2`). The results are
 `build/lib/POINT.lib`, each with its sidecar `POINT.json`. `make -j N` runs N cell points
-at once.
+at once. Every merge waits for `make check-inputs` to pass, so that no refused committed
+file is merged at any `-j`.
 
     make liberty
 
@@ -162,7 +163,7 @@ plants in a copy.
 | `uxtc designs [-j N]` | maps every design in `tests/cases/designs/` with every merged library, proves it equal to its RTL, times it, writes its SDF and reads it back, and writes `reports/designs.md` |
 | `uxtc paths [-j N]` | times the two longest paths of six stages or more of every mapped design in OpenSTA, as they are and with the other arcs into their stages disabled, simulates each as one ngspice deck, writes `reports/paths.md` and `build/paths/paths.json`, and fails when a path misses the 10% gate or a row of the timed paths stands on the pending list |
 | `uxtc step-check --point P --cell C [-j N]` | runs the grid's corners at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
-| `make check-inputs` | runs `uxtc check-inputs` on every committed file that the merges take |
+| `make check-inputs` | runs `uxtc check-inputs` on every committed file that the merges take, and must pass before any merge starts |
 | `make designs` | runs `uxtc designs` on the merged libraries, with its report in `build/designs/` |
 | `make paths` | runs `uxtc paths` on the netlists that `make designs` mapped, with its report in `build/paths/` |
 | `make extract` | extracts all eight cells from the kit's layouts into `tests/cases/` |
