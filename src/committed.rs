@@ -178,13 +178,15 @@ struct MergedSidecars {
 }
 
 /// One library holding every cell of the inputs, under the header of the
-/// first. Headers, operating conditions and same-named templates must agree.
-fn join_libraries(libraries: &[Group], library_name: &str) -> std::result::Result<Group, String> {
-    let first = libraries.first().ok_or_else(|| "no library to merge".to_string())?;
-    let first_label = first.label();
+/// first. Headers, operating conditions and same-named templates must agree. Each
+/// library comes with its file, which the messages name, since every per-cell library of a
+/// point carries the same library name.
+fn join_libraries(libraries: &[(PathBuf, Group)], library_name: &str) -> std::result::Result<Group, String> {
+    let (first_file, first) = libraries.first().ok_or_else(|| "no library to merge".to_string())?;
+    let first_label = first_file.display();
 
-    for other in &libraries[1..] {
-        let label = other.label();
+    for (file, other) in &libraries[1..] {
+        let label = file.display();
         let ours = attribute_map(first);
         let theirs = attribute_map(other);
         let names: BTreeSet<&str> = ours.keys().chain(theirs.keys()).copied().collect();
@@ -210,16 +212,16 @@ fn join_libraries(libraries: &[Group], library_name: &str) -> std::result::Resul
 
     // Header groups, each kept once
     let mut seen: BTreeMap<(String, Vec<String>), (Group, String)> = BTreeMap::new();
-    for lib in libraries {
+    for (file, lib) in libraries {
         for g in lib.groups.iter().filter(|g| g.kind != "cell") {
             let key = (g.kind.clone(), g.args.clone());
             match seen.get(&key) {
                 Some((kept, source)) if kept != g => {
-                    return Err(format!("{} differs between {source} and {}", g.label(), lib.label()));
+                    return Err(format!("{} differs between {source} and {}", g.label(), file.display()));
                 }
                 Some(_) => {}
                 None => {
-                    seen.insert(key, (g.clone(), lib.label()));
+                    seen.insert(key, (g.clone(), file.display().to_string()));
                     merged.groups.push(g.clone());
                 }
             }
@@ -228,11 +230,14 @@ fn join_libraries(libraries: &[Group], library_name: &str) -> std::result::Resul
 
     // Cell groups, each once
     let mut cells: BTreeMap<String, String> = BTreeMap::new();
-    for lib in libraries {
+    for (file, lib) in libraries {
         for cell in lib.groups_of("cell") {
             let name = cell.name().unwrap_or_default().to_string();
-            if let Some(source) = cells.insert(name.clone(), lib.label()) {
-                return Err(format!("cell {name} appears in both {source} and {}", lib.label()));
+            if let Some(source) = cells.insert(name.clone(), file.display().to_string()) {
+                return Err(format!(
+                    "cell {name} is given twice, in {source} and in {}",
+                    file.display()
+                ));
             }
             merged.groups.push(cell.clone());
         }
@@ -282,7 +287,11 @@ pub fn merge(config: &Config, point: &Point, output: &Path, files: &[PathBuf]) -
         .iter()
         .map(|file| read_per_cell(file, point))
         .collect::<Result<Vec<_>>>()?;
-    let libraries: Vec<Group> = parts.iter().map(|p| p.library.clone()).collect();
+    let libraries: Vec<(PathBuf, Group)> = files
+        .iter()
+        .zip(&parts)
+        .map(|(file, part)| (file.clone(), part.library.clone()))
+        .collect();
     let merged = join_libraries(&libraries, &point.library_name()).map_err(Error::Other)?;
     let origins: Vec<String> = parts.iter().map(|p| p.origin.clone()).collect();
     let comment = header_comment(
@@ -476,12 +485,21 @@ mod tests {
         );
     }
 
+    /// Each library as if read from a file of its own, lib0.lib, lib1.lib and so on
+    fn in_files(libraries: Vec<Group>) -> Vec<(PathBuf, Group)> {
+        libraries
+            .into_iter()
+            .enumerate()
+            .map(|(index, library)| (PathBuf::from(format!("lib{index}.lib")), library))
+            .collect()
+    }
+
     #[test]
     fn merge_joins_cells_under_one_header() {
         let at = point("tt_025C_1v80", 1.8, 25.0);
         let a = written(&[mux()], &at);
         let b = written(&[inverter()], &at);
-        let merged = join_libraries(&[a.clone(), b], "sky130_uxtc__tt_025C_1v80").unwrap();
+        let merged = join_libraries(&in_files(vec![a.clone(), b]), "sky130_uxtc__tt_025C_1v80").unwrap();
         assert_eq!(merged.name(), Some("sky130_uxtc__tt_025C_1v80"));
         assert_eq!(merged.attributes, a.attributes);
         let cells: Vec<&str> = merged.groups_of("cell").filter_map(Group::name).collect();
@@ -495,9 +513,13 @@ mod tests {
     fn merge_refuses_mixed_points() {
         let cold = written(&[mux()], &point("tt_n40C_1v80", 1.8, -40.0));
         let hot = written(&[inverter()], &point("tt_n40C_1v80", 1.8, 125.0));
-        let message = join_libraries(&[cold.clone(), hot.clone()], "x").unwrap_err();
+        let message = join_libraries(&in_files(vec![cold.clone(), hot.clone()]), "x").unwrap_err();
         assert!(message.contains("nom_temperature"), "{message}");
-        let message = join_libraries(&[hot, cold], "x").unwrap_err();
+        assert!(
+            message.contains(" in lib0.lib, ") && message.ends_with(" in lib1.lib"),
+            "{message}"
+        );
+        let message = join_libraries(&in_files(vec![hot, cold]), "x").unwrap_err();
         assert!(message.contains("nom_temperature"), "{message}");
     }
 
@@ -509,7 +531,7 @@ mod tests {
         let conditions = b.groups.iter_mut().find(|g| g.kind == "operating_conditions").unwrap();
         conditions.attributes.retain(|(n, _)| n != "temperature");
         conditions.push_simple("temperature", "125.00000");
-        let message = join_libraries(&[a, b], "x").unwrap_err();
+        let message = join_libraries(&in_files(vec![a, b]), "x").unwrap_err();
         assert!(message.contains("operating_conditions"), "{message}");
     }
 
@@ -519,13 +541,13 @@ mod tests {
         let a = written(&[mux()], &at);
         let mut b = written(&[inverter()], &at);
         b.attributes.retain(|(n, _)| n != "slew_derate_from_library");
-        let message = join_libraries(&[a.clone(), b], "x").unwrap_err();
+        let message = join_libraries(&in_files(vec![a.clone(), b]), "x").unwrap_err();
         assert!(message.contains("slew_derate_from_library"), "{message}");
 
         let mut b = written(&[inverter()], &at);
         b.attributes.retain(|(n, _)| n != "comment");
         b.push_simple("comment", "other run");
-        let message = join_libraries(&[a, b], "x").unwrap_err();
+        let message = join_libraries(&in_files(vec![a, b]), "x").unwrap_err();
         assert!(message.contains("comment"), "{message}");
     }
 
@@ -534,8 +556,11 @@ mod tests {
         let at = point("tt_025C_1v80", 1.8, 25.0);
         let a = written(&[mux(), inverter()], &at);
         let b = written(&[inverter()], &at);
-        let message = join_libraries(&[a, b], "x").unwrap_err();
-        assert!(message.contains("sky130_fd_sc_hd__inv_1"), "{message}");
+        let message = join_libraries(&in_files(vec![a, b]), "x").unwrap_err();
+        assert_eq!(
+            message,
+            "cell sky130_fd_sc_hd__inv_1 is given twice, in lib0.lib and in lib1.lib"
+        );
         assert!(join_libraries(&[], "x").is_err());
     }
 }

@@ -215,6 +215,41 @@ fn a_per_cell_file_with_two_cells_fails_the_merge_with_its_path() {
 }
 
 #[test]
+fn a_cell_given_twice_fails_the_merge_naming_both_files() {
+    let folder = scratch("twice");
+    let again = folder.join("again");
+    std::fs::create_dir_all(&again).unwrap();
+    for extension in ["lib", "json"] {
+        std::fs::copy(
+            committed("a21oi_1", extension),
+            again.join(format!("sky130_fd_sc_hd__a21oi_1.{extension}")),
+        )
+        .unwrap();
+    }
+    let copy = format!("again/{A21OI}");
+    let (first, second) = (folder.join(A21OI), folder.join(&copy));
+    let (ok, text) = merge(&folder, &[A21OI, NAND3, &copy]);
+    assert!(!ok, "{text}");
+    assert!(
+        text.contains(&format!(
+            "cell sky130_fd_sc_hd__a21oi_1 is given twice, in {} and in {}",
+            first.display(),
+            second.display()
+        )),
+        "{text}"
+    );
+    assert!(!folder.join("merged.lib").exists());
+
+    // the same file twice
+    let (ok, text) = merge(&folder, &[A21OI, A21OI]);
+    assert!(!ok, "{text}");
+    assert!(
+        text.contains(&format!("in {} and in {}", first.display(), first.display())),
+        "{text}"
+    );
+}
+
+#[test]
 fn a_sidecar_of_another_point_fails_the_merge_with_its_path() {
     let folder = scratch("sidecar_point");
     let sidecar = folder.join("sky130_fd_sc_hd__nand3_4.json");
