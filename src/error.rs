@@ -55,13 +55,11 @@ pub fn write_text(path: &std::path::Path, text: &str) -> Result<()> {
         std::thread::current().id()
     ));
 
-    // write, then rename over the target
+    // Write, then rename over the target. A failed write names the target, since the
+    // temporary's name means nothing to whoever asked for the file.
     if let Err(source) = std::fs::write(&temporary, text) {
         let _ = std::fs::remove_file(&temporary);
-        return Err(Error::Io {
-            path: temporary,
-            source,
-        });
+        return Err(io(path)(source));
     }
     std::fs::rename(&temporary, path).map_err(|source| {
         let _ = std::fs::remove_file(&temporary);
@@ -132,5 +130,26 @@ mod tests {
         assert!(error.contains("blocked.lib"), "{error}");
         assert_eq!(read_text(&path).unwrap(), "whole\n");
         assert_eq!(names(&folder), vec!["blocked.lib", "cell.lib"]);
+    }
+
+    #[test]
+    fn a_failed_write_names_the_target_with_its_cause() {
+        let folder = scratch("unwritable");
+        let path = folder.join("cell.lib");
+        // a folder in the temporary's place blocks the write
+        let temporary = folder.join(format!(
+            ".cell.lib.{}.{:?}.tmp",
+            std::process::id(),
+            std::thread::current().id()
+        ));
+        std::fs::create_dir_all(&temporary).unwrap();
+        let error = write_text(&path, "text\n").expect_err("the write is blocked");
+        let Error::Io { path: named, source } = &error else {
+            panic!("{error:?}")
+        };
+        assert_eq!(named, &path);
+        assert_eq!(source.kind(), std::io::ErrorKind::IsADirectory, "{error}");
+        assert_eq!(error.to_string(), format!("{}: {source}", path.display()));
+        assert!(!path.exists());
     }
 }

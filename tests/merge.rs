@@ -249,6 +249,18 @@ fn a_cell_given_twice_fails_the_merge_naming_both_files() {
     );
 }
 
+/// Even root may not add a file to /sys, which stands for an output folder without write
+/// permission.
+#[test]
+fn an_output_folder_that_takes_no_file_fails_the_merge_with_the_output() {
+    let folder = scratch("unwritable");
+    let args = ["merge", "--point", POINT, "--output", "/sys/merged.lib"].map(String::from);
+    let (ok, text) = uxtc(&args, &folder, &[A21OI, NAND3]);
+    assert!(!ok, "{text}");
+    assert!(text.contains("uxtc: error: /sys/merged.lib: "), "{text}");
+    assert!(!text.contains(".tmp"), "{text}");
+}
+
 #[test]
 fn a_sidecar_of_another_point_fails_the_merge_with_its_path() {
     let folder = scratch("sidecar_point");

@@ -187,7 +187,7 @@ thread.
 | unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, the design step's netlist scan, OpenSTA reader, read-back rule and pending rows, and the path step's report parser, side states, held and switching fanouts, retiming script, path choice and gate |
 | `tests/second_simulation.rs` | our delays, energies, capacitances, leakage and sidecar records of a21oi_1, mux2_2 and fa_1 at tt_025C_1v80 against decks of its own that share only the netlist and the models |
 | `tests/opensta_energy.rs` | OpenSTA's internal energy of fa_1 on the committed library against ngspice, with CIN toggling under A and B high as a listed miss |
-| `tests/merge.rs` | that the merge and `uxtc check-inputs` fail with the path on a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar, or one made with another ngspice or other models, that a cell given twice fails the merge naming both files, that the merged header names each cell's origin, and that every committed file matches the tree |
+| `tests/merge.rs` | that the merge and `uxtc check-inputs` fail with the path on a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar, or one made with another ngspice or other models, that a cell given twice fails the merge naming both files and an output folder that takes no file fails it naming the output, that the merged header names each cell's origin, and that every committed file matches the tree |
 | `tests/digest.rs` | that a changed later-stage source leaves the committed files valid and a changed characteriser source does not |
 | `tests/pool.rs` | the worker pool, the cache and the independence of runs in one ngspice process |
 | `tests/cli.rs` | `uxtc list`, the refusal of an unknown point, and ngspice's own message for a process that the models lack |
