@@ -23,6 +23,26 @@ pub enum Error {
 
 pub type Result<T> = std::result::Result<T, Error>;
 
+/// A worker count that the machine cannot start, with the cause and the remedy
+pub fn workers_refused(jobs: usize, cause: impl std::fmt::Display) -> Error {
+    Error::Other(format!(
+        "-j {jobs}: cannot start {jobs} workers ({cause}); give a smaller -j"
+    ))
+}
+
+/// Names the worker count in the error of a thread pool that did not start. Every pool
+/// reports that error as "thread pool: CAUSE", with the cause only as text, so we match
+/// the text, which tests/cli.rs holds.
+pub fn with_worker_count(jobs: usize, error: Error) -> Error {
+    match error {
+        Error::Other(message) => match message.strip_prefix("thread pool: ") {
+            Some(cause) => workers_refused(jobs, cause),
+            None => Error::Other(message),
+        },
+        error => error,
+    }
+}
+
 pub fn read_text(path: &std::path::Path) -> Result<String> {
     std::fs::read_to_string(path).map_err(|source| Error::Io {
         path: path.to_path_buf(),
@@ -90,6 +110,38 @@ mod tests {
             .collect();
         names.sort();
         names
+    }
+
+    #[test]
+    fn a_refused_worker_count_names_the_count_the_cause_and_the_remedy() {
+        assert_eq!(
+            workers_refused(100000, "Resource temporarily unavailable (os error 11)").to_string(),
+            "-j 100000: cannot start 100000 workers (Resource temporarily unavailable (os error 11)); give a smaller -j"
+        );
+    }
+
+    #[test]
+    fn only_a_pool_that_did_not_start_names_the_worker_count() {
+        let pool = Error::Other("thread pool: Resource temporarily unavailable (os error 11)".to_string());
+        assert_eq!(
+            with_worker_count(64, pool).to_string(),
+            "-j 64: cannot start 64 workers (Resource temporarily unavailable (os error 11)); give a smaller -j"
+        );
+
+        // every other error as it was
+        for message in [
+            "cannot start ngspice: Resource temporarily unavailable",
+            "a thread pool: x",
+            "",
+        ] {
+            let error = with_worker_count(64, Error::Other(message.to_string()));
+            assert_eq!(error.to_string(), message);
+        }
+        let io = Error::Io {
+            path: PathBuf::from("thread pool: x"),
+            source: std::io::Error::from(std::io::ErrorKind::PermissionDenied),
+        };
+        assert!(matches!(with_worker_count(64, io), Error::Io { .. }));
     }
 
     #[test]

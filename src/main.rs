@@ -9,7 +9,7 @@ use uxtempcorrelate::characterize::{
 use uxtempcorrelate::committed;
 use uxtempcorrelate::config::Config;
 use uxtempcorrelate::designs;
-use uxtempcorrelate::error::{Error, Result, read_text, write_text};
+use uxtempcorrelate::error::{Error, Result, read_text, with_worker_count, write_text};
 use uxtempcorrelate::kit;
 use uxtempcorrelate::paths;
 use uxtempcorrelate::spice::Simulator;
@@ -352,7 +352,8 @@ fn characterize(
     let kit = kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name))?;
 
     // every run of the cell
-    let simulator = Simulator::new(&build.join("run"), &build.join("cache"), &config.kit.models, jobs)?;
+    let simulator = Simulator::new(&build.join("run"), &build.join("cache"), &config.kit.models, jobs)
+        .map_err(|e| with_worker_count(jobs, e))?;
     let work = build.join("decks").join(&point.name).join(&cell.name);
     let job = Job::new(&config, &kit, point, cell, netlists, decks, work);
     let result = Characterizer::new(&job, &simulator)?.run_all()?;
@@ -422,7 +423,8 @@ fn step_check(
     let kit = kit::read(&config.kit.liberty, &config.kit.lef, std::slice::from_ref(&cell.name))?;
 
     // step pairs at the corners
-    let simulator = Simulator::new(&build.join("run"), &build.join("cache"), &config.kit.models, jobs)?;
+    let simulator = Simulator::new(&build.join("run"), &build.join("cache"), &config.kit.models, jobs)
+        .map_err(|e| with_worker_count(jobs, e))?;
     let work = build.join("decks").join(&point.name).join(&cell.name).join("step");
     let job = Job::new(&config, &kit, point, cell, netlists, decks, work);
     let pairs = Characterizer::new(&job, &simulator)?.step_pairs()?;
@@ -485,7 +487,8 @@ fn supply_sweep(
     words.extend([netlists_text.as_str(), "--decks", decks_text.as_str()]);
     let command = command_line(&words.into_iter().map(String::from).collect::<Vec<_>>());
 
-    supply::write_report(&config, build, netlists, decks, jobs, output, &commit, &command)?;
+    supply::write_report(&config, build, netlists, decks, jobs, output, &commit, &command)
+        .map_err(|e| with_worker_count(jobs, e))?;
     println!("wrote {}", output.display());
     Ok(())
 }

@@ -121,3 +121,44 @@ fn an_unknown_process_fails_with_ngspice_own_message() {
     );
     assert!(errors.contains("section definition xx not found"), "{errors}");
 }
+
+/// RUST_MIN_STACK asks 1 PiB of stack for each thread that uxtc starts, more than any
+/// address space holds, so the pool's first thread fails as a thread does past the
+/// machine's limit. The test thus takes none of the shared machine's process slots.
+fn uxtc_without_threads(args: &[&str]) -> (bool, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_uxtc"))
+        .args(args)
+        .env("RUST_MIN_STACK", (1u64 << 50).to_string())
+        .current_dir(root())
+        .output()
+        .expect("uxtc runs");
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stdout).into_owned(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
+}
+
+#[test]
+fn a_worker_count_that_cannot_start_names_the_count() {
+    let build = scratch("workers");
+    let report = build.join("supply.md").display().to_string();
+    let build = build.display().to_string();
+    let cell_point = ["--point", "tt_025C_1v80", "--cell", "inv_1"];
+    for command in [
+        [&["characterize"][..], &cell_point].concat(),
+        [&["step-check"][..], &cell_point].concat(),
+        vec!["supply-sweep", "--output", &report],
+    ] {
+        let args = [&command[..], &["-j", "100000", "--build", &build]].concat();
+        let (success, printed, errors) = uxtc_without_threads(&args);
+        assert!(!success, "{}: {printed}", command[0]);
+        assert_eq!(
+            errors,
+            "uxtc: error: -j 100000: cannot start 100000 workers \
+             (Resource temporarily unavailable (os error 11)); give a smaller -j\n",
+            "{}",
+            command[0]
+        );
+    }
+}

@@ -170,7 +170,9 @@ plants in a copy.
 | `scripts/speed.sh CORES FILE` | times the six 1.80 V cell points of a21oi_1 and nand3_4 one after another, for a comparison of two commits |
 
 Each worker keeps one ngspice process for the whole cell point and takes one run at a
-time. Every run has its own entry in the cache in `build/cache`, so a second run with a
+time. Where the machine cannot start the workers of `uxtc characterize`, `step-check` or
+`supply-sweep`, the command fails with `-j N: cannot start N workers (CAUSE); give a
+smaller -j`. Every run has its own entry in the cache in `build/cache`, so a second run with a
 warm cache starts no ngspice process.
 
 ## Tests
@@ -190,7 +192,7 @@ thread.
 | `tests/merge.rs` | that the merge and `uxtc check-inputs` fail with the path on a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar, or one made with another ngspice or other models, that a cell given twice fails the merge naming both files and an output folder that takes no file fails it naming the output, that the merged header names each cell's origin, and that every committed file matches the tree |
 | `tests/digest.rs` | that a changed later-stage source leaves the committed files valid and a changed characteriser source does not |
 | `tests/pool.rs` | the worker pool, the cache and the independence of runs in one ngspice process |
-| `tests/cli.rs` | `uxtc list`, the refusal of an unknown point, and ngspice's own message for a process that the models lack |
+| `tests/cli.rs` | `uxtc list`, the refusal of an unknown point, ngspice's own message for a process that the models lack, and the worker count in the message of a pool whose threads cannot start |
 | `tests/ngspice_path.rs` | that the simulator runs the `ngspice` on `PATH` |
 | `tests/supply_sweep.rs` | the sweep's delays of inv_1 at tt_025C_1v20 against a deck of its own |
 | `tests/designs.rs` | the designs mapped, proved and read back at tt_025C_1v80, a proof that fails on two swapped inputs and on a missing library, the adder's reference proof on a miswired carry and a wrong SUM function, a garbled SDF, a driver past its max_capacitance, libraries without fa_1 and without nand2_1, and OpenSTA's two senses of mux2_2's S arc against a deck of its own |
