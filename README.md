@@ -187,7 +187,8 @@ thread.
 | tests | hold |
 |---|---|
 | unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, the design step's netlist scan, OpenSTA reader, read-back rule and pending rows, and the path step's report parser, side states, held and switching fanouts, retiming script, path choice and gate |
-| `tests/second_simulation.rs` | our delays, energies, capacitances, leakage and sidecar records of a21oi_1, mux2_2 and fa_1 at tt_025C_1v80 against decks of its own that share only the netlist and the models |
+| `tests/second_simulation.rs` | our delays, energies, capacitance, leakage and tail record of a21oi_1 and mux2_2 in one side state, and fa_1's delays against the other output's load, at tt_025C_1v80 against decks of its own that share only the netlist and the models |
+| `tests/side_states.rs` | the means over the side states of a21oi_1's B1 capacitance and mux2_2's A0 energy and capacitance, and the spreads, counts and named states of the sidecar for the B1 and A0 tables, against decks of its own over every side state and the whole grown grid |
 | `tests/opensta_energy.rs` | OpenSTA's internal energy of fa_1 on the committed library against ngspice, with CIN toggling under A and B high as a listed miss |
 | `tests/merge.rs` | that the merge and `uxtc check-inputs` fail with the path on a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar, or one made with another ngspice or other models, that a cell given twice fails the merge naming both files and an output folder that takes no file fails it naming the output, that the merged header names each cell's origin, and that every committed file matches the tree |
 | `tests/digest.rs` | that a changed later-stage source leaves the committed files valid and a changed characteriser source does not |
@@ -224,6 +225,7 @@ failure too.
 | `scripts/` | Magic extraction and its check, the speed comparison, the Yosys mapping and proof, OpenSTA's timing, SDF, energy and path scripts |
 | `tests/cases/` | extracted netlists, probe decks and other inputs that we write |
 | `tests/faults/` | fault patches that sign-off plants in a copy |
+| `tests/common/` | the helpers that several test files share |
 | `liberty/` | committed per-cell Liberty files and sidecars, generated |
 | `reports/` | the supply sweep, the designs and the timed paths, generated |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
