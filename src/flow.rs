@@ -1,4 +1,4 @@
-use crate::error::{Error, Result, write_text};
+use crate::error::{Error, Result, workers_refused, write_text};
 use std::path::Path;
 use std::process::Command;
 
@@ -45,19 +45,12 @@ pub fn run_tool(program: &str, arguments: &[&str], environment: &[(&str, &Path)]
     Ok(stdout)
 }
 
-/// The refusal of a worker count that the machine cannot start
-pub fn workers_refused(workers: usize, cause: &dyn std::fmt::Display) -> Error {
-    Error::Other(format!(
-        "-j {workers}: cannot start {workers} workers ({cause}); give a smaller -j"
-    ))
-}
-
 /// A pool of `workers` threads, each running one tool or deck at a time
 pub fn worker_pool(workers: usize) -> Result<rayon::ThreadPool> {
     rayon::ThreadPoolBuilder::new()
         .num_threads(workers)
         .build()
-        .map_err(|e| workers_refused(workers, &e))
+        .map_err(|e| workers_refused(workers, e))
 }
 
 /// The release that ngspice's banner names, such as "ngspice 45" for

@@ -10,10 +10,16 @@ use uxtempcorrelate::committed;
 use uxtempcorrelate::config::Config;
 use uxtempcorrelate::designs;
 use uxtempcorrelate::error::{Error, Result, read_text, with_worker_count, write_text};
+use uxtempcorrelate::flow;
 use uxtempcorrelate::kit;
 use uxtempcorrelate::paths;
 use uxtempcorrelate::spice::Simulator;
 use uxtempcorrelate::supply;
+
+// Workers of one command, at the most. A thousand threads or ngspice processes are far
+// past any machine that we run on, and a count beyond what the machine can start fails
+// part way through starting them.
+const MOST_WORKERS: usize = 1024;
 
 #[derive(Parser)]
 #[command(
@@ -42,7 +48,7 @@ enum Command {
         #[arg(long)]
         cell: String,
         /// ngspice workers
-        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..=MOST_WORKERS as u64))]
         jobs: usize,
         /// accept a point below -40 C, which is a model extrapolation
         #[arg(long)]
@@ -67,7 +73,7 @@ enum Command {
         #[arg(long)]
         cell: String,
         /// ngspice workers
-        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..=MOST_WORKERS as u64))]
         jobs: usize,
         /// folder for run folders, the ngspice result cache and decks
         #[arg(long, default_value = "build")]
@@ -82,7 +88,7 @@ enum Command {
     /// Simulate the supply sweep of nand3_4 and inv_1 and write its report
     SupplySweep {
         /// ngspice workers, each running one cell point
-        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..=MOST_WORKERS as u64))]
         jobs: usize,
         /// report to write
         #[arg(long, default_value = "reports/supply.md")]
@@ -101,7 +107,7 @@ enum Command {
     /// read its SDF back
     Designs {
         /// designs mapped at once, each running one tool at a time
-        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..=MOST_WORKERS as u64))]
         jobs: usize,
         /// report to write
         #[arg(long, default_value = "reports/designs.md")]
@@ -126,7 +132,7 @@ enum Command {
     /// ngspice deck of the extracted cells, and hold the two within 10%
     Paths {
         /// ngspice and OpenSTA workers, each running one deck or one tool at a time
-        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..))]
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..=MOST_WORKERS as u64))]
         jobs: usize,
         /// report to write
         #[arg(long, default_value = "reports/paths.md")]
@@ -762,6 +768,11 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
             assert_eq!(jobs_of(&with("1")), 1);
             assert_eq!(jobs_of(&with("3")), 3);
             assert_eq!(jobs_of(base), 2);
+
+            // the most, and one past it
+            assert_eq!(jobs_of(&with("1024")), MOST_WORKERS);
+            let refused = parse(&with("1025")).err().expect("-j 1025 is refused");
+            assert!(refused.to_string().contains("1..=1024"), "{refused}");
 
             // zero and garbled counts
             let refused = parse(&with("0")).err().expect("-j 0 is refused");

@@ -142,20 +142,22 @@ fn uxtc_without_threads(args: &[&str]) -> (bool, String, String) {
 #[test]
 fn a_worker_count_that_cannot_start_names_the_count() {
     let build = scratch("workers");
-    let report = build.join("supply.md").display().to_string();
+    let report = build.join("report.md").display().to_string();
     let build = build.display().to_string();
     let cell_point = ["--point", "tt_025C_1v80", "--cell", "inv_1"];
     for command in [
         [&["characterize"][..], &cell_point].concat(),
         [&["step-check"][..], &cell_point].concat(),
         vec!["supply-sweep", "--output", &report],
+        vec!["designs", "--output", &report],
+        vec!["paths", "--output", &report],
     ] {
-        let args = [&command[..], &["-j", "100000", "--build", &build]].concat();
+        let args = [&command[..], &["-j", "64", "--build", &build]].concat();
         let (success, printed, errors) = uxtc_without_threads(&args);
         assert!(!success, "{}: {printed}", command[0]);
         assert_eq!(
             errors,
-            "uxtc: error: -j 100000: cannot start 100000 workers \
+            "uxtc: error: -j 64: cannot start 64 workers \
              (Resource temporarily unavailable (os error 11)); give a smaller -j\n",
             "{}",
             command[0]
