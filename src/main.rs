@@ -514,7 +514,7 @@ fn run_designs(
     // the run that the report names
     let commit = run_commit(
         &[
-            "src/designs.rs",
+            "src/designs",
             "src/flow.rs",
             "src/main.rs",
             "scripts",
@@ -578,7 +578,7 @@ fn run_paths(config_dir: &Path, jobs: usize, output: &Path, folders: &paths::Fol
     let commit = run_commit(
         &[
             "src/paths",
-            "src/designs.rs",
+            "src/designs",
             "src/flow.rs",
             "src/main.rs",
             "scripts",

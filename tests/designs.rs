@@ -6,6 +6,7 @@ use uxtempcorrelate::committed;
 use uxtempcorrelate::config::Config;
 use uxtempcorrelate::designs::{self, Design, Files, Folders, Outcome};
 use uxtempcorrelate::flow::MINIMUM_STAGES;
+use uxtempcorrelate::model::Point;
 
 const POINT: &str = "tt_025C_1v80";
 
@@ -35,6 +36,11 @@ fn folders(scratch: &str, left_out: &[&str]) -> Folders {
     }
 }
 
+fn point() -> Point {
+    let config = Config::load(&root().join("config")).unwrap();
+    config.point(POINT, false).unwrap().clone()
+}
+
 fn design(name: &str) -> Design {
     designs::designs(&root().join("tests/cases/designs"))
         .unwrap()
@@ -47,7 +53,7 @@ fn design(name: &str) -> Design {
 fn every_design_maps_proves_and_reads_its_sdf_back_at_one_point() {
     let folders = folders("designs_full", &[]);
     for name in ["comparator", "mux_tree", "ripple_adder"] {
-        let Outcome::Mapped(variant) = designs::variant(&design(name), POINT, &folders).unwrap() else {
+        let Outcome::Mapped(variant) = designs::variant(&design(name), &point(), &folders).unwrap() else {
             panic!("{name} was withheld")
         };
         assert!(variant.critical.stages >= MINIMUM_STAGES, "{name}");
@@ -59,11 +65,11 @@ fn every_design_maps_proves_and_reads_its_sdf_back_at_one_point() {
 fn a_library_without_fa_1_withholds_the_adder_only() {
     let folders = folders("designs_no_fa_1", &["fa_1"]);
     assert_eq!(
-        designs::variant(&design("ripple_adder"), POINT, &folders).unwrap(),
+        designs::variant(&design("ripple_adder"), &point(), &folders).unwrap(),
         Outcome::Withheld(vec!["sky130_fd_sc_hd__fa_1".into()])
     );
     assert!(matches!(
-        designs::variant(&design("comparator"), POINT, &folders).unwrap(),
+        designs::variant(&design("comparator"), &point(), &folders).unwrap(),
         Outcome::Mapped(_)
     ));
 }
@@ -72,7 +78,7 @@ fn a_library_without_fa_1_withholds_the_adder_only() {
 fn a_library_without_nand2_1_withholds_every_design() {
     let folders = folders("designs_no_nand2_1", &["nand2_1"]);
     for name in ["comparator", "mux_tree", "ripple_adder"] {
-        let outcome = designs::variant(&design(name), POINT, &folders).unwrap();
+        let outcome = designs::variant(&design(name), &point(), &folders).unwrap();
         let Outcome::Withheld(missing) = outcome else {
             panic!("{name} was mapped without nand2_1")
         };
@@ -205,6 +211,7 @@ fn both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions() 
             library: library.to_path_buf(),
             mapped: one.rtl.clone(),
             sdf: folder.join(format!("{name}.sdf")),
+            record: folder.join(format!("{name}.library")),
             logs: folder.join(name),
         };
         let written = designs::time(&one, &files, &scripts.join("sta_time.tcl"), "sta").unwrap();
@@ -295,6 +302,7 @@ fn a_driver_past_its_max_capacitance_is_counted() {
             library: folders.libraries.join(format!("{POINT}.lib")),
             mapped: netlist.rtl.clone(),
             sdf: folder.join(format!("{name}.sdf")),
+            record: folder.join(format!("{name}.library")),
             logs: folder.join(&name),
         };
         designs::time(&netlist, &files, &folders.scripts.join("sta_time.tcl"), "sta")

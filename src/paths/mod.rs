@@ -29,6 +29,18 @@ pub struct Folders {
     pub build: PathBuf,
 }
 
+impl Folders {
+    /// The design step's folders, whose mapped netlists the path step times
+    pub fn of_designs(&self) -> crate::designs::Folders {
+        crate::designs::Folders {
+            libraries: self.libraries.clone(),
+            designs: self.designs.clone(),
+            scripts: self.scripts.clone(),
+            build: self.build.clone(),
+        }
+    }
+}
+
 /// One stage of a timed path in both tools, ns
 #[derive(Debug, Clone, PartialEq, Serialize)]
 pub struct StageTiming {

@@ -6,9 +6,9 @@ use super::retime::{retime_script, same_path};
 use super::side::SideTable;
 use crate::characterize::subckt_ports;
 use crate::config::{CellSpec, Config};
-use crate::designs::{Design, library_cells};
+use crate::designs::{self, Design, check_mapping, library_cells};
 use crate::error::{Error, Result, read_text, write_text};
-use crate::flow::{MINIMUM_STAGES, run_tool};
+use crate::flow::{MINIMUM_STAGES, check_library_point, run_tool};
 use crate::function;
 use crate::kit;
 use crate::liberty::{parser, reader};
@@ -237,6 +237,7 @@ pub(super) fn prepare(
     boundary: &Boundary,
 ) -> Result<Prepare> {
     let files = Files::new(design, &point.name, folders);
+    check_library_point(&files.library, point)?;
     let library = library_cells(&files.library)?;
     let missing: Vec<String> = design.needs().into_iter().filter(|c| !library.contains(c)).collect();
     if !missing.is_empty() {
@@ -249,6 +250,7 @@ pub(super) fn prepare(
             files.mapped.display()
         )));
     }
+    check_mapping(&designs::Files::new(design, &point.name, &folders.of_designs()))?;
     let (cells, header) = cells(config, &files.library, &folders.netlists)?;
 
     // longest paths and the linked netlist

@@ -1,7 +1,15 @@
+mod markdown;
+mod opensta;
+
+pub use markdown::report;
+pub use opensta::{Critical, READ_BACK_SHARE, Timing, read_back_change, read_back_holds, timing};
+
 use crate::config::Config;
-use crate::error::{Error, Result, read_text};
-use crate::flow::{CELL_PREFIX, MINIMUM_STAGES, run_tool, short, worker_pool};
+use crate::digest;
+use crate::error::{Error, Result, read_text, write_text};
+use crate::flow::{CELL_PREFIX, MINIMUM_STAGES, check_library_point, run_tool, short, worker_pool};
 use crate::liberty::{parser, reader};
+use crate::model::Point;
 use rayon::prelude::*;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -19,8 +27,6 @@ pub const EXERCISED: [(&str, &[&str]); 2] = [
     ),
     ("mux_tree", &["sky130_fd_sc_hd__mux2_2"]),
 ];
-
-pub const READ_BACK_SHARE: f64 = 0.001;
 
 /// One RTL file of `tests/cases/designs`, whose top module is named after the file
 #[derive(Debug, Clone, PartialEq)]
@@ -146,101 +152,6 @@ pub fn mapped_cells(text: &str, library: &BTreeSet<String>) -> std::result::Resu
     Ok(counts)
 }
 
-/// The critical path that an OpenSTA script printed
-#[derive(Debug, Clone, PartialEq)]
-pub struct Critical {
-    pub arrival_ns: f64,
-    pub stages: usize,
-    pub startpoint: String,
-    pub endpoint: String,
-}
-
-/// What an OpenSTA script printed of one variant
-#[derive(Debug, Clone, PartialEq)]
-pub struct Timing {
-    pub critical: Critical,
-    /// latest arrival at each output port and edge, in ns
-    pub endpoints: BTreeMap<String, f64>,
-    /// pins past max_capacitance and past max_transition
-    pub violations: (usize, usize),
-}
-
-/// Reads the one `UXTC_CRITICAL` line and the `UXTC_ENDPOINT` lines of OpenSTA's output.
-/// Any other line, a warning among them, fails.
-pub fn timing(output: &str) -> std::result::Result<Timing, String> {
-    let number = |word: &str, line: &str| {
-        word.parse::<f64>()
-            .ok()
-            .filter(|a| a.is_finite() && *a >= 0.0)
-            .ok_or_else(|| format!("garbled arrival in: {line}"))
-    };
-    let mut critical = None;
-    let mut endpoints = BTreeMap::new();
-    let mut violations = None;
-    for line in output.lines().map(str::trim).filter(|l| !l.is_empty()) {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        match words[..] {
-            ["UXTC_CRITICAL", arrival, stages, start, end] if critical.is_none() => {
-                let arrival_ns = number(arrival, line)?;
-                if arrival_ns == 0.0 {
-                    return Err(format!("a critical path without delay: {line}"));
-                }
-                let stages = stages
-                    .parse::<usize>()
-                    .map_err(|_| format!("garbled stage count in: {line}"))?;
-                critical = Some(Critical {
-                    arrival_ns,
-                    stages,
-                    startpoint: start.to_string(),
-                    endpoint: end.to_string(),
-                });
-            }
-            ["UXTC_ENDPOINT", port, arrival] if !endpoints.contains_key(port) => {
-                endpoints.insert(port.to_string(), number(arrival, line)?);
-            }
-            ["UXTC_LIMITS", capacitance, slew] if violations.is_none() => {
-                let count = |word: &str| {
-                    word.parse::<usize>()
-                        .map_err(|_| format!("garbled violation count in: {line}"))
-                };
-                violations = Some((count(capacitance)?, count(slew)?));
-            }
-            _ => return Err(format!("unexpected line from OpenSTA: {line}")),
-        }
-    }
-    let critical = critical.ok_or_else(|| "OpenSTA printed no critical path".to_string())?;
-    if endpoints.is_empty() {
-        return Err("OpenSTA printed no endpoint".to_string());
-    }
-    let violations = violations.ok_or_else(|| "OpenSTA printed no limit check".to_string())?;
-    Ok(Timing {
-        critical,
-        endpoints,
-        violations,
-    })
-}
-
-/// The largest share by which an endpoint's arrival moved in the read-back. An endpoint
-/// that only one side timed fails.
-pub fn read_back_change(written: &Timing, read: &Timing) -> std::result::Result<f64, String> {
-    let mut largest = 0.0f64;
-    for (port, &arrival) in &written.endpoints {
-        let &again = read
-            .endpoints
-            .get(port)
-            .ok_or_else(|| format!("{port} has no arrival after the read-back"))?;
-        if arrival > 0.0 {
-            largest = largest.max((again - arrival).abs() / arrival);
-        } else if again != 0.0 {
-            return Err(format!("{port} moved from no delay to {again} ns"));
-        }
-    }
-    if let Some(port) = read.endpoints.keys().find(|p| !written.endpoints.contains_key(*p)) {
-        return Err(format!("{port} has an arrival only after the read-back"));
-    }
-    Ok(largest)
-}
-
 /// The cells that `design` is written to exercise, that its library has and that its
 /// mapping does not use
 pub fn unexercised(design: &str, counts: &BTreeMap<String, usize>, library: &BTreeSet<String>) -> Vec<String> {
@@ -255,11 +166,6 @@ pub fn unexercised(design: &str, counts: &BTreeMap<String, usize>, library: &BTr
 
 pub fn enough_stages(stages: usize) -> bool {
     stages >= MINIMUM_STAGES
-}
-
-/// An endpoint's read-back arrival within 0.1% of the written one
-pub fn read_back_holds(change: f64) -> bool {
-    change <= READ_BACK_SHARE
 }
 
 /// What became of one design at one point
@@ -292,6 +198,8 @@ pub struct Files {
     pub library: PathBuf,
     pub mapped: PathBuf,
     pub sdf: PathBuf,
+    /// digest of the library that a finished run mapped with
+    pub record: PathBuf,
     pub logs: PathBuf,
 }
 
@@ -302,6 +210,7 @@ impl Files {
             library: folders.libraries.join(format!("{point}.lib")),
             mapped: folder.join(format!("{point}.v")),
             sdf: folder.join(format!("{point}.sdf")),
+            record: folder.join(format!("{point}.library")),
             logs: folder.join(point),
         }
     }
@@ -309,6 +218,31 @@ impl Files {
     fn log(&self, step: &str) -> PathBuf {
         self.logs.with_extension(format!("{step}.log"))
     }
+}
+
+/// The record that a finished run leaves beside its netlist: the digest of the library
+/// text that it mapped, proved and timed with
+pub fn mapping_record(library: &Path) -> Result<String> {
+    Ok(format!("blake3 {}\n", digest::text(&read_text(library)?)))
+}
+
+/// A mapped netlist may serve a later stage only with the library that a finished run of
+/// this step mapped it with.
+pub fn check_mapping(files: &Files) -> Result<()> {
+    let refuse = |message: &str| {
+        Error::Other(format!(
+            "{} {message}, so run uxtc designs with {} first",
+            files.mapped.display(),
+            files.library.display()
+        ))
+    };
+    if !files.record.is_file() {
+        return Err(refuse("has no record of a finished uxtc designs run"));
+    }
+    if read_text(&files.record)? != mapping_record(&files.library)? {
+        return Err(refuse("was mapped from another library"));
+    }
+    Ok(())
 }
 
 /// Yosys and ABC map the design, and the netlist must hold only the library's cells.
@@ -396,24 +330,26 @@ pub fn time(design: &Design, files: &Files, script: &Path, step: &str) -> Result
 }
 
 /// Maps, proves and times one design with one point's library.
-pub fn variant(design: &Design, point: &str, folders: &Folders) -> Result<Outcome> {
-    let files = Files::new(design, point, folders);
-    let cells = library_cells(&files.library)?;
+pub fn variant(design: &Design, point: &Point, folders: &Folders) -> Result<Outcome> {
+    let files = Files::new(design, &point.name, folders);
 
-    // A design that needs a left-out cell leaves no netlist or SDF of an earlier run
-    // behind, so that no later stage takes them for this library's.
+    // Outputs of an earlier run go first, so that a run that fails or withholds the design
+    // leaves no netlist or SDF that a later stage could take for this library's.
+    for old in [&files.mapped, &files.sdf, &files.record] {
+        if old.exists() {
+            std::fs::remove_file(old).map_err(|source| Error::Io {
+                path: old.clone(),
+                source,
+            })?;
+        }
+    }
+    check_library_point(&files.library, point)?;
+    let cells = library_cells(&files.library)?;
     let missing: Vec<String> = design.needs().into_iter().filter(|c| !cells.contains(c)).collect();
     if !missing.is_empty() {
-        for old in [&files.mapped, &files.sdf] {
-            if old.exists() {
-                std::fs::remove_file(old).map_err(|source| Error::Io {
-                    path: old.clone(),
-                    source,
-                })?;
-            }
-        }
         return Ok(Outcome::Withheld(missing));
     }
+    let point = &point.name;
     let fail = |message: String| Error::Other(format!("{} at {point}: {message}", design.name));
 
     // mapping and proof
@@ -447,6 +383,7 @@ pub fn variant(design: &Design, point: &str, folders: &Folders) -> Result<Outcom
             100.0 * READ_BACK_SHARE
         )));
     }
+    write_text(&files.record, &mapping_record(&files.library)?)?;
     Ok(Outcome::Mapped(Variant {
         cells: counts,
         critical: written.critical,
@@ -461,13 +398,19 @@ pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec
     let mut jobs = Vec::new();
     for design in &designs {
         for point in &config.points {
-            jobs.push((design, point.name.clone()));
+            jobs.push((design, point));
         }
     }
     let pool = worker_pool(workers)?;
     pool.install(|| {
         jobs.par_iter()
-            .map(|(design, point)| Ok((design.name.clone(), point.clone(), variant(design, point, folders)?)))
+            .map(|(design, point)| {
+                Ok((
+                    design.name.clone(),
+                    point.name.clone(),
+                    variant(design, point, folders)?,
+                ))
+            })
             .collect()
     })
 }
@@ -505,19 +448,25 @@ pub fn check_pending(outcomes: &[(String, String, Outcome)], pending: &str) -> s
         .filter_map(|l| l.split_whitespace().next())
         .filter(|key| key.starts_with("uxtc-designs:"))
         .collect();
-    let withheld: BTreeSet<String> = outcomes
+    let withheld: BTreeMap<String, &Vec<String>> = outcomes
         .iter()
-        .filter(|(_, _, o)| matches!(o, Outcome::Withheld(_)))
-        .map(|(d, p, _)| pending_key(d, p))
+        .filter_map(|(d, p, o)| match o {
+            Outcome::Withheld(cells) => Some((pending_key(d, p), cells)),
+            Outcome::Mapped(_) => None,
+        })
         .collect();
     let mut problems = Vec::new();
-    for key in &withheld {
+    for (key, cells) in &withheld {
         if !rows.contains(key.as_str()) {
-            problems.push(format!("{key} is withheld and has no pending row"));
+            let names: Vec<&str> = cells.iter().map(|c| short(c)).collect();
+            problems.push(format!(
+                "{key} is withheld, since the library lacks {}, and has no pending row",
+                names.join(" and ")
+            ));
         }
     }
     for key in &rows {
-        if !withheld.contains(*key) {
+        if !withheld.contains_key(*key) {
             problems.push(format!(
                 "{key} stands on the pending list, but nothing is withheld there"
             ));
@@ -528,51 +477,6 @@ pub fn check_pending(outcomes: &[(String, String, Outcome)], pending: &str) -> s
     } else {
         Err(problems.join("; "))
     }
-}
-
-/// The report, which names the run that made it
-pub fn report(outcomes: &[(String, String, Outcome)], commit: &str, command: &str, tools: &str) -> String {
-    let mut text = String::new();
-    text.push_str("<!-- Generated by uxtc designs from Yosys and OpenSTA runs -->\n");
-    text.push_str("# Designs\n\n");
-    text.push_str(&format!(
-        "Run at commit {commit} with `{command}`, under {tools}.\n\n\
-         Yosys maps each design with ABC to each merged library and proves the mapped netlist \
-         equal to its RTL. OpenSTA times it with a virtual clock, a 0.1 ns input transition and \
-         10 fF on every output, writes its SDF, and a fresh OpenSTA reads the SDF back. Wires are \
-         ideal. A stage is one cell on the critical path. The read-back must hold the latest \
-         arrival at every output within 0.1%.\n\n"
-    ));
-    text.push_str("| design | point | cells | cell count | critical arrival (ns) | stages | SDF read back (ns) | largest endpoint change |\n");
-    text.push_str("|---|---|---|---|---|---|---|---|\n");
-    let mut withheld = Vec::new();
-    for (design, point, outcome) in outcomes {
-        match outcome {
-            Outcome::Mapped(v) => {
-                let cells: Vec<String> = v.cells.iter().map(|(c, n)| format!("{} {n}", short(c))).collect();
-                text.push_str(&format!(
-                    "| {design} | {point} | {} | {} | {:.6} | {} | {:.6} | {:.4}% |\n",
-                    cells.join(", "),
-                    v.cells.values().sum::<usize>(),
-                    v.critical.arrival_ns,
-                    v.critical.stages,
-                    v.read_back_ns,
-                    100.0 * v.read_back_change
-                ));
-            }
-            Outcome::Withheld(missing) => {
-                let names: Vec<&str> = missing.iter().map(|c| short(c)).collect();
-                withheld.push(format!(
-                    "{design} at {point}, whose library lacks {}",
-                    names.join(" and ")
-                ));
-            }
-        }
-    }
-    if !withheld.is_empty() {
-        text.push_str(&format!("\nWithheld: {}.\n", withheld.join("; ")));
-    }
-    text
 }
 
 #[cfg(test)]
@@ -639,68 +543,6 @@ mod tests {
         assert!(enough_stages(6));
     }
 
-    const LIMITS: &str = "UXTC_LIMITS 0 0\n";
-
-    fn timed(lines: &str) -> Timing {
-        timing(&format!("{lines}{LIMITS}")).unwrap()
-    }
-
-    #[test]
-    fn the_read_back_holds_every_endpoint_to_a_thousandth_either_way() {
-        let written = timed(
-            "UXTC_CRITICAL 3.58165 15 s overflow\nUXTC_ENDPOINT overflow/rise 3.58165\nUXTC_ENDPOINT sum[7]/fall 3.4\n",
-        );
-        let read = |overflow: f64, sum: f64| {
-            timed(&format!(
-                "UXTC_CRITICAL {overflow} 15 s overflow\nUXTC_ENDPOINT overflow/rise {overflow}\nUXTC_ENDPOINT sum[7]/fall {sum}\n"
-            ))
-        };
-        let holds = |overflow, sum| read_back_holds(read_back_change(&written, &read(overflow, sum)).unwrap());
-        assert!(holds(3.58165 * 1.000999, 3.4));
-        assert!(!holds(3.58165 * 1.001001, 3.4));
-        assert!(holds(3.58165, 3.4 * 0.999001));
-        assert!(!holds(3.58165, 3.4 * 0.998999));
-        // the overwritten sense of R21
-        assert!(!holds(3.508, 3.4));
-
-        // an endpoint on one side only
-        let fewer = timed("UXTC_CRITICAL 3.58165 15 s overflow\nUXTC_ENDPOINT overflow/rise 3.58165\n");
-        assert!(read_back_change(&written, &fewer).is_err());
-        assert!(read_back_change(&fewer, &written).is_err());
-    }
-
-    #[test]
-    fn opensta_output_gives_one_critical_path_or_fails() {
-        let report = timed("UXTC_CRITICAL 0.623469 4 a[1] gt\nUXTC_ENDPOINT gt/rise 0.623469\n");
-        assert_eq!(report.critical.stages, 4);
-        assert_eq!(report.critical.endpoint, "gt");
-        assert!((report.critical.arrival_ns - 0.623469).abs() < 1e-12);
-        assert_eq!(report.violations, (0, 0));
-
-        // a warning, garbled figures, a second path, no endpoint, no limits and no path
-        let endpoint = "UXTC_ENDPOINT gt/rise 0.6\n";
-        let path = "UXTC_CRITICAL 0.6 4 a gt\n";
-        assert!(
-            timing(&format!(
-                "Warning: sdf.sdf line 3, unknown cell\n{path}{endpoint}{LIMITS}"
-            ))
-            .is_err()
-        );
-        assert!(timing(&format!("UXTC_CRITICAL nan 4 a gt\n{endpoint}{LIMITS}")).is_err());
-        assert!(timing(&format!("UXTC_CRITICAL 0.6 four a gt\n{endpoint}{LIMITS}")).is_err());
-        assert!(timing(&format!("{path}UXTC_ENDPOINT gt/rise -1\n{LIMITS}")).is_err());
-        assert!(timing(&format!("{path}{endpoint}UXTC_LIMITS 0 x\n")).is_err());
-        assert!(timing(&format!("{path}UXTC_CRITICAL 0.7 5 a gt\n{endpoint}{LIMITS}")).is_err());
-        assert!(timing(&format!("{path}{LIMITS}")).is_err());
-        assert!(timing(&format!("{path}{endpoint}")).is_err());
-        assert!(timing(&format!("{endpoint}{LIMITS}")).is_err());
-        assert!(timing("").is_err());
-
-        // a count of pins past their limits
-        let over = timing(&format!("{path}{endpoint}UXTC_LIMITS 1 0\n")).unwrap();
-        assert_eq!(over.violations, (1, 0));
-    }
-
     #[test]
     fn a_mapping_must_use_the_cells_that_its_design_exercises() {
         let cells = library(&["a21oi_1", "o2bb2ai_1", "inv_1", "nand2_1"]);
@@ -720,35 +562,6 @@ mod tests {
     }
 
     #[test]
-    fn the_report_gives_every_column_and_the_withheld_pairs() {
-        let timing = timed("UXTC_CRITICAL 2.5 7 a gt\nUXTC_ENDPOINT gt/rise 2.5\n");
-        let outcomes = [
-            (
-                "comparator".to_string(),
-                "tt_025C_1v80".to_string(),
-                Outcome::Mapped(Variant {
-                    cells: [("sky130_fd_sc_hd__a21oi_1".to_string(), 3)].into(),
-                    critical: timing.critical,
-                    read_back_ns: 2.5,
-                    read_back_change: 0.0,
-                }),
-            ),
-            (
-                "ripple_adder".to_string(),
-                "tt_n40C_1v20".to_string(),
-                Outcome::Withheld(vec!["sky130_fd_sc_hd__fa_1".into()]),
-            ),
-        ];
-        let text = report(&outcomes, "abc", "uxtc designs", "Yosys and OpenSTA");
-        assert!(text.starts_with("<!-- Generated by uxtc designs"));
-        let rows: Vec<&str> = text.lines().filter(|l| l.starts_with('|')).collect();
-        let columns = |row: &str| row.matches('|').count();
-        assert!(rows.iter().all(|r| columns(r) == columns(rows[0])), "{text}");
-        assert!(text.contains("| comparator | tt_025C_1v80 | a21oi_1 3 | 3 | 2.500000 | 7 | 2.500000 | 0.0000% |"));
-        assert!(text.contains("Withheld: ripple_adder at tt_n40C_1v20, whose library lacks fa_1."));
-    }
-
-    #[test]
     fn each_withheld_design_stands_on_the_pending_list_and_no_other() {
         let withheld = (
             "ripple_adder".to_string(),
@@ -757,10 +570,10 @@ mod tests {
         );
         let row = "uxtc-designs:ripple_adder/tt_n40C_1v20    withheld: fa_1 is left out there\n";
         assert!(check_pending(std::slice::from_ref(&withheld), row).is_ok());
+        let message = check_pending(std::slice::from_ref(&withheld), "").unwrap_err();
         assert!(
-            check_pending(std::slice::from_ref(&withheld), "")
-                .unwrap_err()
-                .contains("no pending row")
+            message.contains("uxtc-designs:ripple_adder/tt_n40C_1v20 is withheld, since the library lacks fa_1, and has no pending row"),
+            "{message}"
         );
         assert!(check_pending(&[], row).unwrap_err().contains("nothing is withheld"));
     }
