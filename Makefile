@@ -68,12 +68,16 @@ liberty: $(foreach p,$(POINTS),$(foreach c,$(call cells_at,$(p)),build/lib/$(p)/
 
 # Every design mapped, proved, timed and read back with every merged library. The
 # committed report comes from `uxtc designs` with its default output.
-designs: $(UXTC) $(LIBRARIES)
-	$(UXTC) designs -j $(JOBS) --output build/designs/designs.md
+DESIGN_INPUTS := $(wildcard tests/cases/designs/*.v tests/cases/designs/reference/*.v scripts/*.tcl)
 
-# The longest paths of every mapped design in OpenSTA and in one ngspice deck each. The
-# mapped netlists come from `make designs`.
-paths: $(UXTC) $(LIBRARIES)
+designs: build/designs/designs.md
+
+build/designs/designs.md: $(UXTC) $(LIBRARIES) $(DESIGN_INPUTS)
+	$(UXTC) designs -j $(JOBS) --output $@
+
+# The longest paths of every mapped design in OpenSTA and in one ngspice deck each, on
+# the netlists that the mapping above wrote
+paths: $(UXTC) build/designs/designs.md
 	$(UXTC) paths -j $(JOBS) --output build/paths/paths.md
 
 # Extraction from the kit's layouts
