@@ -58,7 +58,41 @@ fn every_design_maps_proves_and_reads_its_sdf_back_at_one_point() {
         };
         assert!(variant.critical.stages >= MINIMUM_STAGES, "{name}");
         assert!(variant.read_back_change <= designs::READ_BACK_SHARE, "{name}");
+        designs::check_mapping(&Files::new(&design(name), POINT, &folders)).unwrap();
     }
+
+    // the same netlists against a library of other text
+    let library = folders.libraries.join(format!("{POINT}.lib"));
+    let text = std::fs::read_to_string(&library).unwrap();
+    std::fs::write(&library, format!("{text}/* edited */\n")).unwrap();
+    let error = designs::check_mapping(&Files::new(&design("comparator"), POINT, &folders)).unwrap_err();
+    assert!(error.to_string().contains("mapped from another library"), "{error}");
+}
+
+#[test]
+fn a_run_that_fails_leaves_no_output_of_an_earlier_one() {
+    let folders = folders("designs_stale", &[]);
+    let comparator = design("comparator");
+    let files = Files::new(&comparator, POINT, &folders);
+    std::fs::create_dir_all(files.mapped.parent().unwrap()).unwrap();
+    for old in [&files.mapped, &files.sdf, &files.record] {
+        std::fs::write(old, "from an earlier run\n").unwrap();
+    }
+
+    // a library whose nominal temperature is another point's
+    let library = folders.libraries.join(format!("{POINT}.lib"));
+    let text = std::fs::read_to_string(&library).unwrap();
+    let hot = text.replace("  nom_temperature : 25.000000;", "  nom_temperature : 125.000000;");
+    assert_ne!(hot, text);
+    std::fs::write(&library, hot).unwrap();
+    let error = designs::variant(&comparator, &point(), &folders)
+        .unwrap_err()
+        .to_string();
+    assert!(error.contains("does not stand for tt_025C_1v80"), "{error}");
+    for old in [&files.mapped, &files.sdf, &files.record] {
+        assert!(!old.exists(), "{}", old.display());
+    }
+    assert!(designs::check_mapping(&files).is_err());
 }
 
 #[test]

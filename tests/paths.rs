@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use uxtempcorrelate::committed;
 use uxtempcorrelate::config::Config;
+use uxtempcorrelate::designs;
 use uxtempcorrelate::paths::{self, Folders, Outcome, report};
 
 const POINT: &str = "tt_025C_1v80";
@@ -16,18 +17,68 @@ fn root() -> &'static Path {
 /// The configuration at tt_025C_1v80 alone, and its library merged from the committed
 /// per-cell files into a scratch folder
 fn merged(scratch: &str) -> (Config, PathBuf) {
+    merged_from(scratch, POINT, &[])
+}
+
+/// The configuration at tt_025C_1v80 alone, and the committed per-cell files of `source`
+/// without the `left_out` cells merged into the scratch folder's tt_025C_1v80 library
+fn merged_from(scratch: &str, source: &str, left_out: &[&str]) -> (Config, PathBuf) {
     let mut config = Config::load(&root().join("config")).unwrap();
-    config.points.retain(|p| p.name == POINT);
     let folder = root().join("target/tmp").join(scratch);
     let _ = std::fs::remove_dir_all(&folder);
     let files: Vec<PathBuf> = config
         .cells
         .iter()
-        .map(|c| root().join("liberty").join(POINT).join(format!("{}.lib", c.name)))
+        .filter(|c| !left_out.iter().any(|l| c.name.ends_with(l)))
+        .map(|c| root().join("liberty").join(source).join(format!("{}.lib", c.name)))
         .collect();
-    let point = config.point(POINT, false).unwrap();
-    committed::merge(&config, point, &folder.join("lib").join(format!("{POINT}.lib")), &files).unwrap();
+    let point = config.point(source, false).unwrap();
+    let merged = folder.join("lib").join(format!("{source}.lib"));
+    committed::merge(&config, point, &merged, &files).unwrap();
+    for extension in ["lib", "json"] {
+        let from = merged.with_extension(extension);
+        std::fs::rename(&from, from.with_file_name(format!("{POINT}.{extension}"))).unwrap();
+    }
+    config.points.retain(|p| p.name == POINT);
     (config, folder)
+}
+
+/// Folders for the designs `names` alone, with the committed comparator mapping at tt_025C_1v80
+fn comparator_folders(folder: &Path, names: &[&str], recorded: bool) -> Folders {
+    let rtl = folder.join("designs");
+    std::fs::create_dir_all(&rtl).unwrap();
+    for name in names {
+        std::fs::copy(
+            root().join(format!("tests/cases/designs/{name}.v")),
+            rtl.join(format!("{name}.v")),
+        )
+        .unwrap();
+    }
+    let mapped = folder.join("build/designs/comparator");
+    std::fs::create_dir_all(&mapped).unwrap();
+    std::fs::copy(
+        root().join("tests/cases/paths/comparator_tt_025C_1v80.v"),
+        mapped.join(format!("{POINT}.v")),
+    )
+    .unwrap();
+
+    // The committed netlist stands for a finished mapping with this library.
+    if recorded {
+        let library = folder.join("lib").join(format!("{POINT}.lib"));
+        std::fs::write(
+            mapped.join(format!("{POINT}.library")),
+            designs::mapping_record(&library).unwrap(),
+        )
+        .unwrap();
+    }
+    Folders {
+        libraries: folder.join("lib"),
+        designs: rtl,
+        scripts: root().join("scripts"),
+        decks: root().join("decks/paths"),
+        netlists: root().join("tests/cases"),
+        build: folder.join("build"),
+    }
 }
 
 fn sta(script: &Path, environment: &[(&str, &Path)]) -> String {
@@ -106,28 +157,7 @@ fn a_comparator_path_matches_a_second_deck_of_its_own() {
     let (config, folder) = merged("paths_comparator");
 
     // the comparator alone, with its committed mapping at tt_025C_1v80
-    let designs = folder.join("designs");
-    std::fs::create_dir_all(&designs).unwrap();
-    std::fs::copy(
-        root().join("tests/cases/designs/comparator.v"),
-        designs.join("comparator.v"),
-    )
-    .unwrap();
-    let mapped = folder.join("build/designs/comparator");
-    std::fs::create_dir_all(&mapped).unwrap();
-    std::fs::copy(
-        root().join("tests/cases/paths/comparator_tt_025C_1v80.v"),
-        mapped.join(format!("{POINT}.v")),
-    )
-    .unwrap();
-    let folders = Folders {
-        libraries: folder.join("lib"),
-        designs,
-        scripts: root().join("scripts"),
-        decks: root().join("decks/paths"),
-        netlists: root().join("tests/cases"),
-        build: folder.join("build"),
-    };
+    let folders = comparator_folders(&folder, &["comparator"], true);
     let outcomes = paths::run_all(&config, &folders, 2).unwrap();
     let Outcome::Timed(timed) = &outcomes[0].2 else {
         panic!("the comparator was not timed");
@@ -215,4 +245,49 @@ fn a_mapped_design_without_its_netlist_fails() {
     };
     let error = paths::run_all(&config, &folders, 1).unwrap_err().to_string();
     assert!(error.contains("no mapped netlist"), "{error}");
+}
+
+#[test]
+fn a_netlist_without_the_record_of_its_library_fails() {
+    let (config, folder) = merged("paths_unrecorded");
+    let folders = comparator_folders(&folder, &["comparator"], false);
+    let error = paths::run_all(&config, &folders, 1).unwrap_err().to_string();
+    assert!(error.contains("no record of a finished uxtc designs run"), "{error}");
+
+    // a record of another library text
+    let record = folder.join(format!("build/designs/comparator/{POINT}.library"));
+    std::fs::write(&record, "blake3 0000\n").unwrap();
+    let error = paths::run_all(&config, &folders, 1).unwrap_err().to_string();
+    assert!(error.contains("mapped from another library"), "{error}");
+}
+
+#[test]
+fn a_library_of_another_point_fails() {
+    let (config, folder) = merged_from("paths_other_point", "tt_125C_1v80", &[]);
+    let folders = comparator_folders(&folder, &["comparator"], true);
+    let error = paths::run_all(&config, &folders, 1).unwrap_err().to_string();
+    assert!(error.contains("operating conditions are tt_125C_1v80"), "{error}");
+    assert!(error.contains("does not stand for tt_025C_1v80"), "{error}");
+}
+
+#[test]
+fn a_withheld_design_needs_the_design_step_row() {
+    let (config, folder) = merged_from("paths_withheld", POINT, &["mux2_2"]);
+    let folders = comparator_folders(&folder, &["mux_tree"], false);
+    let outcomes = paths::run_all(&config, &folders, 1).unwrap();
+    assert_eq!(
+        outcomes,
+        [(
+            "mux_tree".to_string(),
+            POINT.to_string(),
+            Outcome::Withheld(vec!["sky130_fd_sc_hd__mux2_2".to_string()])
+        )]
+    );
+
+    // the design step's row, and no other
+    let message = paths::withheld_rows(&outcomes, "").unwrap_err();
+    assert!(message.contains("uxtc-designs:mux_tree/tt_025C_1v80"), "{message}");
+    assert!(message.contains("lacks mux2_2"), "{message}");
+    assert!(paths::withheld_rows(&outcomes, "uxtc-paths:mux_tree/tt_025C_1v80   withheld\n").is_err());
+    assert!(paths::withheld_rows(&outcomes, "uxtc-designs:mux_tree/tt_025C_1v80   withheld\n").is_ok());
 }

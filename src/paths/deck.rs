@@ -792,8 +792,16 @@ mod tests {
             chain.build(&other)
         };
 
-        // within 1% of the constraints' 0.1 ns either way, and the deck keeps OpenSTA's figure
-        assert_eq!(with_slew(0.1009).unwrap().input_slew_ns, 0.1009);
+        // within 1% of the constraints' 0.1 ns either way, and the deck ramps at OpenSTA's
+        // figure
+        let deck = with_slew(0.1009).unwrap();
+        assert_eq!(deck.input_slew_ns, 0.1009);
+        let ramped = ramp_points(0.0, 1.8, ramp(&chain.header, Edge::Rise, 0.1009));
+        assert!(
+            deck.circuit.text.contains(&format!("vin p0 0 pwl({ramped})")),
+            "{}",
+            deck.circuit.text
+        );
         assert!(with_slew(0.0991).is_ok());
         assert!(with_slew(0.1011).unwrap_err().contains("0.101100 ns transition"));
         assert!(with_slew(0.0989).is_err());
