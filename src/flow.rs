@@ -113,6 +113,7 @@ pub fn check_library_point(library: &Path, point: &Point) -> Result<()> {
         let name = cell["cell"].as_str().unwrap_or("a cell");
         let at = &cell["point"];
         let fits = at["name"].as_str() == Some(point.name.as_str())
+            && at["process"].as_str() == Some(point.process.as_str())
             && at["vdd"].as_f64().is_some_and(|v| same(v, point.vdd))
             && at["temp"].as_f64().is_some_and(|t| same(t, point.temp));
         if !fits {
@@ -210,9 +211,14 @@ mod tests {
         }
 
         // a cell of the sidecar at another point, a sidecar without cells, or none
-        let other = sidecar.replacen("\"temp\": 25.0", "\"temp\": 125.0", 1);
-        assert_ne!(other, sidecar);
-        assert!(with(&text, &other).unwrap_err().contains("the point"));
+        for (from, to) in [
+            ("\"temp\": 25.0", "\"temp\": 125.0"),
+            ("\"process\": \"tt\"", "\"process\": \"ss\""),
+        ] {
+            let other = sidecar.replacen(from, to, 1);
+            assert_ne!(other, sidecar, "{from}");
+            assert!(with(&text, &other).unwrap_err().contains("the point"), "{to}");
+        }
         assert!(with(&text, "{\"cells\": []}").unwrap_err().contains("no cells"));
         std::fs::write(&library, &text).unwrap();
         std::fs::remove_file(library.with_extension("json")).unwrap();

@@ -54,6 +54,12 @@ fn comparator_folders(folder: &Path, names: &[&str], recorded: bool) -> Folders 
         )
         .unwrap();
     }
+    let mapping = designs::Folders {
+        libraries: folder.join("lib"),
+        designs: rtl.clone(),
+        scripts: root().join("scripts"),
+        build: folder.join("build"),
+    };
     let mapped = folder.join("build/designs/comparator");
     std::fs::create_dir_all(&mapped).unwrap();
     std::fs::copy(
@@ -64,12 +70,8 @@ fn comparator_folders(folder: &Path, names: &[&str], recorded: bool) -> Folders 
 
     // The committed netlist stands for a finished mapping with this library.
     if recorded {
-        let library = folder.join("lib").join(format!("{POINT}.lib"));
-        std::fs::write(
-            mapped.join(format!("{POINT}.library")),
-            designs::mapping_record(&library).unwrap(),
-        )
-        .unwrap();
+        let files = designs::Files::new(&designs::designs(&rtl).unwrap()[0], POINT, &mapping);
+        std::fs::write(&files.record, designs::mapping_record(&files).unwrap()).unwrap();
     }
     Folders {
         libraries: folder.join("lib"),
@@ -254,11 +256,24 @@ fn a_netlist_without_the_record_of_its_library_fails() {
     let error = paths::run_all(&config, &folders, 1).unwrap_err().to_string();
     assert!(error.contains("no record of a finished uxtc designs run"), "{error}");
 
-    // a record of another library text
+    // a record of another library text, and a netlist changed after its record
     let record = folder.join(format!("build/designs/comparator/{POINT}.library"));
-    std::fs::write(&record, "blake3 0000\n").unwrap();
+    let netlist = record.with_extension("v");
+    let files = designs::Files::new(
+        &designs::designs(&folders.designs).unwrap()[0],
+        POINT,
+        &folders.of_designs(),
+    );
+    let recorded = designs::mapping_record(&files).unwrap();
+    let (library, _) = recorded.split_once('\n').unwrap();
+    std::fs::write(&record, recorded.replace(library, "library blake3 0000")).unwrap();
     let error = paths::run_all(&config, &folders, 1).unwrap_err().to_string();
     assert!(error.contains("mapped from another library"), "{error}");
+    std::fs::write(&record, &recorded).unwrap();
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    std::fs::write(&netlist, format!("{text}// edited\n")).unwrap();
+    let error = paths::run_all(&config, &folders, 1).unwrap_err().to_string();
+    assert!(error.contains("has changed since it was mapped"), "{error}");
 }
 
 #[test]

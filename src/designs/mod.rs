@@ -220,14 +220,18 @@ impl Files {
     }
 }
 
-/// The record that a finished run leaves beside its netlist: the digest of the library
-/// text that it mapped, proved and timed with
-pub fn mapping_record(library: &Path) -> Result<String> {
-    Ok(format!("blake3 {}\n", digest::text(&read_text(library)?)))
+/// The record that a finished run leaves beside its netlist: the digests of the library
+/// text that it mapped, proved and timed with, and of the netlist that it wrote
+pub fn mapping_record(files: &Files) -> Result<String> {
+    Ok(format!(
+        "library blake3 {}\nnetlist blake3 {}\n",
+        digest::text(&read_text(&files.library)?),
+        digest::text(&read_text(&files.mapped)?)
+    ))
 }
 
-/// A mapped netlist may serve a later stage only with the library that a finished run of
-/// this step mapped it with.
+/// A mapped netlist may serve a later stage only as a finished run of this step left it,
+/// and only with the library that it was mapped with.
 pub fn check_mapping(files: &Files) -> Result<()> {
     let refuse = |message: &str| {
         Error::Other(format!(
@@ -239,8 +243,14 @@ pub fn check_mapping(files: &Files) -> Result<()> {
     if !files.record.is_file() {
         return Err(refuse("has no record of a finished uxtc designs run"));
     }
-    if read_text(&files.record)? != mapping_record(&files.library)? {
+    let recorded = read_text(&files.record)?;
+    let now = mapping_record(files)?;
+    let line = |text: &str, kind: &str| text.lines().find(|l| l.starts_with(kind)).map(String::from);
+    if line(&recorded, "library ").is_none() || line(&recorded, "library ") != line(&now, "library ") {
         return Err(refuse("was mapped from another library"));
+    }
+    if recorded != now {
+        return Err(refuse("has changed since it was mapped"));
     }
     Ok(())
 }
@@ -383,7 +393,7 @@ pub fn variant(design: &Design, point: &Point, folders: &Folders) -> Result<Outc
             100.0 * READ_BACK_SHARE
         )));
     }
-    write_text(&files.record, &mapping_record(&files.library)?)?;
+    write_text(&files.record, &mapping_record(&files)?)?;
     Ok(Outcome::Mapped(Variant {
         cells: counts,
         critical: written.critical,

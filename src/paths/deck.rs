@@ -405,7 +405,8 @@ pub fn build(
 
 /// What the finished deck holds on each path net `p0`, `p1` and so on, read from its own
 /// text: the Liberty capacitance of every cell input on the node, for the net's edge, and
-/// every capacitor from the node to ground. Returns pins and capacitors in pF.
+/// every capacitor from the node to ground. Any other element on the node, or a node
+/// without exactly one driver, fails. Returns pins and capacitors in pF.
 pub fn held_loads(text: &str, cells: &Cells, edges: &[Edge]) -> Result<Vec<(f64, f64)>, String> {
     let path_net = |node: &str| -> Option<usize> {
         node.strip_prefix('p')
@@ -414,6 +415,7 @@ pub fn held_loads(text: &str, cells: &Cells, edges: &[Edge]) -> Result<Vec<(f64,
             .filter(|k| *k < edges.len())
     };
     let mut held = vec![(0.0, 0.0); edges.len()];
+    let mut drivers = vec![0usize; edges.len()];
     for line in text.lines().map(str::trim) {
         let words: Vec<&str> = line.split_whitespace().collect();
         match line.chars().next().map(|c| c.to_ascii_lowercase()) {
@@ -429,8 +431,10 @@ pub fn held_loads(text: &str, cells: &Cells, edges: &[Edge]) -> Result<Vec<(f64,
                     return Err(format!("{} takes {} nodes: {line}", cell.spec.name, cell.ports.len()));
                 }
                 for (port, node) in cell.ports.iter().zip(nodes) {
-                    if let Some(k) = path_net(node).filter(|_| cell.is_input(port)) {
-                        held[k].0 += cell.capacitance(port, Some(edges[k]))?;
+                    match path_net(node) {
+                        Some(k) if cell.is_input(port) => held[k].0 += cell.capacitance(port, Some(edges[k]))?,
+                        Some(k) => drivers[k] += 1,
+                        None => {}
                     }
                 }
             }
@@ -455,8 +459,26 @@ pub fn held_loads(text: &str, cells: &Cells, edges: &[Edge]) -> Result<Vec<(f64,
                     held[k].1 += farads * 1e12;
                 }
             }
-            _ => {}
+            // the primary input, and any other element on a path net
+            Some('*' | '.') | None => {}
+            _ => {
+                let on: Vec<usize> = words.iter().skip(1).filter_map(|w| path_net(w)).collect();
+                match (words.first().map(|w| w.to_ascii_lowercase()), &on[..]) {
+                    (_, []) => {}
+                    (Some(name), [0]) if name == "vin" && words.get(1) == Some(&"p0") => drivers[0] += 1,
+                    _ => {
+                        return Err(format!(
+                            "an element on a path net that the load check does not count: {line}"
+                        ));
+                    }
+                }
+            }
         }
+    }
+
+    // one driver a path net
+    if let Some(k) = drivers.iter().position(|d| *d != 1) {
+        return Err(format!("path net p{k} has {} drivers in the deck", drivers[k]));
     }
     Ok(held)
 }
@@ -741,7 +763,41 @@ mod tests {
         assert!(
             without("xs2 p1 VGND VNB VPB VPWR p2 sky130_fd_sc_hd__inv_1\n")
                 .unwrap_err()
-                .contains("on net n1")
+                .contains("p2 has 0 drivers")
+        );
+
+        // another element on a path net, a second driver, or none
+        assert!(
+            chain
+                .check(&format!("{text}cbridge p1 vpwr 1e-15\n"))
+                .unwrap_err()
+                .contains("ground")
+        );
+        assert!(
+            chain
+                .check(&format!("{text}rleak p1 0 1e9\n"))
+                .unwrap_err()
+                .contains("does not count")
+        );
+        assert!(
+            chain
+                .check(&format!("{text}vextra p2 0 dc 0\n"))
+                .unwrap_err()
+                .contains("does not count")
+        );
+        assert!(
+            chain
+                .check(&format!(
+                    "{text}xdrive VGND VGND VGND VNB VPB VPWR p1 sky130_fd_sc_hd__nand2_1\n"
+                ))
+                .unwrap_err()
+                .contains("p1 has 2 drivers")
+        );
+        assert!(
+            chain
+                .check(&text.replace("xs1 p0 VGND VNB VPB VPWR p1 sky130_fd_sc_hd__inv_1\n", ""))
+                .unwrap_err()
+                .contains("p1 has 0 drivers")
         );
 
         // a capacitor between path nets, one that the check cannot read, or an unknown cell

@@ -51,6 +51,11 @@ pub fn boundary(constraints: &str) -> std::result::Result<Boundary, String> {
     let mut transitions = Vec::new();
     let mut loads = Vec::new();
     for line in constraints.lines().map(str::trim) {
+        // Tcl carries a comment or command past a trailing backslash, and runs two commands
+        // on a line split by a semicolon.
+        if line.ends_with('\\') || line.contains(';') {
+            return Err(format!("the path step reads one command a line: {line}"));
+        }
         if line.is_empty() || line.starts_with('#') {
             continue;
         }
@@ -401,7 +406,9 @@ mod tests {
         assert!(refused("set_input_transition 0.3 [get_ports a]").contains("does not read"));
         assert!(refused("set_load 0.02 [get_ports cout]").contains("does not read"));
         assert!(refused("set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 [all_inputs]").contains("does not read"));
-        assert!(refused("set_input_transition 0.1 \\").contains("does not read"));
+        assert!(refused("set_input_transition 0.1 \\").contains("one command a line"));
+        assert!(refused("# an old load \\\nset_load 0.05 [all_outputs]").contains("one command a line"));
+        assert!(refused("set_load 0.02 [all_outputs]; set_load 0.03 [all_outputs]").contains("one command a line"));
 
         // an input delay other than 0, or on another clock
         let delayed = constraints.replace("set_input_delay 0 ", "set_input_delay 0.05 ");

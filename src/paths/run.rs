@@ -1,5 +1,6 @@
 use super::deck::{self, INPUT_SLEW_SHARE, PathDeck};
 use super::prepare::{Prepare, Prepared, boundary, prepare, templates};
+use super::spread::defined_errors;
 use super::{Folders, Outcome, StageTiming, Timed};
 use crate::characterize::{SETTLED_FRACTION, STEP_FRACTION, Setting, step_too_coarse, stopped_early};
 use crate::config::Config;
@@ -163,7 +164,9 @@ pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec
                 retimed_ns: retimed[k].delay_ns,
                 ngspice_ns: (found.middle[k + 1] - found.middle[k]) * 1e9,
             })
-            .collect();
+            .collect::<Vec<_>>();
+        defined_errors(&stages)
+            .map_err(|m| Error::Other(format!("{} at {}, path {}: {m}", p.design, p.point, p.rank)))?;
         let last = found.middle.len() - 1;
         timed
             .entry((p.design.clone(), p.point.clone()))

@@ -10,6 +10,22 @@ pub fn worst_stage(path: &Timed) -> Option<&StageTiming> {
         })
 }
 
+/// A stage error is a share of the retimed stage delay, so every stage needs a positive
+/// one. OpenSTA can give a stage a negative delay after a slow input transition, and its
+/// share would then read with the wrong sign.
+pub fn defined_errors(stages: &[StageTiming]) -> Result<(), String> {
+    match stages
+        .iter()
+        .find(|s| !(s.retimed_ns > 0.0 && s.ngspice_ns.is_finite()))
+    {
+        Some(s) => Err(format!(
+            "stage {} has a retimed delay of {} ns and {} ns in ngspice, which give no stage error",
+            s.instance, s.retimed_ns, s.ngspice_ns
+        )),
+        None => Ok(()),
+    }
+}
+
 /// Stage errors over every stage of every kept path at one point
 #[derive(Debug, Clone, PartialEq)]
 pub struct Spread {
@@ -140,5 +156,14 @@ mod tests {
         }
         assert!(spread(&[&path(1, Vec::new())]).is_none());
         assert!(spread(&[]).is_none());
+    }
+
+    #[test]
+    fn a_stage_without_a_positive_retimed_delay_fails() {
+        assert!(defined_errors(&[stage("_1_", 1e-6, 0.01), stage("_2_", 0.1, -0.002)]).is_ok());
+        for (retimed, ngspice) in [(0.0, 0.01), (-0.0741, -0.0871), (f64::NAN, 0.01), (0.1, f64::NAN)] {
+            let message = defined_errors(&[stage("_1_", 0.1, 0.1), stage("_2_", retimed, ngspice)]).unwrap_err();
+            assert!(message.contains("stage _2_"), "{message}");
+        }
     }
 }
