@@ -13,7 +13,7 @@ to R16 come from a second reading of the plan and the specification, and R17 to
 R20 from the review of the step, window and grouping change that followed the
 first release. R21 to R25 come from the plan's second review and stand first in
 the section on the design step. Every other case belongs to the G series, which
-runs from G1 to G48 in document order across the sections below, so that each
+runs from G1 to G56 in document order across the sections below, so that each
 G number names one case in the whole document.
 
 ====================================================  ======================
@@ -26,6 +26,7 @@ Review of the module split and the provenance record  G17 to G24
 Review of the 1.20 V points and the supply sweep      G25 to G32
 Review of the design step                             R21 to R25, G33 to G40
 Review of the timed paths                             G41 to G48
+Review of the path decks' loads and inputs            G49 to G56
 ====================================================  ======================
 
 The probe decks of R14 and R15 are kept in ``tests/cases/review/``, and their
@@ -645,7 +646,7 @@ plan's second review and stand first, each with what covers it now.
      - Code of a later stage inside the library digest stales every committed
        file.
      - medium
-     - ``src/designs.rs``, the scripts and the designs stay outside the digest.
+     - ``src/designs/``, the scripts and the designs stay outside the digest.
      - ``check-inputs`` in CI after the change, which found all 43 files
        valid
    * - R23
@@ -728,7 +729,7 @@ plan's second review and stand first, each with what covers it now.
        file.
      - low
      - The designs and their settings stay in ``tests/cases/designs/``,
-       ``scripts/`` and ``src/designs.rs``.
+       ``scripts/`` and ``src/designs/``.
      - ``check-inputs`` in CI
    * - G40
      - Both sides of the adder's proof read the same fa_1 model, so a wrong
@@ -822,3 +823,87 @@ kept, so their figures are left out here.
      - The retimed error is a share of the retimed arrival, and the ordinary
        error a share of ngspice's delay, bounded below only.
      - ``the_gate_holds_ngspice_within_a_tenth_of_the_retimed_arrival_either_way``
+
+Review of the path decks' loads and inputs
+------------------------------------------
+
+These cases come from a review of the change that places every port's load on
+its path net, checks the load on the deck's own text, takes the input ramp from
+OpenSTA's report, reads the constraints strictly, refuses a library of another
+point and a netlist without its mapping record, and reports stage errors. The
+reviewer read the requirement and the changed plan, no code. G50, G51, G52 and
+G55 rest on its probes with OpenSTA, ngspice and the kit's libraries, which
+were read here but not rerun. The others rest on its reasoning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G49
+     - The mapping record held only the library's digest, so a netlist
+       written again after a passing run, by hand or by another tool, was
+       still timed.
+     - high
+     - Adopted. The record holds the digests of the library text and of the
+       mapped netlist, and the path step refuses a netlist changed since.
+     - ``a_netlist_without_the_record_of_its_library_fails``
+   * - G50
+     - The kit's ff_n40C_1v76 and ss_n40C_1v76 corners share voltage,
+       temperature and nominal values, so a check of figures alone passes one
+       library under the other's name.
+     - high
+     - Already met by the name. The check compares the library's
+       ``default_operating_conditions`` and every sidecar point's name with
+       the point. We added the sidecar's process to the comparison.
+     - ``conditions_or_a_sidecar_of_another_point_fail``
+   * - G51
+     - OpenSTA prints the Cap column with two decimals by default, against
+       which a 2e-6 pF tolerance fails nearly every net.
+     - medium
+     - Already met. Both path reports ask for ``-digits 6``, and the parser
+       refuses a number without six decimals.
+     - ``refuses_unreadable_lines``
+   * - G52
+     - A stage error divided by a tiny or negative retimed stage delay reads
+       with a huge size or the wrong sign. After a 1.5 ns ramp the reviewer's
+       probe gave a stage of -74.1 ps in OpenSTA and -87.1 ps in ngspice.
+     - medium
+     - Partly adopted. A stage whose retimed delay is not positive fails the
+       run. We kept the share of the stage's own retimed delay, so that a
+       stage's error reads the same wherever it stands on a path.
+     - ``a_stage_without_a_positive_retimed_delay_fails``
+   * - G53
+     - A load check that reads only input pins and capacitors to ground passes
+       a resistor, a capacitor to a supply or a second driver on a path net.
+     - medium
+     - Adopted. Any element on a path net other than a counted pin, a
+       capacitor to ground or the net's one driver fails, and so does a net
+       with no driver or two.
+     - ``a_port_on_a_middle_net_gets_its_load_and_the_check_reads_the_deck_itself``
+   * - G54
+     - A switching fanout's output carries only the mean pin capacitance of
+       its own fanout.
+     - low
+     - Not adopted. The mean is that of each pin's rise and fall capacitance,
+       summed over every pin on the net with 10 fF for each output port, so
+       the output carries its whole fanout.
+     - ``a_fanout_that_no_state_holds_switches_in_the_deck_with_its_own_load``
+   * - G55
+     - A library with other slew thresholds or derate would get a wrong ramp,
+       and the run's input check measures an ideal source.
+     - low
+     - Not adopted. The ramp takes the library's thresholds and derate, the
+       deck refuses unequal input and output thresholds, and the input check
+       holds the deck's own source to OpenSTA's figure.
+     - ``the_input_ramp_takes_the_transition_that_opensta_reports``
+   * - G56
+     - A comment that ends in a backslash carries Tcl into the next line,
+       which the reader would still take as a constraint.
+     - low
+     - Adopted. A line that ends in a backslash or holds a semicolon fails.
+     - ``a_constraint_that_the_reader_does_not_know_fails``

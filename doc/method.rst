@@ -267,7 +267,7 @@ SUM from A that mixes two states in which SUM alone switches with two in which
 COUT switches too. The tails in the sidecar are those of the whole event.
 
 The test ``fa_1_internal_energy_in_opensta_matches_ngspice`` holds the split to
-OpenSTA. ``scripts/fa_1_energy.tcl`` powers a one-cell netlist with the
+OpenSTA. ``tests/cases/opensta/fa_1_energy.tcl`` powers a one-cell netlist with the
 committed tt_025C_1v80 library, one input toggling once per 10 ns period with a
 0.1 ns slew, the other inputs held by an activity of 0 and a duty of 1 or 0,
 and 10 fF on each output. OpenSTA takes the mean of a rising and a falling
@@ -504,8 +504,8 @@ retimed report must hold exactly those pins and marks. At a non-unate stage,
 mux2_2's S or fa_1's SUM, the other sense of the same pin pair cannot be
 disabled apart, so its slew stays merged into the retimed one.
 
-Each kept path becomes one deck from ``decks/path.sp``, ``path_run.sp`` and
-``path_crossing.sp``, with the characteriser's circuit options, node shunt,
+Each kept path becomes one deck from ``decks/paths/path.sp``, ``path_run.sp``
+and ``path_crossing.sp``, with the characteriser's circuit options, node shunt,
 ``.temp``, supplies and transient options. Every stage is an instance of its
 cell's extracted netlist. Its side inputs are tied to the rails in the state
 that the sidecar names for the delay of that arc, sense and edge, and the
@@ -516,10 +516,28 @@ that hold the most of its outputs still whatever the path does, and where no
 levels can (an inverter, two of its inputs on the path, or fa_1's SUM) the
 output switches. Each such output, and each other output of a stage, carries
 the mean pin capacitance of its own net's loads and 10 fF for an output port.
-The load on every path net must equal the Cap column of OpenSTA's report to
-2e-6 pF. The input is the ramp that ``set_input_transition`` gives OpenSTA, and
-the endpoint carries the ``set_load`` of ``scripts/sta_constraints.tcl``. Wires
-are ideal in both tools.
+Wires are ideal in both tools.
+
+Every output port on a path net carries the ``set_load`` of
+``scripts/sta_constraints.tcl``, whichever stage drives the net. In the ripple
+adder, ``carry[8]`` drives the port ``cout`` as well as the overflow logic, so
+the overflow paths hold 10 fF on that middle net. Once the deck's text is
+filled, the load check reads it back. For each path node it adds the Liberty
+capacitance of every cell input that an instance line ties to the node, for the
+net's own edge, and every capacitor from the node to ground. The sum must equal
+the Cap column of OpenSTA's report to 2e-6 pF, so a dropped instance or
+capacitor fails the deck. Any other element on a path node, a capacitor to
+another node, or a path node without exactly one driver fails it too.
+
+The input is a straight ramp at the transition that OpenSTA reports at the
+input port on the path's first line, and that figure must lie within 1% of the
+constraints' ``set_input_transition``. The measured input transition of the run
+must then lie within 1% of it. The constraints are read line by line. Besides
+comments, only the clock, an input delay of 0 on that clock, the output delay,
+one ``set_input_transition`` and one ``set_load`` on all inputs or outputs are
+read, and any other line fails, since a per-port transition or load would make
+OpenSTA time another boundary than the deck's. A line that Tcl would continue
+past a trailing backslash, or that holds two commands, fails as well.
 
 The step is 1.5% of the fastest rail-to-rail edge in either report, and a deck
 whose measured edges ask for a finer step runs once more at that step. The
@@ -532,6 +550,37 @@ The gate holds ngspice's delay within 10% of the retimed arrival, either way,
 and the ordinary arrival may not lie more than 10% below ngspice. A miss fails
 ``uxtc paths`` and so CI, and a pending row for the timed paths fails it too.
 Our goal is 5%.
+
+A stage error is the retimed stage delay less ngspice's, as a share of the
+retimed stage delay, so that a path's retimed error is the mean of its stage
+errors weighted by their retimed delays. Whole paths pass partly because stage
+errors cancel, so the report gives each path's worst stage and, per point, the
+median absolute stage error and the worst stage over every stage of every kept
+path. A stage that two kept paths share counts once for each. A stage whose
+retimed delay is not positive fails the run, since its share would read with
+the wrong sign.
+
+Inputs of the later steps
+-------------------------
+
+``uxtc designs`` and ``uxtc paths`` take their points from
+``config/points.toml`` and the merged library ``POINT.lib`` of each from the
+library folder. Each step refuses a library that does not stand for its point,
+where the ``default_operating_conditions``, the voltage and temperature of that
+``operating_conditions`` group, ``nom_voltage``, ``nom_temperature`` or the
+point of any cell in the sidecar differ from the point's own. A library of the
+125 C point saved as ``tt_025C_1v80.lib`` is thus refused rather than timed as
+the 25 C one.
+
+A variant of the design step first removes the netlist, SDF and mapping record
+of an earlier run at its point. Only a variant that passes every check writes
+its record, which holds the BLAKE3 digests of the library text and of the
+mapped netlist. The path step refuses a netlist without a record, one mapped
+from another library text, and one changed since it was mapped, and in the
+Makefile the paths target depends on the designs report, which is the mapping's
+target. A design that the path step withholds must stand on the pending list
+under the design step's ``uxtc-designs:DESIGN/POINT`` row, and the step fails
+naming the row and the cells that the library lacks.
 
 Parts still to come
 -------------------

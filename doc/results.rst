@@ -390,6 +390,57 @@ templates or code. It gave 0.81888 ns in
 the harness. The test holds the two within 0.5% and each stage within 1% or
 1 ps.
 
+Path decks with every load
+--------------------------
+
+Before 755ebae a path deck placed an output port's 10 fF only on the endpoint's
+net, while the load check counted every port on every path net from the
+netlist rather than from the deck. Since then every port on a path net carries
+its capacitor and the check reads the deck's own text. ``make -j 3 JOBS=2
+libraries`` and ``make JOBS=6 designs paths`` at 0ca6f0f simulated all 34 decks
+again. The report below that run names its commit with uncommitted changes,
+which were tests and test-only code, and ``reports/paths.md`` is written again
+at the final commit from the same deck text, taken from the cache.
+
+Only the adder's overflow paths changed, since ``carry[8]`` drives the port
+``cout`` besides the overflow logic. The other 29 paths gave the same figures
+to four decimals.
+
+============  ==============  ================  ================  ============  ============
+point         ngspice before  ngspice after     OpenSTA retimed   error before  error after
+============  ==============  ================  ================  ============  ============
+tt_n40C_1v80  4.0998 ns       4.1930 ns         4.2373 ns         +3.25%        +1.05%
+tt_025C_1v80  3.9745 ns       4.0707 ns         4.1153 ns         +3.42%        +1.08%
+tt_125C_1v80  3.7985 ns       3.8950 ns         3.9357 ns         +3.49%        +1.03%
+tt_025C_1v20  15.1582 ns      15.4266 ns        15.5099 ns        +2.27%        +0.54%
+tt_125C_1v20  10.2946 ns      10.5202 ns        10.6163 ns        +3.03%        +0.91%
+============  ==============  ================  ================  ============  ============
+
+At tt_125C_1v80 the stage ``bit_[7].adder`` CIN to COUT took 0.3919 ns in
+ngspice before and 0.4704 ns after, against OpenSTA's 0.4744 ns.
+
+The report now gives every stage's error, the retimed stage delay less
+ngspice's as a share of the retimed one. Per point, over every stage of every
+kept path, the run gave these figures.
+
+============  =====  ======  ============================  ==================================
+point         paths  stages  median absolute stage error   worst stage
+============  =====  ======  ============================  ==================================
+tt_n40C_1v80  6      87      2.26%                         +23.89%, the adder's ``_62_`` inv_1
+tt_025C_1v80  6      87      2.38%                         +23.15%, the adder's ``_62_`` inv_1
+tt_125C_1v80  6      88      2.22%                         +21.32%, the adder's ``_62_`` inv_1
+tt_n40C_1v20  4      58      4.60%                         +11.00%, the comparator's ``_63_``
+tt_025C_1v20  6      87      2.08%                         +14.93%, the adder's ``_62_`` inv_1
+tt_125C_1v20  6      87      2.36%                         +16.62%, the adder's ``_62_`` inv_1
+============  =====  ======  ============================  ==================================
+
+The worst stage at five points is the inv_1 ``_62_`` after the adder's
+clkbuf_8, which OpenSTA times at 0.0854 ns and ngspice at 0.0650 ns at
+tt_n40C_1v80. Its input is the clkbuf_8's output rather than a straight ramp,
+a cause that we have not yet measured per stage. The worst
+stage of a comparator path lies between -13.41% and +14.07%, and that of a mux
+tree path between -13.26% and +13.01%, while no whole path is above +7.15%.
+
 Faults
 ------
 

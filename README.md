@@ -13,7 +13,11 @@ the merged libraries. `uxtc designs` maps three small designs with Yosys and ABC
 merged library, proves each mapping equal to its RTL, and times it in OpenSTA, whose SDF
 must read back with the same arrivals. `uxtc paths` takes the longest paths of each
 mapped design from OpenSTA, simulates each as one ngspice deck of the extracted cells,
-and holds the two within 10% per path and point.
+and holds ngspice's path delay within 10% of OpenSTA's arrival with the other arcs into
+every stage disabled, either way, and OpenSTA's ordinary arrival no more than 10% below
+ngspice's delay. Each deck holds every load of OpenSTA's Cap column, which the step
+checks on the deck's own text, and the report gives the error of every stage beside
+its path's.
 
 We run ngspice in pipe mode (`ngspice -p`), one process for each worker and cell point,
 where the specification names batch mode. Every batch run would load the combined models
@@ -85,6 +89,19 @@ A point below -40 C is refused unless `--cold-study` is given, and every file th
 a run writes carries the words "model extrapolation below -40 C".
 
 ### Run time
+
+All 47 written cell points were characterised again from an empty cache at 22d1296 by
+`make -k -j 3 JOBS=2 liberty` on the eight-core machine, after the judge and the point
+names moved into modules of their own. Every Liberty body came out as before, and only
+the commit in each header and the digests in each sidecar changed.
+
+| figure | value |
+|---|---|
+| wall time | 42 min 57 s |
+| CPU time, user and system | 169 min |
+| ngspice CPU time over the 47 cell points | 9,926 s |
+| transients | 84,061, in 94 model loads |
+| fa_1, ngspice CPU time a point | 1,192 to 1,412 s |
 
 The 24 cell points at 1.20 V were characterised from an empty cache at 1eda0a3 by
 `make -k -j 4 JOBS=2` with the targets `build/lib/POINT/sky130_fd_sc_hd__CELL.lib` of the
@@ -161,11 +178,11 @@ plants in a copy.
 | `uxtc check-inputs FILES` | fails naming each per-cell file whose inputs digest differs from this tree's, whose text is not the one that its sidecar names, or that was made with another ngspice or other device models than this machine's |
 | `uxtc supply-sweep [-j N]` | simulates the arc from A to Y of nand3_4 and inv_1 at seven supplies and three temperatures and writes `reports/supply.md` |
 | `uxtc designs [-j N]` | maps every design in `tests/cases/designs/` with every merged library, proves it equal to its RTL, times it, writes its SDF and reads it back, and writes `reports/designs.md` |
-| `uxtc paths [-j N]` | times the two longest paths of six stages or more of every mapped design in OpenSTA, as they are and with the other arcs into their stages disabled, simulates each as one ngspice deck, writes `reports/paths.md` and `build/paths/paths.json`, and fails when a path misses the 10% gate or a row of the timed paths stands on the pending list |
+| `uxtc paths [-j N]` | times the two longest paths of six stages or more of every mapped design in OpenSTA, as they are and with the other arcs into their stages disabled, simulates each as one ngspice deck, writes `reports/paths.md` and `build/paths/paths.json`, and fails when a path misses the gate, a row of the timed paths stands on the pending list, a withheld design lacks its `uxtc-designs` row, or a netlist was not mapped with the library that it is given |
 | `uxtc step-check --point P --cell C [-j N]` | runs the grid's corners at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
 | `make check-inputs` | runs `uxtc check-inputs` on every committed file that the merges take, and must pass before any merge starts |
-| `make designs` | runs `uxtc designs` on the merged libraries, with its report in `build/designs/` |
-| `make paths` | runs `uxtc paths` on the netlists that `make designs` mapped, with its report in `build/paths/` |
+| `make designs` | runs `uxtc designs` on the merged libraries, with its report in `build/designs/designs.md` |
+| `make paths` | runs `uxtc paths` on the netlists that `make designs` mapped, after that mapping, with its report in `build/paths/` |
 | `make extract` | extracts all eight cells from the kit's layouts into `tests/cases/` |
 | `scripts/speed.sh CORES FILE` | times the six 1.80 V cell points of a21oi_1 and nand3_4 one after another, for a comparison of two commits |
 
@@ -186,7 +203,7 @@ thread.
 
 | tests | hold |
 |---|---|
-| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, the design step's netlist scan, OpenSTA reader, read-back rule and pending rows, and the path step's report parser, side states, held and switching fanouts, retiming script, path choice and gate |
+| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, the design step's netlist scan, OpenSTA reader, read-back rule, pending rows and mapping record, the check that a library stands for its point, and the path step's report parser, constraints reader, side states, held and switching fanouts, load check on the deck's text, input ramp, retiming script, path choice, gate, withheld rows and stage errors |
 | `tests/second_simulation.rs` | our delays, energies, capacitance, leakage and tail record of a21oi_1 and mux2_2 in one side state, and fa_1's delays against the other output's load, at tt_025C_1v80 against decks of its own that share only the netlist and the models |
 | `tests/side_states.rs` | the means over the side states of a21oi_1's B1 capacitance and mux2_2's A0 energy and capacitance, and the spreads, counts and named states of the sidecar for the B1 and A0 tables, against decks of its own over every side state and the whole grown grid |
 | `tests/opensta_energy.rs` | OpenSTA's internal energy of fa_1 on the committed library against ngspice, with CIN toggling under A and B high as a listed miss |
@@ -196,8 +213,8 @@ thread.
 | `tests/cli.rs` | `uxtc list`, the refusal of an unknown point, ngspice's own message for a process that the models lack, and the worker count in the message of a pool whose threads cannot start |
 | `tests/ngspice_path.rs` | that the simulator runs the `ngspice` on `PATH` |
 | `tests/supply_sweep.rs` | the sweep's delays of inv_1 at tt_025C_1v20 against a deck of its own |
-| `tests/designs.rs` | the designs mapped, proved and read back at tt_025C_1v80, a proof that fails on two swapped inputs and on a missing library, the adder's reference proof on a miswired carry and a wrong SUM function, a garbled SDF, a driver past its max_capacitance, libraries without fa_1 and without nand2_1, and OpenSTA's two senses of mux2_2's S arc against a deck of its own |
-| `tests/paths.rs` | the comparator's longest path at tt_025C_1v80 against a second deck of its own, written from its report, the retiming on an o2bb2ai_1 whose B arcs widen the slew at Y, a library without its sidecar, and the refusal of a timed-path row on the pending list |
+| `tests/designs.rs` | the designs mapped, proved and read back at tt_025C_1v80 with their mapping records, a run that fails and leaves no output of an earlier one, a proof that fails on two swapped inputs and on a missing library, the adder's reference proof on a miswired carry and a wrong SUM function, a garbled SDF, a driver past its max_capacitance, libraries without fa_1 and without nand2_1, and OpenSTA's two senses of mux2_2's S arc against a deck of its own |
+| `tests/paths.rs` | the comparator's longest path at tt_025C_1v80 against a second deck of its own, written from its report, the retiming on an o2bb2ai_1 whose B arcs widen the slew at Y, a library without its sidecar, a library of another point, a netlist without the record of its mapping or changed since, a withheld design without its `uxtc-designs` row, and the refusal of a timed-path row on the pending list |
 
 `.ci/run` installs make, rsync, patch and python3 where they are missing, and fails when
 cargo, git, ngspice, magic, sta, yosys or signoff is. It then builds and runs `make
@@ -214,16 +231,17 @@ failure too.
 | `src/liberty/` | Liberty parsing, reading back and writing |
 | `src/committed.rs` | the merge and the checks of committed per-cell files |
 | `src/supply.rs` | the supply sweep and its report |
-| `src/designs.rs` | the designs' mapping, proof, timing and SDF read-back, and their report |
-| `src/paths/` | OpenSTA's path reports and netlist, the retiming, the path decks, the gate and the path report |
+| `src/designs/` | the designs' mapping, proof, timing and SDF read-back, OpenSTA's printed timing, and their report |
+| `src/flow.rs` | what the design and path steps share: tool runs, cell names, the stage count, the worker pool and the check of a library's point |
+| `src/paths/` | OpenSTA's path reports and netlist, the preparation of each design and point, the retiming, the side states, the path decks, the run, the gate, the stage errors and the path report |
 | `src/config.rs`, `src/kit.rs` | the project's configuration and the kit's header, index values and areas |
 | `src/model.rs`, `src/function.rs` | the cell model and the Boolean functions of the cells |
 | `src/digest.rs`, `build.rs` | the library digests |
 | `src/main.rs` | the `uxtc` command |
-| `decks/` | SPICE deck templates |
+| `decks/` | the characteriser's SPICE deck templates, and the path step's in `decks/paths/` |
 | `config/` | kit, points and cells |
-| `scripts/` | Magic extraction and its check, the speed comparison, the Yosys mapping and proof, OpenSTA's timing, SDF, energy and path scripts |
-| `tests/cases/` | extracted netlists, probe decks and other inputs that we write |
+| `scripts/` | Magic extraction and its check, the speed comparison, the Yosys mapping and proof, OpenSTA's constraints, timing, SDF and path scripts |
+| `tests/cases/` | extracted netlists, probe decks and other inputs that we write, among them the OpenSTA scripts that only tests run in `tests/cases/opensta/` |
 | `tests/faults/` | fault patches that sign-off plants in a copy |
 | `tests/common/` | the helpers that several test files share |
 | `liberty/` | committed per-cell Liberty files and sidecars, generated |
