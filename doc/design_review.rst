@@ -846,8 +846,8 @@ were read here but not rerun. The others rest on its reasoning.
      - Covered by
    * - G49
      - The mapping record held only the library's digest, so a netlist
-       written again after a passing run, by hand or by another tool, was
-       still timed.
+       written again after a passing run, from the command line or by another
+       tool, was still timed.
      - high
      - Adopted. The record holds the digests of the library text and of the
        mapped netlist, and the path step refuses a netlist changed since.

@@ -181,43 +181,7 @@ pub fn results_json(outcomes: &[(String, String, Outcome)]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::Edge;
-    use crate::paths::StageTiming;
-
-    fn stage(instance: &str, retimed: f64, ngspice: f64) -> StageTiming {
-        StageTiming {
-            instance: instance.into(),
-            cell: "sky130_fd_sc_hd__inv_1".into(),
-            input: "A".into(),
-            input_edge: Edge::Rise,
-            output: "Y".into(),
-            output_edge: Edge::Fall,
-            ordinary_ns: retimed,
-            retimed_ns: retimed,
-            ngspice_ns: ngspice,
-        }
-    }
-
-    fn path(rank: usize, stages: Vec<StageTiming>) -> Timed {
-        let retimed: f64 = stages.iter().map(|s| s.retimed_ns).sum();
-        let ngspice: f64 = stages.iter().map(|s| s.ngspice_ns).sum();
-        Timed {
-            design: "comparator".into(),
-            point: "tt_n40C_1v80".into(),
-            rank,
-            startpoint: "a[3]".into(),
-            start_edge: Edge::Rise,
-            endpoint: "eq".into(),
-            end_edge: Edge::Rise,
-            ordinary_ns: retimed,
-            retimed_ns: retimed,
-            ngspice_ns: ngspice,
-            stages,
-            fanouts: 4,
-            switching: Vec::new(),
-            step_s: 1e-12,
-        }
-    }
+    use crate::paths::{test_path as path, test_stage as stage};
 
     #[test]
     fn the_report_gives_each_path_its_worst_stage_and_each_point_its_spread() {

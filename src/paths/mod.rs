@@ -104,3 +104,42 @@ pub enum Outcome {
     /// cells of the design that the point's library lacks
     Withheld(Vec<String>),
 }
+
+/// A stage of an inv_1, A rising to Y falling, with its retimed and ngspice delays
+#[cfg(test)]
+pub(crate) fn test_stage(instance: &str, retimed: f64, ngspice: f64) -> StageTiming {
+    StageTiming {
+        instance: instance.into(),
+        cell: "sky130_fd_sc_hd__inv_1".into(),
+        input: "A".into(),
+        input_edge: Edge::Rise,
+        output: "Y".into(),
+        output_edge: Edge::Fall,
+        ordinary_ns: retimed,
+        retimed_ns: retimed,
+        ngspice_ns: ngspice,
+    }
+}
+
+/// A comparator path at tt_n40C_1v80 whose arrivals are the sums of its stages'
+#[cfg(test)]
+pub(crate) fn test_path(rank: usize, stages: Vec<StageTiming>) -> Timed {
+    let retimed: f64 = stages.iter().map(|s| s.retimed_ns).sum();
+    let ngspice: f64 = stages.iter().map(|s| s.ngspice_ns).sum();
+    Timed {
+        design: "comparator".into(),
+        point: "tt_n40C_1v80".into(),
+        rank,
+        startpoint: "a[3]".into(),
+        start_edge: Edge::Rise,
+        endpoint: "eq".into(),
+        end_edge: Edge::Rise,
+        ordinary_ns: retimed,
+        retimed_ns: retimed,
+        ngspice_ns: ngspice,
+        stages,
+        fanouts: 4,
+        switching: Vec::new(),
+        step_s: 1e-12,
+    }
+}

@@ -76,40 +76,7 @@ pub fn spread(paths: &[&Timed]) -> Option<Spread> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::Edge;
-
-    fn stage(instance: &str, retimed: f64, ngspice: f64) -> StageTiming {
-        StageTiming {
-            instance: instance.into(),
-            cell: "sky130_fd_sc_hd__inv_1".into(),
-            input: "A".into(),
-            input_edge: Edge::Rise,
-            output: "Y".into(),
-            output_edge: Edge::Fall,
-            ordinary_ns: retimed,
-            retimed_ns: retimed,
-            ngspice_ns: ngspice,
-        }
-    }
-
-    fn path(rank: usize, stages: Vec<StageTiming>) -> Timed {
-        Timed {
-            design: "comparator".into(),
-            point: "tt_n40C_1v80".into(),
-            rank,
-            startpoint: "a[3]".into(),
-            start_edge: Edge::Rise,
-            endpoint: "eq".into(),
-            end_edge: Edge::Rise,
-            ordinary_ns: 1.0,
-            retimed_ns: 1.0,
-            ngspice_ns: 1.0,
-            stages,
-            fanouts: 0,
-            switching: Vec::new(),
-            step_s: 1e-12,
-        }
-    }
+    use crate::paths::{test_path as path, test_stage as stage};
 
     #[test]
     fn a_stage_error_is_a_share_of_the_retimed_delay() {
