@@ -195,6 +195,14 @@ mod tests {
                 ]),
             ),
             (
+                "comparator".to_string(),
+                "tt_025C_1v80".to_string(),
+                Outcome::Timed(vec![
+                    path(1, vec![stage("_1_", 0.1, 0.12), stage("_2_", 0.1, 0.099)]),
+                    path(2, vec![stage("_3_", 0.1, 0.095)]),
+                ]),
+            ),
+            (
                 "ripple_adder".to_string(),
                 "tt_n40C_1v20".to_string(),
                 Outcome::Withheld(vec!["sky130_fd_sc_hd__fa_1".into()]),
@@ -227,5 +235,11 @@ mod tests {
             "{text}"
         );
         assert!(text.contains("Withheld: ripple_adder at tt_n40C_1v20, whose library lacks fa_1."));
+
+        // the worst stage by size, where the largest signed error is another path's
+        assert!(
+            text.contains("| tt_025C_1v80 | 2 | 3 | 5.00% | -20.00% | comparator path 1, _1_ |"),
+            "{text}"
+        );
     }
 }
