@@ -330,7 +330,10 @@ Designs
 libraries of that commit, under Yosys 0.69 and OpenSTA 3.1.0. Seventeen variants
 were mapped, proved equal to their RTL, timed and read back, and the adder was
 withheld at tt_n40C_1v20, where fa_1 is left out. The adder's mapping was also
-proved equal to its behavioural reference at the five other points.
+proved equal to its behavioural reference at the five other points. The same
+command at 31ef990, with the per-cell files written again under the new library
+digest and the design step's new checks, wrote the report again with the same
+body, and only its commit changed.
 
 ABC gave each design the same cells at every point.
 
@@ -399,8 +402,9 @@ netlist rather than from the deck. Since then every port on a path net carries
 its capacitor and the check reads the deck's own text. ``make -j 3 JOBS=2
 libraries`` and ``make JOBS=6 designs paths`` at 0ca6f0f simulated all 34 decks
 again. The report below that run names its commit with uncommitted changes,
-which were tests and test-only code, and ``reports/paths.md`` is written again
-at the final commit from the same deck text, taken from the cache.
+which were tests and test-only code. ``uxtc paths -j 6`` at 89142cc wrote
+``reports/paths.md`` again from the same deck text, taken from the cache, with
+the same body.
 
 Only the adder's overflow paths changed, since ``carry[8]`` drives the port
 ``cout`` besides the overflow logic. The other 29 paths gave the same figures
