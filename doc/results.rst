@@ -138,27 +138,27 @@ digest of each sidecar changed, and these are the committed sidecars.
 CI on two cores
 ---------------
 
-``.ci/run`` ran on a clean clone of 4dcbe47 with an empty HOME and an empty
-cache, restricted to two cores by ``taskset -c 0,1``. Its last line was
-SIGNOFF OPEN, with only the row of fa_1 at tt_n40C_1v20 failing, and its
-stages took 1,393 s in all. The stages are those of that commit's
-``.ci/run``.
+``.ci/run`` ran on clean clones of 4dcbe47 and 14984f5 with an empty HOME and
+an empty cache, restricted to two cores by ``taskset -c 0,1``. The last line
+of each was SIGNOFF OPEN, with only the row of fa_1 at tt_n40C_1v20 failing.
+Their stages took 1,393 s and 1,622 s in all. The stages are those of each
+commit's ``.ci/run``.
 
-===========================================================================  =====
-stage                                                                        time
-===========================================================================  =====
-install                                                                      0 s
-cargo build                                                                  54 s
-make test (unit tests, second simulation, extraction check, 12 step checks)  553 s
-characterise the sample at tt_n40C_1v20, two cell points one at a time       71 s
-designs, 17 variants mapped, proved, timed and read back                     3 s
-paths, 34 decks on two workers                                               509 s
-signoff run, with its three faults                                           203 s
-===========================================================================  =====
+===========================================================================  =======  =======
+stage                                                                        4dcbe47  14984f5
+===========================================================================  =======  =======
+install                                                                      0 s      0 s
+cargo build                                                                  54 s     71 s
+make test (unit tests, second simulation, extraction check, 12 step checks)  553 s    655 s
+characterise the sample at tt_n40C_1v20, two cell points one at a time       71 s     85 s
+designs, 17 variants mapped, proved, timed and read back                     3 s      3 s
+paths, 34 decks on two workers                                               509 s    576 s
+signoff run, with its three faults                                           203 s    232 s
+===========================================================================  =======  =======
 
 Every path figure that the paths stage printed equals that of
-``reports/paths.md``. A clone of d070e6b took 877 s before the paths stage
-existed.
+``reports/paths.md`` at each commit. A clone of d070e6b took 877 s before the
+paths stage existed.
 
 ``make test`` characterises the sample's two cell points at tt_025C_1v80 for
 the second simulation, so the characterise stage ran only those at
