@@ -14,6 +14,11 @@ pub fn short(cell: &str) -> &str {
     cell.strip_prefix(CELL_PREFIX).unwrap_or(cell)
 }
 
+/// The short names of cells that a library lacks, such as "fa_1 and inv_1"
+pub fn lacking(cells: &[String]) -> String {
+    cells.iter().map(|c| short(c)).collect::<Vec<_>>().join(" and ")
+}
+
 /// A tool's run, with its log written beside the outputs. A tool that cannot start or
 /// exits non-zero fails naming the log.
 pub fn run_tool(program: &str, arguments: &[&str], environment: &[(&str, &Path)], log: &Path) -> Result<String> {
@@ -45,6 +50,16 @@ pub fn run_tool(program: &str, arguments: &[&str], environment: &[(&str, &Path)]
         )));
     }
     Ok(stdout)
+}
+
+/// An OpenSTA script run without its banner, with its log beside the outputs
+pub fn run_opensta(script: &Path, environment: &[(&str, &Path)], log: &Path) -> Result<String> {
+    run_tool(
+        "sta",
+        &["-no_splash", "-exit", &script.to_string_lossy()],
+        environment,
+        log,
+    )
 }
 
 /// A pool of `workers` threads, each running one tool or deck at a time
@@ -143,6 +158,11 @@ mod tests {
     fn a_cell_name_loses_the_library_prefix_only() {
         assert_eq!(short("sky130_fd_sc_hd__fa_1"), "fa_1");
         assert_eq!(short("fa_1"), "fa_1");
+        assert_eq!(
+            lacking(&["sky130_fd_sc_hd__fa_1".into(), "sky130_fd_sc_hd__inv_1".into()]),
+            "fa_1 and inv_1"
+        );
+        assert_eq!(lacking(&[]), "");
     }
 
     /// The committed per-cell files of inv_1 and nand2_1 at `point`, merged into a scratch

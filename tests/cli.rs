@@ -15,8 +15,13 @@ fn scratch(name: &str) -> PathBuf {
 /// Runs the built uxtc in the project folder and gives its success, standard output and
 /// standard error.
 fn uxtc(args: &[&str]) -> (bool, String, String) {
+    uxtc_with(args, &[])
+}
+
+fn uxtc_with(args: &[&str], environment: &[(&str, String)]) -> (bool, String, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_uxtc"))
         .args(args)
+        .envs(environment.iter().map(|(k, v)| (*k, v.as_str())))
         .current_dir(root())
         .output()
         .expect("uxtc runs");
@@ -126,17 +131,7 @@ fn an_unknown_process_fails_with_ngspice_own_message() {
 /// address space holds, so the pool's first thread fails as a thread does past the
 /// machine's limit. The test thus takes none of the shared machine's process slots.
 fn uxtc_without_threads(args: &[&str]) -> (bool, String, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_uxtc"))
-        .args(args)
-        .env("RUST_MIN_STACK", (1u64 << 50).to_string())
-        .current_dir(root())
-        .output()
-        .expect("uxtc runs");
-    (
-        output.status.success(),
-        String::from_utf8_lossy(&output.stdout).into_owned(),
-        String::from_utf8_lossy(&output.stderr).into_owned(),
-    )
+    uxtc_with(args, &[("RUST_MIN_STACK", (1u64 << 50).to_string())])
 }
 
 #[test]

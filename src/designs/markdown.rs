@@ -1,5 +1,5 @@
 use super::Outcome;
-use crate::flow::short;
+use crate::flow::{lacking, short};
 
 /// The report, which names the run that made it
 pub fn report(outcomes: &[(String, String, Outcome)], commit: &str, command: &str, tools: &str) -> String {
@@ -32,11 +32,7 @@ pub fn report(outcomes: &[(String, String, Outcome)], commit: &str, command: &st
                 ));
             }
             Outcome::Withheld(missing) => {
-                let names: Vec<&str> = missing.iter().map(|c| short(c)).collect();
-                withheld.push(format!(
-                    "{design} at {point}, whose library lacks {}",
-                    names.join(" and ")
-                ));
+                withheld.push(format!("{design} at {point}, whose library lacks {}", lacking(missing)));
             }
         }
     }

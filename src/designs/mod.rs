@@ -7,7 +7,7 @@ pub use opensta::{Critical, READ_BACK_SHARE, Timing, read_back_change, read_back
 use crate::config::Config;
 use crate::digest;
 use crate::error::{Error, Result, read_text, write_text};
-use crate::flow::{CELL_PREFIX, MINIMUM_STAGES, check_library_point, run_tool, short, worker_pool};
+use crate::flow::{CELL_PREFIX, MINIMUM_STAGES, check_library_point, lacking, run_opensta, run_tool, worker_pool};
 use crate::liberty::{parser, reader};
 use crate::model::Point;
 use rayon::prelude::*;
@@ -319,9 +319,8 @@ fn prove_against(design: &Design, gold: &Path, files: &Files, scripts: &Path, st
 /// it back.
 pub fn time(design: &Design, files: &Files, script: &Path, step: &str) -> Result<Timing> {
     let top = PathBuf::from(&design.name);
-    let printed = run_tool(
-        "sta",
-        &["-no_splash", "-exit", &script.to_string_lossy()],
+    let printed = run_opensta(
+        script,
         &[
             ("UXTC_LIBERTY", files.library.as_path()),
             ("UXTC_NETLIST", files.mapped.as_path()),
@@ -468,10 +467,9 @@ pub fn check_pending(outcomes: &[(String, String, Outcome)], pending: &str) -> s
     let mut problems = Vec::new();
     for (key, cells) in &withheld {
         if !rows.contains(key.as_str()) {
-            let names: Vec<&str> = cells.iter().map(|c| short(c)).collect();
             problems.push(format!(
                 "{key} is withheld, since the library lacks {}, and has no pending row",
-                names.join(" and ")
+                lacking(cells)
             ));
         }
     }

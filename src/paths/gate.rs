@@ -1,6 +1,6 @@
 use super::{Outcome, Timed};
 use crate::designs::pending_key;
-use crate::flow::short;
+use crate::flow::lacking;
 use std::collections::BTreeSet;
 
 // The gate
@@ -74,14 +74,11 @@ pub fn withheld_rows(outcomes: &[(String, String, Outcome)], pending: &str) -> R
     let missing: Vec<String> = outcomes
         .iter()
         .filter_map(|(design, point, outcome)| match outcome {
-            Outcome::Withheld(cells) if !rows.contains(pending_key(design, point).as_str()) => {
-                let names: Vec<&str> = cells.iter().map(|c| short(c)).collect();
-                Some(format!(
-                    "{} is withheld, since the library lacks {}, and has no pending row",
-                    pending_key(design, point),
-                    names.join(" and ")
-                ))
-            }
+            Outcome::Withheld(cells) if !rows.contains(pending_key(design, point).as_str()) => Some(format!(
+                "{} is withheld, since the library lacks {}, and has no pending row",
+                pending_key(design, point),
+                lacking(cells)
+            )),
             _ => None,
         })
         .collect();
@@ -95,24 +92,15 @@ pub fn withheld_rows(outcomes: &[(String, String, Outcome)], pending: &str) -> R
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::Edge;
 
+    /// A path whose arrivals are set apart from its stages
     fn timed(rank: usize, retimed: f64, ngspice: f64) -> Timed {
         Timed {
-            design: "comparator".into(),
             point: "tt_025C_1v80".into(),
-            rank,
-            startpoint: "a[3]".into(),
-            start_edge: Edge::Rise,
-            endpoint: "eq".into(),
-            end_edge: Edge::Rise,
             ordinary_ns: retimed,
             retimed_ns: retimed,
             ngspice_ns: ngspice,
-            stages: Vec::new(),
-            fanouts: 0,
-            switching: Vec::new(),
-            step_s: 1e-12,
+            ..crate::paths::test_path(rank, Vec::new())
         }
     }
 

@@ -3,7 +3,7 @@ use super::gate::worst;
 use super::prepare::KEPT;
 use super::spread::{spread, worst_stage};
 use super::{Outcome, Timed};
-use crate::flow::{MINIMUM_STAGES, short};
+use crate::flow::{MINIMUM_STAGES, lacking, short};
 
 /// The report, which names the run that made it
 pub fn report(
@@ -70,11 +70,7 @@ pub fn report(
                 }
             }
             Outcome::Withheld(missing) => {
-                let names: Vec<&str> = missing.iter().map(|c| short(c)).collect();
-                withheld.push(format!(
-                    "{design} at {point}, whose library lacks {}",
-                    names.join(" and ")
-                ));
+                withheld.push(format!("{design} at {point}, whose library lacks {}", lacking(missing)));
             }
         }
     }

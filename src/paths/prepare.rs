@@ -8,7 +8,7 @@ use crate::characterize::subckt_ports;
 use crate::config::{CellSpec, Config};
 use crate::designs::{self, Design, check_mapping, library_cells};
 use crate::error::{Error, Result, read_text, write_text};
-use crate::flow::{MINIMUM_STAGES, check_library_point, run_tool};
+use crate::flow::{MINIMUM_STAGES, check_library_point, run_opensta};
 use crate::function;
 use crate::kit;
 use crate::liberty::{parser, reader};
@@ -183,8 +183,8 @@ pub fn cell(spec: CellSpec, model: &CellModel, tables: Vec<SideTable>, netlists:
 
 /// Files of one design at one point, under `build/paths/DESIGN`
 struct Files {
-    library: PathBuf,
-    mapped: PathBuf,
+    /// the library and the netlist that the design step mapped with it
+    mapping: designs::Files,
     folder: PathBuf,
     point: String,
 }
@@ -192,12 +192,7 @@ struct Files {
 impl Files {
     fn new(design: &Design, point: &str, folders: &Folders) -> Files {
         Files {
-            library: folders.libraries.join(format!("{point}.lib")),
-            mapped: folders
-                .build
-                .join("designs")
-                .join(&design.name)
-                .join(format!("{point}.v")),
+            mapping: designs::Files::new(design, point, &folders.of_designs()),
             folder: folders.build.join("paths").join(&design.name),
             point: point.to_string(),
         }
@@ -242,21 +237,21 @@ pub(super) fn prepare(
     boundary: &Boundary,
 ) -> Result<Prepare> {
     let files = Files::new(design, &point.name, folders);
-    check_library_point(&files.library, point)?;
-    let library = library_cells(&files.library)?;
+    check_library_point(&files.mapping.library, point)?;
+    let library = library_cells(&files.mapping.library)?;
     let missing: Vec<String> = design.needs().into_iter().filter(|c| !library.contains(c)).collect();
     if !missing.is_empty() {
         return Ok(Prepare::Withheld(missing));
     }
     let fail = |message: String| Error::Other(format!("{} at {}: {message}", design.name, point.name));
-    if !files.mapped.is_file() {
+    if !files.mapping.mapped.is_file() {
         return Err(fail(format!(
             "no mapped netlist {}, which uxtc designs writes",
-            files.mapped.display()
+            files.mapping.mapped.display()
         )));
     }
-    check_mapping(&designs::Files::new(design, &point.name, &folders.of_designs()))?;
-    let (cells, header) = cells(config, &files.library, &folders.netlists)?;
+    check_mapping(&files.mapping)?;
+    let (cells, header) = cells(config, &files.mapping.library, &folders.netlists)?;
 
     // longest paths and the linked netlist
     std::fs::create_dir_all(&files.folder).map_err(|source| Error::Io {
@@ -267,19 +262,14 @@ pub(super) fn prepare(
     let report_file = files.file("paths.rpt");
     let count = PathBuf::from(REPORTED.to_string());
     let environment = [
-        ("UXTC_LIBERTY", files.library.as_path()),
-        ("UXTC_NETLIST", files.mapped.as_path()),
+        ("UXTC_LIBERTY", files.mapping.library.as_path()),
+        ("UXTC_NETLIST", files.mapping.mapped.as_path()),
         ("UXTC_TOP", top.as_path()),
         ("UXTC_REPORT", report_file.as_path()),
         ("UXTC_PATH_COUNT", count.as_path()),
     ];
     let script = folders.scripts.join("sta_paths.tcl");
-    let printed = run_tool(
-        "sta",
-        &["-no_splash", "-exit", &script.to_string_lossy()],
-        &environment,
-        &files.file("paths.log"),
-    )?;
+    let printed = run_opensta(&script, &environment, &files.file("paths.log"))?;
     let linked =
         Linked::parse(&printed).map_err(|m| fail(format!("{m}, see {}", files.file("paths.log").display())))?;
     let reported =
@@ -296,12 +286,11 @@ pub(super) fn prepare(
     let retime = files.file("retime.tcl");
     write_text(&retime, &retime_script(&kept, &cells, &reports).map_err(fail)?)?;
     let script = folders.scripts.join("sta_retime.tcl");
-    let printed = run_tool(
-        "sta",
-        &["-no_splash", "-exit", &script.to_string_lossy()],
+    let printed = run_opensta(
+        &script,
         &[
-            ("UXTC_LIBERTY", files.library.as_path()),
-            ("UXTC_NETLIST", files.mapped.as_path()),
+            ("UXTC_LIBERTY", files.mapping.library.as_path()),
+            ("UXTC_NETLIST", files.mapping.mapped.as_path()),
             ("UXTC_TOP", top.as_path()),
             ("UXTC_RETIME", retime.as_path()),
         ],
