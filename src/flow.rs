@@ -217,6 +217,12 @@ mod tests {
         };
         assert!(with(&text, &sidecar).is_ok());
 
+        // the conditions' temperature just inside and just past a millionth of 25 C
+        let temperature = "    temperature : 25.000000;";
+        assert!(text.contains(temperature));
+        assert!(with(&text.replace(temperature, "    temperature : 25.000020;"), &sidecar).is_ok());
+        assert!(with(&text.replace(temperature, "    temperature : 25.000030;"), &sidecar).is_err());
+
         // the conditions' temperature, the nominal supply, or no conditions
         for (from, to) in [
             ("    temperature : 25.000000;", "    temperature : 26.000000;"),
@@ -240,6 +246,7 @@ mod tests {
             assert!(with(&text, &other).unwrap_err().contains("the point"), "{to}");
         }
         assert!(with(&text, "{\"cells\": []}").unwrap_err().contains("no cells"));
+        assert!(with(&text, "{\"cells\": [").is_err());
         std::fs::write(&library, &text).unwrap();
         std::fs::remove_file(library.with_extension("json")).unwrap();
         assert!(check_library_point(&library, &at).is_err());
