@@ -331,7 +331,7 @@ libraries of that commit, under Yosys 0.69 and OpenSTA 3.1.0. Seventeen variants
 were mapped, proved equal to their RTL, timed and read back, and the adder was
 withheld at tt_n40C_1v20, where fa_1 is left out. The adder's mapping was also
 proved equal to its behavioural reference at the five other points. The same
-command at 534ab21, with the per-cell files written again under the new library
+command at 5968d69, with the per-cell files written again under the new library
 digest and the design step's new checks, wrote the report again with the same
 body, and only its commit changed.
 
@@ -402,7 +402,7 @@ netlist rather than from the deck. Since then every port on a path net carries
 its capacitor and the check reads the deck's own text. ``make -j 3 JOBS=2
 libraries`` and ``make JOBS=6 designs paths`` at 0ca6f0f simulated all 34 decks
 again. The report below that run names its commit with uncommitted changes,
-which were tests and test-only code. ``uxtc paths -j 6`` at 534ab21 wrote
+which were tests and test-only code. ``uxtc paths -j 6`` at 5968d69 wrote
 ``reports/paths.md`` again from the same deck text, taken from the cache, with
 the same body.
 
