@@ -1,10 +1,10 @@
 use super::Characterizer;
-use super::energy::TAIL_FACTOR;
+use super::energy::{TAIL_FACTOR, output_entry};
 use super::grid::Sample;
 use super::judge::STEP_FRACTION;
-use super::mean;
 use super::printed::{Measured, Printed, shortest_edge};
 use super::provenance::Provenance;
+use super::smallest_load;
 use super::states::{Key, TablePlan, condition, slowest};
 use super::transient::{Setting, stopped_early};
 use crate::error::Result;
@@ -140,7 +140,7 @@ impl Characterizer<'_> {
             // tail energy and share
             let beyond = -vdd * ((m.total_vpwr + m.total_vpb) - (m.charge_vpwr + m.charge_vpb));
             let energy = beyond - leakage * (m.end_time - m.window);
-            let event = sample.energy * self.switching(key).len() as f64;
+            let event = sample.energy;
             tails.push(Tail {
                 window_ns: round(m.window * 1e9, 4),
                 extended_to_ns: round(m.end_time * 1e9, 4),
@@ -195,52 +195,30 @@ impl Characterizer<'_> {
         Ok((outputs, records))
     }
 
-    /// Internal energy of each related pin on the kit's grid of the output. Each entry is the
-    /// mean over every side state of the pin that switches the output in that edge, of either
-    /// sense, since OpenSTA weighs one group per related pin and knows no state.
+    /// Internal energy of each related pin on the kit's grid of the output, of either sense,
+    /// since OpenSTA weighs one group per related pin and knows no state. OpenSTA adds the
+    /// table of every output that an event switches, so an event of two outputs must not
+    /// count twice. Where the pin switches this output alone in some side states, an entry
+    /// is the mean energy of those states. Where it never does, as with fa_1's COUT, an entry
+    /// is the mean over its states of the event's energy less the other outputs' entries at
+    /// their fixed loads. Both outputs' tables then add up to the events on the mean over
+    /// the states that each table holds.
     fn output_power(&self, output: &str) -> Result<Vec<OutputPower>> {
         let (slews, loads) = self.kit_grid(output)?.clone();
         let mut powers = Vec::new();
         for (pin, plan) in self.pins.iter().enumerate() {
-            // states switching this output
-            let states: Vec<(usize, Sense)> = plan
-                .states
-                .iter()
-                .enumerate()
-                .filter(|(_, (_, o, _))| o == output)
-                .map(|(k, (_, _, sense))| (k, *sense))
-                .collect();
-            if states.is_empty() {
+            // pins that switch this output
+            if !plan.states.iter().any(|(_, o, _)| o == output) {
                 continue;
             }
 
-            // mean energy over those states
+            // one entry per grid point
             let table = |output_edge: Edge| -> Result<Table> {
                 let mut values = Vec::new();
                 for &slew in &slews {
                     let mut row = Vec::new();
                     for &load in &loads {
-                        let energies: Vec<f64> = states
-                            .iter()
-                            .map(|&(state, sense)| {
-                                let key = Key {
-                                    pin,
-                                    state,
-                                    input_edge: sense.across(output_edge),
-                                    slew: slew.to_bits(),
-                                    load: load.to_bits(),
-                                };
-                                self.samples[&key].sample.energy
-                            })
-                            .collect();
-                        row.push(mean(&energies).ok_or_else(|| {
-                            self.failure(format!(
-                                "{} internal_power of {output} from {} at slew {slew} ns and load {load} pF: the mean over {} side states is not a number",
-                                output_edge.name(),
-                                plan.pin,
-                                energies.len()
-                            ))
-                        })?);
+                        row.push(self.power_entry(pin, output, output_edge, slew, load, true)?);
                     }
                     values.push(row);
                 }
@@ -259,6 +237,75 @@ impl Characterizer<'_> {
             });
         }
         Ok(powers)
+    }
+
+    /// One entry of `output_power`, pJ. `others_too` allows the second rule, which takes the
+    /// other outputs' entries by the first rule only.
+    fn power_entry(
+        &self,
+        pin: usize,
+        output: &str,
+        output_edge: Edge,
+        slew: f64,
+        load: f64,
+        others_too: bool,
+    ) -> Result<f64> {
+        let plan = &self.pins[pin];
+        let failure = |message: String| {
+            self.failure(format!(
+                "{} internal_power of {output} from {} at slew {slew} ns and load {load} pF: {message}",
+                output_edge.name(),
+                plan.pin
+            ))
+        };
+
+        // energy of each state that switches this output
+        let mut alone = Vec::new();
+        let mut shared = Vec::new();
+        for (state, (_, o, sense)) in plan.states.iter().enumerate() {
+            if o != output {
+                continue;
+            }
+            let key = Key {
+                pin,
+                state,
+                input_edge: sense.across(output_edge),
+                slew: slew.to_bits(),
+                load: load.to_bits(),
+            };
+            let energy = self
+                .samples
+                .get(&key)
+                .ok_or_else(|| failure(format!("no run of {}", self.describe(&key))))?
+                .sample
+                .energy;
+            if plan.others[state].is_empty() {
+                alone.push(energy);
+            } else {
+                shared.push((key, energy));
+            }
+        }
+
+        // the rest of each shared event, where the output never switches alone
+        let mut rests = Vec::new();
+        if alone.is_empty() {
+            if !others_too {
+                return Err(failure("the pin never switches this output alone".to_string()));
+            }
+            for (key, energy) in shared {
+                let mut others = 0.0;
+                for (other, sense) in &plan.others[key.state] {
+                    let (other_slews, other_loads) = self.kit_grid(other)?;
+                    if !other_slews.iter().any(|s| s.to_bits() == key.slew) {
+                        return Err(failure(format!("{other} has no slew {slew} ns in its grid")));
+                    }
+                    let fixed = smallest_load(other_loads).ok_or_else(|| failure(format!("{other} has no loads")))?;
+                    others += self.power_entry(pin, other, sense.across(key.input_edge), slew, fixed, false)?;
+                }
+                rests.push((energy, others));
+            }
+        }
+        output_entry(&alone, &rests).ok_or_else(|| failure("the mean over its side states is not a number".to_string()))
     }
 
     fn record(&self, table: &TablePlan, tail: Tail) -> TableRecord {
