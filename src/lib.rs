@@ -12,3 +12,4 @@ pub mod model;
 pub mod paths;
 pub mod spice;
 pub mod supply;
+pub mod verify_power;

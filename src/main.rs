@@ -15,6 +15,7 @@ use uxtempcorrelate::kit;
 use uxtempcorrelate::paths;
 use uxtempcorrelate::spice::Simulator;
 use uxtempcorrelate::supply;
+use uxtempcorrelate::verify_power;
 
 // Workers of one command, at the most. A thousand threads or ngspice processes are far
 // past any machine that we run on, and a count beyond what the machine can start fails
@@ -160,6 +161,47 @@ enum Command {
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
+    /// Simulate leakage and internal energy of every cell in one point's merged library
+    /// with our own decks, and hold them within 5% or 1 pW and 5% or 1 fJ
+    VerifyPower {
+        /// point name from points.toml
+        #[arg(long)]
+        point: String,
+        /// cells to check, with or without the kit prefix; every cell of the library if none
+        #[arg(long)]
+        cell: Vec<String>,
+        /// ngspice workers
+        #[arg(short = 'j', long, default_value_t = 2, value_parser = RangedU64ValueParser::<usize>::new().range(1..=MOST_WORKERS as u64))]
+        jobs: usize,
+        /// folder with the merged libraries POINT.lib and their sidecars
+        #[arg(long, default_value = "build/lib")]
+        libraries: PathBuf,
+        /// folder with the power check's deck templates
+        #[arg(long, default_value = "decks/power")]
+        decks: PathBuf,
+        /// folder with the extracted cell netlists
+        #[arg(long, default_value = "tests/cases")]
+        netlists: PathBuf,
+        /// folder for run folders, the ngspice result cache and the results POINT.json
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// pending list, which may hold no row of the power check
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
+    /// Write the accuracy report from the power check's results at every point and from
+    /// sign-off's report
+    Accuracy {
+        /// report to write
+        #[arg(long, default_value = "reports/accuracy.md")]
+        output: PathBuf,
+        /// folder with the power check's results POINT.json
+        #[arg(long, default_value = "build/power")]
+        results: PathBuf,
+        /// sign-off's report.json
+        #[arg(long, default_value = "build/signoff/uxtc/report.json")]
+        signoff: PathBuf,
+    },
     /// Merge per-cell libraries of one point into one library
     Merge {
         /// point name from points.toml, which every per-cell file must carry
@@ -254,6 +296,29 @@ fn main() {
             };
             run_paths(&cli.config, *jobs, output, &folders, pending)
         }
+        Command::VerifyPower {
+            point,
+            cell,
+            jobs,
+            libraries,
+            decks,
+            netlists,
+            build,
+            pending,
+        } => {
+            let folders = verify_power::Folders {
+                libraries: libraries.clone(),
+                decks: decks.clone(),
+                netlists: netlists.clone(),
+                build: build.clone(),
+            };
+            run_verify_power(&cli.config, point, cell, *jobs, &folders, pending)
+        }
+        Command::Accuracy {
+            output,
+            results,
+            signoff,
+        } => accuracy(&cli.config, output, results, signoff),
         Command::Merge {
             point,
             output,
@@ -646,6 +711,128 @@ fn run_paths(config_dir: &Path, jobs: usize, output: &Path, folders: &paths::Fol
     Ok(())
 }
 
+fn run_verify_power(
+    config_dir: &Path,
+    point: &str,
+    cells: &[String],
+    jobs: usize,
+    folders: &verify_power::Folders,
+    pending: &Path,
+) -> Result<()> {
+    // no pending row for an accuracy gate
+    let rows = verify_power::pending_rows(&read_text(pending)?);
+    if !rows.is_empty() {
+        return Err(Error::Other(format!(
+            "{}: the power check is an accuracy gate and may not stand on the pending list ({})",
+            pending.display(),
+            rows.join(", ")
+        )));
+    }
+
+    let config = Config::load(config_dir)?;
+    let point = config.point(point, false)?;
+    let started = Instant::now();
+    let checks = verify_power::run(&config, point, folders, cells, jobs).map_err(|e| with_worker_count(jobs, e))?;
+    write_text(
+        &folders.build.join("power").join(format!("{}.json", point.name)),
+        &serde_json::to_string_pretty(&checks).map_err(|e| Error::Other(e.to_string()))?,
+    )?;
+
+    // worst of each cell
+    for cell in &checks.cells {
+        for quantity in [verify_power::Quantity::Leakage, verify_power::Quantity::Energy] {
+            if let Some(c) = verify_power::worst(&cell.checks, quantity) {
+                println!(
+                    "{} at {}, {}: worst {} {:+.2}% (use {:.2}) at {}, {}",
+                    flow::short(&cell.cell),
+                    point.name,
+                    cell.class,
+                    quantity.name(),
+                    c.error_pct(),
+                    c.used(),
+                    c.table,
+                    c.place
+                );
+            }
+        }
+    }
+    println!(
+        "{} checks at {} in {:.0} s",
+        checks.cells.iter().map(|c| c.checks.len()).sum::<usize>(),
+        point.name,
+        started.elapsed().as_secs_f64()
+    );
+
+    // the gate
+    let misses = checks.misses();
+    if !misses.is_empty() {
+        let lines: Vec<String> = misses
+            .iter()
+            .map(|c| {
+                format!(
+                    "{} misses the bound in {}, {}, {}: library {:e} against ngspice {:e} ({:+.2}%)",
+                    c.quantity.name(),
+                    c.cell,
+                    c.table,
+                    c.place,
+                    c.library,
+                    c.measured,
+                    c.error_pct()
+                )
+            })
+            .collect();
+        return Err(Error::Other(format!(
+            "power check of {}: {} of its figures off the bound:\n{}",
+            point.name,
+            misses.len(),
+            lines.join("\n")
+        )));
+    }
+    Ok(())
+}
+
+fn accuracy(config_dir: &Path, output: &Path, results: &Path, signoff: &Path) -> Result<()> {
+    let config = Config::load(config_dir)?;
+    let mut points = Vec::new();
+    for point in &config.points {
+        if point.temp < uxtempcorrelate::config::COLDEST_TEMPERATURE {
+            continue;
+        }
+        let path = results.join(format!("{}.json", point.name));
+        let checks: verify_power::PointChecks = serde_json::from_str(&read_text(&path)?).map_err(|e| Error::Parse {
+            path: path.clone(),
+            message: e.to_string(),
+        })?;
+        points.push(checks);
+    }
+    let median = verify_power::kit_median(&read_text(signoff)?).map_err(|message| Error::Parse {
+        path: signoff.to_path_buf(),
+        message,
+    })?;
+    let commit = run_commit(
+        &["src/verify_power", "src/main.rs", "decks/power", "liberty"],
+        &config.folder,
+        Path::new("tests/cases"),
+        Path::new("decks"),
+    );
+    let mut words = vec!["uxtc".to_string(), "accuracy".to_string()];
+    for (flag, value) in [("--results", results), ("--signoff", signoff)] {
+        words.extend([flag.to_string(), value.display().to_string()]);
+    }
+    write_text(
+        output,
+        &verify_power::accuracy_report(
+            &points,
+            median,
+            &commit,
+            &command_line(&words),
+            "signoff run signoff/uxtc.toml",
+        ),
+    )?;
+    println!("wrote {}", output.display());
+    Ok(())
+}
+
 fn merge(config_dir: &Path, point: &str, cold_study: bool, output: &Path, files: &[PathBuf]) -> Result<()> {
     let config = Config::load(config_dir)?;
     let point = config.point(point, cold_study)?;
@@ -739,6 +926,7 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
             | Command::StepCheck { jobs, .. }
             | Command::SupplySweep { jobs, .. }
             | Command::Designs { jobs, .. }
+            | Command::VerifyPower { jobs, .. }
             | Command::Paths { jobs, .. } => jobs,
             _ => panic!("no -j in {words:?}"),
         }

@@ -56,8 +56,8 @@ struct Case {
     listed_miss: Option<&'static str>,
 }
 
-// The event of the specification gates. The others show how far one table per output,
-// edge and related pin can follow the side state.
+// The first event is the specification's. The others show how far one table per output,
+// edge and related pin follows the side state, and they gate as well.
 const CASES: [Case; 3] = [
     Case {
         deck: "fa_1_a_toggle.sp",
@@ -78,10 +78,7 @@ const CASES: [Case; 3] = [
         toggle: "CIN",
         high: "A B",
         low: "",
-        listed_miss: Some(
-            "SUM's CIN tables are the mean over four side states, in two of which COUT \
-             switches too and takes half the event, so they cannot follow this state",
-        ),
+        listed_miss: None,
     },
 ];
 

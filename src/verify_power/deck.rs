@@ -1,0 +1,195 @@
+use super::event::Event;
+use crate::error::Result;
+use crate::model::{Edge, Header, State};
+use crate::spice::deck::number;
+use crate::spice::{Run, Template};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+// Static transient of the leakage runs
+pub const LEAKAGE_GMIN: f64 = 1e-15;
+pub const LEAKAGE_RELTOL: f64 = 1e-3;
+pub const LEAKAGE_STEP_S: f64 = 1e-9;
+pub const LEAKAGE_STOP_S: f64 = 20e-9;
+pub const LEAKAGE_SETTLED_S: f64 = 10e-9;
+
+// Options of the energy transients
+pub const ENERGY_GMIN: f64 = 1e-12;
+pub const ENERGY_RELTOL: f64 = 1e-4;
+pub const ENERGY_TRTOL: f64 = 1.0;
+pub const ITERATIONS: usize = 1000;
+
+// Ramp start, the first stop past the ramp, and the largest step as a share of the ramp
+// and of that span
+pub const START_S: f64 = 10e-12;
+pub const SPAN_S: f64 = 2e-9;
+pub const RAMP_STEPS: f64 = 16.0;
+pub const RUN_STEPS: f64 = 500.0;
+
+// A run whose window ends past its stop is run again with a stop this many times longer,
+// at most STOP_ROUNDS times in all.
+pub const STOP_GROWTH: f64 = 4.0;
+pub const STOP_ROUNDS: usize = 3;
+
+// The characteriser's window rule: three full edges past the last slew level of every
+// switching output, or for a still edge the last time that the supply current falls
+// below 1% of its peak, and never before the ramp's end or 0.25 ns.
+pub const WINDOW_EDGES: f64 = 3.0;
+pub const QUIET_FRACTION: f64 = 0.01;
+pub const MINIMUM_WINDOW_S: f64 = 0.25e-9;
+
+/// Our own templates in decks/power
+pub struct Templates {
+    pub cell: Template,
+    pub leakage: Template,
+    pub energy: Template,
+    pub output_edge: Template,
+    pub quiet_supply: Template,
+}
+
+impl Templates {
+    pub fn load(folder: &Path) -> Result<Templates> {
+        Ok(Templates {
+            cell: Template::load(folder, "cell.sp")?,
+            leakage: Template::load(folder, "leakage.sp")?,
+            energy: Template::load(folder, "energy.sp")?,
+            output_edge: Template::load(folder, "output_edge.sp")?,
+            quiet_supply: Template::load(folder, "quiet_supply.sp")?,
+        })
+    }
+}
+
+fn level(high: bool, vdd: f64) -> String {
+    number(if high { vdd } else { 0.0 })
+}
+
+/// Every input held at its level
+pub fn held(levels: &State, vdd: f64) -> String {
+    levels
+        .iter()
+        .map(|(pin, high)| {
+            let v = level(*high, vdd);
+            format!("alter @vin_{pin}[pwl] = [ 0 {v} 1 {v} ]")
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+/// Rail-to-rail seconds of a slew in ns
+pub fn ramp_time(header: &Header, edge: Edge, slew_ns: f64) -> f64 {
+    slew_ns * 1e-9 * header.slew_derate_from_library / header.slew_span(edge)
+}
+
+pub fn leakage_run(templates: &Templates, tag: &str, levels: &State, inputs: &[String], vdd: f64) -> Result<Run> {
+    // power of every source
+    let mut terms: Vec<String> = ["VPWR", "VPB", "VGND", "VNB"]
+        .iter()
+        .map(|n| format!("v({n})*i({})", n.to_lowercase()))
+        .collect();
+    terms.extend(inputs.iter().map(|p| format!("v({p})*i(vin_{p})")));
+
+    let mut fields = BTreeMap::new();
+    fields.insert("tag", tag.to_string());
+    fields.insert("levels", held(levels, vdd));
+    fields.insert("gmin", format!("{LEAKAGE_GMIN:e}"));
+    fields.insert("reltol", format!("{LEAKAGE_RELTOL:e}"));
+    fields.insert("itl1", ITERATIONS.to_string());
+    fields.insert("step", number(LEAKAGE_STEP_S));
+    fields.insert("stop", number(LEAKAGE_STOP_S));
+    fields.insert("settled", number(LEAKAGE_SETTLED_S));
+    fields.insert("power_terms", terms.join(" + "));
+    Ok(Run {
+        tag: tag.to_string(),
+        text: templates.leakage.fill(&fields)?,
+        outcomes: vec![(tag.to_string(), 1)],
+        cost: LEAKAGE_STOP_S / LEAKAGE_STEP_S,
+    })
+}
+
+/// One edge of an event. `loads` holds every output's load in farads, and `round` counts
+/// the stops already found too short.
+#[allow(clippy::too_many_arguments)]
+pub fn energy_run(
+    templates: &Templates,
+    tag: &str,
+    event: &Event,
+    header: &Header,
+    vdd: f64,
+    slew_ns: f64,
+    loads: &[(String, f64)],
+    round: usize,
+) -> Result<Run> {
+    // input edge
+    let ramp = ramp_time(header, event.input_edge, slew_ns);
+    let (from, to) = match event.input_edge {
+        Edge::Rise => (0.0, vdd),
+        Edge::Fall => (vdd, 0.0),
+    };
+    let points = [(0.0, from), (START_S, from), (START_S + ramp, to)]
+        .iter()
+        .map(|(t, v)| format!("{} {}", number(*t), number(*v)))
+        .collect::<Vec<_>>()
+        .join(" ");
+    let stop = (START_S + ramp + SPAN_S) * STOP_GROWTH.powi(round as i32);
+    let step = (ramp / RAMP_STEPS).min(SPAN_S / RUN_STEPS);
+
+    // window rule
+    let mut rule = Vec::new();
+    if event.outputs.is_empty() {
+        let mut fields = BTreeMap::new();
+        fields.insert("quiet_fraction", number(QUIET_FRACTION));
+        rule.push(templates.quiet_supply.fill(&fields)?);
+    }
+    for (output, edge) in &event.outputs {
+        let (first, last) = header.slew_levels(*edge);
+        let mut fields = BTreeMap::new();
+        fields.insert("name", output.to_lowercase());
+        fields.insert("output", output.clone());
+        fields.insert(
+            "short_of",
+            match edge {
+                Edge::Rise => "le",
+                Edge::Fall => "ge",
+            }
+            .to_string(),
+        );
+        fields.insert("first_level", number(vdd * first / 100.0));
+        fields.insert("last_level", number(vdd * last / 100.0));
+        fields.insert("edge", edge.name().to_string());
+        fields.insert("window_edges", number(WINDOW_EDGES));
+        fields.insert("slew_span", number(header.slew_span(*edge)));
+        rule.push(templates.output_edge.fill(&fields)?);
+    }
+
+    // run fields
+    let mut fields = BTreeMap::new();
+    fields.insert("tag", tag.to_string());
+    let mut held_levels = event.state.clone();
+    held_levels.remove(&event.pin);
+    fields.insert("levels", held(&held_levels, vdd));
+    fields.insert("pin", event.pin.clone());
+    fields.insert("ramp", points);
+    fields.insert(
+        "loads",
+        loads
+            .iter()
+            .map(|(name, farads)| format!("alter cload_{name} {}", number(*farads)))
+            .collect::<Vec<_>>()
+            .join("\n"),
+    );
+    fields.insert("gmin", format!("{ENERGY_GMIN:e}"));
+    fields.insert("reltol", format!("{ENERGY_RELTOL:e}"));
+    fields.insert("trtol", number(ENERGY_TRTOL));
+    fields.insert("itl1", ITERATIONS.to_string());
+    fields.insert("step", number(step));
+    fields.insert("stop", number(stop));
+    fields.insert("ramp_end", number(START_S + ramp));
+    fields.insert("window_rule", rule.concat());
+    fields.insert("minimum_window", number(MINIMUM_WINDOW_S));
+    Ok(Run {
+        tag: tag.to_string(),
+        text: templates.energy.fill(&fields)?,
+        outcomes: vec![(tag.to_string(), 2), (format!("{tag}.short"), 1)],
+        cost: stop / step,
+    })
+}
