@@ -732,7 +732,8 @@ fn run_verify_power(
     let config = Config::load(config_dir)?;
     let point = config.point(point, false)?;
     let started = Instant::now();
-    let checks = verify_power::run(&config, point, folders, cells, jobs).map_err(|e| with_worker_count(jobs, e))?;
+    let (checks, summary) =
+        verify_power::run(&config, point, folders, cells, jobs).map_err(|e| with_worker_count(jobs, e))?;
     write_text(
         &folders.build.join("power").join(format!("{}.json", point.name)),
         &serde_json::to_string_pretty(&checks).map_err(|e| Error::Other(e.to_string()))?,
@@ -757,7 +758,7 @@ fn run_verify_power(
         }
     }
     println!(
-        "{} checks at {} in {:.0} s",
+        "{} checks at {} in {:.0} s: {summary}",
         checks.cells.iter().map(|c| c.checks.len()).sum::<usize>(),
         point.name,
         started.elapsed().as_secs_f64()

@@ -88,8 +88,15 @@ fn check_units(library: &parser::Group, header: &Header) -> std::result::Result<
 }
 
 /// Simulates every cell of one point's merged library, or the cells named in `only`, and
-/// holds its leakage and internal energy to the bound.
-pub fn run(config: &Config, point: &Point, folders: &Folders, only: &[String], workers: usize) -> Result<PointChecks> {
+/// holds its leakage and internal energy to the bound. The summary line gives the runs
+/// and the ngspice CPU time.
+pub fn run(
+    config: &Config,
+    point: &Point,
+    folders: &Folders,
+    only: &[String],
+    workers: usize,
+) -> Result<(PointChecks, String)> {
     // the merged library through our reader
     let path = folders.libraries.join(format!("{}.lib", point.name));
     flow::check_library_point(&path, point)?;
@@ -145,10 +152,18 @@ pub fn run(config: &Config, point: &Point, folders: &Folders, only: &[String], w
         results.push(job.check(total)?);
     }
     simulator.finish()?;
-    Ok(PointChecks {
-        point: point.name.clone(),
-        cells: results,
-    })
+    let summary = format!(
+        "{}, {:.1} s ngspice CPU on {workers} workers",
+        simulator.summary.line(),
+        simulator.cpu_seconds()
+    );
+    Ok((
+        PointChecks {
+            point: point.name.clone(),
+            cells: results,
+        },
+        summary,
+    ))
 }
 
 struct CellJob<'a> {
@@ -190,11 +205,13 @@ impl CellJob<'_> {
         let logic = Logic::of(self.cell).map_err(|m| self.fail(m))?;
         let circuit = self.circuit()?;
 
+        // every table's places before any run
+        let (runs, places) = self.energy_plan(&logic)?;
+
         // leakage of every state
         let (leakage, mut checks) = self.leakage(&logic, &circuit, total_leakage_nw)?;
 
         // energy at every place
-        let (runs, places) = self.energy_plan(&logic)?;
         let internal = self.internal_energies(&circuit, &runs, &leakage)?;
         for place in places {
             let count = place.events.len() as f64;
@@ -365,6 +382,17 @@ impl CellJob<'_> {
             }
         };
 
+        // an energy group for every pin that switches an output
+        for (name, expr) in &logic.outputs {
+            let output = self.cell.outputs.iter().find(|o| &o.name == name).expect("logic follows the cell");
+            for pin in &logic.inputs {
+                let switches = !crate::function::side_states(expr, &logic.inputs, pin).is_empty();
+                if switches && !output.internal_power.iter().any(|p| &p.related_pin == pin) {
+                    return Err(self.fail(format!("pin ({name}) has no internal_power of {pin}, which switches it")));
+                }
+            }
+        }
+
         // output tables
         for output in &self.cell.outputs {
             for power in &output.internal_power {
@@ -379,10 +407,23 @@ impl CellJob<'_> {
                     let table = power_table(&power.rise_power, &power.fall_power, edge);
                     let slews = place::centres(&table.index_1).map_err(|m| context(format!("index_1: {m}")))?;
                     let loads = place::centres(&table.index_2).map_err(|m| context(format!("index_2: {m}")))?;
-                    let events = logic
-                        .table_events(&output.name, &power.related_pin, edge)
-                        .map_err(&context)?;
-                    for (k, name) in place::PLACES.iter().enumerate() {
+                    let events = own_events(
+                        logic
+                            .table_events(&output.name, &power.related_pin, edge)
+                            .map_err(&context)?,
+                    );
+
+                    // the same grid cell of every output, and crossed ones where events are shared
+                    let mut chosen: Vec<(String, usize, usize)> = place::PLACES
+                        .iter()
+                        .enumerate()
+                        .map(|(k, name)| (format!("{name} cell"), k, k))
+                        .collect();
+                    if events.iter().any(|e| e.outputs.len() > 1) {
+                        chosen.push(("first cell, other outputs at their last".to_string(), 0, 2));
+                        chosen.push(("last cell, other outputs at their first".to_string(), 2, 0));
+                    }
+                    for (name, k, other_k) in chosen {
                         let slew = slews[k].value;
                         let mut figures = Vec::new();
                         for event in &events {
@@ -392,7 +433,7 @@ impl CellJob<'_> {
                                 let load = if other.name == output.name {
                                     loads[k].value
                                 } else {
-                                    self.other_load(other, &power.related_pin, loads[k].interval)
+                                    self.other_load(other, &power.related_pin, other_k)
                                         .map_err(&context)?
                                 };
                                 event_loads.push((other.name.clone(), load));
@@ -435,7 +476,7 @@ impl CellJob<'_> {
                         places.push(TablePlace {
                             table: table_name.clone(),
                             place: format!(
-                                "{name} cell, slew {} ns, load {} pF",
+                                "{name}, slew {} ns, load {} pF",
                                 short_number(slew),
                                 short_number(loads[k].value)
                             ),
@@ -460,6 +501,36 @@ impl CellJob<'_> {
             })
             .collect::<Result<_>>()?;
         for input in &self.cell.inputs {
+            // one group for every still state of the pin
+            let others: Vec<String> = logic.inputs.iter().filter(|p| **p != input.name).cloned().collect();
+            let still: Vec<State> = function::every_state(&others)
+                .into_iter()
+                .filter(|state| logic.switched(&input.name, state, Edge::Rise).is_empty())
+                .collect();
+            let mut found: Vec<State> = Vec::new();
+            for power in &input.internal_power {
+                let state = logic
+                    .still_event(&input.name, &power.when, Edge::Rise)
+                    .map_err(|m| {
+                        self.fail(format!("pin ({}) internal_power when {}: {m}", input.name, power.when))
+                    })?
+                    .state;
+                if found.contains(&state) {
+                    return Err(self.fail(format!(
+                        "pin ({}) internal_power when {} stands twice",
+                        input.name, power.when
+                    )));
+                }
+                found.push(state);
+            }
+            if let Some(missing) = still.iter().find(|state| !found.contains(state)) {
+                return Err(self.fail(format!(
+                    "pin ({}) has no internal_power when {}, where it switches no output",
+                    input.name,
+                    function::when(missing, &others)
+                )));
+            }
+
             for power in &input.internal_power {
                 for edge in [Edge::Rise, Edge::Fall] {
                     let table_name = format!(
@@ -495,14 +566,9 @@ impl CellJob<'_> {
         Ok((runs, places))
     }
 
-    /// Another output's load at the same interval of its own table of the pin, or at the
-    /// smallest load of its first table where it has none of the pin
-    fn other_load(
-        &self,
-        output: &crate::model::OutputPin,
-        pin: &str,
-        interval: usize,
-    ) -> std::result::Result<f64, String> {
+    /// Another output's load at a place of its own table of the pin, or of its first table
+    /// where it has none of the pin
+    fn other_load(&self, output: &crate::model::OutputPin, pin: &str, place: usize) -> std::result::Result<f64, String> {
         let table = output
             .internal_power
             .iter()
@@ -510,13 +576,7 @@ impl CellJob<'_> {
             .or(output.internal_power.first())
             .map(|p| &p.rise_power)
             .ok_or_else(|| format!("pin ({}) has no internal_power", output.name))?;
-        let centres = place::centres(&table.index_2)?;
-        let chosen = centres
-            .iter()
-            .find(|c| c.interval == interval)
-            .copied()
-            .unwrap_or(centres[2]);
-        Ok(chosen.value)
+        Ok(place::centres(&table.index_2)?[place].value)
     }
 
     /// Internal energy of every edge in J: the supply energy to the window's end, less
@@ -602,14 +662,25 @@ fn describe(run: &EventRun) -> String {
         .iter()
         .map(|(pin, high)| format!("{pin}={}", u8::from(*high)))
         .collect();
+    let held = if state.is_empty() {
+        String::new()
+    } else {
+        format!(" with {}", state.join(" "))
+    };
     format!(
-        "{} {} at {} ns with {} ({})",
+        "{} {} at {} ns{held} ({})",
         run.event.pin,
         run.event.input_edge.name(),
         short_number(run.slew),
-        state.join(" "),
         run.tables.join("; ")
     )
+}
+
+/// The events that a table's entries stand for: the states in which its output switches
+/// alone where there are any, else all of them, which then switch other outputs too
+fn own_events(events: Vec<Event>) -> Vec<Event> {
+    let alone: Vec<Event> = events.iter().filter(|e| e.outputs.len() == 1).cloned().collect();
+    if alone.is_empty() { events } else { alone }
 }
 
 fn power_table<'t>(rise: &'t Table, fall: &'t Table, edge: Edge) -> &'t Table {
