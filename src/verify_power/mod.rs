@@ -586,6 +586,10 @@ impl CellJob<'_> {
         let vdd = self.point.vdd;
         let inputs: Vec<String> = self.cell.inputs.iter().map(|p| p.name.clone()).collect();
         let mut found: Vec<Option<(f64, f64)>> = vec![None; runs.len()];
+
+        // Tags follow the edge's content, not its place in the list, so that the cache
+        // keeps its runs when the plan gains or loses a table.
+        let tags: Vec<String> = runs.iter().map(content_tag).collect();
         for round in 0..deck::STOP_ROUNDS {
             let waiting: Vec<usize> = (0..runs.len()).filter(|k| found[*k].is_none()).collect();
             if waiting.is_empty() {
@@ -597,7 +601,7 @@ impl CellJob<'_> {
                     let run = &runs[k];
                     deck::energy_run(
                         self.templates,
-                        &format!("edge{k}_{round}"),
+                        &format!("{}_{round}", tags[k]),
                         &run.event,
                         self.header,
                         vdd,
@@ -608,11 +612,9 @@ impl CellJob<'_> {
                 })
                 .collect::<Result<_>>()?;
             let describe = |tag: &str| -> String {
-                tag.strip_prefix("edge")
-                    .and_then(|rest| rest.split('_').next())
-                    .and_then(|k| k.parse::<usize>().ok())
-                    .and_then(|k| runs.get(k))
-                    .map(describe)
+                tags.iter()
+                    .position(|t| tag.starts_with(t.as_str()))
+                    .map(|k| describe(&runs[k]))
                     .unwrap_or_else(|| tag.to_string())
             };
             let label = format!("{} energy", flow::short(&self.cell.name));
@@ -653,6 +655,19 @@ impl CellJob<'_> {
         }
         Ok(energies)
     }
+}
+
+/// A run tag from the edge, its slew and its loads
+fn content_tag(run: &EventRun) -> String {
+    let key = format!(
+        "{} {:?} {} {:x} {:?}",
+        run.event.pin,
+        run.event.state,
+        run.event.input_edge.name(),
+        run.slew.to_bits(),
+        run.loads.iter().map(|(o, l)| (o, l.to_bits())).collect::<Vec<_>>()
+    );
+    format!("edge_{}", &blake3::hash(key.as_bytes()).to_hex()[..12])
 }
 
 fn describe(run: &EventRun) -> String {
@@ -738,4 +753,37 @@ fn subckt_ports(netlist: &Path, cell: &CellModel) -> Result<Vec<String>> {
         )));
     }
     Ok(ports)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn event(outputs: &[&str]) -> Event {
+        Event {
+            pin: "A".into(),
+            state: State::new(),
+            input_edge: Edge::Rise,
+            outputs: outputs.iter().map(|o| (o.to_string(), Edge::Rise)).collect(),
+        }
+    }
+
+    #[test]
+    fn a_table_stands_for_its_alone_states_where_it_has_any_in_either_order() {
+        let alone = event(&["SUM"]);
+        let shared = event(&["COUT", "SUM"]);
+        assert_eq!(own_events(vec![alone.clone(), shared.clone()]), vec![alone.clone()]);
+        assert_eq!(own_events(vec![shared.clone(), alone.clone()]), vec![alone]);
+        assert_eq!(own_events(vec![shared.clone(), shared.clone()]).len(), 2);
+        assert!(own_events(Vec::new()).is_empty());
+    }
+
+    #[test]
+    fn only_rows_of_the_power_check_are_refused() {
+        let pending = "uxtc-plan:verify-power  reason\nuxtc-verify-power:fa_1  reason\nuxtc-plan:verify-power-later  other\nuxtc-plan:inversion  other\n";
+        assert_eq!(
+            pending_rows(pending),
+            vec!["uxtc-plan:verify-power".to_string(), "uxtc-verify-power:fa_1".to_string()]
+        );
+    }
 }
