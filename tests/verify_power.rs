@@ -4,12 +4,18 @@ use common::second_simulation;
 use serde_json::Value;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use uxtempcorrelate::config::Config;
+use uxtempcorrelate::flow::check_library_point;
 use uxtempcorrelate::liberty::{cells_from_library, read_file};
 use uxtempcorrelate::model::{CellModel, Table};
 
 const POINT: &str = "tt_025C_1v80";
 const INV: &str = "sky130_fd_sc_hd__inv_1";
 const NAND: &str = "sky130_fd_sc_hd__nand2_1";
+const A21OI: &str = "sky130_fd_sc_hd__a21oi_1";
+
+// nand2_1's group for A while B is low, the one state in which A switches no output
+const STILL_A: &str = "internal_power () {\n        when : \"!B\";";
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -37,24 +43,29 @@ where
 /// A fresh scratch folder holding the library of `cells` merged from the committed
 /// per-cell files, with its sidecar beside it
 fn merged(name: &str, cells: &[&str]) -> PathBuf {
+    merged_at(name, POINT, cells)
+}
+
+fn merged_at(name: &str, point: &str, cells: &[&str]) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("verify_power").join(name);
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
+    let output = folder.join(format!("{point}.lib"));
     let mut args = vec![
         "merge".into(),
         "--point".into(),
-        POINT.into(),
+        point.into(),
         "--output".into(),
-        library(&folder).into_os_string(),
+        output.clone().into_os_string(),
     ];
     args.extend(
         cells
             .iter()
-            .map(|cell| root().join(format!("liberty/{POINT}/{cell}.lib")).into_os_string()),
+            .map(|cell| root().join(format!("liberty/{point}/{cell}.lib")).into_os_string()),
     );
     let (ok, text) = uxtc(args);
     assert!(ok, "{text}");
-    assert!(library(&folder).with_extension("json").is_file(), "{text}");
+    assert!(output.with_extension("json").is_file(), "{text}");
     folder
 }
 
@@ -85,11 +96,9 @@ fn edit(folder: &Path, cell: &str, old: &str, new: &str) {
     std::fs::write(&path, text).unwrap();
 }
 
-/// Deletes the whole group whose opening line is the first `opening` inside the cell.
-fn cut_group(folder: &Path, cell: &str, opening: &str) {
-    let path = library(folder);
-    let mut text = std::fs::read_to_string(&path).unwrap();
-    let start = cell_start(&text, cell);
+/// The lines of the whole group that the first `opening` inside the cell begins
+fn group_lines(text: &str, cell: &str, opening: &str) -> std::ops::Range<usize> {
+    let start = cell_start(text, cell);
     let at = start
         + text[start..]
             .find(opening)
@@ -112,13 +121,34 @@ fn cut_group(folder: &Path, cell: &str, opening: &str) {
     }
     let end = end.expect("the group closes");
     let end = if text[end..].starts_with('\n') { end + 1 } else { end };
-    text.replace_range(line..end, "");
+    line..end
+}
+
+fn cut_group(folder: &Path, cell: &str, opening: &str) {
+    let path = library(folder);
+    let mut text = std::fs::read_to_string(&path).unwrap();
+    let lines = group_lines(&text, cell, opening);
+    text.replace_range(lines, "");
+    std::fs::write(&path, text).unwrap();
+}
+
+/// Writes a second copy of the group right after it.
+fn double_group(folder: &Path, cell: &str, opening: &str) {
+    let path = library(folder);
+    let mut text = std::fs::read_to_string(&path).unwrap();
+    let lines = group_lines(&text, cell, opening);
+    let copy = text[lines.clone()].to_string();
+    text.insert_str(lines.end, &copy);
     std::fs::write(&path, text).unwrap();
 }
 
 /// Runs the power check of one cell on the scratch folder's library, with its own build.
 fn verify(folder: &Path, cell: &str, extra: &[&str]) -> (bool, String) {
-    let mut args: Vec<std::ffi::OsString> = ["verify-power", "--point", POINT, "--cell", cell, "-j", "2"]
+    verify_at(folder, POINT, cell, extra)
+}
+
+fn verify_at(folder: &Path, point: &str, cell: &str, extra: &[&str]) -> (bool, String) {
+    let mut args: Vec<std::ffi::OsString> = ["verify-power", "--point", point, "--cell", cell, "-j", "2"]
         .iter()
         .map(|s| s.into())
         .collect();
@@ -324,6 +354,28 @@ fn an_input_table_in_a_switching_state_names_the_table() {
 }
 
 #[test]
+fn a_missing_still_group_names_the_pin_and_state() {
+    let folder = merged("no_still_group", &[NAND]);
+    cut_group(&folder, NAND, STILL_A);
+    let text = refused(&folder, "nand2_1", &[]);
+    assert!(
+        text.contains(NAND) && text.contains("pin (A) has no internal_power when !B"),
+        "{text}"
+    );
+}
+
+#[test]
+fn a_still_group_given_twice_names_the_pin_and_state() {
+    let folder = merged("still_group_twice", &[NAND]);
+    double_group(&folder, NAND, STILL_A);
+    let text = refused(&folder, "nand2_1", &[]);
+    assert!(
+        text.contains(NAND) && text.contains("pin (A) internal_power when !B stands twice"),
+        "{text}"
+    );
+}
+
+#[test]
 fn a_missing_measurement_names_the_cell_and_table() {
     let folder = merged("short_echo", &[INV]);
     let decks = folder.join("decks");
@@ -403,4 +455,62 @@ fn a_pending_row_fails_before_any_simulation() {
     let text = refused(&folder, "inv_1", &["--pending", pending.to_str().unwrap()]);
     assert!(text.contains("accuracy gate") && text.contains(row), "{text}");
     assert!(!folder.join("build").exists(), "the refused check simulated");
+}
+
+/// The 125 C a21oi_1 data relabelled for -40 C pass the point check, so that only our
+/// comparison of the figures can catch them.
+#[test]
+fn hot_figures_under_cold_conditions_miss_the_leakage_bound() {
+    let hot = "tt_125C_1v80";
+    let cold = "tt_n40C_1v80";
+    let folder = merged_at("hot_as_cold", hot, &[A21OI]);
+    let hot_library = folder.join(format!("{hot}.lib"));
+    let cold_library = folder.join(format!("{cold}.lib"));
+
+    // the library text at the cold point
+    let mut text = std::fs::read_to_string(&hot_library).unwrap();
+    for (from, to) in [
+        ("  nom_temperature : 125.00000;", "  nom_temperature : -40.000000;"),
+        ("    temperature : 125.00000;", "    temperature : -40.000000;"),
+        ("(1.8 V, 125 C)", "(1.8 V, -40 C)"),
+        (hot, cold),
+    ] {
+        assert!(text.contains(from), "the merged library holds no {from:?}");
+        text = text.replace(from, to);
+    }
+    std::fs::write(&cold_library, text).unwrap();
+
+    // the sidecar at the cold point
+    let sidecar = std::fs::read_to_string(hot_library.with_extension("json")).unwrap();
+    let mut value: Value = serde_json::from_str(&sidecar.replace(hot, cold)).unwrap();
+    for cell in value["cells"].as_array_mut().expect("cells") {
+        assert_eq!(cell["point"]["name"], cold, "{cell}");
+        cell["point"]["temp"] = (-40.0).into();
+    }
+    std::fs::write(
+        cold_library.with_extension("json"),
+        serde_json::to_string_pretty(&value).unwrap(),
+    )
+    .unwrap();
+    std::fs::remove_file(&hot_library).unwrap();
+    std::fs::remove_file(hot_library.with_extension("json")).unwrap();
+
+    // the point check lets it through
+    let config = Config::load(&root().join("config")).unwrap();
+    let point = config.point(cold, false).unwrap();
+    assert_eq!(point.temp, -40.0);
+    check_library_point(&cold_library, point).unwrap_or_else(|e| panic!("{e}"));
+
+    // the power check at -40 C
+    let (ok, text) = verify_at(&folder, cold, "a21oi_1", &[]);
+    assert!(!ok, "the power check passed:\n{text}");
+    let line = format!("leakage misses the bound in {A21OI}");
+    assert!(text.lines().any(|l| l.starts_with(&line)), "{text}");
+
+    // the library's mean stands far above ours, as hot leakage would
+    let results = folder.join("build").join("power").join(format!("{cold}.json"));
+    let value: Value = serde_json::from_str(&std::fs::read_to_string(&results).unwrap()).unwrap();
+    let checks = value["cells"][0]["checks"].as_array().expect("checks");
+    let mean = check(checks, "cell_leakage_power", "mean of 8 states");
+    assert!(figure(mean, "library") > 10.0 * figure(mean, "measured"), "{mean}");
 }
