@@ -25,7 +25,7 @@ cells_at = $(filter-out $(patsubst $(1)/%,%,$(filter $(1)/%,$(LEFT_OUT))),$(CELL
 sampled = $(and $(filter $(1),$(SAMPLE_POINTS)),$(filter $(2),$(SAMPLE_CELLS)))
 per_cell = $(if $(call sampled,$(1),$(2)),build/lib,liberty)/$(1)/$(PREFIX)$(2).lib
 
-.PHONY: all check-inputs libraries liberty designs paths test extract clean
+.PHONY: all check-inputs libraries liberty designs paths verify-power test extract clean
 .DELETE_ON_ERROR:
 
 all: check-inputs libraries
@@ -79,6 +79,16 @@ build/designs/designs.md: $(UXTC) $(LIBRARIES) $(DESIGN_INPUTS)
 # the netlists that the mapping above wrote
 paths: $(UXTC) build/designs/designs.md
 	$(UXTC) paths -j $(JOBS) --output build/paths/paths.md
+
+# Our own power check of every merged library. make -j N JOBS=1 checks N points at once
+# with one worker each, so that each worker loads the models once for each cell.
+POWER_DECKS := $(wildcard decks/power/*.sp)
+POWER_RESULTS := $(foreach p,$(POINTS),build/power/$(p).json)
+
+verify-power: $(POWER_RESULTS)
+
+build/power/%.json: $(UXTC) build/lib/%.lib $(POWER_DECKS)
+	$(UXTC) verify-power --point $* -j $(JOBS)
 
 # Extraction from the kit's layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

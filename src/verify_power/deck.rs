@@ -26,6 +26,10 @@ pub const SPAN_S: f64 = 2e-9;
 pub const RAMP_STEPS: f64 = 16.0;
 pub const RUN_STEPS: f64 = 500.0;
 
+// The first stop lies this far past the library's estimate of the window's end, so
+// that a slow edge at 1.20 V rarely needs a second run.
+pub const REACH_MARGIN: f64 = 1.25;
+
 // A run whose window ends past its stop is run again with a stop this many times longer,
 // at most STOP_ROUNDS times in all.
 pub const STOP_GROWTH: f64 = 4.0;
@@ -106,8 +110,9 @@ pub fn leakage_run(templates: &Templates, tag: &str, levels: &State, inputs: &[S
     })
 }
 
-/// One edge of an event. `loads` holds every output's load in farads, and `round` counts
-/// the stops already found too short.
+/// One edge of an event. `loads` holds every output's load in farads, `reach_s` is the
+/// library's own estimate of the window's end after the ramp's start, and `round`
+/// counts the stops already found too short.
 #[allow(clippy::too_many_arguments)]
 pub fn energy_run(
     templates: &Templates,
@@ -117,6 +122,7 @@ pub fn energy_run(
     vdd: f64,
     slew_ns: f64,
     loads: &[(String, f64)],
+    reach_s: f64,
     round: usize,
 ) -> Result<Run> {
     // input edge
@@ -130,7 +136,7 @@ pub fn energy_run(
         .map(|(t, v)| format!("{} {}", number(*t), number(*v)))
         .collect::<Vec<_>>()
         .join(" ");
-    let stop = (START_S + ramp + SPAN_S) * STOP_GROWTH.powi(round as i32);
+    let stop = (START_S + ramp.max(REACH_MARGIN * reach_s) + SPAN_S) * STOP_GROWTH.powi(round as i32);
     let step = (ramp / RAMP_STEPS).min(SPAN_S / RUN_STEPS);
 
     // window rule

@@ -384,11 +384,18 @@ impl CellJob<'_> {
 
         // an energy group for every pin that switches an output
         for (name, expr) in &logic.outputs {
-            let output = self.cell.outputs.iter().find(|o| &o.name == name).expect("logic follows the cell");
+            let output = self
+                .cell
+                .outputs
+                .iter()
+                .find(|o| &o.name == name)
+                .expect("logic follows the cell");
             for pin in &logic.inputs {
                 let switches = !crate::function::side_states(expr, &logic.inputs, pin).is_empty();
                 if switches && !output.internal_power.iter().any(|p| &p.related_pin == pin) {
-                    return Err(self.fail(format!("pin ({name}) has no internal_power of {pin}, which switches it")));
+                    return Err(self.fail(format!(
+                        "pin ({name}) has no internal_power of {pin}, which switches it"
+                    )));
                 }
             }
         }
@@ -433,8 +440,7 @@ impl CellJob<'_> {
                                 let load = if other.name == output.name {
                                     loads[k].value
                                 } else {
-                                    self.other_load(other, &power.related_pin, other_k)
-                                        .map_err(&context)?
+                                    self.other_load(other, &power.related_pin, other_k).map_err(&context)?
                                 };
                                 event_loads.push((other.name.clone(), load));
                             }
@@ -511,9 +517,7 @@ impl CellJob<'_> {
             for power in &input.internal_power {
                 let state = logic
                     .still_event(&input.name, &power.when, Edge::Rise)
-                    .map_err(|m| {
-                        self.fail(format!("pin ({}) internal_power when {}: {m}", input.name, power.when))
-                    })?
+                    .map_err(|m| self.fail(format!("pin ({}) internal_power when {}: {m}", input.name, power.when)))?
                     .state;
                 if found.contains(&state) {
                     return Err(self.fail(format!(
@@ -568,7 +572,12 @@ impl CellJob<'_> {
 
     /// Another output's load at a place of its own table of the pin, or of its first table
     /// where it has none of the pin
-    fn other_load(&self, output: &crate::model::OutputPin, pin: &str, place: usize) -> std::result::Result<f64, String> {
+    fn other_load(
+        &self,
+        output: &crate::model::OutputPin,
+        pin: &str,
+        place: usize,
+    ) -> std::result::Result<f64, String> {
         let table = output
             .internal_power
             .iter()
@@ -577,6 +586,31 @@ impl CellJob<'_> {
             .map(|p| &p.rise_power)
             .ok_or_else(|| format!("pin ({}) has no internal_power", output.name))?;
         Ok(place::centres(&table.index_2)?[place].value)
+    }
+
+    /// The window's end after the ramp's start by the library's own timing tables, s: the
+    /// latest over the switching outputs of the delay and three full edges. A figure that
+    /// the library lacks counts as none, and the stop rounds then find the window.
+    fn reach(&self, run: &EventRun) -> f64 {
+        let mut reach: f64 = 0.0;
+        for (name, edge) in &run.event.outputs {
+            let Some(output) = self.cell.outputs.iter().find(|o| &o.name == name) else {
+                continue;
+            };
+            let load = run.loads.iter().find(|(o, _)| o == name).map(|(_, l)| l * 1e12).unwrap_or(0.0);
+            for arc in output.arcs.iter().filter(|a| a.related_pin == run.event.pin) {
+                let (delay, transition) = match edge {
+                    Edge::Rise => (&arc.cell_rise, &arc.rise_transition),
+                    Edge::Fall => (&arc.cell_fall, &arc.fall_transition),
+                };
+                let ns = delay.interpolate(run.slew, load)
+                    + deck::WINDOW_EDGES * transition.interpolate(run.slew, load) / self.header.slew_span(*edge);
+                if ns.is_finite() {
+                    reach = reach.max(ns * 1e-9);
+                }
+            }
+        }
+        reach
     }
 
     /// Internal energy of every edge in J: the supply energy to the window's end, less
@@ -607,6 +641,7 @@ impl CellJob<'_> {
                         vdd,
                         run.slew,
                         &run.loads,
+                        self.reach(run),
                         round,
                     )
                 })
@@ -783,7 +818,10 @@ mod tests {
         let pending = "uxtc-plan:verify-power  reason\nuxtc-verify-power:fa_1  reason\nuxtc-plan:verify-power-later  other\nuxtc-plan:inversion  other\n";
         assert_eq!(
             pending_rows(pending),
-            vec!["uxtc-plan:verify-power".to_string(), "uxtc-verify-power:fa_1".to_string()]
+            vec![
+                "uxtc-plan:verify-power".to_string(),
+                "uxtc-verify-power:fa_1".to_string()
+            ]
         );
     }
 }
