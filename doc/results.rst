@@ -333,7 +333,8 @@ withheld at tt_n40C_1v20, where fa_1 is left out. The adder's mapping was also
 proved equal to its behavioural reference at the five other points. The same
 command at 5968d69, with the per-cell files written again under the new library
 digest and the design step's new checks, wrote the report again with the same
-body, and only its commit changed.
+body, and only its commit changed. So did the same command at d24bc0a, whose
+fa_1 files carry the new energy split, which the design step does not read yet.
 
 ABC gave each design the same cells at every point.
 
@@ -402,9 +403,9 @@ netlist rather than from the deck. Since then every port on a path net carries
 its capacitor and the check reads the deck's own text. ``make -j 3 JOBS=2
 libraries`` and ``make JOBS=6 designs paths`` at 0ca6f0f simulated all 34 decks
 again. The report below that run names its commit with uncommitted changes,
-which were tests and test-only code. ``uxtc paths -j 6`` at 5968d69 wrote
-``reports/paths.md`` again from the same deck text, taken from the cache, with
-the same body.
+which were tests and test-only code. ``uxtc paths -j 6`` at 5968d69 and again
+at d24bc0a wrote ``reports/paths.md`` from the same deck text, taken from the
+cache, with the same body.
 
 Only the adder's overflow paths changed, since ``carry[8]`` drives the port
 ``cout`` besides the overflow logic. The other 29 paths gave the same figures
@@ -566,17 +567,22 @@ took 5.3 to 6.5 s of user plus system time on the shared eight-core machine.
 fa_1 checks
 -----------
 
-``cargo test --release --test opensta_energy -- --nocapture`` at 33d2ea5
-printed OpenSTA's internal energy of fa_1 at tt_025C_1v80 against ngspice's,
-for one toggle of the named input. The limit is 5% or 1 fJ.
+``cargo test --release --test opensta_energy fa_1_internal -- --nocapture`` at
+7de297f printed OpenSTA's internal energy of fa_1 at tt_025C_1v80 against
+ngspice's, for one toggle of the named input, on the libraries written with the
+energy split of d8958f0. The column of 33d2ea5 gives OpenSTA's figure of the
+same test with the even split that came before. The limit is 5% or 1 fJ.
 
-=================================  ========  ========  ===========
-toggling input, held inputs        OpenSTA   ngspice   result
-=================================  ========  ========  ===========
-A, with B high and CIN low         27.69 fJ  28.15 fJ  passes
-A, with B and CIN low              13.80 fJ  13.77 fJ  passes
-CIN, with A and B high             13.31 fJ  12.26 fJ  listed miss
-=================================  ========  ========  ===========
+=================================  ===================  ===================  ========  ======
+toggling input, held inputs        OpenSTA at 33d2ea5   OpenSTA at 7de297f   ngspice   result
+=================================  ===================  ===================  ========  ======
+A, with B high and CIN low         27.69 fJ             28.44 fJ             28.15 fJ  passes
+A, with B and CIN low              13.80 fJ             13.65 fJ             13.77 fJ  passes
+CIN, with A and B high             13.31 fJ             12.98 fJ             12.26 fJ  passes
+=================================  ===================  ===================  ========  ======
+
+The third case was a listed miss at 33d2ea5 (+8.6%). At 7de297f it lies
+0.72 fJ above ngspice, inside the 1 fJ floor, and it gates with the others.
 
 ``cargo test --release --locked --test second_simulation
 fa_1_delay_moves_little_with_the_other_outputs_load -- --nocapture`` at 4d42649
