@@ -13,7 +13,7 @@ to R16 come from a second reading of the plan and the specification, and R17 to
 R20 from the review of the step, window and grouping change that followed the
 first release. R21 to R25 come from the plan's second review and stand first in
 the section on the design step. Every other case belongs to the G series, which
-runs from G1 to G56 in document order across the sections below, so that each
+runs from G1 to G64 in document order across the sections below, so that each
 G number names one case in the whole document.
 
 ====================================================  ======================
@@ -27,6 +27,7 @@ Review of the 1.20 V points and the supply sweep      G25 to G32
 Review of the design step                             R21 to R25, G33 to G40
 Review of the timed paths                             G41 to G48
 Review of the path decks' loads and inputs            G49 to G56
+Review of the power check and fa_1's energy split     G57 to G64
 ====================================================  ======================
 
 The probe decks of R14 and R15 are kept in ``tests/cases/review/``, and their
@@ -907,3 +908,91 @@ were read here but not rerun. The others rest on its reasoning.
      - low
      - Adopted. A line that ends in a backslash or holds a semicolon fails.
      - ``a_constraint_that_the_reader_does_not_know_fails``
+
+Review of the power check and fa_1's energy split
+-------------------------------------------------
+
+These cases come from a review of our own power check and of the rule that
+splits the energy of an event that switches both outputs of fa_1. The reviewer
+read the requirement, the plan's section and our method's sections on the
+power check and on cells with two outputs, no code, and ran nothing. Every case
+rests on its reasoning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G57
+     - The check visits only the groups that the library holds, so a missing
+       output or input-pin energy group, or an input-pin ``when`` that covers
+       a switching state, passes unseen.
+     - high
+     - Adopted. Every output needs a group of every pin that switches it, and
+       every input pin one group for each state of the other inputs in which
+       it switches no output. A missing, doubled or switching group fails.
+     - ``a_missing_internal_power_names_the_cell_and_pin``,
+       ``an_input_table_in_a_switching_state_names_the_table``
+   * - G58
+     - SUM's table was held as one mean over its four events, two of them
+       shared with COUT, so errors of SUM's own entry and of COUT's could
+       cancel.
+     - high
+     - Adopted. Each table is held to the states that it stands for, the
+       states in which its output switches alone where it has any, else all
+       of them with every switching output's table summed.
+     - ``a_table_stands_for_its_alone_states_where_it_has_any_in_either_order``
+   * - G59
+     - COUT's entry assumes that SUM's load changes the shared event as it
+       changes SUM's own, and only matching grid cells of the two outputs
+       are checked.
+     - medium
+     - Adopted. A table with shared events is also checked with the other
+       output at its last grid cell's load while this one is at its first,
+       and the reverse. The energy tables do not grow, so their grids stay
+       paired.
+     - the power check at every point (Results, section Power check of our own)
+   * - G60
+     - At a hot point the leakage may stay above 1% of a still edge's small
+       supply peak, so its window would never end.
+     - medium
+     - Not adopted. The window is the characteriser's rule, which the
+       requirement names. A window that has not ended after three stops
+       fails the run, so it can never pass a library.
+     - the power check at every point (Results, section Power check of our own)
+   * - G61
+     - If the side states came from the sidecar, the check would inherit the
+       characteriser's choice of states.
+     - medium
+     - Adopted in the method's text. The side states of every cell come from
+       its outputs' functions, and the method now says so.
+     - ``a_sum_table_holds_every_state_and_carries_the_carry_where_it_moves``
+   * - G62
+     - The method did not state the report, the tests, the gate's place in CI
+       or the cost on two cores.
+     - medium
+     - Adopted. The method, the README and Results now state them.
+     - Results, section Power check of our own
+   * - G63
+     - ``hot_data_cold_conditions`` is caught by our check only because the
+       sidecar gives a21oi_1 the 125 C point, which shows nothing of the
+       comparison itself.
+     - low
+     - Partly adopted. The fault entry keeps the point check, since running
+       on a library that does not stand for its point would weaken the
+       design. A test relabels the 125 C library as -40 C in its text and
+       sidecar, and the comparison must then miss on leakage.
+     - ``hot_figures_under_cold_conditions_miss_the_leakage_bound``
+   * - G64
+     - ngspice's default abstol of 1 pA is near the 1 pW floor, and the step
+       study left out fa_1.
+     - low
+     - Partly adopted. We kept abstol, since our leakage agrees with the
+       characteriser's operating points, which are solved apart from it, to
+       well inside the bound at every point. The step study now covers fa_1
+       at tt_n40C_1v80 and nand3_4 at tt_125C_1v80.
+     - Results, section Power check of our own

@@ -251,20 +251,35 @@ load costs time, since the light output's fast edge sets the step of every
 run. ``uxtc characterize --point tt_025C_1v80 --cell fa_1 -j 4`` took 1,350 s
 of ngspice CPU time with the sources of 33d2ea5.
 
-The supply energy of such an event belongs to both outputs. OpenSTA adds the
-internal power of every output pin, so each table takes a share. We subtract
-the leakage and the load energy of every output that rises, and divide the rest
-evenly among the outputs that switch. An edge that switches one output keeps
-the whole internal energy. The probe deck ``tests/cases/review/fa_1_rise.sp``
-(25 C, 10 fF on each output), run by ``ngspice -b`` at 4d42649, draws 49.8 fJ
-for A rising with B high and CIN low. Less C VDD^2 of COUT's rising load,
-32.4 fJ, that leaves 17.4 fJ of internal energy, 8.7 fJ for each output, where
-two tables that took the whole supply energy would have added up to 67.2 fJ.
-As for every cell, each ``internal_power`` entry is the mean over the pin's
-side states that switch the output in that edge, of either sense, whatever the
-timing tables picked. For
-SUM from A that mixes two states in which SUM alone switches with two in which
-COUT switches too. The tails in the sidecar are those of the whole event.
+The supply energy of such an event belongs to both outputs, and OpenSTA adds
+the internal power of every output pin that switches, so the event must count
+once over the tables. We subtract the leakage and the load energy of every
+output that rises, which leaves the event's internal energy. The probe deck
+``tests/cases/review/fa_1_rise.sp`` (25 C, 10 fF on each output), run by
+``ngspice -b`` at 4d42649, draws 49.8 fJ for A rising with B high and CIN low.
+Less C VDD^2 of COUT's rising load, 32.4 fJ, that leaves 17.4 fJ of internal
+energy for the two outputs together.
+
+An entry of an output's table is the mean internal energy of the side states in
+which the pin switches that output alone. SUM switches alone in two of the
+four states of each input, so its tables take those two. COUT never switches
+alone, so each entry of COUT's tables is the mean over its states of the
+event's energy less SUM's entry for the same pin and edge at SUM's fixed load.
+SUM's rising table from A holds four events, two of which also make COUT fall.
+Over them OpenSTA counts SUM's entry plus half of COUT's, which with the entries
+above is the mean energy of the four. COUT's falling table holds the two shared
+events, where OpenSTA counts both entries, which is again their mean energy.
+Both outputs' tables thus add up to the events on the mean over the states that
+each table holds, which is what our power check holds them to.
+Before d8958f0 we divided a shared event evenly. SUM's tables then held the
+mean of their four events, but on the libraries of 7a3a5dd our power check, in
+its first form before 96003a4, found that COUT's and SUM's tables from A at the
+first cell of tt_025C_1v80 added up to 23.9 fJ against 16.4 fJ in ngspice for
+COUT's rising events and 30.4 against 38.4 fJ for its falling ones.
+A cell whose every output
+switches alone in some state keeps the first rule for all of them, and a table
+without such a state whose other output has none either fails the cell.
+The tails in the sidecar are those of the whole event.
 
 The test ``fa_1_internal_energy_in_opensta_matches_ngspice`` holds the split to
 OpenSTA. ``tests/cases/opensta/fa_1_energy.tcl`` powers a one-cell netlist with the
@@ -275,13 +290,10 @@ toggle, so each ngspice deck runs one of each and integrates the supply power
 itself. The test also holds OpenSTA's switching power to the outputs that
 toggle, which shows that it took the held inputs as set. The event of the
 specification, A toggling with B high and CIN low, must agree within 5% or
-1 fJ, and so must A toggling with B and CIN low. CIN toggling with A and B high
-is a listed miss: SUM's CIN tables are the mean over four side states, two of
-which also switch COUT and keep half the event, and one table per output, edge
-and related pin cannot follow the state. At 33d2ea5, ``cargo test --release
---test opensta_energy -- --nocapture`` printed 27.69 against 28.15 fJ a toggle
-for the event of the specification, 13.80 against 13.77 fJ for A with B and
-CIN low, and 13.31 against 12.26 fJ for the listed miss.
+1 fJ, and so must A toggling with B and CIN low and CIN toggling with A and B
+high. The last was a listed miss while a shared event was divided evenly
+(13.31 against 12.26 fJ at 33d2ea5). The figures with the present split are in
+Results, section fa_1 checks.
 
 Edges that switch no output
 ---------------------------
@@ -560,6 +572,84 @@ path. A stage that two kept paths share counts once for each. A stage whose
 retimed delay is not positive fails the run, since its share would read with
 the wrong sign.
 
+Power check of our own
+----------------------
+
+``uxtc verify-power --point P`` holds the leakage and internal energy of every
+cell in the merged library of a point to our own ngspice runs, within 5% or
+1 pW and 5% or 1 fJ, whichever is larger. Sign-off compares these figures only
+within a factor of 1.35. The check reads the library through our reader,
+refuses one that does not stand for its point, and simulates with templates of
+its own in ``decks/power/``, which lie outside the library digest. It shares
+the pool, the cache and the one thread a run with the characteriser, and no
+conversion of a figure.
+
+=====================  ============================================================
+figure                 our own run
+=====================  ============================================================
+``leakage_power``      a static transient of 20 ns at gmin 1e-15 in the group's
+                       ``when`` state, the power of all sources averaged from 10 ns
+``cell_leakage_power`` the mean of those runs over every input state
+output energy          one input edge at a place of the table, for every side state
+                       that the table averages, the mean of the events' energies
+input-pin energy       the input edge in the group's ``when`` state at the same
+                       places along the slew, with every output still
+=====================  ============================================================
+
+The switch from the operating point to a transient disturbs the first 0.2 ns
+of a static run by some hundred pW at -40 C, so the leakage run averages its
+second half only. Every input state must stand once among the ``leakage_power``
+groups, since ``cell_leakage_power`` is their mean.
+
+The places of a table are the geometric centres of its first grid cell, a
+middle one and its last one, and the library's figure there is read through
+our interpolation. An event's energy is ngspice's own integral of v times i of
+VPWR and VPB up to the window end W of the characteriser's rule, less the mean
+leakage of the states before and after times W, less C VDD^2 of every rising
+output's load. W is the latest of the ramp's end, three full edges past the
+last slew crossing of every switching output, and 0.25 ns, or for an edge that
+switches no output the last time the supply current falls below 1% of its
+peak. The first stop lies 2 ns past the ramp's end or past 1.25 times the
+window's end that the library's own delay and transition tables give, whichever
+is later. A run whose window ends past its stop runs again with a stop four
+times longer, three times at most, and then fails. The library's tables set only
+the stop, so a wrong table costs a second run and never a figure. The deck's
+maximum step is a sixteenth of the ramp or 4 ps, whichever is smaller.
+
+We checked this step against half of it (a thirty-second of the ramp or 2 ps)
+in a scratch copy of ab98d1c. There ``uxtc verify-power --point tt_n40C_1v80
+--cell fa_1 -j 4`` moved no energy by more than 0.018 fJ, and ``--point
+tt_125C_1v80 --cell nand3_4`` none by more than 0.080 fJ (Results, section
+Power check of our own).
+
+A table stands for the side states in which its output switches alone where
+it has any, and for all of its states otherwise. An event that switches both
+outputs of fa_1 is held as OpenSTA counts it, as the sum of both outputs'
+tables at their own loads, and the check compares the mean of those sums over
+the table's events with the mean of the events' energies. So SUM's tables are
+held to the events of SUM alone, and COUT's tables with SUM's to the shared
+events. A table with shared events is checked at the same grid cell of each
+output, and also with this output at its first cell and the other at its last,
+and the reverse. The side states of every cell come from its outputs'
+functions, not from the sidecar. Every output must have a group of every pin
+that switches it, and every input pin one group for each state of the other
+inputs in which it switches no output. A missing, doubled or switching group
+fails the cell before any run.
+
+A check misses when its figure is off the bound, and a class fails when any of
+its checks misses. Each point writes ``build/power/POINT.json`` with every
+check and prints the worst check of each cell, and a miss fails the command
+with a line that names the cell, table and place. CI runs the check at every
+point with a library (``make verify-power``). The check is an accuracy gate, so
+it refuses to run while the pending list holds a row for it. ``uxtc accuracy``
+writes ``reports/accuracy.md`` from the points' results and sign-off's
+``report.json``.
+
+Sign-off plants the faults ``hot_data_cold_conditions`` and
+``energy_supply_scale`` twice, once for its arcs check and once for ours. Our
+check refuses the first library because its sidecar gives a21oi_1 the 125 C
+point, and finds the second one's energies a thousand times too large.
+
 Inputs of the later steps
 -------------------------
 
@@ -588,7 +678,6 @@ Parts still to come
 The rules below come from the second reading of the plan in the Design review
 and bind the parts that are not built yet.
 
-* The own power check covers the energy of edges that switch no output too.
 * The temperature study and the histograms name their reference point and the
   49 compared entries by the kit's own slew and load values, and look them up
   by value in each table, since a grown table's fourth index is another value.

@@ -17,7 +17,9 @@ and holds ngspice's path delay within 10% of OpenSTA's arrival with the other ar
 every stage disabled, either way, and OpenSTA's ordinary arrival no more than 10% below
 ngspice's delay. Each deck holds every load of OpenSTA's Cap column, which the step
 checks on the deck's own text, and the report gives the error of every stage beside
-its path's.
+its path's. `uxtc verify-power` simulates every cell of a merged library again with
+deck templates of its own and holds its leakage within 5% or 1 pW and its internal
+energy within 5% or 1 fJ of ngspice, at three off-grid places of every energy table.
 
 We run ngspice in pipe mode (`ngspice -p`), one process for each worker and cell point,
 where the specification names batch mode. Every batch run would load the combined models
@@ -29,9 +31,9 @@ standard input.
 All eight cells of the specification are characterised at the three 1.80 V points and
 the three 1.20 V points, except fa_1 at tt_n40C_1v20, where its leakage with every input
 high does not converge at gmin 1e-18. That cell point, the adder that needs fa_1 there,
-and the power, the temperature study and the reports that come later stand on the
-pending list in `signoff/pending`. The timed paths are an accuracy gate, so no row of
-theirs may stand there.
+and the design power, the temperature study and the reports that come later stand on the
+pending list in `signoff/pending`. The timed paths and our own power check are accuracy
+gates, so no row of theirs may stand there.
 
 We chose 1.20 V as the low supply from a sweep of nand3_4 and inv_1 over seven supplies
 and three temperatures, which `uxtc supply-sweep` runs with the characteriser's own decks.
@@ -50,7 +52,7 @@ when it is unset. `uxtc` takes `ngspice` from `PATH`.
 | tool | version used | needed by |
 |---|---|---|
 | Rust (cargo) | 1.95 | every target, to build `uxtc` |
-| ngspice | 45 | `make`, `make liberty`, `make test` |
+| ngspice | 45 | `make`, `make liberty`, `make test`, `make verify-power` |
 | sky130A kit in `$PDK_ROOT` | | every target, for the combined models, the layouts, the LEF, and the tt_025C_1v80 library's header and index values |
 | Magic | 8.3.629 | `make extract` and the extraction check of `make test` |
 | OpenSTA (`sta`) | 3.1.0 | `make designs`, `make paths`, and the fa_1 energy, design and path checks of `make test` |
@@ -175,6 +177,11 @@ plants in a copy.
 | `hot_data_cold_conditions` | the merge, which writes a per-cell file again under the conditions of the point that it merges | the leakage of a21oi_1 from tt_125C_1v80 merged at tt_n40C_1v80 |
 | `energy_supply_scale` | the energy conversion, which scales the supply by 1000 | the internal energy of a21oi_1 at tt_025C_1v80 |
 
+Sign-off plants the last two again with `uxtc verify-power` as the check that must
+catch them (the entries `hot_data_cold_conditions_own_check` and
+`energy_supply_scale_own_check`). Our check refuses the first library, whose sidecar
+gives a21oi_1 the 125 C point, and finds the second one's energies off the bound.
+
 | command | does |
 |---|---|
 | `uxtc list` | prints the points and cells of the configuration |
@@ -184,10 +191,13 @@ plants in a copy.
 | `uxtc supply-sweep [-j N]` | simulates the arc from A to Y of nand3_4 and inv_1 at seven supplies and three temperatures and writes `reports/supply.md` |
 | `uxtc designs [-j N]` | maps every design in `tests/cases/designs/` with every merged library, proves it equal to its RTL, times it, writes its SDF and reads it back, and writes `reports/designs.md` |
 | `uxtc paths [-j N]` | times the two longest paths of six stages or more of every mapped design in OpenSTA, as they are and with the other arcs into their stages disabled, simulates each as one ngspice deck, writes `reports/paths.md` and `build/paths/paths.json`, and fails when a path misses the gate, a row of the timed paths stands on the pending list, a withheld design lacks its `uxtc-designs` row, or a netlist was not mapped with the library that it is given |
+| `uxtc verify-power --point P [--cell C] [-j N]` | simulates the leakage of every state and the internal energy at three off-grid places of every energy table of the merged library `build/lib/P.lib`, writes `build/power/P.json`, prints the worst check of each cell, and fails naming each check off its bound, a library that does not stand for its point, a garbled or missing power group, a state that the cell does not have, a missing ngspice value, or a row of the check on the pending list |
+| `uxtc accuracy` | writes `reports/accuracy.md` from `build/power/POINT.json` of every point and the kit median in sign-off's `build/signoff/uxtc/report.json` |
 | `uxtc step-check --point P --cell C [-j N]` | runs the grid's corners at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
 | `make check-inputs` | runs `uxtc check-inputs` on every committed file that the merges take, and must pass before any merge starts |
 | `make designs` | runs `uxtc designs` on the merged libraries, with its report in `build/designs/designs.md` |
 | `make paths` | runs `uxtc paths` on the netlists that `make designs` mapped, after that mapping, with its report in `build/paths/` |
+| `make verify-power` | runs `uxtc verify-power` at every point on its merged library |
 | `make extract` | extracts all eight cells from the kit's layouts into `tests/cases/` |
 | `scripts/speed.sh CORES FILE` | times the six 1.80 V cell points of a21oi_1 and nand3_4 one after another, for a comparison of two commits |
 
@@ -208,14 +218,15 @@ thread.
 
 | tests | hold |
 |---|---|
-| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, the design step's netlist scan, OpenSTA reader, read-back rule, pending rows and mapping record, the check that a library stands for its point, and the path step's report parser, constraints reader, side states, held and switching fanouts, load check on the deck's text, input ramp, retiming script, path choice, gate, withheld rows and stage errors |
+| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, the design step's netlist scan, OpenSTA reader, read-back rule, pending rows and mapping record, the check that a library stands for its point, and the path step's report parser, constraints reader, side states, held and switching fanouts, load check on the deck's text, input ramp, retiming script, path choice, gate, withheld rows and stage errors, and the power check's bound, worst check, places, events, `when` states and refused pending rows |
 | `tests/second_simulation.rs` | our delays, energies, capacitance, leakage and tail record of a21oi_1 and mux2_2 in one side state, and fa_1's delays against the other output's load, at tt_025C_1v80 against decks of its own that share only the netlist and the models |
 | `tests/side_states.rs` | the means over the side states of a21oi_1's B1 capacitance and mux2_2's A0 energy and capacitance, and the spreads, counts and named states of the sidecar for the B1 and A0 tables, against decks of its own over every side state and the whole grown grid |
-| `tests/opensta_energy.rs` | OpenSTA's internal energy of fa_1 on the committed library against ngspice, with CIN toggling under A and B high as a listed miss |
+| `tests/opensta_energy.rs` | OpenSTA's internal energy of fa_1 on the committed library against ngspice, for A toggling with B high and CIN low, A toggling alone and CIN toggling under A and B high |
 | `tests/merge.rs` | that the merge and `uxtc check-inputs` fail with the path on a missing, cut, edited, two-cell, foreign or stale per-cell file or sidecar, or one made with another ngspice or other models, that a cell given twice fails the merge naming both files and an output folder that takes no file fails it naming the output, that the merged header names each cell's origin, and that every committed file matches the tree |
 | `tests/digest.rs` | that a changed later-stage source leaves the committed files valid and a changed characteriser source does not |
 | `tests/pool.rs` | the worker pool, the cache and the independence of runs in one ngspice process |
 | `tests/cli.rs` | `uxtc list`, the refusal of an unknown point, ngspice's own message for a process that the models lack, and the worker count in the message of a pool whose threads cannot start |
+| `tests/verify_power.rs` | `uxtc verify-power` on merged inv_1, nand2_1 and a21oi_1 libraries: a pass with every check written, a cut table, a missing or doubled energy group, a missing leakage state, a `when` of another pin or of a switching state, a deck that prints a value too few, a pending row, 125 C data relabelled as -40 C, and inv_1's leakage and energy against a deck of its own |
 | `tests/ngspice_path.rs` | that the simulator runs the `ngspice` on `PATH` |
 | `tests/supply_sweep.rs` | the sweep's delays of inv_1 at tt_025C_1v20 against a deck of its own |
 | `tests/designs.rs` | the designs mapped, proved and read back at tt_025C_1v80 with their mapping records, a run that fails and leaves no output of an earlier one, a proof that fails on two swapped inputs and on a missing library, the adder's reference proof on a miswired carry and a wrong SUM function, a garbled SDF, a driver past its max_capacitance, libraries without fa_1 and without nand2_1, and OpenSTA's two senses of mux2_2's S arc against a deck of its own |
@@ -223,8 +234,8 @@ thread.
 
 `.ci/run` installs make, rsync, patch and python3 where they are missing, and fails when
 cargo, git, ngspice, magic, sta, yosys or signoff is. It then builds and runs `make
-check-inputs`, `make test`, `make libraries`, `make designs`, `make paths` and `signoff
-run signoff/uxtc.toml`, and prints the pending list and the time of each stage at the end, on
+check-inputs`, `make test`, `make libraries`, `make verify-power`, `make designs`, `make
+paths` and `signoff run signoff/uxtc.toml`, and prints the pending list and the time of each stage at the end, on
 failure too.
 
 ## Layout
