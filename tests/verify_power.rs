@@ -241,7 +241,7 @@ fn inv_1_passes_and_writes_every_check() {
         }
     }
 
-    // the library's side, by hand from the committed file
+    // the library's side, read from the committed file
     let cell = committed_inverter();
     let states: Vec<f64> = ["!A", "A"]
         .iter()

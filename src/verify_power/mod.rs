@@ -597,7 +597,9 @@ impl CellJob<'_> {
             let Some(output) = self.cell.outputs.iter().find(|o| &o.name == name) else {
                 continue;
             };
-            let load = run.loads.iter().find(|(o, _)| o == name).map(|(_, l)| l * 1e12).unwrap_or(0.0);
+            let Some(load) = run.loads.iter().find(|(o, _)| o == name).map(|(_, l)| l * 1e12) else {
+                continue;
+            };
             for arc in output.arcs.iter().filter(|a| a.related_pin == run.event.pin) {
                 let (delay, transition) = match edge {
                     Edge::Rise => (&arc.cell_rise, &arc.rise_transition),
@@ -673,19 +675,15 @@ impl CellJob<'_> {
             };
             let before = leakage[&bits(&run.event.levels(false), &inputs)];
             let after = leakage[&bits(&run.event.levels(true), &inputs)];
-            let loads: f64 = run
-                .event
-                .outputs
-                .iter()
-                .filter(|(_, edge)| *edge == Edge::Rise)
-                .map(|(output, _)| {
-                    run.loads
-                        .iter()
-                        .find(|(o, _)| o == output)
-                        .map(|(_, farads)| farads * vdd * vdd)
-                        .unwrap_or(0.0)
-                })
-                .sum();
+            let mut loads = 0.0;
+            for (output, _) in run.event.outputs.iter().filter(|(_, edge)| *edge == Edge::Rise) {
+                let (_, farads) = run
+                    .loads
+                    .iter()
+                    .find(|(o, _)| o == output)
+                    .ok_or_else(|| self.fail(format!("{}: no load on {output}", describe(run))))?;
+                loads += farads * vdd * vdd;
+            }
             energies.push(supply - 0.5 * (before + after) * window - loads);
         }
         Ok(energies)
