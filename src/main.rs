@@ -943,7 +943,14 @@ sky130_fd_sc_hd__nand2_1    A, B                Y
             .collect();
         assert_eq!(
             with_jobs,
-            ["characterize", "step-check", "supply-sweep", "designs", "paths", "verify-power"]
+            [
+                "characterize",
+                "step-check",
+                "supply-sweep",
+                "designs",
+                "paths",
+                "verify-power"
+            ]
         );
 
         for subcommand in &with_jobs {
