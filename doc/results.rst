@@ -246,7 +246,10 @@ Sign-off's energy item of fa_1's COUT compares the rise plus fall energy from A
 at 10 ps and 0.5 fF, our 27.33 fJ at tt_025C_1v80, with the supply energy of the
 whole event in its own run, 56.48 fJ, since SUM switches too. The item passed,
 so no row of the pending list stands for it. The split of that energy between
-COUT and SUM is held by our own OpenSTA check, below.
+COUT and SUM is held by our own OpenSTA check and our power check, below. With
+the split of d8958f0, the sign-off run of ``.ci/run`` at 1f50d94 gave COUT's
+item 27.98 fJ against the same 56.48 fJ and SUM's item from CIN 24.97 fJ
+against 26.79 fJ, and both passed.
 
 Step check
 ----------
@@ -461,6 +464,58 @@ hot_data_cold_conditions  a21oi_1 at tt_n40C_1v80, leakage with    51.64 pW    2
                           A1, A2 and B1 high
 energy_supply_scale       a21oi_1 at tt_025C_1v80, energy from B1  2.496e5 fJ  7.711 to 10.54 fJ
 ========================  =======================================  ==========  =================
+
+Power check of our own
+----------------------
+
+We ran ``uxtc verify-power --point P -j 1`` at every point at b8dd1bc, from an
+empty cache, two points at a time on two cores (``taskset -c 0,1`` and
+``xargs -P 2``). Every check passed. The table gives, per point, the check of
+each quantity that comes nearest its bound, with its use of the bound (the
+difference as a share of 5% or the floor, so that 1 is the limit) and its
+error, the library's figure less ours as a share of ours.
+``reports/accuracy.md`` gives the same per class.
+
+``.ci/run`` on a clean clone of 1f50d94 with an empty HOME, on the eight-core
+machine, gave the same worst checks in its verify-power stage, which took 188 s
+with the six points side by side. Its sign-off run caught all five faults,
+among them ``hot_data_cold_conditions_own_check`` by the refusal "does not
+stand for tt_n40C_1v80" and ``energy_supply_scale_own_check`` by "energy misses
+the bound". ``uxtc accuracy`` at dada494 wrote ``reports/accuracy.md`` from that
+run's ``build/power`` and sign-off's ``report.json``, whose kit median at
+tt_025C_1v80 was 6.22%.
+
+============  ======  ======  ==================================  ==========================================================
+point         checks  misses  leakage, use and error              energy, use and error
+============  ======  ======  ==================================  ==========================================================
+tt_n40C_1v80  478     0       0.00, fa_1 A&!B&!CIN, -0.01%        0.73, fa_1 COUT from CIN rising, middle cell, +3.78%
+tt_025C_1v80  478     0       0.00, fa_1 !A&!B&CIN, +0.01%        0.68, fa_1 COUT from CIN rising, middle cell, +3.40%
+tt_125C_1v80  478     0       0.00, a21oi_1 A1&!A2&!B1, -0.02%    0.99, nand3_4 Y from A falling, last cell, +12.68%
+tt_n40C_1v20  421     0       0.00, clkbuf_8 A, +2.49%            0.13, nand3_4 Y from C rising, last cell, -0.64%
+tt_025C_1v20  478     0       0.00, nand3_4 A&B&C, -0.20%         0.21, fa_1 COUT from CIN rising, last cell, +2.39%
+tt_125C_1v20  478     0       0.00, a21oi_1 A1&!A2&!B1, -0.00%    0.23, fa_1 COUT from CIN rising, last cell, +2.58%
+============  ======  ======  ==================================  ==========================================================
+
+The energy of nand3_4's falling Y from A at tt_125C_1v80 stands at 0.99 of its
+bound, 7.81 fJ in ngspice against 8.80 fJ in the library at a slew of 0.988 ns
+and a load of 0.266 pF. The error is the interpolation between the slews of
+0.65 and 1.5 ns, where the short-circuit energy grows fastest. The rule for an
+energy table that misses between its indices is to give it points as the timing
+tables get them. None misses yet, so the characteriser does not grow energy
+tables, and this entry is the first that would.
+
+The six points took 8 min 58 s of wall time and 998 s of ngspice CPU time,
+with 47 model loads. fa_1 costs most. Checked alone at tt_025C_1v20 on one
+worker at b8dd1bc, it took 103 s for 104 runs, against the 218 s of the whole
+point. At ab98d1c, where each run's first stop lay 2 ns past the ramp, the same
+check of fa_1 needed 220 runs and 161 s.
+
+The step study of the method ran in a scratch copy of ab98d1c whose deck
+module takes a thirty-second of the ramp or 2 ps as the largest step. Against
+the results of ab98d1c's own step, ``uxtc verify-power --point tt_n40C_1v80
+--cell fa_1 -j 4`` moved no energy by more than 0.018 fJ, and ``uxtc
+verify-power --point tt_125C_1v80 --cell nand3_4 -j 4`` none by more than
+0.080 fJ. nand3_4's falling Y from A stayed at 0.99 of its bound (+12.69%).
 
 Module split
 ------------
