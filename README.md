@@ -95,7 +95,10 @@ a run writes carries the words "model extrapolation below -40 C".
 `make designs` and `make paths` take every point of `config/points.toml` and its merged
 library. In `.ci/run` on a clean clone of 14984f5, on two cores with an empty cache
 (Results, section CI on two cores), `make designs` took 3 s for its 17 variants and
-`make paths` 576 s for its 34 decks on two workers.
+`make paths` 576 s for its 34 decks on two workers. `uxtc verify-power` at b8dd1bc took
+8 min 58 s for the six points from an empty cache on two cores, two points at a time
+with one worker each, as `make -j 2 JOBS=1 verify-power` runs them (Results, section
+Power check of our own).
 
 All 47 written cell points were characterised again from an empty cache at 22d1296 by
 `make -k -j 3 JOBS=2 liberty` on the eight-core machine, after the judge and the point
