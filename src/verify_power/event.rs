@@ -1,5 +1,5 @@
 use crate::function::{self, Expr};
-use crate::model::{CellModel, Edge, Sense, State};
+use crate::model::{CellModel, Edge, State};
 
 /// One edge of one input pin with the other inputs held
 #[derive(Debug, Clone, PartialEq)]
@@ -125,15 +125,6 @@ impl Logic {
             input_edge,
             outputs,
         })
-    }
-}
-
-/// Sense of an output edge from an input edge
-pub fn sense_of(input_edge: Edge, output_edge: Edge) -> Sense {
-    if input_edge == output_edge {
-        Sense::PositiveUnate
-    } else {
-        Sense::NegativeUnate
     }
 }
 
