@@ -315,9 +315,26 @@ record. At 1.20 V the rise delay of nand3_4 is 289.1, 178.8 and 118.5 ps at
 plan's probe found. nand3_4 still switches at 0.9 V and -40 C, with a rise
 delay of 13.9 ns, where the plan's probe had found it stuck. The sweep's
 pilots stretch the window up to 1.28 us, while the probe's window was fixed.
-Both edges of both cells get faster from -40 to 125 C at 0.9 and 1.0 V. From
-1.2 V up only the rising outputs do. At 1.1 V the fall of nand3_4 gets slower
-and that of inv_1 moves by less than its bounds.
+Both edges of both cells get faster from -40 to 125 C at 0.9 and 1.0 V. With
+the sweep's 0.1 ns ramp and 10 fF, from 1.2 V up only the rising outputs do. At
+1.1 V the fall of nand3_4 gets slower and that of inv_1 moves by less than its
+bounds.
+
+The sweep's conditions bound these signs. With slow input ramps the falling
+output also gets faster with heat at 1.20 V. The committed per-cell files of the
+1.20 V points, written at 2c4b113 under the library digest of d8958f0 by
+``make -k -j 3 JOBS=2 liberty``, give these fall delays from A at the kit's
+largest slew of 1.5 ns and smallest load of 0.5 fF.
+
+=======  ==========  =========  ==========
+cell     -40 C (ps)  25 C (ps)  125 C (ps)
+=======  ==========  =========  ==========
+inv_1    540.4       452.4      348.1
+nand3_4  617.8       535.5      439.0
+=======  ==========  =========  ==========
+
+So a reliability engineer who picks the slow library for falling arcs at 1.20 V
+must look at the input slews of the design, not at the sweep's verdict alone.
 
 ``cargo test --release --test supply_sweep`` holds the sweep's two delays of
 inv_1 at tt_025C_1v20, 353.4 and 116.5 ps, to a deck of its own with a fixed

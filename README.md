@@ -37,8 +37,12 @@ gates, so no row of theirs may stand there.
 
 We chose 1.20 V as the low supply from a sweep of nand3_4 and inv_1 over seven supplies
 and three temperatures, which `uxtc supply-sweep` runs with the characteriser's own decks.
-At 1.20 V the rising output of both cells gets faster from -40 to 125 C and the falling
-output gets slower. The sweep and the run that made it are in `reports/supply.md`.
+With a 0.1 ns input ramp and 10 fF on Y, at 1.20 V the rising output of both cells gets
+faster from -40 to 125 C and the falling output gets slower. The sweep measured only
+those conditions, so we claim the sign of the falling output for no other. With slow
+input ramps the falling output gets faster with heat as well, as the committed 1.20 V
+libraries show at a 1.5 ns slew and 0.5 fF (Results, section Supply sweep). The sweep and
+the run that made it are in `reports/supply.md`.
 
 The method is set out in the Characterisation method, the findings of the plan's
 reviews in the Design review, and the figures of our runs, each with its commit and
