@@ -120,6 +120,39 @@ fn mux2_2_still_select_energy_matches_a_second_simulation() {
     );
 }
 
+/// The X fall entry of A1 at the kit's first slew and load, against a deck that runs each
+/// state of A0 until the supply current has settled at 0.1% of its peak. The bound is the
+/// specification's, 5% or 1 fJ, whichever is larger.
+#[test]
+fn mux2_2_x_fall_energy_holds_to_a_settled_supply() {
+    let cell = committed_cell("UXTC_SETTLED_MUX", "mux2_2");
+    let power = cell.outputs[0]
+        .internal_power
+        .iter()
+        .find(|p| p.related_pin == "A1")
+        .expect("an X internal_power of A1");
+    let [low, low_end, low_level, high, high_end, high_level] =
+        second_simulation("mux2_2_a1_fall_settled.sp", "SETTLED", 6)[..]
+    else {
+        unreachable!()
+    };
+    assert!(
+        low_level.abs() < 0.01 && high_level.abs() < 0.01,
+        "X does not fall: {low_level} V and {high_level} V"
+    );
+    assert!(
+        low_end < 10e-9 && high_end < 10e-9,
+        "the supply settles late: {low_end:e} s and {high_end:e} s"
+    );
+    let settled_pj = 0.5 * (low + high) * 1e12;
+    let entry = power.fall_power.interpolate(0.01, 0.0005);
+    let bound = (0.05 * settled_pj.abs()).max(0.001);
+    assert!(
+        (entry - settled_pj).abs() <= bound,
+        "fall_power {entry} pJ against {settled_pj} pJ settled, bound {bound} pJ"
+    );
+}
+
 /// The leakage of the state where the well tie carries nearly all of it, against a
 /// static transient averaged over time. VPWR alone would give about 0.3% of the figure.
 #[test]
