@@ -54,7 +54,7 @@ impl Characterizer<'_> {
                     output_edge,
                     delay: None,
                 }),
-                Printed::Switched(_) => Err(self.failed_run(
+                Printed::Switched(_) | Printed::Busy { .. } => Err(self.failed_run(
                     &run,
                     format!("{}: the pilots did not resolve its edge", self.describe(&key)),
                 )),

@@ -15,6 +15,7 @@ pub const STEP_FRACTION: f64 = 0.015;
 pub const STEP_MARGIN: f64 = 1.1;
 pub const WINDOW_EDGES: f64 = 3.0;
 pub const MINIMUM_WINDOW_S: f64 = 0.25e-9;
+pub const QUIET_FRACTION: f64 = 0.01;
 pub const STOP_MARGIN: f64 = 1.2;
 pub const SETTLED_FRACTION: f64 = 0.02;
 
@@ -31,12 +32,13 @@ pub(crate) enum Miss {
     ShortWindow,
 }
 
+/// The latest window end of the outputs, and never before the supply current is quiet
 pub(crate) fn latest_window(measured: &Measured, ramp_end: f64) -> f64 {
     measured
         .outputs
         .iter()
         .map(|e| window_end(ramp_end, e.last, rail_to_rail(e)))
-        .fold(window_end(ramp_end, 0.0, 0.0), f64::max)
+        .fold(window_end(ramp_end, 0.0, 0.0).max(measured.quiet), f64::max)
 }
 
 pub fn window_end(ramp_end: f64, last_crossing: f64, edge: f64) -> f64 {
@@ -66,9 +68,9 @@ pub(crate) fn judge(
     vdd: f64,
     switching: &[(String, Edge)],
 ) -> Verdict<Measured> {
-    // no crossing, run longer
+    // no crossing or a busy supply, run longer
     let measured = match printed {
-        Printed::Still { end_time, .. } => {
+        Printed::Still { end_time, .. } | Printed::Busy { end_time, .. } => {
             if let Some(message) = stopped_early(*end_time, setting) {
                 return Verdict::Fail(message);
             }
@@ -145,8 +147,8 @@ pub(crate) fn judge(
 /// setting of the next pilot.
 pub(crate) fn judge_pilot(printed: &Printed, setting: &Setting) -> Option<Setting> {
     match printed {
-        // no crossing, stretch both
-        Printed::Still { .. } => Some(Setting {
+        // no crossing or a busy supply, stretch both
+        Printed::Still { .. } | Printed::Busy { .. } => Some(Setting {
             step: STILL_STRETCH * setting.step,
             stop: STILL_STRETCH * setting.stop,
         }),
@@ -261,6 +263,7 @@ mod tests {
         Measured {
             delay: 100e-12,
             window,
+            quiet: 0.0,
             charge_vpwr: -1e-15,
             charge_vpb: 0.0,
             charge_input: 1e-15,
@@ -369,6 +372,64 @@ mod tests {
                 Miss::ShortWindow
             )
         );
+    }
+
+    #[test]
+    fn a_supply_still_busy_at_the_stop_runs_again_longer() {
+        let setting = Setting {
+            step: 1e-12,
+            stop: 1e-9,
+        };
+        let printed = Printed::Busy {
+            end_time: 1e-9,
+            points: 900.0,
+        };
+        let Verdict::Rerun(next, Miss::ShortWindow) = judge(&printed, &setting, 0.11e-9, 1.8, &rising()) else {
+            panic!("a busy supply was not run again")
+        };
+        assert_eq!(next.stop, STILL_STRETCH * 1e-9);
+
+        // cut before the stop
+        let cut = Printed::Busy {
+            end_time: 0.5e-9,
+            points: 400.0,
+        };
+        assert!(matches!(
+            judge(&cut, &setting, 0.11e-9, 1.8, &rising()),
+            Verdict::Fail(_)
+        ));
+    }
+
+    #[test]
+    fn the_window_waits_for_a_quiet_supply_in_either_order() {
+        // quiet after the edges' end
+        let mut late = measured(0.2e-9, 0.26e-9, WINDOW, 1.8, 1.6e-9);
+        late.quiet = WINDOW + 0.2e-9;
+        assert!((latest_window(&late, 0.11e-9) - late.quiet).abs() < 1e-21);
+        late.window = late.quiet;
+        let setting = Setting {
+            step: STEP_FRACTION * 100e-12,
+            stop: 1.6e-9,
+        };
+        assert!(matches!(judged(late.clone(), setting), Verdict::Accept(_)));
+
+        // the edges' end printed where the quiet time is later
+        late.window = WINDOW;
+        assert!(matches!(judged(late, setting), Verdict::Fail(_)));
+
+        // quiet before the edges' end
+        let mut early = measured(0.2e-9, 0.26e-9, WINDOW, 1.8, 1.6e-9);
+        early.quiet = WINDOW - 0.2e-9;
+        assert!((latest_window(&early, 0.11e-9) - WINDOW).abs() < 1e-21);
+        assert!(matches!(judged(early, setting), Verdict::Accept(_)));
+
+        // a quiet time past the stop asks for a longer stop
+        let mut past = measured(0.2e-9, 0.26e-9, 2e-9, 1.8, 1.6e-9);
+        past.quiet = 2e-9;
+        let Verdict::Rerun(next, Miss::ShortWindow) = judged(past, setting) else {
+            panic!("not a short window")
+        };
+        assert!((next.stop - STOP_MARGIN * 2e-9).abs() < 1e-21);
     }
 
     #[test]

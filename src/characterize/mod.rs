@@ -23,8 +23,8 @@ mod transient;
 pub use arc_delay::{ArcDelay, Delay};
 pub use growth::{centre_misses, curvature_error, grow_axes};
 pub use judge::{
-    MINIMUM_WINDOW_S, PILOT_ROUNDS, SETTLED_FRACTION, STEP_FRACTION, STEP_MARGIN, STOP_MARGIN, WINDOW_EDGES,
-    step_too_coarse, window_end, window_too_short,
+    MINIMUM_WINDOW_S, PILOT_ROUNDS, QUIET_FRACTION, SETTLED_FRACTION, STEP_FRACTION, STEP_MARGIN, STOP_MARGIN,
+    WINDOW_EDGES, step_too_coarse, window_end, window_too_short,
 };
 pub use leakage::gmin_sensitive;
 pub use output::{Written, generated_json, header_comment, write_cell_point};
@@ -32,7 +32,7 @@ pub use provenance::{Provenance, command_line, run_commit, version_line};
 pub use ramp::{START_S, ramp, ramp_points};
 pub use sidecar::{Sidecar, StateRecord, TableRecord, Tail};
 pub use states::{slowest, subckt_ports, worst};
-pub use still::{QUIET_FRACTION, still_states, still_window};
+pub use still::{still_states, still_window};
 pub use transient::{Setting, stopped_early, transient_fields};
 
 use crate::config::{CellSpec, Config};

@@ -4,7 +4,7 @@ use crate::error::Result;
 use crate::spice::pool::Outcome;
 
 // Counts of printed values
-pub(crate) const SWITCHED_VALUES: usize = 9;
+pub(crate) const SWITCHED_VALUES: usize = 10;
 pub(crate) const EDGE_VALUES: usize = 3;
 pub(crate) const STILL_VALUES: usize = 2;
 
@@ -32,6 +32,8 @@ pub(crate) struct OutputEdge {
 pub(crate) struct Measured {
     pub delay: f64,
     pub window: f64,
+    /// last fall of the supply current through its quiet share of the peak
+    pub quiet: f64,
     pub charge_vpwr: f64,
     pub charge_vpb: f64,
     pub charge_input: f64,
@@ -59,13 +61,14 @@ impl Measured {
         Ok(Measured {
             delay: v[0],
             window: v[1],
-            charge_vpwr: v[2],
-            charge_vpb: v[3],
-            charge_input: v[4],
-            total_vpwr: v[5],
-            total_vpb: v[6],
-            end_time: v[7],
-            points: v[8],
+            quiet: v[2],
+            charge_vpwr: v[3],
+            charge_vpb: v[4],
+            charge_input: v[5],
+            total_vpwr: v[6],
+            total_vpb: v[7],
+            end_time: v[8],
+            points: v[9],
             outputs: v[SWITCHED_VALUES..]
                 .chunks(EDGE_VALUES)
                 .zip(spans)
@@ -90,6 +93,12 @@ pub(crate) enum Printed {
     /// An output had not passed its last slew threshold by the stop time. The run also
     /// prints each output's voltage, which only a reader of the deck needs.
     Still {
+        end_time: f64,
+        points: f64,
+    },
+    /// Every output crossed, but the supply current was still above its quiet share of
+    /// the peak at the stop time.
+    Busy {
         end_time: f64,
         points: f64,
     },
@@ -132,25 +141,36 @@ impl Characterizer<'_> {
     pub(crate) fn printed(&mut self, key: &Key, outcome: &Outcome) -> Result<Printed> {
         let (which, values) = outcome;
         self.counts.transients += 1;
-        if *which == 0 {
-            // a switching run
-            let header = &self.job.kit.header;
-            let spans: Vec<f64> = self
-                .switching(key)
-                .iter()
-                .map(|(_, edge)| header.slew_span(*edge))
-                .collect();
-            let measured = Measured::from_values(values, &spans)
-                .map_err(|message| self.failure(format!("{}: {message}", self.describe(key))))?;
-            self.counts.time_points += measured.points as usize;
-            Ok(Printed::Switched(measured))
-        } else {
-            // still short of its threshold
-            self.counts.time_points += values[1] as usize;
-            Ok(Printed::Still {
-                end_time: values[0],
-                points: values[1],
-            })
+        match which {
+            0 => {
+                // a switching run
+                let header = &self.job.kit.header;
+                let spans: Vec<f64> = self
+                    .switching(key)
+                    .iter()
+                    .map(|(_, edge)| header.slew_span(*edge))
+                    .collect();
+                let measured = Measured::from_values(values, &spans)
+                    .map_err(|message| self.failure(format!("{}: {message}", self.describe(key))))?;
+                self.counts.time_points += measured.points as usize;
+                Ok(Printed::Switched(measured))
+            }
+            1 => {
+                // still short of its threshold
+                self.counts.time_points += values[1] as usize;
+                Ok(Printed::Still {
+                    end_time: values[0],
+                    points: values[1],
+                })
+            }
+            _ => {
+                // supply not yet quiet
+                self.counts.time_points += values[1] as usize;
+                Ok(Printed::Busy {
+                    end_time: values[0],
+                    points: values[1],
+                })
+            }
         }
     }
 
@@ -189,7 +209,7 @@ mod tests {
 
     #[test]
     fn printed_values_give_the_edge_of_every_output() {
-        let mut values = vec![1e-10, 6e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 1.6e-9, 500.0];
+        let mut values = vec![1e-10, 6e-10, 5e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 1.6e-9, 500.0];
         values.extend([6e-11, 2.6e-10, 1.8, 2.4e-11, 5e-10, 0.0]);
         let m = Measured::from_values(&values, &[0.6, 0.4]).unwrap();
         assert_eq!(m.outputs.len(), 2);
@@ -204,17 +224,18 @@ mod tests {
         );
         assert_eq!(m.outputs[1].span, 0.4);
         assert_eq!(m.outputs[1].settled, 0.0);
+        assert_eq!(m.quiet, 5e-10);
         assert_eq!(m.end_time, 1.6e-9);
     }
 
     #[test]
     fn printed_values_that_do_not_match_the_edges_fail() {
         let values = vec![
-            1e-10, 6e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 1.6e-9, 500.0, 6e-11, 2.6e-10, 1.8,
+            1e-10, 6e-10, 5e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 1.6e-9, 500.0, 6e-11, 2.6e-10, 1.8,
         ];
         assert!(Measured::from_values(&values, &[0.6]).is_ok());
         assert!(Measured::from_values(&values, &[0.6, 0.4]).is_err());
         assert!(Measured::from_values(&values, &[]).is_err());
-        assert!(Measured::from_values(&values[..11], &[0.6]).is_err());
+        assert!(Measured::from_values(&values[..12], &[0.6]).is_err());
     }
 }

@@ -74,8 +74,10 @@ fn round(value: f64, decimals: i32) -> f64 {
 
 pub(crate) fn tail_measured<'a>(printed: &'a Printed, setting: &Setting) -> std::result::Result<&'a Measured, String> {
     // output switched
-    let Printed::Switched(m) = printed else {
-        return Err("the tail run did not switch".to_string());
+    let m = match printed {
+        Printed::Switched(m) => m,
+        Printed::Still { .. } => return Err("the tail run did not switch".to_string()),
+        Printed::Busy { .. } => return Err("the tail run's supply current was not quiet at its stop".to_string()),
     };
 
     // ran up to the stop
@@ -383,6 +385,7 @@ mod tests {
         Printed::Switched(Measured {
             delay: 100e-12,
             window,
+            quiet: 0.0,
             charge_vpwr: -1e-15,
             charge_vpb: 0.0,
             charge_input: 1e-15,

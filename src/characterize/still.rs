@@ -6,8 +6,7 @@ use crate::error::{Error, Result};
 use crate::function;
 use crate::model::{Edge, State};
 
-// Quiet current and output glitch
-pub const QUIET_FRACTION: f64 = 0.01;
+// Output glitch
 pub const GLITCH_FRACTION: f64 = 0.5;
 
 // Load on every output

@@ -1,7 +1,7 @@
-use super::judge::MINIMUM_WINDOW_S;
+use super::judge::{MINIMUM_WINDOW_S, QUIET_FRACTION};
 use super::printed::{BUSY_VALUES, OUTPUT_VALUES, QUIET_VALUES};
 use super::ramp::{START_S, ramp, ramp_points};
-use super::still::{QUIET_FRACTION, STILL_LOAD_F, StillKey};
+use super::still::{STILL_LOAD_F, StillKey};
 use super::transient::{MAX_TIME_POINTS, Setting, transient_fields};
 use super::{Characterizer, constant};
 use crate::error::{Error, Result};

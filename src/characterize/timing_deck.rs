@@ -1,5 +1,5 @@
-use super::judge::{MINIMUM_WINDOW_S, WINDOW_EDGES};
-use super::printed::{EDGE_VALUES, STILL_VALUES, SWITCHED_VALUES};
+use super::judge::{MINIMUM_WINDOW_S, QUIET_FRACTION, WINDOW_EDGES};
+use super::printed::{BUSY_VALUES, EDGE_VALUES, STILL_VALUES, SWITCHED_VALUES};
 use super::ramp::{START_S, ramp, ramp_points};
 use super::states::Key;
 use super::transient::{MAX_TIME_POINTS, Setting, transient_fields};
@@ -134,6 +134,7 @@ impl Characterizer<'_> {
         fields.insert("ramp_end", number(START_S + ramp));
         fields.insert("edges", edges.join(""));
         fields.insert("minimum_window", number(MINIMUM_WINDOW_S));
+        fields.insert("quiet_fraction", number(QUIET_FRACTION));
         fields.insert("edge_values", edge_values.join(" "));
         fields.insert("settled_values", settled_values.join(" "));
         Ok(Run {
@@ -142,6 +143,7 @@ impl Characterizer<'_> {
             outcomes: vec![
                 (tag.to_string(), SWITCHED_VALUES + EDGE_VALUES * switching.len()),
                 (format!("{tag}.still"), STILL_VALUES + switching.len()),
+                (format!("{tag}.busy"), BUSY_VALUES),
             ],
             cost: setting.points(),
         })
@@ -230,7 +232,7 @@ mod tests {
                     assert_eq!(corners[corners.len() - 2], ramp_end, "{alter}");
 
                     // printed edge with its own span
-                    let mut values = vec![1e-10, 6e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 2e-9, 500.0];
+                    let mut values = vec![1e-10, 6e-10, 5e-10, -2e-14, 0.0, 1e-15, -2.1e-14, 0.0, 2e-9, 500.0];
                     values.extend([8e-11, 3e-10, 0.0]);
                     let Printed::Switched(m) = characterizer.printed(&key, &(0, values)).unwrap() else {
                         panic!("not a switching run")
