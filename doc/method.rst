@@ -103,7 +103,8 @@ rail-to-rail time of a straight edge with the same slope.
      - gear
    * - Window end W
      - the latest of the ramp's end, the last slew threshold crossing plus
-       3 E, and 0.25 ns
+       3 E, the last time the VPWR and VPB current falls through 1% of its
+       peak, and 0.25 ns
    * - Stop time
      - 1.2 times the estimated W
    * - gmin
@@ -130,23 +131,36 @@ points at 37 ps and 1% more at 9 ps (Results, section Probe decks). The leakage
 runs set ``reltol=1e-3`` themselves, so that a transient before them leaves no
 tighter value behind.
 
-The run computes W in ngspice from its own crossings and integrates the VPWR,
-VPB and input source charges from 0 to W. We compute W again from the printed
-crossings and fail the cell when the two disagree. The supply current after a
-falling edge of a stacked cell never settles within a useful window, since a
-stack node keeps drawing charge, so it is not a stop condition. The energy is
-defined by the window rule.
+The run computes W in ngspice from its own crossings and supply current, and
+integrates the VPWR, VPB and input source charges from 0 to W. We compute W
+again from the printed crossings and quiet time, and fail the cell when the two
+disagree.
+
+W waits for the supply current because an output edge can end before the cell
+stops drawing charge. At a light load the output of mux2_2 falls fast while its
+first stage still pulls its node up through two series PMOS devices. With A1
+falling in 0.01 ns and 0.5 fF on X at tt_025C_1v80, a window of three edges
+ended near 0.46 ns, where the current was still 11% of its peak, and the entry
+came out 7% below a supply run until it settles. The quiet share is that of
+the input-pin tables. The current after an edge of a stacked cell does not
+settle fully within a useful window, since a stack node keeps drawing a small
+charge, and 1% of the peak leaves that creep out. The test
+``mux2_2_x_fall_energy_holds_to_a_settled_supply`` runs that edge of mux2_2 in
+both states of A0 until the current falls through 0.1% of its peak, and holds
+the entry to it within 5% or 1 fJ.
 
 Each run is judged against the edge and window that it measured, the window
-first. The window is too short when W lies past the stop time, or when the
-output has not passed its last slew threshold by then. The step is too coarse
+first. The window is too short when W lies past the stop time, when the
+output has not passed its last slew threshold by then, or when the supply
+current is still above 1% of its peak at the stop. The step is too coarse
 when it exceeds 1.1 times 0.015 of the measured E. A run that misses either
 rule runs again, up to two times.
 
 * After a short window, the rerun keeps the finer of the old step and 0.015 of
   the measured E, and its stop is 1.2 times the measured W.
-* After an output that never crossed, the rerun keeps the old step and takes
-  four times the old stop, since there is no W to scale.
+* After an output that never crossed or a supply current that is not yet
+  quiet, the rerun keeps the old step and takes four times the old stop, since
+  there is no W to scale.
 * After a coarse step with a window that fits, the rerun takes 0.015 of the
   measured E as its step and keeps the old stop.
 
@@ -602,19 +616,22 @@ second half only. Every input state must stand once among the ``leakage_power``
 groups, since ``cell_leakage_power`` is their mean.
 
 The places of a table are the geometric centres of its first grid cell, a
-middle one and its last one, and the library's figure there is read through
-our interpolation. An event's energy is ngspice's own integral of v times i of
-VPWR and VPB up to the window end W of the characteriser's rule, less the mean
-leakage of the states before and after times W, less C VDD^2 of every rising
-output's load. W is the latest of the ramp's end, three full edges past the
-last slew crossing of every switching output, and 0.25 ns, or for an edge that
-switches no output the last time the supply current falls below 1% of its
-peak. The first stop lies 2 ns past the ramp's end or past 1.25 times the
-window's end that the library's own delay and transition tables give, whichever
-is later. A run whose window ends past its stop runs again with a stop four
-times longer, three times at most, and then fails. The library's tables set only
-the stop, so a wrong table costs a second run and never a figure. The deck's
-maximum step is a sixteenth of the ramp or 4 ps, whichever is smaller.
+middle one and its last one, and the library's figure there is read through our
+interpolation. An event's energy is ngspice's own integral of v times i of VPWR
+and VPB up to the event's end T, less the mean leakage of the states before and
+after times T, less C VDD^2 of every rising output's load. T is the latest of
+the ramp's end, three full edges past the last slew crossing of every switching
+output, 0.25 ns, and the last time the supply current falls below 0.1% of its
+peak. The characteriser's window stops at 1% of the peak, so T runs on past it
+and our figure holds every charge that the cell draws until its supply has
+settled. A check that ended at the characteriser's W would agree with the
+tables by construction, whatever that window cut off. The first stop lies 2 ns
+past the ramp's end or past 1.25 times the window's end that the library's own
+delay and transition tables give, whichever is later. A run whose T lies past
+its stop, or whose current has not settled by then, runs again with a stop four
+times longer, three times at most, and then fails. The library's tables set
+only the stop, so a wrong table costs a second run and never a figure. The
+deck's maximum step is a sixteenth of the ramp or 4 ps, whichever is smaller.
 
 We checked this step against half of it (a thirty-second of the ramp or 2 ps)
 in a scratch copy of ab98d1c. There ``uxtc verify-power --point tt_n40C_1v80

@@ -35,11 +35,12 @@ pub const REACH_MARGIN: f64 = 1.25;
 pub const STOP_GROWTH: f64 = 4.0;
 pub const STOP_ROUNDS: usize = 3;
 
-// The characteriser's window rule: three full edges past the last slew level of every
-// switching output, or for a still edge the last time that the supply current falls
-// below 1% of its peak, and never before the ramp's end or 0.25 ns.
+// An event ends at the latest of three full edges past the last slew level of every
+// switching output, the ramp's end, 0.25 ns and the last time that the supply current
+// falls below 0.1% of its peak. The characteriser stops at 1% of the peak, so the share
+// here is ten times smaller, and our energy does not end where its window does.
 pub const WINDOW_EDGES: f64 = 3.0;
-pub const QUIET_FRACTION: f64 = 0.01;
+pub const SETTLED_FRACTION: f64 = 0.001;
 pub const MINIMUM_WINDOW_S: f64 = 0.25e-9;
 
 /// Our own templates in decks/power
@@ -48,7 +49,7 @@ pub struct Templates {
     pub leakage: Template,
     pub energy: Template,
     pub output_edge: Template,
-    pub quiet_supply: Template,
+    pub settled_supply: Template,
 }
 
 impl Templates {
@@ -58,7 +59,7 @@ impl Templates {
             leakage: Template::load(folder, "leakage.sp")?,
             energy: Template::load(folder, "energy.sp")?,
             output_edge: Template::load(folder, "output_edge.sp")?,
-            quiet_supply: Template::load(folder, "quiet_supply.sp")?,
+            settled_supply: Template::load(folder, "settled_supply.sp")?,
         })
     }
 }
@@ -139,13 +140,8 @@ pub fn energy_run(
     let stop = (START_S + ramp.max(REACH_MARGIN * reach_s) + SPAN_S) * STOP_GROWTH.powi(round as i32);
     let step = (ramp / RAMP_STEPS).min(SPAN_S / RUN_STEPS);
 
-    // window rule
+    // end of the event
     let mut rule = Vec::new();
-    if event.outputs.is_empty() {
-        let mut fields = BTreeMap::new();
-        fields.insert("quiet_fraction", number(QUIET_FRACTION));
-        rule.push(templates.quiet_supply.fill(&fields)?);
-    }
     for (output, edge) in &event.outputs {
         let (first, last) = header.slew_levels(*edge);
         let mut fields = BTreeMap::new();
@@ -166,6 +162,9 @@ pub fn energy_run(
         fields.insert("slew_span", number(header.slew_span(*edge)));
         rule.push(templates.output_edge.fill(&fields)?);
     }
+    let mut fields = BTreeMap::new();
+    fields.insert("settled_fraction", number(SETTLED_FRACTION));
+    rule.push(templates.settled_supply.fill(&fields)?);
 
     // run fields
     let mut fields = BTreeMap::new();

@@ -4,9 +4,10 @@
 * the geometric centres of its first intervals. The slew is sqrt(0.01 x 0.0230506) =
 * 0.01518242 ns from 20 to 80%, so the rail-to-rail ramp is 0.02530404 ns, and the load is
 * sqrt(0.0005 x 0.00133517) = 0.817059 fF.
-* A falls from 10 ps for a rising Y. The energy runs to the characteriser's window, the
-* latest of the ramp's end, the 80% crossing of Y plus three times its 20 to 80% time
-* over 0.6, and 0.25 ns.
+* A falls from 10 ps for a rising Y. The energy runs to the power check's end of the
+* event, the latest of the ramp's end, the 80% crossing of Y plus three times its 20 to
+* 80% time over 0.6, 0.25 ns, and the last time the supply current falls through 0.1% of
+* its peak.
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../sky130_fd_sc_hd__inv_1.spice"
 .temp 25
@@ -32,8 +33,12 @@ set leakage_high = "$&high"
 
 * falling A
 alter @va[pwl] = [ 0 1.8 10p 1.8 35.30404p 0 ]
-tran 0.2p 0.5n 0 0.2p
+tran 0.2p 2n 0 0.2p
 let supply_current = -(i(vdd_core) + i(vdd_well))
+let magnitude = abs(supply_current)
+meas tran peak max magnitude
+let settled_level = 0.001 * peak
+meas tran settled when magnitude=$&settled_level fall=last
 meas tran lower when v(y)=0.36 rise=1
 meas tran upper when v(y)=1.44 rise=1
 let window = upper + 3 * (upper - lower) / 0.6
@@ -42,6 +47,9 @@ let window = 35.30404p
 end
 if window lt 250p
 let window = 250p
+end
+if window lt settled
+let window = settled
 end
 meas tran charge integ supply_current from=0 to=$&window
 
