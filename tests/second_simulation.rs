@@ -11,10 +11,14 @@ use library::{
 const LOAD: f64 = 0.00608965;
 
 fn committed_cell(variable: &str, cell: &str) -> uxtempcorrelate::model::CellModel {
+    committed_cell_at(variable, "tt_025C_1v80", cell)
+}
+
+fn committed_cell_at(variable: &str, point: &str, cell: &str) -> uxtempcorrelate::model::CellModel {
     cell_from(
         variable,
         format!(
-            "{}/liberty/tt_025C_1v80/sky130_fd_sc_hd__{cell}.lib",
+            "{}/liberty/{point}/sky130_fd_sc_hd__{cell}.lib",
             env!("CARGO_MANIFEST_DIR")
         ),
         "the committed file is missing",
@@ -146,6 +150,35 @@ fn mux2_2_x_fall_energy_holds_to_a_settled_supply() {
     );
     let settled_pj = 0.5 * (low + high) * 1e12;
     let entry = power.fall_power.interpolate(0.01, 0.0005);
+    let bound = (0.05 * settled_pj.abs()).max(0.001);
+    assert!(
+        (entry - settled_pj).abs() <= bound,
+        "fall_power {entry} pJ against {settled_pj} pJ settled, bound {bound} pJ"
+    );
+}
+
+/// The Y fall entry of A at tt_125C_1v80, read between grid points as OpenSTA reads it, at
+/// 0.7 of the last slew interval and inside the last load interval, against a deck that
+/// runs the edge until the supply current has settled at 0.1% of its peak. B and C high
+/// is the one side state. The bound is the specification's, 5% or 1 fJ.
+#[test]
+fn nand3_4_y_fall_energy_holds_between_grid_points() {
+    let cell = committed_cell_at("UXTC_BETWEEN_NAND", "tt_125C_1v80", "nand3_4");
+    let power = cell.outputs[0]
+        .internal_power
+        .iter()
+        .find(|p| p.related_pin == "A")
+        .expect("a Y internal_power of A");
+    let [energy, end, lowest, end_time] = second_simulation("nand3_4_a_rise_between.sp", "BETWEEN", 4)[..] else {
+        unreachable!()
+    };
+    assert!(lowest.abs() < 0.01, "Y does not fall: {lowest} V");
+    assert!(
+        end < 9e-9 && end_time > 9.99e-9,
+        "the supply settles at {end:e} s of {end_time:e} s"
+    );
+    let settled_pj = energy * 1e12;
+    let entry = power.fall_power.interpolate(1.245, 0.246);
     let bound = (0.05 * settled_pj.abs()).max(0.001);
     assert!(
         (entry - settled_pj).abs() <= bound,
