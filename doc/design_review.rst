@@ -13,7 +13,7 @@ to R16 come from a second reading of the plan and the specification, and R17 to
 R20 from the review of the step, window and grouping change that followed the
 first release. R21 to R25 come from the plan's second review and stand first in
 the section on the design step. Every other case belongs to the G series, which
-runs from G1 to G64 in document order across the sections below, so that each
+runs from G1 to G65 in document order across the sections below, so that each
 G number names one case in the whole document.
 
 ====================================================  ======================
@@ -28,6 +28,7 @@ Review of the design step                             R21 to R25, G33 to G40
 Review of the timed paths                             G41 to G48
 Review of the path decks' loads and inputs            G49 to G56
 Review of the power check and fa_1's energy split     G57 to G64
+Faults found in the written libraries                 G65
 ====================================================  ======================
 
 The probe decks of R14 and R15 are kept in ``tests/cases/review/``, and their
@@ -960,9 +961,9 @@ rests on its reasoning.
      - At a hot point the leakage may stay above 1% of a still edge's small
        supply peak, so its window would never end.
      - medium
-     - Not adopted. The window is the characteriser's rule, which the
-       requirement names. A window that has not ended after three stops
-       fails the run, so it can never pass a library.
+     - Adopted since. The check's event now ends where the current falls
+       below the leakage of the state after the edge plus 0.1% of the peak.
+       An event that has not ended after three stops fails the run.
      - the power check at every point (Results, section Power check of our own)
    * - G61
      - If the side states came from the sidecar, the check would inherit the
@@ -996,3 +997,25 @@ rests on its reasoning.
        well inside the bound at every point. The step study now covers fa_1
        at tt_n40C_1v80 and nand3_4 at tt_125C_1v80.
      - Results, section Power check of our own
+
+Faults found in the written libraries
+-------------------------------------
+
+These cases were found after the power check was built, by probing the written
+libraries against ngspice runs of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G65
+     - A window that ended with the output left mux2_2's X fall energy 7% low,
+       and our check ended there too.
+     - high
+     - W waits for a quiet supply, and our check for a settled one.
+     - ``mux2_2_x_fall_energy_holds_to_a_settled_supply``

@@ -37,8 +37,10 @@ pub const STOP_ROUNDS: usize = 3;
 
 // An event ends at the latest of three full edges past the last slew level of every
 // switching output, the ramp's end, 0.25 ns and the last time that the supply current
-// falls below 0.1% of its peak. The characteriser stops at 1% of the peak, so the share
-// here is ten times smaller, and our energy does not end where its window does.
+// falls below the leakage current of the state after the edge plus 0.1% of its peak. The
+// characteriser stops at 1% of the peak, so the share here is ten times smaller, and our
+// energy does not end where its window does. At a hot point a slow edge's peak is small,
+// and the leakage could otherwise hold the current above 0.1% of it.
 pub const WINDOW_EDGES: f64 = 3.0;
 pub const SETTLED_FRACTION: f64 = 0.001;
 pub const MINIMUM_WINDOW_S: f64 = 0.25e-9;
@@ -112,8 +114,9 @@ pub fn leakage_run(templates: &Templates, tag: &str, levels: &State, inputs: &[S
 }
 
 /// One edge of an event. `loads` holds every output's load in farads, `reach_s` is the
-/// library's own estimate of the window's end after the ramp's start, and `round`
-/// counts the stops already found too short.
+/// library's own estimate of the window's end after the ramp's start, `leakage_a` the
+/// leakage current of the state after the edge, and `round` counts the stops already
+/// found too short.
 #[allow(clippy::too_many_arguments)]
 pub fn energy_run(
     templates: &Templates,
@@ -124,6 +127,7 @@ pub fn energy_run(
     slew_ns: f64,
     loads: &[(String, f64)],
     reach_s: f64,
+    leakage_a: f64,
     round: usize,
 ) -> Result<Run> {
     // input edge
@@ -164,6 +168,7 @@ pub fn energy_run(
     }
     let mut fields = BTreeMap::new();
     fields.insert("settled_fraction", number(SETTLED_FRACTION));
+    fields.insert("leakage_current", number(leakage_a));
     rule.push(templates.settled_supply.fill(&fields)?);
 
     // run fields
@@ -197,4 +202,56 @@ pub fn energy_run(
         outcomes: vec![(tag.to_string(), 2), (format!("{tag}.short"), 1)],
         cost: stop / step,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn event(outputs: Vec<(String, Edge)>) -> Event {
+        Event {
+            pin: "A".into(),
+            state: State::new(),
+            input_edge: Edge::Fall,
+            outputs,
+        }
+    }
+
+    fn text(event: &Event, leakage_a: f64) -> String {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/power");
+        let templates = Templates::load(&folder).unwrap();
+        let loads = [("Y".to_string(), 1e-15)];
+        energy_run(
+            &templates,
+            "t",
+            event,
+            &Header::unequal_thresholds(),
+            1.8,
+            0.1,
+            &loads,
+            0.0,
+            leakage_a,
+            0,
+        )
+        .unwrap()
+        .text
+    }
+
+    #[test]
+    fn every_event_ends_on_the_leakage_after_it_plus_a_share_of_its_peak() {
+        let level = |leakage: &str| format!("let settled_level = 1.000000e-3 * peak + {leakage}\n");
+
+        // an output edge, with two unequal leakages
+        let switching = event(vec![("Y".to_string(), Edge::Rise)]);
+        let low = text(&switching, 2e-9);
+        let high = text(&switching, 5e-9);
+        assert!(low.contains(&level("2.000000e-9")), "{low}");
+        assert!(high.contains(&level("5.000000e-9")), "{high}");
+        assert!(low.contains("meas tran last_y when"), "{low}");
+
+        // a still edge
+        let still = text(&event(Vec::new()), 2e-9);
+        assert!(still.contains(&level("2.000000e-9")), "{still}");
+        assert!(!still.contains("last_y"), "{still}");
+    }
 }

@@ -635,6 +635,7 @@ impl CellJob<'_> {
                 .iter()
                 .map(|&k| {
                     let run = &runs[k];
+                    let after = leakage[&bits(&run.event.levels(true), &inputs)];
                     deck::energy_run(
                         self.templates,
                         &format!("{}_{round}", tags[k]),
@@ -644,6 +645,7 @@ impl CellJob<'_> {
                         run.slew,
                         &run.loads,
                         self.reach(run),
+                        after / vdd,
                         round,
                     )
                 })

@@ -6,8 +6,8 @@
 * sqrt(0.0005 x 0.00133517) = 0.817059 fF.
 * A falls from 10 ps for a rising Y. The energy runs to the power check's end of the
 * event, the latest of the ramp's end, the 80% crossing of Y plus three times its 20 to
-* 80% time over 0.6, 0.25 ns, and the last time the supply current falls through 0.1% of
-* its peak.
+* 80% time over 0.6, 0.25 ns, and the last time the supply current falls through the
+* leakage current of A low plus 0.1% of its peak.
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../sky130_fd_sc_hd__inv_1.spice"
 .temp 25
@@ -37,7 +37,7 @@ tran 0.2p 2n 0 0.2p
 let supply_current = -(i(vdd_core) + i(vdd_well))
 let magnitude = abs(supply_current)
 meas tran peak max magnitude
-let settled_level = 0.001 * peak
+let settled_level = 0.001 * peak + $leakage_low / 1.8
 meas tran settled when magnitude=$&settled_level fall=last
 meas tran lower when v(y)=0.36 rise=1
 meas tran upper when v(y)=1.44 rise=1
