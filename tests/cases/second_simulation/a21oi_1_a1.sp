@@ -1,8 +1,9 @@
 * Second simulation of sky130_fd_sc_hd__a21oi_1, A1 to Y with A2 high and B1 low, at tt_025C_1v80
 * The slew is 0.1224740 ns from 20 to 80%, so the rail-to-rail ramp is 0.2041233 ns. The load is 6.08965 fF.
 * Energy runs to the characteriser's window: the latest of the ramp's end, the last slew
-* threshold plus three output edges, and 0.25 ns, which the ramp's end passes here. A
-* rail-to-rail edge is the 20 to 80% time over 0.6.
+* threshold plus three output edges, the last time the supply current falls through 1% of
+* its peak, and 0.25 ns, which the ramp's end passes here. A rail-to-rail edge is the 20
+* to 80% time over 0.6.
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../sky130_fd_sc_hd__a21oi_1.spice"
 .temp 25
@@ -28,6 +29,13 @@ let window = lower + 3 * (lower - upper) / 0.6
 if window lt 304.1233p
 let window = 304.1233p
 end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
+end
 meas tran fall_energy integ supply from=0 to=$&window
 meas tran rise_charge integ i(va1) from=0 to=$&window
 set falling = "$&fall_delay $&fall_energy $&rise_charge"
@@ -40,6 +48,13 @@ meas tran upper when v(y)=1.44 rise=1
 let window = upper + 3 * (upper - lower) / 0.6
 if window lt 304.1233p
 let window = 304.1233p
+end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
 end
 meas tran rise_energy integ supply from=0 to=$&window
 meas tran fall_charge integ i(va1) from=0 to=$&window

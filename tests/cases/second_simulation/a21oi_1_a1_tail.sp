@@ -3,7 +3,8 @@
 * from 20 to 80%, so the rail-to-rail ramp is 0.2041233 ns, and it starts at 10 ps as in
 * the characterisation, since the window is a time from zero. The load is 6.08965 fF.
 * The window W is the latest of the ramp's end, the last slew threshold plus three output
-* edges, and 0.25 ns, where the ramp's end at 0.214 ns never counts. The tail is the
+* edges, the last time the supply current falls through 1% of its peak, and 0.25 ns,
+* where the ramp's end at 0.214 ns never counts. The tail is the
 * supply energy between W and 10 W. ngspice ends an integral at the stop time without a
 * word, so the deck prints the stop time too. Leakage in this state is 0.23 pW, below
 * 2e-6 fJ over the tail, and is left out.
@@ -29,6 +30,13 @@ meas tran lower when v(y)=0.36 fall=1
 let window = lower + 3 * (lower - upper) / 0.6
 if window lt 250p
 let window = 250p
+end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
 end
 let extended = 10 * window
 let end_time = time[length(time) - 1]

@@ -3,7 +3,8 @@
 * from 20 to 80%, so the rail-to-rail ramp is 0.2041233 ns, and it starts at 10 ps as in
 * the characterisation. The load is 6.08965 fF. The charge runs to the characteriser's
 * window: the latest of the ramp's end, the last slew threshold plus three output edges,
-* and 0.25 ns, where the ramp's end at 0.214 ns never counts.
+* the last time the supply current falls through 1% of its peak, and 0.25 ns, where the
+* ramp's end at 0.214 ns never counts.
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../sky130_fd_sc_hd__a21oi_1.spice"
 .temp 25
@@ -30,6 +31,13 @@ let window = lower + 3 * (lower - upper) / 0.6
 if window lt 250p
 let window = 250p
 end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
+end
 meas tran charge integ i(vb1) from=0 to=$&window
 set a1_0_a2_0_rise = "$&charge"
 destroy all
@@ -42,6 +50,13 @@ meas tran upper when v(y)=1.44 rise=1
 let window = upper + 3 * (upper - lower) / 0.6
 if window lt 250p
 let window = 250p
+end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
 end
 meas tran charge integ i(vb1) from=0 to=$&window
 set a1_0_a2_0_fall = "$&charge"
@@ -58,6 +73,13 @@ let window = lower + 3 * (lower - upper) / 0.6
 if window lt 250p
 let window = 250p
 end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
+end
 meas tran charge integ i(vb1) from=0 to=$&window
 set a1_0_a2_1_rise = "$&charge"
 destroy all
@@ -70,6 +92,13 @@ meas tran upper when v(y)=1.44 rise=1
 let window = upper + 3 * (upper - lower) / 0.6
 if window lt 250p
 let window = 250p
+end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
 end
 meas tran charge integ i(vb1) from=0 to=$&window
 set a1_0_a2_1_fall = "$&charge"
@@ -86,6 +115,13 @@ let window = lower + 3 * (lower - upper) / 0.6
 if window lt 250p
 let window = 250p
 end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
+end
 meas tran charge integ i(vb1) from=0 to=$&window
 set a1_1_a2_0_rise = "$&charge"
 destroy all
@@ -98,6 +134,13 @@ meas tran upper when v(y)=1.44 rise=1
 let window = upper + 3 * (upper - lower) / 0.6
 if window lt 250p
 let window = 250p
+end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
 end
 meas tran charge integ i(vb1) from=0 to=$&window
 set a1_1_a2_0_fall = "$&charge"

@@ -3,8 +3,9 @@
 * from 20 to 80%, so the rail-to-rail ramp is 0.2041233 ns, and it starts at 10 ps as in
 * the characterisation. The load is 12.1975 fF. Energy and input charge run to the
 * characteriser's window: the latest of the ramp's end, the last slew threshold plus three
-* output edges, and 0.25 ns, where the ramp's end at 0.214 ns never counts. Leakage with S
-* low is at most 5.6 pW, below 1e-5 fJ over the window, and is left out.
+* output edges, the last time the supply current falls through 1% of its peak, and 0.25 ns,
+* where the ramp's end at 0.214 ns never counts. Leakage with S low is at most 5.6 pW,
+* below 1e-5 fJ over the window, and is left out.
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "../sky130_fd_sc_hd__mux2_2.spice"
 .temp 25
@@ -31,6 +32,13 @@ let window = upper + 3 * (upper - lower) / 0.6
 if window lt 250p
 let window = 250p
 end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
+end
 meas tran energy integ supply from=0 to=$&window
 meas tran charge integ i(va0) from=0 to=$&window
 set low_rise = "$&energy $&charge"
@@ -45,6 +53,13 @@ meas tran lower when v(x)=0.36 fall=1
 let window = lower + 3 * (lower - upper) / 0.6
 if window lt 250p
 let window = 250p
+end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
 end
 meas tran energy integ supply from=0 to=$&window
 meas tran charge integ i(va0) from=0 to=$&window
@@ -62,6 +77,13 @@ let window = upper + 3 * (upper - lower) / 0.6
 if window lt 250p
 let window = 250p
 end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
+end
 meas tran energy integ supply from=0 to=$&window
 meas tran charge integ i(va0) from=0 to=$&window
 set high_rise = "$&energy $&charge"
@@ -76,6 +98,13 @@ meas tran lower when v(x)=0.36 fall=1
 let window = lower + 3 * (lower - upper) / 0.6
 if window lt 250p
 let window = 250p
+end
+let supply_current = abs(i(vdd_core) + i(vdd_well))
+meas tran peak max supply_current
+let quiet_level = 0.01 * peak
+meas tran quiet when supply_current=$&quiet_level fall=last
+if window lt quiet
+let window = quiet
 end
 meas tran energy integ supply from=0 to=$&window
 meas tran charge integ i(va0) from=0 to=$&window
