@@ -138,16 +138,15 @@ disagree.
 
 W waits for the supply current because an output edge can end before the cell
 stops drawing charge. At a light load the output of mux2_2 falls fast while its
-first stage still pulls its node up through two series PMOS devices. With A1
-falling in 0.01 ns and 0.5 fF on X at tt_025C_1v80, a window of three edges
-ended near 0.46 ns, where the current was still 11% of its peak, and the entry
-came out 7% below a supply run until it settles. The quiet share is that of
-the input-pin tables. The current after an edge of a stacked cell does not
-settle fully within a useful window, since a stack node keeps drawing a small
-charge, and 1% of the peak leaves that creep out. The test
-``mux2_2_x_fall_energy_holds_to_a_settled_supply`` runs that edge of mux2_2 in
-both states of A0 until the current falls through 0.1% of its peak, and holds
-the entry to it within 5% or 1 fJ.
+first stage still pulls its node up through two series PMOS devices, so a
+window of three output edges would end while the cell still draws charge. The
+quiet share is that of the input-pin tables. The current after an edge of a
+stacked cell does not settle fully within a useful window, since a stack node
+keeps drawing a small charge, and 1% of the peak leaves that creep out. The
+test ``mux2_2_x_fall_energy_holds_to_a_settled_supply`` runs X falling from A1
+of mux2_2 at tt_025C_1v80, at the kit's first slew and load, in both states of
+A0 until the current falls through 0.1% of its peak, and holds the entry to it
+within 5% or 1 fJ.
 
 Each run is judged against the edge and window that it measured, the window
 first. The window is too short when W lies past the stop time, when the
@@ -215,14 +214,15 @@ a condition on a unate arc. The merge also refuses a condition whose states
 differ from those that the sidecar gives for the group's tables.
 
 The internal energy of an output is written as one ``internal_power`` group per
-related pin, on the kit's grid of that output. Each entry is the mean over every
-side state of the pin that switches the output in that edge, of either sense.
-OpenSTA knows no side state. It weighs the groups of an output by each related
-pin's activity and Boolean difference, and gives every group of one related
-pin the full weight of that pin, so two groups for S of mux2_2 would count S
-twice. The mean over the states is also what that weighting assumes. The
-energy of the slowest state would be biased instead, and would follow
-whichever state was slower by a fraction of a picosecond.
+related pin. Each of its two tables starts on the kit's grid of that output and
+grows by the energy rule of the section Grid growth. Each entry is the mean
+over every side state of the pin that switches the output in that edge, of
+either sense. OpenSTA knows no side state. It weighs the groups of an output by
+each related pin's activity and Boolean difference, and gives every group of
+one related pin the full weight of that pin, so two groups for S of mux2_2
+would count S twice. The mean over the states is also what that weighting
+assumes. The energy of the slowest state would be biased instead, and would
+follow whichever state was slower by a fraction of a picosecond.
 
 Internal energy is VDD times the charge drawn from VPWR and VPB up to W, less
 the leakage power times W, less C VDD^2 when the output rises. The leakage used
@@ -429,6 +429,26 @@ After three rounds a table that still misses a centre fails the cell. The
 sidecar keeps, per table, the grown index values and the largest remaining
 centre error, in percent and in nanoseconds. These two may come from different
 centres.
+
+The energy tables grow apart from the timing tables, since one energy table
+takes the mean over the side states of both senses and its bends lie elsewhere.
+Each ``rise_power`` and ``fall_power`` table of an output and related pin
+starts on the kit's grid and gains midpoints by the same curvature rule, where
+the entry at a centre, formed as at the grid points, differs from the bilinear
+value by more than 2.5% or 0.5 fJ, whichever is larger. That is half of the
+specification's bound of 5% or 1 fJ, since a grid cell's centre is not its
+worst place. Every index keeps the kit's range and every kit value. The runs at
+new points take their edge and window estimates from the measured cells of the
+timing tables. After three rounds an energy table that still misses a centre
+fails the cell, and the sidecar keeps its grown index and largest centre error
+in percent and in femtojoules under ``power_tables``.
+
+The energy bends in both slew and load in the last intervals of some tables,
+as in nand3_4's Y fall table from A at tt_125C_1v80. The test
+``nand3_4_y_fall_energy_holds_between_grid_points`` reads that table as OpenSTA
+does at 1.245 ns, 0.7 of the way into the last slew interval, and 246 fF, and
+holds it within 5% or 1 fJ of a deck that runs the edge until its supply
+current settles.
 
 Committed libraries
 -------------------

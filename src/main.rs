@@ -438,12 +438,18 @@ fn characterize(
         .iter()
         .map(|t| t.grown_slews.len() + t.grown_loads.len())
         .sum();
+    let grown_energy: usize = result
+        .power_tables
+        .iter()
+        .map(|t| t.grown_slews.len() + t.grown_loads.len())
+        .sum();
     let summary = format!(
-        "{} at {}: {}, {grown} grown axis points over {} tables, {}",
+        "{} at {}: {}, {grown} grown axis points over {} tables and {grown_energy} over {} energy tables, {}",
         cell.name,
         point.name,
         counts_line(&result.counts),
         result.tables.len(),
+        result.power_tables.len(),
         time_line(&simulator, started.elapsed().as_secs_f64()),
     );
     let folder = build.join("lib").join(&point.name);

@@ -10,15 +10,41 @@ pub const CENTRE_TOLERANCE: f64 = 0.025;
 pub const CENTRE_TOLERANCE_NS: f64 = 0.001;
 pub const GROWTH_ROUNDS: usize = 3;
 
-/// Times in ns. A value that is not a finite number fails.
-pub fn centre_misses(interpolated: f64, simulated: f64) -> std::result::Result<bool, String> {
-    if !interpolated.is_finite() || !simulated.is_finite() {
-        return Err(format!(
-            "the table gives {interpolated} ns where ngspice gives {simulated} ns"
-        ));
+/// How far a table may stray from a centre, as a share of the value or a floor in the
+/// table's unit, whichever is larger
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Tolerance {
+    pub share: f64,
+    pub floor: f64,
+    pub unit: &'static str,
+}
+
+pub const TIMING_TOLERANCE: Tolerance = Tolerance {
+    share: CENTRE_TOLERANCE,
+    floor: CENTRE_TOLERANCE_NS,
+    unit: "ns",
+};
+
+impl Tolerance {
+    pub fn limit(&self, value: f64) -> f64 {
+        (self.share * value.abs()).max(self.floor)
     }
-    let limit = (CENTRE_TOLERANCE * simulated.abs()).max(CENTRE_TOLERANCE_NS);
-    Ok((interpolated - simulated).abs() > limit)
+
+    /// A value that is not a finite number fails.
+    pub fn misses(&self, interpolated: f64, simulated: f64) -> std::result::Result<bool, String> {
+        if !interpolated.is_finite() || !simulated.is_finite() {
+            return Err(format!(
+                "the table gives {interpolated} {unit} where ngspice gives {simulated} {unit}",
+                unit = self.unit
+            ));
+        }
+        Ok((interpolated - simulated).abs() > self.limit(simulated))
+    }
+}
+
+/// Times in ns
+pub fn centre_misses(interpolated: f64, simulated: f64) -> std::result::Result<bool, String> {
+    TIMING_TOLERANCE.misses(interpolated, simulated)
 }
 
 /// The bilinear error that the curvature along one axis gives at the middle of the interval
@@ -52,14 +78,26 @@ pub fn curvature_error(index: &[f64], values: &[f64], i: usize) -> std::result::
     Ok(error)
 }
 
-/// Both axes of a missed grid cell gain their midpoint where both bends pass the limit,
-/// and otherwise the more bent one, slew on a tie.
+/// The axes of a missed grid cell of a timing table
 pub fn grow_axes(
     slews: &[f64],
     loads: &[f64],
     values: &[Vec<f64>],
     i: usize,
     j: usize,
+) -> std::result::Result<(bool, bool), String> {
+    grow_axes_within(slews, loads, values, i, j, TIMING_TOLERANCE)
+}
+
+/// Both axes of a missed grid cell gain their midpoint where both bends pass the limit,
+/// and otherwise the more bent one, slew on a tie.
+pub fn grow_axes_within(
+    slews: &[f64],
+    loads: &[f64],
+    values: &[Vec<f64>],
+    i: usize,
+    j: usize,
+    tolerance: Tolerance,
 ) -> std::result::Result<(bool, bool), String> {
     // lines through the cell's middle
     let column: Vec<f64> = values.iter().map(|row| 0.5 * (row[j] + row[j + 1])).collect();
@@ -72,7 +110,7 @@ pub fn grow_axes(
     let along_load = curvature_error(loads, &row, j).map_err(|e| format!("along the load: {e}"))?;
 
     // both, or the more bent
-    let limit = (CENTRE_TOLERANCE * values[i][j].abs()).max(CENTRE_TOLERANCE_NS);
+    let limit = tolerance.limit(values[i][j]);
     Ok(if along_slew > limit && along_load > limit {
         (true, true)
     } else if along_slew >= along_load {
@@ -82,7 +120,7 @@ pub fn grow_axes(
     })
 }
 
-fn insert_sorted(index: &mut Vec<f64>, value: f64) {
+pub(crate) fn insert_sorted(index: &mut Vec<f64>, value: f64) {
     if !index
         .iter()
         .any(|v| (v - value).abs() <= 1e-12 * value.abs().max(1e-30))
@@ -92,11 +130,11 @@ fn insert_sorted(index: &mut Vec<f64>, value: f64) {
     }
 }
 
-fn centres(index: &[f64]) -> Vec<f64> {
+pub(crate) fn centres(index: &[f64]) -> Vec<f64> {
     index.windows(2).map(|w| 0.5 * (w[0] + w[1])).collect()
 }
 
-fn bilinear(slews: &[f64], loads: &[f64], values: &[Vec<f64>], slew: f64, load: f64) -> f64 {
+pub(crate) fn bilinear(slews: &[f64], loads: &[f64], values: &[Vec<f64>], slew: f64, load: f64) -> f64 {
     let table = Table {
         index_1: slews.to_vec(),
         index_2: loads.to_vec(),

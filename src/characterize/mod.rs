@@ -7,6 +7,7 @@ mod growth;
 mod judge;
 mod leakage;
 mod output;
+mod power_growth;
 mod printed;
 mod provenance;
 mod ramp;
@@ -28,6 +29,7 @@ pub use judge::{
 };
 pub use leakage::gmin_sensitive;
 pub use output::{Written, generated_json, header_comment, write_cell_point};
+pub use power_growth::{ENERGY_TOLERANCE, PowerPlan};
 pub use provenance::{Provenance, command_line, run_commit, version_line};
 pub use ramp::{START_S, ramp, ramp_points};
 pub use sidecar::{Sidecar, StateRecord, TableRecord, Tail};
@@ -101,6 +103,7 @@ pub struct Counts {
 pub struct Characterized {
     pub model: CellModel,
     pub tables: Vec<TableRecord>,
+    pub power_tables: Vec<PowerPlan>,
     /// digest of the model's inputs
     pub inputs: String,
     pub counts: Counts,
@@ -229,6 +232,10 @@ impl<'a> Characterizer<'a> {
         self.measure_inside(&tables, centres, "centres")?;
         self.grow(&mut tables)?;
 
+        // energy tables
+        let mut power_tables = self.power_plans()?;
+        self.grow_power(&tables, &mut power_tables)?;
+
         // energy tails
         let tails = self.tails(&tables)?;
 
@@ -239,7 +246,7 @@ impl<'a> Characterizer<'a> {
         }
 
         // cell model
-        let (outputs, records) = self.assemble(&tables, &tails)?;
+        let (outputs, records) = self.assemble(&tables, &tails, &power_tables)?;
         let model = CellModel {
             name: job.cell.name.clone(),
             area: *job
@@ -254,6 +261,7 @@ impl<'a> Characterizer<'a> {
         Ok(Characterized {
             model,
             tables: records,
+            power_tables,
             inputs: crate::digest::inputs(&job.config.folder, &job.decks, &job.netlist)?,
             counts: self.counts,
         })

@@ -64,6 +64,7 @@ pub fn write_cell_point(
         liberty: digest::text(&text),
         provenance: provenance.clone(),
         tables: result.tables.clone(),
+        power_tables: result.power_tables.clone(),
     };
 
     // files, each whole or none
@@ -115,6 +116,7 @@ mod tests {
         Characterized {
             model: crate::liberty::fixtures::inverter(),
             tables: Vec::new(),
+            power_tables: Vec::new(),
             inputs: "0".repeat(64),
             counts: Counts::default(),
         }

@@ -2,6 +2,7 @@ use super::Characterizer;
 use super::energy::{TAIL_FACTOR, output_entry};
 use super::grid::Sample;
 use super::judge::STEP_FRACTION;
+use super::power_growth::PowerPlan;
 use super::printed::{Measured, Printed, shortest_edge};
 use super::provenance::Provenance;
 use super::smallest_load;
@@ -10,6 +11,7 @@ use super::transient::{Setting, stopped_early};
 use crate::error::Result;
 use crate::model::{Arc, Edge, OutputPin, OutputPower, Point, Sense, State, Table};
 use serde::Serialize;
+use std::collections::BTreeSet;
 
 #[derive(Debug, Clone, Serialize)]
 pub struct StateRecord {
@@ -63,6 +65,8 @@ pub struct Sidecar {
     pub liberty: String,
     pub provenance: Provenance,
     pub tables: Vec<TableRecord>,
+    /// grown index and centre error of every output energy table
+    pub power_tables: Vec<PowerPlan>,
 }
 
 /// We round sidecar figures so that the last digits of a rerun on another host cannot make
@@ -153,7 +157,12 @@ impl Characterizer<'_> {
         Ok(tails)
     }
 
-    pub(crate) fn assemble(&self, tables: &[TablePlan], tails: &[Tail]) -> Result<(Vec<OutputPin>, Vec<TableRecord>)> {
+    pub(crate) fn assemble(
+        &self,
+        tables: &[TablePlan],
+        tails: &[Tail],
+        plans: &[PowerPlan],
+    ) -> Result<(Vec<OutputPin>, Vec<TableRecord>)> {
         let job = self.job;
         let mut outputs = Vec::new();
         let mut records = Vec::new();
@@ -191,22 +200,21 @@ impl Characterizer<'_> {
                 function: output.function.clone(),
                 max_capacitance: *loads.last().expect("grid has loads"),
                 arcs,
-                internal_power: self.output_power(&output.name)?,
+                internal_power: self.output_power(&output.name, plans)?,
             });
         }
         Ok((outputs, records))
     }
 
-    /// Internal energy of each related pin on the kit's grid of the output, of either sense,
-    /// since OpenSTA weighs one group per related pin and knows no state. OpenSTA adds the
-    /// table of every output that an event switches, so an event of two outputs must not
+    /// Internal energy of each related pin on the grown grid of its energy table, of either
+    /// sense, since OpenSTA weighs one group per related pin and knows no state. OpenSTA adds
+    /// the table of every output that an event switches, so an event of two outputs must not
     /// count twice. Where the pin switches this output alone in some side states, an entry
     /// is the mean energy of those states. Where it never does, as with fa_1's COUT, an entry
     /// is the mean over its states of the event's energy less the other outputs' entries at
     /// their fixed loads. Both outputs' tables then add up to the events on the mean over
     /// the states that each table holds.
-    fn output_power(&self, output: &str) -> Result<Vec<OutputPower>> {
-        let (slews, loads) = self.kit_grid(output)?.clone();
+    fn output_power(&self, output: &str, plans: &[PowerPlan]) -> Result<Vec<OutputPower>> {
         let mut powers = Vec::new();
         for (pin, plan) in self.pins.iter().enumerate() {
             // pins that switch this output
@@ -214,19 +222,29 @@ impl Characterizer<'_> {
                 continue;
             }
 
-            // one entry per grid point
+            // one entry per grid point of the edge's plan
             let table = |output_edge: Edge| -> Result<Table> {
+                let power = plans
+                    .iter()
+                    .find(|p| p.pin == pin && p.output == output && p.edge == output_edge)
+                    .ok_or_else(|| {
+                        self.failure(format!(
+                            "no energy table of {} to {output} {}",
+                            plan.pin,
+                            output_edge.name()
+                        ))
+                    })?;
                 let mut values = Vec::new();
-                for &slew in &slews {
+                for &slew in &power.slews {
                     let mut row = Vec::new();
-                    for &load in &loads {
+                    for &load in &power.loads {
                         row.push(self.power_entry(pin, output, output_edge, slew, load, true)?);
                     }
                     values.push(row);
                 }
                 Ok(Table {
-                    index_1: slews.clone(),
-                    index_2: loads.clone(),
+                    index_1: power.slews.clone(),
+                    index_2: power.loads.clone(),
                     values,
                 })
             };
@@ -243,7 +261,7 @@ impl Characterizer<'_> {
 
     /// One entry of `output_power`, pJ. `others_too` allows the second rule, which takes the
     /// other outputs' entries by the first rule only.
-    fn power_entry(
+    pub(crate) fn power_entry(
         &self,
         pin: usize,
         output: &str,
@@ -251,6 +269,40 @@ impl Characterizer<'_> {
         slew: f64,
         load: f64,
         others_too: bool,
+    ) -> Result<f64> {
+        let energy = |key: &Key| self.samples.get(key).map(|s| s.sample.energy);
+        self.entry_from(pin, output, output_edge, slew, load, others_too, &mut |key| energy(key))
+    }
+
+    /// The runs that one entry reads
+    pub(crate) fn entry_keys(
+        &self,
+        pin: usize,
+        output: &str,
+        output_edge: Edge,
+        slew: f64,
+        load: f64,
+        others_too: bool,
+    ) -> Result<BTreeSet<Key>> {
+        let mut keys = BTreeSet::new();
+        self.entry_from(pin, output, output_edge, slew, load, others_too, &mut |key| {
+            keys.insert(*key);
+            Some(0.0)
+        })?;
+        Ok(keys)
+    }
+
+    /// An entry from the energy that `energy` gives for each run that it reads
+    #[allow(clippy::too_many_arguments)]
+    fn entry_from(
+        &self,
+        pin: usize,
+        output: &str,
+        output_edge: Edge,
+        slew: f64,
+        load: f64,
+        others_too: bool,
+        energy: &mut dyn FnMut(&Key) -> Option<f64>,
     ) -> Result<f64> {
         let plan = &self.pins[pin];
         let failure = |message: String| {
@@ -275,16 +327,11 @@ impl Characterizer<'_> {
                 slew: slew.to_bits(),
                 load: load.to_bits(),
             };
-            let energy = self
-                .samples
-                .get(&key)
-                .ok_or_else(|| failure(format!("no run of {}", self.describe(&key))))?
-                .sample
-                .energy;
+            let value = energy(&key).ok_or_else(|| failure(format!("no run of {}", self.describe(&key))))?;
             if plan.others[state].is_empty() {
-                alone.push(energy);
+                alone.push(value);
             } else {
-                shared.push((key, energy));
+                shared.push((key, value));
             }
         }
 
@@ -294,17 +341,14 @@ impl Characterizer<'_> {
             if !others_too {
                 return Err(failure("the pin never switches this output alone".to_string()));
             }
-            for (key, energy) in shared {
+            for (key, value) in shared {
                 let mut others = 0.0;
                 for (other, sense) in &plan.others[key.state] {
-                    let (other_slews, other_loads) = self.kit_grid(other)?;
-                    if !other_slews.iter().any(|s| s.to_bits() == key.slew) {
-                        return Err(failure(format!("{other} has no slew {slew} ns in its grid")));
-                    }
+                    let (_, other_loads) = self.kit_grid(other)?;
                     let fixed = smallest_load(other_loads).ok_or_else(|| failure(format!("{other} has no loads")))?;
-                    others += self.power_entry(pin, other, sense.across(key.input_edge), slew, fixed, false)?;
+                    others += self.entry_from(pin, other, sense.across(key.input_edge), slew, fixed, false, energy)?;
                 }
-                rests.push((energy, others));
+                rests.push((value, others));
             }
         }
         output_entry(&alone, &rests).ok_or_else(|| failure("the mean over its side states is not a number".to_string()))
