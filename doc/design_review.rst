@@ -961,9 +961,10 @@ rests on its reasoning.
      - At a hot point the leakage may stay above 1% of a still edge's small
        supply peak, so its window would never end.
      - medium
-     - Adopted since. The check's event now ends where the current falls
+     - Adopted since for output edges, which now end where the current falls
        below the leakage of the state after the edge plus 0.1% of the peak.
-       An event that has not ended after three stops fails the run.
+       Still edges keep the characteriser's 1%. An event that has not ended
+       after three stops fails the run.
      - the power check at every point (Results, section Power check of our own)
    * - G61
      - If the side states came from the sidecar, the check would inherit the

@@ -639,22 +639,29 @@ The places of a table are the geometric centres of its first grid cell, a
 middle one and its last one, and the library's figure there is read through our
 interpolation. An event's energy is ngspice's own integral of v times i of VPWR
 and VPB up to the event's end T, less the mean leakage of the states before and
-after times T, less C VDD^2 of every rising output's load. T is the latest of
-the ramp's end, three full edges past the last slew crossing of every switching
-output, 0.25 ns, and the last time the supply current falls below the leakage
-current of the state after the edge plus 0.1% of its peak. The characteriser's
-window stops at 1% of the peak, so T runs on past it and our figure holds every
-charge that the cell draws until its supply has settled. The level stands on
-the leakage, since at a hot point a slow edge's peak is small, and the leakage
-could otherwise hold the current above 0.1% of it. A check that ended at the
-characteriser's W would agree with the tables by construction, whatever that
-window cut off. The first stop lies 2 ns past the ramp's end or past 1.25 times
-the window's end that the library's own delay and transition tables give,
-whichever is later. A run whose T lies past its stop, or whose current has not
-settled by then, runs again with a stop four times longer, three times at most,
-and then fails. The library's tables set only the stop, so a wrong table costs
-a second run and never a figure. The deck's maximum step is a sixteenth of the
-ramp or 4 ps, whichever is smaller.
+after times T, less C VDD^2 of every rising output's load. For an output edge,
+T is the latest of the ramp's end, three full edges past the last slew crossing
+of every switching output, 0.25 ns, and the last time the supply current falls
+below the leakage current of the state after the edge plus 0.1% of its peak.
+The characteriser's window stops at 1% of the peak, so T runs on past it and
+our figure holds every charge that the cell draws until its supply has settled.
+The level stands on the leakage, since at a hot point a slow edge's peak is
+small, and the leakage could otherwise hold the current above 0.1% of it. A
+check that ended at the characteriser's W would agree with the tables by
+construction, whatever that window cut off. The first stop lies 2 ns past the
+ramp's end or past 1.25 times the window's end that the library's own delay and
+transition tables give, whichever is later. A run whose T lies past its stop,
+or whose current has not settled by then, runs again with a stop four times
+longer, three times at most, and then fails. The library's tables set only the
+stop, so a wrong table costs a second run and never a figure. The deck's
+maximum step is a sixteenth of the ramp or 4 ps, whichever is smaller.
+
+An edge that switches no output ends as in the characteriser, at the latest of
+the ramp's end, 0.25 ns and the last time its current falls below 1% of its
+peak. After its small peak such an edge can draw a stack node's creep for
+nanoseconds, which the method leaves out, and 0.1% would take that creep in. So
+our check of the input-pin tables repeats the characteriser's definition of
+their window and could not see a window that cut such an edge short.
 
 We checked this step against half of it (a thirty-second of the ramp or 2 ps)
 in a scratch copy of ab98d1c. There ``uxtc verify-power --point tt_n40C_1v80

@@ -35,7 +35,7 @@ pub const REACH_MARGIN: f64 = 1.25;
 pub const STOP_GROWTH: f64 = 4.0;
 pub const STOP_ROUNDS: usize = 3;
 
-// An event ends at the latest of three full edges past the last slew level of every
+// An output edge ends at the latest of three full edges past the last slew level of every
 // switching output, the ramp's end, 0.25 ns and the last time that the supply current
 // falls below the leakage current of the state after the edge plus 0.1% of its peak. The
 // characteriser stops at 1% of the peak, so the share here is ten times smaller, and our
@@ -44,6 +44,11 @@ pub const STOP_ROUNDS: usize = 3;
 pub const WINDOW_EDGES: f64 = 3.0;
 pub const SETTLED_FRACTION: f64 = 0.001;
 pub const MINIMUM_WINDOW_S: f64 = 0.25e-9;
+
+// An edge that switches no output ends where its current falls below 1% of its peak, as
+// in the characteriser. After its small peak such an edge draws mostly stack creep, which
+// the method leaves out, and 0.1% would take that creep in.
+pub const QUIET_FRACTION: f64 = 0.01;
 
 /// Our own templates in decks/power
 pub struct Templates {
@@ -167,8 +172,13 @@ pub fn energy_run(
         rule.push(templates.output_edge.fill(&fields)?);
     }
     let mut fields = BTreeMap::new();
-    fields.insert("settled_fraction", number(SETTLED_FRACTION));
-    fields.insert("leakage_current", number(leakage_a));
+    let (fraction, leakage) = if event.outputs.is_empty() {
+        (QUIET_FRACTION, 0.0)
+    } else {
+        (SETTLED_FRACTION, leakage_a)
+    };
+    fields.insert("settled_fraction", number(fraction));
+    fields.insert("leakage_current", number(leakage));
     rule.push(templates.settled_supply.fill(&fields)?);
 
     // run fields
@@ -238,7 +248,7 @@ mod tests {
     }
 
     #[test]
-    fn every_event_ends_on_the_leakage_after_it_plus_a_share_of_its_peak() {
+    fn an_output_edge_ends_on_the_leakage_after_it_plus_a_share_of_its_peak() {
         let level = |leakage: &str| format!("let settled_level = 1.000000e-3 * peak + {leakage}\n");
 
         // an output edge, with two unequal leakages
@@ -249,9 +259,12 @@ mod tests {
         assert!(high.contains(&level("5.000000e-9")), "{high}");
         assert!(low.contains("meas tran last_y when"), "{low}");
 
-        // a still edge
+        // a still edge, on the characteriser's quiet share alone
         let still = text(&event(Vec::new()), 2e-9);
-        assert!(still.contains(&level("2.000000e-9")), "{still}");
+        assert!(
+            still.contains("let settled_level = 1.000000e-2 * peak + 0.000000e0\n"),
+            "{still}"
+        );
         assert!(!still.contains("last_y"), "{still}");
     }
 }
