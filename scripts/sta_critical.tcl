@@ -38,4 +38,17 @@ proc print_endpoints {} {
 # a table without a warning
 proc print_limits {} {
   puts "UXTC_LIMITS [sta::max_capacitance_violation_count] [sta::max_slew_violation_count]"
+
+  # OpenSTA's own list of each pin, its value and its limit. Every line of the report goes
+  # out tagged, so that uxtc refuses a line that it does not know.
+  foreach check {max_capacitance max_slew} {
+    sta::redirect_string_begin
+    report_check_types -$check -violators -digits 6 -no_line_splits
+    set report [sta::redirect_string_end]
+    foreach line [split $report "\n"] {
+      if {[string trim $line] != ""} {
+        puts "UXTC_CHECK $check $line"
+      }
+    }
+  }
 }

@@ -620,9 +620,7 @@ fn run_designs(
                 v.critical.stages,
                 v.read_back_ns
             ),
-            designs::Outcome::Withheld(missing) => {
-                println!("{design} at {point}: withheld, lacks {}", missing.join(", "))
-            }
+            designs::Outcome::Withheld(why) => println!("{design} at {point}: withheld, since {}", why.reason()),
         }
     }
     println!("wrote {}", output.display());
@@ -702,9 +700,7 @@ fn run_paths(config_dir: &Path, jobs: usize, output: &Path, folders: &paths::Fol
                     );
                 }
             }
-            paths::Outcome::Withheld(missing) => {
-                println!("{design} at {point}: withheld, lacks {}", missing.join(", "))
-            }
+            paths::Outcome::Withheld(why) => println!("{design} at {point}: withheld, since {}", why.reason()),
         }
     }
     println!("wrote {}", output.display());

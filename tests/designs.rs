@@ -4,11 +4,19 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use uxtempcorrelate::committed;
 use uxtempcorrelate::config::Config;
-use uxtempcorrelate::designs::{self, Design, Files, Folders, Outcome};
+use uxtempcorrelate::designs::{self, Design, Files, Folders, Limit, Outcome, Withheld};
 use uxtempcorrelate::flow::MINIMUM_STAGES;
+use uxtempcorrelate::liberty::parser;
 use uxtempcorrelate::model::Point;
+use uxtempcorrelate::paths;
 
 const POINT: &str = "tt_025C_1v80";
+
+// The cold low point, where fa_1 is left out and the comparator's slews are longest
+const COLD: &str = "tt_n40C_1v20";
+
+// The kit's default_max_transition, ns
+const SLEW_LIMIT: f64 = 1.5;
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -17,17 +25,23 @@ fn root() -> &'static Path {
 /// Merges the committed per-cell files of tt_025C_1v80 without the `left_out` cells into
 /// the scratch folder's libraries.
 fn folders(scratch: &str, left_out: &[&str]) -> Folders {
+    folders_at(scratch, POINT, left_out)
+}
+
+/// Merges the committed per-cell files of `at` without the `left_out` cells into the
+/// scratch folder's libraries.
+fn folders_at(scratch: &str, at: &str, left_out: &[&str]) -> Folders {
     let config = Config::load(&root().join("config")).unwrap();
-    let point = config.point(POINT, false).unwrap();
+    let point = config.point(at, false).unwrap();
     let folder = root().join("target/tmp").join(scratch);
     let _ = std::fs::remove_dir_all(&folder);
     let files: Vec<PathBuf> = config
         .cells
         .iter()
         .filter(|c| !left_out.iter().any(|l| c.name.ends_with(l)))
-        .map(|c| root().join("liberty").join(POINT).join(format!("{}.lib", c.name)))
+        .map(|c| root().join("liberty").join(at).join(format!("{}.lib", c.name)))
         .collect();
-    committed::merge(&config, point, &folder.join("lib").join(format!("{POINT}.lib")), &files).unwrap();
+    committed::merge(&config, point, &folder.join("lib").join(format!("{at}.lib")), &files).unwrap();
     Folders {
         libraries: folder.join("lib"),
         designs: root().join("tests/cases/designs"),
@@ -37,8 +51,12 @@ fn folders(scratch: &str, left_out: &[&str]) -> Folders {
 }
 
 fn point() -> Point {
+    point_named(POINT)
+}
+
+fn point_named(name: &str) -> Point {
     let config = Config::load(&root().join("config")).unwrap();
-    config.point(POINT, false).unwrap().clone()
+    config.point(name, false).unwrap().clone()
 }
 
 fn design(name: &str) -> Design {
@@ -100,7 +118,7 @@ fn a_library_without_fa_1_withholds_the_adder_only() {
     let folders = folders("designs_no_fa_1", &["fa_1"]);
     assert_eq!(
         designs::variant(&design("ripple_adder"), &point(), &folders).unwrap(),
-        Outcome::Withheld(vec!["sky130_fd_sc_hd__fa_1".into()])
+        Outcome::Withheld(Withheld::Lacking(vec!["sky130_fd_sc_hd__fa_1".into()]))
     );
     assert!(matches!(
         designs::variant(&design("comparator"), &point(), &folders).unwrap(),
@@ -113,7 +131,7 @@ fn a_library_without_nand2_1_withholds_every_design() {
     let folders = folders("designs_no_nand2_1", &["nand2_1"]);
     for name in ["comparator", "mux_tree", "ripple_adder"] {
         let outcome = designs::variant(&design(name), &point(), &folders).unwrap();
-        let Outcome::Withheld(missing) = outcome else {
+        let Outcome::Withheld(Withheld::Lacking(missing)) = outcome else {
             panic!("{name} was mapped without nand2_1")
         };
         assert!(missing.contains(&"sky130_fd_sc_hd__nand2_1".to_string()), "{name}");
@@ -317,14 +335,14 @@ fn the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function() {
 }
 
 /// One inv_1 driving nand2_1 inputs, whose committed max_capacitance at tt_025C_1v80 is
-/// 0.1813 pF. 72 inputs stay inside it, and 74 exceed it by 2.5 fF, which OpenSTA counts.
+/// 0.1813 pF. 72 inputs stay inside it, and 74 exceed it by 2.5 fF, which OpenSTA lists.
 /// At 73 the excess of 2.3 aF lies inside OpenSTA's own tolerance.
 #[test]
-fn a_driver_past_its_max_capacitance_is_counted() {
+fn a_driver_past_its_max_capacitance_is_listed() {
     let folders = folders("designs_fanout", &[]);
     let folder = folders.build.join("fanout");
     std::fs::create_dir_all(&folder).unwrap();
-    let count = |fanout: usize| {
+    let listed = |fanout: usize| {
         let name = format!("inv_1_fanout_{fanout}");
         let netlist = Design {
             name: name.clone(),
@@ -343,6 +361,248 @@ fn a_driver_past_its_max_capacitance_is_counted() {
             .unwrap()
             .violations
     };
-    assert_eq!(count(72), (0, 0));
-    assert_eq!(count(74), (1, 0));
+    assert!(listed(72).is_empty());
+    let past = listed(74);
+    assert_eq!(past.len(), 1, "{past:?}");
+    assert_eq!(past[0].limit, Limit::Capacitance);
+    assert_eq!(past[0].pin, "driver/Y");
+    assert!((past[0].bound - 0.181284).abs() < 5e-7, "{past:?}");
+    assert!((past[0].value - 0.183829).abs() < 5e-7, "{past:?}");
+}
+
+/// The header's default_max_transition and the max_transition of every input and output
+/// pin of one library
+fn slew_limits(library: &Path) -> Result<(), String> {
+    let group = parser::read_file(library).map_err(|e| e.to_string())?;
+    let mut problems = Vec::new();
+    match group.simple("default_max_transition").map(str::parse::<f64>) {
+        Some(Ok(limit)) if limit == SLEW_LIMIT => {}
+        found => problems.push(format!("the header's default_max_transition is {found:?}")),
+    }
+    let pins = group.groups_of("cell").flat_map(|c| c.groups_of("pin")).count();
+    if pins == 0 {
+        problems.push("the library holds no pin".to_string());
+    }
+    for cell in group.groups_of("cell") {
+        for pin in cell.groups_of("pin") {
+            let direction = pin.simple("direction").unwrap_or("none");
+            if !["input", "output"].contains(&direction) {
+                problems.push(format!(
+                    "{} {} has the direction {direction}",
+                    cell.label(),
+                    pin.label()
+                ));
+                continue;
+            }
+            if !pin.number("max_transition").is_ok_and(|t| t > 0.0) {
+                problems.push(format!("{} {} has no max_transition", cell.label(), pin.label()));
+            }
+        }
+    }
+    if problems.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("{}: {}", library.display(), problems.join("; ")))
+    }
+}
+
+/// The merge of every point's committed per-cell files, as `make libraries` writes them,
+/// must carry the kit's slew limit, since OpenSTA checks no slew that the library does
+/// not limit.
+#[test]
+fn every_merged_library_carries_the_kits_slew_limit() {
+    let config = Config::load(&root().join("config")).unwrap();
+    let mut problems = Vec::new();
+    for point in &config.points {
+        let folders = folders_at(
+            &format!("designs_slew_limit/{}", point.name),
+            &point.name,
+            left_out_at(&point.name),
+        );
+        if let Err(problem) = slew_limits(&folders.libraries.join(format!("{}.lib", point.name))) {
+            problems.push(problem);
+        }
+    }
+    assert_eq!(config.points.len(), 6);
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
+}
+
+#[test]
+fn the_slew_limit_check_refuses_a_library_without_it() {
+    let folders = folders("designs_slew_limit_check", &[]);
+    let library = folders.libraries.join(format!("{POINT}.lib"));
+    let limited = with_slew_limit(&std::fs::read_to_string(&library).unwrap());
+    let check = |text: &str| {
+        std::fs::write(&library, text).unwrap();
+        slew_limits(&library)
+    };
+    assert!(check(&limited).is_ok());
+
+    // the header's limit just off 1.5 either way or missing, a pin without its own, no pin,
+    // or no file
+    let edited = |starts: &str, to: Option<&str>| {
+        let mut done = false;
+        let mut text = String::new();
+        for line in limited.lines() {
+            if !done && line.trim_start().starts_with(starts) {
+                done = true;
+                if let Some(to) = to {
+                    text.push_str(&format!("{to}\n"));
+                }
+            } else {
+                text.push_str(&format!("{line}\n"));
+            }
+        }
+        assert!(done, "{starts}");
+        text
+    };
+    let above = edited("default_max_transition :", Some("  default_max_transition : 1.501;"));
+    let message = check(&above).unwrap_err();
+    assert!(
+        message.contains("default_max_transition is Some(Ok(1.501))"),
+        "{message}"
+    );
+    let below = edited("default_max_transition :", Some("  default_max_transition : 1.499;"));
+    assert!(check(&below).is_err());
+    assert!(check(&edited("default_max_transition :", None)).is_err());
+    let unlimited = edited("max_transition :", None);
+    assert!(check(&unlimited).unwrap_err().contains("has no max_transition"));
+    let empty = check("library (empty) {\n  default_max_transition : 1.5;\n}\n").unwrap_err();
+    assert!(empty.contains("holds no pin"), "{empty}");
+    std::fs::remove_file(&library).unwrap();
+    assert!(slew_limits(&library).is_err());
+}
+
+/// Cells that no committed file holds at `point`, each on the pending list
+fn left_out_at(point: &str) -> &'static [&'static str] {
+    if point == COLD { &["fa_1"] } else { &[] }
+}
+
+/// A library's text with the kit's slew limit in its header and on every input and output
+/// pin, where the writer has not put it
+fn with_slew_limit(text: &str) -> String {
+    if text.contains("default_max_transition") {
+        return text.to_string();
+    }
+    let mut limited = String::new();
+    for line in text.lines() {
+        limited.push_str(line);
+        limited.push('\n');
+        let trimmed = line.trim_start();
+        if trimmed.starts_with("library (") {
+            limited.push_str("  default_max_transition : 1.5;\n");
+        }
+        if trimmed == "direction : \"input\";" || trimmed == "direction : \"output\";" {
+            let indent = &line[..line.len() - trimmed.len()];
+            limited.push_str(&format!("{indent}max_transition : 1.5;\n"));
+        }
+    }
+    limited
+}
+
+/// The comparator at the cold low point, timed with `folders`' library
+fn comparator_cold(folders: &Folders) -> Outcome {
+    designs::variant(&design("comparator"), &point_named(COLD), folders).unwrap()
+}
+
+/// The pins of the comparator past 1.5 ns at the cold low point, with the slews that
+/// OpenSTA printed for them, to the three decimals that the pending row names. The slew of
+/// _57_/Y reaches the input _62_/A of nand3_4 as well, which has a limit of its own.
+fn holds_the_comparators_slews(outcome: &Outcome) {
+    let Outcome::Withheld(Withheld::PastLimits(past)) = outcome else {
+        panic!(
+            "the comparator at {COLD} came out {outcome:?}, where _57_/Y and _80_/Y pass 1.5 ns, so its library sets no slew limit"
+        )
+    };
+    let found: Vec<(&str, String)> = past.iter().map(|v| (v.pin.as_str(), v.figure(v.value))).collect();
+    let due = [("_57_/Y", "1.683 ns"), ("_62_/A", "1.683 ns"), ("_80_/Y", "1.919 ns")];
+    assert_eq!(found, due.map(|(pin, slew)| (pin, slew.to_string())), "{past:?}");
+    assert!(past.iter().all(|v| v.limit == Limit::Transition), "{past:?}");
+}
+
+/// The comparator at the cold low point with the merged library as the writer writes it.
+/// It must come out withheld once the library carries the kit's slew limit.
+#[test]
+fn the_comparator_at_the_cold_low_point_is_withheld_for_its_slews() {
+    let folders = folders_at("designs_cold_comparator", COLD, left_out_at(COLD));
+    holds_the_comparators_slews(&comparator_cold(&folders));
+}
+
+/// The same with the kit's slew limit put into a copy of the library, through the
+/// pending list and the path step
+#[test]
+fn a_variant_past_the_slew_limit_is_withheld_by_both_steps_and_stands_on_the_pending_list() {
+    let folders = folders_at("designs_cold_limited", COLD, left_out_at(COLD));
+    let library = folders.libraries.join(format!("{COLD}.lib"));
+    let text = std::fs::read_to_string(&library).unwrap();
+    std::fs::write(&library, with_slew_limit(&text)).unwrap();
+
+    // the design step, which leaves its record in place of the netlist and SDF
+    let comparator = design("comparator");
+    let outcome = comparator_cold(&folders);
+    holds_the_comparators_slews(&outcome);
+    let Outcome::Withheld(Withheld::PastLimits(past)) = &outcome else {
+        unreachable!()
+    };
+    assert!(past.iter().all(|v| v.bound == SLEW_LIMIT), "{past:?}");
+    let files = Files::new(&comparator, COLD, &folders);
+    for gone in [&files.mapped, &files.sdf, &files.record] {
+        assert!(!gone.exists(), "{}", gone.display());
+    }
+    assert!(files.withheld().is_file());
+    assert!(designs::check_mapping(&files).is_err());
+
+    // the committed pending row, which must name both pins and slews
+    let adder = designs::variant(&design("ripple_adder"), &point_named(COLD), &folders).unwrap();
+    let outcomes = vec![
+        ("comparator".to_string(), COLD.to_string(), outcome.clone()),
+        ("ripple_adder".to_string(), COLD.to_string(), adder),
+    ];
+    let pending = std::fs::read_to_string(root().join("signoff/pending")).unwrap();
+    designs::check_pending(&outcomes, &pending).unwrap();
+    let key = designs::pending_key("comparator", COLD);
+    let without: String = pending
+        .lines()
+        .filter(|l| !l.starts_with(&key))
+        .map(|l| format!("{l}\n"))
+        .collect();
+    let message = designs::check_pending(&outcomes, &without).unwrap_err();
+    assert!(message.contains("has no pending row"), "{message}");
+
+    // the report
+    let report = designs::report(&outcomes, "abc", "uxtc designs", "Yosys and OpenSTA");
+    assert!(
+        report.contains("| comparator | tt_n40C_1v20 | _80_/Y | max_transition | 1.918778 | 1.500000 |"),
+        "{report}"
+    );
+
+    // the path step, from the design step's record
+    let mut config = Config::load(&root().join("config")).unwrap();
+    config.points.retain(|p| p.name == COLD);
+    let rtl = folders.build.join("rtl");
+    std::fs::create_dir_all(&rtl).unwrap();
+    std::fs::copy(&comparator.rtl, rtl.join("comparator.v")).unwrap();
+    let timed = paths::Folders {
+        libraries: folders.libraries.clone(),
+        designs: rtl,
+        scripts: folders.scripts.clone(),
+        decks: root().join("decks/paths"),
+        netlists: root().join("tests/cases"),
+        build: folders.build.clone(),
+    };
+    let Outcome::Withheld(why) = outcome else {
+        unreachable!()
+    };
+    let withheld = vec![(
+        "comparator".to_string(),
+        COLD.to_string(),
+        paths::Outcome::Withheld(why),
+    )];
+    assert_eq!(paths::run_all(&config, &timed, 1).unwrap(), withheld);
+    paths::withheld_rows(&withheld, &pending).unwrap();
+
+    // a library written again after the design step
+    std::fs::write(&library, format!("{}/* edited */\n", with_slew_limit(&text))).unwrap();
+    let error = paths::run_all(&config, &timed, 1).unwrap_err().to_string();
+    assert!(error.contains("was written for another library"), "{error}");
 }

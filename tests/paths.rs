@@ -295,7 +295,7 @@ fn a_withheld_design_needs_the_design_step_row() {
         [(
             "mux_tree".to_string(),
             POINT.to_string(),
-            Outcome::Withheld(vec!["sky130_fd_sc_hd__mux2_2".to_string()])
+            Outcome::Withheld(designs::Withheld::Lacking(vec!["sky130_fd_sc_hd__mux2_2".to_string()]))
         )]
     );
 

@@ -2,7 +2,7 @@ mod markdown;
 mod opensta;
 
 pub use markdown::report;
-pub use opensta::{Critical, READ_BACK_SHARE, Timing, read_back_change, read_back_holds, timing};
+pub use opensta::{Critical, Limit, READ_BACK_SHARE, Timing, Violation, read_back_change, read_back_holds, timing};
 
 use crate::config::Config;
 use crate::digest;
@@ -172,8 +172,56 @@ pub fn enough_stages(stages: usize) -> bool {
 #[derive(Debug, Clone, PartialEq)]
 pub enum Outcome {
     Mapped(Variant),
+    Withheld(Withheld),
+}
+
+/// Why a design is withheld at a point
+#[derive(Debug, Clone, PartialEq)]
+pub enum Withheld {
     /// cells of the design that the point's library lacks
-    Withheld(Vec<String>),
+    Lacking(Vec<String>),
+    /// pins of the timed variant past their limits, by limit and pin
+    PastLimits(Vec<Violation>),
+}
+
+impl Withheld {
+    /// Such as "the library lacks fa_1"
+    pub fn reason(&self) -> String {
+        match self {
+            Withheld::Lacking(cells) => format!("the library lacks {}", lacking(cells)),
+            Withheld::PastLimits(violations) => {
+                let mut reasons: Vec<String> = violations.iter().map(Violation::reason).collect();
+                let last = reasons.pop().unwrap_or_default();
+                if reasons.is_empty() {
+                    last
+                } else {
+                    format!("{} and {last}", reasons.join(", "))
+                }
+            }
+        }
+    }
+
+    /// The pins and values that a pending row must name and that `row` leaves out
+    pub fn unnamed(&self, row: &str) -> Vec<String> {
+        let Withheld::PastLimits(violations) = self else {
+            return Vec::new();
+        };
+        let words: BTreeSet<&str> = row
+            .split_whitespace()
+            .map(|w| w.trim_matches(|c: char| ",;:()".contains(c)).trim_end_matches('.'))
+            .collect();
+        let mut unnamed = Vec::new();
+        for v in violations {
+            let figure = v.figure(v.value);
+            let number = figure.split_whitespace().next().unwrap_or_default();
+            for word in [v.pin.as_str(), number] {
+                if !words.contains(word) {
+                    unnamed.push(word.to_string());
+                }
+            }
+        }
+        unnamed
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -218,6 +266,68 @@ impl Files {
     fn log(&self, step: &str) -> PathBuf {
         self.logs.with_extension(format!("{step}.log"))
     }
+
+    /// The record that a run leaves in place of its netlist and SDF where it withholds the
+    /// variant for its pins past their limits
+    pub fn withheld(&self) -> PathBuf {
+        self.record.with_extension("withheld")
+    }
+}
+
+/// The record of a variant withheld for its pins past their limits: the digest of the
+/// library that it was timed with, then one line a pin with its limit, value and bound
+pub fn withheld_record(files: &Files, violations: &[Violation]) -> Result<String> {
+    let mut text = format!("library blake3 {}\n", digest::text(&read_text(&files.library)?));
+    for v in violations {
+        text.push_str(&format!("{} {} {} {}\n", v.limit.attribute(), v.pin, v.value, v.bound));
+    }
+    Ok(text)
+}
+
+/// The pins past their limits that a finished run of this step recorded for the variant,
+/// or none where it left no such record. A record of another library, a garbled record,
+/// or a record beside a netlist fails.
+pub fn past_limits(files: &Files) -> Result<Option<Vec<Violation>>> {
+    let path = files.withheld();
+    if !path.is_file() {
+        return Ok(None);
+    }
+    let refuse = |message: String| {
+        Error::Other(format!(
+            "{} {message}, so run uxtc designs with {} first",
+            path.display(),
+            files.library.display()
+        ))
+    };
+    if files.mapped.exists() {
+        return Err(refuse(format!("stands beside the netlist {}", files.mapped.display())));
+    }
+    let text = read_text(&path)?;
+    let mut lines = text.lines();
+    let library = format!("library blake3 {}", digest::text(&read_text(&files.library)?));
+    if lines.next() != Some(library.as_str()) {
+        return Err(refuse("was written for another library".to_string()));
+    }
+    let mut violations = Vec::new();
+    for line in lines {
+        let number = |word: &str| word.parse::<f64>().ok().filter(|v| v.is_finite());
+        let violation = match line.split_whitespace().collect::<Vec<_>>()[..] {
+            [attribute, pin, value, bound] => Limit::from_attribute(attribute)
+                .zip(number(value).zip(number(bound)))
+                .map(|(limit, (value, bound))| Violation {
+                    limit,
+                    pin: pin.to_string(),
+                    value,
+                    bound,
+                }),
+            _ => None,
+        };
+        violations.push(violation.ok_or_else(|| refuse(format!("holds a garbled line: {line}")))?);
+    }
+    if violations.is_empty() {
+        return Err(refuse("names no pin".to_string()));
+    }
+    Ok(Some(violations))
 }
 
 /// The record that a finished run leaves beside its netlist: the digests of the library
@@ -344,19 +454,12 @@ pub fn variant(design: &Design, point: &Point, folders: &Folders) -> Result<Outc
 
     // Outputs of an earlier run go first, so that a run that fails or withholds the design
     // leaves no netlist or SDF that a later stage could take for this library's.
-    for old in [&files.mapped, &files.sdf, &files.record] {
-        if old.exists() {
-            std::fs::remove_file(old).map_err(|source| Error::Io {
-                path: old.clone(),
-                source,
-            })?;
-        }
-    }
+    remove(&[&files.mapped, &files.sdf, &files.record, &files.withheld()])?;
     check_library_point(&files.library, point)?;
     let cells = library_cells(&files.library)?;
     let missing: Vec<String> = design.needs().into_iter().filter(|c| !cells.contains(c)).collect();
     if !missing.is_empty() {
-        return Ok(Outcome::Withheld(missing));
+        return Ok(Outcome::Withheld(Withheld::Lacking(missing)));
     }
     let point = &point.name;
     let fail = |message: String| Error::Other(format!("{} at {point}: {message}", design.name));
@@ -377,11 +480,13 @@ pub fn variant(design: &Design, point: &Point, folders: &Folders) -> Result<Outc
             written.critical.stages
         )));
     }
-    if written.violations != (0, 0) {
-        return Err(fail(format!(
-            "{} pins exceed their max_capacitance and {} their max_transition, where the tables end",
-            written.violations.0, written.violations.1
-        )));
+
+    // A pin past its limit withholds the variant, and its record takes the place of the
+    // netlist and SDF.
+    if !written.violations.is_empty() {
+        remove(&[&files.mapped, &files.sdf])?;
+        write_text(&files.withheld(), &withheld_record(&files, &written.violations)?)?;
+        return Ok(Outcome::Withheld(Withheld::PastLimits(written.violations)));
     }
     let read = time(design, &files, &folders.scripts.join("sta_read_sdf.tcl"), "sdf")?;
     let change = read_back_change(&written, &read).map_err(fail)?;
@@ -399,6 +504,18 @@ pub fn variant(design: &Design, point: &Point, folders: &Folders) -> Result<Outc
         read_back_ns: read.critical.arrival_ns,
         read_back_change: change,
     }))
+}
+
+fn remove(files: &[&PathBuf]) -> Result<()> {
+    for file in files {
+        if file.exists() {
+            std::fs::remove_file(file).map_err(|source| Error::Io {
+                path: file.to_path_buf(),
+                source,
+            })?;
+        }
+    }
+    Ok(())
 }
 
 /// Every design at every point of the configuration, one tool run a worker
@@ -449,31 +566,22 @@ pub fn pending_key(design: &str, point: &str) -> String {
     format!("uxtc-designs:{design}/{point}")
 }
 
-/// Every withheld design must stand on the pending list, and no design row may stand
-/// where the design was mapped.
+/// Every withheld design must stand on the pending list, with a row that names each pin
+/// past its limit and its value, and no design row may stand where the design was mapped.
 pub fn check_pending(outcomes: &[(String, String, Outcome)], pending: &str) -> std::result::Result<(), String> {
-    let rows: BTreeSet<&str> = pending
-        .lines()
-        .filter_map(|l| l.split_whitespace().next())
-        .filter(|key| key.starts_with("uxtc-designs:"))
-        .collect();
-    let withheld: BTreeMap<String, &Vec<String>> = outcomes
+    let rows = design_rows(pending);
+    let withheld: BTreeMap<String, &Withheld> = outcomes
         .iter()
         .filter_map(|(d, p, o)| match o {
-            Outcome::Withheld(cells) => Some((pending_key(d, p), cells)),
+            Outcome::Withheld(why) => Some((pending_key(d, p), why)),
             Outcome::Mapped(_) => None,
         })
         .collect();
     let mut problems = Vec::new();
-    for (key, cells) in &withheld {
-        if !rows.contains(key.as_str()) {
-            problems.push(format!(
-                "{key} is withheld, since the library lacks {}, and has no pending row",
-                lacking(cells)
-            ));
-        }
+    for (key, why) in &withheld {
+        problems.extend(pending_problem(key, why, rows.get(key.as_str()).copied()));
     }
-    for key in &rows {
+    for key in rows.keys() {
         if !withheld.contains_key(*key) {
             problems.push(format!(
                 "{key} stands on the pending list, but nothing is withheld there"
@@ -485,6 +593,33 @@ pub fn check_pending(outcomes: &[(String, String, Outcome)], pending: &str) -> s
     } else {
         Err(problems.join("; "))
     }
+}
+
+/// The rows of the design step on the pending list, by key
+pub fn design_rows(pending: &str) -> BTreeMap<&str, &str> {
+    pending
+        .lines()
+        .filter_map(|line| Some((line.split_whitespace().next()?, line)))
+        .filter(|(key, _)| key.starts_with("uxtc-designs:"))
+        .collect()
+}
+
+/// What is wrong with the pending row of a withheld design, if anything
+pub fn pending_problem(key: &str, why: &Withheld, row: Option<&str>) -> Option<String> {
+    let Some(row) = row else {
+        return Some(format!(
+            "{key} is withheld, since {}, and has no pending row",
+            why.reason()
+        ));
+    };
+    let unnamed = why.unnamed(row);
+    (!unnamed.is_empty()).then(|| {
+        format!(
+            "{key} is withheld, since {}, and its pending row does not name {}",
+            why.reason(),
+            unnamed.join(" and ")
+        )
+    })
 }
 
 #[cfg(test)]
@@ -574,7 +709,7 @@ mod tests {
         let withheld = (
             "ripple_adder".to_string(),
             "tt_n40C_1v20".to_string(),
-            Outcome::Withheld(vec!["sky130_fd_sc_hd__fa_1".into()]),
+            Outcome::Withheld(Withheld::Lacking(vec!["sky130_fd_sc_hd__fa_1".into()])),
         );
         let row = "uxtc-designs:ripple_adder/tt_n40C_1v20    withheld: fa_1 is left out there\n";
         assert!(check_pending(std::slice::from_ref(&withheld), row).is_ok());
@@ -584,5 +719,94 @@ mod tests {
             "{message}"
         );
         assert!(check_pending(&[], row).unwrap_err().contains("nothing is withheld"));
+    }
+
+    fn slew(pin: &str, value: f64) -> Violation {
+        Violation {
+            limit: Limit::Transition,
+            pin: pin.into(),
+            value,
+            bound: 1.5,
+        }
+    }
+
+    #[test]
+    fn a_variant_past_its_limits_stands_on_the_pending_list_by_pin_and_value() {
+        let past = |violations: Vec<Violation>| {
+            [(
+                "comparator".to_string(),
+                "tt_n40C_1v20".to_string(),
+                Outcome::Withheld(Withheld::PastLimits(violations)),
+            )]
+        };
+        let two = past(vec![slew("_57_/Y", 1.683215), slew("_80_/Y", 1.918778)]);
+        let row = "uxtc-designs:comparator/tt_n40C_1v20   withheld: _57_/Y reaches 1.683 ns and _80_/Y 1.919 ns, past 1.5 ns.\n";
+        assert!(check_pending(&two, row).is_ok());
+
+        // no row, or a row that leaves out a pin or a value
+        let message = check_pending(&two, "").unwrap_err();
+        assert!(
+            message.contains(
+                "since _57_/Y has a slew of 1.683 ns over its max_transition of 1.500 ns and _80_/Y has a slew of 1.919 ns"
+            ),
+            "{message}"
+        );
+        let message = check_pending(&two, &row.replace("_80_/Y 1.919", "_80_/Y 1.92")).unwrap_err();
+        assert!(message.ends_with("its pending row does not name 1.919"), "{message}");
+        let message = check_pending(&two, &row.replace("_57_/Y", "_57_")).unwrap_err();
+        assert!(message.ends_with("does not name _57_/Y"), "{message}");
+
+        // a row where nothing past a limit is withheld
+        assert!(check_pending(&[], row).unwrap_err().contains("nothing is withheld"));
+
+        // three pins in one reason
+        let three = Withheld::PastLimits(vec![slew("a/Y", 1.6), slew("b/A", 1.6), slew("c/Y", 1.7)]);
+        assert_eq!(
+            three.reason(),
+            "a/Y has a slew of 1.600 ns over its max_transition of 1.500 ns, \
+             b/A has a slew of 1.600 ns over its max_transition of 1.500 ns \
+             and c/Y has a slew of 1.700 ns over its max_transition of 1.500 ns"
+        );
+    }
+
+    #[test]
+    fn the_record_of_a_withheld_variant_reads_back_for_its_own_library_only() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/tmp/designs_withheld_record");
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let files = Files {
+            library: folder.join("tt_n40C_1v20.lib"),
+            mapped: folder.join("tt_n40C_1v20.v"),
+            sdf: folder.join("tt_n40C_1v20.sdf"),
+            record: folder.join("tt_n40C_1v20.library"),
+            logs: folder.join("tt_n40C_1v20"),
+        };
+        std::fs::write(&files.library, "library (a) { }\n").unwrap();
+        assert_eq!(past_limits(&files).unwrap(), None);
+
+        // the values as OpenSTA printed them, in the order of the run
+        let violations = vec![slew("_57_/Y", 1.683215), slew("_80_/Y", 1.918778)];
+        let record = withheld_record(&files, &violations).unwrap();
+        std::fs::write(files.withheld(), &record).unwrap();
+        assert_eq!(past_limits(&files).unwrap(), Some(violations));
+
+        // a garbled line, no pin, or a record beside a netlist
+        let refused = |text: &str| {
+            std::fs::write(files.withheld(), text).unwrap();
+            past_limits(&files).unwrap_err().to_string()
+        };
+        assert!(refused(&record.replace("1.683215", "1.68x")).contains("garbled line"));
+        assert!(refused(&record.replace("max_transition _57_", "max_fanout _57_")).contains("garbled line"));
+        assert!(refused(&record.replace(" 1.5\n", "\n")).contains("garbled line"));
+        let head = record.lines().next().unwrap();
+        assert!(refused(&format!("{head}\n")).contains("names no pin"));
+        std::fs::write(&files.mapped, "module t; endmodule\n").unwrap();
+        assert!(refused(&record).contains("beside the netlist"));
+        std::fs::remove_file(&files.mapped).unwrap();
+
+        // the library written again
+        std::fs::write(files.withheld(), &record).unwrap();
+        std::fs::write(&files.library, "library (b) { }\n").unwrap();
+        assert!(past_limits(&files).unwrap_err().to_string().contains("another library"));
     }
 }

@@ -3,6 +3,95 @@ use std::collections::BTreeMap;
 // Read-back share of an endpoint arrival
 pub const READ_BACK_SHARE: f64 = 0.001;
 
+// OpenSTA rounds the limit, the value and the slack to six digits each, so the printed
+// slack may differ from the difference of the other two by up to 1.5e-6.
+const ROUNDING: f64 = 2e-6;
+
+/// A limit that the library sets on a pin, as OpenSTA checks it
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Limit {
+    Capacitance,
+    Transition,
+}
+
+impl Limit {
+    pub const ALL: [Limit; 2] = [Limit::Capacitance, Limit::Transition];
+
+    /// The Liberty attribute
+    pub fn attribute(self) -> &'static str {
+        match self {
+            Limit::Capacitance => "max_capacitance",
+            Limit::Transition => "max_transition",
+        }
+    }
+
+    pub fn from_attribute(word: &str) -> Option<Limit> {
+        Limit::ALL.into_iter().find(|l| l.attribute() == word)
+    }
+
+    /// The check that `report_check_types` runs
+    fn check(self) -> &'static str {
+        match self {
+            Limit::Capacitance => "max_capacitance",
+            Limit::Transition => "max_slew",
+        }
+    }
+
+    /// The title of its report
+    fn title(self) -> &'static str {
+        match self {
+            Limit::Capacitance => "max capacitance",
+            Limit::Transition => "max slew",
+        }
+    }
+
+    /// The report's column of the pin's value
+    fn column(self) -> &'static str {
+        match self {
+            Limit::Capacitance => "Cap",
+            Limit::Transition => "Slew",
+        }
+    }
+
+    fn quantity(self) -> &'static str {
+        match self {
+            Limit::Capacitance => "load",
+            Limit::Transition => "slew",
+        }
+    }
+}
+
+/// A pin past its limit, in the library's units of pF and ns
+#[derive(Debug, Clone, PartialEq)]
+pub struct Violation {
+    pub limit: Limit,
+    pub pin: String,
+    pub value: f64,
+    pub bound: f64,
+}
+
+impl Violation {
+    /// A value as the reasons give it, 1.683 ns or 183.8 fF
+    pub fn figure(&self, value: f64) -> String {
+        match self.limit {
+            Limit::Capacitance => format!("{:.1} fF", 1000.0 * value),
+            Limit::Transition => format!("{value:.3} ns"),
+        }
+    }
+
+    /// Such as "_57_/Y has a slew of 1.683 ns over its max_transition of 1.500 ns"
+    pub fn reason(&self) -> String {
+        format!(
+            "{} has a {} of {} over its {} of {}",
+            self.pin,
+            self.limit.quantity(),
+            self.figure(self.value),
+            self.limit.attribute(),
+            self.figure(self.bound)
+        )
+    }
+}
+
 /// The critical path that an OpenSTA script printed
 #[derive(Debug, Clone, PartialEq)]
 pub struct Critical {
@@ -18,12 +107,13 @@ pub struct Timing {
     pub critical: Critical,
     /// latest arrival at each output port and edge, in ns
     pub endpoints: BTreeMap<String, f64>,
-    /// pins past max_capacitance and past max_transition
-    pub violations: (usize, usize),
+    /// pins past their max_capacitance or max_transition, by limit and pin
+    pub violations: Vec<Violation>,
 }
 
-/// Reads the one `UXTC_CRITICAL` line and the `UXTC_ENDPOINT` lines of OpenSTA's output.
-/// Any other line, a warning among them, fails.
+/// Reads the one `UXTC_CRITICAL` line, the `UXTC_ENDPOINT` lines, the one `UXTC_LIMITS`
+/// line and the `UXTC_CHECK` lines of OpenSTA's output. Any other line, a warning among
+/// them, fails.
 pub fn timing(output: &str) -> std::result::Result<Timing, String> {
     let number = |word: &str, line: &str| {
         word.parse::<f64>()
@@ -33,7 +123,8 @@ pub fn timing(output: &str) -> std::result::Result<Timing, String> {
     };
     let mut critical = None;
     let mut endpoints = BTreeMap::new();
-    let mut violations = None;
+    let mut counts = None;
+    let mut reports: BTreeMap<Limit, Vec<&str>> = BTreeMap::new();
     for line in output.lines().map(str::trim).filter(|l| !l.is_empty()) {
         let words: Vec<&str> = line.split_whitespace().collect();
         match words[..] {
@@ -55,12 +146,23 @@ pub fn timing(output: &str) -> std::result::Result<Timing, String> {
             ["UXTC_ENDPOINT", port, arrival] if !endpoints.contains_key(port) => {
                 endpoints.insert(port.to_string(), number(arrival, line)?);
             }
-            ["UXTC_LIMITS", capacitance, slew] if violations.is_none() => {
+            ["UXTC_LIMITS", capacitance, slew] if counts.is_none() => {
                 let count = |word: &str| {
                     word.parse::<usize>()
                         .map_err(|_| format!("garbled violation count in: {line}"))
                 };
-                violations = Some((count(capacitance)?, count(slew)?));
+                counts = Some([count(capacitance)?, count(slew)?]);
+            }
+            ["UXTC_CHECK", check, _, ..] => {
+                let limit = Limit::ALL
+                    .into_iter()
+                    .find(|l| l.check() == check)
+                    .ok_or_else(|| format!("unexpected line from OpenSTA: {line}"))?;
+                let report = line
+                    .strip_prefix("UXTC_CHECK")
+                    .and_then(|rest| rest.trim_start().strip_prefix(check))
+                    .map_or("", str::trim);
+                reports.entry(limit).or_default().push(report);
             }
             _ => return Err(format!("unexpected line from OpenSTA: {line}")),
         }
@@ -69,12 +171,79 @@ pub fn timing(output: &str) -> std::result::Result<Timing, String> {
     if endpoints.is_empty() {
         return Err("OpenSTA printed no endpoint".to_string());
     }
-    let violations = violations.ok_or_else(|| "OpenSTA printed no limit check".to_string())?;
+    let counts = counts.ok_or_else(|| "OpenSTA printed no limit check".to_string())?;
+    let mut violations = Vec::new();
+    for (limit, count) in Limit::ALL.into_iter().zip(counts) {
+        let report = reports.remove(&limit).unwrap_or_default();
+        violations.extend(violators(limit, &report, count)?);
+    }
+    violations.sort_by(|a, b| (a.limit, &a.pin).cmp(&(b.limit, &b.pin)));
     Ok(Timing {
         critical,
         endpoints,
         violations,
     })
+}
+
+/// The pins of one `report_check_types -violators` report, which must list as many pins as
+/// OpenSTA counts. A pin listed within its limit or with a slack that is not the
+/// difference of the two fails.
+fn violators(limit: Limit, report: &[&str], count: usize) -> std::result::Result<Vec<Violation>, String> {
+    let what = format!("OpenSTA's {} report", limit.check());
+    if report.is_empty() && count == 0 {
+        return Ok(Vec::new());
+    }
+    let [title, columns, rule, rows @ ..] = report else {
+        return Err(format!("{what} is cut short after {} lines", report.len()));
+    };
+    let words = |line: &str| line.split_whitespace().map(String::from).collect::<Vec<_>>();
+    if words(title) != words(limit.title()) {
+        return Err(format!("{what} has the title {title}"));
+    }
+    if words(columns) != ["Pin", "Limit", limit.column(), "Slack"] {
+        return Err(format!("{what} has the columns {columns}"));
+    }
+    if !rule.chars().all(|c| c == '-') {
+        return Err(format!("{what} has no rule under its columns: {rule}"));
+    }
+    if rows.len() != count {
+        return Err(format!(
+            "OpenSTA counts {count} pins past their {} and lists {}",
+            limit.attribute(),
+            rows.len()
+        ));
+    }
+    let mut listed: Vec<Violation> = Vec::new();
+    for row in rows {
+        let number = |word: &str| {
+            word.parse::<f64>()
+                .ok()
+                .filter(|v| v.is_finite())
+                .ok_or_else(|| format!("garbled figure {word} in {what}: {row}"))
+        };
+        let [pin, bound, value, slack, "(VIOLATED)"] = row.split_whitespace().collect::<Vec<_>>()[..] else {
+            return Err(format!("unexpected line in {what}: {row}"));
+        };
+        let (bound, value, slack) = (number(bound)?, number(value)?, number(slack)?);
+        if bound <= 0.0 || value < bound {
+            return Err(format!("{what} lists {pin} within its limit: {row}"));
+        }
+        if (bound - value - slack).abs() > ROUNDING {
+            return Err(format!(
+                "{what} gives {pin} a slack that is not its limit less its value: {row}"
+            ));
+        }
+        if listed.iter().any(|v| v.pin == pin) {
+            return Err(format!("{what} lists {pin} twice"));
+        }
+        listed.push(Violation {
+            limit,
+            pin: pin.to_string(),
+            value,
+            bound,
+        });
+    }
+    Ok(listed)
 }
 
 /// The largest share by which an endpoint's arrival moved in the read-back. An endpoint
@@ -145,7 +314,7 @@ mod tests {
         assert_eq!(report.critical.stages, 4);
         assert_eq!(report.critical.endpoint, "gt");
         assert!((report.critical.arrival_ns - 0.623469).abs() < 1e-12);
-        assert_eq!(report.violations, (0, 0));
+        assert!(report.violations.is_empty());
 
         // a warning, garbled figures, a second path, no endpoint, no limits and no path
         let endpoint = "UXTC_ENDPOINT gt/rise 0.6\n";
@@ -166,8 +335,110 @@ mod tests {
         assert!(timing(&format!("{endpoint}{LIMITS}")).is_err());
         assert!(timing("").is_err());
 
-        // a count of pins past their limits
-        let over = timing(&format!("{path}{endpoint}UXTC_LIMITS 1 0\n")).unwrap();
-        assert_eq!(over.violations, (1, 0));
+        // a count of pins past their limits without OpenSTA's list of them
+        assert!(timing(&format!("{path}{endpoint}UXTC_LIMITS 1 0\n")).is_err());
+    }
+
+    const SLOW: &str = "_80_/Y 1.500000 1.918778 -0.418778 (VIOLATED)";
+    const SLOWER: &str = "_57_/Y 1.500000 1.683215 -0.183215 (VIOLATED)";
+
+    /// OpenSTA's output for the comparator with `rows` in its max_slew report and `count`
+    /// pins counted past max_transition
+    fn slews(count: usize, rows: &[&str]) -> std::result::Result<Timing, String> {
+        let mut text = format!("UXTC_CRITICAL 5.6 8 a[0] lt\nUXTC_ENDPOINT lt/rise 5.6\nUXTC_LIMITS 0 {count}\n");
+        let head = [
+            "max slew",
+            "Pin                                        Limit        Slew       Slack",
+            "------------------------------------------------------------------------",
+        ];
+        for line in head.iter().chain(rows) {
+            text.push_str(&format!("UXTC_CHECK max_slew {line}\n"));
+        }
+        timing(&text)
+    }
+
+    #[test]
+    fn each_pin_past_its_limit_comes_with_its_value_and_limit_in_either_order() {
+        let found = slews(2, &[SLOW, SLOWER]).unwrap().violations;
+        assert_eq!(found, slews(2, &[SLOWER, SLOW]).unwrap().violations);
+        let pins: Vec<&str> = found.iter().map(|v| v.pin.as_str()).collect();
+        assert_eq!(pins, ["_57_/Y", "_80_/Y"]);
+        assert_eq!(found[1].limit, Limit::Transition);
+        assert_eq!(found[1].value, 1.918778);
+        assert_eq!(found[1].bound, 1.5);
+        assert_eq!(
+            found[0].reason(),
+            "_57_/Y has a slew of 1.683 ns over its max_transition of 1.500 ns"
+        );
+
+        // a pin past max_capacitance, as OpenSTA lists a driver of 74 nand2_1 inputs
+        let loads = "UXTC_CRITICAL 0.2 2 a y\nUXTC_ENDPOINT y/rise 0.2\nUXTC_LIMITS 1 0\n\
+            UXTC_CHECK max_capacitance max capacitance\n\
+            UXTC_CHECK max_capacitance Pin   Limit   Cap   Slack\n\
+            UXTC_CHECK max_capacitance -----------------------\n\
+            UXTC_CHECK max_capacitance driver/Y 0.181284 0.183829 -0.002545 (VIOLATED)\n";
+        let found = timing(loads).unwrap().violations;
+        assert_eq!(found.len(), 1);
+        assert_eq!(found[0].limit, Limit::Capacitance);
+        assert_eq!(
+            found[0].reason(),
+            "driver/Y has a load of 183.8 fF over its max_capacitance of 181.3 fF"
+        );
+    }
+
+    #[test]
+    fn a_pin_listed_within_its_limit_fails() {
+        let just_past = slews(1, &["_57_/Y 1.500000 1.500001 -0.000001 (VIOLATED)"]).unwrap();
+        assert_eq!(just_past.violations[0].value, 1.500001);
+        let just_inside = slews(1, &["_57_/Y 1.500000 1.499999 0.000001 (VIOLATED)"]).unwrap_err();
+        assert!(just_inside.contains("within its limit"), "{just_inside}");
+
+        // the slack must be the limit less the value, to the rounding of six digits
+        assert!(slews(1, &["_57_/Y 1.500000 1.683215 -0.183216 (VIOLATED)"]).is_ok());
+        let off = slews(1, &["_57_/Y 1.500000 1.683215 -0.183218 (VIOLATED)"]).unwrap_err();
+        assert!(off.contains("not its limit less its value"), "{off}");
+    }
+
+    #[test]
+    fn a_garbled_missing_or_unknown_limit_line_fails() {
+        // more or fewer pins than OpenSTA counts, or one pin twice
+        assert!(
+            slews(2, &[SLOW])
+                .unwrap_err()
+                .contains("counts 2 pins past their max_transition and lists 1")
+        );
+        assert!(slews(1, &[SLOW, SLOWER]).is_err());
+        assert!(slews(2, &[SLOW, SLOW]).unwrap_err().contains("twice"));
+
+        // garbled rows
+        for row in [
+            "_57_/Y 1.500000 1.68x -0.183215 (VIOLATED)",
+            "_57_/Y 1.500000 1.683215 -0.183215",
+            "_57_/Y 1.500000 1.683215 -0.183215 (MET)",
+            "_57_/Y 1.500000 inf -inf (VIOLATED)",
+            "_57_/Y 0 1.683215 -1.683215 (VIOLATED)",
+            "Warning: slew limit",
+        ] {
+            assert!(slews(1, &[row]).is_err(), "{row}");
+        }
+
+        // a report cut short, or with another title or columns
+        let head = "UXTC_CRITICAL 5.6 8 a[0] lt\nUXTC_ENDPOINT lt/rise 5.6\nUXTC_LIMITS 0 1\n";
+        let cut = format!("{head}UXTC_CHECK max_slew max slew\nUXTC_CHECK max_slew {SLOWER}\n");
+        assert!(timing(&cut).unwrap_err().contains("cut short"));
+        assert!(timing(head).unwrap_err().contains("cut short"));
+        let retitled = format!(
+            "{head}UXTC_CHECK max_slew min slew\nUXTC_CHECK max_slew Pin Limit Slew Slack\nUXTC_CHECK max_slew ---\nUXTC_CHECK max_slew {SLOWER}\n"
+        );
+        assert!(timing(&retitled).unwrap_err().contains("title"));
+        let columns = retitled
+            .replace("min slew", "max slew")
+            .replace("Limit Slew", "Limit Cap");
+        assert!(timing(&columns).unwrap_err().contains("columns"));
+        assert!(timing(&columns.replace("Limit Cap", "Limit Slew")).is_ok());
+
+        // a check that uxtc does not read
+        let fanout = format!("{head}UXTC_CHECK max_fanout max fanout\n");
+        assert!(timing(&fanout).unwrap_err().contains("unexpected line"));
     }
 }

@@ -1,7 +1,5 @@
 use super::{Outcome, Timed};
-use crate::designs::pending_key;
-use crate::flow::lacking;
-use std::collections::BTreeSet;
+use crate::designs::{design_rows, pending_key, pending_problem};
 
 // The gate
 pub const RETIMED_SHARE: f64 = 0.10;
@@ -68,18 +66,17 @@ pub fn pending_rows(pending: &str) -> Vec<String> {
 }
 
 /// Every design that the path step withholds must stand on the pending list under the
-/// design step's key, which names the cells that its library lacks.
+/// design step's key, with the row that the design step asks for.
 pub fn withheld_rows(outcomes: &[(String, String, Outcome)], pending: &str) -> Result<(), String> {
-    let rows: BTreeSet<&str> = pending.lines().filter_map(|l| l.split_whitespace().next()).collect();
+    let rows = design_rows(pending);
     let missing: Vec<String> = outcomes
         .iter()
         .filter_map(|(design, point, outcome)| match outcome {
-            Outcome::Withheld(cells) if !rows.contains(pending_key(design, point).as_str()) => Some(format!(
-                "{} is withheld, since the library lacks {}, and has no pending row",
-                pending_key(design, point),
-                lacking(cells)
-            )),
-            _ => None,
+            Outcome::Withheld(why) => {
+                let key = pending_key(design, point);
+                pending_problem(&key, why, rows.get(key.as_str()).copied())
+            }
+            Outcome::Timed(_) => None,
         })
         .collect();
     if missing.is_empty() {
@@ -92,6 +89,7 @@ pub fn withheld_rows(outcomes: &[(String, String, Outcome)], pending: &str) -> R
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::designs::{Limit, Violation, Withheld};
 
     /// A path whose arrivals are set apart from its stages
     fn timed(rank: usize, retimed: f64, ngspice: f64) -> Timed {
@@ -152,7 +150,7 @@ mod tests {
             (
                 "ripple_adder".to_string(),
                 "tt_n40C_1v20".to_string(),
-                Outcome::Withheld(vec!["sky130_fd_sc_hd__fa_1".into()]),
+                Outcome::Withheld(Withheld::Lacking(vec!["sky130_fd_sc_hd__fa_1".into()])),
             ),
         ];
         let listed = misses(&outcomes);
@@ -184,7 +182,9 @@ mod tests {
             (
                 design.to_string(),
                 "tt_025C_1v80".to_string(),
-                Outcome::Withheld(cells.iter().map(|c| format!("sky130_fd_sc_hd__{c}")).collect()),
+                Outcome::Withheld(Withheld::Lacking(
+                    cells.iter().map(|c| format!("sky130_fd_sc_hd__{c}")).collect(),
+                )),
             )
         };
         let outcomes = [
@@ -217,5 +217,23 @@ mod tests {
             "{message}"
         );
         assert!(!message.contains("mux_tree"), "{message}");
+
+        // a design withheld for a pin past its limit, whose row must name the pin and slew
+        let past = [(
+            "comparator".to_string(),
+            "tt_n40C_1v20".to_string(),
+            Outcome::Withheld(Withheld::PastLimits(vec![Violation {
+                limit: Limit::Transition,
+                pin: "_80_/Y".into(),
+                value: 1.918778,
+                bound: 1.5,
+            }])),
+        )];
+        let row = "uxtc-designs:comparator/tt_n40C_1v20   withheld: _80_/Y reaches 1.919 ns\n";
+        assert!(withheld_rows(&past, row).is_ok());
+        let message = withheld_rows(&past, "uxtc-designs:comparator/tt_n40C_1v20   withheld\n").unwrap_err();
+        assert!(message.contains("does not name _80_/Y and 1.919"), "{message}");
+        let message = withheld_rows(&past, "").unwrap_err();
+        assert!(message.contains("_80_/Y has a slew of 1.919 ns"), "{message}");
     }
 }

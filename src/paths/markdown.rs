@@ -3,7 +3,7 @@ use super::gate::worst;
 use super::prepare::KEPT;
 use super::spread::{spread, worst_stage};
 use super::{Outcome, Timed};
-use crate::flow::{MINIMUM_STAGES, lacking, short};
+use crate::flow::{MINIMUM_STAGES, short};
 
 /// The report, which names the run that made it
 pub fn report(
@@ -69,9 +69,7 @@ pub fn report(
                     ));
                 }
             }
-            Outcome::Withheld(missing) => {
-                withheld.push(format!("{design} at {point}, whose library lacks {}", lacking(missing)));
-            }
+            Outcome::Withheld(why) => withheld.push(format!("{design} at {point}, since {}", why.reason())),
         }
     }
     if !withheld.is_empty() {
@@ -177,6 +175,7 @@ pub fn results_json(outcomes: &[(String, String, Outcome)]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::designs::{Limit, Violation, Withheld};
     use crate::paths::{test_path as path, test_stage as stage};
 
     #[test]
@@ -201,7 +200,17 @@ mod tests {
             (
                 "ripple_adder".to_string(),
                 "tt_n40C_1v20".to_string(),
-                Outcome::Withheld(vec!["sky130_fd_sc_hd__fa_1".into()]),
+                Outcome::Withheld(Withheld::Lacking(vec!["sky130_fd_sc_hd__fa_1".into()])),
+            ),
+            (
+                "comparator".to_string(),
+                "tt_n40C_1v20".to_string(),
+                Outcome::Withheld(Withheld::PastLimits(vec![Violation {
+                    limit: Limit::Transition,
+                    pin: "_57_/Y".into(),
+                    value: 1.683215,
+                    bound: 1.5,
+                }])),
             ),
         ];
         let boundary = Boundary {
@@ -230,7 +239,13 @@ mod tests {
             text.contains("| 1 | _44_ | inv_1 | A rise to Y fall | 0.0554 | 0.0554 | 0.0489 | +11.73% |"),
             "{text}"
         );
-        assert!(text.contains("Withheld: ripple_adder at tt_n40C_1v20, whose library lacks fa_1."));
+        assert!(
+            text.contains(
+                "Withheld: ripple_adder at tt_n40C_1v20, since the library lacks fa_1; comparator at tt_n40C_1v20, \
+                 since _57_/Y has a slew of 1.683 ns over its max_transition of 1.500 ns."
+            ),
+            "{text}"
+        );
 
         // the worst stage by size, where the largest signed error is another path's
         assert!(

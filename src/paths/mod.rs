@@ -9,6 +9,7 @@ pub mod run;
 pub mod side;
 pub mod spread;
 
+use crate::designs::Withheld;
 use crate::model::Edge;
 use serde::Serialize;
 use std::path::PathBuf;
@@ -101,8 +102,9 @@ impl Timed {
 #[derive(Debug, Clone, PartialEq)]
 pub enum Outcome {
     Timed(Vec<Timed>),
-    /// cells of the design that the point's library lacks
-    Withheld(Vec<String>),
+    /// withheld by the design step, for cells that the library lacks or pins past their
+    /// limits
+    Withheld(Withheld),
 }
 
 /// A stage of an inv_1, A rising to Y falling, with its retimed and ngspice delays

@@ -6,7 +6,7 @@ use super::retime::{retime_script, same_path};
 use super::side::SideTable;
 use crate::characterize::subckt_ports;
 use crate::config::{CellSpec, Config};
-use crate::designs::{self, Design, check_mapping, library_cells};
+use crate::designs::{self, Design, Withheld, check_mapping, library_cells, past_limits};
 use crate::error::{Error, Result, read_text, write_text};
 use crate::flow::{MINIMUM_STAGES, check_library_point, run_opensta};
 use crate::function;
@@ -217,7 +217,7 @@ pub(super) struct Prepared {
 
 pub(super) enum Prepare {
     Decks(Vec<Prepared>),
-    Withheld(Vec<String>),
+    Withheld(Withheld),
 }
 
 pub(super) fn templates(decks: &Path) -> Result<Templates> {
@@ -241,7 +241,10 @@ pub(super) fn prepare(
     let library = library_cells(&files.mapping.library)?;
     let missing: Vec<String> = design.needs().into_iter().filter(|c| !library.contains(c)).collect();
     if !missing.is_empty() {
-        return Ok(Prepare::Withheld(missing));
+        return Ok(Prepare::Withheld(Withheld::Lacking(missing)));
+    }
+    if let Some(violations) = past_limits(&files.mapping)? {
+        return Ok(Prepare::Withheld(Withheld::PastLimits(violations)));
     }
     let fail = |message: String| Error::Other(format!("{} at {}: {message}", design.name, point.name));
     if !files.mapping.mapped.is_file() {

@@ -199,7 +199,7 @@ pub fn run_all(config: &Config, folders: &Folders, workers: usize) -> Result<Vec
     let mut outcomes = Vec::new();
     for ((design, point), prepare) in jobs.iter().zip(prepared) {
         let outcome = match prepare {
-            Prepare::Withheld(missing) => Outcome::Withheld(missing),
+            Prepare::Withheld(why) => Outcome::Withheld(why),
             Prepare::Decks(_) => Outcome::Timed(
                 timed
                     .remove(&(design.name.clone(), point.name.clone()))
