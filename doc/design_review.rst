@@ -695,12 +695,18 @@ plan's second review and stand first, each with what covers it now.
      - A driver past its ``max_capacitance`` makes OpenSTA extrapolate a table
        without a warning.
      - medium
-     - OpenSTA counts the pins past ``max_capacitance`` and
-       ``max_transition``, and any such pin fails the variant. The mux tree
-       drives each select bit through a clkbuf_8.
-     - ``a_driver_past_its_max_capacitance_is_counted``,
-       ``opensta_output_gives_one_critical_path_or_fails``, and ``make
-       designs`` at every point
+     - The merged libraries carry the kit's ``default_max_transition`` of
+       1.5 ns and a ``max_transition`` on every pin. OpenSTA counts and lists
+       the pins past ``max_capacitance`` or ``max_transition``, and any such
+       pin withholds the variant, which must stand on the pending list with
+       each pin and its value. The path step takes the design step's record of
+       such a variant. The comparator is withheld at tt_n40C_1v20. The mux
+       tree drives each select bit through a clkbuf_8.
+     - ``a_driver_past_its_max_capacitance_is_listed``,
+       ``every_merged_library_carries_the_kits_slew_limit``,
+       ``the_comparator_at_the_cold_low_point_is_withheld_for_its_slews``,
+       ``a_variant_past_the_slew_limit_is_withheld_by_both_steps_and_stands_on_the_pending_list``,
+       the parser's tests of the list, and ``make designs`` at every point
    * - G36
      - A pair that becomes withheld could leave an old netlist and SDF for
        the later stages. The reviewer also doubted that Yosys caches a

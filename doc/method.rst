@@ -514,15 +514,34 @@ instantiates no cell.
 
 ``scripts/sta_time.tcl`` times the variant in OpenSTA with a virtual clock, a
 0.1 ns input transition and 10 fF on every output, counts the cells on the
-critical path, which must be six or more, and writes the SDF. A pin past its
-``max_capacitance`` or ``max_transition`` fails the variant, since OpenSTA would
-extrapolate the table there without a warning. The select bits of the mux tree
-have their clkbuf_8 for that reason, since a cell of the encoder would otherwise
-drive up to 32 mux inputs. A fresh OpenSTA reads the SDF back with
-``scripts/sta_read_sdf.tcl``, and the latest arrival at every output, rise and
-fall apart, must stay within 0.1%. We hold every output rather than the critical
-one, because the adder's critical path runs through COUT alone while a lost
-sense of fa_1's SUM arc shows only at the sum outputs. Any line that OpenSTA
+critical path, which must be six or more, and writes the SDF. The merged
+libraries carry the kit's ``default_max_transition`` of 1.5 ns in their header
+and a ``max_transition`` on every pin, beside the ``max_capacitance`` of each
+output, since OpenSTA checks no slew that the library does not limit. A pin past
+its ``max_capacitance`` or ``max_transition`` withholds the variant, since
+OpenSTA would extrapolate the table there without a warning. The select bits of
+the mux tree have their clkbuf_8 for that reason, since a cell of the encoder
+would otherwise drive up to 32 mux inputs.
+
+OpenSTA prints its count of such pins, and ``report_check_types -violators``
+lists each of them with its value and limit. We read that list line by line, and
+a line that we cannot read fails the variant, as does a list that holds another
+number of pins than the count or a pin within its limit. A variant withheld this
+way leaves ``build/designs/DESIGN/POINT.withheld`` in place of its netlist and
+SDF. The record holds the digest of the library and each pin with its value and
+limit. ``uxtc paths`` takes the record as the design step's verdict and refuses
+it where the library has changed since. The pending row of such a variant must
+name each pin and its value to three decimals of a nanosecond, or one decimal
+of a femtofarad. At tt_n40C_1v20 the comparator is withheld. Its o2bb2ai_1
+``_57_`` drives ``_62_/A`` of a nand3_4 with a slew of 1.683 ns, which passes the
+limits of both pins, and its a21oi_1 ``_80_`` drives the port ``lt`` with
+1.919 ns.
+
+A fresh OpenSTA reads the SDF back with ``scripts/sta_read_sdf.tcl``, and the
+latest arrival at every output, rise and fall apart, must stay within 0.1%. We
+hold every output rather than the critical one, because the adder's critical
+path runs through COUT alone while a lost sense of fa_1's SUM arc shows only at
+the sum outputs. Any line that OpenSTA
 prints besides our own, a warning among them, fails the variant.
 
 Yosys keeps its reading of a library for ABC in a cache keyed by the path and

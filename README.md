@@ -32,8 +32,10 @@ All eight cells of the specification are characterised at the three 1.80 V point
 the three 1.20 V points, except fa_1 at tt_n40C_1v20, where its leakage with every input
 high does not converge at gmin 1e-18. That cell point, the adder that needs fa_1 there,
 and the design power, the temperature study and the reports that come later stand on the
-pending list in `signoff/pending`. The timed paths and our own power check are accuracy
-gates, so no row of theirs may stand there.
+pending list in `signoff/pending`. So does the comparator at tt_n40C_1v20, where three of
+its pins pass the kit's `max_transition` of 1.5 ns that the merged libraries carry. The
+timed paths and our own power check are accuracy gates, so no row of theirs may stand
+there.
 
 We chose 1.20 V as the low supply from a sweep of nand3_4 and inv_1 over seven supplies
 and three temperatures, which `uxtc supply-sweep` runs with the characteriser's own decks.
@@ -196,8 +198,8 @@ gives a21oi_1 the 125 C point, and finds the second one's energies off the bound
 | `uxtc merge --point P --output build/lib/P.lib FILES` | joins per-cell libraries of one point under one header, and fails naming a missing, garbled, edited or foreign per-cell file or sidecar, or the line of a value that is not a number |
 | `uxtc check-inputs FILES` | fails naming each per-cell file whose inputs digest differs from this tree's, whose text is not the one that its sidecar names, or that was made with another ngspice or other device models than this machine's |
 | `uxtc supply-sweep [-j N]` | simulates the arc from A to Y of nand3_4 and inv_1 at seven supplies and three temperatures and writes `reports/supply.md` |
-| `uxtc designs [-j N]` | maps every design in `tests/cases/designs/` with every merged library, proves it equal to its RTL, times it, writes its SDF and reads it back, and writes `reports/designs.md` |
-| `uxtc paths [-j N]` | times the two longest paths of six stages or more of every mapped design in OpenSTA, as they are and with the other arcs into their stages disabled, simulates each as one ngspice deck, writes `reports/paths.md` and `build/paths/paths.json`, and fails when a path misses the gate, a row of the timed paths stands on the pending list, a withheld design lacks its `uxtc-designs` row, or a netlist was not mapped with the library that it is given |
+| `uxtc designs [-j N]` | maps every design in `tests/cases/designs/` with every merged library, proves it equal to its RTL, times it, writes its SDF and reads it back, and writes `reports/designs.md`. A design is withheld where its library lacks a cell that it needs, or where a pin of its variant passes its `max_capacitance` or `max_transition`, which the report lists with each pin's value. The command fails when a withheld design has no `uxtc-designs` row on the pending list that names each such pin and value, or a row stands where nothing is withheld |
+| `uxtc paths [-j N]` | times the two longest paths of six stages or more of every mapped design in OpenSTA, as they are and with the other arcs into their stages disabled, simulates each as one ngspice deck, writes `reports/paths.md` and `build/paths/paths.json`, and fails when a path misses the gate, a row of the timed paths stands on the pending list, a withheld design lacks its `uxtc-designs` row, a record of pins past their limits was written for another library, or a netlist was not mapped with the library that it is given |
 | `uxtc verify-power --point P [--cell C] [-j N]` | simulates the leakage of every state and the internal energy at three off-grid places of every energy table of the merged library `build/lib/P.lib`, writes `build/power/P.json`, prints the worst check of each cell, and fails naming each check off its bound, a library that does not stand for its point, a garbled or missing power group, a state that the cell does not have, a missing ngspice value, or a row of the check on the pending list |
 | `uxtc accuracy` | writes `reports/accuracy.md` from `build/power/POINT.json` of every point and the kit median in sign-off's `build/signoff/uxtc/report.json` |
 | `uxtc step-check --point P --cell C [-j N]` | runs the grid's corners at the coarsest accepted step and at half of it, and fails when a delay or slew moves by more than 0.5 ps or 0.1%, or an energy by more than 1% or 0.2 fJ |
@@ -225,7 +227,7 @@ thread.
 
 | tests | hold |
 |---|---|
-| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, the design step's netlist scan, OpenSTA reader, read-back rule, pending rows and mapping record, the check that a library stands for its point, and the path step's report parser, constraints reader, side states, held and switching fanouts, load check on the deck's text, input ramp, retiming script, path choice, gate, withheld rows and stage errors, and the power check's bound, worst check, places, events, `when` states and refused pending rows |
+| unit tests in `src/` | the step, window, rerun, growth, leakage and energy rules, the cache, the sessions, the Liberty reader and writer with the conditions of non-unate arcs, the sweep's sign rule and report, the design step's netlist scan, OpenSTA reader with its list of pins past their limits, read-back rule, pending rows, mapping record and record of a variant withheld for its limits, the check that a library stands for its point, and the path step's report parser, constraints reader, side states, held and switching fanouts, load check on the deck's text, input ramp, retiming script, path choice, gate, withheld rows and stage errors, and the power check's bound, worst check, places, events, `when` states and refused pending rows |
 | `tests/second_simulation.rs` | our delays, energies, capacitance, leakage and tail record of a21oi_1 and mux2_2 in one side state, and fa_1's delays against the other output's load, at tt_025C_1v80 against decks of its own that share only the netlist and the models |
 | `tests/side_states.rs` | the means over the side states of a21oi_1's B1 capacitance and mux2_2's A0 energy and capacitance, and the spreads, counts and named states of the sidecar for the B1 and A0 tables, against decks of its own over every side state and the whole grown grid |
 | `tests/opensta_energy.rs` | OpenSTA's internal energy of fa_1 on the committed library against ngspice, for A toggling with B high and CIN low, A toggling alone and CIN toggling under A and B high |
@@ -236,7 +238,7 @@ thread.
 | `tests/verify_power.rs` | `uxtc verify-power` on merged inv_1, nand2_1 and a21oi_1 libraries: a pass with every check written, a cut table, a missing or doubled energy group, a missing leakage state, a `when` of another pin or of a switching state, a deck that prints a value too few, a pending row, 125 C data relabelled as -40 C, and inv_1's leakage and energy against a deck of its own |
 | `tests/ngspice_path.rs` | that the simulator runs the `ngspice` on `PATH` |
 | `tests/supply_sweep.rs` | the sweep's delays of inv_1 at tt_025C_1v20 against a deck of its own |
-| `tests/designs.rs` | the designs mapped, proved and read back at tt_025C_1v80 with their mapping records, a run that fails and leaves no output of an earlier one, a proof that fails on two swapped inputs and on a missing library, the adder's reference proof on a miswired carry and a wrong SUM function, a garbled SDF, a driver past its max_capacitance, libraries without fa_1 and without nand2_1, and OpenSTA's two senses of mux2_2's S arc against a deck of its own |
+| `tests/designs.rs` | the designs mapped, proved and read back at tt_025C_1v80 with their mapping records, a run that fails and leaves no output of an earlier one, a proof that fails on two swapped inputs and on a missing library, the adder's reference proof on a miswired carry and a wrong SUM function, a garbled SDF, a driver past its max_capacitance, libraries without fa_1 and without nand2_1, the kit's slew limit in every merged library, the comparator withheld at tt_n40C_1v20 for its pins past that limit by both steps and on the pending list, and OpenSTA's two senses of mux2_2's S arc against a deck of its own |
 | `tests/paths.rs` | the comparator's longest path at tt_025C_1v80 against a second deck of its own, written from its report, the retiming on an o2bb2ai_1 whose B arcs widen the slew at Y, a library without its sidecar, a library of another point, a netlist without the record of its mapping or changed since, a withheld design without its `uxtc-designs` row, and the refusal of a timed-path row on the pending list |
 
 `.ci/run` installs make, rsync, patch and python3 where they are missing, and fails when
