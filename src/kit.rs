@@ -46,6 +46,19 @@ pub fn from_library(library: &Group, liberty: &Path, lef: &Path, cells: &[String
         pin_grids.insert(cell.clone(), pins);
     }
 
+    // every slew index ends at the slew limit
+    for (cell, pins) in &pin_grids {
+        for (pin, (slews, _)) in pins {
+            let last = slews.last().copied().unwrap_or(f64::NAN);
+            if (last - header.default_max_transition).abs() > 1e-9 * header.default_max_transition.abs() {
+                return Err(in_liberty(format!(
+                    "{cell} pin {pin}: the slew index ends at {last} ns, not at the default_max_transition of {} ns",
+                    header.default_max_transition
+                )));
+            }
+        }
+    }
+
     // areas from the LEF sizes
     let sizes = macro_sizes(&read_text(lef)?).map_err(|message| Error::Parse {
         path: lef.to_path_buf(),
@@ -113,6 +126,7 @@ pub fn header(library: &Group) -> std::result::Result<Header, String> {
         slew_upper_threshold_pct_rise: number("slew_upper_threshold_pct_rise")?,
         slew_upper_threshold_pct_fall: number("slew_upper_threshold_pct_fall")?,
         slew_derate_from_library: number("slew_derate_from_library")?,
+        default_max_transition: number("default_max_transition")?,
     })
 }
 
@@ -273,6 +287,11 @@ pub fn header_matches(ours: &Group, kit: &Header) -> std::result::Result<(), Str
             found.slew_derate_from_library,
             kit.slew_derate_from_library,
         ),
+        (
+            "default_max_transition",
+            found.default_max_transition,
+            kit.default_max_transition,
+        ),
     ];
     for (name, a, b) in numbers {
         if (a - b).abs() > 1e-9 * b.abs().max(1.0) {
@@ -424,6 +443,15 @@ mod tests {
         let mut lib = writer::library(&kit, &at, "x", &[], "").unwrap();
         lib.attributes.retain(|(n, _)| n != "current_unit");
         assert!(header_matches(&lib, &kit).unwrap_err().contains("current_unit"));
+
+        // the slew limit either way
+        for limit in [1.49, 1.51] {
+            let mut changed = kit.clone();
+            changed.default_max_transition = limit;
+            let lib = writer::library(&changed, &at, "x", &[], "").unwrap();
+            let message = header_matches(&lib, &kit).unwrap_err();
+            assert!(message.contains("default_max_transition"), "{message}");
+        }
     }
 
     #[test]
@@ -435,6 +463,7 @@ mod tests {
         )
         .unwrap();
         assert_eq!(kit.header.slew_derate_from_library, 1.0);
+        assert_eq!(kit.header.default_max_transition, 1.5);
         let (slews, loads) = &kit.grids["sky130_fd_sc_hd__inv_1"];
         assert_eq!(slews, &vec![0.01, 0.1, 1.5]);
         assert_eq!(loads, &vec![0.0005, 0.005, 0.05]);
@@ -498,6 +527,32 @@ mod tests {
         library.attributes.retain(|(n, _)| n != "slew_lower_threshold_pct_fall");
         let message = header(&library).unwrap_err();
         assert!(message.contains("slew_lower_threshold_pct_fall"), "{message}");
+    }
+
+    #[test]
+    fn a_slew_index_that_ends_off_the_slew_limit_fails() {
+        let text = read_text(&case("kit_small.lib")).unwrap();
+        let inv = cells(&["sky130_fd_sc_hd__inv_1"]);
+        for limit in ["1.4999999", "1.5000001"] {
+            let changed = text.replace(
+                "default_max_transition : 1.5000000000;",
+                &format!("default_max_transition : {limit};"),
+            );
+            assert_ne!(changed, text);
+            let library = parse(&changed).unwrap();
+            let message = from_library(&library, &case("kit_small.lib"), &case("kit_small.lef"), &inv)
+                .unwrap_err()
+                .to_string();
+            assert!(
+                message.contains("sky130_fd_sc_hd__inv_1 pin Y: the slew index ends at 1.5 ns"),
+                "{message}"
+            );
+        }
+
+        // no limit at all
+        let mut library = parse(&text).unwrap();
+        library.attributes.retain(|(n, _)| n != "default_max_transition");
+        assert!(header(&library).unwrap_err().contains("default_max_transition"));
     }
 
     #[test]

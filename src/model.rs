@@ -179,6 +179,8 @@ pub struct Header {
     pub slew_upper_threshold_pct_rise: f64,
     pub slew_upper_threshold_pct_fall: f64,
     pub slew_derate_from_library: f64,
+    /// the slew limit of every pin, ns, where every slew index ends
+    pub default_max_transition: f64,
 }
 
 impl Header {
@@ -235,6 +237,7 @@ impl Header {
             slew_upper_threshold_pct_rise: 80.0,
             slew_upper_threshold_pct_fall: 80.0,
             slew_derate_from_library: 1.0,
+            default_max_transition: 1.5,
         }
     }
 

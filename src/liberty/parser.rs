@@ -151,7 +151,7 @@ enum Item {
 }
 
 // Simple attributes that Liberty defines as numbers, among those that our libraries carry
-const NUMERIC: [&str; 22] = [
+const NUMERIC: [&str; 24] = [
     "area",
     "capacitance",
     "rise_capacitance",
@@ -174,6 +174,8 @@ const NUMERIC: [&str; 22] = [
     "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
+    "default_max_transition",
+    "max_transition",
 ];
 
 // Numeric list attributes

@@ -20,6 +20,7 @@ pub fn read_back(text: &str, header: &Header, cells: &[CellModel]) -> Result<(),
     // Syntax and header
     let read = parse(text).map_err(|e| format!("the written library does not read back: {e}"))?;
     crate::kit::header_matches(&read, header).map_err(|e| format!("the written header differs from the kit's: {e}"))?;
+    slew_limits(&read, header.default_max_transition)?;
 
     // Cells in written order
     let back = cells_from_library(&read).map_err(|e| format!("the written library reads back wrong: {e}"))?;
@@ -34,6 +35,24 @@ pub fn read_back(text: &str, header: &Header, cells: &[CellModel]) -> Result<(),
         .iter()
         .zip(&back)
         .try_for_each(|(written, read)| compare_cells(written, read))
+}
+
+/// Every signal pin carries the header's slew limit
+fn slew_limits(library: &Group, limit: f64) -> Result<(), String> {
+    for cell in library.groups_of("cell") {
+        for pin in cell.groups_of("pin") {
+            let place = format!("cell {} pin {}", cell.name().unwrap_or("?"), pin.name().unwrap_or("?"));
+            let found = pin
+                .number("max_transition")
+                .map_err(|e| format!("the written library reads back wrong: {place}: {e}"))?;
+            if (found - limit).abs() > 1e-9 * limit.abs() {
+                return Err(format!(
+                    "{place} has a max_transition of {found} ns against the kit's {limit} ns"
+                ));
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Holds a cell read back from a written file to the model that was written: the same
@@ -619,5 +638,30 @@ mod tests {
         assert!(message.contains("output_threshold_pct_fall"), "{message}");
         let message = read_back(&text[..text.len() / 2], &header(), &[inverter()]).unwrap_err();
         assert!(message.contains("does not read back"), "{message}");
+    }
+
+    #[test]
+    fn every_pin_reads_back_with_the_kits_slew_limit() {
+        let at = point("tt_025C_1v80", 1.8, 25.0);
+        let text = write_group(&library(&header(), &at, "x", &[mux()], "").unwrap());
+        assert!(text.contains("default_max_transition : 1.5000000"), "{text}");
+        assert_eq!(text.matches("max_transition : 1.5000000").count(), 5, "{text}");
+        read_back(&text, &header(), &[mux()]).unwrap();
+
+        // one pin's limit just off the kit's either way, or missing
+        let pin_limit = "      max_transition : 1.5000000;";
+        assert_eq!(text.matches(pin_limit).count(), 4, "{text}");
+        for (edited, found) in [
+            ("      max_transition : 1.5000001;", "max_transition of 1.5000001 ns"),
+            ("      max_transition : 1.4999999;", "max_transition of 1.4999999 ns"),
+            ("", "has no `max_transition`"),
+        ] {
+            let changed = text.replacen(pin_limit, edited, 1);
+            let message = read_back(&changed, &header(), &[mux()]).unwrap_err();
+            assert!(
+                message.contains("cell sky130_fd_sc_hd__mux2_2 pin A0") && message.contains(found),
+                "{message}"
+            );
+        }
     }
 }

@@ -144,6 +144,7 @@ fn check_numbers(header: &Header, point: &Point, cells: &[CellModel]) -> Result<
         header.slew_upper_threshold_pct_rise,
         header.slew_upper_threshold_pct_fall,
         header.slew_derate_from_library,
+        header.default_max_transition,
     ];
     for value in thresholds {
         finite("a header value".to_string(), value)?;
@@ -246,6 +247,7 @@ pub fn library(
     for (name, value) in thresholds {
         lib.push_simple(name, number(value));
     }
+    lib.push_simple("default_max_transition", number(header.default_max_transition));
 
     // Operating point
     lib.push_simple("nom_process", number(1.0));
@@ -313,12 +315,14 @@ pub fn library(
 
     // Cell groups
     for cell in cells {
-        lib.groups.push(cell_group(cell)?);
+        lib.groups.push(cell_group(cell, header.default_max_transition)?);
     }
     Ok(lib)
 }
 
-fn cell_group(cell: &CellModel) -> Result<Group, String> {
+/// Every pin carries the kit's slew limit, as the kit's pins do, so that OpenSTA checks the
+/// slews that would leave the tables.
+fn cell_group(cell: &CellModel, max_transition: f64) -> Result<Group, String> {
     // Area and leakage
     let mut g = Group::new("cell", &[&cell.name]);
     g.push_simple("area", number(cell.area));
@@ -355,6 +359,7 @@ fn cell_group(cell: &CellModel) -> Result<Group, String> {
         pin.push_simple("capacitance", number(input.capacitance()));
         pin.push_simple("rise_capacitance", number(input.rise_capacitance));
         pin.push_simple("fall_capacitance", number(input.fall_capacitance));
+        pin.push_simple("max_transition", number(max_transition));
         pin.push_simple("related_power_pin", "VPWR");
         pin.push_simple("related_ground_pin", "VGND");
         for still in &input.internal_power {
@@ -376,6 +381,7 @@ fn cell_group(cell: &CellModel) -> Result<Group, String> {
         pin.push_simple("direction", "output");
         pin.push_simple("function", &output.function);
         pin.push_simple("max_capacitance", number(output.max_capacitance));
+        pin.push_simple("max_transition", number(max_transition));
         pin.push_simple("related_power_pin", "VPWR");
         pin.push_simple("related_ground_pin", "VGND");
         for arc in &output.arcs {

@@ -18,6 +18,7 @@ library ("kit_small") {
     slew_lower_threshold_pct_rise : 20.000000000;
     slew_upper_threshold_pct_fall :  80.00000000;
     slew_upper_threshold_pct_rise :  80.00000000;
+    default_max_transition : 1.5000000000;
     lu_table_template ("del_1_3_3") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
