@@ -336,7 +336,8 @@ fn the_reference_proof_fails_on_a_miswired_carry_and_on_a_wrong_sum_function() {
 
 /// One inv_1 driving nand2_1 inputs, whose committed max_capacitance at tt_025C_1v80 is
 /// 0.1813 pF. 72 inputs stay inside it, and 74 exceed it by 2.5 fF, which OpenSTA lists.
-/// At 73 the excess of 2.3 aF lies inside OpenSTA's own tolerance.
+/// At 73 the excess of 2.3 aF lies inside OpenSTA's own tolerance. So heavy a load also
+/// slows the driver past its max_transition, which this test leaves to its own tests.
 #[test]
 fn a_driver_past_its_max_capacitance_is_listed() {
     let folders = folders("designs_fanout", &[]);
@@ -360,6 +361,9 @@ fn a_driver_past_its_max_capacitance_is_listed() {
         designs::time(&netlist, &files, &folders.scripts.join("sta_time.tcl"), "sta")
             .unwrap()
             .violations
+            .into_iter()
+            .filter(|v| v.limit == Limit::Capacitance)
+            .collect::<Vec<_>>()
     };
     assert!(listed(72).is_empty());
     let past = listed(74);
