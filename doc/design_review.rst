@@ -13,7 +13,7 @@ to R16 come from a second reading of the plan and the specification, and R17 to
 R20 from the review of the step, window and grouping change that followed the
 first release. R21 to R25 come from the plan's second review and stand first in
 the section on the design step. Every other case belongs to the G series, which
-runs from G1 to G65 in document order across the sections below, so that each
+runs from G1 to G67 in document order across the sections below, so that each
 G number names one case in the whole document.
 
 ====================================================  ======================
@@ -28,7 +28,7 @@ Review of the design step                             R21 to R25, G33 to G40
 Review of the timed paths                             G41 to G48
 Review of the path decks' loads and inputs            G49 to G56
 Review of the power check and fa_1's energy split     G57 to G64
-Faults found in the written libraries                 G65
+Faults found in the written libraries                 G65 to G67
 ====================================================  ======================
 
 The probe decks of R14 and R15 are kept in ``tests/cases/review/``, and their
@@ -1026,3 +1026,15 @@ libraries against ngspice runs of their own.
      - high
      - W waits for a quiet supply, and our check for a settled one.
      - ``mux2_2_x_fall_energy_holds_to_a_settled_supply``
+   * - G66
+     - Energy tables kept the kit's grid, so nand3_4's fall energy at
+       tt_125C_1v80 read 12% high between grid points.
+     - medium
+     - Energy tables grow at half the bound.
+     - ``nand3_4_y_fall_energy_holds_between_grid_points``
+   * - G67
+     - Without the kit's slew limit, OpenSTA never flagged the comparator's
+       1.9 ns slews at tt_n40C_1v20.
+     - low
+     - Every pin carries 1.5 ns, and the variant is withheld.
+     - ``the_comparator_at_the_cold_low_point_is_withheld_for_its_slews``

@@ -524,18 +524,16 @@ the mux tree have their clkbuf_8 for that reason, since a cell of the encoder
 would otherwise drive up to 32 mux inputs.
 
 OpenSTA prints its count of such pins, and ``report_check_types -violators``
-lists each of them with its value and limit. We read that list line by line, and
-a line that we cannot read fails the variant, as does a list that holds another
-number of pins than the count or a pin within its limit. A variant withheld this
-way leaves ``build/designs/DESIGN/POINT.withheld`` in place of its netlist and
-SDF. The record holds the digest of the library and each pin with its value and
-limit. ``uxtc paths`` takes the record as the design step's verdict and refuses
-it where the library has changed since. The pending row of such a variant must
-name each pin and its value to three decimals of a nanosecond, or one decimal
-of a femtofarad. At tt_n40C_1v20 the comparator is withheld. Its o2bb2ai_1
-``_57_`` drives ``_62_/A`` of a nand3_4 with a slew of 1.683 ns, which passes the
-limits of both pins, and its a21oi_1 ``_80_`` drives the port ``lt`` with
-1.919 ns.
+lists each of them with its value and limit. We read that list line by line,
+and a line that we cannot read fails the variant, as does a list that holds
+another number of pins than the count or a pin within its limit. A variant
+withheld this way leaves ``build/designs/DESIGN/POINT.withheld`` in place of
+its netlist and SDF. The record holds the digest of the library and each pin
+with its value and limit. ``uxtc paths`` takes the record as the design step's
+verdict and refuses it where the library has changed since. The pending row of
+such a variant must name each pin and its value to three decimals of a
+nanosecond, or one decimal of a femtofarad. The comparator is withheld at
+tt_n40C_1v20 for the slews of three pins (Results, section Designs).
 
 A fresh OpenSTA reads the SDF back with ``scripts/sta_read_sdf.tcl``, and the
 latest arrival at every output, rise and fall apart, must stay within 0.1%. We

@@ -321,10 +321,11 @@ the sweep's 0.1 ns ramp and 10 fF, from 1.2 V up only the rising outputs do. At
 bounds.
 
 The sweep's conditions bound these signs. With slow input ramps the falling
-output also gets faster with heat at 1.20 V. The committed per-cell files of the
-1.20 V points, written at 2c4b113 under the library digest of d8958f0 by
-``make -k -j 3 JOBS=2 liberty``, give these fall delays from A at the kit's
-largest slew of 1.5 ns and smallest load of 0.5 fF.
+output also gets faster with heat at 1.20 V. The per-cell files of the 1.20 V
+points written at 2c4b113 under the library digest of d8958f0 by ``make -k -j 3
+JOBS=2 liberty`` give these fall delays from A at the kit's largest slew of
+1.5 ns and smallest load of 0.5 fF. The committed files of ab0029f, written
+under the library digest of 6ec07a0, give the same figures to 0.1 ps.
 
 =======  ==========  =========  ==========
 cell     -40 C (ps)  25 C (ps)  125 C (ps)
@@ -356,17 +357,27 @@ digest and the design step's new checks, wrote the report again with the same
 body, and only its commit changed. So did the same command at d24bc0a, whose
 fa_1 files carry the new energy split, which the design step does not read yet.
 
+The same command at ab0029f ran on libraries that carry the kit's slew limit of
+1.5 ns on every pin. It withheld the comparator at tt_n40C_1v20, where OpenSTA
+listed three pins past their ``max_transition``. The o2bb2ai_1 ``_57_`` drives
+``_62_/A`` of a nand3_4 with a slew of 1.683 ns, which passes the limits of
+both pins, and the a21oi_1 ``_80_`` drives the port ``lt`` with 1.919 ns. No
+other pin of any variant passes a limit. Sixteen variants were mapped, proved,
+timed and read back. The arrivals of the other variants moved by less than
+0.2 ps from the report of d24bc0a, since the pin capacitances moved by up to
+0.30% with the later window.
+
 ABC gave each design the same cells at every point.
 
 ============  =====  ======  =============================  =============================
 design        cells  stages  critical arrival at 1.80 V     critical arrival at 1.20 V
 ============  =====  ======  =============================  =============================
-comparator    43     8 or 9  0.930, 0.886 and 0.856 ns      5.618, 3.265 and 2.134 ns
+comparator    43     8 or 9  0.930, 0.886 and 0.856 ns      withheld, 3.265 and 2.134 ns
 mux_tree      139    21, 22  2.821, 2.682 and 2.554 ns      16.710, 9.934 and 6.568 ns
 ripple_adder  47     15      4.245, 4.121 and 3.940 ns      withheld, 15.530 and 10.627 ns
 ============  =====  ======  =============================  =============================
 
-The arrivals are given at -40, 25 and 125 C. Every design gets faster from -40
+The arrivals are those of ab0029f, given at -40, 25 and 125 C. Every design gets faster from -40
 to 125 C at both supplies. No output edge moved by more than 0.0002% when the
 SDF was read back. The test
 ``both_senses_of_mux2_2_survive_the_sdf_read_back_only_with_their_conditions``
@@ -385,20 +396,25 @@ from the cache. That first run took 240 s of wall time on six workers and
 1,131 s of user CPU time, OpenSTA included. The plan's budget of 4 minutes on
 two cores holds for about 18 decks, and ours come to about 10 minutes there.
 
+``uxtc paths -j 4`` at ab0029f wrote the present ``reports/paths.md``, with the
+comparator withheld at tt_n40C_1v20 for its slews, 32 decks in all, and every
+path passed the gate. It took 14 min 31 s of wall time on four workers beside
+our power check at six points, and simulated every deck, since its cache held
+no path run. The table gives its figures.
+
 ============  =====  ======  ==================  ==================  ======================
 design        paths  stages  retimed error       ordinary error      switching fanouts
 ============  =====  ======  ==================  ==================  ======================
-comparator    12     8 or 9  +1.54 to +7.15%     +2.55 to +8.64%     2 of 4 on one path
+comparator    10     8 or 9  +1.54 to +7.15%     +2.55 to +8.64%     2 of 4 on one path
 mux_tree      12     21, 22  +0.27 to +2.11%     +0.90 to +2.50%     1 of 32 at tt_n40C_1v20
-ripple_adder  10     12, 15  +0.98 to +3.49%     +1.05 to +3.71%     2 of 18 or 19
+ripple_adder  10     12, 15  +0.54 to +1.33%     +0.67 to +1.44%     2 of 18 or 19
 ============  =====  ======  ==================  ==================  ======================
 
 The retimed error is OpenSTA's retimed arrival less ngspice's delay, as a share
 of the arrival, and the ordinary error is the ordinary arrival less ngspice's
 delay, as a share of ngspice's. OpenSTA is pessimistic on every path. The
-comparator misses our 5% goal on six paths, both paths at tt_n40C_1v80 and
-tt_n40C_1v20 and path 1 at tt_025C_1v80 and tt_025C_1v20, with +7.15% the
-largest. Its stage table at tt_n40C_1v80 shows OpenSTA's retimed delay 5 to 14%
+comparator misses our 5% goal on four paths, both paths at tt_n40C_1v80 and
+path 1 at tt_025C_1v80 and tt_025C_1v20, with +7.15% the largest. Its stage table at tt_n40C_1v80 shows OpenSTA's retimed delay 5 to 14%
 above ngspice's at seven of eight stages. Four of its eight nets carry a
 fanout that the deck holds still. The review of this part (Design review, G41)
 found that a held input presents less capacitance than the library's pin
@@ -485,44 +501,41 @@ energy_supply_scale       a21oi_1 at tt_025C_1v80, energy from B1  2.496e5 fJ  7
 Power check of our own
 ----------------------
 
-We ran ``uxtc verify-power --point P -j 1`` at every point at b8dd1bc, from an
-empty cache, two points at a time on two cores (``taskset -c 0,1`` and
-``xargs -P 2``). Every check passed. The table gives, per point, the check of
-each quantity that comes nearest its bound, with its use of the bound (the
-difference as a share of 5% or the floor, so that 1 is the limit) and its
-error, the library's figure less ours as a share of ours.
-``reports/accuracy.md`` gives the same per class.
-
-``.ci/run`` on a clean clone of 1f50d94 with an empty HOME, on the eight-core
-machine, gave the same worst checks in its verify-power stage, which took 188 s
-with the six points side by side. Its sign-off run caught all five faults,
-among them ``hot_data_cold_conditions_own_check`` by the refusal "does not
-stand for tt_n40C_1v80" and ``energy_supply_scale_own_check`` by "energy misses
-the bound". ``uxtc accuracy`` at dada494 wrote ``reports/accuracy.md`` from that
-run's ``build/power`` and sign-off's ``report.json``, whose kit median at
-tt_025C_1v80 was 6.22%.
+We ran ``make -k -j 6 JOBS=1 verify-power`` on a clone of 0e9bd7d, whose
+libraries have the window that waits for a quiet supply and the grown energy
+tables, one point a worker on the eight-core machine. Every check passed. The
+files of ab0029f differ from these only by the slew limit, so the figures stand
+for them too. The table gives, per point, the check of each quantity that comes
+nearest its bound, with its use of the bound (the difference as a share of 5%
+or the floor, so that 1 is the limit) and its error, the library's figure less
+ours as a share of ours. ``reports/accuracy.md`` gives the same per class.
 
 ============  ======  ======  ==================================  ==========================================================
 point         checks  misses  leakage, use and error              energy, use and error
 ============  ======  ======  ==================================  ==========================================================
-tt_n40C_1v80  478     0       0.00, fa_1 A&!B&!CIN, -0.01%        0.73, fa_1 COUT from CIN rising, middle cell, +3.78%
-tt_025C_1v80  478     0       0.00, fa_1 !A&!B&CIN, +0.01%        0.68, fa_1 COUT from CIN rising, middle cell, +3.40%
-tt_125C_1v80  478     0       0.00, a21oi_1 A1&!A2&!B1, -0.02%    0.99, nand3_4 Y from A falling, last cell, +12.68%
-tt_n40C_1v20  421     0       0.00, clkbuf_8 A, +2.49%            0.13, nand3_4 Y from C rising, last cell, -0.64%
-tt_025C_1v20  478     0       0.00, nand3_4 A&B&C, -0.20%         0.21, fa_1 COUT from CIN rising, last cell, +2.39%
-tt_125C_1v20  478     0       0.00, a21oi_1 A1&!A2&!B1, -0.00%    0.23, fa_1 COUT from CIN rising, last cell, +2.58%
+tt_n40C_1v80  478     0       0.00, fa_1 A&!B&!CIN, -0.01%        0.40, fa_1 SUM from B falling, first cell, -1.98%
+tt_025C_1v80  478     0       0.00, fa_1 !A&!B&CIN, +0.01%        0.39, fa_1 SUM from B falling, first cell, -1.96%
+tt_125C_1v80  478     0       0.00, a21oi_1 A1&!A2&!B1, -0.02%    0.84, fa_1 COUT from A rising, last cell, -4.42%
+tt_n40C_1v20  421     0       0.00, clkbuf_8 A, +2.49%            0.15, a21oi_1 Y from A1 falling, middle cell, -22.10%
+tt_025C_1v20  478     0       0.00, nand3_4 A&B&C, -0.20%         0.40, nand3_4 Y from C rising, first cell, -2.00%
+tt_125C_1v20  478     0       0.00, a21oi_1 A1&!A2&!B1, -0.00%    0.73, nand3_4 Y from C rising, first cell, -3.67%
 ============  ======  ======  ==================================  ==========================================================
 
-The energy of nand3_4's falling Y from A at tt_125C_1v80 stands at 0.99 of its
-bound, 7.81 fJ in ngspice against 8.80 fJ in the library at a slew of 0.988 ns
-and a load of 0.266 pF. The error is the interpolation between the slews of
-0.65 and 1.5 ns, where the short-circuit energy grows fastest. The rule for an
-energy table that misses between its indices is to give it points as the timing
-tables get them. None misses yet, so the characteriser does not grow energy
-tables, and this entry is the first that would.
+The six points took 11 min 1 s of wall time with the sample's four cell points
+characterised first, and between 166 and 273 s of ngspice CPU time a point.
+nand3_4's falling Y from A at tt_125C_1v80, whose last cell stood at 0.99 of
+its bound on the kit's grid, now has a grown table, and its last cell reads
+9.00 fJ against 8.80 fJ in ngspice (+2.2%).
 
-The six points took 8 min 58 s of wall time and 998 s of ngspice CPU time,
-with 47 model loads. fa_1 costs most. Checked alone at tt_025C_1v20 on one
+The same command on a clone of 1795718, whose check ended every edge at 0.1% of
+its peak, missed only input-pin tables of nand3_4, by the stack creep that the
+method leaves out, and never settled one still edge at tt_125C_1v20 (method,
+section Power check of our own). Every output table that it checked passed.
+
+At b8dd1bc, before events ran on until the supply settles, ``uxtc verify-power
+--point P -j 1`` at every point from an empty cache, two points at a time on two
+cores (``taskset -c 0,1`` and ``xargs -P 2``), took 8 min 58 s of wall time and
+998 s of ngspice CPU time, with 47 model loads. fa_1 costs most. Checked alone at tt_025C_1v20 on one
 worker at b8dd1bc, it took 103 s for 104 runs, against the 218 s of the whole
 point. At ab98d1c, where each run's first stop lay 2 ns past the ramp, the same
 check of fa_1 needed 220 runs and 161 s.
@@ -642,19 +655,21 @@ fa_1 checks
 ``cargo test --release --test opensta_energy fa_1_internal -- --nocapture`` at
 7de297f printed OpenSTA's internal energy of fa_1 at tt_025C_1v80 against
 ngspice's, for one toggle of the named input, on the libraries written with the
-energy split of d8958f0. The column of 33d2ea5 gives OpenSTA's figure of the
-same test with the even split that came before. The limit is 5% or 1 fJ.
+energy split of d8958f0. The same test at ab0029f ran on the libraries whose
+window waits for a quiet supply. The column of 33d2ea5 gives OpenSTA's figure
+of the same test with the even split that came before. The limit is 5% or 1 fJ.
 
-=================================  ===================  ===================  ========  ======
-toggling input, held inputs        OpenSTA at 33d2ea5   OpenSTA at 7de297f   ngspice   result
-=================================  ===================  ===================  ========  ======
-A, with B high and CIN low         27.69 fJ             28.44 fJ             28.15 fJ  passes
-A, with B and CIN low              13.80 fJ             13.65 fJ             13.77 fJ  passes
-CIN, with A and B high             13.31 fJ             12.98 fJ             12.26 fJ  passes
-=================================  ===================  ===================  ========  ======
+=================================  ==========  ==========  ==========  ========  ======
+toggling input, held inputs        OpenSTA at  OpenSTA at  OpenSTA at  ngspice   result
+                                   33d2ea5     7de297f     ab0029f
+=================================  ==========  ==========  ==========  ========  ======
+A, with B high and CIN low         27.69 fJ    28.44 fJ    28.19 fJ    28.15 fJ  passes
+A, with B and CIN low              13.80 fJ    13.65 fJ    13.65 fJ    13.77 fJ  passes
+CIN, with A and B high             13.31 fJ    12.98 fJ    12.99 fJ    12.26 fJ  passes
+=================================  ==========  ==========  ==========  ========  ======
 
-The third case was a listed miss at 33d2ea5 (+8.6%). At 7de297f it lies
-0.72 fJ above ngspice, inside the 1 fJ floor, and it gates with the others.
+The third case was a listed miss at 33d2ea5 (+8.6%). At ab0029f it lies
+0.73 fJ above ngspice, inside the 1 fJ floor, and it gates with the others.
 
 ``cargo test --release --locked --test second_simulation
 fa_1_delay_moves_little_with_the_other_outputs_load -- --nocapture`` at 4d42649
