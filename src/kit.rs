@@ -49,13 +49,8 @@ pub fn from_library(library: &Group, liberty: &Path, lef: &Path, cells: &[String
     // every slew index ends at the slew limit
     for (cell, pins) in &pin_grids {
         for (pin, (slews, _)) in pins {
-            let last = slews.last().copied().unwrap_or(f64::NAN);
-            if (last - header.default_max_transition).abs() > 1e-9 * header.default_max_transition.abs() {
-                return Err(in_liberty(format!(
-                    "{cell} pin {pin}: the slew index ends at {last} ns, not at the default_max_transition of {} ns",
-                    header.default_max_transition
-                )));
-            }
+            slew_index_ends_at(slews, header.default_max_transition)
+                .map_err(|message| in_liberty(format!("{cell} pin {pin}: {message}")))?;
         }
     }
 
@@ -181,6 +176,18 @@ pub fn output_grids(library: &Group, cell: &str) -> std::result::Result<BTreeMap
         return Err(format!("cell {cell} has no delay table"));
     }
     Ok(grids)
+}
+
+fn slew_index_ends_at(slews: &[f64], limit: f64) -> std::result::Result<(), String> {
+    let Some(&last) = slews.last() else {
+        return Err("the slew index is empty".to_string());
+    };
+    if (last - limit).abs() > 1e-9 * limit.abs() {
+        return Err(format!(
+            "the slew index ends at {last} ns, not at the default_max_transition of {limit} ns"
+        ));
+    }
+    Ok(())
 }
 
 /// Width and height of sized macros
@@ -548,6 +555,10 @@ mod tests {
                 "{message}"
             );
         }
+
+        // an empty index
+        assert!(slew_index_ends_at(&[], 1.5).unwrap_err().contains("empty"));
+        assert!(slew_index_ends_at(&[0.01, 1.5], 1.5).is_ok());
 
         // no limit at all
         let mut library = parse(&text).unwrap();
