@@ -325,7 +325,8 @@ output also gets faster with heat at 1.20 V. The per-cell files of the 1.20 V
 points written at 2c4b113 under the library digest of d8958f0 by ``make -k -j 3
 JOBS=2 liberty`` give these fall delays from A at the kit's largest slew of
 1.5 ns and smallest load of 0.5 fF. The committed files of ab0029f, written
-under the library digest of 6ec07a0, give the same figures to 0.1 ps.
+under the library digest of 6ec07a0, give the same figures to 0.1 ps, and so
+do those of d4f3225, whose tables are the same.
 
 =======  ==========  =========  ==========
 cell     -40 C (ps)  25 C (ps)  125 C (ps)
@@ -365,7 +366,10 @@ both pins, and the a21oi_1 ``_80_`` drives the port ``lt`` with 1.919 ns. No
 other pin of any variant passes a limit. Sixteen variants were mapped, proved,
 timed and read back. The arrivals of the other variants moved by less than
 0.2 ps from the report of d24bc0a, since the pin capacitances moved by up to
-0.30% with the later window.
+0.30% with the later window. At d4f3225, whose per-cell files were
+characterised again from an empty cache under a new library digest and came
+out with the same tables, ``uxtc designs -j 6`` wrote the present report with
+the same body as that of ab0029f.
 
 ABC gave each design the same cells at every point.
 
@@ -396,11 +400,12 @@ from the cache. That first run took 240 s of wall time on six workers and
 1,131 s of user CPU time, OpenSTA included. The plan's budget of 4 minutes on
 two cores holds for about 18 decks, and ours come to about 10 minutes there.
 
-``uxtc paths -j 4`` at ab0029f wrote the present ``reports/paths.md``, with the
+``uxtc paths -j 4`` at ab0029f wrote ``reports/paths.md``, with the
 comparator withheld at tt_n40C_1v20 for its slews, 32 decks in all, and every
 path passed the gate. It took 14 min 31 s of wall time on four workers beside
 our power check at six points, and simulated every deck, since its cache held
-no path run. The table gives its figures.
+no path run. The table gives its figures. ``uxtc paths -j 6`` at d4f3225 wrote
+the present report again with the same body, and only its commit changed.
 
 ============  =====  ======  ==================  ==================  ======================
 design        paths  stages  retimed error       ordinary error      switching fanouts
@@ -504,8 +509,8 @@ Power check of our own
 We ran ``make -k -j 6 JOBS=1 verify-power`` on a clone of 0e9bd7d, whose
 libraries have the window that waits for a quiet supply and the grown energy
 tables, one point a worker on the eight-core machine. Every check passed. The
-files of ab0029f differ from these only by the slew limit, so the figures stand
-for them too. The table gives, per point, the check of each quantity that comes
+files of ab0029f differ from these only by the slew limit, and those of d4f3225
+have the same tables as ab0029f, so the figures stand for them too. The table gives, per point, the check of each quantity that comes
 nearest its bound, with its use of the bound (the difference as a share of 5%
 or the floor, so that 1 is the limit) and its error, the library's figure less
 ours as a share of ours. ``reports/accuracy.md`` gives the same per class.
