@@ -106,21 +106,18 @@ library. In `.ci/run` on a clean clone of 14984f5, on two cores with an empty ca
 with one worker each, as `make -j 2 JOBS=1 verify-power` runs them (Results, section
 Power check of our own).
 
-All 47 written cell points were characterised from an empty cache at 6746287, whose
-window waits for a quiet supply, by `make -k -j 4 JOBS=2` with the five fa_1 targets
-first and then `liberty`, on the eight-core machine. The later window makes every run
-longer, and fa_1 costs two to three times what it did at 22d1296, where the same run by `make
--k -j 3 JOBS=2 liberty` took 42 min 57 s and 9,926 s of ngspice CPU time. The energy
-growth of d88142a and the slew limit of 6ec07a0 then took 2 min 36 s and 34 s from the
-same cache.
+All 47 written cell points were characterised from an empty cache at 09973ff by `make
+-k -j 4 JOBS=2 liberty` on the eight-core machine. Every table came out as committed at
+ab0029f. The window that waits for a quiet supply makes fa_1 a little dearer. Run side by side on the same machine, each on two workers, fa_1 at
+tt_025C_1v80 took 1,702 s of ngspice CPU time at 09973ff and 1,548 s at 22d1296, or
+1.10 times as much.
 
 | figure | value |
 |---|---|
-| wall time | 62 min 5 s |
-| CPU time, user and system | 398 min |
-| ngspice CPU time over the 47 cell points | 23,469 s |
-| transients | 84,255, in 94 model loads |
-| fa_1, ngspice CPU time a point | 2,537 to 3,551 s |
+| wall time, from the start of make to its last line | 27 min 30 s |
+| ngspice CPU time over the 47 cell points | 10,546 s |
+| transients | 85,170, in 94 model loads |
+| fa_1, ngspice CPU time a point | 1,341 to 1,463 s |
 
 The 24 cell points at 1.20 V were characterised from an empty cache at 1eda0a3 by
 `make -k -j 4 JOBS=2` with the targets `build/lib/POINT/sky130_fd_sc_hd__CELL.lib` of the
