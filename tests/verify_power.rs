@@ -281,12 +281,27 @@ fn inv_1_passes_and_writes_every_check() {
 #[test]
 fn a_values_row_cut_short_names_the_cell_and_table() {
     let folder = merged("cut_row", &[INV]);
-    edit(
-        &folder,
-        INV,
-        "\"0.0066024266, 0.0067127972, 0.0069081313, 0.0071329075, 0.0072941950, 0.0073734359, 0.0073963372\"",
-        "\"0.0066024266, 0.0067127972, 0.0069081313\"",
-    );
+
+    // second row of the first rise_power table, cut to three entries
+    let text = std::fs::read_to_string(library(&folder)).unwrap();
+    let start = cell_start(&text, INV);
+    let table = start
+        + text[start..]
+            .find("rise_power (")
+            .expect("inv_1 has a rise_power table");
+    let values = table + text[table..].find("values (").unwrap();
+    let row_start = values + text[values..].find('\n').unwrap() + 1;
+    let row = text[row_start..]
+        .lines()
+        .next()
+        .unwrap()
+        .trim()
+        .trim_end_matches('\\')
+        .trim();
+    let entries: Vec<&str> = row.trim_end_matches(',').trim_matches('"').split(", ").collect();
+    assert_eq!(entries.len(), 7, "{row}");
+    let cut = format!("\"{}\"", entries[..3].join(", "));
+    edit(&folder, INV, row.trim_end_matches(','), &cut);
     let text = refused(&folder, "inv_1", &[]);
     assert!(
         text.contains(INV) && text.contains("pin (Y)") && text.contains("internal_power of A: rise_power"),
