@@ -13,7 +13,7 @@ to R16 come from a second reading of the plan and the specification, and R17 to
 R20 from the review of the step, window and grouping change that followed the
 first release. R21 to R25 come from the plan's second review and stand first in
 the section on the design step. Every other case belongs to the G series, which
-runs from G1 to G67 in document order across the sections below, so that each
+runs from G1 to G68 in document order across the sections below, so that each
 G number names one case in the whole document.
 
 ====================================================  ======================
@@ -28,7 +28,7 @@ Review of the design step                             R21 to R25, G33 to G40
 Review of the timed paths                             G41 to G48
 Review of the path decks' loads and inputs            G49 to G56
 Review of the power check and fa_1's energy split     G57 to G64
-Faults found in the written libraries                 G65 to G67
+Faults found in the written libraries                 G65 to G68
 ====================================================  ======================
 
 The probe decks of R14 and R15 are kept in ``tests/cases/review/``, and their
@@ -1009,7 +1009,8 @@ Faults found in the written libraries
 -------------------------------------
 
 These cases were found after the power check was built, by probing the written
-libraries against ngspice runs of their own.
+libraries against ngspice runs of their own. The last was found by sign-off's
+fault check.
 
 .. list-table::
    :header-rows: 1
@@ -1038,3 +1039,10 @@ libraries against ngspice runs of their own.
      - low
      - Every pin carries 1.5 ns, and the variant is withheld.
      - ``the_comparator_at_the_cold_low_point_is_withheld_for_its_slews``
+   * - G68
+     - The energy growth check refused the library of ``energy_supply_scale``,
+       so neither energy check saw an energy fault.
+     - low
+     - The characteriser is that fault's check, and ``energy_table_in_femtojoules``
+       plants a unit fault after growth.
+     - sign-off's fault check

@@ -710,9 +710,11 @@ writes ``reports/accuracy.md`` from the points' results and sign-off's
 ``report.json``.
 
 Sign-off plants the faults ``hot_data_cold_conditions`` and
-``energy_supply_scale`` twice, once for its arcs check and once for ours. Our
-check refuses the first library because its sidecar gives a21oi_1 the 125 C
-point, and finds the second one's energies a thousand times too large.
+``energy_table_in_femtojoules`` twice, once for its arcs check and once for
+ours. Our check refuses the first library because its sidecar gives a21oi_1 the
+125 C point, and finds the second one's energies a thousand times too large.
+The fault ``energy_supply_scale`` of the specification never reaches a library,
+since the growth check of the energy tables refuses it in the characteriser.
 
 Inputs of the later steps
 -------------------------

@@ -177,19 +177,24 @@ A machine with another ngspice release or other device models gets a refusal fro
     signoff run signoff/uxtc.toml
 
 simulates the cells again and judges the merged libraries, the sample's rebuilt files
-and the three faults of the specification, each a patch in `tests/faults/` that sign-off
-plants in a copy.
+and the faults, each a patch in `tests/faults/` that sign-off plants in a copy. The
+first three are the faults of the specification.
 
 | fault | planted in | caught by |
 |---|---|---|
 | `deck_drops_temp` | the circuit template and its fields, which lose `.temp` | the delay of a21oi_1 at tt_n40C_1v20 |
 | `hot_data_cold_conditions` | the merge, which writes a per-cell file again under the conditions of the point that it merges | the leakage of a21oi_1 from tt_125C_1v80 merged at tt_n40C_1v80 |
-| `energy_supply_scale` | the energy conversion, which scales the supply by 1000 | the internal energy of a21oi_1 at tt_025C_1v80 |
+| `energy_supply_scale` | the energy conversion, which scales the supply by 1000 | the characteriser's growth check of a21oi_1's energy tables at tt_025C_1v80 |
+| `energy_table_in_femtojoules` | the output energy tables, which take their entries in fJ after the growth check | the internal energy of a21oi_1 at tt_025C_1v80 |
 
-Sign-off plants the last two again with `uxtc verify-power` as the check that must
-catch them (the entries `hot_data_cold_conditions_own_check` and
-`energy_supply_scale_own_check`). Our check refuses the first library, whose sidecar
-gives a21oi_1 the 125 C point, and finds the second one's energies off the bound.
+The growth check of the energy tables refuses the library of `energy_supply_scale`, so
+that fault never reaches a written library. In sign-off's fault check at 9b6bbfc, B1's
+fall_power table still missed a centre by 506% (11.246 fJ) after three rounds. The unit fault
+`energy_table_in_femtojoules` comes after the check and reaches the energy items.
+Sign-off plants `hot_data_cold_conditions` and `energy_table_in_femtojoules` again with
+`uxtc verify-power` as the check that must catch them (the entries ending in
+`_own_check`). Our check refuses the first library, whose sidecar gives a21oi_1 the
+125 C point, and finds the second one's energies off the bound.
 
 | command | does |
 |---|---|
