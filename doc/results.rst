@@ -503,6 +503,13 @@ hot_data_cold_conditions  a21oi_1 at tt_n40C_1v80, leakage with    51.64 pW    2
 energy_supply_scale       a21oi_1 at tt_025C_1v80, energy from B1  2.496e5 fJ  7.711 to 10.54 fJ
 ========================  =======================================  ==========  =================
 
+From the energy growth of d88142a on, the characteriser refuses the library of
+``energy_supply_scale`` and sign-off takes that refusal as its catch. ``.ci/run``
+on a clean clone of d27f38e caught all six fault entries in 362 s. The unit
+fault ``energy_table_in_femtojoules`` gave 9,583 fJ for the sum of a21oi_1's
+rise and fall energy from B1 at 10 ps and 74.17 fF, where sign-off's ngspice
+gave 7.711 to 10.54 fJ, and ``uxtc verify-power`` refused the same library.
+
 Power check of our own
 ----------------------
 
