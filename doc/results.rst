@@ -518,7 +518,8 @@ libraries have the window that waits for a quiet supply and the grown energy
 tables, one point a worker on the eight-core machine. Every check passed. The
 files of ab0029f differ from these only by the slew limit, and those of d4f3225
 have the same tables as ab0029f. CI's ``make -j 8 JOBS=1 verify-power`` on a
-clean clone of d27f38e gave the same worst energy use at each point. The table
+clean clone of d27f38e gave the same worst energy use at each point, to two
+decimals. The table
 gives, per point, the check of each quantity that comes nearest its bound, with
 its use of the bound (the difference as a share of 5% or the floor, so that 1
 is the limit) and its error, the library's figure less ours as a share of

@@ -108,7 +108,7 @@ Power check of our own).
 
 All 47 written cell points were characterised from an empty cache at 09973ff by `make
 -k -j 4 JOBS=2 liberty` on the eight-core machine. Every table came out as committed at
-ab0029f. The window that waits for a quiet supply makes fa_1 a little dearer. Run side by side on the same machine, each on two workers, fa_1 at
+ab0029f. Run side by side on the same machine, each on two workers, fa_1 at
 tt_025C_1v80 took 1,702 s of ngspice CPU time at 09973ff and 1,548 s at 22d1296, or
 1.10 times as much.
 
@@ -189,8 +189,9 @@ first three are the faults of the specification.
 
 The growth check of the energy tables refuses the library of `energy_supply_scale`, so
 that fault never reaches a written library. In sign-off's fault check at 9b6bbfc, B1's
-fall_power table still missed a centre by 506% (11.246 fJ) after three rounds. The unit fault
-`energy_table_in_femtojoules` comes after the check and reaches the energy items.
+fall_power table still missed a centre by 506% (11.246 fJ) after three rounds. The
+unit fault `energy_table_in_femtojoules` comes after the check and reaches the energy
+items.
 Sign-off plants `hot_data_cold_conditions` and `energy_table_in_femtojoules` again with
 `uxtc verify-power` as the check that must catch them (the entries ending in
 `_own_check`). Our check refuses the first library, whose sidecar gives a21oi_1 the
